@@ -1,0 +1,122 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Lines of an ngspice log that make a run worthless.
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                   r"interrupted due to error|unable to open|undefined parameter|no such command|"
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    """Measures printed by one ngspice run, and the saved vectors."""
+
+    name: str
+    measures: dict
+    log: Path
+    data: dict = field(default_factory=dict)
+
+    def __getitem__(self, key):
+        return self.measures[key.lower()]
+
+
+@dataclass
+class Context:
+    """One corner of one bench run, as signoff hands it over."""
+
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+                                     "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE",
+                                     "SIGNOFF_WIRES") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        environment = os.environ
+        return cls(environment["SIGNOFF_CORNER"], environment.get("SIGNOFF_PROCESS", environment["SIGNOFF_CORNER"]),
+                   float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
+                   {name: float(environment[f"SIGNOFF_{name.upper()}"]) for name in ("rscale", "cscale", "wires")},
+                   Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
+                   Path(environment["SIGNOFF_NETLIST"]))
+
+    def deck(self, name, body, parents=(), vectors=(), stop=None):
+        """The text of a deck: header, leaf cells, parent blocks, the body, and a control block that saves vectors."""
+        lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{ROOT / parent}"' for parent in parents]
+        lines += [body.strip(), ".control", "set num_threads=1", "run"]
+        if vectors:
+            lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                      f"wrdata {name}.dat " + " ".join(vectors)]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def simulate(self, name, body, parents=(), vectors=(), stop=None, may_fail=()):
+        """Run one deck in the bench folder. stop is the transient's end, checked against the saved time axis."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(self.deck(name, body, parents, vectors))
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or FATAL.search(text):
+            found = FATAL.search(text)
+            raise SimulationError(f"ngspice run {name} failed ({found[0].strip() if found else 'exit ' + str(done.returncode)}); see {log}")
+        measures = read_measures(text)
+        failed = [word.lower() for word in re.findall(r"(?im)^\s*(?:error: measure\s+)?(\w+)\s*.*failed!", text)]
+        failed += [word.lower() for word in re.findall(r"(?im)measure\s+(\w+)\s*:\s*failed", text)]
+        if unexpected := sorted(set(failed) - {word.lower() for word in may_fail}):
+            raise SimulationError(f"ngspice run {name}: measure {', '.join(unexpected)} failed; see {log}")
+        run = Run(name, measures, log)
+        if vectors:
+            run.data = read_data(self.folder / f"{name}.dat")
+            if stop is not None and run.data["time"][-1] < stop * (1 - 1e-6):
+                raise SimulationError(f"ngspice run {name} ended at {run.data['time'][-1]:.4g} s, before {stop:.4g} s; see {log}")
+        return run
+
+
+def read_measures(text):
+    """Every 'name = number' line of a log, by lower-case name; the last one wins."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def read_data(path):
+    """Vectors written by wrdata with a single scale and a header line, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    with open(path) as stream:
+        names = stream.readline().split()
+        table = np.loadtxt(stream, ndmin=2)
+    if not names or table.size == 0 or table.shape[1] != len(names):
+        raise SimulationError(f"{path}: the header names {len(names)} columns and the table has {table.shape[1] if table.size else 0}")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def figures(values):
+    """Print figures as signoff reads them."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
