@@ -27,6 +27,8 @@ class Run:
     measures: dict
     log: Path
     data: dict = field(default_factory=dict)
+    seconds: float = float("nan")
+    points: int = 0
 
     def __getitem__(self, key):
         return self.measures[key.lower()]
@@ -59,22 +61,25 @@ class Context:
                    Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
                    Path(environment["SIGNOFF_NETLIST"]))
 
-    def deck(self, name, body, parents=(), vectors=(), stop=None):
+    def deck(self, name, body, parents=(), vectors=(), commands=()):
         """The text of a deck: header, leaf cells, parent blocks, the body, and a control block that saves vectors."""
         lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / parent}"' for parent in parents]
-        lines += [body.strip(), ".control", "set num_threads=1", "run"]
+        lines += [body.strip(), ".control", "set num_threads=1", "run", "rusage all", *commands]
         if vectors:
             lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                       f"wrdata {name}.dat " + " ".join(vectors)]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def simulate(self, name, body, parents=(), vectors=(), stop=None, may_fail=()):
-        """Run one deck in the bench folder. stop is the transient's end, checked against the saved time axis."""
+    def simulate(self, name, body, parents=(), vectors=(), stop=None, may_fail=(), commands=()):
+        """Run one deck in the bench folder. stop is the transient's end, checked against the saved time axis.
+
+        commands are control lines run after the analysis, such as 'let x = v(a)' and 'print x'.
+        """
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(self.deck(name, body, parents, vectors))
+        deck.write_text(self.deck(name, body, parents, vectors, commands))
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -88,6 +93,10 @@ class Context:
         if unexpected := sorted(set(failed) - {word.lower() for word in may_fail}):
             raise SimulationError(f"ngspice run {name}: measure {', '.join(unexpected)} failed; see {log}")
         run = Run(name, measures, log)
+        cost = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+        points = re.search(r"Transient timepoints = (\d+)", text)
+        run.seconds = float(cost[1]) if cost else float("nan")
+        run.points = int(points[1]) if points else 0
         if vectors:
             run.data = read_data(self.folder / f"{name}.dat")
             if stop is not None and run.data["time"][-1] < stop * (1 - 1e-6):

@@ -1,0 +1,42 @@
+CORNER ?= tt
+BLOCK ?= ring
+CONFIG := signoff/rivclk.toml
+PYTHON ?= python3
+BUILD := build
+
+RTL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
+
+.PHONY: all rtl test loop loop-cost bench signoff clean
+
+all: rtl
+
+# LOGIC BUILD
+rtl: $(BUILD)/rtl/integral_top.vvp $(BUILD)/rtl/synth.log
+
+$(BUILD)/rtl/integral_top.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s integral_top $(RTL)
+
+$(BUILD)/rtl/synth.log: $(RTL)
+	mkdir -p $(dir $@)
+	yosys -q -l $@ -p "read_slang $(RTL); synth -top integral_top; check -assert"
+
+# TESTS
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# SIMULATION
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+loop-cost:
+	signoff sim $(CONFIG) loop_cost --corner $(CORNER)
+
+bench:
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,102 @@
+// Bang-bang integrator with sigma-delta dither and segmented DAC outputs.
+`timescale 1ps / 1ps
+
+module integrator #(
+    parameter logic [8:0] RESET_CODE = 9'd256
+) (
+    input  logic        refclk,
+    input  logic        rst_n,        // asynchronous assert
+    input  logic        bb,           // 1 when DIV leads REF
+    input  logic [1:0]  gear,
+    input  logic        preset_load,
+    input  logic [8:0]  preset_code,
+    output logic [15:0] code,         // integer [15:7], fraction [6:0]
+    output logic [8:0]  dac_code,
+    output logic [30:0] therm,
+    output logic [3:0]  bin,
+    output logic        rail          // code at 0 or 511 for 64 cycles
+);
+
+  localparam logic [1:0] GEAR_COARSE = 2'd0;  // 1 LSB a cycle
+  localparam logic [1:0] GEAR_MEDIUM = 2'd1;  // 1/8 LSB a cycle
+  localparam logic [1:0] GEAR_FINE   = 2'd2;  // 1/128 LSB a cycle
+
+  localparam logic [15:0] CODE_TOP     = 16'hFFFF;
+  localparam logic [8:0]  INTEGER_TOP  = 9'd511;
+  localparam logic [30:0] THERM_RESET  = 31'((32'd1 << RESET_CODE[8:4]) - 32'd1);
+
+  // STEP SIZE
+  logic [15:0] step;
+
+  always_comb
+    case (gear)
+      GEAR_COARSE: step = 16'd128;
+      GEAR_MEDIUM: step = 16'd16;
+      GEAR_FINE:   step = 16'd1;
+      default:     step = 16'd0;    // gear 3 holds the code
+    endcase
+
+  // SATURATING ACCUMULATOR
+  logic [16:0] code_up, code_down;
+  logic [15:0] code_next;
+
+  assign code_up   = {1'b0, code} + {1'b0, step};
+  assign code_down = {1'b0, code} - {1'b0, step};
+
+  assign code_next = preset_load ? {preset_code, 7'd0}
+                   : bb          ? (code_down[16] ? 16'd0 : code_down[15:0])
+                   :               (code_up[16] ? CODE_TOP : code_up[15:0]);
+
+  // SIGMA-DELTA ON THE FRACTION
+  logic [6:0] residue;
+  logic [7:0] residue_sum;
+  logic [8:0] integer_next, dac_next;
+
+  assign residue_sum  = {1'b0, residue} + {1'b0, code_next[6:0]};
+  assign integer_next = code_next[15:7];
+  assign dac_next     = (integer_next == INTEGER_TOP) ? INTEGER_TOP
+                                                      : integer_next + 9'(residue_sum[7]);
+
+  // DECODER
+  logic [30:0] therm_next;
+
+  thermometer decoder (
+      .segment(dac_next[8:4]),
+      .lines  (therm_next)
+  );
+
+  // RAIL DETECTION
+  logic       at_rail;
+  logic [5:0] rail_count;
+
+  assign at_rail = (integer_next == 9'd0) || (integer_next == INTEGER_TOP);
+
+  // REGISTERS
+  // Every register runs on the REF falling edge: BB has settled during REF high, and the DAC
+  // then switches half a period away from the sampler's decision.
+  always_ff @(negedge refclk or negedge rst_n)
+    if (!rst_n) begin
+      code       <= {RESET_CODE, 7'd0};
+      residue    <= 7'd0;
+      dac_code   <= RESET_CODE;
+      therm      <= THERM_RESET;
+      bin        <= RESET_CODE[3:0];
+      rail_count <= 6'd0;
+      rail       <= 1'b0;
+    end else begin
+      code     <= code_next;
+      residue  <= residue_sum[6:0];
+      dac_code <= dac_next;
+      therm    <= therm_next;
+      bin      <= dac_next[3:0];
+
+      if (!at_rail) begin
+        rail_count <= 6'd0;
+        rail       <= 1'b0;
+      end else if (rail_count == 6'd63)
+        rail <= 1'b1;
+      else
+        rail_count <= rail_count + 6'd1;
+    end
+
+endmodule

@@ -1,0 +1,351 @@
+// Self-checking testbench of the integrator.
+`timescale 1ps / 1ps
+
+module integrator_tb;
+
+  localparam time PERIOD = 4000;  // 250 MHz reference
+  localparam logic [1:0] GEAR_COARSE = 2'd0, GEAR_MEDIUM = 2'd1, GEAR_FINE = 2'd2, GEAR_HOLD = 2'd3;
+
+  logic        refclk = 1'b1;
+  logic        rst_n;        // unknown until the test drives it
+  logic        bb;
+  logic [1:0]  gear;
+  logic        preset_load;
+  logic [8:0]  preset_code;
+  logic [15:0] code;
+  logic [8:0]  dac_code;
+  logic [30:0] therm;
+  logic [3:0]  bin;
+  logic        rail;
+
+  integrator dut (.*);
+
+  always #(PERIOD / 2) refclk = ~refclk;
+
+  // TALLY
+  int    passed = 0, failed = 0, errors = 0;
+  string test_name;
+
+  task automatic begin_test(string name);
+    test_name = name;
+    errors = 0;
+  endtask
+
+  task automatic expect_true(bit condition, string detail);
+    if (!condition) begin
+      if (errors < 5) $display("  %s: %s (at %0t)", test_name, detail, $time);
+      errors++;
+    end
+  endtask
+
+  task automatic end_test();
+    if (errors == 0) begin
+      passed++;
+      $display("PASS %s", test_name);
+    end else begin
+      failed++;
+      $display("FAIL %s: %0d errors", test_name, errors);
+    end
+  endtask
+
+  // STIMULUS HELPERS
+  // Outputs are read 1 ps after the falling edge that updates them.
+  task automatic tick(int count = 1);
+    repeat (count) @(negedge refclk);
+    #1;
+  endtask
+
+  task automatic preset(int value);
+    preset_load = 1'b1;
+    preset_code = 9'(value);
+    tick();
+    preset_load = 1'b0;
+  endtask
+
+  function automatic int step_of(int gear_value);
+    case (gear_value)
+      0: step_of = 128;
+      1: step_of = 16;
+      2: step_of = 1;
+      default: step_of = 0;
+    endcase
+  endfunction
+
+  function automatic logic [30:0] expected_therm(int value);
+    for (int k = 0; k < 31; k++) expected_therm[k] = (value >> 4) > k;
+  endfunction
+
+  // Icarus 13 reports some wide concatenations as unknown when no bit is, so each output is tested alone.
+  function automatic bit unknown_output();
+    unknown_output = $isunknown(code) || $isunknown(dac_code) || $isunknown(therm) || $isunknown(bin) || $isunknown(rail);
+  endfunction
+
+  function automatic int ones(logic [30:0] lines);
+    ones = 0;
+    for (int k = 0; k < 31; k++) ones += lines[k];
+  endfunction
+
+  // MONITORS
+  // Outputs are registered on the REF falling edge, so any other change is a glitch.
+  time last_fall = 0;
+  bit  after_reset = 1'b0;
+  int  glitches = 0, unknowns = 0;
+
+  always @(negedge refclk) last_fall = $time;
+
+  always @(code or dac_code or therm or bin or rail)
+    if (rst_n && $time != last_fall) glitches++;
+
+  always @(negedge refclk)
+    if (after_reset) begin
+      #1;
+      if (unknown_output()) unknowns++;
+    end
+
+  initial run();
+
+  task automatic run();
+    int whole_list[20], fraction_list[20];
+    int start, sum, rail_code, seed;
+    logic bb_out;
+
+    // RESET
+    // Every other input stays unknown through reset.
+    begin_test("reset values without a clock edge");
+    #(PERIOD / 8) rst_n = 1'b0;
+    #1;
+    expect_true(!unknown_output(), "unknown output in reset");
+    expect_true(code == 16'(256 << 7) && dac_code == 9'd256, "reset code is not 256");
+    expect_true(therm == expected_therm(256) && bin == 4'd0, "reset decoder outputs");
+    expect_true(rail == 1'b0, "rail flag set in reset");
+
+    tick(2);
+    expect_true(!unknown_output(), "unknown output after clock edges in reset");
+    end_test();
+
+    @(posedge refclk);
+    bb = 1'b0;
+    gear = GEAR_HOLD;
+    preset_load = 1'b0;
+    preset_code = 9'd0;
+    #(PERIOD / 4) rst_n = 1'b1;
+    after_reset = 1'b1;
+
+    // STEPS BY EACH GEAR
+    start = 256 << 7;
+    for (int g = 0; g < 3; g++) begin
+      begin_test($sformatf("gear %0d steps up by %0d/128 LSB", g, step_of(g)));
+      preset(256);
+      gear = 2'(g);
+      bb = 1'b0;
+      for (int n = 1; n <= 20; n++) begin
+        tick();
+        expect_true(code == 16'(start + n * step_of(g)), $sformatf("code %0d after %0d up steps", code, n));
+      end
+      end_test();
+
+      begin_test($sformatf("gear %0d steps down by %0d/128 LSB", g, step_of(g)));
+      bb = 1'b1;
+      for (int n = 1; n <= 40; n++) begin
+        tick();
+        expect_true(code == 16'(start + (20 - n) * step_of(g)), $sformatf("code %0d after %0d down steps", code, n));
+      end
+      end_test();
+    end
+
+    // SATURATION
+    begin_test("saturation at 511 + 127/128");
+    preset(500);
+    gear = GEAR_COARSE;
+    bb = 1'b0;
+    tick(11);
+    expect_true(code == 16'hFF80, "coarse gear does not reach 511");
+    tick();
+    expect_true(code == 16'hFFFF, "coarse step past the top does not saturate");
+    tick(5);
+    expect_true(code == 16'hFFFF && dac_code == 9'd511, "code leaves the top rail");
+    expect_true(therm == '1 && bin == 4'hF, "decoder outputs at the top rail");
+    gear = GEAR_FINE;
+    tick(3);
+    expect_true(code == 16'hFFFF, "fine step wraps at the top");
+    gear = GEAR_MEDIUM;
+    bb = 1'b1;
+    tick();
+    expect_true(code == 16'hFFEF, "first step down from the top rail");
+    end_test();
+
+    begin_test("saturation at 0");
+    preset(2);
+    gear = GEAR_MEDIUM;
+    bb = 1'b0;
+    tick();
+    expect_true(code == 16'd272, "medium step up from 2");
+    gear = GEAR_COARSE;
+    bb = 1'b1;
+    tick(3);
+    expect_true(code == 16'd0, "coarse step below zero does not saturate");
+    tick(4);
+    expect_true(code == 16'd0 && dac_code == 9'd0 && therm == '0 && bin == 4'd0, "outputs leave the bottom rail");
+    gear = GEAR_FINE;
+    tick(3);
+    expect_true(code == 16'd0, "fine step wraps at the bottom");
+    end_test();
+
+    // HOLD GEAR
+    begin_test("gear 3 holds the code");
+    preset(300);
+    gear = GEAR_HOLD;
+    bb = 1'b0;
+    tick(5);
+    expect_true(code == 16'(300 << 7), "code moved up in hold");
+    bb = 1'b1;
+    tick(5);
+    expect_true(code == 16'(300 << 7), "code moved down in hold");
+    end_test();
+
+    // PRESET
+    begin_test("preset loads the code and clears the fraction");
+    preset(100);
+    gear = GEAR_FINE;
+    bb = 1'b0;
+    tick(77);
+    expect_true(code == 16'((100 << 7) + 77), "fine steps before the preset");
+    gear = GEAR_COARSE;
+    bb = 1'b1;
+    preset(417);
+    expect_true(code == 16'(417 << 7), "preset does not override BB and gear");
+    expect_true(dac_code == 9'd417 && bin == 4'(417) && therm == expected_therm(417), "DAC outputs after preset");
+    end_test();
+
+    // BB TIMING
+    // BB is high only while REF is high and low while REF is low, so it must be read on the falling edge.
+    begin_test("BB read on the REF falling edge");
+    preset(200);
+    gear = GEAR_COARSE;
+    for (int n = 1; n <= 8; n++) begin
+      @(posedge refclk);
+      #(PERIOD / 8) bb = 1'b1;
+      @(negedge refclk);
+      #1 bb = 1'b0;
+      expect_true(code == 16'((200 - n) << 7), $sformatf("code %0d after %0d cycles of late BB", code >> 7, n));
+    end
+    end_test();
+
+    // SIGMA-DELTA
+    begin_test("sigma-delta mean over 128 cycles equals code plus fraction");
+    whole_list = '{256, 256, 256, 256, 0, 300, 510, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    fraction_list = '{0, 1, 64, 127, 37, 100, 127, 3, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    seed = 7;
+    for (int i = 8; i < 20; i++) begin
+      whole_list[i] = $urandom(seed) % 511;
+      fraction_list[i] = $urandom(seed) % 128;
+    end
+    for (int i = 0; i < 20; i++) begin
+      automatic int whole = whole_list[i], fraction = fraction_list[i];
+
+      sum = 0;
+      preset(whole);
+        gear = GEAR_FINE;
+        bb = 1'b0;
+        tick(fraction);
+        gear = GEAR_HOLD;
+        expect_true(code == 16'((whole << 7) + fraction), $sformatf("fraction setup %0d + %0d/128", whole, fraction));
+        for (int n = 0; n < 128; n++) begin
+          tick();
+          sum += dac_code;
+          expect_true(dac_code == 9'(whole) || dac_code == 9'(whole + 1), $sformatf("DAC code %0d outside %0d..%0d", dac_code, whole, whole + 1));
+          expect_true(bin == dac_code[3:0] && therm == expected_therm(dac_code), "decoder does not follow the dithered code");
+        end
+        // The mean must lie within 1/128 LSB of code + fraction/128.
+        expect_true(sum >= 128 * whole + fraction - 1 && sum <= 128 * whole + fraction + 1,
+                    $sformatf("mean %0d/128 for %0d + %0d/128", sum, whole, fraction));
+    end
+    end_test();
+
+    begin_test("dither carry saturates at 511");
+    preset(511);
+    gear = GEAR_FINE;
+    bb = 1'b0;
+    tick(90);
+    gear = GEAR_HOLD;
+    for (int n = 0; n < 128; n++) begin
+      tick();
+      expect_true(dac_code == 9'd511 && therm == '1 && bin == 4'hF, "DAC code passes 511");
+    end
+    end_test();
+
+    // DECODER, EVERY CODE
+    begin_test("thermometer and binary outputs for all 512 codes");
+    gear = GEAR_HOLD;
+    for (int value = 0; value < 512; value++) begin
+      preset(value);
+      expect_true(code == 16'(value << 7) && dac_code == 9'(value), $sformatf("code %0d not loaded", value));
+      expect_true(therm == expected_therm(value), $sformatf("THERM %b for code %0d", therm, value));
+      expect_true(bin == 4'(value), $sformatf("BIN %b for code %0d", bin, value));
+      expect_true(16 * ones(therm) + bin == value, $sformatf("DAC weight wrong for code %0d", value));
+    end
+    end_test();
+
+    // RAIL FLAG
+    for (int i = 0; i < 2; i++) begin
+      rail_code = i == 0 ? 0 : 511;
+      bb_out = i == 0 ? 1'b1 : 1'b0;
+
+      begin_test($sformatf("rail flag after 64 cycles at %0d", rail_code));
+      preset(256);
+      preset(rail_code);  // first cycle at the rail
+      gear = GEAR_FINE;
+      for (int n = 2; n <= 63; n++) begin
+        bb = n % 2 ? ~bb_out : bb_out;  // dither within the rail LSB
+        tick();
+        expect_true(!rail, $sformatf("rail flag after %0d cycles", n));
+      end
+      bb = bb_out;
+      tick();
+      expect_true(rail, "no rail flag after 64 cycles");
+      tick(50);
+      expect_true(rail, "rail flag dropped while at the rail");
+      gear = GEAR_COARSE;
+      bb = ~bb_out;
+      tick();
+      expect_true(!rail && code[15:7] == 9'(i == 0 ? 1 : 510), "rail flag held after leaving the rail");
+      end_test();
+    end
+
+    begin_test("no rail flag one LSB from the rail");
+    preset(1);
+    gear = GEAR_HOLD;
+    tick(200);
+    expect_true(!rail, "rail flag at code 1");
+    preset(510);
+    tick(200);
+    expect_true(!rail, "rail flag at code 510");
+    end_test();
+
+    // ASYNCHRONOUS RESET
+    begin_test("reset asserts without a clock edge");
+    preset(37);
+    @(posedge refclk);
+    #(PERIOD / 8);
+    after_reset = 1'b0;
+    rst_n = 1'b0;
+    #1;
+    expect_true(code == 16'(256 << 7) && dac_code == 9'd256 && therm == expected_therm(256) && bin == 4'd0 && !rail,
+                "outputs not reset before the next edge");
+    tick(3);
+    expect_true(code == 16'(256 << 7) && !unknown_output(), "outputs move in reset");
+    end_test();
+
+    begin_test("outputs change only on the REF falling edge");
+    expect_true(glitches == 0, $sformatf("%0d output changes away from a falling edge", glitches));
+    end_test();
+
+    begin_test("no unknown output after reset");
+    expect_true(unknowns == 0, $sformatf("%0d cycles with an unknown output", unknowns));
+    end_test();
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(failed != 0);
+  endtask
+
+endmodule
