@@ -1,8 +1,6 @@
 .subckt divider16 VDD VSS CKDIV DIV8 DIV
 
 * DIVIDE BY 2 CHAIN
-* Each stage clocks on the falling edge of the previous Q, so DIV8 and DIV follow the input
-* rising edges through one flop delay per stage.
 Xstage1 VDD VSS CKDIV q1 qb1 tspc_div2
 Xstage2 VDD VSS q1 q2 qb2 tspc_div2
 Xstage3 VDD VSS q2 DIV8 qb3 tspc_div2

@@ -1,57 +1,21 @@
 .subckt rivclk_analog VDD VSS REF EN PUMP_EN TRIM0 TRIM1
 + B0 B1 B2 B3 B4 B5 B6
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10
-+ THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20
-+ THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30
++ THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21
++ THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30
 + BIN0 BIN1 BIN2 BIN3
 + BB DIV DIV8 CK0 CK90 CK180 CK270
-
-* BIAS
-xbias VDD VSS EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
-* IBIAS3 is spare: a diode-connected PMOS keeps its sink in saturation
-Nspare IBIAS3 IBIAS3 VDD VDD pmos_lvt l=20n nfin=2 $ load for the spare bias sink
-
-* PROPORTIONAL PATH
-xpfd VDD VSS REF DIV UP UPB DN DNB pfd
-xpump VDD VSS PUMP_EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 VBIAS VFINE charge_pump
-
-* INTEGRAL PATH
-xsampler VDD VSS REF DIV BB bb_sampler
-xdac VDD VSS IBIAS1
+xtuning VDD VSS REF DIV EN PUMP_EN TRIM0 TRIM1
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10
-+ THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20
-+ THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30
-+ BIN0 BIN1 BIN2 BIN3 VREF dac9
-xregulator VDD VSS EN IBIAS2 VREF VREG regulator
-
-* OSCILLATOR
-xring VREG VSS VFINE B0 B1 B2 B3 B4 B5 B6 P0 P1 P2 P3 P4 P5 P6 P7 vco_ring
-xbuffer VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 CK0 CK90 CK180 CK270 CKDIV quad_buffer
-xdivider VDD VSS CKDIV DIV8 DIV divider16
++ THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21
++ THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30
++ BIN0 BIN1 BIN2 BIN3 BB VFINE VREG rivclk_tuning
+xclock VDD VSS VREG VFINE B0 B1 B2 B3 B4 B5 B6 DIV DIV8 CK0 CK90 CK180 CK270 rivclk_clock
 
 * WIRES BETWEEN BLOCKS
-* The ring nodes P0..P7 carry theirs inside vco_ring.
-Cw_vbias VBIAS VSS {1f*wires}
-Cw_ibias0 IBIAS0 VSS {1f*wires}
-Cw_ibias1 IBIAS1 VSS {1f*wires}
-Cw_ibias2 IBIAS2 VSS {1f*wires}
-Cw_ibias3 IBIAS3 VSS {1f*wires}
-Cw_up UP VSS {1f*wires}
-Cw_upb UPB VSS {1f*wires}
-Cw_dn DN VSS {1f*wires}
-Cw_dnb DNB VSS {1f*wires}
 Cw_vfine VFINE VSS {1f*wires}
-Cw_vref VREF VSS {1f*wires}
 Cw_vreg VREG VSS {1f*wires}
-Cw_ckdiv CKDIV VSS {1f*wires}
-Cw_div DIV VSS {1f*wires}
-Cw_div8 DIV8 VSS {1f*wires}
 Cw_ref REF VSS {1f*wires}
-Cw_bb BB VSS {1f*wires}
-Cw_ck0 CK0 VSS {1f*wires}
-Cw_ck90 CK90 VSS {1f*wires}
-Cw_ck180 CK180 VSS {1f*wires}
-Cw_ck270 CK270 VSS {1f*wires}
 Cw_en EN VSS {1f*wires}
 Cw_pump_en PUMP_EN VSS {1f*wires}
 Cw_trim0 TRIM0 VSS {1f*wires}
@@ -63,10 +27,6 @@ Cw_b3 B3 VSS {1f*wires}
 Cw_b4 B4 VSS {1f*wires}
 Cw_b5 B5 VSS {1f*wires}
 Cw_b6 B6 VSS {1f*wires}
-Cw_bin0 BIN0 VSS {1f*wires}
-Cw_bin1 BIN1 VSS {1f*wires}
-Cw_bin2 BIN2 VSS {1f*wires}
-Cw_bin3 BIN3 VSS {1f*wires}
 Cw_therm0 THERM0 VSS {1f*wires}
 Cw_therm1 THERM1 VSS {1f*wires}
 Cw_therm2 THERM2 VSS {1f*wires}
@@ -98,4 +58,15 @@ Cw_therm27 THERM27 VSS {1f*wires}
 Cw_therm28 THERM28 VSS {1f*wires}
 Cw_therm29 THERM29 VSS {1f*wires}
 Cw_therm30 THERM30 VSS {1f*wires}
+Cw_bin0 BIN0 VSS {1f*wires}
+Cw_bin1 BIN1 VSS {1f*wires}
+Cw_bin2 BIN2 VSS {1f*wires}
+Cw_bin3 BIN3 VSS {1f*wires}
+Cw_bb BB VSS {1f*wires}
+Cw_div DIV VSS {1f*wires}
+Cw_div8 DIV8 VSS {1f*wires}
+Cw_ck0 CK0 VSS {1f*wires}
+Cw_ck90 CK90 VSS {1f*wires}
+Cw_ck180 CK180 VSS {1f*wires}
+Cw_ck270 CK270 VSS {1f*wires}
 .ends rivclk_analog

@@ -1,31 +1,41 @@
 import argparse
+import re
+
 import numpy as np
 
 from benches import cosim, ring
-from benches.measure import crossings, lock_verdict, average_power, quadrature_spacing, phase_errors
-from benches.spice import Context, SimulationError, figures
+from benches.measure import (MeasureError, average_power, crossings, lock_verdict, phase_errors,
+                             quadrature_spacing)
+from benches.spice import NUMBER, Context, SimulationError, figures
 
 # OPERATING POINT
 REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
 RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 VREG_WINDOW = (0.505, 0.605)
 VBIAS_NOMINAL = 0.35
-CYCLES = 200
-STEP_CYCLE = 60          # reference cycle of the phase step
-STEP_SHARE = 0.1         # phase step, share of the reference period
-EDGE = 20e-12            # reference source edges
-MAX_STEP = 2e-12         # transient time step limit
+TRIM = (1, 0)              # TRIM0, TRIM1: nominal pump current
 
-PARENTS = ("analog/vco_ring.sp", "analog/divider16.sp", "analog/rivclk_analog.sp")
+# RUNS
+SETTLING_CYCLES = 200
+TRANSISTOR_CYCLES = 20
+PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
+EDGE = 20e-12              # reference source edges
+SETTLING_MAX_STEP = 20e-12
+TRANSISTOR_MAX_STEP = 2e-12
+PROBE_STOP = 14e-9         # long enough for three divided edges after the ring starts
+
+# TRANSISTOR RUN CRITERIA
+COUNT_TOLERANCE = 0.01     # output periods per divided period, against 16
+CORRECTION_SHARE = 0.5     # the phase error must shrink at least this much over the run
+
+PARENTS = ("analog/vco_ring.sp", "analog/divider16.sp", "analog/rivclk_tuning.sp", "analog/rivclk_clock.sp",
+           "analog/rivclk_analog.sp")
 THERMOMETER = [f"THERM{index}" for index in range(31)]
 BINARY = [f"BIN{index}" for index in range(4)]
 BAND = [f"B{index}" for index in range(7)]
-
-
-def band_lines(band):
-    """Line Bk switches capacitor k in when band <= k, so band 7 is the fastest."""
-    return [band <= index for index in range(7)]
+TUNING_PORTS = f"REF DIV EN PUMP_EN TRIM0 TRIM1 {' '.join(THERMOMETER)} {' '.join(BINARY)} BB VFINE VREG"
 
 
 def code_lines(code):
@@ -33,16 +43,36 @@ def code_lines(code):
     return [coarse > index for index in range(31)], [bool(fine >> bit & 1) for bit in range(4)]
 
 
+def static_lines(values, names):
+    return "\n".join(f"V{name.lower()} {name} 0 " + ("{vdd}" if value else "0") for name, value in zip(names, values))
+
+
 # PRESET
+def band_ends(context, band):
+    return tuple(ring.frequency(context, band, vreg, VBIAS_NOMINAL, f"preset_band{band}_{label}")[0] * 1e9
+                 for vreg, label in ((VREG_WINDOW[0], "low"), (VREG_WINDOW[1], "high")))
+
+
 def choose_band(context):
-    """The band whose VREG for the target sits nearest the middle of the window, and that VREG."""
+    """The band whose VREG for the target sits nearest the middle of the window, and that VREG.
+
+    The search walks from band 4 towards the target and then weighs the bands on either side.
+    """
+    ends, band = {}, 4
+    while 0 <= band <= 7 and band not in ends:
+        ends[band] = band_ends(context, band)
+        low, high = ends[band]
+        if low <= TARGET_HZ <= high:
+            for other in (band - 1, band + 1):
+                if 0 <= other <= 7 and other not in ends:
+                    ends[other] = band_ends(context, other)
+            break
+        band += 1 if high < TARGET_HZ else -1
     middle, found = sum(VREG_WINDOW) / 2, []
-    for band in range(8):
-        low = ring.frequency(context, band, VREG_WINDOW[0], VBIAS_NOMINAL, f"preset_band{band}_low")[0] * 1e9
-        high = ring.frequency(context, band, VREG_WINDOW[1], VBIAS_NOMINAL, f"preset_band{band}_high")[0] * 1e9
+    for band, (low, high) in ends.items():
         if low < TARGET_HZ < high:
-            found.append((band, VREG_WINDOW[0] + (TARGET_HZ - low) / (high - low) * (VREG_WINDOW[1] - VREG_WINDOW[0]),
-                          (high - low) / (VREG_WINDOW[1] - VREG_WINDOW[0])))
+            slope = (high - low) / (VREG_WINDOW[1] - VREG_WINDOW[0])
+            found.append((band, VREG_WINDOW[0] + (TARGET_HZ - low) / slope, slope))
     if not found:
         raise SimulationError(f"no band reaches {TARGET_HZ / 1e9:g} GHz inside the VREG window")
     band, vreg, slope = min(found, key=lambda one: abs(one[1] - middle))
@@ -51,142 +81,313 @@ def choose_band(context):
     return band, vreg + (TARGET_HZ - frequency) / slope
 
 
-def static_lines(values, names, high="{vdd}"):
-    return "\n".join(f"V{name.lower()} {name} 0 {high if value else 0}" for name, value in zip(names, values))
+def fit_oscillator(context, band, vreg):
+    """Frequency and supply current of the transistor ring near the preset, as straight lines in VREG and VFINE."""
+    points = [(vreg, VBIAS_NOMINAL), (vreg - 0.01, VBIAS_NOMINAL), (vreg + 0.01, VBIAS_NOMINAL),
+              (vreg, VBIAS_NOMINAL - 0.1), (vreg, VBIAS_NOMINAL + 0.1)]
+    runs = [ring.frequency(context, band, supply, fine, f"fit{index}") for index, (supply, fine) in enumerate(points)]
+    (f0, i0), (f_low, i_low), (f_high, i_high), (f_fine_low, _), (f_fine_high, _) = runs
+    return {"vreg": vreg, "vfine": VBIAS_NOMINAL, "hz": f0 * 1e9, "amperes": i0,
+            "kreg": (f_high - f_low) * 1e9 / 0.02, "kf": (f_fine_low - f_fine_high) * 1e9 / 0.2,
+            "siemens": (i_high - i_low) / 0.02}
 
 
-def vreg_at(context, code, load_ohm):
-    """VREG of bias, DAC and regulator at one DAC code, with the ring as a resistive load."""
+def slow_part(context, code, load_ohm, name):
+    """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load and the pump idle.
+
+    The ring's latched stages defeat a DC solution of the whole loop, so this operating point, taken
+    with the net names of rivclk_tuning, gives the loop runs their initial conditions.
+    """
     thermometer, binary = code_lines(code)
     body = f"""
 Vdd VDD 0 {{vdd}}
-xbias VDD 0 VDD VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
-Nload0 IBIAS0 IBIAS0 VDD VDD pmos_lvt l=20n nfin=2
-Nload3 IBIAS3 IBIAS3 VDD VDD pmos_lvt l=20n nfin=2
-xdac VDD 0 IBIAS1 {' '.join(THERMOMETER)} {' '.join(BINARY)} VREF dac9
-xregulator VDD 0 VDD IBIAS2 VREF VREG regulator
+Ven EN 0 {{vdd}}
+Vpump_en PUMP_EN 0 0
+Vtrim0 TRIM0 0 {'{vdd}' if TRIM[0] else 0}
+Vtrim1 TRIM1 0 {'{vdd}' if TRIM[1] else 0}
+Vref REF 0 0
+Vdiv DIV 0 0
+xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
 Rring VREG 0 {load_ohm:.6g}
 {static_lines(thermometer, THERMOMETER)}
 {static_lines(binary, BINARY)}
 .op
 """
-    run = context.simulate(f"preset_code{code}", body, commands=("let vreg_op = v(VREG)", "print vreg_op"))
-    return run["vreg_op"]
+    run = context.simulate(name, body, parents=PARENTS, commands=("print all",))
+    nodes = {}
+    for node, value in re.findall(rf"(?m)^\s*([a-z][\w.]*)\s*=\s*({NUMBER})\s*$", run.log.read_text(errors="replace")):
+        if node not in ("vdd", "ref", "div") and not node.startswith("v(") and "#" not in node:
+            nodes[node] = float(value)
+    for needed in ("vreg", "vfine", "xtuning.vref", "xtuning.vbias"):
+        if needed not in nodes:
+            raise SimulationError(f"{name}: no operating point for {needed}; see {run.log}")
+    return nodes
 
 
 def choose_code(context, vreg, load_ohm):
-    low, high = vreg_at(context, 0, load_ohm), vreg_at(context, 511, load_ohm)
+    """The DAC code for a VREG, and the operating point of the slow part there."""
+    low = slow_part(context, 0, load_ohm, "preset_code0")["vreg"]
+    high = slow_part(context, 511, load_ohm, "preset_code511")["vreg"]
     code = int(round((vreg - low) / (high - low) * 511))
     if not 0 <= code <= 511:
         raise SimulationError(f"VREG {vreg:.4f} V lies outside the DAC's reach {low:.4f}..{high:.4f} V")
-    return code, low, high
+    return code, slow_part(context, code, load_ohm, "preset_operating_point"), low, high
 
 
-# LOOP
-def reference_source(cycles, period, step_cycle, step, vdd):
-    points = []
-    for cycle in range(cycles + 2):
-        start = 1e-9 + cycle * period + (step if cycle >= step_cycle else 0.0)
-        points += [(start, 0.0), (start + EDGE, 1.0), (start + period / 2, 1.0), (start + period / 2 + EDGE, 0.0)]
-    return " ".join(f"{when:.6e} {vdd * level:g}" for when, level in [(0, 0.0)] + points)
+# DECK PARTS
+def schedule(first, second):
+    """Reference edges and pump enable around the first two divided edges of a run.
+
+    An extra reference edge between them resets whatever the detector latched at start-up, with the pump
+    still off. The pump then turns on, and the reference edges proper lead the divided edges from the
+    second one on by the start error, so the detector pairs each divided edge with the edge before it.
+    """
+    if second - first < PERIOD / 2:
+        raise SimulationError(f"divided edges at {first:.4g} and {second:.4g} s are too close to schedule the start")
+    extra = first + 0.25 * (second - first)
+    enable = first + 0.6 * (second - first)
+    return extra, enable, second - PHASE_ERROR * PERIOD
 
 
-def loop_deck(context, band, code, cycles):
-    period = 1 / REFERENCE_HZ
-    vvp = cosim.build(context.folder, code, band)
-    stop = 1e-9 + cycles * period
-    logic = cosim.instance(vvp, "REF", "BB", THERMOMETER, BINARY, BAND, context.vdd)
-    body = f"""
+def reference_source(extra, start, cycles, vdd):
+    edges = [extra] + [start + cycle * PERIOD for cycle in range(cycles + 1)]
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        width = PERIOD / 4 if rise == extra else PERIOD / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (rise + width - EDGE / 2, vdd),
+                   (rise + width + EDGE / 2, 0.0)]
+    return " ".join(f"{when:.6e} {level:g}" for when, level in points)
+
+
+def drivers(context, extra, start, enable, cycles):
+    """Reference through kit inverters, and the static control lines through a cell-like resistance."""
+    if extra is None:
+        source = "Vsource SOURCE 0 0"
+        pump = "Vpump_en PUMP_ENABLE 0 0"
+    else:
+        source = f"Vsource SOURCE 0 PWL({reference_source(extra, start, cycles, context.vdd)})"
+        pump = f"Vpump_en PUMP_ENABLE 0 PWL(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {context.vdd:g})"
+    return f"""
+* SUPPLIES
 Vdd VDD 0 {{vdd}}
 * Bench drivers and the controller's input loads run from their own supply, outside the power figure.
 Vdrive DRIVE 0 {{vdd}}
 
 * REFERENCE
-Vsource SOURCE 0 PWL({reference_source(cycles, period, STEP_CYCLE, STEP_SHARE * period, context.vdd)})
+{source}
 xsource1 0 DRIVE SOURCE SOURCEB INVx2_ASAP7_75t_R
 xsource2 0 DRIVE SOURCEB REF INVx2_ASAP7_75t_R
 
 * CONTROL LINES
+{pump}
+Rpump_en PUMP_ENABLE PUMP_EN 1k
 Ren EN DRIVE 1k
-Rpump_en PUMP_EN DRIVE 1k
-Rtrim0 TRIM0 DRIVE 1k
-Rtrim1 TRIM1 0 1k
+Rtrim0 TRIM0 {'DRIVE' if TRIM[0] else '0'} 1k
+Rtrim1 TRIM1 {'DRIVE' if TRIM[1] else '0'} 1k
+xcontroller 0 DRIVE BB BBB INVx1_ASAP7_75t_R
+"""
 
+
+def logic(context, band, code, with_band):
+    """The integral path's RTL in d_cosim; its outputs reach the analog inputs through a cell-like resistance."""
+    vvp = cosim.build(context.folder, code, band)
+    lines = cosim.instance(vvp, "REF", "BB", [f"L{name}" for name in THERMOMETER], [f"L{name}" for name in BINARY],
+                           [f"L{name}" for name in BAND], context.vdd)
+    lines += "\n" + "\n".join(f"Rout_{name.lower()} L{name} {name} 1k" for name in THERMOMETER + BINARY)
+    if with_band:
+        lines += "\n" + "\n".join(f"Rout_{name.lower()} L{name} {name} 1k" for name in BAND)
+    return lines
+
+
+def initial_conditions(start, prefix):
+    return "\n".join(f".ic v({prefix}{node})={value:.6g}" for node, value in start.items())
+
+
+def inside_analog(start):
+    """The slow part's operating point under the names it has inside rivclk_analog."""
+    return {("xanalog." + node if node.startswith("xtuning.") or node in ("vreg", "vfine") else node): value
+            for node, value in start.items()}
+
+
+# SETTLING RUN
+def timed(timing, cycles):
+    """Reference, pump enable and end of a run; with no timing, a probe run with the reference held low."""
+    if timing is None:
+        return None, None, None, PROBE_STOP
+    extra, enable, reference = schedule(*timing)
+    return extra, enable, reference, reference + (cycles + 0.5) * PERIOD
+
+
+def settling_deck(context, band, code, start, fit, cycles, timing):
+    """The loop with a behavioural oscillator and divider fitted to the ring bench at this corner.
+
+    Everything else is transistors: bias, detector, pump, sampler, DAC and regulator, with the RTL.
+    """
+    extra, enable, reference, stop = timed(timing, cycles)
+    wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
+                      ["REF", "DIV", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
+    body = f"""
+{drivers(context, extra, reference, enable, cycles)}
 * LOGIC
-{logic}
+{logic(context, band, code, False)}
+
+* TUNING
+xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
+{wires}
+
+* BEHAVIOURAL OSCILLATOR AND DIVIDER
+* Fitted at this corner: {fit['hz'] / 1e9:.5g} GHz at VREG {fit['vreg']:.4f} V and VFINE {fit['vfine']:.3f} V,
+* Kreg {fit['kreg'] / 1e9:.4g} GHz/V, Kf {fit['kf'] / 1e9:.4g} GHz/V (raising VFINE lowers the frequency).
+Bcontrol CONTROL 0 V = ({fit['hz']:.8g} + {fit['kreg']:.8g}*(v(VREG)-{fit['vreg']:.6f}) - {fit['kf']:.8g}*(v(VFINE)-{fit['vfine']:.6f}))/{RATIO * 1e9:g}
+aoscillator CONTROL DIVIDED oscillator
+* With uic and init_phase=0 d_osc never toggles; any other phase starts it with a rising edge at time 0.
+.model oscillator d_osc(cntl_array=[0.01 1] freq_array=[1e7 1e9] duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)
+adivider [DIVIDED] [DIVRAW] divider_bridge
+* The bridge's edges are slow on purpose, so that long steps stay clean at the divided edges.
+* The two kit inverters behind it restore a sharp edge.
+.model divider_bridge dac_bridge(out_low=0 out_high={context.vdd:g} out_undef={context.vdd / 2:g} t_rise=100p t_fall=100p)
+xdivider1 0 DRIVE DIVRAW DIVB INVx1_ASAP7_75t_R
+xdivider2 0 DRIVE DIVB DIV INVx1_ASAP7_75t_R
+* The ring's supply current, fitted as a conductance around the preset.
+Gring VREG 0 VREG 0 {fit['siemens']:.6g}
+Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
+
+* START
+{initial_conditions(start, '')}
+* The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
+* Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
+.option chgtol=1e-16
+.tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP:.3e} uic
+"""
+    return body, stop, reference
+
+
+def probed(context, deck, name, vectors):
+    """A probe run with the reference held low and the pump off finds the divided edges; the run proper
+    then starts its reference from them. Both runs are the same until the extra reference edge."""
+    body, stop, _ = deck(None)
+    probe = context.simulate(f"{name}_probe", body, PARENTS, ("v(DIV)",), stop)
+    divided = crossings(probe.data["time"], probe.data["v(div)"], context.vdd / 2)
+    if divided.size < 3:
+        raise SimulationError(f"probe run {name}: only {divided.size} divided edges by {stop:.3g} s; see {probe.log}")
+    # The first edge may be the divider's power-up, so the schedule hangs on the second and third.
+    body, stop, reference = deck((divided[1], divided[2]))
+    return context.simulate(name, body, PARENTS, vectors, stop), reference
+
+
+def settling_run(context, band, code, start, fit, cycles):
+    run, reference = probed(context, lambda timing: settling_deck(context, band, code, start, fit, cycles, timing),
+                            f"settling{cycles}", ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)"))
+    data, level = run.data, context.vdd / 2
+    references = crossings(data["time"], data["v(ref)"], level)
+    divided = crossings(data["time"], data["v(div)"], level)
+    first = references[references > reference - PERIOD / 4][0]
+    locked, details = lock_verdict(references[references >= first - PERIOD / 4], divided, PERIOD, start=first - PERIOD / 4)
+    errors, _ = phase_errors(references[references >= first - PERIOD / 4], divided, PERIOD)
+    np.savetxt(context.folder / "settling_phase_error.txt", np.column_stack([np.arange(errors.size), errors * 1e12]),
+               header="reference_cycle phase_error_ps (settling run: behavioural oscillator and divider)", fmt="%.6g")
+    return run, {"settling_locked": int(locked), "settling_start_error_ps": errors[0] * 1e12,
+                 "settling_offset_ps": details["offset_ps"], "settling_spread_ps": details["spread_ps"],
+                 "settling_slips": details["slips"], "settling_frequency_error_ppm": details["frequency_error_ppm"],
+                 "settling_cpu_seconds": run.seconds, "settling_timepoints": run.points}
+
+
+# TRANSISTOR RUN
+def transistor_deck(context, band, code, start, cycles, timing):
+    extra, enable, reference, stop = timed(timing, cycles)
+    ring_start = "\n".join(f".ic v(xanalog.xclock.p{phase})={start['vreg'] if phase < 4 else 0:.6g}" for phase in range(8))
+    body = f"""
+{drivers(context, extra, reference, enable, cycles)}
+* LOGIC
+{logic(context, band, code, True)}
 
 * ANALOG
 xanalog VDD 0 REF EN PUMP_EN TRIM0 TRIM1 {' '.join(BAND)} {' '.join(THERMOMETER)} {' '.join(BINARY)}
 + BB DIV DIV8 CK0 CK90 CK180 CK270 rivclk_analog
 
 * LOADS
-* The serializer's clock load, fixed at 20 fF a phase.
+* The serializer's clock load, 20 fF a phase, and the counters' input on DIV8.
 Cload0 CK0 0 20f
 Cload90 CK90 0 20f
 Cload180 CK180 0 20f
 Cload270 CK270 0 20f
 xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
-xcontroller 0 DRIVE BB BBB INVx1_ASAP7_75t_R
 
 * START
-* The ring starts from one node held low, so it needs no noise to leave its balanced point.
-.ic v(xanalog.p0)=0
-.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+* The slow part starts at its own operating point, and the ring with one stage in conflict so that a
+* single wave runs round it.
+{initial_conditions(inside_analog(start), '')}
+{ring_start}
+.tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e} uic
 """
-    return body, stop
+    return body, stop, reference
 
 
-def run_loop(context, band, code, cycles):
-    body, stop = loop_deck(context, band, code, cycles)
-    vectors = ("v(REF)", "v(DIV)", "i(Vdd)", "v(CK0)", "v(CK90)", "v(CK180)", "v(CK270)",
-               "v(xanalog.vfine)", "v(xanalog.vreg)", "v(BB)")
-    run = context.simulate(f"loop{cycles}", body, PARENTS, vectors, stop)
-    return run, stop
-
-
-def evaluate(context, run, stop, cycles):
-    period = 1 / REFERENCE_HZ
+def transistor_run(context, band, code, start, cycles):
+    """Whole loop on transistors from the start error."""
+    vectors = ("v(REF)", "v(DIV)", "i(Vdd)", "v(CK0)", "v(CK90)", "v(CK180)", "v(CK270)", "v(xanalog.vfine)", "v(BB)")
+    run, reference = probed(context, lambda timing: transistor_deck(context, band, code, start, cycles, timing),
+                            f"transistor{cycles}", vectors)
     data, level = run.data, context.vdd / 2
-    reference = crossings(data["time"], data["v(ref)"], level)
-    divided = crossings(data["time"], data["v(div)"], level)
-    step_time = 1e-9 + STEP_CYCLE * period + STEP_SHARE * period
-    locked, details = lock_verdict(reference, divided, period, start=step_time - period / 2)
-    window = (stop - 32 * period, stop)
-    power = average_power(data["time"], data["i(vdd)"], context.vdd, *window)
-    inside = data["time"] >= window[0]
-    edges = [crossings(data["time"][inside], data[f"v(ck{phase})"][inside], level) for phase in (0, 90, 180, 270)]
+    time = data["time"]
+    references = crossings(time, data["v(ref)"], level)
+    references = references[references >= reference - PERIOD / 4]
+    divided = crossings(time, data["v(div)"], level)
+    errors, slips = phase_errors(references, divided, PERIOD)
+    np.savetxt(context.folder / "transistor_phase_error.txt", np.column_stack([np.arange(errors.size), errors * 1e12]),
+               header="reference_cycle phase_error_ps (transistor run)", fmt="%.6g")
+
+    # Count: one divided edge per reference cycle, and 16 output periods per divided period.
+    window = (references[-8], time[-1])
+    inside = time >= window[0]
+    edges = [crossings(time[inside], data[f"v(ck{phase})"][inside], level) for phase in (0, 90, 180, 270)]
     output_period = float(np.median(np.diff(edges[0])))
+    divided_period = float(np.median(np.diff(divided[divided >= window[0] - PERIOD])))
+    ratio = divided_period / output_period
+    count_ok = slips == 0 and abs(ratio - RATIO) <= COUNT_TOLERANCE
+
+    # Correction: the pump first pulls VFINE the way that cuts the error, and the error shrinks.
+    first_cycles = (time >= references[0]) & (time <= references[0] + 2 * PERIOD)
+    vfine_move = float(np.mean(data["v(xanalog.vfine)"][first_cycles]) - start["vfine"])
+    right_way = vfine_move < 0 if errors[0] > 0 else vfine_move > 0
+    correction_ok = right_way and abs(errors[-1]) <= CORRECTION_SHARE * abs(errors[0])
+
     spacing = quadrature_spacing(edges, output_period)
-    errors, _ = phase_errors(reference, divided, period)
-    values = {"locked": int(locked), "power_mw": power * 1e3,
-              "quadrature_min_deg": spacing[0], "quadrature_max_deg": spacing[1],
-              "output_ghz": 1e-9 / output_period, "phase_offset_ps": details["offset_ps"],
-              "phase_spread_ps": details["spread_ps"], "slips": details["slips"],
-              "frequency_error_ppm": details["frequency_error_ppm"],
-              "vfine_v": float(np.mean(data["v(xanalog.vfine)"][inside])),
-              "vreg_v": float(np.mean(data["v(xanalog.vreg)"][inside]))}
-    np.savetxt(context.folder / "phase_error.txt", np.column_stack([np.arange(errors.size), errors * 1e12]),
-               header="cycle phase_error_ps", fmt="%.6g")
-    return values
+    power = average_power(time, data["i(vdd)"], context.vdd, *window)
+    return run, {
+        "transistor_count_ok": int(count_ok), "transistor_correction_ok": int(correction_ok),
+        "transistor_start_error_ps": errors[0] * 1e12, "transistor_end_error_ps": errors[-1] * 1e12,
+        "transistor_slips": slips, "transistor_ratio": ratio, "transistor_vfine_move_mv": vfine_move * 1e3,
+        "output_ghz": 1e-9 / output_period, "power_mw": power * 1e3,
+        "quadrature_min_deg": spacing[0], "quadrature_max_deg": spacing[1],
+        "transistor_cpu_seconds": run.seconds, "transistor_timepoints": run.points,
+        "cpu_ms_per_point": 1e3 * run.seconds / max(run.points, 1)}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES, help="reference cycles of the transistor run")
+    parser.add_argument("--transistor-only", action="store_true", help="skip the settling run (cost measurement)")
     arguments = parser.parse_args()
     context = Context.from_environment()
+
     band, vreg = choose_band(context)
-    frequency, current = ring.frequency(context, band, vreg, VBIAS_NOMINAL, "preset_ring")
-    code, low, high = choose_code(context, vreg, vreg / current)
-    values = {"preset_band": band, "preset_code": code, "preset_vreg_v": vreg, "preset_ring_ghz": frequency,
+    fit = fit_oscillator(context, band, vreg)
+    code, start, low, high = choose_code(context, vreg, vreg / fit["amperes"])
+    values = {"preset_band": band, "preset_code": code, "preset_vreg_v": vreg, "preset_ring_ghz": fit["hz"] / 1e9,
+              "kreg_ghz_per_v": fit["kreg"] / 1e9, "kf_ghz_per_v": fit["kf"] / 1e9,
               "dac_vreg_low_v": low, "dac_vreg_high_v": high}
-    run, stop = run_loop(context, band, code, arguments.cycles)
-    values |= {"cpu_seconds": run.seconds, "timepoints": run.points,
-               "cpu_ms_per_point": 1e3 * run.seconds / max(run.points, 1)}
-    if arguments.cycles >= 64:
-        values |= evaluate(context, run, stop, arguments.cycles)
+    if not arguments.transistor_only:
+        values |= settling_run(context, band, code, start, fit, SETTLING_CYCLES)[1]
+    values |= transistor_run(context, band, code, start, arguments.cycles)[1]
+    if not arguments.transistor_only:
+        values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
+                               and values["transistor_correction_ok"])
     figures(values)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        raise SystemExit(f"loop bench: {error}")

@@ -3,9 +3,11 @@ import numpy as np
 from benches.spice import Context, SimulationError, figures
 
 PERIOD = 4e-9
+SWEEP_PERIOD = 1e-9
 EDGE = 20e-12
 WARMUP = 2
 POWER_CYCLES = 8
+ANCHOR = 200e-12
 
 
 def crossings(time, signal, level, rising):
@@ -17,53 +19,71 @@ def crossings(time, signal, level, rising):
 
 
 def schedule(offsets):
-    """DIV edge offsets by REF cycle: warm-up, a toggling power section, then each offset after a far anchor."""
-    plan = [-50e-12] * WARMUP
-    plan += [(-50e-12 if cycle % 2 else 50e-12) for cycle in range(POWER_CYCLES)]
+    """(period, DIV edge offset) by REF cycle: warm-up and a toggling power section at 250 MHz, then each offset
+    after a far-late anchor (BB held at 0) and after a far-early one (BB held at 1), to show any memory of the
+    held state. The sweep runs at a shorter period, since only the edges matter there."""
+    plan = [(PERIOD, -50e-12)] * WARMUP
+    plan += [(PERIOD, -50e-12 if cycle % 2 else 50e-12) for cycle in range(POWER_CYCLES)]
     for offset in offsets:
-        plan += [200e-12 if offset < 0 else -200e-12, offset]
+        plan += [(SWEEP_PERIOD, ANCHOR), (SWEEP_PERIOD, offset), (SWEEP_PERIOD, -ANCHOR), (SWEEP_PERIOD, offset)]
     return plan
 
 
 def deck(plan, vdd):
-    """Bench body: REF and DIV from sources with real edges through kit inverters, the sampler loaded by a kit inverter."""
-    stop = (len(plan) + 0.5) * PERIOD
-    ref = ["0 {vdd}"]
-    div = ["0 {vdd}"]
-    for cycle, offset in enumerate(plan):
-        start = (cycle + 0.5) * PERIOD
-        ref += [f"{start:.6e} {{vdd}}", f"{start + EDGE:.6e} 0",
-                f"{start + PERIOD / 2:.6e} 0", f"{start + PERIOD / 2 + EDGE:.6e} {{vdd}}"]
+    """Bench body: REF and DIV from sources with real edges through a driver resistance, BB loaded by an inverter."""
+    ref = ["0 0"]
+    div = ["0 0"]
+    start = PERIOD / 2
+
+    # Times sit on a 10 fs grid, and DIV corners are kept 50 fs or more from REF corners: corners of the
+    # two sources that meet or nearly meet stall the time step.
+    for period, offset in plan:
+        offset = round(offset * 1e14) / 1e14
+        for corner in (-EDGE, 0, EDGE):
+            if abs(offset - corner) < 50e-15:
+                offset = corner + 50e-15
+        ref += [f"{start:.8e} 0", f"{start + EDGE:.8e} {{vdd}}",
+                f"{start + period / 2:.8e} {{vdd}}", f"{start + period / 2 + EDGE:.8e} 0"]
         rise = start + offset
-        div += [f"{rise:.6e} {{vdd}}", f"{rise + EDGE:.6e} 0",
-                f"{rise + PERIOD / 2:.6e} 0", f"{rise + PERIOD / 2 + EDGE:.6e} {{vdd}}"]
+        div += [f"{rise:.8e} 0", f"{rise + EDGE:.8e} {{vdd}}",
+                f"{rise + period / 2:.8e} {{vdd}}", f"{rise + period / 2 + EDGE:.8e} 0"]
+        start += period
+    stop = start
+    power_from = PERIOD / 2 + WARMUP * PERIOD
+    power_to = power_from + POWER_CYCLES * PERIOD
+
     body = f"""
 * SUPPLIES
 Vdd VDD 0 {{vdd}}
 Vdds VDDS 0 {{vdd}}
 
 * REF AND DIV DRIVERS
+* The series resistors stand for a gate's output resistance.
 Vref REFS 0 PWL({' '.join(ref)})
 Vdiv DIVS 0 PWL({' '.join(div)})
-Xdref 0 VDD REFS REF INVx2_ASAP7_75t_R
-Xddiv 0 VDD DIVS DIV INVx2_ASAP7_75t_R
+Rref REFS REF 2k
+Rdiv DIVS DIV 2k
 
 * SAMPLER AND LOAD
 Xdut VDDS 0 REF DIV BB bb_sampler
-Xload 0 VDD BB BBL INVx1_ASAP7_75t_R
+Nlp BBL BB VDD VDD pmos_rvt l=20n nfin=3 $ flop input of the controller
+Nln BBL BB 0 0 nmos_rvt l=20n nfin=3 $ flop input of the controller
 Cref REF 0 {{1f*wires}}
 Cdiv DIV 0 {{1f*wires}}
 Cbb BB 0 {{1f*wires}}
 
+* Steps above 2 ps stall trap integration where the input pair switches after a decision.
 .option method=trap
-.tran 1p {stop:.6e} 0 5p
-.meas tran supply_current avg i(Vdds) from={(WARMUP + 0.5) * PERIOD:.6e} to={(WARMUP + POWER_CYCLES + 0.5) * PERIOD:.6e}
+.tran 1p {stop:.8e} 0 2p
+.meas tran supply_current avg i(Vdds) from={power_from:.8e} to={power_to:.8e}
 """
     return body, stop
 
 
 def sweep(context, name, offsets):
-    """One run over the given offsets; returns port offsets, BB per cycle, REF-to-BB delays and the supply current."""
+    """One run over the given offsets; returns port offsets, BB per cycle, REF-to-BB delays and the supply current.
+    A delay is infinite where BB moved without settling before the REF fall, which is expected only in a
+    metastable cycle of the sweep."""
     plan = schedule(offsets)
     body, stop = deck(plan, context.vdd)
     run = context.simulate(name, body, vectors=("v(ref)", "v(div)", "v(bb)"), stop=stop)
@@ -80,9 +100,7 @@ def sweep(context, name, offsets):
     for cycle in range(1, len(plan)):
         if bb_at_fall[cycle] != bb_at_fall[cycle - 1]:
             after = bb_edges[(bb_edges > ref_rise[cycle]) & (bb_edges < ref_fall[cycle])]
-            if not len(after):
-                raise SimulationError(f"{name}: BB changed in cycle {cycle} without an edge before the REF fall")
-            delays.append(after[0] - ref_rise[cycle])
+            delays.append(after[0] - ref_rise[cycle] if len(after) else np.inf)
         else:
             delays.append(None)
     delays.insert(0, None)
@@ -90,9 +108,10 @@ def sweep(context, name, offsets):
     return port_offsets, bb_at_fall, delays, -run["supply_current"]
 
 
-def flip(port_offsets, decisions, first):
-    """Offset where BB flips from 1 (DIV early) to 0 (DIV late), over the swept cycles from index first on."""
-    swept = range(first + 1, len(decisions), 2)
+def flip(port_offsets, decisions, first, held):
+    """Offset where BB flips from 1 (DIV early) to 0 (DIV late), over the swept cycles from index first on
+    that follow an anchor holding BB at held."""
+    swept = range(first + (3 if held else 1), len(decisions), 4)
     pairs = sorted((port_offsets[index], decisions[index]) for index in swept)
     ones = [offset for offset, bit in pairs if bit]
     zeros = [offset for offset, bit in pairs if not bit]
@@ -106,22 +125,26 @@ def flip(port_offsets, decisions, first):
 def measure(context):
     first = WARMUP + POWER_CYCLES
 
-    coarse = np.arange(-20, 20.5, 2) * 1e-12
+    coarse = np.arange(-20, 20.5, 5) * 1e-12
     port_offsets, decisions, delays, current = sweep(context, "sampler_coarse", coarse)
-    centre, _ = flip(port_offsets, decisions, first)
+    centre = np.mean([flip(port_offsets, decisions, first, held)[0] for held in (False, True)])
 
     power_delays = [delay for delay in delays[WARMUP + 1:first] if delay is not None]
+    if not all(np.isfinite(power_delays)):
+        raise SimulationError("BB was not valid at the REF fall in a power cycle")
     if len(power_delays) < POWER_CYCLES - 2:
         raise SimulationError(f"BB toggled in only {len(power_delays)} of {POWER_CYCLES} power cycles")
 
     # Source offsets differ from port offsets by the driver skew, so centre the fine run on the measured skew.
-    skew = np.median(port_offsets[first + 1::2] - coarse)
-    fine = centre - skew + np.arange(-2, 2.05, 0.2) * 1e-12
-    port_offsets, decisions, fine_delays, _ = sweep(context, "sampler_fine", fine)
-    offset, resolution = flip(port_offsets, decisions, first)
+    skew = np.median(port_offsets[first + 1::2] - np.repeat(coarse, 2))
+    fine = centre - skew + np.arange(-2.4, 2.45, 0.4) * 1e-12
+    port_offsets, decisions, _, _ = sweep(context, "sampler_fine", fine)
+    after_low, resolution = flip(port_offsets, decisions, first, False)
+    after_high, _ = flip(port_offsets, decisions, first, True)
 
     return {
-        "sampler_offset_ps": offset * 1e12,
+        "sampler_offset_ps": max(after_low, after_high, key=abs) * 1e12,
+        "sampler_hysteresis_ps": (after_high - after_low) * 1e12,
         "sampler_offset_resolution_ps": resolution * 1e12,
         "bb_valid_ps": max(power_delays) * 1e12,
         "sampler_power_uw": current * context.vdd * 1e6,

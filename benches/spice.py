@@ -69,7 +69,8 @@ class Context:
         if vectors:
             lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                       f"wrdata {name}.dat " + " ".join(vectors)]
-        lines += [".endc", ".end", ""]
+        # Without quit, batch mode runs the analysis a second time after the control block.
+        lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def simulate(self, name, body, parents=(), vectors=(), stop=None, may_fail=(), commands=()):

@@ -1,0 +1,37 @@
+from benches import loop, ring
+from benches.spice import Context, figures
+
+
+def vreg_reach(context):
+    """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window."""
+    middle = sum(loop.VREG_WINDOW) / 2
+    _, current = ring.frequency(context, 4, middle, loop.VBIAS_NOMINAL, "reach_load")
+    return tuple(loop.slow_part(context, code, middle / current, f"reach_code{code}")["vreg"] for code in (0, 511))
+
+
+def band_table(context, low, high):
+    """Frequency in GHz of every band at the VREG of code 0 and of code 511."""
+    return {band: tuple(ring.frequency(context, band, vreg, loop.VBIAS_NOMINAL, f"range_b{band}_{label}")[0]
+                        for vreg, label in ((low, "code0"), (high, "code511")))
+            for band in ring.BANDS}
+
+
+def measure(context):
+    low, high = vreg_reach(context)
+    table = band_table(context, low, high)
+    values = {"vreg_code0_v": low, "vreg_code511_v": high}
+    for band, (slow, fast) in table.items():
+        values[f"band{band}_code0_ghz"] = slow
+        values[f"band{band}_code511_ghz"] = fast
+    values["fmin_ghz"] = min(slow for slow, _ in table.values())
+    values["fmax_ghz"] = max(fast for _, fast in table.values())
+    values["overlap_pct"] = ring.least_overlap(table)
+    return values
+
+
+def main():
+    figures(measure(Context.from_environment()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,101 @@
+import numpy as np
+
+from benches.spice import Context, SimulationError, figures
+
+EDGE = 20e-12
+WARMUP = 8
+CHECKED = 48
+POWER_FREQUENCY = 4e9
+TOLERANCE = 0.25
+
+
+def crossings(time, signal, level, rising):
+    """Times at which a sampled signal crosses a level in one direction, linearly interpolated."""
+    above = signal > level
+    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (level - signal[found]) / (signal[found + 1] - signal[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def divides(time, signal, level, start, period, ratio):
+    """True when every rising edge after start follows the last by ratio input periods, with at least two periods seen."""
+    edges = crossings(time, signal, level, True)
+    edges = edges[edges > start]
+    if edges.size < 3:
+        return False
+    intervals = np.diff(edges) / period
+    return bool(np.all(np.abs(intervals - ratio) < TOLERANCE))
+
+
+def deck(frequency):
+    """Bench body: CKDIV from a pulse through a kit inverter, DIV loaded by the PFD and sampler inputs."""
+    period = 1 / frequency
+    stop = (WARMUP + CHECKED) * period
+    body = f"""
+
+* SUPPLIES
+Vdd VDD 0 {{vdd}}
+Vdiv VDDD 0 {{vdd}}
+
+* CLOCK DRIVER
+Vclock CLOCKS 0 PULSE(0 {{vdd}} {period / 2:.6e} {EDGE:.6e} {EDGE:.6e} {period / 2 - EDGE:.6e} {period:.6e})
+Xdriver 0 VDD CLOCKS CKDIV INVx2_ASAP7_75t_R
+Cckdiv CKDIV 0 {{1f*wires}}
+
+* DIVIDER AND LOADS
+Xdut VDDD 0 CKDIV DIV8 DIV divider16
+Xcount 0 VDD DIV8 COUNTIN INVx1_ASAP7_75t_R
+Xpfd 0 VDD DIV PFDIN INVx1_ASAP7_75t_R
+Xsampler 0 VDD DIV SAMPLERIN INVx1_ASAP7_75t_R
+Cdiv8 DIV8 0 {{1f*wires}}
+Cdiv DIV 0 {{1f*wires}}
+Ccountin COUNTIN 0 {{1f*wires}}
+Cpfdin PFDIN 0 {{1f*wires}}
+Csamplerin SAMPLERIN 0 {{1f*wires}}
+
+.option method=trap acct
+.tran 0.5p {stop:.6e} 0 {min(2e-12, period / 60):.6e}
+.meas tran divider_current avg i(Vdiv) from={WARMUP * period:.6e} to={stop:.6e}
+"""
+    return body, stop
+
+
+def measure(context):
+    top = 6e9 if context.process == "ss" else 7e9
+    frequencies = [2e9, 4e9, top]
+    passed = {}
+    power = None
+    for frequency in frequencies:
+        body, stop = deck(frequency)
+        name = f"divider_{frequency / 1e9:g}ghz"
+        run = context.simulate(name, body, parents=("analog/divider16.sp",),
+                               vectors=("v(ckdiv)", "v(div8)", "v(div)"), stop=stop)
+        period = 1 / frequency
+        time = run.data["time"]
+        half = context.vdd / 2
+        start = WARMUP * period
+        inputs = crossings(time, run.data["v(ckdiv)"], half, True)
+        counted = inputs[inputs > start].size
+        if abs(counted - CHECKED) > 1:
+            raise SimulationError(f"{name}: {counted} input edges after warm-up, {CHECKED} expected")
+        passed[frequency] = (divides(time, run.data["v(div8)"], half, start, period, 8)
+                             and divides(time, run.data["v(div)"], half, start, period, 16))
+        print(f"{name}: {'divides right' if passed[frequency] else 'WRONG COUNT'}")
+        if frequency == POWER_FREQUENCY:
+            power = -run["divider_current"] * context.vdd
+    good = [frequency for frequency in frequencies if passed[frequency]]
+    if not good:
+        raise SimulationError("the divider divides right at no tested frequency")
+    inside = [frequency for frequency in frequencies if min(good) <= frequency <= max(good)]
+    if any(not passed[frequency] for frequency in inside):
+        raise SimulationError("the divider fails between two frequencies at which it works")
+    return {"divider_fmin_ok_ghz": min(good) / 1e9, "divider_fmax_ok_ghz": max(good) / 1e9,
+            "divider_power_uw": power * 1e6}
+
+
+def main():
+    figures(measure(Context.from_environment()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,270 @@
+import dataclasses
+import re
+
+import numpy as np
+
+from benches.spice import Context, SimulationError, figures
+
+RP_OHM = 3.75e3
+SWING = 0.15
+PERIOD = 4e-9
+EDGE = 20e-12
+OFFSET = 50e-12
+SETTLE_CYCLES = 8
+AVERAGE_CYCLES = 4
+RIPPLE_HZ = 100e6
+RIPPLE_PP = 10e-3
+RIPPLE_STOP = 60e-9
+RIPPLE_WINDOW = 20e-9
+TRIM_CODES = ("00", "01", "10", "11")
+
+
+def with_rscale(context, rscale):
+    """The same corner with another resistor spread, through a copy of the header."""
+    text = context.header.read_text()
+    changed, count = re.subn(r"(?i)\brscale\s*=\s*[-+.\deE]+", f"rscale={rscale}", text)
+    if count != 1:
+        raise SimulationError(f"{context.header}: rscale set {count} times, expected once")
+    header = context.folder / f"header_rscale_{rscale:g}.sp"
+    header.write_text(changed)
+    return dataclasses.replace(context, header=header)
+
+
+def static(name, node, level):
+    """A static control line from a source through a driver's resistance."""
+    return f"V{name} {node}_DRIVE 0 {level}\nR{name} {node}_DRIVE {node} 1k\nC{name} {node} 0 {{1f*wires}}"
+
+
+def bias_loads():
+    """IBIAS1..3 stand for the DAC, the regulator and the spare: diode PMOS loads."""
+    return "\n".join(f"Nload{k} IBIAS{k} IBIAS{k} VDD VDD pmos_lvt l=40n nfin=4 $ consumer diode\n"
+                     f"Cibias{k} IBIAS{k} 0 {{1f*wires}}" for k in (1, 2, 3))
+
+
+def dc_body(trim, direction):
+    """Pump switches driven statically, VFINE held by a source and swept. The pump's VBIAS port is tied to
+    the held VFINE so no current flows in Rp and the held source reads the pump current alone."""
+    on, off = "{vdd}", "0"
+    up, up_bar, down, down_bar = (on, off, off, on) if direction == "up" else (off, on, on, off)
+    return f"""
+* SUPPLY AND CONTROLS
+Vdd VDD 0 {{vdd}}
+{static("en", "EN", "{vdd}")}
+{static("trim0", "TRIM0", "{vdd}" if trim[1] == "1" else "0")}
+{static("trim1", "TRIM1", "{vdd}" if trim[0] == "1" else "0")}
+
+* STATIC SWITCH DRIVE
+Vup UP 0 {up}
+Vupb UPB 0 {up_bar}
+Vdn DN 0 {down}
+Vdnb DNB 0 {down_bar}
+
+* BIAS
+xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+Cvbias VBIAS 0 {{1f*wires}}
+Cibias0 IBIAS0 0 {{1f*wires}}
+{bias_loads()}
+
+* PUMP WITH VFINE HELD
+Vhold HOLD 0 0.35
+Vsense HOLD VFINE 0
+xpump VDD 0 EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 HOLD VFINE charge_pump
+Cvfine VFINE 0 {{1f*wires}}
+
+.dc Vhold 0.1 0.65 0.005
+"""
+
+
+def dc_current(context, trim, direction, name):
+    """Pump current into VFINE (positive when VFINE would rise) against VFINE, and VBIAS."""
+    run = context.simulate(name, dc_body(trim, direction), vectors=("v(vbias)", "i(vsense)"))
+    sweep = run.data.get("v-sweep", run.data.get("time"))
+    if sweep is None:
+        raise SimulationError(f"{name}: no sweep vector in the data file ({', '.join(run.data)})")
+    return sweep, -run.data["i(vsense)"], float(np.mean(run.data["v(vbias)"]))
+
+
+def current_at(sweep, current, volts):
+    if not sweep[0] <= volts <= sweep[-1]:
+        raise SimulationError(f"VFINE {volts:.3f} V lies outside the DC sweep")
+    return float(np.interp(volts, sweep, current))
+
+
+def clock(name, node, delay):
+    """A clock from a pulse source with 20 ps edges through a kit inverter; the source falls so the node rises at delay."""
+    width = PERIOD / 2 - EDGE
+    return (f"V{name} {node}_SOURCE 0 PULSE({{vdd}} 0 {delay:.6e} {EDGE:.6e} {EDGE:.6e} {width:.6e} {PERIOD:.6e})\n"
+            f"X{name} 0 VDD {node}_SOURCE {node} INVx2_ASAP7_75t_R\nC{name} {node} 0 {{1f*wires}}")
+
+
+def tran_body(offset, stop, vdd, enable=True, ripple=False):
+    """PFD, pump and bias with REF leading DIV by offset. Supplies of each block are sensed apart."""
+    supply = (f"SIN({{vdd}} {RIPPLE_PP / 2:.6e} {RIPPLE_HZ:.6e})" if ripple else "{vdd}")
+    first = 1e-9
+    return f"""
+
+* SUPPLY AND CONTROLS
+Vdd VDD 0 {supply}
+Vsense_pfd VDD VDD_PFD 0
+Vsense_pump VDD VDD_PUMP 0
+Vsense_bias VDD VDD_BIAS 0
+{static("en", "EN", "{vdd}" if enable else "0")}
+{static("trim0", "TRIM0", "{vdd}")}
+{static("trim1", "TRIM1", "0")}
+
+* CLOCKS
+{clock("ref", "REF", first)}
+{clock("div", "DIV", first + offset)}
+
+* BIAS
+xbias VDD_BIAS 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+Cvbias VBIAS 0 {{1f*wires}}
+Cibias0 IBIAS0 0 {{1f*wires}}
+{bias_loads()}
+
+* DETECTOR AND PUMP
+xpfd VDD_PFD 0 REF DIV UP UPB DN DNB pfd
+Cup UP 0 {{1f*wires}}
+Cupb UPB 0 {{1f*wires}}
+Cdn DN 0 {{1f*wires}}
+Cdnb DNB 0 {{1f*wires}}
+Vsense_rp VBIAS VBIAS_PUMP 0
+xpump VDD_PUMP 0 EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 VBIAS_PUMP VFINE charge_pump
+Cvfine VFINE 0 {{1f*wires}}
+
+* Start idle: both hold nodes high, so neither output begins high.
+.ic v(xpfd.up_hold)={vdd:.4f} v(xpfd.dn_hold)={vdd:.4f}
+.tran 0.5p {stop:.6e} 0 2p
+"""
+
+
+TRAN_VECTORS = ("v(vdd)", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(vfine)", "v(vbias)",
+                "i(vsense_pfd)", "i(vsense_pump)", "i(vsense_bias)", "i(vsense_rp)")
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (level - signal[found]) / (signal[found + 1] - signal[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def window(data, start, stop):
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    if keep.sum() < 100:
+        raise SimulationError(f"too few points between {start:.3g} and {stop:.3g} s")
+    return {name: values[keep] for name, values in data.items()}
+
+
+def average(time, values):
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+def pulse_width(data, node, level, start):
+    """Mean width of the pulses on a node after start."""
+    rises = crossings(data["time"], data[node], level, True)
+    falls = crossings(data["time"], data[node], level, False)
+    rises = rises[rises > start]
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(widths) < 2:
+        raise SimulationError(f"fewer than two pulses on {node} after {start:.3g} s")
+    return float(np.mean(widths))
+
+
+def tone(time, values, frequency, start, stop):
+    """Amplitude of one frequency over [start, stop), a whole number of its periods, with the mean removed."""
+    grid = np.linspace(start, stop, 8192, endpoint=False)
+    sampled = np.interp(grid, time, values)
+    sampled = sampled - sampled.mean()
+    return float(2 * abs(np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))))
+
+
+def phase_run(context, name, offset, enable=True):
+    stop = (SETTLE_CYCLES + AVERAGE_CYCLES) * PERIOD + 1e-9
+    run = context.simulate(name, tran_body(offset, stop, context.vdd, enable), vectors=TRAN_VECTORS, stop=stop)
+    tail = window(run.data, stop - AVERAGE_CYCLES * PERIOD, stop)
+    # In steady state Cr carries no average current, so the pump's average flows out through Rp.
+    pump = -average(tail["time"], tail["i(vsense_rp)"])
+    shift = average(tail["time"], tail["v(vfine)"] - tail["v(vbias)"])
+    return pump, shift
+
+
+def measure(context):
+    values = {}
+    half = context.vdd / 2
+
+    # DC CURRENTS AT TRIM 01
+    sweep, up, vbias = dc_current(context, "01", "up", "pump_dc_up")
+    sweep_down, down, _ = dc_current(context, "01", "down", "pump_dc_down")
+    values["vbias_v"] = vbias
+    worst = 0.0
+    for label, volts in (("low", vbias - SWING), ("mid", vbias), ("high", vbias + SWING)):
+        sink = -current_at(sweep, up, volts)
+        source = current_at(sweep_down, down, volts)
+        if sink <= 0 or source <= 0:
+            raise SimulationError(f"pump current of the wrong sign at VFINE {volts:.3f} V: up {sink:.3g}, down {source:.3g}")
+        values[f"icp_up_{label}_ua"] = sink * 1e6
+        values[f"icp_dn_{label}_ua"] = source * 1e6
+        worst = max(worst, abs(sink - source) / ((sink + source) / 2) * 100)
+    values["pump_mismatch_pct"] = worst
+    icp = (values["icp_up_mid_ua"] + values["icp_dn_mid_ua"]) / 2 * 1e-6
+    values["icp_rp_v"] = icp * RP_OHM * context.params["rscale"]
+
+    # TRIM STEPS
+    for code in TRIM_CODES:
+        if code == "01":
+            values[f"icp_trim{code}_ua"] = icp * 1e6
+            continue
+        sweep_code, up_code, vbias_code = dc_current(context, code, "up", f"pump_dc_trim{code}")
+        values[f"icp_trim{code}_ua"] = -current_at(sweep_code, up_code, vbias_code) * 1e6
+
+    # ICP*RP OVER RSCALE
+    for rscale in (0.8, 1.2):
+        scaled = with_rscale(context, rscale)
+        sweep_r, up_r, vbias_r = dc_current(scaled, "01", "up", f"pump_dc_rscale_{rscale:g}")
+        label = f"{round(rscale * 10):02d}"
+        values[f"icp_rp_rscale{label}_v"] = -current_at(sweep_r, up_r, vbias_r) * RP_OHM * rscale
+
+    # ZERO PHASE ERROR WITH SUPPLY RIPPLE
+    run = context.simulate("pump_ripple", tran_body(0.0, RIPPLE_STOP, context.vdd, ripple=True), vectors=TRAN_VECTORS,
+                           stop=RIPPLE_STOP)
+    tail = window(run.data, RIPPLE_STOP - RIPPLE_WINDOW, RIPPLE_STOP)
+    values["reset_pulse_up_ps"] = pulse_width(tail, "v(up)", half, tail["time"][0]) * 1e12
+    values["reset_pulse_dn_ps"] = pulse_width(tail, "v(dn)", half, tail["time"][0]) * 1e12
+    values["reset_pulse_ps"] = max(values["reset_pulse_up_ps"], values["reset_pulse_dn_ps"])
+    start = RIPPLE_STOP - RIPPLE_WINDOW
+    supply = tone(run.data["time"], run.data["v(vdd)"], RIPPLE_HZ, start, RIPPLE_STOP)
+    values["vdd_ripple_mv"] = supply * 2e3
+    values["vbias_psr_db"] = 20 * np.log10(tone(run.data["time"], run.data["v(vfine)"], RIPPLE_HZ, start, RIPPLE_STOP) / supply)
+    values["vbias_only_psr_db"] = 20 * np.log10(tone(run.data["time"], run.data["v(vbias)"], RIPPLE_HZ, start, RIPPLE_STOP) / supply)
+    # Net pump current at zero phase error, as the phase offset that would cancel it.
+    net = -average(tail["time"], tail["i(vsense_rp)"])
+    values["static_offset_ps"] = net / icp * PERIOD * 1e12
+    volts = tail["v(vdd)"]
+    values["pfd_power_uw"] = average(tail["time"], volts * tail["i(vsense_pfd)"]) * 1e6
+    values["pump_power_uw"] = (values["pfd_power_uw"]
+                               + average(tail["time"], volts * tail["i(vsense_pump)"]) * 1e6)
+    values["bias_power_uw"] = average(tail["time"], volts * tail["i(vsense_bias)"]) * 1e6
+
+    # DETECTOR GAIN AND SIGN
+    lead, lead_shift = phase_run(context, "pump_ref_leads", OFFSET)
+    lag, lag_shift = phase_run(context, "pump_div_leads", -OFFSET)
+    values["pump_avg_ref_lead_ua"] = lead * 1e6
+    values["pump_avg_div_lead_ua"] = lag * 1e6
+    values["vfine_shift_ref_lead_mv"] = lead_shift * 1e3
+    values["vfine_shift_div_lead_mv"] = lag_shift * 1e3
+    values["pfd_gain_ua_per_ps"] = (lag - lead) / (2 * OFFSET * 1e12) * 1e6
+    values["pfd_sign_ok"] = float(lead < 0 < lag and lead_shift < 0 < lag_shift)
+
+    # PUMP DISABLED WITH UP ACTIVE
+    _, off_shift = phase_run(context, "pump_disabled", 10 * OFFSET, enable=False)
+    values["disabled_vfine_shift_mv"] = off_shift * 1e3
+    return values
+
+
+def main():
+    figures(measure(Context.from_environment()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,173 @@
+import numpy as np
+
+from benches.spice import Context, SimulationError, figures
+
+PARENTS = ("analog/vco_ring.sp",)
+BANDS = range(8)
+VREG_LOW, VREG_MID, VREG_HIGH = 0.505, 0.555, 0.605
+VFINE_NOMINAL = 0.35
+TARGET_GHZ = 4.0
+
+# Transient settings. The floating plates of the idle band capacitors charge for about 1.5 ns
+# after the start and pull the period by up to 4%, so we count only the edges after 2 ns and
+# keep four periods down to 1.1 GHz.
+STOP = 6e-9
+MAX_STEP = 2e-12
+SETTLE = 2e-9
+LEAST_PERIODS = 4
+SETTLED_SPREAD = 0.01
+
+
+def deck_body(context, band, vreg, vfine, stop=STOP):
+    """Ring with its quadrature buffer and the serializer and divider loads."""
+    lines = ["* SUPPLIES",
+             "Vdd VDD 0 {vdd}",
+             f"Vreg VREGS 0 {vreg}",
+             "Rreg VREGS VREG 5 $ regulator output impedance",
+             "Cwreg VREG 0 {1f*wires}",
+             f"Vfine VFINES 0 {vfine}",
+             "Rfine VFINES VFINE {3750*rscale} $ pump resistor Rp",
+             "Cfine VFINE 0 {1.06p*cscale} $ ripple capacitor Cr",
+             "* BAND LINES"]
+    for line in range(7):
+        level = "{vdd}" if band <= line else "0"
+        lines += [f"Vb{line} B{line} 0 {level}", f"Cwb{line} B{line} 0 {{1f*wires}}"]
+    phases = " ".join(f"P{k}" for k in range(8))
+    lines += ["* RING AND BUFFERS",
+              f"Xring VREG 0 VFINE B0 B1 B2 B3 B4 B5 B6 {phases} vco_ring",
+              f"Xbuffer VDD 0 {phases} CK0 CK90 CK180 CK270 CKDIV quad_buffer",
+              "* LOADS"]
+    for clock in ("CK0", "CK90", "CK180", "CK270"):
+        lines += [f"C{clock} {clock} 0 20f $ serializer", f"Cw{clock} {clock} 0 {{1f*wires}}"]
+    lines += ["CwCKDIV CKDIV 0 {1f*wires}",
+              "* The kit's cell netlist uses M instances, which the OSDI models refuse, so the two",
+              "* INVx1_ASAP7_75t_R inputs of the divider are written out as their devices.",
+              "Nd0n DIVA CKDIV 0 0 nmos_rvt l=20n nfin=3",
+              "Nd0p DIVA CKDIV VDD VDD pmos_rvt l=20n nfin=3",
+              "Nd1n DIVB CKDIV 0 0 nmos_rvt l=20n nfin=3",
+              "Nd1p DIVB CKDIV VDD VDD pmos_rvt l=20n nfin=3"]
+
+    # The latched stages defeat the DC solution, so the run starts from initial conditions with
+    # one stage in conflict, and a single wave runs round the ring. VFINE and VREG start at their
+    # values because Rp and Cr take 4 ns to settle.
+    start = " ".join(f"v(P{k})={vreg if k < 4 else 0}" for k in range(8))
+    lines += ["* START", f".ic v(VREG)={vreg} v(VFINE)={vfine} {start}",
+              ".option method=trap",
+              f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.4g} uic"]
+    return "\n".join(lines)
+
+
+def crossings(time, wave, level):
+    """Rising crossing times of wave through level, interpolated."""
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def settled_period(time, wave, level):
+    """Mean period after start-up, and its first and last rising crossing."""
+    edges = crossings(time, wave, level)
+    edges = edges[edges >= SETTLE]
+    if len(edges) < LEAST_PERIODS + 1:
+        raise SimulationError(f"only {max(len(edges) - 1, 0)} periods after start-up; the ring is too slow or stopped")
+    periods = np.diff(edges)
+    spread = (periods.max() - periods.min()) / periods.mean()
+    if spread > SETTLED_SPREAD:
+        raise SimulationError(f"period not settled: spread {spread:.2%} over {len(periods)} periods")
+    return periods.mean(), edges[0], edges[-1]
+
+
+def frequency(context, band, vreg, vfine, name, stop=STOP):
+    """Oscillation frequency in GHz and mean VREG supply current in A."""
+    run = context.simulate(name, deck_body(context, band, vreg, vfine, stop), parents=PARENTS,
+                           vectors=("v(p0)", "i(vreg)"), stop=stop)
+    time, wave = run.data["time"], run.data["v(p0)"]
+    period, first, last = settled_period(time, wave, vreg / 2)
+    window = (time >= first) & (time <= last)
+    current = -np.trapezoid(run.data["i(vreg)"][window], time[window]) / (last - first)
+    return 1e-9 / period, current
+
+
+def band_table(context):
+    """Frequency in GHz of every band at both ends of the VREG window, VFINE nominal."""
+    table = {}
+    for band in BANDS:
+        table[band] = tuple(frequency(context, band, vreg, VFINE_NOMINAL, f"ring_b{band}_{label}")[0]
+                            for vreg, label in ((VREG_LOW, "low"), (VREG_HIGH, "high")))
+    return table
+
+
+def least_overlap(table):
+    """Least overlap of adjacent bands, as a share in percent of the wider band."""
+    shares = []
+    for band in list(BANDS)[:-1]:
+        slow, fast = table[band], table[band + 1]
+        width = max(slow[1] - slow[0], fast[1] - fast[0])
+        shares.append(100 * (slow[1] - fast[0]) / width)
+    return min(shares)
+
+
+def operating_point(context, table):
+    """The band that reaches the target nearest mid-window, and the VREG that gives it."""
+    def vreg_for(band):
+        low, high = table[band]
+        return VREG_LOW + (TARGET_GHZ - low) / (high - low) * (VREG_HIGH - VREG_LOW)
+
+    band = min(BANDS, key=lambda band: abs(vreg_for(band) - VREG_MID))
+    vreg = vreg_for(band)
+
+    # Secant steps from the linear guess.
+    points = [(VREG_LOW, table[band][0]), (VREG_HIGH, table[band][1])]
+    for step in range(3):
+        ghz, _ = frequency(context, band, vreg, VFINE_NOMINAL, f"ring_target{step}")
+        if abs(ghz - TARGET_GHZ) < 0.002 * TARGET_GHZ:
+            break
+        points.append((vreg, ghz))
+        (v1, f1), (v2, f2) = sorted(points[-2:])
+        vreg = v1 + (TARGET_GHZ - f1) / (f2 - f1) * (v2 - v1)
+    return band, vreg
+
+
+def measure(context):
+    table = band_table(context)
+    values = {}
+    for band in BANDS:
+        values[f"band{band}_low_ghz"] = table[band][0]
+        values[f"band{band}_high_ghz"] = table[band][1]
+    values["fmin_ghz"] = min(low for low, _ in table.values())
+    values["fmax_ghz"] = max(high for _, high in table.values())
+    values["overlap_pct"] = least_overlap(table)
+
+    band, vreg = operating_point(context, table)
+    ghz, current = frequency(context, band, vreg, VFINE_NOMINAL, "ring_point")
+    fine = [frequency(context, band, vreg, vfine, f"ring_fine{index}")[0]
+            for index, vfine in enumerate((VFINE_NOMINAL - 0.05, VFINE_NOMINAL + 0.05))]
+    supply = [frequency(context, band, value, VFINE_NOMINAL, f"ring_reg{index}")[0]
+              for index, value in enumerate((vreg - 0.01, vreg + 0.01))]
+    values["point_band"] = band
+    values["point_vreg_v"] = vreg
+    values["point_ghz"] = ghz
+
+    # Kf is quoted positive when raising VFINE lowers the frequency.
+    values["kf_ghz_per_v"] = (fine[0] - fine[1]) / 0.1
+    values["kreg_ghz_per_v"] = (supply[1] - supply[0]) / 0.02
+    values["ring_power_mw"] = 1e3 * vreg * current
+    return values
+
+
+def cost(context, band, name="ring_cost"):
+    """CPU seconds per transient time point of one ring run at mid-window, and the point count."""
+    run = context.simulate(name, deck_body(context, band, VREG_MID, VFINE_NOMINAL), parents=PARENTS,
+                           vectors=("v(p0)",), stop=STOP)
+    if not run.points or run.seconds != run.seconds:
+        raise SimulationError(f"ngspice run {name} printed no analysis time or time points; see {run.log}")
+    return run.seconds / run.points, run.points
+
+
+def main():
+    figures(measure(Context.from_environment()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,26 @@
+# Loop runs stopped by "timestep too small"
+
+The settling run (behavioural oscillator and divider, transistors elsewhere) stopped with "timestep too small" at the first reference edges whenever the step was allowed to grow past 3 ps. The stop came at a reference rising or falling edge, where the bang-bang sampler's StrongARM stage regenerates.
+
+| max step | charge tolerance | result (typical corner, first 60 ns) |
+|---|---|---|
+| 10 ps | default (10 fC) | stopped at the first reference edge |
+| 5 ps | default | stopped at the first reference edge |
+| 3 ps | default | ran, about 340 points a nanosecond |
+| 10 ps | 1 fC | stopped at 8.1 ns |
+| 50 ps | 0.1 fC | stopped at 8.1 ns |
+| 20 ps | 0.1 fC | ran, 107 points a nanosecond |
+
+Other options did not help at a 10 ps step: gear integration, itl4 of 100 or 200, trtol of 1, a tighter reltol or abstol, rshunt.
+
+## Cause
+
+The latch nodes carry well under 1 fC, so with the default charge tolerance the truncation-error control does not see them. The step then grows across the regeneration, and Newton fails at every step size that follows.
+
+## Fix
+
+The settling run sets `.option chgtol=1e-16` with a 20 ps step limit. The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
+
+## Also met
+
+d_osc never toggles when a transient starts with `uic` and `init_phase=0`. Any other phase starts it with a rising edge at time 0, which the probe run finds like any other divided edge.
