@@ -1,5 +1,6 @@
 import numpy as np
 
+from benches.measure import crossings, following_delays
 from benches.spice import Context, SimulationError, figures
 
 VREG = 0.555
@@ -8,14 +9,6 @@ EDGE = 20e-12
 WARMUP = 3
 CYCLES = 4
 OUTPUTS = ("ck0", "ck90", "ck180", "ck270")
-
-
-def crossings(time, signal, level, rising):
-    """Times at which a sampled signal crosses a level in one direction, linearly interpolated."""
-    above = signal > level
-    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    share = (level - signal[found]) / (signal[found + 1] - signal[found])
-    return time[found] + share * (time[found + 1] - time[found])
 
 
 def buffer_block(instance, supply, inputs, outputs):
@@ -94,17 +87,17 @@ def edge_delays(time, inputs, outputs, input_level, output_level, start):
     delays = []
     for rising in (True, False):
         launched = crossings(time, inputs, input_level, rising)
-        arrived = crossings(time, outputs, output_level, rising)
-        launched = launched[(launched > start) & (launched < arrived[-1] if arrived.size else False)]
-        if launched.size == 0:
+        found = following_delays(launched[launched > start], crossings(time, outputs, output_level, rising))
+        if found.size == 0:
             raise SimulationError("no input edge is followed by an output edge")
-        following = arrived[np.searchsorted(arrived, launched)]
-        delays.append(float(np.mean(following - launched)))
+        delays.append(float(np.mean(found)))
     return delays
 
 
 def spacings(time, outputs, level, period, start):
     """Spacing in degrees from each quadrature output to the next, CK270 to CK0 included, on rising and falling edges."""
+    if len(outputs) != 4:
+        raise SimulationError(f"{len(outputs)} quadrature outputs, four expected")
     found = []
     for rising in (True, False):
         edges = [crossings(time, signal, level, rising) for signal in outputs]
@@ -123,6 +116,20 @@ def spacings(time, outputs, level, period, start):
     return np.array(found)
 
 
+def check_swing(name, time, wave, start, vdd):
+    """CK0 must reach below 10% and above 90% of VDD after start."""
+    swing = wave[time > start]
+    if swing.size == 0 or not np.all(np.isfinite(swing)):
+        raise SimulationError(f"{name}: no CK0 samples after warm-up, or one not finite")
+    if swing.min() > 0.1 * vdd or swing.max() < 0.9 * vdd:
+        raise SimulationError(f"{name}: CK0 swings only {swing.min():.3f} to {swing.max():.3f} V")
+
+
+def drawn(*currents):
+    """The largest current drawn from the supplies, from ngspice's source currents (negative when drawn)."""
+    return max(-current for current in currents)
+
+
 def measure(context):
     results = {}
     vectors = tuple(f"v(p{phase})" for phase in range(8)) + tuple(f"v({name})" for name in OUTPUTS + ("ckdiv",))
@@ -132,9 +139,7 @@ def measure(context):
         name = f"buffer_{frequency / 1e9:g}ghz"
         run = context.simulate(name, body, vectors=vectors, stop=stop)
         time, start = run.data["time"], WARMUP * period
-        swing = run.data["v(ck0)"][time > start]
-        if swing.min() > 0.1 * context.vdd or swing.max() < 0.9 * context.vdd:
-            raise SimulationError(f"{name}: CK0 swings only {swing.min():.3f} to {swing.max():.3f} V")
+        check_swing(name, time, run.data["v(ck0)"], start, context.vdd)
         if frequency == 4.5e9:
             delays = []
             for index, output in enumerate(OUTPUTS):
@@ -149,7 +154,7 @@ def measure(context):
 
     body, stop = static_deck()
     run = context.simulate("buffer_static", body, stop=stop)
-    results["static_current_ua"] = max(-run["high_current"], -run["low_current"]) * 1e6
+    results["static_current_ua"] = drawn(run["high_current"], run["low_current"]) * 1e6
     return results
 
 

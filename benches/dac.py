@@ -1,3 +1,5 @@
+import math
+
 from benches.spice import Context, SimulationError, figures
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
@@ -40,6 +42,16 @@ Cvref VREF 0 {{1f*wires}}
 """
 
 
+def transfer(vref):
+    """LSB in V from the end points, and the worst DNL in LSB of the major carries 15-16 and 255-256, from {code: VREF}."""
+    if not all(math.isfinite(vref[code]) for code in CODES):
+        raise SimulationError("a VREF is not finite")
+    lsb = (vref[511] - vref[0]) / 511
+    if lsb <= 0:
+        raise SimulationError(f"DAC transfer does not rise: {vref[0]:.4f} V at code 0, {vref[511]:.4f} V at 511")
+    return lsb, max(abs((vref[16] - vref[15]) / lsb - 1), abs((vref[256] - vref[255]) / lsb - 1))
+
+
 def measure(context):
     vref = {}
     power = {}
@@ -53,10 +65,7 @@ def measure(context):
         vref[code] = run["vref_op"]
         power[code] = run["dac_current"] * context.vdd
 
-    lsb = (vref[511] - vref[0]) / 511
-    if lsb <= 0:
-        raise SimulationError(f"DAC transfer does not rise: {vref[0]:.4f} V at code 0, {vref[511]:.4f} V at 511")
-    dnl = max(abs((vref[16] - vref[15]) / lsb - 1), abs((vref[256] - vref[255]) / lsb - 1))
+    lsb, dnl = transfer(vref)
     return {
         "vref_code0_v": vref[0],
         "vref_code256_v": vref[256],

@@ -1,5 +1,6 @@
 import numpy as np
 
+from benches.measure import crossings
 from benches.spice import Context, SimulationError, figures
 
 EDGE = 20e-12
@@ -9,22 +10,28 @@ POWER_FREQUENCY = 4e9
 TOLERANCE = 0.25
 
 
-def crossings(time, signal, level, rising):
-    """Times at which a sampled signal crosses a level in one direction, linearly interpolated."""
-    above = signal > level
-    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    share = (level - signal[found]) / (signal[found + 1] - signal[found])
-    return time[found] + share * (time[found + 1] - time[found])
-
-
 def divides(time, signal, level, start, period, ratio):
-    """True when every rising edge after start follows the last by ratio input periods, with at least two periods seen."""
-    edges = crossings(time, signal, level, True)
+    """True when every rising edge after start follows the last by ratio input periods, with at least two periods
+    seen, and no edge is missing between start and the first edge or between the last edge and the end."""
+    edges = crossings(time, signal, level)
     edges = edges[edges > start]
     if edges.size < 3:
         return False
     intervals = np.diff(edges) / period
-    return bool(np.all(np.abs(intervals - ratio) < TOLERANCE))
+    ends = np.array([edges[0] - start, time[-1] - edges[-1]]) / period
+    return bool(np.all(np.abs(intervals - ratio) < TOLERANCE) and np.all(ends < ratio + TOLERANCE))
+
+
+def working_range(passed):
+    """Lowest and highest tested frequency at which the divider divides right, from {frequency: passed}.
+    It must divide right at every tested frequency between them."""
+    good = [frequency for frequency in passed if passed[frequency]]
+    if not good:
+        raise SimulationError("the divider divides right at no tested frequency")
+    inside = [frequency for frequency in passed if min(good) <= frequency <= max(good)]
+    if any(not passed[frequency] for frequency in inside):
+        raise SimulationError("the divider fails between two frequencies at which it works")
+    return min(good), max(good)
 
 
 def deck(frequency):
@@ -74,7 +81,7 @@ def measure(context):
         time = run.data["time"]
         half = context.vdd / 2
         start = WARMUP * period
-        inputs = crossings(time, run.data["v(ckdiv)"], half, True)
+        inputs = crossings(time, run.data["v(ckdiv)"], half)
         counted = inputs[inputs > start].size
         if abs(counted - CHECKED) > 1:
             raise SimulationError(f"{name}: {counted} input edges after warm-up, {CHECKED} expected")
@@ -83,13 +90,8 @@ def measure(context):
         print(f"{name}: {'divides right' if passed[frequency] else 'WRONG COUNT'}")
         if frequency == POWER_FREQUENCY:
             power = -run["divider_current"] * context.vdd
-    good = [frequency for frequency in frequencies if passed[frequency]]
-    if not good:
-        raise SimulationError("the divider divides right at no tested frequency")
-    inside = [frequency for frequency in frequencies if min(good) <= frequency <= max(good)]
-    if any(not passed[frequency] for frequency in inside):
-        raise SimulationError("the divider fails between two frequencies at which it works")
-    return {"divider_fmin_ok_ghz": min(good) / 1e9, "divider_fmax_ok_ghz": max(good) / 1e9,
+    lowest, highest = working_range(passed)
+    return {"divider_fmin_ok_ghz": lowest / 1e9, "divider_fmax_ok_ghz": highest / 1e9,
             "divider_power_uw": power * 1e6}
 
 

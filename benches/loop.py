@@ -116,9 +116,9 @@ Rring VREG 0 {load_ohm:.6g}
     run = context.simulate(name, body, parents=PARENTS, commands=("print all",))
     nodes = {}
     for node, value in re.findall(rf"(?m)^\s*([a-z][\w.]*)\s*=\s*({NUMBER})\s*$", run.log.read_text(errors="replace")):
-        if node not in ("vdd", "ref", "div") and not node.startswith("v(") and "#" not in node:
+        if node not in ("ref", "div") and not node.startswith("v(") and "#" not in node:
             nodes[node] = float(value)
-    for needed in ("vreg", "vfine", "xtuning.vref", "xtuning.vbias"):
+    for needed in ("vdd", "vreg", "vfine", "xtuning.vref", "xtuning.vbias"):
         if needed not in nodes:
             raise SimulationError(f"{name}: no operating point for {needed}; see {run.log}")
     return nodes
@@ -200,13 +200,12 @@ def logic(context, band, code, with_band):
 
 
 def initial_conditions(start, prefix):
-    return "\n".join(f".ic v({prefix}{node})={value:.6g}" for node, value in start.items())
+    """VREF held at the preset code's value while the operating point is found.
 
-
-def inside_analog(start):
-    """The slow part's operating point under the names it has inside rivclk_analog."""
-    return {("xanalog." + node if node.startswith("xtuning.") or node in ("vreg", "vfine") else node): value
-            for node, value in start.items()}
+    The RTL in d_cosim gives code 0 at the operating point and the preset only after its first step, so
+    without this the run would start from code 0 and wait for the DAC filter and the regulator.
+    """
+    return f".ic v({prefix}xtuning.vref)={start['xtuning.vref']:.6g}"
 
 
 # SETTLING RUN
@@ -240,7 +239,6 @@ xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
 * Kreg {fit['kreg'] / 1e9:.4g} GHz/V, Kf {fit['kf'] / 1e9:.4g} GHz/V (raising VFINE lowers the frequency).
 Bcontrol CONTROL 0 V = ({fit['hz']:.8g} + {fit['kreg']:.8g}*(v(VREG)-{fit['vreg']:.6f}) - {fit['kf']:.8g}*(v(VFINE)-{fit['vfine']:.6f}))/{RATIO * 1e9:g}
 aoscillator CONTROL DIVIDED oscillator
-* With uic and init_phase=0 d_osc never toggles; any other phase starts it with a rising edge at time 0.
 .model oscillator d_osc(cntl_array=[0.01 1] freq_array=[1e7 1e9] duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)
 adivider [DIVIDED] [DIVRAW] divider_bridge
 * The bridge's edges are slow on purpose, so that long steps stay clean at the divided edges.
@@ -257,7 +255,7 @@ Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 * The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
 * Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
 .option chgtol=1e-16
-.tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP:.3e} uic
+.tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP:.3e}
 """
     return body, stop, reference
 
@@ -314,11 +312,11 @@ Cload270 CK270 0 20f
 xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 
 * START
-* The slow part starts at its own operating point, and the ring with one stage in conflict so that a
-* single wave runs round it.
-{initial_conditions(inside_analog(start), '')}
+* The ring's latched stages leave the operating point of the whole loop undecided, so the ring is held
+* there with one stage in conflict, and a single wave runs round it once it is let go.
+{initial_conditions(start, 'xanalog.')}
 {ring_start}
-.tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e} uic
+.tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e}
 """
     return body, stop, reference
 

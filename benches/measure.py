@@ -122,3 +122,57 @@ def quadrature_spacing(edges, period):
     if np.any(spacings > 180):
         raise MeasureError("a phase is missing or out of order")
     return float(spacings.min()), float(spacings.max())
+
+
+def _edges(name, values):
+    """Edge times, which may be none, in order."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasureError(f"{name} is not a list of times")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(values) < 0):
+        raise MeasureError(f"{name} run backwards")
+    return values
+
+
+def following_delays(launched, arrived):
+    """Delay from each launched edge to the first arrived edge after it; launched edges that nothing follows are left out."""
+    launched, arrived = _edges("launched edges", launched), _edges("arrived edges", arrived)
+    index = np.searchsorted(arrived, launched, side="right")
+    kept = index < arrived.size
+    return arrived[index[kept]] - launched[kept]
+
+
+def time_average(time, values, start=None, stop=None):
+    """Time-weighted mean of a sampled signal between start and stop, interpolated at both ends; the whole record by default."""
+    time, values = _checked("time", time), _checked("values", values)
+    if time.size != values.size:
+        raise MeasureError("time and values differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if start is None and stop is None:
+        grid, samples = time, values
+    else:
+        start = time[0] if start is None else start
+        stop = time[-1] if stop is None else stop
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {start:.4g}..{stop:.4g} lies outside the record {time[0]:.4g}..{time[-1]:.4g}")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        samples = np.interp(grid, time, values)
+    if grid[-1] <= grid[0]:
+        raise MeasureError("the record spans no time")
+    return float(np.trapezoid(samples, grid) / (grid[-1] - grid[0]))
+
+
+def value_at(axis, values, point):
+    """Linear interpolation of values at point, which must lie on the rising axis."""
+    axis, values = _checked("axis", axis), _checked("values", values)
+    if axis.size != values.size:
+        raise MeasureError("axis and values differ in length")
+    if np.any(np.diff(axis) <= 0):
+        raise MeasureError("the axis does not rise")
+    if not axis[0] <= point <= axis[-1]:
+        raise MeasureError(f"{point:.4g} lies outside {axis[0]:.4g}..{axis[-1]:.4g}")
+    return float(np.interp(point, axis, values))

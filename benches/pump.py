@@ -3,6 +3,7 @@ import re
 
 import numpy as np
 
+from benches.measure import crossings, following_delays, time_average, value_at
 from benches.spice import Context, SimulationError, figures
 
 RP_OHM = 3.75e3
@@ -84,12 +85,6 @@ def dc_current(context, trim, direction, name):
     return sweep, -run.data["i(vsense)"], float(np.mean(run.data["v(vbias)"]))
 
 
-def current_at(sweep, current, volts):
-    if not sweep[0] <= volts <= sweep[-1]:
-        raise SimulationError(f"VFINE {volts:.3f} V lies outside the DC sweep")
-    return float(np.interp(volts, sweep, current))
-
-
 def clock(name, node, delay):
     """A clock from a pulse source with 20 ps edges through a kit inverter; the source falls so the node rises at delay."""
     width = PERIOD / 2 - EDGE
@@ -142,30 +137,18 @@ TRAN_VECTORS = ("v(vdd)", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(vfine)", "v(v
                 "i(vsense_pfd)", "i(vsense_pump)", "i(vsense_bias)", "i(vsense_rp)")
 
 
-def crossings(time, signal, level, rising):
-    above = signal > level
-    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    share = (level - signal[found]) / (signal[found + 1] - signal[found])
-    return time[found] + share * (time[found + 1] - time[found])
-
-
 def window(data, start, stop):
+    """The vectors between start and stop, which must hold 100 points or more."""
     keep = (data["time"] >= start) & (data["time"] <= stop)
     if keep.sum() < 100:
         raise SimulationError(f"too few points between {start:.3g} and {stop:.3g} s")
     return {name: values[keep] for name, values in data.items()}
 
 
-def average(time, values):
-    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
-
-
 def pulse_width(data, node, level, start):
     """Mean width of the pulses on a node after start."""
-    rises = crossings(data["time"], data[node], level, True)
-    falls = crossings(data["time"], data[node], level, False)
-    rises = rises[rises > start]
-    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    rises = crossings(data["time"], data[node], level)
+    widths = following_delays(rises[rises > start], crossings(data["time"], data[node], level, rising=False))
     if len(widths) < 2:
         raise SimulationError(f"fewer than two pulses on {node} after {start:.3g} s")
     return float(np.mean(widths))
@@ -173,6 +156,12 @@ def pulse_width(data, node, level, start):
 
 def tone(time, values, frequency, start, stop):
     """Amplitude of one frequency over [start, stop), a whole number of its periods, with the mean removed."""
+    cycles = (stop - start) * frequency
+    # The printed end of a run may fall short of its stop by a rounding.
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9) or round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise SimulationError(f"{start:.4g}..{stop:.4g} s is not a whole number of periods inside the run")
+    if not np.all(np.isfinite(values)):
+        raise SimulationError("the signal holds a value that is not finite")
     grid = np.linspace(start, stop, 8192, endpoint=False)
     sampled = np.interp(grid, time, values)
     sampled = sampled - sampled.mean()
@@ -184,9 +173,31 @@ def phase_run(context, name, offset, enable=True):
     run = context.simulate(name, tran_body(offset, stop, context.vdd, enable), vectors=TRAN_VECTORS, stop=stop)
     tail = window(run.data, stop - AVERAGE_CYCLES * PERIOD, stop)
     # In steady state Cr carries no average current, so the pump's average flows out through Rp.
-    pump = -average(tail["time"], tail["i(vsense_rp)"])
-    shift = average(tail["time"], tail["v(vfine)"] - tail["v(vbias)"])
+    pump = -time_average(tail["time"], tail["i(vsense_rp)"])
+    shift = time_average(tail["time"], tail["v(vfine)"] - tail["v(vbias)"])
     return pump, shift
+
+
+def mismatch_pct(sink, source):
+    """Difference of the UP and DOWN currents in percent of their mean."""
+    if not (sink > 0 and source > 0):
+        raise SimulationError(f"pump currents must be positive: up {sink:.3g}, down {source:.3g}")
+    return abs(sink - source) / ((sink + source) / 2) * 100
+
+
+def static_offset(net, icp):
+    """Net pump current at zero phase error, as the phase offset in seconds that would cancel it."""
+    if not (icp > 0 and np.isfinite(net)):
+        raise SimulationError(f"no offset from net current {net:.3g} and pump current {icp:.3g}")
+    return net / icp * PERIOD
+
+
+def detector_gain(lead, lag, lead_shift, lag_shift):
+    """Gain in uA/ps from the average pump currents with REF leading and DIV leading by OFFSET, and whether
+    the signs are right: REF leading must pull current out of VFINE and lower it (UP lowers VFINE)."""
+    if not np.all(np.isfinite([lead, lag, lead_shift, lag_shift])):
+        raise SimulationError("a pump current or VFINE shift is not finite")
+    return (lag - lead) / (2 * OFFSET * 1e12) * 1e6, lead < 0 < lag and lead_shift < 0 < lag_shift
 
 
 def measure(context):
@@ -199,13 +210,13 @@ def measure(context):
     values["vbias_v"] = vbias
     worst = 0.0
     for label, volts in (("low", vbias - SWING), ("mid", vbias), ("high", vbias + SWING)):
-        sink = -current_at(sweep, up, volts)
-        source = current_at(sweep_down, down, volts)
+        sink = -value_at(sweep, up, volts)
+        source = value_at(sweep_down, down, volts)
         if sink <= 0 or source <= 0:
             raise SimulationError(f"pump current of the wrong sign at VFINE {volts:.3f} V: up {sink:.3g}, down {source:.3g}")
         values[f"icp_up_{label}_ua"] = sink * 1e6
         values[f"icp_dn_{label}_ua"] = source * 1e6
-        worst = max(worst, abs(sink - source) / ((sink + source) / 2) * 100)
+        worst = max(worst, mismatch_pct(sink, source))
     values["pump_mismatch_pct"] = worst
     icp = (values["icp_up_mid_ua"] + values["icp_dn_mid_ua"]) / 2 * 1e-6
     values["icp_rp_v"] = icp * RP_OHM * context.params["rscale"]
@@ -216,14 +227,14 @@ def measure(context):
             values[f"icp_trim{code}_ua"] = icp * 1e6
             continue
         sweep_code, up_code, vbias_code = dc_current(context, code, "up", f"pump_dc_trim{code}")
-        values[f"icp_trim{code}_ua"] = -current_at(sweep_code, up_code, vbias_code) * 1e6
+        values[f"icp_trim{code}_ua"] = -value_at(sweep_code, up_code, vbias_code) * 1e6
 
     # ICP*RP OVER RSCALE
     for rscale in (0.8, 1.2):
         scaled = with_rscale(context, rscale)
         sweep_r, up_r, vbias_r = dc_current(scaled, "01", "up", f"pump_dc_rscale_{rscale:g}")
         label = f"{round(rscale * 10):02d}"
-        values[f"icp_rp_rscale{label}_v"] = -current_at(sweep_r, up_r, vbias_r) * RP_OHM * rscale
+        values[f"icp_rp_rscale{label}_v"] = -value_at(sweep_r, up_r, vbias_r) * RP_OHM * rscale
 
     # ZERO PHASE ERROR WITH SUPPLY RIPPLE
     run = context.simulate("pump_ripple", tran_body(0.0, RIPPLE_STOP, context.vdd, ripple=True), vectors=TRAN_VECTORS,
@@ -237,14 +248,12 @@ def measure(context):
     values["vdd_ripple_mv"] = supply * 2e3
     values["vbias_psr_db"] = 20 * np.log10(tone(run.data["time"], run.data["v(vfine)"], RIPPLE_HZ, start, RIPPLE_STOP) / supply)
     values["vbias_only_psr_db"] = 20 * np.log10(tone(run.data["time"], run.data["v(vbias)"], RIPPLE_HZ, start, RIPPLE_STOP) / supply)
-    # Net pump current at zero phase error, as the phase offset that would cancel it.
-    net = -average(tail["time"], tail["i(vsense_rp)"])
-    values["static_offset_ps"] = net / icp * PERIOD * 1e12
+    values["static_offset_ps"] = static_offset(-time_average(tail["time"], tail["i(vsense_rp)"]), icp) * 1e12
     volts = tail["v(vdd)"]
-    values["pfd_power_uw"] = average(tail["time"], volts * tail["i(vsense_pfd)"]) * 1e6
+    values["pfd_power_uw"] = time_average(tail["time"], volts * tail["i(vsense_pfd)"]) * 1e6
     values["pump_power_uw"] = (values["pfd_power_uw"]
-                               + average(tail["time"], volts * tail["i(vsense_pump)"]) * 1e6)
-    values["bias_power_uw"] = average(tail["time"], volts * tail["i(vsense_bias)"]) * 1e6
+                               + time_average(tail["time"], volts * tail["i(vsense_pump)"]) * 1e6)
+    values["bias_power_uw"] = time_average(tail["time"], volts * tail["i(vsense_bias)"]) * 1e6
 
     # DETECTOR GAIN AND SIGN
     lead, lead_shift = phase_run(context, "pump_ref_leads", OFFSET)
@@ -253,8 +262,8 @@ def measure(context):
     values["pump_avg_div_lead_ua"] = lag * 1e6
     values["vfine_shift_ref_lead_mv"] = lead_shift * 1e3
     values["vfine_shift_div_lead_mv"] = lag_shift * 1e3
-    values["pfd_gain_ua_per_ps"] = (lag - lead) / (2 * OFFSET * 1e12) * 1e6
-    values["pfd_sign_ok"] = float(lead < 0 < lag and lead_shift < 0 < lag_shift)
+    values["pfd_gain_ua_per_ps"], sign_ok = detector_gain(lead, lag, lead_shift, lag_shift)
+    values["pfd_sign_ok"] = float(sign_ok)
 
     # PUMP DISABLED WITH UP ACTIVE
     _, off_shift = phase_run(context, "pump_disabled", 10 * OFFSET, enable=False)

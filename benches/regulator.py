@@ -1,5 +1,6 @@
 import numpy as np
 
+from benches.measure import value_at
 from benches.spice import Context, SimulationError, figures
 
 WINDOW_VREF = (0.337, 0.403)
@@ -64,8 +65,22 @@ def response(context, name, vref, analysis):
     return frequency, magnitude
 
 
+def _response(frequency, magnitude):
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.asarray(magnitude, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != magnitude.shape:
+        raise SimulationError("frequency and magnitude must be two vectors of the same length")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(magnitude)):
+        raise SimulationError("the response holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("the frequencies do not rise from above zero")
+    return frequency, magnitude
+
+
 def bandwidth(frequency, magnitude):
     """-3 dB frequency of a low-pass response, and its peaking in dB over the low-frequency gain."""
+    frequency, magnitude = _response(frequency, magnitude)
+    if magnitude[0] <= 0:
+        raise SimulationError("the response has no low-frequency gain")
     gain = magnitude / magnitude[0]
     below = np.nonzero(gain < 1 / np.sqrt(2))[0]
     if not len(below):
@@ -76,8 +91,19 @@ def bandwidth(frequency, magnitude):
     return corner, 20 * np.log10(max(gain.max(), 1.0))
 
 
+def psr_db(frequency, magnitude, at=PSR_HZ):
+    """Supply rejection in dB at one frequency, from the response of VREG to the supply."""
+    frequency, magnitude = _response(frequency, magnitude)
+    gain = value_at(frequency, magnitude, at)
+    if gain <= 0:
+        raise SimulationError(f"no supply response at {at:.4g} Hz")
+    return -20 * np.log10(gain)
+
+
 def phase_margin(peaking_db):
     """Phase margin of the second-order loop that gives this closed-loop peaking; 65.5 degrees or more without peaking."""
+    if not np.isfinite(peaking_db):
+        raise SimulationError("the peaking is not finite")
     if peaking_db <= 0:
         return 65.5
     peak = 10 ** (peaking_db / 20)
@@ -101,7 +127,7 @@ def measure(context):
         values[f"regulator_phase_margin_{label}_deg"] = phase_margin(peaking)
 
         frequency, magnitude = response(context, f"regulator_psr_{label}", vref, "supply")
-        values[f"regulator_psr_{label}_db"] = -20 * np.log10(np.interp(PSR_HZ, frequency, magnitude))
+        values[f"regulator_psr_{label}_db"] = psr_db(frequency, magnitude)
 
     values["regulator_bandwidth_mhz"] = min(values["regulator_bandwidth_bottom_mhz"], values["regulator_bandwidth_top_mhz"])
     values["regulator_psr_db"] = min(values["regulator_psr_bottom_db"], values["regulator_psr_top_db"])

@@ -1,5 +1,6 @@
 import numpy as np
 
+from benches.measure import crossings, time_average
 from benches.spice import Context, SimulationError, figures
 
 PARENTS = ("analog/vco_ring.sp",)
@@ -7,6 +8,8 @@ BANDS = range(8)
 VREG_LOW, VREG_MID, VREG_HIGH = 0.505, 0.555, 0.605
 VFINE_NOMINAL = 0.35
 TARGET_GHZ = 4.0
+FINE_STEP = 0.05
+SUPPLY_STEP = 0.01
 
 # Transient settings. The floating plates of the idle band capacitors charge for about 1.5 ns
 # after the start and pull the period by up to 4%, so we count only the edges after 2 ns and
@@ -40,12 +43,10 @@ def deck_body(context, band, vreg, vfine, stop=STOP):
     for clock in ("CK0", "CK90", "CK180", "CK270"):
         lines += [f"C{clock} {clock} 0 20f $ serializer", f"Cw{clock} {clock} 0 {{1f*wires}}"]
     lines += ["CwCKDIV CKDIV 0 {1f*wires}",
-              "* The kit's cell netlist uses M instances, which the OSDI models refuse, so the two",
-              "* INVx1_ASAP7_75t_R inputs of the divider are written out as their devices.",
-              "Nd0n DIVA CKDIV 0 0 nmos_rvt l=20n nfin=3",
-              "Nd0p DIVA CKDIV VDD VDD pmos_rvt l=20n nfin=3",
-              "Nd1n DIVB CKDIV 0 0 nmos_rvt l=20n nfin=3",
-              "Nd1p DIVB CKDIV VDD VDD pmos_rvt l=20n nfin=3"]
+              "Xdiv0 0 VDD CKDIV DIVA INVx1_ASAP7_75t_R $ CKDIV load",
+              "Xdiv1 0 VDD CKDIV DIVB INVx1_ASAP7_75t_R $ CKDIV load",
+              "CwDIVA DIVA 0 {1f*wires}",
+              "CwDIVB DIVB 0 {1f*wires}"]
 
     # The latched stages defeat the DC solution, so the run starts from initial conditions with
     # one stage in conflict, and a single wave runs round the ring. VFINE and VREG start at their
@@ -55,14 +56,6 @@ def deck_body(context, band, vreg, vfine, stop=STOP):
               ".option method=trap",
               f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.4g} uic"]
     return "\n".join(lines)
-
-
-def crossings(time, wave, level):
-    """Rising crossing times of wave through level, interpolated."""
-    above = wave >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def settled_period(time, wave, level):
@@ -82,11 +75,13 @@ def frequency(context, band, vreg, vfine, name, stop=STOP):
     """Oscillation frequency in GHz and mean VREG supply current in A."""
     run = context.simulate(name, deck_body(context, band, vreg, vfine, stop), parents=PARENTS,
                            vectors=("v(p0)", "i(vreg)"), stop=stop)
-    time, wave = run.data["time"], run.data["v(p0)"]
-    period, first, last = settled_period(time, wave, vreg / 2)
-    window = (time >= first) & (time <= last)
-    current = -np.trapezoid(run.data["i(vreg)"][window], time[window]) / (last - first)
-    return 1e-9 / period, current
+    return frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
+
+
+def frequency_and_current(time, wave, current, level):
+    """Settled frequency in GHz, and the mean current drawn from VREG over whole periods (ngspice's sign flipped)."""
+    period, first, last = settled_period(time, wave, level)
+    return 1e-9 / period, -time_average(time, current, first, last)
 
 
 def band_table(context):
@@ -98,24 +93,45 @@ def band_table(context):
     return table
 
 
+def band_ends(table, band):
+    """Frequencies of a band at the low and high end of the VREG window; the high one must be the greater."""
+    low, high = table[band]
+    if not high > low:
+        raise SimulationError(f"band {band} does not rise with VREG: {low:.4g} to {high:.4g} GHz")
+    return low, high
+
+
 def least_overlap(table):
     """Least overlap of adjacent bands, as a share in percent of the wider band."""
     shares = []
     for band in list(BANDS)[:-1]:
-        slow, fast = table[band], table[band + 1]
+        slow, fast = band_ends(table, band), band_ends(table, band + 1)
         width = max(slow[1] - slow[0], fast[1] - fast[0])
         shares.append(100 * (slow[1] - fast[0]) / width)
     return min(shares)
 
 
-def operating_point(context, table):
-    """The band that reaches the target nearest mid-window, and the VREG that gives it."""
+def first_guess(table):
+    """The band that reaches the target nearest mid-window, and the VREG that gives it on the line through its ends."""
     def vreg_for(band):
-        low, high = table[band]
+        low, high = band_ends(table, band)
         return VREG_LOW + (TARGET_GHZ - low) / (high - low) * (VREG_HIGH - VREG_LOW)
 
     band = min(BANDS, key=lambda band: abs(vreg_for(band) - VREG_MID))
-    vreg = vreg_for(band)
+    return band, vreg_for(band)
+
+
+def secant_step(points):
+    """The VREG at which the line through the last two (VREG, GHz) points meets the target."""
+    (v1, f1), (v2, f2) = sorted(points[-2:])
+    if f2 == f1:
+        raise SimulationError(f"the frequency does not move between VREG {v1:.4f} and {v2:.4f} V")
+    return v1 + (TARGET_GHZ - f1) / (f2 - f1) * (v2 - v1)
+
+
+def operating_point(context, table):
+    """The band that reaches the target nearest mid-window, and the VREG that gives it."""
+    band, vreg = first_guess(table)
 
     # Secant steps from the linear guess.
     points = [(VREG_LOW, table[band][0]), (VREG_HIGH, table[band][1])]
@@ -124,9 +140,14 @@ def operating_point(context, table):
         if abs(ghz - TARGET_GHZ) < 0.002 * TARGET_GHZ:
             break
         points.append((vreg, ghz))
-        (v1, f1), (v2, f2) = sorted(points[-2:])
-        vreg = v1 + (TARGET_GHZ - f1) / (f2 - f1) * (v2 - v1)
+        vreg = secant_step(points)
     return band, vreg
+
+
+def tuning_gains(fine, supply):
+    """Kf and Kreg in GHz/V from the frequencies at VFINE -/+ FINE_STEP and at VREG -/+ SUPPLY_STEP.
+    Kf is quoted positive when raising VFINE lowers the frequency."""
+    return (fine[0] - fine[1]) / (2 * FINE_STEP), (supply[1] - supply[0]) / (2 * SUPPLY_STEP)
 
 
 def measure(context):
@@ -142,16 +163,13 @@ def measure(context):
     band, vreg = operating_point(context, table)
     ghz, current = frequency(context, band, vreg, VFINE_NOMINAL, "ring_point")
     fine = [frequency(context, band, vreg, vfine, f"ring_fine{index}")[0]
-            for index, vfine in enumerate((VFINE_NOMINAL - 0.05, VFINE_NOMINAL + 0.05))]
+            for index, vfine in enumerate((VFINE_NOMINAL - FINE_STEP, VFINE_NOMINAL + FINE_STEP))]
     supply = [frequency(context, band, value, VFINE_NOMINAL, f"ring_reg{index}")[0]
-              for index, value in enumerate((vreg - 0.01, vreg + 0.01))]
+              for index, value in enumerate((vreg - SUPPLY_STEP, vreg + SUPPLY_STEP))]
     values["point_band"] = band
     values["point_vreg_v"] = vreg
     values["point_ghz"] = ghz
-
-    # Kf is quoted positive when raising VFINE lowers the frequency.
-    values["kf_ghz_per_v"] = (fine[0] - fine[1]) / 0.1
-    values["kreg_ghz_per_v"] = (supply[1] - supply[0]) / 0.02
+    values["kf_ghz_per_v"], values["kreg_ghz_per_v"] = tuning_gains(fine, supply)
     values["ring_power_mw"] = 1e3 * vreg * current
     return values
 
