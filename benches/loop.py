@@ -28,7 +28,8 @@ PROBE_STOP = 14e-9         # long enough for three divided edges after the ring 
 
 # TRANSISTOR RUN CRITERIA
 COUNT_TOLERANCE = 0.01     # output periods per divided period, against 16
-CORRECTION_SHARE = 0.5     # the phase error must shrink at least this much over the run
+CORRECTION_SHARE = 0.5     # share of the start error left after CORRECTION_CYCLES, at most
+CORRECTION_CYCLES = 10     # the specification's ten cycles on transistors
 
 PARENTS = ("analog/vco_ring.sp", "analog/divider16.sp", "analog/rivclk_tuning.sp", "analog/rivclk_clock.sp",
            "analog/rivclk_analog.sp")
@@ -275,7 +276,8 @@ def probed(context, deck, name, vectors):
 
 def settling_run(context, band, code, start, fit, cycles):
     run, reference = probed(context, lambda timing: settling_deck(context, band, code, start, fit, cycles, timing),
-                            f"settling{cycles}", ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)"))
+                            f"settling{cycles}", ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)",
+                                                  "v(BB)"))
     data, level = run.data, context.vdd / 2
     references = crossings(data["time"], data["v(ref)"], level)
     divided = crossings(data["time"], data["v(div)"], level)
@@ -344,17 +346,21 @@ def transistor_run(context, band, code, start, cycles):
     ratio = divided_period / output_period
     count_ok = slips == 0 and abs(ratio - RATIO) <= COUNT_TOLERANCE
 
-    # Correction: the pump first pulls VFINE the way that cuts the error, and the error shrinks.
+    # Correction: the pump first pulls VFINE the way that cuts the error, and ten cycles on the error has
+    # shrunk. Settling is the settling run's part; later cycles serve the model comparison.
     first_cycles = (time >= references[0]) & (time <= references[0] + 2 * PERIOD)
     vfine_move = float(np.mean(data["v(xanalog.vfine)"][first_cycles]) - start["vfine"])
     right_way = vfine_move < 0 if errors[0] > 0 else vfine_move > 0
-    correction_ok = right_way and abs(errors[-1]) <= CORRECTION_SHARE * abs(errors[0])
+    if errors.size <= CORRECTION_CYCLES:
+        raise SimulationError(f"transistor run: only {errors.size} reference cycles met divided edges")
+    correction_ok = right_way and abs(errors[CORRECTION_CYCLES]) <= CORRECTION_SHARE * abs(errors[0])
 
     spacing = quadrature_spacing(edges, output_period)
     power = average_power(time, data["i(vdd)"], context.vdd, *window)
     return run, {
         "transistor_count_ok": int(count_ok), "transistor_correction_ok": int(correction_ok),
-        "transistor_start_error_ps": errors[0] * 1e12, "transistor_end_error_ps": errors[-1] * 1e12,
+        "transistor_start_error_ps": errors[0] * 1e12, "transistor_error10_ps": errors[CORRECTION_CYCLES] * 1e12,
+        "transistor_end_error_ps": errors[-1] * 1e12,
         "transistor_slips": slips, "transistor_ratio": ratio, "transistor_vfine_move_mv": vfine_move * 1e3,
         "output_ghz": 1e-9 / output_period, "power_mw": power * 1e3,
         "quadrature_min_deg": spacing[0], "quadrature_max_deg": spacing[1],

@@ -1,0 +1,62 @@
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+
+def log_figures(path):
+    """name = number lines of a bench's command log."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", Path(path).read_text())}
+
+
+def tuning_curves(blocks, output, corner):
+    values = log_figures(blocks)
+    low, high = values["vreg_code0_v"], values["vreg_code511_v"]
+    figure, axes = plt.subplots(figsize=(5, 3.6))
+    for band in range(8):
+        axes.plot([low, high], [values[f"band{band}_code0_ghz"], values[f"band{band}_code511_ghz"]], marker="o",
+                  label=f"band {band}")
+    axes.axhspan(3.0, 4.5, color="0.9", zorder=0)
+    axes.set_xlabel("VREG (V), DAC code 0 to 511")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Ring bands, schematic, {corner} (bench blocks)", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def lock_transient(settling, transistor, output, corner):
+    figure, axes = plt.subplots(figsize=(5, 3.6))
+    for path, label in ((settling, "settling run (behavioural oscillator and divider)"),
+                        (transistor, "transistor run (every block transistors)")):
+        table = np.loadtxt(path, ndmin=2)
+        axes.plot(table[:, 0], table[:, 1], marker="." if "transistor" in label else None, label=label)
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.set_xlabel("reference cycle after the start")
+    axes.set_ylabel("phase error (ps), divided clock lagging")
+    axes.set_title(f"Loop from a tenth-period phase error, schematic, {corner} (bench loop)", fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plots for the datasheet, from the run folders of benches blocks and loop.")
+    parser.add_argument("--blocks", type=Path, required=True, help="run folder of bench blocks")
+    parser.add_argument("--loop", type=Path, required=True, help="run folder of bench loop")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--output", type=Path, default=Path("doc"))
+    arguments = parser.parse_args()
+    tuning_curves(arguments.blocks / "command.log", arguments.output / "tuning_curves.png", arguments.corner)
+    lock_transient(arguments.loop / "settling_phase_error.txt", arguments.loop / "transistor_phase_error.txt",
+                   arguments.output / "lock_transient.png", arguments.corner)
+
+
+if __name__ == "__main__":
+    main()
