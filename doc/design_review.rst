@@ -28,8 +28,9 @@ Serious
      - serious
      - The regulator rejects at least 24 dB at 100 MHz at every corner and every VREG of the
        window. Hundreds of pF of decap on VREG, dominant pole at VREG, phase margin at least 60°.
-     - bench ``regulator`` prints the rejection at the window's ends; bench ``supply``
-       (row supply_jitter) pending
+     - bench ``regulator`` prints the rejection at both ends of the window (at least 30.9 dB at
+       every corner); bench ``supply`` (row supply_jitter) pending. The ring's measured Kreg is
+       11.3 to 12.3 GHz/V, twice the plan's, so the rejection needed is about 6 dB more
    * - R2
      - An integer DAC code stepped 1/16 LSB a cycle puts the integral zero near 6 MHz and peaks
        the loop by 2.6 to 8 dB; one LSB also leaves 5.6 ps of phase wander.
@@ -59,7 +60,8 @@ Serious
      - serious
      - The error amplifier compares VREF with a 2/3 tap of VREG, so VREF stays at least 0.2 V
        below VDD.
-     - bench ``dac`` (VREF at code 511 at ss); rows range_high and band_overlap pending
+     - bench ``dac`` (VREF at code 511 at ss) and bench ``blocks`` (VREG at codes 0 and 511);
+       row range_high met, band_overlap missed at ss (pending)
    * - R6
      - The crossover Kf·Icp·Rp/(2π·16) was budgeted as the bandwidth, but the -3 dB point lies
        1.2 to 1.5 times higher, giving up to 21 MHz.
@@ -81,13 +83,14 @@ Serious
      - serious
      - The band plan is set from the ss and ff benches: top band at least 4.95 GHz at ss, bottom
        band at most 2.7 GHz at ff.
-     - bench ``ring`` at every corner; rows range_low and range_high pending
+     - bench ``blocks`` at every corner through DAC and regulator: rows range_low and
+       range_high met
    * - R9
      - A binary band bank gives steps shrinking from 13.5% to 7.5%, so either the top pair
        overlaps only 9% or the range misses 3.0 GHz.
      - serious
      - BAND[2:0] is decoded to seven thermometer capacitors sized by the band ratio.
-     - bench ``ring`` (overlap_pct); row band_overlap pending
+     - bench ``blocks`` (overlap_pct): met at tt and ff, 4.8% at ss against 10% (pending)
    * - R10
      - After band search the integral path can start 7.5% off; the static phase error then passes
        half a period, the bang-bang bit reads the wrong sign and the code runs away.
@@ -100,7 +103,9 @@ Serious
      - serious
      - Time a ring run and a 20-cycle loop first. The loop runs 200 cycles with a phase step of a
        tenth of the reference period.
-     - measured cost in the README; bench ``loop`` takes the step
+     - measured cost in the README (about 17 ms a point for the whole transistor loop, so 200
+       cycles would take about two hours a corner); bench ``loop`` uses the specification's two
+       runs, both from a tenth-period phase error
 
 Minor
 -----
@@ -174,7 +179,10 @@ Second reading
      - serious
      - The charge pump has an enable (PUMP_EN) that holds both switches off with VFINE at
        VBIAS. The sequencer drives it.
-     - bench ``pump`` checks VFINE with the pump disabled; the sequencer is not built yet
+     - bench ``pump`` checks VFINE with the pump disabled (within 0.32 mV of VBIAS at every
+       corner). The enable cuts the pump's two current sources rather than holding its switches
+       off, which serves the same end with no extra device. The loop runs keep the pump off until
+       the detector has been reset. The sequencer is not built yet
    * - S4
      - The model-agreement figure, as an RMS difference over 40 cycles divided by the step,
        passes a model with half or twice the bandwidth (16% and 11%).

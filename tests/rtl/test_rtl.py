@@ -11,7 +11,7 @@ RTL = [ROOT / "rtl" / name for name in ("thermometer.sv", "integrator.sv", "inte
 @pytest.mark.parametrize("bench", ["integrator_tb", "integral_top_tb"])
 def test_bench_passes(bench, tmp_path):
     vvp = tmp_path / f"{bench}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", bench, "-o", str(vvp), *map(str, RTL),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-s", bench, "-o", str(vvp), *map(str, RTL),
                     str(ROOT / "tests" / "rtl" / f"{bench}.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     last = done.stdout.strip().splitlines()[-1]

@@ -11,3 +11,5 @@ A DAC-only run showed it: with BIN0 toggling at 125 MHz, VREF should have risen 
 ## Fix
 
 The inverters now pull down to a rail of their own. The rail is a copy of the master: a 400-fin PMOS copies the master current into an NMOS mirror, which feeds a second 400-fin diode. 20 pF sits on the rail and 10 pF on the master line. In the same DAC-only run, VREF now moves by +23 uV. The code-0 level rose by 1.4 mV (11 LSB), since the rail's diode sits at a slightly different drain voltage, and the preset code follows it.
+
+After the change, bench dac gives a worst DNL at the major carries of 0.03 LSB at tt, 0.18 LSB at ss and 0.03 LSB at ff, where the first cut had about 2 LSB at ss.
