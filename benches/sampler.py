@@ -66,7 +66,9 @@ Cbb BB 0 {{1f*wires}}
 Cbbl BBL 0 {{1f*wires}}
 
 * Steps above 2 ps stall trap integration where the input pair switches after a decision.
-.option method=trap
+* The latch nodes hold well under the default charge tolerance, so without a tighter one the step
+* grows across the regeneration and Newton fails there at ff.
+.option method=trap chgtol=1e-16
 .tran 1p {stop:.8e} 0 2p
 .meas tran supply_current avg i(Vdds) from={power_from:.8e} to={power_to:.8e}
 """
