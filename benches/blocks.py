@@ -2,13 +2,6 @@ from benches import loop, ring
 from benches.spice import Context, figures
 
 
-def vreg_reach(context):
-    """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window."""
-    middle = sum(loop.VREG_WINDOW) / 2
-    _, current = ring.frequency(context, 4, middle, loop.VBIAS_NOMINAL, "reach_load")
-    return tuple(loop.slow_part(context, code, middle / current, f"reach_code{code}")["vreg"] for code in (0, 511))
-
-
 def band_table(context, low, high):
     """Frequency in GHz of every band at the VREG of code 0 and of code 511."""
     return {band: tuple(ring.frequency(context, band, vreg, loop.VBIAS_NOMINAL, f"range_b{band}_{label}")[0]
@@ -17,7 +10,7 @@ def band_table(context, low, high):
 
 
 def measure(context):
-    low, high = vreg_reach(context)
+    low, high = loop.vreg_reach(context)
     table = band_table(context, low, high)
     values = {"vreg_code0_v": low, "vreg_code511_v": high}
     for band, (slow, fast) in table.items():

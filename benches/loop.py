@@ -49,33 +49,41 @@ def static_lines(values, names):
 
 
 # PRESET
-def band_ends(context, band):
+def band_reach(context, band, window):
     return tuple(ring.frequency(context, band, vreg, VBIAS_NOMINAL, f"preset_band{band}_{label}")[0] * 1e9
-                 for vreg, label in ((VREG_WINDOW[0], "low"), (VREG_WINDOW[1], "high")))
+                 for vreg, label in zip(window, ("low", "high")))
 
 
-def choose_band(context):
-    """The band whose VREG for the target sits nearest the middle of the window, and that VREG.
+def vreg_reach(context):
+    """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window."""
+    middle = sum(VREG_WINDOW) / 2
+    _, current = ring.frequency(context, 4, middle, VBIAS_NOMINAL, "reach_load")
+    return tuple(slow_part(context, code, middle / current, f"reach_code{code}")["vreg"] for code in (0, 511))
+
+
+def choose_band(context, window):
+    """The band whose VREG for the target sits nearest the middle of the DAC's VREG window, and that VREG.
 
     The search walks from band 4 towards the target and then weighs the bands on either side.
     """
     ends, band = {}, 4
     while 0 <= band <= 7 and band not in ends:
-        ends[band] = band_ends(context, band)
+        ends[band] = band_reach(context, band, window)
         low, high = ends[band]
         if low <= TARGET_HZ <= high:
             for other in (band - 1, band + 1):
                 if 0 <= other <= 7 and other not in ends:
-                    ends[other] = band_ends(context, other)
+                    ends[other] = band_reach(context, other, window)
             break
         band += 1 if high < TARGET_HZ else -1
-    middle, found = sum(VREG_WINDOW) / 2, []
+    middle, found = sum(window) / 2, []
     for band, (low, high) in ends.items():
         if low < TARGET_HZ < high:
-            slope = (high - low) / (VREG_WINDOW[1] - VREG_WINDOW[0])
-            found.append((band, VREG_WINDOW[0] + (TARGET_HZ - low) / slope, slope))
+            slope = (high - low) / (window[1] - window[0])
+            found.append((band, window[0] + (TARGET_HZ - low) / slope, slope))
     if not found:
-        raise SimulationError(f"no band reaches {TARGET_HZ / 1e9:g} GHz inside the VREG window")
+        raise SimulationError(f"no band reaches {TARGET_HZ / 1e9:g} GHz inside the DAC's VREG window "
+                              f"{window[0]:.4f}..{window[1]:.4f} V")
     band, vreg, slope = min(found, key=lambda one: abs(one[1] - middle))
     # One Newton step from the straight line through the window's ends.
     frequency = ring.frequency(context, band, vreg, VBIAS_NOMINAL, "preset_band_check")[0] * 1e9
@@ -375,12 +383,14 @@ def main():
     arguments = parser.parse_args()
     context = Context.from_environment()
 
-    band, vreg = choose_band(context)
+    window = vreg_reach(context)
+    band, vreg = choose_band(context, window)
     fit = fit_oscillator(context, band, vreg)
     code, start, low, high = choose_code(context, vreg, vreg / fit["amperes"])
     values = {"preset_band": band, "preset_code": code, "preset_vreg_v": vreg, "preset_ring_ghz": fit["hz"] / 1e9,
               "kreg_ghz_per_v": fit["kreg"] / 1e9, "kf_ghz_per_v": fit["kf"] / 1e9,
-              "dac_vreg_low_v": low, "dac_vreg_high_v": high}
+              "dac_vreg_low_v": low, "dac_vreg_high_v": high, "reach_vreg_low_v": window[0],
+              "reach_vreg_high_v": window[1]}
     if not arguments.transistor_only:
         values |= settling_run(context, band, code, start, fit, SETTLING_CYCLES)[1]
     values |= transistor_run(context, band, code, start, arguments.cycles)[1]

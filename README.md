@@ -63,11 +63,43 @@ The specification's `make bands`, `make model`, `make noise`, `make logic`, `mak
 
 ## Simulator cost
 
-SIMULATOR_COST
+We timed the simulator first, since it decides how the loop is verified. The figures are CPU seconds of ngspice's transient analysis over its accepted time points, one thread, on this machine.
+
+| Run | Devices | Time points | CPU per point | Source |
+|---|---|---|---|---|
+| ring with quadrature buffer and loads, 6 ns, band 4, tt | 160 | 2,517 | 3.3 ms | bench ring (cost function) |
+| divider at 4 GHz, tt | 54 | 15,242 | 1.8 ms | bench divider |
+| whole loop on transistors, start and 20 reference cycles, tt | about 420 | 46,461 | 17.1 ms | bench loop, transistor run |
+| settling run, 200 reference cycles, tt | about 210 and two behavioural parts | 82,248 | 7.5 ms | bench loop, settling run |
+
+LOOP_COST_CORNERS
+
+The whole transistor loop needs about 500 points a nanosecond at a 2 ps step limit, which the ring needs anyway. 200 reference cycles (800 ns) would then take about 400,000 points and close to two hours a corner, far over the specification's 30 minutes. Bench loop therefore uses the specification's two runs in its place (next section).
 
 ## Loop verification
 
-LOOP_VERIFICATION
+Bench loop runs at each corner, in this order:
+
+1. **Preset.** The ring bench finds the band that reaches 4 GHz nearest the middle of the VREG window, and the VREG for 4 GHz there. The ring is then fitted near that point: frequency and supply current as straight lines in VREG and VFINE (five ring runs). The operating point of `rivclk_tuning` (bias, pump, DAC and regulator, with the ring as a resistive load) at codes 0 and 511 gives the DAC code for that VREG, and its VREF.
+2. **Settling run**, 200 reference cycles. The oscillator and divider are behavioural, fitted at this corner by step 1: an XSPICE d_osc at a sixteenth of the fitted frequency, its output through two kit inverters, and the ring's supply current as a fitted conductance on VREG. Bias, PFD, pump, sampler, DAC and regulator are transistors, and the integral path is the RTL in d_cosim. The run starts from the ordinary operating point with VREF held at the preset's value.
+3. **Transistor run**, every analog block on transistors with the RTL in d_cosim, for the start and 20 reference cycles. The ring is held with one stage in conflict at the operating point and then let go.
+
+Both runs start from the same phase error, a tenth of the reference period with the divided clock lagging. A probe run of the same deck, with the reference held low and the pump off, first finds the divided edges. The run proper then places an extra reference edge between the second and third divided edge to clear whatever the PFD latched at power-up, turns the pump on, and starts the reference proper a tenth of a period ahead of the third divided edge. Until the extra edge the two runs are the same circuit with the same inputs.
+
+The bench prints `locked = 1` only when all of these hold:
+
+| Criterion | Run | Threshold |
+|---|---|---|
+| no cycle slip after the start (one divided edge within half a period of each reference edge) | settling | 0 slips |
+| phase error settled: spread over the last 32 reference cycles | settling | at most 0.5% of the reference period (20 ps) |
+| phase error settled: median over the last 32 cycles | settling | at most 10% of the period |
+| divided frequency over the last 32 cycles | settling | within 100 ppm of the reference |
+| right count: one divided edge per reference cycle, and 16 output periods per divided period | transistor | 0 slips, ratio within 0.01 of 16 |
+| correction of the right sign: the pump first moves VFINE the way that cuts the error, and after ten cycles the error is at most half the start error | transistor | as stated |
+
+`power_mw` is the mean power from the analog supply over the last eight reference cycles of the transistor run. The reference drivers and the logic's input loads run from a separate supply, and the RTL's own power is not counted. The quadrature spacing is read from the transistor run's last eight cycles at about 4 GHz, with no mismatch; the specification's quadrature rows (20 seeds at 4.5 GHz) are not built yet.
+
+The phase-error trajectories of both runs are written to the bench's run folder (`settling_phase_error.txt`, `transistor_phase_error.txt`) for the model comparison, which is not built yet.
 
 ## Status
 
