@@ -208,13 +208,31 @@ def logic(context, band, code, with_band):
     return lines
 
 
+def analog_name(node, prefix):
+    """A node of rivclk_tuning's operating point under its name in a deck that holds it under prefix."""
+    return prefix + node if node.startswith("xtuning.") or node in ("vreg", "vfine") else node
+
+
 def initial_conditions(start, prefix):
-    """VREF held at the preset code's value while the operating point is found.
+    """VREF held at the preset code's value while the operating point is found, and the slow part's own
+    operating point as the first guess for every other node of it.
 
     The RTL in d_cosim gives code 0 at the operating point and the preset only after its first step, so
-    without this the run would start from code 0 and wait for the DAC filter and the regulator.
+    without the hold the run would start from code 0 and wait for the DAC filter and the regulator.
     """
-    return f".ic v({prefix}xtuning.vref)={start['xtuning.vref']:.6g}"
+    guesses = [f".nodeset v({analog_name(node, prefix)})={value:.6g}" for node, value in start.items()
+               if node not in ("xtuning.vref", "vdd")]
+    return "\n".join([f".ic v({analog_name('xtuning.vref', prefix)})={start['xtuning.vref']:.6g}", *guesses])
+
+
+def start_values(start, prefix):
+    """Every node of the slow part at its operating point, supplies included, for a run started with uic.
+
+    A supply left out would step from 0 V at time 0 and kick every node coupled to it, such as the
+    regulator's pass gate.
+    """
+    values = {analog_name(node, prefix): value for node, value in start.items()} | {"drive": start["vdd"]}
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in values.items())
 
 
 # SETTLING RUN
@@ -322,11 +340,12 @@ Cload270 CK270 0 20f
 xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 
 * START
-* The ring's latched stages leave the operating point of the whole loop undecided, so the ring is held
-* there with one stage in conflict, and a single wave runs round it once it is let go.
-{initial_conditions(start, 'xanalog.')}
+* The ring's latched stages leave the operating point of the whole loop undecided (at ff it does not
+* converge at all), so the run starts with uic: the slow part at its own operating point with the ring
+* as a resistive load, and the ring with one stage in conflict so that a single wave runs round it.
+{start_values(start, 'xanalog.')}
 {ring_start}
-.tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e}
+.tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e} uic
 """
     return body, stop, reference
 

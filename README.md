@@ -21,7 +21,51 @@ The tuning is split in two. A tri-state PFD and charge pump drive a resistor on 
 
 The specification's limits are held by `signoff run signoff/rivclk.toml`. Each figure names the bench that made it (`signoff sim signoff/rivclk.toml BENCH --corner C`). All are schematic simulations in ngspice unless marked model.
 
-RESULTS_TABLE
+### Loop
+
+LOOP_TABLE
+
+![Loop from a tenth-period phase error](doc/lock_transient.png)
+
+### Range
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| lowest frequency over bands and codes | at most 3.0 GHz | 1.79 GHz | 1.33 GHz | 2.72 GHz | blocks |
+| highest frequency over bands and codes | at least 4.5 GHz | 8.23 GHz | 6.43 GHz | 10.83 GHz | blocks |
+| least overlap of adjacent bands | at least 10% | 28.8% | **4.8%** (missed) | 28.1% | blocks |
+| VREG at DAC code 0 and 511 | | 0.513, 0.622 V | 0.539, 0.637 V | 0.530, 0.638 V | blocks |
+
+Bench blocks runs the ring with its quadrature buffer at every band, at the VREG that bias, DAC and regulator give at codes 0 and 511. Mismatch is not drawn in it yet.
+
+![Ring bands at the typical corner](doc/tuning_curves.png)
+
+### Blocks
+
+| Figure | Target | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Kf at the 4 GHz point, VFINE 0.35 V ±50 mV | plan 4.3 GHz/V | 4.27 GHz/V | 6.57 GHz/V | 3.03 GHz/V | ring |
+| Kreg at the 4 GHz point | plan 6 GHz/V | 11.5 GHz/V | 12.3 GHz/V | 11.3 GHz/V | ring |
+| ring power at 4 GHz | plan 0.5 mW | 0.088 mW | 0.064 mW | 0.114 mW | ring |
+| worst clock delay at 4.5 GHz | plan under 40 ps at ss | 24.8 ps | 36.4 ps | 20.4 ps | buffer |
+| quadrature spacing at 4.5 GHz, no mismatch | 86 to 94° | 89.89 to 90.11° | 89.89 to 90.11° | 89.88 to 90.12° | buffer |
+| buffer power, 4 GHz, 4 × 20 fF | | 0.263 mW | 0.244 mW | 0.299 mW | buffer |
+| divider divides right, tested range | 2 GHz to 1.1 × ring top | 2 to 7 GHz | 2 to 6 GHz | 2 to 7 GHz | divider |
+| pump current at VBIAS, up and down | about 40 µA | 41.0, 40.3 µA | 33.2, 32.4 µA | 54.4, 53.7 µA | pump |
+| worst up/down mismatch over VBIAS ±0.15 V | within 10% | 3.8% | 5.4% | 4.1% | pump |
+| Icp·Rp | 0.15 V | 0.153 V | 0.148 V | 0.162 V | pump |
+| PFD reset pulse, up and down | 30 to 60 ps | 39.4, 41.1 ps | 54.0, 56.6 ps | 30.3, 31.3 ps | pump |
+| 100 MHz supply ripple at VFINE through VBIAS | at least 36 dB down | 72.4 dB | 75.1 dB | 69.9 dB | pump |
+| VFINE with the pump disabled and UP active | at VBIAS | +0.12 mV | +0.32 mV | +0.06 mV | pump |
+| sampler time offset | plan under 2 ps | 2.18 ps | **4.65 ps** | 1.39 ps | sampler |
+| VREF at DAC code 0 and 511 | at least 0.2 V below VDD | 0.335, 0.406 V | 0.337, 0.409 V | 0.349, 0.419 V | dac |
+| DAC DNL at the major carries | | 0.03 LSB | 0.18 LSB | 0.03 LSB | dac |
+| regulator bandwidth, window bottom and top | plan 4 to 10 MHz | 4.13, **1.90** MHz | **1.69, 0.045** MHz | 7.42, 7.77 MHz | regulator |
+| regulator rejection at 100 MHz, bottom and top | at least 24 dB | 50.7, 37.3 dB | 46.6, 30.9 dB | 50.4, 43.8 dB | regulator |
+
+Figures in bold miss their target; each is in `signoff/pending` with a design note in `doc/`. The plan targets are the architecture's; only the specification's limits are held by signoff.
+
+Not measured yet: random jitter, reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, bandwidth, peaking and lock time (which need the real-number model), and the controller's logic and flow rows.
 
 ## Tools
 

@@ -5,12 +5,19 @@ The first loop deck asked ngspice for the operating point of the whole loop and 
 ## Cause
 
 - The ring's pseudo-differential stages latch through their cross-coupled pairs, so the ring has no single DC solution, and the TSPC divider and the detector's flops add more bistable loops.
-- The RTL in d_cosim gives every output as 0 at the operating point and the preset code only after its first step. An operating point of the whole loop would therefore sit at code 0 and band 7 anyway.
+- The RTL in d_cosim gives every output as 0 at the operating point and the preset code only after its first step. An operating point of the whole loop would therefore sit at code 0 and band 7.
+
+## What we tried
+
+| Start | Result |
+|---|---|
+| operating point of the whole loop | fails at tt |
+| `uic` with VREF and VREG held, everything else at 0 V | EN and VDD stepped from 0 V at time 0 and kicked the regulator's pass gate above VDD; VREG sagged for tens of nanoseconds while the lag network recovered |
+| operating point with the ring held in one state by `.ic` | converges at tt, fails at ff; at tt the held ring draws another current than the running one, so VREG drifts about 0.05 mV/ns after release |
+| `uic` from the slow part's own operating point, supplies included | runs at every corner (current transistor run) |
 
 ## Fix
 
-- The loop runs start with `uic` from initial conditions.
-- The slow part (bias, pump, DAC and regulator in `rivclk_tuning`) gets its own operating point at the preset code, with the ring as a resistive load and the pump idle. Its node voltages become the loop's initial conditions, so VREF, VREG, VBIAS and the regulator's lag network start settled.
-- The ring starts with one stage in conflict (P0..P3 at VREG, P4..P7 at 0), so a single wave runs round it at once.
-
-A first try held only VREF and VREG with `.ic` and let EN start at 0 V. The regulator's EN switch then kicked the pass gate above VDD at time 0, and VREG sagged for tens of nanoseconds while the lag network recovered. The top-level control nets now start at their operating-point levels too.
+- A separate operating point of `rivclk_tuning` (bias, pump, DAC, regulator, PFD and sampler) at the preset code, with the ring as a resistive load at its measured running current and the pump idle, gives the node voltages of the slow part.
+- The transistor run starts with `uic` from those voltages, supplies and control lines included, and with the ring's stage 0 in conflict (P0..P3 at VREG, P4..P7 at 0) so that a single wave runs round it at once.
+- The settling run has no ring, so its own operating point converges. It holds VREF at the preset's value there (the logic's code 0 would otherwise set it) and takes the slow part's voltages as first guesses.
