@@ -49,31 +49,33 @@ def static_lines(values, names):
 
 
 # PRESET
-def band_reach(context, band, window):
-    return tuple(ring.frequency(context, band, vreg, VBIAS_NOMINAL, f"preset_band{band}_{label}")[0] * 1e9
+def band_reach(context, band, window, vbias):
+    return tuple(ring.frequency(context, band, vreg, vbias, f"preset_band{band}_{label}")[0] * 1e9
                  for vreg, label in zip(window, ("low", "high")))
 
 
 def vreg_reach(context):
-    """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window."""
+    """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window,
+    and VBIAS, where VFINE rests when the pump is idle."""
     middle = sum(VREG_WINDOW) / 2
     _, current = ring.frequency(context, 4, middle, VBIAS_NOMINAL, "reach_load")
-    return tuple(slow_part(context, code, middle / current, f"reach_code{code}")["vreg"] for code in (0, 511))
+    low, high = (slow_part(context, code, middle / current, f"reach_code{code}") for code in (0, 511))
+    return (low["vreg"], high["vreg"]), low["xtuning.vbias"]
 
 
-def choose_band(context, window):
+def choose_band(context, window, vbias):
     """The band whose VREG for the target sits nearest the middle of the DAC's VREG window, and that VREG.
 
     The search walks from band 4 towards the target and then weighs the bands on either side.
     """
     ends, band = {}, 4
     while 0 <= band <= 7 and band not in ends:
-        ends[band] = band_reach(context, band, window)
+        ends[band] = band_reach(context, band, window, vbias)
         low, high = ends[band]
         if low <= TARGET_HZ <= high:
             for other in (band - 1, band + 1):
                 if 0 <= other <= 7 and other not in ends:
-                    ends[other] = band_reach(context, other, window)
+                    ends[other] = band_reach(context, other, window, vbias)
             break
         band += 1 if high < TARGET_HZ else -1
     middle, found = sum(window) / 2, []
@@ -86,17 +88,16 @@ def choose_band(context, window):
                               f"{window[0]:.4f}..{window[1]:.4f} V")
     band, vreg, slope = min(found, key=lambda one: abs(one[1] - middle))
     # One Newton step from the straight line through the window's ends.
-    frequency = ring.frequency(context, band, vreg, VBIAS_NOMINAL, "preset_band_check")[0] * 1e9
+    frequency = ring.frequency(context, band, vreg, vbias, "preset_band_check")[0] * 1e9
     return band, vreg + (TARGET_HZ - frequency) / slope
 
 
-def fit_oscillator(context, band, vreg):
+def fit_oscillator(context, band, vreg, vbias):
     """Frequency and supply current of the transistor ring near the preset, as straight lines in VREG and VFINE."""
-    points = [(vreg, VBIAS_NOMINAL), (vreg - 0.01, VBIAS_NOMINAL), (vreg + 0.01, VBIAS_NOMINAL),
-              (vreg, VBIAS_NOMINAL - 0.1), (vreg, VBIAS_NOMINAL + 0.1)]
+    points = [(vreg, vbias), (vreg - 0.01, vbias), (vreg + 0.01, vbias), (vreg, vbias - 0.1), (vreg, vbias + 0.1)]
     runs = [ring.frequency(context, band, supply, fine, f"fit{index}") for index, (supply, fine) in enumerate(points)]
     (f0, i0), (f_low, i_low), (f_high, i_high), (f_fine_low, _), (f_fine_high, _) = runs
-    return {"vreg": vreg, "vfine": VBIAS_NOMINAL, "hz": f0 * 1e9, "amperes": i0,
+    return {"vreg": vreg, "vfine": vbias, "hz": f0 * 1e9, "amperes": i0,
             "kreg": (f_high - f_low) * 1e9 / 0.02, "kf": (f_fine_low - f_fine_high) * 1e9 / 0.2,
             "siemens": (i_high - i_low) / 0.02}
 
@@ -402,14 +403,15 @@ def main():
     arguments = parser.parse_args()
     context = Context.from_environment()
 
-    window = vreg_reach(context)
-    band, vreg = choose_band(context, window)
-    fit = fit_oscillator(context, band, vreg)
+    # The ring is preset at VFINE = VBIAS of this corner, where the idle pump leaves it.
+    window, vbias = vreg_reach(context)
+    band, vreg = choose_band(context, window, vbias)
+    fit = fit_oscillator(context, band, vreg, vbias)
     code, start, low, high = choose_code(context, vreg, vreg / fit["amperes"])
     values = {"preset_band": band, "preset_code": code, "preset_vreg_v": vreg, "preset_ring_ghz": fit["hz"] / 1e9,
               "kreg_ghz_per_v": fit["kreg"] / 1e9, "kf_ghz_per_v": fit["kf"] / 1e9,
               "dac_vreg_low_v": low, "dac_vreg_high_v": high, "reach_vreg_low_v": window[0],
-              "reach_vreg_high_v": window[1]}
+              "reach_vreg_high_v": window[1], "vbias_v": vbias}
     if not arguments.transistor_only:
         values |= settling_run(context, band, code, start, fit, SETTLING_CYCLES)[1]
     values |= transistor_run(context, band, code, start, arguments.cycles)[1]
