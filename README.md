@@ -31,14 +31,17 @@ LOOP_TABLE
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lowest frequency over bands and codes | at most 3.0 GHz | 1.79 GHz | 1.33 GHz | 2.72 GHz | blocks |
-| highest frequency over bands and codes | at least 4.5 GHz | 8.23 GHz | 6.43 GHz | 10.83 GHz | blocks |
-| least overlap of adjacent bands | at least 10% | 28.8% | **4.8%** (missed) | 28.1% | blocks |
+| lowest frequency over bands and codes | at most 3.0 GHz | 1.78 GHz | 1.35 GHz | 2.69 GHz | blocks |
+| highest frequency over bands and codes | at least 4.5 GHz | 8.18 GHz | 6.56 GHz | 10.63 GHz | blocks |
+| least overlap of adjacent bands | at least 10% | 29.1% | **3.2%** (missed) | 29.3% | blocks |
 | VREG at DAC code 0 and 511 | | 0.513, 0.622 V | 0.539, 0.637 V | 0.530, 0.638 V | blocks |
+| VBIAS, where VFINE rests | | 0.355 V | 0.333 V | 0.368 V | blocks |
 
-Bench blocks runs the ring with its quadrature buffer at every band, at the VREG that bias, DAC and regulator give at codes 0 and 511. Mismatch is not drawn in it yet.
+Bench blocks runs the ring with its quadrature buffer at every band, at the VREG that bias, DAC and regulator give at codes 0 and 511, with VFINE at the corner's VBIAS. Mismatch is not drawn in it yet. At ss the DAC and regulator give a VREG window of 98 mV that starts 34 mV above the ring plan's, so adjacent bands barely meet there.
 
 ![Ring bands at the typical corner](doc/tuning_curves.png)
+
+The plots are made by `benches/plots.py` from the run folders of benches blocks and loop.
 
 ### Blocks
 
