@@ -15,7 +15,9 @@ RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 VREG_WINDOW = (0.505, 0.605)
 VBIAS_NOMINAL = 0.35
-TRIM = (1, 0)              # TRIM0, TRIM1: nominal pump current
+TRIM_STEPS = (0.75, 1.0, 1.25, 1.5)   # pump current of TRIM1:TRIM0 = 00, 01, 10, 11, share of nominal
+ICP_RP = 0.15              # nominal Icp*Rp in volts
+KFIR_TARGET = 0.65e9       # Kf*Icp*Rp the pump trim aims at, for a 6.5 MHz crossover
 
 # RUNS
 SETTLING_CYCLES = 200
@@ -23,6 +25,8 @@ TRANSISTOR_CYCLES = 20
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 20e-12
+# A run that stops with "timestep too small" is run again with the step limit divided by this, once.
+STEP_RETRY = 4
 TRANSISTOR_MAX_STEP = 2e-12
 PROBE_STOP = 14e-9         # long enough for three divided edges after the ring starts
 
@@ -102,7 +106,17 @@ def fit_oscillator(context, band, vreg, vbias):
             "siemens": (i_high - i_low) / 0.02}
 
 
-def slow_part(context, code, load_ohm, name):
+def trim_lines(trim):
+    """TRIM0 and TRIM1 levels for a trim code 0..3."""
+    return trim & 1, trim >> 1 & 1
+
+
+def choose_trim(kf):
+    """The pump trim whose Kf*Icp*Rp comes nearest the target, as the controller's table will choose it."""
+    return min(range(4), key=lambda code: abs(kf * ICP_RP * TRIM_STEPS[code] - KFIR_TARGET))
+
+
+def slow_part(context, code, load_ohm, name, trim=1):
     """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load and the pump idle.
 
     The ring's latched stages defeat a DC solution of the whole loop, so this operating point, taken
@@ -113,8 +127,8 @@ def slow_part(context, code, load_ohm, name):
 Vdd VDD 0 {{vdd}}
 Ven EN 0 {{vdd}}
 Vpump_en PUMP_EN 0 0
-Vtrim0 TRIM0 0 {'{vdd}' if TRIM[0] else 0}
-Vtrim1 TRIM1 0 {'{vdd}' if TRIM[1] else 0}
+Vtrim0 TRIM0 0 {'{vdd}' if trim_lines(trim)[0] else 0}
+Vtrim1 TRIM1 0 {'{vdd}' if trim_lines(trim)[1] else 0}
 Vref REF 0 0
 Vdiv DIV 0 0
 xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
@@ -134,14 +148,14 @@ Rring VREG 0 {load_ohm:.6g}
     return nodes
 
 
-def choose_code(context, vreg, load_ohm):
+def choose_code(context, vreg, load_ohm, trim):
     """The DAC code for a VREG, and the operating point of the slow part there."""
     low = slow_part(context, 0, load_ohm, "preset_code0")["vreg"]
     high = slow_part(context, 511, load_ohm, "preset_code511")["vreg"]
     code = int(round((vreg - low) / (high - low) * 511))
     if not 0 <= code <= 511:
         raise SimulationError(f"VREG {vreg:.4f} V lies outside the DAC's reach {low:.4f}..{high:.4f} V")
-    return code, slow_part(context, code, load_ohm, "preset_operating_point"), low, high
+    return code, slow_part(context, code, load_ohm, "preset_operating_point", trim), low, high
 
 
 # DECK PARTS
@@ -169,7 +183,7 @@ def reference_source(extra, start, cycles, vdd):
     return " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
 
-def drivers(context, extra, start, enable, cycles):
+def drivers(context, extra, start, enable, cycles, trim):
     """Reference through kit inverters, and the static control lines through a cell-like resistance."""
     if extra is None:
         source = "Vsource SOURCE 0 0"
@@ -192,8 +206,8 @@ xsource2 0 DRIVE SOURCEB REF INVx2_ASAP7_75t_R
 {pump}
 Rpump_en PUMP_ENABLE PUMP_EN 1k
 Ren EN DRIVE 1k
-Rtrim0 TRIM0 {'DRIVE' if TRIM[0] else '0'} 1k
-Rtrim1 TRIM1 {'DRIVE' if TRIM[1] else '0'} 1k
+Rtrim0 TRIM0 {'DRIVE' if trim_lines(trim)[0] else '0'} 1k
+Rtrim1 TRIM1 {'DRIVE' if trim_lines(trim)[1] else '0'} 1k
 xcontroller 0 DRIVE BB BBB INVx1_ASAP7_75t_R
 """
 
@@ -245,7 +259,7 @@ def timed(timing, cycles):
     return extra, enable, reference, reference + (cycles + 0.5) * PERIOD
 
 
-def settling_deck(context, band, code, start, fit, cycles, timing):
+def settling_deck(context, band, code, trim, start, fit, cycles, timing, max_step):
     """The loop with a behavioural oscillator and divider fitted to the ring bench at this corner.
 
     Everything else is transistors: bias, detector, pump, sampler, DAC and regulator, with the RTL.
@@ -254,7 +268,7 @@ def settling_deck(context, band, code, start, fit, cycles, timing):
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
                       ["REF", "DIV", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
     body = f"""
-{drivers(context, extra, reference, enable, cycles)}
+{drivers(context, extra, reference, enable, cycles, trim)}
 * LOGIC
 {logic(context, band, code, False)}
 
@@ -283,28 +297,40 @@ Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 * The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
 * Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
 .option chgtol=1e-16
-.tran 1p {stop:.6e} 0 {SETTLING_MAX_STEP:.3e}
+.tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
 
 
-def probed(context, deck, name, vectors):
+def simulate_with_retry(context, deck, name, vectors, max_step):
+    """Run a deck; if ngspice stops with "timestep too small", run it once more with a shorter step limit."""
+    body, stop, reference = deck(max_step)
+    try:
+        return context.simulate(name, body, PARENTS, vectors, stop), reference
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    body, stop, reference = deck(max_step / STEP_RETRY)
+    return context.simulate(f"{name}_retry", body, PARENTS, vectors, stop), reference
+
+
+def probed(context, deck, name, vectors, max_step):
     """A probe run with the reference held low and the pump off finds the divided edges; the run proper
     then starts its reference from them. Both runs are the same until the extra reference edge."""
-    body, stop, _ = deck(None)
-    probe = context.simulate(f"{name}_probe", body, PARENTS, ("v(DIV)",), stop)
+    probe, _ = simulate_with_retry(context, lambda step: deck(None, step), f"{name}_probe", ("v(DIV)",), max_step)
+    stop = PROBE_STOP
     divided = crossings(probe.data["time"], probe.data["v(div)"], context.vdd / 2)
     if divided.size < 3:
         raise SimulationError(f"probe run {name}: only {divided.size} divided edges by {stop:.3g} s; see {probe.log}")
     # The first edge may be the divider's power-up, so the schedule hangs on the second and third.
-    body, stop, reference = deck((divided[1], divided[2]))
-    return context.simulate(name, body, PARENTS, vectors, stop), reference
+    return simulate_with_retry(context, lambda step: deck((divided[1], divided[2]), step), name, vectors, max_step)
 
 
-def settling_run(context, band, code, start, fit, cycles):
-    run, reference = probed(context, lambda timing: settling_deck(context, band, code, start, fit, cycles, timing),
+def settling_run(context, band, code, trim, start, fit, cycles):
+    run, reference = probed(context, lambda timing, step: settling_deck(context, band, code, trim, start, fit, cycles,
+                                                                        timing, step),
                             f"settling{cycles}", ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)",
-                                                  "v(BB)"))
+                                                  "v(BB)"), SETTLING_MAX_STEP)
     data, level = run.data, context.vdd / 2
     references = crossings(data["time"], data["v(ref)"], level)
     divided = crossings(data["time"], data["v(div)"], level)
@@ -320,11 +346,11 @@ def settling_run(context, band, code, start, fit, cycles):
 
 
 # TRANSISTOR RUN
-def transistor_deck(context, band, code, start, cycles, timing):
+def transistor_deck(context, band, code, trim, start, cycles, timing, max_step):
     extra, enable, reference, stop = timed(timing, cycles)
     ring_start = "\n".join(f".ic v(xanalog.xclock.p{phase})={start['vreg'] if phase < 4 else 0:.6g}" for phase in range(8))
     body = f"""
-{drivers(context, extra, reference, enable, cycles)}
+{drivers(context, extra, reference, enable, cycles, trim)}
 * LOGIC
 {logic(context, band, code, True)}
 
@@ -346,16 +372,17 @@ xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 * as a resistive load, and the ring with one stage in conflict so that a single wave runs round it.
 {start_values(start, 'xanalog.')}
 {ring_start}
-.tran 1p {stop:.6e} 0 {TRANSISTOR_MAX_STEP:.3e} uic
+.tran 1p {stop:.6e} 0 {max_step:.3e} uic
 """
     return body, stop, reference
 
 
-def transistor_run(context, band, code, start, cycles):
+def transistor_run(context, band, code, trim, start, cycles):
     """Whole loop on transistors from the start error."""
     vectors = ("v(REF)", "v(DIV)", "i(Vdd)", "v(CK0)", "v(CK90)", "v(CK180)", "v(CK270)", "v(xanalog.vfine)", "v(BB)")
-    run, reference = probed(context, lambda timing: transistor_deck(context, band, code, start, cycles, timing),
-                            f"transistor{cycles}", vectors)
+    run, reference = probed(context, lambda timing, step: transistor_deck(context, band, code, trim, start, cycles,
+                                                                          timing, step),
+                            f"transistor{cycles}", vectors, TRANSISTOR_MAX_STEP)
     data, level = run.data, context.vdd / 2
     time = data["time"]
     references = crossings(time, data["v(ref)"], level)
@@ -407,14 +434,15 @@ def main():
     window, vbias = vreg_reach(context)
     band, vreg = choose_band(context, window, vbias)
     fit = fit_oscillator(context, band, vreg, vbias)
-    code, start, low, high = choose_code(context, vreg, vreg / fit["amperes"])
-    values = {"preset_band": band, "preset_code": code, "preset_vreg_v": vreg, "preset_ring_ghz": fit["hz"] / 1e9,
+    trim = choose_trim(fit["kf"])
+    code, start, low, high = choose_code(context, vreg, vreg / fit["amperes"], trim)
+    values = {"preset_band": band, "preset_code": code, "preset_trim": trim, "preset_vreg_v": vreg, "preset_ring_ghz": fit["hz"] / 1e9,
               "kreg_ghz_per_v": fit["kreg"] / 1e9, "kf_ghz_per_v": fit["kf"] / 1e9,
               "dac_vreg_low_v": low, "dac_vreg_high_v": high, "reach_vreg_low_v": window[0],
               "reach_vreg_high_v": window[1], "vbias_v": vbias}
     if not arguments.transistor_only:
-        values |= settling_run(context, band, code, start, fit, SETTLING_CYCLES)[1]
-    values |= transistor_run(context, band, code, start, arguments.cycles)[1]
+        values |= settling_run(context, band, code, trim, start, fit, SETTLING_CYCLES)[1]
+    values |= transistor_run(context, band, code, trim, start, arguments.cycles)[1]
     if not arguments.transistor_only:
         values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
                                and values["transistor_correction_ok"])
