@@ -26,8 +26,11 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
+# The summary line of signoff sim is cut short, so the loop's main figures are printed again from its log.
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@grep -E '^(locked|settling_locked|transistor_count_ok|transistor_correction_ok|power_mw|quadrature_min_deg|quadrature_max_deg) =' \
+		$(BUILD)/signoff/rivclk.sim.loop/spec/loop/$(CORNER)/command.log
 
 loop-cost:
 	signoff sim $(CONFIG) loop_cost --corner $(CORNER)
