@@ -127,9 +127,11 @@ The whole transistor loop needs about 500 points a nanosecond at a 2 ps step lim
 
 Bench loop runs at each corner, in this order:
 
-1. **Preset.** The ring bench finds the band that reaches 4 GHz nearest the middle of the VREG window, and the VREG for 4 GHz there. The ring is then fitted near that point: frequency and supply current as straight lines in VREG and VFINE (five ring runs). The operating point of `rivclk_tuning` (bias, pump, DAC and regulator, with the ring as a resistive load) at codes 0 and 511 gives the DAC code for that VREG, and its VREF.
+1. **Preset.** The operating point of `rivclk_tuning` (bias, pump, DAC, regulator, PFD and sampler, with the ring as a resistive load) at codes 0 and 511 gives the VREG window the DAC reaches at this corner, and VBIAS, where VFINE rests. The ring bench then finds the band that reaches 4 GHz nearest the middle of that window, with VFINE at VBIAS, and the VREG for 4 GHz there. The ring is fitted near that point: frequency and supply current as straight lines in VREG and VFINE (five ring runs). The pump trim is the one whose Kf·Icp·Rp comes nearest 0.65 GHz, as the controller's trim table will choose it, and the DAC code is interpolated for the VREG.
 2. **Settling run**, 200 reference cycles. The oscillator and divider are behavioural, fitted at this corner by step 1: an XSPICE d_osc at a sixteenth of the fitted frequency, its output through two kit inverters, and the ring's supply current as a fitted conductance on VREG. Bias, PFD, pump, sampler, DAC and regulator are transistors, and the integral path is the RTL in d_cosim. The run starts from the ordinary operating point with VREF held at the preset's value.
 3. **Transistor run**, every analog block on transistors with the RTL in d_cosim, for the start and 20 reference cycles. The ring is held with one stage in conflict at the operating point and then let go.
+
+Both runs are limited to a 2 ps step (transistor run) or a 20 ps step with a charge tolerance of 0.1 fC (settling run); a run that stops with "timestep too small" is run once more with a quarter of the step limit, and the log says so by the run's name.
 
 Both runs start from the same phase error, a tenth of the reference period with the divided clock lagging. A probe run of the same deck, with the reference held low and the pump off, first finds the divided edges. The run proper then places an extra reference edge between the second and third divided edge to clear whatever the PFD latched at power-up, turns the pump on, and starts the reference proper a tenth of a period ahead of the third divided edge. Until the extra edge the two runs are the same circuit with the same inputs.
 
