@@ -23,7 +23,19 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`. Each f
 
 ### Loop
 
-LOOP_TABLE
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| locked (both runs, criteria below) | 1 at tt (row lock_typical), 1 at every corner (row lock_corners) | 1 | **0** | 1 | bench loop |
+| power from the analog supply at 4 GHz | at most 12 mW at tt (stretch 8) | 0.50 mW | 0.45 mW | 0.66 mW | bench loop, transistor run |
+| quadrature spacing at 4 GHz in the loop, no mismatch | | 89.8 to 90.3° | 89.5 to 90.5° | 88.9 to 90.6° | bench loop, transistor run |
+| settling run: median phase error, last 32 cycles | within 10% of the period (400 ps) | -19 ps | -150 ps | -3 ps | bench loop, settling run |
+| settling run: spread of the phase error, last 32 cycles | at most 20 ps | 4.7 ps | 6.0 ps | 1.8 ps | bench loop, settling run |
+| settling run: divided frequency, last 32 cycles | within 100 ppm | -36 ppm | -49 ppm | -14 ppm | bench loop, settling run |
+| transistor run: phase error at the start, after 10 and after 20 cycles | after 10 at most half the start | 385, 48, 119 ps | 380, **-253**, -272 ps | 386, 190, 320 ps | bench loop, transistor run |
+| transistor run: output periods per divided period | 16 | 16.00 | 16.00 | 16.00 | bench loop, transistor run |
+| preset band, DAC code and pump trim | | 4, 149, 01 | 5, 276, 01 | 2, 94, 11 | bench loop, preset |
+
+All loop figures are from the schematic (the settling run with a behavioural oscillator and divider, as the specification allows), made by `signoff run signoff/rivclk.toml` in a clean clone at this project state. At ss the preset leaves the ring about 1.5% fast, so the proportional path overshoots to a static error of about -250 ps on transistors and -150 ps in the settling run; the transistor run's correction then misses its own threshold, and row lock_corners stays in `signoff/pending`.
 
 ![Loop from a tenth-period phase error](doc/lock_transient.png)
 
@@ -114,12 +126,20 @@ We timed the simulator first, since it decides how the loop is verified. The fig
 
 | Run | Devices | Time points | CPU per point | Source |
 |---|---|---|---|---|
-| ring with quadrature buffer and loads, 6 ns, band 4, tt | 160 | 2,517 | 3.3 ms | bench ring (cost function) |
+| ring with quadrature buffer and loads, band 4, tt | 160 | 2,517 | 3.3 ms | plain deck of bench ring |
 | divider at 4 GHz, tt | 54 | 15,242 | 1.8 ms | bench divider |
-| whole loop on transistors, start and 20 reference cycles, tt | about 420 | 46,461 | 17.1 ms | bench loop, transistor run |
-| settling run, 200 reference cycles, tt | about 210 and two behavioural parts | 82,248 | 7.5 ms | bench loop, settling run |
+| whole loop on transistors, start and 20 reference cycles, tt | about 420 | 45,092 | 20.0 ms | bench loop, transistor run |
+| settling run, 200 reference cycles, tt | about 210 and two behavioural parts | 82,014 | 8.8 ms | bench loop, settling run |
 
-LOOP_COST_CORNERS
+The same runs at every corner, from the `signoff run` above:
+
+| Corner | Settling run: points, CPU | Transistor run: points, CPU, per point |
+|---|---|---|
+| tt | 82,014, 725 s | 45,092, 900 s, 20.0 ms |
+| ss | 84,148, 804 s | 44,087, 849 s, 19.3 ms |
+| ff | 81,324, 731 s | 45,091, 929 s, 20.6 ms |
+
+With its presets and probe runs, bench loop takes about 30 minutes a corner, and `.ci/run` about 35 minutes on 8 cores, three corners running side by side.
 
 The whole transistor loop needs about 500 points a nanosecond at a 2 ps step limit, which the ring needs anyway. 200 reference cycles (800 ns) would then take about 400,000 points and close to two hours a corner, far over the specification's 30 minutes. Bench loop therefore uses the specification's two runs in its place (next section).
 
