@@ -1,6 +1,6 @@
 # rivclk
 
-rivclk is a split-tuned ring PLL for an ASAP7 system on chip. It makes the quadrature transmit clock, 3.0 to 4.5 GHz, for the half-rate serializer of a 6 to 9 Gb/s serial link, from a 187.5 to 281.25 MHz reference multiplied by 16. It runs from 0.7 V ±5% over -40 to 125 °C. It is a pre-layout design on the kit's predictive models: every figure below is from the schematic or from the model, none from a layout.
+rivclk is a split-tuned ring PLL for an ASAP7 system on chip. It makes the quadrature transmit clock, 3.0 to 4.5 GHz, for the half-rate serializer of a 6 to 9 Gb/s serial link, from a 187.5 to 281.25 MHz reference multiplied by 16. It runs from 0.7 V ±5% over -40 to 125 °C. It is a pre-layout design on the kit's predictive models: every figure below is from the schematic, none from the model (not built yet) or a layout.
 
 The tuning is split in two. A tri-state PFD and charge pump drive a resistor on the gates of triode NMOS loads on every ring node (the fast, proportional path). A bang-bang sampler feeds a digital integrator whose 9-bit code, dithered by a sigma-delta modulator, sets the ring's regulated supply through a DAC and an LDO (the slow, integral path). A 3-bit thermometer band of switched capacitors sets the coarse range.
 
@@ -19,7 +19,7 @@ The tuning is split in two. A tri-state PFD and charge pump drive a resistor on 
 
 ## Results
 
-The specification's limits are held by `signoff run signoff/rivclk.toml`. Each figure names the bench that made it (`signoff sim signoff/rivclk.toml BENCH --corner C`). All are schematic simulations in ngspice unless marked model.
+The specification's limits are held by `signoff run signoff/rivclk.toml`. Each figure names the bench that made it (`signoff sim signoff/rivclk.toml BENCH --corner C`). All are schematic simulations in ngspice.
 
 ### Loop
 
