@@ -90,7 +90,7 @@ Serious
        overlaps only 9% or the range misses 3.0 GHz.
      - serious
      - BAND[2:0] is decoded to seven thermometer capacitors sized by the band ratio.
-     - bench ``blocks`` (overlap_pct): met at tt and ff, 4.8% at ss against 10% (pending)
+     - bench ``blocks`` (overlap_pct): met at tt and ff, 3.2% at ss against 10% (pending), schematic
    * - R10
      - After band search the integral path can start 7.5% off; the static phase error then passes
        half a period, the bang-bang bit reads the wrong sign and the code runs away.
