@@ -191,6 +191,8 @@ def dropout_limit(vref, vreg, ratio=RATIO, error=DROPOUT_ERROR_V):
     if np.any(np.diff(vref) <= 0):
         raise SimulationError("VREF does not rise")
     shortfall = ratio * vref - vreg
+    if abs(shortfall[0]) > 0.05 * ratio * vref[0]:
+        raise SimulationError("the regulator does not regulate at the start of the sweep")
     out = np.nonzero(shortfall > shortfall[0] + error)[0]
     if not len(out):
         raise SimulationError("the regulator never dropped out over the sweep")

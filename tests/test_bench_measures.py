@@ -539,12 +539,103 @@ def test_bandwidth_refuses_flat_or_garbled_response():
         regulator.bandwidth(FREQUENCY[:-1], second_order(20e6, 0.5))
 
 
-def test_phase_margin_from_peaking():
-    assert regulator.phase_margin(0) == pytest.approx(65.5)
-    assert regulator.phase_margin(20 * np.log10(1 / np.sqrt(0.75))) == pytest.approx(51.83, abs=0.01)
-    assert regulator.phase_margin(3) < regulator.phase_margin(1) < 65.5
+def loop_gain(dc, poles):
+    gain = np.full(FREQUENCY.size, dc, dtype=complex)
+    for pole in poles:
+        gain /= 1 + 1j * FREQUENCY / pole
+    return gain
+
+
+def test_loop_margin_one_and_two_poles():
+    # One pole: crossover at dc times the pole, 90 degrees. A second pole at the crossover takes 45 more.
+    crossover, margin = regulator.loop_margin(FREQUENCY, loop_gain(1000, [5e3 * 1.0001]))
+    assert crossover == pytest.approx(5e6, rel=0.01)
+    assert margin == pytest.approx(90, abs=0.5)
+    crossover, margin = regulator.loop_margin(FREQUENCY, loop_gain(1000 * np.sqrt(2), [5e3, 5e6]))
+    assert crossover == pytest.approx(5e6, rel=0.01)
+    assert margin == pytest.approx(45, abs=0.5)
+
+
+def test_loop_margin_refuses_wrong_sign_or_garbled_gain():
     with pytest.raises(SimulationError):
-        regulator.phase_margin(float("nan"))
+        regulator.loop_margin(FREQUENCY, -loop_gain(1000, [5e3]))
+    with pytest.raises(SimulationError):
+        regulator.loop_margin(FREQUENCY, loop_gain(0.5, [5e3]))
+    with pytest.raises(SimulationError):
+        regulator.loop_margin(FREQUENCY, loop_gain(1e9, [1e12]))
+    garbled = loop_gain(1000, [5e3])
+    garbled[40] = np.nan
+    with pytest.raises(SimulationError):
+        regulator.loop_margin(FREQUENCY, garbled)
+    with pytest.raises(SimulationError):
+        regulator.loop_margin(FREQUENCY[:-1], loop_gain(1000, [5e3]))
+
+
+def test_dropout_limit():
+    # Tracks 1.5 VREF with a fixed 2 mV error, then clamps at 0.62 V.
+    vref = np.arange(0.30, 0.45, 0.0005)
+    vreg = np.minimum(1.5 * vref - 0.002, 0.62)
+    assert regulator.dropout_limit(vref, vreg) == pytest.approx(0.62, abs=0.001)
+    assert regulator.dropout_limit(vref, np.minimum(1.5 * vref, 0.55)) == pytest.approx(0.55, abs=0.001)
+    with pytest.raises(SimulationError):
+        regulator.dropout_limit(vref, 1.5 * vref)
+    with pytest.raises(SimulationError):
+        regulator.dropout_limit(vref[::-1], vreg[::-1])
+    with pytest.raises(SimulationError):
+        regulator.dropout_limit(vref, np.full(vref.size, 0.3))
+
+
+def test_settling_of_an_exponential():
+    time = np.arange(0, 2e-6, 1e-9)
+    start, constant = 10e-9, 50e-9
+    signal = np.where(time < start, 0, 0.5 * (1 - np.exp(-(time - start) / constant)))
+    settle, found = regulator.settling(time, signal, 0.5, start)
+    assert settle == pytest.approx(constant * np.log(100), rel=0.01)
+    assert found == pytest.approx(constant, rel=0.01)
+    slow, _ = regulator.settling(time, 0.5 * (1 - np.exp(-np.maximum(time - start, 0) / (2 * constant))), 0.5, start)
+    assert slow == pytest.approx(2 * settle, rel=0.02)
+    with pytest.raises(SimulationError):
+        regulator.settling(time, signal, 0.6, start)
+    with pytest.raises(SimulationError):
+        regulator.settling(time, signal[:-1], 0.5, start)
+    with pytest.raises(SimulationError):
+        regulator.settling(time[::-1], signal, 0.5, start)
+
+
+NETLIST = """* cells
+.subckt regulator VDD VSS EN IBIAS VREF VREG
+Nmfb MIRROR FB TAIL VSS nmos_lvt l=40n nfin=32
+Nmref GATE VREF TAIL VSS nmos_lvt l=40n nfin=32
+Rtop VREG FB {20k*rscale}
+.ends regulator
+.subckt other A B
+.ends other
+"""
+
+
+def test_open_loop_copy_moves_only_the_feedback_gate():
+    copy = regulator.open_loop_copy(NETLIST)
+    assert copy.startswith(".subckt regulator_open VDD VSS EN IBIAS VREF VREG FB FBGATE\n")
+    assert "Nmfb MIRROR FBGATE TAIL VSS" in copy
+    assert "Rtop VREG FB {20k*rscale}" in copy
+    assert "other" not in copy and copy.rstrip().endswith(".ends regulator_open")
+
+
+def test_open_loop_copy_refuses_a_changed_cell():
+    with pytest.raises(SimulationError):
+        regulator.open_loop_copy(NETLIST.replace("Nmfb MIRROR FB", "Nmfb MIRROR FBX"))
+    with pytest.raises(SimulationError):
+        regulator.open_loop_copy(NETLIST.replace("VREF VREG\n", "VREF VREG EXTRA\n", 1))
+    with pytest.raises(SimulationError):
+        regulator.open_loop_copy("* nothing\n")
+
+
+def test_ring_loads_and_points():
+    assert regulator.loads("ff")["heavy"] == pytest.approx(0.56 / 2.5e-3)
+    assert regulator.loads("ss")["light"] == pytest.approx(1150)
+    assert "seed_top" in regulator.points("ss") and "seed_top" not in regulator.points("tt")
+    with pytest.raises(SimulationError):
+        regulator.loads("nocorner")
 
 
 def test_psr_db():
