@@ -4,22 +4,31 @@ CONFIG := signoff/rivclk.toml
 PYTHON ?= python3
 BUILD := build
 
-RTL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
+CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv \
+	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
+INTEGRAL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
 
 .PHONY: all rtl test loop loop-cost bench signoff clean
 
 all: rtl
 
 # LOGIC BUILD
-rtl: $(BUILD)/rtl/integral_top.vvp $(BUILD)/rtl/synth.log
+# The synthesis check fails on any latch as well as on check's own findings.
+rtl: $(BUILD)/rtl/rivclk_ctrl.vvp $(BUILD)/rtl/rivclk_ctrl_synth.log $(BUILD)/rtl/integral_top.vvp
 
-$(BUILD)/rtl/integral_top.vvp: $(RTL)
+$(BUILD)/rtl/rivclk_ctrl.vvp: $(CONTROLLER)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s integral_top $(RTL)
+	iverilog -g2012 -o $@ -s rivclk_ctrl $(CONTROLLER)
 
-$(BUILD)/rtl/synth.log: $(RTL)
+$(BUILD)/rtl/rivclk_ctrl_synth.log: $(CONTROLLER)
 	mkdir -p $(dir $@)
-	yosys -q -l $@ -p "read_slang $(RTL); synth -top integral_top; check -assert"
+	yosys -q -l $@.part -p "read_slang $(CONTROLLER); synth -top rivclk_ctrl; check -assert; \
+		select -assert-none t:\$$_DLATCH* t:\$$dlatch*; stat"
+	mv $@.part $@
+
+$(BUILD)/rtl/integral_top.vvp: $(INTEGRAL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s integral_top $(INTEGRAL)
 
 # TESTS
 test: rtl

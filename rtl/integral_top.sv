@@ -30,17 +30,20 @@ module integral_top #(
   integrator #(
       .RESET_CODE(9'(PRESET_CODE))
   ) integral (
-      .refclk     (REFCLK),
-      .rst_n      (reset_sync[1]),
-      .bb         (BB),
-      .gear       (GEAR),
-      .preset_load(1'b0),
-      .preset_code(9'd0),
-      .code       (code),
-      .dac_code   (dac_code),
-      .therm      (THERM),
-      .bin        (BIN),
-      .rail       (rail)
+      .refclk       (REFCLK),
+      .rst_n        (reset_sync[1]),
+      .bb           (BB),
+      .gear         (GEAR),
+      .preset_load  (1'b0),
+      .preset_code  (9'd0),
+      .search_start (1'b0),
+      .search_decide(1'b0),
+      .count        (10'd0),
+      .code         (code),
+      .dac_code     (dac_code),
+      .therm        (THERM),
+      .bin          (BIN),
+      .rail         (rail)
   );
 
   assign CODE = code[15:7];

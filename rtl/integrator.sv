@@ -1,8 +1,9 @@
-// Bang-bang integrator with sigma-delta dither and segmented DAC outputs.
+// Bang-bang integrator with coarse search by count, sigma-delta dither and segmented DAC outputs.
 `timescale 1ps / 1ps
 
 module integrator #(
-    parameter logic [8:0] RESET_CODE = 9'd256
+    parameter logic [8:0] RESET_CODE   = 9'd256,
+    parameter int         TARGET_SHORT = 64      // DIV8 edges in a trial window at the target
 ) (
     input  logic        refclk,
     input  logic        rst_n,        // asynchronous assert
@@ -10,6 +11,9 @@ module integrator #(
     input  logic [1:0]  gear,
     input  logic        preset_load,
     input  logic [8:0]  preset_code,
+    input  logic        search_start,   // first coarse trial, code 272
+    input  logic        search_decide,  // keep or drop the trial bit by count, load the next trial
+    input  logic [9:0]  count,
     output logic [15:0] code,         // integer [15:7], fraction [6:0]
     output logic [8:0]  dac_code,
     output logic [30:0] therm,
@@ -36,6 +40,28 @@ module integrator #(
       default:     step = 16'd0;    // gear 3 holds the code
     endcase
 
+  // COARSE SEARCH
+  // Binary search of code[8:5], each trial at the middle of its 32-LSB step. A slow count keeps
+  // the trial bit. After the fourth decision the code holds the result with fraction 0.
+  localparam logic [4:0] SEARCH_LOW_BITS = 5'd16;
+
+  logic [3:0] search_result, search_bit, search_kept, search_next;
+
+  assign search_kept = count < 10'(TARGET_SHORT) ? search_result | search_bit : search_result;
+  assign search_next = search_kept | (search_bit >> 1);
+
+  always_ff @(negedge refclk or negedge rst_n)
+    if (!rst_n) begin
+      search_result <= 4'd0;
+      search_bit    <= 4'd0;
+    end else if (search_start) begin
+      search_result <= 4'd0;
+      search_bit    <= 4'b1000;
+    end else if (search_decide && search_bit != 4'd0) begin
+      search_result <= search_kept;
+      search_bit    <= search_bit >> 1;
+    end
+
   // SATURATING ACCUMULATOR
   logic [16:0] code_up, code_down;
   logic [15:0] code_next;
@@ -43,9 +69,11 @@ module integrator #(
   assign code_up   = {1'b0, code} + {1'b0, step};
   assign code_down = {1'b0, code} - {1'b0, step};
 
-  assign code_next = preset_load ? {preset_code, 7'd0}
-                   : bb          ? (code_down[16] ? 16'd0 : code_down[15:0])
-                   :               (code_up[16] ? CODE_TOP : code_up[15:0]);
+  assign code_next = preset_load                            ? {preset_code, 7'd0}
+                   : search_start                           ? {4'b1000, SEARCH_LOW_BITS, 7'd0}
+                   : search_decide && search_bit != 4'd0    ? {search_next, SEARCH_LOW_BITS, 7'd0}
+                   : bb                                     ? (code_down[16] ? 16'd0 : code_down[15:0])
+                   :                                          (code_up[16] ? CODE_TOP : code_up[15:0]);
 
   // SIGMA-DELTA ON THE FRACTION
   logic [6:0] residue;

@@ -1,4 +1,4 @@
-// Self-checking testbench of the integrator.
+// Self-checking testbench of the integrator: gears, rails, dither, decoder and coarse search.
 `timescale 1ps / 1ps
 
 module integrator_tb;
@@ -12,6 +12,8 @@ module integrator_tb;
   logic [1:0]  gear;
   logic        preset_load;
   logic [8:0]  preset_code;
+  logic        search_start = 1'b0, search_decide = 1'b0;
+  logic [9:0]  count = 10'd0;
   logic [15:0] code;
   logic [8:0]  dac_code;
   logic [30:0] therm;
@@ -292,6 +294,38 @@ module integrator_tb;
     preset(510);
     tick(200);
     expect_true(!rail, "rail flag at code 510");
+    end_test();
+
+    // COARSE SEARCH
+    // A trial counts 63 (slow) below the target code and 64 above; four decisions leave the last
+    // 32-LSB step's middle below the target, or 16 when every trial is fast.
+    begin_test("coarse search of the top four bits by count");
+    gear = GEAR_HOLD;
+    for (int target = 0; target <= 512; target += 7) begin
+      automatic int expected = 16;
+      automatic int trials = 0;
+
+      for (int r = 0; r < 16; r++) if (r * 32 + 16 < target) expected = r * 32 + 16;
+      preset(100);
+      search_start = 1'b1;
+      tick();
+      search_start = 1'b0;
+      expect_true(code == 16'(272 << 7), $sformatf("first trial at %0d", code >> 7));
+      for (int n = 0; n < 4; n++) begin
+        count = (code >> 7) < target ? 10'd63 : 10'd64;
+        search_decide = 1'b1;
+        tick();
+        search_decide = 1'b0;
+        tick(3);
+        expect_true(code[6:0] == 7'd0 && code[11:7] == 5'd16, $sformatf("trial %0d at %0d", n, code >> 7));
+      end
+      expect_true(code == 16'(expected << 7), $sformatf("target %0d: search ends at %0d, not %0d", target, code >> 7, expected));
+      count = 10'd0;
+      search_decide = 1'b1;
+      tick();
+      search_decide = 1'b0;
+      expect_true(code == 16'(expected << 7), "a fifth decision moved the code");
+    end
     end_test();
 
     // ASYNCHRONOUS RESET

@@ -1,0 +1,246 @@
+// rivclk controller: start-up sequence, integral path, lock status and register port.
+`timescale 1ps / 1ps
+
+module rivclk_ctrl #(
+    parameter int START_CYCLES         = 144,  // bias, DAC and regulator start slot
+    parameter int BAND_SETTLE_CYCLES   = 8,
+    parameter int END_SETTLE_CYCLES    = 8,
+    parameter int COARSE_SETTLE_CYCLES = 32,
+    parameter int SHORT_CYCLES         = 32,   // band and coarse trial window, slip window
+    parameter int LONG_CYCLES          = 64,   // end-code check window
+    parameter int DRAIN_CYCLES         = 4,
+    parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
+    parameter int GEAR_COARSE_CYCLES   = 16,   // at least, then until BB changes sign
+    parameter int GEAR_COARSE_LIMIT    = 64,
+    parameter int GEAR_MEDIUM_CYCLES   = 32,
+    parameter int DETECT_CYCLES        = 128
+) (
+    input  logic        REFCLK,
+    input  logic        RST_N,      // asynchronous assert, synchronous release
+    input  logic        BB,         // 1 when DIV leads REF, read on the REFCLK falling edge
+    input  logic        DIV8,
+    output logic        BIAS_EN,
+    output logic        PUMP_EN,
+    output logic [1:0]  TRIM,
+    output logic [6:0]  BAND,       // band b sets lines b..6
+    output logic [30:0] THERM,
+    output logic [3:0]  BIN,
+    output logic        LOCK,
+    output logic        CAL_FAIL,
+    input  logic [3:0]  REG_ADDR,
+    input  logic [15:0] REG_WDATA,
+    input  logic        REG_WE,
+    output logic [15:0] REG_RDATA
+);
+
+  // Every register runs on the REFCLK falling edge, as the integrator does: BB has settled
+  // during REF high, and the controls switch half a period away from the sampler.
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  logic       rst_n;
+
+  always_ff @(negedge REFCLK or negedge RST_N)
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_n = reset_sync[1];
+
+  // REGISTERS
+  logic       preset, restart, band_force, code_force;
+  logic [2:0] band_value, band_out;
+  logic [8:0] code_value;
+  logic [1:0] trim;
+  logic [1:0] fail_cause;
+  logic [3:0] state_code;
+  logic [15:0] code;
+  logic [9:0] count;
+  logic       lock, cal_fail, bias_en, pump_en;
+
+  regs registers (
+      .refclk    (REFCLK),
+      .rst_n     (rst_n),
+      .addr      (REG_ADDR),
+      .wdata     (REG_WDATA),
+      .we        (REG_WE),
+      .rdata     (REG_RDATA),
+      .preset    (preset),
+      .restart   (restart),
+      .band_force(band_force),
+      .band_value(band_value),
+      .code_force(code_force),
+      .code_value(code_value),
+      .band      (band_out),
+      .trim      (trim),
+      .lock      (LOCK),
+      .cal_fail  (CAL_FAIL),
+      .bias_en   (BIAS_EN),
+      .pump_en   (PUMP_EN),
+      .fail_cause(fail_cause),
+      .state     (state_code),
+      .code      (code),
+      .count     (count)
+  );
+
+  // FREQUENCY COUNTER
+  logic count_start, count_long, count_continuous, count_busy, count_done;
+  logic band_count_start, sequencer_count_start;
+
+  assign count_start = band_count_start || sequencer_count_start;
+
+  freq_count #(
+      .SHORT_CYCLES(SHORT_CYCLES),
+      .LONG_CYCLES (LONG_CYCLES),
+      .DRAIN_CYCLES(DRAIN_CYCLES)
+  ) counter (
+      .refclk     (REFCLK),
+      .rst_n      (rst_n),
+      .div8       (DIV8),
+      .start      (count_start),
+      .long_window(count_long),
+      .continuous (count_continuous),
+      .busy       (count_busy),
+      .done       (count_done),
+      .count      (count)
+  );
+
+  // BAND SEARCH
+  logic       band_start, band_cancel, band_done, band_fail, band_fail_low;
+  logic       band_code_load;
+  logic [2:0] band_found;
+  logic [8:0] band_code_value;
+
+  band_search #(
+      .SETTLE_CYCLES    (BAND_SETTLE_CYCLES),
+      .END_SETTLE_CYCLES(END_SETTLE_CYCLES),
+      .TARGET_SHORT     (2 * SHORT_CYCLES),
+      .TARGET_LONG      (2 * LONG_CYCLES),
+      .RESERVE          (RESERVE)
+  ) search (
+      .refclk     (REFCLK),
+      .rst_n      (rst_n),
+      .start      (band_start),
+      .cancel     (band_cancel),
+      .count_done (count_done),
+      .count      (count),
+      .count_start(band_count_start),
+      .count_long (count_long),
+      .band       (band_found),
+      .code_load  (band_code_load),
+      .code_value (band_code_value),
+      .done       (band_done),
+      .fail       (band_fail),
+      .fail_low   (band_fail_low)
+  );
+
+  // SEQUENCER
+  logic [1:0] gear;
+  logic       sequencer_load, search_start, search_decide, rail, detect_enable;
+  logic [8:0] sequencer_code;
+  logic [2:0] sequencer_band;
+
+  sequencer #(
+      .START_CYCLES        (START_CYCLES),
+      .COARSE_SETTLE_CYCLES(COARSE_SETTLE_CYCLES),
+      .GEAR_COARSE_CYCLES  (GEAR_COARSE_CYCLES),
+      .GEAR_COARSE_LIMIT   (GEAR_COARSE_LIMIT),
+      .GEAR_MEDIUM_CYCLES  (GEAR_MEDIUM_CYCLES)
+  ) control (
+      .refclk          (REFCLK),
+      .rst_n           (rst_n),
+      .preset          (preset),
+      .restart         (restart),
+      .band_force      (band_force),
+      .band_value      (band_value),
+      .code_force      (code_force),
+      .code_value      (code_value),
+      .band_start      (band_start),
+      .band_cancel     (band_cancel),
+      .band_done       (band_done),
+      .band_fail       (band_fail),
+      .band_fail_low   (band_fail_low),
+      .band_found      (band_found),
+      .count_start     (sequencer_count_start),
+      .count_continuous(count_continuous),
+      .count_done      (count_done),
+      .gear            (gear),
+      .preset_load     (sequencer_load),
+      .preset_code     (sequencer_code),
+      .search_start    (search_start),
+      .search_decide   (search_decide),
+      .rail            (rail),
+      .bb              (BB),
+      .detect_enable   (detect_enable),
+      .band            (sequencer_band),
+      .bias_en         (bias_en),
+      .pump_en         (pump_en),
+      .cal_fail        (cal_fail),
+      .fail_cause      (fail_cause),
+      .state_code      (state_code)
+  );
+
+  // INTEGRATOR
+  // A forced code holds the integrator at the register's value in every state.
+  logic       preset_load;
+  logic [8:0] preset_code;
+  logic [8:0] dac_code;
+
+  assign preset_load = code_force || sequencer_load || band_code_load;
+  assign preset_code = code_force ? code_value : sequencer_load ? sequencer_code : band_code_value;
+
+  integrator #(
+      .TARGET_SHORT(2 * SHORT_CYCLES)
+  ) integral (
+      .refclk       (REFCLK),
+      .rst_n        (rst_n),
+      .bb           (BB),
+      .gear         (gear),
+      .preset_load  (preset_load),
+      .preset_code  (preset_code),
+      .search_start (search_start),
+      .search_decide(search_decide),
+      .count        (count),
+      .code         (code),
+      .dac_code     (dac_code),
+      .therm        (THERM),
+      .bin          (BIN),
+      .rail         (rail)
+  );
+
+  // LOCK DETECTOR
+  lock_detect #(
+      .DETECT_CYCLES(DETECT_CYCLES),
+      .SLIP_EDGES   (2 * SHORT_CYCLES)
+  ) detector (
+      .refclk    (REFCLK),
+      .rst_n     (rst_n),
+      .enable    (detect_enable),
+      .bb        (BB),
+      .code      (code[15:7]),
+      .rail      (rail),
+      .count_done(count_done),
+      .count     (count),
+      .lock      (lock)
+  );
+
+  // OUTPUT REGISTERS
+  assign band_out = band_force ? band_value : sequencer_band;
+
+  always_ff @(negedge REFCLK or negedge rst_n)
+    if (!rst_n) begin
+      BIAS_EN  <= 1'b0;
+      PUMP_EN  <= 1'b0;
+      TRIM     <= 2'd1;
+      BAND     <= 7'b1110000;  // band 4
+      LOCK     <= 1'b0;
+      CAL_FAIL <= 1'b0;
+    end else begin
+      BIAS_EN  <= bias_en;
+      PUMP_EN  <= pump_en && !code_force;
+      TRIM     <= trim;
+      BAND     <= 7'(7'h7F << band_out);
+      LOCK     <= lock && detect_enable;
+      CAL_FAIL <= cal_fail;
+    end
+
+endmodule

@@ -1,0 +1,146 @@
+// Self-checking testbench of freq_count: known DIV8 rates, both windows, back-to-back windows, a stopped DIV8.
+`timescale 1ps / 1fs
+
+module freq_count_tb;
+
+  localparam real PERIOD = 4000.0;  // 250 MHz reference
+
+  logic       refclk = 1'b1, div8 = 1'b0, rst_n;
+  logic       start = 1'b0, long_window = 1'b0, continuous = 1'b0;
+  logic       busy, done;
+  logic [9:0] count;
+  real        div8_ratio = 2.0;     // DIV8 rising edges per REF cycle; 0 stops DIV8
+  real        div8_phase = 0.37;    // start of DIV8 within a REF period
+  int         swallow = 0;          // DIV8 rising edges to drop
+
+  freq_count dut (.*);
+
+  always #(PERIOD / 2) refclk = ~refclk;
+
+  initial begin
+    #(div8_phase * PERIOD);
+    forever begin
+      if (div8_ratio == 0.0) #(PERIOD);
+      else begin
+        #(PERIOD / div8_ratio / 2.0);
+        if (!div8 && swallow > 0) swallow--;
+        else div8 = ~div8;
+      end
+    end
+  end
+
+  `include "tally.svh"
+
+  int cycle = 0;
+  always @(negedge refclk) cycle++;
+
+  // One window from a start pulse; returns the count and the cycles from start to done.
+  task automatic measure(bit long, output int value, output int latency);
+    int begun;
+    start = 1'b1;
+    long_window = long;
+    tick();
+    start = 1'b0;
+    long_window = 1'b0;
+    begun = cycle;
+    while (!done && cycle < begun + 200) tick();
+    value = done ? int'(count) : -1;
+    latency = cycle - begun;
+    tick(2);
+  endtask
+
+  initial run();
+
+  task automatic run();
+    int value, latency, seen;
+    int values[16];
+
+    begin_test("reset: idle, count 0");
+    #(PERIOD / 8) rst_n = 1'b0;
+    #1;
+    expect_true(!busy && !done && count == 10'd0, "outputs not at reset values");
+    tick(3);
+    rst_n = 1'b1;
+    tick(2);
+    end_test();
+
+    begin_test("32-cycle window at two DIV8 edges a cycle counts 64");
+    for (int n = 0; n < 6; n++) begin
+      measure(1'b0, value, latency);
+      expect_true(value == 64, $sformatf("count %0d", value));
+      expect_true(latency == 32 + 4, $sformatf("done %0d cycles after start", latency));
+      tick(5 + n);
+    end
+    end_test();
+
+    begin_test("64-cycle window counts 128");
+    measure(1'b1, value, latency);
+    expect_true(value == 128 && latency == 64 + 4, $sformatf("count %0d after %0d cycles", value, latency));
+    end_test();
+
+    begin_test("counts follow the DIV8 rate within one edge, both windows");
+    for (int i = 0; i < 5; i++) begin
+      automatic real ratio = i == 0 ? 1.0 : i == 1 ? 1.5 : i == 2 ? 2.03 : i == 3 ? 2.5 : 3.7;
+      div8_ratio = ratio;
+      tick(10);
+      measure(1'b0, value, latency);
+      expect_true(value >= $floor(32 * ratio) && value <= $ceil(32 * ratio), $sformatf("short: %0d at %.2f a cycle", value, ratio));
+      measure(1'b1, value, latency);
+      expect_true(value >= $floor(64 * ratio) && value <= $ceil(64 * ratio), $sformatf("long: %0d at %.2f a cycle", value, ratio));
+    end
+    div8_ratio = 2.0;
+    end_test();
+
+    begin_test("stopped DIV8 reads 0, never the last count");
+    measure(1'b0, value, latency);
+    expect_true(value == 64, "count before the stop");
+    div8_ratio = 0.0;
+    tick(5);
+    measure(1'b0, value, latency);
+    expect_true(value == 0, $sformatf("count %0d with DIV8 stopped", value));
+    measure(1'b1, value, latency);
+    expect_true(value == 0, $sformatf("long count %0d with DIV8 stopped", value));
+    div8_ratio = 2.0;
+    tick(5);
+    end_test();
+
+    begin_test("start ignored while a window is open");
+    start = 1'b1;
+    tick();
+    tick(10);
+    expect_true(busy, "not busy in a window");
+    tick(30);
+    start = 1'b0;
+    while (!done) tick();
+    expect_true(count == 10'd64, $sformatf("count %0d", count));
+    tick(10);
+    end_test();
+
+    begin_test("back-to-back windows: a count every 32 cycles, a slip of two edges shows");
+    continuous = 1'b1;
+    start = 1'b1;
+    tick();
+    start = 1'b0;
+    seen = 0;
+    for (int n = 0; n < 32 * 8; n++) begin
+      if (n == 32 * 4 + 10) swallow = 2;
+      tick();
+      if (done && seen < 16) begin
+        values[seen] = count;
+        seen++;
+      end
+    end
+    continuous = 1'b0;
+    expect_true(seen == 8, $sformatf("%0d counts in 8 windows", seen));
+    for (int k = 0; k < seen; k++)
+      if (k != 4) expect_true(values[k] >= 63 && values[k] <= 65, $sformatf("window %0d count %0d", k, values[k]));
+    expect_true(seen > 4 && values[4] == 62, $sformatf("window with the slip counts %0d", values[4]));
+    tick(40);
+    expect_true(!busy, "still busy after continuous fell");
+    end_test();
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(failed != 0);
+  endtask
+
+endmodule
