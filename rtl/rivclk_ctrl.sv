@@ -2,6 +2,8 @@
 `timescale 1ps / 1ps
 
 module rivclk_ctrl #(
+    parameter int RESET_BAND           = 4,    // band and code held in reset
+    parameter int RESET_CODE           = 256,
     parameter int START_CYCLES         = 144,  // bias, DAC and regulator start slot
     parameter int BAND_SETTLE_CYCLES   = 8,
     parameter int END_SETTLE_CYCLES    = 8,
@@ -140,6 +142,8 @@ module rivclk_ctrl #(
   logic [2:0] sequencer_band;
 
   sequencer #(
+      .RESET_BAND          (3'(RESET_BAND)),
+      .RESET_CODE          (9'(RESET_CODE)),
       .START_CYCLES        (START_CYCLES),
       .COARSE_SETTLE_CYCLES(COARSE_SETTLE_CYCLES),
       .GEAR_COARSE_CYCLES  (GEAR_COARSE_CYCLES),
@@ -189,6 +193,7 @@ module rivclk_ctrl #(
   assign preset_code = code_force ? code_value : sequencer_load ? sequencer_code : band_code_value;
 
   integrator #(
+      .RESET_CODE  (9'(RESET_CODE)),
       .TARGET_SHORT(2 * SHORT_CYCLES)
   ) integral (
       .refclk       (REFCLK),
@@ -231,7 +236,7 @@ module rivclk_ctrl #(
       BIAS_EN  <= 1'b0;
       PUMP_EN  <= 1'b0;
       TRIM     <= 2'd1;
-      BAND     <= 7'b1110000;  // band 4
+      BAND     <= 7'(7'h7F << RESET_BAND);
       LOCK     <= 1'b0;
       CAL_FAIL <= 1'b0;
     end else begin
@@ -242,5 +247,10 @@ module rivclk_ctrl #(
       LOCK     <= lock && detect_enable;
       CAL_FAIL <= cal_fail;
     end
+
+  // PARAMETER RANGES
+  if (RESET_BAND < 0 || RESET_BAND > 7 || RESET_CODE < 0 || RESET_CODE > 511) begin : reset_range
+    $error("RESET_BAND or RESET_CODE out of range");
+  end
 
 endmodule

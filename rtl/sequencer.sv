@@ -2,6 +2,8 @@
 `timescale 1ps / 1ps
 
 module sequencer #(
+    parameter logic [2:0] RESET_BAND   = 3'd4,
+    parameter logic [8:0] RESET_CODE   = 9'd256,
     parameter int START_CYCLES         = 144,  // bias, DAC and regulator start slot
     parameter int COARSE_SETTLE_CYCLES = 32,   // regulator settle before each coarse trial
     parameter int GEAR_COARSE_CYCLES   = 16,   // 1 LSB a cycle, at least
@@ -98,7 +100,7 @@ module sequencer #(
       timer        <= 10'(START_CYCLES - 1);
       trial        <= 2'd0;
       counting     <= 1'b0;
-      chosen_band  <= 3'd4;
+      chosen_band  <= RESET_BAND;
       bias_en      <= 1'b0;
       pump_en      <= 1'b0;
       cal_fail     <= 1'b0;
@@ -107,7 +109,7 @@ module sequencer #(
       band_cancel  <= 1'b0;
       count_start  <= 1'b0;
       preset_load  <= 1'b0;
-      preset_code  <= 9'd256;
+      preset_code  <= RESET_CODE;
       search_start <= 1'b0;
       last_bb      <= 1'b0;
       gear_age     <= 10'd0;
@@ -125,13 +127,13 @@ module sequencer #(
         state       <= START;
         timer       <= 10'(START_CYCLES - 1);
         counting    <= 1'b0;
-        chosen_band <= 3'd4;
+        chosen_band <= RESET_BAND;
         pump_en     <= 1'b0;
         cal_fail    <= 1'b0;
         fail_cause  <= FAIL_NONE;
         band_cancel <= 1'b1;
         preset_load <= 1'b1;
-        preset_code <= 9'd256;
+        preset_code <= RESET_CODE;
       end else
         case (state)
           START:

@@ -23,8 +23,12 @@ module freq_count_tb;
       if (div8_ratio == 0.0) #(PERIOD);
       else begin
         #(PERIOD / div8_ratio / 2.0);
-        if (!div8 && swallow > 0) swallow--;
-        else div8 = ~div8;
+        // A swallowed rising edge keeps DIV8 low for one more period.
+        if (!div8 && swallow > 0) begin
+          swallow--;
+          #(PERIOD / div8_ratio / 2.0);
+        end else
+          div8 = ~div8;
       end
     end
   end
@@ -122,7 +126,7 @@ module freq_count_tb;
     tick();
     start = 1'b0;
     seen = 0;
-    for (int n = 0; n < 32 * 8; n++) begin
+    for (int n = 0; n < 32 * 8 + 8; n++) begin
       if (n == 32 * 4 + 10) swallow = 2;
       tick();
       if (done && seen < 16) begin
@@ -132,9 +136,12 @@ module freq_count_tb;
     end
     continuous = 1'b0;
     expect_true(seen == 8, $sformatf("%0d counts in 8 windows", seen));
+    // The window holding the lost edges reads two or three short; the next one gives back what the
+    // shifted boundary took, so the two add up to 126.
     for (int k = 0; k < seen; k++)
-      if (k != 4) expect_true(values[k] >= 63 && values[k] <= 65, $sformatf("window %0d count %0d", k, values[k]));
-    expect_true(seen > 4 && values[4] == 62, $sformatf("window with the slip counts %0d", values[4]));
+      if (k != 4 && k != 5) expect_true(values[k] == 64, $sformatf("window %0d count %0d", k, values[k]));
+    expect_true(seen > 5 && values[4] <= 62 && values[4] + values[5] == 126,
+                $sformatf("windows with the slip count %0d and %0d", values[4], values[5]));
     tick(40);
     expect_true(!busy, "still busy after continuous fell");
     end_test();

@@ -53,6 +53,10 @@ always begin
   ghz = band_ghz(band_of(band_lines), dac_of(therm, bin));
   if (pump_en === 1'b1) ghz *= 1.0 - proportional * phase_lead / ref_period_ps();
   #(4000.0 / ghz);
-  if (!div8 && drop_edges > 0) drop_edges--;
-  else div8 = ~div8;
+  // A swallowed rising edge keeps DIV8 low for one more period.
+  if (!div8 && drop_edges > 0) begin
+    drop_edges--;
+    #(4000.0 / ghz);
+  end else
+    div8 = ~div8;
 end

@@ -15,6 +15,7 @@ BENCHES = {
     "integral_top_tb": INTEGRAL,
     "freq_count_tb": [ROOT / "rtl" / "freq_count.sv"],
     "rivclk_ctrl_tb": CONTROLLER,
+    "preset_top_tb": CONTROLLER + [ROOT / "benches" / "preset_top.sv"],
 }
 
 
