@@ -14,6 +14,7 @@ BENCHES = {
     "integrator_tb": INTEGRAL[:2],
     "integral_top_tb": INTEGRAL,
     "freq_count_tb": [ROOT / "rtl" / "freq_count.sv"],
+    "lock_detect_tb": [ROOT / "rtl" / "lock_detect.sv"],
     "rivclk_ctrl_tb": CONTROLLER,
     "preset_top_tb": CONTROLLER + [ROOT / "benches" / "preset_top.sv"],
 }

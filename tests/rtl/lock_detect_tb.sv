@@ -1,0 +1,123 @@
+// Self-checking testbench of lock_detect: window length, sign changes, code band, slips, equal bits, rail.
+`timescale 1ps / 1ps
+
+module lock_detect_tb;
+
+  localparam time PERIOD = 4000;
+
+  logic       refclk = 1'b1, rst_n;
+  logic       enable = 1'b0, bb = 1'b0, rail = 1'b0, count_done = 1'b0;
+  logic [8:0] code = 9'd300;
+  logic [9:0] count = 10'd64;
+  logic       lock;
+
+  lock_detect dut (.*);
+
+  always #(PERIOD / 2) refclk = ~refclk;
+
+  `include "tally.svh"
+
+  // Enables the detector with BB changing sign at the given cycles (1-based) of a 128-cycle window;
+  // returns the cycle at which LOCK rose, or 0.
+  task automatic window(int first_change, int second_change, int wander, output int rose);
+    enable = 1'b0;
+    tick();
+    enable = 1'b1;
+    bb = 1'b0;
+    rose = 0;
+    for (int n = 1; n <= 300 && rose == 0; n++) begin
+      if (n == first_change || n == second_change) bb = ~bb;
+      code = n == 60 ? 9'(300 + wander) : 9'd300;
+      tick();
+      if (lock) rose = n;
+    end
+    code = 9'd300;
+  endtask
+
+  initial run();
+
+  task automatic run();
+    int rose;
+
+    begin_test("reset: no lock");
+    #(PERIOD / 8) rst_n = 1'b0;
+    #1;
+    expect_true(lock === 1'b0, "lock in reset");
+    tick(2);
+    rst_n = 1'b1;
+    end_test();
+
+    begin_test("two sign changes, steady code: LOCK after exactly 128 cycles");
+    window(30, 90, 0, rose);
+    expect_true(rose == 128, $sformatf("LOCK at cycle %0d", rose));
+    end_test();
+
+    begin_test("one sign change in the window: no lock in that window");
+    window(30, 0, 0, rose);
+    expect_true(rose == 0 || rose > 128, $sformatf("LOCK at cycle %0d", rose));
+    end_test();
+
+    begin_test("code 2 LSB away locks, 3 LSB away starts the window again");
+    window(30, 90, 2, rose);
+    expect_true(rose == 128, $sformatf("2 LSB: LOCK at cycle %0d", rose));
+    window(30, 90, -3, rose);
+    expect_true(rose == 0, $sformatf("3 LSB down: LOCK at cycle %0d", rose));
+    // Up 3 at cycle 60 and back at 61: the window starts again after cycle 61 and locks 128 later.
+    window(70, 90, 3, rose);
+    expect_true(rose == 61 + 127, $sformatf("3 LSB up: LOCK at cycle %0d", rose));
+    end_test();
+
+    // A slip reported at cycle 40 starts the window again, so LOCK rises 128 cycles after it.
+    begin_test("slip windows: 63 and 65 pass, 62 and 66 start the window again");
+    for (int i = 0; i < 4; i++) begin
+      automatic int value = i == 0 ? 63 : i == 1 ? 65 : i == 2 ? 62 : 66;
+      enable = 1'b0;
+      tick();
+      enable = 1'b1;
+      rose = 0;
+      for (int n = 1; n <= 200 && rose == 0; n++) begin
+        bb = n % 50 == 0 ? ~bb : bb;
+        count_done = n == 40;
+        count = 10'(value);
+        tick();
+        if (lock) rose = n;
+      end
+      count_done = 1'b0;
+      if (value == 63 || value == 65) expect_true(rose == 128, $sformatf("count %0d: LOCK at %0d", value, rose));
+      else expect_true(rose == 40 + 128, $sformatf("count %0d: LOCK at %0d", value, rose));
+    end
+    end_test();
+
+    begin_test("after lock: 1023 equal bits hold it, the 1024th loses it");
+    window(30, 90, 0, rose);
+    bb = ~bb;
+    tick();
+    for (int n = 2; n <= 1023; n++) tick();
+    expect_true(lock === 1'b1, "lock lost before 1024 equal bits");
+    tick();
+    expect_true(lock === 1'b0, "lock held through 1024 equal bits");
+    end_test();
+
+    begin_test("after lock: a slip or a rail loses it, enable low clears it");
+    window(30, 90, 0, rose);
+    count = 10'd66;
+    count_done = 1'b1;
+    tick();
+    count_done = 1'b0;
+    expect_true(lock === 1'b0, "lock held through a slip");
+    window(30, 90, 0, rose);
+    rail = 1'b1;
+    tick();
+    rail = 1'b0;
+    expect_true(lock === 1'b0, "lock held through a rail");
+    window(30, 90, 0, rose);
+    enable = 1'b0;
+    tick();
+    expect_true(lock === 1'b0, "lock held with enable low");
+    end_test();
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(failed != 0);
+  endtask
+
+endmodule
