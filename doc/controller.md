@@ -77,7 +77,7 @@ From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise):
 | two DIV8 edges swallowed after lock | LOCK falls and rises again |
 | drift past code 0 after lock | CAL_FAIL, cause rail |
 
-The plan gives the gears about 16 and 32 cycles. After the coarse search the code can sit about 48 LSB off (one count plus half a step), more than 16 cycles at 1 LSB can take out, so the 1-LSB gear ends on BB's first sign change, with 64 cycles at most. With detection from the 1/8 gear, reset to LOCK is 815 to 850 cycles in the behavioural sweep; the judge is the real-number model at 187.5 MHz.
+The plan gives the gears about 16 and 32 cycles. After the coarse search the code can sit about 48 LSB off (one count plus half a step), more than 16 cycles at 1 LSB can take out, so the 1-LSB gear ends on BB's first sign change, with 64 cycles at most. With detection from the 1/8 gear, the longest reset to LOCK in the sweep from 187.5 to 281.25 MHz is 848 cycles (4.46 µs, at 190 MHz) against 937 at 187.5 MHz; the judge is the real-number model.
 
 Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cells) on rivclk_ctrl; 1,490 cells.
 
