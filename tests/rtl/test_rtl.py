@@ -15,6 +15,9 @@ BENCHES = {
     "integral_top_tb": INTEGRAL,
     "freq_count_tb": [ROOT / "rtl" / "freq_count.sv"],
     "lock_detect_tb": [ROOT / "rtl" / "lock_detect.sv"],
+    "band_search_tb": [ROOT / "rtl" / "band_search.sv"],
+    "regs_tb": [ROOT / "rtl" / "regs.sv"],
+    "sequencer_tb": [ROOT / "rtl" / "sequencer.sv"],
     "rivclk_ctrl_tb": CONTROLLER,
     "preset_top_tb": CONTROLLER + [ROOT / "benches" / "preset_top.sv"],
 }
