@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
 
-.PHONY: all rtl test loop loop-cost bench signoff clean
+.PHONY: all rtl test loop loop-cost model bench signoff clean
 
 all: rtl
 
@@ -31,6 +31,12 @@ loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	@grep -E '^(locked|settling_locked|transistor_count_ok|transistor_correction_ok|power_mw|quadrature_min_deg|quadrature_max_deg) =' \
 		$(BUILD)/signoff/rivclk.sim.loop/spec/loop/$(CORNER)/command.log
+
+# The model runs inside bench blocks, from the block parameters of the same run; its assertions fail the run.
+model:
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+	@grep -E '^(lock_time_us|bw_min_mhz|bw_max_mhz|peaking_db|supply_ramp_locked|supply_ramp_code_excursion_lsb|model_[a-z_0-9]+) =' \
+		$(BUILD)/signoff/rivclk.sim.blocks/spec/blocks/$(CORNER)/command.log
 
 loop-cost:
 	signoff sim $(CONFIG) loop_cost --corner $(CORNER)

@@ -176,3 +176,151 @@ def value_at(axis, values, point):
     if not axis[0] <= point <= axis[-1]:
         raise MeasureError(f"{point:.4g} lies outside {axis[0]:.4g}..{axis[-1]:.4g}")
     return float(np.interp(point, axis, values))
+
+
+# LOOP MODEL FIGURES
+LOCK_PPM = 100          # divided frequency against the reference
+LOCK_CYCLES = 32        # divided periods in each frequency window
+
+
+def lock_time(divided, samples, lock, period, ppm=LOCK_PPM, cycles=LOCK_CYCLES):
+    """Time from which LOCK stays high and every window of cycles divided periods stays within ppm of the
+    reference, to the end of the record. samples are the times at which lock (0 or 1) was read.
+
+    The record must hold at least cycles divided periods after that time, so that it shows the lock held.
+    """
+    divided, samples = _checked("divided edges", divided), _checked("lock sample times", samples)
+    lock = _checked("lock samples", lock)
+    if samples.size != lock.size:
+        raise MeasureError("lock samples and their times differ in length")
+    if not np.all(np.isin(lock, (0, 1))):
+        raise MeasureError("lock samples must be 0 or 1")
+    if np.any(np.diff(divided) <= 0) or np.any(np.diff(samples) <= 0):
+        raise MeasureError("times must rise")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    if divided.size < cycles + 1:
+        raise MeasureError(f"fewer than {cycles + 1} divided edges")
+    if lock[-1] != 1:
+        raise MeasureError("LOCK is low at the end of the record")
+    low = np.flatnonzero(lock == 0)
+    locked_from = samples[low[-1] + 1] if low.size else samples[0]
+    measured = (divided[cycles:] - divided[:-cycles]) / cycles
+    error = np.abs(period / measured - 1) * 1e6
+    outside = np.flatnonzero(error > ppm)
+    if outside.size and outside[-1] == error.size - 1:
+        raise MeasureError(f"the divided frequency is {error[-1]:.0f} ppm off at the end of the record")
+    # A window that ends at divided[j + cycles] judges the periods up to that edge.
+    within_from = divided[outside[-1] + 1 + cycles] if outside.size else divided[cycles]
+    start = max(locked_from, within_from)
+    if np.count_nonzero(divided > start) < cycles:
+        raise MeasureError(f"fewer than {cycles} divided edges after lock at {start:.4g} s")
+    return float(start)
+
+
+def tone_amplitude(times, values, frequency):
+    """Complex amplitude of one tone in a sampled record, by least squares with a mean and a linear trend."""
+    times, values = _checked("tone times", times), _checked("tone values", values)
+    if times.size != values.size or times.size < 8:
+        raise MeasureError("a tone fit needs at least 8 samples, as many values as times")
+    if frequency <= 0:
+        raise MeasureError("the tone frequency must be positive")
+    span = times[-1] - times[0]
+    if span * frequency < 1:
+        raise MeasureError(f"the record holds less than one period of {frequency:.4g} Hz")
+    shifted = times - times[0]
+    basis = np.column_stack([np.cos(2 * np.pi * frequency * shifted), np.sin(2 * np.pi * frequency * shifted),
+                             np.ones_like(shifted), shifted / span])
+    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(cosine, -sine)
+
+
+def jitter_transfer(reference, divided, period, frequencies, start, stop=None):
+    """Gain of the divided edges' displacement over the reference edges' displacement at each tone frequency,
+    over the reference edges from start to stop, as complex numbers."""
+    reference = _checked("reference edges", reference)
+    window = reference[(reference >= start) & (reference <= (reference[-1] if stop is None else stop))]
+    if window.size < 16:
+        raise MeasureError("fewer than 16 reference edges in the window")
+    errors, slips = phase_errors(window, divided, period)
+    if slips:
+        raise MeasureError(f"{slips} cycle slips in the modulated window")
+    usable = window[(window >= divided[0] - period / 2) & (window <= divided[-1] + period / 2)]
+    ideal = usable[0] + period * np.round((usable - usable[0]) / period)
+    source = usable - ideal
+    output = source + errors
+    gains = []
+    for frequency in _checked("tone frequencies", frequencies):
+        given = tone_amplitude(usable, source, frequency)
+        if abs(given) == 0:
+            raise MeasureError(f"no reference modulation at {frequency:.4g} Hz")
+        gains.append(tone_amplitude(usable, output, frequency) / given)
+    return np.array(gains)
+
+
+def transfer_figures(frequencies, gains):
+    """-3 dB frequency and peaking in dB of a jitter transfer, whose gain at low frequency is one.
+
+    The -3 dB point is interpolated in log frequency where the gain first falls below 1/sqrt(2) after its peak.
+    """
+    frequencies, gains = _checked("frequencies", frequencies), _checked("gains", np.abs(gains))
+    if frequencies.size != gains.size or frequencies.size < 3:
+        raise MeasureError("at least three frequencies, with as many gains")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequencies must rise from above zero")
+    if gains[0] < 1 / np.sqrt(2):
+        raise MeasureError(f"the gain at {frequencies[0]:.4g} Hz is already {20 * np.log10(gains[0]):.1f} dB")
+    peak = int(np.argmax(gains))
+    below = np.flatnonzero(gains[peak:] < 1 / np.sqrt(2))
+    if not below.size:
+        raise MeasureError("the transfer never falls 3 dB")
+    index = peak + below[0]
+    share = (gains[index - 1] - 1 / np.sqrt(2)) / (gains[index - 1] - gains[index])
+    corner = np.exp(np.log(frequencies[index - 1]) + share * (np.log(frequencies[index]) - np.log(frequencies[index - 1])))
+    return float(corner), float(20 * np.log10(max(gains.max(), 1.0)))
+
+
+MODEL_CYCLES = 20       # least transistor cycles after the step for a model comparison
+
+
+def model_error_pct(model, transistor, step=0):
+    """RMS difference of the model's and the transistor run's per-cycle phase errors over the transistor
+    run's cycles from the step on, in percent of the transistor trajectory's RMS over the same cycles.
+    Both trajectories are indexed by reference cycle from the same origin."""
+    model, transistor = _checked("model trajectory", model), _checked("transistor trajectory", transistor)
+    if not 0 <= step < transistor.size:
+        raise MeasureError(f"step cycle {step} lies outside the transistor run")
+    cycles = transistor.size - step
+    if cycles < MODEL_CYCLES:
+        raise MeasureError(f"only {cycles} transistor cycles after the step; {MODEL_CYCLES} needed")
+    if model.size < transistor.size:
+        raise MeasureError(f"the model holds {model.size} cycles, the transistor run {transistor.size}")
+    reference = transistor[step:]
+    scale = np.sqrt(np.mean(reference ** 2))
+    if scale == 0:
+        raise MeasureError("the transistor trajectory is zero")
+    return float(100 * np.sqrt(np.mean((model[step:transistor.size] - reference) ** 2)) / scale)
+
+
+def loop_figures(runs):
+    """The specification's loop figures from the model's runs, one a reference: the worst lock time in us,
+    the least and greatest -3 dB frequency in MHz and the greatest peaking in dB.
+
+    Each run is a dict of lock_s (None when the record ends unlocked; the record's length record_s then
+    stands as a lower bound), bandwidth_hz and peaking_db."""
+    if not runs:
+        raise MeasureError("no model runs")
+    locks, bandwidths, peakings = [], [], []
+    for index, run in enumerate(runs):
+        try:
+            lock = run["lock_s"] if run["lock_s"] is not None else run["record_s"]
+            values = [float(lock), float(run["bandwidth_hz"]), float(run["peaking_db"])]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"model run {index} lacks a lock time, bandwidth or peaking") from None
+        if not all(np.isfinite(values)) or values[0] <= 0 or values[1] <= 0:
+            raise MeasureError(f"model run {index}: lock time {values[0]:.4g} s, bandwidth {values[1]:.4g} Hz")
+        locks.append(values[0])
+        bandwidths.append(values[1])
+        peakings.append(values[2])
+    return {"lock_time_us": max(locks) * 1e6, "bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6,
+            "peaking_db": max(peakings)}

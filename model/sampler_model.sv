@@ -1,0 +1,38 @@
+// bb_sampler: DIV's level at the REF rise, shifted by the sampler's time offset; held until the next.
+`timescale 1ps / 1fs
+
+module sampler_model (
+    input  logic ref_clock,
+    input  logic div,
+    output logic bb          // 1 when DIV leads REF
+);
+  import model_parameters::*;
+
+  real offset;     // s; BB flips where DIV's rise less REF's rise equals it
+  real last_edge;  // s, the last DIV edge
+  logic previous;  // DIV before that edge
+
+  initial begin
+    offset    = lookup("sampler_offset_s");
+    last_edge = -1.0;
+    previous    = 1'b0;
+    bb        = 1'b0;
+  end
+
+  always @(div) begin
+    last_edge = $realtime * 1e-12;
+    previous    = !div;
+  end
+
+  // BB = DIV(t_REF + offset): a negative offset reads DIV from before its latest edge.
+  real now;
+  always @(posedge ref_clock) begin
+    now = $realtime * 1e-12;
+    if (offset > 0.0) begin
+      #(offset * 1e12);
+      bb = div;
+    end else
+      bb = (now + offset < last_edge) ? previous : div;
+  end
+
+endmodule
