@@ -51,13 +51,16 @@ module ring_model (
     frequency = target_hz;
   endtask
 
-  // Place the phase so the divided edge at phase 0 comes after delay seconds.
+  // Place the phase so the divided edge at phase 0 comes after delay seconds. The phase stands for
+  // the last tick, so the time since that tick is counted in.
+  real tick_time = 0.0;
   task automatic place(input real delay);
-    phase = -frequency * delay;
+    phase = -frequency * (delay + $realtime * 1e-12 - tick_time);
   endtask
 
   real next;
   always @(posedge tick) begin
+    tick_time = $realtime * 1e-12;
     next = frequency_of(band_of(band_lines), vreg, vfine);
     frequency <= next;
     phase     <= phase + 0.5 * (frequency + next) * step;
