@@ -52,8 +52,9 @@ def ring_load(context, window):
 
 
 def short_stop(ghz):
-    """A ring run just long enough for the settled periods the ring bench counts, at 85% of a known frequency."""
-    return min(ring.STOP, ring.SETTLE + (ring.LEAST_PERIODS + 2) / (0.85 * ghz * 1e9) + 0.5e-9)
+    """A ring run just long enough for the settled periods the ring bench counts, at 85% of a known frequency.
+    Whole tenths of a nanosecond, since the ring's deck writes its stop time to four digits."""
+    return min(ring.STOP, np.ceil((ring.SETTLE + (ring.LEAST_PERIODS + 2) / (0.85 * ghz * 1e9) + 0.5e-9) * 1e10) / 1e10)
 
 
 def ring_fit(context, vregs, vbias):
