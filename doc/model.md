@@ -74,6 +74,22 @@ Bench blocks prints, from the model at its corner:
 
 The ramp rate (3.5 mV/µs) is the bench's choice; a slower ramp gives the integral path more time, and 20 µs keeps the run under two minutes.
 
+## Results at tt
+
+From the model, with parameters from the schematic block runs of bench blocks at tt (`signoff sim signoff/rivclk.toml blocks --corner tt`, run folder `build/signoff/rivclk.sim.blocks/spec/blocks/tt`), around the stand-in controller:
+
+| Figure | Limit | 187.5 MHz (3.0 GHz) | 250 MHz (4.0 GHz) | 281.25 MHz (4.5 GHz) | Worst |
+|---|---|---|---|---|---|
+| locked from a cold reset within 10 µs | | 0 | 0 | 0 | **lock_time_us 10 (lower bound)** |
+| band chosen, trim from the table | | 2, 10 | 4, 01 | 4, 01 | |
+| −3 dB of the jitter transfer | 5 to 15 MHz | 6.96 MHz | 7.71 MHz | 8.78 MHz | 6.96 to 8.78 MHz |
+| peaking | at most 2 dB | 0.15 dB | 0.49 dB | 0.13 dB | 0.49 dB |
+| supply ramp, lock held | 1 | | | | **0** (no lock before the ramp) |
+
+No reference locks: VBIAS's start at tt has a 63% time of 1.42 µs (`model_cold_start`), so band and coarse searches run on a VFINE still 50 to 150 mV below its rest, the searches pick a band or code several percent off, and the fine gear cannot take out what remains within the record. At 281.25 MHz the proportional path then holds a static phase error past half a period and the bang-bang bit reads the wrong sign (the design review's G3 and R10). The bias redesign that settles VBIAS within 0.5 µs is what this row waits for; the stand-in's gear rules are provisional too.
+
+Bench blocks took 11.5 minutes of CPU at tt: ring runs 4.7, other block runs 1.5 (sampler 1.0), model 5.3 (three 10 µs cold starts, three transfer runs of 5 µs, a 33 µs supply-ramp run).
+
 ## Entry point for bench loop
 
 `benches.model.preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, vfine, offset, phase_error_s, step_cycle, step_s, cycles)` builds the model in `folder`, runs it from a preset (band, code and trim by register override; VREG, VFINE, bias and DAC at rest; the ring `offset` from its target as a fraction; the divided edge `phase_error_s` late at cycle 0; the reference `step_s` earlier from cycle `step_cycle` on) and returns the per-cycle phase error in seconds, positive when DIV lags. `benches.measure.model_error_pct(model, transistor, step=0)` compares two such trajectories indexed from the same cycle (F7).
