@@ -3,30 +3,75 @@
 * ENABLE
 Nenable_n enable_b EN VSS VSS nmos_lvt l=20n nfin=1 $ static
 Nenable_p enable_b EN VDD VDD pmos_lvt l=20n nfin=1 $ static
-Nhead head enable_b VDD VDD pmos_slvt l=20n nfin=16 $ wide: its drop does not scale with rscale
-Noff_gate gate enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: sinks off
+Noff_core core_gate EN VDD VDD pmos_lvt l=20n nfin=1 $ EN low: every PMOS copy off
+Noff_vbias_gate vbias_gate EN VDD VDD pmos_lvt l=20n nfin=1 $ EN low: VBIAS source off
 Noff_vbias VBIAS enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: VBIAS low, no current
 
 * REFERENCE
-* The current is VDD less the diode voltage across Rset, so each I*R product downstream holds over rscale.
-Rset head gate {36k*rscale}
-Ndiode gate gate VSS VSS nmos_rvt l=40n nfin=16 $ weak inversion: small 1/gm against Rset holds I*R over rscale
-Cgate gate VSS {2p*cscale} $ supply ripple filter for the sinks
+* Threshold over resistor: the loop holds the sense gate, core_x, at the Vgs of Nsense at its own
+* current, and Rref carries core_x/Rref. At 5 uA a fin the lvt Vgs sits near its zero temperature
+* coefficient, and with the current following 1/rscale it stays within a few mV over the corners.
+* Every I*R product downstream is a ratio of resistors times that Vgs, so it holds over rscale.
+* The loop has no follower on the sense device, so core_x needs no stacked headroom at ss.
+Nsense core_amp core_x VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA a fin: zero temperature coefficient
+Ninvert core_gate core_amp VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
+Rref core_x VSS {37k*rscale} $ 10 uA at 0.37 V
+Ccore core_x VSS {1p*cscale} $ dominant pole of the reference loop
+Ccore_amp core_amp VSS {20f*cscale} $ keeps the second pole clear
 
-* VBIAS
-* A branch of its own: the pump's Rp returns here, and its current must not move the sinks.
-Rvbias head VBIAS {36k*rscale}
-Nvbias VBIAS VBIAS VSS VSS nmos_rvt l=40n nfin=8 $ half the reference diode sets VBIAS near 0.35 V
-Cvbias VBIAS VSS {100p*cscale} $ under 0.1 Rp at the 6.5 MHz crossover, and supply ripple filter
+* PMOS MIRROR
+* Every copy has 0.1 V across its source resistor, so 10 mV of threshold moves it by about 5%.
+Rpd core_src VDD {20k*rscale} $ 0.1 V at 5 uA
+Npd core_gate core_gate core_src VDD pmos_lvt l=40n nfin=1 $ diode, 5 uA
+Rpx x_src VDD {10k*rscale}
+Npx core_x core_gate x_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into Rref
+Rp1 sense_src VDD {20k*rscale}
+Np1 core_amp core_gate sense_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sense current, so the loop sets its own bias
+Rpv vbias_bias_src VDD {20k*rscale}
+Npv vbias_amp core_gate vbias_bias_src VDD pmos_lvt l=40n nfin=1 $ 5 uA bias of the VBIAS loop
+Rpn sink_src VDD {10k*rscale}
+Npn sink_gate core_gate sink_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into the sink diode
+
+* START-UP
+* With no current core_x is low, the detector is off and Rstart pulls kick high, so Nstart pulls
+* the PMOS gate line down. Running, the detector sinks 5 uA against under 1 uA in Rstart.
+Rstart EN kick {1meg*rscale} $ under 1 uA; EN low: kick held low
+Ndetect kick core_x VSS VSS nmos_lvt l=40n nfin=1 $ copies Nsense once the core runs
+Nstart core_gate kick VSS VSS nmos_lvt l=40n nfin=1 $ kicks the PMOS line
+Ckick kick VSS {0.15f*wires}
 
 * SINKS
-Nsink0 IBIAS0 gate VSS VSS nmos_rvt l=40n nfin=16 $ same as the diode, 10 uA
-Nsink1 IBIAS1 gate VSS VSS nmos_rvt l=40n nfin=16 $ same as the diode, 10 uA
-Nsink2 IBIAS2 gate VSS VSS nmos_rvt l=40n nfin=16 $ same as the diode, 10 uA
-Nsink3 IBIAS3 gate VSS VSS nmos_rvt l=40n nfin=16 $ same as the diode, 10 uA
+* NMOS line from a degenerated diode; each sink has the same 0.1 V across its source resistor.
+Rnd sink_deg VSS {10k*rscale} $ 0.1 V at 10 uA
+Nnd sink_gate sink_gate sink_deg VSS nmos_lvt l=40n nfin=2 $ diode, 10 uA
+Rn0 sink0 VSS {10k*rscale}
+Nsink0 IBIAS0 sink_gate sink0 VSS nmos_lvt l=40n nfin=2 $ 10 uA, pump
+Rn1 sink1 VSS {20k*rscale}
+Nsink1 IBIAS1 sink_gate sink1 VSS nmos_lvt l=40n nfin=1 $ 5 uA, DAC reference
+Rn2 sink2 VSS {10k*rscale}
+Nsink2 IBIAS2 sink_gate sink2 VSS nmos_lvt l=40n nfin=2 $ 10 uA, regulator
+Rn3 sink3 VSS {20k*rscale}
+Nsink3 IBIAS3 sink_gate sink3 VSS nmos_lvt l=40n nfin=1 $ 5 uA, spare
+Noff_sink sink_gate enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: sinks off
+
+* VBIAS
+* A shunt loop of the same kind holds VBIAS at the Vgs of Nvbias_sense at a fixed 5 uA, so the pump's
+* current through Rp does not move the reference, and the source resistance is the open-loop one over
+* the loop gain. A cold kick charges Cvbias through Nvbias_out at full gate drive.
+Nvbias_sense vbias_amp VBIAS VSS VSS nmos_lvt l=40n nfin=2 $ 2.5 uA a fin sets VBIAS near 0.35 V
+Nvbias_invert vbias_gate vbias_amp VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage
+Nvbias_diode vbias_gate vbias_gate VDD VDD pmos_lvt l=40n nfin=1 $ mirror input
+Nvbias_out VBIAS vbias_gate VDD VDD pmos_lvt l=40n nfin=8 $ 8 times the input; about 0.3 mA at full drive
+Rvbias VBIAS VSS {35k*rscale} $ 10 uA standing load
+Cvbias VBIAS VSS {100p*cscale} $ under 0.1 Rp at the 6.5 MHz crossover, and supply ripple filter
+Cvbias_amp vbias_amp VSS {20f*cscale} $ keeps the second pole clear
 
 * WIRE LOADS
 C1 enable_b VSS {0.15f*wires}
-C2 head VSS {0.15f*wires}
-C3 gate VSS {0.15f*wires}
+C2 core_gate VSS {0.15f*wires}
+C3 core_x VSS {0.15f*wires}
+C4 core_amp VSS {0.15f*wires}
+C5 sink_gate VSS {0.15f*wires}
+C6 vbias_amp VSS {0.15f*wires}
+C7 vbias_gate VSS {0.15f*wires}
 .ends

@@ -1,137 +1,224 @@
 .subckt dac9 VDD VSS IBIAS THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 BIN0 BIN1 BIN2 BIN3 VREF
 
-* BIAS
-* The sources run in weak inversion at about 25 nA a fin, so the pedestal of over 2000 LSB costs little power.
-* High-threshold devices keep the on gate drive near 0.19 V at ss and 125 C, so an off unit leaks under 2%.
-Nmdiode IBIAS IBIAS VDD VDD pmos_sram l=40n nfin=400 $ IBIAS over 400 fins sets the LSB current
-Nmped VREF IBIAS VDD VDD pmos_sram l=40n nfin=2264 $ pedestal: VREF at code 0 over the LSB step, trimmed in simulation for the mirror's drain-voltage error
-Cbp IBIAS VDD {10p*cscale} $ holds the master line against kicks through the copy
+* REFERENCE
+* A shunt loop holds REF at the Vgs of Nsense at the 5 uA that IBIAS brings. At 5 uA a fin the
+* sram Vgs sits near its zero temperature coefficient (about 0.52 V, within a few mV over the corners
+* with the current following 1/rscale). The largest Vgs that leaves headroom at ss is used, since
+* VREF is a fixed fraction of it and 10 mV of its threshold is the window's largest mismatch term.
+Rdiode diode_src VDD {20k*rscale} $ 0.1 V at 5 uA
+Ndiode IBIAS IBIAS diode_src VDD pmos_lvt l=40n nfin=1 $ takes the 5 uA sink
+Rcopy copy_src VDD {20k*rscale}
+Ncopy ref_amp IBIAS copy_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sense current
+Nsense ref_amp REF VSS VSS nmos_sram l=40n nfin=1 $ 5 uA a fin: zero temperature coefficient
+Ninvert ref_gate ref_amp VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
+Nmirror ref_gate ref_gate VDD VDD pmos_lvt l=40n nfin=1 $ mirror input
+Nsource REF ref_gate VDD VDD pmos_lvt l=40n nfin=16 $ 16 times the input: REF's load at 0.14 V headroom at ss
+Cref REF VSS {5p*cscale} $ dominant pole of the loop; holds REF against switch kicks
+Camp ref_amp VSS {20f*cscale} $ keeps the second pole clear
 
-* SWITCH RAIL
-* The inverters that switch the unit gates dump gate charge and crowbar current into the rail they pull
-* down to. On the master line that charge shifted the pedestal by several LSB while the code dithered,
-* so the rail is a copy of the master with its own diode.
-Nmcopy COPY IBIAS VDD VDD pmos_sram l=40n nfin=400 $ copies the master current
-Nmsink COPY COPY VSS VSS nmos_lvt l=40n nfin=4 $ diode for the copy
-Nmrail RAIL COPY VSS VSS nmos_lvt l=40n nfin=4 $ mirrors the copy into the rail
-Nmraildiode RAIL RAIL VDD VDD pmos_sram l=40n nfin=400 $ rail at the master's gate voltage
-Crail RAIL VDD {20p*cscale} $ absorbs the switching kicks
-Cw_copy COPY VSS {0.15f*wires}
-Cw_rail RAIL VSS {0.15f*wires}
+* LADDER
+* VREF is the conductance-weighted mean of REF and VSS. Every unit stays connected to one or the other,
+* so the conductance on VREF, 1/(4k*rscale), does not change with the code and the transfer is a
+* ratio of resistors times REF. Each switch is a kit inverter on the REF rail; a first inverter on
+* VDD takes the control line. Switch resistance is under 1% of a unit.
+Rpedestal_ref REF VREF {6.701k*rscale} $ code 0 at 0.307 V
+Rpedestal_vss VREF VSS {14.57k*rscale} $ completes 4k on VREF
 
 * THERMOMETER UNITS
-Xtinv0 RAIL VDD THERM0 TG0 INVx1_ASAP7_75t_R
-Nmt0 VREF TG0 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv1 RAIL VDD THERM1 TG1 INVx1_ASAP7_75t_R
-Nmt1 VREF TG1 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv2 RAIL VDD THERM2 TG2 INVx1_ASAP7_75t_R
-Nmt2 VREF TG2 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv3 RAIL VDD THERM3 TG3 INVx1_ASAP7_75t_R
-Nmt3 VREF TG3 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv4 RAIL VDD THERM4 TG4 INVx1_ASAP7_75t_R
-Nmt4 VREF TG4 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv5 RAIL VDD THERM5 TG5 INVx1_ASAP7_75t_R
-Nmt5 VREF TG5 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv6 RAIL VDD THERM6 TG6 INVx1_ASAP7_75t_R
-Nmt6 VREF TG6 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv7 RAIL VDD THERM7 TG7 INVx1_ASAP7_75t_R
-Nmt7 VREF TG7 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv8 RAIL VDD THERM8 TG8 INVx1_ASAP7_75t_R
-Nmt8 VREF TG8 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv9 RAIL VDD THERM9 TG9 INVx1_ASAP7_75t_R
-Nmt9 VREF TG9 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv10 RAIL VDD THERM10 TG10 INVx1_ASAP7_75t_R
-Nmt10 VREF TG10 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv11 RAIL VDD THERM11 TG11 INVx1_ASAP7_75t_R
-Nmt11 VREF TG11 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv12 RAIL VDD THERM12 TG12 INVx1_ASAP7_75t_R
-Nmt12 VREF TG12 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv13 RAIL VDD THERM13 TG13 INVx1_ASAP7_75t_R
-Nmt13 VREF TG13 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv14 RAIL VDD THERM14 TG14 INVx1_ASAP7_75t_R
-Nmt14 VREF TG14 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv15 RAIL VDD THERM15 TG15 INVx1_ASAP7_75t_R
-Nmt15 VREF TG15 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv16 RAIL VDD THERM16 TG16 INVx1_ASAP7_75t_R
-Nmt16 VREF TG16 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv17 RAIL VDD THERM17 TG17 INVx1_ASAP7_75t_R
-Nmt17 VREF TG17 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv18 RAIL VDD THERM18 TG18 INVx1_ASAP7_75t_R
-Nmt18 VREF TG18 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv19 RAIL VDD THERM19 TG19 INVx1_ASAP7_75t_R
-Nmt19 VREF TG19 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv20 RAIL VDD THERM20 TG20 INVx1_ASAP7_75t_R
-Nmt20 VREF TG20 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv21 RAIL VDD THERM21 TG21 INVx1_ASAP7_75t_R
-Nmt21 VREF TG21 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv22 RAIL VDD THERM22 TG22 INVx1_ASAP7_75t_R
-Nmt22 VREF TG22 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv23 RAIL VDD THERM23 TG23 INVx1_ASAP7_75t_R
-Nmt23 VREF TG23 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv24 RAIL VDD THERM24 TG24 INVx1_ASAP7_75t_R
-Nmt24 VREF TG24 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv25 RAIL VDD THERM25 TG25 INVx1_ASAP7_75t_R
-Nmt25 VREF TG25 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv26 RAIL VDD THERM26 TG26 INVx1_ASAP7_75t_R
-Nmt26 VREF TG26 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv27 RAIL VDD THERM27 TG27 INVx1_ASAP7_75t_R
-Nmt27 VREF TG27 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv28 RAIL VDD THERM28 TG28 INVx1_ASAP7_75t_R
-Nmt28 VREF TG28 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv29 RAIL VDD THERM29 TG29 INVx1_ASAP7_75t_R
-Nmt29 VREF TG29 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
-Xtinv30 RAIL VDD THERM30 TG30 INVx1_ASAP7_75t_R
-Nmt30 VREF TG30 VDD VDD pmos_sram l=40n nfin=16 $ 16 LSB
+Xtbuffer0 VSS VDD THERM0 TB0 INVx1_ASAP7_75t_R
+Xtswitch0 VSS REF TB0 TS0 INVx1_ASAP7_75t_R
+Rt0 TS0 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer1 VSS VDD THERM1 TB1 INVx1_ASAP7_75t_R
+Xtswitch1 VSS REF TB1 TS1 INVx1_ASAP7_75t_R
+Rt1 TS1 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer2 VSS VDD THERM2 TB2 INVx1_ASAP7_75t_R
+Xtswitch2 VSS REF TB2 TS2 INVx1_ASAP7_75t_R
+Rt2 TS2 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer3 VSS VDD THERM3 TB3 INVx1_ASAP7_75t_R
+Xtswitch3 VSS REF TB3 TS3 INVx1_ASAP7_75t_R
+Rt3 TS3 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer4 VSS VDD THERM4 TB4 INVx1_ASAP7_75t_R
+Xtswitch4 VSS REF TB4 TS4 INVx1_ASAP7_75t_R
+Rt4 TS4 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer5 VSS VDD THERM5 TB5 INVx1_ASAP7_75t_R
+Xtswitch5 VSS REF TB5 TS5 INVx1_ASAP7_75t_R
+Rt5 TS5 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer6 VSS VDD THERM6 TB6 INVx1_ASAP7_75t_R
+Xtswitch6 VSS REF TB6 TS6 INVx1_ASAP7_75t_R
+Rt6 TS6 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer7 VSS VDD THERM7 TB7 INVx1_ASAP7_75t_R
+Xtswitch7 VSS REF TB7 TS7 INVx1_ASAP7_75t_R
+Rt7 TS7 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer8 VSS VDD THERM8 TB8 INVx1_ASAP7_75t_R
+Xtswitch8 VSS REF TB8 TS8 INVx1_ASAP7_75t_R
+Rt8 TS8 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer9 VSS VDD THERM9 TB9 INVx1_ASAP7_75t_R
+Xtswitch9 VSS REF TB9 TS9 INVx1_ASAP7_75t_R
+Rt9 TS9 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer10 VSS VDD THERM10 TB10 INVx1_ASAP7_75t_R
+Xtswitch10 VSS REF TB10 TS10 INVx1_ASAP7_75t_R
+Rt10 TS10 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer11 VSS VDD THERM11 TB11 INVx1_ASAP7_75t_R
+Xtswitch11 VSS REF TB11 TS11 INVx1_ASAP7_75t_R
+Rt11 TS11 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer12 VSS VDD THERM12 TB12 INVx1_ASAP7_75t_R
+Xtswitch12 VSS REF TB12 TS12 INVx1_ASAP7_75t_R
+Rt12 TS12 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer13 VSS VDD THERM13 TB13 INVx1_ASAP7_75t_R
+Xtswitch13 VSS REF TB13 TS13 INVx1_ASAP7_75t_R
+Rt13 TS13 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer14 VSS VDD THERM14 TB14 INVx1_ASAP7_75t_R
+Xtswitch14 VSS REF TB14 TS14 INVx1_ASAP7_75t_R
+Rt14 TS14 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer15 VSS VDD THERM15 TB15 INVx1_ASAP7_75t_R
+Xtswitch15 VSS REF TB15 TS15 INVx1_ASAP7_75t_R
+Rt15 TS15 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer16 VSS VDD THERM16 TB16 INVx1_ASAP7_75t_R
+Xtswitch16 VSS REF TB16 TS16 INVx1_ASAP7_75t_R
+Rt16 TS16 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer17 VSS VDD THERM17 TB17 INVx1_ASAP7_75t_R
+Xtswitch17 VSS REF TB17 TS17 INVx1_ASAP7_75t_R
+Rt17 TS17 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer18 VSS VDD THERM18 TB18 INVx1_ASAP7_75t_R
+Xtswitch18 VSS REF TB18 TS18 INVx1_ASAP7_75t_R
+Rt18 TS18 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer19 VSS VDD THERM19 TB19 INVx1_ASAP7_75t_R
+Xtswitch19 VSS REF TB19 TS19 INVx1_ASAP7_75t_R
+Rt19 TS19 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer20 VSS VDD THERM20 TB20 INVx1_ASAP7_75t_R
+Xtswitch20 VSS REF TB20 TS20 INVx1_ASAP7_75t_R
+Rt20 TS20 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer21 VSS VDD THERM21 TB21 INVx1_ASAP7_75t_R
+Xtswitch21 VSS REF TB21 TS21 INVx1_ASAP7_75t_R
+Rt21 TS21 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer22 VSS VDD THERM22 TB22 INVx1_ASAP7_75t_R
+Xtswitch22 VSS REF TB22 TS22 INVx1_ASAP7_75t_R
+Rt22 TS22 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer23 VSS VDD THERM23 TB23 INVx1_ASAP7_75t_R
+Xtswitch23 VSS REF TB23 TS23 INVx1_ASAP7_75t_R
+Rt23 TS23 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer24 VSS VDD THERM24 TB24 INVx1_ASAP7_75t_R
+Xtswitch24 VSS REF TB24 TS24 INVx1_ASAP7_75t_R
+Rt24 TS24 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer25 VSS VDD THERM25 TB25 INVx1_ASAP7_75t_R
+Xtswitch25 VSS REF TB25 TS25 INVx1_ASAP7_75t_R
+Rt25 TS25 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer26 VSS VDD THERM26 TB26 INVx1_ASAP7_75t_R
+Xtswitch26 VSS REF TB26 TS26 INVx1_ASAP7_75t_R
+Rt26 TS26 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer27 VSS VDD THERM27 TB27 INVx1_ASAP7_75t_R
+Xtswitch27 VSS REF TB27 TS27 INVx1_ASAP7_75t_R
+Rt27 TS27 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer28 VSS VDD THERM28 TB28 INVx1_ASAP7_75t_R
+Xtswitch28 VSS REF TB28 TS28 INVx1_ASAP7_75t_R
+Rt28 TS28 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer29 VSS VDD THERM29 TB29 INVx1_ASAP7_75t_R
+Xtswitch29 VSS REF TB29 TS29 INVx1_ASAP7_75t_R
+Rt29 TS29 VREF {995.5k*rscale} $ 16 LSB
+Xtbuffer30 VSS VDD THERM30 TB30 INVx1_ASAP7_75t_R
+Xtswitch30 VSS REF TB30 TS30 INVx1_ASAP7_75t_R
+Rt30 TS30 VREF {995.5k*rscale} $ 16 LSB
 
 * BINARY UNITS
-Xbinv0 RAIL VDD BIN0 BG0 INVx1_ASAP7_75t_R
-Nmb0 VREF BG0 VDD VDD pmos_sram l=40n nfin=1 $ 1 LSB
-Xbinv1 RAIL VDD BIN1 BG1 INVx1_ASAP7_75t_R
-Nmb1 VREF BG1 VDD VDD pmos_sram l=40n nfin=2 $ 2 LSB
-Xbinv2 RAIL VDD BIN2 BG2 INVx1_ASAP7_75t_R
-Nmb2 VREF BG2 VDD VDD pmos_sram l=40n nfin=4 $ 4 LSB
-Xbinv3 RAIL VDD BIN3 BG3 INVx1_ASAP7_75t_R
-Nmb3 VREF BG3 VDD VDD pmos_sram l=40n nfin=8 $ 8 LSB
+* A 4-bit R-2R ladder of R = unit/2 gives BIN/16 of REF behind unit/2, so with the output resistor
+* the section is one unit weighted BIN/16.
+Xbbuffer0 VSS VDD BIN0 BB0 INVx1_ASAP7_75t_R
+Xbswitch0 VSS REF BB0 BS0 INVx1_ASAP7_75t_R
+Rb0 BS0 LADDER0 {995.5k*rscale} $ 2R
+Xbbuffer1 VSS VDD BIN1 BB1 INVx1_ASAP7_75t_R
+Xbswitch1 VSS REF BB1 BS1 INVx1_ASAP7_75t_R
+Rb1 BS1 LADDER1 {995.5k*rscale} $ 2R
+Xbbuffer2 VSS VDD BIN2 BB2 INVx1_ASAP7_75t_R
+Xbswitch2 VSS REF BB2 BS2 INVx1_ASAP7_75t_R
+Rb2 BS2 LADDER2 {995.5k*rscale} $ 2R
+Xbbuffer3 VSS VDD BIN3 BB3 INVx1_ASAP7_75t_R
+Xbswitch3 VSS REF BB3 BS3 INVx1_ASAP7_75t_R
+Rb3 BS3 LADDER3 {995.5k*rscale} $ 2R
+Rterminate LADDER0 VSS {995.5k*rscale} $ 2R
+Rseries0 LADDER0 LADDER1 {497.7k*rscale} $ R
+Rseries1 LADDER1 LADDER2 {497.7k*rscale} $ R
+Rseries2 LADDER2 LADDER3 {497.7k*rscale} $ R
+Rladder LADDER3 VREF {497.7k*rscale} $ R to make one unit
 
-* LOAD AND FILTER
-Rload VREF VSS {5.5k*rscale} $ same kind as the bias resistor, so VREF holds over rscale
-Cfilter VREF VSS {15p*cscale} $ 2 MHz pole with Rload filters the sources' noise
+* FILTER
+Cfilter VREF VSS {15p*cscale} $ 2.7 MHz pole with the ladder's 4k
 
 * WIRE LOADS
-
-Cw_tg0 TG0 VSS {0.15f*wires}
-Cw_tg1 TG1 VSS {0.15f*wires}
-Cw_tg2 TG2 VSS {0.15f*wires}
-Cw_tg3 TG3 VSS {0.15f*wires}
-Cw_tg4 TG4 VSS {0.15f*wires}
-Cw_tg5 TG5 VSS {0.15f*wires}
-Cw_tg6 TG6 VSS {0.15f*wires}
-Cw_tg7 TG7 VSS {0.15f*wires}
-Cw_tg8 TG8 VSS {0.15f*wires}
-Cw_tg9 TG9 VSS {0.15f*wires}
-Cw_tg10 TG10 VSS {0.15f*wires}
-Cw_tg11 TG11 VSS {0.15f*wires}
-Cw_tg12 TG12 VSS {0.15f*wires}
-Cw_tg13 TG13 VSS {0.15f*wires}
-Cw_tg14 TG14 VSS {0.15f*wires}
-Cw_tg15 TG15 VSS {0.15f*wires}
-Cw_tg16 TG16 VSS {0.15f*wires}
-Cw_tg17 TG17 VSS {0.15f*wires}
-Cw_tg18 TG18 VSS {0.15f*wires}
-Cw_tg19 TG19 VSS {0.15f*wires}
-Cw_tg20 TG20 VSS {0.15f*wires}
-Cw_tg21 TG21 VSS {0.15f*wires}
-Cw_tg22 TG22 VSS {0.15f*wires}
-Cw_tg23 TG23 VSS {0.15f*wires}
-Cw_tg24 TG24 VSS {0.15f*wires}
-Cw_tg25 TG25 VSS {0.15f*wires}
-Cw_tg26 TG26 VSS {0.15f*wires}
-Cw_tg27 TG27 VSS {0.15f*wires}
-Cw_tg28 TG28 VSS {0.15f*wires}
-Cw_tg29 TG29 VSS {0.15f*wires}
-Cw_tg30 TG30 VSS {0.15f*wires}
-Cw_bg0 BG0 VSS {0.15f*wires}
-Cw_bg1 BG1 VSS {0.15f*wires}
-Cw_bg2 BG2 VSS {0.15f*wires}
-Cw_bg3 BG3 VSS {0.15f*wires}
+Cw_diode IBIAS VSS {0.15f*wires}
+Cw_amp ref_amp VSS {0.15f*wires}
+Cw_gate ref_gate VSS {0.15f*wires}
+Cw_tb0 TB0 VSS {0.15f*wires}
+Cw_ts0 TS0 VSS {0.15f*wires}
+Cw_tb1 TB1 VSS {0.15f*wires}
+Cw_ts1 TS1 VSS {0.15f*wires}
+Cw_tb2 TB2 VSS {0.15f*wires}
+Cw_ts2 TS2 VSS {0.15f*wires}
+Cw_tb3 TB3 VSS {0.15f*wires}
+Cw_ts3 TS3 VSS {0.15f*wires}
+Cw_tb4 TB4 VSS {0.15f*wires}
+Cw_ts4 TS4 VSS {0.15f*wires}
+Cw_tb5 TB5 VSS {0.15f*wires}
+Cw_ts5 TS5 VSS {0.15f*wires}
+Cw_tb6 TB6 VSS {0.15f*wires}
+Cw_ts6 TS6 VSS {0.15f*wires}
+Cw_tb7 TB7 VSS {0.15f*wires}
+Cw_ts7 TS7 VSS {0.15f*wires}
+Cw_tb8 TB8 VSS {0.15f*wires}
+Cw_ts8 TS8 VSS {0.15f*wires}
+Cw_tb9 TB9 VSS {0.15f*wires}
+Cw_ts9 TS9 VSS {0.15f*wires}
+Cw_tb10 TB10 VSS {0.15f*wires}
+Cw_ts10 TS10 VSS {0.15f*wires}
+Cw_tb11 TB11 VSS {0.15f*wires}
+Cw_ts11 TS11 VSS {0.15f*wires}
+Cw_tb12 TB12 VSS {0.15f*wires}
+Cw_ts12 TS12 VSS {0.15f*wires}
+Cw_tb13 TB13 VSS {0.15f*wires}
+Cw_ts13 TS13 VSS {0.15f*wires}
+Cw_tb14 TB14 VSS {0.15f*wires}
+Cw_ts14 TS14 VSS {0.15f*wires}
+Cw_tb15 TB15 VSS {0.15f*wires}
+Cw_ts15 TS15 VSS {0.15f*wires}
+Cw_tb16 TB16 VSS {0.15f*wires}
+Cw_ts16 TS16 VSS {0.15f*wires}
+Cw_tb17 TB17 VSS {0.15f*wires}
+Cw_ts17 TS17 VSS {0.15f*wires}
+Cw_tb18 TB18 VSS {0.15f*wires}
+Cw_ts18 TS18 VSS {0.15f*wires}
+Cw_tb19 TB19 VSS {0.15f*wires}
+Cw_ts19 TS19 VSS {0.15f*wires}
+Cw_tb20 TB20 VSS {0.15f*wires}
+Cw_ts20 TS20 VSS {0.15f*wires}
+Cw_tb21 TB21 VSS {0.15f*wires}
+Cw_ts21 TS21 VSS {0.15f*wires}
+Cw_tb22 TB22 VSS {0.15f*wires}
+Cw_ts22 TS22 VSS {0.15f*wires}
+Cw_tb23 TB23 VSS {0.15f*wires}
+Cw_ts23 TS23 VSS {0.15f*wires}
+Cw_tb24 TB24 VSS {0.15f*wires}
+Cw_ts24 TS24 VSS {0.15f*wires}
+Cw_tb25 TB25 VSS {0.15f*wires}
+Cw_ts25 TS25 VSS {0.15f*wires}
+Cw_tb26 TB26 VSS {0.15f*wires}
+Cw_ts26 TS26 VSS {0.15f*wires}
+Cw_tb27 TB27 VSS {0.15f*wires}
+Cw_ts27 TS27 VSS {0.15f*wires}
+Cw_tb28 TB28 VSS {0.15f*wires}
+Cw_ts28 TS28 VSS {0.15f*wires}
+Cw_tb29 TB29 VSS {0.15f*wires}
+Cw_ts29 TS29 VSS {0.15f*wires}
+Cw_tb30 TB30 VSS {0.15f*wires}
+Cw_ts30 TS30 VSS {0.15f*wires}
+Cw_bb0 BB0 VSS {0.15f*wires}
+Cw_bs0 BS0 VSS {0.15f*wires}
+Cw_ladder0 LADDER0 VSS {0.15f*wires}
+Cw_bb1 BB1 VSS {0.15f*wires}
+Cw_bs1 BS1 VSS {0.15f*wires}
+Cw_ladder1 LADDER1 VSS {0.15f*wires}
+Cw_bb2 BB2 VSS {0.15f*wires}
+Cw_bs2 BS2 VSS {0.15f*wires}
+Cw_ladder2 LADDER2 VSS {0.15f*wires}
+Cw_bb3 BB3 VSS {0.15f*wires}
+Cw_bs3 BS3 VSS {0.15f*wires}
+Cw_ladder3 LADDER3 VSS {0.15f*wires}
 .ends dac9
