@@ -13,9 +13,9 @@ Noff_vbias VBIAS enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: VBIAS low, no 
 * coefficient, and with the current following 1/rscale it stays within a few mV over the corners.
 * Every I*R product downstream is a ratio of resistors times that Vgs, so it holds over rscale.
 * The loop has no follower on the sense device, so core_x needs no stacked headroom at ss.
-Nsense core_amp core_x VSS VSS nmos_lvt l=40n nfin=1 $ 5 uA a fin: zero temperature coefficient
+Nsense core_amp core_x VSS VSS nmos_lvt l=40n nfin=2 $ 2.5 uA a fin: near the zero temperature coefficient, and core_x low enough for Npx at ss
 Ninvert core_gate core_amp VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
-Rref core_x VSS {37k*rscale} $ 10 uA at 0.37 V
+Rref core_x VSS {33k*rscale} $ 10 uA at 0.33 V
 Ccore core_x VSS {1p*cscale} $ dominant pole of the reference loop
 Ccore_amp core_amp VSS {20f*cscale} $ keeps the second pole clear
 
@@ -27,8 +27,10 @@ Rpx x_src VDD {10k*rscale}
 Npx core_x core_gate x_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into Rref
 Rp1 sense_src VDD {20k*rscale}
 Np1 core_amp core_gate sense_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sense current, so the loop sets its own bias
-Rpv vbias_bias_src VDD {20k*rscale}
-Npv vbias_amp core_gate vbias_bias_src VDD pmos_lvt l=40n nfin=1 $ 5 uA bias of the VBIAS loop
+Rpv vbias_bias_src VDD {10k*rscale}
+Npv vbias_amp core_gate vbias_bias_src VDD pmos_lvt l=40n nfin=2 $ 10 uA bias of the VBIAS loop
+Rpr dac_src VDD {20k*rscale}
+Npr IBIAS1 core_gate dac_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sourced into the DAC's sense device
 Rpn sink_src VDD {10k*rscale}
 Npn sink_gate core_gate sink_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into the sink diode
 
@@ -42,12 +44,11 @@ Ckick kick VSS {0.15f*wires}
 
 * SINKS
 * NMOS line from a degenerated diode; each sink has the same 0.1 V across its source resistor.
+* IBIAS1 is a source, above: one mirror fewer between the reference and the DAC's sense device.
 Rnd sink_deg VSS {10k*rscale} $ 0.1 V at 10 uA
 Nnd sink_gate sink_gate sink_deg VSS nmos_lvt l=40n nfin=2 $ diode, 10 uA
 Rn0 sink0 VSS {10k*rscale}
 Nsink0 IBIAS0 sink_gate sink0 VSS nmos_lvt l=40n nfin=2 $ 10 uA, pump
-Rn1 sink1 VSS {20k*rscale}
-Nsink1 IBIAS1 sink_gate sink1 VSS nmos_lvt l=40n nfin=1 $ 5 uA, DAC reference
 Rn2 sink2 VSS {10k*rscale}
 Nsink2 IBIAS2 sink_gate sink2 VSS nmos_lvt l=40n nfin=2 $ 10 uA, regulator
 Rn3 sink3 VSS {20k*rscale}
@@ -55,10 +56,10 @@ Nsink3 IBIAS3 sink_gate sink3 VSS nmos_lvt l=40n nfin=1 $ 5 uA, spare
 Noff_sink sink_gate enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: sinks off
 
 * VBIAS
-* A shunt loop of the same kind holds VBIAS at the Vgs of Nvbias_sense at a fixed 5 uA, so the pump's
+* A shunt loop of the same kind holds VBIAS at the Vgs of Nvbias_sense at a fixed 10 uA, so the pump's
 * current through Rp does not move the reference, and the source resistance is the open-loop one over
 * the loop gain. A cold kick charges Cvbias through Nvbias_out at full gate drive.
-Nvbias_sense vbias_amp VBIAS VSS VSS nmos_lvt l=40n nfin=2 $ 2.5 uA a fin sets VBIAS near 0.35 V
+Nvbias_sense vbias_amp VBIAS VSS VSS nmos_lvt l=40n nfin=3 $ 3.3 uA a fin: VBIAS near 0.35 V, flat over the corners
 Nvbias_invert vbias_gate vbias_amp VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage
 Nvbias_diode vbias_gate vbias_gate VDD VDD pmos_lvt l=40n nfin=1 $ mirror input
 Nvbias_out VBIAS vbias_gate VDD VDD pmos_lvt l=40n nfin=8 $ 8 times the input; about 0.3 mA at full drive
