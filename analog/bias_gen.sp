@@ -20,18 +20,18 @@ Ccore core_x VSS {1p*cscale} $ dominant pole of the reference loop
 Ccore_amp core_amp VSS {20f*cscale} $ keeps the second pole clear
 
 * PMOS MIRROR
-* Every copy has 0.1 V across its source resistor, so 10 mV of threshold moves it by about 5%.
-Rpd core_src VDD {20k*rscale} $ 0.1 V at 5 uA
+* Every copy has 0.15 V across its source resistor, so 10 mV of threshold moves it by about 4%.
+Rpd core_src VDD {30k*rscale} $ 0.15 V at 5 uA
 Npd core_gate core_gate core_src VDD pmos_lvt l=40n nfin=1 $ diode, 5 uA
-Rpx x_src VDD {10k*rscale}
+Rpx x_src VDD {15k*rscale}
 Npx core_x core_gate x_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into Rref
-Rp1 sense_src VDD {20k*rscale}
+Rp1 sense_src VDD {30k*rscale}
 Np1 core_amp core_gate sense_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sense current, so the loop sets its own bias
-Rpv vbias_bias_src VDD {10k*rscale}
+Rpv vbias_bias_src VDD {15k*rscale}
 Npv vbias_amp core_gate vbias_bias_src VDD pmos_lvt l=40n nfin=2 $ 10 uA bias of the VBIAS loop
-Rpr dac_src VDD {20k*rscale}
+Rpr dac_src VDD {30k*rscale}
 Npr IBIAS1 core_gate dac_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sourced into the DAC's sense device
-Rpn sink_src VDD {10k*rscale}
+Rpn sink_src VDD {15k*rscale}
 Npn sink_gate core_gate sink_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into the sink diode
 
 * START-UP

@@ -1,10 +1,19 @@
 import math
 
+import numpy as np
+
 from benches.spice import Context, SimulationError, figures
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
 BINARY = [f"BIN{bit}" for bit in range(4)]
 CODES = (0, 15, 16, 255, 256, 511)
+SUPPLY_CODES = (0, 256, 511)
+SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
+# The ring on VREG, as a resistor that draws about 1 mA at 0.5 V until the scaled ring is merged.
+RING_OHM = 500
+START_STOP = 2e-6
+VBIAS_TOLERANCE = 5e-3
+VREF_TOLERANCE = 1e-3
 
 
 def code_lines(code):
@@ -14,31 +23,42 @@ def code_lines(code):
     return [unit < code // 16 for unit in range(31)], [bool(code >> bit & 1) for bit in range(4)]
 
 
-def body(code):
-    """Bias generator, DAC and its regulator input load at one static code."""
+def body(code, supply="{vdd}", regulator=False, analysis=".op", enable=None):
+    """Bias generator and DAC at one static code, with the regulator and a resistive ring behind it if asked.
+
+    supply is every block's supply; enable is EN's source (a PWL for a cold start), by default the supply."""
     thermometer, binary = code_lines(code)
     # Each control line is a static level through a gate's output resistance.
     lines = "\n".join(f"V{name.lower()} {name}S 0 {'{vdd}' if level else 0}\nR{name.lower()} {name}S {name} 1k"
                       for name, level in zip(THERMOMETER + BINARY, thermometer + binary))
+    behind = f"""
+* REGULATOR AND RING
+xregulator VDD 0 EN IBIAS2 VREF VREG regulator
+Rring VREG 0 {RING_OHM}
+Cvreg VREG 0 {{1f*wires}}
+""" if regulator else "Nload2 IBIAS2 IBIAS2 VLOAD VLOAD pmos_lvt l=20n nfin=2 $ regulator's diode"
     return f"""
 * SUPPLIES
-Vdd VDD 0 {{vdd}}
-Vdac VDDA 0 {{vdd}}
+Vdd VSUPPLY 0 {supply}
+Vbias VSUPPLY VDD 0
+Vdac VSUPPLY VDDA 0
+Vload VSUPPLY VLOAD 0
+Ven EN 0 {enable or supply}
 
 * BIAS
-xbias VDD 0 VDD VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
-Nload0 IBIAS0 IBIAS0 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
-Nload2 IBIAS2 IBIAS2 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
-Nload3 IBIAS3 IBIAS3 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
+xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+Nload0 IBIAS0 IBIAS0 VLOAD VLOAD pmos_lvt l=20n nfin=2 $ pump's diode
+Nload3 IBIAS3 IBIAS3 VLOAD VLOAD pmos_lvt l=20n nfin=2 $ spare's diode
 Cibias IBIAS1 0 {{1f*wires}}
-
+Cvbias VBIAS 0 {{1f*wires}}
+{behind}
 * CODE LINES
 {lines}
 
 * DAC
 xdac VDDA 0 IBIAS1 {' '.join(THERMOMETER)} {' '.join(BINARY)} VREF dac9
 Cvref VREF 0 {{1f*wires}}
-.op
+{analysis}
 """
 
 
@@ -52,28 +72,99 @@ def transfer(vref):
     return lsb, max(abs((vref[16] - vref[15]) / lsb - 1), abs((vref[256] - vref[255]) / lsb - 1))
 
 
+def settling_time(time, values, tolerance):
+    """Last time at which values lie outside tolerance of their final value: the time to settle from time[0]."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)) or np.any(np.diff(time) < 0):
+        raise SimulationError("settling needs a finite record on a rising time axis")
+    if tolerance <= 0:
+        raise SimulationError("the tolerance must be positive")
+    outside = np.flatnonzero(np.abs(values - values[-1]) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= time.size - 2:
+        raise SimulationError("the record ends before the signal settles")
+    return float(time[outside[-1] + 1] - time[0])
+
+
+def supply_move(low, high):
+    """Largest move of a level between the two supplies, over codes, in V, from {code: value} at each."""
+    if set(low) != set(high) or not low:
+        raise SimulationError("the two supplies hold different codes")
+    moves = [high[code] - low[code] for code in low]
+    if not all(math.isfinite(move) for move in moves):
+        raise SimulationError("a level is not finite")
+    return max(moves, key=abs)
+
+
+def operating_point(context, name, code, supply="{vdd}", regulator=False):
+    commands = ["let vref_op = v(VREF)", "print vref_op", "let vbias_op = v(VBIAS)", "print vbias_op",
+                "let dac_current = i(Vdac)", "print dac_current", "let bias_current = i(Vbias)", "print bias_current"]
+    if regulator:
+        commands += ["let vreg_op = v(VREG)", "print vreg_op"]
+    run = context.simulate(name, body(code, supply, regulator), commands=commands)
+    keys = ("vref_op", "vbias_op", "dac_current", "bias_current") + (("vreg_op",) if regulator else ())
+    for key in keys:
+        if key not in run.measures:
+            raise SimulationError(f"{name}: {key} not printed")
+    return run
+
+
+def cold_start(context):
+    """Supply on, every node at rest with EN low, then EN rises from 10 ns over 10 ns: settling of VBIAS and VREF from that edge."""
+    edge = 10e-9
+    enable = f"PWL(0 0 {edge:.3e} 0 {edge + 10e-9:.3e} {{vdd}})"
+    analysis = f".tran 10p {START_STOP:.3e} 0 100p"
+    run = context.simulate("dac_cold_start", body(511, analysis=analysis, enable=enable),
+                           vectors=("v(vbias)", "v(vref)"), stop=START_STOP)
+    keep = run.data["time"] >= edge
+    time = run.data["time"][keep]
+    return (settling_time(time, run.data["v(vbias)"][keep], VBIAS_TOLERANCE),
+            settling_time(time, run.data["v(vref)"][keep], VREF_TOLERANCE))
+
+
 def measure(context):
     vref = {}
     power = {}
     for code in CODES:
-        run = context.simulate(f"dac_code{code}", body(code),
-                               commands=("let vref_op = v(VREF)", "print vref_op",
-                                         "let dac_current = -i(Vdac)", "print dac_current"))
-        for key in ("vref_op", "dac_current"):
-            if key not in run.measures:
-                raise SimulationError(f"dac_code{code}: {key} not printed")
+        run = operating_point(context, f"dac_code{code}", code)
         vref[code] = run["vref_op"]
-        power[code] = run["dac_current"] * context.vdd
+        power[code] = (run["dac_current"] + run["bias_current"]) * context.vdd
+        if code == 0:
+            vbias, bias_power = run["vbias_op"], run["bias_current"] * context.vdd
 
     lsb, dnl = transfer(vref)
-    return {
+    values = {
         "vref_code0_v": vref[0],
         "vref_code256_v": vref[256],
         "vref_code511_v": vref[511],
         "dac_lsb_uv": lsb * 1e6,
         "dnl_major_lsb": dnl,
+        "dnl_carry15_lsb": (vref[16] - vref[15]) / lsb - 1,
+        "dnl_carry255_lsb": (vref[256] - vref[255]) / lsb - 1,
+        "vbias_v": vbias,
+        "bias_power_uw": bias_power * 1e6,
         "dac_power_uw": max(power.values()) * 1e6,
     }
+
+    # SUPPLY MOVES AT FIXED CODES, REGULATOR BEHIND THE DAC
+    levels = {supply: {} for supply in (SUPPLY_LOW, SUPPLY_HIGH)}
+    for supply in levels:
+        for code in SUPPLY_CODES:
+            run = operating_point(context, f"dac_supply{round(supply * 1000)}_code{code}", code, f"{supply}", True)
+            levels[supply][code] = (run["vref_op"], run["vreg_op"])
+    for index, name in ((0, "vref"), (1, "vreg")):
+        low = {code: levels[SUPPLY_LOW][code][index] for code in SUPPLY_CODES}
+        high = {code: levels[SUPPLY_HIGH][code][index] for code in SUPPLY_CODES}
+        for code in SUPPLY_CODES:
+            values[f"{name}_supply_move_code{code}_mv"] = (high[code] - low[code]) * 1e3
+        values[f"{name}_supply_move_mv"] = supply_move(low, high) * 1e3
+
+    # COLD START
+    vbias_settle, vref_settle = cold_start(context)
+    values["vbias_settle_us"] = vbias_settle * 1e6
+    values["vref_settle_us"] = vref_settle * 1e6
+    return values
 
 
 def main():

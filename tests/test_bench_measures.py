@@ -498,6 +498,47 @@ def test_transfer_refuses_falling_or_garbled_transfer():
     vref[256] = float("nan")
     with pytest.raises(SimulationError):
         dac.transfer(vref)
+
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 2e-6, 20001)
+    rising = 0.35 * (1 - np.exp(-time / 100e-9))
+    # Within 5 mV of 0.35 V after 100 ns * ln(70).
+    assert dac.settling_time(time, rising, 5e-3) == pytest.approx(100e-9 * np.log(70), rel=1e-3)
+    assert dac.settling_time(time, 0.35 - rising, 5e-3) == pytest.approx(100e-9 * np.log(70), rel=1e-3)
+    assert dac.settling_time(time + 1e-6, rising, 5e-3) == pytest.approx(100e-9 * np.log(70), rel=1e-3)
+    assert dac.settling_time(time, np.full(time.size, 0.35), 5e-3) == 0.0
+
+
+def test_settling_time_refuses_an_unsettled_or_garbled_record():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(SimulationError):
+        dac.settling_time(time, np.sin(2 * np.pi * 10e6 * time), 1e-3)
+    with pytest.raises(SimulationError):
+        dac.settling_time(time, np.full(time.size, np.nan), 1e-3)
+    with pytest.raises(SimulationError):
+        dac.settling_time(time[::-1], time, 1e-3)
+    with pytest.raises(SimulationError):
+        dac.settling_time(time, time[:-1], 1e-3)
+    with pytest.raises(SimulationError):
+        dac.settling_time(time, time, 0)
+
+
+def test_supply_move_keeps_sign_and_picks_the_largest_either_order():
+    low = {0: 0.300, 256: 0.340, 511: 0.380}
+    assert dac.supply_move(low, {0: 0.302, 256: 0.335, 511: 0.381}) == pytest.approx(-0.005)
+    assert dac.supply_move(low, {0: 0.305, 256: 0.338, 511: 0.381}) == pytest.approx(0.005)
+    assert dac.supply_move({0: 0.305, 256: 0.338, 511: 0.381}, low) == pytest.approx(-0.005)
+
+
+def test_supply_move_refuses_missing_or_garbled_levels():
+    low = {0: 0.300, 256: 0.340, 511: 0.380}
+    with pytest.raises(SimulationError):
+        dac.supply_move(low, {0: 0.300, 256: 0.340})
+    with pytest.raises(SimulationError):
+        dac.supply_move(low, {0: 0.300, 256: float("nan"), 511: 0.380})
+    with pytest.raises(SimulationError):
+        dac.supply_move({}, {})
     vref = transfer({})
     del vref[15]
     with pytest.raises(KeyError):
