@@ -5,11 +5,16 @@ from benches.spice import Context, SimulationError, figures
 
 PARENTS = ("analog/vco_ring.sp",)
 BANDS = range(8)
-VREG_LOW, VREG_MID, VREG_HIGH = 0.505, 0.555, 0.605
+VREG_LOW, VREG_MID, VREG_HIGH = 0.46, 0.51, 0.56
 VFINE_NOMINAL = 0.35
 TARGET_GHZ = 4.0
 FINE_STEP = 0.05
 SUPPLY_STEP = 0.01
+
+# Band plan: the window's position spreads about 23 mV rms under mismatch, so the top band is checked
+# 1.9 sigma below the window top and the bottom band 1.9 sigma above the window bottom.
+PLAN_TOP_VREG, PLAN_TOP_GHZ = 0.516, 4.95
+PLAN_BOTTOM_VREG, PLAN_BOTTOM_GHZ = 0.504, 2.7
 
 # Transient settings. The floating plates of the idle band capacitors charge for about 1.5 ns
 # after the start and pull the period by up to 4%, so we count only the edges after 2 ns and
@@ -21,8 +26,11 @@ LEAST_PERIODS = 4
 SETTLED_SPREAD = 0.01
 
 
-def deck_body(context, band, vreg, vfine, stop=STOP):
-    """Ring with its quadrature buffer and the serializer and divider loads."""
+def deck_body(context, band, vreg, vfine, stop=STOP, tspc=False):
+    """Ring with its quadrature buffer and the serializer and divider loads.
+
+    tspc loads CKDIV with the divider's first stage; otherwise two kit inverters stand in for it.
+    """
     lines = ["* SUPPLIES",
              "Vdd VDD 0 {vdd}",
              f"Vreg VREGS 0 {vreg}",
@@ -42,11 +50,16 @@ def deck_body(context, band, vreg, vfine, stop=STOP):
               "* LOADS"]
     for clock in ("CK0", "CK90", "CK180", "CK270"):
         lines += [f"C{clock} {clock} 0 20f $ serializer", f"Cw{clock} {clock} 0 {{1f*wires}}"]
-    lines += ["CwCKDIV CKDIV 0 {1f*wires}",
-              "Xdiv0 0 VDD CKDIV DIVA INVx1_ASAP7_75t_R $ CKDIV load",
-              "Xdiv1 0 VDD CKDIV DIVB INVx1_ASAP7_75t_R $ CKDIV load",
-              "CwDIVA DIVA 0 {1f*wires}",
-              "CwDIVB DIVB 0 {1f*wires}"]
+    lines += ["CwCKDIV CKDIV 0 {1f*wires}"]
+    if tspc:
+        lines += ["Xdiv0 VDD 0 CKDIV DIVA DIVB tspc_div2 $ first divider stage",
+                  "CwDIVA DIVA 0 {1f*wires}",
+                  "CwDIVB DIVB 0 {0.15f*wires}"]
+    else:
+        lines += ["Xdiv0 0 VDD CKDIV DIVA INVx1_ASAP7_75t_R $ CKDIV load",
+                  "Xdiv1 0 VDD CKDIV DIVB INVx1_ASAP7_75t_R $ CKDIV load",
+                  "CwDIVA DIVA 0 {1f*wires}",
+                  "CwDIVB DIVB 0 {1f*wires}"]
 
     # The latched stages defeat the DC solution, so the run starts from initial conditions with
     # one stage in conflict, and a single wave runs round the ring. VFINE and VREG start at their
@@ -58,12 +71,18 @@ def deck_body(context, band, vreg, vfine, stop=STOP):
     return "\n".join(lines)
 
 
+class ShortRun(SimulationError):
+    """The ring runs, but too slowly for the run's length."""
+
+
 def settled_period(time, wave, level):
     """Mean period after start-up, and its first and last rising crossing."""
     edges = crossings(time, wave, level)
     edges = edges[edges >= SETTLE]
     if len(edges) < LEAST_PERIODS + 1:
-        raise SimulationError(f"only {max(len(edges) - 1, 0)} periods after start-up; the ring is too slow or stopped")
+        # Still running at the end: the last edge lies within one and a half periods of it.
+        running = len(edges) >= 2 and time[-1] - edges[-1] < 1.5 * np.diff(edges).mean()
+        raise (ShortRun if running else SimulationError)(f"only {max(len(edges) - 1, 0)} periods after start-up; the ring is too slow or stopped")
     periods = np.diff(edges)
     spread = (periods.max() - periods.min()) / periods.mean()
     if spread > SETTLED_SPREAD:
@@ -71,11 +90,19 @@ def settled_period(time, wave, level):
     return periods.mean(), edges[0], edges[-1]
 
 
-def frequency(context, band, vreg, vfine, name, stop=STOP):
-    """Oscillation frequency in GHz and mean VREG supply current in A."""
-    run = context.simulate(name, deck_body(context, band, vreg, vfine, stop), parents=PARENTS,
+def frequency(context, band, vreg, vfine, name, stop=STOP, tspc=False, again=True):
+    """Oscillation frequency in GHz and mean VREG supply current in A.
+
+    A ring that runs but shows too few periods after start-up is run once more, twice as long.
+    """
+    run = context.simulate(name, deck_body(context, band, vreg, vfine, stop, tspc), parents=PARENTS,
                            vectors=("v(p0)", "i(vreg)"), stop=stop)
-    return frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
+    try:
+        return frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
+    except ShortRun:
+        if not again:
+            raise
+        return frequency(context, band, vreg, vfine, f"{name}_long", 2 * stop, tspc, again=False)
 
 
 def frequency_and_current(time, wave, current, level):
@@ -84,13 +111,16 @@ def frequency_and_current(time, wave, current, level):
     return 1e-9 / period, -time_average(time, current, first, last)
 
 
-def band_table(context):
-    """Frequency in GHz of every band at both ends of the VREG window, VFINE nominal."""
-    table = {}
-    for band in BANDS:
-        table[band] = tuple(frequency(context, band, vreg, VFINE_NOMINAL, f"ring_b{band}_{label}")[0]
-                            for vreg, label in ((VREG_LOW, "low"), (VREG_HIGH, "high")))
-    return table
+def band_runs(context):
+    """Frequency in GHz and supply current in A of every band at both ends of the VREG window, VFINE nominal."""
+    return {band: tuple(frequency(context, band, vreg, VFINE_NOMINAL, f"ring_b{band}_{label}", tspc=True)
+                        for vreg, label in ((VREG_LOW, "low"), (VREG_HIGH, "high")))
+            for band in BANDS}
+
+
+def band_table(runs):
+    """Frequencies in GHz of every band at both ends of the VREG window, from band_runs."""
+    return {band: (low[0], high[0]) for band, (low, high) in runs.items()}
 
 
 def band_ends(table, band):
@@ -136,12 +166,18 @@ def operating_point(context, table):
     # Secant steps from the linear guess.
     points = [(VREG_LOW, table[band][0]), (VREG_HIGH, table[band][1])]
     for step in range(3):
-        ghz, _ = frequency(context, band, vreg, VFINE_NOMINAL, f"ring_target{step}")
+        ghz, _ = frequency(context, band, vreg, VFINE_NOMINAL, f"ring_target{step}", tspc=True)
         if abs(ghz - TARGET_GHZ) < 0.002 * TARGET_GHZ:
             break
         points.append((vreg, ghz))
         vreg = secant_step(points)
     return band, vreg
+
+
+def window_gain(table, band):
+    """A band's mean Kreg in GHz/V over the VREG window."""
+    low, high = band_ends(table, band)
+    return (high - low) / (VREG_HIGH - VREG_LOW)
 
 
 def tuning_gains(fine, supply):
@@ -151,7 +187,8 @@ def tuning_gains(fine, supply):
 
 
 def measure(context):
-    table = band_table(context)
+    runs = band_runs(context)
+    table = band_table(runs)
     values = {}
     for band in BANDS:
         values[f"band{band}_low_ghz"] = table[band][0]
@@ -159,17 +196,32 @@ def measure(context):
     values["fmin_ghz"] = min(low for low, _ in table.values())
     values["fmax_ghz"] = max(high for _, high in table.values())
     values["overlap_pct"] = least_overlap(table)
+    # The regulator is sized for the top band at the window top.
+    values["top_current_ma"] = 1e3 * runs[max(BANDS)][1][1]
 
+    # BAND PLAN
+    values["plan_top_ghz"] = frequency(context, max(BANDS), PLAN_TOP_VREG, VFINE_NOMINAL, "ring_plan_top", tspc=True)[0]
+    values["plan_bottom_ghz"] = frequency(context, min(BANDS), PLAN_BOTTOM_VREG, VFINE_NOMINAL, "ring_plan_bottom",
+                                          tspc=True)[0]
+
+    # GAINS OF EVERY BAND AT MID-WINDOW
+    for band in BANDS:
+        fine = [frequency(context, band, VREG_MID, vfine, f"ring_b{band}_fine{index}", tspc=True)[0]
+                for index, vfine in enumerate((VFINE_NOMINAL - FINE_STEP, VFINE_NOMINAL + FINE_STEP))]
+        values[f"band{band}_mid_ghz"] = sum(fine) / 2
+        values[f"band{band}_kf_ghz_per_v"] = tuning_gains(fine, (0, 0))[0]
+        values[f"band{band}_kreg_ghz_per_v"] = window_gain(table, band)
+
+    # 4 GHZ POINT
     band, vreg = operating_point(context, table)
-    ghz, current = frequency(context, band, vreg, VFINE_NOMINAL, "ring_point")
-    fine = [frequency(context, band, vreg, vfine, f"ring_fine{index}")[0]
-            for index, vfine in enumerate((VFINE_NOMINAL - FINE_STEP, VFINE_NOMINAL + FINE_STEP))]
-    supply = [frequency(context, band, value, VFINE_NOMINAL, f"ring_reg{index}")[0]
+    ghz, current = frequency(context, band, vreg, VFINE_NOMINAL, "ring_point", tspc=True)
+    supply = [frequency(context, band, value, VFINE_NOMINAL, f"ring_reg{index}", tspc=True)[0]
               for index, value in enumerate((vreg - SUPPLY_STEP, vreg + SUPPLY_STEP))]
     values["point_band"] = band
     values["point_vreg_v"] = vreg
     values["point_ghz"] = ghz
-    values["kf_ghz_per_v"], values["kreg_ghz_per_v"] = tuning_gains(fine, supply)
+    values["kreg_ghz_per_v"] = tuning_gains((0, 0), supply)[1]
+    values["ring_current_ma"] = 1e3 * current
     values["ring_power_mw"] = 1e3 * vreg * current
     return values
 

@@ -98,8 +98,12 @@ def test_settled_period_refuses_unsettled_or_stopped_ring():
     rises = np.concatenate([np.arange(10e-12, 4e-9, RING_PERIOD), np.arange(4.01e-9, 5.7e-9, 1.1 * RING_PERIOD)])
     with pytest.raises(SimulationError):
         ring.settled_period(time, pulses(time, rises, 60e-12), 0.5)
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError) as stopped:
         ring.settled_period(time, pulses(time, np.arange(10e-12, 3e-9, RING_PERIOD), 60e-12), 0.5)
+    assert not isinstance(stopped.value, ring.ShortRun)
+    # A slow ring that shows three periods after start-up asks for a longer run.
+    with pytest.raises(ring.ShortRun):
+        ring.settled_period(time, pulses(time, np.arange(10e-12, 5.9e-9, 1.1e-9), 300e-12), 0.5)
     _, wave = ring_wave()
     wave[3000] = np.nan
     with pytest.raises(MeasureError):
@@ -164,9 +168,9 @@ def test_least_overlap_refuses_garbled_table():
 
 def test_first_guess_band_nearest_mid_window():
     band, vreg = ring.first_guess(band_table())
-    # Band 5 spans 3.5 to 4.1 GHz: 4 GHz at 0.505 + 0.1 * 0.5 / 0.6 V. Band 6 meets it at the low end.
+    # Band 5 spans 3.5 to 4.1 GHz: 4 GHz five sixths up the window. Band 6 meets it at the low end.
     assert band == 5
-    assert vreg == pytest.approx(0.505 + 0.1 * 0.5 / 0.6)
+    assert vreg == pytest.approx(ring.VREG_LOW + (ring.VREG_HIGH - ring.VREG_LOW) * 0.5 / 0.6)
     with pytest.raises(SimulationError):
         ring.first_guess({band: (2.0, 2.0) for band in ring.BANDS})
 
@@ -177,6 +181,20 @@ def test_secant_step_meets_the_target():
     assert ring.secant_step([(0.50, 3.0), (0.52, 3.9), (0.54, 4.1)]) == pytest.approx(0.53)
     with pytest.raises(SimulationError):
         ring.secant_step([(0.50, 4.1), (0.52, 4.1)])
+
+
+def test_window_gain_over_the_window():
+    table = band_table()
+    span = ring.VREG_HIGH - ring.VREG_LOW
+    assert ring.window_gain(table, 2) == pytest.approx(0.6 / span)
+    table[4] = (3.0, 4.5)
+    assert ring.window_gain(table, 4) == pytest.approx(1.5 / span)
+    table[4] = (4.5, 3.0)
+    with pytest.raises(SimulationError):
+        ring.window_gain(table, 4)
+    table[4] = (np.nan, 3.0)
+    with pytest.raises(SimulationError):
+        ring.window_gain(table, 4)
 
 
 def test_tuning_gain_signs():
