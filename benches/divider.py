@@ -9,6 +9,20 @@ CHECKED = 48
 POWER_FREQUENCY = 4e9
 TOLERANCE = 0.25
 
+# The ring's lowest and highest frequency over bands and the VREG window (0.46 to 0.56 V) at each corner,
+# in GHz, from bench ring at this state of the ring (schematic). A bench reads no other bench's results,
+# so these are constants: rerun bench ring and update them whenever the ring changes.
+RING_RANGE_GHZ = {"tt": (1.41, 8.57), "ss": (0.977, 6.58), "ff": (2.09, 10.84)}
+TOP_MARGIN = 1.1
+
+
+def tested_frequencies(corner):
+    """The ring's lowest frequency, the 4 GHz power point and 1.1 times the ring's highest, in Hz."""
+    if corner not in RING_RANGE_GHZ:
+        raise SimulationError(f"no ring range for corner {corner}")
+    lowest, highest = RING_RANGE_GHZ[corner]
+    return [lowest * 1e9, POWER_FREQUENCY, TOP_MARGIN * highest * 1e9]
+
 
 def divides(time, signal, level, start, period, ratio):
     """True when every rising edge after start follows the last by ratio input periods, with at least two periods
@@ -68,13 +82,12 @@ Csamplerin SAMPLERIN 0 {{1f*wires}}
 
 
 def measure(context):
-    top = 6e9 if context.process == "ss" else 7e9
-    frequencies = [2e9, 4e9, top]
+    frequencies = tested_frequencies(context.corner)
     passed = {}
     power = None
     for frequency in frequencies:
         body, stop = deck(frequency)
-        name = f"divider_{frequency / 1e9:g}ghz"
+        name = f"divider_{frequency / 1e9:.3g}ghz".replace(".", "p")
         run = context.simulate(name, body, parents=("analog/divider16.sp",),
                                vectors=("v(ckdiv)", "v(div8)", "v(div)"), stop=stop)
         period = 1 / frequency

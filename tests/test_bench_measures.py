@@ -210,6 +210,17 @@ def test_tuning_gain_signs():
 INPUT_PERIOD = 250e-12
 
 
+def test_divider_tests_ring_ends_at_every_corner():
+    for corner, (lowest, highest) in divider.RING_RANGE_GHZ.items():
+        assert lowest < 4 < highest
+        tested = divider.tested_frequencies(corner)
+        assert tested == pytest.approx([lowest * 1e9, 4e9, 1.1 * highest * 1e9])
+    slow, fast = divider.tested_frequencies("ss"), divider.tested_frequencies("ff")
+    assert slow[0] < fast[0] and slow[-1] < fast[-1]
+    with pytest.raises(SimulationError):
+        divider.tested_frequencies("hot")
+
+
 def divided(ratio, count=6, stop=None):
     period = ratio * INPUT_PERIOD
     stop = stop or (count + 1) * period
