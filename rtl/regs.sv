@@ -39,8 +39,9 @@ module regs (
   localparam logic [3:0] ADDR_COUNT   = 4'h6;  // read only: last DIV8 count
 
   // BAND TO TRIM TABLE
-  // Pump trim for bands 7 down to 0, band b in bits [2b+1:2b]; to be set from the ring's measured Kf per band.
-  localparam logic [15:0] TRIM_TABLE = {2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1};
+  // Pump trim for bands 7 down to 0, band b in bits [2b+1:2b]. Kf grows about as the square of the
+  // band's frequency, so the slow bands take the most pump current; set from bench ring's Kf per band at tt.
+  localparam logic [15:0] TRIM_TABLE = {2'd0, 2'd0, 2'd0, 2'd1, 2'd3, 2'd3, 2'd3, 2'd3};
 
   logic       trim_force;
   logic [1:0] trim_value;

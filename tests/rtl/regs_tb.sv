@@ -148,12 +148,12 @@ module regs_tb;
     end_test();
 
     // BAND TO TRIM TABLE
-    begin_test("trim table default: trim 1 in every band");
+    begin_test("trim table: trim 3 in bands 0 to 3, 1 in band 4, 0 in bands 5 to 7");
     write(4'h3, 16'h0003);
     for (int b = 0; b < 8; b++) begin
       band = 3'(b);
       #1;
-      expect_true(trim === 2'd1, $sformatf("band %0d: trim %0d", b, trim));
+      expect_true(trim === (b < 4 ? 2'd3 : b == 4 ? 2'd1 : 2'd0), $sformatf("band %0d: trim %0d", b, trim));
     end
     expect_read(4'h3, 16'h0003, "TRIM value without force");
     end_test();
@@ -169,8 +169,9 @@ module regs_tb;
       expect_read(4'h3, 16'h8000 | 16'(t), "TRIM forced");
     end
     write(4'h3, 16'h0002);
-    expect_true(trim === 2'd1, "trim not back to the table after force cleared");
     band = 3'd4;
+    #1;
+    expect_true(trim === 2'd1, "trim not back to the table after force cleared");
     end_test();
 
     // STATUS, LEVEL, COUNT
@@ -188,25 +189,26 @@ module regs_tb;
     expect_read(4'h4, 16'h0148, "PUMP_EN");
     pump_en = 1'b0;
     band = 3'd7;
-    expect_read(4'h4, 16'h0170, "band 7");
+    expect_read(4'h4, 16'h0070, "band 7, trim 0 from the table");
     band = 3'd0;
-    expect_read(4'h4, 16'h0100, "band 0");
+    expect_read(4'h4, 16'h0300, "band 0, trim 3 from the table");
     write(4'h3, 16'h8003);
     expect_read(4'h4, 16'h0300, "trim 3");
     write(4'h3, 16'h0000);
     fail_cause = 2'd3;
-    expect_read(4'h4, 16'h0D00, "fail cause 3");
+    expect_read(4'h4, 16'h0F00, "fail cause 3");
     fail_cause = 2'd2;
-    expect_read(4'h4, 16'h0900, "fail cause 2");
+    expect_read(4'h4, 16'h0B00, "fail cause 2");
     fail_cause = 2'd0;
     state = 4'd6;
-    expect_read(4'h4, 16'h6100, "state 6");
+    expect_read(4'h4, 16'h6300, "state 6");
     state = 4'hF;
     {lock, cal_fail, bias_en, pump_en, band, fail_cause} = '1;
     write(4'h3, 16'h8003);
     expect_read(4'h4, 16'hFF7F, "all fields high");
     write(4'h3, 16'h0000);
     {lock, cal_fail, bias_en, pump_en, band, fail_cause, state} = '0;
+    band = 3'd4;
     end_test();
 
     begin_test("STATUS follows its inputs one falling edge later");

@@ -157,7 +157,7 @@ module rivclk_ctrl_tb;
       expect_true(pump_cycle > 144 + 192, $sformatf("PUMP_EN high at cycle %0d, before the searches end", pump_cycle));
       expect_true(band_fits(band_of(band_lines), 1.0), $sformatf("band %0d lacks the reserve", band_of(band_lines)));
       expect_true(lock_cycle < budget_cycles(), $sformatf("LOCK after %0d cycles", lock_cycle));
-      expect_true(trim === 2'd1, "TRIM not from the table");
+      expect_true(trim === table_trim(band_of(band_lines)), "TRIM not from the table");
       hold_lock($sformatf("%.2f MHz", mhz));
       end_test();
     end
