@@ -17,17 +17,17 @@ EN_RISE_S = 10e-9
 START_STOP_S = 2e-6
 
 # RING LOADS
-# The ring as a resistor VREG/I. Light: the bottom band at the window bottom. Heavy: the top band at the window top,
-# 2.5 mA at ff. At tt and ss the first cut's power at 4 GHz and top frequency against ff's give about 1.5 and 0.9 mA;
-# the bench takes 2.0 and 1.25 mA, the ss one at the worst seed's top.
-LIGHT = (0.46, 0.4e-3)
-HEAVY = {"tt": (0.56, 2.0e-3), "ss": (0.605, 1.25e-3), "ff": (0.56, 2.5e-3)}
+# The ring as a resistor VREG/I, from bench ring's supply current on the schematic. Light: the lowest band at the
+# window bottom (0.55, 0.45 and 0.73 mA at tt, ss and ff), less 20%. Heavy: the top band at the window top (1.03 mA
+# at tt, 1.38 at ff, and 0.94 at ss at the worst seed's top), plus 20%.
+LIGHT = {"tt": (0.46, 0.44e-3), "ss": (0.46, 0.36e-3), "ff": (0.46, 0.58e-3)}
+HEAVY = {"tt": (0.56, 1.25e-3), "ss": (0.605, 1.15e-3), "ff": (0.56, 1.65e-3)}
 
 
 def loads(corner):
-    if corner not in HEAVY:
+    if corner not in HEAVY or corner not in LIGHT:
         raise SimulationError(f"no ring load for corner {corner}")
-    return {"light": LIGHT[0] / LIGHT[1], "heavy": HEAVY[corner][0] / HEAVY[corner][1]}
+    return {"light": LIGHT[corner][0] / LIGHT[corner][1], "heavy": HEAVY[corner][0] / HEAVY[corner][1]}
 
 
 def points(corner):
