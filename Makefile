@@ -8,7 +8,7 @@ CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_se
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
 INTEGRAL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
 
-.PHONY: all rtl test loop loop-cost bench signoff clean
+.PHONY: all rtl test loop loop-cost bench bands bands-doc signoff clean
 
 all: rtl
 
@@ -46,6 +46,16 @@ loop-cost:
 
 bench:
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+# Every band and DAC code. bands-doc also copies its tuning-curve plot to doc/.
+BANDS_DIR = $(BUILD)/signoff/rivclk.sim.bands/spec/bands/$(CORNER)
+
+bands:
+	signoff sim $(CONFIG) bands --corner $(CORNER)
+	@grep -E '^(fmin_ghz|fmax_ghz|overlap_pct|vreg_code0_v|vreg_code511_v|dnl_worst_lsb|monotonic) =' $(BANDS_DIR)/command.log
+
+bands-doc: bands
+	cp $(BANDS_DIR)/tuning_curves.png doc/tuning_curves.png
 
 signoff:
 	signoff run $(CONFIG)
