@@ -8,9 +8,14 @@ CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_se
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
 INTEGRAL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
 
-.PHONY: all rtl test loop loop-cost model bench bands bands-doc signoff clean
+.PHONY: all setup rtl test loop loop-cost model bench bands bands-doc signoff clean
 
 all: rtl
+
+# PYTHON PACKAGES
+# make test and make loop start here, so a fresh machine needs nothing else.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # LOGIC BUILD
 # The synthesis check fails on any latch as well as on check's own findings.
@@ -31,12 +36,12 @@ $(BUILD)/rtl/integral_top.vvp: $(INTEGRAL)
 	iverilog -g2012 -o $@ -s integral_top $(INTEGRAL)
 
 # TESTS
-test: rtl
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # SIMULATION
 # The summary line of signoff sim is cut short, so the loop's main figures are printed again from its log.
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	@grep -E '^(locked|settling_locked|transistor_count_ok|transistor_correction_ok|power_mw|quadrature_min_deg|quadrature_max_deg) =' \
 		$(BUILD)/signoff/rivclk.sim.loop/spec/loop/$(CORNER)/command.log
