@@ -10,6 +10,7 @@ from benches.spice import Context, SimulationError, figures
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
 CODES = (0, 256, 511)
 FINE_STEP = 0.05           # VFINE either side of VBIAS for Kf
+KF_BANDS = (0, 4, 7)       # Kf measured here; within 2.4% of a run of all eight at tt
 RING_CAPACITANCE = "0.5p"  # switched capacitance of the ring on VREG, as the regulator bench has it
 RESET_STOP = 17e-9         # four reference cycles at zero phase error
 STEP_CODE = 272            # code step from 256: one thermometer unit
@@ -58,23 +59,36 @@ def short_stop(ghz):
 
 
 def ring_fit(context, vregs, vbias):
-    """Every band at the window's ends and middle with VFINE at VBIAS, and Kf at the middle.
+    """Every band at the window's ends and middle with VFINE at VBIAS, and Kf at the middle of KF_BANDS.
 
-    The band's slowest point runs first at the ring bench's full length; the others run only as long as
-    its frequency needs."""
-    values = {}
+    Band 0's slowest point runs at the ring bench's full length; every other run only as long as the slowest
+    frequency below it needs."""
+    values, slowest = {}, None
     for band in ring.BANDS:
-        slowest = ring.frequency(context, band, vregs[0], vbias, f"model_b{band}_v0")[0]
+        stop = ring.STOP if slowest is None else short_stop(slowest)
+        slowest = ring.frequency(context, band, vregs[0], vbias, f"model_b{band}_v0", stop)[0]
         values[f"ring_band{band}_ghz0"] = slowest
         stop = short_stop(slowest)
         for index, vreg in enumerate(vregs[1:], 1):
             values[f"ring_band{band}_ghz{index}"] = ring.frequency(context, band, vreg, vbias, f"model_b{band}_v{index}",
                                                                    stop)[0]
-        slow, fast = (ring.frequency(context, band, vregs[1], vbias + sign * FINE_STEP, f"model_b{band}_f{label}", stop)[0]
-                      for sign, label in ((1, "up"), (-1, "down")))
-        # Raising VFINE lowers the frequency; Kf is quoted positive.
-        values[f"ring_band{band}_kf_ghz_per_v"] = (fast - slow) / (2 * FINE_STEP)
+        if band in KF_BANDS:
+            slow, fast = (ring.frequency(context, band, vregs[1], vbias + sign * FINE_STEP, f"model_b{band}_f{label}",
+                                         stop)[0] for sign, label in ((1, "up"), (-1, "down")))
+            # Raising VFINE lowers the frequency; Kf is quoted positive.
+            values[f"ring_band{band}_kf_ghz_per_v"] = (fast - slow) / (2 * FINE_STEP)
+    values |= kf_between(values)
     return values
+
+
+def kf_between(values):
+    """Kf of the bands between KF_BANDS, with Kf/f_mid geometric in the band number between measured bands."""
+    share = {band: values[f"ring_band{band}_kf_ghz_per_v"] / values[f"ring_band{band}_ghz1"] for band in KF_BANDS}
+    if not all(value > 0 for value in share.values()):
+        raise SimulationError(f"Kf not positive at bands {', '.join(str(band) for band in KF_BANDS)}")
+    logs = np.log([share[band] for band in KF_BANDS])
+    return {f"ring_band{band}_kf_ghz_per_v": float(np.exp(np.interp(band, KF_BANDS, logs))) * values[f"ring_band{band}_ghz1"]
+            for band in ring.BANDS if band not in KF_BANDS}
 
 
 # DAC, REGULATOR AND BIAS AT THREE SUPPLIES

@@ -4,25 +4,26 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.controller import SOURCES
 from benches.measure import (MeasureError, jitter_transfer, lock_time, loop_figures, phase_errors,
                              transfer_figures)
 from benches.spice import ROOT, SimulationError
 
 # SOURCES
-# The controller is a stand-in of the model's own until the controller RTL is merged.
 MODEL = ["model/parameters.sv", "model/bias_model.sv", "model/dac_model.sv", "model/regulator_model.sv",
          "model/ring_model.sv", "model/divider_model.sv", "model/pfd_model.sv", "model/pump_model.sv",
          "model/fine_filter_model.sv", "model/sampler_model.sv", "model/model_checks.sv", "model/rivclk_model.sv",
          "model/model_tb.sv"]
-CONTROLLER = ["rtl/thermometer.sv", "rtl/integrator.sv", "model/ctrl_standin.sv"]
+CONTROLLER = list(SOURCES)
 TOP = "model_tb"
 
 # SETTINGS
 RATIO = 16
-STEP_S = 20e-12             # model time step
+STEP_S = 40e-12             # model time step
 REFERENCES_HZ = (187.5e6, 250e6, 281.25e6)
-LOCK_STOP_S = 10e-6         # cold start record, twice the lock-time limit
+LOCK_STOP_S = 6e-6          # cold start record, 1.2 times the lock-time limit
 LOCK_HOLD_S = 1e-6          # run on after LOCK rises, to show it held
+PRESET_LATEST_S = 1e-6      # a preset takes effect when the controller's start slot ends, 0.8 us at most
 TRANSFER_SETTLE_S = 1e-6    # preset to the start of the modulation
 TRANSFER_S = 4e-6           # modulated record; every tone is a whole number of its periods
 TONES_HZ = (1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 6e6, 7e6, 8e6, 9e6, 10e6, 11e6, 12e6, 14e6, 16e6, 18e6,
@@ -63,17 +64,20 @@ def read_parameters(path):
 
 
 # BUILD AND RUN
-def build(folder):
-    """Compile the model and the controller with Icarus into folder/model.vvp."""
+def build(folder, rtl=ROOT / "rtl", top=TOP, extra=()):
+    """Compile the model and the controller RTL in rtl with Icarus into folder/model.vvp."""
     vvp = Path(folder) / "model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", TOP, *(str(ROOT / name) for name in MODEL + CONTROLLER)],
+    sources = [ROOT / name for name in MODEL if name != f"model/{TOP}.sv"] + [Path(rtl) / Path(name).name for name in CONTROLLER]
+    sources += [ROOT / name for name in extra] if extra else [ROOT / f"model/{TOP}.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, *(str(source) for source in sources)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not vvp.exists():
         raise SimulationError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
     return vvp
 
 
-STATE_COLUMNS = ("time", "lock", "cal_fail", "band", "code", "pump_en", "vreg", "vfine", "vdd", "bb", "trim")
+STATE_COLUMNS = ("time", "lock", "cal_fail", "band", "code", "pump_en", "vreg", "vfine", "vdd", "bb", "trim", "vbias",
+                 "vref", "state")
 
 
 @dataclass
@@ -101,7 +105,7 @@ def read_trace(path):
                 divided.append(float(words[1]))
             elif words[0] == "S" and len(words) == len(STATE_COLUMNS) + 1:
                 states.append([float(word) for word in words[1:]])
-            elif words[0] in ("M", "P", "L", "C") and len(words) >= 2:
+            elif words[0] in ("M", "P", "L", "C", "X") and len(words) >= 2:
                 markers[words[0]] = [float(word) for word in words[1:]]
             elif words[0] == "F" and len(words) == 2:
                 failures = int(words[1])
@@ -155,14 +159,15 @@ def _inverse(y, points, values):
     return _through(y, (y0, y1, y2), (x0, x1, x2))
 
 
-def operating_point(parameters, band, target_hz):
-    """The DAC code and VREG that put a band on target with VFINE at VBIAS, at the corner's supply."""
+def operating_point(parameters, band, target_hz, supply="nominal"):
+    """The DAC code and VREG that put a band on target with VFINE at VBIAS, at the corner's supply or at the
+    low or high one."""
     vregs = [parameters[f"ring_vreg{index}_v"] for index in range(3)]
     hz = [1e9 * parameters[f"ring_band{band}_ghz{index}"] for index in range(3)]
     vreg = _inverse(target_hz, vregs, hz)
-    vref = _inverse(vreg, [parameters[f"dac_nominal_code{code}_vref_v"] for code in (0, 256, 511)],
-                    [parameters[f"regulator_nominal_code{code}_vreg_v"] for code in (0, 256, 511)])
-    code = _inverse(vref, (0, 256, 511), [parameters[f"dac_nominal_code{code}_vref_v"] for code in (0, 256, 511)])
+    vref = _inverse(vreg, [parameters[f"dac_{supply}_code{code}_vref_v"] for code in (0, 256, 511)],
+                    [parameters[f"regulator_{supply}_code{code}_vreg_v"] for code in (0, 256, 511)])
+    code = _inverse(vref, (0, 256, 511), [parameters[f"dac_{supply}_code{code}_vref_v"] for code in (0, 256, 511)])
     if not 0 <= code <= 511:
         raise SimulationError(f"band {band} reaches {target_hz / 1e9:.4g} GHz only at code {code:.0f}, outside 0..511")
     return int(round(code)), vreg
@@ -190,22 +195,26 @@ def write_tones(path, frequencies=TONES_HZ, amplitude=TONE_S):
     return Path(path)
 
 
-def transfer(folder, parameters, reference_hz, band, trim, name):
-    """-3 dB frequency and peaking of the jitter transfer at a band and the trim given, at the code that puts
-    the ring on target, from a preset run with the reference phase-modulated."""
+def transfer(folder, parameters, reference_hz, band, name):
+    """-3 dB frequency and peaking of the jitter transfer at a band, with the trim its table gives, at the code
+    that puts the ring on target, from a preset run with the reference phase-modulated. Returns the bandwidth,
+    the peaking, the code and the trim."""
     values = read_parameters(parameters)
     code, vreg = operating_point(values, band, reference_hz * RATIO)
     tones = write_tones(Path(folder) / f"{name}.tones")
-    trace = simulate(folder, name, parameters, reference_hz, TRANSFER_SETTLE_S + TRANSFER_S, preset=True, band=band,
-                     code=code, trim=trim, vreg=f"{vreg:.6f}", vfine=f"{values['bias_nominal_vbias_v']:.6f}",
-                     tones=tones, modulate_at_s=f"{TRANSFER_SETTLE_S:.6g}", modulation_s=f"{TRANSFER_S:.6g}")
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + TRANSFER_SETTLE_S + TRANSFER_S, preset=True,
+                     band=band, code=code, trim=-1, vreg=f"{vreg:.6f}", vfine=f"{values['bias_nominal_vbias_v']:.6f}",
+                     tones=tones, modulate_after_preset_s=f"{TRANSFER_SETTLE_S:.6g}", modulation_s=f"{TRANSFER_S:.6g}")
+    if "M" not in trace.markers:
+        raise SimulationError(f"model run {name}: the preset never took effect")
+    trim = int(trace.column("trim")[-1])
     start = trace.markers["M"][0]
     gains = jitter_transfer(trace.reference, trace.divided, 1 / reference_hz, TONES_HZ, start, start + TRANSFER_S)
     np.savetxt(Path(folder) / f"{name}_transfer.txt",
                np.column_stack([np.array(TONES_HZ) / 1e6, 20 * np.log10(np.abs(gains)), np.degrees(np.angle(gains))]),
                header=f"tone_mhz gain_db phase_deg (model, band {band}, code {code}, trim {trim})", fmt="%.6g")
     bandwidth, peaking = transfer_figures(TONES_HZ, gains)
-    return bandwidth, peaking, code
+    return bandwidth, peaking, code, trim
 
 
 # PRESET RUN FOR BENCH LOOP
@@ -220,11 +229,13 @@ def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, 
     period = 1 / reference_hz
     if cycles < 1:
         raise SimulationError("a preset run needs at least one cycle")
-    # Cycle 0 is the preset run's 16th reference cycle (model_tb.sv).
-    stop = (16 + cycles + 2) * period
-    trace = simulate(folder, name, parameters, reference_hz, stop, preset=True, band=int(band), code=int(code),
-                     trim=int(trim), vreg=f"{vreg:.6f}", vfine=f"{vfine:.6f}", offset=f"{offset:.8g}",
-                     phase_error_s=f"{phase_error_s:.6g}", step_cycle=int(step_cycle), step_s=f"{step_s:.6g}")
+    # Cycle 0 follows the controller's start slot (model_tb.sv).
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + (cycles + 2) * period, preset=True,
+                     band=int(band), code=int(code), trim=int(trim), vreg=f"{vreg:.6f}", vfine=f"{vfine:.6f}",
+                     offset=f"{offset:.8g}", phase_error_s=f"{phase_error_s:.6g}", step_cycle=int(step_cycle),
+                     step_s=f"{step_s:.6g}", stop_after_preset_s=f"{(cycles + 2) * period:.6g}")
+    if "C" not in trace.markers:
+        raise SimulationError(f"model run {name}: the preset never took effect")
     first = trace.markers["C"][0]
     reference = trace.reference[trace.reference >= first - period / 4]
     errors, _ = phase_errors(reference, trace.divided, period)
@@ -234,19 +245,57 @@ def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, 
 
 
 # SUPPLY RAMP
-def supply_ramp(folder, parameters, reference_hz, name):
-    """Whether LOCK holds from lock through a supply ramp from RAMP_FROM to RAMP_TO and a hold after it,
-    and the DAC code's excursion over the ramp and hold (None if the loop did not lock before the ramp)."""
-    trace = simulate(folder, name, parameters, reference_hz, LOCK_STOP_S + RAMP_AFTER_LOCK_S + RAMP_S + RAMP_HOLD_S,
-                     vdd=RAMP_FROM, ramp_to=RAMP_TO, ramp_after_lock_s=f"{RAMP_AFTER_LOCK_S:.6g}",
-                     ramp_s=f"{RAMP_S:.6g}", hold_s=f"{RAMP_HOLD_S:.6g}")
+def supply_ramp(folder, parameters, reference_hz, band, name):
+    """Whether LOCK holds through a supply ramp from RAMP_FROM to RAMP_TO and a hold after it, from a preset at
+    the band given and the code that puts it on target at RAMP_FROM; the run stops 50 ns after a loss.
+    Returns (held, supply at the loss or None, the code's excursion over the ramp, the trace); held is 0 and
+    the excursion None when the loop did not lock before the ramp."""
+    values = read_parameters(parameters)
+    code, vreg = operating_point(values, band, reference_hz * RATIO, supply="high")
+    # The record ends LOCK_STOP_S after the preset unless LOCK rises, which sets its end past the ramp and hold.
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + LOCK_STOP_S, vdd=RAMP_FROM,
+                     ramp_to=RAMP_TO, ramp_after_lock_s=f"{RAMP_AFTER_LOCK_S:.6g}", ramp_s=f"{RAMP_S:.6g}",
+                     hold_s=f"{RAMP_HOLD_S:.6g}", stop_on_loss=True, preset=True, band=int(band), code=code, trim=-1,
+                     vreg=f"{vreg:.6f}", vfine=f"{values['bias_high_vbias_v']:.6f}")
     if "P" not in trace.markers:
-        return 0, None, trace
-    time, lock, code = trace.column("time"), trace.column("lock"), trace.column("code")
-    ramp = trace.markers["P"][0]
-    after = time >= ramp
-    held = bool(np.all(lock[after] == 1) and np.all(trace.column("cal_fail") == 0))
-    return int(held), float(code[after].max() - code[after].min()), trace
+        return 0, None, None, trace
+    time, code_column = trace.column("time"), trace.column("code")
+    after = time >= trace.markers["P"][0]
+    excursion = float(code_column[after].max() - code_column[after].min()) if after.any() else 0.0
+    if "X" in trace.markers:
+        return 0, trace.markers["X"][1], excursion, trace
+    held = bool(np.all(trace.column("lock")[after] == 1) and np.all(trace.column("cal_fail") == 0))
+    return int(held), None, excursion, trace
+
+
+# SEARCH START
+def search_start(trace, parameters):
+    """Time at which the band search starts, and VBIAS, VREF and VREG there as shares of their rest at code 256."""
+    state = trace.column("state")
+    searching = np.flatnonzero(state > 0)
+    if not searching.size:
+        raise SimulationError("the sequencer never left its start slot")
+    index = searching[0]
+    rest = {"vbias": parameters["bias_nominal_vbias_v"], "vref": parameters["dac_nominal_code256_vref_v"],
+            "vreg": parameters["regulator_nominal_code256_vreg_v"]}
+    return float(trace.column("time")[index]), {name: float(trace.column(name)[index]) / value
+                                                for name, value in rest.items()}
+
+
+def transfer_band(parameters, reference_hz, chosen):
+    """The band chosen in the cold start if it reaches the target at VFINE = VBIAS, else the band whose code for
+    the target lies nearest the middle of the range."""
+    reach = {}
+    for band in range(8):
+        try:
+            reach[band] = operating_point(parameters, band, reference_hz * RATIO)[0]
+        except SimulationError:
+            continue
+    if chosen in reach:
+        return chosen
+    if not reach:
+        raise SimulationError(f"no band reaches {reference_hz * RATIO / 1e9:.4g} GHz at VFINE = VBIAS")
+    return min(reach, key=lambda band: abs(reach[band] - 256))
 
 
 # FIGURES OF BENCH BLOCKS
@@ -254,33 +303,42 @@ def figures_from_blocks(folder, parameters):
     """Lock time, jitter transfer and the supply-ramp row from the model, with parameters measured at this corner."""
     folder = Path(folder)
     path = write_parameters(folder / "model_parameters.txt", parameters)
+    values = read_parameters(path)
     build(folder)
-    values, runs, codes = {}, [], {}
+    figures, runs, codes, bands = {}, [], {}, {}
     for reference_hz in REFERENCES_HZ:
         label = f"{reference_hz / 1e6:g}".replace(".", "p")
         locked, trace = cold_start(folder, path, reference_hz, f"model_lock_{label}")
-        band = int(trace.column("band")[-1])
-        # The trim that the controller's table gives for the band it chose, read from its output.
-        trim = int(trace.column("trim")[-1])
-        bandwidth, peaking, code = transfer(folder, path, reference_hz, band, trim, f"model_transfer_{label}")
+        chosen = int(trace.column("band")[-1])
+        started, shares = search_start(trace, values)
+        bands[reference_hz] = transfer_band(values, reference_hz, chosen)
+        bandwidth, peaking, code, trim = transfer(folder, path, reference_hz, bands[reference_hz],
+                                                  f"model_transfer_{label}")
         runs.append({"lock_s": locked, "record_s": LOCK_STOP_S, "bandwidth_hz": bandwidth, "peaking_db": peaking})
-        codes[reference_hz] = int(trace.column("code")[-1])
-        values |= {f"model_locked_{label}": int(locked is not None),
-                   f"model_lock_{label}_us": (locked if locked is not None else LOCK_STOP_S) * 1e6,
-                   f"model_band_{label}": band, f"model_trim_{label}": trim, f"model_code_{label}": codes[reference_hz],
-                   f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
-                   f"model_peaking_{label}_db": peaking}
+        codes[reference_hz] = code
+        figures |= {f"model_locked_{label}": int(locked is not None),
+                    f"model_lock_{label}_us": (locked if locked is not None else LOCK_STOP_S) * 1e6,
+                    f"model_band_{label}": chosen, f"model_code_{label}": int(trace.column("code")[-1]),
+                    f"model_state_{label}": int(trace.column("state")[-1]),
+                    f"model_search_start_{label}_us": started * 1e6,
+                    f"model_vbias_at_search_{label}_pct": 100 * shares["vbias"],
+                    f"model_vref_at_search_{label}_pct": 100 * shares["vref"],
+                    f"model_vreg_at_search_{label}_pct": 100 * shares["vreg"],
+                    f"model_transfer_band_{label}": bands[reference_hz], f"model_transfer_trim_{label}": trim,
+                    f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
+                    f"model_peaking_{label}_db": peaking}
     # A run not locked by the end of its record counts the record's length, a lower bound.
-    values |= loop_figures(runs)
-    values["model_all_locked"] = int(all(run["lock_s"] is not None for run in runs))
+    figures |= loop_figures(runs)
+    figures["model_all_locked"] = int(all(run["lock_s"] is not None for run in runs))
 
-    # The reference whose code sat highest is nearest its top, where a falling supply takes the code.
+    # The reference whose code sits highest is nearest its top, where a falling supply takes the code.
     worst = max(codes, key=codes.get)
-    held, excursion, _ = supply_ramp(folder, path, worst, "model_supply_ramp")
-    values["supply_ramp_locked"] = held
-    # No excursion when the loop never locked before the ramp.
+    held, lost_at, excursion, _ = supply_ramp(folder, path, worst, bands[worst], "model_supply_ramp")
+    figures["supply_ramp_locked"] = held
+    figures["supply_ramp_reference_mhz"] = worst / 1e6
+    # Figures only where the run gave them: no excursion without a lock before the ramp, no supply without a loss.
     if excursion is not None:
-        values["supply_ramp_code_excursion_lsb"] = excursion
-    values["supply_ramp_reference_mhz"] = worst / 1e6
-    return values
-
+        figures["supply_ramp_code_excursion_lsb"] = excursion
+    if lost_at is not None:
+        figures["supply_ramp_lost_at_v"] = lost_at
+    return figures

@@ -10,21 +10,25 @@ module model_tb;
   // +ramp_to=V +ramp_after_lock_s=D +ramp_s=R +hold_s=H   supply ramp after lock, then stop after H
   // +tones=FILE +modulate_after_lock_s=D +modulation_s=M  reference phase modulation after lock
   //                                       (lines "hz amplitude_s phase_rad"), then stop after M
-  // +modulate_at_s=T                      start the modulation at T instead, lock or not
+  // +modulate_after_preset_s=D           start the modulation D after cycle 0 of a preset run instead
   // +stop_after_lock_s=H                  stop H after LOCK first rises
   // +missing_edge=K                       reference edge K left out
   // +preset +band=B +code=C +trim=T +vreg=V +vfine=V +offset=X +phase_error_s=E +step_cycle=N +step_s=S
-  //                                       start tracking from a preset (register overrides and analog
-  //                                       states), frequency offset X, divided edge E late at cycle 0,
-  //                                       reference S earlier from cycle N on
+  //                                       start tracking from a preset (CONTROL.PRESET with BAND, CODE
+  //                                       and TRIM forced unless T is negative, analog states at rest),
+  //                                       frequency offset X, divided edge E late at cycle 0, reference S
+  //                                       earlier from cycle N on
+  // +stop_on_loss                         stop 50 ns after LOCK falls or CAL_FAIL rises during the ramp
+  // +stop_after_preset_s=H                stop H after cycle 0 of a preset run
+  // +open_loop +band=B +code=C            BAND and CODE forced from reset: no search, no tracking, pump off
   string trace_path, tones_path;
   real   reference_hz, period, stop_s, supply, ramp_to, ramp_after, ramp_s, hold_s;
   real   stop_after_lock, modulate_after, modulation_s, offset, vreg_start, vfine_start, phase_error, step_s;
-  int    missing_edge, band, code, trim, step_cycle, preset, trace;
+  real   modulate_after_preset, stop_after_preset;
+  int    missing_edge, band, code, trim, step_cycle, preset, open_loop, stop_on_loss, trace;
   int    tone_count;
   real   tone_hz[64], tone_amplitude[64], tone_phase[64];
 
-  localparam int PRESET_CYCLE = 16;   // reference cycle that is cycle 0 of a preset run
 
   function automatic real real_argument(input string name, input real fallback);
     real value;
@@ -50,8 +54,12 @@ module model_tb;
     stop_after_lock = real_argument("stop_after_lock_s", -1.0);
     modulate_after = real_argument("modulate_after_lock_s", -1.0);
     modulation_s   = real_argument("modulation_s", 0.0);
+    modulate_after_preset = real_argument("modulate_after_preset_s", -1.0);
+    stop_after_preset = real_argument("stop_after_preset_s", -1.0);
     missing_edge   = int_argument("missing_edge", -1);
     preset         = $test$plusargs("preset");
+    open_loop      = $test$plusargs("open_loop");
+    stop_on_loss   = $test$plusargs("stop_on_loss");
     band           = int_argument("band", 4);
     code           = int_argument("code", 256);
     trim           = int_argument("trim", 1);
@@ -88,15 +96,11 @@ module model_tb;
                     .REG_WE(REG_WE), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL), .DIV(DIV));
 
   // LOCK-RELATIVE EVENTS
-  real lock_at = -1.0, modulation_at = -1.0, ramp_at = -1.0, end_at;
+  real lock_at = -1.0, modulation_at = -1.0, ramp_at = -1.0, preset_at = -1.0, end_at;
+  int  preset_edge = -1;   // reference edge that is cycle 0 of a preset run
   initial begin
     #1;
     end_at = stop_s;
-    modulation_at = real_argument("modulate_at_s", -1.0);
-    if (modulation_at >= 0.0) begin
-      end_at = modulation_at + modulation_s;
-      $fdisplay(trace, "M %.6e", modulation_at);
-    end
     @(posedge LOCK);
     lock_at = $realtime * 1e-12;
     $fdisplay(trace, "L %.9e", lock_at);
@@ -111,6 +115,16 @@ module model_tb;
       end_at = ramp_at + ramp_s + hold_s;
       $fdisplay(trace, "P %.6e %.6e", ramp_at, ramp_s);
     end
+  end
+
+  // LOSS DURING THE RAMP
+  initial begin
+    #2;
+    wait (ramp_at >= 0.0);
+    #(ramp_at * 1e12 - $realtime);
+    if (LOCK && !CAL_FAIL) @(negedge LOCK or posedge CAL_FAIL);
+    $fdisplay(trace, "X %.9e %.5f", $realtime * 1e-12, VDD);
+    if (stop_on_loss) end_at = $realtime * 1e-12 + 50e-9;
   end
 
   // SUPPLY
@@ -131,7 +145,7 @@ module model_tb;
     real nominal, time_s;
     nominal = k * period;
     time_s  = nominal;
-    if (preset && step_cycle >= 0 && k >= PRESET_CYCLE + step_cycle) time_s -= step_s;
+    if (preset_edge >= 0 && step_cycle >= 0 && k >= preset_edge + step_cycle) time_s -= step_s;
     if (modulation_at >= 0.0 && nominal >= modulation_at)
       for (int i = 0; i < tone_count; i++)
         time_s += tone_amplitude[i] * $sin(2.0 * 3.14159265358979 * tone_hz[i] * (nominal - modulation_at) + tone_phase[i]);
@@ -155,10 +169,12 @@ module model_tb;
 
   always @(posedge DIV) $fdisplay(trace, "D %.9e", $realtime * 1e-12);
 
-  // State at each REF fall: time, LOCK, CAL_FAIL, band, DAC code, PUMP_EN, VREG, VFINE, VDD, BB, TRIM.
+  // State at each REF fall: time, LOCK, CAL_FAIL, band, DAC code, PUMP_EN, VREG, VFINE, VDD, BB, TRIM,
+  // VBIAS, VREF and the sequencer's state.
   always @(negedge REFCLK) if (dut.checks.reset_seen)
-    $fdisplay(trace, "S %.9e %0d %0d %0d %0d %0d %.6f %.6f %.5f %0d %0d", $realtime * 1e-12, LOCK, CAL_FAIL,
-              7 - $countones(dut.BAND), dut.code, dut.PUMP_EN, dut.vreg, dut.vfine, VDD, dut.BB, dut.TRIM);
+    $fdisplay(trace, "S %.9e %0d %0d %0d %0d %0d %.6f %.6f %.5f %0d %0d %.6f %.6f %0d", $realtime * 1e-12, LOCK,
+              CAL_FAIL, 7 - $countones(dut.BAND), dut.code, dut.PUMP_EN, dut.vreg, dut.vfine, VDD, dut.BB, dut.TRIM,
+              dut.vbias, dut.vref, dut.controller.state_code);
 
   // RESET, REGISTERS AND PRESET
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
@@ -170,19 +186,28 @@ module model_tb;
     REG_WE = 1'b0;
   endtask
 
-  // A falling edge asserts the reset, as it does on the chip.
+  // A falling edge asserts the reset, as it does on the chip. The register port works from the third
+  // REFCLK falling edge after RST_N rises.
   initial begin
     #1 RST_N = 1'b0;
     #(2.5 * period * 1e12);
     RST_N = 1'b1;
+    if (open_loop) begin
+      repeat (3) @(negedge REFCLK);
+      write_register(4'h1, 16'h8000 | 16'(band));
+      write_register(4'h2, 16'h8000 | 16'(code));
+    end
     if (preset) begin
-      // Register overrides: band, code and trim, then track from them.
-      write_register(4'd1, 16'(band));
-      write_register(4'd2, 16'(code));
-      write_register(4'd3, 16'(trim));
-      write_register(4'd0, 16'd3);
-      // Analog states settled at the preset, half a period before cycle 0.
-      #((PRESET_CYCLE - 0.5) * period * 1e12 - $realtime);
+      repeat (3) @(negedge REFCLK);
+      write_register(4'h1, 16'(band));
+      write_register(4'h2, 16'(code));
+      if (trim >= 0) write_register(4'h3, 16'h8000 | 16'(trim));
+      write_register(4'h0, 16'h0001);
+      // The start slot ends with the preset code loaded and the pump on, at a REF fall: the analog
+      // states are placed there, half a period before cycle 0.
+      @(posedge dut.PUMP_EN);
+      preset_edge = int'($floor($realtime * 1e-12 / period + 0.5)) + 1;
+      preset_at   = preset_edge * period;
       dut.bias.preset();
       dut.dac.preset(code);
       dut.regulator.preset(vreg_start);
@@ -193,7 +218,13 @@ module model_tb;
       // Divider edges already scheduled may land within a step: clear the detector after them.
       #(dut.step * 1e12 + 0.001);
       dut.pfd.clear();
-      $fdisplay(trace, "C %.9e", PRESET_CYCLE * period);
+      $fdisplay(trace, "C %.9e", preset_at);
+      if (modulate_after_preset >= 0.0) begin
+        modulation_at = preset_at + modulate_after_preset;
+        end_at = modulation_at + modulation_s;
+        $fdisplay(trace, "M %.6e", modulation_at);
+      end
+      if (stop_after_preset >= 0.0) end_at = preset_at + stop_after_preset;
     end
   end
 
