@@ -8,7 +8,7 @@ CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_se
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
 INTEGRAL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
 
-.PHONY: all rtl test loop loop-cost model bench signoff clean
+.PHONY: all rtl test loop loop-cost model logic bench signoff clean
 
 all: rtl
 
@@ -46,6 +46,12 @@ model:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 	@grep -E '^(lock_time_us|bw_min_mhz|bw_max_mhz|peaking_db|supply_ramp_locked|supply_ramp_code_excursion_lsb|model_[a-z_0-9]+) =' \
 		$(BUILD)/signoff/rivclk.sim.blocks/spec/blocks/$(CORNER)/command.log
+
+# The self-checking cases around the model and the reset test; the flow part of make logic is not built.
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+	@grep -E '^(# (FAIL|listed miss).*|failures|listed_miss_failures|cases|unknown_outputs) ?' \
+		$(BUILD)/signoff/rivclk.sim.logic/spec/logic/tt/command.log
 
 loop-cost:
 	signoff sim $(CONFIG) loop_cost --corner $(CORNER)

@@ -6,10 +6,25 @@ import sys
 import tempfile
 from pathlib import Path
 
+from concurrent.futures import ThreadPoolExecutor
+
+from benches import model
 from benches.controller import ROOT, SOURCES
+from benches.spice import SimulationError
 
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
 RESULT = re.compile(r"^unknown_outputs = (\d+)$", re.M)
+
+# SELF-CHECKING BENCH
+# model/logic_tb.sv around the real-number model, with block parameters from a bench blocks run at tt.
+PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters.txt"
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
+CASES = ("lock_187p5", "lock_250", "lock_281p25", "boundary_271p9", "above_range", "below_range", "band_override",
+         "code_override", "reset_mid_lock", "missing_edge", "supply_step")
+WORKERS = 2
+CHECK = re.compile(r"^(PASS|FAIL) (\w+): (.*)$", re.M)
+DONE = re.compile(r"^DONE (\w+) checks (\d+) failures (\d+)$", re.M)
+ASSERTIONS = re.compile(r"^MODEL_ASSERTIONS (\w+) (\d+)$", re.M)
 
 
 class LogicError(RuntimeError):
@@ -33,21 +48,88 @@ def unknown_outputs(folder, rtl=ROOT / "rtl"):
     return int(found[0])
 
 
+def parse_case(text, name, returncode=0, log="the log"):
+    """(checks, failed checks, lines) of one case's log. A case that does not reach its end counts one failure
+    more, as do failed model assertions; a log with no check at all counts one check that failed."""
+    lines = [f"{verdict} {case}: {what}" for verdict, case, what in CHECK.findall(text) if case == name]
+    ends = [(int(checks), int(failed)) for case, checks, failed in DONE.findall(text) if case == name]
+    assertions = [int(count) for case, count in ASSERTIONS.findall(text) if case == name]
+    if returncode != 0 or len(ends) != 1 or len(assertions) != 1:
+        lines.append(f"FAIL {name}: the case did not reach its end (exit {returncode}); see {log}")
+        return len(lines), sum(line.startswith("FAIL") for line in lines), lines
+    checks, failed = ends[0]
+    if checks != len(lines) or failed != sum(line.startswith("FAIL") for line in lines) or checks == 0:
+        lines.append(f"FAIL {name}: {checks} checks and {failed} failures counted, {len(lines)} lines read; see {log}")
+        return len(lines), sum(line.startswith("FAIL") for line in lines), lines
+    if assertions[0]:
+        lines.append(f"FAIL {name}: {assertions[0]} model assertions failed; see {log}")
+        checks, failed = checks + 1, failed + 1
+    return checks, failed, lines
+
+
+def run_case(folder, vvp, name, parameters=PARAMETERS):
+    """One case of the logic bench in Icarus: (checks, failed checks, lines)."""
+    log = Path(folder) / f"logic_{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameters}", f"+case={name}"], stdout=stream,
+                              stderr=subprocess.STDOUT)
+    return parse_case(log.read_text(errors="replace"), name, done.returncode, log.name)
+
+
+def read_misses(path=MISSES):
+    """Listed misses: 'case reason' a line, '#' starts a comment. Each must name a case of the bench."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(" ")
+        if name not in CASES or not reason.strip():
+            raise LogicError(f"{path}:{number}: expected a case of the bench and a reason, found {line!r}")
+        misses[name] = reason.strip()
+    return misses
+
+
+def self_checking(folder, rtl=ROOT / "rtl", parameters=PARAMETERS, cases=CASES):
+    """Failed checks by case and the PASS and FAIL lines of the self-checking bench."""
+    folder = Path(folder)
+    if not Path(parameters).exists():
+        raise LogicError(f"no parameter file {parameters}")
+    try:
+        vvp = model.build(folder, rtl=rtl, top="logic_tb", extra=("model/logic_tb.sv",))
+    except SimulationError as error:
+        raise LogicError(str(error)) from None
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(lambda name: run_case(folder, vvp, name, parameters), cases))
+    lines = [line for _, _, case_lines in results for line in case_lines]
+    return {name: failed for name, (_, failed, _) in zip(cases, results)}, lines
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Logic bench: the controller's Icarus reset test.")
+    parser = argparse.ArgumentParser(description="Logic bench: self-checking cases around the model, and the "
+                                                 "controller's Icarus reset test.")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's RTL")
+    parser.add_argument("--parameters", type=Path, default=PARAMETERS, help="model parameter file")
+    parser.add_argument("--misses", type=Path, default=MISSES, help="listed misses")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     try:
-        if folder:
-            count = unknown_outputs(folder, arguments.rtl)
-        else:
-            with tempfile.TemporaryDirectory() as scratch:
-                count = unknown_outputs(scratch, arguments.rtl)
-    except LogicError as error:
+        misses = read_misses(arguments.misses)
+        with tempfile.TemporaryDirectory() as scratch:
+            where = Path(folder) if folder else Path(scratch)
+            failed, lines = self_checking(where, arguments.rtl, arguments.parameters)
+            count = unknown_outputs(where, arguments.rtl)
+    except (LogicError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
-    # The self-checking bench around the model is not built yet, so no failures or cases are printed.
+    for line in lines:
+        print(f"# {line}")
+    # A listed miss stays in the run and is printed, but its failed checks are counted apart.
+    for name, reason in misses.items():
+        state = "still fails" if failed[name] else "passes now; take it off the list"
+        print(f"# listed miss {name} ({state}): {reason}")
+    print(f"failures = {sum(count for name, count in failed.items() if name not in misses)}")
+    print(f"listed_miss_failures = {sum(count for name, count in failed.items() if name in misses)}")
+    print(f"cases = {len(failed)}")
     print(f"unknown_outputs = {count}")
     return 0
 

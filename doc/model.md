@@ -1,17 +1,17 @@
 # Real-number model of the loop
 
-The model is SystemVerilog in `model/`, one block a file, and runs in Icarus 13 (`-g2012`) around the controller RTL. Every parameter comes from the block runs of the same bench run at the same corner: bench blocks measures the blocks, writes `model_parameters.txt` into its run folder and passes it to the model with `+parameters=FILE`. Nothing is cached and no number is committed.
+The model is SystemVerilog in `model/`, one block a file, and runs in Icarus 13 (`-g2012`) around the controller RTL (`rtl/`, rivclk_ctrl with its default parameters). Every parameter comes from the block runs of the same bench run at the same corner: bench blocks measures the blocks, writes `model_parameters.txt` into its run folder and passes it to the model with `+parameters=FILE`. Nothing is cached and no number is committed.
 
 `make model CORNER=tt` runs bench blocks through `signoff sim` and prints the model's figures from its log. A model run fails the bench on any assertion failure, an unreadable trace, or a run that does not reach its end.
 
 ## Time step
 
-Every analog block moves once a step (`model_step_s`, 20 ps) on a common tick and reads its inputs as they were one step before. The exceptions are the edges, which are exact:
+Every analog block moves once a step (`model_step_s`, 40 ps) on a common tick and reads its inputs as they were one step before. The exceptions are the edges, which are exact:
 
 - the pump integrates its current between UP and DOWN switch events, so each step hands the filter the exact charge;
 - the divider places each DIV8 and DIV edge at the instant the ring's phase, running on at its present frequency, crosses the edge's phase.
 
-A 5 µs cold start takes about 13 s of CPU in Icarus (model at 20 ps, development parameters from tt runs).
+A 6 µs cold start takes about 10 s of CPU in Icarus. Going from 20 to 40 ps moved the bandwidth at 250 and 281.25 MHz by 0.6% and 0.3% (7.93 to 7.98 MHz, 8.75 to 8.78 MHz) and left the peaking at 0 dB (model, parameters of the tt run of bench blocks with the stand-in controller, preset runs around rivclk_ctrl); it halves the model's time.
 
 ## Blocks and their equations
 
@@ -28,9 +28,9 @@ A 5 µs cold start takes about 13 s of CPU in Icarus (model at 20 ps, developmen
 | `divider_model.sv` | divider16 | DIV8 rises at phase 8k, DIV at phase 16k, both with 50% duty |
 | `model_checks.sv` | assertions | no unknown controller output once reset has been applied; LOCK only with the DAC code in 1..510; never LOCK with CAL_FAIL; BAND and THERM thermometer codes |
 | `rivclk_model.sv` | top | the blocks around `rivclk_ctrl`, with the ports of the controller's interface, VDD as a real input |
-| `model_tb.sv` | testbench | reference (frequency, phase step, sinusoidal phase modulation, a missing edge), supply (level, ramp after lock), reset, register port, preset; writes a trace |
+| `model_tb.sv` | testbench | reference (frequency, phase step, sinusoidal phase modulation, a missing edge), supply (level, ramp after lock), reset, register port, preset, open loop; writes a trace |
+| `logic_tb.sv` | self-checking bench | bench logic's cases, one a run (below) |
 | `parameters.sv` | parameter file | `lookup(name)`; a missing name is fatal |
-| `ctrl_standin.sv` | stand-in controller | see below |
 
 `offset` is zero except in a preset run, which sets it so that the ring starts at a given offset from its target (the transistor run's measured offset, as the design review's G4 asks).
 
@@ -46,7 +46,7 @@ All runs are bench blocks at the corner, in its run folder. Supplies are 0.665 V
 | `bias_{supply}_vbias_v` | VBIAS at rest | same runs |
 | `ring_vreg{0,1,2}_v`, `ring_vfine_v` | window ends and middle at the corner's supply; VFINE = VBIAS | same runs |
 | `ring_band{b}_ghz{0,1,2}` | band b at the window's ends and middle | `model_b{b}_v{0,1,2}`: the ring bench's deck |
-| `ring_band{b}_kf_ghz_per_v` | Kf at mid-window, VFINE = VBIAS ± 50 mV | `model_b{b}_f{up,down}` |
+| `ring_band{b}_kf_ghz_per_v` | Kf at mid-window, VFINE = VBIAS ± 50 mV, at bands 0, 4 and 7; between them Kf/f_mid is geometric in the band number | `model_b{0,4,7}_f{up,down}` |
 | `ring_load_ohm` | ring as a resistor on VREG, band 4 mid-window | `model_ring_load` |
 | `regulator_{low,high}_bandwidth_hz`, `_peaking_db` | closed-loop response at the VREF of codes 0 and 511, ring load | `model_regulator_{low,high}` (AC) |
 | `pump_up_a`, `pump_down_a` | pump currents at VBIAS, trim 01 | `model_pump_{up,down}`: the pump bench's DC sweep |
@@ -60,6 +60,8 @@ All runs are bench blocks at the corner, in its run folder. Supplies are 0.665 V
 
 `regulator_start_s` is recorded, not used: the regulator's start follows from its response to VREF.
 
+Kf by interpolation was within 2.4% of the measured Kf at every band (bands 5 and 6 low by 2.4%, bands 1 to 3 within 0.6%), against the run of all eight bands at tt with the stand-in controller (bench blocks, `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, schematic). Not checked at ss or ff.
+
 The file has one `name value` pair a line; lines starting with `#` are comments. A self-checking bench can write its own file in `tests/cases/` with the same names.
 
 ## Figures
@@ -68,27 +70,35 @@ Bench blocks prints, from the model at its corner:
 
 | Figure | How |
 |---|---|
-| `lock_time_us` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over 187.5, 250 and 281.25 MHz. A run not locked by the end of its 10 µs record counts 10 µs, a lower bound, and `model_locked_*` is 0 |
-| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer from 20 reference phase-modulation tones (1 to 40 MHz, 3 ps each, growing as 1/f below 5 MHz) over 4 µs, fitted at each tone on the DIV and REF edges; at 3.0, 4.0 and 4.5 GHz (the same three references), each at the band the controller chose in the cold start, the trim its table gave, and the code that puts that band on target at VFINE = VBIAS, preset through the register overrides |
-| `supply_ramp_locked`, `supply_ramp_code_excursion_lsb` | cold start at 0.735 V, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. Run at the reference whose code sat highest in the cold starts |
+| `lock_time_us` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over 187.5, 250 and 281.25 MHz. A run not locked by the end of its 6 µs record counts 6 µs, a lower bound, and `model_locked_*` is 0 |
+| `model_search_start_*_us`, `model_{vbias,vref,vreg}_at_search_*_pct` | when the band search starts in the cold start, and VBIAS, VREF and VREG there as a share of their rest at code 256 |
+| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer from 20 reference phase-modulation tones (1 to 40 MHz, 3 ps each, growing as 1/f below 5 MHz) over 4 µs from 1 µs after the preset, fitted at each tone on the DIV and REF edges; at 3.0, 4.0 and 4.5 GHz (the same three references), each at the band the controller chose in the cold start (`model_transfer_band_*`; if that band cannot reach the target at VFINE = VBIAS, the band whose code for it lies nearest 256), the trim the table gives, and the code that puts the band on target at VFINE = VBIAS, through CONTROL.PRESET |
+| `supply_ramp_locked`, `supply_ramp_code_excursion_lsb`, `supply_ramp_lost_at_v` | preset at 0.735 V at the band and code of the reference whose transfer code sat highest, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. The run stops 50 ns after a loss and gives the supply there; it stops 6 µs after the preset if LOCK never rises |
 
-The ramp rate (3.5 mV/µs) is the bench's choice; a slower ramp gives the integral path more time, and 20 µs keeps the run under two minutes.
+The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV moves VREG at a fixed code by about 110 mV, some 520 LSB, against the 1/128-LSB gear's 1.5 to 2.2 LSB/µs: the ramp row waits on a supply-independent bias (design review, S2).
 
 ## Results at tt
 
-From the model, with parameters from the schematic block runs of bench blocks at tt (`signoff sim signoff/rivclk.toml blocks --corner tt`, run folder `build/signoff/rivclk.sim.blocks/spec/blocks/tt`), around the stand-in controller:
+From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at tt (`signoff sim signoff/rivclk.toml blocks --corner tt`, run folder `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, sources at commit 239d38c):
 
 | Figure | Limit | 187.5 MHz (3.0 GHz) | 250 MHz (4.0 GHz) | 281.25 MHz (4.5 GHz) | Worst |
 |---|---|---|---|---|---|
-| locked from a cold reset within 10 µs | | 0 | 0 | 0 | **lock_time_us 10 (lower bound)** |
-| band chosen, trim from the table | | 2, 10 | 4, 01 | 4, 01 | |
-| −3 dB of the jitter transfer | 5 to 15 MHz | 6.96 MHz | 7.71 MHz | 8.78 MHz | 6.96 to 8.78 MHz |
-| peaking | at most 2 dB | 0.15 dB | 0.49 dB | 0.13 dB | 0.49 dB |
-| supply ramp, lock held | 1 | | | | **0** (no lock before the ramp) |
+| locked from a cold reset within 6 µs | | 0 | 0 | 0 | **lock_time_us 6 (lower bound)** |
+| band search starts | | 0.797 µs | 0.598 µs | 0.532 µs | |
+| VBIAS, VREF, VREG there (share of rest) | | 31%, 88%, 86% | 21%, 79%, 75% | 18%, 74%, 69% | |
+| band chosen; band, code and trim of the transfer | | 2; 2, 279, 1 | 3; 3, 511, 1 | 4; 4, 372, 1 | |
+| −3 dB of the jitter transfer | 5 to 15 MHz | **3.86 MHz** | 6.52 MHz | 8.87 MHz | 3.86 to 8.87 MHz |
+| peaking | at most 2 dB | 0.50 dB | 0.38 dB | 0.32 dB | 0.50 dB |
+| supply ramp, lock held | 1 | | | | **0** (no LOCK within 6 µs of the preset) |
 
-No reference locks: VBIAS's start at tt has a 63% time of 1.42 µs (`model_cold_start`), so band and coarse searches run on a VFINE still 50 to 150 mV below its rest, the searches pick a band or code several percent off, and the fine gear cannot take out what remains within the record. At 281.25 MHz the proportional path then holds a static phase error past half a period and the bang-bang bit reads the wrong sign (the design review's G3 and R10). The bias redesign that settles VBIAS within 0.5 µs is what this row waits for; the stand-in's gear rules are provisional too.
+No reference locks, for two reasons.
 
-Bench blocks took 11.5 minutes of CPU at tt: ring runs 4.7, other block runs 1.5 (sampler 1.0), model 5.3 (three 10 µs cold starts, three transfer runs of 5 µs, a 33 µs supply-ramp run).
+- The searches start on unsettled supplies. In an open-loop run (band 4 and code 256 forced from reset, 250 MHz, same parameters but from the earlier tt run) the model's VBIAS reaches 63% of its rest at 1.51 µs, 90% at 2.87 µs and 99% at 5.19 µs; VREF 0.42, 0.83 and 1.56 µs; VREG 0.60, 0.79 and 0.95 µs. The start slot (144 cycles) ends at 0.53 to 0.80 µs. With VFINE riding on VBIAS, the ring is 15 to 25% fast during the band search (Kf/f_mid about 1/V), so the search picks a band too low: at 250 MHz band 3, which reaches 4.0 GHz only at the top code.
+- The 1-LSB gear overshoots. The integral path answers a code step only after the DAC filter (74 ns) and the regulator (1.3 MHz closed loop), about 40 reference cycles; at 1 LSB a cycle the gear runs 25 to 50 LSB past the target before BB turns, and the 1/8 gear (32 cycles, 4 LSB) and the 1/128 gear (1.5 to 2.2 LSB/µs) cannot take it out within 5 µs. Preset at the exact operating code at 250 MHz (bands 3 and 4), the loop ends 15 to 20 LSB off without LOCK in 3.4 µs; with VBIAS's and VREF's starts set to 0.1 µs in the parameters (a what-if, not a block run), no reference locks within 10 µs either, for this reason. The low bandwidth at 187.5 MHz comes from the same walk: the transfer runs with BB held at one sign by a static phase error of about 300 ps.
+
+The design note on the cold start (failure_cold_start_lock.md) has the figures and what each block or the controller would need.
+
+Bench blocks took 6.3 minutes of CPU at tt (wall 6.7 minutes on a loaded machine): ring runs 4.5 (31 runs: three VREG points a band, Kf at three bands), other block runs 1.2 (sampler 0.8), model 1.0 (three 6 µs cold starts, three transfer runs of 5.8 µs, a supply-ramp run of 6.6 µs). Not run at ss or ff.
 
 ## Entry point for bench loop
 
@@ -96,7 +106,24 @@ Bench blocks took 11.5 minutes of CPU at tt: ring runs 4.7, other block runs 1.5
 
 ## Controller
 
-Until the controller RTL is merged, the model runs around `model/ctrl_standin.sv`, a stand-in of its own with the interface's ports: start slot of 144 cycles, band search at code 256 with an end-code check at 511 (64 cycles), a coarse search of the top four code bits, tracking through gears 1, 1/8 and 1/128 LSB with `rtl/integrator.sv`, a lock detector on 128-cycle windows, and a band-to-trim table of 3, 3, 2, 2, 1, 1, 0, 0 for bands 0 to 7. Its register map is its own (0: override and trim override, 1: band, 2: code, 3: trim, 4: status). Figures made with it say so; they are not the controller's.
+The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot ends, 148 cycles after release, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`, trim 1 for every band today.
+
+## Logic bench
+
+`model/logic_tb.sv` closes the loop around rivclk_ctrl in the model and checks the controller, one case a run. `benches/logic.py` (bench logic, `make logic`) runs the eleven cases two at a time and the Icarus reset test, and prints `failures`, `listed_miss_failures`, `cases` and `unknown_outputs`. The parameters are a bench blocks run at tt, taken into `tests/cases/logic_parameters.txt` by `tests/cases/take_logic_parameters.py`, whose header names the run. A case that does not reach its end, or whose model assertions fail, counts a failure.
+
+| Case | Checks |
+|---|---|
+| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK within 5 µs of a cold reset, CAL_FAIL low, LOCK held 0.5 µs, within 100 ppm over 32 periods, code inside 1..510 |
+| `boundary_271p9` | the same at 271.9 MHz, at the boundary of bands 3 and 4 |
+| `above_range`, `below_range` | reference 10% past band 7's top or band 0's bottom: CAL_FAIL within 5 µs, STATUS cause 1 or 2, LOCK never high, band, code, pump off and CAL_FAIL held 1 µs, reset clears it |
+| `band_override` | from LOCK at 187.5 MHz: BAND forced one up, lines follow in two cycles, STATUS reads it, LOCK drops, release returns the chosen band |
+| `code_override` | from LOCK: CODE forced 40 LSB off, DAC code follows in three cycles, pump off, held 1 µs, LOCK low |
+| `reset_mid_lock` | reset in the coarse search: outputs at reset values, LOCK within 5 µs of the second release |
+| `missing_edge` | from LOCK: one reference edge left out, LOCK drops and is back within 4 µs, code within 16 LSB, within 100 ppm |
+| `supply_step` | from LOCK: supply 10 mV down, LOCK high within 4 µs, code within 16 LSB plus the shift the step asks for |
+
+`tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`. With the parameters of the tt run above, nine cases are listed misses (every case that needs LOCK), and the two range cases pass: `failures = 0`, `listed_miss_failures = 9`, `cases = 11`, `unknown_outputs = 0`.
 
 ## Not modelled
 
