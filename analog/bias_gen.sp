@@ -6,6 +6,9 @@ Nenable_p enable_b EN VDD VDD pmos_lvt l=20n nfin=1 $ static
 Noff_core core_gate EN VDD VDD pmos_lvt l=20n nfin=1 $ EN low: every PMOS copy off
 Noff_vbias_gate vbias_gate EN VDD VDD pmos_lvt l=20n nfin=1 $ EN low: VBIAS source off
 Noff_vbias VBIAS enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: VBIAS low, no current
+Noff_core_amp core_amp enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: first stages held low, not left to leakage
+Noff_vbias_amp vbias_amp enable_b VSS VSS nmos_lvt l=20n nfin=1
+Noff_dac IBIAS1 enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: the DAC's loop held off
 
 * REFERENCE
 * Threshold over resistor: the loop holds the sense gate, core_x, at the Vgs of Nsense at its own
@@ -13,11 +16,14 @@ Noff_vbias VBIAS enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: VBIAS low, no 
 * coefficient, and with the current following 1/rscale it stays within a few mV over the corners.
 * Every I*R product downstream is a ratio of resistors times that Vgs, so it holds over rscale.
 * The loop has no follower on the sense device, so core_x needs no stacked headroom at ss.
+* Np1 loads the first stage with a copy of the output current: an inner loop of positive sign, which the
+* negative path through core_x must outrun at every frequency. So core_x carries no capacitor and the
+* dominant pole sits on core_amp; a capacitor on core_x let the inner loop win above a few MHz and the
+* reference ran in a 150 ns limit cycle with the start-up device.
 Nsense core_amp core_x VSS VSS nmos_lvt l=40n nfin=2 $ 2.5 uA a fin: near the zero temperature coefficient, and core_x low enough for Npx at ss
 Ninvert core_gate core_amp VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
 Rref core_x VSS {33k*rscale} $ 10 uA at 0.33 V
-Ccore core_x VSS {1p*cscale} $ dominant pole of the reference loop
-Ccore_amp core_amp VSS {20f*cscale} $ keeps the second pole clear
+Ccore_amp core_amp VSS {1p*cscale} $ dominant pole: 32 MHz crossover at tt, core_x's pole above 200 MHz
 
 * PMOS MIRROR
 * Every copy has 0.15 V across its source resistor, so 10 mV of threshold moves it by about 4%.

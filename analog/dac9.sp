@@ -9,7 +9,8 @@ Nsense IBIAS REF VSS VSS nmos_sram l=40n nfin=1 $ 5 uA a fin: zero temperature c
 Ninvert ref_gate IBIAS VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
 Nmirror ref_gate ref_gate VDD VDD pmos_lvt l=40n nfin=1 $ mirror input
 Nsource REF ref_gate VDD VDD pmos_lvt l=40n nfin=16 $ 16 times the input: REF's load at 0.14 V headroom at ss
-Cref REF VSS {5p*cscale} $ dominant pole of the loop; holds REF against switch kicks
+Cref ref_zero VSS {20p*cscale} $ dominant pole of the loop; holds REF against switch kicks
+Rzero REF ref_zero {200*rscale} $ zero near 40 MHz cancels the IBIAS pole; with 5p alone the margin was 25 degrees
 Camp IBIAS VSS {20f*cscale} $ keeps the second pole clear
 
 * LADDER

@@ -1,7 +1,9 @@
 import math
+import re
 
 import numpy as np
 
+from benches.regulator import loop_margin
 from benches.spice import Context, SimulationError, figures
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
@@ -14,6 +16,14 @@ RING_OHM = 500
 START_STOP = 2e-6
 VBIAS_TOLERANCE = 5e-3
 VREF_TOLERANCE = 1e-3
+# Each shunt loop is broken at a gate that every path of it passes: (cell, device, node on the gate, that node's
+# name in the deck). The
+# reference loop's first stage is loaded by a copy of its own output current, an inner loop of positive sign,
+# so it is broken at its second stage, which both paths share.
+LOOPS = {"reference": ("bias_gen", "Ninvert", "core_amp", "xbias.core_amp"),
+         "vbias": ("bias_gen", "Nvbias_sense", "VBIAS", "vbias"), "dac_ref": ("dac9", "Nsense", "REF", "xdac.ref")}
+LOOP_CODES = (0, 511)
+SOURCE_HZ = (100e3, 1e6)
 
 
 def code_lines(code):
@@ -23,10 +33,11 @@ def code_lines(code):
     return [unit < code // 16 for unit in range(31)], [bool(code >> bit & 1) for bit in range(4)]
 
 
-def body(code, supply="{vdd}", regulator=False, analysis=".op", enable=None):
+def body(code, supply="{vdd}", regulator=False, analysis=".op", enable=None, bias="bias_gen", dac="dac9", extra=""):
     """Bias generator and DAC at one static code, with the regulator and a resistive ring behind it if asked.
 
-    supply is every block's supply; enable is EN's source (a PWL for a cold start), by default the supply."""
+    supply is every block's supply; enable is EN's source (a PWL for a cold start), by default the supply;
+    bias and dac name the cells (a broken copy for a loop run); extra is added to the deck."""
     thermometer, binary = code_lines(code)
     # Each control line is a static level through a gate's output resistance.
     lines = "\n".join(f"V{name.lower()} {name}S 0 {'{vdd}' if level else 0}\nR{name.lower()} {name}S {name} 1k"
@@ -46,7 +57,7 @@ Vload VSUPPLY VLOAD 0
 Ven EN 0 {enable or supply}
 
 * BIAS
-xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 {bias}
 Nload0 IBIAS0 IBIAS0 VLOAD VLOAD pmos_lvt l=20n nfin=2 $ pump's diode
 Nload3 IBIAS3 IBIAS3 VLOAD VLOAD pmos_lvt l=20n nfin=2 $ spare's diode
 Cibias IBIAS1 0 {{1f*wires}}
@@ -56,8 +67,9 @@ Cvbias VBIAS 0 {{1f*wires}}
 {lines}
 
 * DAC
-xdac VDDA 0 IBIAS1 {' '.join(THERMOMETER)} {' '.join(BINARY)} VREF dac9
+xdac VDDA 0 IBIAS1 {' '.join(THERMOMETER)} {' '.join(BINARY)} VREF {dac}
 Cvref VREF 0 {{1f*wires}}
+{extra}
 {analysis}
 """
 
@@ -72,18 +84,22 @@ def transfer(vref):
     return lsb, max(abs((vref[16] - vref[15]) / lsb - 1), abs((vref[256] - vref[255]) / lsb - 1))
 
 
-def settling_time(time, values, tolerance):
-    """Last time at which values lie outside tolerance of their final value: the time to settle from time[0]."""
+def settling_time(time, values, tolerance, target=None):
+    """Last time at which values lie outside tolerance of target (their final value if not given): the time to
+    settle from time[0]."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
     if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)) or np.any(np.diff(time) < 0):
         raise SimulationError("settling needs a finite record on a rising time axis")
     if tolerance <= 0:
         raise SimulationError("the tolerance must be positive")
-    outside = np.flatnonzero(np.abs(values - values[-1]) > tolerance)
+    target = values[-1] if target is None else target
+    if not math.isfinite(target):
+        raise SimulationError("the target is not finite")
+    outside = np.flatnonzero(np.abs(values - target) > tolerance)
     if outside.size == 0:
         return 0.0
     if outside[-1] >= time.size - 2:
-        raise SimulationError("the record ends before the signal settles")
+        raise SimulationError(f"the record ends {values[-1] - target:+.4g} from its target, before it settles")
     return float(time[outside[-1] + 1] - time[0])
 
 
@@ -95,6 +111,59 @@ def supply_move(low, high):
     if not all(math.isfinite(move) for move in moves):
         raise SimulationError("a level is not finite")
     return max(moves, key=abs)
+
+
+def broken_copy(netlist, cell, device, node):
+    """A copy of cell, renamed cell_break, whose device has its gate on loop_gate and a source from node to
+    loop_gate: the AC source then injects into the loop and leaves its operating point alone."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", netlist)
+    if not found:
+        raise SimulationError(f"no {cell} subcircuit in the netlist")
+    inside, count = re.subn(rf"(?im)^({device}\s+\S+\s+){node}(\s)", r"\1loop_gate\2", found[2])
+    if count != 1:
+        raise SimulationError(f"{cell}: {device} with its gate on {node} found {count} times, expected once")
+    return (f".subckt {cell}_break {found[1].strip()}\n{inside}"
+            f"Vloop_break loop_gate {node} DC 0 AC 1\n.ends {cell}_break\n")
+
+
+def complex_vectors(run, nodes):
+    """Frequency and one complex vector for each node, from real and imaginary parts saved by an AC run."""
+    frequency = run.data.get("frequency")
+    if frequency is None or len(frequency) < 100:
+        raise SimulationError(f"{run.name}: no AC data")
+    values = []
+    for node in nodes:
+        real, imaginary = run.data.get(f"real(v({node}))"), run.data.get(f"imag(v({node}))")
+        if real is None or imaginary is None:
+            raise SimulationError(f"{run.name}: v({node}) not saved")
+        values.append(real + 1j * imaginary)
+    return np.real(frequency), values
+
+
+def loop_run(context, loop, code):
+    """Crossover in Hz and phase margin in degrees of one shunt loop at one code."""
+    cell, device, node, returned = LOOPS[loop]
+    copy = broken_copy(context.netlist.read_text(), cell, device, node)
+    instance = {"bias_gen": "xbias", "dac9": "xdac"}[cell]
+    cells = {"bias": "bias_gen_break"} if cell == "bias_gen" else {"dac": "dac9_break"}
+    nodes = (returned, f"{instance}.loop_gate")
+    vectors = [f"{part}(v({name}))" for name in nodes for part in ("real", "imag")]
+    run = context.simulate(f"dac_loop_{loop}_code{code}", body(code, analysis=".ac dec 40 1k 10g", extra=copy, **cells),
+                           vectors=vectors)
+    frequency, (returned, injected) = complex_vectors(run, nodes)
+    return loop_margin(frequency, -returned / injected)
+
+
+def source_resistance(frequency, impedance, at):
+    """Magnitude of an impedance at one frequency, interpolated on a log axis."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(impedance, dtype=complex))
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != magnitude.shape:
+        raise SimulationError("frequency and impedance must be two vectors of the same length")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(magnitude)) or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("the impedance is not finite on a rising frequency axis")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise SimulationError(f"{at:.4g} Hz lies outside the run")
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(magnitude))))
 
 
 def operating_point(context, name, code, supply="{vdd}", regulator=False):
@@ -110,17 +179,29 @@ def operating_point(context, name, code, supply="{vdd}", regulator=False):
     return run
 
 
-def cold_start(context):
-    """Supply on, every node at rest with EN low, then EN rises from 10 ns over 10 ns: settling of VBIAS and VREF from that edge."""
+def cold_start(context, vbias_target, vref_target):
+    """Supply on, every node at rest with EN low, then EN rises from 10 ns over 10 ns: settling of VBIAS and VREF
+    from that edge to their operating points at the same code."""
     edge = 10e-9
     enable = f"PWL(0 0 {edge:.3e} 0 {edge + 10e-9:.3e} {{vdd}})"
-    analysis = f".tran 10p {START_STOP:.3e} 0 100p"
+    # The step limit is numerical: trap integration stalls at the enable inverter as it switches at ff with
+    # 100 ps (time step 1e-22 s at 15 ns); 50 ps or gear integration pass.
+    analysis = f".tran 10p {START_STOP:.3e} 0 50p"
     run = context.simulate("dac_cold_start", body(511, analysis=analysis, enable=enable),
                            vectors=("v(vbias)", "v(vref)"), stop=START_STOP)
     keep = run.data["time"] >= edge
     time = run.data["time"][keep]
-    return (settling_time(time, run.data["v(vbias)"][keep], VBIAS_TOLERANCE),
-            settling_time(time, run.data["v(vref)"][keep], VREF_TOLERANCE))
+    return (settling_time(time, run.data["v(vbias)"][keep], VBIAS_TOLERANCE, vbias_target),
+            settling_time(time, run.data["v(vref)"][keep], VREF_TOLERANCE, vref_target))
+
+
+def vbias_impedance(context):
+    """VBIAS's source impedance at SOURCE_HZ, from a unit AC current into it at code 511."""
+    run = context.simulate("dac_vbias_impedance",
+                           body(511, analysis=".ac dec 40 1k 1g", extra="Iprobe 0 VBIAS DC 0 AC 1"),
+                           vectors=("real(v(vbias))", "imag(v(vbias))"))
+    frequency, (impedance,) = complex_vectors(run, ("vbias",))
+    return {at: source_resistance(frequency, impedance, at) for at in SOURCE_HZ}
 
 
 def measure(context):
@@ -132,6 +213,8 @@ def measure(context):
         power[code] = (run["dac_current"] + run["bias_current"]) * context.vdd
         if code == 0:
             vbias, bias_power = run["vbias_op"], run["bias_current"] * context.vdd
+        if code == 511:
+            targets = (run["vbias_op"], run["vref_op"])
 
     lsb, dnl = transfer(vref)
     values = {
@@ -160,8 +243,22 @@ def measure(context):
             values[f"{name}_supply_move_code{code}_mv"] = (high[code] - low[code]) * 1e3
         values[f"{name}_supply_move_mv"] = supply_move(low, high) * 1e3
 
+    # LOOP GAINS
+    for loop in LOOPS:
+        margins = []
+        for code in LOOP_CODES:
+            crossover, margin = loop_run(context, loop, code)
+            values[f"{loop}_crossover_code{code}_mhz"] = crossover / 1e6
+            values[f"{loop}_phase_margin_code{code}_deg"] = margin
+            margins.append(margin)
+        values[f"{loop}_phase_margin_deg"] = min(margins)
+
+    # VBIAS SOURCE IMPEDANCE
+    for at, ohm in vbias_impedance(context).items():
+        values[f"vbias_source_{round(at / 1e3)}khz_ohm"] = ohm
+
     # COLD START
-    vbias_settle, vref_settle = cold_start(context)
+    vbias_settle, vref_settle = cold_start(context, *targets)
     values["vbias_settle_us"] = vbias_settle * 1e6
     values["vref_settle_us"] = vref_settle * 1e6
     return values

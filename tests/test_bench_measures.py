@@ -545,6 +545,71 @@ def test_supply_move_refuses_missing_or_garbled_levels():
         dac.transfer(vref)
 
 
+def test_settling_time_to_a_target():
+    time = np.linspace(0, 2e-6, 20001)
+    rising = 0.36 * (1 - np.exp(-time / 100e-9))
+    # Within 5 mV of a 0.362 V target once the error to 0.36 V falls under 3 mV.
+    assert dac.settling_time(time, rising, 5e-3, 0.362) == pytest.approx(100e-9 * np.log(120), rel=1e-3)
+    assert dac.settling_time(time, rising, 5e-3, 0.358) == pytest.approx(100e-9 * np.log(0.36 / 0.007), rel=1e-3)
+    # An end 20 mV from the target never settles.
+    with pytest.raises(SimulationError):
+        dac.settling_time(time, rising, 5e-3, 0.38)
+    with pytest.raises(SimulationError):
+        dac.settling_time(time, rising, 5e-3, float("nan"))
+
+
+CELL = """.subckt bias_gen VDD VSS EN VBIAS
+Nsense amp core_x VSS VSS nmos_lvt l=40n nfin=2
+Ninvert gate amp VSS VSS nmos_slvt l=40n nfin=2
+Nsensed amp2 core_x2 VSS VSS nmos_lvt l=40n nfin=2
+.ends
+.subckt other A B
+Nsense A core_x B B nmos_lvt l=40n nfin=1
+.ends other
+"""
+
+
+def test_broken_copy_moves_one_gate_and_injects():
+    copy = dac.broken_copy(CELL, "bias_gen", "Nsense", "core_x")
+    assert copy.startswith(".subckt bias_gen_break VDD VSS EN VBIAS\n")
+    assert "Nsense amp loop_gate VSS VSS" in copy
+    assert "Nsensed amp2 core_x2 VSS VSS" in copy
+    assert "Vloop_break loop_gate core_x DC 0 AC 1" in copy
+    assert copy.rstrip().endswith(".ends bias_gen_break")
+    assert "nfin=1" not in copy
+    copy = dac.broken_copy(CELL, "bias_gen", "Ninvert", "amp")
+    assert "Ninvert gate loop_gate VSS VSS" in copy and "Nsense amp core_x" in copy
+
+
+def test_broken_copy_refuses_a_missing_cell_device_or_gate():
+    with pytest.raises(SimulationError):
+        dac.broken_copy(CELL, "nokit_cell", "Nsense", "core_x")
+    with pytest.raises(SimulationError):
+        dac.broken_copy(CELL, "bias_gen", "Nmissing", "core_x")
+    with pytest.raises(SimulationError):
+        dac.broken_copy(CELL, "bias_gen", "Nsense", "amp")
+    with pytest.raises(SimulationError):
+        dac.broken_copy(CELL.replace("Ninvert gate amp", "Nsense gate core_x"), "bias_gen", "Nsense", "core_x")
+
+
+def test_source_resistance_of_r_parallel_c():
+    frequency = np.logspace(3, 9, 241)
+    impedance = 1e3 / (1 + 2j * np.pi * frequency * 1e3 * 1e-9)
+    # 1 kohm with 1 nF: 159 kHz pole.
+    assert dac.source_resistance(frequency, impedance, 1e3) == pytest.approx(1e3, rel=1e-3)
+    assert dac.source_resistance(frequency, impedance, 1e6) == pytest.approx(1e3 / np.hypot(1, 2 * np.pi), rel=1e-3)
+    with pytest.raises(SimulationError):
+        dac.source_resistance(frequency, impedance, 1e10)
+    with pytest.raises(SimulationError):
+        dac.source_resistance(frequency[::-1], impedance, 1e6)
+    garbled = impedance.copy()
+    garbled[5] = np.nan
+    with pytest.raises(SimulationError):
+        dac.source_resistance(frequency, garbled, 1e6)
+    with pytest.raises(SimulationError):
+        dac.source_resistance(frequency, impedance[:-1], 1e6)
+
+
 # REGULATOR
 FREQUENCY = 10 ** np.arange(4, 9.0001, 1 / 40)
 
