@@ -30,6 +30,6 @@ The span holds within -8% and +6% of its mean. The position misses its budget of
 | 2 | bias_gen sources the sense current directly: one mirror fewer | 7.5 mV |
 | 3 | 0.15 V instead of 0.1 V across every copy's source resistor | 7.3 mV |
 
-## Open: loop stability
+## Loop stability
 
-In bench dac's cold-start run at tt (EN rising over 10 ns, code 511), VBIAS rises within 5 mV of its final value in 0.31 us. It then sits at 0.368 V, not at its operating point of 0.346 V, and VREF moves by about 2 mV up to the end of the 2 us run (0.382 to 0.386 V against 0.374 V at the operating point). At least one of the three shunt loops (reference, VBIAS, REF) does not settle, so the compensation is not done yet. Its AC loop gain and phase have not been run.
+The cold-start fault that stood open here (VBIAS at 0.368 V instead of 0.346 V after 2 us) was the reference loop in a limit cycle; the design note on the bias loops has its cause, fix and figures.
