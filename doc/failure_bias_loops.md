@@ -51,3 +51,16 @@ Before the fix VBIAS ended 22 mV above its operating point, so it never settled 
 ## Step limit
 
 The cold start keeps a step limit, now 50 ps. The fault is numerical, not a floating node: at ff the trapezoidal rule stalls at the enable inverter's output as it switches (time step 1e-22 s at 15.15 ns) with 100 ps, and passes with 50 ps or with gear integration (40 ns runs of the same deck, schematic). The design before this fix passed at ff with 100 ps. Without any limit the tt run had not finished after 9 minutes against about 60 s with one, so we stopped it.
+
+## Pump with the new VBIAS
+
+Bench pump (schematic; runs build/signoff/rivclk.sim.pump_tt, pump_ss, pump_ff). IBIAS1 there still ends in a PMOS diode stand-in, which carries no current now that IBIAS1 is a source.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| VBIAS | 0.346 V | 0.340 V | 0.348 V |
+| VFINE against 100 MHz supply ripple | -56.7 dB | -61.8 dB | -54.2 dB |
+| pump current, trim 01 | 35.2 uA | 26.8 uA | 47.2 uA |
+| Icp·Rp | 0.132 V | 0.121 V | 0.142 V |
+
+Open: the pump current is 35 uA at tt, not 41 uA, and Icp·Rp 0.132 V, not 0.15 V. The IBIAS0 sink gives 8.63 uA in bench dac's operating point with this bias_gen and with the one before this fix alike, so the shortfall came with the 0.15 V degeneration, not with the compensation.
