@@ -63,4 +63,4 @@ Bench pump (schematic; runs build/signoff/rivclk.sim.pump_tt, pump_ss, pump_ff).
 | pump current, trim 01 | 35.2 uA | 26.8 uA | 47.2 uA |
 | Icp·Rp | 0.132 V | 0.121 V | 0.142 V |
 
-Open: the pump current is 35 uA at tt, not 41 uA, and Icp·Rp 0.132 V, not 0.15 V. The IBIAS0 sink gives 8.63 uA in bench dac's operating point with this bias_gen and with the one before this fix alike, so the shortfall came with the 0.15 V degeneration, not with the compensation.
+Open: the pump current is 35 uA at tt, not 41 uA, and Icp·Rp 0.132 V, not 0.15 V. The IBIAS0 sink gives 8.63 uA in bench dac's operating point with this bias_gen and with the one before this fix alike, so the shortfall predates the compensation; we have not traced it further.
