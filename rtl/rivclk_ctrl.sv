@@ -4,17 +4,20 @@
 module rivclk_ctrl #(
     parameter int RESET_BAND           = 4,    // band and code held in reset
     parameter int RESET_CODE           = 256,
-    parameter int START_CYCLES         = 144,  // bias, DAC and regulator start slot
+    parameter int START_CYCLES         = 96,   // bias, DAC and regulator start slot
     parameter int BAND_SETTLE_CYCLES   = 8,
     parameter int END_SETTLE_CYCLES    = 8,
-    parameter int COARSE_SETTLE_CYCLES = 32,
+    parameter int COARSE_SETTLE_CYCLES = 24,
     parameter int SHORT_CYCLES         = 32,   // band and coarse trial window, slip window
     parameter int LONG_CYCLES          = 64,   // end-code check window
     parameter int DRAIN_CYCLES         = 4,
     parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
-    parameter int GEAR_COARSE_CYCLES   = 16,   // at least, then until BB changes sign
-    parameter int GEAR_COARSE_LIMIT    = 64,
-    parameter int GEAR_MEDIUM_CYCLES   = 32,
+    parameter int APPROACH_CYCLES      = 32,   // settle slot after each approach step
+    parameter int VOTE_CYCLES          = 8,    // BB bits deciding each step
+    parameter int FIRST_STEP_LSB       = 16,
+    parameter int PRESET_STEP_LSB      = 2,
+    parameter int TRAIL_LIMIT          = 4,    // 1-LSB steps after the halving, until BB turns
+    parameter int GEAR_MEDIUM_CYCLES   = 4,
     parameter int DETECT_CYCLES        = 128
 ) (
     input  logic        REFCLK,
@@ -137,7 +140,8 @@ module rivclk_ctrl #(
 
   // SEQUENCER
   logic [1:0] gear;
-  logic       sequencer_load, search_start, search_decide, rail, detect_enable;
+  logic       sequencer_load, search_start, search_decide, rail, detect_enable, jump, jump_down;
+  logic [5:0] jump_lsb;
   logic [8:0] sequencer_code;
   logic [2:0] sequencer_band;
 
@@ -146,8 +150,11 @@ module rivclk_ctrl #(
       .RESET_CODE          (9'(RESET_CODE)),
       .START_CYCLES        (START_CYCLES),
       .COARSE_SETTLE_CYCLES(COARSE_SETTLE_CYCLES),
-      .GEAR_COARSE_CYCLES  (GEAR_COARSE_CYCLES),
-      .GEAR_COARSE_LIMIT   (GEAR_COARSE_LIMIT),
+      .APPROACH_CYCLES     (APPROACH_CYCLES),
+      .VOTE_CYCLES         (VOTE_CYCLES),
+      .FIRST_STEP_LSB      (FIRST_STEP_LSB),
+      .PRESET_STEP_LSB     (PRESET_STEP_LSB),
+      .TRAIL_LIMIT         (TRAIL_LIMIT),
       .GEAR_MEDIUM_CYCLES  (GEAR_MEDIUM_CYCLES)
   ) control (
       .refclk          (REFCLK),
@@ -172,6 +179,9 @@ module rivclk_ctrl #(
       .preset_code     (sequencer_code),
       .search_start    (search_start),
       .search_decide   (search_decide),
+      .jump            (jump),
+      .jump_down       (jump_down),
+      .jump_lsb        (jump_lsb),
       .rail            (rail),
       .bb              (BB),
       .detect_enable   (detect_enable),
@@ -204,6 +214,9 @@ module rivclk_ctrl #(
       .preset_code  (preset_code),
       .search_start (search_start),
       .search_decide(search_decide),
+      .jump         (jump),
+      .jump_down    (jump_down),
+      .jump_lsb     (jump_lsb),
       .count        (count),
       .code         (code),
       .dac_code     (dac_code),

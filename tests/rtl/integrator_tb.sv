@@ -1,4 +1,4 @@
-// Self-checking testbench of the integrator: gears, rails, dither, decoder and coarse search.
+// Self-checking testbench of the integrator: gears, approach steps, rails, dither, decoder and coarse search.
 `timescale 1ps / 1ps
 
 module integrator_tb;
@@ -13,6 +13,8 @@ module integrator_tb;
   logic        preset_load;
   logic [8:0]  preset_code;
   logic        search_start = 1'b0, search_decide = 1'b0;
+  logic        jump = 1'b0, jump_down = 1'b0;
+  logic [5:0]  jump_lsb = 6'd0;
   logic [9:0]  count = 10'd0;
   logic [15:0] code;
   logic [8:0]  dac_code;
@@ -297,8 +299,8 @@ module integrator_tb;
     end_test();
 
     // COARSE SEARCH
-    // A trial counts 63 (slow) below the target code and 64 above; four decisions leave the last
-    // 32-LSB step's middle below the target, or 16 when every trial is fast.
+      // A trial counts 63 (slow) below the target code and 64 above; four decisions leave the code
+    // 32 LSB above the last trial middle below the target (48 when every trial is fast), at most 511.
     begin_test("coarse search of the top four bits by count");
     gear = GEAR_HOLD;
     for (int target = 0; target <= 512; target += 7) begin
@@ -306,6 +308,7 @@ module integrator_tb;
       automatic int trials = 0;
 
       for (int r = 0; r < 16; r++) if (r * 32 + 16 < target) expected = r * 32 + 16;
+      expected = expected + 32 > 511 ? 511 : expected + 32;
       preset(100);
       search_start = 1'b1;
       tick();
@@ -317,7 +320,7 @@ module integrator_tb;
         tick();
         search_decide = 1'b0;
         tick(3);
-        expect_true(code[6:0] == 7'd0 && code[11:7] == 5'd16, $sformatf("trial %0d at %0d", n, code >> 7));
+        if (n < 3) expect_true(code[6:0] == 7'd0 && code[11:7] == 5'd16, $sformatf("trial %0d at %0d", n, code >> 7));
       end
       expect_true(code == 16'(expected << 7), $sformatf("target %0d: search ends at %0d, not %0d", target, code >> 7, expected));
       count = 10'd0;
@@ -326,6 +329,45 @@ module integrator_tb;
       search_decide = 1'b0;
       expect_true(code == 16'(expected << 7), "a fifth decision moved the code");
     end
+    end_test();
+
+    // APPROACH STEPS
+    begin_test("approach steps move whole LSB, clear the fraction and win over BB");
+    preset(200);
+    gear = GEAR_FINE;
+    bb = 1'b0;
+    tick(5);
+    expect_true(code == 16'((200 << 7) + 5), $sformatf("fine gear at %0d/128", code));
+    jump_lsb = 6'd16;
+    jump_down = 1'b0;
+    jump = 1'b1;
+    bb = 1'b1;
+    tick();
+    expect_true(code == 16'(216 << 7), $sformatf("16 up: %0d + %0d/128", code >> 7, code[6:0]));
+    jump_lsb = 6'd3;
+    jump_down = 1'b1;
+    tick();
+    expect_true(code == 16'(213 << 7), $sformatf("3 down: %0d + %0d/128", code >> 7, code[6:0]));
+    jump = 1'b0;
+    gear = GEAR_HOLD;
+    tick(3);
+    expect_true(code == 16'(213 << 7), "held after the steps");
+    end_test();
+
+    begin_test("approach steps saturate at 0 and 511");
+    gear = GEAR_HOLD;
+    preset(10);
+    jump_lsb = 6'd32;
+    jump_down = 1'b1;
+    jump = 1'b1;
+    tick();
+    expect_true(code == 16'd0, $sformatf("32 down from 10: %0d", code));
+    preset(500);
+    jump = 1'b1;
+    jump_down = 1'b0;
+    tick();
+    expect_true(code == 16'(511 << 7), $sformatf("32 up from 500: %0d + %0d/128", code >> 7, code[6:0]));
+    jump = 1'b0;
     end_test();
 
     // ASYNCHRONOUS RESET

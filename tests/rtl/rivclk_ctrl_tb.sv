@@ -154,7 +154,7 @@ module rivclk_ctrl_tb;
       $display("  %.2f MHz: band %0d, pump on at cycle %0d, LOCK at cycle %0d (%.2f us)",
                mhz, band_of(band_lines), pump_cycle, lock_cycle, lock_cycle * ref_period_ps() / 1.0e6);
       expect_true(lock === 1'b1 && cal_fail === 1'b0, "no LOCK");
-      expect_true(pump_cycle > 144 + 192, $sformatf("PUMP_EN high at cycle %0d, before the searches end", pump_cycle));
+      expect_true(pump_cycle > 96 + 192, $sformatf("PUMP_EN high at cycle %0d, before the searches end", pump_cycle));
       expect_true(band_fits(band_of(band_lines), 1.0), $sformatf("band %0d lacks the reserve", band_of(band_lines)));
       expect_true(lock_cycle < budget_cycles(), $sformatf("LOCK after %0d cycles", lock_cycle));
       expect_true(trim === table_trim(band_of(band_lines)), "TRIM not from the table");
@@ -250,11 +250,12 @@ module rivclk_ctrl_tb;
     write(4'h1, 16'd3);
     write(4'h2, 16'd290);
     write(4'h0, 16'h0001);
-    while (cycle < 144 + 3) tick();
+    while (cycle < 96 + 3) tick();
     expect_true(band_of(band_lines) == 3 && dac_of(therm, bin) == 290 && pump_en === 1'b1,
                 $sformatf("band %0d code %0d pump %b at the end of the start slot", band_of(band_lines), dac_of(therm, bin), pump_en));
     run_until_status(2000, cycles);
-    expect_true(lock === 1'b1 && cycles < 144 + 48 + 128 + 20, $sformatf("LOCK at cycle %0d from the preset", cycles));
+    // Start slot, three approach slots and up to TRAIL_LIMIT more, the 1/8 gear, a detection window or two.
+    expect_true(lock === 1'b1 && cycles < 96 + 7 * 32 + 4 + 2 * 128 + 20, $sformatf("LOCK at cycle %0d from the preset", cycles));
     end_test();
 
     begin_test("forced band and code: open loop, pump off, no lock");

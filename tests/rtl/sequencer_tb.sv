@@ -1,4 +1,4 @@
-// Self-checking testbench of sequencer: state order and slots, enables, gears, failures held, PRESET, forces, RESTART.
+// Self-checking testbench of sequencer: state order and slots, enables, gears, approach votes and steps, failures held, PRESET, forces, RESTART.
 `timescale 1ps / 1ps
 
 module sequencer_tb;
@@ -6,9 +6,15 @@ module sequencer_tb;
   localparam time PERIOD = 4000;
   localparam int  START = 12;          // start slot
   localparam int  SETTLE = 5;          // coarse settle
-  localparam int  GEAR_MINIMUM = 4;
-  localparam int  GEAR_LIMIT = 10;
+  localparam int  APPROACH = 6;        // settle slot of each approach step
+  localparam int  VOTE = 4;
+  localparam int  FIRST = 4;           // first step after the coarse search
+  localparam int  PRESET_STEP = 2;
+  localparam int  TRAIL = 2;
   localparam int  MEDIUM = 6;
+  // With BB low throughout every decision is up: halving steps, TRAIL 1-LSB steps, and a last slot.
+  localparam int  STEADY = (3 + TRAIL + 1) * APPROACH;
+  localparam int  PRESET_STEADY = (2 + TRAIL + 1) * APPROACH;
   localparam int  SEARCH = 7;          // band_start to band_done
   localparam int  WINDOW = 3;          // count_start to count_done
   localparam int  TRIAL = SETTLE + WINDOW + 1;
@@ -22,7 +28,8 @@ module sequencer_tb;
   logic       count_done = 1'b0, rail = 1'b0, bb = 1'b0;
   logic       band_start, band_cancel, count_start, count_continuous;
   logic [1:0] gear, fail_cause;
-  logic       preset_load, search_start, search_decide, detect_enable;
+  logic       preset_load, search_start, search_decide, detect_enable, jump, jump_down;
+  logic [5:0] jump_lsb;
   logic [8:0] preset_code;
   logic [2:0] band;
   logic       bias_en, pump_en, cal_fail;
@@ -31,8 +38,11 @@ module sequencer_tb;
   sequencer #(
       .START_CYCLES        (START),
       .COARSE_SETTLE_CYCLES(SETTLE),
-      .GEAR_COARSE_CYCLES  (GEAR_MINIMUM),
-      .GEAR_COARSE_LIMIT   (GEAR_LIMIT),
+      .APPROACH_CYCLES     (APPROACH),
+      .VOTE_CYCLES         (VOTE),
+      .FIRST_STEP_LSB      (FIRST),
+      .PRESET_STEP_LSB     (PRESET_STEP),
+      .TRAIL_LIMIT         (TRAIL),
       .GEAR_MEDIUM_CYCLES  (MEDIUM)
   ) dut (.*);
 
@@ -85,7 +95,7 @@ module sequencer_tb;
   // MONITOR
   // Samples between falling edges: run lengths of the states, pulse counts, and the fixed relations
   // of the enables and gears to the state.
-  string trace = "";
+  string trace = "", jumps = "";
   int    run_state = -1, run_length = 0, samples = 0;
   int    band_starts = 0, band_cancels = 0, count_starts = 0, decides = 0, search_starts = 0, loads = 0;
   int    wrong = 0;
@@ -93,7 +103,6 @@ module sequencer_tb;
 
   function automatic string expected_gear_fault();
     case (state_code)
-      4'd3:    return gear == 2'd0 ? "" : "gear not 1 LSB";
       4'd4:    return gear == 2'd1 ? "" : "gear not 1/8 LSB";
       4'd5:    return gear == 2'd2 ? "" : "gear not 1/128 LSB";
       default: return gear == 2'd3 ? "" : "gear not hold";
@@ -109,9 +118,9 @@ module sequencer_tb;
       fault = expected_gear_fault();
       if (pump_en !== tracking) fault = $sformatf("PUMP_EN %b", pump_en);
       if (bias_en !== (samples > 0)) fault = $sformatf("BIAS_EN %b", bias_en);
-      if (detect_enable !== (state_code == 4'd4 || state_code == 4'd5)
-          || count_continuous !== (state_code == 4'd4 || state_code == 4'd5))
-        fault = "detection or continuous count outside the last two gears";
+      if (detect_enable !== (state_code == 4'd5) || count_continuous !== (state_code == 4'd5))
+        fault = "detection or continuous count outside the 1/128 gear";
+      if (jump === 1'b1 && state_code != 4'd3) fault = "approach step outside the approach";
       if (state_code == 4'd1 && band !== band_found) fault = "band not from the search";
       if (search_decide !== (state_code == 4'd2 && count_done === 1'b1 && count_starts > decides)) fault = "search_decide";
       if (cal_fail !== (state_code == 4'd6)) fault = $sformatf("CAL_FAIL %b", cal_fail);
@@ -132,6 +141,7 @@ module sequencer_tb;
       decides += search_decide;
       search_starts += search_start;
       loads += preset_load;
+      if (jump === 1'b1) jumps = {jumps, $sformatf(" %s%0d", jump_down ? "-" : "+", jump_lsb)};
     end
 
   // HELPERS
@@ -143,6 +153,7 @@ module sequencer_tb;
     bb = 1'b0;
     tick(2);
     trace = "";
+    jumps = "";
     run_state = -1;
     {run_length, samples, band_starts, band_cancels, count_starts, decides, search_starts, loads, wrong} = '0;
     rst_n = 1'b1;
@@ -165,11 +176,25 @@ module sequencer_tb;
     expect_true(state_code == target, $sformatf("state %0d, never reached %0d", state_code, target));
   endtask
 
+  // Holds BB at each slot's decision for a whole approach slot, from the approach's first edge.
+  task automatic decide_slots(string decisions);
+    for (int k = 0; k < decisions.len(); k++) begin
+      bb = decisions[k] == "d";
+      tick(APPROACH);
+    end
+  endtask
+
+  task automatic expect_jumps(string expected);
+    expect_true(jumps == expected, $sformatf("steps%s, expected%s", jumps, expected));
+  endtask
+
   task automatic pulse_restart();
     restart = 1'b1;
     tick();
     restart = 1'b0;
   endtask
+
+  logic [VOTE - 1:0] slot_bits[3] = '{4'b1100, 4'b1001, 4'b0111};
 
   initial run();
 
@@ -192,7 +217,8 @@ module sequencer_tb;
     reset_sequencer();
     run_to(4'd5);
     tick(20);
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:20", START, SEARCH + 1, 4 * TRIAL, GEAR_LIMIT, MEDIUM));
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:20", START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
+    expect_jumps(" +4 +2 +1 +1 +1");
     expect_relations();
     expect_true(band_starts == 1 && search_starts == 1 && count_starts == 4 && decides == 4 && loads == 0,
                 $sformatf("band_start %0d search_start %0d count_start %0d search_decide %0d preset_load %0d",
@@ -211,32 +237,48 @@ module sequencer_tb;
     expect_true(band == 3'd3, "band during the search");
     end_test();
 
-    // COARSE GEAR
-    // BB sampled at the k-th edge of the gear ends it when k exceeds the minimum and BB changed sign.
-    for (int i = 0; i < 3; i++) begin
-      automatic int flip = i == 0 ? GEAR_MINIMUM - 1 : i == 1 ? GEAR_MINIMUM : GEAR_MINIMUM + 3;
-      begin_test($sformatf("coarse gear: BB sign change at its edge %0d", flip + 1));
-      reset_sequencer();
-      run_to(4'd3);
-      tick(flip);
-      bb = 1'b1;
-      run_to(4'd4);
-      tick();
-      expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 4 * TRIAL,
-                              flip < GEAR_MINIMUM ? GEAR_LIMIT : flip + 1));
-      expect_relations();
-      end_test();
-    end
-
-    begin_test("coarse gear: BB changing every edge still holds the minimum");
+    // APPROACH
+    // Each slot's decision is the majority of BB over its last VOTE edges; the steps halve from
+    // FIRST, then 1-LSB steps go on while the decision keeps the last step's direction.
+    begin_test("approach: halving steps follow the slot decisions, end when BB turns");
     reset_sequencer();
     run_to(4'd3);
-    for (int n = 0; n < 40 && state_code == 4'd3; n++) begin
-      bb = ~bb;
-      tick();
+    decide_slots("dudu");
+    tick();
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 4 * TRIAL, 4 * APPROACH));
+    expect_jumps(" -4 +2 -1");
+    expect_relations();
+    end_test();
+
+    begin_test("approach: 1-LSB steps after the halving until the decision turns");
+    reset_sequencer();
+    run_to(4'd3);
+    decide_slots("uuuud");
+    tick();
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 4 * TRIAL, 5 * APPROACH));
+    expect_jumps(" +4 +2 +1 +1");
+    end_test();
+
+    begin_test("approach: only the last VOTE bits count, a tie goes to the last bit");
+    reset_sequencer();
+    run_to(4'd3);
+    // Slot 1: high until the vote, then low: up. Slot 2: 1 1 0 0 in the vote, a tie, last low: up.
+    // Slot 3: 1 0 0 1, a tie, last high: down. Slot 4: 0 1 1 1, three of four high: down, as the last step.
+    bb = 1'b1;
+    tick(APPROACH - VOTE);
+    bb = 1'b0;
+    tick(VOTE);
+    foreach (slot_bits[k]) begin
+      bb = 1'b0;
+      tick(APPROACH - VOTE);
+      for (int n = 0; n < VOTE; n++) begin
+        bb = slot_bits[k][VOTE - 1 - n];
+        tick();
+      end
     end
     tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 4 * TRIAL, GEAR_MINIMUM + 1));
+    expect_jumps(" +4 +2 -1 -1");
+    expect_true(state_code == 4'd3, $sformatf("state %0d after four slots", state_code));
     end_test();
 
     // FAILURES HELD
@@ -299,7 +341,8 @@ module sequencer_tb;
     expect_true(band == 3'd2 && preset_code == 9'd300 && pump_en, $sformatf("band %0d code %0d", band, preset_code));
     run_to(4'd5);
     tick(5);
-    expect_states($sformatf(" 0:%0d 3:%0d 4:%0d 5:5", START, GEAR_LIMIT, MEDIUM));
+    expect_states($sformatf(" 0:%0d 3:%0d 4:%0d 5:5", START, PRESET_STEADY, MEDIUM));
+    expect_jumps(" +2 +1 +1 +1");
     expect_true(band_starts == 0 && search_starts == 0 && count_starts == 0 && loads == 1,
                 $sformatf("band_start %0d search_start %0d count_start %0d preset_load %0d", band_starts, search_starts, count_starts, loads));
     expect_relations();
@@ -318,7 +361,7 @@ module sequencer_tb;
     preset = 1'b1;
     run_to(4'd5);
     tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1", START, SEARCH + 1, 4 * TRIAL, GEAR_LIMIT, MEDIUM));
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1", START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
     expect_true(band == 3'd5, "PRESET after the start slot took effect");
     preset = 1'b0;
     end_test();
@@ -365,8 +408,8 @@ module sequencer_tb;
     run_to(4'd5);
     tick();
     expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:11 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1",
-                            START, SEARCH + 1, 4 * TRIAL, GEAR_LIMIT, MEDIUM,
-                            START, SEARCH + 1, 4 * TRIAL, GEAR_LIMIT, MEDIUM));
+                            START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM,
+                            START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
     expect_relations();
     end_test();
 
@@ -387,7 +430,7 @@ module sequencer_tb;
     run_to(4'd5);
     tick();
     expect_states($sformatf(" 0:%0d 1:%0d 6:21 0:%0d 1:3 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1",
-                            START, SEARCH + 1, START, START, SEARCH + 1, 4 * TRIAL, GEAR_LIMIT, MEDIUM));
+                            START, SEARCH + 1, START, START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
     expect_relations();
     end_test();
 

@@ -66,10 +66,10 @@ def test_bias_then_pump_after_the_start_slot(waves):
     assert word(waves, "PUMP_EN", 50e-9) == 0 and word(waves, "PUMP_EN", 70e-9) == 1
 
 
-def test_code_climbs_one_lsb_a_cycle_with_bb_low(waves):
-    # BB low holds the coarse gear's direction up once the pump is on.
-    first = word(waves, "CODE", 70e-9)
-    assert word(waves, "CODE", 110e-9) == first + 10
+def test_code_holds_through_the_first_approach_slot(waves):
+    # With the pump on the code waits a 32-cycle settle slot (128 ns) before its first approach step.
+    assert word(waves, "CODE", 70e-9) == PRESET_CODE
+    assert word(waves, "CODE", 110e-9) == PRESET_CODE
     assert word(waves, "BAND", 110e-9) == 0b1111000 and word(waves, "CAL_FAIL", 110e-9) == 0
 
 

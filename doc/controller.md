@@ -11,7 +11,7 @@ rivclk_ctrl is the start-up sequencer, the integral path and the lock status in 
 | BB | in | 1 when DIV leads REF; read on the REFCLK falling edge |
 | DIV8 | in | divider's third stage, two rising edges per REF cycle at lock |
 | BIAS_EN | out | bias_gen and regulator enable; low in reset |
-| PUMP_EN | out | charge_pump enable; low until the coarse DAC search ends |
+| PUMP_EN | out | charge_pump enable; low until the coarse DAC search ends, high from the approach on |
 | TRIM[1:0] | out | pump trim, from the band table unless forced |
 | BAND[6:0] | out | band b drives lines b..6 high; band 7 is all low, the fastest |
 | THERM[30:0], BIN[3:0] | out | THERM[k] high when code[8:4] > k, BIN = code[3:0], LSB dithered by the fraction |
@@ -33,31 +33,39 @@ All outputs are registered. The register port works from the third falling edge 
 | 0x5 | LEVEL | integrator code: integer [15:7], fraction [6:0] |
 | 0x6 | COUNT | last DIV8 count [9:0] |
 
-States: 0 start slot, 1 band search, 2 coarse search, 3 gear 1 LSB, 4 gear 1/8 LSB, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
+States: 0 start slot, 1 band search, 2 coarse search, 3 approach (gear 1 LSB and up, one step a settle slot), 4 gear 1/8 LSB, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
 
 The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`, trim 1 for every band until the ring's Kf per band is measured.
 
 ## Sequence
 
+Cycles at 187.5 MHz with the default parameters.
+
 | Step | Cycles (parameter, default) | What happens |
 |---|---|---|
 | reset release | 2 | synchroniser |
-| start slot | START_CYCLES 144 | BIAS_EN high, band 4, code 256, pump off |
+| start slot | START_CYCLES 96 | BIAS_EN high, band 4, code 256, pump off |
 | band search | 3 × (BAND_SETTLE_CYCLES 8 + SHORT_CYCLES 32 + DRAIN_CYCLES 4 + 2) | binary search at code 256 |
 | end-code check | END_SETTLE_CYCLES 8 + LONG_CYCLES 64 + 4 + 2, twice at the top of the range | chosen band at its end code |
-| coarse DAC search | 4 × (COARSE_SETTLE_CYCLES 32 + 32 + 4 + 2) | code[8:5] by count, pump off |
-| gear 1 LSB | GEAR_COARSE_CYCLES 16 at least, then until BB changes sign, GEAR_COARSE_LIMIT 64 at most | pump on |
-| gear 1/8 LSB | GEAR_MEDIUM_CYCLES 32 | lock detection and slip windows start here |
-| gear 1/128 LSB | until reset | LOCK after DETECT_CYCLES 128 of detection |
+| coarse DAC search | 4 × (COARSE_SETTLE_CYCLES 24 + 32 + 4 + 2) | code[8:5] by count, pump off |
+| approach | APPROACH_CYCLES 32 a step: 6 slots (steps of 16, 8, 4, 2, 1 LSB and the last decision), up to TRAIL_LIMIT 4 more | pump on; each step waits a settle slot, the slot's last VOTE_CYCLES 8 BB bits decide the next |
+| gear 1/8 LSB | GEAR_MEDIUM_CYCLES 4 | half an LSB at most, toward the last decision |
+| gear 1/128 LSB | until reset | lock detection and slip windows; LOCK after DETECT_CYCLES 128 |
 
 - freq_count counts DIV8 rising edges over a window of REF cycles. The window's boundaries toggle a marker that two DIV8 flops synchronise; the DIV8 side captures its count at each boundary. The REF side reads the count DRAIN_CYCLES after the window closes, then clears it, so a stopped DIV8 reads 0. At lock a 32-cycle window counts 64 (1.6% a count) and a 64-cycle window 128 (0.8%).
 - Band search: trials at code 256 in bands 3, then 1 or 5, then an even band; a band counted fast clears its bit, so the result is the lowest band counted fast, and the band below it was counted slow. The search leans down: the result is counted at code 0 and must stay at or below 128 less RESERVE (2 counts); if not, it steps one band down. If every trial was slow, band 6 is counted at code 511 and must reach 128 plus RESERVE; if short, band 7 is counted at code 511 too. The extra count falls at the top of the range, where the reference is fastest and 5 µs holds the most cycles. A band one step from a checked band takes its reserve from the band plan's overlap (at least twice the drift plus one count).
-- Coarse search: trials at the middle of each 32-LSB step, first code 272; a slow count keeps the bit. It leaves about one count of error (1.6%, about 32 LSB at 500 ppm), which the 1-LSB gear removes.
-- The 1-LSB gear first holds its minimum while the proportional path settles the phase, then shifts on the first BB sign change.
+- Coarse search: trials at the middle of each 32-LSB step, first code 272; a slow count keeps the bit. A trial slower than the target by less than a count may still count 64, so the result lies 0 to 63 LSB below the target; the search ends 48 LSB above the result's step (at most 511), which centres that span at ±32 LSB.
+- Approach: the plan's 1-LSB gear, taken one step per settle slot rather than one a cycle. A code step reaches VREG only through the DAC filter and the regulator, tens of cycles; a bang-bang integrator of step s with a loop latency of D cycles limit-cycles at about s·D, so a step a cycle runs past the target. With the pump on, the proportional path holds the phase at a static error whose sign is that of the frequency error, so BB reads the direction. Steps halve from FIRST_STEP_LSB 16 to 1 LSB (reach ±31 LSB); then 1-LSB steps go on while the decision keeps the last step's direction, TRAIL_LIMIT at most, which takes out what an unsettled slot left. A tie in the vote goes to the last bit.
+- The 1/8-LSB gear runs GEAR_MEDIUM_CYCLES, shorter than the latency, so it moves at most half an LSB toward the last decision and never limit-cycles. The 1/128-LSB gear's limit cycle is about D/128, a fraction of an LSB.
+- PRESET: the approach starts at PRESET_STEP_LSB 2 from the register code (steps 2 and 1, up to 4 trailing 1-LSB steps), then the same gears and detection.
+
+Reset to LOCK at 187.5 MHz: 2 + 96 + 138 + 78 + 248 = 562 cycles to the approach (pump on at cycle 565 in the testbench), 192 to 320 in the approach, 4 in the 1/8 gear, then 128 or 256 to LOCK: 886 cycles (4.73 µs) when the first detection window locks, against 937. The margin is thin: a second detection window or more than one trailing step passes 5 µs at 187.5 MHz.
+
+START_CYCLES 96 is 0.51 µs at 187.5 MHz and 0.34 µs at 281.25 MHz. It assumes bias_gen settled to 2% within 0.5 µs at the slowest reference; at 281.25 MHz the searches start after 0.34 µs, and 5 µs there holds 1,406 cycles, so a bias_gen that needs the full 0.5 µs wants the slot set to 141. The 144 of the earlier sequence does not fit the 937 cycles at 187.5 MHz with the approach.
 
 ## Lock, loss of lock and CAL_FAIL
 
-- LOCK rises when a 128-cycle window holds no slip, the integer code stays within ±2 LSB of the window's first code, and BB changes sign at least twice. A slip, a rail or a code outside ±2 LSB starts the window again at once.
+- Detection runs in the 1/128-LSB gear only. LOCK rises when a 128-cycle window holds no slip, the integer code stays within ±2 LSB of the window's first code, and BB changes sign at least twice. A slip, a rail or a code outside ±2 LSB starts the window again at once.
 - A slip is a 32-cycle DIV8 count that differs from 64 by 2 or more.
 - LOCK falls on a slip, a rail, or 1024 equal BB bits in a row; detection then starts again.
 - CAL_FAIL rises, with LOCK low and the pump off, when band 0 stays too fast at code 0 (reference below the range), when band 7 falls short at code 511 (above the range), or when the code sits at 0 or 511 for 64 cycles while tracking. The sequencer then holds band and code until reset or RESTART.
@@ -65,22 +73,23 @@ The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`, trim 1 for every band u
 
 ## Results
 
-From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise):
+From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC or regulator latency):
 
 | Case | Result |
 |---|---|
-| 187.5 MHz reference | band 1, pump on at cycle 645, LOCK at cycle 822 (4.38 µs) |
-| 250 MHz | band 4, LOCK at cycle 821 (3.28 µs) |
-| 281.25 MHz | band 5, LOCK at cycle 845 (3.00 µs) |
-| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL |
+| 187.5 MHz reference | band 1, pump on at cycle 565, LOCK at cycle 889 (4.74 µs) |
+| 250 MHz | band 4, LOCK at cycle 921 (3.68 µs) |
+| 281.25 MHz | band 5, LOCK at cycle 921 (3.27 µs) |
+| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL; longest reset to LOCK from 187.5 to 281.25 MHz 889 cycles (4.68 µs, at 190 MHz) |
 | 460 MHz, 140 MHz | CAL_FAIL, cause band 7 and band 0 |
 | two DIV8 edges swallowed after lock | LOCK falls and rises again |
 | drift past code 0 after lock | CAL_FAIL, cause rail |
+| preset at 250 MHz | LOCK within 96 + 7 × 32 + 4 + 256 cycles of release |
 
-The plan gives the gears about 16 and 32 cycles. After the coarse search the code can sit about 48 LSB off (one count plus half a step), more than 16 cycles at 1 LSB can take out, so the 1-LSB gear ends on BB's first sign change, with 64 cycles at most. With detection from the 1/8 gear, the longest reset to LOCK in the sweep from 187.5 to 281.25 MHz is 848 cycles (4.46 µs, at 190 MHz) against 937 at 187.5 MHz; the judge is the real-number model.
+The judge is the real-number model; its figures are in the design note on the controller's gear (failure_controller_gear.md).
 
-Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cells) on rivclk_ctrl; 1,490 cells.
+Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cells) on rivclk_ctrl and integral_top; both pass.
 
 ## Loop bench wrapper
 
-`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset; after reset the wrapper writes BAND, CODE and CONTROL.PRESET, the start slot ends 8 cycles after release, and tracking runs through the gears with PUMP_EN high and the trim from the table. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.
+`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset; after reset the wrapper writes BAND, CODE and CONTROL.PRESET, and the start slot ends 8 cycles after release with PUMP_EN high and the trim from the table. The code then holds for a 32-cycle settle slot, steps 2 LSB by the slot's BB vote, holds 32 cycles, steps 1 LSB, holds 32 cycles, and may take up to four more 1-LSB steps a slot apart while BB keeps its direction; then the 1/8-LSB gear for 4 cycles and the 1/128-LSB gear, in which detection runs. From the end of the start slot LOCK takes 3 × 32 + 4 + 128 = 228 cycles at the soonest, 356 with every trailing step and 484 with a second detection window. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.
