@@ -1,0 +1,353 @@
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from benches import loop, mismatch, ring
+from benches.measure import time_average
+from benches.spice import ROOT, Context, SimulationError, figures
+
+# SEEDS
+SEEDS = range(1, 21)            # fixed
+BLOCKS = ("bias_gen", "dac9", "regulator")
+RING_BLOCKS = ("vco_stage",)
+
+# OPERATING POINTS
+TUNING = "rivclk_tuning"
+TUNING_PARENTS = ("analog/rivclk_tuning.sp",)
+CODES = (0, 511)
+RESET_CODE = 256                # the controller's reset code, where the ring's load is measured
+LOAD_BAND = 4                   # the reset band
+LOAD_TOLERANCE = 0.002          # VREG move, in volts, below which the load is not measured again
+
+# RING TABLE
+TABLE_POINTS = 4                # VREG points a band, over the seeds' whole span
+FINE_STEP = 0.03                # VFINE step for the fine sensitivity
+# The ring bench's run holds four periods after start-up down to 1 GHz; a slower ring is run once
+# more over three times the time, unless it shows no swing at all.
+STOP = ring.STOP
+SLOW_STRETCH = 3
+STILL = 0.1                     # peak-to-peak swing after start-up, share of VREG, of a ring that has stopped
+STOPPED = 0.0                   # GHz, for a ring that makes no four periods in the long run
+NO_OVERLAP = -100.0             # a pair of bands with no window at all: a gap of a whole band
+
+
+# OPERATING POINTS
+def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING_PARENTS):
+    """VREG, VREF and VBIAS of rivclk_tuning at one DAC code, with the ring as a resistor and the pump idle."""
+    thermometer, binary = loop.code_lines(code)
+    body = f"""
+Vdd VDD 0 {{vdd}}
+Ven EN 0 {{vdd}}
+Vpump_en PUMP_EN 0 0
+Vtrim0 TRIM0 0 {'{vdd}' if loop.trim_lines(1)[0] else 0}
+Vtrim1 TRIM1 0 {'{vdd}' if loop.trim_lines(1)[1] else 0}
+Vref REF 0 0
+Vdiv DIV 0 0
+xtuning VDD 0 {loop.TUNING_PORTS} {tuning}
+Rring VREG 0 {load_ohm:.6g}
+{loop.static_lines(thermometer, loop.THERMOMETER)}
+{loop.static_lines(binary, loop.BINARY)}
+.op
+"""
+    commands = ("let op_vreg = v(VREG)", "let op_vref = v(xtuning.VREF)", "let op_vbias = v(xtuning.VBIAS)",
+                "print op_vreg op_vref op_vbias")
+    run = context.simulate(name, body, parents=parents, commands=commands)
+    try:
+        return {key: run[f"op_{key}"] for key in ("vreg", "vref", "vbias")}
+    except KeyError as missing:
+        raise SimulationError(f"{name}: no operating point for {missing}; see {run.log}") from None
+
+
+def ring_load(context):
+    """The ring as a resistor: its mean current at the reset band and code, with VFINE at VBIAS.
+
+    The regulator's VREG with no load gives the first ring run; the load is measured once more if
+    the loaded VREG has moved.
+    """
+    point = operating_point(context, RESET_CODE, 1e9, "load_unloaded")
+    for attempt in range(3):
+        _, current = ring_frequency(context, LOAD_BAND, point["vreg"], point["vbias"], f"load_ring{attempt}")
+        load = point["vreg"] / current
+        loaded = operating_point(context, RESET_CODE, load, f"load_op{attempt}")
+        if abs(loaded["vreg"] - point["vreg"]) < LOAD_TOLERANCE:
+            return load, current, loaded
+        point = loaded
+    raise SimulationError(f"the ring's load does not settle: VREG {point['vreg']:.4f} V after three ring runs")
+
+
+# RING
+def ring_frequency(context, band, vreg, vfine, name, body=None, parents=ring.PARENTS):
+    """Frequency in GHz and VREG current of the ring bench's deck.
+
+    A ring too slow to count is run three times longer, once. One that still makes no four periods
+    after start-up (under about 0.25 GHz), or shows no swing, counts as STOPPED.
+    """
+    for stop in (STOP, STOP * SLOW_STRETCH):
+        text = ring.deck_body(context, band, vreg, vfine, stop)
+        run = context.simulate(name, body(text) if body else text, parents=parents, vectors=("v(p0)", "i(vreg)"),
+                               stop=stop)
+        time, wave = run.data["time"], run.data["v(p0)"]
+        try:
+            return ring.frequency_and_current(time, wave, run.data["i(vreg)"], vreg / 2)
+        except SimulationError as error:
+            if "too slow or stopped" not in str(error):
+                raise SimulationError(f"ring run {name}: {error}") from None
+        after = time >= ring.SETTLE
+        if np.ptp(wave[after]) < STILL * vreg:
+            break
+        name = f"{name}_long"
+    return STOPPED, -time_average(time, run.data["i(vreg)"], ring.SETTLE, time[-1])
+
+
+def vreg_grid(windows, points=TABLE_POINTS):
+    """VREG points from the lowest to the highest window end of any seed."""
+    ends = np.asarray([end for window in windows for end in window], dtype=float)
+    if ends.size == 0 or not np.all(np.isfinite(ends)):
+        raise SimulationError("no window ends to span")
+    low, high = float(ends.min()), float(ends.max())
+    if high - low < 1e-3:
+        low, high = low - 5e-4, high + 5e-4
+    return np.linspace(low, high, points)
+
+
+def ring_table(context, grid, vbias, middle):
+    """Frequency in GHz of every band at every VREG point with VFINE at VBIAS, and the ring's relative
+    fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window.
+
+    A seed's VBIAS moves every band by about the same share, so one band's sensitivity serves all:
+    the overlap of adjacent bands hardly moves with it, only the range's ends do.
+    """
+    table = {}
+    for band in ring.BANDS:
+        table[band] = np.array([ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}")[0]
+                                for index, vreg in enumerate(grid)])
+    centre, _ = ring_frequency(context, LOAD_BAND, middle, vbias, "table_fine_centre")
+    fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine")
+    if centre == STOPPED or fine == STOPPED:
+        raise SimulationError(f"the ring does not run at band {LOAD_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
+    return table, (fine - centre) / FINE_STEP / centre
+
+
+# FIGURES
+def band_frequencies(grid, table, sensitivity, window, vbias, vbias_table):
+    """Each band's frequency in GHz at a seed's two window ends, from the corner's table.
+
+    VFINE rests at the seed's VBIAS; the table was taken at the corner's own VBIAS, so each band is
+    moved by the ring's fine sensitivity.
+    """
+    grid = np.asarray(grid, dtype=float)
+    if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise SimulationError("the table's VREG points must rise")
+    result = {}
+    for band, frequencies in table.items():
+        frequencies = np.asarray(frequencies, dtype=float)
+        if frequencies.shape != grid.shape or not np.all(np.isfinite(frequencies)) or np.any(frequencies < 0):
+            raise SimulationError(f"band {band}: the table holds {frequencies.size} usable points for {grid.size} VREG points")
+        curve = PchipInterpolator(grid, frequencies, extrapolate=False)
+        values = []
+        for vreg in window:
+            if not grid[0] - 1e-9 <= vreg <= grid[-1] + 1e-9:
+                raise SimulationError(f"VREG {vreg:.4f} V lies outside the table, {grid[0]:.4f} to {grid[-1]:.4f} V")
+            values.append(float(curve(min(max(vreg, grid[0]), grid[-1]))) * (1 + sensitivity * (vbias - vbias_table)))
+        result[band] = tuple(values)
+    return result
+
+
+def least_overlap(bands):
+    """Least overlap of adjacent bands in percent of the wider, and the slower band of that pair.
+
+    bands maps each band to its frequencies at code 0 and code 511. A gap of a whole band width or
+    more, and a pair in which neither band has a window (code 511 not above code 0), count as NO_OVERLAP.
+    """
+    order = sorted(bands)
+    if len(order) < 2 or order != list(range(order[0], order[0] + len(order))):
+        raise SimulationError(f"bands {order} are not adjacent")
+    shares = []
+    for band in order[:-1]:
+        (slow_low, slow_high), (fast_low, fast_high) = bands[band], bands[band + 1]
+        width = max(slow_high - slow_low, fast_high - fast_low)
+        share = 100 * (slow_high - fast_low) / width if width > 0 else NO_OVERLAP
+        shares.append((max(share, NO_OVERLAP), band))
+    return min(shares)
+
+
+def seed_figures(bands, window, vdd):
+    """Lowest and highest frequency, least overlap, and the headroom of the window's top against VDD."""
+    overlap, pair = least_overlap(bands)
+    low_band = min(bands, key=lambda band: min(bands[band]))
+    high_band = max(bands, key=lambda band: max(bands[band]))
+    return {"fmin_ghz": min(bands[low_band]), "fmin_band": low_band,
+            "fmax_ghz": max(bands[high_band]), "fmax_band": high_band,
+            "overlap_pct": overlap, "overlap_band": pair, "headroom_mv": 1e3 * (vdd - max(window))}
+
+
+WORST = {"fmin_ghz": max, "fmax_ghz": min, "overlap_pct": min, "headroom_mv": min}
+
+
+def worst(per_seed, figure):
+    """The seed with the worst value of a figure, and that value; the first seed wins a tie."""
+    if not per_seed:
+        raise SimulationError("no seeds")
+    pick = WORST[figure]
+    seed = pick(per_seed, key=lambda seed: per_seed[seed][figure])
+    return seed, per_seed[seed][figure]
+
+
+def window_sigma_mv(windows):
+    """Sample standard deviation over seeds of the window's middle, in mV."""
+    middles = np.array([sum(window) / 2 for window in windows], dtype=float)
+    if middles.size < 2 or not np.all(np.isfinite(middles)):
+        raise SimulationError("the window's spread needs at least two seeds")
+    return 1e3 * float(np.std(middles, ddof=1))
+
+
+# MISMATCH COPIES
+def tuning_copies(context, netlist, seed):
+    """rivclk_tuning with bias_gen, dac9 and regulator mismatched for one seed, written to the run folder."""
+    text = (ROOT / TUNING_PARENTS[0]).read_text()
+    result = mismatch.mismatched_parent(netlist, text, TUNING, BLOCKS, seed)
+    return result, result.write(context.folder / f"mismatch_tuning_s{seed}.sp")
+
+
+def ring_copies(context, netlist, seed):
+    """vco_ring with every stage mismatched, and the quadrature buffer, for one seed."""
+    text = (ROOT / ring.PARENTS[0]).read_text()
+    stages = mismatch.mismatched_parent(netlist, text, "vco_ring", RING_BLOCKS, seed)
+    buffer = mismatch.draw(netlist, [("xbuffer", "quad_buffer")], seed)
+    stages.text += buffer.text
+    stages.names.update(buffer.names)
+    stages.offsets.update(buffer.offsets)
+    return stages, stages.write(context.folder / f"mismatch_ring_s{seed}.sp")
+
+
+def mismatched_body(names):
+    """A rewrite of the ring bench's deck that calls the mismatched ring and buffer."""
+    targets = {"Xring": ("vco_ring", names["vco_ring"]), "Xbuffer": ("quad_buffer", names["xbuffer"])}
+
+    def rewrite(text):
+        lines, done = [], set()
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0] in targets and words[-1] == targets[words[0]][0]:
+                line = " ".join(words[:-1] + [targets[words[0]][1]])
+                done.add(words[0])
+            lines.append(line)
+        if missing := sorted(set(targets) - done):
+            raise SimulationError(f"the ring bench's deck has no {', '.join(missing)} line to mismatch")
+        return "\n".join(lines)
+    return rewrite
+
+
+# CONFIRMATION
+def confirm(context, netlist, seed, window, vbias, points, cache):
+    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window."""
+    if seed not in cache:
+        draw, path = ring_copies(context, netlist, seed)
+        cache[seed] = {"draw": draw, "path": path}
+    found = cache[seed]
+    for band, end in points:
+        if (band, end) not in found:
+            found[(band, end)] = ring_frequency(context, band, window[end], vbias, f"confirm_s{seed}_b{band}_code{CODES[end]}",
+                                                body=mismatched_body(found["draw"].names),
+                                                parents=(*ring.PARENTS, found["path"]))[0]
+    return {point: found[point] for point in points}
+
+
+def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table):
+    """The table against a ring run without mismatch, at the confirmed point with a running ring that lies
+    farthest from the table's points."""
+    points = [(seed, *key) for seed in cache for key in cache[seed]
+              if isinstance(key, tuple) and cache[seed][key] != STOPPED]
+    if not points:
+        raise SimulationError("the ring stops at every confirmed point: no point to check the table at")
+    seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["window"][point[2]])))
+    vreg, vbias = seeds[seed]["window"][end], seeds[seed]["vbias"]
+    measured, _ = ring_frequency(context, band, vreg, vbias, f"table_check_s{seed}_b{band}_code{CODES[end]}")
+    if measured == STOPPED:
+        raise SimulationError(f"the ring without mismatch stops at band {band}, VREG {vreg:.4f} V")
+    looked_up = band_frequencies(grid, {band: table[band]}, sensitivity, (vreg, vreg), vbias, vbias_table)[band][0]
+    return {"table_check_vreg_v": vreg, "table_check_band": band, "table_check_ghz": measured,
+            "table_error_pct": 100 * (looked_up - measured) / measured}
+
+
+def measure(context):
+    netlist = context.netlist.read_text()
+    values = {}
+
+    # RING LOAD AND NOMINAL WINDOW
+    load, current, reset = ring_load(context)
+    nominal = [operating_point(context, code, load, f"nominal_code{code}") for code in CODES]
+    vbias_table = reset["vbias"]
+    values.update({"ring_load_ua": current * 1e6, "load_ohm": load, "vbias_v": vbias_table,
+                   "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"]})
+
+    # SEEDS
+    seeds, offsets = {}, []
+    for seed in SEEDS:
+        draw, path = tuning_copies(context, netlist, seed)
+        offsets += draw.offsets.values()
+        ends = [operating_point(context, code, load, f"seed{seed}_code{code}", draw.names[TUNING],
+                                (*TUNING_PARENTS, path)) for code in CODES]
+        seeds[seed] = {"window": (ends[0]["vreg"], ends[1]["vreg"]), "vbias": ends[0]["vbias"]}
+
+    # TABLE
+    grid = vreg_grid([seed["window"] for seed in seeds.values()])
+    table, sensitivity = ring_table(context, grid, vbias_table, reset["vreg"])
+    per_seed = {}
+    rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]
+    for seed, found in seeds.items():
+        found["bands"] = band_frequencies(grid, table, sensitivity, found["window"], found["vbias"], vbias_table)
+        per_seed[seed] = seed_figures(found["bands"], found["window"], context.vdd)
+        figure = per_seed[seed]
+        rows.append(f"{seed} {found['window'][0]:.5f} {found['window'][1]:.5f} {found['vbias']:.5f} "
+                    f"{figure['fmin_ghz']:.4f} {figure['fmax_ghz']:.4f} {figure['overlap_pct']:.2f} {figure['headroom_mv']:.1f}")
+    rows.append("# VREG_V " + " ".join(f"band{band}_ghz" for band in ring.BANDS) + " (table, VFINE at the corner's VBIAS)")
+    rows += [f"{vreg:.5f} " + " ".join(f"{table[band][index]:.4f}" for band in ring.BANDS) for index, vreg in enumerate(grid)]
+    (context.folder / "window_seeds.txt").write_text(
+        "# Generated by benches/window.py: window of each seed from operating points and the ring table\n" + "\n".join(rows) + "\n")
+
+    windows = [found["window"] for found in seeds.values()]
+    values["seeds"] = len(seeds)
+    values["table_low_v"], values["table_high_v"] = float(grid[0]), float(grid[-1])
+    values["table_stopped_points"] = int(sum(np.count_nonzero(table[band] == STOPPED) for band in table))
+    values["window_sigma_mv"] = window_sigma_mv(windows)
+    values["vreg_code0_sigma_mv"] = 1e3 * float(np.std([window[0] for window in windows], ddof=1))
+    values["vreg_code511_sigma_mv"] = 1e3 * float(np.std([window[1] for window in windows], ddof=1))
+    values["window_least_mv"] = 1e3 * min(window[1] - window[0] for window in windows)
+    values["vbias_sigma_mv"] = 1e3 * float(np.std([found["vbias"] for found in seeds.values()], ddof=1))
+
+    # CONFIRMATION ON TRANSISTORS
+    cache = {}
+    for figure, key in (("fmin_ghz", "fmin"), ("fmax_ghz", "fmax"), ("overlap_pct", "overlap")):
+        seed, table_value = worst(per_seed, figure)
+        found, band = seeds[seed], per_seed[seed][f"{key}_band"]
+        if key == "overlap":
+            points = [(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)]
+            measured = confirm(context, netlist, seed, found["window"], found["vbias"], points, cache)
+            confirmed, _ = least_overlap({band: (measured[(band, 0)], measured[(band, 1)]),
+                                          band + 1: (measured[(band + 1, 0)], measured[(band + 1, 1)])})
+        else:
+            ends = found["bands"][band]
+            end = int(np.argmin(ends) if key == "fmin" else np.argmax(ends))
+            confirmed = confirm(context, netlist, seed, found["window"], found["vbias"], [(band, end)], cache)[(band, end)]
+        pick = WORST[figure]
+        values[f"{key}_seed"] = seed
+        values[f"{key}_band"] = band
+        values[f"{key}_table_{figure.split('_')[1]}"] = table_value
+        values[f"{key}_confirmed_{figure.split('_')[1]}"] = confirmed
+        values[figure] = pick(table_value, confirmed)
+    for seed in cache:
+        offsets += cache[seed]["draw"].offsets.values()
+    values.update(table_check(context, grid, table, sensitivity, seeds, cache, vbias_table))
+    values["headroom_seed"], values["headroom_mv"] = worst(per_seed, "headroom_mv")
+    values["fine_sensitivity_pct_per_10mv"] = sensitivity * 0.01 * 100
+    values["vth_sigma_mv"] = mismatch.rms_mv(offsets)
+    values["offsets_drawn"] = len(offsets)
+    return values
+
+
+def main():
+    figures(measure(Context.from_environment()))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+
+from benches import ring, window
+from benches.spice import SimulationError
+
+GRID = np.array([0.40, 0.45, 0.50, 0.55, 0.60])
+
+
+def linear_table(slope=10.0, step=0.5):
+    """Band b at VREG v runs at slope*v + step*b GHz."""
+    return {band: slope * GRID + step * band for band in range(8)}
+
+
+# TABLE LOOK-UP
+def test_band_frequencies_read_the_table_at_both_window_ends():
+    bands = window.band_frequencies(GRID, linear_table(), 0.0, (0.43, 0.57), 0.35, 0.35)
+    assert bands[0] == pytest.approx((4.3, 5.7))
+    assert bands[7] == pytest.approx((4.3 + 3.5, 5.7 + 3.5))
+    # A curved band is followed between the points, not cut by a chord.
+    curved = {band: 20 * GRID ** 2 + band for band in range(8)}
+    assert window.band_frequencies(GRID, curved, 0.0, (0.425, 0.5), 0.35, 0.35)[0] == pytest.approx(
+        (20 * 0.425 ** 2, 5.0), rel=2e-3)
+
+
+def test_band_frequencies_move_with_the_seed_vbias():
+    # Raising VFINE lowers the frequency: a seed whose VBIAS sits 20 mV high runs 2% slow at -1/V.
+    bands = window.band_frequencies(GRID, linear_table(), -1.0, (0.45, 0.55), 0.37, 0.35)
+    assert bands[0] == pytest.approx((4.5 * 0.98, 5.5 * 0.98))
+    bands = window.band_frequencies(GRID, linear_table(), -1.0, (0.45, 0.55), 0.33, 0.35)
+    assert bands[0] == pytest.approx((4.5 * 1.02, 5.5 * 1.02))
+
+
+def test_band_frequencies_refuse_garbled_input():
+    with pytest.raises(SimulationError):
+        window.band_frequencies(GRID, linear_table(), 0.0, (0.39, 0.5), 0.35, 0.35)
+    with pytest.raises(SimulationError):
+        window.band_frequencies(GRID, linear_table(), 0.0, (0.45, 0.61), 0.35, 0.35)
+    with pytest.raises(SimulationError):
+        window.band_frequencies(GRID[::-1], linear_table(), 0.0, (0.45, 0.5), 0.35, 0.35)
+    broken = linear_table()
+    broken[3] = broken[3][:-1]
+    with pytest.raises(SimulationError):
+        window.band_frequencies(GRID, broken, 0.0, (0.45, 0.5), 0.35, 0.35)
+    broken = linear_table()
+    broken[3][2] = np.nan
+    with pytest.raises(SimulationError):
+        window.band_frequencies(GRID, broken, 0.0, (0.45, 0.5), 0.35, 0.35)
+
+
+def test_vreg_grid_spans_every_seed():
+    grid = window.vreg_grid([(0.47, 0.55), (0.42, 0.50), (0.48, 0.61)], points=5)
+    assert grid[0] == pytest.approx(0.42) and grid[-1] == pytest.approx(0.61) and len(grid) == 5
+    assert np.all(np.diff(grid) > 0)
+    with pytest.raises(SimulationError):
+        window.vreg_grid([])
+    with pytest.raises(SimulationError):
+        window.vreg_grid([(0.4, np.nan)])
+
+
+# FIGURES
+def test_least_overlap_known_values():
+    # Band 0 spans 3.0 to 4.0 GHz, band 1 3.8 to 5.0: 0.2 GHz of 1.2 GHz.
+    share, band = window.least_overlap({0: (3.0, 4.0), 1: (3.8, 5.0)})
+    assert share == pytest.approx(100 * 0.2 / 1.2) and band == 0
+    # A gap counts negative.
+    share, _ = window.least_overlap({0: (3.0, 4.0), 1: (4.1, 5.1)})
+    assert share == pytest.approx(-10.0)
+
+
+def test_least_overlap_picks_the_least_pair_in_either_order():
+    bands = {0: (3.0, 4.0), 1: (3.5, 4.5), 2: (4.4, 5.4), 3: (4.9, 6.0)}
+    assert window.least_overlap(bands) == (pytest.approx(10.0), 1)
+    assert window.least_overlap(dict(reversed(list(bands.items())))) == (pytest.approx(10.0), 1)
+    bands = {0: (3.0, 4.0), 1: (3.95, 4.95), 2: (4.5, 5.5), 3: (5.0, 6.0)}
+    assert window.least_overlap(bands) == (pytest.approx(5.0), 0)
+
+
+def test_least_overlap_without_a_window():
+    assert window.least_overlap({0: (3.0, 3.0), 1: (3.5, 3.5)}) == (window.NO_OVERLAP, 0)
+    # Code 511 below code 0 is no window either.
+    assert window.least_overlap({0: (3.2, 3.0), 1: (3.7, 3.5)}) == (window.NO_OVERLAP, 0)
+    with pytest.raises(SimulationError):
+        window.least_overlap({0: (3.0, 4.0), 2: (3.8, 5.0)})
+    with pytest.raises(SimulationError):
+        window.least_overlap({0: (3.0, 4.0)})
+
+
+def test_seed_figures():
+    bands = {0: (2.5, 3.4), 1: (3.2, 4.3), 2: (4.0, 5.0)}
+    figures = window.seed_figures(bands, (0.46, 0.64), 0.70)
+    assert figures["fmin_ghz"] == 2.5 and figures["fmin_band"] == 0
+    assert figures["fmax_ghz"] == 5.0 and figures["fmax_band"] == 2
+    assert figures["overlap_pct"] == pytest.approx(100 * 0.2 / 1.1) and figures["overlap_band"] == 0
+    assert figures["headroom_mv"] == pytest.approx(60.0)
+    # An inverted window: the headroom is taken from the higher end.
+    assert window.seed_figures(bands, (0.66, 0.60), 0.70)["headroom_mv"] == pytest.approx(40.0)
+
+
+def test_worst_seed_in_either_order():
+    per_seed = {1: {"fmin_ghz": 2.8, "fmax_ghz": 4.6, "overlap_pct": 12.0, "headroom_mv": 70.0},
+                2: {"fmin_ghz": 3.1, "fmax_ghz": 4.4, "overlap_pct": 8.0, "headroom_mv": 50.0}}
+    reversed_order = dict(reversed(list(per_seed.items())))
+    for seeds in (per_seed, reversed_order):
+        assert window.worst(seeds, "fmin_ghz") == (2, 3.1)
+        assert window.worst(seeds, "fmax_ghz") == (2, 4.4)
+        assert window.worst(seeds, "overlap_pct") == (2, 8.0)
+        assert window.worst(seeds, "headroom_mv") == (2, 50.0)
+    swapped = {1: per_seed[2], 2: per_seed[1]}
+    assert window.worst(swapped, "fmin_ghz") == (1, 3.1)
+    with pytest.raises(SimulationError):
+        window.worst({}, "fmin_ghz")
+
+
+def test_window_sigma():
+    # Middles 0.50, 0.52, 0.54 V: sample deviation 20 mV.
+    assert window.window_sigma_mv([(0.45, 0.55), (0.47, 0.57), (0.49, 0.59)]) == pytest.approx(20.0)
+    with pytest.raises(SimulationError):
+        window.window_sigma_mv([(0.45, 0.55)])
+    with pytest.raises(SimulationError):
+        window.window_sigma_mv([(0.45, 0.55), (np.nan, 0.5)])
+
+
+# DECKS
+class FakeContext:
+    params = {"rscale": 1.0, "cscale": 1.0, "wires": 1.0}
+
+
+def test_mismatched_body_calls_the_copies():
+    text = ring.deck_body(FakeContext(), 4, 0.5, 0.35)
+    rewritten = window.mismatched_body({"vco_ring": "vco_ring_s3", "xbuffer": "quad_buffer_xbuffer_s3"})(text)
+    assert [line for line in rewritten.splitlines() if line.startswith("Xring")][0].endswith(" vco_ring_s3")
+    assert [line for line in rewritten.splitlines() if line.startswith("Xbuffer")][0].endswith(" quad_buffer_xbuffer_s3")
+    assert len(rewritten.splitlines()) == len(text.splitlines())
+    with pytest.raises(SimulationError):
+        window.mismatched_body({"vco_ring": "a", "xbuffer": "b"})(text.replace("Xbuffer", "Xother"))
+
+
+def test_least_overlap_floor():
+    # A gap of three band widths counts as no overlap at all.
+    assert window.least_overlap({0: (3.0, 3.1), 1: (3.4, 3.5)}) == (window.NO_OVERLAP, 0)
+    assert window.least_overlap({0: (3.0, 3.1), 1: (3.15, 3.25)}) == (pytest.approx(-50.0), 0)
