@@ -70,8 +70,11 @@ def logical_lines(text):
     return lines
 
 
-def subcircuits(text):
-    """Body lines of every subcircuit, by lower-case name, between its .subckt and .ends lines."""
+def subcircuits(text, twice=None):
+    """Body lines of every subcircuit, by lower-case name, between its .subckt and .ends lines.
+
+    The kit's cell netlists may define a child twice; its names go into twice when given, else it fails.
+    """
     found, current, name = {}, None, None
     for number, line in enumerate(logical_lines(text), 1):
         words = line.split()
@@ -88,7 +91,9 @@ def subcircuits(text):
             if len(words) > 1 and words[1].lower() != name:
                 raise MismatchError(f"line {number}: .ends {words[1]} closes subcircuit {name}")
             if name in found:
-                raise MismatchError(f"subcircuit {name} is defined twice")
+                if twice is None:
+                    raise MismatchError(f"subcircuit {name} is defined twice")
+                twice.add(name)
             found[name] = current + [line]
             current = None
         elif current is not None:
@@ -148,7 +153,8 @@ def draw(netlist, instances, seed, sigma=SIGMA):
     """
     if not netlist.strip():
         raise MismatchError("the netlist is empty")
-    found = subcircuits(netlist)
+    twice = set()
+    found = subcircuits(netlist, twice)
     result = Draw(int(seed), "")
     lines = [f"* Mismatch copies, seed {int(seed)}, {sigma * 1e3:g} mV rms of {PARAMETER} a transistor"]
     for label, block in instances:
@@ -158,6 +164,8 @@ def draw(netlist, instances, seed, sigma=SIGMA):
             raise MismatchError(f"instance label {label} is given twice")
         if block.lower() not in found:
             raise MismatchError(f"no subcircuit {block} in the netlist")
+        if block.lower() in twice:
+            raise MismatchError(f"subcircuit {block} is defined twice in the netlist")
         copy = f"{block}_{label}_s{int(seed)}"
         body, offsets = copy_block(found[block.lower()], block, copy, seed, label, sigma)
         lines += body
@@ -195,3 +203,34 @@ def renamed_parent(text, parent, copy, instances):
         raise MismatchError(f"{parent}: no instance {', '.join(missing)}")
     out.append(f".ends {copy}")
     return "\n".join(out) + "\n"
+
+
+def calls(text, parent, blocks):
+    """(instance name, block) of every X line of a parent that calls one of blocks."""
+    found = subcircuits(text)
+    if parent.lower() not in found:
+        raise MismatchError(f"no subcircuit {parent} in the parent's text")
+    wanted = {block.lower(): block for block in blocks}
+    result = []
+    for line in found[parent.lower()][1:-1]:
+        words = split_comment(line)[0].split()
+        if words and words[0][:1] in ("X", "x"):
+            called = [word for word in words[1:] if "=" not in word][-1:]
+            if called and called[0].lower() in wanted:
+                result.append((words[0], wanted[called[0].lower()]))
+    return result
+
+
+def mismatched_parent(netlist, text, parent, blocks, seed, sigma=SIGMA):
+    """Copies of every instance of blocks inside a parent, and the parent renamed to PARENT_sSEED to call them.
+
+    The offsets are labelled by the parent's instance names, so one deck holds one copy of the parent a seed.
+    """
+    found = calls(text, parent, blocks)
+    if missing := sorted({block.lower() for block in blocks} - {block.lower() for _, block in found}):
+        raise MismatchError(f"{parent} calls no {', '.join(missing)}")
+    result = draw(netlist, found, seed, sigma)
+    copy = f"{parent}_s{int(seed)}"
+    result.text += renamed_parent(text, parent, copy, {label: result.names[label] for label, _ in found})
+    result.names[parent] = copy
+    return result

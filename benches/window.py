@@ -110,8 +110,9 @@ def vreg_grid(windows, points=TABLE_POINTS):
 
 
 def ring_table(context, grid, vbias, middle):
-    """Frequency in GHz of every band at every VREG point with VFINE at VBIAS, and the ring's relative
-    fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window.
+    """Frequency in GHz of every band at every VREG point with VFINE at VBIAS, the ring's relative
+    fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window, and
+    the frequency measured there.
 
     A seed's VBIAS moves every band by about the same share, so one band's sensitivity serves all:
     the overlap of adjacent bands hardly moves with it, only the range's ends do.
@@ -124,7 +125,7 @@ def ring_table(context, grid, vbias, middle):
     fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine")
     if centre == STOPPED or fine == STOPPED:
         raise SimulationError(f"the ring does not run at band {LOAD_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
-    return table, (fine - centre) / FINE_STEP / centre
+    return table, (fine - centre) / FINE_STEP / centre, centre
 
 
 # FIGURES
@@ -290,8 +291,12 @@ def measure(context):
         seeds[seed] = {"window": (ends[0]["vreg"], ends[1]["vreg"]), "vbias": ends[0]["vbias"]}
 
     # TABLE
-    grid = vreg_grid([seed["window"] for seed in seeds.values()])
-    table, sensitivity = ring_table(context, grid, vbias_table, reset["vreg"])
+    # The table spans every seed's window and the window without mismatch.
+    grid = vreg_grid([seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])])
+    table, sensitivity, centre = ring_table(context, grid, vbias_table, reset["vreg"])
+    middle = band_frequencies(grid, {LOAD_BAND: table[LOAD_BAND]}, sensitivity, (reset["vreg"],) * 2,
+                              vbias_table, vbias_table)[LOAD_BAND][0]
+    values["table_error_middle_pct"] = 100 * (middle - centre) / centre
     per_seed = {}
     rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]
     for seed, found in seeds.items():

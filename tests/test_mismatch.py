@@ -142,8 +142,27 @@ def test_garbled_netlist_fails(text, instances):
         mismatch.draw(text, instances, 1)
 
 
+def test_a_child_defined_twice_is_left_alone():
+    result = mismatch.draw(LEAF + ".subckt kid A B VSS\nNkid B A VSS VSS nmos_rvt\n.ends\n", [("a", "pair")], 1)
+    assert result.names == {"a": "pair_a_s1"}
+    with pytest.raises(MismatchError):
+        mismatch.draw(LEAF + ".subckt kid A B VSS\nNkid B A VSS VSS nmos_rvt\n.ends\n", [("a", "kid")], 1)
+
+
 def test_renamed_parent_refuses_a_missing_instance():
     with pytest.raises(MismatchError):
         mismatch.renamed_parent(PARENT, "top", "top_s1", {"Xthird": "pair"})
     with pytest.raises(MismatchError):
         mismatch.renamed_parent(PARENT, "nothing", "top_s1", {"Xfirst": "pair"})
+
+
+def test_mismatched_parent_copies_every_instance():
+    result = mismatch.mismatched_parent(LEAF, PARENT, "top", ["pair"], 6)
+    assert mismatch.calls(PARENT, "top", ["pair"]) == [("Xfirst", "pair"), ("Xsecond", "pair")]
+    assert result.names == {"Xfirst": "pair_Xfirst_s6", "Xsecond": "pair_Xsecond_s6", "top": "top_s6"}
+    copies = mismatch.subcircuits(result.text)
+    assert set(copies) == {"pair_xfirst_s6", "pair_xsecond_s6", "top_s6"}
+    assert copies["top_s6"][1].split()[5] == "pair_Xfirst_s6" and copies["top_s6"][2].split()[-1] == "pair_Xsecond_s6"
+    assert len(result.offsets) == 4
+    with pytest.raises(MismatchError):
+        mismatch.mismatched_parent(LEAF, PARENT, "top", ["pair", "other"], 6)
