@@ -37,9 +37,12 @@ def static(name, node, level):
 
 
 def bias_loads():
-    """IBIAS1..3 stand for the DAC, the regulator and the spare: diode PMOS loads."""
-    return "\n".join(f"Nload{k} IBIAS{k} IBIAS{k} VDD VDD pmos_lvt l=40n nfin=4 $ consumer diode\n"
-                     f"Cibias{k} IBIAS{k} 0 {{1f*wires}}" for k in (1, 2, 3))
+    """IBIAS1 sources the DAC's sense current, so an NMOS diode like the DAC's stands for it; IBIAS2 and
+    IBIAS3 sink, so PMOS diodes stand for the regulator and the spare."""
+    lines = ["Nload1 IBIAS1 IBIAS1 0 0 nmos_sram l=40n nfin=1 $ DAC sense diode", "Cibias1 IBIAS1 0 {1f*wires}"]
+    lines += [f"Nload{k} IBIAS{k} IBIAS{k} VDD VDD pmos_lvt l=40n nfin=4 $ consumer diode\n"
+              f"Cibias{k} IBIAS{k} 0 {{1f*wires}}" for k in (2, 3)]
+    return "\n".join(lines)
 
 
 def dc_body(trim, direction):

@@ -79,7 +79,7 @@ Vsense VDD VDDR 0
 * BIAS
 xbias VDD 0 VDD VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
 Nload0 IBIAS0 IBIAS0 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
-Nload1 IBIAS1 IBIAS1 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
+Nload1 IBIAS1 IBIAS1 0 0 nmos_sram l=40n nfin=1 $ DAC sense diode; IBIAS1 sources its current
 Nload3 IBIAS3 IBIAS3 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
 Cibias IBIAS2 0 {{1f*wires}}
 
