@@ -17,6 +17,10 @@ CODES = (0, 511)
 RESET_CODE = 256                # the controller's reset code, where the ring's load is measured
 LOAD_BAND = 4                   # the reset band
 LOAD_TOLERANCE = 0.002          # VREG move, in volts, below which the load is not measured again
+HEAVY_LOAD = 2                  # the second load, in ring currents, that gives the regulator's output resistance
+# The ring runs see the regulator as a source behind its output resistance, so each band draws its own
+# current: the top band at code 511 draws about twice the reset band's, which moves VREG by 3 mV at tt.
+SOURCE_LINE = "Rreg"
 
 # RING TABLE
 TABLE_POINTS = 4                # VREG points a band, over the seeds' whole span
@@ -65,13 +69,49 @@ def ring_load(context):
     """
     point = operating_point(context, RESET_CODE, 1e9, "load_unloaded")
     for attempt in range(3):
-        _, current = ring_frequency(context, LOAD_BAND, point["vreg"], point["vbias"], f"load_ring{attempt}")
+        _, current = ring_frequency(context, LOAD_BAND, point["vreg"], point["vbias"], f"load_ring{attempt}",
+                                    body=source_body(0))
         load = point["vreg"] / current
         loaded = operating_point(context, RESET_CODE, load, f"load_op{attempt}")
         if abs(loaded["vreg"] - point["vreg"]) < LOAD_TOLERANCE:
             return load, current, loaded
         point = loaded
     raise SimulationError(f"the ring's load does not settle: VREG {point['vreg']:.4f} V after three ring runs")
+
+
+# REGULATOR AS A SOURCE
+def output_resistance(light, heavy):
+    """The regulator's DC output resistance in ohms from two (VREG, current) points at one code."""
+    (light_volts, light_amps), (heavy_volts, heavy_amps) = light, heavy
+    if not all(np.isfinite([light_volts, light_amps, heavy_volts, heavy_amps])) or not heavy_amps > light_amps > 0:
+        raise SimulationError(f"load points {light} and {heavy}: the second must draw more current, both finite")
+    resistance = (light_volts - heavy_volts) / (heavy_amps - light_amps)
+    if not resistance > 0:
+        raise SimulationError(f"VREG rises with load ({light_volts:.5f} V to {heavy_volts:.5f} V): no output resistance")
+    return resistance
+
+
+def source_volts(vreg, load_ohm, resistance):
+    """The open-circuit voltage behind the output resistance that gives vreg across the load."""
+    if not (load_ohm > 0 and resistance >= 0 and np.isfinite(vreg)):
+        raise SimulationError(f"load {load_ohm} ohm, output resistance {resistance} ohm, VREG {vreg}")
+    return vreg * (1 + resistance / load_ohm)
+
+
+def source_body(resistance):
+    """A rewrite of the ring bench's deck that puts resistance in place of its regulator impedance."""
+    def rewrite(text):
+        lines, done = [], 0
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0] == SOURCE_LINE:
+                line = " ".join(words[:3] + [f"{max(resistance, 1e-3):.6g}", "$ regulator output resistance"])
+                done += 1
+            lines.append(line)
+        if done != 1:
+            raise SimulationError(f"the ring bench's deck has {done} {SOURCE_LINE} lines, not one")
+        return "\n".join(lines)
+    return rewrite
 
 
 # RING
@@ -109,20 +149,20 @@ def vreg_grid(windows, points=TABLE_POINTS):
     return np.linspace(low, high, points)
 
 
-def ring_table(context, grid, vbias, middle):
-    """Frequency in GHz of every band at every VREG point with VFINE at VBIAS, the ring's relative
-    fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window, and
-    the frequency measured there.
+def ring_table(context, grid, vbias, middle, resistance):
+    """Frequency in GHz of every band at every point of the regulator's source voltage (grid, behind
+    resistance) with VFINE at VBIAS, the ring's relative fine sensitivity (per volt of VFINE) at the reset
+    band and a source voltage in the middle of the window, and the frequency measured there.
 
     A seed's VBIAS moves every band by about the same share, so one band's sensitivity serves all:
     the overlap of adjacent bands hardly moves with it, only the range's ends do.
     """
-    table = {}
+    table, body = {}, source_body(resistance)
     for band in ring.BANDS:
-        table[band] = np.array([ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}")[0]
+        table[band] = np.array([ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body)[0]
                                 for index, vreg in enumerate(grid)])
-    centre, _ = ring_frequency(context, LOAD_BAND, middle, vbias, "table_fine_centre")
-    fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine")
+    centre, _ = ring_frequency(context, LOAD_BAND, middle, vbias, "table_fine_centre", body)
+    fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine", body)
     if centre == STOPPED or fine == STOPPED:
         raise SimulationError(f"the ring does not run at band {LOAD_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
     return table, (fine - centre) / FINE_STEP / centre, centre
@@ -239,34 +279,37 @@ def mismatched_body(names):
 
 
 # CONFIRMATION
-def confirm(context, netlist, seed, window, vbias, points, cache):
-    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window."""
+def confirm(context, netlist, seed, window, vbias, points, cache, resistance):
+    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window,
+    given as source voltages behind the regulator's output resistance."""
     if seed not in cache:
         draw, path = ring_copies(context, netlist, seed)
         cache[seed] = {"draw": draw, "path": path}
-    found = cache[seed]
+    found, source = cache[seed], source_body(resistance)
+    mismatched = mismatched_body(found["draw"].names)
     for band, end in points:
         if (band, end) not in found:
             found[(band, end)] = ring_frequency(context, band, window[end], vbias, f"confirm_s{seed}_b{band}_code{CODES[end]}",
-                                                body=mismatched_body(found["draw"].names),
+                                                body=lambda text: mismatched(source(text)),
                                                 parents=(*ring.PARENTS, found["path"]))[0]
     return {point: found[point] for point in points}
 
 
-def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table):
+def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table, resistance):
     """The table against a ring run without mismatch, at the confirmed point with a running ring that lies
     farthest from the table's points."""
     points = [(seed, *key) for seed in cache for key in cache[seed]
               if isinstance(key, tuple) and cache[seed][key] != STOPPED]
     if not points:
         raise SimulationError("the ring stops at every confirmed point: no point to check the table at")
-    seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["window"][point[2]])))
-    vreg, vbias = seeds[seed]["window"][end], seeds[seed]["vbias"]
-    measured, _ = ring_frequency(context, band, vreg, vbias, f"table_check_s{seed}_b{band}_code{CODES[end]}")
+    seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["source"][point[2]])))
+    vreg, vbias = seeds[seed]["source"][end], seeds[seed]["vbias"]
+    measured, _ = ring_frequency(context, band, vreg, vbias, f"table_check_s{seed}_b{band}_code{CODES[end]}",
+                                 source_body(resistance))
     if measured == STOPPED:
         raise SimulationError(f"the ring without mismatch stops at band {band}, VREG {vreg:.4f} V")
     looked_up = band_frequencies(grid, {band: table[band]}, sensitivity, (vreg, vreg), vbias, vbias_table)[band][0]
-    return {"table_check_vreg_v": vreg, "table_check_band": band, "table_check_ghz": measured,
+    return {"table_check_source_v": vreg, "table_check_band": band, "table_check_ghz": measured,
             "table_error_pct": 100 * (looked_up - measured) / measured}
 
 
@@ -276,10 +319,15 @@ def measure(context):
 
     # RING LOAD AND NOMINAL WINDOW
     load, current, reset = ring_load(context)
+    heavy = operating_point(context, RESET_CODE, load / HEAVY_LOAD, "load_heavy")
+    resistance = output_resistance((reset["vreg"], reset["vreg"] / load), (heavy["vreg"], heavy["vreg"] * HEAVY_LOAD / load))
     nominal = [operating_point(context, code, load, f"nominal_code{code}") for code in CODES]
     vbias_table = reset["vbias"]
-    values.update({"ring_load_ua": current * 1e6, "load_ohm": load, "vbias_v": vbias_table,
-                   "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"]})
+    values.update({"ring_load_ua": current * 1e6, "load_ohm": load, "output_resistance_ohm": resistance,
+                   "vbias_v": vbias_table, "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"]})
+
+    def source(window):
+        return tuple(source_volts(vreg, load, resistance) for vreg in window)
 
     # SEEDS
     seeds, offsets = {}, []
@@ -288,24 +336,27 @@ def measure(context):
         offsets += draw.offsets.values()
         ends = [operating_point(context, code, load, f"seed{seed}_code{code}", draw.names[TUNING],
                                 (*TUNING_PARENTS, path)) for code in CODES]
-        seeds[seed] = {"window": (ends[0]["vreg"], ends[1]["vreg"]), "vbias": ends[0]["vbias"]}
+        found = (ends[0]["vreg"], ends[1]["vreg"])
+        seeds[seed] = {"window": found, "source": source(found), "vbias": ends[0]["vbias"]}
 
     # TABLE
-    # The table spans every seed's window and the window without mismatch.
-    grid = vreg_grid([seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])])
-    table, sensitivity, centre = ring_table(context, grid, vbias_table, reset["vreg"])
-    middle = band_frequencies(grid, {LOAD_BAND: table[LOAD_BAND]}, sensitivity, (reset["vreg"],) * 2,
+    # The table spans every seed's window and the window without mismatch, as source voltages.
+    grid = vreg_grid([seed["source"] for seed in seeds.values()] + [source((nominal[0]["vreg"], nominal[1]["vreg"]))])
+    middle_source = source((reset["vreg"],))[0]
+    table, sensitivity, centre = ring_table(context, grid, vbias_table, middle_source, resistance)
+    middle = band_frequencies(grid, {LOAD_BAND: table[LOAD_BAND]}, sensitivity, (middle_source,) * 2,
                               vbias_table, vbias_table)[LOAD_BAND][0]
     values["table_error_middle_pct"] = 100 * (middle - centre) / centre
     per_seed = {}
     rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]
     for seed, found in seeds.items():
-        found["bands"] = band_frequencies(grid, table, sensitivity, found["window"], found["vbias"], vbias_table)
+        found["bands"] = band_frequencies(grid, table, sensitivity, found["source"], found["vbias"], vbias_table)
         per_seed[seed] = seed_figures(found["bands"], found["window"], context.vdd)
         figure = per_seed[seed]
         rows.append(f"{seed} {found['window'][0]:.5f} {found['window'][1]:.5f} {found['vbias']:.5f} "
                     f"{figure['fmin_ghz']:.4f} {figure['fmax_ghz']:.4f} {figure['overlap_pct']:.2f} {figure['headroom_mv']:.1f}")
-    rows.append("# VREG_V " + " ".join(f"band{band}_ghz" for band in ring.BANDS) + " (table, VFINE at the corner's VBIAS)")
+    rows.append("# SOURCE_V " + " ".join(f"band{band}_ghz" for band in ring.BANDS)
+                + f" (table, VFINE at the corner's VBIAS, behind {resistance:.3g} ohm)")
     rows += [f"{vreg:.5f} " + " ".join(f"{table[band][index]:.4f}" for band in ring.BANDS) for index, vreg in enumerate(grid)]
     (context.folder / "window_seeds.txt").write_text(
         "# Generated by benches/window.py: window of each seed from operating points and the ring table\n" + "\n".join(rows) + "\n")
@@ -327,13 +378,14 @@ def measure(context):
         found, band = seeds[seed], per_seed[seed][f"{key}_band"]
         if key == "overlap":
             points = [(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)]
-            measured = confirm(context, netlist, seed, found["window"], found["vbias"], points, cache)
+            measured = confirm(context, netlist, seed, found["source"], found["vbias"], points, cache, resistance)
             confirmed, _ = least_overlap({band: (measured[(band, 0)], measured[(band, 1)]),
                                           band + 1: (measured[(band + 1, 0)], measured[(band + 1, 1)])})
         else:
             ends = found["bands"][band]
             end = int(np.argmin(ends) if key == "fmin" else np.argmax(ends))
-            confirmed = confirm(context, netlist, seed, found["window"], found["vbias"], [(band, end)], cache)[(band, end)]
+            confirmed = confirm(context, netlist, seed, found["source"], found["vbias"], [(band, end)], cache,
+                                resistance)[(band, end)]
         pick = WORST[figure]
         values[f"{key}_seed"] = seed
         values[f"{key}_band"] = band
@@ -342,7 +394,7 @@ def measure(context):
         values[figure] = pick(table_value, confirmed)
     for seed in cache:
         offsets += cache[seed]["draw"].offsets.values()
-    values.update(table_check(context, grid, table, sensitivity, seeds, cache, vbias_table))
+    values.update(table_check(context, grid, table, sensitivity, seeds, cache, vbias_table, resistance))
     values["headroom_seed"], values["headroom_mv"] = worst(per_seed, "headroom_mv")
     values["fine_sensitivity_pct_per_10mv"] = sensitivity * 0.01 * 100
     values["vth_sigma_mv"] = mismatch.rms_mv(offsets)

@@ -140,3 +140,44 @@ def test_least_overlap_floor():
     # A gap of three band widths counts as no overlap at all.
     assert window.least_overlap({0: (3.0, 3.1), 1: (3.4, 3.5)}) == (window.NO_OVERLAP, 0)
     assert window.least_overlap({0: (3.0, 3.1), 1: (3.15, 3.25)}) == (pytest.approx(-50.0), 0)
+
+
+# REGULATOR AS A SOURCE
+def test_output_resistance_known_values():
+    # 3 mV lower at 1 mA more: 3 ohm.
+    assert window.output_resistance((0.512, 0.8e-3), (0.509, 1.8e-3)) == pytest.approx(3.0)
+    assert window.output_resistance((0.512, 0.4e-3), (0.506, 0.8e-3)) == pytest.approx(15.0)
+
+
+def test_output_resistance_refuses_garbled_points():
+    # Points given the wrong way round, equal loads, a rising VREG and a missing value all fail.
+    with pytest.raises(SimulationError):
+        window.output_resistance((0.509, 1.8e-3), (0.512, 0.8e-3))
+    with pytest.raises(SimulationError):
+        window.output_resistance((0.512, 1e-3), (0.509, 1e-3))
+    with pytest.raises(SimulationError):
+        window.output_resistance((0.509, 0.8e-3), (0.512, 1.8e-3))
+    with pytest.raises(SimulationError):
+        window.output_resistance((np.nan, 0.8e-3), (0.509, 1.8e-3))
+
+
+def test_source_volts_add_the_load_drop():
+    # 0.5 V across 500 ohm is 1 mA; 4 ohm behind it drops 4 mV.
+    assert window.source_volts(0.5, 500.0, 4.0) == pytest.approx(0.504)
+    assert window.source_volts(0.5, 500.0, 0.0) == pytest.approx(0.5)
+    with pytest.raises(SimulationError):
+        window.source_volts(0.5, 0.0, 4.0)
+    with pytest.raises(SimulationError):
+        window.source_volts(0.5, 500.0, -4.0)
+
+
+def test_source_body_sets_the_output_resistance():
+    text = ring.deck_body(FakeContext(), 4, 0.5, 0.35)
+    rewritten = window.source_body(3.7)(text)
+    line = [line for line in rewritten.splitlines() if line.startswith("Rreg ")][0]
+    assert line.split()[:4] == ["Rreg", "VREGS", "VREG", "3.7"]
+    assert len(rewritten.splitlines()) == len(text.splitlines())
+    # A resistance of zero stands as 1 milliohm; ngspice refuses a zero resistor.
+    assert [line for line in window.source_body(0)(text).splitlines() if line.startswith("Rreg ")][0].split()[3] == "0.001"
+    with pytest.raises(SimulationError):
+        window.source_body(3.7)(text.replace("Rreg ", "Rother "))
