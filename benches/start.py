@@ -17,7 +17,8 @@ MAX_STEP = 5e-9
 STEP_RETRY = 5                  # a run that stops with "timestep too small" is run again with a step this much shorter
 # With trap or gear at the default tolerances, ngspice stops with "timestep too small" at bias_gen's
 # enable node as EN rises (tt, from all-zero and from the EN-low operating point alike). Gear with
-# these tighter tolerances runs; gear suits a start-up, where nothing oscillates.
+# these tighter tolerances runs; gear suits a start-up, where nothing oscillates. Trap with bench dac's
+# 50 ps limit still stops at tt, at 0.64 us, and costs seven times the CPU where it runs.
 OPTIONS = "method=gear chgtol=1e-16 reltol=1e-4 trtol=1 vntol=1e-7"
 
 # SETTLING BANDS

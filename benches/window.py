@@ -18,12 +18,16 @@ RESET_CODE = 256                # the controller's reset code, where the ring's 
 LOAD_BAND = 4                   # the reset band
 LOAD_TOLERANCE = 0.002          # VREG move, in volts, below which the load is not measured again
 HEAVY_LOAD = 2                  # the second load, in ring currents, that gives the regulator's output resistance
-# The ring runs see the regulator as a source behind its output resistance, so each band draws its own
-# current: the top band at code 511 draws about twice the reset band's, which moves VREG by 3 mV at tt.
+# Each band draws its own current from the regulator, whose window is found with the reset band's load:
+# the top band at code 511 draws about twice that, which moves VREG by 3 mV at tt. The regulator's output
+# resistance at each window end moves each band's VREG by its current's difference from that load. The
+# table's ring runs take VREG from an ideal source; the confirming runs, from the seed's own regulator
+# as a source behind its output resistance.
 SOURCE_LINE = "Rreg"
 
 # RING TABLE
 TABLE_POINTS = 4                # VREG points a band, over the seeds' whole span
+TABLE_MARGIN = 0.01             # volts beyond the windows' ends, for the bands' own VREG
 FINE_STEP = 0.03                # VFINE step for the fine sensitivity
 # The ring bench's run holds four periods after start-up down to 1 GHz; a slower ring is run once
 # more over three times the time, unless it shows no swing at all.
@@ -149,31 +153,52 @@ def vreg_grid(windows, points=TABLE_POINTS):
     return np.linspace(low, high, points)
 
 
-def ring_table(context, grid, vbias, middle, resistance):
-    """Frequency in GHz of every band at every point of the regulator's source voltage (grid, behind
-    resistance) with VFINE at VBIAS, the ring's relative fine sensitivity (per volt of VFINE) at the reset
-    band and a source voltage in the middle of the window, and the frequency measured there.
+def ring_table(context, grid, vbias, middle):
+    """Frequency in GHz and VREG current of every band at every VREG point with VFINE at VBIAS, the ring's
+    relative fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window,
+    and the frequency measured there.
 
     A seed's VBIAS moves every band by about the same share, so one band's sensitivity serves all:
     the overlap of adjacent bands hardly moves with it, only the range's ends do.
     """
-    table, body = {}, source_body(resistance)
+    table, currents, body = {}, {}, source_body(0)
     for band in ring.BANDS:
-        table[band] = np.array([ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body)[0]
-                                for index, vreg in enumerate(grid)])
+        runs = [ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body) for index, vreg in enumerate(grid)]
+        table[band] = np.array([frequency for frequency, _ in runs])
+        currents[band] = np.array([current for _, current in runs])
     centre, _ = ring_frequency(context, LOAD_BAND, middle, vbias, "table_fine_centre", body)
     fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine", body)
     if centre == STOPPED or fine == STOPPED:
         raise SimulationError(f"the ring does not run at band {LOAD_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
-    return table, (fine - centre) / FINE_STEP / centre, centre
+    return table, currents, (fine - centre) / FINE_STEP / centre, centre
 
 
 # FIGURES
+def band_windows(grid, currents, window, load_ohm, resistances):
+    """Each band's VREG at a seed's two window ends, found with the load load_ohm: each end moves by the
+    regulator's output resistance at that end times the band's current less the load's."""
+    grid = np.asarray(grid, dtype=float)
+    if len(window) != 2 or len(resistances) != 2 or not load_ohm > 0 or not all(resistance >= 0 for resistance in resistances):
+        raise SimulationError(f"window {window}, load {load_ohm} ohm, output resistances {resistances}")
+    result = {}
+    for band, amps in currents.items():
+        amps = np.asarray(amps, dtype=float)
+        if amps.shape != grid.shape or not np.all(np.isfinite(amps)) or np.any(amps < 0):
+            raise SimulationError(f"band {band}: the current table holds {amps.size} usable points for {grid.size} VREG points")
+        ends = []
+        for vreg, resistance in zip(window, resistances):
+            if not grid[0] - 1e-9 <= vreg <= grid[-1] + 1e-9:
+                raise SimulationError(f"VREG {vreg:.4f} V lies outside the table, {grid[0]:.4f} to {grid[-1]:.4f} V")
+            ends.append(vreg - resistance * (float(np.interp(vreg, grid, amps)) - vreg / load_ohm))
+        result[band] = tuple(ends)
+    return result
+
+
 def band_frequencies(grid, table, sensitivity, window, vbias, vbias_table):
     """Each band's frequency in GHz at a seed's two window ends, from the corner's table.
 
-    VFINE rests at the seed's VBIAS; the table was taken at the corner's own VBIAS, so each band is
-    moved by the ring's fine sensitivity.
+    window holds the two ends, or maps each band to its own. VFINE rests at the seed's VBIAS; the table
+    was taken at the corner's own VBIAS, so each band is moved by the ring's fine sensitivity.
     """
     grid = np.asarray(grid, dtype=float)
     if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
@@ -185,7 +210,7 @@ def band_frequencies(grid, table, sensitivity, window, vbias, vbias_table):
             raise SimulationError(f"band {band}: the table holds {frequencies.size} usable points for {grid.size} VREG points")
         curve = PchipInterpolator(grid, frequencies, extrapolate=False)
         values = []
-        for vreg in window:
+        for vreg in (window[band] if isinstance(window, dict) else window):
             if not grid[0] - 1e-9 <= vreg <= grid[-1] + 1e-9:
                 raise SimulationError(f"VREG {vreg:.4f} V lies outside the table, {grid[0]:.4f} to {grid[-1]:.4f} V")
             values.append(float(curve(min(max(vreg, grid[0]), grid[-1]))) * (1 + sensitivity * (vbias - vbias_table)))
@@ -279,38 +304,58 @@ def mismatched_body(names):
 
 
 # CONFIRMATION
-def confirm(context, netlist, seed, window, vbias, points, cache, resistance):
-    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window,
-    given as source voltages behind the regulator's output resistance."""
+def confirm(context, netlist, seed, sources, vbias, points, cache):
+    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window.
+
+    sources maps each end to the seed's regulator as (source voltage, output resistance)."""
     if seed not in cache:
         draw, path = ring_copies(context, netlist, seed)
         cache[seed] = {"draw": draw, "path": path}
-    found, source = cache[seed], source_body(resistance)
+    found = cache[seed]
     mismatched = mismatched_body(found["draw"].names)
     for band, end in points:
         if (band, end) not in found:
-            found[(band, end)] = ring_frequency(context, band, window[end], vbias, f"confirm_s{seed}_b{band}_code{CODES[end]}",
+            volts, resistance = sources[end]
+            source = source_body(resistance)
+            found[(band, end)] = ring_frequency(context, band, volts, vbias, f"confirm_s{seed}_b{band}_code{CODES[end]}",
                                                 body=lambda text: mismatched(source(text)),
                                                 parents=(*ring.PARENTS, found["path"]))[0]
     return {point: found[point] for point in points}
 
 
-def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table, resistance):
+def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table):
     """The table against a ring run without mismatch, at the confirmed point with a running ring that lies
     farthest from the table's points."""
     points = [(seed, *key) for seed in cache for key in cache[seed]
               if isinstance(key, tuple) and cache[seed][key] != STOPPED]
     if not points:
         raise SimulationError("the ring stops at every confirmed point: no point to check the table at")
-    seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["source"][point[2]])))
-    vreg, vbias = seeds[seed]["source"][end], seeds[seed]["vbias"]
+    seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["band_windows"][point[1]][point[2]])))
+    vreg, vbias = seeds[seed]["band_windows"][band][end], seeds[seed]["vbias"]
     measured, _ = ring_frequency(context, band, vreg, vbias, f"table_check_s{seed}_b{band}_code{CODES[end]}",
-                                 source_body(resistance))
+                                 source_body(0))
     if measured == STOPPED:
         raise SimulationError(f"the ring without mismatch stops at band {band}, VREG {vreg:.4f} V")
     looked_up = band_frequencies(grid, {band: table[band]}, sensitivity, (vreg, vreg), vbias, vbias_table)[band][0]
-    return {"table_check_source_v": vreg, "table_check_band": band, "table_check_ghz": measured,
+    return {"table_check_vreg_v": vreg, "table_check_band": band, "table_check_ghz": measured,
             "table_error_pct": 100 * (looked_up - measured) / measured}
+
+
+def resistance_at(context, code, load, vreg, name, tuning=TUNING, parents=TUNING_PARENTS):
+    """The regulator's output resistance at one code, from VREG with the ring's load and with HEAVY_LOAD times it."""
+    heavy = operating_point(context, code, load / HEAVY_LOAD, name, tuning, parents)["vreg"]
+    return output_resistance((vreg, vreg / load), (heavy, heavy * HEAVY_LOAD / load))
+
+
+def seed_sources(context, seed, found, load, ends):
+    """The seed's regulator at the given window ends as (source voltage, output resistance), measured once."""
+    sources = found.setdefault("sources", {})
+    for end in ends:
+        if end not in sources:
+            resistance = resistance_at(context, CODES[end], load, found["window"][end], f"seed{seed}_heavy_code{CODES[end]}",
+                                       *found["tuning"][:1], (*TUNING_PARENTS, found["tuning"][1]))
+            sources[end] = (source_volts(found["window"][end], load, resistance), resistance)
+    return sources
 
 
 def measure(context):
@@ -319,15 +364,13 @@ def measure(context):
 
     # RING LOAD AND NOMINAL WINDOW
     load, current, reset = ring_load(context)
-    heavy = operating_point(context, RESET_CODE, load / HEAVY_LOAD, "load_heavy")
-    resistance = output_resistance((reset["vreg"], reset["vreg"] / load), (heavy["vreg"], heavy["vreg"] * HEAVY_LOAD / load))
     nominal = [operating_point(context, code, load, f"nominal_code{code}") for code in CODES]
+    resistances = [resistance_at(context, code, load, nominal[end]["vreg"], f"nominal_heavy_code{code}")
+                   for end, code in enumerate(CODES)]
     vbias_table = reset["vbias"]
-    values.update({"ring_load_ua": current * 1e6, "load_ohm": load, "output_resistance_ohm": resistance,
-                   "vbias_v": vbias_table, "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"]})
-
-    def source(window):
-        return tuple(source_volts(vreg, load, resistance) for vreg in window)
+    values.update({"ring_load_ua": current * 1e6, "load_ohm": load, "vbias_v": vbias_table,
+                   "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"],
+                   "output_resistance_code0_ohm": resistances[0], "output_resistance_code511_ohm": resistances[1]})
 
     # SEEDS
     seeds, offsets = {}, []
@@ -336,27 +379,28 @@ def measure(context):
         offsets += draw.offsets.values()
         ends = [operating_point(context, code, load, f"seed{seed}_code{code}", draw.names[TUNING],
                                 (*TUNING_PARENTS, path)) for code in CODES]
-        found = (ends[0]["vreg"], ends[1]["vreg"])
-        seeds[seed] = {"window": found, "source": source(found), "vbias": ends[0]["vbias"]}
+        seeds[seed] = {"window": (ends[0]["vreg"], ends[1]["vreg"]), "vbias": ends[0]["vbias"],
+                       "tuning": (draw.names[TUNING], path)}
 
     # TABLE
-    # The table spans every seed's window and the window without mismatch, as source voltages.
-    grid = vreg_grid([seed["source"] for seed in seeds.values()] + [source((nominal[0]["vreg"], nominal[1]["vreg"]))])
-    middle_source = source((reset["vreg"],))[0]
-    table, sensitivity, centre = ring_table(context, grid, vbias_table, middle_source, resistance)
-    middle = band_frequencies(grid, {LOAD_BAND: table[LOAD_BAND]}, sensitivity, (middle_source,) * 2,
+    # The table spans every seed's window and the window without mismatch, and the bands' own VREG
+    # about them, which lie within a few mV.
+    ends = [seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])]
+    grid = vreg_grid(ends + [(min(map(min, ends)) - TABLE_MARGIN, max(map(max, ends)) + TABLE_MARGIN)])
+    table, currents, sensitivity, centre = ring_table(context, grid, vbias_table, reset["vreg"])
+    middle = band_frequencies(grid, {LOAD_BAND: table[LOAD_BAND]}, sensitivity, (reset["vreg"],) * 2,
                               vbias_table, vbias_table)[LOAD_BAND][0]
     values["table_error_middle_pct"] = 100 * (middle - centre) / centre
     per_seed = {}
     rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]
     for seed, found in seeds.items():
-        found["bands"] = band_frequencies(grid, table, sensitivity, found["source"], found["vbias"], vbias_table)
+        found["band_windows"] = band_windows(grid, currents, found["window"], load, resistances)
+        found["bands"] = band_frequencies(grid, table, sensitivity, found["band_windows"], found["vbias"], vbias_table)
         per_seed[seed] = seed_figures(found["bands"], found["window"], context.vdd)
         figure = per_seed[seed]
         rows.append(f"{seed} {found['window'][0]:.5f} {found['window'][1]:.5f} {found['vbias']:.5f} "
                     f"{figure['fmin_ghz']:.4f} {figure['fmax_ghz']:.4f} {figure['overlap_pct']:.2f} {figure['headroom_mv']:.1f}")
-    rows.append("# SOURCE_V " + " ".join(f"band{band}_ghz" for band in ring.BANDS)
-                + f" (table, VFINE at the corner's VBIAS, behind {resistance:.3g} ohm)")
+    rows.append("# VREG_V " + " ".join(f"band{band}_ghz" for band in ring.BANDS) + " (table, VFINE at the corner's VBIAS)")
     rows += [f"{vreg:.5f} " + " ".join(f"{table[band][index]:.4f}" for band in ring.BANDS) for index, vreg in enumerate(grid)]
     (context.folder / "window_seeds.txt").write_text(
         "# Generated by benches/window.py: window of each seed from operating points and the ring table\n" + "\n".join(rows) + "\n")
@@ -378,14 +422,15 @@ def measure(context):
         found, band = seeds[seed], per_seed[seed][f"{key}_band"]
         if key == "overlap":
             points = [(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)]
-            measured = confirm(context, netlist, seed, found["source"], found["vbias"], points, cache, resistance)
+            measured = confirm(context, netlist, seed, seed_sources(context, seed, found, load, (0, 1)), found["vbias"],
+                               points, cache)
             confirmed, _ = least_overlap({band: (measured[(band, 0)], measured[(band, 1)]),
                                           band + 1: (measured[(band + 1, 0)], measured[(band + 1, 1)])})
         else:
             ends = found["bands"][band]
             end = int(np.argmin(ends) if key == "fmin" else np.argmax(ends))
-            confirmed = confirm(context, netlist, seed, found["source"], found["vbias"], [(band, end)], cache,
-                                resistance)[(band, end)]
+            confirmed = confirm(context, netlist, seed, seed_sources(context, seed, found, load, (end,)), found["vbias"],
+                                [(band, end)], cache)[(band, end)]
         pick = WORST[figure]
         values[f"{key}_seed"] = seed
         values[f"{key}_band"] = band
@@ -394,7 +439,7 @@ def measure(context):
         values[figure] = pick(table_value, confirmed)
     for seed in cache:
         offsets += cache[seed]["draw"].offsets.values()
-    values.update(table_check(context, grid, table, sensitivity, seeds, cache, vbias_table, resistance))
+    values.update(table_check(context, grid, table, sensitivity, seeds, cache, vbias_table))
     values["headroom_seed"], values["headroom_mv"] = worst(per_seed, "headroom_mv")
     values["fine_sensitivity_pct_per_10mv"] = sensitivity * 0.01 * 100
     values["vth_sigma_mv"] = mismatch.rms_mv(offsets)

@@ -181,3 +181,29 @@ def test_source_body_sets_the_output_resistance():
     assert [line for line in window.source_body(0)(text).splitlines() if line.startswith("Rreg ")][0].split()[3] == "0.001"
     with pytest.raises(SimulationError):
         window.source_body(3.7)(text.replace("Rreg ", "Rother "))
+
+
+def test_band_windows_move_each_band_by_its_own_current():
+    # Load 500 ohm: 1 mA at 0.5 V. Band 0 draws 0.5 mA, band 1 2 mA, flat over VREG.
+    currents = {0: np.full(GRID.size, 0.5e-3), 1: np.full(GRID.size, 2e-3)}
+    windows = window.band_windows(GRID, currents, (0.45, 0.55), 500.0, (2.0, 10.0))
+    # Code 0 end: 0.9 mA load, 2 ohm; code 511 end: 1.1 mA load, 10 ohm.
+    assert windows[0] == pytest.approx((0.45 + 2.0 * 0.4e-3, 0.55 + 10.0 * 0.6e-3))
+    assert windows[1] == pytest.approx((0.45 - 2.0 * 1.1e-3, 0.55 - 10.0 * 0.9e-3))
+    # Each band reads the table at its own ends.
+    table = {band: values for band, values in linear_table().items() if band in windows}
+    bands = window.band_frequencies(GRID, table, 0.0, windows, 0.35, 0.35)
+    assert bands[1][1] == pytest.approx(10 * windows[1][1] + 0.5)
+    assert bands[0][1] == pytest.approx(10 * windows[0][1])
+
+
+def test_band_windows_refuse_garbled_input():
+    currents = {0: np.full(GRID.size, 0.5e-3)}
+    with pytest.raises(SimulationError):
+        window.band_windows(GRID, currents, (0.45, 0.65), 500.0, (2.0, 10.0))
+    with pytest.raises(SimulationError):
+        window.band_windows(GRID, currents, (0.45, 0.55), 500.0, (2.0, -10.0))
+    with pytest.raises(SimulationError):
+        window.band_windows(GRID, {0: np.full(GRID.size - 1, 0.5e-3)}, (0.45, 0.55), 500.0, (2.0, 10.0))
+    with pytest.raises(SimulationError):
+        window.band_windows(GRID, {0: np.full(GRID.size, np.nan)}, (0.45, 0.55), 500.0, (2.0, 10.0))
