@@ -20,3 +20,26 @@ Not found. The enable inverter (one fin) drives the gate of the 16-fin head swit
 ## Fix
 
 Bench start sets `.option method=gear chgtol=1e-16 reltol=1e-4 trtol=1 vntol=1e-7` with a 5 ns step limit. Gear suits a start-up, where nothing oscillates. A run that still stops is run once more with a 1 ns limit, and its log carries the name `_retry`.
+
+## New blocks
+
+Rerun on the blocks with the threshold-over-resistor reference, the compensated loops, the ladder DAC and the regulator's own constant-gm bias (schematic, bench start, gear as above, 5 ns limit). None stopped or retried.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| run | build/signoff/start_tt | build/signoff/start_ss | build/signoff/start_ff |
+| VBIAS within 5 mV | 0.226 us | 0.429 us | 0.122 us |
+| VREF within 1% | 0.302 us | 0.422 us | 0.214 us |
+| VREG within 1% | 0.226 us | 0.333 us | 0.158 us |
+| start slot, 187.5 / 281.25 MHz cycles | 57 / 86 | 81 / 121 | 41 / 61 |
+| CPU, whole bench | 50 s | 73 s | 68 s |
+
+Is gear still needed? We ran bench dac's settings (trap, 50 ps limit) on copies of the same decks (build/scratch/trap_tt, trap2_tt, trap2_ff; not committed):
+
+| Attempt | Deck | Result |
+|---|---|---|
+| 1 | tt, trap, 50 ps, control lines through 1 kohm | stopped at 0.635 us, "timestep too small" at TRIM0 |
+| 2 | tt, trap, 50 ps, control lines from VDD-following sources | stopped at 0.635 us, at bias_gen's enable_b |
+| 3 | ff, as 2, 2 us | ran: 40,024 points, 187 s CPU; settling within 0.4 ns of gear's |
+
+Trap stops at tt well after everything has settled, with each attempt at a different small node, so the fault is numerical. Gear stays: it runs at every corner, agrees with trap where trap runs (tt to 0.635 us: VBIAS 0.2263 against 0.2264 us), and costs about a seventh of the CPU.
