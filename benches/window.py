@@ -17,9 +17,17 @@ CODES = (0, 511)
 RESET_CODE = 256                # the controller's reset code, where the ring's load is measured
 LOAD_BAND = 4                   # the reset band
 LOAD_TOLERANCE = 0.002          # VREG move, in volts, below which the load is not measured again
+HEAVY_LOAD = 2                  # the second load, in ring currents, that gives the regulator's output resistance
+# Each band draws its own current from the regulator, whose window is found with the reset band's load:
+# the top band at code 511 draws about twice that, which moves VREG by 3 mV at tt. The regulator's output
+# resistance at each window end moves each band's VREG by its current's difference from that load. The
+# table's ring runs take VREG from an ideal source; the confirming runs, from the seed's own regulator
+# as a source behind its output resistance.
+SOURCE_LINE = "Rreg"
 
 # RING TABLE
 TABLE_POINTS = 4                # VREG points a band, over the seeds' whole span
+TABLE_MARGIN = 0.01             # volts beyond the windows' ends, for the bands' own VREG
 FINE_STEP = 0.03                # VFINE step for the fine sensitivity
 # The ring bench's run holds four periods after start-up down to 1 GHz; a slower ring is run once
 # more over three times the time, unless it shows no swing at all.
@@ -65,13 +73,49 @@ def ring_load(context):
     """
     point = operating_point(context, RESET_CODE, 1e9, "load_unloaded")
     for attempt in range(3):
-        _, current = ring_frequency(context, LOAD_BAND, point["vreg"], point["vbias"], f"load_ring{attempt}")
+        _, current = ring_frequency(context, LOAD_BAND, point["vreg"], point["vbias"], f"load_ring{attempt}",
+                                    body=source_body(0))
         load = point["vreg"] / current
         loaded = operating_point(context, RESET_CODE, load, f"load_op{attempt}")
         if abs(loaded["vreg"] - point["vreg"]) < LOAD_TOLERANCE:
             return load, current, loaded
         point = loaded
     raise SimulationError(f"the ring's load does not settle: VREG {point['vreg']:.4f} V after three ring runs")
+
+
+# REGULATOR AS A SOURCE
+def output_resistance(light, heavy):
+    """The regulator's DC output resistance in ohms from two (VREG, current) points at one code."""
+    (light_volts, light_amps), (heavy_volts, heavy_amps) = light, heavy
+    if not all(np.isfinite([light_volts, light_amps, heavy_volts, heavy_amps])) or not heavy_amps > light_amps > 0:
+        raise SimulationError(f"load points {light} and {heavy}: the second must draw more current, both finite")
+    resistance = (light_volts - heavy_volts) / (heavy_amps - light_amps)
+    if not resistance > 0:
+        raise SimulationError(f"VREG rises with load ({light_volts:.5f} V to {heavy_volts:.5f} V): no output resistance")
+    return resistance
+
+
+def source_volts(vreg, load_ohm, resistance):
+    """The open-circuit voltage behind the output resistance that gives vreg across the load."""
+    if not (load_ohm > 0 and resistance >= 0 and np.isfinite(vreg)):
+        raise SimulationError(f"load {load_ohm} ohm, output resistance {resistance} ohm, VREG {vreg}")
+    return vreg * (1 + resistance / load_ohm)
+
+
+def source_body(resistance):
+    """A rewrite of the ring bench's deck that puts resistance in place of its regulator impedance."""
+    def rewrite(text):
+        lines, done = [], 0
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0] == SOURCE_LINE:
+                line = " ".join(words[:3] + [f"{max(resistance, 1e-3):.6g}", "$ regulator output resistance"])
+                done += 1
+            lines.append(line)
+        if done != 1:
+            raise SimulationError(f"the ring bench's deck has {done} {SOURCE_LINE} lines, not one")
+        return "\n".join(lines)
+    return rewrite
 
 
 # RING
@@ -110,30 +154,51 @@ def vreg_grid(windows, points=TABLE_POINTS):
 
 
 def ring_table(context, grid, vbias, middle):
-    """Frequency in GHz of every band at every VREG point with VFINE at VBIAS, the ring's relative
-    fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window, and
-    the frequency measured there.
+    """Frequency in GHz and VREG current of every band at every VREG point with VFINE at VBIAS, the ring's
+    relative fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window,
+    and the frequency measured there.
 
     A seed's VBIAS moves every band by about the same share, so one band's sensitivity serves all:
     the overlap of adjacent bands hardly moves with it, only the range's ends do.
     """
-    table = {}
+    table, currents, body = {}, {}, source_body(0)
     for band in ring.BANDS:
-        table[band] = np.array([ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}")[0]
-                                for index, vreg in enumerate(grid)])
-    centre, _ = ring_frequency(context, LOAD_BAND, middle, vbias, "table_fine_centre")
-    fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine")
+        runs = [ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body) for index, vreg in enumerate(grid)]
+        table[band] = np.array([frequency for frequency, _ in runs])
+        currents[band] = np.array([current for _, current in runs])
+    centre, _ = ring_frequency(context, LOAD_BAND, middle, vbias, "table_fine_centre", body)
+    fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine", body)
     if centre == STOPPED or fine == STOPPED:
         raise SimulationError(f"the ring does not run at band {LOAD_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
-    return table, (fine - centre) / FINE_STEP / centre, centre
+    return table, currents, (fine - centre) / FINE_STEP / centre, centre
 
 
 # FIGURES
+def band_windows(grid, currents, window, load_ohm, resistances):
+    """Each band's VREG at a seed's two window ends, found with the load load_ohm: each end moves by the
+    regulator's output resistance at that end times the band's current less the load's."""
+    grid = np.asarray(grid, dtype=float)
+    if len(window) != 2 or len(resistances) != 2 or not load_ohm > 0 or not all(resistance >= 0 for resistance in resistances):
+        raise SimulationError(f"window {window}, load {load_ohm} ohm, output resistances {resistances}")
+    result = {}
+    for band, amps in currents.items():
+        amps = np.asarray(amps, dtype=float)
+        if amps.shape != grid.shape or not np.all(np.isfinite(amps)) or np.any(amps < 0):
+            raise SimulationError(f"band {band}: the current table holds {amps.size} usable points for {grid.size} VREG points")
+        ends = []
+        for vreg, resistance in zip(window, resistances):
+            if not grid[0] - 1e-9 <= vreg <= grid[-1] + 1e-9:
+                raise SimulationError(f"VREG {vreg:.4f} V lies outside the table, {grid[0]:.4f} to {grid[-1]:.4f} V")
+            ends.append(vreg - resistance * (float(np.interp(vreg, grid, amps)) - vreg / load_ohm))
+        result[band] = tuple(ends)
+    return result
+
+
 def band_frequencies(grid, table, sensitivity, window, vbias, vbias_table):
     """Each band's frequency in GHz at a seed's two window ends, from the corner's table.
 
-    VFINE rests at the seed's VBIAS; the table was taken at the corner's own VBIAS, so each band is
-    moved by the ring's fine sensitivity.
+    window holds the two ends, or maps each band to its own. VFINE rests at the seed's VBIAS; the table
+    was taken at the corner's own VBIAS, so each band is moved by the ring's fine sensitivity.
     """
     grid = np.asarray(grid, dtype=float)
     if grid.ndim != 1 or grid.size < 2 or np.any(np.diff(grid) <= 0):
@@ -145,7 +210,7 @@ def band_frequencies(grid, table, sensitivity, window, vbias, vbias_table):
             raise SimulationError(f"band {band}: the table holds {frequencies.size} usable points for {grid.size} VREG points")
         curve = PchipInterpolator(grid, frequencies, extrapolate=False)
         values = []
-        for vreg in window:
+        for vreg in (window[band] if isinstance(window, dict) else window):
             if not grid[0] - 1e-9 <= vreg <= grid[-1] + 1e-9:
                 raise SimulationError(f"VREG {vreg:.4f} V lies outside the table, {grid[0]:.4f} to {grid[-1]:.4f} V")
             values.append(float(curve(min(max(vreg, grid[0]), grid[-1]))) * (1 + sensitivity * (vbias - vbias_table)))
@@ -239,16 +304,21 @@ def mismatched_body(names):
 
 
 # CONFIRMATION
-def confirm(context, netlist, seed, window, vbias, points, cache):
-    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window."""
+def confirm(context, netlist, seed, sources, vbias, points, cache):
+    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window.
+
+    sources maps each end to the seed's regulator as (source voltage, output resistance)."""
     if seed not in cache:
         draw, path = ring_copies(context, netlist, seed)
         cache[seed] = {"draw": draw, "path": path}
     found = cache[seed]
+    mismatched = mismatched_body(found["draw"].names)
     for band, end in points:
         if (band, end) not in found:
-            found[(band, end)] = ring_frequency(context, band, window[end], vbias, f"confirm_s{seed}_b{band}_code{CODES[end]}",
-                                                body=mismatched_body(found["draw"].names),
+            volts, resistance = sources[end]
+            source = source_body(resistance)
+            found[(band, end)] = ring_frequency(context, band, volts, vbias, f"confirm_s{seed}_b{band}_code{CODES[end]}",
+                                                body=lambda text: mismatched(source(text)),
                                                 parents=(*ring.PARENTS, found["path"]))[0]
     return {point: found[point] for point in points}
 
@@ -260,14 +330,32 @@ def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table):
               if isinstance(key, tuple) and cache[seed][key] != STOPPED]
     if not points:
         raise SimulationError("the ring stops at every confirmed point: no point to check the table at")
-    seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["window"][point[2]])))
-    vreg, vbias = seeds[seed]["window"][end], seeds[seed]["vbias"]
-    measured, _ = ring_frequency(context, band, vreg, vbias, f"table_check_s{seed}_b{band}_code{CODES[end]}")
+    seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["band_windows"][point[1]][point[2]])))
+    vreg, vbias = seeds[seed]["band_windows"][band][end], seeds[seed]["vbias"]
+    measured, _ = ring_frequency(context, band, vreg, vbias, f"table_check_s{seed}_b{band}_code{CODES[end]}",
+                                 source_body(0))
     if measured == STOPPED:
         raise SimulationError(f"the ring without mismatch stops at band {band}, VREG {vreg:.4f} V")
     looked_up = band_frequencies(grid, {band: table[band]}, sensitivity, (vreg, vreg), vbias, vbias_table)[band][0]
     return {"table_check_vreg_v": vreg, "table_check_band": band, "table_check_ghz": measured,
             "table_error_pct": 100 * (looked_up - measured) / measured}
+
+
+def resistance_at(context, code, load, vreg, name, tuning=TUNING, parents=TUNING_PARENTS):
+    """The regulator's output resistance at one code, from VREG with the ring's load and with HEAVY_LOAD times it."""
+    heavy = operating_point(context, code, load / HEAVY_LOAD, name, tuning, parents)["vreg"]
+    return output_resistance((vreg, vreg / load), (heavy, heavy * HEAVY_LOAD / load))
+
+
+def seed_sources(context, seed, found, load, ends):
+    """The seed's regulator at the given window ends as (source voltage, output resistance), measured once."""
+    sources = found.setdefault("sources", {})
+    for end in ends:
+        if end not in sources:
+            resistance = resistance_at(context, CODES[end], load, found["window"][end], f"seed{seed}_heavy_code{CODES[end]}",
+                                       *found["tuning"][:1], (*TUNING_PARENTS, found["tuning"][1]))
+            sources[end] = (source_volts(found["window"][end], load, resistance), resistance)
+    return sources
 
 
 def measure(context):
@@ -277,9 +365,12 @@ def measure(context):
     # RING LOAD AND NOMINAL WINDOW
     load, current, reset = ring_load(context)
     nominal = [operating_point(context, code, load, f"nominal_code{code}") for code in CODES]
+    resistances = [resistance_at(context, code, load, nominal[end]["vreg"], f"nominal_heavy_code{code}")
+                   for end, code in enumerate(CODES)]
     vbias_table = reset["vbias"]
     values.update({"ring_load_ua": current * 1e6, "load_ohm": load, "vbias_v": vbias_table,
-                   "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"]})
+                   "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"],
+                   "output_resistance_code0_ohm": resistances[0], "output_resistance_code511_ohm": resistances[1]})
 
     # SEEDS
     seeds, offsets = {}, []
@@ -288,19 +379,23 @@ def measure(context):
         offsets += draw.offsets.values()
         ends = [operating_point(context, code, load, f"seed{seed}_code{code}", draw.names[TUNING],
                                 (*TUNING_PARENTS, path)) for code in CODES]
-        seeds[seed] = {"window": (ends[0]["vreg"], ends[1]["vreg"]), "vbias": ends[0]["vbias"]}
+        seeds[seed] = {"window": (ends[0]["vreg"], ends[1]["vreg"]), "vbias": ends[0]["vbias"],
+                       "tuning": (draw.names[TUNING], path)}
 
     # TABLE
-    # The table spans every seed's window and the window without mismatch.
-    grid = vreg_grid([seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])])
-    table, sensitivity, centre = ring_table(context, grid, vbias_table, reset["vreg"])
+    # The table spans every seed's window and the window without mismatch, and the bands' own VREG
+    # about them, which lie within a few mV.
+    ends = [seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])]
+    grid = vreg_grid(ends + [(min(map(min, ends)) - TABLE_MARGIN, max(map(max, ends)) + TABLE_MARGIN)])
+    table, currents, sensitivity, centre = ring_table(context, grid, vbias_table, reset["vreg"])
     middle = band_frequencies(grid, {LOAD_BAND: table[LOAD_BAND]}, sensitivity, (reset["vreg"],) * 2,
                               vbias_table, vbias_table)[LOAD_BAND][0]
     values["table_error_middle_pct"] = 100 * (middle - centre) / centre
     per_seed = {}
     rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]
     for seed, found in seeds.items():
-        found["bands"] = band_frequencies(grid, table, sensitivity, found["window"], found["vbias"], vbias_table)
+        found["band_windows"] = band_windows(grid, currents, found["window"], load, resistances)
+        found["bands"] = band_frequencies(grid, table, sensitivity, found["band_windows"], found["vbias"], vbias_table)
         per_seed[seed] = seed_figures(found["bands"], found["window"], context.vdd)
         figure = per_seed[seed]
         rows.append(f"{seed} {found['window'][0]:.5f} {found['window'][1]:.5f} {found['vbias']:.5f} "
@@ -327,13 +422,15 @@ def measure(context):
         found, band = seeds[seed], per_seed[seed][f"{key}_band"]
         if key == "overlap":
             points = [(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)]
-            measured = confirm(context, netlist, seed, found["window"], found["vbias"], points, cache)
+            measured = confirm(context, netlist, seed, seed_sources(context, seed, found, load, (0, 1)), found["vbias"],
+                               points, cache)
             confirmed, _ = least_overlap({band: (measured[(band, 0)], measured[(band, 1)]),
                                           band + 1: (measured[(band + 1, 0)], measured[(band + 1, 1)])})
         else:
             ends = found["bands"][band]
             end = int(np.argmin(ends) if key == "fmin" else np.argmax(ends))
-            confirmed = confirm(context, netlist, seed, found["window"], found["vbias"], [(band, end)], cache)[(band, end)]
+            confirmed = confirm(context, netlist, seed, seed_sources(context, seed, found, load, (end,)), found["vbias"],
+                                [(band, end)], cache)[(band, end)]
         pick = WORST[figure]
         values[f"{key}_seed"] = seed
         values[f"{key}_band"] = band
