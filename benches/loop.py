@@ -1,11 +1,12 @@
 import argparse
 import re
+from pathlib import Path
 
 import numpy as np
 
 from benches import cosim, ring
 from benches.measure import (MeasureError, average_power, crossings, lock_verdict, phase_errors,
-                             quadrature_spacing)
+                             quadrature_spacing, time_average)
 from benches.spice import NUMBER, Context, SimulationError, figures
 
 # OPERATING POINT
@@ -13,14 +14,16 @@ REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
-VREG_WINDOW = (0.505, 0.605)
-VBIAS_NOMINAL = 0.35
-TRIM_STEPS = (0.75, 1.0, 1.25, 1.5)   # pump current of TRIM1:TRIM0 = 00, 01, 10, 11, share of nominal
-ICP_RP = 0.15              # nominal Icp*Rp in volts
-KFIR_TARGET = 0.65e9       # Kf*Icp*Rp the pump trim aims at, for a 6.5 MHz crossover
+RESET_BAND = 4             # the controller's band at reset; its ring current loads the reach operating points
+PRESET_TOLERANCE = 0.002   # ring frequency at the preset against the target, share
+PRESET_STEPS = 4           # ring runs allowed to bring the preset inside the tolerance
+CODE_STEPS = 6             # operating points allowed to find the code for a VREG
+VREG_MATCH = 0.3e-3        # ring bench VREG node against the slow part's VREG, volts
 
 # RUNS
-SETTLING_CYCLES = 200
+# LOCK rises after the gears and the detector's 128 cycles and must then hold LOCK_HOLD more (at
+# least 260 cycles at the plan's counts).
+SETTLING_CYCLES = 300
 TRANSISTOR_CYCLES = 20
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
@@ -28,7 +31,14 @@ SETTLING_MAX_STEP = 20e-12
 # A run that stops with "timestep too small" is run again with the step limit divided by this, once.
 STEP_RETRY = 4
 TRANSISTOR_MAX_STEP = 2e-12
-PROBE_STOP = 14e-9         # long enough for three divided edges after the ring starts
+PROBE_STOP = 14e-9         # long enough for three divided edges after the start
+START_SKIP = 0.5e-9        # output edges left out of the frequency before the step
+
+# SETTLING RUN CRITERIA
+LOCK_HOLD = 32             # cycles LOCK must hold at the end of the run
+DETECTOR_CYCLES = 128      # the lock detector's window for bang-bang sign changes
+SIGN_CHANGES = 2           # least sign changes of the bang-bang bit in that window
+MEDIAN_LIMIT = 20e-12      # median phase error over the last 32 cycles, seconds
 
 # TRANSISTOR RUN CRITERIA
 COUNT_TOLERANCE = 0.01     # output periods per divided period, against 16
@@ -60,9 +70,14 @@ def band_reach(context, band, window, vbias):
 
 def vreg_reach(context):
     """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window,
-    and VBIAS, where VFINE rests when the pump is idle."""
-    middle = sum(VREG_WINDOW) / 2
-    _, current = ring.frequency(context, 4, middle, VBIAS_NOMINAL, "reach_load")
+    and VBIAS, where VFINE rests when the pump is idle.
+
+    A first pair of operating points without the ring finds the window; the reset band's current at its
+    middle then loads the second pair.
+    """
+    idle = [slow_part(context, code, None, f"reach_idle_code{code}") for code in (0, 511)]
+    middle, vbias = (idle[0]["vreg"] + idle[1]["vreg"]) / 2, idle[0]["xtuning.vbias"]
+    _, current = ring.frequency(context, RESET_BAND, middle, vbias, "reach_load")
     low, high = (slow_part(context, code, middle / current, f"reach_code{code}") for code in (0, 511))
     return (low["vreg"], high["vreg"]), low["xtuning.vbias"]
 
@@ -111,13 +126,9 @@ def trim_lines(trim):
     return trim & 1, trim >> 1 & 1
 
 
-def choose_trim(kf):
-    """The pump trim whose Kf*Icp*Rp comes nearest the target, as the controller's table will choose it."""
-    return min(range(4), key=lambda code: abs(kf * ICP_RP * TRIM_STEPS[code] - KFIR_TARGET))
-
-
 def slow_part(context, code, load_ohm, name, trim=1):
-    """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load and the pump idle.
+    """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load (none when
+    load_ohm is None) and the pump idle.
 
     The ring's latched stages defeat a DC solution of the whole loop, so this operating point, taken
     with the net names of rivclk_tuning, gives the loop runs their initial conditions.
@@ -132,15 +143,17 @@ Vtrim1 TRIM1 0 {'{vdd}' if trim_lines(trim)[1] else 0}
 Vref REF 0 0
 Vdiv DIV 0 0
 xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
-Rring VREG 0 {load_ohm:.6g}
+{'' if load_ohm is None else f'Rring VREG 0 {load_ohm:.6g}'}
 {static_lines(thermometer, THERMOMETER)}
 {static_lines(binary, BINARY)}
 .op
 """
     run = context.simulate(name, body, parents=PARENTS, commands=("print all",))
     nodes = {}
-    for node, value in re.findall(rf"(?m)^\s*([a-z][\w.]*)\s*=\s*({NUMBER})\s*$", run.log.read_text(errors="replace")):
-        if node not in ("ref", "div") and not node.startswith("v(") and "#" not in node:
+    # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
+    # 0 V. The models' internal nodes (with #) take no initial condition.
+    for node, value in re.findall(rf"(?m)^\s*([a-z][\w.%]*)\s*=\s*({NUMBER})\s*$", run.log.read_text(errors="replace")):
+        if node not in ("ref", "div"):
             nodes[node] = float(value)
     for needed in ("vdd", "vreg", "vfine", "xtuning.vref", "xtuning.vbias"):
         if needed not in nodes:
@@ -149,13 +162,116 @@ Rring VREG 0 {load_ohm:.6g}
 
 
 def choose_code(context, vreg, load_ohm, trim):
-    """The DAC code for a VREG, and the operating point of the slow part there."""
-    low = slow_part(context, 0, load_ohm, "preset_code0")["vreg"]
-    high = slow_part(context, 511, load_ohm, "preset_code511")["vreg"]
-    code = int(round((vreg - low) / (high - low) * 511))
-    if not 0 <= code <= 511:
+    """The DAC code whose operating point gives the VREG nearest vreg, that operating point, and the
+    VREG at codes 0 and 511.
+
+    The DAC and regulator are not straight enough for an interpolation between the end codes (at ss
+    it left VREG 6 mV off), so the code is bracketed by operating points and narrowed by interpolation
+    between the nearest codes on either side.
+    """
+    points = {code: slow_part(context, code, load_ohm, f"preset_code{code}", trim) for code in (0, 511)}
+    low, high = points[0]["vreg"], points[511]["vreg"]
+    if not low <= vreg <= high:
         raise SimulationError(f"VREG {vreg:.4f} V lies outside the DAC's reach {low:.4f}..{high:.4f} V")
-    return code, slow_part(context, code, load_ohm, "preset_operating_point", trim), low, high
+    for _ in range(CODE_STEPS):
+        below = max((code for code in points if points[code]["vreg"] <= vreg), key=lambda code: points[code]["vreg"])
+        above = min((code for code in points if points[code]["vreg"] >= vreg), key=lambda code: points[code]["vreg"])
+        if above - below <= 1:
+            break
+        share = (vreg - points[below]["vreg"]) / (points[above]["vreg"] - points[below]["vreg"])
+        code = min(max(round(below + share * (above - below)), below + 1), above - 1)
+        points[code] = slow_part(context, code, load_ohm, f"preset_code{code}", trim)
+    code = min(points, key=lambda code: abs(points[code]["vreg"] - vreg))
+    return code, points[code], low, high
+
+
+# RING STATE
+def last_point(path):
+    """Every node voltage of an ngspice ASCII raw file at its last time point, as (time, {node: volts})."""
+    text = Path(path).read_text(errors="replace")
+    head, found, values = text.partition("\nValues:\n")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)$", head)
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t\S+$", head)
+    if not (found and count and points) or len(names) != int(count[1]) or not names or names[0] != "time":
+        raise SimulationError(f"{path}: not an ASCII raw file of a transient")
+    tokens = values.split()
+    width = len(names) + 1
+    if int(points[1]) < 1 or len(tokens) != int(points[1]) * width:
+        raise SimulationError(f"{path}: {len(tokens)} values for {points[1]} points of {len(names)} vectors")
+    last = tokens[-width:]
+    try:
+        if int(last[0]) != int(points[1]) - 1:
+            raise SimulationError(f"{path}: the last point is numbered {last[0]}")
+        numbers = [float(token) for token in last[1:]]
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable value ({error})") from None
+    return numbers[0], {name[2:-1]: value for name, value in zip(names[1:], numbers[1:])
+                        if name.startswith("v(") and name.endswith(")")}
+
+
+def clock_nodes(nodes, prefix):
+    """Ring and quadrature buffer nodes of the ring bench under their names in a deck that holds
+    rivclk_clock as prefix; the serializer clocks keep their top-level names. Other nodes are left out.
+    """
+    mapped = {}
+    for node, value in nodes.items():
+        if re.fullmatch(r"ck(0|90|180|270)", node):
+            mapped[node] = value
+        elif re.fullmatch(r"p[0-7]|ckdiv|x(ring|buffer)\.[\w.]+", node):
+            mapped[prefix + node] = value
+    missing = [f"p{phase}" for phase in range(8) if f"{prefix}p{phase}" not in mapped]
+    if missing or not any(node.endswith(".fp") for node in mapped) or not any(node.endswith(".s0p") for node in mapped):
+        raise SimulationError(f"ring state lacks ring nodes ({', '.join(missing) or 'fine or band capacitors'})")
+    return mapped
+
+
+def ring_state(context, band, vreg, vfine, name):
+    """The ring bench at one point: frequency, supply current and mean VREG node, and every node of the
+    ring and its buffer at the run's last instant, after several nanoseconds of running."""
+    raw = context.folder / f"{name}.raw"
+    run = context.simulate(name, ring.deck_body(context, band, vreg, vfine), parents=ring.PARENTS,
+                           vectors=("v(p0)", "i(vreg)", "v(vreg)"), stop=ring.STOP,
+                           commands=("set filetype=ascii", f"write {raw.name}"))
+    time = run.data["time"]
+    ghz, amperes = ring.frequency_and_current(time, run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
+    supply = time_average(time, run.data["v(vreg)"], ring.SETTLE, time[-1])
+    instant, nodes = last_point(raw)
+    raw.unlink()
+    return {"hz": ghz * 1e9, "amperes": amperes, "vreg": supply, "vfine": vfine, "instant": instant, "nodes": nodes}
+
+
+def preset(context, trim_of_band):
+    """Band, code, trim and starting state of the loop at this corner.
+
+    The band is the one that reaches the target nearest the middle of the DAC's VREG window with VFINE
+    at VBIAS. The code comes from operating points of the slow part with the ring's mean current as its
+    load, and the ring bench then runs at that operating point's VREG and VFINE; the target VREG moves
+    by Kreg until that ring runs within PRESET_TOLERANCE of the target.
+    """
+    window, vbias = vreg_reach(context)
+    band, vreg = choose_band(context, window, vbias)
+    fit = fit_oscillator(context, band, vreg, vbias)
+    trim = trim_of_band(band)
+    # The ring bench feeds VREG through a source resistance, so its source sits above the node by offset.
+    target, offset, load = vreg, 0.0, vreg / fit["amperes"]
+    for step in range(PRESET_STEPS):
+        code, start, low, high = choose_code(context, target, load, trim)
+        state = ring_state(context, band, start["vreg"] + offset, start["vfine"], f"preset_ring{step}")
+        mismatch = start["vreg"] - state["vreg"]
+        offset, load = offset + mismatch, state["vreg"] / state["amperes"]
+        error = state["hz"] / TARGET_HZ - 1
+        if abs(error) <= PRESET_TOLERANCE and abs(mismatch) <= VREG_MATCH:
+            break
+        # The ring's error as it would be at the slow part's VREG.
+        target -= (state["hz"] + fit["kreg"] * mismatch - TARGET_HZ) / fit["kreg"]
+    else:
+        raise SimulationError(f"preset: ring {error:+.3%} off the target with its VREG {-mismatch * 1e3:+.2f} mV "
+                              f"off the slow part's after {PRESET_STEPS} steps")
+    # The behavioural oscillator is anchored at the ring run that the transistor run starts from.
+    fit |= {"hz": state["hz"], "vreg": state["vreg"], "vfine": state["vfine"], "amperes": state["amperes"]}
+    return {"band": band, "code": code, "trim": trim, "start": start, "state": state, "fit": fit,
+            "window": window, "vbias": vbias, "dac_low": low, "dac_high": high, "error": error}
 
 
 # DECK PARTS
@@ -259,14 +375,15 @@ def timed(timing, cycles):
     return extra, enable, reference, reference + (cycles + 0.5) * PERIOD
 
 
-def settling_deck(context, band, code, trim, start, fit, cycles, timing, max_step):
+def settling_deck(context, chosen, cycles, timing, max_step):
     """The loop with a behavioural oscillator and divider fitted to the ring bench at this corner.
 
     Everything else is transistors: bias, detector, pump, sampler, DAC and regulator, with the RTL.
     """
     extra, enable, reference, stop = timed(timing, cycles)
+    band, code, trim, fit = chosen["band"], chosen["code"], chosen["trim"], chosen["fit"]
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
-                      ["REF", "DIV", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
+                      ["REF", "DIV", "DIV8", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
     body = f"""
 {drivers(context, extra, reference, enable, cycles, trim)}
 * LOGIC
@@ -279,27 +396,63 @@ xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
 * Fitted at this corner: {fit['hz'] / 1e9:.5g} GHz at VREG {fit['vreg']:.4f} V and VFINE {fit['vfine']:.3f} V,
 * Kreg {fit['kreg'] / 1e9:.4g} GHz/V, Kf {fit['kf'] / 1e9:.4g} GHz/V (raising VFINE lowers the frequency).
-Bcontrol CONTROL 0 V = ({fit['hz']:.8g} + {fit['kreg']:.8g}*(v(VREG)-{fit['vreg']:.6f}) - {fit['kf']:.8g}*(v(VFINE)-{fit['vfine']:.6f}))/{RATIO * 1e9:g}
-aoscillator CONTROL DIVIDED oscillator
+* The oscillator runs at an eighth of the ring, as DIV8 does, and a flip-flop halves it for DIV.
+Bcontrol CONTROL 0 V = ({fit['hz']:.8g} + {fit['kreg']:.8g}*(v(VREG)-{fit['vreg']:.6f}) - {fit['kf']:.8g}*(v(VFINE)-{fit['vfine']:.6f}))/{RATIO / 2 * 1e9:g}
+aoscillator CONTROL EIGHTH oscillator
 .model oscillator d_osc(cntl_array=[0.01 1] freq_array=[1e7 1e9] duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)
-adivider [DIVIDED] [DIVRAW] divider_bridge
+ahalf EIGHTH SIXTEENTH half
+.model half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+adivider [EIGHTH SIXTEENTH] [DIV8RAW DIVRAW] divider_bridge
 * The bridge's edges are slow on purpose, so that long steps stay clean at the divided edges.
-* The two kit inverters behind it restore a sharp edge.
+* The two kit inverters behind each restore a sharp edge.
 .model divider_bridge dac_bridge(out_low=0 out_high={context.vdd:g} out_undef={context.vdd / 2:g} t_rise=100p t_fall=100p)
 xdivider1 0 DRIVE DIVRAW DIVB INVx1_ASAP7_75t_R
 xdivider2 0 DRIVE DIVB DIV INVx1_ASAP7_75t_R
+xdivider3 0 DRIVE DIV8RAW DIV8B INVx1_ASAP7_75t_R
+xdivider4 0 DRIVE DIV8B DIV8 INVx1_ASAP7_75t_R
 * The ring's supply current, fitted as a conductance around the preset.
 Gring VREG 0 VREG 0 {fit['siemens']:.6g}
 Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 
 * START
-{initial_conditions(start, '')}
+{initial_conditions(chosen['start'], '')}
 * The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
 * Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
 .option chgtol=1e-16
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
+
+
+def sampled(time, values, instants, level):
+    """A signal's level at each instant as 1 above level and 0 below; instants must lie inside the record."""
+    time, values, instants = (np.asarray(one, dtype=float) for one in (time, values, instants))
+    if time.ndim != 1 or time.size < 2 or time.size != values.size or instants.ndim != 1 or instants.size == 0:
+        raise MeasureError("sampling needs a record and instants")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(instants))) or np.any(np.diff(time) < 0):
+        raise MeasureError("garbled record or instants")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("an instant lies outside the record")
+    return (np.interp(instants, time, values) > level).astype(int)
+
+
+def sign_changes(bits, cycles):
+    """Sign changes of the bang-bang bit over its last cycles samples."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < cycles or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"sign changes need {cycles} bits of 0 or 1, got {bits.size}")
+    return int(np.count_nonzero(np.diff(bits[-cycles:])))
+
+
+def held_since(flags):
+    """The first sample from which a flag stays 1 to the end, or None when the last sample is 0."""
+    flags = np.asarray(flags)
+    if flags.ndim != 1 or flags.size == 0 or not np.all((flags == 0) | (flags == 1)):
+        raise MeasureError("a flag needs samples of 0 or 1")
+    if flags[-1] == 0:
+        return None
+    low = np.flatnonzero(flags == 0)
+    return int(low[-1] + 1) if low.size else 0
 
 
 def simulate_with_retry(context, deck, name, vectors, max_step):
@@ -326,33 +479,53 @@ def probed(context, deck, name, vectors, max_step):
     return simulate_with_retry(context, lambda step: deck((divided[1], divided[2]), step), name, vectors, max_step)
 
 
-def settling_run(context, band, code, trim, start, fit, cycles):
-    run, reference = probed(context, lambda timing, step: settling_deck(context, band, code, trim, start, fit, cycles,
-                                                                        timing, step),
-                            f"settling{cycles}", ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)",
-                                                  "v(BB)"), SETTLING_MAX_STEP)
+def settling_run(context, chosen, cycles):
+    vectors = ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)", "v(BB)") + cosim.observed()
+    run, reference = probed(context, lambda timing, step: settling_deck(context, chosen, cycles, timing, step),
+                            f"settling{cycles}", vectors, SETTLING_MAX_STEP)
     data, level = run.data, context.vdd / 2
-    references = crossings(data["time"], data["v(ref)"], level)
-    divided = crossings(data["time"], data["v(div)"], level)
+    time = data["time"]
+    references = crossings(time, data["v(ref)"], level)
+    divided = crossings(time, data["v(div)"], level)
     first = references[references > reference - PERIOD / 4][0]
-    locked, details = lock_verdict(references[references >= first - PERIOD / 4], divided, PERIOD, start=first - PERIOD / 4)
-    errors, _ = phase_errors(references[references >= first - PERIOD / 4], divided, PERIOD)
+    references = references[references >= first - PERIOD / 4]
+    locked, details = lock_verdict(references, divided, PERIOD, start=first - PERIOD / 4)
+    errors, _ = phase_errors(references, divided, PERIOD)
     np.savetxt(context.folder / "settling_phase_error.txt", np.column_stack([np.arange(errors.size), errors * 1e12]),
                header="reference_cycle phase_error_ps (settling run: behavioural oscillator and divider)", fmt="%.6g")
-    return run, {"settling_locked": int(locked), "settling_start_error_ps": errors[0] * 1e12,
-                 "settling_offset_ps": details["offset_ps"], "settling_spread_ps": details["spread_ps"],
-                 "settling_slips": details["slips"], "settling_frequency_error_ppm": details["frequency_error_ppm"],
+
+    # The controller reads BB on the reference's falling edge and moves LOCK there too, so both are
+    # read just before each falling edge.
+    falling = crossings(time, data["v(ref)"], level, rising=False)
+    falling = falling[(falling > first) & (falling < time[-1])] - EDGE
+    changes = sign_changes(sampled(time, data["v(bb)"], falling, level), DETECTOR_CYCLES)
+    if "v(lock)" in data:
+        since = held_since(sampled(time, data["v(lock)"], falling, level))
+    else:
+        since = None     # the integral path alone has no lock detector
+    lock_held = since is not None and since <= falling.size - LOCK_HOLD
+    locked = locked and lock_held and changes >= SIGN_CHANGES and abs(details["offset_ps"]) <= MEDIAN_LIMIT * 1e12
+    return run, {"settling_locked": int(locked), "settling_lock_cycle": -1 if since is None else since,
+                 "settling_lock_held": int(lock_held), "settling_sign_changes": changes,
+                 "settling_start_error_ps": errors[0] * 1e12, "settling_offset_ps": details["offset_ps"],
+                 "settling_spread_ps": details["spread_ps"], "settling_slips": details["slips"],
+                 "settling_frequency_error_ppm": details["frequency_error_ppm"],
                  "settling_cpu_seconds": run.seconds, "settling_timepoints": run.points}
 
 
 # TRANSISTOR RUN
-def transistor_deck(context, band, code, trim, start, cycles, timing, max_step):
+def transistor_deck(context, chosen, cycles, timing, max_step):
     extra, enable, reference, stop = timed(timing, cycles)
-    ring_start = "\n".join(f".ic v(xanalog.xclock.p{phase})={start['vreg'] if phase < 4 else 0:.6g}" for phase in range(8))
+    band, code, trim = chosen["band"], chosen["code"], chosen["trim"]
+    clock = clock_nodes(chosen["state"]["nodes"], "xanalog.xclock.")
+    thermometer = [band <= line for line in range(7)]
     body = f"""
 {drivers(context, extra, reference, enable, cycles, trim)}
 * LOGIC
-{logic(context, band, code, True)}
+{logic(context, band, code, False)}
+* The controller holds BAND at the preset while it tracks. Its lines are driven here as it drives
+* them, since d_cosim outputs read 0 until the logic's first step, which would drop every band capacitor.
+{static_lines(thermometer, BAND)}
 
 * ANALOG
 xanalog VDD 0 REF EN PUMP_EN TRIM0 TRIM1 {' '.join(BAND)} {' '.join(THERMOMETER)} {' '.join(BINARY)}
@@ -367,21 +540,28 @@ Cload270 CK270 0 20f
 xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 
 * START
-* The ring's latched stages leave the operating point of the whole loop undecided (at ff it does not
-* converge at all), so the run starts with uic: the slow part at its own operating point with the ring
-* as a resistive load, and the ring with one stage in conflict so that a single wave runs round it.
-{start_values(start, 'xanalog.')}
-{ring_start}
-.tran 1p {stop:.6e} 0 {max_step:.3e} uic
+* The loop starts running: the slow part at its own operating point with the ring's mean current as
+* its load, and every node of the ring and its buffers from one instant of the ring bench at that
+* operating point's VREG and VFINE ({chosen['state']['hz'] / 1e9:.5g} GHz, {chosen['state']['instant'] * 1e9:.3g} ns
+* into that run). With every such node held, the operating point only fills in the rest, such as the
+* models' internal nodes, which a start with uic would take from 0 V and so kick the DAC's bias.
+{start_values(chosen['start'], 'xanalog.')}
+{chr(10).join(f".ic v({node})={value:.6g}" for node, value in clock.items())}
+.tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
 
 
-def transistor_run(context, band, code, trim, start, cycles):
-    """Whole loop on transistors from the start error."""
-    vectors = ("v(REF)", "v(DIV)", "i(Vdd)", "v(CK0)", "v(CK90)", "v(CK180)", "v(CK270)", "v(xanalog.vfine)", "v(BB)")
-    run, reference = probed(context, lambda timing, step: transistor_deck(context, band, code, trim, start, cycles,
-                                                                          timing, step),
+def period_mean(time, values, edges, index):
+    """Mean of a signal over the reference period that starts at edges[index]."""
+    return time_average(time, values, edges[index], edges[index + 1])
+
+
+def transistor_run(context, chosen, cycles):
+    """Whole loop on transistors, started running, from the start error."""
+    vectors = ("v(REF)", "v(DIV)", "i(Vdd)", "v(CK0)", "v(CK90)", "v(CK180)", "v(CK270)", "v(xanalog.vfine)",
+               "v(xanalog.vreg)", "v(PUMP_EN)", "v(BB)")
+    run, reference = probed(context, lambda timing, step: transistor_deck(context, chosen, cycles, timing, step),
                             f"transistor{cycles}", vectors, TRANSISTOR_MAX_STEP)
     data, level = run.data, context.vdd / 2
     time = data["time"]
@@ -391,6 +571,16 @@ def transistor_run(context, band, code, trim, start, cycles):
     errors, slips = phase_errors(references, divided, PERIOD)
     np.savetxt(context.folder / "transistor_phase_error.txt", np.column_stack([np.arange(errors.size), errors * 1e12]),
                header="reference_cycle phase_error_ps (transistor run)", fmt="%.6g")
+
+    # Frequency before the step: the ring's own periods from start-up to the pump's enable.
+    enabled = crossings(time, data["v(pump_en)"], level)
+    if enabled.size == 0:
+        raise SimulationError("transistor run: the pump enable never rose")
+    before = crossings(time, data["v(ck0)"], level)
+    before = before[(before > START_SKIP) & (before < enabled[0])]
+    if before.size < 9:
+        raise SimulationError(f"transistor run: only {before.size} output edges before the pump's enable")
+    start_hz = (before.size - 1) / (before[-1] - before[0])
 
     # Count: one divided edge per reference cycle, and 16 output periods per divided period.
     window = (references[-8], time[-1])
@@ -404,19 +594,25 @@ def transistor_run(context, band, code, trim, start, cycles):
     # Correction: the pump first pulls VFINE the way that cuts the error, and ten cycles on the error has
     # shrunk. Settling is the settling run's part; later cycles serve the model comparison.
     first_cycles = (time >= references[0]) & (time <= references[0] + 2 * PERIOD)
-    vfine_move = float(np.mean(data["v(xanalog.vfine)"][first_cycles]) - start["vfine"])
+    vfine_move = float(np.mean(data["v(xanalog.vfine)"][first_cycles]) - chosen["start"]["vfine"])
     right_way = vfine_move < 0 if errors[0] > 0 else vfine_move > 0
     if errors.size <= CORRECTION_CYCLES:
         raise SimulationError(f"transistor run: only {errors.size} reference cycles met divided edges")
     correction_ok = right_way and abs(errors[CORRECTION_CYCLES]) <= CORRECTION_SHARE * abs(errors[0])
 
+    # VREG over the run: its mean in the first and the last reference period after the step.
+    vreg = data["v(xanalog.vreg)"]
+    first_vreg, last_vreg = period_mean(time, vreg, references, 0), period_mean(time, vreg, references, -2)
+
     spacing = quadrature_spacing(edges, output_period)
     power = average_power(time, data["i(vdd)"], context.vdd, *window)
     return run, {
         "transistor_count_ok": int(count_ok), "transistor_correction_ok": int(correction_ok),
+        "transistor_start_offset_ppm": (start_hz / TARGET_HZ - 1) * 1e6,
         "transistor_start_error_ps": errors[0] * 1e12, "transistor_error10_ps": errors[CORRECTION_CYCLES] * 1e12,
         "transistor_end_error_ps": errors[-1] * 1e12,
         "transistor_slips": slips, "transistor_ratio": ratio, "transistor_vfine_move_mv": vfine_move * 1e3,
+        "vreg_start_mv": (first_vreg - chosen["start"]["vreg"]) * 1e3, "vreg_drift_mv": (last_vreg - first_vreg) * 1e3,
         "output_ghz": 1e-9 / output_period, "power_mw": power * 1e3,
         "quadrature_min_deg": spacing[0], "quadrature_max_deg": spacing[1],
         "transistor_cpu_seconds": run.seconds, "transistor_timepoints": run.points,
@@ -430,19 +626,19 @@ def main():
     arguments = parser.parse_args()
     context = Context.from_environment()
 
-    # The ring is preset at VFINE = VBIAS of this corner, where the idle pump leaves it.
-    window, vbias = vreg_reach(context)
-    band, vreg = choose_band(context, window, vbias)
-    fit = fit_oscillator(context, band, vreg, vbias)
-    trim = choose_trim(fit["kf"])
-    code, start, low, high = choose_code(context, vreg, vreg / fit["amperes"], trim)
-    values = {"preset_band": band, "preset_code": code, "preset_trim": trim, "preset_vreg_v": vreg, "preset_ring_ghz": fit["hz"] / 1e9,
-              "kreg_ghz_per_v": fit["kreg"] / 1e9, "kf_ghz_per_v": fit["kf"] / 1e9,
-              "dac_vreg_low_v": low, "dac_vreg_high_v": high, "reach_vreg_low_v": window[0],
-              "reach_vreg_high_v": window[1], "vbias_v": vbias}
+    chosen = preset(context, lambda band: cosim.table_trim(context.folder, band))
+    state = chosen["state"]
+    values = {"preset_band": chosen["band"], "preset_code": chosen["code"], "preset_trim": chosen["trim"],
+              "preset_vreg_v": chosen["start"]["vreg"], "preset_vfine_v": chosen["start"]["vfine"],
+              "preset_ring_ghz": state["hz"] / 1e9, "preset_error_pct": chosen["error"] * 100,
+              "ring_current_ma": state["amperes"] * 1e3,
+              "kreg_ghz_per_v": chosen["fit"]["kreg"] / 1e9, "kf_ghz_per_v": chosen["fit"]["kf"] / 1e9,
+              "dac_vreg_low_v": chosen["dac_low"], "dac_vreg_high_v": chosen["dac_high"],
+              "reach_vreg_low_v": chosen["window"][0], "reach_vreg_high_v": chosen["window"][1],
+              "vbias_v": chosen["vbias"]}
     if not arguments.transistor_only:
-        values |= settling_run(context, band, code, trim, start, fit, SETTLING_CYCLES)[1]
-    values |= transistor_run(context, band, code, trim, start, arguments.cycles)[1]
+        values |= settling_run(context, chosen, SETTLING_CYCLES)[1]
+    values |= transistor_run(context, chosen, arguments.cycles)[1]
     if not arguments.transistor_only:
         values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
                                and values["transistor_correction_ok"])

@@ -1,0 +1,163 @@
+import numpy as np
+import pytest
+
+from benches import loop
+from benches.measure import MeasureError
+from benches.spice import SimulationError
+
+RAW = """Title: * ring
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(p0)\tvoltage
+\t2\ti(vreg)\tcurrent
+\t3\tv(xring.xs0.fp)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t1.0e-01
+\t-2.0e-04
+\t3.0e-01
+ 1\t6.000000e-09
+\t5.5e-01
+\t-3.0e-04
+\t2.5e-01
+"""
+
+
+# RING STATE
+def test_last_point_reads_the_last_instant_and_voltages_only(tmp_path):
+    path = tmp_path / "ring.raw"
+    path.write_text(RAW)
+    instant, nodes = loop.last_point(path)
+    assert instant == pytest.approx(6e-9)
+    assert nodes == {"p0": pytest.approx(0.55), "xring.xs0.fp": pytest.approx(0.25)}
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("No. Points: 2", "No. Points: 3"),
+    lambda text: text.replace("\t2.5e-01\n", ""),
+    lambda text: text.replace("5.5e-01", "five"),
+    lambda text: text.replace("Values:\n", ""),
+    lambda text: text.replace(" 1\t6.000000e-09", " 0\t6.000000e-09"),
+])
+def test_last_point_refuses_a_garbled_file(tmp_path, garble):
+    path = tmp_path / "ring.raw"
+    path.write_text(garble(RAW))
+    with pytest.raises(SimulationError):
+        loop.last_point(path)
+
+
+def test_last_point_refuses_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        loop.last_point(tmp_path / "none.raw")
+
+
+def ring_nodes():
+    nodes = {f"p{phase}": 0.1 * phase for phase in range(8)}
+    nodes |= {"xring.xs0.fp": 0.2, "xring.xs0.s0p": 0.3, "xbuffer.avg0": 0.4, "ck90": 0.5, "ckdiv": 0.6,
+              "vreg": 0.55, "vfine": 0.35, "b0": 0.7, "diva": 0.1, "xdiv0.n_a_3": 0.7}
+    return nodes
+
+
+def test_clock_nodes_map_into_the_loop_hierarchy():
+    mapped = loop.clock_nodes(ring_nodes(), "xanalog.xclock.")
+    assert mapped["xanalog.xclock.p3"] == pytest.approx(0.3)
+    assert mapped["xanalog.xclock.xring.xs0.fp"] == pytest.approx(0.2)
+    assert mapped["xanalog.xclock.xbuffer.avg0"] == pytest.approx(0.4)
+    assert mapped["xanalog.xclock.ckdiv"] == pytest.approx(0.6)
+    assert mapped["ck90"] == pytest.approx(0.5)
+    # Supplies, band lines and the bench's own loads are not the ring's.
+    assert not any(node.endswith(("vreg", "vfine", "b0", "diva")) or "xdiv0" in node for node in mapped)
+
+
+@pytest.mark.parametrize("missing", ["p5", "xring.xs0.fp", "xring.xs0.s0p"])
+def test_clock_nodes_refuse_a_state_without_ring_nodes(missing):
+    nodes = ring_nodes()
+    del nodes[missing]
+    with pytest.raises(SimulationError):
+        loop.clock_nodes(nodes, "xanalog.xclock.")
+
+
+# CODE SEARCH
+def fake_slow_part(curve):
+    calls = []
+
+    def slow_part(context, code, load_ohm, name, trim=1):
+        calls.append(code)
+        return {"vreg": curve(code), "vfine": 0.35}
+    return slow_part, calls
+
+
+def test_choose_code_finds_the_nearest_code_on_a_bent_curve(monkeypatch):
+    # A bent transfer: the straight line between the end codes is 6 mV off in the middle.
+    def curve(code):
+        return 0.46 + 0.1 * code / 511 + 0.024 * (code / 511) * (1 - code / 511)
+    slow_part, calls = fake_slow_part(curve)
+    monkeypatch.setattr(loop, "slow_part", slow_part)
+    target = curve(300) + 0.00004
+    code, point, low, high = loop.choose_code(None, target, 500.0, 1)
+    assert code == 300 and point["vreg"] == pytest.approx(curve(300))
+    assert (low, high) == (pytest.approx(0.46), pytest.approx(0.56))
+    assert len(calls) <= 2 + loop.CODE_STEPS
+
+
+def test_choose_code_refuses_a_vreg_out_of_reach(monkeypatch):
+    slow_part, _ = fake_slow_part(lambda code: 0.46 + 0.1 * code / 511)
+    monkeypatch.setattr(loop, "slow_part", slow_part)
+    with pytest.raises(SimulationError):
+        loop.choose_code(None, 0.57, 500.0, 1)
+    with pytest.raises(SimulationError):
+        loop.choose_code(None, 0.45, 500.0, 1)
+
+
+# SETTLING RUN CRITERIA
+def test_sampled_reads_levels_at_instants():
+    time = np.linspace(0, 10, 101)
+    square = np.where((time % 4) < 2, 0.7, 0.0)
+    assert list(loop.sampled(time, square, [1.0, 3.0, 5.0, 7.05], 0.35)) == [1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("instants", [[11.0], [-1.0], [], [np.nan]])
+def test_sampled_refuses_instants_outside_or_garbled(instants):
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError):
+        loop.sampled(time, np.zeros(101), instants, 0.35)
+
+
+def test_sampled_refuses_a_garbled_record():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError):
+        loop.sampled(time, np.zeros(100), [1.0], 0.35)
+    with pytest.raises(MeasureError):
+        loop.sampled(time[::-1], np.zeros(101), [1.0], 0.35)
+
+
+def test_sign_changes_count_only_the_last_window():
+    bits = [1, 0, 1, 0] + [1] * 6 + [0, 0, 1]
+    assert loop.sign_changes(bits, 5) == 2
+    assert loop.sign_changes(bits, 13) == 6
+    assert loop.sign_changes([0] * 8, 8) == 0
+
+
+def test_sign_changes_refuse_short_or_garbled_bits():
+    with pytest.raises(MeasureError):
+        loop.sign_changes([0, 1], 3)
+    with pytest.raises(MeasureError):
+        loop.sign_changes([0, 2, 1], 3)
+
+
+def test_held_since_finds_the_last_rise():
+    assert loop.held_since([0, 0, 1, 1, 0, 1, 1, 1]) == 5
+    assert loop.held_since([1, 1, 1]) == 0
+    assert loop.held_since([1, 1, 0]) is None
+
+
+def test_held_since_refuses_garbled_flags():
+    with pytest.raises(MeasureError):
+        loop.held_since([])
+    with pytest.raises(MeasureError):
+        loop.held_since([0, 0.5, 1])
