@@ -14,10 +14,14 @@ The first loop deck asked ngspice for the operating point of the whole loop and 
 | operating point of the whole loop | fails at tt |
 | `uic` with VREF and VREG held, everything else at 0 V | EN and VDD stepped from 0 V at time 0 and kicked the regulator's pass gate above VDD; VREG sagged for tens of nanoseconds while the lag network recovered |
 | operating point with the ring held in one state by `.ic` | converges at tt, fails at ff; at tt the held ring draws another current than the running one, so VREG drifts about 0.05 mV/ns after release |
-| `uic` from the slow part's own operating point, supplies included | runs at every corner (current transistor run) |
+| `uic` from the slow part's own operating point, supplies included | runs at every corner, but the ring starts from a stage in conflict and VREG moves as it starts: at tt the phase error fell from 385 to 48 ps by cycle 10 and rose again to 119 ps by cycle 20, a supply transient rather than the loop |
+| `uic` from the slow part's operating point and every ring node from the ring bench's running waveform | the ring starts at 4.0009 GHz, but VREF falls 4 mV in 14 ns (tt, probe run): the models' internal nodes start at 0 V under `uic` and take no `.ic`, and the charge they draw kicks the DAC's bias line, which recovers over tens of nanoseconds |
+| `.ic` on every node without `uic`: slow part from its operating point, ring and buffers from the ring bench | VREG moves 0.023 mV in 14 ns and the ring runs at 3.9995 to 3.9982 GHz (tt, probe run) |
 
 ## Fix
 
-- A separate operating point of `rivclk_tuning` (bias, pump, DAC, regulator, PFD and sampler) at the preset code, with the ring as a resistive load at its measured running current and the pump idle, gives the node voltages of the slow part.
-- The transistor run starts with `uic` from those voltages, supplies and control lines included, and with the ring's stage 0 in conflict (P0..P3 at VREG, P4..P7 at 0) so that a single wave runs round it at once.
+- A separate operating point of `rivclk_tuning` (bias, pump, DAC, regulator, PFD and sampler) at the preset code, with the ring as a resistive load at its measured running current and the pump idle, gives the node voltages of the slow part, kit cells' internal nets included.
+- The ring bench runs at that operating point's VREG and VFINE, and every node of the ring and its quadrature buffer, band and fine capacitor nodes included, is read at the run's last instant (6 ns) and mapped into the loop deck's hierarchy.
+- The transistor run holds all of these with `.ic` and no `uic`. The operating point then only fills in the nodes left free (the models' internal nodes and the divider), and the run starts running.
+- The preset is accepted only when that ring bench runs within 0.2% of the target.
 - The settling run has no ring, so its own operating point converges. It holds VREF at the preset's value there (the logic's code 0 would otherwise set it) and takes the slow part's voltages as first guesses.
