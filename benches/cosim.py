@@ -77,19 +77,3 @@ def instance(vvp, ref_node, bb_node, therm_nodes, bin_nodes, band_nodes, vdd, rs
         f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["./{vvp.name}"] delay={INPUT_DELAY}',
     ]
     return "\n".join(lines)
-
-
-def observed():
-    """Vectors of the logic's own status that the loop runs save; the integral path alone has none."""
-    return ()
-
-
-def table_trim(folder, band):
-    """The pump trim that the controller gives for a band.
-
-    The integral path alone carries no band-to-trim table; the controller's table holds trim 1 for every
-    band until the ring's Kf per band sets it.
-    """
-    if not 0 <= band <= 7:
-        raise ValueError(f"band {band} out of range")
-    return 1

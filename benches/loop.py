@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cosim, ring
-from benches.measure import (MeasureError, average_power, crossings, lock_verdict, phase_errors,
+from benches import controller, model, ring
+from benches.measure import (MeasureError, average_power, crossings, lock_verdict, model_error_pct, phase_errors,
                              quadrature_spacing, time_average)
 from benches.spice import NUMBER, Context, SimulationError, figures
 
@@ -47,9 +47,11 @@ CORRECTION_CYCLES = 10     # the specification's ten cycles on transistors
 
 PARENTS = ("analog/vco_ring.sp", "analog/divider16.sp", "analog/rivclk_tuning.sp", "analog/rivclk_clock.sp",
            "analog/rivclk_analog.sp")
+TRIM_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "regs.sv"
 THERMOMETER = [f"THERM{index}" for index in range(31)]
 BINARY = [f"BIN{index}" for index in range(4)]
 BAND = [f"B{index}" for index in range(7)]
+CODE = [f"CODE{index}" for index in range(9)]
 TUNING_PORTS = f"REF DIV EN PUMP_EN TRIM0 TRIM1 {' '.join(THERMOMETER)} {' '.join(BINARY)} BB VFINE VREG"
 
 
@@ -68,17 +70,20 @@ def band_reach(context, band, window, vbias):
                  for vreg, label in zip(window, ("low", "high")))
 
 
+def ring_load(context):
+    """The reset band's ring as a resistance on VREG, at the middle of the DAC's VREG reach without the ring
+    and VFINE at VBIAS, both from operating points of the slow part at this corner."""
+    idle = [slow_part(context, code, None, f"reach_idle_code{code}") for code in (0, 511)]
+    middle = (idle[0]["vreg"] + idle[1]["vreg"]) / 2
+    _, current = ring.frequency(context, RESET_BAND, middle, idle[0]["xtuning.vbias"], "reach_load")
+    return middle / current
+
+
 def vreg_reach(context):
     """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window,
-    and VBIAS, where VFINE rests when the pump is idle.
-
-    A first pair of operating points without the ring finds the window; the reset band's current at its
-    middle then loads the second pair.
-    """
-    idle = [slow_part(context, code, None, f"reach_idle_code{code}") for code in (0, 511)]
-    middle, vbias = (idle[0]["vreg"] + idle[1]["vreg"]) / 2, idle[0]["xtuning.vbias"]
-    _, current = ring.frequency(context, RESET_BAND, middle, vbias, "reach_load")
-    low, high = (slow_part(context, code, middle / current, f"reach_code{code}") for code in (0, 511))
+    and VBIAS, where VFINE rests when the pump is idle."""
+    load = ring_load(context)
+    low, high = (slow_part(context, code, load, f"reach_code{code}") for code in (0, 511))
     return (low["vreg"], high["vreg"]), low["xtuning.vbias"]
 
 
@@ -124,6 +129,25 @@ def fit_oscillator(context, band, vreg, vbias):
 def trim_lines(trim):
     """TRIM0 and TRIM1 levels for a trim code 0..3."""
     return trim & 1, trim >> 1 & 1
+
+
+def table_trim(band, source=TRIM_TABLE):
+    """The pump trim of the controller's band-to-trim table for a band, read from the RTL source.
+
+    The table is one constant of eight 2-bit fields, band 7 first, as the register block writes it.
+    """
+    text = Path(source).read_text()
+    found = re.findall(r"(?m)^\s*localparam\s+logic\s*\[15:0\]\s*TRIM_TABLE\s*=\s*\{([^}]*)\}\s*;", text)
+    if len(found) != 1:
+        raise SimulationError(f"{source}: {len(found)} TRIM_TABLE constants, one expected")
+    fields = [field.strip() for field in found[0].split(",")]
+    values = [re.fullmatch(r"2'([db])([01]+|[0-3])", field) for field in fields]
+    if len(fields) != 8 or not all(values):
+        raise SimulationError(f"{source}: TRIM_TABLE is not eight 2-bit fields: {found[0]!r}")
+    trims = [int(value[2], 10 if value[1] == "d" else 2) for value in values]
+    if not 0 <= band <= 7 or max(trims) > 3:
+        raise SimulationError(f"band {band} or a trim of {trims} out of range")
+    return trims[7 - band]
 
 
 def slow_part(context, code, load_ohm, name, trim=1):
@@ -299,8 +323,9 @@ def reference_source(extra, start, cycles, vdd):
     return " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
 
-def drivers(context, extra, start, enable, cycles, trim):
-    """Reference through kit inverters, and the static control lines through a cell-like resistance."""
+def drivers(context, extra, start, enable, cycles):
+    """Reference through kit inverters, the controller's reset, and the bench's control lines through a
+    cell-like resistance."""
     if extra is None:
         source = "Vsource SOURCE 0 0"
         pump = "Vpump_en PUMP_ENABLE 0 0"
@@ -320,22 +345,26 @@ xsource2 0 DRIVE SOURCEB REF INVx2_ASAP7_75t_R
 
 * CONTROL LINES
 {pump}
+* The bench turns the pump on after the extra reference edge, since the controller's PUMP_EN would
+* keep it off until its start slot ends, about ten cycles into the run. The bench holds EN (BIAS_EN) high.
 Rpump_en PUMP_ENABLE PUMP_EN 1k
 Ren EN DRIVE 1k
-Rtrim0 TRIM0 {'DRIVE' if trim_lines(trim)[0] else '0'} 1k
-Rtrim1 TRIM1 {'DRIVE' if trim_lines(trim)[1] else '0'} 1k
 xcontroller 0 DRIVE BB BBB INVx1_ASAP7_75t_R
+* The controller's reset falls after time 0, so that d_cosim sees its edge, and holds the preset.
+Vreset RST_N 0 PWL(0 {context.vdd:g} 1p {context.vdd:g} 2p 0 100p 0 101p {context.vdd:g})
 """
 
 
-def logic(context, band, code, with_band):
-    """The integral path's RTL in d_cosim; its outputs reach the analog inputs through a cell-like resistance."""
-    vvp = cosim.build(context.folder, code, band)
-    lines = cosim.instance(vvp, "REF", "BB", [f"L{name}" for name in THERMOMETER], [f"L{name}" for name in BINARY],
-                           [f"L{name}" for name in BAND], context.vdd)
-    lines += "\n" + "\n".join(f"Rout_{name.lower()} L{name} {name} 1k" for name in THERMOMETER + BINARY)
-    if with_band:
-        lines += "\n" + "\n".join(f"Rout_{name.lower()} L{name} {name} 1k" for name in BAND)
+def logic(context, band, code):
+    """The controller in d_cosim, tracking from the preset band and code. THERM, BIN and TRIM reach the
+    analog inputs through a cell-like resistance; LOCK and the integer code are observed."""
+    vvp = controller.build(context.folder, code, band)
+    outputs = {"THERM": [f"L{name}" for name in THERMOMETER], "BIN": [f"L{name}" for name in BINARY],
+               "TRIM": ["LTRIM0", "LTRIM1"], "LOCK": ["LOCK"], "CODE": CODE}
+    lines = controller.instance(vvp, {"REFCLK": "REF", "BB": "BB", "DIV8": "DIV8", "RST_N": "RST_N"}, outputs,
+                                context.vdd)
+    lines += "\n" + "\n".join(f"Rout_{name.lower()} L{name} {name} 1k" for name in THERMOMETER + BINARY + ["TRIM0", "TRIM1"])
+    lines += "\n" + "\n".join(f"Cobserve_{name.lower()} {name} 0 1f" for name in ["LOCK"] + CODE)
     return lines
 
 
@@ -381,13 +410,13 @@ def settling_deck(context, chosen, cycles, timing, max_step):
     Everything else is transistors: bias, detector, pump, sampler, DAC and regulator, with the RTL.
     """
     extra, enable, reference, stop = timed(timing, cycles)
-    band, code, trim, fit = chosen["band"], chosen["code"], chosen["trim"], chosen["fit"]
+    band, code, fit = chosen["band"], chosen["code"], chosen["fit"]
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
                       ["REF", "DIV", "DIV8", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
     body = f"""
-{drivers(context, extra, reference, enable, cycles, trim)}
+{drivers(context, extra, reference, enable, cycles)}
 * LOGIC
-{logic(context, band, code, False)}
+{logic(context, band, code)}
 
 * TUNING
 xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
@@ -480,7 +509,8 @@ def probed(context, deck, name, vectors, max_step):
 
 
 def settling_run(context, chosen, cycles):
-    vectors = ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)", "v(BB)") + cosim.observed()
+    vectors = ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)", "v(BB)", "v(LOCK)", "v(TRIM0)", "v(TRIM1)",
+               *(f"v({name})" for name in CODE))
     run, reference = probed(context, lambda timing, step: settling_deck(context, chosen, cycles, timing, step),
                             f"settling{cycles}", vectors, SETTLING_MAX_STEP)
     data, level = run.data, context.vdd / 2
@@ -499,13 +529,16 @@ def settling_run(context, chosen, cycles):
     falling = crossings(time, data["v(ref)"], level, rising=False)
     falling = falling[(falling > first) & (falling < time[-1])] - EDGE
     changes = sign_changes(sampled(time, data["v(bb)"], falling, level), DETECTOR_CYCLES)
-    if "v(lock)" in data:
-        since = held_since(sampled(time, data["v(lock)"], falling, level))
-    else:
-        since = None     # the integral path alone has no lock detector
+    since = held_since(sampled(time, data["v(lock)"], falling, level))
     lock_held = since is not None and since <= falling.size - LOCK_HOLD
+    codes = sum(sampled(time, data[f"v(code{bit})"], falling, level) << bit for bit in range(9))
+    trims = sampled(time, data["v(trim0)"], falling, level) + 2 * sampled(time, data["v(trim1)"], falling, level)
+    if np.any(trims != chosen["trim"]):
+        raise SimulationError(f"settling run: the controller drove trims {sorted(set(trims))}, the table gives {chosen['trim']}")
     locked = locked and lock_held and changes >= SIGN_CHANGES and abs(details["offset_ps"]) <= MEDIAN_LIMIT * 1e12
     return run, {"settling_locked": int(locked), "settling_lock_cycle": -1 if since is None else since,
+                 "settling_code_end": int(codes[-1]), "settling_code_low": int(codes.min()),
+                 "settling_code_high": int(codes.max()),
                  "settling_lock_held": int(lock_held), "settling_sign_changes": changes,
                  "settling_start_error_ps": errors[0] * 1e12, "settling_offset_ps": details["offset_ps"],
                  "settling_spread_ps": details["spread_ps"], "settling_slips": details["slips"],
@@ -516,13 +549,13 @@ def settling_run(context, chosen, cycles):
 # TRANSISTOR RUN
 def transistor_deck(context, chosen, cycles, timing, max_step):
     extra, enable, reference, stop = timed(timing, cycles)
-    band, code, trim = chosen["band"], chosen["code"], chosen["trim"]
+    band, code = chosen["band"], chosen["code"]
     clock = clock_nodes(chosen["state"]["nodes"], "xanalog.xclock.")
     thermometer = [band <= line for line in range(7)]
     body = f"""
-{drivers(context, extra, reference, enable, cycles, trim)}
+{drivers(context, extra, reference, enable, cycles)}
 * LOGIC
-{logic(context, band, code, False)}
+{logic(context, band, code)}
 * The controller holds BAND at the preset while it tracks. Its lines are driven here as it drives
 * them, since d_cosim outputs read 0 until the logic's first step, which would drop every band capacitor.
 {static_lines(thermometer, BAND)}
@@ -616,7 +649,44 @@ def transistor_run(context, chosen, cycles):
         "output_ghz": 1e-9 / output_period, "power_mw": power * 1e3,
         "quadrature_min_deg": spacing[0], "quadrature_max_deg": spacing[1],
         "transistor_cpu_seconds": run.seconds, "transistor_timepoints": run.points,
-        "cpu_ms_per_point": 1e3 * run.seconds / max(run.points, 1)}
+        "cpu_ms_per_point": 1e3 * run.seconds / max(run.points, 1)}, errors
+
+
+# MODEL COMPARISON
+def model_parameters(context, load):
+    """The real-number model's parameters from block runs at this corner, as bench blocks measures them,
+    with the ring's load at the preset."""
+    from benches import blocks   # blocks imports this module
+    parameters = blocks.slow_points(context, load)
+    low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
+    vbias = parameters["bias_nominal_vbias_v"]
+    vregs = (low, (low + high) / 2, high)
+    parameters |= {"ring_vreg0_v": vregs[0], "ring_vreg1_v": vregs[1], "ring_vreg2_v": vregs[2], "ring_vfine_v": vbias}
+    parameters |= blocks.ring_fit(context, vregs, vbias)
+    parameters |= blocks.regulator_fit(context, parameters, load)
+    parameters |= blocks.pump_fit(context)
+    parameters |= blocks.network_fit(context)
+    parameters |= blocks.time_constants(context, load, parameters)
+    parameters |= blocks.sampler_fit(context)
+    parameters["ring_load_ohm"] = load
+    return parameters
+
+
+def model_comparison(context, chosen, offset, errors):
+    """The model from the transistor run's own start: its preset, its measured frequency offset before the
+    step, and its phase error at the step less the step itself, then the same tenth-period step."""
+    state = chosen["state"]
+    path = model.write_parameters(context.folder / "model_parameters.txt",
+                                  model_parameters(context, state["vreg"] / state["amperes"]))
+    step = PHASE_ERROR * PERIOD
+    trajectory = model.preset_trajectory(context.folder / "model", path, REFERENCE_HZ, chosen["band"], chosen["code"],
+                                         chosen["trim"], chosen["start"]["vreg"], chosen["start"]["vfine"], offset,
+                                         errors[0] - step, 0, step, errors.size)
+    np.savetxt(context.folder / "model_phase_error.txt",
+               np.column_stack([np.arange(trajectory.size), trajectory * 1e12]),
+               header="reference_cycle phase_error_ps (model, from the transistor run's start)", fmt="%.6g")
+    return {"model_error_pct": model_error_pct(trajectory, errors, step=0),
+            "model_start_error_ps": (errors[0] - step) * 1e12, "model_end_error_ps": trajectory[-1] * 1e12}
 
 
 def main():
@@ -626,7 +696,7 @@ def main():
     arguments = parser.parse_args()
     context = Context.from_environment()
 
-    chosen = preset(context, lambda band: cosim.table_trim(context.folder, band))
+    chosen = preset(context, table_trim)
     state = chosen["state"]
     values = {"preset_band": chosen["band"], "preset_code": chosen["code"], "preset_trim": chosen["trim"],
               "preset_vreg_v": chosen["start"]["vreg"], "preset_vfine_v": chosen["start"]["vfine"],
@@ -638,8 +708,10 @@ def main():
               "vbias_v": chosen["vbias"]}
     if not arguments.transistor_only:
         values |= settling_run(context, chosen, SETTLING_CYCLES)[1]
-    values |= transistor_run(context, chosen, arguments.cycles)[1]
+    _, transistor, errors = transistor_run(context, chosen, arguments.cycles)
+    values |= transistor
     if not arguments.transistor_only:
+        values |= model_comparison(context, chosen, transistor["transistor_start_offset_ppm"] * 1e-6, errors)
         values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
                                and values["transistor_correction_ok"])
     figures(values)
