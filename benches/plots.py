@@ -9,7 +9,6 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-
 def log_figures(path):
     """name = number lines of a bench's command log."""
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", Path(path).read_text())}
@@ -31,12 +30,13 @@ def tuning_curves(blocks, output, corner):
     figure.savefig(output, dpi=100)
 
 
-def lock_transient(settling, transistor, output, corner):
+def lock_transient(settling, transistor, model, output, corner):
     figure, axes = plt.subplots(figsize=(5, 3.6))
-    for path, label in ((settling, "settling run (behavioural oscillator and divider)"),
-                        (transistor, "transistor run (every block transistors)")):
+    for path, label, marker in ((settling, "settling run (behavioural oscillator and divider)", None),
+                                (transistor, "transistor run (every block transistors)", "."),
+                                (model, "model from the transistor run's start", "x")):
         table = np.loadtxt(path, ndmin=2)
-        axes.plot(table[:, 0], table[:, 1], marker="." if "transistor" in label else None, label=label)
+        axes.plot(table[:, 0], table[:, 1], marker=marker, label=label)
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.set_xlabel("reference cycle after the start")
     axes.set_ylabel("phase error (ps), divided clock lagging")
@@ -55,7 +55,7 @@ def main():
     arguments = parser.parse_args()
     tuning_curves(arguments.blocks / "command.log", arguments.output / "tuning_curves.png", arguments.corner)
     lock_transient(arguments.loop / "settling_phase_error.txt", arguments.loop / "transistor_phase_error.txt",
-                   arguments.output / "lock_transient.png", arguments.corner)
+                   arguments.loop / "model_phase_error.txt", arguments.output / "lock_transient.png", arguments.corner)
 
 
 if __name__ == "__main__":

@@ -161,3 +161,41 @@ def test_held_since_refuses_garbled_flags():
         loop.held_since([])
     with pytest.raises(MeasureError):
         loop.held_since([0, 0.5, 1])
+
+
+# TRIM TABLE
+def regs(table):
+    return f"module regs;\n  // BAND TO TRIM TABLE\n  localparam logic [15:0] TRIM_TABLE = {{{table}}};\nendmodule\n"
+
+
+def test_table_trim_reads_band_seven_first(tmp_path):
+    source = tmp_path / "regs.sv"
+    source.write_text(regs("2'd3, 2'd2, 2'b01, 2'd0, 2'd0, 2'd1, 2'd2, 2'd3"))
+    assert [loop.table_trim(band, source) for band in range(8)] == [3, 2, 1, 0, 0, 1, 2, 3]
+    source.write_text(regs("2'd0, 2'd1, 2'd1, 2'd1, 2'd2, 2'd2, 2'd3, 2'd3"))
+    assert loop.table_trim(0, source) == 3 and loop.table_trim(7, source) == 0
+
+
+def test_table_trim_reads_the_controllers_table():
+    assert loop.table_trim(4) in range(4)
+
+
+@pytest.mark.parametrize("text", [
+    regs("2'd1, 2'd1, 2'd1"),
+    regs("2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd4"),
+    regs("2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, TRIM"),
+    "module regs;\nendmodule\n",
+    regs("2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1, 2'd1") * 2,
+])
+def test_table_trim_refuses_a_garbled_table(tmp_path, text):
+    source = tmp_path / "regs.sv"
+    source.write_text(text)
+    with pytest.raises(SimulationError):
+        loop.table_trim(3, source)
+
+
+def test_table_trim_refuses_a_band_out_of_range_or_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.table_trim(8)
+    with pytest.raises(OSError):
+        loop.table_trim(3, tmp_path / "none.sv")
