@@ -689,6 +689,18 @@ def model_comparison(context, chosen, offset, errors):
             "model_start_error_ps": (errors[0] - step) * 1e12, "model_end_error_ps": trajectory[-1] * 1e12}
 
 
+def simulator_cost(folder):
+    """CPU seconds of analysis and the number of ngspice runs over every run log in a bench folder."""
+    seconds, runs = 0.0, 0
+    for log in sorted(Path(folder).glob("*.log")):
+        found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
+        if found:
+            seconds, runs = seconds + float(found[-1]), runs + 1
+    if runs == 0:
+        raise SimulationError(f"no ngspice run log with an analysis time in {folder}")
+    return seconds, runs
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES, help="reference cycles of the transistor run")
@@ -714,6 +726,7 @@ def main():
         values |= model_comparison(context, chosen, transistor["transistor_start_offset_ppm"] * 1e-6, errors)
         values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
                                and values["transistor_correction_ok"])
+    values["bench_cpu_seconds"], values["bench_runs"] = simulator_cost(context.folder)
     figures(values)
 
 

@@ -199,3 +199,16 @@ def test_table_trim_refuses_a_band_out_of_range_or_a_missing_file(tmp_path):
         loop.table_trim(8)
     with pytest.raises(OSError):
         loop.table_trim(3, tmp_path / "none.sv")
+
+
+# SIMULATOR COST
+def test_simulator_cost_sums_every_run_log(tmp_path):
+    (tmp_path / "a.log").write_text("Total analysis time (seconds) = 1.5\nTransient timepoints = 10\n")
+    (tmp_path / "b.log").write_text("Total analysis time (seconds) = 0.25\n")
+    (tmp_path / "command.log").write_text("preset_band = 4\n")
+    assert loop.simulator_cost(tmp_path) == (pytest.approx(1.75), 2)
+
+
+def test_simulator_cost_refuses_a_folder_without_runs(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.simulator_cost(tmp_path)
