@@ -1,0 +1,24 @@
+# Loop settling run: the 1-LSB gear leaves the code at the far end of its swing
+
+With the controller's own tracking in the settling run (preset mode: band and code by register, then the gears 1, 1/8 and 1/128 LSB a cycle and the lock detector), the loop does not lock at tt, although the preset puts the ring within 0.02% of 4 GHz.
+
+## What the run shows
+
+Bench loop at tt, settling run (behavioural oscillator and divider fitted to the ring bench, every other block on transistors, controller RTL in d_cosim), after the current blocks with the redesigned regulator:
+
+| Cycles after the step | Phase error | BB | Code |
+|---|---|---|---|
+| 0 to 10 | 385 to 62 ps, the proportional path alone | 0 | 148 (preset) |
+| 11 to 19 | 49 to 0 ps | 0 | 149 to 157, 1 LSB a cycle |
+| 19 to 50 | 0 to -24 to 0 ps | 1 | 157 down to 125, 1 LSB a cycle |
+| 51 | +2 ps, first sign change after the gear's 16 cycles | 0 | 125, gear 1/8 LSB |
+| 83 | +188 ps | 0 | 130, gear 1/128 LSB |
+| 270 to 300 | +128 ps, spread 4.7 ps | 0 | 130 to 131 |
+
+- The 1-LSB gear (about 600 ppm a cycle at this Kreg) slews much faster than the proportional path settles, so the code swings about ±16 LSB around its right value.
+- The gear ends on BB's first sign change after its 16 cycles. BB changes sign when the phase error crosses zero, which is where the code sits at the far end of its swing, here 23 LSB below the preset (about 1.4%).
+- The 1/8-LSB gear moves at most 4 LSB in its 32 cycles, and the 1/128-LSB gear then needs about 128 cycles a LSB. The proportional path holds the remaining frequency error as a static phase error of +128 ps, BB stays 0, and the lock detector never sees its two sign changes: LOCK stays low.
+
+## Where the fix belongs
+
+The gear rule of the controller's sequencer, not the bench. A gear that ends where the code turns (between its two last extremes) rather than at a phase zero crossing, or a first gear slow enough for the proportional path to follow, would leave the code near its right value. The real-number model should show the same swing; its stand-in controller has gear rules of its own.
