@@ -1,5 +1,6 @@
 import argparse
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -723,7 +724,11 @@ def main():
     _, transistor, errors = transistor_run(context, chosen, arguments.cycles)
     values |= transistor
     if not arguments.transistor_only:
-        values |= model_comparison(context, chosen, transistor["transistor_start_offset_ppm"] * 1e-6, errors)
+        # A model that fails prints no model_error_pct, and its row fails; the runs' figures still stand.
+        try:
+            values |= model_comparison(context, chosen, transistor["transistor_start_offset_ppm"] * 1e-6, errors)
+        except (SimulationError, MeasureError) as error:
+            print(f"loop bench: no model comparison: {error}", file=sys.stderr)
         values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
                                and values["transistor_correction_ok"])
     values["bench_cpu_seconds"], values["bench_runs"] = simulator_cost(context.folder)
