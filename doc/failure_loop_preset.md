@@ -17,4 +17,5 @@ The first loop bench took the DAC code for the preset's VREG from the straight l
 | Corner | Band, code | Ring at the preset | Run |
 |---|---|---|---|
 | tt | 4, 141 | 3.9991 GHz, -0.022% | bench loop_cost, before the regulator redesign |
+| tt | 4, 148 | 4.0006 GHz, +0.016% | bench loop, after the regulator redesign |
 | ss | 5, 242 (line: 273) | 4.0008 GHz, +0.020% | the bench's preset by hand with the ss corner's header, before the regulator redesign |

@@ -15,8 +15,8 @@ The first loop deck asked ngspice for the operating point of the whole loop and 
 | `uic` with VREF and VREG held, everything else at 0 V | EN and VDD stepped from 0 V at time 0 and kicked the regulator's pass gate above VDD; VREG sagged for tens of nanoseconds while the lag network recovered |
 | operating point with the ring held in one state by `.ic` | converges at tt, fails at ff; at tt the held ring draws another current than the running one, so VREG drifts about 0.05 mV/ns after release |
 | `uic` from the slow part's own operating point, supplies included | runs at every corner, but the ring starts from a stage in conflict and VREG moves as it starts: at tt the phase error fell from 385 to 48 ps by cycle 10 and rose again to 119 ps by cycle 20, a supply transient rather than the loop |
-| `uic` from the slow part's operating point and every ring node from the ring bench's running waveform | the ring starts at 4.0009 GHz, but VREF falls 4 mV in 14 ns (tt, probe run): the models' internal nodes start at 0 V under `uic` and take no `.ic`, and the charge they draw kicks the DAC's bias line, which recovers over tens of nanoseconds |
-| `.ic` on every node without `uic`: slow part from its operating point, ring and buffers from the ring bench | VREG moves 0.023 mV in 14 ns and the ring runs at 3.9995 to 3.9982 GHz (tt, probe run) |
+| `uic` from the slow part's operating point and every ring node from the ring bench's running waveform | the ring starts at 4.0009 GHz, but VREF falls 4 mV in 14 ns (tt, the transistor run's probe deck run by hand, before the regulator redesign): the models' internal nodes start at 0 V under `uic` and take no `.ic`, and the charge they draw kicks the DAC's bias line, which recovers over tens of nanoseconds |
+| `.ic` on every node without `uic`: slow part from its operating point, ring and buffers from the ring bench | VREG moves 0.023 mV in 14 ns and the ring runs at 3.9995 to 3.9982 GHz (same deck by hand); in bench loop at tt the phase error falls 385, 49, -5 ps at cycles 0, 10, 20, and VREG moves -0.076 mV over the 20 cycles |
 
 ## Fix
 
@@ -25,3 +25,13 @@ The first loop deck asked ngspice for the operating point of the whole loop and 
 - The transistor run holds all of these with `.ic` and no `uic`. The operating point then only fills in the nodes left free (the models' internal nodes and the divider), and the run starts running.
 - The preset is accepted only when that ring bench runs within 0.2% of the target.
 - The settling run has no ring, so its own operating point converges. It holds VREF at the preset's value there (the logic's code 0 would otherwise set it) and takes the slow part's voltages as first guesses.
+
+## Transistor run from the running state
+
+| Corner | Start error, cycle 10, cycle 20 | VREG at the step against the operating point, drift over 20 cycles | Ring before the step | Run |
+|---|---|---|---|---|
+| tt | 385, 49, -5 ps | -0.036 mV, -0.076 mV | +97 ppm | bench loop, controller tracking, after the regulator redesign |
+| tt | 385, 55, 0.8 ps | -0.021 mV, -0.076 mV | -269 ppm | bench loop_cost, integral path alone at 1/128 LSB, before the regulator redesign |
+| ss | 380, 25, -16 ps | -0.025 mV, -0.088 mV | -361 ppm | the bench's transistor run by hand with the ss corner's header, integral path alone, before the regulator redesign |
+
+The first cut at tt went 385, 48, 119 ps. With the controller, its 1-LSB gear starts about cycle 11 and takes the error a little below zero by cycle 20.
