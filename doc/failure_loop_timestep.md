@@ -27,4 +27,4 @@ d_osc never toggles when a transient starts with `uic` and `init_phase=0`. Any o
 
 ## With the controller in d_cosim
 
-At ss the settling run with the controller stopped at 69.6 ns with "timestep too small" (cause unrecorded) at a 20 ps step limit, and ran to the end with the retry's 5 ps limit (bench loop at ss). Before the stop, ngspice printed "XSPICE time is behind vtime" at seven REF falling edges: the analog solver had cut back a step after d_cosim had already advanced Icarus, which cannot go back. The tt run printed none. The retry took 294,198 points and 1,560 CPU seconds against 152,508 and 896 s at tt. We have not yet found a setting that avoids the stop at a 20 ps limit.
+At ss the settling run with the controller stopped at 69.6 ns with "timestep too small" (cause unrecorded) at a 20 ps step limit, and ran to the end with the retry's 5 ps limit (bench loop at ss). Before the stop, ngspice printed "XSPICE time is behind vtime" at seven REF falling edges: the analog solver had cut back a step after d_cosim had already advanced Icarus, which cannot go back. The tt run printed none. The retry took 294,198 points and 1,560 CPU seconds against 152,508 and 896 s at tt. No other setting has been tried yet.
