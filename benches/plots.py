@@ -32,9 +32,12 @@ def tuning_curves(blocks, output, corner):
 
 def lock_transient(settling, transistor, model, output, corner):
     figure, axes = plt.subplots(figsize=(5, 3.6))
-    for path, label, marker in ((settling, "settling run (behavioural oscillator and divider)", None),
-                                (transistor, "transistor run (every block transistors)", "."),
-                                (model, "model from the transistor run's start", "x")):
+    runs = [(settling, "settling run (behavioural oscillator and divider)", None),
+            (transistor, "transistor run (every block transistors)", ".")]
+    # The model's trajectory is there only when the bench's model comparison ran.
+    if model.exists():
+        runs.append((model, "model from the transistor run's start", "x"))
+    for path, label, marker in runs:
         table = np.loadtxt(path, ndmin=2)
         axes.plot(table[:, 0], table[:, 1], marker=marker, label=label)
     axes.axhline(0, color="0.6", linewidth=0.8)
@@ -48,12 +51,13 @@ def lock_transient(settling, transistor, model, output, corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Plots for the datasheet, from the run folders of benches blocks and loop.")
-    parser.add_argument("--blocks", type=Path, required=True, help="run folder of bench blocks")
+    parser.add_argument("--blocks", type=Path, help="run folder of bench blocks; without it no band plot")
     parser.add_argument("--loop", type=Path, required=True, help="run folder of bench loop")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
-    tuning_curves(arguments.blocks / "command.log", arguments.output / "tuning_curves.png", arguments.corner)
+    if arguments.blocks:
+        tuning_curves(arguments.blocks / "command.log", arguments.output / "tuning_curves.png", arguments.corner)
     lock_transient(arguments.loop / "settling_phase_error.txt", arguments.loop / "transistor_phase_error.txt",
                    arguments.loop / "model_phase_error.txt", arguments.output / "lock_transient.png", arguments.corner)
 
