@@ -19,6 +19,14 @@ Bench loop at tt, settling run (behavioural oscillator and divider fitted to the
 - The gear ends on BB's first sign change after its 16 cycles. BB changes sign when the phase error crosses zero, which is where the code sits at the far end of its swing, here 23 LSB below the preset (about 1.4%).
 - The 1/8-LSB gear moves at most 4 LSB in its 32 cycles, and the 1/128-LSB gear then needs about 128 cycles a LSB. The proportional path holds the remaining frequency error as a static phase error of +128 ps, BB stays 0, and the lock detector never sees its two sign changes: LOCK stays low.
 
+ss and ff show the same (bench loop, settling run):
+
+| Corner | Preset code | Code range, end | Median error, last 32 cycles | Sign changes, last 128 |
+|---|---|---|---|---|
+| tt | 148 | 125 to 157, 131 | +126 ps | 0 |
+| ss | 246 | 215 to 251, 221 | +139 ps | 0 |
+| ff | 96 | 73 to 105, 79 | +182 ps | 0 |
+
 ## Where the fix belongs
 
 The gear rule of the controller's sequencer, not the bench. A gear that ends where the code turns (between its two last extremes) rather than at a phase zero crossing, or a first gear slow enough for the proportional path to follow, would leave the code near its right value. The real-number model should show the same swing; its stand-in controller has gear rules of its own.

@@ -31,6 +31,8 @@ The first loop deck asked ngspice for the operating point of the whole loop and 
 | Corner | Start error, cycle 10, cycle 20 | VREG at the step against the operating point, drift over 20 cycles | Ring before the step | Run |
 |---|---|---|---|---|
 | tt | 385, 49, -5 ps | -0.036 mV, -0.076 mV | +97 ppm | bench loop, controller tracking, after the regulator redesign |
+| ss | 380, 26, -13 ps | -0.036 mV, -0.150 mV | -355 ppm | bench loop, as above |
+| ff | 387, 77, -15 ps | -0.028 mV, +0.092 mV | +534 ppm | bench loop, as above |
 | tt | 385, 55, 0.8 ps | -0.021 mV, -0.076 mV | -269 ppm | bench loop_cost, integral path alone at 1/128 LSB, before the regulator redesign |
 | ss | 380, 25, -16 ps | -0.025 mV, -0.088 mV | -361 ppm | the bench's transistor run by hand with the ss corner's header, integral path alone, before the regulator redesign |
 
