@@ -22,9 +22,16 @@ CODE_STEPS = 6             # operating points allowed to find the code for a VRE
 VREG_MATCH = 0.3e-3        # ring bench VREG node against the slow part's VREG, volts
 
 # RUNS
-# LOCK rises after the gears and the detector's 128 cycles and must then hold LOCK_HOLD more (at
-# least 260 cycles at the plan's counts).
-SETTLING_CYCLES = 300
+# The settling run lasts as long as preset mode needs at the latest for LOCK (controller note, loop
+# bench wrapper), then LOCK_HOLD more: the reset synchroniser, the wrapper's start slot, three settle
+# slots for the 2 and 1 LSB steps and their last decision, four trailing 1-LSB slots, the 1/8 gear,
+# two detection windows, and LOCK's own register.
+RELEASE_CYCLES = 2
+PRESET_START_CYCLES = 8    # preset_top's START_CYCLES
+SETTLE_SLOT_CYCLES = 32
+SETTLE_SLOTS = 3 + 4
+GEAR_MEDIUM_CYCLES = 4
+DETECT_WINDOWS = 2
 TRANSISTOR_CYCLES = 20
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
@@ -40,6 +47,8 @@ LOCK_HOLD = 32             # cycles LOCK must hold at the end of the run
 DETECTOR_CYCLES = 128      # the lock detector's window for bang-bang sign changes
 SIGN_CHANGES = 2           # least sign changes of the bang-bang bit in that window
 MEDIAN_LIMIT = 20e-12      # median phase error over the last 32 cycles, seconds
+LOCK_LATEST = SETTLE_SLOTS * SETTLE_SLOT_CYCLES + GEAR_MEDIUM_CYCLES + DETECT_WINDOWS * DETECTOR_CYCLES
+SETTLING_CYCLES = RELEASE_CYCLES + PRESET_START_CYCLES + LOCK_LATEST + 1 + LOCK_HOLD
 
 # TRANSISTOR RUN CRITERIA
 COUNT_TOLERANCE = 0.01     # output periods per divided period, against 16
