@@ -22,6 +22,7 @@ CODE_STEPS = 6             # operating points allowed to find the code for a VRE
 VREG_MATCH = 0.3e-3        # ring bench VREG node against the slow part's VREG, volts
 
 # RUNS
+TRANSISTOR_CYCLES = 20
 # The settling run lasts as long as preset mode needs at the latest for LOCK (controller note, loop
 # bench wrapper), then LOCK_HOLD more: the reset synchroniser, the wrapper's start slot, three settle
 # slots for the 2 and 1 LSB steps and their last decision, four trailing 1-LSB slots, the 1/8 gear,
@@ -32,7 +33,7 @@ SETTLE_SLOT_CYCLES = 32
 SETTLE_SLOTS = 3 + 4
 GEAR_MEDIUM_CYCLES = 4
 DETECT_WINDOWS = 2
-TRANSISTOR_CYCLES = 20
+
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 20e-12

@@ -1,3 +1,6 @@
+import math
+import re
+
 import numpy as np
 import pytest
 
@@ -212,3 +215,23 @@ def test_simulator_cost_sums_every_run_log(tmp_path):
 def test_simulator_cost_refuses_a_folder_without_runs(tmp_path):
     with pytest.raises(SimulationError):
         loop.simulator_cost(tmp_path)
+
+
+# SETTLING RUN LENGTH
+def parameters(path):
+    text = (loop.TRIM_TABLE.parent.parent / path).read_text()
+    return {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text)}
+
+
+def test_settling_run_covers_the_latest_preset_lock_and_its_hold():
+    assert loop.LOCK_LATEST == 484
+    assert loop.SETTLING_CYCLES == 2 + 8 + 484 + 1 + 32
+
+
+def test_settling_run_length_follows_the_controllers_parameters():
+    control, wrapper = parameters("rtl/rivclk_ctrl.sv"), parameters("benches/preset_top.sv")
+    slots = int(math.log2(control["PRESET_STEP_LSB"])) + 2 + control["TRAIL_LIMIT"]
+    assert loop.PRESET_START_CYCLES == wrapper["START_CYCLES"]
+    assert (loop.SETTLE_SLOTS, loop.SETTLE_SLOT_CYCLES) == (slots, control["APPROACH_CYCLES"])
+    assert loop.GEAR_MEDIUM_CYCLES == control["GEAR_MEDIUM_CYCLES"]
+    assert loop.DETECTOR_CYCLES == control["DETECT_CYCLES"]
