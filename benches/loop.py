@@ -539,10 +539,13 @@ def settling_run(context, chosen, cycles):
     # read just before each falling edge.
     falling = crossings(time, data["v(ref)"], level, rising=False)
     falling = falling[(falling > first) & (falling < time[-1])] - EDGE
-    changes = sign_changes(sampled(time, data["v(bb)"], falling, level), DETECTOR_CYCLES)
-    since = held_since(sampled(time, data["v(lock)"], falling, level))
+    bits, locks = sampled(time, data["v(bb)"], falling, level), sampled(time, data["v(lock)"], falling, level)
+    changes = sign_changes(bits, DETECTOR_CYCLES)
+    since = held_since(locks)
     lock_held = since is not None and since <= falling.size - LOCK_HOLD
     codes = sum(sampled(time, data[f"v(code{bit})"], falling, level) << bit for bit in range(9))
+    np.savetxt(context.folder / "settling_controls.txt", np.column_stack([np.arange(codes.size), codes, bits, locks]),
+               header="reference_cycle code bb lock (settling run, read before each reference falling edge)", fmt="%d")
     trims = sampled(time, data["v(trim0)"], falling, level) + 2 * sampled(time, data["v(trim1)"], falling, level)
     if np.any(trims != chosen["trim"]):
         raise SimulationError(f"settling run: the controller drove trims {sorted(set(trims))}, the table gives {chosen['trim']}")

@@ -30,8 +30,13 @@ def tuning_curves(blocks, output, corner):
     figure.savefig(output, dpi=100)
 
 
-def lock_transient(settling, transistor, model, output, corner):
-    figure, axes = plt.subplots(figsize=(5, 3.6))
+def lock_transient(settling, transistor, model, output, corner, controls=None):
+    # The controller's code and LOCK go in a lower panel when the run folder has them.
+    if controls is not None and controls.exists():
+        figure, (axes, lower) = plt.subplots(2, 1, figsize=(5, 5.4), sharex=True, height_ratios=(3, 2))
+    else:
+        figure, axes = plt.subplots(figsize=(5, 3.6))
+        lower = None
     runs = [(settling, "settling run (behavioural oscillator and divider)", None),
             (transistor, "transistor run (every block transistors)", ".")]
     # The model's trajectory is there only when the bench's model comparison ran.
@@ -45,6 +50,16 @@ def lock_transient(settling, transistor, model, output, corner):
     axes.set_ylabel("phase error (ps), divided clock lagging")
     axes.set_title(f"Loop from a tenth-period phase error, schematic, {corner} (bench loop)", fontsize=9)
     axes.legend(fontsize=7)
+    if lower is not None:
+        table = np.loadtxt(controls, ndmin=2)
+        if table.shape[1] != 4:
+            raise ValueError(f"{controls}: four columns expected, got {table.shape[1]}")
+        lower.step(table[:, 0], table[:, 1], where="post", label="code")
+        lower.fill_between(table[:, 0], 0, 1, where=table[:, 3] == 1, step="post", color="0.85", zorder=0,
+                           transform=lower.get_xaxis_transform(), label="LOCK high")
+        lower.set_xlabel("reference cycle after the start")
+        lower.set_ylabel("DAC code")
+        lower.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 
@@ -59,7 +74,8 @@ def main():
     if arguments.blocks:
         tuning_curves(arguments.blocks / "command.log", arguments.output / "tuning_curves.png", arguments.corner)
     lock_transient(arguments.loop / "settling_phase_error.txt", arguments.loop / "transistor_phase_error.txt",
-                   arguments.loop / "model_phase_error.txt", arguments.output / "lock_transient.png", arguments.corner)
+                   arguments.loop / "model_phase_error.txt", arguments.output / "lock_transient.png", arguments.corner,
+                   arguments.loop / "settling_controls.txt")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, plots
 from benches.measure import MeasureError
 from benches.spice import SimulationError
 
@@ -235,3 +235,26 @@ def test_settling_run_length_follows_the_controllers_parameters():
     assert (loop.SETTLE_SLOTS, loop.SETTLE_SLOT_CYCLES) == (slots, control["APPROACH_CYCLES"])
     assert loop.GEAR_MEDIUM_CYCLES == control["GEAR_MEDIUM_CYCLES"]
     assert loop.DETECTOR_CYCLES == control["DETECT_CYCLES"]
+
+
+# LOCK TRANSIENT PLOT
+def phase_table(path, cycles):
+    np.savetxt(path, np.column_stack([np.arange(cycles), np.linspace(400, 0, cycles)]))
+    return path
+
+
+def test_lock_transient_draws_the_controls_panel(tmp_path):
+    settling, transistor = phase_table(tmp_path / "s.txt", 40), phase_table(tmp_path / "t.txt", 20)
+    controls = tmp_path / "c.txt"
+    np.savetxt(controls, np.column_stack([np.arange(40), np.full(40, 277), np.arange(40) % 2, np.arange(40) > 30]),
+               fmt="%d")
+    plots.lock_transient(settling, transistor, tmp_path / "none.txt", tmp_path / "plot.png", "tt", controls)
+    assert (tmp_path / "plot.png").stat().st_size > 0
+
+
+def test_lock_transient_refuses_garbled_controls(tmp_path):
+    settling, transistor = phase_table(tmp_path / "s.txt", 40), phase_table(tmp_path / "t.txt", 20)
+    controls = tmp_path / "c.txt"
+    np.savetxt(controls, np.column_stack([np.arange(40), np.full(40, 277)]), fmt="%d")
+    with pytest.raises(ValueError):
+        plots.lock_transient(settling, transistor, tmp_path / "none.txt", tmp_path / "plot.png", "tt", controls)
