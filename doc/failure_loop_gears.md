@@ -30,3 +30,23 @@ ss and ff show the same (bench loop, settling run):
 ## Where the fix belongs
 
 The gear rule of the controller's sequencer, not the bench. A gear that ends where the code turns (between its two last extremes) rather than at a phase zero crossing, or a first gear slow enough for the proportional path to follow, would leave the code near its right value. The real-number model should show the same swing; its stand-in controller has gear rules of its own.
+
+## Under the approach
+
+The controller now steps by settle slots (controller note, sequence; the design note on the controller's gear). The settling run lasts 527 cycles: preset mode's latest LOCK, 484 cycles after the wrapper's start slot (three settle slots, four trailing slots, the 1/8 gear, two detection windows), the reset synchroniser and the start slot before it, LOCK's register, and the 32 cycles LOCK must hold. The bench's tests tie these counts to the controller's parameters.
+
+Bench loop at tt, ss and ff on the new blocks (schematic; behavioural oscillator and divider in the settling run), from the part of each settling run before it stopped:
+
+| Corner | Band, code | Phase error, end of the first slot | Vote, step | After |
+|---|---|---|---|---|
+| tt | 4, 277 (trim 1, the table before band 4 took trim 2) | +11 ps, BB 0 | up 2 LSB at cycle 44 | +3 ps at cycle 56; stop at 57 |
+| ss | 6, 37 | +1 to +3 ps, BB 1 from cycle 16 | (stopped at cycle 40) | |
+| ff | 2, 349 | +8 ps, BB 0 | up 2 LSB at cycle 44 | -23 ps at cycle 76, 1 LSB down at 76 and at 108, +1 ps at 124; stop at 128 |
+
+- The approach does what the gear did not: the code stays within 2 LSB of the preset and the phase error comes within a few picoseconds of zero, against the old gear's 18 to 23 codes and +126 to +182 ps.
+- At ss BB reads 1 while the divided edge lags the reference edge by 1 to 3 ps: the sampler's offset, inside the median limit of 20 ps.
+- No run has yet reached the lock detector: each stopped with "timestep too small" just after a reference edge that met the divided edge within 3 ps (the note on loop timestep stops, near lock). locked is not measured at any corner.
+
+## Status
+
+Open. The gear fault is fixed in the controller as far as the runs go; whether LOCK rises and holds awaits a settling run that gets past the sampler's balanced decisions.

@@ -28,3 +28,25 @@ d_osc never toggles when a transient starts with `uic` and `init_phase=0`. Any o
 ## With the controller in d_cosim
 
 At ss the settling run with the controller stopped at 69.6 ns with "timestep too small" (cause unrecorded) at a 20 ps step limit, and ran to the end with the retry's 5 ps limit (bench loop at ss). Before the stop, ngspice printed "XSPICE time is behind vtime" at seven REF falling edges: the analog solver had cut back a step after d_cosim had already advanced Icarus, which cannot go back. The tt run printed none. The retry took 294,198 points and 1,560 CPU seconds against 152,508 and 896 s at tt. No other setting has been tried yet.
+
+## Near lock, under the approach
+
+With the controller's approach (run of 527 cycles, bench loop at tt, ss and ff, retry at 5 ps), every settling run stopped with "timestep too small" (cause unrecorded, last step 2.5e-23 s or less) before the lock detector could finish a window:
+
+| Run | Stop | Cycle | Divided edge against the reference edge before it | Stop after that reference edge |
+|---|---|---|---|---|
+| tt, 20 ps | 233.0 ns | 57 | 2 ps | 809 ps |
+| ss, 20 ps | 164.4 ns | 40 | 3 ps | 201 ps |
+| ff, 20 ps | 516.4 ns | 128 | 2 ps | 184 ps |
+| ff, 5 ps retry | 208.3 ns | 51 | 1 ps | 137 ps |
+
+- Each stop follows a reference edge that met the divided edge within 3 ps, the sense amplifier's most balanced decision. The approach brings the phase error there by design: under the old gear the runs held a static error of +126 to +182 ps and never came so close.
+- A shorter step limit does not help: the ff retry at 5 ps stopped sooner than the run at 20 ps.
+- ss printed "XSPICE time is behind vtime" three times before its stop; tt and ff printed none.
+
+Attempts:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | bench as above, trap, chgtol 0.1 fC, 20 ps then 5 ps | stops at every corner, table above |
+| 2 | ff, the 20 ps deck with `method=gear`, to 700 ns | stopped at 208.3 ns, the ff retry's point; 32,757 points, 270 s |
