@@ -50,3 +50,7 @@ Attempts:
 |---|---|---|
 | 1 | bench as above, trap, chgtol 0.1 fC, 20 ps then 5 ps | stops at every corner, table above |
 | 2 | ff, the 20 ps deck with `method=gear`, to 700 ns | stopped at 208.3 ns, the ff retry's point; 32,757 points, 270 s |
+
+The tt and ss retries at 5 ps had not ended after 52 CPU minutes (about 2.1 µs to simulate) and were stopped, so no settling run at 527 cycles has finished. At 5 ps a run of that length costs more than the bench's budget of about an hour a corner on one core before the transistor run (11 minutes at tt) and the model's block runs (7 minutes).
+
+The transistor run at ff (bench loop_cost at ff, 2 ps step limit) stopped too, at 18.3 ns, before the pump's first correction cycles: "timestep too small", trouble with node vb6#branch, the source that holds band line 6 high. Its retry at 0.5 ps was stopped unfinished. Not yet explained.
