@@ -17,7 +17,13 @@ STEP_CODE = 272            # code step from 256: one thermometer unit
 STEP_AT = 20e-9
 STEP_STOP = 600e-9
 START_AT = 10e-9
-START_STOP = 3e-6
+START_EDGE = 1e-9
+START_STOP = 1e-6          # bias_gen settles within 0.5 us at every corner
+# Step limits, numerical both. With trap integration dac9 stops with "timestep too small" in the code step at a
+# 2 ns limit, and the cold start at the enable edge: 20 ps passes with a 100 ps edge, 50 ps with a 1 ns edge
+# (as bench dac's cold start) at a third of the cost.
+STEP_LIMIT = 200e-12
+START_LIMIT = 50e-12
 
 
 def with_supply(context, vdd):
@@ -275,13 +281,13 @@ def code_sources(before, after=None):
 
 def step_body(load, code_after):
     """The slow part at code 256 from its operating point, stepped to code_after at STEP_AT."""
-    return slow_body(load, "{vdd}", code_sources(256, code_after)) + f".tran 1n {STEP_STOP:.4e} 0 2n\n"
+    return slow_body(load, "{vdd}", code_sources(256, code_after)) + f".tran 10p {STEP_STOP:.4e} 0 {STEP_LIMIT:.3e}\n"
 
 
 def start_body(load):
     """The slow part at code 256 from a cold start: EN rises at START_AT with everything at zero."""
-    enable = f"PWL(0 0 {START_AT:.4e} 0 {START_AT + 100e-12:.4e} {{vdd}})"
-    return slow_body(load, enable, code_sources(256)) + f".tran 2n {START_STOP:.4e} 0 5n\n"
+    enable = f"PWL(0 0 {START_AT:.4e} 0 {START_AT + START_EDGE:.4e} {{vdd}})"
+    return slow_body(load, enable, code_sources(256)) + f".tran 10p {START_STOP:.4e} 0 {START_LIMIT:.3e}\n"
 
 
 def time_constants(context, load, final):
@@ -296,7 +302,7 @@ def time_constants(context, load, final):
     for name, vector, key in (("bias", "v(vbias)", "bias_nominal_vbias_v"),
                               ("dac", "v(vref)", "dac_nominal_code256_vref_v"),
                               ("regulator", "v(vreg)", "regulator_nominal_code256_vreg_v")):
-        values[f"{name}_start_s"] = rising_time(time, run.data[vector], START_AT, final[key])
+        values[f"{name}_start_s"] = rising_time(time, run.data[vector], START_AT + START_EDGE / 2, final[key])
     return values
 
 
