@@ -26,10 +26,12 @@ package model_parameters;
   endfunction
 
   // Linear interpolation on three rising points, extended past the ends along the end segments.
+  // At ss and ff the corner's supply is also the low or the high one: an empty segment gives way to the other.
   function automatic real interpolate3(input real x, input real x0, input real x1, input real x2,
                                        input real y0, input real y1, input real y2);
-    if (x < x1) return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
-    return y1 + (y2 - y1) * (x - x1) / (x2 - x1);
+    if (x1 > x0 && (x < x1 || x2 <= x1)) return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+    if (x2 > x1) return y1 + (y2 - y1) * (x - x1) / (x2 - x1);
+    return y1;
   endfunction
 
 endpackage
