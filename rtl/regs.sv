@@ -41,7 +41,8 @@ module regs (
   // BAND TO TRIM TABLE
   // Pump trim for bands 7 down to 0, band b in bits [2b+1:2b]. Kf grows about as the square of the
   // band's frequency, so the slow bands take the most pump current; set from bench ring's Kf per band at tt.
-  localparam logic [15:0] TRIM_TABLE = {2'd0, 2'd0, 2'd0, 2'd1, 2'd3, 2'd3, 2'd3, 2'd3};
+  // Band 4 takes trim 2, not 1: at ss it carries 3.0 GHz, where trim 1 left the loop under 5 MHz (model).
+  localparam logic [15:0] TRIM_TABLE = {2'd0, 2'd0, 2'd0, 2'd2, 2'd3, 2'd3, 2'd3, 2'd3};
 
   logic       trim_force;
   logic [1:0] trim_value;

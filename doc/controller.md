@@ -35,7 +35,7 @@ All outputs are registered. The register port works from the third falling edge 
 
 States: 0 start slot, 1 band search, 2 coarse search, 3 approach (gear 1 LSB and up, one step a settle slot), 4 gear 1/8 LSB, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
 
-The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`, trim 1 for every band until the ring's Kf per band is measured.
+The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 3, 2 in band 4, 0 in bands 5 to 7, from bench ring's Kf per band at tt. Band 4 had trim 1 at first; at ss it carries 3.0 GHz, where the model's jitter transfer gave 4.99 MHz with trim 1 and 6.13 MHz with trim 2 (model, parameters of bench blocks at ss; the design note on the model has the runs). TRIM reads 1 in reset.
 
 ## Sequence
 
