@@ -54,13 +54,15 @@ All runs are bench blocks at the corner, in its run folder. Supplies are 0.665 V
 | `pfd_reset_s` | reset delay (pulse width at zero phase error) | `model_pfd_reset` |
 | `pump_rp_ohm`, `pump_cr_f`, `bias_source_ohm`, `bias_decap_f` | VFINE network | `model_network_{vbias,vfine}`: AC current into VBIAS and into VFINE, pump idle |
 | `dac_tau_s` | VREF's filter, 63% of a one-unit code step | `model_dac_step` |
-| `bias_start_s`, `dac_start_s`, `regulator_start_s` | 63% of VBIAS, VREF and VREG after EN rises from a cold start at code 256 | `model_cold_start` |
+| `bias_start_s`, `dac_start_s`, `regulator_start_s` | 63% of VBIAS, VREF and VREG after EN rises (1 ns edge, timed from its middle) from a cold start at code 256 | `model_cold_start` |
 | `sampler_offset_s` | sampler time offset | the sampler bench's sweeps (`sampler_coarse`, `sampler_fine`) |
 | `model_step_s` | the model's time step | bench setting |
 
 `regulator_start_s` is recorded, not used: the regulator's start follows from its response to VREF.
 
 Kf by interpolation was within 2.4% of the measured Kf at every band (bands 5 and 6 low by 2.4%, bands 1 to 3 within 0.6%), against the run of all eight bands at tt with the stand-in controller (bench blocks, `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, schematic). Not checked at ss or ff.
+
+`model_dac_step` runs with a 200 ps step limit and `model_cold_start` with 50 ps, trap integration both: with 2 and 5 ns dac9 and bias_gen stop with "timestep too small", and the cold start passes at 50 ps only with the 1 ns enable edge (20 ps with a 100 ps edge, at three times the cost). The two runs take 15 s and 70 to 80 s of CPU a corner.
 
 The file has one `name value` pair a line; lines starting with `#` are comments. A self-checking bench can write its own file in `tests/cases/` with the same names.
 
@@ -77,28 +79,35 @@ Bench blocks prints, from the model at its corner:
 
 The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV moves VREG at a fixed code by about 110 mV, some 520 LSB, against the 1/128-LSB gear's 1.5 to 2.2 LSB/µs: the ramp row waits on a supply-independent bias (design review, S2).
 
-## Results at tt
+## Results
 
-From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at tt (`signoff sim signoff/rivclk.toml blocks --corner tt`, run folder `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, sources at commit 239d38c):
+From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner (`signoff sim signoff/rivclk.toml blocks --corner C`, sources at commit 919a637): run folders `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, `build/signoff/rivclk.sim.blocks.ss/spec/blocks/ss` and `build/signoff/rivclk.sim.blocks.ff/spec/blocks/ff` (`--out build/signoff/rivclk.sim.blocks.C` at ss and ff). Range and overlap are the ring's block runs, the rest the model.
 
-| Figure | Limit | 187.5 MHz (3.0 GHz) | 250 MHz (4.0 GHz) | 281.25 MHz (4.5 GHz) | Worst |
-|---|---|---|---|---|---|
-| locked from a cold reset within 6 µs | | 0 | 0 | 0 | **lock_time_us 6 (lower bound)** |
-| band search starts | | 0.797 µs | 0.598 µs | 0.532 µs | |
-| VBIAS, VREF, VREG there (share of rest) | | 31%, 88%, 86% | 21%, 79%, 75% | 18%, 74%, 69% | |
-| band chosen; band, code and trim of the transfer | | 2; 2, 279, 1 | 3; 3, 511, 1 | 4; 4, 372, 1 | |
-| −3 dB of the jitter transfer | 5 to 15 MHz | **3.86 MHz** | 6.52 MHz | 8.87 MHz | 3.86 to 8.87 MHz |
-| peaking | at most 2 dB | 0.50 dB | 0.38 dB | 0.32 dB | 0.50 dB |
-| supply ramp, lock held | 1 | | | | **0** (no LOCK within 6 µs of the preset) |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `lock_time_us` | at most 5 µs | **5.10** (187.5 MHz) | **6, lower bound** (187.5 and 281.25 MHz not locked) | 4.76 (187.5 MHz) |
+| `bw_min_mhz` | at least 5 MHz | 6.46 | 6.13 | **3.89** (187.5 MHz, band 1) |
+| `bw_max_mhz` | at most 15 MHz | 9.15 | 8.50 | 10.16 |
+| `peaking_db` | at most 2 dB | 0.98 | 0.87 | 1.21 |
+| `supply_ramp_locked` | 1 | 1 (3 LSB) | 1 (9 LSB) | 1 (3 LSB) |
+| `fmin_ghz` | at most 3.0 | 1.42 | 1.01 | 2.07 |
+| `fmax_ghz` | at least 4.5 | 8.64 | 6.81 | 10.76 |
+| `overlap_pct` | at least 10% | 31.2 | 13.7 | 40.7 |
+| CPU of bench blocks | | 7.5 min | 8.5 min | 7.6 min |
 
-No reference locks, for two reasons.
+By reference (lock time in µs; band, code and trim of the transfer run; −3 dB and peaking):
 
-- The searches start on unsettled supplies. In an open-loop run (band 4 and code 256 forced from reset, 250 MHz, same parameters but from the earlier tt run) the model's VBIAS reaches 63% of its rest at 1.51 µs, 90% at 2.87 µs and 99% at 5.19 µs; VREF 0.42, 0.83 and 1.56 µs; VREG 0.60, 0.79 and 0.95 µs. The start slot (144 cycles) ends at 0.53 to 0.80 µs. With VFINE riding on VBIAS, the ring is 15 to 25% fast during the band search (Kf/f_mid about 1/V), so the search picks a band too low: at 250 MHz band 3, which reaches 4.0 GHz only at the top code.
-- The 1-LSB gear overshoots. The integral path answers a code step only after the DAC filter (74 ns) and the regulator (1.3 MHz closed loop), about 40 reference cycles; at 1 LSB a cycle the gear runs 25 to 50 LSB past the target before BB turns, and the 1/8 gear (32 cycles, 4 LSB) and the 1/128 gear (1.5 to 2.2 LSB/µs) cannot take it out within 5 µs. Preset at the exact operating code at 250 MHz (bands 3 and 4), the loop ends 15 to 20 LSB off without LOCK in 3.4 µs; with VBIAS's and VREF's starts set to 0.1 µs in the parameters (a what-if, not a block run), no reference locks within 10 µs either, for this reason. The low bandwidth at 187.5 MHz comes from the same walk: the transfer runs with BB held at one sign by a static phase error of about 300 ps.
+| Corner | 187.5 MHz (3.0 GHz) | 250 MHz (4.0 GHz) | 281.25 MHz (4.5 GHz) |
+|---|---|---|---|
+| tt | 5.10; 3, 185, 3; 6.46 MHz, 0.90 dB | 4.08; 4, 302, 2; 9.15 MHz, 0.55 dB | 3.97; 5, 159, 0; 6.74 MHz, 0.98 dB |
+| ss | not locked; 4, 379, 2; 6.13 MHz, 0.39 dB | 5.11; 5, 471, 0; 6.36 MHz, 0.87 dB | not locked; 6, 229, 0; 8.50 MHz, 0.85 dB |
+| ff | 4.76; 1, 230, 3; 3.89 MHz, 1.21 dB | 3.83; 3, 108, 3; 8.89 MHz, 0.69 dB | 3.17; 3, 266, 3; 10.16 MHz, 0.39 dB |
 
-The design note on the cold start (failure_cold_start_lock.md) has the figures and what each block or the controller would need.
+The band search starts at 0.54, 0.41 and 0.36 µs with VBIAS at 98.5, 95.6 and 93.6% of its rest at tt, 91.6, 81.9 and 76.8% at ss, above 99% at ff; the bands chosen in the cold starts are the transfer bands at every corner.
 
-Bench blocks took 6.3 minutes of CPU at tt (wall 6.7 minutes on a loaded machine): ring runs 4.5 (31 runs: three VREG points a band, Kf at three bands), other block runs 1.2 (sampler 0.8), model 1.0 (three 6 µs cold starts, three transfer runs of 5.8 µs, a supply-ramp run of 6.6 µs). Not run at ss or ff.
+- Lock time: the design note on the cold start has the traces. At tt the approach at 187.5 MHz takes two trailing 1-LSB steps and LOCK comes at cycle 957 of 937. At ss a code step needs more than the controller's slots: the DAC filter is 82 ns and the regulator 3.5 to 4.2 MHz, and the first coarse trial at 281.25 MHz reads a code still rising from 0.
+- bandwidth_low at ff: 3.0 GHz falls in band 1 only (2.50 to 3.55 GHz), whose Kf/f_mid is 0.63 /V against 0.91 in band 3 at tt; the trim is at its top (3, 1.47 times trim 1) and Icp·Rp is 0.143 V. The proportional gain would need about 1.3 times more in band 1 at ff; the pump's trim range does not span the ring's Kf spread (design note on the ring's Kf spread).
+- The trim table moved band 4 from trim 1 to 2: with trim 1 the ss run gave 4.99 MHz at 187.5 MHz in band 4 (same run folder, sources at commit a52b2b6), and tt 7.11 MHz at 250 MHz; with trim 2, 6.13 and 9.15 MHz.
 
 ## Entry point for bench loop
 
@@ -106,7 +115,7 @@ Bench blocks took 6.3 minutes of CPU at tt (wall 6.7 minutes on a loaded machine
 
 ## Controller
 
-The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot ends, 148 cycles after release, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`, trim 1 for every band today.
+The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot (START_CYCLES, 96) ends, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 3, 2 in band 4, 0 in bands 5 to 7.
 
 ## Logic bench
 
@@ -123,7 +132,9 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 | `missing_edge` | from LOCK: one reference edge left out, LOCK drops and is back within 4 µs, code within 16 LSB, within 100 ppm |
 | `supply_step` | from LOCK: supply 10 mV down, LOCK high within 4 µs, code within 16 LSB plus the shift the step asks for |
 
-`tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`. With the parameters of the tt run above, nine cases are listed misses (every case that needs LOCK), and the two range cases pass: `failures = 0`, `listed_miss_failures = 9`, `cases = 11`, `unknown_outputs = 0`.
+`tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`. With the parameters of the tt run above (`tests/cases/logic_parameters.txt`, sources at commit 919a637), `lock_250`, `lock_281p25` (LOCK at 4.07 and 3.96 µs), `boundary_271p9` (3.74 µs) and the two range cases pass; the six cases that need LOCK at 187.5 MHz are listed misses, since LOCK there comes at 5.10 µs: `failures = 0`, `listed_miss_failures = 6`, `cases = 11`, `unknown_outputs = 0` (48 s of wall time, two workers).
+
+The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB sign changes asked for in place of two) is not caught by bench logic: on a scratch copy it delays LOCK at 281.25 MHz from 3.96 to 4.87 µs and at 271.9 MHz from 3.74 to 4.69 µs, both inside 5 µs, and gives `failures = 0`. It has no [[fault]] entry; the Icarus test of the lock detector catches it.
 
 ## Not modelled
 
