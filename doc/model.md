@@ -107,6 +107,7 @@ The band search starts at 0.54, 0.41 and 0.36 µs with VBIAS at 98.5, 95.6 and 9
 
 - Lock time: the design note on the cold start has the traces. At tt the approach at 187.5 MHz takes two trailing 1-LSB steps and LOCK comes at cycle 957 of 937. At ss a code step needs more than the controller's slots: the DAC filter is 82 ns and the regulator 3.5 to 4.2 MHz, and the first coarse trial at 281.25 MHz reads a code still rising from 0.
 - bandwidth_low at ff: 3.0 GHz falls in band 1 only (2.50 to 3.55 GHz), whose Kf/f_mid is 0.63 /V against 0.91 in band 3 at tt; the trim is at its top (3, 1.47 times trim 1) and Icp·Rp is 0.143 V. The proportional gain would need about 1.3 times more in band 1 at ff; the pump's trim range does not span the ring's Kf spread (design note on the ring's Kf spread).
+- With `tests/faults/pump_rp_triple.patch` applied on a scratch copy, bench blocks at tt gives bw_max_mhz 23.9 and peaking_db 3.08 (bw_min_mhz 19.6): bandwidth_high fails, as its [[fault]] entry expects. CPU 7.9 minutes.
 - The trim table moved band 4 from trim 1 to 2: with trim 1 the ss run gave 4.99 MHz at 187.5 MHz in band 4 (same run folder, sources at commit a52b2b6), and tt 7.11 MHz at 250 MHz; with trim 2, 6.13 and 9.15 MHz.
 
 ## Entry point for bench loop
