@@ -51,13 +51,6 @@ def rising_time(time, wave, start, final, share=1 - np.exp(-1)):
 
 
 # RING
-def ring_load(context, window):
-    """The ring's resistance on VREG at band 4 mid-window, as the loop bench's VREG reach takes it."""
-    middle = sum(window) / 2
-    _, current = ring.frequency(context, 4, middle, loop.VBIAS_NOMINAL, "model_ring_load")
-    return middle / current
-
-
 def short_stop(ghz):
     """A ring run just long enough for the settled periods the ring bench counts, at 85% of a known frequency.
     Whole tenths of a nanosecond, since the ring's deck writes its stop time to four digits."""
@@ -312,7 +305,7 @@ def sampler_fit(context):
 
 
 def measure(context):
-    load = ring_load(context, loop.VREG_WINDOW)
+    load = loop.ring_load(context)
     parameters = slow_points(context, load)
     low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
     vbias = parameters["bias_nominal_vbias_v"]
