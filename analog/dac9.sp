@@ -138,7 +138,7 @@ Rseries2 LADDER2 LADDER3 {510.4k*rscale} $ R
 Rladder LADDER3 VREF {510.4k*rscale} $ R to make one unit
 
 * FILTER
-Cfilter VREF VSS {15p*cscale} $ 2.7 MHz pole with the ladder's 4k
+Cfilter VREF VSS {7.5p*cscale} $ 5.3 MHz pole with the ladder's 4k: a code step reaches VREG within the controller's settle slot
 
 * WIRE LOADS
 Cw_gate ref_gate VSS {0.15f*wires}
