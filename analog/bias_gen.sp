@@ -53,7 +53,7 @@ Ckick kick VSS {0.15f*wires}
 * IBIAS1 is a source, above: one mirror fewer between the reference and the DAC's sense device.
 Rnd sink_deg VSS {10k*rscale} $ 0.1 V at 10 uA
 Nnd sink_gate sink_gate sink_deg VSS nmos_lvt l=40n nfin=2 $ diode, 10 uA
-Rn0 sink0 VSS {10k*rscale}
+Rn0 sink0 VSS {7.5k*rscale} $ the diode runs 8.8 uA at tt, not 10, so the pump's sink takes a smaller resistor for its 10 uA
 Nsink0 IBIAS0 sink_gate sink0 VSS nmos_lvt l=40n nfin=2 $ 10 uA, pump
 Rn2 sink2 VSS {10k*rscale}
 Nsink2 IBIAS2 sink_gate sink2 VSS nmos_lvt l=40n nfin=2 $ 10 uA, regulator
