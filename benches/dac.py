@@ -148,7 +148,10 @@ def loop_run(context, loop, code):
     cells = {"bias": "bias_gen_break"} if cell == "bias_gen" else {"dac": "dac9_break"}
     nodes = (returned, f"{instance}.loop_gate")
     vectors = [f"{part}(v({name}))" for name in nodes for part in ("real", "imag")]
-    run = context.simulate(f"dac_loop_{loop}_code{code}", body(code, analysis=".ac dec 40 1k 10g", extra=copy, **cells),
+    # The broken loop leaves its operating point to the solver alone, and at ff the VBIAS loop's failed every
+    # stepping method; 1 Tohm on every node (under 1 pA) lets it converge.
+    extra = copy + "\n.option rshunt=1e12"
+    run = context.simulate(f"dac_loop_{loop}_code{code}", body(code, analysis=".ac dec 40 1k 10g", extra=extra, **cells),
                            vectors=vectors)
     frequency, (returned, injected) = complex_vectors(run, nodes)
     return loop_margin(frequency, -returned / injected)
