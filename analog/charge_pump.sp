@@ -6,8 +6,8 @@ Nbias IBIAS IBIAS VDD VDD pmos_lvt l=40n nfin=4 $ diode for the 10 uA bias sink
 Nbase master IBIAS VDD VDD pmos_lvt l=40n nfin=3 $ 0.75 of nominal
 Ntrim0 trim0_drain IBIAS VDD VDD pmos_lvt l=40n nfin=1 $ TRIM0 adds 0.25 of nominal
 Ntrim0_switch master TRIM0 trim0_drain VSS nmos_lvt l=20n nfin=1 $ static trim switch
-Ntrim1 trim1_drain IBIAS VDD VDD pmos_lvt l=40n nfin=2 $ TRIM1 adds 0.5 of nominal
-Ntrim1_switch master TRIM1 trim1_drain VSS nmos_lvt l=20n nfin=1 $ static trim switch
+Ntrim1 trim1_drain IBIAS VDD VDD pmos_lvt l=40n nfin=4 $ TRIM1 adds 1.0 of nominal
+Ntrim1_switch master TRIM1 trim1_drain VSS nmos_lvt l=20n nfin=2 $ static trim switch, two fins for its current
 Nmaster master master VSS VSS nmos_slvt l=40n nfin=2 $ low gate drive keeps the sink out of triode at VFINE 0.2 V
 Cmaster master VSS {50f*cscale} $ holds the sink gate against switch kicks
 

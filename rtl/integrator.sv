@@ -11,7 +11,7 @@ module integrator #(
     input  logic [1:0]  gear,
     input  logic        preset_load,
     input  logic [8:0]  preset_code,
-    input  logic        search_start,   // first coarse trial, code 272
+    input  logic        search_start,   // first coarse trial, code 288
     input  logic        search_decide,  // keep or drop the trial bit by count, load the next trial
     input  logic        jump,         // one approach step of jump_lsb
     input  logic        jump_down,
@@ -44,31 +44,31 @@ module integrator #(
     endcase
 
   // COARSE SEARCH
-  // Binary search of code[8:5], each trial at the middle of its 32-LSB step. A slow count keeps
+  // Binary search of code[8:6], each trial at the middle of its 64-LSB step. A slow count keeps
   // the trial bit. A trial slower than the target by less than one count (about 32 LSB) may still
-  // count 64 and drop its bit, so the result lies 0 to 63 LSB below the target: the fourth decision
-  // leaves the code 48 LSB above the result's step, which centres that span.
-  localparam logic [4:0] SEARCH_LOW_BITS = 5'd16;
-  localparam logic [5:0] SEARCH_END_LSB  = 6'd48;
+  // count 64 and drop its bit, so the target lies 32 to 128 LSB above the result's step: the third
+  // decision leaves the code 80 LSB above the result's step, which centres that span at +-48 LSB.
+  localparam logic [5:0] SEARCH_LOW_BITS = 6'd32;
+  localparam logic [6:0] SEARCH_END_LSB  = 7'd80;
 
-  logic [3:0]  search_result, search_bit, search_kept, search_next;
+  logic [2:0]  search_result, search_bit, search_kept, search_next;
   logic [9:0]  search_end;
   logic [15:0] search_code;
 
   assign search_kept = count < 10'(TARGET_SHORT) ? search_result | search_bit : search_result;
   assign search_next = search_kept | (search_bit >> 1);
-  assign search_end  = {1'b0, search_kept, 5'd0} + 10'(SEARCH_END_LSB);
-  assign search_code = search_bit == 4'b0001 ? (search_end[9] ? {INTEGER_TOP, 7'd0} : {search_end[8:0], 7'd0})
-                                             : {search_next, SEARCH_LOW_BITS, 7'd0};
+  assign search_end  = {1'b0, search_kept, 6'd0} + 10'(SEARCH_END_LSB);
+  assign search_code = search_bit == 3'b001 ? (search_end[9] ? {INTEGER_TOP, 7'd0} : {search_end[8:0], 7'd0})
+                                            : {search_next, SEARCH_LOW_BITS, 7'd0};
 
   always_ff @(negedge refclk or negedge rst_n)
     if (!rst_n) begin
-      search_result <= 4'd0;
-      search_bit    <= 4'd0;
+      search_result <= 3'd0;
+      search_bit    <= 3'd0;
     end else if (search_start) begin
-      search_result <= 4'd0;
-      search_bit    <= 4'b1000;
-    end else if (search_decide && search_bit != 4'd0) begin
+      search_result <= 3'd0;
+      search_bit    <= 3'b100;
+    end else if (search_decide && search_bit != 3'd0) begin
       search_result <= search_kept;
       search_bit    <= search_bit >> 1;
     end
@@ -85,8 +85,8 @@ module integrator #(
   assign code_down = {1'b0, code[15:7], jump ? 7'd0 : code[6:0]} - {1'b0, move};
 
   assign code_next = preset_load                            ? {preset_code, 7'd0}
-                   : search_start                           ? {4'b1000, SEARCH_LOW_BITS, 7'd0}
-                   : search_decide && search_bit != 4'd0    ? search_code
+                   : search_start                           ? {3'b100, SEARCH_LOW_BITS, 7'd0}
+                   : search_decide && search_bit != 3'd0    ? search_code
                    : down                                   ? (code_down[16] ? 16'd0 : code_down[15:0])
                    : code_up[16]                            ? (jump ? {INTEGER_TOP, 7'd0} : CODE_TOP)
                    :                                          code_up[15:0];

@@ -12,9 +12,10 @@ module rivclk_ctrl #(
     parameter int LONG_CYCLES          = 64,   // end-code check window
     parameter int DRAIN_CYCLES         = 4,
     parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
-    parameter int APPROACH_CYCLES      = 32,   // settle slot after each approach step
+    parameter int APPROACH_CYCLES      = 32,   // settle slot after a step of 16 LSB and up
+    parameter int SMALL_STEP_CYCLES    = 24,   // settle slot after a step of 8 LSB or less
     parameter int VOTE_CYCLES          = 8,    // BB bits deciding each step
-    parameter int FIRST_STEP_LSB       = 16,
+    parameter int FIRST_STEP_LSB       = 32,
     parameter int PRESET_STEP_LSB      = 2,
     parameter int TRAIL_LIMIT          = 4,    // 1-LSB steps after the halving, until BB turns
     parameter int GEAR_MEDIUM_CYCLES   = 4,
@@ -151,6 +152,7 @@ module rivclk_ctrl #(
       .START_CYCLES        (START_CYCLES),
       .COARSE_SETTLE_CYCLES(COARSE_SETTLE_CYCLES),
       .APPROACH_CYCLES     (APPROACH_CYCLES),
+      .SMALL_STEP_CYCLES   (SMALL_STEP_CYCLES),
       .VOTE_CYCLES         (VOTE_CYCLES),
       .FIRST_STEP_LSB      (FIRST_STEP_LSB),
       .PRESET_STEP_LSB     (PRESET_STEP_LSB),

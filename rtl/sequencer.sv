@@ -6,9 +6,10 @@ module sequencer #(
     parameter logic [8:0] RESET_CODE   = 9'd256,
     parameter int START_CYCLES         = 96,   // bias, DAC and regulator start slot
     parameter int COARSE_SETTLE_CYCLES = 24,   // DAC and regulator settle before each coarse trial
-    parameter int APPROACH_CYCLES      = 32,   // settle slot after each approach step, vote included
+    parameter int APPROACH_CYCLES      = 32,   // settle slot after a step of 16 LSB and up, vote included
+    parameter int SMALL_STEP_CYCLES    = 24,   // settle slot after a step of 8 LSB or less, vote included
     parameter int VOTE_CYCLES          = 8,    // BB bits voting at the end of each slot
-    parameter int FIRST_STEP_LSB       = 16,   // first approach step after the coarse search
+    parameter int FIRST_STEP_LSB       = 32,   // first approach step after the coarse search
     parameter int PRESET_STEP_LSB      = 2,    // first approach step from a preset
     parameter int TRAIL_LIMIT          = 4,    // 1-LSB steps after the halving, until BB turns
     parameter int GEAR_MEDIUM_CYCLES   = 4     // 1/8 LSB a cycle, then 1/128 LSB
@@ -79,6 +80,7 @@ module sequencer #(
   // A step waits a settle slot for the DAC filter and the regulator; the BB bits of the slot's last
   // VOTE_CYCLES decide the next one, a tie going to the last bit. The steps halve to 1 LSB, then
   // 1-LSB steps follow while the decision keeps the last step's direction, TRAIL_LIMIT at most.
+  // A small step settles sooner (about ln(2 step) time constants), so its slot is shorter.
   logic [5:0] step_lsb;       // next step, 0 after the halving
   logic [4:0] votes;          // BB high in the vote
   logic [4:0] votes_now;
@@ -193,7 +195,7 @@ module sequencer #(
               end
             end
 
-          // FOUR TRIALS OF THE DAC'S TOP BITS, PUMP OFF
+          // THREE TRIALS OF THE DAC'S TOP BITS, PUMP OFF
           COARSE_SEARCH:
             if (!counting) begin
               if (timer != 10'd0) timer <= timer - 10'd1;
@@ -204,7 +206,7 @@ module sequencer #(
             end else if (count_done) begin
               counting <= 1'b0;
               trial    <= trial + 2'd1;
-              if (trial == 2'd3) begin
+              if (trial == 2'd2) begin
                 pump_en  <= 1'b1;
                 step_lsb <= 6'(FIRST_STEP_LSB);
                 trail    <= 3'd0;
@@ -230,7 +232,7 @@ module sequencer #(
                     if (voting) votes <= votes_now;
                   end else begin
                     votes <= 5'd0;
-                    timer <= 10'(APPROACH_CYCLES - 1);
+                    timer <= step_lsb > 6'd8 ? 10'(APPROACH_CYCLES - 1) : 10'(SMALL_STEP_CYCLES - 1);
                     if (step_lsb != 6'd0) begin
                       jump      <= 1'b1;
                       jump_down <= decide_down;
@@ -261,10 +263,11 @@ module sequencer #(
 
   // PARAMETER RANGES
   if (START_CYCLES < 1 || START_CYCLES > 1024 || COARSE_SETTLE_CYCLES < 1 || COARSE_SETTLE_CYCLES > 1024
-      || APPROACH_CYCLES < 1 || APPROACH_CYCLES > 1024 || GEAR_MEDIUM_CYCLES < 1 || GEAR_MEDIUM_CYCLES > 1024) begin : slot_range
+      || APPROACH_CYCLES < 1 || APPROACH_CYCLES > 1024 || SMALL_STEP_CYCLES < 1 || SMALL_STEP_CYCLES > 1024
+      || GEAR_MEDIUM_CYCLES < 1 || GEAR_MEDIUM_CYCLES > 1024) begin : slot_range
     $error("sequencer slots outside 1..1024 cycles");
   end
-  if (VOTE_CYCLES < 1 || VOTE_CYCLES > APPROACH_CYCLES || VOTE_CYCLES > 15 || FIRST_STEP_LSB < 1 || FIRST_STEP_LSB > 32
+  if (VOTE_CYCLES < 1 || VOTE_CYCLES > APPROACH_CYCLES || VOTE_CYCLES > SMALL_STEP_CYCLES || VOTE_CYCLES > 15 || FIRST_STEP_LSB < 1 || FIRST_STEP_LSB > 32
       || PRESET_STEP_LSB < 1 || PRESET_STEP_LSB > 32 || TRAIL_LIMIT < 0 || TRAIL_LIMIT > 7) begin : approach_range
     $error("approach parameters out of range");
   end
