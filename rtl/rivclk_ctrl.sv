@@ -14,7 +14,7 @@ module rivclk_ctrl #(
     parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
     parameter int APPROACH_CYCLES      = 32,   // settle slot after a step of 16 LSB and up
     parameter int SMALL_STEP_CYCLES    = 24,   // settle slot after a step of 8 LSB or less
-    parameter int VOTE_CYCLES          = 8,    // BB bits deciding each step
+    parameter int VOTE_CYCLES          = 4,    // BB bits deciding each step
     parameter int FIRST_STEP_LSB       = 32,
     parameter int PRESET_STEP_LSB      = 2,
     parameter int TRAIL_LIMIT          = 4,    // 1-LSB steps after the halving, until BB turns

@@ -19,9 +19,11 @@ def take(run, target, commit):
     lines = [line for line in source.read_text().splitlines() if line and not line.startswith("#")]
     if not lines or any(len(line.split()) != 2 for line in lines):
         raise ValueError(f"{source}: not one 'name value' pair a line")
+    folder = Path(run).resolve()
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     header = ["# Model parameters of the logic bench, written by tests/cases/take_logic_parameters.py.",
               f"# From bench blocks at tt (signoff sim signoff/rivclk.toml blocks --corner tt), run folder",
-              f"# build/signoff/rivclk.sim.blocks/spec/blocks/tt, sources at commit {commit}, taken {date.today()}."]
+              f"# {shown}, sources at commit {commit}, taken {date.today()}."]
     Path(target).write_text("\n".join(header + lines) + "\n")
 
 

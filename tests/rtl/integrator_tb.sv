@@ -299,35 +299,34 @@ module integrator_tb;
     end_test();
 
     // COARSE SEARCH
-      // A trial counts 63 (slow) below the target code and 64 above; four decisions leave the code
-    // 32 LSB above the last trial middle below the target (48 when every trial is fast), at most 511.
-    begin_test("coarse search of the top four bits by count");
+    // A trial counts 63 (slow) below the target code and 64 above; three decisions leave the code
+    // 48 LSB above the last trial middle below the target (80 when every trial is fast), at most 511.
+    begin_test("coarse search of the top three bits by count");
     gear = GEAR_HOLD;
     for (int target = 0; target <= 512; target += 7) begin
-      automatic int expected = 16;
-      automatic int trials = 0;
+      automatic int expected = 32;
 
-      for (int r = 0; r < 16; r++) if (r * 32 + 16 < target) expected = r * 32 + 16;
-      expected = expected + 32 > 511 ? 511 : expected + 32;
+      for (int r = 0; r < 8; r++) if (r * 64 + 32 < target) expected = r * 64 + 32;
+      expected = expected + 48 > 511 ? 511 : expected + 48;
       preset(100);
       search_start = 1'b1;
       tick();
       search_start = 1'b0;
-      expect_true(code == 16'(272 << 7), $sformatf("first trial at %0d", code >> 7));
-      for (int n = 0; n < 4; n++) begin
+      expect_true(code == 16'(288 << 7), $sformatf("first trial at %0d", code >> 7));
+      for (int n = 0; n < 3; n++) begin
         count = (code >> 7) < target ? 10'd63 : 10'd64;
         search_decide = 1'b1;
         tick();
         search_decide = 1'b0;
         tick(3);
-        if (n < 3) expect_true(code[6:0] == 7'd0 && code[11:7] == 5'd16, $sformatf("trial %0d at %0d", n, code >> 7));
+        if (n < 2) expect_true(code[6:0] == 7'd0 && code[12:7] == 6'd32, $sformatf("trial %0d at %0d", n, code >> 7));
       end
       expect_true(code == 16'(expected << 7), $sformatf("target %0d: search ends at %0d, not %0d", target, code >> 7, expected));
       count = 10'd0;
       search_decide = 1'b1;
       tick();
       search_decide = 1'b0;
-      expect_true(code == 16'(expected << 7), "a fifth decision moved the code");
+      expect_true(code == 16'(expected << 7), "a fourth decision moved the code");
     end
     end_test();
 

@@ -58,7 +58,7 @@ module preset_top_tb;
     $display("  pump on at cycle %0d, LOCK at cycle %0d after release", pump_cycle, lock_cycle);
     expect_true(pump_cycle >= 10 && pump_cycle <= 14, $sformatf("pump on at cycle %0d", pump_cycle));
     expect_true(lock_cycle > pump_cycle + 16 + 128 && lock_cycle < 400, $sformatf("LOCK at cycle %0d", lock_cycle));
-    expect_true(band_of(band_lines) == PRESET_BAND && trim === 2'd2 && cal_fail === 1'b0, "band, trim or CAL_FAIL moved");
+    expect_true(band_of(band_lines) == PRESET_BAND && trim === 2'd1 && cal_fail === 1'b0, "band, trim or CAL_FAIL moved");
     expect_true(code == 9'(dut.controller.code[15:7]), "CODE differs from the integrator");
     end_test();
 

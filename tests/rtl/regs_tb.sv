@@ -77,7 +77,7 @@ module regs_tb;
     expect_true(preset === 1'b0 && restart === 1'b0, "CONTROL outputs");
     expect_true(band_force === 1'b0 && band_value === 3'd4, $sformatf("BAND force %b value %0d", band_force, band_value));
     expect_true(code_force === 1'b0 && code_value === 9'd256, $sformatf("CODE force %b value %0d", code_force, code_value));
-    expect_true(trim === 2'd2 && rdata === 16'd0, $sformatf("trim %0d rdata %h", trim, rdata));
+    expect_true(trim === 2'd1 && rdata === 16'd0, $sformatf("trim %0d rdata %h", trim, rdata));
     tick(2);
     rst_n = 1'b1;
     end_test();
@@ -148,12 +148,12 @@ module regs_tb;
     end_test();
 
     // BAND TO TRIM TABLE
-    begin_test("trim table: trim 3 in bands 0 to 3, 2 in band 4, 0 in bands 5 to 7");
+    begin_test("trim table: trim 3 in bands 0 to 2, 2 in band 3, 1 in band 4, 0 in bands 5 to 7");
     write(4'h3, 16'h0003);
     for (int b = 0; b < 8; b++) begin
       band = 3'(b);
       #1;
-      expect_true(trim === (b < 4 ? 2'd3 : b == 4 ? 2'd2 : 2'd0), $sformatf("band %0d: trim %0d", b, trim));
+      expect_true(trim === (b < 3 ? 2'd3 : b == 3 ? 2'd2 : b == 4 ? 2'd1 : 2'd0), $sformatf("band %0d: trim %0d", b, trim));
     end
     expect_read(4'h3, 16'h0003, "TRIM value without force");
     end_test();
@@ -171,22 +171,22 @@ module regs_tb;
     write(4'h3, 16'h0002);
     band = 3'd4;
     #1;
-    expect_true(trim === 2'd2, "trim not back to the table after force cleared");
+    expect_true(trim === 2'd1, "trim not back to the table after force cleared");
     end_test();
 
     // STATUS, LEVEL, COUNT
     begin_test("STATUS: each field in place, bit 7 reads 0");
     lock = 1'b1;
-    expect_read(4'h4, 16'h0241, "LOCK");
+    expect_read(4'h4, 16'h0141, "LOCK");
     lock = 1'b0;
     cal_fail = 1'b1;
-    expect_read(4'h4, 16'h0242, "CAL_FAIL");
+    expect_read(4'h4, 16'h0142, "CAL_FAIL");
     cal_fail = 1'b0;
     bias_en = 1'b1;
-    expect_read(4'h4, 16'h0244, "BIAS_EN");
+    expect_read(4'h4, 16'h0144, "BIAS_EN");
     bias_en = 1'b0;
     pump_en = 1'b1;
-    expect_read(4'h4, 16'h0248, "PUMP_EN");
+    expect_read(4'h4, 16'h0148, "PUMP_EN");
     pump_en = 1'b0;
     band = 3'd7;
     expect_read(4'h4, 16'h0070, "band 7, trim 0 from the table");

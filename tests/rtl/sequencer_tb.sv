@@ -6,15 +6,16 @@ module sequencer_tb;
   localparam time PERIOD = 4000;
   localparam int  START = 12;          // start slot
   localparam int  SETTLE = 5;          // coarse settle
-  localparam int  APPROACH = 6;        // settle slot of each approach step
+  localparam int  APPROACH = 8;        // settle slot after a step of 16 LSB and up
+  localparam int  SMALL = 6;           // settle slot after a step of 8 LSB or less
   localparam int  VOTE = 4;
-  localparam int  FIRST = 4;           // first step after the coarse search
+  localparam int  FIRST = 16;          // first step after the coarse search
   localparam int  PRESET_STEP = 2;
   localparam int  TRAIL = 2;
   localparam int  MEDIUM = 6;
   // With BB low throughout every decision is up: halving steps, TRAIL 1-LSB steps, and a last slot.
-  localparam int  STEADY = (3 + TRAIL + 1) * APPROACH;
-  localparam int  PRESET_STEADY = (2 + TRAIL + 1) * APPROACH;
+  localparam int  STEADY = 2 * APPROACH + (4 + TRAIL) * SMALL;
+  localparam int  PRESET_STEADY = APPROACH + (2 + TRAIL) * SMALL;
   localparam int  SEARCH = 7;          // band_start to band_done
   localparam int  WINDOW = 3;          // count_start to count_done
   localparam int  TRIAL = SETTLE + WINDOW + 1;
@@ -39,6 +40,7 @@ module sequencer_tb;
       .START_CYCLES        (START),
       .COARSE_SETTLE_CYCLES(SETTLE),
       .APPROACH_CYCLES     (APPROACH),
+      .SMALL_STEP_CYCLES   (SMALL),
       .VOTE_CYCLES         (VOTE),
       .FIRST_STEP_LSB      (FIRST),
       .PRESET_STEP_LSB     (PRESET_STEP),
@@ -176,11 +178,13 @@ module sequencer_tb;
     expect_true(state_code == target, $sformatf("state %0d, never reached %0d", state_code, target));
   endtask
 
-  // Holds BB at each slot's decision for a whole approach slot, from the approach's first edge.
+  // Holds BB at each slot's decision for a whole settle slot, from the approach's first edge; a slot
+  // ends with a step or with the approach.
   task automatic decide_slots(string decisions);
     for (int k = 0; k < decisions.len(); k++) begin
       bb = decisions[k] == "d";
-      tick(APPROACH);
+      tick();
+      while (state_code == 4'd3 && jump !== 1'b1) tick();
     end
   endtask
 
@@ -217,10 +221,10 @@ module sequencer_tb;
     reset_sequencer();
     run_to(4'd5);
     tick(20);
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:20", START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
-    expect_jumps(" +4 +2 +1 +1 +1");
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:20", START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
+    expect_jumps(" +16 +8 +4 +2 +1 +1 +1");
     expect_relations();
-    expect_true(band_starts == 1 && search_starts == 1 && count_starts == 4 && decides == 4 && loads == 0,
+    expect_true(band_starts == 1 && search_starts == 1 && count_starts == 3 && decides == 3 && loads == 0,
                 $sformatf("band_start %0d search_start %0d count_start %0d search_decide %0d preset_load %0d",
                           band_starts, search_starts, count_starts, decides, loads));
     expect_true(band == 3'd5, $sformatf("band %0d, not the search result", band));
@@ -243,41 +247,42 @@ module sequencer_tb;
     begin_test("approach: halving steps follow the slot decisions, end when BB turns");
     reset_sequencer();
     run_to(4'd3);
-    decide_slots("dudu");
+    decide_slots("dududu");
     tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 4 * TRIAL, 4 * APPROACH));
-    expect_jumps(" -4 +2 -1");
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 3 * TRIAL, 2 * APPROACH + 4 * SMALL));
+    expect_jumps(" -16 +8 -4 +2 -1");
     expect_relations();
     end_test();
 
     begin_test("approach: 1-LSB steps after the halving until the decision turns");
     reset_sequencer();
     run_to(4'd3);
-    decide_slots("uuuud");
+    decide_slots("uuuuuud");
     tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 4 * TRIAL, 5 * APPROACH));
-    expect_jumps(" +4 +2 +1 +1");
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 3 * TRIAL, 2 * APPROACH + 5 * SMALL));
+    expect_jumps(" +16 +8 +4 +2 +1 +1");
     end_test();
 
     begin_test("approach: only the last VOTE bits count, a tie goes to the last bit");
     reset_sequencer();
     run_to(4'd3);
     // Slot 1: high until the vote, then low: up. Slot 2: 1 1 0 0 in the vote, a tie, last low: up.
-    // Slot 3: 1 0 0 1, a tie, last high: down. Slot 4: 0 1 1 1, three of four high: down, as the last step.
+    // Slot 3: 1 0 0 1, a tie, last high: down. Slot 4: 0 1 1 1, three of four high: down.
     bb = 1'b1;
     tick(APPROACH - VOTE);
     bb = 1'b0;
     tick(VOTE);
+    // The slot after the 16-LSB step is a long one, the later ones short.
     foreach (slot_bits[k]) begin
       bb = 1'b0;
-      tick(APPROACH - VOTE);
+      tick((k == 0 ? APPROACH : SMALL) - VOTE);
       for (int n = 0; n < VOTE; n++) begin
         bb = slot_bits[k][VOTE - 1 - n];
         tick();
       end
     end
     tick();
-    expect_jumps(" +4 +2 -1 -1");
+    expect_jumps(" +16 +8 -4 -2");
     expect_true(state_code == 4'd3, $sformatf("state %0d after four slots", state_code));
     end_test();
 
@@ -361,7 +366,7 @@ module sequencer_tb;
     preset = 1'b1;
     run_to(4'd5);
     tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1", START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1", START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
     expect_true(band == 3'd5, "PRESET after the start slot took effect");
     preset = 1'b0;
     end_test();
@@ -372,8 +377,8 @@ module sequencer_tb;
     reset_sequencer();
     run_to(4'd3);
     tick();
-    expect_states($sformatf(" 0:%0d 2:%0d 3:1", START, 4 * TRIAL));
-    expect_true(band == 3'd6 && band_starts == 0 && search_starts == 1 && decides == 4, "band or requests");
+    expect_states($sformatf(" 0:%0d 2:%0d 3:1", START, 3 * TRIAL));
+    expect_true(band == 3'd6 && band_starts == 0 && search_starts == 1 && decides == 3, "band or requests");
     expect_relations();
     band_force = 1'b0;
     end_test();
@@ -408,8 +413,8 @@ module sequencer_tb;
     run_to(4'd5);
     tick();
     expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:11 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1",
-                            START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM,
-                            START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
+                            START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM,
+                            START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
     expect_relations();
     end_test();
 
@@ -430,7 +435,7 @@ module sequencer_tb;
     run_to(4'd5);
     tick();
     expect_states($sformatf(" 0:%0d 1:%0d 6:21 0:%0d 1:3 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1",
-                            START, SEARCH + 1, START, START, SEARCH + 1, 4 * TRIAL, STEADY, MEDIUM));
+                            START, SEARCH + 1, START, START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
     expect_relations();
     end_test();
 

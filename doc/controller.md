@@ -35,7 +35,7 @@ All outputs are registered. The register port works from the third falling edge 
 
 States: 0 start slot, 1 band search, 2 coarse search, 3 approach (gear 1 LSB and up, one step a settle slot), 4 gear 1/8 LSB, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
 
-The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 3, 2 in band 4, 0 in bands 5 to 7, from bench ring's Kf per band at tt. Band 4 had trim 1 at first; at ss it carries 3.0 GHz, where the model's jitter transfer gave 4.99 MHz with trim 1 and 6.13 MHz with trim 2 (model, parameters of bench blocks at ss; the design note on the model has the runs). TRIM reads 1 in reset.
+The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`. Trims 0 to 3 set the pump to 0.75, 1.0, 1.75 and 2.0 of nominal (charge_pump: TRIM0 adds 0.25, TRIM1 1.0). Bands 0 to 2 take trim 3, band 3 trim 2, band 4 trim 1 and bands 5 to 7 trim 0. The earlier table (trim 3 in bands 0 to 3, 2 in band 4, on a pump whose trims gave at most 1.75) left band 1 at ff, which carries 3.0 GHz there, at 3.89 MHz of jitter transfer (model, bench blocks at ff); the design note on lock time has the runs of the present table. TRIM reads 1 in reset.
 
 ## Sequence
 
@@ -47,21 +47,22 @@ Cycles at 187.5 MHz with the default parameters.
 | start slot | START_CYCLES 96 | BIAS_EN high, band 4, code 256, pump off |
 | band search | 3 × (BAND_SETTLE_CYCLES 8 + SHORT_CYCLES 32 + DRAIN_CYCLES 4 + 2) | binary search at code 256 |
 | end-code check | END_SETTLE_CYCLES 8 + LONG_CYCLES 64 + 4 + 2, twice at the top of the range | chosen band at its end code |
-| coarse DAC search | 4 × (COARSE_SETTLE_CYCLES 24 + 32 + 4 + 2) | code[8:5] by count, pump off |
-| approach | APPROACH_CYCLES 32 a step: 6 slots (steps of 16, 8, 4, 2, 1 LSB and the last decision), up to TRAIL_LIMIT 4 more | pump on; each step waits a settle slot, the slot's last VOTE_CYCLES 8 BB bits decide the next |
+| coarse DAC search | 3 × (COARSE_SETTLE_CYCLES 24 + 32 + 4 + 2) | code[8:6] by count, pump off |
+| approach | 7 slots: APPROACH_CYCLES 32 after the search and after the 32- and 16-LSB steps, SMALL_STEP_CYCLES 24 after the 8-, 4-, 2- and 1-LSB steps; up to TRAIL_LIMIT 4 more of 24 | pump on; each step waits a settle slot, the slot's last VOTE_CYCLES 8 BB bits decide the next |
 | gear 1/8 LSB | GEAR_MEDIUM_CYCLES 4 | half an LSB at most, toward the last decision |
 | gear 1/128 LSB | until reset | lock detection and slip windows; LOCK after DETECT_CYCLES 128 |
 
 - freq_count counts DIV8 rising edges over a window of REF cycles. The window's boundaries toggle a marker that two DIV8 flops synchronise; the DIV8 side captures its count at each boundary. The REF side reads the count DRAIN_CYCLES after the window closes, then clears it, so a stopped DIV8 reads 0. At lock a 32-cycle window counts 64 (1.6% a count) and a 64-cycle window 128 (0.8%).
 - Band search: trials at code 256 in bands 3, then 1 or 5, then an even band; a band counted fast clears its bit, so the result is the lowest band counted fast, and the band below it was counted slow. The search leans down: the result is counted at code 0 and must stay at or below 128 less RESERVE (2 counts); if not, it steps one band down. If every trial was slow, band 6 is counted at code 511 and must reach 128 plus RESERVE; if short, band 7 is counted at code 511 too. The extra count falls at the top of the range, where the reference is fastest and 5 µs holds the most cycles. A band one step from a checked band takes its reserve from the band plan's overlap (at least twice the drift plus one count).
-- Coarse search: trials at the middle of each 32-LSB step, first code 272; a slow count keeps the bit. A trial slower than the target by less than a count may still count 64, so the result lies 0 to 63 LSB below the target; the search ends 48 LSB above the result's step (at most 511), which centres that span at ±32 LSB.
-- Approach: the plan's 1-LSB gear, taken one step per settle slot rather than one a cycle. A code step reaches VREG only through the DAC filter and the regulator, tens of cycles; a bang-bang integrator of step s with a loop latency of D cycles limit-cycles at about s·D, so a step a cycle runs past the target. With the pump on, the proportional path holds the phase at a static error whose sign is that of the frequency error, so BB reads the direction. Steps halve from FIRST_STEP_LSB 16 to 1 LSB (reach ±31 LSB); then 1-LSB steps go on while the decision keeps the last step's direction, TRAIL_LIMIT at most, which takes out what an unsettled slot left. A tie in the vote goes to the last bit.
+- Coarse search: three trials at the middle of each 64-LSB step, first code 288; a slow count keeps the bit. A trial slower than the target by less than a count (about 32 LSB) may still count 64, so the target lies 32 to 128 LSB above the result's step; the search ends 80 LSB above the result's step (at most 511), which centres that span at ±48 LSB.
+- Approach: the plan's 1-LSB gear, taken one step per settle slot rather than one a cycle. A code step reaches VREG only through the DAC filter and the regulator, tens of cycles; a bang-bang integrator of step s with a loop latency of D cycles limit-cycles at about s·D, so a step a cycle runs past the target. With the pump on, the proportional path holds the phase at a static error whose sign is that of the frequency error, so BB reads the direction. Steps halve from FIRST_STEP_LSB 32 to 1 LSB (reach ±63 LSB); then 1-LSB steps go on while the decision keeps the last step's direction, TRAIL_LIMIT at most, which takes out what an unsettled slot left. A tie in the vote goes to the last bit.
+- A step of s LSB settles to half an LSB in about ln(2s) time constants of the integral path past its delay, so a step of 8 LSB or less takes a 24-cycle slot and the larger ones 32. With the 30-ns DAC filter and a regulator of 4 to 10 MHz the delay is about 15 cycles at 187.5 MHz and 25 at 281.25 MHz: at 281.25 MHz the vote of a 24-cycle slot reads the step only in part, where 5 µs holds 1,406 cycles for a trailing step.
 - The 1/8-LSB gear runs GEAR_MEDIUM_CYCLES, shorter than the latency, so it moves at most half an LSB toward the last decision and never limit-cycles. The 1/128-LSB gear's limit cycle is about D/128, a fraction of an LSB.
-- PRESET: the approach starts at PRESET_STEP_LSB 2 from the register code (steps 2 and 1, up to 4 trailing 1-LSB steps), then the same gears and detection.
+- PRESET: the approach starts at PRESET_STEP_LSB 2 from the register code (a 32-cycle slot, steps 2 and 1 with 24-cycle slots, up to 4 trailing 1-LSB steps), then the same gears and detection.
 
-Reset to LOCK at 187.5 MHz: 2 + 96 + 138 + 78 + 248 = 562 cycles to the approach (pump on at cycle 565 in the testbench), 192 to 320 in the approach, 4 in the 1/8 gear, then 128 or 256 to LOCK: 886 cycles (4.73 µs) when the first detection window locks, against 937. The margin is thin: a second detection window or more than one trailing step passes 5 µs at 187.5 MHz.
+Reset to LOCK at 187.5 MHz: 2 + 96 + 138 + 78 + 186 = 500 cycles to the approach (pump on at cycle 503 in the testbench), 192 to 288 in the approach, 4 in the 1/8 gear, then 128 or 256 to LOCK: 824 cycles (4.39 µs) when the first detection window locks and no step trails, against 937. All four trailing steps fit (920 cycles); a second detection window does not. The sequence before had four coarse trials and six 32-cycle slots: 886 cycles, one trailing step to spare.
 
-START_CYCLES 96 is 0.51 µs at 187.5 MHz and 0.34 µs at 281.25 MHz. It assumes bias_gen settled to 2% within 0.5 µs at the slowest reference; at 281.25 MHz the searches start after 0.34 µs, and 5 µs there holds 1,406 cycles, so a bias_gen that needs the full 0.5 µs wants the slot set to 141. The 144 of the earlier sequence does not fit the 937 cycles at 187.5 MHz with the approach.
+START_CYCLES 96 is 0.51 µs at 187.5 MHz and 0.34 µs at 281.25 MHz. bias_gen's VBIAS comes within 5 mV of its rest in 0.43 µs at ss (model), so at 281.25 MHz the band search starts on a VBIAS still settling; the model's cold start at ss and 281.25 MHz is in the design note on lock time. A slot in cycles cannot cover 0.43 µs at 281.25 MHz (121 cycles) without costing 25 cycles at 187.5 MHz.
 
 ## Lock, loss of lock and CAL_FAIL
 
@@ -77,14 +78,14 @@ From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC o
 
 | Case | Result |
 |---|---|
-| 187.5 MHz reference | band 1, pump on at cycle 565, LOCK at cycle 889 (4.74 µs) |
-| 250 MHz | band 4, LOCK at cycle 921 (3.68 µs) |
-| 281.25 MHz | band 5, LOCK at cycle 921 (3.27 µs) |
-| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL; longest reset to LOCK from 187.5 to 281.25 MHz 889 cycles (4.68 µs, at 190 MHz) |
+| 187.5 MHz reference | band 1, pump on at cycle 503, LOCK at cycle 827 (4.41 µs) |
+| 250 MHz | band 4, LOCK at cycle 851 (3.40 µs) |
+| 281.25 MHz | band 5, LOCK at cycle 851 (3.03 µs) |
+| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL; longest reset to LOCK from 187.5 to 281.25 MHz 827 cycles (4.35 µs, at 190 MHz) |
 | 460 MHz, 140 MHz | CAL_FAIL, cause band 7 and band 0 |
 | two DIV8 edges swallowed after lock | LOCK falls and rises again |
 | drift past code 0 after lock | CAL_FAIL, cause rail |
-| preset at 250 MHz | LOCK within 96 + 7 × 32 + 4 + 256 cycles of release |
+| preset at 250 MHz | LOCK within 96 + 32 + 6 × 24 + 4 + 256 cycles of release |
 
 The judge is the real-number model; its figures are in the design note on the controller's gear (failure_controller_gear.md).
 
@@ -92,4 +93,4 @@ Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cel
 
 ## Loop bench wrapper
 
-`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset; after reset the wrapper writes BAND, CODE and CONTROL.PRESET, and the start slot ends 8 cycles after release with PUMP_EN high and the trim from the table. The code then holds for a 32-cycle settle slot, steps 2 LSB by the slot's BB vote, holds 32 cycles, steps 1 LSB, holds 32 cycles, and may take up to four more 1-LSB steps a slot apart while BB keeps its direction; then the 1/8-LSB gear for 4 cycles and the 1/128-LSB gear, in which detection runs. From the end of the start slot LOCK takes 3 × 32 + 4 + 128 = 228 cycles at the soonest, 356 with every trailing step and 484 with a second detection window. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.
+`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset; after reset the wrapper writes BAND, CODE and CONTROL.PRESET, and the start slot ends 8 cycles after release with PUMP_EN high and the trim from the table. The code then holds for a 32-cycle settle slot, steps 2 LSB by the slot's BB vote, holds 24 cycles, steps 1 LSB, holds 24 cycles, and may take up to four more 1-LSB steps a slot apart while BB keeps its direction; then the 1/8-LSB gear for 4 cycles and the 1/128-LSB gear, in which detection runs. From the end of the start slot LOCK takes 32 + 2 × 24 + 4 + 128 = 212 cycles at the soonest, 308 with every trailing step and 436 with a second detection window. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.
