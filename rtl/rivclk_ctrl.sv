@@ -13,7 +13,7 @@ module rivclk_ctrl #(
     parameter int DRAIN_CYCLES         = 4,
     parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
     parameter int APPROACH_CYCLES      = 32,   // settle slot after a step of 16 LSB and up
-    parameter int SMALL_STEP_CYCLES    = 24,   // settle slot after a step of 8 LSB or less
+    parameter int SMALL_STEP_CYCLES    = 28,   // settle slot after a step of 8 LSB or less
     parameter int VOTE_CYCLES          = 4,    // BB bits deciding each step
     parameter int FIRST_STEP_LSB       = 32,
     parameter int PRESET_STEP_LSB      = 2,

@@ -7,7 +7,7 @@ module sequencer #(
     parameter int START_CYCLES         = 96,   // bias, DAC and regulator start slot
     parameter int COARSE_SETTLE_CYCLES = 24,   // DAC and regulator settle before each coarse trial
     parameter int APPROACH_CYCLES      = 32,   // settle slot after a step of 16 LSB and up, vote included
-    parameter int SMALL_STEP_CYCLES    = 24,   // settle slot after a step of 8 LSB or less, vote included
+    parameter int SMALL_STEP_CYCLES    = 28,   // settle slot after a step of 8 LSB or less, vote included
     parameter int VOTE_CYCLES          = 4,    // BB bits voting at the end of each slot
     parameter int FIRST_STEP_LSB       = 32,   // first approach step after the coarse search
     parameter int PRESET_STEP_LSB      = 2,    // first approach step from a preset

@@ -254,9 +254,9 @@ module rivclk_ctrl_tb;
     expect_true(band_of(band_lines) == 3 && dac_of(therm, bin) == 290 && pump_en === 1'b1,
                 $sformatf("band %0d code %0d pump %b at the end of the start slot", band_of(band_lines), dac_of(therm, bin), pump_en));
     run_until_status(2000, cycles);
-    // Start slot, a 32-cycle slot, two 24-cycle slots and up to TRAIL_LIMIT more, the 1/8 gear, a detection
+    // Start slot, a 32-cycle slot, two 28-cycle slots and up to TRAIL_LIMIT more, the 1/8 gear, a detection
     // window or two.
-    expect_true(lock === 1'b1 && cycles < 96 + 32 + 6 * 24 + 4 + 2 * 128 + 20, $sformatf("LOCK at cycle %0d from the preset", cycles));
+    expect_true(lock === 1'b1 && cycles < 96 + 32 + 6 * 28 + 4 + 2 * 128 + 20, $sformatf("LOCK at cycle %0d from the preset", cycles));
     end_test();
 
     begin_test("forced band and code: open loop, pump off, no lock");
