@@ -48,7 +48,7 @@ Cycles at 187.5 MHz with the default parameters.
 | band search | 3 × (BAND_SETTLE_CYCLES 8 + SHORT_CYCLES 32 + DRAIN_CYCLES 4 + 2) | binary search at code 256 |
 | end-code check | END_SETTLE_CYCLES 8 + LONG_CYCLES 64 + 4 + 2, twice at the top of the range | chosen band at its end code |
 | coarse DAC search | 3 × (COARSE_SETTLE_CYCLES 24 + 32 + 4 + 2) | code[8:6] by count, pump off |
-| approach | 7 slots: APPROACH_CYCLES 32 after the search and after the 32- and 16-LSB steps, SMALL_STEP_CYCLES 24 after the 8-, 4-, 2- and 1-LSB steps; up to TRAIL_LIMIT 4 more of 24 | pump on; each step waits a settle slot, the slot's last VOTE_CYCLES 8 BB bits decide the next |
+| approach | 7 slots: APPROACH_CYCLES 32 after the search and after the 32- and 16-LSB steps, SMALL_STEP_CYCLES 28 after the 8-, 4-, 2- and 1-LSB steps; up to TRAIL_LIMIT 4 more of 28 | pump on; each step waits a settle slot, the slot's last VOTE_CYCLES 4 BB bits decide the next |
 | gear 1/8 LSB | GEAR_MEDIUM_CYCLES 4 | half an LSB at most, toward the last decision |
 | gear 1/128 LSB | until reset | lock detection and slip windows; LOCK after DETECT_CYCLES 128 |
 
@@ -56,11 +56,11 @@ Cycles at 187.5 MHz with the default parameters.
 - Band search: trials at code 256 in bands 3, then 1 or 5, then an even band; a band counted fast clears its bit, so the result is the lowest band counted fast, and the band below it was counted slow. The search leans down: the result is counted at code 0 and must stay at or below 128 less RESERVE (2 counts); if not, it steps one band down. If every trial was slow, band 6 is counted at code 511 and must reach 128 plus RESERVE; if short, band 7 is counted at code 511 too. The extra count falls at the top of the range, where the reference is fastest and 5 µs holds the most cycles. A band one step from a checked band takes its reserve from the band plan's overlap (at least twice the drift plus one count).
 - Coarse search: three trials at the middle of each 64-LSB step, first code 288; a slow count keeps the bit. A trial slower than the target by less than a count (about 32 LSB) may still count 64, so the target lies 32 to 128 LSB above the result's step; the search ends 80 LSB above the result's step (at most 511), which centres that span at ±48 LSB.
 - Approach: the plan's 1-LSB gear, taken one step per settle slot rather than one a cycle. A code step reaches VREG only through the DAC filter and the regulator, tens of cycles; a bang-bang integrator of step s with a loop latency of D cycles limit-cycles at about s·D, so a step a cycle runs past the target. With the pump on, the proportional path holds the phase at a static error whose sign is that of the frequency error, so BB reads the direction. Steps halve from FIRST_STEP_LSB 32 to 1 LSB (reach ±63 LSB); then 1-LSB steps go on while the decision keeps the last step's direction, TRAIL_LIMIT at most, which takes out what an unsettled slot left. A tie in the vote goes to the last bit.
-- A step of s LSB settles to half an LSB in about ln(2s) time constants of the integral path past its delay, so a step of 8 LSB or less takes a 24-cycle slot and the larger ones 32. With the 30-ns DAC filter and a regulator of 4 to 10 MHz the delay is about 15 cycles at 187.5 MHz and 25 at 281.25 MHz: at 281.25 MHz the vote of a 24-cycle slot reads the step only in part, where 5 µs holds 1,406 cycles for a trailing step.
+- A step of s LSB settles to half an LSB in about ln(2s) time constants of the integral path past its delay, so a step of 8 LSB or less takes a 28-cycle slot and the larger ones 32. The delay sets the floor: in the model at ss and 187.5 MHz BB turned 22 cycles after a 1-LSB step, so the 4-bit vote of a 28-cycle slot starts 2 cycles past it. At 250 and 281.25 MHz the delay is more cycles than the vote waits, and a vote may read a step only in part; a trailing step follows, which 5 µs holds there (1,250 and 1,406 cycles).
 - The 1/8-LSB gear runs GEAR_MEDIUM_CYCLES, shorter than the latency, so it moves at most half an LSB toward the last decision and never limit-cycles. The 1/128-LSB gear's limit cycle is about D/128, a fraction of an LSB.
-- PRESET: the approach starts at PRESET_STEP_LSB 2 from the register code (a 32-cycle slot, steps 2 and 1 with 24-cycle slots, up to 4 trailing 1-LSB steps), then the same gears and detection.
+- PRESET: the approach starts at PRESET_STEP_LSB 2 from the register code (a 32-cycle slot, steps 2 and 1 with 28-cycle slots, up to 4 trailing 1-LSB steps), then the same gears and detection.
 
-Reset to LOCK at 187.5 MHz: 2 + 96 + 138 + 78 + 186 = 500 cycles to the approach (pump on at cycle 503 in the testbench), 192 to 288 in the approach, 4 in the 1/8 gear, then 128 or 256 to LOCK: 824 cycles (4.39 µs) when the first detection window locks and no step trails, against 937. All four trailing steps fit (920 cycles); a second detection window does not. The sequence before had four coarse trials and six 32-cycle slots: 886 cycles, one trailing step to spare.
+Reset to LOCK at 187.5 MHz: 2 + 96 + 138 + 78 + 186 = 500 cycles to the approach (pump on at cycle 503 in the testbench), 208 to 320 in the approach, 4 in the 1/8 gear, then 128 or 256 to LOCK: 840 cycles (4.48 µs) when the first detection window locks and no step trails, against 937. Three trailing steps fit (924 cycles); a fourth or a second detection window does not. The sequence before had four coarse trials and six 32-cycle slots: 886 cycles, one trailing step to spare.
 
 START_CYCLES 96 is 0.51 µs at 187.5 MHz and 0.34 µs at 281.25 MHz. bias_gen's VBIAS comes within 5 mV of its rest in 0.43 µs at ss (model), so at 281.25 MHz the band search starts on a VBIAS still settling; the model's cold start at ss and 281.25 MHz is in the design note on lock time. A slot in cycles cannot cover 0.43 µs at 281.25 MHz (121 cycles) without costing 25 cycles at 187.5 MHz.
 
@@ -85,7 +85,7 @@ From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC o
 | 460 MHz, 140 MHz | CAL_FAIL, cause band 7 and band 0 |
 | two DIV8 edges swallowed after lock | LOCK falls and rises again |
 | drift past code 0 after lock | CAL_FAIL, cause rail |
-| preset at 250 MHz | LOCK within 96 + 32 + 6 × 24 + 4 + 256 cycles of release |
+| preset at 250 MHz | LOCK within 96 + 32 + 6 × 28 + 4 + 256 cycles of release |
 
 The judge is the real-number model; its figures are in the design note on the controller's gear (failure_controller_gear.md).
 
@@ -93,4 +93,4 @@ Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cel
 
 ## Loop bench wrapper
 
-`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset; after reset the wrapper writes BAND, CODE and CONTROL.PRESET, and the start slot ends 8 cycles after release with PUMP_EN high and the trim from the table. The code then holds for a 32-cycle settle slot, steps 2 LSB by the slot's BB vote, holds 24 cycles, steps 1 LSB, holds 24 cycles, and may take up to four more 1-LSB steps a slot apart while BB keeps its direction; then the 1/8-LSB gear for 4 cycles and the 1/128-LSB gear, in which detection runs. From the end of the start slot LOCK takes 32 + 2 × 24 + 4 + 128 = 212 cycles at the soonest, 308 with every trailing step and 436 with a second detection window. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.
+`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset; after reset the wrapper writes BAND, CODE and CONTROL.PRESET, and the start slot ends 8 cycles after release with PUMP_EN high and the trim from the table. The code then holds for a 32-cycle settle slot, steps 2 LSB by the slot's BB vote, holds 28 cycles, steps 1 LSB, holds 28 cycles, and may take up to four more 1-LSB steps a slot apart while BB keeps its direction; then the 1/8-LSB gear for 4 cycles and the 1/128-LSB gear, in which detection runs. From the end of the start slot LOCK takes 32 + 2 × 28 + 4 + 128 = 220 cycles at the soonest, 332 with every trailing step and 460 with a second detection window. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.

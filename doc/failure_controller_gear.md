@@ -12,6 +12,7 @@
 - The 1/8 gear runs 4 cycles (half an LSB), the 1/128 gear tracks, and lock detection runs in the 1/128 gear only.
 - The coarse search ends 48 LSB above its result's step, which centres its error at ±32 LSB.
 - The start slot went from 144 to 96 cycles and the coarse settle from 32 to 24 to fit 937 cycles at 187.5 MHz. The controller note has the sequence and cycle counts.
+- Later, for lock time: a coarse search of three bits ending at ±48 LSB, an approach from 32 LSB, 28-cycle slots after steps of 8 LSB or less and a vote of the slot's last 4 BB bits. The design note on lock time has the runs.
 
 ## Results
 
