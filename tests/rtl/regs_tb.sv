@@ -268,7 +268,7 @@ module regs_tb;
 
     begin_test("reset returns every register to its reset value");
     reset_registers();
-    expect_true(outputs() === {1'b0, 1'b0, 3'd4, 1'b0, 9'd256, 2'd2}, "outputs after reset");
+    expect_true(outputs() === {1'b0, 1'b0, 3'd4, 1'b0, 9'd256, 2'd1}, "outputs after reset");
     expect_read(4'h1, 16'h0004, "BAND");
     expect_read(4'h2, 16'h0100, "CODE");
     expect_read(4'h3, 16'h0001, "TRIM");

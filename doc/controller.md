@@ -78,10 +78,10 @@ From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC o
 
 | Case | Result |
 |---|---|
-| 187.5 MHz reference | band 1, pump on at cycle 503, LOCK at cycle 827 (4.41 µs) |
-| 250 MHz | band 4, LOCK at cycle 851 (3.40 µs) |
-| 281.25 MHz | band 5, LOCK at cycle 851 (3.03 µs) |
-| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL; longest reset to LOCK from 187.5 to 281.25 MHz 827 cycles (4.35 µs, at 190 MHz) |
+| 187.5 MHz reference | band 1, pump on at cycle 503, LOCK at cycle 843 (4.50 µs) |
+| 250 MHz | band 4, LOCK at cycle 871 (3.48 µs) |
+| 281.25 MHz | band 5, LOCK at cycle 871 (3.10 µs) |
+| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL; longest reset to LOCK from 187.5 to 281.25 MHz 843 cycles (4.44 µs, at 190 MHz) |
 | 460 MHz, 140 MHz | CAL_FAIL, cause band 7 and band 0 |
 | two DIV8 edges swallowed after lock | LOCK falls and rises again |
 | drift past code 0 after lock | CAL_FAIL, cause rail |
