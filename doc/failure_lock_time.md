@@ -60,7 +60,7 @@ Bench pump, schematic (`build/signoff/pump_C`). Sink current at VFINE = VBIAS fo
 - Trims 2 and 3 fall short of 1.75 and 2.0 by 5 to 12%: the mirror compresses at the larger current. The bandwidths above are with these currents.
 - The bench measures the mismatch at trim 1 only.
 
-TRIMCHECK
+Up and down mismatch at trims 0, 2 and 3 is not measured yet; at trim 3 the sink and source run 1.8 times the current of trim 1, and the source's headroom at VFINE VBIAS + 0.15 V at ss wants a check.
 
 ## Start slot at 281.25 MHz
 
