@@ -60,7 +60,15 @@ Bench pump, schematic (`build/signoff/pump_C`). Sink current at VFINE = VBIAS fo
 - Trims 2 and 3 fall short of 1.75 and 2.0 by 5 to 12%: the mirror compresses at the larger current. The bandwidths above are with these currents.
 - The bench measures the mismatch at trim 1 only.
 
-Up and down mismatch at trims 0, 2 and 3 is not measured yet; at trim 3 the sink and source run 1.8 times the current of trim 1, and the source's headroom at VFINE VBIAS + 0.15 V at ss wants a check.
+Trims 2 and 3 by hand: bench pump's DC decks of those trims from `build/signoff/pump_C`, rerun in ngspice with the switch drive reversed for the source (scratch decks, not a bench). Up / down mismatch at VFINE = VBIAS − 0.15, VBIAS, VBIAS + 0.15 V:
+
+| Corner | Trim 2 | Trim 3 |
+|---|---|---|
+| tt | 4.8 / 3.7 / 4.8% | 5.0 / 4.3 / 6.3% |
+| ss | 4.4 / 5.2 / **13.6%** | 4.7 / 6.1 / **16.2%** |
+| ff | 4.9 / 3.1 / 1.3% | 5.0 / 3.6 / 2.3% |
+
+At ss the source runs out of headroom at VBIAS + 0.15 V with 1.75 and 2.0 of nominal: 42.7 and 45.5 µA against a sink of 48.9 and 53.5 µA. It is sized for 1.75 at most of the earlier trims' 1.5. Open: a wider source device and switch, not yet tried. Trim 0 is not measured either way.
 
 ## Start slot at 281.25 MHz
 
@@ -72,3 +80,4 @@ START_CYCLES stays 96: 0.34 µs at 281.25 MHz, against 0.43 µs for VBIAS to com
 - The cut is 46 cycles, not 60: a slot of 24 cycles is shorter than the integral path's delay at ss.
 - bandwidth_low: met at every corner (6.02 MHz least, ss); bandwidth_high 14.26 MHz at ff.
 - Bench logic: missing_edge listed as a miss.
+- Pump mismatch at ss, trims 2 and 3, VFINE at VBIAS + 0.15 V: 13.6 and 16.2%, over the 10% of the plan; open.
