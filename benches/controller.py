@@ -15,7 +15,8 @@ OUTPUTS = (("THERM", 31), ("BIN", 4), ("BAND", 7), ("TRIM", 2), ("PUMP_EN", 1), 
            ("CAL_FAIL", 1), ("CODE", 9))
 
 EDGE = "20p"         # rise and fall of every logic line
-INPUT_DELAY = "1p"   # adc_bridge and d_cosim delays; XSPICE defaults are 1 ns
+INPUT_DELAY = "1p"   # adc_bridge delay; XSPICE defaults are 1 ns
+LOGIC_DELAY = "100p"  # d_cosim delay
 
 
 def build(folder, preset_code, preset_band):
@@ -72,6 +73,6 @@ def instance(vvp, inputs, outputs, vdd, name="controller"):
     lines += [
         f".model {name}_adc adc_bridge in_low={half} in_high={half} rise_delay={INPUT_DELAY} fall_delay={INPUT_DELAY}",
         f".model {name}_dac dac_bridge out_low=0 out_high={high} out_undef={half} t_rise={EDGE} t_fall={EDGE}",
-        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["./{vvp.name}"] delay={INPUT_DELAY}',
+        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["./{vvp.name}"] delay={LOGIC_DELAY}',
     ]
     return "\n".join(lines)

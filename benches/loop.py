@@ -37,7 +37,9 @@ DETECT_WINDOWS = 2
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 20e-12
-# A run that stops with "timestep too small" is run again with the step limit divided by this, once.
+# A probe run that stops with "timestep too small" is run again with the step limit divided by this, once.
+# The runs proper are not: at the new blocks their 5 ps retries ran past an hour a corner (design note on
+# the loop time step), so a stop there fails the bench at once.
 STEP_RETRY = 4
 TRANSISTOR_MAX_STEP = 2e-12
 PROBE_STOP = 14e-9         # long enough for three divided edges after the start
@@ -495,13 +497,14 @@ def held_since(flags):
     return int(low[-1] + 1) if low.size else 0
 
 
-def simulate_with_retry(context, deck, name, vectors, max_step):
-    """Run a deck; if ngspice stops with "timestep too small", run it once more with a shorter step limit."""
+def simulate_with_retry(context, deck, name, vectors, max_step, retry=True):
+    """Run a deck; if ngspice stops with "timestep too small" and retry is set, run it once more with a shorter
+    step limit."""
     body, stop, reference = deck(max_step)
     try:
         return context.simulate(name, body, PARENTS, vectors, stop), reference
     except SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if not retry or "timestep too small" not in str(error).lower():
             raise
     body, stop, reference = deck(max_step / STEP_RETRY)
     return context.simulate(f"{name}_retry", body, PARENTS, vectors, stop), reference
@@ -516,7 +519,8 @@ def probed(context, deck, name, vectors, max_step):
     if divided.size < 3:
         raise SimulationError(f"probe run {name}: only {divided.size} divided edges by {stop:.3g} s; see {probe.log}")
     # The first edge may be the divider's power-up, so the schedule hangs on the second and third.
-    return simulate_with_retry(context, lambda step: deck((divided[1], divided[2]), step), name, vectors, max_step)
+    return simulate_with_retry(context, lambda step: deck((divided[1], divided[2]), step), name, vectors, max_step,
+                               retry=False)
 
 
 def settling_run(context, chosen, cycles):
