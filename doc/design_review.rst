@@ -28,9 +28,8 @@ Serious
      - serious
      - The regulator rejects at least 24 dB at 100 MHz at every corner and every VREG of the
        window. Hundreds of pF of decap on VREG, dominant pole at VREG, phase margin at least 60°.
-     - bench ``regulator`` prints the rejection at both ends of the window (at least 30.9 dB at
-       every corner); bench ``supply`` (row supply_jitter) pending. The ring's measured Kreg is
-       11.3 to 12.3 GHz/V, twice the plan's, so the rejection needed is about 6 dB more
+     - bench ``regulator`` prints the rejection at both ends of the window (G2 below: at least
+       35.2 dB at every corner); bench ``supply`` (row supply_jitter) pending
    * - R2
      - An integer DAC code stepped 1/16 LSB a cycle puts the integral zero near 6 MHz and peaks
        the loop by 2.6 to 8 dB; one LSB also leaves 5.6 ps of phase wander.
@@ -38,14 +37,14 @@ Serious
      - Seven fractional bits (1/128 LSB a cycle in tracking) and a first-order sigma-delta on
        the fraction into the DAC LSB, filtered by the regulator.
      - RTL ``integrator`` and its Icarus bench (mean DAC code equals the fraction); rows
-       bandwidth_low, bandwidth_high and peaking on the model pending
+       bandwidth_low, bandwidth_high and peaking met at every corner (model)
    * - R3
      - In a noiseless run the bang-bang bit follows the integral limit cycle and changes sign only
        4 to 15 times in 128 cycles, so a rule of 16 never sets LOCK.
      - serious
      - Lock on no slip, integer code within ±2 LSB and at least two sign changes over 128 cycles.
        Loss of lock on a slip, a rail or 1024 equal bits.
-     - lock detector not built yet (pending)
+     - RTL ``lock_detect`` and its Icarus bench; bench ``logic`` lock cases around the model
    * - R4
      - Band search at code 256 alone ends on a band that cannot reach the target for about 29%
        of references (a 271.9 MHz reference lands on a band topping out at 4.30 GHz).
@@ -53,7 +52,8 @@ Serious
      - Count DIV8 (1.6% a count), then count the chosen band at its end code on the side the
        search leaned to and step one band if short. CAL_FAIL when band 0 or 7 fails, or when the
        code sits at a rail for 64 cycles.
-     - band search not built yet (pending); the rail flag is in the RTL ``integrator`` bench
+     - RTL ``band_search`` bench; bench ``logic``: references of 187.5, 250, 281.25 and 271.9 MHz
+       lock, and references above and below every band end in CAL_FAIL
    * - R5
      - With VREF equal to VREG, the DAC's sources have 60 mV at the ss window top, VREF tops out
        near 0.56 V, and gaps open between bands.
@@ -61,14 +61,15 @@ Serious
      - The error amplifier compares VREF with a 2/3 tap of VREG, so VREF stays at least 0.2 V
        below VDD.
      - bench ``dac`` (VREF at code 511 at ss) and bench ``blocks`` (VREG at codes 0 and 511);
-       row range_high met, band_overlap missed at ss (pending)
+       rows range_high and band_overlap met at every corner
    * - R6
      - The crossover Kf·Icp·Rp/(2π·16) was budgeted as the bandwidth, but the -3 dB point lies
        1.2 to 1.5 times higher, giving up to 21 MHz.
      - serious
      - Bandwidth is the -3 dB point of the jitter transfer, held to 5.5 to 13.5 MHz. Crossover
        6.5 MHz, ripple pole 40 MHz, Icp set by a resistor of Rp's kind.
-     - bench ``pump`` prints Icp·Rp at each corner; model rows pending
+     - bench ``pump`` prints Icp·Rp at each corner; rows bandwidth_low, bandwidth_high and
+       peaking met at every corner (model, 6.02 to 14.26 MHz)
    * - R7
      - With 10 mV per device each edge moves 0.8 to 1 ps, so the worst of 20 seeds misses ±4° at
        4.5 GHz.
@@ -90,13 +91,13 @@ Serious
        overlaps only 9% or the range misses 3.0 GHz.
      - serious
      - BAND[2:0] is decoded to seven thermometer capacitors sized by the band ratio.
-     - bench ``blocks`` (overlap_pct): met at tt and ff, 3.2% at ss against 10% (pending), schematic
+     - bench ``blocks`` (overlap_pct): 31.2%, 13.7% and 40.6% at tt, ss and ff, schematic
    * - R10
      - After band search the integral path can start 7.5% off; the static phase error then passes
        half a period, the bang-bang bit reads the wrong sign and the code runs away.
      - serious
      - A coarse search of the DAC's top four bits by count follows band search.
-     - sequencer not built yet (pending)
+     - RTL ``sequencer`` bench; row lock_time met at every corner (model)
    * - R11
      - 400 cycles at a 1 ps step on about 300 BSIM-CMG devices may take 40 to 70 minutes a
        corner, and the fallback's ten cycles from lock hold no step for the model comparison.
@@ -123,7 +124,8 @@ Minor
      - The plan did not say which way UP drives VFINE, though raising VFINE lowers the frequency.
      - minor
      - UP pulls VFINE down.
-     - bench ``pump`` (sign of the pump current against the phase); a swapped-pump fault pending
+     - bench ``pump`` (sign of the pump current against the phase); the circuit fault of the
+       configuration triples Rp instead, and bench blocks catches it on row bandwidth_high
    * - m2
      - A 55 ps buffer delay grows 1.5 times at ss, about 1.7 ps pp of supply jitter.
      - minor
@@ -165,14 +167,14 @@ Second reading
      - serious
      - The range bench runs over fixed mismatch seeds with bias, DAC and regulator included; the
        band plan is widened or the pedestal trimmed until the worst seed covers 3.0 to 4.5 GHz.
-     - range bench with seeds not built yet (pending)
+     - bench ``window`` (F1 below): range held at the worst seed, overlap missed (pending)
    * - S2
      - VREF follows the supply through a plain resistor-and-diode bias. A drop from 0.735 to
        0.665 V after lock moves VREG by about 55 mV, 11% of frequency, and the DAC rails.
      - serious
      - A supply-independent bias for VREF; band overlap at least twice the drift left over supply
        and temperature; band search requires that reserve at both end codes.
-     - open (pending): needs the bias change and a supply-step run
+     - bench ``dac`` supply moves and row supply_ramp_lock (F2 below)
    * - S3
      - Nothing could switch the pump off, so the proportional loop pulls the ring while the band
        and DAC searches count, and the searches cannot rank bands.
@@ -182,11 +184,172 @@ Second reading
      - bench ``pump`` checks VFINE with the pump disabled (within 0.32 mV of VBIAS at every
        corner). The enable cuts the pump's two current sources rather than holding its switches
        off, which serves the same end with no extra device. The loop runs keep the pump off until
-       the detector has been reset. The sequencer is not built yet
+       the detector has been reset. The sequencer holds PUMP_EN low until the coarse search ends
    * - S4
      - The model-agreement figure, as an RMS difference over 40 cycles divided by the step,
        passes a model with half or twice the bandwidth (16% and 11%).
      - serious
      - Divide the RMS difference by the RMS of the transistor trajectory over the same 40
        cycles; the two cases then give about 58% and 41%.
-     - model comparison not built yet (pending); the rule stands in the loop bench's description
+     - ``model_error_pct`` and its tests; row model_agreement not measured yet (F7 below)
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first loop, every block on transistors and lock met at tt, was read again as a design review:
+netlists, bench scripts, run folders of a clean-clone run, and short runs with 10 mV rms of
+threshold on every device of the named blocks over fixed seeds (F1 to F10). A second reading of
+the revised plan worked cases by hand (G1 to G6). The last rows (H1 to H4) are faults that the
+runs of the revision found. Figures are schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The DAC's sources, its pedestal and bias_gen's mirrors ran in weak inversion, so with
+       bias_gen, dac9 and regulator mismatched VREG at code 0 spread 0.23 to 0.70 V (151 mV rms)
+       and 4 seeds of 20 had no window at all.
+     - serious
+     - bias_gen takes a threshold-over-resistor reference with degenerated copies; dac9 is a
+       resistor ladder on a held reference, so position and span are ratios; the regulator biases
+       itself by a constant-gm cell.
+     - bench ``window`` (20 seeds at every corner): window sigma 26 mV at tt, every seed has a
+       window, fmin and fmax met at the worst seed; overlap at the worst seed missed (-5.8% at tt,
+       -39% at ss, 8.9% at ff; pending, three design attempts in the note on the window offset)
+   * - F2
+     - VREF followed VDD, so a drop from 0.735 to 0.665 V after lock moved VREG by about 55 mV and
+       railed the code.
+     - serious
+     - The DAC's current no longer follows VDD; band search keeps a reserve of two counts at both
+       end codes.
+     - bench ``dac``: VREG moves -1.0, +1.5 and -0.7 mV at a fixed code (tt, ss, ff); row
+       supply_ramp_lock met at every corner (model, code moves 4 to 10 LSB)
+   * - F3
+     - At ss the regulator's pass device was in dropout at the window top (45 kHz of bandwidth,
+       overlap 3.2%), with 400 fins and 800 pF for a ring that drew 0.1 to 0.2 mA.
+     - serious
+     - Pass device of 500 fins for the scaled ring's current, an in-cell constant-gm bias, a
+       load-tracking replica, 1.3 nF of decap (about 0.065 mm² at 20 fF/µm²).
+     - bench ``regulator``: phase margin at least 79.8° and rejection at least 35.2 dB at every
+       point; bandwidth 7.3 to 9.8 MHz at tt, 2.2 to 4.9 at ss and 12.9 to 17.1 at ff against 4 to
+       10 (pending); row band_overlap met at every corner (13.7% at ss)
+   * - F4
+     - The transistor run started from an operating point with the ring as a resistor, so VREG
+       moved as the ring started and the run showed a supply transient, not the loop.
+     - serious
+     - The run starts by .ic from one instant of the ring bench's running waveform at the
+       preset point, the slow part from an operating point with the ring's mean current.
+     - bench ``loop``, transistor run on the earlier blocks: 385, 49 and -5 ps at cycles 0, 10 and
+       20 at tt, VREG drift -0.08 mV over 20 cycles
+   * - F5
+     - The loop bench chose the pump trim from the corner's fitted Kf, which the chip cannot know.
+     - serious
+     - One band-to-trim table in the RTL (``regs``), read by the loop bench and used by the model.
+     - rows bandwidth_low, bandwidth_high and peaking met at every corner with that table (model)
+   * - F6
+     - Bench divider tested 6 to 7 GHz, below 1.1 times the ring's top.
+     - minor
+     - The bench tests the ring's lowest frequency and 1.1 times its highest at each corner.
+     - bench ``divider``: divides right from 1.41 to 9.43 GHz (tt), 0.98 to 7.24 (ss), 2.09 to
+       11.92 (ff)
+   * - F7
+     - The model-agreement figure, divided by the step, passed a model of half or twice the
+       bandwidth.
+     - serious
+     - Divide by the RMS of the transistor trajectory over the same cycles.
+     - ``model_error_pct`` and its tests (half and twice the bandwidth score 56% and 43%); row
+       model_agreement not measured yet (pending)
+   * - F8
+     - Ring stages and buffer give about 2.2° rms a spacing at 4.5 GHz under mismatch, outside
+       90 ± 4° in 5 seeds of 20.
+     - serious
+     - Fewer devices in each edge's path and more overdrive, or averaging across more nodes.
+     - bench ``quadrature`` not built yet (pending)
+   * - F9
+     - The loop's lock verdict accepted a proportional-path equilibrium while the integrator
+       still slewed, and the ss preset landed 1.7% fast.
+     - serious
+     - The settling run runs the controller's own approach, gears and lock detector, and needs
+       the chip's LOCK flag; the preset code comes from operating points around the target.
+     - bench ``loop``: presets within 0.05% at every corner; the settling run stops before LOCK
+       can rise (pending, design note on the loop time step)
+   * - F10
+     - The ring drew 0.088 mW at 4 GHz at tt, which leaves about 3 ps rms of jitter from the ring
+       alone.
+     - serious
+     - Widths and capacitors scaled together.
+     - bench ``ring``: 0.429 mW at 4 GHz at tt; bench ``noise`` not built yet (pending)
+   * - G1
+     - The regulator's offset spreads the window's top by about 75 mV over 20 seeds, more than
+       the top band's room at ss.
+     - serious
+     - The band plan is set from the extreme seeds: top band at least 4.95 GHz at ss at 0.516 V,
+       bottom band at most 2.7 GHz at ff at 0.504 V.
+     - bench ``ring``: 5.82 GHz and 2.50 GHz; bench ``window`` as for F1
+   * - G2
+     - 24 dB of regulator rejection was set at 6 GHz/V; at the measured 12 to 15 GHz/V it leaves
+       about 3 ps pp from the regulator path.
+     - serious
+     - At least 33 dB at 100 MHz at every corner, window end and the worst seed's top.
+     - bench ``regulator``: at least 41.6, 35.2 and 38.7 dB (tt, ss, ff); row supply_jitter
+       pending
+   * - G3
+     - VBIAS's 100 pF through 36 kΩ took about 3 µs to settle, so band and code were chosen on a
+       moving ring.
+     - serious
+     - VBIAS from a loop of its own; the start slot set from a cold-start bench.
+     - bench ``start``: VBIAS within 5 mV in 0.23, 0.43 and 0.12 µs (row cold_start_bias met);
+       row lock_time met at every corner (model)
+   * - G4
+     - LOCK cannot rise within 200 settling cycles, and a 0.2% preset error scored as model error.
+     - serious
+     - The settling run lasts as long as the preset sequence can take plus 32 cycles; the model
+       starts from the transistor run's measured offset and phase error.
+     - bench ``loop`` (527 cycles, from the controller's parameters, with a test); the test in
+       which a 0.2% offset scores 2.5%
+   * - G5
+     - A pre-run until the regulator settles, or 20 seeds on transistors, would take 13 to 85
+       minutes a corner.
+     - minor
+     - .ic start from the ring bench; seeds from operating points against a frequency table,
+       the worst confirmed on transistors.
+     - bench times in the README
+   * - G6
+     - The end-code check at 1.6% a count leaves too little reserve against drift after lock.
+     - serious
+     - The end-code check counts 64 cycles; the band kept needs a reserve at both end codes.
+     - bench ``logic`` case at 271.9 MHz, a band boundary; row supply_ramp_lock
+   * - H1
+     - The controller's gear of 1 LSB a cycle ran 25 to 50 LSB past the target, because a code
+       step reaches VREG only after the DAC filter and the regulator (model, no lock within 6 µs).
+     - serious
+     - An approach by the bang-bang bit, one step a settle slot (32 down to 1 LSB), then the
+       1/8 and 1/128 gears; lock detection in the last gear.
+     - row lock_time met at every corner (4.66 µs, model); bench ``logic``
+   * - H2
+     - bias_gen's reference loop ran in a 150 ns limit cycle through a positive inner loop, and
+       VBIAS settled 22 mV off after a cold start.
+     - serious
+     - Dominant pole moved to the first stage, first stages held low at EN low, a zero in the
+       DAC's reference loop.
+     - bench ``dac``: loop margins of at least 75.8° at every corner; bench ``start``
+   * - H3
+     - Kf grows about as the square of the band's frequency, so the pump's 2:1 trim left 3.0 GHz
+       at ff at 3.9 MHz of bandwidth.
+     - serious
+     - The trim's top step doubles the nominal current, and the table gives the slow bands the
+       most.
+     - rows bandwidth_low and bandwidth_high met at every corner (6.02 to 14.26 MHz, model);
+       pump mismatch at trims 2 and 3 at ss over 10% (pending)
+   * - H4
+     - The calibration sequence took about 890 of the 937 cycles that fit 5 µs at 187.5 MHz.
+     - serious
+     - A coarse search of three bits, settle slots of 28 cycles after small steps, a vote of the
+       slot's last four bits.
+     - row lock_time met at every corner (model)

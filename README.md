@@ -1,86 +1,87 @@
 # rivclk
 
-rivclk is a split-tuned ring PLL for an ASAP7 system on chip. It makes the quadrature transmit clock, 3.0 to 4.5 GHz, for the half-rate serializer of a 6 to 9 Gb/s serial link, from a 187.5 to 281.25 MHz reference multiplied by 16. It runs from 0.7 V ±5% over -40 to 125 °C. It is a pre-layout design on the kit's predictive models: every figure below is from the schematic, none from the model (not built yet) or a layout.
+rivclk is a split-tuned ring PLL for an ASAP7 system on chip. It makes the quadrature transmit clock, 3.0 to 4.5 GHz, for the half-rate serializer of a 6 to 9 Gb/s serial link, from a 187.5 to 281.25 MHz reference multiplied by 16. It runs from 0.7 V ±5% over -40 to 125 °C. It is a pre-layout design on the kit's predictive models. Every figure below says whether it comes from the schematic (ngspice on the transistor netlists) or from the real-number model, whose parameters are schematic block runs of the same bench run at the same corner. Nothing is from a layout.
 
-The tuning is split in two. A tri-state PFD and charge pump drive a resistor on the gates of triode NMOS loads on every ring node (the fast, proportional path). A bang-bang sampler feeds a digital integrator whose 9-bit code, dithered by a sigma-delta modulator, sets the ring's regulated supply through a DAC and an LDO (the slow, integral path). A 3-bit thermometer band of switched capacitors sets the coarse range.
+The tuning is split in two. A tri-state PFD and charge pump drive a resistor on the gates of triode NMOS loads on every ring node (the fast, proportional path). A bang-bang sampler feeds a digital integrator whose 9-bit code, dithered by a sigma-delta modulator, sets the ring's regulated supply through a DAC and an LDO (the slow, integral path). A 3-bit thermometer band of switched capacitors sets the coarse range. A controller in the reference domain starts the bias and regulator, searches the band and the DAC code by counting, closes the loop and flags lock.
 
 ```
               +--------+  UP/DN  +-------------+  VFINE (Rp to VBIAS, Cr)
  REF ----+--->|  pfd   |-------->| charge_pump |-----------------------------+
          |    +--------+         +-------------+                             | fine
-         |    +------------+ BB  +------------------+ THERM/BIN              v
-         +--->| bb_sampler |---->| integrator (RTL) |-------> dac9 --VREF--> regulator --VREG--> vco_ring --P0..P7--> quad_buffer --> CK0 CK90 CK180 CK270
-         |    +------------+     +------------------+                                 ^ BAND[6:0]              |
-         |                                                                                                      | CKDIV
+         |    +------------+ BB  +-------------------+ THERM/BIN             v
+         +--->| bb_sampler |---->| rivclk_ctrl (RTL) |------> dac9 --VREF--> regulator --VREG--> vco_ring --P0..P7--> quad_buffer --> CK0 CK90 CK180 CK270
+         |    +------------+     +-------------------+                                ^ BAND[6:0]              |
+         |                          ^ DIV8   | BAND, TRIM, PUMP_EN, BIAS_EN, LOCK, CAL_FAIL                     | CKDIV
          +------------------------------------- DIV <------------------------- divider16 (4 x tspc_div2) <------+
-                                                                                   DIV8 -> counters
- bias_gen: VBIAS, IBIAS0 (pump), IBIAS1 (DAC), IBIAS2 (regulator)
+ bias_gen: VBIAS, IBIAS0 (pump), IBIAS1 (DAC), IBIAS2 (regulator start)
 ```
 
 ## Results
 
-The specification's limits are held by `signoff run signoff/rivclk.toml`. Each figure names the bench that made it (`signoff sim signoff/rivclk.toml BENCH --corner C`). All are schematic simulations in ngspice.
+The specification's limits are held by `signoff run signoff/rivclk.toml`; each figure names the bench that made it (`signoff sim signoff/rivclk.toml BENCH --corner C`). Figures in bold miss their limit or target and stand in `signoff/pending` with their reason.
 
-### Loop
+### Rows of the specification and of the project
 
-| Figure | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| locked (both runs, criteria below) | 1 at tt (row lock_typical), 1 at every corner (row lock_corners) | 1 | **0** | 1 | bench loop |
-| power from the analog supply at 4 GHz | at most 12 mW at tt (stretch 8) | 0.50 mW | 0.45 mW | 0.66 mW | bench loop, transistor run |
-| quadrature spacing at 4 GHz in the loop, no mismatch | | 89.8 to 90.3° | 89.5 to 90.5° | 88.9 to 90.6° | bench loop, transistor run |
-| settling run: median phase error, last 32 cycles | within 10% of the period (400 ps) | -19 ps | -150 ps | -3 ps | bench loop, settling run |
-| settling run: spread of the phase error, last 32 cycles | at most 20 ps | 4.7 ps | 6.0 ps | 1.8 ps | bench loop, settling run |
-| settling run: divided frequency, last 32 cycles | within 100 ppm | -36 ppm | -49 ppm | -14 ppm | bench loop, settling run |
-| transistor run: phase error at the start, after 10 and after 20 cycles | after 10 at most half the start | 385, 48, 119 ps | 380, **-253**, -272 ps | 386, 190, 320 ps | bench loop, transistor run |
-| transistor run: output periods per divided period | 16 | 16.00 | 16.00 | 16.00 | bench loop, transistor run |
-| preset band, DAC code and pump trim | | 4, 149, 01 | 5, 276, 01 | 2, 94, 11 | bench loop, preset |
+| range_low, lowest frequency | at most 3.0 GHz | 1.42 GHz | 1.01 GHz | 2.07 GHz | bench blocks, schematic |
+| range_high, highest frequency | at least 4.5 GHz | 8.65 GHz | 6.79 GHz | 10.77 GHz | bench blocks, schematic |
+| band_overlap | at least 10% | 31.2% | 13.7% | 40.6% | bench blocks, schematic |
+| lock_time, cold reset to 100 ppm with LOCK, worst of 187.5, 250, 281.25 MHz | at most 5 µs | 4.66 µs | 4.66 µs | 4.66 µs | bench blocks, model |
+| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.31 to 8.89 MHz | 6.02 to 9.73 MHz | 6.93 to 14.26 MHz | bench blocks, model |
+| peaking | at most 2 dB | 0.86 dB | 0.71 dB | 0.83 dB | bench blocks, model |
+| supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (10 LSB) | 1 (4 LSB) | bench blocks, model |
+| window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.92 GHz | 1.27 GHz | 2.90 GHz | bench window, schematic |
+| window_range_high (project), worst seed | at least 4.5 GHz | 8.08 GHz | 6.33 GHz | 10.11 GHz | bench window, schematic |
+| window_band_overlap (project), worst seed | at least 10% | **-5.8%** | **-39.0%** | **8.9%** | bench window, schematic |
+| window_sigma, window_seeds (project) | at least 9.5 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | bench window |
+| cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
+| logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, one listed miss | | | bench logic, model around the RTL |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
+| lock_typical, lock_corners | locked 1 | LOOP_TT | LOOP_SS | LOOP_FF | bench loop, schematic |
+| power at 4 GHz | at most 12 mW at tt | LOOP_POWER | | | bench loop, schematic |
+| model_agreement | at most 20% | LOOP_MODEL | | | bench loop |
 
-All loop figures are from the schematic (the settling run with a behavioural oscillator and divider, as the specification allows), made by `signoff run signoff/rivclk.toml` in a clean clone at this project state. At ss the preset leaves the ring about 1.5% fast, so the proportional path overshoots to a static error of about -250 ps on transistors and -150 ps in the settling run; the transistor run's correction then misses its own threshold, and row lock_corners stays in `signoff/pending`.
+The model rows and bench blocks' range rows come from the blocks runs of this project state at each corner (run folders `build/signoff/blocks3_C` of the controller's last change). Bench window's ss figures come from its run before the per-band load correction (`build/signoff/window_ss`); tt and ff from `window3_tt` and `window3_ff`. Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
-![Loop from a tenth-period phase error](doc/lock_transient.png)
-
-### Range
-
-| Figure | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| lowest frequency over bands and codes | at most 3.0 GHz | 1.78 GHz | 1.35 GHz | 2.69 GHz | blocks |
-| highest frequency over bands and codes | at least 4.5 GHz | 8.18 GHz | 6.56 GHz | 10.63 GHz | blocks |
-| least overlap of adjacent bands | at least 10% | 29.1% | **3.2%** (missed) | 29.3% | blocks |
-| VREG at DAC code 0 and 511 | | 0.513, 0.622 V | 0.539, 0.637 V | 0.530, 0.638 V | blocks |
-| VBIAS, where VFINE rests | | 0.355 V | 0.333 V | 0.368 V | blocks |
-
-Bench blocks runs the ring with its quadrature buffer at every band, at the VREG that bias, DAC and regulator give at codes 0 and 511, with VFINE at the corner's VBIAS. Mismatch is not drawn in it yet. At ss the DAC and regulator give a VREG window of 98 mV that starts 34 mV above the ring plan's, so adjacent bands barely meet there.
+Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
 ![Ring bands at the typical corner](doc/tuning_curves.png)
 
-The plots are made by `benches/plots.py` from the run folders of benches blocks and loop.
+`doc/tuning_curves.png` is written by `make bands-doc CORNER=tt` (bench bands, schematic: VREG at every DAC code through bias, DAC and regulator, and every band's frequency at those VREGs).
 
 ### Blocks
 
 | Figure | Target | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Kf at the 4 GHz point, VFINE 0.35 V ±50 mV | plan 4.3 GHz/V | 4.27 GHz/V | 6.57 GHz/V | 3.03 GHz/V | ring |
-| Kreg at the 4 GHz point | plan 6 GHz/V | 11.5 GHz/V | 12.3 GHz/V | 11.3 GHz/V | ring |
-| ring power at 4 GHz | plan 0.5 mW | 0.088 mW | 0.064 mW | 0.114 mW | ring |
+| ring power at 4 GHz | plan 0.4 to 0.5 mW at tt | 0.429 mW | 0.274 mW | 0.605 mW | ring |
+| ring current, top band at the window top | | 1.03 mA | 0.80 mA | 1.38 mA | ring |
+| Kf at the 4 GHz point (band 4 at tt, 6 at ss, 2 at ff) | | 4.23 GHz/V | 7.17 GHz/V | 2.81 GHz/V | ring, loop preset |
+| Kreg at the 4 GHz point | | 12.8 GHz/V | 14.8 GHz/V | 12.2 GHz/V | ring |
+| top band at VREG 0.516 V, bottom band at 0.504 V | at least 4.95 GHz at ss, at most 2.7 GHz at ff | 7.56, 1.66 GHz | 5.82, 1.13 GHz | 9.63, 2.50 GHz | ring |
+| least band overlap over 0.46 to 0.56 V | plan 25% | 32.7% | **18.1%** | 40.7% | ring |
+| divider divides right at the ring's lowest and 1.1 times its highest frequency | | 1.41 to 9.43 GHz | 0.98 to 7.24 GHz | 2.09 to 11.92 GHz | divider |
 | worst clock delay at 4.5 GHz | plan under 40 ps at ss | 24.8 ps | 36.4 ps | 20.4 ps | buffer |
 | quadrature spacing at 4.5 GHz, no mismatch | 86 to 94° | 89.89 to 90.11° | 89.89 to 90.11° | 89.88 to 90.12° | buffer |
-| buffer power, 4 GHz, 4 × 20 fF | | 0.263 mW | 0.244 mW | 0.299 mW | buffer |
-| divider divides right, tested range | 2 GHz to 1.1 × ring top | 2 to 7 GHz | 2 to 6 GHz | 2 to 7 GHz | divider |
-| pump current at VBIAS, up and down | about 40 µA | 41.0, 40.3 µA | 33.2, 32.4 µA | 54.4, 53.7 µA | pump |
-| worst up/down mismatch over VBIAS ±0.15 V | within 10% | 3.8% | 5.4% | 4.1% | pump |
-| Icp·Rp | 0.15 V | 0.153 V | 0.148 V | 0.162 V | pump |
-| PFD reset pulse, up and down | 30 to 60 ps | 39.4, 41.1 ps | 54.0, 56.6 ps | 30.3, 31.3 ps | pump |
-| 100 MHz supply ripple at VFINE through VBIAS | at least 36 dB down | 72.4 dB | 75.1 dB | 69.9 dB | pump |
-| VFINE with the pump disabled and UP active | at VBIAS | +0.12 mV | +0.32 mV | +0.06 mV | pump |
+| pump current at trim 0, 1, 2, 3 | about 40 µA at trim 1 | 31, 40, 67, 73 µA | 23, 30, 48, 53 µA | 42, 55, 93, 105 µA | pump |
+| up/down mismatch over VBIAS ±0.15 V, trim 1 | within 10% | 3.9% | 4.7% | 4.4% | pump |
+| Icp·Rp at trim 1 | 0.15 V | 0.151 V | 0.135 V | 0.164 V | pump |
+| 100 MHz supply ripple at VFINE through VBIAS | at least 36 dB down | 56.6 dB | 61.5 dB | 54.2 dB | pump |
 | sampler time offset | plan under 2 ps | 2.18 ps | **4.65 ps** | 1.39 ps | sampler |
-| VREF at DAC code 0 and 511 | at least 0.2 V below VDD | 0.335, 0.406 V | 0.337, 0.409 V | 0.349, 0.419 V | dac |
-| DAC DNL at the major carries | | 0.03 LSB | 0.18 LSB | 0.03 LSB | dac |
-| regulator bandwidth, window bottom and top | plan 4 to 10 MHz | 4.13, **1.90** MHz | **1.69, 0.045** MHz | 7.42, 7.77 MHz | regulator |
-| regulator rejection at 100 MHz, bottom and top | at least 24 dB | 50.7, 37.3 dB | 46.6, 30.9 dB | 50.4, 43.8 dB | regulator |
+| VREF at DAC code 0 and 511 | | 0.308, 0.374 V | 0.309, 0.376 V | 0.305, 0.371 V | dac |
+| DAC DNL at the major carries | | 0.16 LSB | 0.49 LSB | 0.07 LSB | dac |
+| VREG move at a fixed code, VDD 0.665 to 0.735 V | under 6 mV | -1.0 mV | +1.5 mV | -0.7 mV | dac |
+| VBIAS source resistance at 100 kHz | | 222 Ω | 782 Ω | 93 Ω | dac |
+| cold start: VBIAS within 5 mV, VREF within 1 mV | 0.5 µs, 1 µs | 0.23, 0.21 µs | 0.43, 0.31 µs | 0.13, 0.15 µs | dac |
+| bias and DAC power | about 0.1 mW at tt | 0.063 mW | 0.049 mW | 0.083 mW | dac |
+| regulator closed-loop bandwidth over the window and loads | plan 4 to 10 MHz | 7.3 to 9.8 MHz | **2.2 to 4.9 MHz** | **12.9 to 17.1 MHz** | regulator |
+| regulator phase margin, least | at least 60° | 79.8° | 79.9° | 80.6° | regulator |
+| regulator rejection at 100 MHz, least (window ends, worst-seed top at ss) | at least 33 dB | 41.6 dB | 35.2 dB | 38.7 dB | regulator |
+| highest VREG held at the heavy load | VDD less 60 mV | 0.638 V | **0.584 V** | 0.682 V | regulator |
+| regulator start-up to 1% | under 0.5 µs | 257 ns | 432 ns | 165 ns | regulator |
+| regulator quiescent current | | 153 µA | 161 µA | 166 µA | regulator |
 
-Figures in bold miss their target; each is in `signoff/pending` with a design note in `doc/`. The plan targets are the architecture's; only the specification's limits are held by signoff.
-
-Not measured yet: random jitter, reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, bandwidth, peaking and lock time (which need the real-number model), and the controller's logic and flow rows.
+All block figures are schematic simulations of the block benches at this project state (run folders `build/signoff/refresh_BENCH_C` for ring, buffer, sampler, dac and regulator; the pump and divider runs of the same state). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
 
 ## Tools
 
@@ -89,8 +90,8 @@ The project needs these on the path. `.ci/run` installs the Python packages and 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. |
-| ngspice 45 with OSDI and XSPICE | every bench, the BSIM-CMG models of ASAP7, d_cosim for the RTL in the loop |
-| Icarus Verilog 13 | the RTL's testbenches and the integrator inside ngspice (`ivlng`) |
+| ngspice 45 with OSDI and XSPICE | every bench, the BSIM-CMG models of ASAP7, d_cosim for the controller in the loop |
+| Icarus Verilog 13 | the RTL's testbenches, the real-number model and the controller inside ngspice (`ivlng`) |
 | Yosys with read_slang | the synthesis check of the RTL |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | bench scripts, measurements, tests |
 
@@ -98,78 +99,65 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`: models through OSDI, and the stand
 
 ## Commands
 
+`make test` and `make loop` install the Python packages of `requirements.txt` first.
+
 | Command | What it does |
 |---|---|
-| `make test` | the project's tests: measurements, RTL testbenches in Icarus, the d_cosim check, the Yosys check |
+| `make test` | the project's tests: measurements, RTL testbenches in Icarus, the model's own tests, the d_cosim checks, the Yosys check |
 | `make loop CORNER=tt` | the whole loop at a 250 MHz reference, ratio 16, for 4 GHz; prints lock, power and quadrature spacing |
-| `make bench BLOCK=ring CORNER=ff` | one block's bench (ring, buffer, divider, pump, sampler, dac, regulator, blocks) |
+| `make model CORNER=tt` | bench blocks: the block runs, then the real-number model around rivclk_ctrl with its assertions; prints lock time, bandwidth, peaking and the supply ramp |
+| `make logic` | bench logic: eleven self-checking cases of rivclk_ctrl around the model and the Icarus reset test. The flow part of the specification's make logic is not built |
+| `make bands CORNER=tt` | VREG at every DAC code through bias, DAC and regulator in one ngspice run, then every band's frequency at every code from five ring runs a band; prints range, overlap, DNL and monotonicity (about 19 minutes at tt) |
+| `make bands-doc CORNER=tt` | the same, then copies its plot to `doc/tuning_curves.png` |
+| `make bench BLOCK=ring CORNER=ff` | one bench (ring, buffer, divider, pump, sampler, dac, regulator, blocks, window, start, logic) |
 | `make loop-cost CORNER=tt` | the transistor run alone, for its cost |
 | `make signoff` | `signoff run` on the configuration |
 | `bash .ci/run` | everything CI does, in order, with the time of each part |
 
-The specification's `make bands`, `make model`, `make noise`, `make logic`, `make wire2x` and `make datasheet` are not built yet. They stand in `signoff/pending`.
+The specification's `make noise`, `make wire2x` and `make datasheet` are not built yet and stand in `signoff/pending`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block, each size with its reason. Leaves: vco_stage, quad_buffer, tspc_div2, pfd, charge_pump, bias_gen, bb_sampler, dac9, regulator. Parents: vco_ring, divider16, rivclk_tuning, rivclk_clock, rivclk_analog |
-| `rtl/` | the integral path in SystemVerilog: integrator, thermometer decoder, and the wrapper that runs in the loop |
-| `benches/` | the bench scripts that signoff runs, the shared ngspice runner and the measurements |
+| `rtl/` | the controller in SystemVerilog (rivclk_ctrl, sequencer, freq_count, band_search, integrator, lock_detect, regs, thermometer) and the older integral-path wrapper |
+| `model/` | the real-number model of the analog blocks, its assertions and its testbenches |
+| `benches/` | the bench scripts that signoff runs, the shared ngspice runner, the measurements, the mismatch copies, and the controller's d_cosim wrapper |
 | `signoff/` | the configuration, the committed copy of the locked limits, and the pending list |
-| `tests/` | tests of the measurements, the RTL testbenches, and cases the project writes (`tests/cases`) |
-| `doc/` | the design review table and a note for each design failure met |
+| `tests/` | tests of the measurements and benches, the RTL and model testbenches, cases the project writes (`tests/cases`) and the deliberate test bugs of the faults (`tests/faults`) |
+| `doc/` | the design review table, the controller and model notes, and a note for each design failure met |
 
-## Simulator cost
+## Controller
 
-We timed the simulator first, since it decides how the loop is verified. The figures are CPU seconds of ngspice's transient analysis over its accepted time points, one thread, on this machine.
+`doc/controller.md` has the ports, the register map and the sequence. From reset the controller holds the pump off, enables bias and regulator for a 96-cycle start slot, searches the band at code 256 by counting DIV8 over 32 reference cycles and checks the chosen band at its end code over 64, searches the DAC's top three bits by count, then turns the pump on and approaches the code by the bang-bang bit in steps of 32 down to 1 LSB with a settle slot after each, and tracks at 1/8 and then 1/128 LSB a cycle. Lock needs 128 cycles with no slip, the code within ±2 LSB and at least two sign changes of the bang-bang bit. A reference that no band reaches ends in CAL_FAIL with LOCK low, held until reset. The pump trim comes from a fixed band-to-trim table (bands 0 to 2 trim 3, band 3 trim 2, band 4 trim 1, bands 5 to 7 trim 0).
 
-| Run | Devices | Time points | CPU per point | Source |
-|---|---|---|---|---|
-| ring with quadrature buffer and loads, band 4, tt | 160 | 2,517 | 3.3 ms | plain deck of bench ring |
-| divider at 4 GHz, tt | 54 | 15,242 | 1.8 ms | bench divider |
-| whole loop on transistors, start and 20 reference cycles, tt | about 420 | 45,092 | 20.0 ms | bench loop, transistor run |
-| settling run, 200 reference cycles, tt | about 210 and two behavioural parts | 82,014 | 8.8 ms | bench loop, settling run |
+## Model
 
-The same runs at every corner, from the `signoff run` above:
-
-| Corner | Settling run: points, CPU | Transistor run: points, CPU, per point |
-|---|---|---|
-| tt | 82,014, 725 s | 45,092, 900 s, 20.0 ms |
-| ss | 84,148, 804 s | 44,087, 849 s, 19.3 ms |
-| ff | 81,324, 731 s | 45,091, 929 s, 20.6 ms |
-
-With its presets and probe runs, bench loop takes about 30 minutes a corner, and `.ci/run` about 35 minutes on 8 cores, three corners running side by side.
-
-The whole transistor loop needs about 500 points a nanosecond at a 2 ps step limit, which the ring needs anyway. 200 reference cycles (800 ns) would then take about 400,000 points and close to two hours a corner, far over the specification's 30 minutes. Bench loop therefore uses the specification's two runs in its place (next section).
+`doc/model.md` has the equations and the run each parameter comes from. Bench blocks measures every block at its corner, writes the parameters into its run folder and runs the model around the controller RTL for a cold start at three references, the jitter transfer at 3.0, 4.0 and 4.5 GHz by reference phase modulation, and the supply ramp. Bench logic runs the same model from a committed parameter file of a tt run, since it runs at no corner.
 
 ## Loop verification
 
-Bench loop runs at each corner, in this order:
+The whole loop on transistors costs about 14 ms a time point at the 2 ps step the ring needs, so the specification's two runs take its place in bench loop:
 
-1. **Preset.** The operating point of `rivclk_tuning` (bias, pump, DAC, regulator, PFD and sampler, with the ring as a resistive load) at codes 0 and 511 gives the VREG window the DAC reaches at this corner, and VBIAS, where VFINE rests. The ring bench then finds the band that reaches 4 GHz nearest the middle of that window, with VFINE at VBIAS, and the VREG for 4 GHz there. The ring is fitted near that point: frequency and supply current as straight lines in VREG and VFINE (five ring runs). The pump trim is the one whose Kf·Icp·Rp comes nearest 0.65 GHz, as the controller's trim table will choose it, and the DAC code is interpolated for the VREG.
-2. **Settling run**, 200 reference cycles. The oscillator and divider are behavioural, fitted at this corner by step 1: an XSPICE d_osc at a sixteenth of the fitted frequency, its output through two kit inverters, and the ring's supply current as a fitted conductance on VREG. Bias, PFD, pump, sampler, DAC and regulator are transistors, and the integral path is the RTL in d_cosim. The run starts from the ordinary operating point with VREF held at the preset's value.
-3. **Transistor run**, every analog block on transistors with the RTL in d_cosim, for the start and 20 reference cycles. The ring is held with one stage in conflict at the operating point and then let go.
+1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
+2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run lasts as long as the preset sequence can take to raise LOCK, plus 32 cycles (527 cycles).
+3. **Transistor run.** Every analog block on transistors with the controller in d_cosim, started in its running state: every ring node by `.ic` from one instant of the ring bench's running waveform at the preset point, the slow part from an operating point with the ring's mean current as its load. It takes a tenth-period phase step and runs 20 reference cycles.
 
-Both runs are limited to a 2 ps step (transistor run) or a 20 ps step with a charge tolerance of 0.1 fC (settling run); a run that stops with "timestep too small" is run once more with a quarter of the step limit, and the log says so by the run's name.
+`locked = 1` needs the chip's LOCK flag held over the last 32 cycles, at least two bang-bang sign changes over the detector's 128 cycles, a median phase error within 20 ps and 100 ppm over the last 32 cycles, no slip, and in the transistor run one divided edge per reference cycle, 16 output periods per divided period and a correction of the right sign. `model_error_pct` is the RMS difference between the model's and the transistor run's phase-error trajectories over the cycles after the step, divided by the RMS of the transistor trajectory, with the model started from the transistor run's own measured frequency offset and phase error.
 
-Both runs start from the same phase error, a tenth of the reference period with the divided clock lagging. A probe run of the same deck, with the reference held low and the pump off, first finds the divided edges. The run proper then places an extra reference edge between the second and third divided edge to clear whatever the PFD latched at power-up, turns the pump on, and starts the reference proper a tenth of a period ahead of the third divided edge. Until the extra edge the two runs are the same circuit with the same inputs.
+LOOP_STATUS
 
-The bench prints `locked = 1` only when all of these hold:
+![Loop from a tenth-period phase error](doc/lock_transient.png)
 
-| Criterion | Run | Threshold |
-|---|---|---|
-| no cycle slip after the start (one divided edge within half a period of each reference edge) | settling | 0 slips |
-| phase error settled: spread over the last 32 reference cycles | settling | at most 0.5% of the reference period (20 ps) |
-| phase error settled: median over the last 32 cycles | settling | at most 10% of the period |
-| divided frequency over the last 32 cycles | settling | within 100 ppm of the reference |
-| right count: one divided edge per reference cycle, and 16 output periods per divided period | transistor | 0 slips, ratio within 0.01 of 16 |
-| correction of the right sign: the pump first moves VFINE the way that cuts the error, and after ten cycles the error is at most half the start error | transistor | as stated |
+`doc/lock_transient.png` is drawn by `benches/plots.py` from a bench loop run folder. The plot in the tree is from the tt run of the earlier blocks and controller (first-cut ring, 1-LSB gear), the last run of bench loop that ran to its end.
 
-`power_mw` is the mean power from the analog supply over the last eight reference cycles of the transistor run. The reference drivers and the logic's input loads run from a separate supply, and the RTL's own power is not counted. The quadrature spacing is read from the transistor run's last eight cycles at about 4 GHz, with no mismatch; the specification's quadrature rows (20 seeds at 4.5 GHz) are not built yet.
+## Simulator cost
 
-The phase-error trajectories of both runs are written to the bench's run folder (`settling_phase_error.txt`, `transistor_phase_error.txt`) for the model comparison, which is not built yet.
+CPU seconds of each bench, one thread a ngspice run, from the `signoff run` of `.ci/run` at this project state (CI_RUN).
+
+COST_TABLE
 
 ## Status
 
-The first loop is closed on transistors. Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
+The loop calibrates itself from reset in the model at every corner. Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
