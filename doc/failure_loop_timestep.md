@@ -60,4 +60,4 @@ The runs proper no longer retry: a 5 ps retry costs over an hour a corner and ha
 
 ## Status
 
-Open. Next steps: find which device's equations fail to converge at the stop (ngspice's `trouble with node` names none here), and try the sampler's regeneration with a finer charge tolerance only inside the sampler, or a tiny hysteresis-free offset of the divided edge in the behavioural divider, which would move the loop's balance point away from an exact tie without changing the circuit under test.
+Open. Next steps: find which device's equations fail to converge at the stop (ngspice's `trouble with node` names none here), and whether the sampler's regeneration from a near tie, or the logic event that follows it, is what the solver cannot pass.
