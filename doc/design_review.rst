@@ -221,7 +221,7 @@ runs of the revision found. Figures are schematic unless they say model.
        itself by a constant-gm cell.
      - bench ``window`` (20 seeds at every corner): window sigma 26 mV at tt, every seed has a
        window, fmin and fmax met at the worst seed; overlap at the worst seed missed (-5.8% at tt,
-       -39% at ss, 8.9% at ff; pending, three design attempts in the note on the window offset)
+       -48.5% at ss, 8.9% at ff; pending, three design attempts in the note on the window offset)
    * - F2
      - VREF followed VDD, so a drop from 0.735 to 0.665 V after lock moved VREG by about 55 mV and
        railed the code.

@@ -31,18 +31,18 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.31 to 8.89 MHz | 6.02 to 9.73 MHz | 6.93 to 14.26 MHz | bench blocks, model |
 | peaking | at most 2 dB | 0.86 dB | 0.71 dB | 0.83 dB | bench blocks, model |
 | supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (10 LSB) | 1 (4 LSB) | bench blocks, model |
-| window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.92 GHz | 1.27 GHz | 2.90 GHz | bench window, schematic |
-| window_range_high (project), worst seed | at least 4.5 GHz | 8.08 GHz | 6.33 GHz | 10.11 GHz | bench window, schematic |
-| window_band_overlap (project), worst seed | at least 10% | **-5.8%** | **-39.0%** | **8.9%** | bench window, schematic |
+| window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.92 GHz | 1.28 GHz | 2.90 GHz | bench window, schematic |
+| window_range_high (project), worst seed | at least 4.5 GHz | 8.08 GHz | 6.37 GHz | 10.10 GHz | bench window, schematic |
+| window_band_overlap (project), worst seed (seed 8) | at least 10% | **-5.8%** | **-48.5%** | **8.9%** | bench window, schematic |
 | window_sigma, window_seeds (project) | at least 9.5 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | bench window |
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
 | logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, one listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | LOOP_TT | LOOP_SS | LOOP_FF | bench loop, schematic |
-| power at 4 GHz | at most 12 mW at tt | LOOP_POWER | | | bench loop, schematic |
-| model_agreement | at most 20% | LOOP_MODEL | | | bench loop |
+| lock_typical, lock_corners | locked 1 | **not measured**: settling run stops at 452 ns | **not measured**: stops at 62 ns | **not measured**: stops at 456 ns | bench loop, schematic |
+| power at 4 GHz | at most 12 mW at tt | **not measured** (the first loop gave 0.50 mW) | | | bench loop, schematic |
+| model_agreement | at most 20% | **not measured** | **not measured** | **not measured** | bench loop |
 
-The model rows and bench blocks' range rows come from the blocks runs of this project state at each corner (run folders `build/signoff/blocks3_C` of the controller's last change). Bench window's ss figures come from its run before the per-band load correction (`build/signoff/window_ss`); tt and ff from `window3_tt` and `window3_ff`. Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+Every figure of this table comes from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
@@ -146,7 +146,7 @@ The whole loop on transistors costs about 14 ms a time point at the 2 ps step th
 
 `locked = 1` needs the chip's LOCK flag held over the last 32 cycles, at least two bang-bang sign changes over the detector's 128 cycles, a median phase error within 20 ps and 100 ppm over the last 32 cycles, no slip, and in the transistor run one divided edge per reference cycle, 16 output periods per divided period and a correction of the right sign. `model_error_pct` is the RMS difference between the model's and the transistor run's phase-error trajectories over the cycles after the step, divided by the RMS of the transistor trajectory, with the model started from the transistor run's own measured frequency offset and phase error.
 
-LOOP_STATUS
+At this project state bench loop does not reach its figures. The settling run stops with "timestep too small" at every corner (452 ns at tt, 62 ns at ss, 456 ns at ff, in the `signoff run` below), each time just after a reference edge that meets the divided edge within a few ps, the sampler's most balanced decision. Before the stop the controller's approach holds the code within 2 LSB of the preset and the phase error within a few ps. The run proper is not retried with a shorter step, since 5 ps retries ran past an hour a corner without ending. The design note on the loop time step has the runs and attempts, and rows lock_typical, lock_corners, power and model_agreement stand in `signoff/pending`. The first loop (first-cut blocks, integral path only) met lock_typical and measured 0.50 mW at tt.
 
 ![Loop from a tenth-period phase error](doc/lock_transient.png)
 
@@ -154,9 +154,17 @@ LOOP_STATUS
 
 ## Simulator cost
 
-CPU seconds of each bench, one thread a ngspice run, from the `signoff run` of `.ci/run` at this project state (CI_RUN).
+Wall seconds of each bench and corner, one thread a ngspice run, from the `signoff run` of `.ci/run` in a clean clone of this project state on 8 cores.
 
-COST_TABLE
+| Bench | tt | ss | ff | What runs |
+|---|---|---|---|---|
+| blocks | 556 s (439 s in ngspice) | 584 s (467) | 567 s (454) | 56 to 57 block runs, then the model: cold starts at three references, jitter transfer at three, supply ramp |
+| window | 572 s (565) | 730 s (725) | 578 s (572) | 20 seeds of operating points, a ring table, the worst seeds on transistors |
+| start | 43 s (42) | 58 s (57) | 437 s (436) | cold start of bias, DAC and regulator (at ff after a retry with a shorter step) |
+| loop | 671 s (663), stops | 899 s (884), stops | 729 s (718), stops | preset runs, probe, settling run until its stop |
+| logic | 77 s | | | eleven model cases and the reset test, in Icarus |
+
+The spec check took 1135 s of wall time with the corners side by side on 8 cores; the two faults then rerun bench blocks at every corner and bench logic. Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time. When bench loop runs to its end it adds the rest of the 527-cycle settling run (about 1,600 s at tt, scaled from the 300-cycle run of the earlier blocks, 896 s) and the 20-cycle transistor run (645 s at tt on the earlier blocks).
 
 ## Status
 

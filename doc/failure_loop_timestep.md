@@ -54,7 +54,7 @@ Attempts:
 The tt and ss retries at 5 ps had not ended after 52 CPU minutes (about 2.1 µs to simulate) and were stopped, so no settling run at 527 cycles has finished. At 5 ps a run of that length costs more than the bench's budget of about an hour a corner on one core before the transistor run (11 minutes at tt) and the model's block runs (7 minutes).
 
 The transistor run at ff (bench loop_cost at ff, 2 ps step limit) stopped too, at 18.3 ns, before the pump's first correction cycles: "timestep too small", trouble with node vb6#branch, the source that holds band line 6 high. Its retry at 0.5 ps was stopped unfinished. Not yet explained.
-| 3 | d_cosim delay 100 ps instead of 1 ps, so an output never falls within a step of the input event that caused it | ss stopped at 61.9 ns at 20 ps; the tt run was stopped unfinished |
+| 3 | d_cosim delay 100 ps instead of 1 ps, so an output never falls within a step of the input event that caused it | stops at 452 ns (tt), 61.9 ns (ss) and 456 ns (ff) at 20 ps, in the `signoff run` of a clean clone |
 
 The runs proper no longer retry: a 5 ps retry costs over an hour a corner and has not ended, so a stop now fails the bench at once (probe runs, 14 ns long, still retry). The rows lock_typical, lock_corners, power and model_agreement stand in `signoff/pending` until the stop is understood.
 
