@@ -6,7 +6,6 @@ BUILD := build
 
 CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv \
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
-INTEGRAL := rtl/thermometer.sv rtl/integrator.sv rtl/integral_top.sv
 
 .PHONY: all setup rtl test loop loop-cost model logic bench bands bands-doc signoff clean
 
@@ -19,7 +18,7 @@ setup:
 
 # LOGIC BUILD
 # The synthesis check fails on any latch as well as on check's own findings.
-rtl: $(BUILD)/rtl/rivclk_ctrl.vvp $(BUILD)/rtl/rivclk_ctrl_synth.log $(BUILD)/rtl/integral_top.vvp
+rtl: $(BUILD)/rtl/rivclk_ctrl.vvp $(BUILD)/rtl/rivclk_ctrl_synth.log
 
 $(BUILD)/rtl/rivclk_ctrl.vvp: $(CONTROLLER)
 	mkdir -p $(dir $@)
@@ -30,10 +29,6 @@ $(BUILD)/rtl/rivclk_ctrl_synth.log: $(CONTROLLER)
 	yosys -q -l $@.part -p "read_slang $(CONTROLLER); synth -top rivclk_ctrl; check -assert; \
 		select -assert-none t:\$$_DLATCH* t:\$$dlatch*; stat"
 	mv $@.part $@
-
-$(BUILD)/rtl/integral_top.vvp: $(INTEGRAL)
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s integral_top $(INTEGRAL)
 
 # TESTS
 test: setup rtl

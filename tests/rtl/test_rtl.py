@@ -7,12 +7,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 CONTROLLER = [ROOT / "rtl" / name for name in ("thermometer.sv", "integrator.sv", "freq_count.sv", "band_search.sv",
                                               "lock_detect.sv", "regs.sv", "sequencer.sv", "rivclk_ctrl.sv")]
-INTEGRAL = [ROOT / "rtl" / name for name in ("thermometer.sv", "integrator.sv", "integral_top.sv")]
+INTEGRATOR = [ROOT / "rtl" / name for name in ("thermometer.sv", "integrator.sv")]
 
 # Each testbench with the sources it needs.
 BENCHES = {
-    "integrator_tb": INTEGRAL[:2],
-    "integral_top_tb": INTEGRAL,
+    "integrator_tb": INTEGRATOR,
     "freq_count_tb": [ROOT / "rtl" / "freq_count.sv"],
     "lock_detect_tb": [ROOT / "rtl" / "lock_detect.sv"],
     "band_search_tb": [ROOT / "rtl" / "band_search.sv"],
@@ -39,7 +38,7 @@ def test_bench_passes(bench, tmp_path):
     assert int(tally[1]) > 0 and int(tally[2]) == 0 and done.returncode == 0, done.stdout
 
 
-@pytest.mark.parametrize("top, sources", [("rivclk_ctrl", CONTROLLER), ("integral_top", INTEGRAL)])
+@pytest.mark.parametrize("top, sources", [("rivclk_ctrl", CONTROLLER)])
 def test_synthesis_has_no_latch(top, sources, tmp_path):
     script = (f"read_slang {' '.join(map(str, sources))}; synth -top {top}; check -assert; "
               "select -assert-none t:$_DLATCH* t:$dlatch*")

@@ -121,7 +121,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 | Folder | Contents |
 |---|---|
 | `analog/` | one hand-written SPICE subcircuit a block, each size with its reason. Leaves: vco_stage, quad_buffer, tspc_div2, pfd, charge_pump, bias_gen, bb_sampler, dac9, regulator. Parents: vco_ring, divider16, rivclk_tuning, rivclk_clock, rivclk_analog |
-| `rtl/` | the controller in SystemVerilog (rivclk_ctrl, sequencer, freq_count, band_search, integrator, lock_detect, regs, thermometer) and the older integral-path wrapper |
+| `rtl/` | the controller in SystemVerilog (rivclk_ctrl, sequencer, freq_count, band_search, integrator, lock_detect, regs, thermometer) |
 | `model/` | the real-number model of the analog blocks, its assertions and its testbenches |
 | `benches/` | the bench scripts that signoff runs, the shared ngspice runner, the measurements, the mismatch copies, and the controller's d_cosim wrapper |
 | `signoff/` | the configuration, the committed copy of the locked limits, and the pending list |

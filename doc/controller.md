@@ -89,7 +89,7 @@ From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC o
 
 The judge is the real-number model; its figures are in the design note on the controller's gear (failure_controller_gear.md).
 
-Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cells) on rivclk_ctrl and integral_top; both pass.
+Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cells) on rivclk_ctrl; it passes.
 
 ## Loop bench wrapper
 

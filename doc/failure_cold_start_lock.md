@@ -50,4 +50,4 @@ Model runs on scratch copies of the RTL, parameters of the three runs above with
 
 ## Status
 
-Open: lock_time misses at tt (5.10 µs at 187.5 MHz) and ss (5.11 µs at 250 MHz, no LOCK at 187.5 and 281.25 MHz within 6 µs); ff passes (4.76 µs). The controller is unchanged in its sequence; the trim table changed for bandwidth, not lock time.
+Closed in the model by the changes of the design note on the lock time (DAC filter 7.5 pF, three-bit coarse search, 28-cycle slots after small steps, wider pump trim): lock_time_us 4.66 at tt, ss and ff, and every reference locks (bench blocks in the `signoff run` of a clean clone, model). The figures above are the runs before those changes.

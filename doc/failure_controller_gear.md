@@ -28,4 +28,4 @@ Bench blocks at tt on the present blocks stops before the model: ngspice `model_
 
 ## Status
 
-Open. The controller now waits for the integral path; the model has not shown a cold start that locks at every reference within 5 µs.
+Closed in the model. With the DAC filter at 7.5 pF, the three-bit coarse search and 28-cycle slots after small steps (design note on the lock time), every reference locks from a cold reset within 4.66 µs at tt, ss and ff (bench blocks in the `signoff run` of a clean clone, model).
