@@ -55,6 +55,8 @@ The tt and ss retries at 5 ps had not ended after 52 CPU minutes (about 2.1 µs 
 
 The transistor run at ff (bench loop_cost at ff, 2 ps step limit) stopped too, at 18.3 ns, before the pump's first correction cycles: "timestep too small", trouble with node vb6#branch, the source that holds band line 6 high. Its retry at 0.5 ps was stopped unfinished. Not yet explained.
 | 3 | d_cosim delay 100 ps instead of 1 ps, so an output never falls within a step of the input event that caused it | stops at 452 ns (tt), 61.9 ns (ss) and 456 ns (ff) at 20 ps, in the `signoff run` of a clean clone |
+| 4 | the ss deck of that run by hand to 150 ns, `.option rshunt=1e12` beside chgtol 0.1 fC | stops at 65.0 ns (unchanged deck: 61.9 ns) |
+| 5 | the same deck with the default charge tolerance, with and without rshunt | stops at 8.6 ns and 5.7 ns |
 
 The runs proper no longer retry: a 5 ps retry costs over an hour a corner and has not ended, so a stop now fails the bench at once (probe runs, 14 ns long, still retry). The rows lock_typical, lock_corners, power and model_agreement stand in `signoff/pending` until the stop is understood.
 
