@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from benches.regulator import loop_margin
-from benches.spice import Context, SimulationError, figures
+from benches.spice import Context, SimulationError, complex_vectors, figures
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
 BINARY = [f"BIN{bit}" for bit in range(4)]
@@ -124,20 +124,6 @@ def broken_copy(netlist, cell, device, node):
         raise SimulationError(f"{cell}: {device} with its gate on {node} found {count} times, expected once")
     return (f".subckt {cell}_break {found[1].strip()}\n{inside}"
             f"Vloop_break loop_gate {node} DC 0 AC 1\n.ends {cell}_break\n")
-
-
-def complex_vectors(run, nodes):
-    """Frequency and one complex vector for each node, from real and imaginary parts saved by an AC run."""
-    frequency = run.data.get("frequency")
-    if frequency is None or len(frequency) < 100:
-        raise SimulationError(f"{run.name}: no AC data")
-    values = []
-    for node in nodes:
-        real, imaginary = run.data.get(f"real(v({node}))"), run.data.get(f"imag(v({node}))")
-        if real is None or imaginary is None:
-            raise SimulationError(f"{run.name}: v({node}) not saved")
-        values.append(real + 1j * imaginary)
-    return np.real(frequency), values
 
 
 def loop_run(context, loop, code):

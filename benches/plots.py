@@ -9,27 +9,6 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def log_figures(path):
-    """name = number lines of a bench's command log."""
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", Path(path).read_text())}
-
-
-def tuning_curves(blocks, output, corner):
-    values = log_figures(blocks)
-    low, high = values["vreg_code0_v"], values["vreg_code511_v"]
-    figure, axes = plt.subplots(figsize=(5, 3.6))
-    for band in range(8):
-        axes.plot([low, high], [values[f"band{band}_code0_ghz"], values[f"band{band}_code511_ghz"]], marker="o",
-                  label=f"band {band}")
-    axes.axhspan(3.0, 4.5, color="0.9", zorder=0)
-    axes.set_xlabel("VREG (V), DAC code 0 to 511")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Ring bands, schematic, {corner} (bench blocks)", fontsize=9)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-
-
 def lock_transient(settling, transistor, model, output, corner, controls=None):
     # The controller's code and LOCK go in a lower panel when the run folder has them.
     if controls is not None and controls.exists():
@@ -65,14 +44,12 @@ def lock_transient(settling, transistor, model, output, corner, controls=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plots for the datasheet, from the run folders of benches blocks and loop.")
-    parser.add_argument("--blocks", type=Path, help="run folder of bench blocks; without it no band plot")
+    # The tuning curves come from make bands-doc; this draws the lock transient alone.
+    parser = argparse.ArgumentParser(description="Lock transient plot, from a run folder of bench loop.")
     parser.add_argument("--loop", type=Path, required=True, help="run folder of bench loop")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
-    if arguments.blocks:
-        tuning_curves(arguments.blocks / "command.log", arguments.output / "tuning_curves.png", arguments.corner)
     lock_transient(arguments.loop / "settling_phase_error.txt", arguments.loop / "transistor_phase_error.txt",
                    arguments.loop / "model_phase_error.txt", arguments.output / "lock_transient.png", arguments.corner,
                    arguments.loop / "settling_controls.txt")

@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from benches.measure import value_at
-from benches.spice import Context, SimulationError, figures
+from benches.spice import Context, SimulationError, complex_vectors, figures
 
 RATIO = 1.5                                  # VREG over VREF, from the 2/3 tap
 WINDOW = {"bottom": 0.46, "top": 0.56}       # VREG at DAC codes 0 and 511
@@ -115,16 +115,7 @@ def ac_run(context, name, vref, load_ohm, analysis, parents=()):
     nodes = ("fb", "fbgate") if analysis == "loop" else ("vreg",)
     vectors = [f"{part}(v({node}))" for node in nodes for part in ("real", "imag")]
     run = context.simulate(name, body(vref, load_ohm, analysis), parents=parents, vectors=vectors)
-    frequency = run.data.get("frequency")
-    if frequency is None or len(frequency) < 100:
-        raise SimulationError(f"{name}: no AC data")
-    values = []
-    for node in nodes:
-        real, imaginary = run.data.get(f"real(v({node}))"), run.data.get(f"imag(v({node}))")
-        if real is None or imaginary is None:
-            raise SimulationError(f"{name}: v({node}) not saved")
-        values.append(real + 1j * imaginary)
-    return np.real(frequency), values
+    return complex_vectors(run, nodes)
 
 
 def _response(frequency, magnitude):

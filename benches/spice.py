@@ -130,3 +130,17 @@ def figures(values):
     """Print figures as signoff reads them."""
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+
+def complex_vectors(run, nodes):
+    """Frequency and one complex vector for each node, from real and imaginary parts saved by an AC run."""
+    frequency = run.data.get("frequency")
+    if frequency is None or len(frequency) < 100:
+        raise SimulationError(f"{run.name}: no AC data")
+    values = []
+    for node in nodes:
+        real, imaginary = run.data.get(f"real(v({node}))"), run.data.get(f"imag(v({node}))")
+        if real is None or imaginary is None:
+            raise SimulationError(f"{run.name}: v({node}) not saved")
+        values.append(real + 1j * imaginary)
+    return np.real(frequency), values
