@@ -37,6 +37,11 @@ DETECT_WINDOWS = 2
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 20e-12
+# The settling run's tolerance. At the default reltol of 1e-3 the run stops with "timestep too small" every
+# few hundred cycles, one step after a near tie at the sampler (design note on the loop time step).
+# At 1e-4 its operating point fails at ff, so the run starts from its own operating point found at the
+# default tolerance, with every node held there.
+TIGHT_OPTIONS = ".option chgtol=1e-16 reltol=1e-4"
 # A probe run that stops with "timestep too small" is run again with the step limit divided by this, once.
 # The runs proper are not: at the new blocks their 5 ps retries ran past an hour a corner (design note on
 # the loop time step), so a stop there fails the bench at once.
@@ -225,6 +230,12 @@ def choose_code(context, vreg, load_ohm, trim):
 # RING STATE
 def last_point(path):
     """Every node voltage of an ngspice ASCII raw file at its last time point, as (time, {node: volts})."""
+    return raw_point(path, -1)
+
+
+def raw_point(path, index):
+    """Every node voltage of an ngspice ASCII raw file of a transient at one of its points (0 the first,
+    -1 the last), as (time, {node: volts})."""
     text = Path(path).read_text(errors="replace")
     head, found, values = text.partition("\nValues:\n")
     count = re.search(r"(?m)^No\. Variables:\s*(\d+)$", head)
@@ -236,11 +247,12 @@ def last_point(path):
     width = len(names) + 1
     if int(points[1]) < 1 or len(tokens) != int(points[1]) * width:
         raise SimulationError(f"{path}: {len(tokens)} values for {points[1]} points of {len(names)} vectors")
-    last = tokens[-width:]
+    number = range(int(points[1]))[index]
+    chosen = tokens[number * width:(number + 1) * width]
     try:
-        if int(last[0]) != int(points[1]) - 1:
-            raise SimulationError(f"{path}: the last point is numbered {last[0]}")
-        numbers = [float(token) for token in last[1:]]
+        if int(chosen[0]) != number:
+            raise SimulationError(f"{path}: point {number} is numbered {chosen[0]}")
+        numbers = [float(token) for token in chosen[1:]]
     except ValueError as error:
         raise SimulationError(f"{path}: unreadable value ({error})") from None
     return numbers[0], {name[2:-1]: value for name, value in zip(names[1:], numbers[1:])
@@ -417,10 +429,12 @@ def timed(timing, cycles):
     return extra, enable, reference, reference + (cycles + 0.5) * PERIOD
 
 
-def settling_deck(context, chosen, cycles, timing, max_step):
+def settling_deck(context, chosen, cycles, timing, max_step, held=None):
     """The loop with a behavioural oscillator and divider fitted to the ring bench at this corner.
 
     Everything else is transistors: bias, detector, pump, sampler, DAC and regulator, with the RTL.
+    With held, every node in it starts at its value there, and the run takes the tight tolerance;
+    without, the deck finds its own start at the default tolerance (the start run).
     """
     extra, enable, reference, stop = timed(timing, cycles)
     band, code, fit = chosen["band"], chosen["code"], chosen["fit"]
@@ -457,13 +471,36 @@ Gring VREG 0 VREG 0 {fit['siemens']:.6g}
 Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 
 * START
-{initial_conditions(chosen['start'], '')}
+{initial_conditions(chosen['start'], '') if held is None else held_lines(held)}
 * The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
 * Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
-.option chgtol=1e-16
+{'.option chgtol=1e-16' if held is None else TIGHT_OPTIONS}
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
+
+
+def held_lines(held):
+    return "\n".join(f".ic v({node})={value:.10g}" for node, value in held.items())
+
+
+def start_state(context, chosen, cycles):
+    """Every node's value at the settling deck's own operating point, found at the default tolerance with
+    VREF held at the preset, less the nodes that a source or a bridge drives and the models' internal nodes."""
+    body, _, _ = settling_deck(context, chosen, cycles, None, SETTLING_MAX_STEP)
+    body = re.sub(r"(?m)^\.tran .*$", ".tran 1p 1p", body)
+    name = f"settling{cycles}_start"
+    context.simulate(name, body, PARENTS, commands=("set filetype=ascii", f"write {name}.raw"))
+    instant, values = raw_point(context.folder / f"{name}.raw", 0)
+    if instant != 0.0:
+        raise SimulationError(f"start run {name}: its first point is at {instant:g} s, not 0")
+    driven = {node.lower() for node in re.findall(r"(?m)^V\w+\s+(\S+)\s+0\b", body)}
+    for outputs in re.findall(r"(?m)^a\w+\s+\[[^\]]*\]\s+\[([^\]]*)\]\s+\w*(?:_dac|divider_bridge)\s*$", body):
+        driven |= {node.lower() for node in outputs.split()}
+    held = {node: value for node, value in values.items() if "#" not in node and node not in driven}
+    if "xtuning.vref" not in held or len(held) < 100:
+        raise SimulationError(f"start run {name}: {len(held)} nodes read, VREF {'found' if 'xtuning.vref' in held else 'missing'}")
+    return held
 
 
 def sampled(time, values, instants, level):
@@ -526,7 +563,8 @@ def probed(context, deck, name, vectors, max_step):
 def settling_run(context, chosen, cycles):
     vectors = ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)", "v(BB)", "v(LOCK)", "v(TRIM0)", "v(TRIM1)",
                *(f"v({name})" for name in CODE))
-    run, reference = probed(context, lambda timing, step: settling_deck(context, chosen, cycles, timing, step),
+    held = start_state(context, chosen, cycles)
+    run, reference = probed(context, lambda timing, step: settling_deck(context, chosen, cycles, timing, step, held),
                             f"settling{cycles}", vectors, SETTLING_MAX_STEP)
     data, level = run.data, context.vdd / 2
     time = data["time"]

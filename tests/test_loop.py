@@ -54,6 +54,21 @@ def test_last_point_refuses_a_garbled_file(tmp_path, garble):
         loop.last_point(path)
 
 
+def test_raw_point_reads_the_first_instant(tmp_path):
+    path = tmp_path / "ring.raw"
+    path.write_text(RAW)
+    instant, nodes = loop.raw_point(path, 0)
+    assert instant == 0.0
+    assert nodes == {"p0": pytest.approx(0.1), "xring.xs0.fp": pytest.approx(0.3)}
+
+
+def test_raw_point_refuses_a_misnumbered_first_point(tmp_path):
+    path = tmp_path / "ring.raw"
+    path.write_text(RAW.replace(" 0\t0.000000e+00", " 1\t0.000000e+00"))
+    with pytest.raises(SimulationError):
+        loop.raw_point(path, 0)
+
+
 def test_last_point_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         loop.last_point(tmp_path / "none.raw")
