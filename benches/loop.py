@@ -1,6 +1,8 @@
 import argparse
+import dataclasses
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -746,15 +748,27 @@ def model_comparison(context, chosen, offset, errors):
 
 
 def simulator_cost(folder):
-    """CPU seconds of analysis and the number of ngspice runs over every run log in a bench folder."""
+    """CPU seconds of analysis and the number of ngspice runs over every run log in a bench folder and
+    the folders under it."""
     seconds, runs = 0.0, 0
-    for log in sorted(Path(folder).glob("*.log")):
+    for log in sorted(Path(folder).rglob("*.log")):
         found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
         if found:
             seconds, runs = seconds + float(found[-1]), runs + 1
     if runs == 0:
         raise SimulationError(f"no ngspice run log with an analysis time in {folder}")
     return seconds, runs
+
+
+def transistor_and_model(context, chosen, cycles):
+    """The transistor run, then the model from its start."""
+    _, values, errors = transistor_run(context, chosen, cycles)
+    # A model that fails prints no model_error_pct, and its row fails; the run's figures still stand.
+    try:
+        values |= model_comparison(context, chosen, values["transistor_start_offset_ppm"] * 1e-6, errors)
+    except (SimulationError, MeasureError) as error:
+        print(f"loop bench: no model comparison: {error}", file=sys.stderr)
+    return values
 
 
 def main():
@@ -774,18 +788,25 @@ def main():
               "dac_vreg_low_v": chosen["dac_low"], "dac_vreg_high_v": chosen["dac_high"],
               "reach_vreg_low_v": chosen["window"][0], "reach_vreg_high_v": chosen["window"][1],
               "vbias_v": chosen["vbias"]}
-    if not arguments.transistor_only:
-        values |= settling_run(context, chosen, SETTLING_CYCLES)[1]
-    _, transistor, errors = transistor_run(context, chosen, arguments.cycles)
-    values |= transistor
-    if not arguments.transistor_only:
-        # A model that fails prints no model_error_pct, and its row fails; the runs' figures still stand.
+    if arguments.transistor_only:
+        values |= transistor_run(context, chosen, arguments.cycles)[1]
+    else:
+        # The two runs share nothing but the preset, so they run side by side, the transistor run and the
+        # model comparison in a folder of their own. Each is one ngspice process on one thread.
+        side = dataclasses.replace(context, folder=context.folder / "transistor")
+        side.folder.mkdir(exist_ok=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(settling_run, context, chosen, SETTLING_CYCLES)
+            measured = pool.submit(transistor_and_model, side, chosen, arguments.cycles)
+        values |= measured.result()
         try:
-            values |= model_comparison(context, chosen, transistor["transistor_start_offset_ppm"] * 1e-6, errors)
+            values |= settling.result()[1]
         except (SimulationError, MeasureError) as error:
-            print(f"loop bench: no model comparison: {error}", file=sys.stderr)
-        values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
-                               and values["transistor_correction_ok"])
+            # The transistor run's figures stand; with no settling figures the lock rows have no figure.
+            print(f"loop bench: settling run failed: {error}", file=sys.stderr)
+        else:
+            values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
+                                   and values["transistor_correction_ok"])
     values["bench_cpu_seconds"], values["bench_runs"] = simulator_cost(context.folder)
     figures(values)
 

@@ -50,8 +50,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
-    lock_transient(arguments.loop / "settling_phase_error.txt", arguments.loop / "transistor_phase_error.txt",
-                   arguments.loop / "model_phase_error.txt", arguments.output / "lock_transient.png", arguments.corner,
+    # The transistor run and the model comparison write into the bench folder's own transistor folder.
+    side = arguments.loop / "transistor"
+    lock_transient(arguments.loop / "settling_phase_error.txt", side / "transistor_phase_error.txt",
+                   side / "model_phase_error.txt", arguments.output / "lock_transient.png", arguments.corner,
                    arguments.loop / "settling_controls.txt")
 
 
