@@ -50,16 +50,47 @@ Attempts:
 |---|---|---|
 | 1 | bench as above, trap, chgtol 0.1 fC, 20 ps then 5 ps | stops at every corner, table above |
 | 2 | ff, the 20 ps deck with `method=gear`, to 700 ns | stopped at 208.3 ns, the ff retry's point; 32,757 points, 270 s |
-
-The tt and ss retries at 5 ps had not ended after 52 CPU minutes (about 2.1 µs to simulate) and were stopped, so no settling run at 527 cycles has finished. At 5 ps a run of that length costs more than the bench's budget of about an hour a corner on one core before the transistor run (11 minutes at tt) and the model's block runs (7 minutes).
-
-The transistor run at ff (bench loop_cost at ff, 2 ps step limit) stopped too, at 18.3 ns, before the pump's first correction cycles: "timestep too small", trouble with node vb6#branch, the source that holds band line 6 high. Its retry at 0.5 ps was stopped unfinished. Not yet explained.
 | 3 | d_cosim delay 100 ps instead of 1 ps, so an output never falls within a step of the input event that caused it | stops at 452 ns (tt), 61.9 ns (ss) and 456 ns (ff) at 20 ps, in the `signoff run` of a clean clone |
 | 4 | the ss deck of that run by hand to 150 ns, `.option rshunt=1e12` beside chgtol 0.1 fC | stops at 65.0 ns (unchanged deck: 61.9 ns) |
 | 5 | the same deck with the default charge tolerance, with and without rshunt | stops at 8.6 ns and 5.7 ns |
 
+The tt and ss retries at 5 ps had not ended after 52 CPU minutes (about 2.1 µs to simulate) and were stopped, so no settling run at 527 cycles has finished. At 5 ps a run of that length costs more than the bench's budget of about an hour a corner on one core before the transistor run (11 minutes at tt) and the model's block runs (7 minutes).
+
+The transistor run at ff (bench loop_cost at ff, 2 ps step limit) stopped too, at 18.3 ns, before the pump's first correction cycles: "timestep too small", trouble with node vb6#branch, the source that holds band line 6 high. Its retry at 0.5 ps was stopped unfinished. Not yet explained.
+
 The runs proper no longer retry: a 5 ps retry costs over an hour a corner and has not ended, so a stop now fails the bench at once (probe runs, 14 ns long, still retry). The rows lock_typical, lock_corners, power and model_agreement stand in `signoff/pending` until the stop is understood.
+
+## What the stop is
+
+- The ss deck of the clean-clone run, rerun by hand with every node saved from 55 ns: the divided edge came 9 ps after the reference edge at 60.214 ns. 1.7 ns later, at the stop, the sense amplifier's outputs still sat half decided (OUTN 0.54 V and falling, OUTP 0.32 V and rising, the step at its 20 ps limit), while BB held a firm 0. We read it as: once DIV turns in the aperture, the side that was winning loses its path to the tail (XP 20 mV, XN at OUTP), and the latch drifts on subthreshold current.
+- Short decks (kit inverters into REF and DIV, the sampler, two cycles, 20 ps limit, chgtol 0.1 fC) stop the same way at all three corners, named at a kit inverter's drain node; with plain two-device inverters in place of the kit cells, and with no sampler (two chains of two inverters), they stop too, named at an inverter's output. Two inverters driven side by side do not stop. The stops move with any change of timing or tolerance, so a single deck proves nothing; we counted stops over decks with random edge timings (seeded, up to 30 ps between REF and DIV, the three corners in turn):
+
+| Options (20 ps limit unless named) | Decks stopped |
+|---|---|
+| chgtol 0.1 fC (the run's options) | 29 of 45, 19 of 30 |
+| default chgtol | 30 of 30 |
+| default chgtol, reltol 1e-4 | 44 of 45 |
+| gear | 13 of 30 |
+| 10 ps limit | 14 of 30 |
+| 5 ps limit | 11 of 30 |
+| trtol 2 | 16 of 60 |
+| trtol 1 | 2 of 60 |
+| reltol 2e-4 | 10 of 45 |
+| reltol 1e-4 | 1 of 45, 2 of 30 |
+| reltol 1e-4, gear | 1 of 45, 1 of 30 |
+| 2 ps limit, default options | 0 of 30 |
+
+- On the ss loop deck itself, trtol 1 stopped at the very same instant (61.9205 ns): it shortens no step there. reltol 1e-4 ran on past it to 80 ns, and the tt deck at 1e-4 ran past its stop (452 ns) to 650 ns, the end we gave it, in 1,264 s (107,697 points, 1.8 times the points a nanosecond of the default tolerance).
+- At ff, reltol 1e-4 loses the operating point: both gmin steppings and source stepping fail, where the default tolerance needs only dynamic gmin stepping.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 6 | reltol 1e-4 in the settling run; the run starts from its own operating point found at the default tolerance with VREF held (start run, `.tran 1p 1p`), every node but the source- and bridge-driven ones and the models' internal nodes held there by .ic | ff's operating point converges at once; result of the bench below |
+
+## Cost
+
+At 1e-4 the settling run of 527 cycles costs about 70 CPU minutes at tt, more than the bench's transistor run and model together, so the bench now runs the two side by side, the transistor run and the model in a folder of their own.
 
 ## Status
 
-Open. Next steps: find which device's equations fail to converge at the stop (ngspice's `trouble with node` names none here), and whether the sampler's regeneration from a near tie, or the logic event that follows it, is what the solver cannot pass.
+Open until bench loop runs at every corner with this fix.
