@@ -4,7 +4,7 @@ CONFIG := signoff/rivclk.toml
 PYTHON ?= python3
 BUILD := build
 
-CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv \
+CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/ref_watchdog.sv \
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
 
 .PHONY: all setup rtl test loop loop-cost model logic bench bands bands-doc signoff clean

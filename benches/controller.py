@@ -7,7 +7,7 @@ from benches.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/thermometer.sv", "rtl/integrator.sv", "rtl/freq_count.sv", "rtl/band_search.sv", "rtl/lock_detect.sv",
-           "rtl/regs.sv", "rtl/sequencer.sv", "rtl/rivclk_ctrl.sv")
+           "rtl/ref_watchdog.sv", "rtl/regs.sv", "rtl/sequencer.sv", "rtl/rivclk_ctrl.sv")
 PRESET_TOP = "benches/preset_top.sv"
 TOP = "preset_top"
 

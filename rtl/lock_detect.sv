@@ -1,4 +1,4 @@
-// Lock detector: no slip, code within a band and bang-bang sign changes over a detection window.
+// Lock detector: no slip or REF gap, code within a band and bang-bang sign changes over a detection window.
 `timescale 1ps / 1ps
 
 module lock_detect #(
@@ -14,6 +14,7 @@ module lock_detect #(
     input  logic       bb,
     input  logic [8:0] code,        // integer part of the integrator's code
     input  logic       rail,
+    input  logic       gap,         // a REF cycle went missing
     input  logic       count_done,  // a slip window closed
     input  logic [9:0] count,
     output logic       lock
@@ -28,7 +29,9 @@ module lock_detect #(
   logic [10:0] equal_run;    // held at EQUAL_BITS
   logic        last_bb, have_bb;
 
-  assign slip = count_done && (count >= 10'(SLIP_EDGES + 2) || count + 10'd2 <= 10'(SLIP_EDGES));
+  // A missing REF edge counts as a slip: the loop takes the lost cycle back within a slip window, so
+  // the window's count alone does not show it.
+  assign slip = gap || count_done && (count >= 10'(SLIP_EDGES + 2) || count + 10'd2 <= 10'(SLIP_EDGES));
 
   assign change         = have_bb && bb != last_bb;
   assign wander         = timer != 8'd0 && ({1'b0, code} > {1'b0, first_code} + 10'(WANDER_LSB)

@@ -227,6 +227,16 @@ module rivclk_ctrl #(
       .rail         (rail)
   );
 
+  // REF WATCHDOG
+  logic gap;
+
+  ref_watchdog watchdog (
+      .refclk (REFCLK),
+      .rst_n  (rst_n),
+      .div8   (DIV8),
+      .missing(gap)
+  );
+
   // LOCK DETECTOR
   lock_detect #(
       .DETECT_CYCLES(DETECT_CYCLES),
@@ -238,6 +248,7 @@ module rivclk_ctrl #(
       .bb        (BB),
       .code      (code[15:7]),
       .rail      (rail),
+      .gap       (gap),
       .count_done(count_done),
       .count     (count),
       .lock      (lock)

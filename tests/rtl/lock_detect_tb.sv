@@ -1,4 +1,4 @@
-// Self-checking testbench of lock_detect: window length, sign changes, code band, slips, equal bits, rail.
+// Self-checking testbench of lock_detect: window length, sign changes, code band, slips, REF gaps, equal bits, rail.
 `timescale 1ps / 1ps
 
 module lock_detect_tb;
@@ -6,7 +6,7 @@ module lock_detect_tb;
   localparam time PERIOD = 4000;
 
   logic       refclk = 1'b1, rst_n;
-  logic       enable = 1'b0, bb = 1'b0, rail = 1'b0, count_done = 1'b0;
+  logic       enable = 1'b0, bb = 1'b0, rail = 1'b0, gap = 1'b0, count_done = 1'b0;
   logic [8:0] code = 9'd300;
   logic [9:0] count = 10'd64;
   logic       lock;
@@ -98,13 +98,19 @@ module lock_detect_tb;
     expect_true(lock === 1'b0, "lock held through 1024 equal bits");
     end_test();
 
-    begin_test("after lock: a slip or a rail loses it, enable low clears it");
+    begin_test("after lock: a slip, a REF gap or a rail loses it, enable low clears it");
     window(30, 90, 0, rose);
     count = 10'd66;
     count_done = 1'b1;
     tick();
     count_done = 1'b0;
     expect_true(lock === 1'b0, "lock held through a slip");
+    count = 10'd64;
+    window(30, 90, 0, rose);
+    gap = 1'b1;
+    tick();
+    gap = 1'b0;
+    expect_true(lock === 1'b0, "lock held through a REF gap");
     window(30, 90, 0, rose);
     rail = 1'b1;
     tick();

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 CONTROLLER = [ROOT / "rtl" / name for name in ("thermometer.sv", "integrator.sv", "freq_count.sv", "band_search.sv",
-                                              "lock_detect.sv", "regs.sv", "sequencer.sv", "rivclk_ctrl.sv")]
+                                              "lock_detect.sv", "ref_watchdog.sv", "regs.sv", "sequencer.sv", "rivclk_ctrl.sv")]
 INTEGRATOR = [ROOT / "rtl" / name for name in ("thermometer.sv", "integrator.sv")]
 
 # Each testbench with the sources it needs.
@@ -14,6 +14,7 @@ BENCHES = {
     "integrator_tb": INTEGRATOR,
     "freq_count_tb": [ROOT / "rtl" / "freq_count.sv"],
     "lock_detect_tb": [ROOT / "rtl" / "lock_detect.sv"],
+    "ref_watchdog_tb": [ROOT / "rtl" / "ref_watchdog.sv"],
     "band_search_tb": [ROOT / "rtl" / "band_search.sv"],
     "regs_tb": [ROOT / "rtl" / "regs.sv"],
     "sequencer_tb": [ROOT / "rtl" / "sequencer.sv"],

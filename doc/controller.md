@@ -67,7 +67,7 @@ START_CYCLES 96 is 0.51 µs at 187.5 MHz and 0.34 µs at 281.25 MHz. bias_gen's 
 ## Lock, loss of lock and CAL_FAIL
 
 - Detection runs in the 1/128-LSB gear only. LOCK rises when a 128-cycle window holds no slip, the integer code stays within ±2 LSB of the window's first code, and BB changes sign at least twice. A slip, a rail or a code outside ±2 LSB starts the window again at once.
-- A slip is a 32-cycle DIV8 count that differs from 64 by 2 or more.
+- A slip is a 32-cycle DIV8 count that differs from 64 by 2 or more, or a missing REF cycle: ref_watchdog counts DIV8 falling edges between REF marks (two a cycle at lock) and flags three or more. The count alone misses a lost REF edge, since the loop takes the lost cycle back inside one slip window (logic bench, case missing_edge; design note on the missing reference edge).
 - LOCK falls on a slip, a rail, or 1024 equal BB bits in a row; detection then starts again.
 - CAL_FAIL rises, with LOCK low and the pump off, when band 0 stays too fast at code 0 (reference below the range), when band 7 falls short at code 511 (above the range), or when the code sits at 0 or 511 for 64 cycles while tracking. The sequencer then holds band and code until reset or RESTART.
 - A frequency error too large for the proportional path makes the phase slip continuously; BB then carries no direction, the code does not rail, and the loop stays unlocked without CAL_FAIL.
