@@ -638,6 +638,9 @@ xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 * models' internal nodes, which a start with uic would take from 0 V and so kick the DAC's bias.
 {start_values(chosen['start'], 'xanalog.')}
 {chr(10).join(f".ic v({node})={value:.6g}" for node, value in clock.items())}
+* At the default reltol the ff run stopped with "timestep too small" at 90.3 ns of 92.3 (design note on the
+* loop time step); every node is held at the start, so the operating point keeps at the tight tolerance.
+.option reltol=1e-4
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
