@@ -86,6 +86,7 @@ The runs proper no longer retry: a 5 ps retry costs over an hour a corner and ha
 | Attempt | Change | Result |
 |---|---|---|
 | 6 | reltol 1e-4 in the settling run; the run starts from its own operating point found at the default tolerance with VREF held (start run, `.tran 1p 1p`), every node but the source- and bridge-driven ones and the models' internal nodes held there by .ic | ff's operating point converges at once; result of the bench below |
+| 7 | bench loop_cost at ff (the transistor run alone, 2 ps step limit, default options) with the blocks of this note | ran past the old stop at 18.3 ns and stopped at 90.3 ns of 92.3 ("cause unrecorded"; 45,460 points, 1,035 s); the transistor run now takes reltol 1e-4 too, its operating point held by .ic as before |
 
 ## Cost
 
