@@ -1,7 +1,6 @@
 import argparse
 import dataclasses
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -763,6 +762,13 @@ def simulator_cost(folder):
     return seconds, runs
 
 
+def stop_time(log):
+    """The time at which ngspice stopped with "timestep too small", from its log, or None."""
+    log = Path(log)
+    found = re.search(rf"Timestep too small; time = ({NUMBER})", log.read_text(errors="replace")) if log.exists() else None
+    return float(found[1]) if found else None
+
+
 def transistor_and_model(context, chosen, cycles):
     """The transistor run, then the model from its start."""
     _, values, errors = transistor_run(context, chosen, cycles)
@@ -770,7 +776,7 @@ def transistor_and_model(context, chosen, cycles):
     try:
         values |= model_comparison(context, chosen, values["transistor_start_offset_ppm"] * 1e-6, errors)
     except (SimulationError, MeasureError) as error:
-        print(f"loop bench: no model comparison: {error}", file=sys.stderr)
+        print(f"# no model comparison: {error}")
     return values
 
 
@@ -806,7 +812,11 @@ def main():
             values |= settling.result()[1]
         except (SimulationError, MeasureError) as error:
             # The transistor run's figures stand; with no settling figures the lock rows have no figure.
-            print(f"loop bench: settling run failed: {error}", file=sys.stderr)
+            # signoff reads every line that is not a comment as a figure, so the reason goes out as one.
+            print(f"# settling run failed: {error}")
+            stop = stop_time(context.folder / f"settling{SETTLING_CYCLES}.log")
+            if stop is not None:
+                values["settling_stop_ns"] = stop * 1e9
         else:
             values["locked"] = int(values["settling_locked"] and values["transistor_count_ok"]
                                    and values["transistor_correction_ok"])

@@ -69,6 +69,20 @@ def test_raw_point_refuses_a_misnumbered_first_point(tmp_path):
         loop.raw_point(path, 0)
 
 
+def test_stop_time_reads_the_stop_from_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time = 4.52355e-07, "
+                   "timestep = 2.5e-23: cause unrecorded.\n")
+    assert loop.stop_time(log) == pytest.approx(452.355e-9)
+
+
+def test_stop_time_is_none_for_a_run_that_did_not_stop_or_a_missing_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 12.5\n")
+    assert loop.stop_time(log) is None
+    assert loop.stop_time(tmp_path / "none.log") is None
+
+
 def test_last_point_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         loop.last_point(tmp_path / "none.raw")
