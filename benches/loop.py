@@ -776,7 +776,7 @@ def transistor_and_model(context, chosen, cycles):
     try:
         values |= model_comparison(context, chosen, values["transistor_start_offset_ppm"] * 1e-6, errors)
     except (SimulationError, MeasureError) as error:
-        print(f"# no model comparison: {error}")
+        print("# no model comparison: " + " ".join(str(error).split()))
     return values
 
 
@@ -813,7 +813,7 @@ def main():
         except (SimulationError, MeasureError) as error:
             # The transistor run's figures stand; with no settling figures the lock rows have no figure.
             # signoff reads every line that is not a comment as a figure, so the reason goes out as one.
-            print(f"# settling run failed: {error}")
+            print("# settling run failed: " + " ".join(str(error).split()))
             stop = stop_time(context.folder / f"settling{SETTLING_CYCLES}.log")
             if stop is not None:
                 values["settling_stop_ns"] = stop * 1e9
