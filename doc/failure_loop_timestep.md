@@ -85,13 +85,17 @@ The runs proper no longer retry: a 5 ps retry costs over an hour a corner and ha
 
 | Attempt | Change | Result |
 |---|---|---|
-| 6 | reltol 1e-4 in the settling run; the run starts from its own operating point found at the default tolerance with VREF held (start run, `.tran 1p 1p`), every node but the source- and bridge-driven ones and the models' internal nodes held there by .ic | ff's operating point converges at once; result of the bench below |
+| 6 | reltol 1e-4 in the settling run; the run starts from its own operating point found at the default tolerance with VREF held (start run, `.tran 1p 1p`), every node but the source- and bridge-driven ones and the models' internal nodes held there by .ic | ff's operating point converges at once; bench loop (signoff sim at each corner) still stops, at 452.4 ns (tt), 176.5 ns (ss) and 764.3 ns (ff), each 100 to 300 ps after a reference edge that the divided edge followed by 1 to 3 ps. The hand run at tt that ran to 650 ns had started from the old nodesets, with the controller before its REF watchdog; which of the two differences brought the stop back, at the same cycle as at the default tolerance, is not known |
 | 7 | bench loop_cost at ff (the transistor run alone, 2 ps step limit, default options) with the blocks of this note | ran past the old stop at 18.3 ns and stopped at 90.3 ns of 92.3 ("cause unrecorded"; 45,460 points, 1,035 s); the transistor run now takes reltol 1e-4 too, its operating point held by .ic as before |
+
+| 8 | the settling decks of attempt 6's runs at tt and ss by hand, with the sense amplifier's fix from the design note on the half-decided sampler in their netlist | tt ran to 650 ns and ss to 300 ns, the ends we gave them, past the stops at 452.4 and 176.5 ns (1,164 s and 574 s) |
+
+With reltol 1e-4 the transistor runs end at every corner (tt 1,271 s, ss 1,769 s, ff 1,589 s of analysis), so power and model_error_pct are measured even where the settling run stops.
 
 ## Cost
 
-At 1e-4 the settling run of 527 cycles costs about 70 CPU minutes at tt, more than the bench's transistor run and model together, so the bench now runs the two side by side, the transistor run and the model in a folder of their own.
+At 1e-4 the settling run of 527 cycles would cost about 60 CPU minutes at tt, about as much as the transistor run and the model together, so the bench runs the two side by side, the transistor run and the model in a folder of their own. A settling run that stops goes out as a comment and the figure settling_stop_ns, and the lock rows then have no figure.
 
 ## Status
 
-Open until bench loop runs at every corner with this fix.
+Open. Every stop follows a divided edge that lands a few ps after the reference edge, where the present sense amplifier stays half decided; the fix of attempt 8 is the next step, once bench sampler has measured its offset.
