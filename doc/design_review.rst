@@ -191,7 +191,7 @@ Second reading
      - serious
      - Divide the RMS difference by the RMS of the transistor trajectory over the same 40
        cycles; the two cases then give about 58% and 41%.
-     - ``model_error_pct`` and its tests; row model_agreement not measured yet (F7 below)
+     - ``model_error_pct`` and its tests; row model_agreement measured in bench ``loop`` (F7 below)
 
 Review of the first loop on transistors
 ---------------------------------------
@@ -245,8 +245,8 @@ runs of the revision found. Figures are schematic unless they say model.
      - serious
      - The run starts by .ic from one instant of the ring bench's running waveform at the
        preset point, the slow part from an operating point with the ring's mean current.
-     - bench ``loop``, transistor run on the earlier blocks: 385, 49 and -5 ps at cycles 0, 10 and
-       20 at tt, VREG drift -0.08 mV over 20 cycles
+     - bench ``loop``, transistor run: 385, 59 and 8 ps at cycles 0, 10 and 20 at tt, VREG drift
+       0.06 mV over 20 cycles; every corner meets its count and correction checks
    * - F5
      - The loop bench chose the pump trim from the corner's fitted Kf, which the chip cannot know.
      - serious
@@ -263,8 +263,8 @@ runs of the revision found. Figures are schematic unless they say model.
        bandwidth.
      - serious
      - Divide by the RMS of the transistor trajectory over the same cycles.
-     - ``model_error_pct`` and its tests (half and twice the bandwidth score 56% and 43%); row
-       model_agreement not measured yet (pending)
+     - ``model_error_pct`` and its tests (half and twice the bandwidth score 56% and 43%); bench
+       ``loop``: 3.3% at tt, 33.6% at ss, 17.1% at ff (row model_agreement pending at ss)
    * - F8
      - Ring stages and buffer give about 2.2° rms a spacing at 4.5 GHz under mismatch, outside
        90 ± 4° in 5 seeds of 20.
@@ -278,7 +278,8 @@ runs of the revision found. Figures are schematic unless they say model.
      - The settling run runs the controller's own approach, gears and lock detector, and needs
        the chip's LOCK flag; the preset code comes from operating points around the target.
      - bench ``loop``: presets within 0.05% at every corner; the settling run stops before LOCK
-       can rise (pending, design note on the loop time step)
+       can rise, just after a late divided edge leaves the sampler half decided (pending, design
+       notes on the loop time step and the half-decided sampler)
    * - F10
      - The ring drew 0.088 mW at 4 GHz at tt, which leaves about 3 ps rms of jitter from the ring
        alone.
@@ -353,3 +354,18 @@ runs of the revision found. Figures are schematic unless they say model.
      - A coarse search of three bits, settle slots of 28 cycles after small steps, a vote of the
        slot's last four bits.
      - row lock_time met at every corner (model)
+   * - H5
+     - A missing reference edge left LOCK high: the loop takes the lost cycle back inside one
+       32-cycle slip window, which then counts exactly 64.
+     - serious
+     - A REF watchdog counts DIV8 falling edges between REF marks and flags three or more as a
+       slip.
+     - bench ``logic`` case missing_edge: LOCK drops 0.045 µs after the edge and returns 0.683 µs
+       later; ``tests/rtl/ref_watchdog_tb.sv``
+   * - H6
+     - A divided edge a few ps after the reference edge leaves the sense amplifier half decided
+       for nanoseconds, and at ss BB near mid-rail when the controller reads it; the loop's
+       settling runs stop there.
+     - serious
+     - Hold devices on a delayed REF give both sides a path to the tail after the aperture.
+     - hand runs only (design note on the half-decided sampler); not adopted yet (pending)
