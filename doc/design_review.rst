@@ -199,7 +199,7 @@ Review of the first loop on transistors
 The first loop, every block on transistors and lock met at tt, was read again as a design review:
 netlists, bench scripts, run folders of a clean-clone run, and short runs with 10 mV rms of
 threshold on every device of the named blocks over fixed seeds (F1 to F10). A second reading of
-the revised plan worked cases by hand (G1 to G6). The last rows (H1 to H4) are faults that the
+the revised plan worked cases by hand (G1 to G6). The last rows (H1 to H6) are faults that the
 runs of the revision found. Figures are schematic unless they say model.
 
 .. list-table::
