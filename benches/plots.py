@@ -16,9 +16,10 @@ def lock_transient(settling, transistor, model, output, corner, controls=None):
     else:
         figure, axes = plt.subplots(figsize=(5, 3.6))
         lower = None
-    runs = [(settling, "settling run (behavioural oscillator and divider)", None),
-            (transistor, "transistor run (every block transistors)", ".")]
-    # The model's trajectory is there only when the bench's model comparison ran.
+    # The settling run's trajectory is there only when that run ended, the model's only when the
+    # bench's model comparison ran.
+    runs = [(settling, "settling run (behavioural oscillator and divider)", None)] if settling.exists() else []
+    runs.append((transistor, "transistor run (every block transistors)", "."))
     if model.exists():
         runs.append((model, "model from the transistor run's start", "x"))
     for path, label, marker in runs:

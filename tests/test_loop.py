@@ -281,6 +281,18 @@ def test_lock_transient_draws_the_controls_panel(tmp_path):
     assert (tmp_path / "plot.png").stat().st_size > 0
 
 
+def test_lock_transient_draws_without_a_settling_run(tmp_path):
+    transistor, model = phase_table(tmp_path / "t.txt", 20), phase_table(tmp_path / "m.txt", 20)
+    plots.lock_transient(tmp_path / "none.txt", transistor, model, tmp_path / "plot.png", "tt")
+    assert (tmp_path / "plot.png").stat().st_size > 0
+
+
+def test_lock_transient_refuses_a_missing_transistor_run(tmp_path):
+    with pytest.raises(OSError):
+        plots.lock_transient(tmp_path / "none.txt", tmp_path / "none.txt", tmp_path / "none.txt",
+                             tmp_path / "plot.png", "tt")
+
+
 def test_lock_transient_refuses_garbled_controls(tmp_path):
     settling, transistor = phase_table(tmp_path / "s.txt", 40), phase_table(tmp_path / "t.txt", 20)
     controls = tmp_path / "c.txt"
