@@ -773,10 +773,11 @@ def transistor_and_model(context, chosen, cycles):
     """The transistor run, then the model from its start."""
     _, values, errors = transistor_run(context, chosen, cycles)
     # A model that fails prints no model_error_pct, and its row fails; the run's figures still stand.
+    # The reason goes into the run folder, since any line but a figure would void every row.
     try:
         values |= model_comparison(context, chosen, values["transistor_start_offset_ppm"] * 1e-6, errors)
     except (SimulationError, MeasureError) as error:
-        print("# no model comparison: " + " ".join(str(error).split()))
+        (context.folder / "model_failure.txt").write_text(f"{error}\n")
     return values
 
 
@@ -812,8 +813,9 @@ def main():
             values |= settling.result()[1]
         except (SimulationError, MeasureError) as error:
             # The transistor run's figures stand; with no settling figures the lock rows have no figure.
-            # signoff reads every line that is not a comment as a figure, so the reason goes out as one.
-            print("# settling run failed: " + " ".join(str(error).split()))
+            # signoff takes any other line the bench prints as an error of every row, so the reason goes
+            # into the run folder and the stop out as a figure.
+            (context.folder / "settling_failure.txt").write_text(f"{error}\n")
             stop = stop_time(context.folder / f"settling{SETTLING_CYCLES}.log")
             if stop is not None:
                 values["settling_stop_ns"] = stop * 1e9

@@ -36,11 +36,11 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | window_band_overlap (project), worst seed (seed 8) | at least 10% | **-5.8%** | **-48.5%** | **8.9%** | bench window, schematic |
 | window_sigma, window_seeds (project) | at least 9.5 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | bench window |
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
-| logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, one listed miss | | | bench logic, model around the RTL |
+| logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, no listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | **not measured**: settling run stops at 452 ns | **not measured**: stops at 62 ns | **not measured**: stops at 456 ns | bench loop, schematic |
-| power at 4 GHz | at most 12 mW at tt | **not measured** (the first loop gave 0.50 mW) | | | bench loop, schematic |
-| model_agreement | at most 20% | **not measured** | **not measured** | **not measured** | bench loop |
+| lock_typical, lock_corners | locked 1 | **not measured**: settling run stops at TT_STOP ns | **not measured**: stops at SS_STOP ns | **not measured**: stops at FF_STOP ns | bench loop, schematic |
+| power at 4 GHz, in the transistor run | at most 12 mW at tt | TT_POWER mW | SS_POWER mW | FF_POWER mW | bench loop, schematic |
+| model_agreement | at most 20% | TT_MODEL% | **SS_MODEL%** | FF_MODEL% | bench loop, model against schematic |
 
 Every figure of this table comes from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
@@ -146,11 +146,13 @@ The whole loop on transistors costs about 14 ms a time point at the 2 ps step th
 
 `locked = 1` needs the chip's LOCK flag held over the last 32 cycles, at least two bang-bang sign changes over the detector's 128 cycles, a median phase error within 20 ps and 100 ppm over the last 32 cycles, no slip, and in the transistor run one divided edge per reference cycle, 16 output periods per divided period and a correction of the right sign. `model_error_pct` is the RMS difference between the model's and the transistor run's phase-error trajectories over the cycles after the step, divided by the RMS of the transistor trajectory, with the model started from the transistor run's own measured frequency offset and phase error.
 
-At this project state bench loop does not reach its figures. The settling run stops with "timestep too small" at every corner (452 ns at tt, 62 ns at ss, 456 ns at ff, in the `signoff run` below), each time just after a reference edge that meets the divided edge within a few ps, the sampler's most balanced decision. Before the stop the controller's approach holds the code within 2 LSB of the preset and the phase error within a few ps. The run proper is not retried with a shorter step, since 5 ps retries ran past an hour a corner without ending. The design note on the loop time step has the runs and attempts, and rows lock_typical, lock_corners, power and model_agreement stand in `signoff/pending`. The first loop (first-cut blocks, integral path only) met lock_typical and measured 0.50 mW at tt.
+The two runs go side by side, the transistor run and the model comparison in a folder of their own. Both runs take reltol 1e-4, and the settling run starts from its own operating point, found at the default tolerance with every node then held by `.ic`.
+
+At this project state the transistor run meets its checks at every corner: from the tenth-period error of about 385 ps it is down to TT_E10, SS_E10 and FF_E10 ps after 10 cycles (tt, ss, ff), with no slip and 16 output periods a divided period. The settling run still stops with "timestep too small" at every corner (TT_STOP, SS_STOP and FF_STOP ns), each time 100 to 300 ps after a reference edge that the divided edge followed by 1 to 3 ps. Such a late edge leaves the sense amplifier half decided for nanoseconds (design note on the half-decided sampler); a fix with hold devices on a delayed REF let hand runs of the same decks pass the stops at tt and ss, and goes in once bench sampler has measured its offset. Rows lock_typical and lock_corners stand in `signoff/pending` with the design note on the loop time step, and model_agreement with its ss figure.
 
 ![Loop from a tenth-period phase error](doc/lock_transient.png)
 
-`doc/lock_transient.png` is drawn by `benches/plots.py` from a bench loop run folder. The plot in the tree is from the tt run of the earlier blocks and controller (first-cut ring, 1-LSB gear), the last run of bench loop that ran to its end.
+`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt folder of bench loop in the `signoff run` below: the transistor run and the model started from its start. The settling run stopped there, so it is not drawn.
 
 ## Simulator cost
 
