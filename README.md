@@ -38,9 +38,9 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
 | logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, no listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | **not measured**: settling run stops at TT_STOP ns | **not measured**: stops at SS_STOP ns | **not measured**: stops at FF_STOP ns | bench loop, schematic |
-| power at 4 GHz, in the transistor run | at most 12 mW at tt | TT_POWER mW | SS_POWER mW | FF_POWER mW | bench loop, schematic |
-| model_agreement | at most 20% | TT_MODEL% | **SS_MODEL%** | FF_MODEL% | bench loop, model against schematic |
+| lock_typical, lock_corners | locked 1 | **not measured**: settling run stops at 452.4 ns | **not measured**: stops at 176.5 ns | **not measured**: stops at 764.3 ns | bench loop, schematic |
+| power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
+| model_agreement | at most 20% | 3.3% | **33.6%** | 17.1% | bench loop, model against schematic |
 
 Every figure of this table comes from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
@@ -138,7 +138,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Loop verification
 
-The whole loop on transistors costs about 14 ms a time point at the 2 ps step the ring needs, so the specification's two runs take its place in bench loop:
+The whole loop on transistors costs 18 to 31 ms a time point at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run lasts as long as the preset sequence can take to raise LOCK, plus 32 cycles (527 cycles).
@@ -148,7 +148,7 @@ The whole loop on transistors costs about 14 ms a time point at the 2 ps step th
 
 The two runs go side by side, the transistor run and the model comparison in a folder of their own. Both runs take reltol 1e-4, and the settling run starts from its own operating point, found at the default tolerance with every node then held by `.ic`.
 
-At this project state the transistor run meets its checks at every corner: from the tenth-period error of about 385 ps it is down to TT_E10, SS_E10 and FF_E10 ps after 10 cycles (tt, ss, ff), with no slip and 16 output periods a divided period. The settling run still stops with "timestep too small" at every corner (TT_STOP, SS_STOP and FF_STOP ns), each time 100 to 300 ps after a reference edge that the divided edge followed by 1 to 3 ps. Such a late edge leaves the sense amplifier half decided for nanoseconds (design note on the half-decided sampler); a fix with hold devices on a delayed REF let hand runs of the same decks pass the stops at tt and ss, and goes in once bench sampler has measured its offset. Rows lock_typical and lock_corners stand in `signoff/pending` with the design note on the loop time step, and model_agreement with its ss figure.
+At this project state the transistor run meets its checks at every corner: from the tenth-period error of about 385 ps it is down to 59, 3 and 30 ps after 10 cycles (tt, ss, ff), with no slip and 16 output periods a divided period. The settling run still stops with "timestep too small" at every corner (452.4, 176.5 and 764.3 ns), each time 100 to 300 ps after a reference edge that the divided edge followed by 1 to 3 ps. Such a late edge leaves the sense amplifier half decided for nanoseconds (design note on the half-decided sampler); a fix with hold devices on a delayed REF let hand runs of the same decks pass the stops at tt and ss, and goes in once bench sampler has measured its offset. Rows lock_typical and lock_corners stand in `signoff/pending` with the design note on the loop time step, and model_agreement with its ss figure.
 
 ![Loop from a tenth-period phase error](doc/lock_transient.png)
 

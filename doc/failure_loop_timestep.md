@@ -94,7 +94,7 @@ With reltol 1e-4 the transistor runs end at every corner (tt 1,271 s, ss 1,769 s
 
 ## Cost
 
-At 1e-4 the settling run of 527 cycles would cost about 60 CPU minutes at tt, about as much as the transistor run and the model together, so the bench runs the two side by side, the transistor run and the model in a folder of their own. A settling run that stops goes out as a comment and the figure settling_stop_ns, and the lock rows then have no figure.
+At 1e-4 the settling run of 527 cycles would cost about 60 CPU minutes at tt, about as much as the transistor run and the model together, so the bench runs the two side by side, the transistor run and the model in a folder of their own. A settling run that stops writes its reason into settling_failure.txt in the run folder and prints the figure settling_stop_ns, and the lock rows then have no figure: signoff takes any line but a figure as an error of every row of the bench.
 
 ## Status
 
