@@ -138,7 +138,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Loop verification
 
-The whole loop on transistors costs 18 to 31 ms a time point at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
+The whole loop on transistors costs 16 to 28 ms a time point at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run lasts as long as the preset sequence can take to raise LOCK, plus 32 cycles (527 cycles).
@@ -160,13 +160,13 @@ Wall seconds of each bench and corner, one thread a ngspice run, from the `signo
 
 | Bench | tt | ss | ff | What runs |
 |---|---|---|---|---|
-| blocks | 556 s (439 s in ngspice) | 584 s (467) | 567 s (454) | 56 to 57 block runs, then the model: cold starts at three references, jitter transfer at three, supply ramp |
-| window | 572 s (565) | 730 s (725) | 578 s (572) | 20 seeds of operating points, a ring table, the worst seeds on transistors |
-| start | 43 s (42) | 58 s (57) | 437 s (436) | cold start of bias, DAC and regulator (at ff after a retry with a shorter step) |
-| loop | 671 s (663), stops | 899 s (884), stops | 729 s (718), stops | preset runs, probe, settling run until its stop |
-| logic | 77 s | | | eleven model cases and the reset test, in Icarus |
+| blocks | 583 s (458 s in ngspice) | 637 s (503) | 585 s (463) | 56 to 57 block runs, then the model: cold starts at three references, jitter transfer at three, supply ramp |
+| window | 552 s (546) | 758 s (752) | 527 s (519) | 20 seeds of operating points, a ring table, the worst seeds on transistors |
+| start | 71 s (69) | 89 s (87) | 379 s (377) | cold start of bias, DAC and regulator (at ff after a retry with a shorter step) |
+| loop | 1912 s (2868) | 3066 s (3719) | 2310 s (3751) | preset runs, then the settling run until its stop beside the transistor run and the model |
+| logic | 39 s | | | eleven model cases and the reset test, in Icarus |
 
-The spec check took 1135 s of wall time with the corners side by side on 8 cores; the two faults then rerun bench blocks at every corner and bench logic. Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time. When bench loop runs to its end it adds the rest of the 527-cycle settling run (about 1,600 s at tt, scaled from the 300-cycle run of the earlier blocks, 896 s) and the 20-cycle transistor run (645 s at tt on the earlier blocks).
+The spec check took 3066 s of wall time with the corners side by side on 8 cores, and the whole of `.ci/run` 3646 s; the two faults then rerun bench blocks at every corner and bench logic (528 s). Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time, which exceeds the wall time for bench loop since its two runs go side by side. When the settling run reaches its end it adds the rest of its 527 cycles: the hand run at tt to 650 ns took 1,264 s, so the whole run would take about 70 minutes at tt.
 
 ## Status
 
