@@ -1,6 +1,4 @@
-import os
 import subprocess
-import threading
 from pathlib import Path
 
 from benches.spice import SimulationError
@@ -30,16 +28,12 @@ def build(folder, preset_code, preset_band):
 
     # ngspice lowers the case of sim_args, so the name is lower case and the file stays in the run folder.
     vvp = folder / f"controller_c{preset_code}_b{preset_band}.vvp"
-    # Compiled under a name of its own and moved into place, so that a run already reading the file
-    # never sees it half written.
-    partial = folder / f".{vvp.name}.{os.getpid()}.{threading.get_ident()}"
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(partial),
+    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(vvp),
                f"-P{TOP}.PRESET_CODE={preset_code}", f"-P{TOP}.PRESET_BAND={preset_band}"]
     command += [str(ROOT / source) for source in SOURCES + (PRESET_TOP,)]
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0 or not partial.exists():
+    if done.returncode != 0 or not vvp.exists():
         raise SimulationError(f"iverilog failed for {vvp.name}: {done.stderr.strip()}")
-    os.replace(partial, vvp)
     return vvp
 
 

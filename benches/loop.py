@@ -38,11 +38,11 @@ DETECT_WINDOWS = 2
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 20e-12
-# The settling run's tolerance. At the default reltol of 1e-3 the run stops with "timestep too small" every
+# The runs' tolerance. At the default reltol of 1e-3 the run stops with "timestep too small" every
 # few hundred cycles, one step after a near tie at the sampler (design note on the loop time step).
 # At 1e-4 its operating point fails at ff, so the run starts from its own operating point found at the
 # default tolerance, with every node held there.
-TIGHT_OPTIONS = ".option chgtol=1e-16 reltol=1e-4"
+RELTOL = 1e-4             # both runs; the transistor run starts with every node held
 # A probe run that stops with "timestep too small" is run again with the step limit divided by this, once.
 # The runs proper are not: at the new blocks their 5 ps retries ran past an hour a corner (design note on
 # the loop time step), so a stop there fails the bench at once.
@@ -475,7 +475,7 @@ Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 {initial_conditions(chosen['start'], '') if held is None else held_lines(held)}
 * The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
 * Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
-{'.option chgtol=1e-16' if held is None else TIGHT_OPTIONS}
+{'.option chgtol=1e-16' if held is None else f'.option chgtol=1e-16 reltol={RELTOL:g}'}
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
@@ -639,7 +639,7 @@ xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 {chr(10).join(f".ic v({node})={value:.6g}" for node, value in clock.items())}
 * At the default reltol the ff run stopped with "timestep too small" at 90.3 ns of 92.3 (design note on the
 * loop time step); every node is held at the start, so the operating point keeps at the tight tolerance.
-.option reltol=1e-4
+.option reltol={RELTOL:g}
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference

@@ -33,6 +33,13 @@ module ref_watchdog_tb;
 
   int flags;
 
+  task automatic no_flags(string name, int cycles);
+    begin_test(name);
+    count_flags(cycles);
+    expect_true(flags == 0, $sformatf("%0d flags", flags));
+    end_test();
+  endtask
+
   task automatic count_flags(int cycles);
     flags = 0;
     repeat (cycles) begin
@@ -46,10 +53,7 @@ module ref_watchdog_tb;
     rst_n = 1'b1;
     tick(8);
 
-    begin_test("locked: no flag over 200 REF cycles");
-    count_flags(200);
-    expect_true(flags == 0, $sformatf("%0d flags", flags));
-    end_test();
+    no_flags("locked: no flag over 200 REF cycles", 200);
 
     begin_test("one REF cycle left out: one flag within 8 cycles");
     drop = 1;
@@ -59,11 +63,8 @@ module ref_watchdog_tb;
     expect_true(flags == 0, $sformatf("%0d flags after the gap", flags));
     end_test();
 
-    begin_test("DIV8 at 2.9 REF: no flag");
     ratio = 2.9;
-    count_flags(200);
-    expect_true(flags == 0, $sformatf("%0d flags", flags));
-    end_test();
+    no_flags("DIV8 at 2.9 REF: no flag", 200);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
