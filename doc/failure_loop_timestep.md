@@ -1,5 +1,7 @@
 # Loop runs stopped by "timestep too small"
 
+Every run in this note is a schematic simulation (bench loop, its decks rerun by hand, or short decks as named).
+
 The settling run (behavioural oscillator and divider, transistors elsewhere) stopped with "timestep too small" at the first reference edges whenever the step was allowed to grow past 3 ps. The stop came at a reference rising or falling edge, where the bang-bang sampler's StrongARM stage regenerates.
 
 | max step | charge tolerance | result (typical corner, first 60 ns) |

@@ -24,7 +24,7 @@ Once DIV turns during regeneration, the side that was pulling down loses its pat
 
 Two slvt NMOS of 2 fins from XP and XN to the tail, gated by REF delayed through two minimum inverters, give both sides a path to the tail some 20 ps after the edge, so the cross-coupled pair finishes from whatever lead it has. In the same deck every output reached the rails by 300 ps and BB was clean at every delay and corner. The decision point moved earlier, between -2 and 0 ps at tt and ff and between -5 and -2 ps at ss (against 0 to +2 and +2 to +10 ps), so the sampler's offset had to be measured again with bench sampler before it goes in.
 
-Bench sampler with the fix in the netlist (signoff sim at each corner, schematic; the present sampler's figures from the block runs of the README in brackets): offset -1.06 ps at tt (2.18), -1.59 ps at ss (4.65), -1.03 ps at ff (1.39); hysteresis under 0.001 ps (0.39 to 0.40); BB valid 34, 46 and 26 ps after REF (33, 45, 25); 0.56 to 0.67 uW (0.48 to 0.63). The fix so also meets the plan's 2 ps offset at ss.
+Bench sampler with the fix in the netlist (signoff sim at each corner, schematic; the present sampler's figures from the block runs of the README in brackets): offset -1.06 ps at tt (2.18), -1.59 ps at ss (4.65), -1.03 ps at ff (1.39); hysteresis under 0.001 ps (0.39 to 0.40); BB valid 34, 46 and 26 ps after REF (33, 45, 25); 0.56 to 0.67 uW (0.48 to 0.63). The fix so also meets the plan's 2 ps offset at ss. Those runs had no wire load on the two delay nodes; the branch now carries 0.15 fF times wires on each, not yet rerun.
 
 The settling run of bench loop at ss with that sampler in its netlist (hand run from the deck of bench loop at ss) ran to 300 ns, past the 176.5 ns where the same deck with the present sampler stopped.
 
