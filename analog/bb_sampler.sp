@@ -7,6 +7,12 @@ Nmnb DIVB DIV VSS VSS nmos_lvt l=20n nfin=2 $ matched to the pull-up
 Nmpd DIVD DIVB VDD VDD pmos_lvt l=20n nfin=2 $ drives Nmin1
 Nmnd DIVD DIVB VSS VSS nmos_lvt l=20n nfin=2 $ matched to the pull-up
 
+* REF DELAY FOR THE HOLD DEVICES
+Nmpr REFB REF VDD VDD pmos_lvt l=20n nfin=1 $ minimum, sets part of the hold delay
+Nmnr REFB REF VSS VSS nmos_lvt l=20n nfin=1 $ minimum
+Nmprd REFD REFB VDD VDD pmos_lvt l=20n nfin=1 $ minimum, drives the two hold gates
+Nmnrd REFD REFB VSS VSS nmos_lvt l=20n nfin=1 $ minimum
+
 * SENSE AMPLIFIER
 Nmtail TAIL REF VSS VSS nmos_slvt l=20n nfin=4 $ strong tail for a short aperture
 Nmin1 XP DIVD TAIL VSS nmos_slvt l=20n nfin=4 $ input pair sized for gain over its mismatch
@@ -15,6 +21,10 @@ Nmcn1 OUTN OUTP XP VSS nmos_slvt l=20n nfin=2 $ regeneration
 Nmcn2 OUTP OUTN XN VSS nmos_slvt l=20n nfin=2 $ regeneration
 Nmcp1 OUTN OUTP VDD VDD pmos_slvt l=20n nfin=2 $ regeneration
 Nmcp2 OUTP OUTN VDD VDD pmos_slvt l=20n nfin=2 $ regeneration
+* A divided edge inside regeneration turns off the leading side's input device and leaves the latch on subthreshold current.
+* The hold devices give both sides a path to the tail some 20 ps after REF, so the cross-coupled pair finishes from its lead.
+Nmhold1 XP REFD TAIL VSS nmos_slvt l=20n nfin=2 $ half the input device, after the decision
+Nmhold2 XN REFD TAIL VSS nmos_slvt l=20n nfin=2 $ matched to Nmhold1
 
 * RESET
 Nmrp1 OUTN REF VDD VDD pmos_slvt l=20n nfin=1 $ precharge in the REF low phase
@@ -45,4 +55,6 @@ Cw6 OUTP VSS {0.15f*wires}
 Cw7 BBN VSS {0.15f*wires}
 Cw8 SN VSS {0.15f*wires}
 Cw9 RN VSS {0.15f*wires}
+Cw11 REFB VSS {0.15f*wires}
+Cw12 REFD VSS {0.15f*wires}
 .ends bb_sampler

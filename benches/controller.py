@@ -12,7 +12,7 @@ TOP = "preset_top"
 # preset_top's ports in d_cosim order: inputs, then outputs, each vector most significant bit first.
 INPUTS = ("REFCLK", "BB", "DIV8", "RST_N")
 OUTPUTS = (("THERM", 31), ("BIN", 4), ("BAND", 7), ("TRIM", 2), ("PUMP_EN", 1), ("BIAS_EN", 1), ("LOCK", 1),
-           ("CAL_FAIL", 1), ("CODE", 9))
+           ("CAL_FAIL", 1), ("CODE", 9), ("HELD", 1))
 
 EDGE = "20p"         # rise and fall of every logic line
 INPUT_DELAY = "1p"   # adc_bridge delay; XSPICE defaults are 1 ns

@@ -38,11 +38,10 @@ DETECT_WINDOWS = 2
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 20e-12
-# The runs' tolerance. At the default reltol of 1e-3 the run stops with "timestep too small" every
-# few hundred cycles, one step after a near tie at the sampler (design note on the loop time step).
-# At 1e-4 its operating point fails at ff, so the run starts from its own operating point found at the
-# default tolerance, with every node held there.
-RELTOL = 1e-4             # both runs; the transistor run starts with every node held
+# The transistor run's tolerance: at the default reltol it stopped with "timestep too small" at ff (design
+# note on the loop time step). The settling run keeps the default: its stops at 1e-3 came after near ties
+# at the sampler, which the sampler's hold devices now resolve, and at 1e-4 it ran past the bench's 90 minutes.
+RELTOL = 1e-4
 # A probe run that stops with "timestep too small" is run again with the step limit divided by this, once.
 # The runs proper are not: at the new blocks their 5 ps retries ran past an hour a corner (design note on
 # the loop time step), so a stop there fails the bench at once.
@@ -386,11 +385,12 @@ def logic(context, band, code):
     analog inputs through a cell-like resistance; LOCK and the integer code are observed."""
     vvp = controller.build(context.folder, code, band)
     outputs = {"THERM": [f"L{name}" for name in THERMOMETER], "BIN": [f"L{name}" for name in BINARY],
-               "TRIM": ["LTRIM0", "LTRIM1"], "LOCK": ["LOCK"], "CODE": CODE}
+               "TRIM": ["LTRIM0", "LTRIM1"], "LOCK": ["LOCK"], "CODE": CODE,
+               "HELD": ["HELD"]}
     lines = controller.instance(vvp, {"REFCLK": "REF", "BB": "BB", "DIV8": "DIV8", "RST_N": "RST_N"}, outputs,
                                 context.vdd)
     lines += "\n" + "\n".join(f"Rout_{name.lower()} L{name} {name} 1k" for name in THERMOMETER + BINARY + ["TRIM0", "TRIM1"])
-    lines += "\n" + "\n".join(f"Cobserve_{name.lower()} {name} 0 1f" for name in ["LOCK"] + CODE)
+    lines += "\n" + "\n".join(f"Cobserve_{name.lower()} {name} 0 1f" for name in ["LOCK", "HELD"] + CODE)
     return lines
 
 
@@ -434,7 +434,7 @@ def settling_deck(context, chosen, cycles, timing, max_step, held=None):
     """The loop with a behavioural oscillator and divider fitted to the ring bench at this corner.
 
     Everything else is transistors: bias, detector, pump, sampler, DAC and regulator, with the RTL.
-    With held, every node in it starts at its value there, and the run takes the tight tolerance;
+    With held, every node in it starts at its value there (from the start run);
     without, the deck finds its own start at the default tolerance (the start run).
     """
     extra, enable, reference, stop = timed(timing, cycles)
@@ -475,7 +475,7 @@ Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 {initial_conditions(chosen['start'], '') if held is None else held_lines(held)}
 * The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
 * Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
-{'.option chgtol=1e-16' if held is None else f'.option chgtol=1e-16 reltol={RELTOL:g}'}
+.option chgtol=1e-16
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
@@ -535,22 +535,23 @@ def held_since(flags):
     return int(low[-1] + 1) if low.size else 0
 
 
-def simulate_with_retry(context, deck, name, vectors, max_step, retry=True):
+def simulate_with_retry(context, deck, name, vectors, max_step, retry=True, until=None):
     """Run a deck; if ngspice stops with "timestep too small" and retry is set, run it once more with a shorter
-    step limit."""
+    step limit. until ends the run early, as in Context.simulate."""
     body, stop, reference = deck(max_step)
     try:
-        return context.simulate(name, body, PARENTS, vectors, stop), reference
+        return context.simulate(name, body, PARENTS, vectors, stop, until=until), reference
     except SimulationError as error:
         if not retry or "timestep too small" not in str(error).lower():
             raise
     body, stop, reference = deck(max_step / STEP_RETRY)
-    return context.simulate(f"{name}_retry", body, PARENTS, vectors, stop), reference
+    return context.simulate(f"{name}_retry", body, PARENTS, vectors, stop, until=until), reference
 
 
-def probed(context, deck, name, vectors, max_step):
+def probed(context, deck, name, vectors, max_step, until=None):
     """A probe run with the reference held low and the pump off finds the divided edges; the run proper
-    then starts its reference from them. Both runs are the same until the extra reference edge."""
+    then starts its reference from them. Both runs are the same until the extra reference edge.
+    until ends the run proper early, as in Context.simulate."""
     probe, _ = simulate_with_retry(context, lambda step: deck(None, step), f"{name}_probe", ("v(DIV)",), max_step)
     stop = PROBE_STOP
     divided = crossings(probe.data["time"], probe.data["v(div)"], context.vdd / 2)
@@ -558,15 +559,17 @@ def probed(context, deck, name, vectors, max_step):
         raise SimulationError(f"probe run {name}: only {divided.size} divided edges by {stop:.3g} s; see {probe.log}")
     # The first edge may be the divider's power-up, so the schedule hangs on the second and third.
     return simulate_with_retry(context, lambda step: deck((divided[1], divided[2]), step), name, vectors, max_step,
-                               retry=False)
+                               retry=False, until=until)
 
 
 def settling_run(context, chosen, cycles):
     vectors = ("v(REF)", "v(DIV)", "v(VFINE)", "v(VREG)", "v(xtuning.vref)", "v(BB)", "v(LOCK)", "v(TRIM0)", "v(TRIM1)",
-               *(f"v({name})" for name in CODE))
+               "v(HELD)", *(f"v({name})" for name in CODE))
     held = start_state(context, chosen, cycles)
+    # The run ends where the controller wrapper's HELD rises, one cycle after LOCK has held LOCK_HOLD
+    # falling edges, or at its full length.
     run, reference = probed(context, lambda timing, step: settling_deck(context, chosen, cycles, timing, step, held),
-                            f"settling{cycles}", vectors, SETTLING_MAX_STEP)
+                            f"settling{cycles}", vectors, SETTLING_MAX_STEP, until=("v(HELD)", context.vdd / 2))
     data, level = run.data, context.vdd / 2
     time = data["time"]
     references = crossings(time, data["v(ref)"], level)

@@ -3,7 +3,7 @@
 
 // Ports in d_cosim order (Icarus: inputs, then outputs, each vector most significant bit first):
 //   in:  REFCLK BB DIV8 RST_N
-//   out: THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0]
+//   out: THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0] HELD
 // d_cosim holds every input at 0 until Icarus starts, so RST_N falling at time 0 is never seen as an
 // edge. Both synchronisers take reset on each REFCLK falling edge while RST_N is low, so RST_N held
 // low from the start for three REFCLK falling edges and then raised resets the logic. Every output
@@ -12,7 +12,8 @@
 module preset_top #(
     parameter int PRESET_BAND  = 4,  // 0..7
     parameter int PRESET_CODE  = 256,
-    parameter int START_CYCLES = 8   // the bench starts with bias, DAC and regulator running
+    parameter int START_CYCLES = 8,  // the bench starts with bias, DAC and regulator running
+    parameter int HOLD_CYCLES  = 33  // HELD rises once LOCK has held this many REFCLK falling edges
 ) (
     input  logic        REFCLK,
     input  logic        BB,
@@ -26,7 +27,8 @@ module preset_top #(
     output logic        BIAS_EN,
     output logic        LOCK,
     output logic        CAL_FAIL,
-    output logic [8:0]  CODE
+    output logic [8:0]  CODE,
+    output logic        HELD
 );
 
   localparam logic [3:0] ADDR_CONTROL = 4'h0, ADDR_BAND = 4'h1, ADDR_CODE = 4'h2, ADDR_LEVEL = 4'h5;
@@ -94,12 +96,26 @@ module preset_top #(
   // The integer code straight from the integrator, for observation.
   assign CODE = controller.code[15:7];
 
+  // LOCK HOLD
+  // LOCK high at each REFCLK falling edge, counted; the settling run ends where HELD rises.
+  logic [7:0] held_count;
+
+  always_ff @(negedge REFCLK or negedge reset_sync[1])
+    if (!reset_sync[1]) held_count <= 8'd0;
+    else if (!LOCK)     held_count <= 8'd0;
+    else if (!HELD)     held_count <= held_count + 8'd1;
+
+  assign HELD = held_count >= 8'(HOLD_CYCLES);
+
   // PARAMETER RANGES
   if (PRESET_CODE < 0 || PRESET_CODE > 511) begin : code_range
     $error("PRESET_CODE outside 0..511");
   end
   if (PRESET_BAND < 0 || PRESET_BAND > 7) begin : band_range
     $error("PRESET_BAND outside 0..7");
+  end
+  if (HOLD_CYCLES < 1 || HOLD_CYCLES > 255) begin : hold_range
+    $error("HOLD_CYCLES outside 1..255");
   end
   if (START_CYCLES < 6) begin : start_range
     $error("START_CYCLES under 6: the start slot would end before the preset bit is written");

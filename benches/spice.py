@@ -61,11 +61,15 @@ class Context:
                    Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
                    Path(environment["SIGNOFF_NETLIST"]))
 
-    def deck(self, name, body, parents=(), vectors=(), commands=()):
-        """The text of a deck: header, leaf cells, parent blocks, the body, and a control block that saves vectors."""
+    def deck(self, name, body, parents=(), vectors=(), commands=(), until=None):
+        """The text of a deck: header, leaf cells, parent blocks, the body, and a control block that saves vectors.
+        With until, a (vector, level) pair, the analysis ends early once the vector rises above the level."""
         lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / parent}"' for parent in parents]
-        lines += [body.strip(), ".control", "set num_threads=1", "run", "rusage all", *commands]
+        lines += [body.strip(), ".control", "set num_threads=1"]
+        if until is not None:
+            lines.append(f"stop when {until[0]} > {until[1]:g}")
+        lines += ["run", "rusage all", *commands]
         if vectors:
             lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                       f"wrdata {name}.dat " + " ".join(vectors)]
@@ -73,14 +77,16 @@ class Context:
         lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def simulate(self, name, body, parents=(), vectors=(), stop=None, may_fail=(), commands=()):
+    def simulate(self, name, body, parents=(), vectors=(), stop=None, may_fail=(), commands=(), until=None):
         """Run one deck in the bench folder. stop is the transient's end, checked against the saved time axis.
 
         commands are control lines run after the analysis, such as 'let x = v(a)' and 'print x'.
+        until, a (vector, level) pair with the vector among those saved, ends the analysis once the vector
+        rises above the level; a run that ends before stop is then accepted only with the vector above it.
         """
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(self.deck(name, body, parents, vectors, commands))
+        deck.write_text(self.deck(name, body, parents, vectors, commands, until))
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -100,7 +106,8 @@ class Context:
         run.points = int(points[1]) if points else 0
         if vectors:
             run.data = read_data(self.folder / f"{name}.dat")
-            if stop is not None and run.data["time"][-1] < stop * (1 - 1e-6):
+            ended = until is not None and run.data[until[0].lower()][-1] > until[1]
+            if stop is not None and run.data["time"][-1] < stop * (1 - 1e-6) and not ended:
                 raise SimulationError(f"ngspice run {name} ended at {run.data['time'][-1]:.4g} s, before {stop:.4g} s; see {log}")
         return run
 

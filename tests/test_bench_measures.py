@@ -878,3 +878,42 @@ def test_with_rscale_rewrites_one_header_line(tmp_path):
     header.write_text(".param vdd=0.7\n")
     with pytest.raises(SimulationError):
         pump.with_rscale(context, 1.2)
+
+
+# EARLY END
+def small_context(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* no cells\n")
+    return Context("tt", "tt", 0.7, 25, {"rscale": 1.0, "cscale": 1.0, "wires": 1.0}, tmp_path, header, cells)
+
+
+FLAG_BODY = """
+Vflag FLAG 0 PWL(0 0 50n 0 51n 1)
+Rload FLAG 0 1k
+.tran 10p 200n
+"""
+
+
+def test_until_ends_the_run_where_the_vector_rises(tmp_path):
+    run = small_context(tmp_path).simulate("flag", FLAG_BODY, vectors=("v(FLAG)",), stop=200e-9,
+                                           until=("v(FLAG)", 0.5))
+    assert 50e-9 < run.data["time"][-1] < 52e-9
+    assert run.data["v(flag)"][-1] > 0.5
+
+
+def test_until_without_the_rise_runs_to_the_stop(tmp_path):
+    body = FLAG_BODY.replace("0 51n 1", "0 51n 0.3")
+    run = small_context(tmp_path).simulate("flag", body, vectors=("v(FLAG)",), stop=200e-9, until=("v(FLAG)", 0.5))
+    assert run.data["time"][-1] == pytest.approx(200e-9)
+
+
+def test_a_run_that_ends_early_without_until_fails(tmp_path):
+    context = small_context(tmp_path)
+    body = FLAG_BODY.replace(".tran 10p 200n", ".tran 10p 100n")
+    with pytest.raises(SimulationError):
+        context.simulate("flag", body, vectors=("v(FLAG)",), stop=200e-9)
+    with pytest.raises(SimulationError):
+        context.simulate("flag", body.replace("0 51n 1", "0 51n 0.3"), vectors=("v(FLAG)",), stop=200e-9,
+                         until=("v(FLAG)", 0.5))

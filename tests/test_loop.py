@@ -261,6 +261,7 @@ def test_settling_run_length_follows_the_controllers_parameters():
     control, wrapper = parameters("rtl/rivclk_ctrl.sv"), parameters("benches/preset_top.sv")
     slots = int(math.log2(control["PRESET_STEP_LSB"])) + 2 + control["TRAIL_LIMIT"]
     assert loop.PRESET_START_CYCLES == wrapper["START_CYCLES"]
+    assert wrapper["HOLD_CYCLES"] == loop.LOCK_HOLD + 1
     assert (loop.SETTLE_SLOTS, loop.SETTLE_SLOT_CYCLES) == (slots, control["APPROACH_CYCLES"])
     assert loop.GEAR_MEDIUM_CYCLES == control["GEAR_MEDIUM_CYCLES"]
     assert loop.DETECTOR_CYCLES == control["DETECT_CYCLES"]
