@@ -607,7 +607,32 @@ def settling_run(context, chosen, cycles):
 
 
 # TRANSISTOR RUN
-def transistor_deck(context, chosen, cycles, timing, max_step):
+def divider_state(context, ckdiv):
+    """The divider's nodes, and DIV, DIV8 and the counter's input, at their own operating point with CKDIV
+    held at the ring instant's value. Without them the whole loop's operating point at ss fell through
+    gmin stepping to source stepping, 27 minutes a run; the divider alone takes one second."""
+    body = f"""
+Vdd VDD 0 {{vdd}}
+Vck CKDIV 0 {ckdiv:.6g}
+xdivider VDD 0 CKDIV DIV8 DIV divider16
+xcounter 0 VDD DIV8 DIV8B INVx1_ASAP7_75t_R
+.option chgtol=1e-16
+.tran 1p 1p
+"""
+    name = "divider_start"
+    context.simulate(name, body, ("analog/divider16.sp",), commands=("set filetype=ascii", f"write {name}.raw"))
+    instant, values = raw_point(context.folder / f"{name}.raw", 0)
+    if instant != 0.0:
+        raise SimulationError(f"start run {name}: its first point is at {instant:g} s, not 0")
+    held = {f"xanalog.xclock.{node}": value for node, value in values.items()
+            if node.startswith("xdivider.") and "#" not in node}
+    held |= {node: values[node] for node in ("div", "div8", "div8b") if node in values}
+    if len(held) < 20 or "div" not in held:
+        raise SimulationError(f"start run {name}: {len(held)} divider nodes read")
+    return held
+
+
+def transistor_deck(context, chosen, cycles, timing, max_step, divider):
     extra, enable, reference, stop = timed(timing, cycles)
     band, code = chosen["band"], chosen["code"]
     clock = clock_nodes(chosen["state"]["nodes"], "xanalog.xclock.")
@@ -640,6 +665,8 @@ xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 * models' internal nodes, which a start with uic would take from 0 V and so kick the DAC's bias.
 {start_values(chosen['start'], 'xanalog.')}
 {chr(10).join(f".ic v({node})={value:.6g}" for node, value in clock.items())}
+* The divider from its own operating point at the instant's CKDIV.
+{chr(10).join(f".ic v({node})={value:.6g}" for node, value in divider.items())}
 * At the default reltol the ff run stopped with "timestep too small" at 90.3 ns of 92.3 (design note on the
 * loop time step); every node is held at the start, so the operating point keeps at the tight tolerance.
 .option reltol={RELTOL:g}
@@ -657,7 +684,11 @@ def transistor_run(context, chosen, cycles):
     """Whole loop on transistors, started running, from the start error."""
     vectors = ("v(REF)", "v(DIV)", "i(Vdd)", "v(CK0)", "v(CK90)", "v(CK180)", "v(CK270)", "v(xanalog.vfine)",
                "v(xanalog.vreg)", "v(PUMP_EN)", "v(BB)")
-    run, reference = probed(context, lambda timing, step: transistor_deck(context, chosen, cycles, timing, step),
+    clock = clock_nodes(chosen["state"]["nodes"], "xanalog.xclock.")
+    if "xanalog.xclock.ckdiv" not in clock:
+        raise SimulationError("ring state lacks CKDIV")
+    divider = divider_state(context, clock["xanalog.xclock.ckdiv"])
+    run, reference = probed(context, lambda timing, step: transistor_deck(context, chosen, cycles, timing, step, divider),
                             f"transistor{cycles}", vectors, TRANSISTOR_MAX_STEP)
     data, level = run.data, context.vdd / 2
     time = data["time"]
