@@ -51,6 +51,8 @@ PROBE_STOP = 14e-9         # long enough for three divided edges after the start
 START_SKIP = 0.5e-9        # output edges left out of the frequency before the step
 
 # SETTLING RUN CRITERIA
+RESET_TRIM = 1             # rivclk_ctrl's TRIM in reset
+RESET_CYCLES = 3           # falling edges read before the controller's reset has ended
 LOCK_HOLD = 32             # cycles LOCK must hold at the end of the run
 DETECTOR_CYCLES = 128      # the lock detector's window for bang-bang sign changes
 SIGN_CHANGES = 2           # least sign changes of the bang-bang bit in that window
@@ -516,6 +518,20 @@ def sampled(time, values, instants, level):
     return (np.interp(instants, time, values) > level).astype(int)
 
 
+def check_trims(trims, table):
+    """TRIM at each falling edge: its reset value for at most the cycles that the controller's reset
+    takes to end, then the table's trim to the end. The bench turns the pump on before that, so where
+    the table's trim is not the reset value the first cycles run at the reset value's current."""
+    trims = np.asarray(trims)
+    taken = np.flatnonzero(trims == table)
+    if taken.size == 0:
+        raise SimulationError(f"settling run: the controller never drove the table's trim {table}")
+    first = int(taken[0])
+    if first > RESET_CYCLES or np.any(trims[:first] != RESET_TRIM) or np.any(trims[first:] != table):
+        raise SimulationError(f"settling run: the controller drove trims {trims.tolist()[:first + 3]}..., "
+                              f"the table gives {table} after at most {RESET_CYCLES} cycles of {RESET_TRIM}")
+
+
 def sign_changes(bits, cycles):
     """Sign changes of the bang-bang bit over its last cycles samples."""
     bits = np.asarray(bits)
@@ -593,8 +609,7 @@ def settling_run(context, chosen, cycles):
     np.savetxt(context.folder / "settling_controls.txt", np.column_stack([np.arange(codes.size), codes, bits, locks]),
                header="reference_cycle code bb lock (settling run, read before each reference falling edge)", fmt="%d")
     trims = sampled(time, data["v(trim0)"], falling, level) + 2 * sampled(time, data["v(trim1)"], falling, level)
-    if np.any(trims != chosen["trim"]):
-        raise SimulationError(f"settling run: the controller drove trims {sorted(set(trims))}, the table gives {chosen['trim']}")
+    check_trims(trims, chosen["trim"])
     locked = locked and lock_held and changes >= SIGN_CHANGES and abs(details["offset_ps"]) <= MEDIAN_LIMIT * 1e12
     return run, {"settling_locked": int(locked), "settling_lock_cycle": -1 if since is None else since,
                  "settling_code_end": int(codes[-1]), "settling_code_low": int(codes.min()),

@@ -300,3 +300,21 @@ def test_lock_transient_refuses_garbled_controls(tmp_path):
     np.savetxt(controls, np.column_stack([np.arange(40), np.full(40, 277)]), fmt="%d")
     with pytest.raises(ValueError):
         plots.lock_transient(settling, transistor, tmp_path / "none.txt", tmp_path / "plot.png", "tt", controls)
+
+
+# TRIM CHECK
+def test_trims_may_start_at_the_reset_value():
+    loop.check_trims([1, 1, 0, 0, 0], 0)
+    loop.check_trims([3, 3, 3], 3)
+    loop.check_trims([1, 1, 1], 1)
+
+
+def test_trims_off_the_table_fail():
+    with pytest.raises(SimulationError):
+        loop.check_trims([1, 1, 1, 1, 0, 0], 0)   # reset value too long
+    with pytest.raises(SimulationError):
+        loop.check_trims([1, 0, 0, 2, 0], 0)      # leaves the table
+    with pytest.raises(SimulationError):
+        loop.check_trims([2, 0, 0], 0)            # not the reset value first
+    with pytest.raises(SimulationError):
+        loop.check_trims([1, 1, 1], 3)            # never the table's
