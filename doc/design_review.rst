@@ -264,7 +264,8 @@ runs of the revision found. Figures are schematic unless they say model.
      - serious
      - Divide by the RMS of the transistor trajectory over the same cycles.
      - ``model_error_pct`` and its tests (half and twice the bandwidth score 56% and 43%); bench
-       ``loop``: 3.3% at tt, 33.6% at ss, 17.1% at ff (row model_agreement pending at ss)
+       ``loop``: 3.3% at tt, 33.6% at ss, 17.1% at ff (row model_agreement pending at ss; design
+       note on the model at ss)
    * - F8
      - Ring stages and buffer give about 2.2° rms a spacing at 4.5 GHz under mismatch, outside
        90 ± 4° in 5 seeds of 20.
@@ -277,9 +278,9 @@ runs of the revision found. Figures are schematic unless they say model.
      - serious
      - The settling run runs the controller's own approach, gears and lock detector, and needs
        the chip's LOCK flag; the preset code comes from operating points around the target.
-     - bench ``loop``: presets within 0.05% at every corner; the settling run stops before LOCK
-       can rise, just after a late divided edge leaves the sampler half decided (pending, design
-       notes on the loop time step and the half-decided sampler)
+     - bench ``loop``: presets within 0.05% at every corner; the settling run raises LOCK at cycle
+       258 and holds it at every corner (rows lock_typical and lock_corners), after the sampler's hold
+       devices (design notes on the loop time step and the half-decided sampler)
    * - F10
      - The ring drew 0.088 mW at 4 GHz at tt, which leaves about 3 ps rms of jitter from the ring
        alone.
@@ -368,4 +369,5 @@ runs of the revision found. Figures are schematic unless they say model.
        settling runs stop there.
      - serious
      - Hold devices on a delayed REF give both sides a path to the tail after the aperture.
-     - hand runs only (design note on the half-decided sampler); not adopted yet (pending)
+     - bench ``sampler``: offset -0.04, 0.27 and -0.02 ps (tt, ss, ff), no hysteresis (design note
+       on the half-decided sampler); bench ``loop``'s settling runs (design note on the loop time step)

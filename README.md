@@ -28,8 +28,8 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | range_high, highest frequency | at least 4.5 GHz | 8.65 GHz | 6.79 GHz | 10.77 GHz | bench blocks, schematic |
 | band_overlap | at least 10% | 31.2% | 13.7% | 40.6% | bench blocks, schematic |
 | lock_time, cold reset to 100 ppm with LOCK, worst of 187.5, 250, 281.25 MHz | at most 5 µs | 4.66 µs | 4.66 µs | 4.66 µs | bench blocks, model |
-| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.31 to 8.89 MHz | 6.02 to 9.73 MHz | 6.93 to 14.26 MHz | bench blocks, model |
-| peaking | at most 2 dB | 0.86 dB | 0.71 dB | 0.83 dB | bench blocks, model |
+| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.28 to 8.61 MHz | 5.74 to 9.73 MHz | 6.83 to 14.40 MHz | bench blocks, model |
+| peaking | at most 2 dB | 1.03 dB | 0.82 dB | 0.85 dB | bench blocks, model |
 | supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (10 LSB) | 1 (4 LSB) | bench blocks, model |
 | window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.92 GHz | 1.28 GHz | 2.90 GHz | bench window, schematic |
 | window_range_high (project), worst seed | at least 4.5 GHz | 8.08 GHz | 6.37 GHz | 10.10 GHz | bench window, schematic |
@@ -38,7 +38,7 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
 | logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, no listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | **not measured**: settling run stops at 452.4 ns | **not measured**: stops at 176.5 ns | **not measured**: stops at 764.3 ns | bench loop, schematic |
+| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 258, offset 0.5 ps | 1: cycle 258, -2.2 ps | 1: cycle 258, -0.1 ps | bench loop, schematic |
 | power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
 | model_agreement | at most 20% | 3.3% | **33.6%** | 17.1% | bench loop, model against schematic |
 
@@ -67,7 +67,7 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 | up/down mismatch over VBIAS ±0.15 V, trim 1 | within 10% | 3.9% | 4.7% | 4.4% | pump |
 | Icp·Rp at trim 1 | 0.15 V | 0.151 V | 0.135 V | 0.164 V | pump |
 | 100 MHz supply ripple at VFINE through VBIAS | at least 36 dB down | 56.6 dB | 61.5 dB | 54.2 dB | pump |
-| sampler time offset | plan under 2 ps | 2.18 ps | **4.65 ps** | 1.39 ps | sampler |
+| sampler time offset | plan under 2 ps | -0.04 ps | 0.27 ps | -0.02 ps | sampler |
 | VREF at DAC code 0 and 511 | | 0.308, 0.374 V | 0.309, 0.376 V | 0.305, 0.371 V | dac |
 | DAC DNL at the major carries | | 0.16 LSB | 0.49 LSB | 0.07 LSB | dac |
 | VREG move at a fixed code, VDD 0.665 to 0.735 V | under 6 mV | -1.0 mV | +1.5 mV | -0.7 mV | dac |
@@ -81,7 +81,7 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 | regulator start-up to 1% | under 0.5 µs | 257 ns | 432 ns | 165 ns | regulator |
 | regulator quiescent current | | 153 µA | 161 µA | 166 µA | regulator |
 
-All block figures are schematic simulations of the block benches at this project state (run folders `build/signoff/refresh_BENCH_C` for ring, buffer, sampler, dac and regulator; the pump and divider runs of the same state). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
+All block figures are schematic simulations of the block benches at this project state (run folders `build/signoff/refresh_BENCH_C` for ring, buffer, dac and regulator, `build/signoff/sampler_C` for the sampler with its hold devices; the pump and divider runs of the same state). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
 
 ## Tools
 
@@ -141,18 +141,18 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 The whole loop on transistors costs 16 to 28 ms a time point at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
-2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run lasts as long as the preset sequence can take to raise LOCK, plus 32 cycles (527 cycles).
-3. **Transistor run.** Every analog block on transistors with the controller in d_cosim, started in its running state: every ring node by `.ic` from one instant of the ring bench's running waveform at the preset point, the slow part from an operating point with the ring's mean current as its load. It takes a tenth-period phase step and runs 20 reference cycles.
+2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run ends where LOCK has held 33 reference falling edges (the controller wrapper's HELD, by `stop when`), or at the 527 cycles that the preset sequence may need at the latest to raise LOCK, plus 32.
+3. **Transistor run.** Every analog block on transistors with the controller in d_cosim, started in its running state: every ring node by `.ic` from one instant of the ring bench's running waveform at the preset point, the slow part from an operating point with the ring's mean current as its load, the divider from its own operating point. It takes a tenth-period phase step and runs 20 reference cycles.
 
 `locked = 1` needs the chip's LOCK flag held over the last 32 cycles, at least two bang-bang sign changes over the detector's 128 cycles, a median phase error within 20 ps and 100 ppm over the last 32 cycles, no slip, and in the transistor run one divided edge per reference cycle, 16 output periods per divided period and a correction of the right sign. `model_error_pct` is the RMS difference between the model's and the transistor run's phase-error trajectories over the cycles after the step, divided by the RMS of the transistor trajectory, with the model started from the transistor run's own measured frequency offset and phase error.
 
-The two runs go side by side, the transistor run and the model comparison in a folder of their own. Both runs take reltol 1e-4, and the settling run starts from its own operating point, found at the default tolerance with every node then held by `.ic`.
+The two runs go side by side, the transistor run and the model comparison in a folder of their own. The transistor run takes reltol 1e-4; the settling run keeps the default and starts from its own operating point, with every node then held by `.ic`.
 
-At this project state the transistor run meets its checks at every corner: from the tenth-period error of about 385 ps it is down to 59, 3 and 30 ps after 10 cycles (tt, ss, ff), with no slip and 16 output periods a divided period. The settling run still stops with "timestep too small" at every corner (452.4, 176.5 and 764.3 ns), each time 100 to 300 ps after a reference edge that the divided edge followed by 1 to 3 ps. Such a late edge leaves the sense amplifier half decided for nanoseconds (design note on the half-decided sampler); a fix with hold devices on a delayed REF let hand runs of the same decks pass the stops at tt and ss, and goes in once bench sampler has measured its offset. Rows lock_typical and lock_corners stand in `signoff/pending` with the design note on the loop time step, and model_agreement with its ss figure.
+At this project state both runs meet their checks at every corner. The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.2, 0.5 and -0.1 ps. The transistor run takes the tenth-period error of about 385 ps down to 59, 3 and 30 ps after 10 cycles (tt, ss, ff), with no slip and 16 output periods a divided period. The model follows it within 3.3% at tt and 17.1% at ff but not at ss (33.6%); the design note on the model at ss traces it to the first cycles running at TRIM's reset value and to the model's Kf at band 6, and the row stays in `signoff/pending`. The settling runs ended with no stop once the sampler took its hold devices (design notes on the half-decided sampler and on the loop time step).
 
 ![Loop from a tenth-period phase error](doc/lock_transient.png)
 
-`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt folder of bench loop in the `signoff run` below: the transistor run and the model started from its start. The settling run stopped there, so it is not drawn.
+`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt run of bench loop (`signoff sim`, run folder `build/signoff/loop_tt`, schematic): the settling run with its DAC code and LOCK, the transistor run, and the model started from the transistor run's start.
 
 ## Simulator cost
 

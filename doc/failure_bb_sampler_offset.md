@@ -14,3 +14,7 @@ Bench sampler (decks sampler_coarse and sampler_fine), schematic, nominal device
 - We also found and fixed a state memory of about 4 ps: the SR latch loaded OUTN and OUTP by the held state. OUTN and OUTP now drive the grounded device of each NAND stack.
 - Next: size the compensation from the ss and ff benches together (mixed slvt and lvt inverters), or trade the tt offset for a centred spread of about plus and minus 1.7 ps. Mismatch was not run.
 - Trap integration stalls ("timestep too small") in this cell with steps above 2 ps when the input pair switches after a decision. The bench uses a 2 ps maximum step, and gear integration runs clean.
+
+## Status
+
+Met. The hold devices added against a half-decided amplifier (design note on the half-decided sampler) moved the decision point: bench sampler gives -0.04, 0.27 and -0.02 ps at tt, ss and ff (schematic, run folders `build/signoff/sampler_C`).

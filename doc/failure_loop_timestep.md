@@ -92,12 +92,19 @@ The runs proper no longer retry: a 5 ps retry costs over an hour a corner and ha
 
 | 8 | the settling decks of attempt 6's runs at tt and ss by hand, with the sense amplifier's fix from the design note on the half-decided sampler in their netlist | tt ran to 650 ns and ss to 300 ns, the ends we gave them, past the stops at 452.4 and 176.5 ns (1,164 s and 574 s) |
 
+| 9 | the sampler's hold devices in the design; bench loop at each corner (signoff sim) | with reltol 1e-4 no settling run stopped, but none had ended when the bench's 90 minutes ran out (83 CPU minutes each) |
+| 10 | the settling run back at the default reltol (chgtol 0.1 fC kept), and ended by the controller wrapper's HELD, which rises once LOCK has held 33 falling edges; bench loop at each corner | every settling run ended at HELD, at 1,170 ns (about 290 cycles): 2,180 to 2,412 s of analysis, 124,498 to 141,456 points. LOCK rose at cycle 258 at each corner and held; no stop |
+
 With reltol 1e-4 the transistor runs end at every corner (tt 1,271 s, ss 1,769 s, ff 1,589 s of analysis), so power and model_error_pct are measured even where the settling run stops.
 
 ## Cost
 
-At 1e-4 the settling run of 527 cycles would cost about 60 CPU minutes at tt, about as much as the transistor run and the model together, so the bench runs the two side by side, the transistor run and the model in a folder of their own. A settling run that stops writes its reason into settling_failure.txt in the run folder and prints the figure settling_stop_ns, and the lock rows then have no figure: signoff takes any line but a figure as an error of every row of the bench.
+A 40 ns piece of the settling deck (hand runs at tt and ss, the machine loaded with eight runs) took 125 s of analysis at reltol 1e-4 and 85 s at the default tolerance, 144 and 92 points a nanosecond; at a 50 ps step limit the tt piece stopped at 0.53 ns, and with the default chgtol both stopped at 0.12 ns. The settling run now ends 33 cycles after LOCK rises instead of running the 527 cycles that preset mode may need at the latest, and costs about 40 CPU minutes a corner, beside the transistor run and the model.
+
+The transistor run's operating point at ss fell through both gmin steppings to source stepping, 27 minutes a run (the probe and the run proper each), since the divider's nodes were not held: a TSPC divider alone needs source stepping too, but in one second. The transistor run now holds the divider at its own operating point with CKDIV at the ring instant's value, and the ss operating point needs only dynamic gmin stepping (1.5 minutes by hand).
+
+A settling run that stops writes its reason into settling_failure.txt in the run folder and prints the figure settling_stop_ns, and the lock rows then have no figure: signoff takes any line but a figure as an error of every row of the bench.
 
 ## Status
 
-Open. Every stop follows a divided edge that lands a few ps after the reference edge, where the present sense amplifier stays half decided; the fix of attempt 8 is the next step, once bench sampler has measured its offset.
+Closed by attempts 9 and 10: with the sampler's hold devices the settling runs end without a stop at every corner (bench loop, schematic, run folders `build/signoff/loop_C`).

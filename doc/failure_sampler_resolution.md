@@ -20,14 +20,20 @@ Deck: bb_sampler alone with ideal REF and DIV edges of 20 ps, DIV rising a set t
 
 Once DIV turns during regeneration, the side that was pulling down loses its path to the tail through the input pair, and the other side's cross-coupled device is held nearly off by the low output. The latch then moves on subthreshold current, slowest at ss and 125 °C.
 
-## Fix tried, not yet adopted
+## Fix
 
-Two slvt NMOS of 2 fins from XP and XN to the tail, gated by REF delayed through two minimum inverters, give both sides a path to the tail some 20 ps after the edge, so the cross-coupled pair finishes from whatever lead it has. In the same deck every output reached the rails by 300 ps and BB was clean at every delay and corner. The decision point moved earlier, between -2 and 0 ps at tt and ff and between -5 and -2 ps at ss (against 0 to +2 and +2 to +10 ps), so the sampler's offset had to be measured again with bench sampler before it goes in.
+Two slvt NMOS of 2 fins from XP and XN to the tail, gated by REF delayed through two minimum lvt inverters, give both sides a path to the tail some 20 ps after the edge, so the cross-coupled pair finishes from whatever lead it has. In the deck above every output reached the rails by 300 ps and BB was clean at every delay and corner. The decision point moved earlier, so the offset was measured again.
 
-Bench sampler with the fix in the netlist (signoff sim at each corner, schematic; the present sampler's figures from the block runs of the README in brackets): offset -1.06 ps at tt (2.18), -1.59 ps at ss (4.65), -1.03 ps at ff (1.39); hysteresis under 0.001 ps (0.39 to 0.40); BB valid 34, 46 and 26 ps after REF (33, 45, 25); 0.56 to 0.67 uW (0.48 to 0.63). The fix so also meets the plan's 2 ps offset at ss. Those runs had no wire load on the two delay nodes; the branch now carries 0.15 fF times wires on each, not yet rerun.
+Bench sampler with the fix, 0.15 fF times wires on each delay node (signoff sim at each corner, schematic, run folders `build/signoff/sampler_C`; the sampler before the fix from the block runs of the README in brackets):
 
-The settling run of bench loop at ss with that sampler in its netlist (hand run from the deck of bench loop at ss) ran to 300 ns, past the 176.5 ns where the same deck with the present sampler stopped.
+| Corner | Offset (ps) | Hysteresis (ps) | BB valid (ps) | Power (µW) |
+|---|---|---|---|---|
+| tt | -0.04 (2.18) | 0.00 (0.39) | 33.9 (33) | 0.60 (0.48) |
+| ss | 0.27 (4.65) | 0.00 (0.40) | 45.9 (45) | 0.61 |
+| ff | -0.02 (1.39) | -0.01 (0.40) | 25.9 (25) | 0.71 (0.63) |
+
+The fix also meets the plan's 2 ps offset at ss (design note on the sampler time offset). The hand runs without the wire load gave -1.06, -1.59 and -1.03 ps: the wire load delays the hold devices and moves the decision point back.
 
 ## Status
 
-Open: listed in `signoff/pending` as plan_sampler_resolution. The fix waits on a branch of its own (sampler-hold) for bench loop's runs with it at every corner, which decide the lock rows.
+Adopted in `analog/bb_sampler.sp`. What it does to the loop's settling runs is in the design note on the loop time step.

@@ -1,0 +1,36 @@
+# Model against the transistor run at ss
+
+Row model_agreement asks the real-number model to follow the transistor run's phase error within 20% rms. It does at tt (3.3%) and misses at ss (33.6%): the transistor loop takes the 380 ps step to 3 ps in 10 cycles, the model to 61 ps.
+
+## Runs
+
+Bench loop at ss (signoff sim, schematic, run folder `build/signoff/loop_ss`): band 6, code 37, trim 0 from the table, VREG 0.476 V, start offset -656 ppm. Per reference cycle, read 20 ps before each REF fall:
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 6 | 8 | 10 |
+|---|---|---|---|---|---|---|---|---|
+| transistor error (ps) | 380 | 348 | 279 | 212 | 153 | 73 | 27 | 3 |
+| model error (ps) | 382 | 352 | 309 | 264 | 220 | 148 | 96 | 61 |
+| transistor VFINE (mV) | 341.3 | 336.4 | 331.2 | 331.4 | 332.8 | 336.1 | 338.2 | 339.4 |
+| model VFINE (mV) | 340.7 | 335.1 | 332.9 | 332.5 | 332.9 | 334.6 | 336.3 | 337.6 |
+
+VREG holds within 10 µV over the transistor run, so the difference lies in the proportional path. From the transistor run's ring edges, its frequency moves 7.65 GHz/V with VFINE; the preset's own ring fit gives Kf 7.17 GHz/V at this point, while the model's Kf for band 6 (interpolated between the measured bands 4 and 7, then scaled with the band's frequency at VREG) is 6.19 GHz/V.
+
+## Cause
+
+- The bench turns the pump on before the controller has left reset, and rivclk_ctrl's TRIM reads 1 in reset. At ss the table gives trim 0, so the first cycle and a half of the step run at trim 1 (30.4 against 23.3 µA); the settling run shows TRIM moving to 0 at 14.3 ns, the third REF fall.
+- The model's Kf at band 6 is 14% under the ring's.
+
+Model runs by hand from the transistor run's start (the bench's parameters, one thing changed at a time):
+
+| Model | model_error_pct |
+|---|---|
+| as the bench runs it (trim 0, Kf 6.19 GHz/V at the point) | 33.5% |
+| trim 1 throughout | 12.2% |
+| Kf of the preset's fit | 21.4% |
+| both | 5.7% |
+
+Trim 1 throughout is not what the transistor run does, so the pump's share at trim 0 under short pulses is not yet settled either. The same two causes fit ff, where the table's trim is 3: the transistor run starts at trim 1 and settles slower than the model.
+
+## Status
+
+Open, listed in `signoff/pending` as model_agreement. Next: TRIM taking the band table's trim while the controller is in reset (or the transistor run holding TRIM at the table's value, as it holds BAND), and Kf measured at every band rather than interpolated. No design change has been tried yet.
