@@ -42,7 +42,7 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
 | model_agreement | at most 20% | 3.3% | **33.6%** | 17.1% | bench loop, model against schematic |
 
-Every figure of this table comes from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+The figures of benches blocks, loop, start and logic come from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). That run did not pass: bench window timed out at 20 minutes at tt and ss beside bench loop's longer runs, so its rows had no figure there (its time-out is now 40 minutes, not yet run). The window figures are from the clean clone run of the previous state, whose window deck this state leaves unchanged; this run's ff window gave the same figures. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
@@ -156,18 +156,18 @@ At this project state both runs meet their checks at every corner. The settling 
 
 ## Simulator cost
 
-Wall seconds of each bench and corner, one thread a ngspice run, from the `signoff run` of `.ci/run` in a clean clone of this project state on 8 cores.
+Wall seconds of each bench and corner, one thread a ngspice run, from the `signoff run` of `.ci/run` in a clean clone of this project state on 8 cores, which also ran two hand runs of bench loop_cost; the window row is from the previous state's run, since this run's window timed out at tt and ss.
 
 | Bench | tt | ss | ff | What runs |
 |---|---|---|---|---|
-| blocks | 583 s (458 s in ngspice) | 637 s (503) | 585 s (463) | 56 to 57 block runs, then the model: cold starts at three references, jitter transfer at three, supply ramp |
+| blocks | 1314 s (1022 s in ngspice) | 1439 s (1135) | 1408 s (1129) | 56 to 57 block runs, then the model: cold starts at three references, jitter transfer at three, supply ramp |
 | window | 552 s (546) | 758 s (752) | 527 s (519) | 20 seeds of operating points, a ring table, the worst seeds on transistors |
-| start | 71 s (69) | 89 s (87) | 379 s (377) | cold start of bias, DAC and regulator (at ff after a retry with a shorter step) |
-| loop | 1912 s (2868) | 3066 s (3719) | 2310 s (3751) | preset runs, then the settling run until its stop beside the transistor run and the model |
-| logic | 39 s | | | eleven model cases and the reset test, in Icarus |
+| start | 169 s (165) | 146 s (143) | 468 s (465) | cold start of bias, DAC and regulator (at ff after a retry with a shorter step) |
+| loop | 4200 s (6849) | 3567 s (6058) | 4752 s (7536) | preset runs, then the settling run until LOCK has held 33 cycles, beside the transistor run and the model |
+| logic | 144 s | | | eleven model cases and the reset test, in Icarus |
 
-The spec check took 3066 s of wall time with the corners side by side on 8 cores, and the whole of `.ci/run` 3646 s; the two faults then rerun bench blocks at every corner and bench logic (528 s). Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time, which exceeds the wall time for bench loop since its two runs go side by side. When the settling run reaches its end it adds the rest of its 527 cycles: the hand run at tt to 650 ns took 1,264 s, so the whole run would take about 70 minutes at tt.
+The spec check took 4753 s of wall time with the corners side by side on 8 cores, and bench loop at ff came within 11 minutes of its 90-minute time-out; the faults then rerun bench blocks at every corner and bench logic. Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time, which exceeds the wall time for bench loop since its two runs go side by side.
 
 ## Status
 
-The loop calibrates itself from reset in the model at every corner. Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
+The loop calibrates itself from reset in the model at every corner, and locks on transistors in bench loop at tt, ss and ff. The last clean-clone run of `.ci/run` did not pass: bench window timed out at tt and ss (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.

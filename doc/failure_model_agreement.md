@@ -31,6 +31,14 @@ Model runs by hand from the transistor run's start (the bench's parameters, one 
 
 Trim 1 throughout is not what the transistor run does, so the pump's share at trim 0 under short pulses is not yet settled either. The same two causes fit ff, where the table's trim is 3: the transistor run starts at trim 1 and settles slower than the model.
 
+## Attempts
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | the transistor run holds TRIM0 and TRIM1 at the table's trim, as it holds BAND, instead of taking them from the controller; Kf measured at every band instead of bands 0, 4 and 7 | hand runs of bench loop_cost at ss and ff, with the model comparison added to that bench for the run (`signoff sim`, schematic, run folders `build/signoff/attempt_C` of a branch): 19.6% at ss, 2.9% at ff. The transistor run at ss now goes 380, 362, 311, 249 ps over its first cycles (348, 279, 212 before), and at ff faster than before (318, 245, 185) |
+
+Attempt 1 is not in the design: Kf at every band moves the model's rows in bench blocks, which have not been run with it, and 19.6% leaves little margin at ss.
+
 ## Status
 
-Open, listed in `signoff/pending` as model_agreement. Next: TRIM taking the band table's trim while the controller is in reset (or the transistor run holding TRIM at the table's value, as it holds BAND), and Kf measured at every band rather than interpolated. No design change has been tried yet.
+Open, listed in `signoff/pending` as model_agreement. Next: attempt 1 with bench blocks at every corner, and TRIM taking the band table's trim while the controller is in reset, so that the bench need not hold it.

@@ -116,7 +116,7 @@ The band search starts at 0.54, 0.41 and 0.36 µs with VBIAS at 98.5, 95.6 and 9
 
 ## Controller
 
-The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot (START_CYCLES, 96) ends, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 3, 2 in band 4, 0 in bands 5 to 7.
+The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot (START_CYCLES, 96) ends, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 2, 2 in band 3, 1 in band 4, 0 in bands 5 to 7.
 
 ## Logic bench
 
