@@ -166,7 +166,7 @@ Wall seconds of each bench and corner, one thread a ngspice run, from the `signo
 | loop | 4200 s (6849) | 3567 s (6058) | 4752 s (7536) | preset runs, then the settling run until LOCK has held 33 cycles, beside the transistor run and the model |
 | logic | 144 s | | | eleven model cases and the reset test, in Icarus |
 
-The spec check took 4753 s of wall time with the corners side by side on 8 cores, and bench loop at ff came within 11 minutes of its 90-minute time-out; the faults then rerun bench blocks at every corner and bench logic. Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time, which exceeds the wall time for bench loop since its two runs go side by side.
+The spec check took 4753 s of wall time with the corners side by side on 8 cores, and bench loop at ff came within 11 minutes of its 90-minute time-out; the faults then rerun bench blocks at every corner and bench logic (1048 s, both caught), and the whole of `.ci/run` took 5958 s, against CI's 120 minutes. Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time, which exceeds the wall time for bench loop since its two runs go side by side.
 
 ## Status
 
