@@ -487,16 +487,22 @@ def held_lines(held):
     return "\n".join(f".ic v({node})={value:.10g}" for node, value in held.items())
 
 
+def start_point(context, name, body, parents):
+    """Every node's value at the first point of a start run (a deck ending in `.tran 1p 1p`)."""
+    context.simulate(name, body, parents, commands=("set filetype=ascii", f"write {name}.raw"))
+    instant, values = raw_point(context.folder / f"{name}.raw", 0)
+    if instant != 0.0:
+        raise SimulationError(f"start run {name}: its first point is at {instant:g} s, not 0")
+    return values
+
+
 def start_state(context, chosen, cycles):
     """Every node's value at the settling deck's own operating point, found at the default tolerance with
     VREF held at the preset, less the nodes that a source or a bridge drives and the models' internal nodes."""
     body, _, _ = settling_deck(context, chosen, cycles, None, SETTLING_MAX_STEP)
     body = re.sub(r"(?m)^\.tran .*$", ".tran 1p 1p", body)
     name = f"settling{cycles}_start"
-    context.simulate(name, body, PARENTS, commands=("set filetype=ascii", f"write {name}.raw"))
-    instant, values = raw_point(context.folder / f"{name}.raw", 0)
-    if instant != 0.0:
-        raise SimulationError(f"start run {name}: its first point is at {instant:g} s, not 0")
+    values = start_point(context, name, body, PARENTS)
     driven = {node.lower() for node in re.findall(r"(?m)^V\w+\s+(\S+)\s+0\b", body)}
     for outputs in re.findall(r"(?m)^a\w+\s+\[[^\]]*\]\s+\[([^\]]*)\]\s+\w*(?:_dac|divider_bridge)\s*$", body):
         driven |= {node.lower() for node in outputs.split()}
@@ -635,10 +641,7 @@ xcounter 0 VDD DIV8 DIV8B INVx1_ASAP7_75t_R
 .tran 1p 1p
 """
     name = "divider_start"
-    context.simulate(name, body, ("analog/divider16.sp",), commands=("set filetype=ascii", f"write {name}.raw"))
-    instant, values = raw_point(context.folder / f"{name}.raw", 0)
-    if instant != 0.0:
-        raise SimulationError(f"start run {name}: its first point is at {instant:g} s, not 0")
+    values = start_point(context, name, body, ("analog/divider16.sp",))
     held = {f"xanalog.xclock.{node}": value for node, value in values.items()
             if node.startswith("xdivider.") and "#" not in node}
     held |= {node: values[node] for node in ("div", "div8", "div8b") if node in values}
