@@ -9,12 +9,12 @@ import matplotlib.pyplot as plt
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from benches import loop, ring
+from benches import ring, tuning
 from benches.spice import NUMBER, Context, SimulationError, figures
 
 PARENTS = ("analog/rivclk_tuning.sp",)
 CODES = range(512)
-LINES = loop.THERMOMETER + loop.BINARY
+LINES = tuning.THERMOMETER + tuning.BINARY
 GRID_POINTS = 5            # ring runs a band across the VREG window
 LOAD_BAND = 4              # the ring's load on the regulator is taken at this band
 # A ring run that counts too few periods is run once more this many times longer.
@@ -27,7 +27,7 @@ SWEEP_NAMES = ("code", "vreg", "vref", "vbias")
 
 # DAC SWEEP
 def line_levels(code):
-    thermometer, binary = loop.code_lines(code)
+    thermometer, binary = tuning.code_lines(code)
     return dict(zip(LINES, thermometer + binary))
 
 
@@ -44,10 +44,10 @@ Vtrim1 TRIM1 0 0
 Vref REF 0 0
 Vdiv DIV 0 0
 * TUNING
-xtuning VDD 0 {loop.TUNING_PORTS} rivclk_tuning
+xtuning VDD 0 {tuning.TUNING_PORTS} rivclk_tuning
 {load}
 * CODE LINES
-{loop.static_lines([False] * len(LINES), LINES)}
+{tuning.static_lines([False] * len(LINES), LINES)}
 * Every op starts afresh and needs gmin stepping here, so the plain Newton attempt before it is skipped.
 .option noopiter
 .op

@@ -6,17 +6,18 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import controller, model, ring
+from benches import controller, fits, model, ring
 from benches.measure import (MeasureError, average_power, crossings, lock_verdict, model_error_pct, phase_errors,
                              quadrature_spacing, time_average)
 from benches.spice import NUMBER, Context, SimulationError, figures
+from benches.tuning import (BAND, BINARY, CODE, PARENTS, THERMOMETER, TUNING_PORTS, reach_load, slow_part,
+                            static_lines)
 
 # OPERATING POINT
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
-RESET_BAND = 4             # the controller's band at reset; its ring current loads the reach operating points
 PRESET_TOLERANCE = 0.002   # ring frequency at the preset against the target, share
 PRESET_STEPS = 4           # ring runs allowed to bring the preset inside the tolerance
 CODE_STEPS = 6             # operating points allowed to find the code for a VREG
@@ -65,23 +66,7 @@ COUNT_TOLERANCE = 0.01     # output periods per divided period, against 16
 CORRECTION_SHARE = 0.5     # share of the start error left after CORRECTION_CYCLES, at most
 CORRECTION_CYCLES = 10     # the specification's ten cycles on transistors
 
-PARENTS = ("analog/vco_ring.sp", "analog/divider16.sp", "analog/rivclk_tuning.sp", "analog/rivclk_clock.sp",
-           "analog/rivclk_analog.sp")
 TRIM_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "regs.sv"
-THERMOMETER = [f"THERM{index}" for index in range(31)]
-BINARY = [f"BIN{index}" for index in range(4)]
-BAND = [f"B{index}" for index in range(7)]
-CODE = [f"CODE{index}" for index in range(9)]
-TUNING_PORTS = f"REF DIV EN PUMP_EN TRIM0 TRIM1 {' '.join(THERMOMETER)} {' '.join(BINARY)} BB VFINE VREG"
-
-
-def code_lines(code):
-    coarse, fine = code >> 4, code & 15
-    return [coarse > index for index in range(31)], [bool(fine >> bit & 1) for bit in range(4)]
-
-
-def static_lines(values, names):
-    return "\n".join(f"V{name.lower()} {name} 0 " + ("{vdd}" if value else "0") for name, value in zip(names, values))
 
 
 # PRESET
@@ -90,19 +75,10 @@ def band_reach(context, band, window, vbias):
                  for vreg, label in zip(window, ("low", "high")))
 
 
-def ring_load(context):
-    """The reset band's ring as a resistance on VREG, at the middle of the DAC's VREG reach without the ring
-    and VFINE at VBIAS, both from operating points of the slow part at this corner."""
-    idle = [slow_part(context, code, None, f"reach_idle_code{code}") for code in (0, 511)]
-    middle = (idle[0]["vreg"] + idle[1]["vreg"]) / 2
-    _, current = ring.frequency(context, RESET_BAND, middle, idle[0]["xtuning.vbias"], "reach_load")
-    return middle / current
-
-
 def vreg_reach(context):
     """VREG at DAC codes 0 and 511, through bias, DAC and regulator, with the ring's load at mid-window,
     and VBIAS, where VFINE rests when the pump is idle."""
-    load = ring_load(context)
+    load = reach_load(context)
     low, high = (slow_part(context, code, load, f"reach_code{code}") for code in (0, 511))
     return (low["vreg"], high["vreg"]), low["xtuning.vbias"]
 
@@ -146,11 +122,6 @@ def fit_oscillator(context, band, vreg, vbias):
             "siemens": (i_high - i_low) / 0.02}
 
 
-def trim_lines(trim):
-    """TRIM0 and TRIM1 levels for a trim code 0..3."""
-    return trim & 1, trim >> 1 & 1
-
-
 def table_trim(band, source=TRIM_TABLE):
     """The pump trim of the controller's band-to-trim table for a band, read from the RTL source.
 
@@ -168,41 +139,6 @@ def table_trim(band, source=TRIM_TABLE):
     if not 0 <= band <= 7 or max(trims) > 3:
         raise SimulationError(f"band {band} or a trim of {trims} out of range")
     return trims[7 - band]
-
-
-def slow_part(context, code, load_ohm, name, trim=1):
-    """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load (none when
-    load_ohm is None) and the pump idle.
-
-    The ring's latched stages defeat a DC solution of the whole loop, so this operating point, taken
-    with the net names of rivclk_tuning, gives the loop runs their initial conditions.
-    """
-    thermometer, binary = code_lines(code)
-    body = f"""
-Vdd VDD 0 {{vdd}}
-Ven EN 0 {{vdd}}
-Vpump_en PUMP_EN 0 0
-Vtrim0 TRIM0 0 {'{vdd}' if trim_lines(trim)[0] else 0}
-Vtrim1 TRIM1 0 {'{vdd}' if trim_lines(trim)[1] else 0}
-Vref REF 0 0
-Vdiv DIV 0 0
-xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
-{'' if load_ohm is None else f'Rring VREG 0 {load_ohm:.6g}'}
-{static_lines(thermometer, THERMOMETER)}
-{static_lines(binary, BINARY)}
-.op
-"""
-    run = context.simulate(name, body, parents=PARENTS, commands=("print all",))
-    nodes = {}
-    # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
-    # 0 V. The models' internal nodes (with #) take no initial condition.
-    for node, value in re.findall(rf"(?m)^\s*([a-z][\w.%]*)\s*=\s*({NUMBER})\s*$", run.log.read_text(errors="replace")):
-        if node not in ("ref", "div"):
-            nodes[node] = float(value)
-    for needed in ("vdd", "vreg", "vfine", "xtuning.vref", "xtuning.vbias"):
-        if needed not in nodes:
-            raise SimulationError(f"{name}: no operating point for {needed}; see {run.log}")
-    return nodes
 
 
 def choose_code(context, vreg, load_ohm, trim):
@@ -765,31 +701,12 @@ def transistor_run(context, chosen, cycles):
 
 
 # MODEL COMPARISON
-def model_parameters(context, load):
-    """The real-number model's parameters from block runs at this corner, as bench blocks measures them,
-    with the ring's load at the preset."""
-    from benches import blocks   # blocks imports this module
-    parameters = blocks.slow_points(context, load)
-    low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
-    vbias = parameters["bias_nominal_vbias_v"]
-    vregs = (low, (low + high) / 2, high)
-    parameters |= {"ring_vreg0_v": vregs[0], "ring_vreg1_v": vregs[1], "ring_vreg2_v": vregs[2], "ring_vfine_v": vbias}
-    parameters |= blocks.ring_fit(context, vregs, vbias)
-    parameters |= blocks.regulator_fit(context, parameters, load)
-    parameters |= blocks.pump_fit(context)
-    parameters |= blocks.network_fit(context)
-    parameters |= blocks.time_constants(context, load, parameters)
-    parameters |= blocks.sampler_fit(context)
-    parameters["ring_load_ohm"] = load
-    return parameters
-
-
 def model_comparison(context, chosen, offset, errors):
     """The model from the transistor run's own start: its preset, its measured frequency offset before the
     step, and its phase error at the step less the step itself, then the same tenth-period step."""
     state = chosen["state"]
     path = model.write_parameters(context.folder / "model_parameters.txt",
-                                  model_parameters(context, state["vreg"] / state["amperes"]))
+                                  fits.model_parameters(context, state["vreg"] / state["amperes"]))
     step = PHASE_ERROR * PERIOD
     trajectory = model.preset_trajectory(context.folder / "model", path, REFERENCE_HZ, chosen["band"], chosen["code"],
                                          chosen["trim"], chosen["start"]["vreg"], chosen["start"]["vfine"], offset,

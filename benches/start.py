@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from benches import loop, window
+from benches import tuning
 from benches.measure import MeasureError, crossings
 from benches.spice import Context, SimulationError, figures
 
@@ -63,9 +63,9 @@ def cycles(seconds, reference_hz):
 
 def cold_deck(context, code, load_ohm, stop, max_step=MAX_STEP):
     """rivclk_tuning from all-zero: the supply rises first, then EN. The code lines follow the supply."""
-    thermometer, binary = loop.code_lines(code)
-    trim0, trim1 = loop.trim_lines(1)
-    names = ["PUMP_EN", "TRIM0", "TRIM1", "REF", "DIV"] + loop.THERMOMETER + loop.BINARY
+    thermometer, binary = tuning.code_lines(code)
+    trim0, trim1 = tuning.trim_lines(1)
+    names = ["PUMP_EN", "TRIM0", "TRIM1", "REF", "DIV"] + tuning.THERMOMETER + tuning.BINARY
     levels = [False, trim0, trim1, False, False] + thermometer + binary
     # High lines follow the supply; low ones are held at 0 V.
     lines = "\n".join(f"R{name.lower()} {name} VDD 1k" if level else f"V{name.lower()} {name} 0 0"
@@ -79,7 +79,7 @@ Ven EN 0 PWL(0 0 {ENABLE_TIME:.4g} 0 {ENABLE_TIME + EDGE:.4g} {{vdd}})
 {lines}
 
 * TUNING, THE RING AS A RESISTOR
-xtuning VDD 0 {loop.TUNING_PORTS} {window.TUNING}
+xtuning VDD 0 {tuning.TUNING_PORTS} {tuning.TUNING}
 Rring VREG 0 {load_ohm:.6g}
 
 * Every node starts at 0 V.
@@ -91,18 +91,18 @@ Rring VREG 0 {load_ohm:.6g}
 def simulate(context, name, load, stop, vectors):
     """The cold-start run; once more with a shorter step limit if ngspice stops with "timestep too small"."""
     try:
-        return context.simulate(name, cold_deck(context, RESET_CODE, load, stop), parents=window.TUNING_PARENTS,
+        return context.simulate(name, cold_deck(context, RESET_CODE, load, stop), parents=tuning.TUNING_PARENTS,
                                 vectors=vectors, stop=stop)
     except SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
     return context.simulate(f"{name}_retry", cold_deck(context, RESET_CODE, load, stop, MAX_STEP / STEP_RETRY),
-                            parents=window.TUNING_PARENTS, vectors=vectors, stop=stop)
+                            parents=tuning.TUNING_PARENTS, vectors=vectors, stop=stop)
 
 
 def measure(context):
-    load, current, _ = window.ring_load(context)
-    final = window.operating_point(context, RESET_CODE, load, "final")
+    load, current, _ = tuning.reset_load(context)
+    final = tuning.operating_point(context, RESET_CODE, load, "final")
     values = {"ring_load_ua": current * 1e6, "vbias_final_v": final["vbias"], "vref_final_v": final["vref"],
               "vreg_final_v": final["vreg"]}
     bands = {"vbias": VBIAS_BAND, "vref": SHARE_BAND * final["vref"], "vreg": SHARE_BAND * final["vreg"]}

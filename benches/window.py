@@ -1,9 +1,10 @@
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from benches import loop, mismatch, ring
-from benches.measure import time_average
+from benches import mismatch, ring
 from benches.spice import ROOT, Context, SimulationError, figures
+from benches.tuning import (RESET_BAND, STOPPED, TUNING, TUNING_PARENTS, operating_point, reset_load, ring_frequency,
+                            source_body)
 
 # SEEDS
 SEEDS = range(1, 21)            # fixed
@@ -11,76 +12,14 @@ BLOCKS = ("bias_gen", "dac9", "regulator")
 RING_BLOCKS = ("vco_stage",)
 
 # OPERATING POINTS
-TUNING = "rivclk_tuning"
-TUNING_PARENTS = ("analog/rivclk_tuning.sp",)
 CODES = (0, 511)
-RESET_CODE = 256                # the controller's reset code, where the ring's load is measured
-LOAD_BAND = 4                   # the reset band
-LOAD_TOLERANCE = 0.002          # VREG move, in volts, below which the load is not measured again
 HEAVY_LOAD = 2                  # the second load, in ring currents, that gives the regulator's output resistance
-# Each band draws its own current from the regulator, whose window is found with the reset band's load:
-# the top band at code 511 draws about twice that, which moves VREG by 3 mV at tt. The regulator's output
-# resistance at each window end moves each band's VREG by its current's difference from that load. The
-# table's ring runs take VREG from an ideal source; the confirming runs, from the seed's own regulator
-# as a source behind its output resistance.
-SOURCE_LINE = "Rreg"
 
 # RING TABLE
 TABLE_POINTS = 4                # VREG points a band, over the seeds' whole span
 TABLE_MARGIN = 0.01             # volts beyond the windows' ends, for the bands' own VREG
 FINE_STEP = 0.03                # VFINE step for the fine sensitivity
-# The ring bench's run holds four periods after start-up down to 1 GHz; a slower ring is run once
-# more over three times the time, unless it shows no swing at all.
-STOP = ring.STOP
-SLOW_STRETCH = 3
-STILL = 0.1                     # peak-to-peak swing after start-up, share of VREG, of a ring that has stopped
-STOPPED = 0.0                   # GHz, for a ring that makes no four periods in the long run
 NO_OVERLAP = -100.0             # a pair of bands with no window at all: a gap of a whole band
-
-
-# OPERATING POINTS
-def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING_PARENTS):
-    """VREG, VREF and VBIAS of rivclk_tuning at one DAC code, with the ring as a resistor and the pump idle."""
-    thermometer, binary = loop.code_lines(code)
-    body = f"""
-Vdd VDD 0 {{vdd}}
-Ven EN 0 {{vdd}}
-Vpump_en PUMP_EN 0 0
-Vtrim0 TRIM0 0 {'{vdd}' if loop.trim_lines(1)[0] else 0}
-Vtrim1 TRIM1 0 {'{vdd}' if loop.trim_lines(1)[1] else 0}
-Vref REF 0 0
-Vdiv DIV 0 0
-xtuning VDD 0 {loop.TUNING_PORTS} {tuning}
-Rring VREG 0 {load_ohm:.6g}
-{loop.static_lines(thermometer, loop.THERMOMETER)}
-{loop.static_lines(binary, loop.BINARY)}
-.op
-"""
-    commands = ("let op_vreg = v(VREG)", "let op_vref = v(xtuning.VREF)", "let op_vbias = v(xtuning.VBIAS)",
-                "print op_vreg op_vref op_vbias")
-    run = context.simulate(name, body, parents=parents, commands=commands)
-    try:
-        return {key: run[f"op_{key}"] for key in ("vreg", "vref", "vbias")}
-    except KeyError as missing:
-        raise SimulationError(f"{name}: no operating point for {missing}; see {run.log}") from None
-
-
-def ring_load(context):
-    """The ring as a resistor: its mean current at the reset band and code, with VFINE at VBIAS.
-
-    The regulator's VREG with no load gives the first ring run; the load is measured once more if
-    the loaded VREG has moved.
-    """
-    point = operating_point(context, RESET_CODE, 1e9, "load_unloaded")
-    for attempt in range(3):
-        _, current = ring_frequency(context, LOAD_BAND, point["vreg"], point["vbias"], f"load_ring{attempt}",
-                                    body=source_body(0))
-        load = point["vreg"] / current
-        loaded = operating_point(context, RESET_CODE, load, f"load_op{attempt}")
-        if abs(loaded["vreg"] - point["vreg"]) < LOAD_TOLERANCE:
-            return load, current, loaded
-        point = loaded
-    raise SimulationError(f"the ring's load does not settle: VREG {point['vreg']:.4f} V after three ring runs")
 
 
 # REGULATOR AS A SOURCE
@@ -102,46 +41,7 @@ def source_volts(vreg, load_ohm, resistance):
     return vreg * (1 + resistance / load_ohm)
 
 
-def source_body(resistance):
-    """A rewrite of the ring bench's deck that puts resistance in place of its regulator impedance."""
-    def rewrite(text):
-        lines, done = [], 0
-        for line in text.splitlines():
-            words = line.split()
-            if words and words[0] == SOURCE_LINE:
-                line = " ".join(words[:3] + [f"{max(resistance, 1e-3):.6g}", "$ regulator output resistance"])
-                done += 1
-            lines.append(line)
-        if done != 1:
-            raise SimulationError(f"the ring bench's deck has {done} {SOURCE_LINE} lines, not one")
-        return "\n".join(lines)
-    return rewrite
-
-
 # RING
-def ring_frequency(context, band, vreg, vfine, name, body=None, parents=ring.PARENTS):
-    """Frequency in GHz and VREG current of the ring bench's deck.
-
-    A ring too slow to count is run three times longer, once. One that still makes no four periods
-    after start-up (under about 0.25 GHz), or shows no swing, counts as STOPPED.
-    """
-    for stop in (STOP, STOP * SLOW_STRETCH):
-        text = ring.deck_body(context, band, vreg, vfine, stop)
-        run = context.simulate(name, body(text) if body else text, parents=parents, vectors=("v(p0)", "i(vreg)"),
-                               stop=stop)
-        time, wave = run.data["time"], run.data["v(p0)"]
-        try:
-            return ring.frequency_and_current(time, wave, run.data["i(vreg)"], vreg / 2)
-        except SimulationError as error:
-            if "too slow or stopped" not in str(error):
-                raise SimulationError(f"ring run {name}: {error}") from None
-        after = time >= ring.SETTLE
-        if np.ptp(wave[after]) < STILL * vreg:
-            break
-        name = f"{name}_long"
-    return STOPPED, -time_average(time, run.data["i(vreg)"], ring.SETTLE, time[-1])
-
-
 def vreg_grid(windows, points=TABLE_POINTS):
     """VREG points from the lowest to the highest window end of any seed."""
     ends = np.asarray([end for window in windows for end in window], dtype=float)
@@ -166,10 +66,10 @@ def ring_table(context, grid, vbias, middle):
         runs = [ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body) for index, vreg in enumerate(grid)]
         table[band] = np.array([frequency for frequency, _ in runs])
         currents[band] = np.array([current for _, current in runs])
-    centre, _ = ring_frequency(context, LOAD_BAND, middle, vbias, "table_fine_centre", body)
-    fine, _ = ring_frequency(context, LOAD_BAND, middle, vbias + FINE_STEP, "table_fine", body)
+    centre, _ = ring_frequency(context, RESET_BAND, middle, vbias, "table_fine_centre", body)
+    fine, _ = ring_frequency(context, RESET_BAND, middle, vbias + FINE_STEP, "table_fine", body)
     if centre == STOPPED or fine == STOPPED:
-        raise SimulationError(f"the ring does not run at band {LOAD_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
+        raise SimulationError(f"the ring does not run at band {RESET_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
     return table, currents, (fine - centre) / FINE_STEP / centre, centre
 
 
@@ -363,7 +263,7 @@ def measure(context):
     values = {}
 
     # RING LOAD AND NOMINAL WINDOW
-    load, current, reset = ring_load(context)
+    load, current, reset = reset_load(context)
     nominal = [operating_point(context, code, load, f"nominal_code{code}") for code in CODES]
     resistances = [resistance_at(context, code, load, nominal[end]["vreg"], f"nominal_heavy_code{code}")
                    for end, code in enumerate(CODES)]
@@ -388,8 +288,8 @@ def measure(context):
     ends = [seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])]
     grid = vreg_grid(ends + [(min(map(min, ends)) - TABLE_MARGIN, max(map(max, ends)) + TABLE_MARGIN)])
     table, currents, sensitivity, centre = ring_table(context, grid, vbias_table, reset["vreg"])
-    middle = band_frequencies(grid, {LOAD_BAND: table[LOAD_BAND]}, sensitivity, (reset["vreg"],) * 2,
-                              vbias_table, vbias_table)[LOAD_BAND][0]
+    middle = band_frequencies(grid, {RESET_BAND: table[RESET_BAND]}, sensitivity, (reset["vreg"],) * 2,
+                              vbias_table, vbias_table)[RESET_BAND][0]
     values["table_error_middle_pct"] = 100 * (middle - centre) / centre
     per_seed = {}
     rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]

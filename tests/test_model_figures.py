@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import blocks, model
+from benches import fits, model
 from benches.spice import SimulationError
 
 
@@ -9,33 +9,33 @@ from benches.spice import SimulationError
 def band_values(share):
     """Mid-window frequencies of 2, 3, .. GHz and Kf = share(band) * f_mid at the measured bands."""
     values = {f"ring_band{band}_ghz1": 2.0 + band for band in range(8)}
-    values |= {f"ring_band{band}_kf_ghz_per_v": share(band) * (2.0 + band) for band in blocks.KF_BANDS}
+    values |= {f"ring_band{band}_kf_ghz_per_v": share(band) * (2.0 + band) for band in fits.KF_BANDS}
     return values
 
 
 def test_kf_between_is_geometric_in_the_share():
-    found = blocks.kf_between(band_values(lambda band: 0.5 * 1.2 ** band))
-    assert set(found) == {f"ring_band{band}_kf_ghz_per_v" for band in range(8) if band not in blocks.KF_BANDS}
+    found = fits.kf_between(band_values(lambda band: 0.5 * 1.2 ** band))
+    assert set(found) == {f"ring_band{band}_kf_ghz_per_v" for band in range(8) if band not in fits.KF_BANDS}
     for band in range(8):
-        if band not in blocks.KF_BANDS:
+        if band not in fits.KF_BANDS:
             assert found[f"ring_band{band}_kf_ghz_per_v"] == pytest.approx(0.5 * 1.2 ** band * (2.0 + band))
 
 
 def test_kf_between_follows_each_segment():
     # A share that doubles from band 0 to 4 and stays flat to 7: band 2 takes the square root of 2.
     share = {0: 1.0, 4: 2.0, 7: 2.0}
-    found = blocks.kf_between(band_values(share.get))
+    found = fits.kf_between(band_values(share.get))
     assert found["ring_band2_kf_ghz_per_v"] == pytest.approx(np.sqrt(2) * 4.0)
     assert found["ring_band5_kf_ghz_per_v"] == pytest.approx(2.0 * 7.0)
 
 
 def test_kf_between_refuses_a_kf_that_is_not_positive():
     with pytest.raises(SimulationError):
-        blocks.kf_between(band_values(lambda band: -0.5 if band == 4 else 0.5))
+        fits.kf_between(band_values(lambda band: -0.5 if band == 4 else 0.5))
     values = band_values(lambda band: 0.5)
     del values["ring_band7_kf_ghz_per_v"]
     with pytest.raises(KeyError):
-        blocks.kf_between(values)
+        fits.kf_between(values)
 
 
 # BAND OF THE TRANSFER RUN

@@ -1,0 +1,322 @@
+import dataclasses
+import re
+
+import numpy as np
+
+from benches import pump, regulator, ring, sampler, tuning
+from benches.spice import SimulationError
+
+SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
+CODES = (0, 256, 511)
+FINE_STEP = 0.05           # VFINE either side of VBIAS for Kf
+KF_BANDS = (0, 4, 7)       # Kf measured here; within 2.4% of a run of all eight at tt
+RING_CAPACITANCE = "0.5p"  # switched capacitance of the ring on VREG, as the regulator bench has it
+RESET_STOP = 17e-9         # four reference cycles at zero phase error
+STEP_CODE = 272            # code step from 256: one thermometer unit
+STEP_AT = 20e-9
+STEP_STOP = 600e-9
+START_AT = 10e-9
+START_EDGE = 1e-9
+START_STOP = 1e-6          # bias_gen settles within 0.5 us at every corner
+# Step limits, numerical both. With trap integration dac9 stops with "timestep too small" in the code step at a
+# 2 ns limit, and the cold start at the enable edge: 20 ps passes with a 100 ps edge, 50 ps with a 1 ns edge
+# (as bench dac's cold start) at a third of the cost.
+STEP_LIMIT = 200e-12
+START_LIMIT = 50e-12
+
+
+def with_supply(context, vdd):
+    """The same corner at another supply, through a copy of the header."""
+    text = context.header.read_text()
+    changed, count = re.subn(r"(?im)^(\.param\s+vdd\s*=\s*)\S+", rf"\g<1>{vdd:g}", text)
+    if count != 1:
+        raise SimulationError(f"{context.header}: vdd set {count} times, expected once")
+    header = context.folder / f"header_vdd_{vdd:g}.sp"
+    header.write_text(changed)
+    return dataclasses.replace(context, header=header, vdd=vdd)
+
+
+def rising_time(time, wave, start, final, share=1 - np.exp(-1)):
+    """Time after start at which wave first covers share of its way from its value at start to final."""
+    begin = float(np.interp(start, time, wave))
+    if not np.isfinite(final) or abs(final - begin) < 1e-6:
+        raise SimulationError(f"no movement to time: from {begin:.4g} to {final:.4g}")
+    progress = (wave - begin) / (final - begin)
+    after = (time > start) & (progress >= share)
+    if not after.any():
+        raise SimulationError(f"the wave covers only {progress[time > start].max():.0%} of its way by {time[-1]:.3g} s")
+    index = np.flatnonzero(after)[0]
+    return float(np.interp(share, progress[index - 1:index + 1], time[index - 1:index + 1]) - start)
+
+
+# RING
+def short_stop(ghz):
+    """A ring run just long enough for the settled periods the ring bench counts, at 85% of a known frequency.
+    Whole tenths of a nanosecond, since the ring's deck writes its stop time to four digits."""
+    return min(ring.STOP, np.ceil((ring.SETTLE + (ring.LEAST_PERIODS + 2) / (0.85 * ghz * 1e9) + 0.5e-9) * 1e10) / 1e10)
+
+
+def ring_fit(context, vregs, vbias):
+    """Every band at the window's ends and middle with VFINE at VBIAS, and Kf at the middle of KF_BANDS.
+
+    Band 0's slowest point runs at the ring bench's full length; every other run only as long as the slowest
+    frequency below it needs."""
+    values, slowest = {}, None
+    for band in ring.BANDS:
+        stop = ring.STOP if slowest is None else short_stop(slowest)
+        slowest = ring.frequency(context, band, vregs[0], vbias, f"model_b{band}_v0", stop)[0]
+        values[f"ring_band{band}_ghz0"] = slowest
+        stop = short_stop(slowest)
+        for index, vreg in enumerate(vregs[1:], 1):
+            values[f"ring_band{band}_ghz{index}"] = ring.frequency(context, band, vreg, vbias, f"model_b{band}_v{index}",
+                                                                   stop)[0]
+        if band in KF_BANDS:
+            slow, fast = (ring.frequency(context, band, vregs[1], vbias + sign * FINE_STEP, f"model_b{band}_f{label}",
+                                         stop)[0] for sign, label in ((1, "up"), (-1, "down")))
+            # Raising VFINE lowers the frequency; Kf is quoted positive.
+            values[f"ring_band{band}_kf_ghz_per_v"] = (fast - slow) / (2 * FINE_STEP)
+    values |= kf_between(values)
+    return values
+
+
+def kf_between(values):
+    """Kf of the bands between KF_BANDS, with Kf/f_mid geometric in the band number between measured bands."""
+    share = {band: values[f"ring_band{band}_kf_ghz_per_v"] / values[f"ring_band{band}_ghz1"] for band in KF_BANDS}
+    if not all(value > 0 for value in share.values()):
+        raise SimulationError(f"Kf not positive at bands {', '.join(str(band) for band in KF_BANDS)}")
+    logs = np.log([share[band] for band in KF_BANDS])
+    return {f"ring_band{band}_kf_ghz_per_v": float(np.exp(np.interp(band, KF_BANDS, logs))) * values[f"ring_band{band}_ghz1"]
+            for band in ring.BANDS if band not in KF_BANDS}
+
+
+# DAC, REGULATOR AND BIAS AT THREE SUPPLIES
+def slow_points(context, load):
+    """VREF, VREG and VBIAS at codes 0, 256 and 511 at the low, corner and high supply."""
+    values = {}
+    for label, vdd in (("low", SUPPLY_LOW), ("nominal", context.vdd), ("high", SUPPLY_HIGH)):
+        supplied = context if label == "nominal" else with_supply(context, vdd)
+        values[f"supply_{label}_v"] = vdd
+        for code in CODES:
+            nodes = tuning.slow_part(supplied, code, load, f"model_slow_{label}_code{code}")
+            values[f"dac_{label}_code{code}_vref_v"] = nodes["xtuning.vref"]
+            values[f"regulator_{label}_code{code}_vreg_v"] = nodes["vreg"]
+            values[f"bias_{label}_vbias_v"] = nodes["xtuning.vbias"]
+    return values
+
+
+def regulator_body(vref, load_ohm, analysis):
+    """Bias generator and regulator with VREF from a source, the ring's measured load and its capacitance."""
+    supply_ac = " AC 1" if analysis == "supply" else ""
+    reference_ac = " AC 1" if analysis == "reference" else ""
+    return f"""
+* SUPPLIES
+Vdd VDD 0 {{vdd}}{supply_ac}
+
+* BIAS
+xbias VDD 0 VDD VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+Nload0 IBIAS0 IBIAS0 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
+Nload1 IBIAS1 IBIAS1 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
+Nload3 IBIAS3 IBIAS3 VDD VDD pmos_lvt l=20n nfin=2 $ other consumers
+Cibias IBIAS2 0 {{1f*wires}}
+
+* REFERENCE AND ENABLE
+Vref VREF 0 {vref:.6g}{reference_ac}
+Cvref VREF 0 {{1f*wires}}
+
+* REGULATOR AND RING LOAD
+xregulator VDD 0 VDD IBIAS2 VREF VREG regulator
+Rring VREG 0 {load_ohm:.6g}
+Cring VREG 0 {RING_CAPACITANCE}
+.ac dec 40 10k 1g
+"""
+
+
+def regulator_fit(context, values, load):
+    """Closed-loop bandwidth and peaking of VREG against VREF at the window's ends."""
+    fitted = {}
+    for label, code in (("low", 0), ("high", 511)):
+        vref = values[f"dac_nominal_code{code}_vref_v"]
+        run = context.simulate(f"model_regulator_{label}", regulator_body(vref, load, "reference"), vectors=("mag(v(VREG))",))
+        if "frequency" not in run.data:
+            raise SimulationError(f"model_regulator_{label}: no AC data; see {run.log}")
+        corner, peaking = regulator.bandwidth(np.real(run.data["frequency"]), run.data["mag(v(vreg))"])
+        fitted[f"regulator_{label}_bandwidth_hz"] = corner
+        fitted[f"regulator_{label}_peaking_db"] = peaking
+    return fitted
+
+
+# PUMP AND VFINE NETWORK
+def pump_fit(context):
+    """Up and down currents at VBIAS at trim 01, the trim steps, and the detector's reset pulse."""
+    values = {}
+    sweep, up, vbias = pump.dc_current(context, "01", "up", "model_pump_up")
+    sweep_down, down, _ = pump.dc_current(context, "01", "down", "model_pump_down")
+    values["pump_up_a"] = -np.interp(vbias, sweep, up)
+    values["pump_down_a"] = np.interp(vbias, sweep_down, down)
+    if not (values["pump_up_a"] > 0 and values["pump_down_a"] > 0):
+        raise SimulationError(f"pump currents of the wrong sign: up {values['pump_up_a']:.3g}, down {values['pump_down_a']:.3g} A")
+    for trim, code in enumerate(pump.TRIM_CODES):
+        if code == "01":
+            current = values["pump_up_a"]
+        else:
+            sweep_code, up_code, vbias_code = pump.dc_current(context, code, "up", f"model_pump_trim{code}")
+            current = -np.interp(vbias_code, sweep_code, up_code)
+        values[f"pump_trim{trim}_share"] = current / values["pump_up_a"]
+
+    run = context.simulate("model_pfd_reset", pump.tran_body(0.0, RESET_STOP, context.vdd), vectors=pump.TRAN_VECTORS,
+                           stop=RESET_STOP)
+    tail = pump.window(run.data, RESET_STOP - 2 * pump.PERIOD, RESET_STOP)
+    half = context.vdd / 2
+    # At zero phase error both outputs rise together, so each pulse is the reset delay.
+    values["pfd_reset_s"] = np.mean([pump.pulse_width(tail, node, half, tail["time"][0]) for node in ("v(up)", "v(dn)")])
+    return values
+
+
+def network_body(node):
+    """Bias generator and the idle pump, with an AC current into one node."""
+    return f"""
+Vdd VDD 0 {{vdd}}
+{pump.static("en", "EN", "{vdd}")}
+{pump.static("pump_en", "PUMP_EN", "0")}
+{pump.static("trim0", "TRIM0", "{vdd}")}
+{pump.static("trim1", "TRIM1", "0")}
+Vup UP 0 0
+Vupb UPB 0 {{vdd}}
+Vdn DN 0 0
+Vdnb DNB 0 {{vdd}}
+xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+Cibias0 IBIAS0 0 {{1f*wires}}
+{pump.bias_loads()}
+xpump VDD 0 PUMP_EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 VBIAS VFINE charge_pump
+Cvbias VBIAS 0 {{1f*wires}}
+Cvfine VFINE 0 {{1f*wires}}
+Iprobe 0 {node} DC 0 AC 1
+.ac dec 20 1k 10g
+"""
+
+
+def impedance(context, node):
+    run = context.simulate(f"model_network_{node.lower()}", network_body(node),
+                           vectors=(f"real(v({node}))", f"imag(v({node}))"))
+    key = node.lower()
+    if "frequency" not in run.data:
+        raise SimulationError(f"model_network_{key}: no AC data; see {run.log}")
+    return np.real(run.data["frequency"]), run.data[f"real(v({key}))"] + 1j * run.data[f"imag(v({key}))"]
+
+
+def network_fit(context):
+    """Rp and Cr on VFINE, and VBIAS's source resistance and decoupling, from the impedances seen at VBIAS
+    and at VFINE with the pump idle."""
+    frequency, bias = impedance(context, "VBIAS")
+    _, fine = impedance(context, "VFINE")
+    source = float(np.real(bias[0]))
+    if not source > 0:
+        raise SimulationError(f"VBIAS source resistance {source:.4g} ohm")
+    # Decoupling from the admittance where the source resistance has rolled off by 10 or more.
+    admittance = 1 / bias
+    rolled = np.flatnonzero(np.abs(bias) < source / 10)
+    if not rolled.size:
+        raise SimulationError("VBIAS's impedance never falls to a tenth of its source resistance")
+    decap = float(np.median(np.imag(admittance[rolled[:10]]) / (2 * np.pi * frequency[rolled[:10]])))
+    rp = float(np.real(fine[0]) - source)
+    # Cr from the VFINE admittance less the Rp branch into VBIAS, a decade above the ripple pole.
+    branch = 1 / (rp + bias)
+    pole = 1 / (2 * np.pi * rp * 1e-12)
+    pick = np.flatnonzero(frequency > pole)[:10]
+    ripple = float(np.median(np.imag(1 / fine[pick] - branch[pick]) / (2 * np.pi * frequency[pick])))
+    if not (rp > 0 and decap > 0 and ripple > 0):
+        raise SimulationError(f"VFINE network: Rp {rp:.4g} ohm, Cr {ripple:.4g} F, decap {decap:.4g} F")
+    return {"bias_source_ohm": source, "bias_decap_f": decap, "pump_rp_ohm": rp, "pump_cr_f": ripple}
+
+
+# TIME CONSTANTS
+def slow_body(load, enable, lines):
+    """Bias generator, DAC and regulator with the ring as a resistive load; lines drive the code."""
+    ports = " ".join(tuning.THERMOMETER + tuning.BINARY)
+    return f"""
+* SUPPLY AND ENABLE
+Vdd VDD 0 {{vdd}}
+Ven EN 0 {enable}
+
+* CODE LINES
+{lines}
+
+* BIAS, DAC AND REGULATOR
+xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+Nload0 IBIAS0 IBIAS0 VDD VDD pmos_lvt l=20n nfin=2 $ pump's bias input
+Nload3 IBIAS3 IBIAS3 VDD VDD pmos_lvt l=20n nfin=2 $ spare
+xdac VDD 0 IBIAS1 {ports} VREF dac9
+xregulator VDD 0 EN IBIAS2 VREF VREG regulator
+Rring VREG 0 {load:.6g}
+Cw_vbias VBIAS 0 {{1f*wires}}
+Cw_ibias1 IBIAS1 0 {{1f*wires}}
+Cw_ibias2 IBIAS2 0 {{1f*wires}}
+Cw_vref VREF 0 {{1f*wires}}
+"""
+
+
+def code_sources(before, after=None):
+    """Each DAC line from a source through a gate's output resistance; lines that differ step at STEP_AT."""
+    after = before if after is None else after
+    old = tuning.code_lines(before)
+    new = tuning.code_lines(after)
+    lines = []
+    for name, level_before, level_after in zip(tuning.THERMOMETER + tuning.BINARY, old[0] + old[1], new[0] + new[1]):
+        if level_before == level_after:
+            source = "{vdd}" if level_before else "0"
+        else:
+            first, second = ("0", "{vdd}") if level_after else ("{vdd}", "0")
+            source = f"PWL(0 {first} {STEP_AT:.4e} {first} {STEP_AT + 20e-12:.4e} {second})"
+        lines += [f"V{name.lower()} {name}S 0 {source}", f"R{name.lower()} {name}S {name} 1k"]
+    return "\n".join(lines)
+
+
+def step_body(load, code_after):
+    """The slow part at code 256 from its operating point, stepped to code_after at STEP_AT."""
+    return slow_body(load, "{vdd}", code_sources(256, code_after)) + f".tran 10p {STEP_STOP:.4e} 0 {STEP_LIMIT:.3e}\n"
+
+
+def start_body(load):
+    """The slow part at code 256 from a cold start: EN rises at START_AT with everything at zero."""
+    enable = f"PWL(0 0 {START_AT:.4e} 0 {START_AT + START_EDGE:.4e} {{vdd}})"
+    return slow_body(load, enable, code_sources(256)) + f".tran 10p {START_STOP:.4e} 0 {START_LIMIT:.3e}\n"
+
+
+def time_constants(context, load, final):
+    """The DAC filter from a one-unit code step, and the start of VBIAS, VREF and VREG from a cold start.
+
+    final holds VBIAS, VREF and VREG at code 256 from the operating point at this supply."""
+    run = context.simulate("model_dac_step", step_body(load, STEP_CODE), vectors=("v(VREF)", "v(VREG)"), stop=STEP_STOP)
+    time, vref = run.data["time"], run.data["v(vref)"]
+    values = {"dac_tau_s": rising_time(time, vref, STEP_AT, float(vref[-1]))}
+    run = context.simulate("model_cold_start", start_body(load), vectors=("v(VBIAS)", "v(VREF)", "v(VREG)"), stop=START_STOP)
+    time = run.data["time"]
+    for name, vector, key in (("bias", "v(vbias)", "bias_nominal_vbias_v"),
+                              ("dac", "v(vref)", "dac_nominal_code256_vref_v"),
+                              ("regulator", "v(vreg)", "regulator_nominal_code256_vreg_v")):
+        values[f"{name}_start_s"] = rising_time(time, run.data[vector], START_AT + START_EDGE / 2, final[key])
+    return values
+
+
+# SAMPLER
+def sampler_fit(context):
+    return {"sampler_offset_s": sampler.measure(context)["sampler_offset_ps"] * 1e-12}
+
+
+# MODEL PARAMETERS
+def model_parameters(context, load):
+    """The real-number model's parameters from block runs at this corner, as bench blocks measures them,
+    with the ring's load at the preset."""
+    parameters = slow_points(context, load)
+    low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
+    vbias = parameters["bias_nominal_vbias_v"]
+    vregs = (low, (low + high) / 2, high)
+    parameters |= {"ring_vreg0_v": vregs[0], "ring_vreg1_v": vregs[1], "ring_vreg2_v": vregs[2], "ring_vfine_v": vbias}
+    parameters |= ring_fit(context, vregs, vbias)
+    parameters |= regulator_fit(context, parameters, load)
+    parameters |= pump_fit(context)
+    parameters |= network_fit(context)
+    parameters |= time_constants(context, load, parameters)
+    parameters |= sampler_fit(context)
+    parameters["ring_load_ohm"] = load
+    return parameters
