@@ -1,9 +1,11 @@
 from benches import fits, model, ring, tuning
 from benches.spice import Context, figures
 
+WORKERS = 3               # ngspice or model runs at once; a fault on a model row reruns this bench at every corner
+
 
 def measure(context):
-    parameters = fits.model_parameters(context, tuning.reach_load(context))
+    parameters = fits.model_parameters(context, tuning.reach_load(context), WORKERS)
     low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
     vbias = parameters["bias_nominal_vbias_v"]
 
@@ -18,7 +20,7 @@ def measure(context):
     values["overlap_pct"] = ring.least_overlap(table)
 
     # MODEL
-    values |= model.figures_from_blocks(context.folder, parameters)
+    values |= model.figures_from_blocks(context.folder, parameters, WORKERS)
     return values
 
 

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from benches import pump, regulator, ring, sampler, tuning
-from benches.spice import SimulationError
+from benches.spice import SimulationError, Workers
 
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
 CODES = (0, 256, 511)
@@ -56,13 +56,13 @@ def short_stop(ghz):
     return min(ring.STOP, np.ceil((ring.SETTLE + (ring.LEAST_PERIODS + 2) / (0.85 * ghz * 1e9) + 0.5e-9) * 1e10) / 1e10)
 
 
-def ring_fit(context, vregs, vbias):
-    """Every band at the window's ends and middle with VFINE at VBIAS, and Kf at the middle of KF_BANDS.
+def ring_fit(context, vregs, vbias, bands=ring.BANDS):
+    """Bands at the window's ends and middle with VFINE at VBIAS, and Kf at the middle of KF_BANDS among them.
 
-    Band 0's slowest point runs at the ring bench's full length; every other run only as long as the slowest
-    frequency below it needs."""
+    The first band's slowest point runs at the ring bench's full length; every later run only as long as
+    the slowest frequency below it needs."""
     values, slowest = {}, None
-    for band in ring.BANDS:
+    for band in bands:
         stop = ring.STOP if slowest is None else short_stop(slowest)
         slowest = ring.frequency(context, band, vregs[0], vbias, f"model_b{band}_v0", stop)[0]
         values[f"ring_band{band}_ghz0"] = slowest
@@ -75,7 +75,6 @@ def ring_fit(context, vregs, vbias):
                                          stop)[0] for sign, label in ((1, "up"), (-1, "down")))
             # Raising VFINE lowers the frequency; Kf is quoted positive.
             values[f"ring_band{band}_kf_ghz_per_v"] = (fast - slow) / (2 * FINE_STEP)
-    values |= kf_between(values)
     return values
 
 
@@ -90,10 +89,13 @@ def kf_between(values):
 
 
 # DAC, REGULATOR AND BIAS AT THREE SUPPLIES
-def slow_points(context, load):
-    """VREF, VREG and VBIAS at codes 0, 256 and 511 at the low, corner and high supply."""
+def slow_points(context, load, supplies=None):
+    """VREF, VREG and VBIAS at codes 0, 256 and 511 at the low, corner and high supply, or at the supplies
+    labelled in supplies."""
     values = {}
-    for label, vdd in (("low", SUPPLY_LOW), ("nominal", context.vdd), ("high", SUPPLY_HIGH)):
+    if supplies is None:
+        supplies = (("low", SUPPLY_LOW), ("nominal", context.vdd), ("high", SUPPLY_HIGH))
+    for label, vdd in supplies:
         supplied = context if label == "nominal" else with_supply(context, vdd)
         values[f"supply_{label}_v"] = vdd
         for code in CODES:
@@ -304,19 +306,29 @@ def sampler_fit(context):
 
 
 # MODEL PARAMETERS
-def model_parameters(context, load):
-    """The real-number model's parameters from block runs at this corner, as bench blocks measures them,
-    with the ring's load at the preset."""
-    parameters = slow_points(context, load)
-    low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
-    vbias = parameters["bias_nominal_vbias_v"]
-    vregs = (low, (low + high) / 2, high)
-    parameters |= {"ring_vreg0_v": vregs[0], "ring_vreg1_v": vregs[1], "ring_vreg2_v": vregs[2], "ring_vfine_v": vbias}
-    parameters |= ring_fit(context, vregs, vbias)
-    parameters |= regulator_fit(context, parameters, load)
-    parameters |= pump_fit(context)
-    parameters |= network_fit(context)
-    parameters |= time_constants(context, load, parameters)
-    parameters |= sampler_fit(context)
+RING_CHAINS = ((0, 1, 2), (3, 4, 5), (6, 7))   # bands of each worker's ring runs, each chain from its slowest
+
+
+def model_parameters(context, load, workers=1):
+    """The real-number model's parameters from block runs at this corner, with the ring's load, on at most
+    workers ngspice runs at once."""
+    with Workers(context, workers) as pool:
+        supplies = [pool.submit(slow_points, load, ((label, vdd),))
+                    for label, vdd in (("low", SUPPLY_LOW), ("nominal", context.vdd), ("high", SUPPLY_HIGH))]
+        parameters = {}
+        for future in supplies:
+            parameters |= future.result()
+        low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
+        vbias = parameters["bias_nominal_vbias_v"]
+        vregs = (low, (low + high) / 2, high)
+        parameters |= {"ring_vreg0_v": vregs[0], "ring_vreg1_v": vregs[1], "ring_vreg2_v": vregs[2], "ring_vfine_v": vbias}
+        # Longest first: the cold start and the ring chains, then the short fits.
+        jobs = [pool.submit(time_constants, load, dict(parameters))]
+        jobs += [pool.submit(ring_fit, vregs, vbias, bands) for bands in RING_CHAINS]
+        jobs += [pool.submit(sampler_fit), pool.submit(pump_fit), pool.submit(network_fit),
+                 pool.submit(regulator_fit, dict(parameters), load)]
+        for future in jobs:
+            parameters |= future.result()
+    parameters |= kf_between(parameters)
     parameters["ring_load_ohm"] = load
     return parameters

@@ -24,7 +24,6 @@ CODE_STEPS = 6             # operating points allowed to find the code for a VRE
 VREG_MATCH = 0.3e-3        # ring bench VREG node against the slow part's VREG, volts
 
 # RUNS
-TRANSISTOR_CYCLES = 20
 # The settling run lasts as long as preset mode needs at the latest for LOCK (controller note, loop
 # bench wrapper), then LOCK_HOLD more: the reset synchroniser, the wrapper's start slot, three settle
 # slots for the 2 and 1 LSB steps and their last decision, four trailing 1-LSB slots, the 1/8 gear,
@@ -36,7 +35,12 @@ SETTLE_SLOTS = 3 + 4
 GEAR_MEDIUM_CYCLES = 4
 DETECT_WINDOWS = 2
 
-PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
+PHASE_ERROR = 0.1          # settling run's start error, share of the reference period; the divided clock lags
+# The transistor run starts in lock, takes two cycles that show the offset and error the preset leaves,
+# then a quarter-period step of the reference: with a tenth-period step a 0.2% preset offset let a model
+# of half the bandwidth score as well as the right one.
+STEP_CYCLE = 2
+PHASE_STEP = 0.25          # the reference moves earlier by this share of the period; the divided clock lags
 EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 20e-12
 # The transistor run's tolerance: at the default reltol it stopped with "timestep too small" at ff (design
@@ -49,6 +53,10 @@ RELTOL = 1e-4
 STEP_RETRY = 4
 TRANSISTOR_MAX_STEP = 2e-12
 PROBE_STOP = 14e-9         # long enough for three divided edges after the start
+# The transistor run's divider starts from its own operating point, so its first edge is a counted one;
+# its probe needs two edges a divided period apart, and is run once more at PROBE_STOP if it has none.
+TRANSISTOR_PROBE_STOP = 9e-9
+REGULAR_SPACING = 0.05     # spacing of two counted divided edges against the reference period, share
 START_SKIP = 0.5e-9        # output edges left out of the frequency before the step
 
 # SETTLING RUN CRITERIA
@@ -65,6 +73,7 @@ SETTLING_CYCLES = RELEASE_CYCLES + PRESET_START_CYCLES + LOCK_LATEST + 1 + LOCK_
 COUNT_TOLERANCE = 0.01     # output periods per divided period, against 16
 CORRECTION_SHARE = 0.5     # share of the start error left after CORRECTION_CYCLES, at most
 CORRECTION_CYCLES = 10     # the specification's ten cycles on transistors
+TRANSISTOR_CYCLES = STEP_CYCLE + CORRECTION_CYCLES
 
 TRIM_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "regs.sv"
 
@@ -262,22 +271,28 @@ def preset(context, trim_of_band):
 
 
 # DECK PARTS
-def schedule(first, second):
-    """Reference edges and pump enable around the first two divided edges of a run.
+def schedule(first, second, lead):
+    """Reference edges and pump enable around two divided edges of a run.
 
     An extra reference edge between them resets whatever the detector latched at start-up, with the pump
     still off. The pump then turns on, and the reference edges proper lead the divided edges from the
-    second one on by the start error, so the detector pairs each divided edge with the edge before it.
+    second one on by lead, so the detector pairs each divided edge with the edge before it.
     """
     if second - first < PERIOD / 2:
         raise SimulationError(f"divided edges at {first:.4g} and {second:.4g} s are too close to schedule the start")
     extra = first + 0.25 * (second - first)
     enable = first + 0.6 * (second - first)
-    return extra, enable, second - PHASE_ERROR * PERIOD
+    return extra, enable, second - lead
 
 
-def reference_source(extra, start, cycles, vdd):
-    edges = [extra] + [start + cycle * PERIOD for cycle in range(cycles + 1)]
+def reference_edges(start, cycles, step_cycle=None, step=0.0):
+    """Rising edges of the reference proper: one a period from start, step earlier from step_cycle on."""
+    return [start + cycle * PERIOD - (step if step_cycle is not None and cycle >= step_cycle else 0.0)
+            for cycle in range(cycles + 1)]
+
+
+def reference_source(extra, edges, vdd):
+    edges = [extra] + list(edges)
     points = [(0.0, 0.0)]
     for rise in edges:
         width = PERIOD / 4 if rise == extra else PERIOD / 2
@@ -286,14 +301,14 @@ def reference_source(extra, start, cycles, vdd):
     return " ".join(f"{when:.6e} {level:g}" for when, level in points)
 
 
-def drivers(context, extra, start, enable, cycles):
+def drivers(context, extra, edges, enable):
     """Reference through kit inverters, the controller's reset, and the bench's control lines through a
     cell-like resistance."""
     if extra is None:
         source = "Vsource SOURCE 0 0"
         pump = "Vpump_en PUMP_ENABLE 0 0"
     else:
-        source = f"Vsource SOURCE 0 PWL({reference_source(extra, start, cycles, context.vdd)})"
+        source = f"Vsource SOURCE 0 PWL({reference_source(extra, edges, context.vdd)})"
         pump = f"Vpump_en PUMP_ENABLE 0 PWL(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {context.vdd:g})"
     return f"""
 * SUPPLIES
@@ -360,12 +375,13 @@ def start_values(start, prefix):
 
 
 # SETTLING RUN
-def timed(timing, cycles):
-    """Reference, pump enable and end of a run; with no timing, a probe run with the reference held low."""
+def timed(timing, cycles, lead=PHASE_ERROR * PERIOD, step_cycle=None, step=0.0, probe_stop=PROBE_STOP):
+    """Extra reference edge, reference edges, pump enable and end of a run; with no timing, a probe run
+    with the reference held low."""
     if timing is None:
-        return None, None, None, PROBE_STOP
-    extra, enable, reference = schedule(*timing)
-    return extra, enable, reference, reference + (cycles + 0.5) * PERIOD
+        return None, None, None, probe_stop
+    extra, enable, reference = schedule(*timing, lead)
+    return extra, reference_edges(reference, cycles, step_cycle, step), enable, reference + (cycles + 0.5) * PERIOD
 
 
 def settling_deck(context, chosen, cycles, timing, max_step, held=None):
@@ -375,12 +391,13 @@ def settling_deck(context, chosen, cycles, timing, max_step, held=None):
     With held, every node in it starts at its value there (from the start run);
     without, the deck finds its own start at the default tolerance (the start run).
     """
-    extra, enable, reference, stop = timed(timing, cycles)
+    extra, edges, enable, stop = timed(timing, cycles)
+    reference = None if edges is None else edges[0]
     band, code, fit = chosen["band"], chosen["code"], chosen["fit"]
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
                       ["REF", "DIV", "DIV8", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
     body = f"""
-{drivers(context, extra, reference, enable, cycles)}
+{drivers(context, extra, edges, enable)}
 * LOGIC
 {logic(context, band, code)}
 
@@ -511,13 +528,33 @@ def probed(context, deck, name, vectors, max_step, until=None):
     then starts its reference from them. Both runs are the same until the extra reference edge.
     until ends the run proper early, as in Context.simulate."""
     probe, _ = simulate_with_retry(context, lambda step: deck(None, step), f"{name}_probe", ("v(DIV)",), max_step)
-    stop = PROBE_STOP
     divided = crossings(probe.data["time"], probe.data["v(div)"], context.vdd / 2)
     if divided.size < 3:
-        raise SimulationError(f"probe run {name}: only {divided.size} divided edges by {stop:.3g} s; see {probe.log}")
+        raise SimulationError(f"probe run {name}: only {divided.size} divided edges by {PROBE_STOP:.3g} s; see {probe.log}")
     # The first edge may be the divider's power-up, so the schedule hangs on the second and third.
     return simulate_with_retry(context, lambda step: deck((divided[1], divided[2]), step), name, vectors, max_step,
                                retry=False, until=until)
+
+
+def regular_pair(divided):
+    """The first two successive divided edges spaced a reference period apart, or None."""
+    for first, second in zip(divided[:-1], divided[1:]):
+        if abs((second - first) / PERIOD - 1) <= REGULAR_SPACING:
+            return first, second
+    return None
+
+
+def probed_counted(context, deck, name, vectors, max_step):
+    """As probed, for a divider that starts from its own operating point: the schedule hangs on the first
+    two divided edges a period apart, from a short probe or, failing that, one of PROBE_STOP."""
+    for stop, label in ((TRANSISTOR_PROBE_STOP, "probe"), (PROBE_STOP, "probe_long")):
+        probe, _ = simulate_with_retry(context, lambda step: deck(None, step, stop), f"{name}_{label}", ("v(DIV)",),
+                                       max_step)
+        pair = regular_pair(crossings(probe.data["time"], probe.data["v(div)"], context.vdd / 2))
+        if pair is not None:
+            return simulate_with_retry(context, lambda step: deck(pair, step, stop), name, vectors, max_step,
+                                       retry=False)
+    raise SimulationError(f"probe run {name}: no two divided edges a period apart by {PROBE_STOP:.3g} s; see {probe.log}")
 
 
 def settling_run(context, chosen, cycles):
@@ -586,13 +623,14 @@ xcounter 0 VDD DIV8 DIV8B INVx1_ASAP7_75t_R
     return held
 
 
-def transistor_deck(context, chosen, cycles, timing, max_step, divider):
-    extra, enable, reference, stop = timed(timing, cycles)
+def transistor_deck(context, chosen, cycles, timing, max_step, divider, probe_stop=TRANSISTOR_PROBE_STOP):
+    extra, edges, enable, stop = timed(timing, cycles, 0.0, STEP_CYCLE, PHASE_STEP * PERIOD, probe_stop)
+    reference = None if edges is None else edges[0]
     band, code = chosen["band"], chosen["code"]
     clock = clock_nodes(chosen["state"]["nodes"], "xanalog.xclock.")
     thermometer = [band <= line for line in range(7)]
     body = f"""
-{drivers(context, extra, reference, enable, cycles)}
+{drivers(context, extra, edges, enable)}
 * LOGIC
 {logic(context, band, code)}
 * The controller holds BAND at the preset while it tracks. Its lines are driven here as it drives
@@ -642,8 +680,9 @@ def transistor_run(context, chosen, cycles):
     if "xanalog.xclock.ckdiv" not in clock:
         raise SimulationError("ring state lacks CKDIV")
     divider = divider_state(context, clock["xanalog.xclock.ckdiv"])
-    run, reference = probed(context, lambda timing, step: transistor_deck(context, chosen, cycles, timing, step, divider),
-                            f"transistor{cycles}", vectors, TRANSISTOR_MAX_STEP)
+    run, reference = probed_counted(context, lambda timing, step, stop: transistor_deck(context, chosen, cycles, timing,
+                                                                                        step, divider, stop),
+                                    f"transistor{cycles}", vectors, TRANSISTOR_MAX_STEP)
     data, level = run.data, context.vdd / 2
     time = data["time"]
     references = crossings(time, data["v(ref)"], level)
@@ -653,14 +692,16 @@ def transistor_run(context, chosen, cycles):
     np.savetxt(context.folder / "transistor_phase_error.txt", np.column_stack([np.arange(errors.size), errors * 1e12]),
                header="reference_cycle phase_error_ps (transistor run)", fmt="%.6g")
 
-    # Frequency before the step: the ring's own periods from start-up to the pump's enable.
-    enabled = crossings(time, data["v(pump_en)"], level)
-    if enabled.size == 0:
+    if errors.size <= STEP_CYCLE + CORRECTION_CYCLES:
+        raise SimulationError(f"transistor run: only {errors.size} reference cycles met divided edges")
+    if crossings(time, data["v(pump_en)"], level).size == 0:
         raise SimulationError("transistor run: the pump enable never rose")
+
+    # Offset the preset leaves: the ring's own periods from start-up to the step, the cycles in lock included.
     before = crossings(time, data["v(ck0)"], level)
-    before = before[(before > START_SKIP) & (before < enabled[0])]
+    before = before[(before > START_SKIP) & (before < references[STEP_CYCLE])]
     if before.size < 9:
-        raise SimulationError(f"transistor run: only {before.size} output edges before the pump's enable")
+        raise SimulationError(f"transistor run: only {before.size} output edges before the step")
     start_hz = (before.size - 1) / (before[-1] - before[0])
 
     # Count: one divided edge per reference cycle, and 16 output periods per divided period.
@@ -672,16 +713,16 @@ def transistor_run(context, chosen, cycles):
     ratio = divided_period / output_period
     count_ok = slips == 0 and abs(ratio - RATIO) <= COUNT_TOLERANCE
 
-    # Correction: the pump first pulls VFINE the way that cuts the error, and ten cycles on the error has
-    # shrunk. Settling is the settling run's part; later cycles serve the model comparison.
-    first_cycles = (time >= references[0]) & (time <= references[0] + 2 * PERIOD)
-    vfine_move = float(np.mean(data["v(xanalog.vfine)"][first_cycles]) - chosen["start"]["vfine"])
-    right_way = vfine_move < 0 if errors[0] > 0 else vfine_move > 0
-    if errors.size <= CORRECTION_CYCLES:
-        raise SimulationError(f"transistor run: only {errors.size} reference cycles met divided edges")
-    correction_ok = right_way and abs(errors[CORRECTION_CYCLES]) <= CORRECTION_SHARE * abs(errors[0])
+    # Correction: after the step the pump first pulls VFINE the way that cuts the error, against its mean
+    # over the cycle before, and ten cycles on the error has shrunk. Settling is the settling run's part.
+    stepped = references[STEP_CYCLE]
+    vfine = data["v(xanalog.vfine)"]
+    vfine_move = time_average(time, vfine, stepped, stepped + 2 * PERIOD) - time_average(time, vfine, stepped - PERIOD, stepped)
+    step_error, error10 = errors[STEP_CYCLE], errors[STEP_CYCLE + CORRECTION_CYCLES]
+    right_way = vfine_move < 0 if step_error > 0 else vfine_move > 0
+    correction_ok = right_way and abs(error10) <= CORRECTION_SHARE * abs(step_error)
 
-    # VREG over the run: its mean in the first and the last reference period after the step.
+    # VREG over the run: its mean in the first and the last reference period.
     vreg = data["v(xanalog.vreg)"]
     first_vreg, last_vreg = period_mean(time, vreg, references, 0), period_mean(time, vreg, references, -2)
 
@@ -690,8 +731,8 @@ def transistor_run(context, chosen, cycles):
     return run, {
         "transistor_count_ok": int(count_ok), "transistor_correction_ok": int(correction_ok),
         "transistor_start_offset_ppm": (start_hz / TARGET_HZ - 1) * 1e6,
-        "transistor_start_error_ps": errors[0] * 1e12, "transistor_error10_ps": errors[CORRECTION_CYCLES] * 1e12,
-        "transistor_end_error_ps": errors[-1] * 1e12,
+        "transistor_start_error_ps": errors[0] * 1e12, "transistor_before_step_error_ps": errors[STEP_CYCLE - 1] * 1e12,
+        "transistor_step_error_ps": step_error * 1e12, "transistor_error10_ps": error10 * 1e12,
         "transistor_slips": slips, "transistor_ratio": ratio, "transistor_vfine_move_mv": vfine_move * 1e3,
         "vreg_start_mv": (first_vreg - chosen["start"]["vreg"]) * 1e3, "vreg_drift_mv": (last_vreg - first_vreg) * 1e3,
         "output_ghz": 1e-9 / output_period, "power_mw": power * 1e3,
@@ -701,21 +742,26 @@ def transistor_run(context, chosen, cycles):
 
 
 # MODEL COMPARISON
-def model_comparison(context, chosen, offset, errors):
-    """The model from the transistor run's own start: its preset, its measured frequency offset before the
-    step, and its phase error at the step less the step itself, then the same tenth-period step."""
+def model_fits(context, chosen):
+    """The model's parameters from block runs at this corner, as bench blocks measures them, with the ring's
+    load at the preset."""
     state = chosen["state"]
-    path = model.write_parameters(context.folder / "model_parameters.txt",
+    return model.write_parameters(context.folder / "model_parameters.txt",
                                   fits.model_parameters(context, state["vreg"] / state["amperes"]))
-    step = PHASE_ERROR * PERIOD
-    trajectory = model.preset_trajectory(context.folder / "model", path, REFERENCE_HZ, chosen["band"], chosen["code"],
-                                         chosen["trim"], chosen["start"]["vreg"], chosen["start"]["vfine"], offset,
-                                         errors[0] - step, 0, step, errors.size)
+
+
+def model_comparison(context, chosen, parameters, offset, errors):
+    """The model from the transistor run's own start: its preset, its measured frequency offset before the
+    step and its phase error at the first cycle, then the same step at the same cycle."""
+    step = PHASE_STEP * PERIOD
+    trajectory = model.preset_trajectory(context.folder / "model", parameters, REFERENCE_HZ, chosen["band"],
+                                         chosen["code"], chosen["trim"], chosen["start"]["vreg"], chosen["start"]["vfine"],
+                                         offset, errors[0], STEP_CYCLE, step, errors.size)
     np.savetxt(context.folder / "model_phase_error.txt",
                np.column_stack([np.arange(trajectory.size), trajectory * 1e12]),
                header="reference_cycle phase_error_ps (model, from the transistor run's start)", fmt="%.6g")
-    return {"model_error_pct": model_error_pct(trajectory, errors, step=0),
-            "model_start_error_ps": (errors[0] - step) * 1e12, "model_end_error_ps": trajectory[-1] * 1e12}
+    return {"model_error_pct": model_error_pct(trajectory, errors, step=STEP_CYCLE),
+            "model_start_error_ps": errors[0] * 1e12, "model_end_error_ps": trajectory[-1] * 1e12}
 
 
 def simulator_cost(folder):
@@ -738,18 +784,6 @@ def stop_time(log):
     return float(found[1]) if found else None
 
 
-def transistor_and_model(context, chosen, cycles):
-    """The transistor run, then the model from its start."""
-    _, values, errors = transistor_run(context, chosen, cycles)
-    # A model that fails prints no model_error_pct, and its row fails; the run's figures still stand.
-    # The reason goes into the run folder, since any line but a figure would void every row.
-    try:
-        values |= model_comparison(context, chosen, values["transistor_start_offset_ppm"] * 1e-6, errors)
-    except (SimulationError, MeasureError) as error:
-        (context.folder / "model_failure.txt").write_text(f"{error}\n")
-    return values
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES, help="reference cycles of the transistor run")
@@ -770,14 +804,24 @@ def main():
     if arguments.transistor_only:
         values |= transistor_run(context, chosen, arguments.cycles)[1]
     else:
-        # The two runs share nothing but the preset, so they run side by side, the transistor run and the
-        # model comparison in a folder of their own. Each is one ngspice process on one thread.
-        side = dataclasses.replace(context, folder=context.folder / "transistor")
+        # The settling run, the transistor run and the model's block runs share nothing but the preset, so
+        # they run side by side, each in a folder of its own and each one ngspice process on one thread.
+        side, fitting = (dataclasses.replace(context, folder=context.folder / name) for name in ("transistor", "model"))
         side.folder.mkdir(exist_ok=True)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        fitting.folder.mkdir(exist_ok=True)
+        with ThreadPoolExecutor(max_workers=3) as pool:
             settling = pool.submit(settling_run, context, chosen, SETTLING_CYCLES)
-            measured = pool.submit(transistor_and_model, side, chosen, arguments.cycles)
-        values |= measured.result()
+            measured = pool.submit(transistor_run, side, chosen, arguments.cycles)
+            fitted = pool.submit(model_fits, fitting, chosen)
+        _, transistor, errors = measured.result()
+        values |= transistor
+        # A model that fails prints no model_error_pct, and its row fails; the run's figures still stand.
+        # The reason goes into the run folder, since any line but a figure would void every row.
+        try:
+            values |= model_comparison(side, chosen, fitted.result(), transistor["transistor_start_offset_ppm"] * 1e-6,
+                                       errors)
+        except (SimulationError, MeasureError) as error:
+            (context.folder / "model_failure.txt").write_text(f"{error}\n")
         try:
             values |= settling.result()[1]
         except (SimulationError, MeasureError) as error:

@@ -280,7 +280,7 @@ def transfer_figures(frequencies, gains):
     return float(corner), float(20 * np.log10(max(gains.max(), 1.0)))
 
 
-MODEL_CYCLES = 20       # least transistor cycles after the step for a model comparison
+MODEL_CYCLES = 10       # least transistor cycles after the step for a model comparison
 
 
 def model_error_pct(model, transistor, step=0):

@@ -7,7 +7,7 @@ import numpy as np
 from benches.controller import SOURCES
 from benches.measure import (MeasureError, jitter_transfer, lock_time, loop_figures, phase_errors,
                              transfer_figures)
-from benches.spice import ROOT, SimulationError
+from benches.spice import ROOT, SimulationError, Workers, timed_run
 
 # SOURCES
 MODEL = ["model/parameters.sv", "model/bias_model.sv", "model/dac_model.sv", "model/regulator_model.sv",
@@ -134,10 +134,11 @@ def simulate(folder, name, parameters, reference_hz, stop_s, **arguments):
     plusargs = [f"+parameters={parameters}", f"+trace={trace}", f"+reference_hz={reference_hz:.10g}", f"+stop_s={stop_s:.6g}"]
     plusargs += [f"+{key}" if value is True else f"+{key}={value}" for key, value in arguments.items()]
     with open(log, "w") as stream:
-        done = subprocess.run(["vvp", "-n", str(vvp), *plusargs], stdout=stream, stderr=subprocess.STDOUT)
+        returncode = timed_run(["vvp", "-n", str(vvp), *plusargs], folder / f"{name}.cost", stdout=stream,
+                               stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "FATAL" in text:
-        raise SimulationError(f"model run {name} failed (exit {done.returncode}); see {log}")
+    if returncode != 0 or "FATAL" in text:
+        raise SimulationError(f"model run {name} failed (exit {returncode}); see {log}")
     result = read_trace(trace)
     if result.failures:
         raise SimulationError(f"model run {name}: {result.failures} assertion failures; see {log}")
@@ -299,34 +300,49 @@ def transfer_band(parameters, reference_hz, chosen):
 
 
 # FIGURES OF BENCH BLOCKS
-def figures_from_blocks(folder, parameters):
-    """Lock time, jitter transfer and the supply-ramp row from the model, with parameters measured at this corner."""
+@dataclass
+class Place:
+    folder: Path
+
+
+def reference_runs(place, path, values, reference_hz):
+    """Cold start and jitter transfer at one reference, in a worker's folder."""
+    label = f"{reference_hz / 1e6:g}".replace(".", "p")
+    folder = place.folder
+    locked, trace = cold_start(folder, path, reference_hz, f"model_lock_{label}")
+    chosen = int(trace.column("band")[-1])
+    started, shares = search_start(trace, values)
+    band = transfer_band(values, reference_hz, chosen)
+    bandwidth, peaking, code, trim = transfer(folder, path, reference_hz, band, f"model_transfer_{label}")
+    figures = {f"model_locked_{label}": int(locked is not None),
+               f"model_lock_{label}_us": (locked if locked is not None else LOCK_STOP_S) * 1e6,
+               f"model_band_{label}": chosen, f"model_code_{label}": int(trace.column("code")[-1]),
+               f"model_state_{label}": int(trace.column("state")[-1]),
+               f"model_search_start_{label}_us": started * 1e6,
+               f"model_vbias_at_search_{label}_pct": 100 * shares["vbias"],
+               f"model_vref_at_search_{label}_pct": 100 * shares["vref"],
+               f"model_vreg_at_search_{label}_pct": 100 * shares["vreg"],
+               f"model_transfer_band_{label}": band, f"model_transfer_trim_{label}": trim,
+               f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
+               f"model_peaking_{label}_db": peaking}
+    run = {"lock_s": locked, "record_s": LOCK_STOP_S, "bandwidth_hz": bandwidth, "peaking_db": peaking}
+    return figures, run, code, band
+
+
+def figures_from_blocks(folder, parameters, workers=1):
+    """Lock time, jitter transfer and the supply-ramp row from the model, with parameters measured at this
+    corner; the references run on at most workers model runs at once."""
     folder = Path(folder)
     path = write_parameters(folder / "model_parameters.txt", parameters)
     values = read_parameters(path)
     build(folder)
     figures, runs, codes, bands = {}, [], {}, {}
-    for reference_hz in REFERENCES_HZ:
-        label = f"{reference_hz / 1e6:g}".replace(".", "p")
-        locked, trace = cold_start(folder, path, reference_hz, f"model_lock_{label}")
-        chosen = int(trace.column("band")[-1])
-        started, shares = search_start(trace, values)
-        bands[reference_hz] = transfer_band(values, reference_hz, chosen)
-        bandwidth, peaking, code, trim = transfer(folder, path, reference_hz, bands[reference_hz],
-                                                  f"model_transfer_{label}")
-        runs.append({"lock_s": locked, "record_s": LOCK_STOP_S, "bandwidth_hz": bandwidth, "peaking_db": peaking})
-        codes[reference_hz] = code
-        figures |= {f"model_locked_{label}": int(locked is not None),
-                    f"model_lock_{label}_us": (locked if locked is not None else LOCK_STOP_S) * 1e6,
-                    f"model_band_{label}": chosen, f"model_code_{label}": int(trace.column("code")[-1]),
-                    f"model_state_{label}": int(trace.column("state")[-1]),
-                    f"model_search_start_{label}_us": started * 1e6,
-                    f"model_vbias_at_search_{label}_pct": 100 * shares["vbias"],
-                    f"model_vref_at_search_{label}_pct": 100 * shares["vref"],
-                    f"model_vreg_at_search_{label}_pct": 100 * shares["vreg"],
-                    f"model_transfer_band_{label}": bands[reference_hz], f"model_transfer_trim_{label}": trim,
-                    f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
-                    f"model_peaking_{label}_db": peaking}
+    with Workers(Place(folder), workers) as pool:
+        jobs = {reference_hz: pool.submit(reference_runs, path, values, reference_hz) for reference_hz in REFERENCES_HZ}
+        for reference_hz, future in jobs.items():
+            found, run, codes[reference_hz], bands[reference_hz] = future.result()
+            figures |= found
+            runs.append(run)
     # A run not locked by the end of its record counts the record's length, a lower bound.
     figures |= loop_figures(runs)
     figures["model_all_locked"] = int(all(run["lock_s"] is not None for run in runs))

@@ -1,6 +1,10 @@
+import dataclasses
 import os
+import queue
 import re
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -88,12 +92,12 @@ class Context:
         log = self.folder / f"{name}.log"
         deck.write_text(self.deck(name, body, parents, vectors, commands, until))
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            returncode = timed_run(["ngspice", "-b", deck.name], self.folder / f"{name}.cost", cwd=self.folder,
+                                   stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
-        if done.returncode != 0 or FATAL.search(text):
+        if returncode != 0 or FATAL.search(text):
             found = FATAL.search(text)
-            raise SimulationError(f"ngspice run {name} failed ({found[0].strip() if found else 'exit ' + str(done.returncode)}); see {log}")
+            raise SimulationError(f"ngspice run {name} failed ({found[0].strip() if found else 'exit ' + str(returncode)}); see {log}")
         measures = read_measures(text)
         failed = [word.lower() for word in re.findall(r"(?im)^\s*(?:error: measure\s+)?(\w+)\s*.*failed!", text)]
         failed += [word.lower() for word in re.findall(r"(?im)measure\s+(\w+)\s*:\s*failed", text)]
@@ -110,6 +114,48 @@ class Context:
             if stop is not None and run.data["time"][-1] < stop * (1 - 1e-6) and not ended:
                 raise SimulationError(f"ngspice run {name} ended at {run.data['time'][-1]:.4g} s, before {stop:.4g} s; see {log}")
         return run
+
+
+def timed_run(command, cost, **options):
+    """Run a command to its end and write its own CPU and wall seconds into the file cost, for the cost table.
+    Returns the exit code."""
+    started = time.monotonic()
+    process = subprocess.Popen(command, **options)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    Path(cost).write_text(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.3f}\n"
+                          f"wall_seconds = {time.monotonic() - started:.3f}\n")
+    return process.returncode
+
+
+class Workers:
+    """At most count runs at once, each worker with a run folder of its own under the bench's folder.
+
+    A job is a function whose first argument is the worker's context. Only the caller waits on the
+    futures, never a job, so that no worker is held waiting on another."""
+
+    def __init__(self, context, count):
+        self.pool = ThreadPoolExecutor(max_workers=count)
+        self.free = queue.SimpleQueue()
+        for index in range(count):
+            folder = context.folder / f"worker{index}"
+            folder.mkdir(exist_ok=True)
+            self.free.put(dataclasses.replace(context, folder=folder))
+
+    def submit(self, function, *arguments):
+        def job():
+            own = self.free.get()
+            try:
+                return function(own, *arguments)
+            finally:
+                self.free.put(own)
+        return self.pool.submit(job)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.pool.shutdown(wait=True, cancel_futures=details[0] is not None)
 
 
 def read_measures(text):

@@ -187,9 +187,9 @@ def test_model_error_refuses_garbled_input():
     with pytest.raises(MeasureError):
         model_error_pct(reference[:30], reference)          # model shorter than the transistor run
     with pytest.raises(MeasureError):
-        model_error_pct(reference, reference[:15])          # under 20 cycles after the step
+        model_error_pct(reference, reference[:8])           # under 10 cycles after the step
     with pytest.raises(MeasureError):
-        model_error_pct(reference, reference, step=30)
+        model_error_pct(reference, reference, step=32)
     with pytest.raises(MeasureError):
         model_error_pct(reference, np.zeros(40))
     garbled = reference.copy()

@@ -1,0 +1,125 @@
+import argparse
+import re
+from collections import defaultdict
+from pathlib import Path
+
+from benches.spice import NUMBER
+
+# PURPOSES
+# The first pattern that matches a run's folder and name, both relative to its bench and corner, names its purpose.
+PURPOSES = {
+    "loop": (("model runs", r"transistor/model/"),
+             ("block runs", r"^model/"),
+             ("transistor start and probe", r"^transistor/(divider_start|transistor\d+_probe(_long)?(_retry)?)$"),
+             ("transistor run", r"^transistor/transistor\d+$"),
+             ("settling start and probe", r"^settling\d+_(start|probe)(_retry)?$"),
+             ("settling run", r"^settling\d+$"),
+             ("preset", r"^(reach_|preset_|fit\d)")),
+    "loop_cost": (("transistor start and probe", r"^(divider_start|transistor\d+_probe(_long)?(_retry)?)$"),
+                  ("transistor run", r"^transistor\d+$"),
+                  ("preset", r"^(reach_|preset_|fit\d)")),
+    "blocks": (("model runs", r"(^|/)model_(lock|transfer|supply_ramp)"),
+               ("block runs", r"")),
+    "window": (("ring table", r"^table_(b\d|fine)"),
+               ("confirmation", r"^(confirm|table_check)_"),
+               ("load ring", r"^load_ring"),
+               ("operating points", r"")),
+}
+OTHER = "runs"
+
+
+class CostError(RuntimeError):
+    pass
+
+
+def read_cost(path):
+    """CPU and wall seconds of one run, as benches.spice.timed_run writes them."""
+    found = dict(re.findall(rf"(?m)^(cpu_seconds|wall_seconds) = ({NUMBER})$", Path(path).read_text()))
+    if set(found) != {"cpu_seconds", "wall_seconds"}:
+        raise CostError(f"{path}: not a cost file")
+    return float(found["cpu_seconds"]), float(found["wall_seconds"])
+
+
+def time_points(log):
+    """Transient time points of an ngspice run from its log, 0 for another analysis or a model run."""
+    if not log.exists():
+        return 0
+    found = re.findall(r"Transient timepoints = (\d+)", log.read_text(errors="replace"))
+    return int(found[-1]) if found else 0
+
+
+def purpose(bench, relative):
+    for name, pattern in PURPOSES.get(bench, ()):
+        if re.search(pattern, relative):
+            return name
+    return OTHER
+
+
+def place(path, root):
+    """(check, bench, corner, run relative to the corner) of a run's cost file under a signoff folder:
+    check is 'spec' for the specification's runs and the fault's folder for a fault's rerun."""
+    parts = path.relative_to(root).parts
+    if "spec" not in parts:
+        raise CostError(f"{path}: not under a spec folder")
+    index = len(parts) - 1 - parts[::-1].index("spec")
+    if len(parts) < index + 4:
+        raise CostError(f"{path}: no bench and corner folder")
+    check = "/".join(parts[:index]) or "spec"
+    return check, parts[index + 1], parts[index + 2], "/".join(parts[index + 3:])[:-len(".cost")]
+
+
+def table(root):
+    """Runs, CPU seconds, time points and summed wall seconds by check, bench, corner and purpose."""
+    root = Path(root)
+    rows = defaultdict(lambda: [0, 0.0, 0, 0.0])
+    for path in sorted(root.rglob("*.cost")):
+        check, bench, corner, relative = place(path, root)
+        cpu, wall = read_cost(path)
+        row = rows[(check, bench, corner, purpose(bench, relative))]
+        row[0] += 1
+        row[1] += cpu
+        row[2] += time_points(path.with_suffix(".log"))
+        row[3] += wall
+    if not rows:
+        raise CostError(f"no run cost files under {root}")
+    return dict(rows)
+
+
+def bench_times(root):
+    """Wall seconds of each bench and corner, from the first to the last file written in its folder."""
+    root = Path(root)
+    times = {}
+    for log in sorted(root.rglob("command.log")):
+        folder = log.parent
+        stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+        check, bench, corner, _ = place(folder / "x.cost", root)
+        times[(check, bench, corner)] = max(stamps) - min(stamps)
+    return times
+
+
+def markdown(rows, times):
+    lines = ["| Check | Bench | Corner | Purpose | Runs | CPU s | Time points | Run wall s |",
+             "|---|---|---|---|---|---|---|---|"]
+    for (check, bench, corner, name), (runs, cpu, points, wall) in sorted(rows.items()):
+        lines.append(f"| {check} | {bench} | {corner} | {name} | {runs} | {cpu:.0f} | {points} | {wall:.0f} |")
+    lines += ["", "| Check | Bench | Corner | Wall s | CPU s of its runs |", "|---|---|---|---|---|"]
+    for key, wall in sorted(times.items()):
+        cpu = sum(row[1] for found, row in rows.items() if found[:3] == key)
+        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {wall:.0f} | {cpu:.0f} |")
+    total = sum(row[1] for row in rows.values())
+    lines += ["", f"CPU of every run: {total:.0f} s ({total / 60:.0f} minutes)"]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="CPU and wall time of every run of a signoff output folder.")
+    parser.add_argument("folder", type=Path, help="a signoff output folder, such as build/signoff/rivclk")
+    arguments = parser.parse_args()
+    print(markdown(table(arguments.folder), bench_times(arguments.folder)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except CostError as error:
+        raise SystemExit(f"cost: {error}")
