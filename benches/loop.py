@@ -667,6 +667,19 @@ xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
     return body, stop, reference
 
 
+def count_ratio(outputs, divided):
+    """Output periods per divided period, from the output's phase in whole and fractional periods at the
+    first and last divided edge. The pump's kicks make single output periods uneven after a large step,
+    so a ratio of median periods reads a few per mille low."""
+    outputs, divided = np.asarray(outputs, dtype=float), np.asarray(divided, dtype=float)
+    if divided.size < 2 or outputs.size < 2 or np.any(np.diff(outputs) <= 0) or np.any(np.diff(divided) <= 0):
+        raise MeasureError("a count needs rising output edges and two or more divided edges, in order")
+    if divided[0] < outputs[0] or divided[-1] > outputs[-1]:
+        raise MeasureError("the divided edges lie outside the output edges")
+    phase = np.interp(divided, outputs, np.arange(outputs.size))
+    return float((phase[-1] - phase[0]) / (divided.size - 1))
+
+
 def period_mean(time, values, edges, index):
     """Mean of a signal over the reference period that starts at edges[index]."""
     return time_average(time, values, edges[index], edges[index + 1])
@@ -709,8 +722,7 @@ def transistor_run(context, chosen, cycles):
     inside = time >= window[0]
     edges = [crossings(time[inside], data[f"v(ck{phase})"][inside], level) for phase in (0, 90, 180, 270)]
     output_period = float(np.median(np.diff(edges[0])))
-    divided_period = float(np.median(np.diff(divided[divided >= window[0] - PERIOD])))
-    ratio = divided_period / output_period
+    ratio = count_ratio(crossings(time, data["v(ck0)"], level), divided[divided >= window[0]])
     count_ok = slips == 0 and abs(ratio - RATIO) <= COUNT_TOLERANCE
 
     # Correction: after the step the pump first pulls VFINE the way that cuts the error, against its mean
@@ -765,15 +777,16 @@ def model_comparison(context, chosen, parameters, offset, errors):
 
 
 def simulator_cost(folder):
-    """CPU seconds of analysis and the number of ngspice runs over every run log in a bench folder and
-    the folders under it."""
+    """CPU seconds and the number of runs, ngspice and model, over every run in a bench folder and the
+    folders under it, from the cost files that each run writes."""
     seconds, runs = 0.0, 0
-    for log in sorted(Path(folder).rglob("*.log")):
-        found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))
-        if found:
-            seconds, runs = seconds + float(found[-1]), runs + 1
+    for path in sorted(Path(folder).rglob("*.cost")):
+        found = re.search(rf"(?m)^cpu_seconds = ({NUMBER})$", path.read_text())
+        if not found:
+            raise SimulationError(f"{path}: no CPU seconds")
+        seconds, runs = seconds + float(found[1]), runs + 1
     if runs == 0:
-        raise SimulationError(f"no ngspice run log with an analysis time in {folder}")
+        raise SimulationError(f"no run with a cost file in {folder}")
     return seconds, runs
 
 

@@ -134,7 +134,7 @@ def simulate(folder, name, parameters, reference_hz, stop_s, **arguments):
     plusargs = [f"+parameters={parameters}", f"+trace={trace}", f"+reference_hz={reference_hz:.10g}", f"+stop_s={stop_s:.6g}"]
     plusargs += [f"+{key}" if value is True else f"+{key}={value}" for key, value in arguments.items()]
     with open(log, "w") as stream:
-        returncode = timed_run(["vvp", "-n", str(vvp), *plusargs], folder / f"{name}.cost", stdout=stream,
+        returncode, _ = timed_run(["vvp", "-n", str(vvp), *plusargs], folder / f"{name}.cost", stdout=stream,
                                stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if returncode != 0 or "FATAL" in text:

@@ -230,8 +230,8 @@ def cost(context, band, name="ring_cost"):
     """CPU seconds per transient time point of one ring run at mid-window, and the point count."""
     run = context.simulate(name, deck_body(context, band, VREG_MID, VFINE_NOMINAL), parents=PARENTS,
                            vectors=("v(p0)",), stop=STOP)
-    if not run.points or run.seconds != run.seconds:
-        raise SimulationError(f"ngspice run {name} printed no analysis time or time points; see {run.log}")
+    if not run.points:
+        raise SimulationError(f"ngspice run {name} printed no time points; see {run.log}")
     return run.seconds / run.points, run.points
 
 

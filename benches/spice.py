@@ -31,7 +31,7 @@ class Run:
     measures: dict
     log: Path
     data: dict = field(default_factory=dict)
-    seconds: float = float("nan")
+    seconds: float = float("nan")     # CPU
     points: int = 0
 
     def __getitem__(self, key):
@@ -92,7 +92,7 @@ class Context:
         log = self.folder / f"{name}.log"
         deck.write_text(self.deck(name, body, parents, vectors, commands, until))
         with open(log, "w") as stream:
-            returncode = timed_run(["ngspice", "-b", deck.name], self.folder / f"{name}.cost", cwd=self.folder,
+            returncode, cpu = timed_run(["ngspice", "-b", deck.name], self.folder / f"{name}.cost", cwd=self.folder,
                                    stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         text = log.read_text(errors="replace")
         if returncode != 0 or FATAL.search(text):
@@ -104,9 +104,9 @@ class Context:
         if unexpected := sorted(set(failed) - {word.lower() for word in may_fail}):
             raise SimulationError(f"ngspice run {name}: measure {', '.join(unexpected)} failed; see {log}")
         run = Run(name, measures, log)
-        cost = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
+        # ngspice's own "Total analysis time" is wall time, which grows with the machine's load.
         points = re.search(r"Transient timepoints = (\d+)", text)
-        run.seconds = float(cost[1]) if cost else float("nan")
+        run.seconds = cpu
         run.points = int(points[1]) if points else 0
         if vectors:
             run.data = read_data(self.folder / f"{name}.dat")
@@ -118,14 +118,14 @@ class Context:
 
 def timed_run(command, cost, **options):
     """Run a command to its end and write its own CPU and wall seconds into the file cost, for the cost table.
-    Returns the exit code."""
+    Returns the exit code and the CPU seconds."""
     started = time.monotonic()
     process = subprocess.Popen(command, **options)
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    Path(cost).write_text(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.3f}\n"
-                          f"wall_seconds = {time.monotonic() - started:.3f}\n")
-    return process.returncode
+    cpu = usage.ru_utime + usage.ru_stime
+    Path(cost).write_text(f"cpu_seconds = {cpu:.3f}\nwall_seconds = {time.monotonic() - started:.3f}\n")
+    return process.returncode, cpu
 
 
 class Workers:

@@ -234,9 +234,11 @@ def test_table_trim_refuses_a_band_out_of_range_or_a_missing_file(tmp_path):
 
 
 # SIMULATOR COST
-def test_simulator_cost_sums_every_run_log(tmp_path):
-    (tmp_path / "a.log").write_text("Total analysis time (seconds) = 1.5\nTransient timepoints = 10\n")
-    (tmp_path / "b.log").write_text("Total analysis time (seconds) = 0.25\n")
+def test_simulator_cost_sums_every_run_cost(tmp_path):
+    (tmp_path / "a.cost").write_text("cpu_seconds = 1.5\nwall_seconds = 2\n")
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "b.cost").write_text("cpu_seconds = 0.25\nwall_seconds = 0.3\n")
+    (tmp_path / "c.log").write_text("Total analysis time (seconds) = 7\n")
     (tmp_path / "command.log").write_text("preset_band = 4\n")
     assert loop.simulator_cost(tmp_path) == (pytest.approx(1.75), 2)
 
@@ -318,3 +320,20 @@ def test_trims_off_the_table_fail():
         loop.check_trims([2, 0, 0], 0)            # not the reset value first
     with pytest.raises(SimulationError):
         loop.check_trims([1, 1, 1], 3)            # never the table's
+
+
+# COUNT
+def test_count_ratio_follows_the_phase_through_uneven_periods():
+    # Sixteen output periods a divided period, the output running 3% fast in the first quarter of each.
+    periods = np.tile(np.r_[np.full(4, 0.97), np.full(12, 1.01)], 8)
+    outputs = np.r_[0.0, np.cumsum(periods)]
+    divided = outputs[:120:16] + 0.3
+    assert loop.count_ratio(outputs, divided) == pytest.approx(16.0, abs=1e-9)
+    assert loop.count_ratio(outputs, outputs[::15][:8] + 0.3) == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("divided", [[5.0], [5.0, 4.0], [-1.0, 20.0], [5.0, 500.0]])
+def test_count_ratio_refuses_garbled_edges(divided):
+    outputs = np.arange(100.0)
+    with pytest.raises(MeasureError):
+        loop.count_ratio(outputs, divided)

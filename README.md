@@ -142,9 +142,9 @@ The whole loop on transistors costs 16 to 28 ms a time point at the 2 ps step th
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run ends where LOCK has held 33 reference falling edges (the controller wrapper's HELD, by `stop when`), or at the 527 cycles that the preset sequence may need at the latest to raise LOCK, plus 32.
-3. **Transistor run.** Every analog block on transistors with the controller in d_cosim, started in its running state: every ring node by `.ic` from one instant of the ring bench's running waveform at the preset point, the slow part from an operating point with the ring's mean current as its load, the divider from its own operating point. It takes a tenth-period phase step and runs 20 reference cycles.
+3. **Transistor run.** Every analog block on transistors with the controller in d_cosim, started in its running state: every ring node by `.ic` from one instant of the ring bench's running waveform at the preset point, the slow part from an operating point with the ring's mean current as its load, the divider from its own operating point. It starts in lock, with the reference edges on the divided edges, and runs twelve reference cycles: two that show the frequency offset and phase error that the preset leaves, then a quarter-period step of the reference (1 ns at 250 MHz) and the specification's ten cycles after it.
 
-`locked = 1` needs the chip's LOCK flag held over the last 32 cycles, at least two bang-bang sign changes over the detector's 128 cycles, a median phase error within 20 ps and 100 ppm over the last 32 cycles, no slip, and in the transistor run one divided edge per reference cycle, 16 output periods per divided period and a correction of the right sign. `model_error_pct` is the RMS difference between the model's and the transistor run's phase-error trajectories over the cycles after the step, divided by the RMS of the transistor trajectory, with the model started from the transistor run's own measured frequency offset and phase error.
+`locked = 1` needs the chip's LOCK flag held over the last 32 cycles, at least two bang-bang sign changes over the detector's 128 cycles, a median phase error within 20 ps and 100 ppm over the last 32 cycles, no slip, and in the transistor run one divided edge per reference cycle, 16 output periods per divided period and a correction of the right sign. `model_error_pct` is the RMS difference between the model's and the transistor run's phase-error trajectories over the ten cycles after the step, divided by the RMS of the transistor trajectory, with the model started from the transistor run's own frequency offset (its ring periods before the step) and its first cycle's phase error. With a tenth-period step and no cycle before it, a 0.2% preset offset let a model of half the bandwidth score as well as the right one; with the quarter-period step after two cycles, `tests/test_model_comparison.py` runs the model itself as the loop, 0.2% off, and the right model scores 0.8% where half and twice the pump current score 41%.
 
 The two runs go side by side, the transistor run and the model comparison in a folder of their own. The transistor run takes reltol 1e-4; the settling run keeps the default and starts from its own operating point, with every node then held by `.ic`.
 
