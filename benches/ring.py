@@ -26,20 +26,25 @@ LEAST_PERIODS = 4
 SETTLED_SPREAD = 0.01
 
 
-def deck_body(context, band, vreg, vfine, stop=STOP, tspc=False):
+def deck_body(context, band, vreg, vfine, stop=STOP, ramp=None):
     """Ring with its quadrature buffer and the serializer and divider loads.
 
-    tspc loads CKDIV with the divider's first stage; otherwise two kit inverters stand in for it.
+    VFINE comes from a source at vfine through the pump's Rp and Cr. With ramp, a (start, end, rise) in
+    seconds and volts, a source drives VFINE straight instead: vfine until start, then rising by rise until end.
     """
     lines = ["* SUPPLIES",
              "Vdd VDD 0 {vdd}",
              f"Vreg VREGS 0 {vreg}",
              "Rreg VREGS VREG 5 $ regulator output impedance",
-             "Cwreg VREG 0 {1f*wires}",
-             f"Vfine VFINES 0 {vfine}",
-             "Rfine VFINES VFINE {3750*rscale} $ pump resistor Rp",
-             "Cfine VFINE 0 {1.06p*cscale} $ ripple capacitor Cr",
-             "* BAND LINES"]
+             "Cwreg VREG 0 {1f*wires}"]
+    if ramp is None:
+        lines += [f"Vfine VFINES 0 {vfine}",
+                  "Rfine VFINES VFINE {3750*rscale} $ pump resistor Rp",
+                  "Cfine VFINE 0 {1.06p*cscale} $ ripple capacitor Cr"]
+    else:
+        start, end, rise = ramp
+        lines += [f"Vfine VFINE 0 PWL(0 {vfine:.6g} {start:.6e} {vfine:.6g} {end:.6e} {vfine + rise:.6g})"]
+    lines += ["* BAND LINES"]
     for line in range(7):
         level = "{vdd}" if band <= line else "0"
         lines += [f"Vb{line} B{line} 0 {level}", f"Cwb{line} B{line} 0 {{1f*wires}}"]
@@ -50,16 +55,10 @@ def deck_body(context, band, vreg, vfine, stop=STOP, tspc=False):
               "* LOADS"]
     for clock in ("CK0", "CK90", "CK180", "CK270"):
         lines += [f"C{clock} {clock} 0 20f $ serializer", f"Cw{clock} {clock} 0 {{1f*wires}}"]
-    lines += ["CwCKDIV CKDIV 0 {1f*wires}"]
-    if tspc:
-        lines += ["Xdiv0 VDD 0 CKDIV DIVA DIVB tspc_div2 $ first divider stage",
-                  "CwDIVA DIVA 0 {1f*wires}",
-                  "CwDIVB DIVB 0 {0.15f*wires}"]
-    else:
-        lines += ["Xdiv0 0 VDD CKDIV DIVA INVx1_ASAP7_75t_R $ CKDIV load",
-                  "Xdiv1 0 VDD CKDIV DIVB INVx1_ASAP7_75t_R $ CKDIV load",
-                  "CwDIVA DIVA 0 {1f*wires}",
-                  "CwDIVB DIVB 0 {1f*wires}"]
+    lines += ["CwCKDIV CKDIV 0 {1f*wires}",
+              "Xdiv0 VDD 0 CKDIV DIVA DIVB tspc_div2 $ first divider stage",
+              "CwDIVA DIVA 0 {1f*wires}",
+              "CwDIVB DIVB 0 {0.15f*wires}"]
 
     # The latched stages defeat the DC solution, so the run starts from initial conditions with
     # one stage in conflict, and a single wave runs round the ring. VFINE and VREG start at their
@@ -90,19 +89,61 @@ def settled_period(time, wave, level):
     return periods.mean(), edges[0], edges[-1]
 
 
-def frequency(context, band, vreg, vfine, name, stop=STOP, tspc=False, again=True):
+def frequency(context, band, vreg, vfine, name, stop=STOP, again=True):
     """Oscillation frequency in GHz and mean VREG supply current in A.
 
     A ring that runs but shows too few periods after start-up is run once more, twice as long.
     """
-    run = context.simulate(name, deck_body(context, band, vreg, vfine, stop, tspc), parents=PARENTS,
+    run = context.simulate(name, deck_body(context, band, vreg, vfine, stop), parents=PARENTS,
                            vectors=("v(p0)", "i(vreg)"), stop=stop)
     try:
         return frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
     except ShortRun:
         if not again:
             raise
-        return frequency(context, band, vreg, vfine, f"{name}_long", 2 * stop, tspc, again=False)
+        return frequency(context, band, vreg, vfine, f"{name}_long", 2 * stop, again=False)
+
+
+# VFINE LOAD
+# A source drives VFINE straight and ramps it; the fine-tune gates' capacitance is the mean current over
+# whole ring periods during the ramp, less that before it, over the ramp's slope. The gate current carries
+# the ring's swing through the devices' overlap, far above the charging current, but its mean over a whole
+# period is nil, hence whole periods. 40 mV moves the ring's frequency by about 4% at tt, so the capacitance
+# is that at VFINE's rest, and over 3 ns it charges about 5 fF with some 70 nA, over ten times the scatter
+# of one period's mean before the ramp at tt. The ramp starts 1.5 ns after SETTLE, which leaves three whole
+# periods before it at 2 GHz, and its 3 ns hold nine periods at 3 GHz.
+FINE_RAMP = 0.04
+FINE_RAMP_AT = 3.5e-9
+FINE_RAMP_TIME = 3e-9
+
+
+def ramp_capacitance(time, wave, level, current, start, end, slope):
+    """Capacitance in F from the mean current into a node over whole periods of wave between start and end,
+    where the node ramps at slope in V/s, less the mean over whole periods from SETTLE to start."""
+    if not slope > 0:
+        raise SimulationError(f"the ramp's slope {slope:.4g} V/s is not positive")
+    edges = crossings(time, wave, level)
+    before = edges[(edges >= SETTLE) & (edges <= start)]
+    during = edges[(edges >= start) & (edges <= end)]
+    if len(before) < 2 or len(during) < LEAST_PERIODS + 1:
+        raise SimulationError(f"{max(len(before) - 1, 0)} whole periods before the ramp and {max(len(during) - 1, 0)} "
+                              f"during it; at least 1 and {LEAST_PERIODS} needed")
+    rest = time_average(time, current, before[0], before[-1])
+    ramped = time_average(time, current, during[0], during[-1])
+    capacitance = (ramped - rest) / slope
+    if not capacitance > 0:
+        raise SimulationError(f"the ramp draws {(ramped - rest) * 1e9:.4g} nA more than the rest: no capacitance")
+    return capacitance
+
+
+def fine_capacitance(context, band, vreg, vfine, name):
+    """Capacitance in F that the ring puts on VFINE at one band and VREG, VFINE ramped about vfine."""
+    end = FINE_RAMP_AT + FINE_RAMP_TIME
+    body = deck_body(context, band, vreg, vfine - FINE_RAMP / 2, end, ramp=(FINE_RAMP_AT, end, FINE_RAMP))
+    run = context.simulate(name, body, parents=PARENTS, vectors=("v(p0)", "i(vfine)"), stop=end)
+    # ngspice's source current flows into the source, out of VFINE.
+    return ramp_capacitance(run.data["time"], run.data["v(p0)"], vreg / 2, -run.data["i(vfine)"], FINE_RAMP_AT, end,
+                            FINE_RAMP / FINE_RAMP_TIME)
 
 
 def frequency_and_current(time, wave, current, level):
@@ -113,7 +154,7 @@ def frequency_and_current(time, wave, current, level):
 
 def band_runs(context):
     """Frequency in GHz and supply current in A of every band at both ends of the VREG window, VFINE nominal."""
-    return {band: tuple(frequency(context, band, vreg, VFINE_NOMINAL, f"ring_b{band}_{label}", tspc=True)
+    return {band: tuple(frequency(context, band, vreg, VFINE_NOMINAL, f"ring_b{band}_{label}")
                         for vreg, label in ((VREG_LOW, "low"), (VREG_HIGH, "high")))
             for band in BANDS}
 
@@ -166,7 +207,7 @@ def operating_point(context, table):
     # Secant steps from the linear guess.
     points = [(VREG_LOW, table[band][0]), (VREG_HIGH, table[band][1])]
     for step in range(3):
-        ghz, _ = frequency(context, band, vreg, VFINE_NOMINAL, f"ring_target{step}", tspc=True)
+        ghz, _ = frequency(context, band, vreg, VFINE_NOMINAL, f"ring_target{step}")
         if abs(ghz - TARGET_GHZ) < 0.002 * TARGET_GHZ:
             break
         points.append((vreg, ghz))
@@ -200,13 +241,12 @@ def measure(context):
     values["top_current_ma"] = 1e3 * runs[max(BANDS)][1][1]
 
     # BAND PLAN
-    values["plan_top_ghz"] = frequency(context, max(BANDS), PLAN_TOP_VREG, VFINE_NOMINAL, "ring_plan_top", tspc=True)[0]
-    values["plan_bottom_ghz"] = frequency(context, min(BANDS), PLAN_BOTTOM_VREG, VFINE_NOMINAL, "ring_plan_bottom",
-                                          tspc=True)[0]
+    values["plan_top_ghz"] = frequency(context, max(BANDS), PLAN_TOP_VREG, VFINE_NOMINAL, "ring_plan_top")[0]
+    values["plan_bottom_ghz"] = frequency(context, min(BANDS), PLAN_BOTTOM_VREG, VFINE_NOMINAL, "ring_plan_bottom")[0]
 
     # GAINS OF EVERY BAND AT MID-WINDOW
     for band in BANDS:
-        fine = [frequency(context, band, VREG_MID, vfine, f"ring_b{band}_fine{index}", tspc=True)[0]
+        fine = [frequency(context, band, VREG_MID, vfine, f"ring_b{band}_fine{index}")[0]
                 for index, vfine in enumerate((VFINE_NOMINAL - FINE_STEP, VFINE_NOMINAL + FINE_STEP))]
         values[f"band{band}_mid_ghz"] = sum(fine) / 2
         values[f"band{band}_kf_ghz_per_v"] = tuning_gains(fine, (0, 0))[0]
@@ -214,8 +254,8 @@ def measure(context):
 
     # 4 GHZ POINT
     band, vreg = operating_point(context, table)
-    ghz, current = frequency(context, band, vreg, VFINE_NOMINAL, "ring_point", tspc=True)
-    supply = [frequency(context, band, value, VFINE_NOMINAL, f"ring_reg{index}", tspc=True)[0]
+    ghz, current = frequency(context, band, vreg, VFINE_NOMINAL, "ring_point")
+    supply = [frequency(context, band, value, VFINE_NOMINAL, f"ring_reg{index}")[0]
               for index, value in enumerate((vreg - SUPPLY_STEP, vreg + SUPPLY_STEP))]
     values["point_band"] = band
     values["point_vreg_v"] = vreg
