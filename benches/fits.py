@@ -146,6 +146,11 @@ def regulator_fit(context, values, load):
 
 
 # PUMP AND VFINE NETWORK
+def ring_load(context, vbias, name):
+    """The ring's fine-tune gates on VFINE in F, at the reset band, mid-window, VFINE at VBIAS."""
+    return ring.fine_capacitance(context, tuning.RESET_BAND, ring.VREG_MID, vbias, name)
+
+
 def pump_fit(context):
     """Up and down currents at VBIAS at trim 01, the trim steps, and the detector's reset pulse."""
     values = {}
@@ -163,8 +168,9 @@ def pump_fit(context):
             current = -np.interp(vbias_code, sweep_code, up_code)
         values[f"pump_trim{trim}_share"] = current / values["pump_up_a"]
 
-    run = context.simulate("model_pfd_reset", pump.tran_body(0.0, RESET_STOP, context.vdd), vectors=pump.TRAN_VECTORS,
-                           stop=RESET_STOP)
+    load = ring_load(context, vbias, "model_pump_ring_load")
+    run = context.simulate("model_pfd_reset", pump.tran_body(0.0, RESET_STOP, context.vdd, load),
+                           vectors=pump.TRAN_VECTORS, stop=RESET_STOP)
     tail = pump.window(run.data, RESET_STOP - 2 * pump.PERIOD, RESET_STOP)
     half = context.vdd / 2
     # At zero phase error both outputs rise together, so each pulse is the reset delay.
@@ -172,8 +178,9 @@ def pump_fit(context):
     return values
 
 
-def network_body(node):
-    """Bias generator and the idle pump, with an AC current into one node."""
+def network_body(node, load):
+    """Bias generator and the idle pump with load in F on VFINE for the ring's fine-tune gates, and an AC
+    current into one node."""
     return f"""
 Vdd VDD 0 {{vdd}}
 {pump.static("en", "EN", "{vdd}")}
@@ -190,13 +197,14 @@ Cibias0 IBIAS0 0 {{1f*wires}}
 xpump VDD 0 PUMP_EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 VBIAS VFINE charge_pump
 Cvbias VBIAS 0 {{1f*wires}}
 Cvfine VFINE 0 {{1f*wires}}
+Cring VFINE 0 {load:.6g} $ the ring's fine-tune gates, measured
 Iprobe 0 {node} DC 0 AC 1
 .ac dec 20 1k 10g
 """
 
 
-def impedance(context, node):
-    run = context.simulate(f"model_network_{node.lower()}", network_body(node),
+def impedance(context, node, load):
+    run = context.simulate(f"model_network_{node.lower()}", network_body(node, load),
                            vectors=(f"real(v({node}))", f"imag(v({node}))"))
     key = node.lower()
     if "frequency" not in run.data:
@@ -206,9 +214,11 @@ def impedance(context, node):
 
 def network_fit(context):
     """Rp and Cr on VFINE, and VBIAS's source resistance and decoupling, from the impedances seen at VBIAS
-    and at VFINE with the pump idle."""
-    frequency, bias = impedance(context, "VBIAS")
-    _, fine = impedance(context, "VFINE")
+    and at VFINE with the pump idle and the ring's fine-tune gates on VFINE. Cr holds those gates."""
+    _, _, vbias = pump.dc_current(context, "01", "up", "model_network_vbias")
+    load = ring_load(context, vbias, "model_network_ring_load")
+    frequency, bias = impedance(context, "VBIAS", load)
+    _, fine = impedance(context, "VFINE", load)
     source = float(np.real(bias[0]))
     if not source > 0:
         raise SimulationError(f"VBIAS source resistance {source:.4g} ohm")
@@ -226,7 +236,8 @@ def network_fit(context):
     ripple = float(np.median(np.imag(1 / fine[pick] - branch[pick]) / (2 * np.pi * frequency[pick])))
     if not (rp > 0 and decap > 0 and ripple > 0):
         raise SimulationError(f"VFINE network: Rp {rp:.4g} ohm, Cr {ripple:.4g} F, decap {decap:.4g} F")
-    return {"bias_source_ohm": source, "bias_decap_f": decap, "pump_rp_ohm": rp, "pump_cr_f": ripple}
+    return {"bias_source_ohm": source, "bias_decap_f": decap, "pump_rp_ohm": rp, "pump_cr_f": ripple,
+            "ring_vfine_load_f": load}
 
 
 # TIME CONSTANTS

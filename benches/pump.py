@@ -3,10 +3,10 @@ import re
 
 import numpy as np
 
+from benches import ring, tuning
 from benches.measure import crossings, following_delays, time_average, value_at
 from benches.spice import Context, SimulationError, figures
 
-RP_OHM = 3.75e3
 SWING = 0.15
 PERIOD = 4e-9
 EDGE = 20e-12
@@ -79,6 +79,61 @@ Cvfine VFINE 0 {{1f*wires}}
 """
 
 
+def idle_body():
+    """Bias on and the pump idle with its switches open, and a DC current into VFINE swept. All of that
+    current flows through Rp into VBIAS."""
+    return f"""
+* SUPPLY AND CONTROLS
+Vdd VDD 0 {{vdd}}
+{static("en", "EN", "{vdd}")}
+{static("pump_en", "PUMP_EN", "0")}
+{static("trim0", "TRIM0", "{vdd}")}
+{static("trim1", "TRIM1", "0")}
+Vup UP 0 0
+Vupb UPB 0 {{vdd}}
+Vdn DN 0 0
+Vdnb DNB 0 {{vdd}}
+
+* BIAS
+xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
+Cvbias VBIAS 0 {{1f*wires}}
+Cibias0 IBIAS0 0 {{1f*wires}}
+{bias_loads()}
+
+* IDLE PUMP, CURRENT INTO VFINE
+xpump VDD 0 PUMP_EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 VBIAS VFINE charge_pump
+Cvfine VFINE 0 {{1f*wires}}
+Itest 0 VFINE 0
+.dc Itest -5u 5u 1u
+"""
+
+
+def slope_resistance(current, volts, linearity=0.01):
+    """Resistance in ohm, the least-squares slope of volts against current. No point may leave the line by
+    more than linearity of the span of volts."""
+    current, volts = np.asarray(current, dtype=float), np.asarray(volts, dtype=float)
+    if current.ndim != 1 or current.size < 3 or current.shape != volts.shape or not np.all(np.isfinite(current * volts)):
+        raise SimulationError("current and voltage must be two finite vectors of three points or more")
+    if np.ptp(current) <= 0:
+        raise SimulationError("the current does not move")
+    slope, offset = np.polyfit(current, volts, 1)
+    if not slope > 0:
+        raise SimulationError(f"the voltage falls as the current rises: {slope:.4g} ohm")
+    worst = np.max(np.abs(volts - (slope * current + offset)))
+    if worst > linearity * np.ptp(volts):
+        raise SimulationError(f"not a resistance: a point {worst * 1e3:.3g} mV off the line")
+    return float(slope)
+
+
+def rp_run(context, name):
+    """Rp from VFINE less VBIAS against a DC current into VFINE, the pump idle."""
+    run = context.simulate(name, idle_body(), vectors=("v(vfine)", "v(vbias)"))
+    sweep = run.data.get("i-sweep")
+    if sweep is None:
+        raise SimulationError(f"{name}: no current sweep in the data file ({', '.join(run.data)})")
+    return slope_resistance(sweep, run.data["v(vfine)"] - run.data["v(vbias)"])
+
+
 def dc_current(context, trim, direction, name):
     """Pump current into VFINE (positive when VFINE would rise) against VFINE, and VBIAS."""
     run = context.simulate(name, dc_body(trim, direction), vectors=("v(vbias)", "i(vsense)"))
@@ -95,8 +150,9 @@ def clock(name, node, delay):
             f"X{name} 0 VDD {node}_SOURCE {node} INVx2_ASAP7_75t_R\nC{name} {node} 0 {{1f*wires}}")
 
 
-def tran_body(offset, stop, vdd, enable=True, ripple=False):
-    """PFD, pump and bias with REF leading DIV by offset. Supplies of each block are sensed apart."""
+def tran_body(offset, stop, vdd, load, enable=True, ripple=False):
+    """PFD, pump and bias with REF leading DIV by offset, and load in F on VFINE for the ring's fine-tune
+    gates. Supplies of each block are sensed apart."""
     supply = (f"SIN({{vdd}} {RIPPLE_PP / 2:.6e} {RIPPLE_HZ:.6e})" if ripple else "{vdd}")
     first = 1e-9
     return f"""
@@ -129,6 +185,7 @@ Cdnb DNB 0 {{1f*wires}}
 Vsense_rp VBIAS VBIAS_PUMP 0
 xpump VDD_PUMP 0 EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 VBIAS_PUMP VFINE charge_pump
 Cvfine VFINE 0 {{1f*wires}}
+Cring VFINE 0 {load:.6g} $ the ring's fine-tune gates, measured
 
 * Start idle: both hold nodes high, so neither output begins high.
 .ic v(xpfd.up_hold)={vdd:.4f} v(xpfd.dn_hold)={vdd:.4f}
@@ -171,9 +228,9 @@ def tone(time, values, frequency, start, stop):
     return float(2 * abs(np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))))
 
 
-def phase_run(context, name, offset, enable=True):
+def phase_run(context, name, offset, load, enable=True):
     stop = (SETTLE_CYCLES + AVERAGE_CYCLES) * PERIOD + 1e-9
-    run = context.simulate(name, tran_body(offset, stop, context.vdd, enable), vectors=TRAN_VECTORS, stop=stop)
+    run = context.simulate(name, tran_body(offset, stop, context.vdd, load, enable), vectors=TRAN_VECTORS, stop=stop)
     tail = window(run.data, stop - AVERAGE_CYCLES * PERIOD, stop)
     # In steady state Cr carries no average current, so the pump's average flows out through Rp.
     pump = -time_average(tail["time"], tail["i(vsense_rp)"])
@@ -222,7 +279,13 @@ def measure(context):
         worst = max(worst, mismatch_pct(sink, source))
     values["pump_mismatch_pct"] = worst
     icp = (values["icp_up_mid_ua"] + values["icp_dn_mid_ua"]) / 2 * 1e-6
-    values["icp_rp_v"] = icp * RP_OHM * context.params["rscale"]
+    values["rp_ohm"] = rp_run(context, "pump_rp")
+    values["icp_rp_v"] = icp * values["rp_ohm"]
+
+    # VFINE LOAD
+    # The ring's fine-tune gates at the reset band, mid-window, VFINE at VBIAS.
+    load = ring.fine_capacitance(context, tuning.RESET_BAND, ring.VREG_MID, vbias, "pump_ring_load")
+    values["vfine_ring_load_ff"] = load * 1e15
 
     # TRIM STEPS
     for code in TRIM_CODES:
@@ -237,11 +300,11 @@ def measure(context):
         scaled = with_rscale(context, rscale)
         sweep_r, up_r, vbias_r = dc_current(scaled, "01", "up", f"pump_dc_rscale_{rscale:g}")
         label = f"{round(rscale * 10):02d}"
-        values[f"icp_rp_rscale{label}_v"] = -value_at(sweep_r, up_r, vbias_r) * RP_OHM * rscale
+        values[f"icp_rp_rscale{label}_v"] = -value_at(sweep_r, up_r, vbias_r) * rp_run(scaled, f"pump_rp_rscale_{rscale:g}")
 
     # ZERO PHASE ERROR WITH SUPPLY RIPPLE
-    run = context.simulate("pump_ripple", tran_body(0.0, RIPPLE_STOP, context.vdd, ripple=True), vectors=TRAN_VECTORS,
-                           stop=RIPPLE_STOP)
+    run = context.simulate("pump_ripple", tran_body(0.0, RIPPLE_STOP, context.vdd, load, ripple=True),
+                           vectors=TRAN_VECTORS, stop=RIPPLE_STOP)
     tail = window(run.data, RIPPLE_STOP - RIPPLE_WINDOW, RIPPLE_STOP)
     values["reset_pulse_up_ps"] = pulse_width(tail, "v(up)", half, tail["time"][0]) * 1e12
     values["reset_pulse_dn_ps"] = pulse_width(tail, "v(dn)", half, tail["time"][0]) * 1e12
@@ -259,8 +322,8 @@ def measure(context):
     values["bias_power_uw"] = time_average(tail["time"], volts * tail["i(vsense_bias)"]) * 1e6
 
     # DETECTOR GAIN AND SIGN
-    lead, lead_shift = phase_run(context, "pump_ref_leads", OFFSET)
-    lag, lag_shift = phase_run(context, "pump_div_leads", -OFFSET)
+    lead, lead_shift = phase_run(context, "pump_ref_leads", OFFSET, load)
+    lag, lag_shift = phase_run(context, "pump_div_leads", -OFFSET, load)
     values["pump_avg_ref_lead_ua"] = lead * 1e6
     values["pump_avg_div_lead_ua"] = lag * 1e6
     values["vfine_shift_ref_lead_mv"] = lead_shift * 1e3
@@ -269,7 +332,7 @@ def measure(context):
     values["pfd_sign_ok"] = float(sign_ok)
 
     # PUMP DISABLED WITH UP ACTIVE
-    _, off_shift = phase_run(context, "pump_disabled", 10 * OFFSET, enable=False)
+    _, off_shift = phase_run(context, "pump_disabled", 10 * OFFSET, load, enable=False)
     values["disabled_vfine_shift_mv"] = off_shift * 1e3
     return values
 
