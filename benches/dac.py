@@ -3,7 +3,8 @@ import re
 
 import numpy as np
 
-from benches.regulator import loop_margin
+from benches import ring, tuning
+from benches.regulator import load_ohm, loop_margin
 from benches.spice import Context, SimulationError, complex_vectors, figures
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
@@ -11,8 +12,6 @@ BINARY = [f"BIN{bit}" for bit in range(4)]
 CODES = (0, 15, 16, 255, 256, 511)
 SUPPLY_CODES = (0, 256, 511)
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
-# The ring on VREG, as a resistor that draws about 1 mA at 0.5 V until the scaled ring is merged.
-RING_OHM = 500
 START_STOP = 2e-6
 VBIAS_TOLERANCE = 5e-3
 VREF_TOLERANCE = 1e-3
@@ -33,8 +32,9 @@ def code_lines(code):
     return [unit < code // 16 for unit in range(31)], [bool(code >> bit & 1) for bit in range(4)]
 
 
-def body(code, supply="{vdd}", regulator=False, analysis=".op", enable=None, bias="bias_gen", dac="dac9", extra=""):
-    """Bias generator and DAC at one static code, with the regulator and a resistive ring behind it if asked.
+def body(code, supply="{vdd}", ring_ohm=None, analysis=".op", enable=None, bias="bias_gen", dac="dac9", extra=""):
+    """Bias generator and DAC at one static code, with the regulator and the ring as a resistor of ring_ohm
+    behind it if given.
 
     supply is every block's supply; enable is EN's source (a PWL for a cold start), by default the supply;
     bias and dac name the cells (a broken copy for a loop run); extra is added to the deck."""
@@ -45,9 +45,9 @@ def body(code, supply="{vdd}", regulator=False, analysis=".op", enable=None, bia
     behind = f"""
 * REGULATOR AND RING
 xregulator VDD 0 EN IBIAS2 VREF VREG regulator
-Rring VREG 0 {RING_OHM}
+Rring VREG 0 {ring_ohm:.6g}
 Cvreg VREG 0 {{1f*wires}}
-""" if regulator else "Nload2 IBIAS2 IBIAS2 VLOAD VLOAD pmos_lvt l=20n nfin=2 $ regulator's diode"
+""" if ring_ohm is not None else "Nload2 IBIAS2 IBIAS2 VLOAD VLOAD pmos_lvt l=20n nfin=2 $ regulator's diode"
     return f"""
 * SUPPLIES
 Vdd VSUPPLY 0 {supply}
@@ -155,13 +155,13 @@ def source_resistance(frequency, impedance, at):
     return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(magnitude))))
 
 
-def operating_point(context, name, code, supply="{vdd}", regulator=False):
+def operating_point(context, name, code, supply="{vdd}", ring_ohm=None):
     commands = ["let vref_op = v(VREF)", "print vref_op", "let vbias_op = v(VBIAS)", "print vbias_op",
                 "let dac_current = i(Vdac)", "print dac_current", "let bias_current = i(Vbias)", "print bias_current"]
-    if regulator:
+    if ring_ohm is not None:
         commands += ["let vreg_op = v(VREG)", "print vreg_op"]
-    run = context.simulate(name, body(code, supply, regulator), commands=commands)
-    keys = ("vref_op", "vbias_op", "dac_current", "bias_current") + (("vreg_op",) if regulator else ())
+    run = context.simulate(name, body(code, supply, ring_ohm), commands=commands)
+    keys = ("vref_op", "vbias_op", "dac_current", "bias_current") + (("vreg_op",) if ring_ohm is not None else ())
     for key in keys:
         if key not in run.measures:
             raise SimulationError(f"{name}: {key} not printed")
@@ -219,11 +219,18 @@ def measure(context):
         "dac_power_uw": max(power.values()) * 1e6,
     }
 
+    # RING LOAD
+    # The ring as a resistor: the reset band's current at mid-window, VFINE at VBIAS.
+    _, current = ring.frequency(context, tuning.RESET_BAND, ring.VREG_MID, vbias, "dac_ring_load")
+    load = load_ohm(ring.VREG_MID, current)
+    values["ring_current_ma"] = current * 1e3
+    values["ring_load_ohm"] = load
+
     # SUPPLY MOVES AT FIXED CODES, REGULATOR BEHIND THE DAC
     levels = {supply: {} for supply in (SUPPLY_LOW, SUPPLY_HIGH)}
     for supply in levels:
         for code in SUPPLY_CODES:
-            run = operating_point(context, f"dac_supply{round(supply * 1000)}_code{code}", code, f"{supply}", True)
+            run = operating_point(context, f"dac_supply{round(supply * 1000)}_code{code}", code, f"{supply}", load)
             levels[supply][code] = (run["vref_op"], run["vreg_op"])
     for index, name in ((0, "vref"), (1, "vreg")):
         low = {code: levels[SUPPLY_LOW][code][index] for code in SUPPLY_CODES}

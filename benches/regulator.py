@@ -2,6 +2,7 @@ import re
 
 import numpy as np
 
+from benches import ring
 from benches.measure import value_at
 from benches.spice import Context, SimulationError, complex_vectors, figures
 
@@ -17,17 +18,27 @@ EN_RISE_S = 10e-9
 START_STOP_S = 2e-6
 
 # RING LOADS
-# The ring as a resistor VREG/I, from bench ring's supply current on the schematic. Light: the lowest band at the
-# window bottom (0.55, 0.45 and 0.73 mA at tt, ss and ff), less 20%. Heavy: the top band at the window top (1.03 mA
-# at tt, 1.38 at ff, and 0.94 at ss at the worst seed's top), plus 20%.
-LIGHT = {"tt": (0.46, 0.44e-3), "ss": (0.46, 0.36e-3), "ff": (0.46, 0.58e-3)}
-HEAVY = {"tt": (0.56, 1.25e-3), "ss": (0.605, 1.15e-3), "ff": (0.56, 1.65e-3)}
+# The ring as a resistor VREG/I, from its supply current in ring runs of this bench, VFINE at the ring bench's
+# nominal. Light: the lowest band at the window bottom, less 20%. Heavy: the top band at the window top (at ss,
+# the worst seed's top), plus 20%.
+LIGHT_SHARE, HEAVY_SHARE = 0.8, 1.2
 
 
-def loads(corner):
-    if corner not in HEAVY or corner not in LIGHT:
-        raise SimulationError(f"no ring load for corner {corner}")
-    return {"light": LIGHT[corner][0] / LIGHT[corner][1], "heavy": HEAVY[corner][0] / HEAVY[corner][1]}
+def load_ohm(vreg, current, share=1.0):
+    """The ring as a resistor: VREG over share of its current."""
+    if not (np.isfinite(vreg) and np.isfinite(current) and vreg > 0 and current > 0 and share > 0):
+        raise SimulationError(f"no ring load from VREG {vreg:.4g} V and {current:.4g} A")
+    return vreg / (share * current)
+
+
+def ring_loads(context):
+    """The ring's supply current in A and its load in ohm, light and heavy, at this corner."""
+    found = {}
+    for load, band, vreg, share in (("light", min(ring.BANDS), WINDOW["bottom"], LIGHT_SHARE),
+                                    ("heavy", max(ring.BANDS), max(points(context.corner).values()), HEAVY_SHARE)):
+        _, current = ring.frequency(context, band, vreg, ring.VFINE_NOMINAL, f"regulator_ring_{load}")
+        found[load] = (current, load_ohm(vreg, current, share))
+    return found
 
 
 def points(corner):
@@ -222,10 +233,18 @@ def measure(context):
     deck = open_loop_copy(context.netlist.read_text())
     open_cell = context.folder / "regulator_open.spice"
     open_cell.write_text(deck)
+
+    # RING LOADS
+    loads = {}
+    for load, (current, ohm) in ring_loads(context).items():
+        values[f"ring_{load}_ma"] = current * 1e3
+        loads[load] = ohm
+
+    # EACH POINT AND LOAD
     quiescent = []
     for point, vreg_target in points(corner).items():
         vref = vreg_target / RATIO
-        for load, ohm in loads(corner).items():
+        for load, ohm in loads.items():
             tag = f"{point}_{load}"
             vreg, current = operating_point(context, f"regulator_op_{tag}", vref, ohm)
             values[f"vreg_{tag}_v"] = vreg
@@ -252,7 +271,7 @@ def measure(context):
 
     # DROPOUT
     top = max(points(corner).values())
-    run = context.simulate("regulator_dropout", body(top / RATIO, loads(corner)["heavy"], "dropout"),
+    run = context.simulate("regulator_dropout", body(top / RATIO, loads["heavy"], "dropout"),
                            vectors=("v(VREG)",))
     vreg_limit = dropout_limit(run.data["v-sweep"], run.data["v(vreg)"])
     values["regulator_dropout_vreg_v"] = vreg_limit
@@ -261,7 +280,7 @@ def measure(context):
 
     # START-UP
     vref = START_VREG / RATIO
-    for load, ohm in loads(corner).items():
+    for load, ohm in loads.items():
         final, _ = operating_point(context, f"regulator_op_start_{load}", vref, ohm)
         run = context.simulate(f"regulator_start_{load}", body(vref, ohm, "start"), vectors=("v(VREG)",),
                                stop=START_STOP_S)
@@ -270,7 +289,7 @@ def measure(context):
         values[f"regulator_time_constant_{load}_ns"] = constant * 1e9
     values["regulator_start_ns"] = max(values["regulator_start_light_ns"], values["regulator_start_heavy_ns"])
 
-    vreg_off, _ = operating_point(context, "regulator_op_disabled", WINDOW["top"] / RATIO, loads(corner)["light"],
+    vreg_off, _ = operating_point(context, "regulator_op_disabled", WINDOW["top"] / RATIO, loads["light"],
                                   enable=False)
     values["regulator_disabled_vreg_v"] = vreg_off
     return values
