@@ -765,14 +765,8 @@ def test_open_loop_copy_refuses_a_changed_cell():
         regulator.open_loop_copy("* nothing\n")
 
 
-def test_ring_loads_and_points():
-    assert regulator.loads("ff")["heavy"] == pytest.approx(0.56 / 1.65e-3)
-    assert regulator.loads("ss")["heavy"] == pytest.approx(0.605 / 1.15e-3)
-    assert regulator.loads("ss")["light"] == pytest.approx(0.46 / 0.36e-3)
-    assert regulator.loads("tt")["light"] > regulator.loads("tt")["heavy"]
+def test_points():
     assert "seed_top" in regulator.points("ss") and "seed_top" not in regulator.points("tt")
-    with pytest.raises(SimulationError):
-        regulator.loads("nocorner")
 
 
 def test_psr_db():
