@@ -237,7 +237,7 @@ def network_fit(context):
     if not (rp > 0 and decap > 0 and ripple > 0):
         raise SimulationError(f"VFINE network: Rp {rp:.4g} ohm, Cr {ripple:.4g} F, decap {decap:.4g} F")
     return {"bias_source_ohm": source, "bias_decap_f": decap, "pump_rp_ohm": rp, "pump_cr_f": ripple,
-            "ring_vfine_load_f": load}
+            "vfine_ring_load_f": load}
 
 
 # TIME CONSTANTS
