@@ -103,7 +103,7 @@ Cibias0 IBIAS0 0 {{1f*wires}}
 * IDLE PUMP, CURRENT INTO VFINE
 xpump VDD 0 PUMP_EN UP UPB DN DNB TRIM0 TRIM1 IBIAS0 VBIAS VFINE charge_pump
 Cvfine VFINE 0 {{1f*wires}}
-Itest 0 VFINE 0
+Itest 0 VFINE 0 $ 5 uA moves VFINE by about 20 mV
 .dc Itest -5u 5u 1u
 """
 
@@ -300,7 +300,8 @@ def measure(context):
         scaled = with_rscale(context, rscale)
         sweep_r, up_r, vbias_r = dc_current(scaled, "01", "up", f"pump_dc_rscale_{rscale:g}")
         label = f"{round(rscale * 10):02d}"
-        values[f"icp_rp_rscale{label}_v"] = -value_at(sweep_r, up_r, vbias_r) * rp_run(scaled, f"pump_rp_rscale_{rscale:g}")
+        rp = rp_run(scaled, f"pump_rp_rscale_{rscale:g}")
+        values[f"icp_rp_rscale{label}_v"] = -value_at(sweep_r, up_r, vbias_r) * rp
 
     # ZERO PHASE ERROR WITH SUPPLY RIPPLE
     run = context.simulate("pump_ripple", tran_body(0.0, RIPPLE_STOP, context.vdd, load, ripple=True),
