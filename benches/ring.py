@@ -109,8 +109,8 @@ def frequency(context, band, vreg, vfine, name, stop=STOP, again=True):
 # whole ring periods during the ramp, less that before it, over the ramp's slope. The gate current carries
 # the ring's swing through the devices' overlap, far above the charging current, but its mean over a whole
 # period is nil, hence whole periods. 40 mV moves the ring's frequency by about 4% at tt, so the capacitance
-# is that at VFINE's rest, and over 3 ns it charges about 5 fF with some 70 nA, over ten times the scatter
-# of one period's mean before the ramp at tt. The ramp starts 1.5 ns after SETTLE, which leaves three whole
+# is that at VFINE's rest, and over 3 ns it charges about 5 fF with some 65 nA, over twenty times the largest
+# one-period mean before the ramp (bench pump at tt, schematic). The ramp starts 1.5 ns after SETTLE, which leaves three whole
 # periods before it at 2 GHz, and its 3 ns hold nine periods at 3 GHz.
 FINE_RAMP = 0.04
 FINE_RAMP_AT = 3.5e-9
