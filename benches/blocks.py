@@ -11,7 +11,8 @@ def measure(context):
 
     # RANGE
     table = {band: (parameters[f"ring_band{band}_ghz0"], parameters[f"ring_band{band}_ghz2"]) for band in ring.BANDS}
-    values = {"vreg_code0_v": low, "vreg_code511_v": high, "vbias_v": vbias}
+    values = {"vreg_code0_v": low, "vreg_code511_v": high, "vbias_v": vbias,
+              "vfine_ring_load_ff": parameters["vfine_ring_load_f"] * 1e15}
     for band, (slow, fast) in table.items():
         values[f"band{band}_code0_ghz"] = slow
         values[f"band{band}_code511_ghz"] = fast
