@@ -371,3 +371,68 @@ runs of the revision found. Figures are schematic unless they say model.
      - Hold devices on a delayed REF give both sides a path to the tail after the aperture.
      - bench ``sampler``: offset -0.04, 0.27 and -0.02 ps (tt, ss, ff), no hysteresis (design note
        on the half-decided sampler); bench ``loop``'s settling runs (design note on the loop time step)
+
+Third review: the self-calibrating loop
+---------------------------------------
+
+The loop that calibrates itself from reset was read again as a design review: netlists, benches,
+the pending list and the run folders of a clean-clone ``signoff run``. The rows below are the
+verification findings that the cost work closed (J1, J7, J9, J15, J17). The rest of that review
+(the DAC, range rows, the window, lock over the reference range, hops, quadrature, band steps and
+the end-code settle slot) stands in ``signoff/pending`` until its own work lands. Figures are
+schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The clean-clone ``.ci/run`` took 5,958 s against CI's limit of 7,200 s: bench loop 59 to 79
+       minutes a corner, bench blocks 22 to 24, and the faults rerun blocks at every corner.
+     - serious
+     - The transistor run is twelve cycles from lock, the step after the second (20 before). Its
+       probe stops at 9 ns (14 before), since the divider starts from its own operating point and
+       its first edge counts. The settling run, the transistor run and the model's block runs go
+       side by side. Bench blocks runs its block and model runs on three workers.
+     - CI_J1
+   * - J7
+     - VFINE in benches blocks and pump was loaded by 1 fF, not by the ring's eight fine-tune gates.
+     - minor
+     - A ramp on VFINE in a ring run measures the gates, 4.98, 4.34 and 5.87 fF (tt, ss, ff; bench
+       pump). Benches pump and blocks load VFINE with it. The review's estimate of about 0.15 pF
+       came from a comment of 1 fF a fin; the gates measure about 0.03 fF a fin, so Cr's fit moves
+       only from 1.062 to 1.067 pF and the bandwidth at tt from 8.28 to 8.61 MHz to 8.29 to
+       8.72 MHz (bench blocks, model).
+     - bench ``pump`` figure ``vfine_ring_load_ff``; bench ``blocks`` figure ``vfine_ring_load_ff``
+   * - J9
+     - Bench pump took Icp·Rp from a constant Rp, the regulator and DAC benches loaded VREG with
+       committed numbers, and the ring runs of benches blocks, loop, window and bands loaded CKDIV
+       with two kit inverters.
+     - minor
+     - Rp comes from a DC sweep into VFINE with the pump idle; with Rp tripled in a copy of the
+       pump the figure reads 0.4525 V against 0.1508 V. The regulator's light and heavy loads and
+       the DAC's load come from ring runs at the corner (0.550 and 1.028 mA, 0.776 mA at tt).
+       Every ring run carries the divider's first stage on CKDIV.
+     - benches ``pump``, ``regulator`` and ``dac`` at every corner; ``tests/test_bench_loads.py``
+   * - J15
+     - Ten transistor cycles with the step at the first leave no cycle to measure the preset's
+       offset; with a tenth-period step and a 0.2% offset a half-bandwidth model scored 13.2%
+       against 12.5% for the right one.
+     - serious
+     - Two cycles in lock before the step measure the offset and the first error; the step is a
+       quarter period (1 ns at 250 MHz).
+     - ``tests/test_model_comparison.py``: the model as the loop, 0.2% off, the right model 0.8%,
+       half and twice the pump current 41%; row ``model_agreement`` (CI_J15)
+   * - J17
+     - The benches' CPU ceilings and the fault reruns add up to 420 to 450 CPU minutes, more than
+       eight packed cores give in an hour.
+     - serious
+     - The budget is kept in CPU minutes with the fault reruns counted. Every run writes its own
+       CPU and wall seconds beside its log, ``benches/cost.py`` tables them by bench, corner and
+       purpose, and ``.ci/run`` prints that table and its own CPU.
+     - CI_J17
