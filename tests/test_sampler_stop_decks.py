@@ -1,0 +1,48 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("sampler_stop_decks",
+                                              Path(__file__).parent / "cases" / "sampler_stop_decks.py")
+decks = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(decks)
+
+
+def test_offsets_seeded_and_bounded():
+    first, again, other = decks.offsets(7, 6), decks.offsets(7, 6), decks.offsets(8, 6)
+    assert first == again and first != other
+    assert all(abs(offset) <= decks.SPREAD for offset in first)
+
+
+@pytest.mark.parametrize("edge", [20e-12, 100e-12])
+def test_sources_follow_the_offsets(edge):
+    timing = [0.0, 29e-12, -30e-12, 12.3456e-12, decks.CHAIN_LEAD + decks.EDGE / 2 - edge / 2, -1e-12]
+    ref, div = decks.sources(timing, 0.7, edge)
+    for points in (ref, div):
+        times = [when for when, _ in points]
+        assert times == sorted(times) and len(set(times)) == len(times)
+        assert all(abs(when / decks.GRID - round(when / decks.GRID)) < 1e-6 for when in times)
+    ref_corners = [when for when, _ in ref[1:]]
+    assert min(abs(a - b) for a, _ in div[1:] for b in ref_corners) >= decks.CLEARANCE - 1e-18
+    for index, offset in enumerate(timing):
+        ref_middle = (ref[1 + 2 * index][0] + ref[2 + 2 * index][0]) / 2
+        div_middle = (div[1 + 2 * index][0] + div[2 + 2 * index][0]) / 2
+        assert div_middle - ref_middle == pytest.approx(offset - decks.CHAIN_LEAD, abs=decks.CLEARANCE + decks.GRID)
+
+
+def test_sources_alternate_from_low():
+    ref, div = decks.sources([0.0] * 4, 0.7, 100e-12)
+    for points in (ref, div):
+        assert [level for _, level in points] == [0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0]
+
+
+def test_verdict(tmp_path):
+    stopped, ran, crashed = (tmp_path / name for name in ("stopped.log", "ran.log", "crashed.log"))
+    stopped.write_text("doAnalyses: TRAN:  Timestep too small; time = 9e-09\n")
+    ran.write_text("Transient analysis time = 0.4\n")
+    crashed.write_text("Error: no such vector\n")
+    assert decks.verdict(stopped) == "stop"
+    assert decks.verdict(ran) == "ran"
+    assert decks.verdict(crashed) == "failed"
+    assert decks.verdict(tmp_path / "missing.log") == "failed"
