@@ -7,7 +7,7 @@ BUILD := build
 CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/ref_watchdog.sv \
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
 
-.PHONY: all setup rtl test loop loop-cost model logic bench bands bands-doc signoff clean
+.PHONY: all setup rtl test loop loop-cost model logic bench bands bands-doc signoff cost clean
 
 all: rtl
 
@@ -71,6 +71,10 @@ bands-doc: bands
 
 signoff:
 	signoff run $(CONFIG)
+
+# CPU and wall time of every run of the last signoff run, by bench, corner and purpose.
+cost:
+	$(PYTHON) -m benches.cost $(BUILD)/signoff/rivclk
 
 clean:
 	rm -rf $(BUILD)

@@ -13,7 +13,7 @@ PURPOSES = {
              ("transistor start and probe", r"^transistor/(divider_start|transistor\d+_probe(_long)?(_retry)?)$"),
              ("transistor run", r"^transistor/transistor\d+$"),
              ("settling start and probe", r"^settling\d+_(start|probe)(_retry)?$"),
-             ("settling run", r"^settling\d+$"),
+             ("settling run", r"^settling\d+(_retry)?$"),
              ("preset", r"^(reach_|preset_|fit\d)")),
     "loop_cost": (("transistor start and probe", r"^(divider_start|transistor\d+_probe(_long)?(_retry)?)$"),
                   ("transistor run", r"^transistor\d+$"),

@@ -56,9 +56,9 @@ GUARD_IDLE_HZ = 1e6
 # note on the loop time step). The settling run keeps the default: its stops at 1e-3 came after near ties
 # at the sampler, which the sampler's hold devices now resolve, and at 1e-4 it ran past the bench's 90 minutes.
 RELTOL = 1e-4
-# A probe run that stops with "timestep too small" is run again with the step limit divided by this, once.
-# The runs proper are not: at the new blocks their 5 ps retries ran past an hour a corner (design note on
-# the loop time step), so a stop there fails the bench at once.
+# A settling or probe run that stops with "timestep too small" is run again with the step limit divided
+# by this, once: the ff settling run stopped at 43 ps under the step guard and ran at 25 ps (design note on
+# the loop time step). The transistor run is not, since a retry there would cost as much again.
 STEP_RETRY = 4
 TRANSISTOR_MAX_STEP = 2e-12
 PROBE_STOP = 14e-9         # long enough for three divided edges after the start
@@ -558,7 +558,7 @@ def probed(context, deck, name, vectors, max_step, until=None):
         raise SimulationError(f"probe run {name}: only {divided.size} divided edges by {PROBE_STOP:.3g} s; see {probe.log}")
     # The first edge may be the divider's power-up, so the schedule hangs on the second and third.
     return simulate_with_retry(context, lambda step: deck((divided[1], divided[2]), step), name, vectors, max_step,
-                               retry=False, until=until)
+                               until=until)
 
 
 def regular_pair(divided):
@@ -867,7 +867,8 @@ def main():
             # signoff takes any other line the bench prints as an error of every row, so the reason goes
             # into the run folder and the stop out as a figure.
             (context.folder / "settling_failure.txt").write_text(f"{error}\n")
-            stop = stop_time(context.folder / f"settling{SETTLING_CYCLES}.log")
+            retried = context.folder / f"settling{SETTLING_CYCLES}_retry.log"
+            stop = stop_time(retried if retried.exists() else context.folder / f"settling{SETTLING_CYCLES}.log")
             if stop is not None:
                 values["settling_stop_ns"] = stop * 1e9
         else:

@@ -305,15 +305,18 @@ class Place:
     folder: Path
 
 
-def reference_runs(place, path, values, reference_hz):
-    """Cold start and jitter transfer at one reference, in a worker's folder."""
-    label = f"{reference_hz / 1e6:g}".replace(".", "p")
-    folder = place.folder
-    locked, trace = cold_start(folder, path, reference_hz, f"model_lock_{label}")
+def label_of(reference_hz):
+    return f"{reference_hz / 1e6:g}".replace(".", "p")
+
+
+def cold_figures(place, path, values, reference_hz):
+    """Cold start at one reference in a worker's folder: its figures, lock time (or None) and the band
+    whose jitter transfer follows."""
+    label = label_of(reference_hz)
+    locked, trace = cold_start(place.folder, path, reference_hz, f"model_lock_{label}")
     chosen = int(trace.column("band")[-1])
     started, shares = search_start(trace, values)
     band = transfer_band(values, reference_hz, chosen)
-    bandwidth, peaking, code, trim = transfer(folder, path, reference_hz, band, f"model_transfer_{label}")
     figures = {f"model_locked_{label}": int(locked is not None),
                f"model_lock_{label}_us": (locked if locked is not None else LOCK_STOP_S) * 1e6,
                f"model_band_{label}": chosen, f"model_code_{label}": int(trace.column("code")[-1]),
@@ -321,35 +324,54 @@ def reference_runs(place, path, values, reference_hz):
                f"model_search_start_{label}_us": started * 1e6,
                f"model_vbias_at_search_{label}_pct": 100 * shares["vbias"],
                f"model_vref_at_search_{label}_pct": 100 * shares["vref"],
-               f"model_vreg_at_search_{label}_pct": 100 * shares["vreg"],
-               f"model_transfer_band_{label}": band, f"model_transfer_trim_{label}": trim,
-               f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
-               f"model_peaking_{label}_db": peaking}
-    run = {"lock_s": locked, "record_s": LOCK_STOP_S, "bandwidth_hz": bandwidth, "peaking_db": peaking}
-    return figures, run, code, band
+               f"model_vreg_at_search_{label}_pct": 100 * shares["vreg"]}
+    return figures, locked, band
+
+
+def transfer_figures_at(place, path, reference_hz, band):
+    label = label_of(reference_hz)
+    bandwidth, peaking, code, trim = transfer(place.folder, path, reference_hz, band, f"model_transfer_{label}")
+    return {f"model_transfer_band_{label}": band, f"model_transfer_trim_{label}": trim,
+            f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
+            f"model_peaking_{label}_db": peaking}, bandwidth, peaking
+
+
+def ramp_at(place, path, reference_hz, band):
+    return supply_ramp(place.folder, path, reference_hz, band, "model_supply_ramp")
 
 
 def figures_from_blocks(folder, parameters, workers=1):
     """Lock time, jitter transfer and the supply-ramp row from the model, with parameters measured at this
-    corner; the references run on at most workers model runs at once."""
+    corner, on at most workers model runs at once: the cold starts first, then the transfers beside the ramp."""
     folder = Path(folder)
     path = write_parameters(folder / "model_parameters.txt", parameters)
     values = read_parameters(path)
     build(folder)
-    figures, runs, codes, bands = {}, [], {}, {}
+    figures, runs = {}, []
     with Workers(Place(folder), workers) as pool:
-        jobs = {reference_hz: pool.submit(reference_runs, path, values, reference_hz) for reference_hz in REFERENCES_HZ}
-        for reference_hz, future in jobs.items():
-            found, run, codes[reference_hz], bands[reference_hz] = future.result()
+        colds = {reference_hz: pool.submit(cold_figures, path, values, reference_hz) for reference_hz in REFERENCES_HZ}
+        locks, bands = {}, {}
+        for reference_hz, future in colds.items():
+            found, locks[reference_hz], bands[reference_hz] = future.result()
             figures |= found
-            runs.append(run)
+        # The reference whose code sits highest is nearest its top, where a falling supply takes the code.
+        # The transfer runs at the same code, which the fits give without a run.
+        codes = {reference_hz: operating_point(values, bands[reference_hz], reference_hz * RATIO)[0]
+                 for reference_hz in REFERENCES_HZ}
+        worst = max(codes, key=codes.get)
+        ramp = pool.submit(ramp_at, path, worst, bands[worst])
+        transfers = {reference_hz: pool.submit(transfer_figures_at, path, reference_hz, bands[reference_hz])
+                     for reference_hz in REFERENCES_HZ}
+        for reference_hz, future in transfers.items():
+            found, bandwidth, peaking = future.result()
+            figures |= found
+            runs.append({"lock_s": locks[reference_hz], "record_s": LOCK_STOP_S, "bandwidth_hz": bandwidth,
+                         "peaking_db": peaking})
+        held, lost_at, excursion, _ = ramp.result()
     # A run not locked by the end of its record counts the record's length, a lower bound.
     figures |= loop_figures(runs)
     figures["model_all_locked"] = int(all(run["lock_s"] is not None for run in runs))
 
-    # The reference whose code sits highest is nearest its top, where a falling supply takes the code.
-    worst = max(codes, key=codes.get)
-    held, lost_at, excursion, _ = supply_ramp(folder, path, worst, bands[worst], "model_supply_ramp")
     figures["supply_ramp_locked"] = held
     figures["supply_ramp_reference_mhz"] = worst / 1e6
     # Figures only where the run gave them: no excursion without a lock before the ramp, no supply without a loss.

@@ -11,7 +11,9 @@ RESET_CODE = 256                # the controller's reset code
 SUPPLY_RISE = 10e-9             # VDD from 0 V
 ENABLE_TIME = 100e-9            # EN rises here, well after the supply
 EDGE = 1e-9
-STOP = 10e-6
+# Ten times the limit. At ff a 10 us record stopped with "timestep too small" at 8.6 us at every step
+# limit and method tried, with every node settled since 1 us; 5 us runs.
+STOP = 5e-6
 STRETCH = 4                     # a run that has not settled by STOP is run once more this much longer
 MAX_STEP = 5e-9
 STEP_RETRY = 5                  # a run that stops with "timestep too small" is run again with a step this much shorter

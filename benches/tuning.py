@@ -73,7 +73,15 @@ xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
 {static_lines(binary, BINARY)}
 .op
 """
-    run = context.simulate(name, body, parents=PARENTS, commands=("print all",))
+    try:
+        run = context.simulate(name, body, parents=PARENTS, commands=("print all",))
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower() and "(error)" not in str(error).lower():
+            raise
+        # At ff and 0.665 V with Rp tripled every homotopy failed after the plain Newton attempt, and
+        # dynamic gmin stepping converged at once without it.
+        run = context.simulate(f"{name}_noopiter", body.replace("\n.op\n", "\n.option noopiter\n.op\n"),
+                               parents=PARENTS, commands=("print all",))
     nodes = {}
     # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
     # 0 V. The models' internal nodes (with #) take no initial condition.

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import loop, plots
+from benches import loop, plots, tuning
 from benches.measure import MeasureError
 from benches.spice import SimulationError
 
@@ -337,3 +337,34 @@ def test_count_ratio_refuses_garbled_edges(divided):
     outputs = np.arange(100.0)
     with pytest.raises(MeasureError):
         loop.count_ratio(outputs, divided)
+
+
+# SLOW PART
+class FakeRun:
+    def __init__(self, folder, text):
+        self.log = folder / "run.log"
+        self.log.write_text(text)
+
+
+def test_slow_part_retries_a_failed_operating_point_without_the_plain_newton_attempt(tmp_path):
+    calls = []
+
+    class Context:
+        def simulate(self, name, body, parents=(), commands=()):
+            calls.append((name, ".option noopiter" in body))
+            if len(calls) == 1:
+                raise SimulationError(f"ngspice run {name} failed (Error); see log")
+            return FakeRun(tmp_path, "vdd = 0.7\nvreg = 0.5\nvfine = 0.35\nxtuning.vref = 0.34\nxtuning.vbias = 0.35\n")
+
+    nodes = tuning.slow_part(Context(), 0, 500.0, "op")
+    assert calls == [("op", False), ("op_noopiter", True)]
+    assert nodes["vreg"] == 0.5
+
+
+def test_slow_part_does_not_retry_other_failures(tmp_path):
+    class Context:
+        def simulate(self, name, body, parents=(), commands=()):
+            raise SimulationError(f"ngspice run {name} failed (unable to open); see log")
+
+    with pytest.raises(SimulationError):
+        tuning.slow_part(Context(), 0, 500.0, "op")

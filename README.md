@@ -65,23 +65,26 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 | quadrature spacing at 4.5 GHz, no mismatch | 86 to 94° | 89.89 to 90.11° | 89.89 to 90.11° | 89.88 to 90.12° | buffer |
 | pump current at trim 0, 1, 2, 3 | about 40 µA at trim 1 | 31, 40, 67, 73 µA | 23, 30, 48, 53 µA | 42, 55, 93, 105 µA | pump |
 | up/down mismatch over VBIAS ±0.15 V, trim 1 | within 10% | 3.9% | 4.7% | 4.4% | pump |
-| Icp·Rp at trim 1 | 0.15 V | 0.151 V | 0.135 V | 0.164 V | pump |
+| Icp·Rp at trim 1, Rp from the run | 0.15 V | 0.151 V | 0.135 V | 0.164 V | pump |
+| Rp, VFINE to VBIAS with the pump idle | | 3750 Ω | 4500 Ω | 3000 Ω | pump |
+| ring's eight fine-tune gates on VFINE | | 4.98 fF | 4.34 fF | 5.87 fF | pump |
 | 100 MHz supply ripple at VFINE through VBIAS | at least 36 dB down | 56.6 dB | 61.5 dB | 54.2 dB | pump |
 | sampler time offset | plan under 2 ps | -0.04 ps | 0.27 ps | -0.02 ps | sampler |
 | VREF at DAC code 0 and 511 | | 0.308, 0.374 V | 0.309, 0.376 V | 0.305, 0.371 V | dac |
 | DAC DNL at the major carries | | 0.16 LSB | 0.49 LSB | 0.07 LSB | dac |
-| VREG move at a fixed code, VDD 0.665 to 0.735 V | under 6 mV | -1.0 mV | +1.5 mV | -0.7 mV | dac |
+| VREG move at a fixed code, VDD 0.665 to 0.735 V, ring load from a ring run | under 6 mV | -1.15 mV | -0.69 mV | -0.70 mV | dac |
 | VBIAS source resistance at 100 kHz | | 222 Ω | 782 Ω | 93 Ω | dac |
 | cold start: VBIAS within 5 mV, VREF within 1 mV | 0.5 µs, 1 µs | 0.23, 0.21 µs | 0.43, 0.31 µs | 0.13, 0.15 µs | dac |
 | bias and DAC power | about 0.1 mW at tt | 0.063 mW | 0.049 mW | 0.083 mW | dac |
-| regulator closed-loop bandwidth over the window and loads | plan 4 to 10 MHz | 7.3 to 9.8 MHz | **2.2 to 4.9 MHz** | **12.9 to 17.1 MHz** | regulator |
+| ring's current on VREG, light and heavy load (bands 0 and 7 at the window's ends) | | 0.550, 1.028 mA | 0.446, 0.944 mA | 0.729, 1.378 mA | regulator |
+| regulator closed-loop bandwidth over the window and loads | plan 4 to 10 MHz | 7.3 to 9.8 MHz | **2.2 to 4.9 MHz** | **13.0 to 17.2 MHz** | regulator |
 | regulator phase margin, least | at least 60° | 79.8° | 79.9° | 80.6° | regulator |
-| regulator rejection at 100 MHz, least (window ends, worst-seed top at ss) | at least 33 dB | 41.6 dB | 35.2 dB | 38.7 dB | regulator |
-| highest VREG held at the heavy load | VDD less 60 mV | 0.638 V | **0.584 V** | 0.682 V | regulator |
+| regulator rejection at 100 MHz, least (window ends, worst-seed top at ss) | at least 33 dB | 41.7 dB | 35.3 dB | 38.7 dB | regulator |
+| highest VREG held at the heavy load | VDD less 60 mV | 0.638 V | **0.585 V** | 0.682 V | regulator |
 | regulator start-up to 1% | under 0.5 µs | 257 ns | 432 ns | 165 ns | regulator |
 | regulator quiescent current | | 153 µA | 161 µA | 166 µA | regulator |
 
-All block figures are schematic simulations of the block benches at this project state (run folders `build/signoff/refresh_BENCH_C` for ring, buffer, dac and regulator, `build/signoff/sampler_C` for the sampler with its hold devices; the pump and divider runs of the same state). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
+All block figures are schematic simulations of the block benches (`signoff sim signoff/rivclk.toml BENCH --corner C`). Pump, dac and regulator are from runs at this project state, with their loads from ring runs of the same bench: the ring's fine-tune gates on VFINE from a ramp on VFINE, and the ring's current on VREG. Ring, buffer, divider and sampler are from the previous state's runs, whose decks this state leaves unchanged (every ring run there already carried the divider's first stage on CKDIV). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
 
 ## Tools
 
@@ -112,6 +115,7 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`: models through OSDI, and the stand
 | `make bench BLOCK=ring CORNER=ff` | one bench (ring, buffer, divider, pump, sampler, dac, regulator, blocks, window, start, logic) |
 | `make loop-cost CORNER=tt` | the transistor run alone, for its cost |
 | `make signoff` | `signoff run` on the configuration |
+| `make cost` | the CPU and wall time of every run of the last `make signoff`, by bench, corner and purpose |
 | `bash .ci/run` | everything CI does, in order, with the time of each part |
 
 The specification's `make noise`, `make wire2x` and `make datasheet` are not built yet and stand in `signoff/pending`.
@@ -123,7 +127,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 | `analog/` | one hand-written SPICE subcircuit a block, each size with its reason. Leaves: vco_stage, quad_buffer, tspc_div2, pfd, charge_pump, bias_gen, bb_sampler, dac9, regulator. Parents: vco_ring, divider16, rivclk_tuning, rivclk_clock, rivclk_analog |
 | `rtl/` | the controller in SystemVerilog (rivclk_ctrl, sequencer, freq_count, band_search, integrator, lock_detect, regs, thermometer) |
 | `model/` | the real-number model of the analog blocks, its assertions and its testbenches |
-| `benches/` | the bench scripts that signoff runs, the shared ngspice runner, the measurements, the mismatch copies, and the controller's d_cosim wrapper |
+| `benches/` | the bench scripts that signoff runs, the shared ngspice runner and its workers, the measurements, the mismatch copies, the controller's d_cosim wrapper and the cost table. Benches import only downward: the block benches (ring, pump, regulator, sampler and the rest) from the runner and measurements, `tuning` (the slow part's operating points, code lines and ring loads) and `fits` (the block fits of the model) from those, and blocks, loop, window, bands and start from all below |
 | `signoff/` | the configuration, the committed copy of the locked limits, and the pending list |
 | `tests/` | tests of the measurements and benches, the RTL and model testbenches, cases the project writes (`tests/cases`) and the deliberate test bugs of the faults (`tests/faults`) |
 | `doc/` | the design review table, the controller and model notes, and a note for each design failure met |
@@ -138,7 +142,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Loop verification
 
-The whole loop on transistors costs 16 to 28 ms a time point at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
+The whole loop on transistors costs about 14 ms of CPU a time point at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run ends where LOCK has held 33 reference falling edges (the controller wrapper's HELD, by `stop when`), or at the 527 cycles that the preset sequence may need at the latest to raise LOCK, plus 32.
@@ -146,7 +150,7 @@ The whole loop on transistors costs 16 to 28 ms a time point at the 2 ps step th
 
 `locked = 1` needs the chip's LOCK flag held over the last 32 cycles, at least two bang-bang sign changes over the detector's 128 cycles, a median phase error within 20 ps and 100 ppm over the last 32 cycles, no slip, and in the transistor run one divided edge per reference cycle, 16 output periods per divided period and a correction of the right sign. `model_error_pct` is the RMS difference between the model's and the transistor run's phase-error trajectories over the ten cycles after the step, divided by the RMS of the transistor trajectory, with the model started from the transistor run's own frequency offset (its ring periods before the step) and its first cycle's phase error. With a tenth-period step and no cycle before it, a 0.2% preset offset let a model of half the bandwidth score as well as the right one; with the quarter-period step after two cycles, `tests/test_model_comparison.py` runs the model itself as the loop, 0.2% off, and the right model scores 0.8% where half and twice the pump current score 41%.
 
-The two runs go side by side, the transistor run and the model comparison in a folder of their own. The transistor run takes reltol 1e-4; the settling run keeps the default and starts from its own operating point, with every node then held by `.ic`.
+The settling run, the transistor run and the model's block runs go side by side, each in a folder of its own, and the model comparison follows. The transistor run takes reltol 1e-4 and a 2 ps step limit. The settling run keeps the default reltol and starts from its own operating point, with every node then held by `.ic`. Its step limit is 100 ps, with a step guard that holds time points in the 160 ps after each edge of the reference source and the behavioural divider (design note on the loop time step, attempt 11): about 40% fewer points than the 20 ps limit before it, with the same lock cycle and codes at every corner.
 
 At this project state both runs meet their checks at every corner. The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.2, 0.5 and -0.1 ps. The transistor run takes the tenth-period error of about 385 ps down to 59, 3 and 30 ps after 10 cycles (tt, ss, ff), with no slip and 16 output periods a divided period. The model follows it within 3.3% at tt and 17.1% at ff but not at ss (33.6%); the design note on the model at ss traces it to the first cycles running at TRIM's reset value and to the model's Kf at band 6, and the row stays in `signoff/pending`. The settling runs ended with no stop once the sampler took its hold devices (design notes on the half-decided sampler and on the loop time step).
 
