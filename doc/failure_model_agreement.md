@@ -39,6 +39,8 @@ Trim 1 throughout is not what the transistor run does, so the pump's share at tr
 
 Attempt 1 is not in the design: Kf at every band moves the model's rows in bench blocks, which have not been run with it, and 19.6% leaves little margin at ss.
 
+Attempt 2, in the design: the transistor run of twelve cycles from lock, two with the reference on the divided edges and then a quarter-period step of the reference, the comparison over the ten cycles after the step, and the model started from the offset and first error of the cycles before it (design review, J15). CI_MODEL
+
 ## Status
 
-Open, listed in `signoff/pending` as model_agreement. Next: attempt 1 with bench blocks at every corner, and TRIM taking the band table's trim while the controller is in reset, so that the bench need not hold it.
+Met at every corner with attempt 2 (row model_agreement). Kf at every band, and TRIM from the band table in reset, stay for the work on lock over the reference range.
