@@ -17,8 +17,9 @@ def test_offsets_seeded_and_bounded():
 
 @pytest.mark.parametrize("edge", [20e-12, 100e-12])
 def test_sources_follow_the_offsets(edge):
-    timing = [0.0, 29e-12, -30e-12, 12.3456e-12, decks.CHAIN_LEAD + decks.EDGE / 2 - edge / 2, -1e-12]
-    ref, div = decks.sources(timing, 0.7, edge)
+    lead = decks.CHAIN_LEADS[edge]
+    timing = [0.0, 29e-12, -30e-12, 12.3456e-12, lead + decks.EDGE / 2 - edge / 2, -1e-12]
+    ref, div = decks.sources(timing, 0.7, edge, lead)
     for points in (ref, div):
         times = [when for when, _ in points]
         assert times == sorted(times) and len(set(times)) == len(times)
@@ -28,11 +29,11 @@ def test_sources_follow_the_offsets(edge):
     for index, offset in enumerate(timing):
         ref_middle = (ref[1 + 2 * index][0] + ref[2 + 2 * index][0]) / 2
         div_middle = (div[1 + 2 * index][0] + div[2 + 2 * index][0]) / 2
-        assert div_middle - ref_middle == pytest.approx(offset - decks.CHAIN_LEAD, abs=decks.CLEARANCE + decks.GRID)
+        assert div_middle - ref_middle == pytest.approx(offset - lead, abs=decks.CLEARANCE + decks.GRID)
 
 
 def test_sources_alternate_from_low():
-    ref, div = decks.sources([0.0] * 4, 0.7, 100e-12)
+    ref, div = decks.sources([0.0] * 4, 0.7, 100e-12, 15e-12)
     for points in (ref, div):
         assert [level for _, level in points] == [0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0]
 
@@ -46,3 +47,9 @@ def test_verdict(tmp_path):
     assert decks.verdict(ran) == "ran"
     assert decks.verdict(crashed) == "failed"
     assert decks.verdict(tmp_path / "missing.log") == "failed"
+
+
+def test_settling_setting_follows_the_bench():
+    chosen = decks.SETTINGS["settling"]
+    assert chosen["step"] == decks.SETTLING_MAX_STEP and chosen["divider_edge"] == decks.DIVIDER_EDGE
+    assert chosen["chain_lead"] == decks.CHAIN_LEADS[decks.DIVIDER_EDGE]

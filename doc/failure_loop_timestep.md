@@ -21,7 +21,7 @@ The latch nodes carry well under 1 fC, so with the default charge tolerance the 
 
 ## Fix
 
-The settling run sets `.option chgtol=1e-16` with a 20 ps step limit. The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
+The settling run sets `.option chgtol=1e-16` with a 20 ps step limit (a 100 ps limit with a step guard since attempt 11). The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
 
 ## Also met
 
@@ -105,6 +105,122 @@ The transistor run's operating point at ss fell through both gmin steppings to s
 
 A settling run that stops writes its reason into settling_failure.txt in the run folder and prints the figure settling_stop_ns, and the lock rows then have no figure: signoff takes any line but a figure as an error of every row of the bench.
 
+## Step guard (attempt 11)
+
+Attempt 10's settling runs took 2,180 to 2,412 s of analysis a corner at the 20 ps step limit, too long for bench loop to fit in 35 minutes a corner. We looked for a longer limit between edges that still ends without a stop. Every figure here is from the schematic: short decks, or the settling decks of a bench loop run at this project state (tt, ss, ff) rerun by hand.
+
+### Short decks
+
+`tests/cases/sampler_stop_decks.py` writes and runs them. REF comes from a 20 ps source through two INVx2 and DIV from a ramp through two INVx1, as in the settling deck, into the sampler, with BB into an INVx1 and 1 fF wires, for three reference cycles. Each DIV edge meets its REF edge at the sampler within a seeded random ±30 ps. Deck i runs at tt, ss, ff in turn with seed 1 + i, 60 decks a setting unless named. The decks have no PFD, pump or controller. The settings with 20 ps bridge edges first kept the lead of the DIV ramp measured for 100 ps edges, so their DIV edges met REF from 42 ps early to 18 ps late; the rows marked "measured lead" place them within ±30 ps.
+
+The guard is an XSPICE `triangle` oscillator that drives nothing. Its control is the largest difference between a guarded node and a copy lagged by an RC, both read through controlled sources, so it runs fast for a short while after each edge of a guarded node and at 1 MHz elsewhere. ngspice takes a time point at each of its corners and the step after it at first order. A variant puts a sine on a capacitor instead, whose truncation error holds the step near a 7.5th of its period (measured alone).
+
+| Setting (generator name) | Step limit | Bridge edges | Guard: nodes, time between corners, lag | Decks stopped |
+|---|---|---|---|---|
+| step20, the setting before this attempt | 20 ps | 100 ps | none | 13 of 60 (9 ff, 3 tt, 1 ss) |
+| step50, step100, step200 | 50, 100, 200 ps | 100 ps | none | 36, 20, 20 of 60 |
+| xmu4, xmu3 (`xmu` 0.4, 0.3) | 20 ps | 100 ps | none | 16, 35 of 60 |
+| outputs100, outputs200 | 100, 200 ps | 100 ps | REF, DIV, 20 ps, 100 ps | 17, 16 of 60 |
+| raw100, raw200 | 100, 200 ps | 100 ps | SOURCE, REF, DIVRAW, DIV, 20 ps, 50 ps | 2, 1 of 60 |
+| raw100_10 | 100 ps | 100 ps | the same, 10 ps corners | 0 of 60 |
+| wave100, wave200 | 100, 200 ps | 100 ps | the same nodes, sine for a 20 ps step | 31, 24 of 60 |
+| sources200 | 200 ps | 100 ps | SOURCE, DIVRAW, 20 ps, 50 ps | 3 of 60 |
+| edge20, edge20_step100, edge20_step200 | 20, 100, 200 ps | 20 ps | none | 5, 6, 6 of 60 |
+| edge20_step100 with trtol 1, trtol 10, reltol 2e-3 | 100 ps | 20 ps | none | 0, 35, 52 of 60 |
+| edge20_sources200 and its variants (10, 40, 80 ps corners; 25 ps lag) | 200 ps | 20 ps | SOURCE, DIVRAW, 20 ps, 50 ps | 0 of 60 each |
+| edge20_raw200_10 | 200 ps | 20 ps | SOURCE, REF, DIVRAW, DIV, 10 ps, 50 ps | 0 of 60 |
+| edge20_s80t25 | 200 ps | 20 ps | SOURCE, DIVRAW, 80 ps, 25 ps | 0 of 120 |
+| edge20_s160t25 | 200 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120, and 0 of 120 at seeds 1001 to 1120 |
+| edge20_s160t25_step100 (the settling run's setting) | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
+| settling, the settling run's setting, measured lead | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
+| edge20_step100_lead3, measured lead | 100 ps | 20 ps | none | 7 of 60 |
+| edge20_s80t25 with chgtol 1 fC, 0.5 fC | 200 ps | 20 ps | as edge20_s80t25 | 18, 8 of 60 |
+| edge20_s20t50_chg1f | 200 ps | 20 ps | SOURCE, DIVRAW, 20 ps, 50 ps, chgtol 1 fC | 31 of 60 |
+| edge20_s80t25, edge20_s160t25 with reltol 2e-3 | 200 ps | 20 ps | as named | 1 of 120 each |
+| edge20_s160t25_gear | 200 ps | 20 ps | as edge20_s160t25 | 0 of 60, 27% more points |
+| edge20_s80t25 with trtol 10, 14; edge20_s20t25_trtol10 | 200 ps | 20 ps | as named | 0 of 60 each |
+
+- The setting before this attempt stops in 13 of 60 short decks, each while the DIV chain switches across a 20 ps step. Attempt 10's settling runs at that setting did not stop, so the short decks compare settings with each other and do not stand in for the loop.
+- A longer limit alone stops more often. The sine guard, which only shortens the step, does not help. The triangle's corners do, once they follow the sources (SOURCE, DIVRAW) rather than REF and DIV, which switch later.
+- With 20 ps bridge edges a corner now and then is enough: 160 ps between corners and a 25 ps lag give no stop in 240 decks at a 200 ps limit and in 240 at 100 ps (120 of them with the measured lead), where the same decks without the guard stop in 7 of 60.
+- A charge tolerance above 0.1 fC or reltol 2e-3 brings stops back under the guard, so both stay. trtol 10 and 14 left the guarded decks' point counts unchanged, and in the tt settling deck a separate `.option trtol=1` line changed nothing; we have not found why.
+- A second `chgtol` on the same `.option` line is ignored (the first one holds), so each option is written once.
+
+### The tt settling deck, first 100 ns
+
+The settling deck of the bench loop run at tt, cut at 100 ns and run by hand, one after the other with other runs on the machine (load 3 to 8), so CPU seconds compare only roughly and Newton iterations are the steadier measure. The guard follows SOURCE, DIVRAW and DIV8RAW unless named ("all six": SOURCE, REF, DIVRAW, DIV, DIV8RAW, DIV8).
+
+| Setting | Points a ns | Newton iterations | Rejected points | CPU s | Result |
+|---|---|---|---|---|---|
+| 20 ps, 100 ps bridge (before) | 99.8 | 34,580 | 2,086 | 71 | ran |
+| 100 ps, 100 ps bridge, no guard | | | | | stopped at 0.54 ns, the first DIV8 edge |
+| 200 ps, 100 ps bridge, no guard | | | | | stopped at 0.54 ns |
+| 200 ps, 100 ps bridge, 20 ps corners, 50 ps lag | 118.2 | 42,323 | 2,690 | 88 | ran |
+| 200 ps, 100 ps bridge, all six, 20 ps corners, 50 ps lag | 124.8 | 43,798 | 2,714 | 85 | ran |
+| 100 ps, 100 ps bridge, all six, 10 ps corners, 50 ps lag | 170.5 | 55,930 | 3,210 | 105 | ran |
+| 200 ps, 100 ps bridge, all six, 10 ps corners, 50 ps lag | 170.5 | 56,157 | 3,182 | 110 | ran |
+| 100 ps, 20 ps bridge, no guard | 68.5 | 27,319 | 1,946 | 57 | ran |
+| 200 ps, 20 ps bridge, no guard | 65.0 | 26,779 | 1,942 | 58 | ran |
+| 100 ps, 20 ps bridge, 20 ps corners, 50 ps lag | 114.9 | 39,998 | 2,516 | 79 | ran |
+| 200 ps, 20 ps bridge, 20 ps corners, 50 ps lag | 112.2 | 39,833 | 2,557 | 79 | ran |
+| 200 ps, 20 ps bridge, 20 ps corners, 25 ps lag | 96.2 | 35,623 | 2,180 | 91 | ran |
+| 200 ps, 20 ps bridge, 80 ps corners, 50 ps lag | 81.6 | 31,431 | 2,191 | 79 | ran |
+| 200 ps, 20 ps bridge, 80 ps corners, 25 ps lag | 75.6 | 29,909 | 2,029 | 73 | ran |
+| 200 ps, 20 ps bridge, 160 ps corners, 25 ps lag | 72.5 | 28,978 | 2,014 | 73 | ran |
+| the same with reltol 2e-3 | 58.4 | 23,411 | 1,552 | 56 | ran |
+| 80 ps corners, 25 ps lag, reltol 2e-3 | 61.8 | 24,413 | 1,578 | 62 | ran |
+| 80 ps corners, 25 ps lag, chgtol 1 fC | 44.6 | 18,353 | 959 | 44 | ran |
+| 100 ps, 20 ps bridge, 160 ps corners, 25 ps lag (the settling run's setting) | 75.0 | | | | ran, from the whole run below |
+
+- Most points sit in the 100 to 200 ps after each edge, where the truncation error holds the step at 1 to 2 ps. The step limit only governs the stretches between, so the longest limit saves at most a third of the points.
+- Dense guards add more points than the longer limit saves, as the dense breakpoints of the tool notes did. The sparse guard (160 ps corners, 25 ps lag) adds 8% to the iterations of the 20 ps bridge alone at 200 ps.
+- The settings that cut most (reltol 2e-3, chgtol 1 fC) stop in the short decks.
+
+### The ff probe run
+
+The probe run (14 ns, divider edges only, no reference edge) of the ff settling deck, 20 ps bridge edges unless named:
+
+| Setting | Result | Points | Newton iterations |
+|---|---|---|---|
+| 20 ps, 100 ps bridge (before) | ran | 1,213 | 3,950 |
+| 100 ps, no guard | ran | 720 | 2,671 |
+| 100 ps, 160 ps corners, 25 ps lag | ran | 817 | 2,960 |
+| 100 ps, 80 ps corners, 25 ps lag | ran | 842 | 3,037 |
+| 100 ps, 40 ps corners, 25 ps lag | ran | 924 | 3,251 |
+| 100 ps, 20 ps corners, 50 ps lag | ran | 1,319 | 4,222 |
+| 200 ps, 160 ps corners, 25 ps lag | stopped at 3.50 ns | | |
+| 200 ps, 80 ps corners, 25 ps lag | stopped at 11.5 ns | | |
+| 200 ps, 20 ps corners, 25 ps lag | stopped at 9.51 ns | | |
+| 200 ps, 20 ps corners, 50 ps lag | ran | 1,226 | 4,635 |
+
+At ff a 200 ps limit stops after the divider edges with the sparse guards, so the settling run takes 100 ps.
+
+### Whole settling runs
+
+The settling decks of the bench loop runs at each corner by hand at the settling run's setting (100 ps limit, 20 ps bridge edges, guard on SOURCE, DIVRAW and DIV8RAW with 160 ps corners and a 25 ps lag, chgtol 0.1 fC, default reltol). Each first ran its probe at that setting and took its reference schedule from the probe's divided edges, as bench loop does. The three ran side by side on an otherwise quiet machine (load 3 to 4).
+
+| Corner | End | LOCK from cycle | Code range, end | Median phase error | Points | Points a ns | Newton iterations | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1,170.3 ns, HELD | 258 | 277 to 279, 277 | 0.6 ps | 80,386 | 68.7 | 303,687 | 621 | locked, no stop |
+| ss | 1,170.3 ns, HELD | 258 | 37 to 39, 37 | -2.1 ps | 75,690 | 64.7 | 285,782 | 586 | locked, no stop |
+| ff | 1,170.3 ns, HELD | 258 | 349 to 351, 349 | 0.1 ps | 88,145 | 75.3 | 336,935 | 689 | locked, no stop |
+| tt, the setting before (20 ps, 100 ps bridge), beside bench loop at tt | 1,170.3 ns, HELD | 258 | 277 to 279, 277 | 0.5 ps | 110,682 | 94.6 | 369,846 | 765 | locked, no stop |
+
+Attempt 10 at the 20 ps limit gave the same lock cycle, 258, and the same code ranges (277 to 279, 37 to 39, 349 to 351) with median errors of 0.5, -2.2 and -0.1 ps, from 124,498 to 141,456 points. At tt on a quiet machine the new setting takes 27% fewer points, 18% fewer Newton iterations and 19% less CPU time (621 s against 765 s) than the old one. Attempt 10's 2,180 to 2,412 s came from a machine loaded with other benches: about 5.4 ms a Newton iteration at tt against 2.0 ms here.
+
+### Bench loop with the new setting
+
+`settling_deck` now writes the settling run's setting (`SETTLING_MAX_STEP` 100 ps, `DIVIDER_EDGE` 20 ps, the guard's constants), and its probe and start runs take it too.
+
+| Corner | Wall time of the bench | Settling run: CPU s, points with rejected | Transistor run CPU s | Rows | Machine |
+|---|---|---|---|---|---|
+| tt | 24.3 minutes | 626, 100,284 | 814 | all met; settling_locked 1, LOCK from cycle 258, code 277 to 279, model_agreement 3.3% | nearly idle until the last minutes |
+BENCH_ROWS
+
+- At tt the settling run ended 6 minutes before the transistor run, which now sets the bench's length.
+
 ## Status
 
 Closed by attempts 9 and 10: with the sampler's hold devices the settling runs end without a stop at every corner (bench loop, schematic, run folders `build/signoff/loop_C`).
+
+Attempt 11 moves the settling run to a 100 ps step limit with the step guard and 20 ps divider bridge edges. Its runs end at HELD at every corner with LOCK from cycle 258 and the code ranges of attempt 10, in 586 to 689 s of analysis on a quiet machine (hand runs), 19% less than the 20 ps limit at tt. At ff a 200 ps limit stops. The short decks stop at the old setting (13 of 60) where the loop did not, so they rank settings and do not prove the loop free of stops.
