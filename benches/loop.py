@@ -38,16 +38,7 @@ DETECT_WINDOWS = 2
 
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
-SETTLING_MAX_STEP = 100e-12
-DIVIDER_EDGE = 20e-12      # the behavioural divider bridge's edges
-# STEP GUARD
-# A triangle oscillator that drives nothing runs fast for about 75 ps after each edge of the guarded nodes,
-# and at GUARD_IDLE_HZ elsewhere. Each corner is a time point, where ngspice restarts at first order.
-GUARD_NODES = ("SOURCE", "DIVRAW", "DIV8RAW")
-GUARD_CORNERS = 160e-12    # between corners while the guard runs fast
-GUARD_TAU = 25e-12         # lag of each guarded node's copy
-GUARD_LEVEL = 0.035        # node against its lagged copy, volts, below which the guard runs slow
-GUARD_IDLE_HZ = 1e6
+SETTLING_MAX_STEP = 20e-12
 # The transistor run's tolerance: at the default reltol it stopped with "timestep too small" at ff (design
 # note on the loop time step). The settling run keeps the default: its stops at 1e-3 came after near ties
 # at the sampler, which the sampler's hold devices now resolve, and at 1e-4 it ran past the bench's 90 minutes.
@@ -386,18 +377,6 @@ def settling_deck(context, chosen, cycles, timing, max_step, held=None):
     """
     extra, enable, reference, stop = timed(timing, cycles)
     band, code, fit = chosen["band"], chosen["code"], chosen["fit"]
-    lags = [f"Bguard_{node.lower()} GUARD_{node} 0 V = v({node})\n"
-            f"Rguard_{node.lower()} GUARD_{node} GUARD_{node}_LAG {GUARD_TAU / 1e-15:g}\n"
-            f"Cguard_{node.lower()} GUARD_{node}_LAG 0 1f" for node in GUARD_NODES]
-    moved = f"abs(v(GUARD_{GUARD_NODES[0]})-v(GUARD_{GUARD_NODES[0]}_LAG))"
-    for node in GUARD_NODES[1:]:
-        moved = f"max({moved},abs(v(GUARD_{node})-v(GUARD_{node}_LAG)))"
-    guard = "\n".join(lags + [
-        f"Bguard_moved GUARD_MOVED 0 V = {moved}",
-        "aguard GUARD_MOVED GUARD_CLOCK guard_clock",
-        f".model guard_clock triangle(cntl_array=[0 {0.8 * GUARD_LEVEL:g} {GUARD_LEVEL:g} 10] freq_array=[{GUARD_IDLE_HZ:g} "
-        f"{GUARD_IDLE_HZ:g} {0.5 / GUARD_CORNERS:g} {0.5 / GUARD_CORNERS:g}] out_low=0 out_high=1 duty_cycle=0.5)",
-        "Rguard_clock GUARD_CLOCK 0 1k"])
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
                       ["REF", "DIV", "DIV8", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
     body = f"""
@@ -419,8 +398,9 @@ aoscillator CONTROL EIGHTH oscillator
 ahalf EIGHTH SIXTEENTH half
 .model half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 adivider [EIGHTH SIXTEENTH] [DIV8RAW DIVRAW] divider_bridge
-* The two kit inverters behind each restore the cells' own edge.
-.model divider_bridge dac_bridge(out_low=0 out_high={context.vdd:g} out_undef={context.vdd / 2:g} t_rise={DIVIDER_EDGE:g} t_fall={DIVIDER_EDGE:g})
+* The bridge's edges are slow on purpose, so that long steps stay clean at the divided edges.
+* The two kit inverters behind each restore a sharp edge.
+.model divider_bridge dac_bridge(out_low=0 out_high={context.vdd:g} out_undef={context.vdd / 2:g} t_rise=100p t_fall=100p)
 xdivider1 0 DRIVE DIVRAW DIVB INVx1_ASAP7_75t_R
 xdivider2 0 DRIVE DIVB DIV INVx1_ASAP7_75t_R
 xdivider3 0 DRIVE DIV8RAW DIV8B INVx1_ASAP7_75t_R
@@ -428,11 +408,6 @@ xdivider4 0 DRIVE DIV8B DIV8 INVx1_ASAP7_75t_R
 * The ring's supply current, fitted as a conductance around the preset.
 Gring VREG 0 VREG 0 {fit['siemens']:.6g}
 Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
-
-* STEP GUARD
-* Without it the sampler's short decks stop with "timestep too small" at this step limit (design note on the
-* loop time step). Each guarded node is read by a controlled source only, so no node is loaded.
-{guard}
 
 * START
 {initial_conditions(chosen['start'], '') if held is None else held_lines(held)}

@@ -49,7 +49,6 @@ def test_verdict(tmp_path):
     assert decks.verdict(tmp_path / "missing.log") == "failed"
 
 
-def test_settling_setting_follows_the_bench():
-    chosen = decks.SETTINGS["settling"]
-    assert chosen["step"] == decks.SETTLING_MAX_STEP and chosen["divider_edge"] == decks.DIVIDER_EDGE
-    assert chosen["chain_lead"] == decks.CHAIN_LEADS[decks.DIVIDER_EDGE]
+def test_step20_is_the_settling_run():
+    chosen = decks.SETTINGS["step20"]
+    assert chosen["step"] == decks.SETTLING_MAX_STEP and not chosen["guarded"]

@@ -11,8 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.loop import (DIVIDER_EDGE, EDGE, GUARD_CORNERS, GUARD_IDLE_HZ, GUARD_LEVEL, GUARD_TAU,  # noqa: E402
-                          PERIOD, SETTLING_MAX_STEP)
+from benches.loop import EDGE, PERIOD, SETTLING_MAX_STEP  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CYCLES = 3
@@ -24,11 +23,16 @@ SPREAD = 30e-12            # DIV edge against the REF edge, either side
 CHAIN_LEADS = {100e-12: 15e-12, 20e-12: 3e-12}
 GRID = 10e-15              # source corners on a 10 fs grid, and kept 50 fs or more apart
 CLEARANCE = 50e-15
+# STEP GUARD
+# A triangle oscillator that drives nothing runs fast for a short while after each edge of the guarded nodes,
+# and at GUARD_IDLE_HZ elsewhere. Each corner is a time point, where ngspice restarts at first order.
+GUARD_LEVEL = 0.035        # node against its lagged copy, volts, below which the guard runs slow
+GUARD_IDLE_HZ = 1e6
 
 # SETTINGS
 # Each: step limit, charge tolerance and other options, the divider bridge's edges, and the guarded nodes
 # with the guard's time between corners, its lag and its kind (a triangle's corners, or a sine's truncation error).
-# step20 is the settling run's setting before the step guard; settling is the settling run's own.
+# step20 is the settling run's own setting.
 OUTPUTS = ("REF", "DIV")
 RAW = ("SOURCE", "REF", "DIVRAW", "DIV")
 SOURCES = ("SOURCE", "DIVRAW")
@@ -39,9 +43,8 @@ EDGE20 = {"divider_edge": 20e-12}
 S80T25 = EDGE20 | {"step": 200e-12, "guarded": SOURCES, "guard_corners": 80e-12, "guard_tau": 25e-12}
 S160T25 = S80T25 | {"guard_corners": 160e-12}
 SETTINGS = {name: STEP20 | changes for name, changes in {
-    "step20": {},
-    "settling": {"step": SETTLING_MAX_STEP, "divider_edge": DIVIDER_EDGE, "chain_lead": CHAIN_LEADS[DIVIDER_EDGE],
-                 "guarded": SOURCES, "guard_corners": GUARD_CORNERS, "guard_tau": GUARD_TAU},
+    "step20": {"step": SETTLING_MAX_STEP},
+    "edge20_s160t25_step100_lead3": S160T25 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12]},
     "edge20_step100_lead3": EDGE20 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12]},
     "edge20_s160t25_lead3": S160T25 | {"chain_lead": CHAIN_LEADS[20e-12]},
     "step50": {"step": 50e-12},

@@ -21,7 +21,7 @@ The latch nodes carry well under 1 fC, so with the default charge tolerance the 
 
 ## Fix
 
-The settling run sets `.option chgtol=1e-16` with a 20 ps step limit (a 100 ps limit with a step guard since attempt 11). The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
+The settling run sets `.option chgtol=1e-16` with a 20 ps step limit. The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
 
 ## Also met
 
@@ -111,7 +111,7 @@ Attempt 10's settling runs took 2,180 to 2,412 s of analysis a corner at the 20 
 
 ### Short decks
 
-`tests/cases/sampler_stop_decks.py` writes and runs them. REF comes from a 20 ps source through two INVx2 and DIV from a ramp through two INVx1, as in the settling deck, into the sampler, with BB into an INVx1 and 1 fF wires, for three reference cycles. Each DIV edge meets its REF edge at the sampler within a seeded random ±30 ps. Deck i runs at tt, ss, ff in turn with seed 1 + i, 60 decks a setting unless named. The decks have no PFD, pump or controller. The settings with 20 ps bridge edges first kept the lead of the DIV ramp measured for 100 ps edges, so their DIV edges met REF from 42 ps early to 18 ps late; the rows marked "measured lead" place them within ±30 ps.
+`tests/cases/sampler_stop_decks.py` writes and runs them. REF comes from a 20 ps source through two INVx2 and DIV from a ramp through two INVx1, as in the settling deck, into the sampler, with BB into an INVx1 and 1 fF wires, for three reference cycles. Each DIV edge meets its REF edge at the sampler within a seeded random ±30 ps. Deck i runs at tt, ss, ff in turn with seed 1 + i, 60 decks a setting unless named. The decks have no PFD, pump or controller. The settings with 20 ps bridge edges first kept the lead of the DIV ramp measured for 100 ps edges, so their DIV edges met REF from 42 ps early to 18 ps late. The rows marked "measured lead" place them within ±30 ps.
 
 The guard is an XSPICE `triangle` oscillator that drives nothing. Its control is the largest difference between a guarded node and a copy lagged by an RC, both read through controlled sources, so it runs fast for a short while after each edge of a guarded node and at 1 MHz elsewhere. ngspice takes a time point at each of its corners and the step after it at first order. A variant puts a sine on a capacitor instead, whose truncation error holds the step near a 7.5th of its period (measured alone).
 
@@ -131,8 +131,8 @@ The guard is an XSPICE `triangle` oscillator that drives nothing. Its control is
 | edge20_raw200_10 | 200 ps | 20 ps | SOURCE, REF, DIVRAW, DIV, 10 ps, 50 ps | 0 of 60 |
 | edge20_s80t25 | 200 ps | 20 ps | SOURCE, DIVRAW, 80 ps, 25 ps | 0 of 120 |
 | edge20_s160t25 | 200 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120, and 0 of 120 at seeds 1001 to 1120 |
-| edge20_s160t25_step100 (the settling run's setting) | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
-| settling, the settling run's setting, measured lead | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
+| edge20_s160t25_step100 (the candidate) | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
+| edge20_s160t25_step100_lead3, the candidate, measured lead | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
 | edge20_step100_lead3, measured lead | 100 ps | 20 ps | none | 7 of 60 |
 | edge20_s80t25 with chgtol 1 fC, 0.5 fC | 200 ps | 20 ps | as edge20_s80t25 | 18, 8 of 60 |
 | edge20_s20t50_chg1f | 200 ps | 20 ps | SOURCE, DIVRAW, 20 ps, 50 ps, chgtol 1 fC | 31 of 60 |
@@ -168,12 +168,12 @@ The settling deck of the bench loop run at tt, cut at 100 ns and run by hand, on
 | 200 ps, 20 ps bridge, 80 ps corners, 25 ps lag | 75.6 | 29,909 | 2,029 | 73 | ran |
 | 200 ps, 20 ps bridge, 160 ps corners, 25 ps lag | 72.5 | 28,978 | 2,014 | 73 | ran |
 | the same with reltol 2e-3 | 58.4 | 23,411 | 1,552 | 56 | ran |
-| 80 ps corners, 25 ps lag, reltol 2e-3 | 61.8 | 24,413 | 1,578 | 62 | ran |
-| 80 ps corners, 25 ps lag, chgtol 1 fC | 44.6 | 18,353 | 959 | 44 | ran |
-| 100 ps, 20 ps bridge, 160 ps corners, 25 ps lag (the settling run's setting) | 75.0 | | | | ran, from the whole run below |
+| 200 ps, 20 ps bridge, 80 ps corners, 25 ps lag, reltol 2e-3 | 61.8 | 24,413 | 1,578 | 62 | ran |
+| 200 ps, 20 ps bridge, 80 ps corners, 25 ps lag, chgtol 1 fC | 44.6 | 18,353 | 959 | 44 | ran |
+| 100 ps, 20 ps bridge, 160 ps corners, 25 ps lag (the candidate) | 75.0 | | | | ran, from the whole run below |
 
 - Most points sit in the 100 to 200 ps after each edge, where the truncation error holds the step at 1 to 2 ps. The step limit only governs the stretches between, so the longest limit saves at most a third of the points.
-- Dense guards add more points than the longer limit saves, as the dense breakpoints of the tool notes did. The sparse guard (160 ps corners, 25 ps lag) adds 8% to the iterations of the 20 ps bridge alone at 200 ps.
+- Dense guards add more points than the longer limit saves, as the dense breakpoints in the tool notes (ngspice) did. The sparse guard (160 ps corners, 25 ps lag) adds 8% to the iterations of the 20 ps bridge alone at 200 ps.
 - The settings that cut most (reltol 2e-3, chgtol 1 fC) stop in the short decks.
 
 ### The ff probe run
@@ -193,11 +193,11 @@ The probe run (14 ns, divider edges only, no reference edge) of the ff settling 
 | 200 ps, 20 ps corners, 25 ps lag | stopped at 9.51 ns | | |
 | 200 ps, 20 ps corners, 50 ps lag | ran | 1,226 | 4,635 |
 
-At ff a 200 ps limit stops after the divider edges with the sparse guards, so the settling run takes 100 ps.
+At ff a 200 ps limit stops after the divider edges with the sparse guards, so the candidate takes 100 ps.
 
 ### Whole settling runs
 
-The settling decks of the bench loop runs at each corner by hand at the settling run's setting (100 ps limit, 20 ps bridge edges, guard on SOURCE, DIVRAW and DIV8RAW with 160 ps corners and a 25 ps lag, chgtol 0.1 fC, default reltol). Each first ran its probe at that setting and took its reference schedule from the probe's divided edges, as bench loop does. The three ran side by side on an otherwise quiet machine (load 3 to 4).
+The settling decks of the bench loop runs at each corner by hand at the candidate setting (100 ps limit, 20 ps bridge edges, guard on SOURCE, DIVRAW and DIV8RAW with 160 ps corners and a 25 ps lag, chgtol 0.1 fC, default reltol). Each first ran its probe at that setting and took its reference schedule from the probe's divided edges, as bench loop does. The three ran side by side on an otherwise quiet machine (load 3 to 4).
 
 | Corner | End | LOCK from cycle | Code range, end | Median phase error | Points | Points a ns | Newton iterations | CPU s | Result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -206,21 +206,23 @@ The settling decks of the bench loop runs at each corner by hand at the settling
 | ff | 1,170.3 ns, HELD | 258 | 349 to 351, 349 | 0.1 ps | 88,145 | 75.3 | 336,935 | 689 | locked, no stop |
 | tt, the setting before (20 ps, 100 ps bridge), beside bench loop at tt | 1,170.3 ns, HELD | 258 | 277 to 279, 277 | 0.5 ps | 110,682 | 94.6 | 369,846 | 765 | locked, no stop |
 
-Attempt 10 at the 20 ps limit gave the same lock cycle, 258, and the same code ranges (277 to 279, 37 to 39, 349 to 351) with median errors of 0.5, -2.2 and -0.1 ps, from 124,498 to 141,456 points. At tt on a quiet machine the new setting takes 27% fewer points, 18% fewer Newton iterations and 19% less CPU time (621 s against 765 s) than the old one. Attempt 10's 2,180 to 2,412 s came from a machine loaded with other benches: about 5.4 ms a Newton iteration at tt against 2.0 ms here.
+Attempt 10 at the 20 ps limit gave the same lock cycle, 258, and the same code ranges (277 to 279, 37 to 39, 349 to 351) with median errors of 0.5, -2.2 and -0.1 ps, from 124,498 to 141,456 points. At tt on a quiet machine the candidate takes 27% fewer points, 18% fewer Newton iterations and 19% less CPU time (621 s against 765 s) than the old one. Attempt 10's 2,180 to 2,412 s came from a machine loaded with other benches: about 5.4 ms a Newton iteration at tt (the tool notes' breakdown of that run) against 2.0 ms here.
 
-### Bench loop with the new setting
+### Bench loop with the candidate
 
-`settling_deck` now writes the settling run's setting (`SETTLING_MAX_STEP` 100 ps, `DIVIDER_EDGE` 20 ps, the guard's constants), and its probe and start runs take it too.
+We wrote the candidate into `settling_deck` (probe, start and settling runs) and ran bench loop (signoff sim) at each corner, the machine carrying other benches from the middle of the ss run on.
 
-| Corner | Wall time of the bench | Settling run: CPU s, points with rejected | Transistor run CPU s | Rows | Machine |
-|---|---|---|---|---|---|
-| tt | 24.3 minutes | 626, 100,284 | 814 | all met; settling_locked 1, LOCK from cycle 258, code 277 to 279, model_agreement 3.3% | nearly idle until the last minutes |
-BENCH_ROWS
+| Corner | Wall time | Settling run | Rows |
+|---|---|---|---|
+| tt | 24.3 minutes | no stop, LOCK from cycle 258, code 277 to 279, 626 CPU s, ended 6 minutes before the transistor run (814 CPU s) | all met, model_agreement 3.3% |
+| ss | 22.8 minutes | no stop, LOCK from cycle 258, code 37 to 39, 721 CPU s | all met but model_agreement (33.6%, the pending row at ss) |
+| ff | stopped by us | probe and settling run stopped with "timestep too small" at 42.9 ps, at the divided edge that d_osc gives at time 0 (the probe's 25 ps retry ran) | settling rows failed |
 
-- At tt the settling run ended 6 minutes before the transistor run, which now sets the bench's length.
+- The ff bench's own probe deck stops at 42.9 ps with the guard, without it, with 20 ps corners, with 80 ps corners and at a 50 ps limit. At 20 ps it runs. Our hand run of the ff probe at 100 ps had run, from the start state of the bench run at the old setting. The two start states differ by 0.15 mV at most (pump and PFD nodes), and the guard's own nodes do not matter (the deck without their `.ic` lines stops too).
+- So the stop at time 0 hangs on sub-millivolt differences of the start, and the candidate does not survive. Why a limit of 50 ps or more matters in the first 43 ps, where the steps stay near 2 ps, is not known. ngspice seeds its past steps with the step limit at the start of a transient, which is where we would look next.
 
 ## Status
 
 Closed by attempts 9 and 10: with the sampler's hold devices the settling runs end without a stop at every corner (bench loop, schematic, run folders `build/signoff/loop_C`).
 
-Attempt 11 moves the settling run to a 100 ps step limit with the step guard and 20 ps divider bridge edges. Its runs end at HELD at every corner with LOCK from cycle 258 and the code ranges of attempt 10, in 586 to 689 s of analysis on a quiet machine (hand runs), 19% less than the 20 ps limit at tt. At ff a 200 ps limit stops. The short decks stop at the old setting (13 of 60) where the loop did not, so they rank settings and do not prove the loop free of stops.
+Attempt 11 did not change the settling run, which keeps the 20 ps limit and 100 ps bridge edges. Its candidate (100 ps limit, 20 ps bridge edges, the step guard) cut the settling run's CPU time by 19% at tt and ended at every corner by hand with the figures of attempt 10, but bench loop at ff stopped at the divided edge at time 0. The short decks stop at the settling run's setting too (13 of 60) where the loop does not, so they rank settings and do not prove a setting free of stops. On a quiet machine the settling run at 20 ps took 765 CPU s at tt (hand run), less than the 814 s of the tt bench's transistor run, which runs beside it. Its 2,180 to 2,412 s in attempt 10 came with the machine loaded, so bench loop's length depends on the machine's load as much as on the settling run's step. Bench loop at the 20 ps setting has not been timed on a quiet machine.
