@@ -38,7 +38,20 @@ DETECT_WINDOWS = 2
 
 PHASE_ERROR = 0.1          # start error, share of the reference period; the divided clock lags
 EDGE = 20e-12              # reference source edges
-SETTLING_MAX_STEP = 20e-12
+SETTLING_MAX_STEP = 100e-12
+DIVIDER_EDGE = 20e-12      # the behavioural divider bridge's edges
+# STEP GUARD
+# A triangle oscillator that drives nothing runs fast for about 80 ps after each edge of the guarded nodes,
+# and at GUARD_IDLE_HZ elsewhere. Each corner is a time point, where ngspice restarts at first order.
+# Over the first GUARD_START it runs faster still: the operating point can leave the PFD's reset loop
+# balanced at mid-rail, and a step that grows past 40 ps while it resolves stops the run (ff).
+GUARD_NODES = ("SOURCE", "DIVRAW", "DIV8RAW")
+GUARD_CORNERS = 160e-12    # between corners after an edge
+GUARD_START = 1e-9
+GUARD_START_CORNERS = 20e-12
+GUARD_TAU = 25e-12         # lag of each guarded node's copy
+GUARD_LEVEL = 0.035        # node against its lagged copy, volts, below which the guard runs slow
+GUARD_IDLE_HZ = 1e6
 # The transistor run's tolerance: at the default reltol it stopped with "timestep too small" at ff (design
 # note on the loop time step). The settling run keeps the default: its stops at 1e-3 came after near ties
 # at the sampler, which the sampler's hold devices now resolve, and at 1e-4 it ran past the bench's 90 minutes.
@@ -377,6 +390,21 @@ def settling_deck(context, chosen, cycles, timing, max_step, held=None):
     """
     extra, enable, reference, stop = timed(timing, cycles)
     band, code, fit = chosen["band"], chosen["code"], chosen["fit"]
+    lags = [f"Bguard_{node.lower()} GUARD_{node} 0 V = v({node})\n"
+            f"Rguard_{node.lower()} GUARD_{node} GUARD_{node}_LAG {GUARD_TAU / 1e-15:g}\n"
+            f"Cguard_{node.lower()} GUARD_{node}_LAG 0 1f" for node in GUARD_NODES]
+    moved = f"abs(v(GUARD_{GUARD_NODES[0]})-v(GUARD_{GUARD_NODES[0]}_LAG))"
+    for node in GUARD_NODES[1:]:
+        moved = f"max({moved},abs(v(GUARD_{node})-v(GUARD_{node}_LAG)))"
+    fast, start = 0.5 / GUARD_CORNERS, 0.5 / GUARD_START_CORNERS
+    guard = "\n".join(lags + [
+        f"Bguard_moved GUARD_MOVED 0 V = {moved}",
+        f"Bguard_start GUARD_START 0 V = time < {GUARD_START:g} ? 10 : 0",
+        "Bguard_control GUARD_CONTROL 0 V = v(GUARD_MOVED) + v(GUARD_START)",
+        "aguard GUARD_CONTROL GUARD_CLOCK guard_clock",
+        f".model guard_clock triangle(cntl_array=[0 {0.8 * GUARD_LEVEL:g} {GUARD_LEVEL:g} 5 10 20] freq_array=[{GUARD_IDLE_HZ:g} "
+        f"{GUARD_IDLE_HZ:g} {fast:g} {fast:g} {start:g} {start:g}] out_low=0 out_high=1 duty_cycle=0.5)",
+        "Rguard_clock GUARD_CLOCK 0 1k"])
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
                       ["REF", "DIV", "DIV8", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
     body = f"""
@@ -398,9 +426,8 @@ aoscillator CONTROL EIGHTH oscillator
 ahalf EIGHTH SIXTEENTH half
 .model half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 adivider [EIGHTH SIXTEENTH] [DIV8RAW DIVRAW] divider_bridge
-* The bridge's edges are slow on purpose, so that long steps stay clean at the divided edges.
-* The two kit inverters behind each restore a sharp edge.
-.model divider_bridge dac_bridge(out_low=0 out_high={context.vdd:g} out_undef={context.vdd / 2:g} t_rise=100p t_fall=100p)
+* The two kit inverters behind each restore the cells' own edge.
+.model divider_bridge dac_bridge(out_low=0 out_high={context.vdd:g} out_undef={context.vdd / 2:g} t_rise={DIVIDER_EDGE:g} t_fall={DIVIDER_EDGE:g})
 xdivider1 0 DRIVE DIVRAW DIVB INVx1_ASAP7_75t_R
 xdivider2 0 DRIVE DIVB DIV INVx1_ASAP7_75t_R
 xdivider3 0 DRIVE DIV8RAW DIV8B INVx1_ASAP7_75t_R
@@ -408,6 +435,11 @@ xdivider4 0 DRIVE DIV8B DIV8 INVx1_ASAP7_75t_R
 * The ring's supply current, fitted as a conductance around the preset.
 Gring VREG 0 VREG 0 {fit['siemens']:.6g}
 Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
+
+* STEP GUARD
+* Without it the sampler's short decks stop with "timestep too small" at this step limit, and so does the ff
+* run at its start (design note on the loop time step). Each guarded node is read by a controlled source only.
+{guard}
 
 * START
 {initial_conditions(chosen['start'], '') if held is None else held_lines(held)}

@@ -49,6 +49,10 @@ def test_verdict(tmp_path):
     assert decks.verdict(tmp_path / "missing.log") == "failed"
 
 
-def test_step20_is_the_settling_run():
-    chosen = decks.SETTINGS["step20"]
-    assert chosen["step"] == decks.SETTLING_MAX_STEP and not chosen["guarded"]
+def test_candidate_is_the_settling_run():
+    from benches import loop
+    chosen = decks.SETTINGS["edge20_s160t25_step100_start"]
+    assert (chosen["step"], chosen["divider_edge"]) == (loop.SETTLING_MAX_STEP, loop.DIVIDER_EDGE)
+    assert (chosen["guard_corners"], chosen["guard_tau"], chosen["guard_start"]) == (
+        loop.GUARD_CORNERS, loop.GUARD_TAU, loop.GUARD_START)
+    assert chosen["guarded"] == loop.GUARD_NODES[:2] and chosen["chain_lead"] == decks.CHAIN_LEADS[loop.DIVIDER_EDGE]

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from benches.loop import EDGE, PERIOD, SETTLING_MAX_STEP  # noqa: E402
+from benches.loop import EDGE, PERIOD  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CYCLES = 3
@@ -32,19 +32,20 @@ GUARD_IDLE_HZ = 1e6
 # SETTINGS
 # Each: step limit, charge tolerance and other options, the divider bridge's edges, and the guarded nodes
 # with the guard's time between corners, its lag and its kind (a triangle's corners, or a sine's truncation error).
-# step20 is the settling run's own setting.
+# step20 is the settling run's setting before the step guard, edge20_s160t25_step100_start its own.
 OUTPUTS = ("REF", "DIV")
 RAW = ("SOURCE", "REF", "DIVRAW", "DIV")
 SOURCES = ("SOURCE", "DIVRAW")
 STEP20 = {"step": 20e-12, "chgtol": 1e-16, "options": "", "divider_edge": 100e-12, "chain_lead": 15e-12,
-          "guarded": (), "guard_corners": 20e-12, "guard_tau": 50e-12, "wave": False}
+          "guarded": (), "guard_corners": 20e-12, "guard_tau": 50e-12, "wave": False, "guard_start": 0.0}
 # The first settings with 20 ps ramps kept the 100 ps ramp's lead, so DIV met REF from 42 ps early to 18 ps late.
 EDGE20 = {"divider_edge": 20e-12}
 S80T25 = EDGE20 | {"step": 200e-12, "guarded": SOURCES, "guard_corners": 80e-12, "guard_tau": 25e-12}
 S160T25 = S80T25 | {"guard_corners": 160e-12}
 SETTINGS = {name: STEP20 | changes for name, changes in {
-    "step20": {"step": SETTLING_MAX_STEP},
+    "step20": {},
     "edge20_s160t25_step100_lead3": S160T25 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12]},
+    "edge20_s160t25_step100_start": S160T25 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12], "guard_start": 1e-9},
     "edge20_step100_lead3": EDGE20 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12]},
     "edge20_s160t25_lead3": S160T25 | {"chain_lead": CHAIN_LEADS[20e-12]},
     "step50": {"step": 50e-12},
@@ -87,8 +88,9 @@ SETTINGS = {name: STEP20 | changes for name, changes in {
 }.items()}
 
 
-def guard(nodes, corners, tau, wave):
-    """The settling run's step guard on nodes, or its sine variant; each node is read by a controlled source."""
+def guard(nodes, corners, tau, wave, start=0.0):
+    """A step guard on nodes, or its sine variant, with 20 ps corners over the first start seconds; each node is
+    read by a controlled source."""
     lines = ["* STEP GUARD"]
     for node in nodes:
         lines += [f"Bguard_{node.lower()} GUARD_{node} 0 V = v({node})",
@@ -103,6 +105,15 @@ def guard(nodes, corners, tau, wave):
         window = f"max(0,min(1,(v(GUARD_MOVED)-{0.8 * GUARD_LEVEL:g})/{0.2 * GUARD_LEVEL:g}))"
         return "\n".join(lines + [f"Bguard_wave GUARD_WAVE 0 V = {window}*sin({6.283185307179586 / (7.5 * corners):.8g}*time)",
                                    "Cguard_wave GUARD_WAVE 0 1f"])
+    if start:
+        fast, first = 0.5 / corners, 0.5 / 20e-12
+        return "\n".join(lines + [
+            f"Bguard_start GUARD_START 0 V = time < {start:g} ? 10 : 0",
+            "Bguard_control GUARD_CONTROL 0 V = v(GUARD_MOVED) + v(GUARD_START)",
+            "aguard GUARD_CONTROL GUARD_CLOCK guard_clock",
+            f".model guard_clock triangle(cntl_array=[0 {0.8 * GUARD_LEVEL:g} {GUARD_LEVEL:g} 5 10 20] freq_array=[{GUARD_IDLE_HZ:g} "
+            f"{GUARD_IDLE_HZ:g} {fast:g} {fast:g} {first:g} {first:g}] out_low=0 out_high=1 duty_cycle=0.5)",
+            "Rguard_clock GUARD_CLOCK 0 1k"])
     return "\n".join(lines + [
         "aguard GUARD_MOVED GUARD_CLOCK guard_clock",
         f".model guard_clock triangle(cntl_array=[0 {0.8 * GUARD_LEVEL:g} {GUARD_LEVEL:g} 10] freq_array=[{GUARD_IDLE_HZ:g} "
@@ -166,7 +177,8 @@ def deck(corner_folder, index, timing, setting, vdd):
              "xcontroller 0 DRIVE BB BBB INVx1_ASAP7_75t_R",
              *(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in ("REF", "DIV", "BB"))]
     if chosen["guarded"]:
-        lines.append(guard(chosen["guarded"], chosen["guard_corners"], chosen["guard_tau"], chosen["wave"]))
+        lines.append(guard(chosen["guarded"], chosen["guard_corners"], chosen["guard_tau"], chosen["wave"],
+                           chosen["guard_start"]))
     lines += [f".option chgtol={chosen['chgtol']:g}" + (f" {chosen['options']}" if chosen["options"] else ""),
               f".tran 1p {stop:.6e} 0 {chosen['step']:.3e}",
               ".control", "set num_threads=1", "run", "rusage all", "quit", ".endc", ".end"]
