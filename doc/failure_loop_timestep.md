@@ -21,7 +21,7 @@ The latch nodes carry well under 1 fC, so with the default charge tolerance the 
 
 ## Fix
 
-The settling run sets `.option chgtol=1e-16` with a 20 ps step limit. The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
+The settling run sets `.option chgtol=1e-16` with a 20 ps step limit (a 100 ps limit with a step guard since attempt 11). The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
 
 ## Also met
 
@@ -216,13 +216,24 @@ We wrote the candidate into `settling_deck` (probe, start and settling runs) and
 |---|---|---|---|
 | tt | 24.3 minutes | no stop, LOCK from cycle 258, code 277 to 279, 626 CPU s, ended 6 minutes before the transistor run (814 CPU s) | all met, model_agreement 3.3% |
 | ss | 22.8 minutes | no stop, LOCK from cycle 258, code 37 to 39, 721 CPU s | all met but model_agreement (33.6%, the pending row at ss) |
-| ff | stopped by us | probe and settling run stopped with "timestep too small" at 42.9 ps, at the divided edge that d_osc gives at time 0 (the probe's 25 ps retry ran) | settling rows failed |
+| ff | stopped by us | probe and settling run stopped with "timestep too small" at 42.9 ps, before any reference edge (the probe's 25 ps retry ran) | settling rows failed |
 
 - The ff bench's own probe deck stops at 42.9 ps with the guard, without it, with 20 ps corners, with 80 ps corners and at a 50 ps limit. At 20 ps it runs. Our hand run of the ff probe at 100 ps had run, from the start state of the bench run at the old setting. The two start states differ by 0.15 mV at most (pump and PFD nodes), and the guard's own nodes do not matter (the deck without their `.ic` lines stops too).
-- So the stop at time 0 hangs on sub-millivolt differences of the start, and the candidate does not survive. Why a limit of 50 ps or more matters in the first 43 ps, where the steps stay near 2 ps, is not known. ngspice seeds its past steps with the step limit at the start of a transient, which is where we would look next.
+- The ff start state leaves the PFD's reset loop balanced near mid-rail (rst 0.276 V, rst_b 0.353 V). It resolves in the first tens of picoseconds, and the step, doubling from the start, reaches 41 ps there: with a 20 ps limit it cannot. A divided edge delayed by 200 ps or 1 ns (d_osc's output delays) leaves the stop at 42.9 ps, so the edge at time 0 is not its cause. How the resolution hangs on the 0.15 mV differences is not known.
+- The guard now also runs with 20 ps corners over the first nanosecond (a controlled source of time added to its control). The ff bench probe deck then runs (939 points, 3,355 iterations), and so do the whole settling decks of the three bench runs by hand, each from the bench's own start state and schedule:
+
+| Corner | End | LOCK from cycle | Code range, end | Median phase error | Points | Newton iterations | CPU s | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1,170.3 ns, HELD | 258 | 277 to 279, 277 | 0.6 ps | 80,547 | 304,376 | 671 | locked, no stop |
+| ss | 1,170.3 ns, HELD | 258 | 37 to 39, 37 | -2.2 ps | 75,838 | 286,171 | 637 | locked, no stop |
+| ff | 1,170.3 ns, HELD | 258 | 349 to 351, 349 | 0.0 ps | 88,181 | 337,038 | 736 | locked, no stop |
+
+- The three ran side by side with other benches on the machine for their first half. The short decks at this setting (edge20_s160t25_step100_start, measured lead) stop in 0 of 120.
 
 ## Status
 
 Closed by attempts 9 and 10: with the sampler's hold devices the settling runs end without a stop at every corner (bench loop, schematic, run folders `build/signoff/loop_C`).
 
-Attempt 11 did not change the settling run, which keeps the 20 ps limit and 100 ps bridge edges. Its candidate (100 ps limit, 20 ps bridge edges, the step guard) cut the settling run's CPU time by 19% at tt and ended at every corner by hand with the figures of attempt 10, but bench loop at ff stopped at the divided edge at time 0. The short decks stop at the settling run's setting too (13 of 60) where the loop does not, so they rank settings and do not prove a setting free of stops. On a quiet machine the settling run at 20 ps took 765 CPU s at tt (hand run), less than the 814 s of the tt bench's transistor run, which runs beside it. Its 2,180 to 2,412 s in attempt 10 came with the machine loaded, so bench loop's length depends on the machine's load as much as on the settling run's step. Bench loop at the 20 ps setting has not been timed on a quiet machine.
+Attempt 11 moves the settling run to a 100 ps step limit with the step guard (corners every 160 ps for about 80 ps after each edge of SOURCE, DIVRAW and DIV8RAW, every 20 ps over the first nanosecond) and 20 ps divider bridge edges, with chgtol 0.1 fC and the default reltol kept. Its settling decks end at HELD at every corner with LOCK from cycle 258 and the code ranges of attempt 10, by hand from the bench runs' own decks, and bench loop met its rows at tt and ss (ss short of model_agreement, the pending row) before the start guard was added. At tt on a quiet machine the settling run took 19% less CPU time than at the 20 ps limit (621 s against 765 s), less than the transistor run beside it (814 s), which now sets bench loop's length. Attempt 10's 2,180 to 2,412 s came with the machine loaded, so the bench's wall time depends on the load as much as on the step.
+
+Not yet run to its end: bench loop at ff (signoff sim) with the start guard in `settling_deck`. The short decks stop at the old setting (13 of 60) where the loop did not, so they rank settings and do not prove a setting free of stops.
