@@ -21,7 +21,7 @@ The latch nodes carry well under 1 fC, so with the default charge tolerance the 
 
 ## Fix
 
-The settling run sets `.option chgtol=1e-16` with a 20 ps step limit (a 100 ps limit with a step guard since attempt 11). The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge uses 100 ps edges, and two kit inverters behind it restore a sharp edge at the detector and sampler.
+The settling run sets `.option chgtol=1e-16` with a 20 ps step limit (a 100 ps limit with a step guard since attempt 11). The transistor run keeps a 2 ps step limit, which the ring needs anyway. The behavioural divider's bridge used 100 ps edges (20 ps since attempt 11), and two kit inverters behind it restore a sharp edge at the detector and sampler.
 
 ## Also met
 
