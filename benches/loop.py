@@ -45,10 +45,14 @@ EDGE = 20e-12              # reference source edges
 SETTLING_MAX_STEP = 100e-12
 DIVIDER_EDGE = 20e-12      # the behavioural divider bridge's edges
 # STEP GUARD
-# A triangle oscillator that drives nothing runs fast for about 75 ps after each edge of the guarded nodes,
+# A triangle oscillator that drives nothing runs fast for about 80 ps after each edge of the guarded nodes,
 # and at GUARD_IDLE_HZ elsewhere. Each corner is a time point, where ngspice restarts at first order.
+# Over the first GUARD_START it runs faster still: the operating point can leave the PFD's reset loop
+# balanced at mid-rail, and a step that grows past 40 ps while it resolves stops the run (ff).
 GUARD_NODES = ("SOURCE", "DIVRAW", "DIV8RAW")
-GUARD_CORNERS = 160e-12    # between corners while the guard runs fast
+GUARD_CORNERS = 160e-12    # between corners after an edge
+GUARD_START = 1e-9
+GUARD_START_CORNERS = 20e-12
 GUARD_TAU = 25e-12         # lag of each guarded node's copy
 GUARD_LEVEL = 0.035        # node against its lagged copy, volts, below which the guard runs slow
 GUARD_IDLE_HZ = 1e6
@@ -409,11 +413,14 @@ def settling_deck(context, chosen, cycles, timing, max_step, held=None):
     moved = f"abs(v(GUARD_{GUARD_NODES[0]})-v(GUARD_{GUARD_NODES[0]}_LAG))"
     for node in GUARD_NODES[1:]:
         moved = f"max({moved},abs(v(GUARD_{node})-v(GUARD_{node}_LAG)))"
+    fast, start = 0.5 / GUARD_CORNERS, 0.5 / GUARD_START_CORNERS
     guard = "\n".join(lags + [
         f"Bguard_moved GUARD_MOVED 0 V = {moved}",
-        "aguard GUARD_MOVED GUARD_CLOCK guard_clock",
-        f".model guard_clock triangle(cntl_array=[0 {0.8 * GUARD_LEVEL:g} {GUARD_LEVEL:g} 10] freq_array=[{GUARD_IDLE_HZ:g} "
-        f"{GUARD_IDLE_HZ:g} {0.5 / GUARD_CORNERS:g} {0.5 / GUARD_CORNERS:g}] out_low=0 out_high=1 duty_cycle=0.5)",
+        f"Bguard_start GUARD_START 0 V = time < {GUARD_START:g} ? 10 : 0",
+        "Bguard_control GUARD_CONTROL 0 V = v(GUARD_MOVED) + v(GUARD_START)",
+        "aguard GUARD_CONTROL GUARD_CLOCK guard_clock",
+        f".model guard_clock triangle(cntl_array=[0 {0.8 * GUARD_LEVEL:g} {GUARD_LEVEL:g} 5 10 20] freq_array=[{GUARD_IDLE_HZ:g} "
+        f"{GUARD_IDLE_HZ:g} {fast:g} {fast:g} {start:g} {start:g}] out_low=0 out_high=1 duty_cycle=0.5)",
         "Rguard_clock GUARD_CLOCK 0 1k"])
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
                       ["REF", "DIV", "DIV8", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
@@ -447,8 +454,8 @@ Gring VREG 0 VREG 0 {fit['siemens']:.6g}
 Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 
 * STEP GUARD
-* Without it the sampler's short decks stop with "timestep too small" at this step limit (design note on the
-* loop time step). Each guarded node is read by a controlled source only, so no node is loaded.
+* Without it the sampler's short decks stop with "timestep too small" at this step limit, and so does the ff
+* run at its start (design note on the loop time step). Each guarded node is read by a controlled source only.
 {guard}
 
 * START
