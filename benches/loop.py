@@ -61,8 +61,8 @@ GUARD_IDLE_HZ = 1e6
 # at the sampler, which the sampler's hold devices now resolve, and at 1e-4 it ran past the bench's 90 minutes.
 RELTOL = 1e-4
 # A settling or probe run that stops with "timestep too small" is run again with the step limit divided
-# by this, once: the ff settling run stopped at 43 ps under the step guard and ran at 25 ps (design note on
-# the loop time step). The transistor run is not, since a retry there would cost as much again.
+# by this, once: before the guard's start term the ff settling run stopped at 43 ps and ran at 25 ps (design
+# note on the loop time step). The transistor run is not, since a retry there would cost as much again.
 STEP_RETRY = 4
 TRANSISTOR_MAX_STEP = 2e-12
 PROBE_STOP = 14e-9         # long enough for three divided edges after the start
