@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from benches import ring, tuning
+from benches import ring
 from benches.regulator import load_ohm, loop_margin
 from benches.spice import Context, SimulationError, complex_vectors, figures
 
@@ -221,7 +221,7 @@ def measure(context):
 
     # RING LOAD
     # The ring as a resistor: the reset band's current at mid-window, VFINE at VBIAS.
-    _, current = ring.frequency(context, tuning.RESET_BAND, ring.VREG_MID, vbias, "dac_ring_load")
+    _, current = ring.frequency(context, ring.RESET_BAND, ring.VREG_MID, vbias, "dac_ring_load")
     load = load_ohm(ring.VREG_MID, current)
     values["ring_current_ma"] = current * 1e3
     values["ring_load_ohm"] = load

@@ -1,10 +1,9 @@
 import dataclasses
-import re
 
 import numpy as np
 
 from benches import pump, regulator, ring, sampler, tuning
-from benches.spice import SimulationError, Workers
+from benches.spice import SimulationError, Workers, header_copy
 
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
 CODES = (0, 256, 511)
@@ -27,12 +26,7 @@ START_LIMIT = 50e-12
 
 def with_supply(context, vdd):
     """The same corner at another supply, through a copy of the header."""
-    text = context.header.read_text()
-    changed, count = re.subn(r"(?im)^(\.param\s+vdd\s*=\s*)\S+", rf"\g<1>{vdd:g}", text)
-    if count != 1:
-        raise SimulationError(f"{context.header}: vdd set {count} times, expected once")
-    header = context.folder / f"header_vdd_{vdd:g}.sp"
-    header.write_text(changed)
+    header = header_copy(context, r"(?im)^(\.param\s+vdd\s*=\s*)\S+", rf"\g<1>{vdd:g}", f"header_vdd_{vdd:g}.sp")
     return dataclasses.replace(context, header=header, vdd=vdd)
 
 

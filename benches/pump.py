@@ -1,11 +1,10 @@
 import dataclasses
-import re
 
 import numpy as np
 
-from benches import ring, tuning
+from benches import ring
 from benches.measure import crossings, following_delays, time_average, value_at
-from benches.spice import Context, SimulationError, figures
+from benches.spice import Context, SimulationError, figures, header_copy
 
 SWING = 0.15
 PERIOD = 4e-9
@@ -22,12 +21,7 @@ TRIM_CODES = ("00", "01", "10", "11")
 
 def with_rscale(context, rscale):
     """The same corner with another resistor spread, through a copy of the header."""
-    text = context.header.read_text()
-    changed, count = re.subn(r"(?i)\brscale\s*=\s*[-+.\deE]+", f"rscale={rscale}", text)
-    if count != 1:
-        raise SimulationError(f"{context.header}: rscale set {count} times, expected once")
-    header = context.folder / f"header_rscale_{rscale:g}.sp"
-    header.write_text(changed)
+    header = header_copy(context, r"(?i)\brscale\s*=\s*[-+.\deE]+", f"rscale={rscale}", f"header_rscale_{rscale:g}.sp")
     return dataclasses.replace(context, header=header)
 
 
@@ -284,7 +278,7 @@ def measure(context):
 
     # VFINE LOAD
     # The ring's fine-tune gates at the reset band, mid-window, VFINE at VBIAS.
-    load = ring.fine_capacitance(context, tuning.RESET_BAND, ring.VREG_MID, vbias, "pump_ring_load")
+    load = ring.fine_capacitance(context, ring.RESET_BAND, ring.VREG_MID, vbias, "pump_ring_load")
     values["vfine_ring_load_ff"] = load * 1e15
 
     # TRIM STEPS

@@ -5,6 +5,7 @@ from benches.spice import Context, SimulationError, figures
 
 PARENTS = ("analog/vco_ring.sp",)
 BANDS = range(8)
+RESET_BAND = 4             # the controller's band at reset
 VREG_LOW, VREG_MID, VREG_HIGH = 0.46, 0.51, 0.56
 VFINE_NOMINAL = 0.35
 TARGET_GHZ = 4.0

@@ -116,6 +116,16 @@ class Context:
         return run
 
 
+def header_copy(context, pattern, replacement, name):
+    """A copy of the corner's header, in the context's folder, with the one match of pattern replaced."""
+    changed, count = re.subn(pattern, replacement, context.header.read_text())
+    if count != 1:
+        raise SimulationError(f"{context.header}: {count} lines match {pattern!r}, one expected")
+    header = context.folder / name
+    header.write_text(changed)
+    return header
+
+
 def timed_run(command, cost, **options):
     """Run a command to its end and write its own CPU and wall seconds into the file cost, for the cost table.
     Returns the exit code and the CPU seconds."""

@@ -10,7 +10,7 @@ from benches.spice import NUMBER, SimulationError
 TUNING = "rivclk_tuning"
 TUNING_PARENTS = ("analog/rivclk_tuning.sp",)
 RESET_CODE = 256           # the controller's reset code, where the ring's load is measured
-RESET_BAND = 4             # the controller's band at reset; its ring current loads the operating points
+RESET_BAND = ring.RESET_BAND  # its ring current loads the operating points
 LOAD_TOLERANCE = 0.002     # VREG move, in volts, below which the load is not measured again
 PARENTS = ("analog/vco_ring.sp", "analog/divider16.sp", "analog/rivclk_tuning.sp", "analog/rivclk_clock.sp",
            "analog/rivclk_analog.sp")

@@ -28,7 +28,7 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | range_high, highest frequency | at least 4.5 GHz | 8.65 GHz | 6.79 GHz | 10.77 GHz | bench blocks, schematic |
 | band_overlap | at least 10% | 31.2% | 13.7% | 40.6% | bench blocks, schematic |
 | lock_time, cold reset to 100 ppm with LOCK, worst of 187.5, 250, 281.25 MHz | at most 5 µs | 4.66 µs | 4.66 µs | 4.66 µs | bench blocks, model |
-| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.28 to 8.61 MHz | 5.74 to 9.73 MHz | 6.83 to 14.40 MHz | bench blocks, model |
+| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.29 to 8.72 MHz | 5.75 to 9.77 MHz | 6.83 to 14.42 MHz | bench blocks, model |
 | peaking | at most 2 dB | 1.03 dB | 0.82 dB | 0.85 dB | bench blocks, model |
 | supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (10 LSB) | 1 (4 LSB) | bench blocks, model |
 | window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.92 GHz | 1.28 GHz | 2.90 GHz | bench window, schematic |
@@ -38,11 +38,11 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
 | logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, no listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 258, offset 0.5 ps | 1: cycle 258, -2.2 ps | 1: cycle 258, -0.1 ps | bench loop, schematic |
+| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 258, offset 0.5 ps | 1: cycle 258, -2.2 ps | 1: cycle 258, 0.0 ps | bench loop, schematic |
 | power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
-| model_agreement | at most 20% | 3.3% | **33.6%** | 17.1% | bench loop, model against schematic |
+| model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 16.8% | 4.1% | bench loop, model against schematic |
 
-The figures of benches blocks, loop, start and logic come from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). That run did not pass: bench window timed out at 20 minutes at tt and ss beside bench loop's longer runs, so its rows had no figure there (its time-out is now 40 minutes, not yet run). The window figures are from the clean clone run of the previous state, whose window deck this state leaves unchanged; this run's ff window gave the same figures. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from the tt blocks run by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`; CI_RUN). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
@@ -152,11 +152,11 @@ The whole loop on transistors costs about 14 ms of CPU a time point at the 2 ps 
 
 The settling run, the transistor run and the model's block runs go side by side, each in a folder of its own, and the model comparison follows. The transistor run takes reltol 1e-4 and a 2 ps step limit. The settling run keeps the default reltol and starts from its own operating point, with every node then held by `.ic`. Its step limit is 100 ps, with a step guard that holds time points in the 160 ps after each edge of the reference source and the behavioural divider (design note on the loop time step, attempt 11): about 40% fewer points than the 20 ps limit before it, with the same lock cycle and codes at every corner.
 
-At this project state both runs meet their checks at every corner. The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.2, 0.5 and -0.1 ps. The transistor run takes the tenth-period error of about 385 ps down to 59, 3 and 30 ps after 10 cycles (tt, ss, ff), with no slip and 16 output periods a divided period. The model follows it within 3.3% at tt and 17.1% at ff but not at ss (33.6%); the design note on the model at ss traces it to the first cycles running at TRIM's reset value and to the model's Kf at band 6, and the row stays in `signoff/pending`. The settling runs ended with no stop once the sampler took its hold devices (design notes on the half-decided sampler and on the loop time step).
+At this project state both runs meet their checks at every corner (CI_RUN). The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.2, 0.5 and 0.0 ps. The transistor run starts 14.5, 19.7 and 11.5 ps from lock (tt, ss, ff) with the ring 287, 606 and 191 ppm off the target, and takes the step's 966, 954 and 959 ps down to 139, 40 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. The model follows it within 1.8%, 16.8% and 4.1%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6% (design note on the model at ss, attempt 2). The settling runs end with no stop (design note on the loop time step, attempt 11).
 
-![Loop from a tenth-period phase error](doc/lock_transient.png)
+![Settling run, and the transistor run with its quarter-period step](doc/lock_transient.png)
 
-`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt run of bench loop (`signoff sim`, run folder `build/signoff/loop_tt`, schematic): the settling run with its DAC code and LOCK, the transistor run, and the model started from the transistor run's start.
+`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt folder of bench loop in that run (schematic): the settling run with its DAC code and LOCK, the transistor run, and the model started from the transistor run's start.
 
 ## Simulator cost
 
