@@ -179,14 +179,7 @@ def network_body(node, load):
     current into one node."""
     return f"""
 Vdd VDD 0 {{vdd}}
-{pump.static("en", "EN", "{vdd}")}
-{pump.static("pump_en", "PUMP_EN", "0")}
-{pump.static("trim0", "TRIM0", "{vdd}")}
-{pump.static("trim1", "TRIM1", "0")}
-Vup UP 0 0
-Vupb UPB 0 {{vdd}}
-Vdn DN 0 0
-Vdnb DNB 0 {{vdd}}
+{pump.idle_controls()}
 xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
 Cibias0 IBIAS0 0 {{1f*wires}}
 {pump.bias_loads()}

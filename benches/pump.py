@@ -73,20 +73,19 @@ Cvfine VFINE 0 {{1f*wires}}
 """
 
 
+def idle_controls():
+    """Bias enabled, the pump disabled at trim 01 with its switches open."""
+    return "\n".join([static("en", "EN", "{vdd}"), static("pump_en", "PUMP_EN", "0"), static("trim0", "TRIM0", "{vdd}"),
+                      static("trim1", "TRIM1", "0"), "Vup UP 0 0", "Vupb UPB 0 {vdd}", "Vdn DN 0 0", "Vdnb DNB 0 {vdd}"])
+
+
 def idle_body():
     """Bias on and the pump idle with its switches open, and a DC current into VFINE swept. All of that
     current flows through Rp into VBIAS."""
     return f"""
 * SUPPLY AND CONTROLS
 Vdd VDD 0 {{vdd}}
-{static("en", "EN", "{vdd}")}
-{static("pump_en", "PUMP_EN", "0")}
-{static("trim0", "TRIM0", "{vdd}")}
-{static("trim1", "TRIM1", "0")}
-Vup UP 0 0
-Vupb UPB 0 {{vdd}}
-Vdn DN 0 0
-Vdnb DNB 0 {{vdd}}
+{idle_controls()}
 
 * BIAS
 xbias VDD 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
