@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches import model
 from benches.controller import ROOT, SOURCES
-from benches.spice import SimulationError
+from benches.spice import SimulationError, timed_run
 
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
 RESULT = re.compile(r"^unknown_outputs = (\d+)$", re.M)
@@ -71,9 +71,9 @@ def run_case(folder, vvp, name, parameters=PARAMETERS):
     """One case of the logic bench in Icarus: (checks, failed checks, lines)."""
     log = Path(folder) / f"logic_{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameters}", f"+case={name}"], stdout=stream,
-                              stderr=subprocess.STDOUT)
-    return parse_case(log.read_text(errors="replace"), name, done.returncode, log.name)
+        returncode, _ = timed_run(["vvp", "-n", str(vvp), f"+parameters={parameters}", f"+case={name}"],
+                                  Path(folder) / f"logic_{name}.cost", stdout=stream, stderr=subprocess.STDOUT)
+    return parse_case(log.read_text(errors="replace"), name, returncode, log.name)
 
 
 def read_misses(path=MISSES):
