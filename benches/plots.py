@@ -28,7 +28,7 @@ def lock_transient(settling, transistor, model, output, corner, controls=None):
     axes.axhline(0, color="0.6", linewidth=0.8)
     axes.set_xlabel("reference cycle after the start")
     axes.set_ylabel("phase error (ps), divided clock lagging")
-    axes.set_title(f"Settling run from a tenth-period error, transistor run with a quarter-period step\n"
+    axes.set_title(f"Settling run from a tenth-period error, transistor run\nwith a quarter-period step, "
                    f"schematic, {corner} (bench loop)", fontsize=8)
     axes.legend(fontsize=7)
     if lower is not None:

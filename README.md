@@ -38,11 +38,11 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
 | logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, no listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 258, offset 0.5 ps | 1: cycle 258, -2.2 ps | 1: cycle 258, 0.0 ps | bench loop, schematic |
+| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 258, offset 0.6 ps | 1: cycle 258, -2.1 ps | 1: cycle 258, -0.1 ps | bench loop, schematic |
 | power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
 | model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 16.8% | 4.1% | bench loop, model against schematic |
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of this project state (run folders `build/signoff/rivclk/spec/BENCH/CORNER`; CI_RUN). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 276589d (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
@@ -152,7 +152,7 @@ The whole loop on transistors costs about 14 ms of CPU a time point at the 2 ps 
 
 The settling run, the transistor run and the model's block runs go side by side, each in a folder of its own, and the model comparison follows. The transistor run takes reltol 1e-4 and a 2 ps step limit. The settling run keeps the default reltol and starts from its own operating point, with every node then held by `.ic`. Its step limit is 100 ps, with a step guard that holds time points in the 160 ps after each edge of the reference source and the behavioural divider (design note on the loop time step, attempt 11): about 40% fewer points than the 20 ps limit before it, with the same lock cycle and codes at every corner.
 
-At this project state both runs meet their checks at every corner (CI_RUN). The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.2, 0.5 and 0.0 ps. The transistor run starts 14.5, 19.7 and 11.5 ps from lock (tt, ss, ff) with the ring 287, 606 and 191 ppm off the target, and takes the step's 966, 954 and 959 ps down to 139, 40 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. The model follows it within 1.8%, 16.8% and 4.1%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6% (design note on the model at ss, attempt 2). The settling runs end with no stop (design note on the loop time step, attempt 11).
+At this project state both runs meet their checks at every corner (clean-clone `.ci/run` of commit 276589d). The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.1, 0.6 and -0.1 ps. The transistor run starts 14.5, 19.7 and 11.5 ps from lock (tt, ss, ff) with the ring 287, 606 and 191 ppm off the target, and takes the step's 966, 954 and 959 ps down to 139, 40 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. The model follows it within 1.8%, 16.8% and 4.1%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6% (design note on the model at ss, attempt 2). The settling runs end with no stop (design note on the loop time step, attempt 11).
 
 ![Settling run, and the transistor run with its quarter-period step](doc/lock_transient.png)
 
@@ -160,18 +160,38 @@ At this project state both runs meet their checks at every corner (CI_RUN). The 
 
 ## Simulator cost
 
-Wall seconds of each bench and corner, one thread a ngspice run, from the `signoff run` of `.ci/run` in a clean clone of this project state on 8 cores, which also ran two hand runs of bench loop_cost; the window row is from the previous state's run, since this run's window timed out at tt and ss.
+CPU and wall time of every bench and corner of the `signoff run` in `.ci/run`, in a clean clone of commit 276589d with an empty HOME on 8 cores (the run this README's figures come from). Each ngspice or model run writes its own CPU and wall seconds beside its log, and `make cost` (`benches/cost.py`) tables them by bench, corner and purpose; `.ci/run` prints that table. CPU is the process's own (user and system). ngspice's printed "Total analysis time" is wall time, which grows with the machine's load, so the cost table before this state, which summed it, overstated CPU two to three times.
 
-| Bench | tt | ss | ff | What runs |
+| Bench | tt: wall, CPU | ss | ff | What runs |
 |---|---|---|---|---|
-| blocks | 1314 s (1022 s in ngspice) | 1439 s (1135) | 1408 s (1129) | 56 to 57 block runs, then the model: cold starts at three references, jitter transfer at three, supply ramp |
-| window | 552 s (546) | 758 s (752) | 527 s (519) | 20 seeds of operating points, a ring table, the worst seeds on transistors |
-| start | 169 s (165) | 146 s (143) | 468 s (465) | cold start of bias, DAC and regulator (at ff after a retry with a shorter step) |
-| loop | 4200 s (6849) | 3567 s (6058) | 4752 s (7536) | preset runs, then the settling run until LOCK has held 33 cycles, beside the transistor run and the model |
-| logic | 144 s | | | eleven model cases and the reset test, in Icarus |
+| blocks | 335 s, 409 s | 341 s, 433 s | 339 s, 433 s | block runs on three workers, then the model's cold starts, and its transfers beside the supply ramp |
+| loop | 1039 s, 1573 s | 1006 s, 1475 s | 1120 s, 1758 s | preset, then the settling run, the transistor run and the model's block runs side by side, then the model comparison |
+| window | 679 s, 370 s | 738 s, 445 s | 516 s, 365 s | 20 seeds of operating points, a ring table, the worst seeds on transistors |
+| start | 58 s, 31 s | 64 s, 36 s | 222 s, 136 s | cold start of bias, DAC and regulator, 5 µs |
+| logic | 79 s | | | eleven model cases and the reset test, in Icarus (its runs wrote no CPU time in that run; 85 s of CPU by hand at this state) |
 
-The spec check took 4753 s of wall time with the corners side by side on 8 cores, and bench loop at ff came within 11 minutes of its 90-minute time-out; the faults then rerun bench blocks at every corner and bench logic (1048 s, both caught), and the whole of `.ci/run` took 5958 s, against CI's 120 minutes. Times are from the run folders' first and last files; the figure in parentheses sums ngspice's own analysis time, which exceeds the wall time for bench loop since its two runs go side by side.
+Where the CPU goes, by purpose (CPU seconds, time points in parentheses):
+
+| Bench | Runs | tt | ss | ff |
+|---|---|---|---|---|
+| loop | preset (25 runs) | 118 s (45,255) | 122 s (45,255) | 127 s (45,270) |
+| loop | settling start and probe | 36 s (1,108) | 25 s (998) | 26 s (1,239) |
+| loop | settling run | 558 s (100,460) | 541 s (94,458) | 617 s (111,793) |
+| loop | transistor start and probe | 122 s (6,502) | 93 s (4,912) | 131 s (8,290) |
+| loop | transistor run | 434 s (40,421) | 372 s (32,124) | 541 s (51,135) |
+| loop | block runs of the model | 304 s (203,870) | 322 s (214,687) | 316 s (198,348) |
+| loop | model run | 1 s | 1 s | 1 s |
+| blocks | block runs | 330 s (206,887) | 353 s (217,704) | 355 s (201,366) |
+| blocks | model runs | 80 s | 80 s | 78 s |
+| window | operating points | 73 s | 130 s | 64 s |
+| window | ring runs for the load | 14 s (6,034) | 21 s (9,051) | 16 s (6,036) |
+| window | ring table | 231 s (102,572) | 248 s (120,606) | 246 s (102,603) |
+| window | confirmation on transistors | 52 s (21,117) | 46 s (21,116) | 40 s (18,106) |
+
+The faults then rerun bench blocks at every corner with Rp tripled (168, 173 and 220 s of wall time, 389, 408 and 445 s of CPU) and bench logic with the swapped failure cause (46 s); both were caught. The spec check took 1120 s with the corners side by side, the faults 221 s, the tests 58 s, and the whole of `.ci/run` 1405 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 150.3 minutes, against the budget of 400, of which the runs' cost files hold 124.4 minutes for the spec check and 20.7 for the faults.
+
+Before this state the clean-clone `.ci/run` took 5,958 s. The time went to bench loop: its transistor run was 20 cycles (now twelve, with a probe of 9 ns instead of 14), its settling run took a 20 ps step limit throughout (now 100 ps with a step guard, 21 to 24% fewer points), and its model fits ran after the transistor run (now beside it). Bench blocks ran its block runs one at a time (now on three workers, 6 minutes of wall time at the most against 22 to 24).
 
 ## Status
 
-The loop calibrates itself from reset in the model at every corner, and locks on transistors in bench loop at tt, ss and ff. The last clean-clone run of `.ci/run` did not pass: bench window timed out at tt and ss (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
+The loop calibrates itself from reset in the model at every corner, locks on transistors in bench loop at tt, ss and ff, and the model follows the transistor run's phase step within the specification's 20% at every corner. The last clean-clone run of `.ci/run` ended SIGNOFF OPEN in 1405 s and 150 CPU minutes (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.

@@ -237,3 +237,5 @@ Closed by attempts 9 and 10: with the sampler's hold devices the settling runs e
 Attempt 11 moves the settling run to a 100 ps step limit with the step guard (corners every 160 ps for about 80 ps after each edge of SOURCE, DIVRAW and DIV8RAW, every 20 ps over the first nanosecond) and 20 ps divider bridge edges, with chgtol 0.1 fC and the default reltol kept. Its settling decks end at HELD at every corner with LOCK from cycle 258 and the code ranges of attempt 10, by hand from the bench runs' own decks, and bench loop met its rows at tt and ss (ss short of model_agreement, the pending row) before the start guard was added. At tt on a quiet machine the settling run took 19% less CPU time than at the 20 ps limit (621 s against 765 s), less than the transistor run beside it (814 s), which now sets bench loop's length. Attempt 10's 2,180 to 2,412 s came with the machine loaded, so the bench's wall time depends on the load as much as on the step.
 
 Bench loop at ff (signoff sim) with the start guard in `settling_deck`: its probe ran at 100 ps and its settling run ended at HELD with no stop, LOCK from cycle 258, code 349 to 351 (88,399 points, 778 CPU s). We stopped the bench during its transistor run, so its rows and wall time are not measured. The short decks stop at the old setting (13 of 60) where the loop did not, so they rank settings and do not prove a setting free of stops.
+
+In the clean-clone `.ci/run` of commit 276589d (bench loop, schematic) the settling runs ended at HELD with no stop and no retry at every corner: LOCK from cycle 258, codes 277 to 279, 37 to 39 and 349 to 351, 100,460, 94,458 and 111,793 points, 558, 541 and 617 s of CPU (tt, ss, ff). The run of the commit before the start term (ce2833c) stopped at ff at 42.9 ps as above and ran to HELD on its 25 ps retry, which bench loop keeps for a settling run that stops (139,750 points, 779 s).

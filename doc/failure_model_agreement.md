@@ -39,7 +39,7 @@ Trim 1 throughout is not what the transistor run does, so the pump's share at tr
 
 Attempt 1 is not in the design: Kf at every band moves the model's rows in bench blocks, which have not been run with it, and 19.6% leaves little margin at ss.
 
-Attempt 2, in the design: the transistor run of twelve cycles from lock, two with the reference on the divided edges and then a quarter-period step of the reference, the comparison over the ten cycles after the step, and the model started from the offset and first error of the cycles before it (design review, J15). CI_MODEL
+Attempt 2, in the design: the transistor run of twelve cycles from lock, two with the reference on the divided edges and then a quarter-period step of the reference, the comparison over the ten cycles after the step, and the model started from the offset and first error of the cycles before it (design review, J15). In the clean-clone `.ci/run` of commit 276589d (bench loop, schematic against the model) it scores 1.8%, 16.8% and 4.1% at tt, ss and ff.
 
 ## Status
 
