@@ -3,7 +3,7 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
-from benches.spice import NUMBER
+from benches.spice import SimulationError, read_cost
 
 # PURPOSES
 # The first pattern that matches a run's folder and name, both relative to its bench and corner, names its purpose.
@@ -30,14 +30,6 @@ OTHER = "runs"
 
 class CostError(RuntimeError):
     pass
-
-
-def read_cost(path):
-    """CPU and wall seconds of one run, as benches.spice.timed_run writes them."""
-    found = dict(re.findall(rf"(?m)^(cpu_seconds|wall_seconds) = ({NUMBER})$", Path(path).read_text()))
-    if set(found) != {"cpu_seconds", "wall_seconds"}:
-        raise CostError(f"{path}: not a cost file")
-    return float(found["cpu_seconds"]), float(found["wall_seconds"])
 
 
 def time_points(log):
@@ -74,7 +66,10 @@ def table(root):
     rows = defaultdict(lambda: [0, 0.0, 0, 0.0])
     for path in sorted(root.rglob("*.cost")):
         check, bench, corner, relative = place(path, root)
-        cpu, wall = read_cost(path)
+        try:
+            cpu, wall = read_cost(path)
+        except SimulationError as error:
+            raise CostError(str(error)) from None
         row = rows[(check, bench, corner, purpose(bench, relative))]
         row[0] += 1
         row[1] += cpu

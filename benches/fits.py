@@ -142,13 +142,15 @@ def regulator_fit(context, values, load):
 
 
 # PUMP AND VFINE NETWORK
-def ring_load(context, vbias, name):
+def ring_load(context, vbias):
     """The ring's fine-tune gates on VFINE in F, at the reset band, mid-window, VFINE at VBIAS."""
-    return ring.fine_capacitance(context, tuning.RESET_BAND, ring.VREG_MID, vbias, name)
+    return {"vfine_ring_load_f": ring.fine_capacitance(context, ring.RESET_BAND, ring.VREG_MID, vbias,
+                                                       "model_ring_load")}
 
 
-def pump_fit(context):
-    """Up and down currents at VBIAS at trim 01, the trim steps, and the detector's reset pulse."""
+def pump_fit(context, load):
+    """Up and down currents at VBIAS at trim 01, the trim steps, and the detector's reset pulse with load in F
+    on VFINE for the ring's fine-tune gates."""
     values = {}
     sweep, up, vbias = pump.dc_current(context, "01", "up", "model_pump_up")
     sweep_down, down, _ = pump.dc_current(context, "01", "down", "model_pump_down")
@@ -164,7 +166,6 @@ def pump_fit(context):
             current = -np.interp(vbias_code, sweep_code, up_code)
         values[f"pump_trim{trim}_share"] = current / values["pump_up_a"]
 
-    load = ring_load(context, vbias, "model_pump_ring_load")
     run = context.simulate("model_pfd_reset", pump.tran_body(0.0, RESET_STOP, context.vdd, load),
                            vectors=pump.TRAN_VECTORS, stop=RESET_STOP)
     tail = pump.window(run.data, RESET_STOP - 2 * pump.PERIOD, RESET_STOP)
@@ -201,11 +202,9 @@ def impedance(context, node, load):
     return np.real(run.data["frequency"]), run.data[f"real(v({key}))"] + 1j * run.data[f"imag(v({key}))"]
 
 
-def network_fit(context):
+def network_fit(context, load):
     """Rp and Cr on VFINE, and VBIAS's source resistance and decoupling, from the impedances seen at VBIAS
-    and at VFINE with the pump idle and the ring's fine-tune gates on VFINE. Cr holds those gates."""
-    _, _, vbias = pump.dc_current(context, "01", "up", "model_network_vbias")
-    load = ring_load(context, vbias, "model_network_ring_load")
+    and at VFINE with the pump idle and load in F on VFINE for the ring's fine-tune gates. Cr holds those gates."""
     frequency, bias = impedance(context, "VBIAS", load)
     _, fine = impedance(context, "VFINE", load)
     source = float(np.real(bias[0]))
@@ -225,8 +224,7 @@ def network_fit(context):
     ripple = float(np.median(np.imag(1 / fine[pick] - branch[pick]) / (2 * np.pi * frequency[pick])))
     if not (rp > 0 and decap > 0 and ripple > 0):
         raise SimulationError(f"VFINE network: Rp {rp:.4g} ohm, Cr {ripple:.4g} F, decap {decap:.4g} F")
-    return {"bias_source_ohm": source, "bias_decap_f": decap, "pump_rp_ohm": rp, "pump_cr_f": ripple,
-            "vfine_ring_load_f": load}
+    return {"bias_source_ohm": source, "bias_decap_f": decap, "pump_rp_ohm": rp, "pump_cr_f": ripple}
 
 
 # TIME CONSTANTS
@@ -320,10 +318,14 @@ def model_parameters(context, load, workers=1):
         vbias = parameters["bias_nominal_vbias_v"]
         vregs = (low, (low + high) / 2, high)
         parameters |= {"ring_vreg0_v": vregs[0], "ring_vreg1_v": vregs[1], "ring_vreg2_v": vregs[2], "ring_vfine_v": vbias}
-        # Longest first: the cold start and the ring chains, then the short fits.
+        # Longest first: the cold start and the ring chains, then the short fits. The ring's fine-tune gates
+        # load both the pump's and the VFINE network's decks, so they are measured once, before either.
         jobs = [pool.submit(time_constants, load, dict(parameters))]
+        gates = pool.submit(ring_load, vbias)
         jobs += [pool.submit(ring_fit, vregs, vbias, bands) for bands in RING_CHAINS]
-        jobs += [pool.submit(sampler_fit), pool.submit(pump_fit), pool.submit(network_fit),
+        parameters |= gates.result()
+        fine = parameters["vfine_ring_load_f"]
+        jobs += [pool.submit(sampler_fit), pool.submit(pump_fit, fine), pool.submit(network_fit, fine),
                  pool.submit(regulator_fit, dict(parameters), load)]
         for future in jobs:
             parameters |= future.result()

@@ -9,7 +9,7 @@ import numpy as np
 from benches import controller, fits, model, ring
 from benches.measure import (MeasureError, average_power, crossings, lock_verdict, model_error_pct, phase_errors,
                              quadrature_spacing, time_average)
-from benches.spice import NUMBER, Context, SimulationError, figures
+from benches.spice import NUMBER, Context, SimulationError, figures, read_cost
 from benches.tuning import (BAND, BINARY, CODE, PARENTS, THERMOMETER, TUNING_PORTS, reach_load, slow_part,
                             static_lines)
 
@@ -284,18 +284,18 @@ def preset(context, trim_of_band):
 
 
 # DECK PARTS
-def schedule(first, second, lead):
+def schedule(first, second, advance):
     """Reference edges and pump enable around two divided edges of a run.
 
     An extra reference edge between them resets whatever the detector latched at start-up, with the pump
-    still off. The pump then turns on, and the reference edges proper lead the divided edges from the
-    second one on by lead, so the detector pairs each divided edge with the edge before it.
+    still off. The pump then turns on, and the reference edges proper come before the divided edges from the
+    second one on by advance, so the detector pairs each divided edge with the edge before it.
     """
     if second - first < PERIOD / 2:
         raise SimulationError(f"divided edges at {first:.4g} and {second:.4g} s are too close to schedule the start")
     extra = first + 0.25 * (second - first)
     enable = first + 0.6 * (second - first)
-    return extra, enable, second - lead
+    return extra, enable, second - advance
 
 
 def reference_edges(start, cycles, step_cycle=None, step=0.0):
@@ -388,12 +388,12 @@ def start_values(start, prefix):
 
 
 # SETTLING RUN
-def timed(timing, cycles, lead=PHASE_ERROR * PERIOD, step_cycle=None, step=0.0, probe_stop=PROBE_STOP):
+def timed(timing, cycles, advance=PHASE_ERROR * PERIOD, step_cycle=None, step=0.0, probe_stop=PROBE_STOP):
     """Extra reference edge, reference edges, pump enable and end of a run; with no timing, a probe run
     with the reference held low."""
     if timing is None:
         return None, None, None, probe_stop
-    extra, enable, reference = schedule(*timing, lead)
+    extra, enable, reference = schedule(*timing, advance)
     return extra, reference_edges(reference, cycles, step_cycle, step), enable, reference + (cycles + 0.5) * PERIOD
 
 
@@ -811,15 +811,10 @@ def model_comparison(context, chosen, parameters, offset, errors):
 def simulator_cost(folder):
     """CPU seconds and the number of runs, ngspice and model, over every run in a bench folder and the
     folders under it, from the cost files that each run writes."""
-    seconds, runs = 0.0, 0
-    for path in sorted(Path(folder).rglob("*.cost")):
-        found = re.search(rf"(?m)^cpu_seconds = ({NUMBER})$", path.read_text())
-        if not found:
-            raise SimulationError(f"{path}: no CPU seconds")
-        seconds, runs = seconds + float(found[1]), runs + 1
-    if runs == 0:
+    costs = [read_cost(path)[0] for path in sorted(Path(folder).rglob("*.cost"))]
+    if not costs:
         raise SimulationError(f"no run with a cost file in {folder}")
-    return seconds, runs
+    return sum(costs), len(costs)
 
 
 def stop_time(log):

@@ -138,6 +138,14 @@ def timed_run(command, cost, **options):
     return process.returncode, cpu
 
 
+def read_cost(path):
+    """CPU and wall seconds of one run, as timed_run writes them."""
+    found = dict(re.findall(rf"(?m)^(cpu_seconds|wall_seconds) = ({NUMBER})$", Path(path).read_text()))
+    if set(found) != {"cpu_seconds", "wall_seconds"}:
+        raise SimulationError(f"{path}: not a cost file")
+    return float(found["cpu_seconds"]), float(found["wall_seconds"])
+
+
 class Workers:
     """At most count runs at once, each worker with a run folder of its own under the bench's folder.
 

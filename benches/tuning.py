@@ -51,15 +51,11 @@ def trim_lines(trim):
 
 
 # SLOW PART
-def slow_part(context, code, load_ohm, name, trim=1):
-    """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load (none when
-    load_ohm is None) and the pump idle.
-
-    The ring's latched stages defeat a DC solution of the whole loop, so this operating point, taken
-    with the net names of rivclk_tuning, gives the loop runs their initial conditions.
-    """
+def op_body(code, load_ohm, trim=1, cell=TUNING):
+    """rivclk_tuning (or a copy named cell) at one DAC code with the pump idle, the ring as a resistive load
+    (none when load_ohm is None), and an operating point."""
     thermometer, binary = code_lines(code)
-    body = f"""
+    return f"""
 Vdd VDD 0 {{vdd}}
 Ven EN 0 {{vdd}}
 Vpump_en PUMP_EN 0 0
@@ -67,21 +63,35 @@ Vtrim0 TRIM0 0 {'{vdd}' if trim_lines(trim)[0] else 0}
 Vtrim1 TRIM1 0 {'{vdd}' if trim_lines(trim)[1] else 0}
 Vref REF 0 0
 Vdiv DIV 0 0
-xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
+xtuning VDD 0 {TUNING_PORTS} {cell}
 {'' if load_ohm is None else f'Rring VREG 0 {load_ohm:.6g}'}
 {static_lines(thermometer, THERMOMETER)}
 {static_lines(binary, BINARY)}
 .op
 """
+
+
+def simulate_op(context, name, body, parents, commands):
+    """An operating-point run, once more without the plain Newton attempt if it fails. At ff and 0.665 V
+    with Rp tripled every homotopy failed after that attempt, and dynamic gmin stepping converged at once
+    without it."""
     try:
-        run = context.simulate(name, body, parents=PARENTS, commands=("print all",))
+        return context.simulate(name, body, parents=parents, commands=commands)
     except SimulationError as error:
         if "timestep too small" not in str(error).lower() and "(error)" not in str(error).lower():
             raise
-        # At ff and 0.665 V with Rp tripled every homotopy failed after the plain Newton attempt, and
-        # dynamic gmin stepping converged at once without it.
-        run = context.simulate(f"{name}_noopiter", body.replace("\n.op\n", "\n.option noopiter\n.op\n"),
-                               parents=PARENTS, commands=("print all",))
+    return context.simulate(f"{name}_noopiter", body.replace("\n.op\n", "\n.option noopiter\n.op\n"),
+                            parents=parents, commands=commands)
+
+
+def slow_part(context, code, load_ohm, name, trim=1):
+    """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load (none when
+    load_ohm is None) and the pump idle.
+
+    The ring's latched stages defeat a DC solution of the whole loop, so this operating point, taken
+    with the net names of rivclk_tuning, gives the loop runs their initial conditions.
+    """
+    run = simulate_op(context, name, op_body(code, load_ohm, trim), PARENTS, ("print all",))
     nodes = {}
     # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
     # 0 V. The models' internal nodes (with #) take no initial condition.
@@ -106,24 +116,9 @@ def reach_load(context):
 # RESET POINT
 def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING_PARENTS):
     """VREG, VREF and VBIAS of rivclk_tuning at one DAC code, with the ring as a resistor and the pump idle."""
-    thermometer, binary = code_lines(code)
-    body = f"""
-Vdd VDD 0 {{vdd}}
-Ven EN 0 {{vdd}}
-Vpump_en PUMP_EN 0 0
-Vtrim0 TRIM0 0 {'{vdd}' if trim_lines(1)[0] else 0}
-Vtrim1 TRIM1 0 {'{vdd}' if trim_lines(1)[1] else 0}
-Vref REF 0 0
-Vdiv DIV 0 0
-xtuning VDD 0 {TUNING_PORTS} {tuning}
-Rring VREG 0 {load_ohm:.6g}
-{static_lines(thermometer, THERMOMETER)}
-{static_lines(binary, BINARY)}
-.op
-"""
     commands = ("let op_vreg = v(VREG)", "let op_vref = v(xtuning.VREF)", "let op_vbias = v(xtuning.VBIAS)",
                 "print op_vreg op_vref op_vbias")
-    run = context.simulate(name, body, parents=parents, commands=commands)
+    run = simulate_op(context, name, op_body(code, load_ohm, 1, tuning), parents, commands)
     try:
         return {key: run[f"op_{key}"] for key in ("vreg", "vref", "vbias")}
     except KeyError as missing:

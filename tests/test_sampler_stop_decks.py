@@ -17,9 +17,9 @@ def test_offsets_seeded_and_bounded():
 
 @pytest.mark.parametrize("edge", [20e-12, 100e-12])
 def test_sources_follow_the_offsets(edge):
-    lead = decks.CHAIN_LEADS[edge]
-    timing = [0.0, 29e-12, -30e-12, 12.3456e-12, lead + decks.EDGE / 2 - edge / 2, -1e-12]
-    ref, div = decks.sources(timing, 0.7, edge, lead)
+    advance = decks.CHAIN_ADVANCES[edge]
+    timing = [0.0, 29e-12, -30e-12, 12.3456e-12, advance + decks.EDGE / 2 - edge / 2, -1e-12]
+    ref, div = decks.sources(timing, 0.7, edge, advance)
     for points in (ref, div):
         times = [when for when, _ in points]
         assert times == sorted(times) and len(set(times)) == len(times)
@@ -29,7 +29,7 @@ def test_sources_follow_the_offsets(edge):
     for index, offset in enumerate(timing):
         ref_middle = (ref[1 + 2 * index][0] + ref[2 + 2 * index][0]) / 2
         div_middle = (div[1 + 2 * index][0] + div[2 + 2 * index][0]) / 2
-        assert div_middle - ref_middle == pytest.approx(offset - lead, abs=decks.CLEARANCE + decks.GRID)
+        assert div_middle - ref_middle == pytest.approx(offset - advance, abs=decks.CLEARANCE + decks.GRID)
 
 
 def test_sources_alternate_from_low():
@@ -55,4 +55,4 @@ def test_candidate_is_the_settling_run():
     assert (chosen["step"], chosen["divider_edge"]) == (loop.SETTLING_MAX_STEP, loop.DIVIDER_EDGE)
     assert (chosen["guard_corners"], chosen["guard_tau"], chosen["guard_start"]) == (
         loop.GUARD_CORNERS, loop.GUARD_TAU, loop.GUARD_START)
-    assert chosen["guarded"] == loop.GUARD_NODES[:2] and chosen["chain_lead"] == decks.CHAIN_LEADS[loop.DIVIDER_EDGE]
+    assert chosen["guarded"] == loop.GUARD_NODES[:2] and chosen["chain_advance"] == decks.CHAIN_ADVANCES[loop.DIVIDER_EDGE]

@@ -20,7 +20,7 @@ SPREAD = 30e-12            # DIV edge against the REF edge, either side
 # The DIV source's ramp midpoint is placed this much before the REF source's, so that DIV and REF cross
 # together at the sampler with no spread: the two chains differ in cells and input edges (tt, measured),
 # by divider ramp.
-CHAIN_LEADS = {100e-12: 15e-12, 20e-12: 3e-12}
+CHAIN_ADVANCES = {100e-12: 15e-12, 20e-12: 3e-12}
 GRID = 10e-15              # source corners on a 10 fs grid, and kept 50 fs or more apart
 CLEARANCE = 50e-15
 # STEP GUARD
@@ -36,18 +36,18 @@ GUARD_IDLE_HZ = 1e6
 OUTPUTS = ("REF", "DIV")
 RAW = ("SOURCE", "REF", "DIVRAW", "DIV")
 SOURCES = ("SOURCE", "DIVRAW")
-STEP20 = {"step": 20e-12, "chgtol": 1e-16, "options": "", "divider_edge": 100e-12, "chain_lead": 15e-12,
+STEP20 = {"step": 20e-12, "chgtol": 1e-16, "options": "", "divider_edge": 100e-12, "chain_advance": 15e-12,
           "guarded": (), "guard_corners": 20e-12, "guard_tau": 50e-12, "wave": False, "guard_start": 0.0}
-# The first settings with 20 ps ramps kept the 100 ps ramp's lead, so DIV met REF from 42 ps early to 18 ps late.
+# The first settings with 20 ps ramps kept the 100 ps ramp's advance, so DIV met REF from 42 ps early to 18 ps late.
 EDGE20 = {"divider_edge": 20e-12}
 S80T25 = EDGE20 | {"step": 200e-12, "guarded": SOURCES, "guard_corners": 80e-12, "guard_tau": 25e-12}
 S160T25 = S80T25 | {"guard_corners": 160e-12}
 SETTINGS = {name: STEP20 | changes for name, changes in {
     "step20": {},
-    "edge20_s160t25_step100_lead3": S160T25 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12]},
-    "edge20_s160t25_step100_start": S160T25 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12], "guard_start": 1e-9},
-    "edge20_step100_lead3": EDGE20 | {"step": 100e-12, "chain_lead": CHAIN_LEADS[20e-12]},
-    "edge20_s160t25_lead3": S160T25 | {"chain_lead": CHAIN_LEADS[20e-12]},
+    "edge20_s160t25_step100_advance3": S160T25 | {"step": 100e-12, "chain_advance": CHAIN_ADVANCES[20e-12]},
+    "edge20_s160t25_step100_start": S160T25 | {"step": 100e-12, "chain_advance": CHAIN_ADVANCES[20e-12], "guard_start": 1e-9},
+    "edge20_step100_advance3": EDGE20 | {"step": 100e-12, "chain_advance": CHAIN_ADVANCES[20e-12]},
+    "edge20_s160t25_advance3": S160T25 | {"chain_advance": CHAIN_ADVANCES[20e-12]},
     "step50": {"step": 50e-12},
     "step100": {"step": 100e-12},
     "step200": {"step": 200e-12},
@@ -131,7 +131,7 @@ def offsets(seed, count):
     return [generator.uniform(-SPREAD, SPREAD) for _ in range(count)]
 
 
-def sources(timing, vdd, divider_edge, chain_lead):
+def sources(timing, vdd, divider_edge, chain_advance):
     """REF and DIVRAW source points: REF edges of EDGE, DIV ramps of divider_edge, each DIV edge moved by its
     offset against the REF edge of the same sense. The sources start low, as REF and DIVRAW do."""
     ref, div = [(0.0, 0.0)], [(0.0, 0.0)]
@@ -139,7 +139,7 @@ def sources(timing, vdd, divider_edge, chain_lead):
         middle = START + index * PERIOD / 2
         level = vdd if index % 2 == 0 else 0.0
         ref += [(snapped(middle - EDGE / 2), vdd - level), (snapped(middle + EDGE / 2), level)]
-        shifted = middle + offset - chain_lead
+        shifted = middle + offset - chain_advance
         low, high = snapped(shifted - divider_edge / 2), snapped(shifted + divider_edge / 2)
         for corner, _ in ref[-2:]:
             if abs(low - corner) < CLEARANCE:
@@ -156,7 +156,7 @@ def pwl(points):
 
 def deck(corner_folder, index, timing, setting, vdd):
     chosen = SETTINGS[setting]
-    ref, div = sources(timing, vdd, chosen["divider_edge"], chosen["chain_lead"])
+    ref, div = sources(timing, vdd, chosen["divider_edge"], chosen["chain_advance"])
     stop = START + CYCLES * PERIOD
     lines = [f"* sampler stop deck {index}, {Path(corner_folder).name}, setting {setting}",
              f'.include "{Path(corner_folder) / "header.spice"}"',

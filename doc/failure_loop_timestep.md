@@ -111,7 +111,7 @@ Attempt 10's settling runs took 2,180 to 2,412 s of analysis a corner at the 20 
 
 ### Short decks
 
-`tests/cases/sampler_stop_decks.py` writes and runs them. REF comes from a 20 ps source through two INVx2 and DIV from a ramp through two INVx1, as in the settling deck, into the sampler, with BB into an INVx1 and 1 fF wires, for three reference cycles. Each DIV edge meets its REF edge at the sampler within a seeded random ±30 ps. Deck i runs at tt, ss, ff in turn with seed 1 + i, 60 decks a setting unless named. The decks have no PFD, pump or controller. The settings with 20 ps bridge edges first kept the lead of the DIV ramp measured for 100 ps edges, so their DIV edges met REF from 42 ps early to 18 ps late. The rows marked "measured lead" place them within ±30 ps.
+`tests/cases/sampler_stop_decks.py` writes and runs them. REF comes from a 20 ps source through two INVx2 and DIV from a ramp through two INVx1, as in the settling deck, into the sampler, with BB into an INVx1 and 1 fF wires, for three reference cycles. Each DIV edge meets its REF edge at the sampler within a seeded random ±30 ps. Deck i runs at tt, ss, ff in turn with seed 1 + i, 60 decks a setting unless named. The decks have no PFD, pump or controller. The settings with 20 ps bridge edges first kept the advance of the DIV ramp measured for 100 ps edges, so their DIV edges met REF from 42 ps early to 18 ps late. The rows marked "measured advance" place them within ±30 ps.
 
 The guard is an XSPICE `triangle` oscillator that drives nothing. Its control is the largest difference between a guarded node and a copy lagged by an RC, both read through controlled sources, so it runs fast for a short while after each edge of a guarded node and at 1 MHz elsewhere. ngspice takes a time point at each of its corners and the step after it at first order. A variant puts a sine on a capacitor instead, whose truncation error holds the step near a 7.5th of its period (measured alone).
 
@@ -132,8 +132,8 @@ The guard is an XSPICE `triangle` oscillator that drives nothing. Its control is
 | edge20_s80t25 | 200 ps | 20 ps | SOURCE, DIVRAW, 80 ps, 25 ps | 0 of 120 |
 | edge20_s160t25 | 200 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120, and 0 of 120 at seeds 1001 to 1120 |
 | edge20_s160t25_step100 (the candidate) | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
-| edge20_s160t25_step100_lead3, the candidate, measured lead | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
-| edge20_step100_lead3, measured lead | 100 ps | 20 ps | none | 7 of 60 |
+| edge20_s160t25_step100_advance3, the candidate, measured advance | 100 ps | 20 ps | SOURCE, DIVRAW, 160 ps, 25 ps | 0 of 120 |
+| edge20_step100_advance3, measured advance | 100 ps | 20 ps | none | 7 of 60 |
 | edge20_s80t25 with chgtol 1 fC, 0.5 fC | 200 ps | 20 ps | as edge20_s80t25 | 18, 8 of 60 |
 | edge20_s20t50_chg1f | 200 ps | 20 ps | SOURCE, DIVRAW, 20 ps, 50 ps, chgtol 1 fC | 31 of 60 |
 | edge20_s80t25, edge20_s160t25 with reltol 2e-3 | 200 ps | 20 ps | as named | 1 of 120 each |
@@ -142,7 +142,7 @@ The guard is an XSPICE `triangle` oscillator that drives nothing. Its control is
 
 - The setting before this attempt stops in 13 of 60 short decks, each while the DIV chain switches across a 20 ps step. Attempt 10's settling runs at that setting did not stop, so the short decks compare settings with each other and do not stand in for the loop.
 - A longer limit alone stops more often. The sine guard, which only shortens the step, does not help. The triangle's corners do, once they follow the sources (SOURCE, DIVRAW) rather than REF and DIV, which switch later.
-- With 20 ps bridge edges a corner now and then is enough: 160 ps between corners and a 25 ps lag give no stop in 240 decks at a 200 ps limit and in 240 at 100 ps (120 of them with the measured lead), where the same decks without the guard stop in 7 of 60.
+- With 20 ps bridge edges a corner now and then is enough: 160 ps between corners and a 25 ps lag give no stop in 240 decks at a 200 ps limit and in 240 at 100 ps (120 of them with the measured advance), where the same decks without the guard stop in 7 of 60.
 - A charge tolerance above 0.1 fC or reltol 2e-3 brings stops back under the guard, so both stay. trtol 10 and 14 left the guarded decks' point counts unchanged, and in the tt settling deck a separate `.option trtol=1` line changed nothing; we have not found why.
 - A second `chgtol` on the same `.option` line is ignored (the first one holds), so each option is written once.
 
@@ -228,7 +228,7 @@ We wrote the candidate into `settling_deck` (probe, start and settling runs) and
 | ss | 1,170.3 ns, HELD | 258 | 37 to 39, 37 | -2.2 ps | 75,838 | 286,171 | 637 | locked, no stop |
 | ff | 1,170.3 ns, HELD | 258 | 349 to 351, 349 | 0.0 ps | 88,181 | 337,038 | 736 | locked, no stop |
 
-- The three ran side by side with other benches on the machine for their first half. The short decks at this setting (edge20_s160t25_step100_start, measured lead) stop in 0 of 120.
+- The three ran side by side with other benches on the machine for their first half. The short decks at this setting (edge20_s160t25_step100_start, measured advance) stop in 0 of 120.
 
 ## Status
 
