@@ -376,11 +376,9 @@ Third review: the self-calibrating loop
 ---------------------------------------
 
 The loop that calibrates itself from reset was read again as a design review: netlists, benches,
-the pending list and the run folders of a clean-clone ``signoff run``. The rows below are the
-verification findings that the cost work closed (J1, J7, J9, J15, J17). The rest of that review
-(the DAC, range rows, the window, lock over the reference range, hops, quadrature, band steps and
-the end-code settle slot) stands in ``signoff/pending`` until its own work lands. Figures are
-schematic unless they say model.
+the pending list and the run folders of a clean-clone ``signoff run``. The cost work closed J1, J7,
+J9, J15 and J17. The other rows have no run yet: each names the ``signoff/pending`` row that holds
+it. Figures are schematic unless they say model.
 
 .. list-table::
    :header-rows: 1
@@ -439,3 +437,78 @@ schematic unless they say model.
        purpose, and ``.ci/run`` prints that table and its own CPU.
      - clean-clone ``.ci/run`` of commit 276589d: 150 CPU minutes by its own count, of which the
        fault reruns took 21 (README, simulator cost)
+   * - J2
+     - dac9 is a resistor ladder where the specification names a segmented current-steering DAC into a resistor.
+     - serious
+     - A current-steering DAC whose position and span are ratios.
+     - not built; pending ``review_j2_dac``
+   * - J3
+     - The range rows run the ring from an ideal VREG source behind 5 Ω, not from the regulator.
+     - serious
+     - The band end points and the worst seed's confirmation with bias_gen, dac9 and regulator on transistors.
+     - not built; pending ``review_j3_range_source``
+   * - J4
+     - model_agreement at ss was 33.6%: TRIM's reset value in the first cycles and Kf interpolated at band 6.
+     - serious
+     - Two cycles before the step (J15); TRIM from the band table in reset and Kf at every band.
+     - row ``model_agreement`` met at every corner (J15); the two fixes are not built, pending ``review_j11_lock_sweep``
+   * - J5
+     - The window's worst seed leaves -5.8% to -48.5% of overlap; a lone ``.op`` that fails and a stopped ring are not handled.
+     - serious
+     - A lower, wider window with less regulator offset; fall back to the power-up transient; a stopped ring fails.
+     - pending ``rivclk:spec:window_band_overlap`` and ``review_j5_window_fallbacks``
+   * - J6
+     - A cold start that does not lock prints a lock time of 6.0 µs.
+     - minor
+     - A failed measurement prints no figure.
+     - not built; pending ``review_j6_lock_figure``
+   * - J8
+     - The fits that feed the model have no tests.
+     - minor
+     - A known-answer test and a garbled input for each.
+     - not built; pending ``review_j8_fit_tests``
+   * - J10
+     - Quadrature over 20 seeds spreads 83.7 to 95.8° at 2.54° rms a spacing.
+     - serious
+     - Fewer devices in each edge's path, phase averaging, an R·C share of each delay.
+     - not built; pending ``rivclk:spec:quadrature_low`` and the other quadrature rows
+   * - J11
+     - Lock time over the reference range at ss misses 5 µs at 14 of 39 references (model).
+     - serious
+     - lock_time over the sweep; gears that converge before the finest gear.
+     - not built; pending ``review_j11_lock_sweep``
+   * - J12
+     - After a ±2% hop LOCK returns 12.7 to 20 µs after it falls (model).
+     - serious
+     - A faster gear on loss of lock, without a new band search.
+     - not built; pending ``review_j12_hop``
+   * - J13
+     - A gear that ends on a bit flip overshoots by the integral path's lag.
+     - serious
+     - Step back by rate times lag at each gear change; the regulator's bandwidth at ss in the lock-time budget.
+     - not built; pending ``review_j11_lock_sweep``
+   * - J14
+     - Band steps of 24 to 29% make one DAC LSB 590 to 780 ppm.
+     - minor
+     - Bands of about 22%, the seed margin from the overlap.
+     - not built; pending ``review_j14_band_steps``
+   * - J16
+     - The end-code check waits 8 cycles, under the regulator's time constant at ss.
+     - serious
+     - A settle slot of at least 2.6 regulator time constants at the slowest corner.
+     - not built; pending ``review_j16_end_code_settle``
+   * - j1
+     - VREF at least 0.2 V below VDD leaves the DAC's sources no degeneration at ss.
+     - minor
+     - VREF at least 0.29 V below VDD at ss.
+     - not built; pending ``review_j1_dac_headroom``
+   * - j2
+     - At 1.5° rms a spacing, 43% of seed sets would fail ±4°.
+     - minor
+     - Quadrature budget 1.25° rms a spacing.
+     - not built; pending quadrature rows
+   * - j3
+     - A +2% hop near a band edge rails the code into CAL_FAIL.
+     - minor
+     - The controller searches the band again.
+     - not built; pending ``review_j12_hop``

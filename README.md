@@ -84,7 +84,7 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 | regulator start-up to 1% | under 0.5 µs | 257 ns | 432 ns | 165 ns | regulator |
 | regulator quiescent current | | 153 µA | 161 µA | 166 µA | regulator |
 
-All block figures are schematic simulations of the block benches (`signoff sim signoff/rivclk.toml BENCH --corner C`). Pump, dac and regulator are from runs at this project state, with their loads from ring runs of the same bench: the ring's fine-tune gates on VFINE from a ramp on VFINE, and the ring's current on VREG. Ring, buffer, divider and sampler are from the previous state's runs, whose decks this state leaves unchanged (every ring run there already carried the divider's first stage on CKDIV). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
+All block figures are schematic simulations of the block benches (`signoff sim signoff/rivclk.toml BENCH --corner C`). Pump, dac and regulator are from `signoff sim` at each corner at commits e10c96f to 0c513ab, which brought their loads from ring runs of the same bench (the ring's fine-tune gates on VFINE from a ramp on VFINE, and the ring's current on VREG); those run folders were not kept. Ring, buffer, divider and sampler are from the previous state's runs, whose decks this state leaves unchanged (every ring run there already carried the divider's first stage on CKDIV). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
 
 ## Tools
 
