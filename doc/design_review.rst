@@ -397,8 +397,8 @@ it. Figures are schematic unless they say model.
        probe stops at 9 ns (14 before), since the divider starts from its own operating point and
        its first edge counts. The settling run, the transistor run and the model's block runs go
        side by side. Bench blocks runs its block and model runs on three workers.
-     - clean-clone ``.ci/run`` of commit 276589d: 1,405 s; bench loop 17 to 19 minutes a corner,
-       bench blocks under 6 (README, simulator cost)
+     - clean-clone ``.ci/run`` of commit 03a6343: 1,767 s; bench loop 22 to 24 minutes a corner,
+       bench blocks under 7 (README, simulator cost)
    * - J7
      - VFINE in benches blocks and pump was loaded by 1 fF, not by the ring's eight fine-tune gates.
      - minor
@@ -427,7 +427,7 @@ it. Figures are schematic unless they say model.
        quarter period (1 ns at 250 MHz).
      - ``tests/test_model_comparison.py``: the model as the loop, 0.2% off, the right model 0.8%,
        half and twice the pump current 41%; row ``model_agreement`` 1.8%, 16.8% and 4.1% (tt,
-       ss, ff; clean-clone ``.ci/run`` of commit 276589d)
+       ss, ff; clean-clone ``.ci/run`` of commit 03a6343)
    * - J17
      - The benches' CPU ceilings and the fault reruns add up to 420 to 450 CPU minutes, more than
        eight packed cores give in an hour.
@@ -435,8 +435,8 @@ it. Figures are schematic unless they say model.
      - The budget is kept in CPU minutes with the fault reruns counted. Every run writes its own
        CPU and wall seconds beside its log, ``benches/cost.py`` tables them by bench, corner and
        purpose, and ``.ci/run`` prints that table and its own CPU.
-     - clean-clone ``.ci/run`` of commit 276589d: 150 CPU minutes by its own count, of which the
-       fault reruns took 21 (README, simulator cost)
+     - clean-clone ``.ci/run`` of commit 03a6343: 195 CPU minutes by its own count, of which the
+       fault reruns took 23 (README, simulator cost)
    * - J2
      - dac9 is a resistor ladder where the specification names a segmented current-steering DAC into a resistor.
      - serious

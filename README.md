@@ -42,7 +42,7 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
 | model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 16.8% | 4.1% | bench loop, model against schematic |
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 276589d (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 03a6343 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
@@ -142,7 +142,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Loop verification
 
-The whole loop on transistors costs about 14 ms of CPU a time point at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
+The whole loop on transistors costs 15 to 16 ms of CPU a time point (the transistor runs of that clean-clone run) at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run ends where LOCK has held 33 reference falling edges (the controller wrapper's HELD, by `stop when`), or at the 527 cycles that the preset sequence may need at the latest to raise LOCK, plus 32.
@@ -152,7 +152,7 @@ The whole loop on transistors costs about 14 ms of CPU a time point at the 2 ps 
 
 The settling run, the transistor run and the model's block runs go side by side, each in a folder of its own, and the model comparison follows. The transistor run takes reltol 1e-4 and a 2 ps step limit. The settling run keeps the default reltol and starts from its own operating point, with every node then held by `.ic`. Its step limit is 100 ps, with a step guard that holds time points in the 160 ps after each edge of the reference source and the behavioural divider (design note on the loop time step, attempt 11): about 40% fewer points than the 20 ps limit before it, with the same lock cycle and codes at every corner.
 
-At this project state both runs meet their checks at every corner (clean-clone `.ci/run` of commit 276589d). The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.1, 0.6 and -0.1 ps. The transistor run starts 14.5, 19.7 and 11.5 ps from lock (tt, ss, ff) with the ring 287, 606 and 191 ppm off the target, and takes the step's 966, 954 and 959 ps down to 139, 40 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. The model follows it within 1.8%, 16.8% and 4.1%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6% (design note on the model at ss, attempt 2). The settling runs end with no stop (design note on the loop time step, attempt 11).
+At this project state both runs meet their checks at every corner (clean-clone `.ci/run` of commit 03a6343). The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.1, 0.6 and -0.1 ps. The transistor run starts 14.5, 19.7 and 11.5 ps from lock (tt, ss, ff) with the ring 287, 606 and 191 ppm off the target, and takes the step's 966, 954 and 959 ps down to 139, 40 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. The model follows it within 1.8%, 16.8% and 4.1%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6% (design note on the model at ss, attempt 2). The settling runs end with no stop (design note on the loop time step, attempt 11).
 
 ![Settling run, and the transistor run with its quarter-period step](doc/lock_transient.png)
 
@@ -160,38 +160,38 @@ At this project state both runs meet their checks at every corner (clean-clone `
 
 ## Simulator cost
 
-CPU and wall time of every bench and corner of the `signoff run` in `.ci/run`, in a clean clone of commit 276589d with an empty HOME on 8 cores (the run this README's figures come from). Each ngspice or model run writes its own CPU and wall seconds beside its log, and `make cost` (`benches/cost.py`) tables them by bench, corner and purpose; `.ci/run` prints that table. CPU is the process's own (user and system). ngspice's printed "Total analysis time" is wall time, which grows with the machine's load, so the cost table before this state, which summed it, overstated CPU two to three times.
+CPU and wall time of every bench and corner of the `signoff run` in `.ci/run`, in a clean clone of commit 03a6343 with an empty HOME on 8 cores (the run this README's figures come from). Each ngspice or model run writes its own CPU and wall seconds beside its log, and `make cost` (`benches/cost.py`) tables them by bench, corner and purpose; `.ci/run` prints that table. CPU is the process's own (user and system). ngspice's printed "Total analysis time" is wall time, which grows with the machine's load, so the cost table before this state, which summed it, overstated CPU two to three times.
 
 | Bench | tt: wall, CPU | ss | ff | What runs |
 |---|---|---|---|---|
-| blocks | 335 s, 409 s | 341 s, 433 s | 339 s, 433 s | block runs on three workers, then the model's cold starts, and its transfers beside the supply ramp |
-| loop | 1039 s, 1573 s | 1006 s, 1475 s | 1120 s, 1758 s | preset, then the settling run, the transistor run and the model's block runs side by side, then the model comparison |
-| window | 679 s, 370 s | 738 s, 445 s | 516 s, 365 s | 20 seeds of operating points, a ring table, the worst seeds on transistors |
-| start | 58 s, 31 s | 64 s, 36 s | 222 s, 136 s | cold start of bias, DAC and regulator, 5 µs |
-| logic | 79 s | | | eleven model cases and the reset test, in Icarus (its runs wrote no CPU time in that run; 85 s of CPU by hand at this state) |
+| blocks | 358 s, 486 s | 385 s, 516 s | 376 s, 508 s | block runs on three workers, then the model's cold starts, and its transfers beside the supply ramp |
+| loop | 1379 s, 2231 s | 1347 s, 2066 s | 1452 s, 2419 s | preset, then the settling run, the transistor run and the model's block runs side by side, then the model comparison |
+| window | 798 s, 468 s | 912 s, 574 s | 705 s, 480 s | 20 seeds of operating points, a ring table, the worst seeds on transistors |
+| start | 74 s, 43 s | 89 s, 48 s | 308 s, 191 s | cold start of bias, DAC and regulator, 5 µs |
+| logic | 85 s, 99 s | | | eleven model cases and the reset test, in Icarus |
 
 Where the CPU goes, by purpose (CPU seconds, time points in parentheses):
 
 | Bench | Runs | tt | ss | ff |
 |---|---|---|---|---|
-| loop | preset (25 runs) | 118 s (45,255) | 122 s (45,255) | 127 s (45,270) |
-| loop | settling start and probe | 36 s (1,108) | 25 s (998) | 26 s (1,239) |
-| loop | settling run | 558 s (100,460) | 541 s (94,458) | 617 s (111,793) |
-| loop | transistor start and probe | 122 s (6,502) | 93 s (4,912) | 131 s (8,290) |
-| loop | transistor run | 434 s (40,421) | 372 s (32,124) | 541 s (51,135) |
-| loop | block runs of the model | 304 s (203,870) | 322 s (214,687) | 316 s (198,348) |
+| loop | preset (25 runs) | 138 s (45,255) | 144 s (45,255) | 149 s (45,270) |
+| loop | settling start and probe | 49 s (1,108) | 33 s (998) | 35 s (1,239) |
+| loop | settling run | 815 s (100,460) | 813 s (94,458) | 891 s (111,793) |
+| loop | transistor start and probe | 167 s (6,502) | 120 s (4,912) | 168 s (8,290) |
+| loop | transistor run | 660 s (40,421) | 526 s (32,124) | 764 s (51,135) |
+| loop | block runs of the model | 401 s (200,600) | 429 s (211,417) | 411 s (195,077) |
 | loop | model run | 1 s | 1 s | 1 s |
-| blocks | block runs | 330 s (206,887) | 353 s (217,704) | 355 s (201,366) |
-| blocks | model runs | 80 s | 80 s | 78 s |
-| window | operating points | 73 s | 130 s | 64 s |
-| window | ring runs for the load | 14 s (6,034) | 21 s (9,051) | 16 s (6,036) |
-| window | ring table | 231 s (102,572) | 248 s (120,606) | 246 s (102,603) |
-| window | confirmation on transistors | 52 s (21,117) | 46 s (21,116) | 40 s (18,106) |
+| blocks | block runs | 387 s (203,617) | 416 s (214,434) | 409 s (198,095) |
+| blocks | model runs | 100 s | 100 s | 98 s |
+| window | operating points | 93 s | 169 s | 90 s |
+| window | ring runs for the load | 15 s (6,034) | 24 s (9,051) | 20 s (6,036) |
+| window | ring table | 292 s (102,572) | 323 s (120,606) | 319 s (102,603) |
+| window | confirmation on transistors | 68 s (21,117) | 58 s (21,116) | 52 s (18,106) |
 
-The faults then rerun bench blocks at every corner with Rp tripled (168, 173 and 220 s of wall time, 389, 408 and 445 s of CPU) and bench logic with the swapped failure cause (46 s); both were caught. The spec check took 1120 s with the corners side by side, the faults 221 s, the tests 58 s, and the whole of `.ci/run` 1405 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 150.3 minutes, against the budget of 400, of which the runs' cost files hold 124.4 minutes for the spec check and 20.7 for the faults.
+The faults then rerun bench blocks at every corner with Rp tripled (179, 186 and 240 s of wall time, 405, 430 and 469 s of CPU) and bench logic with the swapped failure cause (51 s, 88 s of CPU); both were caught. The spec check took 1452 s with the corners side by side, the faults 241 s, the tests 67 s, and the whole of `.ci/run` 1767 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 194.9 minutes, against the budget of 400, of which the runs' cost files hold 168.8 minutes for the spec check and 23.2 for the faults. The same runs, with the same time points, took 20 to 30% less CPU in the clean-clone run of commit 276589d (150.3 minutes in all), so a run's CPU moves with the machine it shares.
 
-Before this state the clean-clone `.ci/run` took 5,958 s. The time went to bench loop: its transistor run was 20 cycles (now twelve, with a probe of 9 ns instead of 14), its settling run took a 20 ps step limit throughout (now 100 ps with a step guard, 21 to 24% fewer points), and its model fits ran after the transistor run (now beside it). Bench blocks ran its block runs one at a time (now on three workers, 6 minutes of wall time at the most against 22 to 24).
+Before this state the clean-clone `.ci/run` took 5,958 s. The time went to bench loop: its transistor run was 20 cycles (now twelve, with a probe of 9 ns instead of 14), its settling run took a 20 ps step limit throughout (now 100 ps with a step guard, 21 to 24% fewer points), and its model fits ran after the transistor run (now beside it). Bench blocks ran its block runs one at a time (now on three workers, under 7 minutes of wall time against 22 to 24).
 
 ## Status
 
-The loop calibrates itself from reset in the model at every corner, locks on transistors in bench loop at tt, ss and ff, and the model follows the transistor run's phase step within the specification's 20% at every corner. The last clean-clone run of `.ci/run` ended SIGNOFF OPEN in 1405 s and 150 CPU minutes (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
+The loop calibrates itself from reset in the model at every corner, locks on transistors in bench loop at tt, ss and ff, and the model follows the transistor run's phase step within the specification's 20% at every corner. The last clean-clone run of `.ci/run` ended SIGNOFF OPEN in 1767 s and 195 CPU minutes (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
