@@ -142,7 +142,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Loop verification
 
-The whole loop on transistors costs 15 to 16 ms of CPU a time point (the transistor runs of that clean-clone run) at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
+The whole loop on transistors costs 15 to 16 ms of CPU a time point (the transistor runs of the clean-clone `.ci/run` of commit 03a6343) at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run ends where LOCK has held 33 reference falling edges (the controller wrapper's HELD, by `stop when`), or at the 527 cycles that the preset sequence may need at the latest to raise LOCK, plus 32.
