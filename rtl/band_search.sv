@@ -3,7 +3,7 @@
 
 module band_search #(
     parameter int SETTLE_CYCLES     = 8,    // after a band step
-    parameter int END_SETTLE_CYCLES = 8,    // after the step to an end code
+    parameter int END_SETTLE_CYCLES = 56,   // after the step to an end code
     parameter int TARGET_SHORT      = 64,   // DIV8 edges in the trial window at the target
     parameter int TARGET_LONG       = 128,  // DIV8 edges in the end-code window at the target
     parameter int RESERVE           = 2     // end-code window counts kept for drift after lock
@@ -21,7 +21,8 @@ module band_search #(
     output logic [8:0] code_value,
     output logic       done,         // one cycle; band holds the result
     output logic       fail,         // with done: no band reaches the target
-    output logic       fail_low      // with fail: band 0 too fast at code 0, else band 7 short at code 511
+    output logic       fail_low,     // with fail: band 0 too fast at code 0, else band 7 short at code 511
+    output logic       high          // with done: the target lies above code 256 in the result band
 );
 
   // Trials at code 256 clear a band bit when the band is still fast, so the result is the lowest
@@ -53,7 +54,7 @@ module band_search #(
   state_t     state;
   check_t     check;
   logic [2:0] result, trial_bit;
-  logic [3:0] timer;
+  logic [5:0] timer;
   logic       fast, reaches_top, reaches_bottom;
   logic [2:0] kept;
 
@@ -68,7 +69,7 @@ module band_search #(
       check       <= CHECK_BOTTOM;
       result      <= 3'd7;
       trial_bit   <= 3'd0;
-      timer       <= 4'd0;
+      timer       <= 6'd0;
       band        <= 3'd4;
       code_load   <= 1'b0;
       code_value  <= CODE_MIDDLE;
@@ -77,6 +78,7 @@ module band_search #(
       done        <= 1'b0;
       fail        <= 1'b0;
       fail_low    <= 1'b0;
+      high        <= 1'b0;
     end else if (cancel) begin
       state       <= IDLE;
       code_load   <= 1'b0;
@@ -99,13 +101,13 @@ module band_search #(
             code_value <= CODE_MIDDLE;
             fail       <= 1'b0;
             fail_low   <= 1'b0;
-            timer      <= 4'(SETTLE_CYCLES - 1);
+            timer      <= 6'(SETTLE_CYCLES - 1);
             state      <= SETTLE;
           end
 
         // BINARY SEARCH AT CODE 256
         SETTLE:
-          if (timer != 4'd0) timer <= timer - 4'd1;
+          if (timer != 6'd0) timer <= timer - 6'd1;
           else begin
             count_start <= 1'b1;
             state       <= COUNT;
@@ -117,7 +119,7 @@ module band_search #(
             if (trial_bit != 3'b001) begin
               trial_bit <= trial_bit >> 1;
               band      <= kept & ~(trial_bit >> 1);
-              timer     <= 4'(SETTLE_CYCLES - 1);
+              timer     <= 6'(SETTLE_CYCLES - 1);
               state     <= SETTLE;
             end else begin
               // Leaning down: the kept band was counted fast. Leaning up: every trial was slow.
@@ -126,24 +128,28 @@ module band_search #(
               band       <= kept != 3'd7 ? kept : 3'd6;
               code_load  <= 1'b1;
               code_value <= kept != 3'd7 ? CODE_BOTTOM : CODE_TOP;
-              timer      <= 4'(END_SETTLE_CYCLES - 1);
+              timer      <= 6'(END_SETTLE_CYCLES - 1);
               state      <= CHECK_SETTLE;
             end
           end
 
         // END-CODE CHECK
         CHECK_SETTLE:
-          if (timer != 4'd0) timer <= timer - 4'd1;
+          if (timer != 6'd0) timer <= timer - 6'd1;
           else begin
             count_start <= 1'b1;
             count_long  <= 1'b1;
             state       <= CHECK_COUNT;
           end
 
+        // A band stepped down from one counted fast at code 256 was slow there, so its target lies above
+        // code 256, as does band 6's when it reaches at code 511. Band 7 overlaps band 6's top with its
+        // low codes.
         CHECK_COUNT:
           if (count_done) begin
             state <= IDLE;
             done  <= 1'b1;
+            high  <= check == CHECK_TOP || check == CHECK_BOTTOM && !reaches_bottom;
             case (check)
               CHECK_BOTTOM:
                 if (!reaches_bottom) begin
@@ -157,7 +163,7 @@ module band_search #(
                 if (!reaches_top) begin
                   band  <= 3'd7;
                   check <= CHECK_LAST;
-                  timer <= 4'(SETTLE_CYCLES - 1);
+                  timer <= 6'(SETTLE_CYCLES - 1);
                   state <= CHECK_SETTLE;
                   done  <= 1'b0;
                 end
@@ -171,8 +177,8 @@ module band_search #(
     end
 
   // PARAMETER RANGES
-  if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > 16 || END_SETTLE_CYCLES < 1 || END_SETTLE_CYCLES > 16) begin : settle_range
-    $error("settle slots outside 1..16");
+  if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > 64 || END_SETTLE_CYCLES < 1 || END_SETTLE_CYCLES > 64) begin : settle_range
+    $error("settle slots outside 1..64");
   end
   if (RESERVE < 0 || RESERVE >= TARGET_LONG) begin : reserve_range
     $error("RESERVE outside 0..TARGET_LONG - 1");

@@ -11,11 +11,12 @@ module integrator #(
     input  logic [1:0]  gear,
     input  logic        preset_load,
     input  logic [8:0]  preset_code,
-    input  logic        search_start,   // first coarse trial, code 288
+    input  logic        search_start,   // first coarse trial: code 288, or 160 or 416 when the top bit is given
+    input  logic        search_given,   // the band search gave the top bit
+    input  logic        search_high,    // that bit: the target lies above code 256
     input  logic        search_decide,  // keep or drop the trial bit by count, load the next trial
-    input  logic        jump,         // one approach step of jump_lsb
-    input  logic        jump_down,
-    input  logic [5:0]  jump_lsb,
+    input  logic        level_load,   // the midpoint of two turns, fraction included
+    input  logic [15:0] level_value,
     input  logic [9:0]  count,
     output logic [15:0] code,         // integer [15:7], fraction [6:0]
     output logic [8:0]  dac_code,
@@ -66,29 +67,26 @@ module integrator #(
       search_result <= 3'd0;
       search_bit    <= 3'd0;
     end else if (search_start) begin
-      search_result <= 3'd0;
-      search_bit    <= 3'b100;
+      search_result <= search_given ? {search_high, 2'b00} : 3'd0;
+      search_bit    <= search_given ? 3'b010 : 3'b100;
     end else if (search_decide && search_bit != 3'd0) begin
       search_result <= search_kept;
       search_bit    <= search_bit >> 1;
     end
 
   // SATURATING ACCUMULATOR
-  // An approach step moves the code by whole LSB and clears the fraction.
   logic [16:0] code_up, code_down;
-  logic [15:0] code_next, move;
-  logic        down;
+  logic [15:0] code_next;
 
-  assign move      = jump ? {3'd0, jump_lsb, 7'd0} : step;
-  assign down      = jump ? jump_down : bb;
-  assign code_up   = {1'b0, code[15:7], jump ? 7'd0 : code[6:0]} + {1'b0, move};
-  assign code_down = {1'b0, code[15:7], jump ? 7'd0 : code[6:0]} - {1'b0, move};
+  assign code_up   = {1'b0, code} + {1'b0, step};
+  assign code_down = {1'b0, code} - {1'b0, step};
 
   assign code_next = preset_load                            ? {preset_code, 7'd0}
-                   : search_start                           ? {3'b100, SEARCH_LOW_BITS, 7'd0}
+                   : level_load                             ? level_value
+                   : search_start                           ? {search_given ? {search_high, 2'b10} : 3'b100, SEARCH_LOW_BITS, 7'd0}
                    : search_decide && search_bit != 3'd0    ? search_code
-                   : down                                   ? (code_down[16] ? 16'd0 : code_down[15:0])
-                   : code_up[16]                            ? (jump ? {INTEGER_TOP, 7'd0} : CODE_TOP)
+                   : bb                                     ? (code_down[16] ? 16'd0 : code_down[15:0])
+                   : code_up[16]                            ? CODE_TOP
                    :                                          code_up[15:0];
 
   // SIGMA-DELTA ON THE FRACTION

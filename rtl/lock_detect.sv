@@ -17,7 +17,8 @@ module lock_detect #(
     input  logic       gap,         // a REF cycle went missing
     input  logic       count_done,  // a slip window closed
     input  logic [9:0] count,
-    output logic       lock
+    output logic       lock,
+    output logic       stuck        // EQUAL_BITS equal BB bits in a row, this cycle
 );
 
   // A slip is a window count two or more away from twice its REF cycles.
@@ -38,7 +39,8 @@ module lock_detect #(
                                           || {1'b0, code} + 10'(WANDER_LSB) < {1'b0, first_code});
   assign enough_changes = changes + 2'(change && changes != 2'd3) >= 2'(MIN_CHANGES);
   assign window_end     = timer == 8'(DETECT_CYCLES - 1);
-  assign loss           = slip || rail || (equal_run == 11'(EQUAL_BITS - 1) && have_bb && !change);
+  assign stuck          = enable && equal_run == 11'(EQUAL_BITS - 1) && have_bb && !change;
+  assign loss           = slip || rail || stuck;
 
   always_ff @(negedge refclk or negedge rst_n)
     if (!rst_n) begin

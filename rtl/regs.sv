@@ -1,7 +1,9 @@
 // Register port: overrides, pump trim from the band table, status read-back.
 `timescale 1ps / 1ps
 
-module regs (
+module regs #(
+    parameter int RESET_BAND = 4    // band in reset, whose trim TRIM reads in reset
+) (
     input  logic        refclk,
     input  logic        rst_n,
     input  logic [3:0]  addr,
@@ -17,7 +19,7 @@ module regs (
     output logic [8:0]  code_value,
     // PUMP TRIM
     input  logic [2:0]  band,         // band on the BAND lines
-    output logic [1:0]  trim,
+    output logic [1:0]  trim,         // registered
     // STATUS
     input  logic        lock,
     input  logic        cal_fail,
@@ -69,7 +71,11 @@ module regs (
         endcase
     end
 
-  assign trim = trim_force ? trim_value : TRIM_TABLE[2*band+:2];
+  // TRIM in reset is the table's for the reset band, so the pump's first cycles run at the trim that
+  // follows.
+  always_ff @(negedge refclk or negedge rst_n)
+    if (!rst_n) trim <= TRIM_TABLE[2*RESET_BAND+:2];
+    else        trim <= trim_force ? trim_value : TRIM_TABLE[2*band+:2];
 
   // READ-BACK
   logic [15:0] word;

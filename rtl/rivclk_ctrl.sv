@@ -4,21 +4,18 @@
 module rivclk_ctrl #(
     parameter int RESET_BAND           = 4,    // band and code held in reset
     parameter int RESET_CODE           = 256,
-    parameter int START_CYCLES         = 96,   // bias, DAC and regulator start slot
-    parameter int BAND_SETTLE_CYCLES   = 8,
-    parameter int END_SETTLE_CYCLES    = 8,
+    parameter int START_CYCLES         = 80,   // bias, DAC and regulator start slot
+    parameter int BAND_SETTLE_CYCLES   = 4,
+    parameter int END_SETTLE_CYCLES    = 56,   // 2.8 regulator time constants at ss (72 ns) at 281.25 MHz
     parameter int COARSE_SETTLE_CYCLES = 24,
     parameter int SHORT_CYCLES         = 32,   // band and coarse trial window, slip window
     parameter int LONG_CYCLES          = 64,   // end-code check window
     parameter int DRAIN_CYCLES         = 4,
     parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
-    parameter int APPROACH_CYCLES      = 32,   // settle slot after a step of 16 LSB and up
-    parameter int SMALL_STEP_CYCLES    = 28,   // settle slot after a step of 8 LSB or less
-    parameter int VOTE_CYCLES          = 4,    // BB bits deciding each step
-    parameter int FIRST_STEP_LSB       = 32,
-    parameter int PRESET_STEP_LSB      = 2,
-    parameter int TRAIL_LIMIT          = 4,    // 1-LSB steps after the halving, until BB turns
-    parameter int GEAR_MEDIUM_CYCLES   = 4,
+    parameter int APPROACH_CYCLES      = 12,   // pump on, code held, before the first walk
+    parameter int APPROACH_SKIP        = 1,    // turns of the 1-LSB walk left out of its midpoint
+    parameter int MEDIUM_SKIP          = 1,
+    parameter int GEAR_MEDIUM_LIMIT    = 192,
     parameter int DETECT_CYCLES        = 128
 ) (
     input  logic        REFCLK,
@@ -63,7 +60,12 @@ module rivclk_ctrl #(
   logic [9:0] count;
   logic       lock, cal_fail, bias_en, pump_en;
 
-  regs registers (
+  // TRIM is the register block's own register.
+  assign TRIM = trim;
+
+  regs #(
+      .RESET_BAND(RESET_BAND)
+  ) registers (
       .refclk    (REFCLK),
       .rst_n     (rst_n),
       .addr      (REG_ADDR),
@@ -111,7 +113,7 @@ module rivclk_ctrl #(
   );
 
   // BAND SEARCH
-  logic       band_start, band_cancel, band_done, band_fail, band_fail_low;
+  logic       band_start, band_cancel, band_done, band_fail, band_fail_low, band_high;
   logic       band_code_load;
   logic [2:0] band_found;
   logic [8:0] band_code_value;
@@ -136,13 +138,15 @@ module rivclk_ctrl #(
       .code_value (band_code_value),
       .done       (band_done),
       .fail       (band_fail),
-      .fail_low   (band_fail_low)
+      .fail_low   (band_fail_low),
+      .high       (band_high)
   );
 
   // SEQUENCER
   logic [1:0] gear;
-  logic       sequencer_load, search_start, search_decide, rail, detect_enable, jump, jump_down;
-  logic [5:0] jump_lsb;
+  logic       sequencer_load, search_start, search_given, search_high, search_decide, rail, detect_enable;
+  logic       level_load, stuck;
+  logic [15:0] level_value;
   logic [8:0] sequencer_code;
   logic [2:0] sequencer_band;
 
@@ -152,12 +156,9 @@ module rivclk_ctrl #(
       .START_CYCLES        (START_CYCLES),
       .COARSE_SETTLE_CYCLES(COARSE_SETTLE_CYCLES),
       .APPROACH_CYCLES     (APPROACH_CYCLES),
-      .SMALL_STEP_CYCLES   (SMALL_STEP_CYCLES),
-      .VOTE_CYCLES         (VOTE_CYCLES),
-      .FIRST_STEP_LSB      (FIRST_STEP_LSB),
-      .PRESET_STEP_LSB     (PRESET_STEP_LSB),
-      .TRAIL_LIMIT         (TRAIL_LIMIT),
-      .GEAR_MEDIUM_CYCLES  (GEAR_MEDIUM_CYCLES)
+      .APPROACH_SKIP       (APPROACH_SKIP),
+      .MEDIUM_SKIP         (MEDIUM_SKIP),
+      .GEAR_MEDIUM_LIMIT   (GEAR_MEDIUM_LIMIT)
   ) control (
       .refclk          (REFCLK),
       .rst_n           (rst_n),
@@ -173,6 +174,7 @@ module rivclk_ctrl #(
       .band_fail       (band_fail),
       .band_fail_low   (band_fail_low),
       .band_found      (band_found),
+      .band_high       (band_high),
       .count_start     (sequencer_count_start),
       .count_continuous(count_continuous),
       .count_done      (count_done),
@@ -180,13 +182,17 @@ module rivclk_ctrl #(
       .preset_load     (sequencer_load),
       .preset_code     (sequencer_code),
       .search_start    (search_start),
+      .search_given    (search_given),
+      .search_high     (search_high),
       .search_decide   (search_decide),
-      .jump            (jump),
-      .jump_down       (jump_down),
-      .jump_lsb        (jump_lsb),
+      .level_load      (level_load),
+      .level_value     (level_value),
+      .code            (code),
       .rail            (rail),
       .bb              (BB),
       .detect_enable   (detect_enable),
+      .locked          (lock),
+      .stuck           (stuck),
       .band            (sequencer_band),
       .bias_en         (bias_en),
       .pump_en         (pump_en),
@@ -215,10 +221,11 @@ module rivclk_ctrl #(
       .preset_load  (preset_load),
       .preset_code  (preset_code),
       .search_start (search_start),
+      .search_given (search_given),
+      .search_high  (search_high),
       .search_decide(search_decide),
-      .jump         (jump),
-      .jump_down    (jump_down),
-      .jump_lsb     (jump_lsb),
+      .level_load   (level_load),
+      .level_value  (level_value),
       .count        (count),
       .code         (code),
       .dac_code     (dac_code),
@@ -251,7 +258,8 @@ module rivclk_ctrl #(
       .gap       (gap),
       .count_done(count_done),
       .count     (count),
-      .lock      (lock)
+      .lock      (lock),
+      .stuck     (stuck)
   );
 
   // OUTPUT REGISTERS
@@ -261,14 +269,12 @@ module rivclk_ctrl #(
     if (!rst_n) begin
       BIAS_EN  <= 1'b0;
       PUMP_EN  <= 1'b0;
-      TRIM     <= 2'd1;
       BAND     <= 7'(7'h7F << RESET_BAND);
       LOCK     <= 1'b0;
       CAL_FAIL <= 1'b0;
     end else begin
       BIAS_EN  <= bias_en;
       PUMP_EN  <= pump_en && !code_force;
-      TRIM     <= trim;
       BAND     <= 7'(7'h7F << band_out);
       LOCK     <= lock && detect_enable;
       CAL_FAIL <= cal_fail;

@@ -4,15 +4,12 @@
 module sequencer #(
     parameter logic [2:0] RESET_BAND   = 3'd4,
     parameter logic [8:0] RESET_CODE   = 9'd256,
-    parameter int START_CYCLES         = 96,   // bias, DAC and regulator start slot
+    parameter int START_CYCLES         = 80,   // bias, DAC and regulator start slot
     parameter int COARSE_SETTLE_CYCLES = 24,   // DAC and regulator settle before each coarse trial
-    parameter int APPROACH_CYCLES      = 32,   // settle slot after a step of 16 LSB and up, vote included
-    parameter int SMALL_STEP_CYCLES    = 28,   // settle slot after a step of 8 LSB or less, vote included
-    parameter int VOTE_CYCLES          = 4,    // BB bits voting at the end of each slot
-    parameter int FIRST_STEP_LSB       = 32,   // first approach step after the coarse search
-    parameter int PRESET_STEP_LSB      = 2,    // first approach step from a preset
-    parameter int TRAIL_LIMIT          = 4,    // 1-LSB steps after the halving, until BB turns
-    parameter int GEAR_MEDIUM_CYCLES   = 4     // 1/8 LSB a cycle, then 1/128 LSB
+    parameter int APPROACH_CYCLES      = 12,   // pump on, code held, before the first walk
+    parameter int APPROACH_SKIP        = 1,    // turns of the 1-LSB walk before the two that set the midpoint
+    parameter int MEDIUM_SKIP          = 1,    // the same for the 1/8-LSB walk
+    parameter int GEAR_MEDIUM_LIMIT    = 192   // cycles at most in the 1/8-LSB walk
 ) (
     input  logic       refclk,
     input  logic       rst_n,
@@ -30,6 +27,7 @@ module sequencer #(
     input  logic       band_fail,
     input  logic       band_fail_low,
     input  logic [2:0] band_found,
+    input  logic       band_high,    // the target lies above code 256 in the band found
     // FREQUENCY COUNT
     output logic       count_start,
     output logic       count_continuous,
@@ -39,14 +37,18 @@ module sequencer #(
     output logic       preset_load,
     output logic [8:0] preset_code,
     output logic       search_start,
+    output logic       search_given, // the coarse search takes its top bit from the band search
+    output logic       search_high,
     output logic       search_decide,
-    output logic       jump,
-    output logic       jump_down,
-    output logic [5:0] jump_lsb,
+    output logic       level_load,
+    output logic [15:0] level_value,
+    input  logic [15:0] code,        // integer [15:7], fraction [6:0]
     input  logic       rail,
     input  logic       bb,
     // LOCK DETECTOR
     output logic       detect_enable,
+    input  logic       locked,
+    input  logic       stuck,
     // CONTROL OUTPUTS
     output logic [2:0] band,
     output logic       bias_en,
@@ -60,46 +62,52 @@ module sequencer #(
     START         = 4'd0,
     BAND_SEARCH   = 4'd1,
     COARSE_SEARCH = 4'd2,
-    APPROACH      = 4'd3,   // 1 LSB and up, one step a settle slot
-    GEAR_MEDIUM   = 4'd4,
+    APPROACH      = 4'd3,   // 1 LSB a cycle until two turns
+    GEAR_MEDIUM   = 4'd4,   // 1/8 LSB a cycle until two turns
     TRACK         = 4'd5,   // 1/128 LSB a cycle
     FAIL          = 4'd6,
     OPEN          = 4'd7    // code forced: no tracking, pump off
   } state_t;
 
   localparam logic [1:0] FAIL_NONE = 2'd0, FAIL_HIGH = 2'd1, FAIL_LOW = 2'd2, FAIL_RAIL = 2'd3;
-  localparam logic [1:0] GEAR_8 = 2'd1, GEAR_128 = 2'd2, GEAR_HOLD = 2'd3;
+  localparam logic [1:0] GEAR_1 = 2'd0, GEAR_8 = 2'd1, GEAR_128 = 2'd2, GEAR_HOLD = 2'd3;
 
   state_t     state;
   logic [9:0] timer;
   logic [1:0] trial;
   logic       counting;       // coarse trial window open
+  logic [1:0] last_trial;
   logic [2:0] chosen_band;
+  logic       searched_again; // a rail has sent the loop back to the band search since the last lock
 
-  // APPROACH
-  // A step waits a settle slot for the DAC filter and the regulator; the BB bits of the slot's last
-  // VOTE_CYCLES decide the next one, a tie going to the last bit. The steps halve to 1 LSB, then
-  // 1-LSB steps follow while the decision keeps the last step's direction, TRAIL_LIMIT at most.
-  // A small step settles sooner (about ln(2 step) time constants), so its slot is shorter.
-  logic [5:0] step_lsb;       // next step, 0 after the halving
-  logic [4:0] votes;          // BB high in the vote
-  logic [4:0] votes_now;
-  logic [2:0] trail;
-  logic       decide_down, last_down, voting;
+  // WALKS TO TWO TURNS
+  // Each walk is the bang-bang integrator at its gear: the code turns where BB turns, one loop lag past
+  // the target, and turns back one lag past it on the other side. The midpoint of those two turns is the
+  // target whatever the lag (DAC filter, regulator and proportional crossover), so the next gear starts
+  // there. Turns before the counted ones can carry the settling of a code jump or the phase capture.
+  logic        walking;       // hold slot over
+  logic        last_bb;
+  logic [1:0]  turns, skip;
+  logic [15:0] last_turn, before_turn;
+  logic [16:0] turn_sum, pair_sum;
+  logic        turn;
 
-  assign voting      = timer < 10'(VOTE_CYCLES);
-  assign votes_now   = votes + 5'(bb);
-  assign decide_down = 6'(votes_now) * 6'd2 > 6'(VOTE_CYCLES) || (6'(votes_now) * 6'd2 == 6'(VOTE_CYCLES) && bb);
-
+  assign turn       = walking && bb != last_bb;
+  assign skip       = state == APPROACH ? 2'(APPROACH_SKIP) : 2'(MEDIUM_SKIP);
+  assign turn_sum   = {1'b0, last_turn} + {1'b0, code};
+  assign pair_sum   = {1'b0, before_turn} + {1'b0, last_turn};
   assign state_code = state;
 
   // INTEGRATOR AND COUNTER CONTROLS
   always_comb
-    case (state)
-      GEAR_MEDIUM: gear = GEAR_8;
-      TRACK:       gear = GEAR_128;
-      default:     gear = GEAR_HOLD;
-    endcase
+    if (!walking)                 gear = GEAR_HOLD;
+    else
+      case (state)
+        APPROACH:    gear = GEAR_1;
+        GEAR_MEDIUM: gear = GEAR_8;
+        TRACK:       gear = GEAR_128;
+        default:     gear = GEAR_HOLD;
+      endcase
 
   assign search_decide    = state == COARSE_SEARCH && counting && count_done;
   // Lock detection and its slip windows run in the 1/128-LSB gear.
@@ -110,70 +118,80 @@ module sequencer #(
   // STATE MACHINE
   always_ff @(negedge refclk or negedge rst_n)
     if (!rst_n) begin
-      state        <= START;
-      timer        <= 10'(START_CYCLES - 1);
-      trial        <= 2'd0;
-      counting     <= 1'b0;
-      chosen_band  <= RESET_BAND;
-      bias_en      <= 1'b0;
-      pump_en      <= 1'b0;
-      cal_fail     <= 1'b0;
-      fail_cause   <= FAIL_NONE;
-      band_start   <= 1'b0;
-      band_cancel  <= 1'b0;
-      count_start  <= 1'b0;
-      preset_load  <= 1'b0;
-      preset_code  <= RESET_CODE;
-      search_start <= 1'b0;
-      jump         <= 1'b0;
-      jump_down    <= 1'b0;
-      jump_lsb     <= 6'd0;
-      step_lsb     <= 6'd0;
-      votes        <= 5'd0;
-      trail        <= 3'd0;
-      last_down    <= 1'b0;
+      state          <= START;
+      timer          <= 10'(START_CYCLES - 1);
+      trial          <= 2'd0;
+      counting       <= 1'b0;
+      chosen_band    <= RESET_BAND;
+      searched_again <= 1'b0;
+      bias_en        <= 1'b0;
+      pump_en        <= 1'b0;
+      cal_fail       <= 1'b0;
+      fail_cause     <= FAIL_NONE;
+      band_start     <= 1'b0;
+      band_cancel    <= 1'b0;
+      count_start    <= 1'b0;
+      preset_load    <= 1'b0;
+      preset_code    <= RESET_CODE;
+      search_start   <= 1'b0;
+      search_given   <= 1'b0;
+      search_high    <= 1'b0;
+      last_trial     <= 2'd2;
+      level_load     <= 1'b0;
+      level_value    <= {RESET_CODE, 7'd0};
+      walking        <= 1'b0;
+      last_bb        <= 1'b0;
+      turns          <= 2'd0;
+      last_turn      <= {RESET_CODE, 7'd0};
+      before_turn    <= {RESET_CODE, 7'd0};
     end else begin
       band_start   <= 1'b0;
-      jump         <= 1'b0;
       band_cancel  <= 1'b0;
       preset_load  <= 1'b0;
       search_start <= 1'b0;
       count_start  <= 1'b0;
+      level_load   <= 1'b0;
       bias_en      <= 1'b1;
+      last_bb      <= bb;
+      if (locked) searched_again <= 1'b0;
 
       if (restart) begin
         // RESTART FROM THE START SLOT
-        state       <= START;
-        timer       <= 10'(START_CYCLES - 1);
-        counting    <= 1'b0;
-        chosen_band <= RESET_BAND;
-        pump_en     <= 1'b0;
-        cal_fail    <= 1'b0;
-        fail_cause  <= FAIL_NONE;
-        band_cancel <= 1'b1;
-        preset_load <= 1'b1;
-        preset_code <= RESET_CODE;
+        state          <= START;
+        timer          <= 10'(START_CYCLES - 1);
+        counting       <= 1'b0;
+        chosen_band    <= RESET_BAND;
+        searched_again <= 1'b0;
+        walking        <= 1'b0;
+        pump_en        <= 1'b0;
+        cal_fail       <= 1'b0;
+        fail_cause     <= FAIL_NONE;
+        band_cancel    <= 1'b1;
+        preset_load    <= 1'b1;
+        preset_code    <= RESET_CODE;
       end else
         case (state)
           START:
             if (timer != 10'd0) timer <= timer - 10'd1;
             else if (preset && !code_force) begin
+              // A preset starts in the 1/8-LSB walk after the hold slot.
               chosen_band <= band_value;
               preset_load <= 1'b1;
               preset_code <= code_value;
               pump_en     <= 1'b1;
-              step_lsb    <= 6'(PRESET_STEP_LSB);
-              trail       <= 3'd0;
-              votes       <= 5'd0;
+              walking     <= 1'b0;
+              turns       <= 2'd0;
               timer       <= 10'(APPROACH_CYCLES - 1);
-              state       <= APPROACH;
+              state       <= GEAR_MEDIUM;
             end else if (preset || band_force) begin
               chosen_band  <= band_value;
               if (code_force) state <= OPEN;
               else            state <= COARSE_SEARCH;
               search_start <= !code_force;
+              search_given <= 1'b0;
+              last_trial   <= 2'd2;
               timer        <= 10'(COARSE_SETTLE_CYCLES - 1);
-              trial       <= 2'd0;
+              trial        <= 2'd0;
             end else begin
               band_start <= 1'b1;
               state      <= BAND_SEARCH;
@@ -188,14 +206,18 @@ module sequencer #(
                 state      <= FAIL;
               end else begin
                 if (code_force) state <= OPEN;
-              else            state <= COARSE_SEARCH;
+                else            state <= COARSE_SEARCH;
                 search_start <= !code_force;
+                search_given <= 1'b1;
+                search_high  <= band_high;
+                last_trial   <= 2'd1;
                 timer        <= 10'(COARSE_SETTLE_CYCLES - 1);
                 trial        <= 2'd0;
               end
             end
 
-          // THREE TRIALS OF THE DAC'S TOP BITS, PUMP OFF
+          // TRIALS OF THE DAC'S TOP BITS, PUMP OFF
+          // Two after a band search, which gives the top bit; three after a forced band.
           COARSE_SEARCH:
             if (!counting) begin
               if (timer != 10'd0) timer <= timer - 10'd1;
@@ -206,54 +228,75 @@ module sequencer #(
             end else if (count_done) begin
               counting <= 1'b0;
               trial    <= trial + 2'd1;
-              if (trial == 2'd2) begin
-                pump_en  <= 1'b1;
-                step_lsb <= 6'(FIRST_STEP_LSB);
-                trail    <= 3'd0;
-                votes    <= 5'd0;
-                timer    <= 10'(APPROACH_CYCLES - 1);
-                state    <= APPROACH;
+              if (trial == last_trial) begin
+                pump_en <= 1'b1;
+                walking <= 1'b0;
+                turns   <= 2'd0;
+                timer   <= 10'(APPROACH_CYCLES - 1);
+                state   <= APPROACH;
               end else
                 timer <= 10'(COARSE_SETTLE_CYCLES - 1);
             end
 
-          // APPROACH AND TRACKING GEARS
+          // WALKS AND TRACKING
           APPROACH, GEAR_MEDIUM, TRACK:
             if (rail) begin
-              pump_en    <= 1'b0;
-              cal_fail   <= 1'b1;
-              fail_cause <= FAIL_RAIL;
-              state      <= FAIL;
+              // A rail after a lock or a hop: search the band again, once, before failing.
+              walking <= 1'b0;
+              pump_en <= 1'b0;
+              if (searched_again) begin
+                cal_fail   <= 1'b1;
+                fail_cause <= FAIL_RAIL;
+                state      <= FAIL;
+              end else begin
+                searched_again <= 1'b1;
+                preset_load    <= 1'b1;
+                preset_code    <= RESET_CODE;
+                band_start     <= 1'b1;
+                state          <= BAND_SEARCH;
+              end
+            end else if (!walking) begin
+              // HOLD SLOT
+              if (timer != 10'd0) timer <= timer - 10'd1;
+              else begin
+                walking <= 1'b1;
+                turns   <= 2'd0;
+                timer   <= 10'd0;
+              end
             end else
               case (state)
-                APPROACH:
-                  if (timer != 10'd0) begin
-                    timer <= timer - 10'd1;
-                    if (voting) votes <= votes_now;
-                  end else begin
-                    votes <= 5'd0;
-                    timer <= step_lsb > 6'd8 ? 10'(APPROACH_CYCLES - 1) : 10'(SMALL_STEP_CYCLES - 1);
-                    if (step_lsb != 6'd0) begin
-                      jump      <= 1'b1;
-                      jump_down <= decide_down;
-                      jump_lsb  <= step_lsb;
-                      last_down <= decide_down;
-                      step_lsb  <= step_lsb >> 1;
-                    end else if (trail != 3'(TRAIL_LIMIT) && decide_down == last_down) begin
-                      // Not yet past the target: one more LSB the same way.
-                      jump      <= 1'b1;
-                      jump_down <= decide_down;
-                      jump_lsb  <= 6'd1;
-                      trail     <= trail + 3'd1;
-                    end else begin
-                      timer <= 10'(GEAR_MEDIUM_CYCLES - 1);
-                      state <= GEAR_MEDIUM;
+                APPROACH, GEAR_MEDIUM: begin
+                  if (timer != 10'h3FF) timer <= timer + 10'd1;
+                  if (turn) begin
+                    if (turns != 2'd3) turns <= turns + 2'd1;
+                    last_turn   <= code;
+                    before_turn <= last_turn;
+                    if (turns == 2'(skip + 1)) begin
+                      level_load  <= 1'b1;
+                      level_value <= turn_sum[16:1];
+                      turns       <= 2'd0;
+                      timer       <= 10'd0;
+                      if (state == APPROACH) state <= GEAR_MEDIUM;
+                      else                   state <= TRACK;
                     end
+                  end else if (state == GEAR_MEDIUM && timer == 10'(GEAR_MEDIUM_LIMIT - 1)) begin
+                    // Too few turns, as after a walk clipped at a rail: the midpoint of the last two, if any.
+                    level_load  <= turns >= 2'd2;
+                    level_value <= pair_sum[16:1];
+                    turns       <= 2'd0;
+                    timer       <= 10'd0;
+                    state       <= TRACK;
                   end
-                GEAR_MEDIUM:
-                  if (timer != 10'd0) timer <= timer - 10'd1;
-                  else                state <= TRACK;
-                default: count_start <= 1'b1;  // slip windows back to back
+                end
+                default: begin
+                  count_start <= 1'b1;  // slip windows back to back
+                  if (stuck) begin
+                    // The bit has not turned for EQUAL_BITS cycles: walk again at 1 LSB a cycle.
+                    turns <= 2'd0;
+                    timer <= 10'd0;
+                    state <= APPROACH;
+                  end
+                end
               endcase
 
           // FAIL and OPEN hold until reset or restart.
@@ -263,13 +306,11 @@ module sequencer #(
 
   // PARAMETER RANGES
   if (START_CYCLES < 1 || START_CYCLES > 1024 || COARSE_SETTLE_CYCLES < 1 || COARSE_SETTLE_CYCLES > 1024
-      || APPROACH_CYCLES < 1 || APPROACH_CYCLES > 1024 || SMALL_STEP_CYCLES < 1 || SMALL_STEP_CYCLES > 1024
-      || GEAR_MEDIUM_CYCLES < 1 || GEAR_MEDIUM_CYCLES > 1024) begin : slot_range
+      || APPROACH_CYCLES < 1 || APPROACH_CYCLES > 1024 || GEAR_MEDIUM_LIMIT < 1 || GEAR_MEDIUM_LIMIT > 1023) begin : slot_range
     $error("sequencer slots outside 1..1024 cycles");
   end
-  if (VOTE_CYCLES < 1 || VOTE_CYCLES > APPROACH_CYCLES || VOTE_CYCLES > SMALL_STEP_CYCLES || VOTE_CYCLES > 15 || FIRST_STEP_LSB < 1 || FIRST_STEP_LSB > 32
-      || PRESET_STEP_LSB < 1 || PRESET_STEP_LSB > 32 || TRAIL_LIMIT < 0 || TRAIL_LIMIT > 7) begin : approach_range
-    $error("approach parameters out of range");
+  if (APPROACH_SKIP < 0 || APPROACH_SKIP > 2 || MEDIUM_SKIP < 0 || MEDIUM_SKIP > 2) begin : walk_range
+    $error("turns skipped outside 0..2");
   end
 
 endmodule
