@@ -3,7 +3,8 @@ import dataclasses
 import numpy as np
 
 from benches import pump, regulator, ring, sampler, tuning
-from benches.spice import SimulationError, Workers, header_copy
+from benches.measure import value_at
+from benches.spice import SimulationError, Workers, complex_vectors, header_copy
 
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
 CODES = (0, 256, 511)
@@ -32,6 +33,16 @@ def with_supply(context, vdd):
 
 def rising_time(time, wave, start, final, share=1 - np.exp(-1)):
     """Time after start at which wave first covers share of its way from its value at start to final."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise SimulationError(f"time and wave must be two vectors of one length, not {time.shape} and {wave.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise SimulationError("the record holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("time runs backwards")
+    # np.interp would take the first value for a start before the record.
+    if not time[0] <= start < time[-1]:
+        raise SimulationError(f"start {start:.4g} s lies outside the record {time[0]:.4g}..{time[-1]:.4g} s")
     begin = float(np.interp(start, time, wave))
     if not np.isfinite(final) or abs(final - begin) < 1e-6:
         raise SimulationError(f"no movement to time: from {begin:.4g} to {final:.4g}")
@@ -148,30 +159,49 @@ def ring_load(context, vbias):
                                                        "model_ring_load")}
 
 
-def pump_fit(context, load):
-    """Up and down currents at VBIAS at trim 01, the trim steps, and the detector's reset pulse with load in F
-    on VFINE for the ring's fine-tune gates."""
-    values = {}
-    sweep, up, vbias = pump.dc_current(context, "01", "up", "model_pump_up")
-    sweep_down, down, _ = pump.dc_current(context, "01", "down", "model_pump_down")
-    values["pump_up_a"] = -np.interp(vbias, sweep, up)
-    values["pump_down_a"] = np.interp(vbias, sweep_down, down)
+def pump_currents(up, down, trims):
+    """Up and down currents at VBIAS at trim 01, both positive, and the up current of each trim as a share of
+    trim 01's. up, down and each of trims, by code without 01, are dc_current's (sweep, current, VBIAS)."""
+    if missing := [code for code in pump.TRIM_CODES if code != "01" and code not in trims]:
+        raise SimulationError(f"no up current at trim {', '.join(missing)}")
+    (sweep, up_current, vbias), (sweep_down, down_current, _) = up, down
+    values = {"pump_up_a": -value_at(sweep, up_current, vbias), "pump_down_a": value_at(sweep_down, down_current, vbias)}
     if not (values["pump_up_a"] > 0 and values["pump_down_a"] > 0):
         raise SimulationError(f"pump currents of the wrong sign: up {values['pump_up_a']:.3g}, down {values['pump_down_a']:.3g} A")
     for trim, code in enumerate(pump.TRIM_CODES):
         if code == "01":
             current = values["pump_up_a"]
         else:
-            sweep_code, up_code, vbias_code = pump.dc_current(context, code, "up", f"model_pump_trim{code}")
-            current = -np.interp(vbias_code, sweep_code, up_code)
+            sweep_code, up_code, vbias_code = trims[code]
+            current = -value_at(sweep_code, up_code, vbias_code)
+        if not current > 0:
+            raise SimulationError(f"up current of the wrong sign at trim {code}: {current:.3g} A")
         values[f"pump_trim{trim}_share"] = current / values["pump_up_a"]
+    return values
 
+
+def reset_pulse(data, vdd):
+    """The detector's reset delay from the run at zero phase error: the mean width of the UP and DN pulses
+    over its last two reference cycles."""
+    missing = [name for name in ("time", "v(up)", "v(dn)") if name not in data]
+    if missing:
+        raise SimulationError(f"the reset run lacks {', '.join(missing)}")
+    tail = pump.window(data, RESET_STOP - 2 * pump.PERIOD, RESET_STOP)
+    # At zero phase error both outputs rise together, so each pulse is the reset delay.
+    return float(np.mean([pump.pulse_width(tail, node, vdd / 2, tail["time"][0]) for node in ("v(up)", "v(dn)")]))
+
+
+def pump_fit(context, load):
+    """Up and down currents at VBIAS at trim 01, the trim steps, and the detector's reset pulse with load in F
+    on VFINE for the ring's fine-tune gates."""
+    up = pump.dc_current(context, "01", "up", "model_pump_up")
+    down = pump.dc_current(context, "01", "down", "model_pump_down")
+    trims = {code: pump.dc_current(context, code, "up", f"model_pump_trim{code}")
+             for code in pump.TRIM_CODES if code != "01"}
+    values = pump_currents(up, down, trims)
     run = context.simulate("model_pfd_reset", pump.tran_body(0.0, RESET_STOP, context.vdd, load),
                            vectors=pump.TRAN_VECTORS, stop=RESET_STOP)
-    tail = pump.window(run.data, RESET_STOP - 2 * pump.PERIOD, RESET_STOP)
-    half = context.vdd / 2
-    # At zero phase error both outputs rise together, so each pulse is the reset delay.
-    values["pfd_reset_s"] = np.mean([pump.pulse_width(tail, node, half, tail["time"][0]) for node in ("v(up)", "v(dn)")])
+    values["pfd_reset_s"] = reset_pulse(run.data, context.vdd)
     return values
 
 
@@ -196,35 +226,53 @@ Iprobe 0 {node} DC 0 AC 1
 def impedance(context, node, load):
     run = context.simulate(f"model_network_{node.lower()}", network_body(node, load),
                            vectors=(f"real(v({node}))", f"imag(v({node}))"))
-    key = node.lower()
     if "frequency" not in run.data:
-        raise SimulationError(f"model_network_{key}: no AC data; see {run.log}")
-    return np.real(run.data["frequency"]), run.data[f"real(v({key}))"] + 1j * run.data[f"imag(v({key}))"]
+        raise SimulationError(f"model_network_{node.lower()}: no AC data; see {run.log}")
+    frequency, (values,) = complex_vectors(run, (node.lower(),))
+    return frequency, values
 
 
-def network_fit(context, load):
-    """Rp and Cr on VFINE, and VBIAS's source resistance and decoupling, from the impedances seen at VBIAS
-    and at VFINE with the pump idle and load in F on VFINE for the ring's fine-tune gates. Cr holds those gates."""
-    frequency, bias = impedance(context, "VBIAS", load)
-    _, fine = impedance(context, "VFINE", load)
+def network_values(frequency, bias, fine):
+    """VBIAS's source resistance and decoupling, and Rp and Cr on VFINE, from the impedances seen at VBIAS and
+    at VFINE over a rising frequency axis whose first point is low enough for both to read as resistances."""
+    frequency = np.asarray(frequency, dtype=float)
+    bias, fine = np.asarray(bias, dtype=complex), np.asarray(fine, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or bias.shape != frequency.shape or fine.shape != frequency.shape:
+        raise SimulationError(f"{frequency.size} frequencies with {bias.size} and {fine.size} impedances")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(bias)) and np.all(np.isfinite(fine))):
+        raise SimulationError("an impedance or frequency is not finite")
+    if not (frequency[0] > 0 and np.all(np.diff(frequency) > 0)):
+        raise SimulationError("frequencies must rise from above zero")
     source = float(np.real(bias[0]))
-    if not source > 0:
-        raise SimulationError(f"VBIAS source resistance {source:.4g} ohm")
+    rp = float(np.real(fine[0]) - source)
+    if not (source > 0 and rp > 0):
+        raise SimulationError(f"VBIAS source resistance {source:.4g} ohm, Rp {rp:.4g} ohm")
     # Decoupling from the admittance where the source resistance has rolled off by 10 or more.
     admittance = 1 / bias
     rolled = np.flatnonzero(np.abs(bias) < source / 10)
     if not rolled.size:
         raise SimulationError("VBIAS's impedance never falls to a tenth of its source resistance")
     decap = float(np.median(np.imag(admittance[rolled[:10]]) / (2 * np.pi * frequency[rolled[:10]])))
-    rp = float(np.real(fine[0]) - source)
-    # Cr from the VFINE admittance less the Rp branch into VBIAS, a decade above the ripple pole.
+    # Cr from the VFINE admittance less the Rp branch into VBIAS, above the ripple pole of a 1 pF Cr.
     branch = 1 / (rp + bias)
     pole = 1 / (2 * np.pi * rp * 1e-12)
     pick = np.flatnonzero(frequency > pole)[:10]
+    if not pick.size:
+        raise SimulationError(f"no frequency above the ripple pole at {pole:.4g} Hz")
     ripple = float(np.median(np.imag(1 / fine[pick] - branch[pick]) / (2 * np.pi * frequency[pick])))
-    if not (rp > 0 and decap > 0 and ripple > 0):
+    if not (decap > 0 and ripple > 0):
         raise SimulationError(f"VFINE network: Rp {rp:.4g} ohm, Cr {ripple:.4g} F, decap {decap:.4g} F")
     return {"bias_source_ohm": source, "bias_decap_f": decap, "pump_rp_ohm": rp, "pump_cr_f": ripple}
+
+
+def network_fit(context, load):
+    """Rp and Cr on VFINE, and VBIAS's source resistance and decoupling, from the impedances seen at VBIAS
+    and at VFINE with the pump idle and load in F on VFINE for the ring's fine-tune gates. Cr holds those gates."""
+    frequency, bias = impedance(context, "VBIAS", load)
+    fine_frequency, fine = impedance(context, "VFINE", load)
+    if not np.array_equal(frequency, fine_frequency):
+        raise SimulationError("the VBIAS and VFINE runs differ in their frequencies")
+    return network_values(frequency, bias, fine)
 
 
 # TIME CONSTANTS

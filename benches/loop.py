@@ -22,6 +22,8 @@ PRESET_TOLERANCE = 0.002   # ring frequency at the preset against the target, sh
 PRESET_STEPS = 4           # ring runs allowed to bring the preset inside the tolerance
 CODE_STEPS = 6             # operating points allowed to find the code for a VREG
 VREG_MATCH = 0.3e-3        # ring bench VREG node against the slow part's VREG, volts
+VREG_STEP = 0.01           # either side of the preset for Kreg and the ring's conductance, volts
+VFINE_STEP = 0.1           # either side of VBIAS for Kf, volts
 
 # RUNS
 # The settling run lasts as long as preset mode needs at the latest for LOCK (controller note, loop
@@ -134,14 +136,33 @@ def choose_band(context, window, vbias):
     return band, vreg + (TARGET_HZ - frequency) / slope
 
 
+def oscillator_points(vreg, vbias):
+    """VREG and VFINE of the oscillator fit's ring runs: the preset, then VREG and then VFINE either side of it."""
+    return [(vreg, vbias), (vreg - VREG_STEP, vbias), (vreg + VREG_STEP, vbias), (vreg, vbias - VFINE_STEP),
+            (vreg, vbias + VFINE_STEP)]
+
+
+def oscillator_lines(vreg, vbias, runs):
+    """Frequency in Hz and supply current in A as straight lines in VREG and VFINE, from the ring's GHz and A
+    at oscillator_points. Kf is quoted positive, since raising VFINE lowers the frequency."""
+    runs = np.asarray(runs, dtype=float)
+    if runs.shape != (5, 2) or not np.all(np.isfinite(runs)):
+        raise SimulationError(f"the oscillator fit needs a finite frequency and current at five points, not {runs.tolist()}")
+    (f0, i0), (f_low, i_low), (f_high, i_high), (f_fine_low, _), (f_fine_high, _) = runs
+    fit = {"vreg": vreg, "vfine": vbias, "hz": f0 * 1e9, "amperes": i0,
+           "kreg": (f_high - f_low) * 1e9 / (2 * VREG_STEP), "kf": (f_fine_low - f_fine_high) * 1e9 / (2 * VFINE_STEP),
+           "siemens": (i_high - i_low) / (2 * VREG_STEP)}
+    if not (f0 > 0 and i0 > 0 and fit["kreg"] > 0 and fit["kf"] > 0):
+        raise SimulationError(f"ring at the preset {f0:.4g} GHz and {i0:.3g} A, Kreg {fit['kreg'] / 1e9:.4g} GHz/V, "
+                              f"Kf {fit['kf'] / 1e9:.4g} GHz/V; all must be positive")
+    return fit
+
+
 def fit_oscillator(context, band, vreg, vbias):
     """Frequency and supply current of the transistor ring near the preset, as straight lines in VREG and VFINE."""
-    points = [(vreg, vbias), (vreg - 0.01, vbias), (vreg + 0.01, vbias), (vreg, vbias - 0.1), (vreg, vbias + 0.1)]
-    runs = [ring.frequency(context, band, supply, fine, f"fit{index}") for index, (supply, fine) in enumerate(points)]
-    (f0, i0), (f_low, i_low), (f_high, i_high), (f_fine_low, _), (f_fine_high, _) = runs
-    return {"vreg": vreg, "vfine": vbias, "hz": f0 * 1e9, "amperes": i0,
-            "kreg": (f_high - f_low) * 1e9 / 0.02, "kf": (f_fine_low - f_fine_high) * 1e9 / 0.2,
-            "siemens": (i_high - i_low) / 0.02}
+    runs = [ring.frequency(context, band, supply, fine, f"fit{index}")
+            for index, (supply, fine) in enumerate(oscillator_points(vreg, vbias))]
+    return oscillator_lines(vreg, vbias, runs)
 
 
 def table_trim(band, source=TRIM_TABLE):
