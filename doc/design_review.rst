@@ -377,8 +377,8 @@ Third review: the self-calibrating loop
 
 The loop that calibrates itself from reset was read again as a design review: netlists, benches,
 the pending list and the run folders of a clean-clone ``signoff run``. The cost work closed J1, J7,
-J9, J15 and J17. The other rows have no run yet: each names the ``signoff/pending`` row that holds
-it. Figures are schematic unless they say model.
+J9, J15 and J17, and the fits' tests J8. The other rows have no run yet: each names the
+``signoff/pending`` row that holds it. Figures are schematic unless they say model.
 
 .. list-table::
    :header-rows: 1
@@ -408,6 +408,16 @@ it. Figures are schematic unless they say model.
        only from 1.062 to 1.067 pF and the bandwidth at tt from 8.28 to 8.61 MHz to 8.29 to
        8.72 MHz (bench blocks, model).
      - bench ``pump`` figure ``vfine_ring_load_ff``; bench ``blocks`` figure ``vfine_ring_load_ff``
+   * - J8
+     - The fits that feed the model had no tests.
+     - minor
+     - The arithmetic of the pump, VFINE network and oscillator fits is a function of its runs'
+       data. Each fit and rising_time is tested on a synthetic record with a closed-form answer,
+       and on missing and garbled records, which now fail where they returned NaN or a clamped
+       value. Read back from the data files of the clean-clone ``.ci/run`` of commit 8d88b9d at
+       tt, ss and ff, the functions give the figures that run wrote: its model parameters to all
+       ten digits, Kreg and Kf to all six.
+     - ``tests/test_fits.py``
    * - J9
      - Bench pump took Icp·Rp from a constant Rp, the regulator and DAC benches loaded VREG with
        committed numbers, and the ring runs of benches blocks, loop, window and bands loaded CKDIV
@@ -462,11 +472,6 @@ it. Figures are schematic unless they say model.
      - minor
      - A failed measurement prints no figure.
      - not built; pending ``review_j6_lock_figure``
-   * - J8
-     - The fits that feed the model have no tests.
-     - minor
-     - A known-answer test and a garbled input for each.
-     - not built; pending ``review_j8_fit_tests``
    * - J10
      - Quadrature over 20 seeds spreads 83.7 to 95.8° at 2.54° rms a spacing.
      - serious
