@@ -207,3 +207,11 @@ def test_band_windows_refuse_garbled_input():
         window.band_windows(GRID, {0: np.full(GRID.size - 1, 0.5e-3)}, (0.45, 0.55), 500.0, (2.0, 10.0))
     with pytest.raises(SimulationError):
         window.band_windows(GRID, {0: np.full(GRID.size, np.nan)}, (0.45, 0.55), 500.0, (2.0, 10.0))
+
+
+def test_seed_band_rows_give_each_band_at_its_ends_and_middle():
+    seeds = {3: {"band_windows": {band: (0.45, 0.55) for band in range(8)}, "vbias": 0.35}}
+    rows = window.seed_band_rows(GRID, linear_table(), 0.0, seeds, 0.35).splitlines()
+    assert rows[0].startswith("#") and rows[1].startswith("#") and len(rows) == 10
+    assert [float(value) for value in rows[2].split()] == pytest.approx([3, 0, 4.5, 5.0, 5.5])
+    assert [float(value) for value in rows[-1].split()] == pytest.approx([3, 7, 8.0, 8.5, 9.0])
