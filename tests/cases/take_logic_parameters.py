@@ -30,8 +30,10 @@ def take(run, target, commit):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help="bench blocks run folder at tt")
+    parser.add_argument("--commit", help="commit of the run's sources, if not this checkout's HEAD")
     arguments = parser.parse_args()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                                text=True).stdout.strip()
     take(arguments.run, TARGET, commit or "unknown")
     return 0
 
