@@ -18,9 +18,13 @@ RESULT = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 # SELF-CHECKING BENCH
 # model/logic_tb.sv around the real-number model, with block parameters from a bench blocks run at tt.
 PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters.txt"
+# The same with the ring's band table of bench window's seed of least band overlap.
+WORST_SEED_PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters_worst_seed.txt"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
-CASES = ("lock_187p5", "lock_250", "lock_281p25", "boundary_271p9", "above_range", "below_range", "band_override",
-         "code_override", "reset_mid_lock", "missing_edge", "supply_step")
+CASES = ("lock_187p5", "lock_250", "lock_281p25", "boundary_271p9", "boundary_worst_seed", "above_range",
+         "below_range", "band_override", "code_override", "reset_mid_lock", "missing_edge", "supply_step", "hop_up",
+         "hop_down", "hop_edge")
+WORST_SEED_CASES = ("boundary_worst_seed",)
 WORKERS = 2
 CHECK = re.compile(r"^(PASS|FAIL) (\w+): (.*)$", re.M)
 DONE = re.compile(r"^DONE (\w+) checks (\d+) failures (\d+)$", re.M)
@@ -89,17 +93,24 @@ def read_misses(path=MISSES):
     return misses
 
 
-def self_checking(folder, rtl=ROOT / "rtl", parameters=PARAMETERS, cases=CASES):
+def case_parameters(cases, parameters=PARAMETERS, worst_seed=WORST_SEED_PARAMETERS):
+    """The parameter file of each case: the worst seed's for WORST_SEED_CASES, the bench's own for the rest."""
+    files = {name: Path(worst_seed if name in WORST_SEED_CASES else parameters) for name in cases}
+    if missing := sorted({str(path) for path in files.values() if not path.exists()}):
+        raise LogicError(f"no parameter file {', '.join(missing)}")
+    return files
+
+
+def self_checking(folder, rtl=ROOT / "rtl", parameters=PARAMETERS, cases=CASES, worst_seed=WORST_SEED_PARAMETERS):
     """Failed checks by case and the PASS and FAIL lines of the self-checking bench."""
     folder = Path(folder)
-    if not Path(parameters).exists():
-        raise LogicError(f"no parameter file {parameters}")
+    files = case_parameters(cases, parameters, worst_seed)
     try:
         vvp = model.build(folder, rtl=rtl, top="logic_tb", extra=("model/logic_tb.sv",))
     except SimulationError as error:
         raise LogicError(str(error)) from None
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda name: run_case(folder, vvp, name, parameters), cases))
+        results = list(pool.map(lambda name: run_case(folder, vvp, name, files[name]), cases))
     lines = [line for _, _, case_lines in results for line in case_lines]
     return {name: failed for name, (_, failed, _) in zip(cases, results)}, lines
 
@@ -109,6 +120,8 @@ def main():
                                                  "controller's Icarus reset test.")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's RTL")
     parser.add_argument("--parameters", type=Path, default=PARAMETERS, help="model parameter file")
+    parser.add_argument("--worst-seed-parameters", type=Path, default=WORST_SEED_PARAMETERS,
+                        help="model parameter file with the worst seed's band table")
     parser.add_argument("--misses", type=Path, default=MISSES, help="listed misses")
     arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
@@ -116,7 +129,8 @@ def main():
         misses = read_misses(arguments.misses)
         with tempfile.TemporaryDirectory() as scratch:
             where = Path(folder) if folder else Path(scratch)
-            failed, lines = self_checking(where, arguments.rtl, arguments.parameters)
+            failed, lines = self_checking(where, arguments.rtl, arguments.parameters,
+                                          worst_seed=arguments.worst_seed_parameters)
             count = unknown_outputs(where, arguments.rtl)
     except (LogicError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)

@@ -12,6 +12,9 @@ module logic_tb;
   //   band_override code_override        register overrides applied while locked
   //   reset_mid_lock                     reset during the searches, then lock again
   //   missing_edge supply_step           LOCK drops and returns, the code does not run away
+  //   hop_up hop_down                    reference hops 2% while locked, LOCK back within 5 us of its fall
+  //   hop_edge                           a hop past the end of the locked band: a new band search, LOCK again
+  //   boundary_worst_seed                cold reset to LOCK at the band boundary nearest mid-range
   localparam real LOCK_LIMIT_S   = 5e-6;    // reset to LOCK
   localparam real HOLD_S         = 0.5e-6;  // LOCK held after it rises
   localparam real PPM_LIMIT      = 100.0;
@@ -20,6 +23,13 @@ module logic_tb;
   localparam real FAIL_LIMIT_S   = 5e-6;    // reset to CAL_FAIL
   localparam real LOCKED_CASE_HZ = 187.5e6; // reference of the cases that start from lock
   localparam real STEP_V         = 0.01;    // supply step while locked
+  localparam real HOP_HZ         = 250e6;   // reference of the hop cases before the hop
+  localparam real HOP_SHARE      = 0.02;    // reference hop while locked
+  localparam real HOP_WATCH_S    = 8e-6;    // LOCK watched for a fall after the hop
+  localparam real HOP_RELOCK_S   = 5e-6;    // LOCK back after its fall
+  localparam real SEARCH_SHARE   = 0.04;    // hop_edge: reference above the band's bottom in the band search
+  localparam real EDGE_SHARE     = 0.018;   // hop_edge: reference above the band's bottom at lock
+  localparam real MIDDLE_GHZ     = 3.75;    // middle of the 3.0 to 4.5 GHz range
 
   string case_name;
   real   reference_hz, period;
@@ -59,14 +69,20 @@ module logic_tb;
   endfunction
 
   // REFERENCE
-  // A rising edge every period; drop_edge leaves the next one out.
-  bit drop_edge = 0;
+  // A rising edge every period; drop_edge leaves the next one out. A hop_period set while running takes
+  // over at the next rising edge, so the phase stays continuous.
+  bit  drop_edge = 0;
+  real hop_period = 0.0;
   initial begin
     wait (period > 0.0);
     forever begin
       #(period * 0.5e12);
       if (drop_edge) drop_edge = 0;
       else REFCLK = 1'b1;
+      if (hop_period > 0.0) begin
+        period = hop_period;
+        hop_period = 0.0;
+      end
       #(period * 0.5e12);
       REFCLK = 1'b0;
     end
@@ -164,6 +180,43 @@ module logic_tb;
                / (lookup("supply_high_v") - lookup("supply_low_v"));
     per_code = (lookup("regulator_nominal_code511_vreg_v") - lookup("regulator_nominal_code0_vreg_v")) / 511.0;
     return per_volt / per_code;
+  endfunction
+
+  // REFERENCES FROM THE BAND TABLE
+  // The boundary of bands b and b+1 is the middle of their overlap, between band b's top and band b+1's
+  // bottom; the one nearest mid-range is taken.
+  function automatic real boundary_ghz(input int b);
+    return $sqrt(lookup($sformatf("ring_band%0d_ghz2", b)) * lookup($sformatf("ring_band%0d_ghz0", b + 1)));
+  endfunction
+
+  function automatic int boundary_band();
+    int band;
+    band = 0;
+    for (int b = 1; b < 7; b++)
+      if ((boundary_ghz(b) - MIDDLE_GHZ) ** 2 < (boundary_ghz(band) - MIDDLE_GHZ) ** 2) band = b;
+    return band;
+  endfunction
+
+  // hop_edge locks EDGE_SHARE above the bottom of band b, the band whose lock reference lies nearest HOP_HZ;
+  // a 2% hop down then asks for 0.2% less than the band's code 0 gives, and the code rails at 0. A cold start
+  // at that reference steps down to band b-1: the end-code check reads band b's code-0 count high, since VREG
+  // has not settled 8 cycles after the step to code 0 (band 5 kept at 1.04 times its bottom, not at 1.03, with
+  // the tt parameters). So the band search runs at SEARCH_SHARE above the bottom, and the reference moves to
+  // the lock reference when the coarse search starts.
+  function automatic int edge_band();
+    int band;
+    real hz, best;
+    band = 1;
+    for (int b = 1; b < 8; b++) begin
+      hz = 1e9 * lookup($sformatf("ring_band%0d_ghz0", b)) * (1.0 + EDGE_SHARE) / 16.0;
+      best = 1e9 * lookup($sformatf("ring_band%0d_ghz0", band)) * (1.0 + EDGE_SHARE) / 16.0;
+      if ((hz > HOP_HZ ? hz - HOP_HZ : HOP_HZ - hz) < (best > HOP_HZ ? best - HOP_HZ : HOP_HZ - best)) band = b;
+    end
+    return band;
+  endfunction
+
+  function automatic real edge_hz(input real share);
+    return 1e9 * lookup($sformatf("ring_band%0d_ghz0", edge_band())) * (1.0 + share) / 16.0;
   endfunction
 
   // CASES
@@ -317,6 +370,85 @@ module logic_tb;
     end
   endtask
 
+  // From LOCK the reference hops by share, phase continuous. LOCK may stay high; once it falls it must rise
+  // within HOP_RELOCK_S. A hop past the band's end must also take a new band search. The run stops at the
+  // relock, or as soon as a check can no longer pass.
+  task automatic hop_case(input real share, input bit past_end);
+    bit  locked, fell, rose, failed, searched;
+    real hop_time, fall_time, rise_time, ppm, end_share;
+    int  band_before, code_before;
+    if (past_end) begin
+      real start, waited;
+      reset_chip();
+      start = now_s();
+      while (state_now() != 2 && now_s() - start < LOCK_LIMIT_S) @(negedge REFCLK);
+      check(state_now() == 2, $sformatf("coarse search reached in band %0d at %.4f MHz", band_now(), reference_hz / 1e6));
+      hop_period = 1.0 / edge_hz(EDGE_SHARE);
+      @(negedge REFCLK);
+      wait_lock(LOCK_LIMIT_S - (now_s() - start), waited);
+      locked = waited >= 0.0;
+      check(locked, either(locked, $sformatf("LOCK %.3f us after reset, reference %.4f MHz from the coarse search on",
+                                             (now_s() - start) * 1e6, 1.0 / period / 1e6), "no LOCK within 5 us of reset"));
+    end
+    else lock_from_reset(locked);
+    if (!locked) return;
+    cycles(64);
+    band_before = band_now();
+    code_before = dut.code;
+    if (past_end) begin
+      // The hop must ask for more than the band holds below its code-0 end.
+      real end_ghz;
+      end_ghz = lookup($sformatf("ring_band%0d_ghz0", band_before));
+      end_share = 16.0 / period * (1.0 + share) / (1e9 * end_ghz) - 1.0;
+      check(band_before == edge_band() && end_share < 0.0,
+            $sformatf("lock in band %0d (expected %0d) at code %0d, %.2f%% above its code-0 end; after the hop %.2f%%",
+                      band_before, edge_band(), code_before, 100.0 * (16.0 / period / (1e9 * end_ghz) - 1.0),
+                      100.0 * end_share));
+    end
+    @(posedge REFCLK);
+    hop_period = period / (1.0 + share);
+    hop_time = now_s();
+    fell = 0;
+    rose = 0;
+    failed = 0;
+    searched = 0;
+    fall_time = 0.0;
+    rise_time = 0.0;
+    forever begin
+      @(negedge REFCLK);
+      if (CAL_FAIL === 1'b1) failed = 1;
+      if (state_now() == 1) searched = 1;
+      if (!fell && LOCK !== 1'b1) begin
+        fell = 1;
+        fall_time = now_s();
+        $display("HOP %s: LOCK fell %.3f us after the hop", case_name, (fall_time - hop_time) * 1e6);
+      end
+      if (fell && !rose && LOCK === 1'b1) begin
+        rose = 1;
+        rise_time = now_s();
+        $display("HOP %s: LOCK rose %.3f us after its fall", case_name, (rise_time - fall_time) * 1e6);
+      end
+      if (failed || rose || (fell && now_s() - fall_time > HOP_RELOCK_S)
+          || (!fell && now_s() - hop_time > HOP_WATCH_S)) break;
+    end
+    if (!fell)
+      check(!past_end, $sformatf("LOCK held for %.1f us after the %+.0f%% hop", HOP_WATCH_S * 1e6, 100.0 * share));
+    else
+      check(rose, either(rose, $sformatf("LOCK fell %.3f us after the %+.0f%% hop and rose %.3f us after its fall",
+                                         (fall_time - hop_time) * 1e6, 100.0 * share, (rise_time - fall_time) * 1e6),
+                         $sformatf("LOCK fell %.3f us after the %+.0f%% hop and was not back %.1f us after its fall (%s)",
+                                   (fall_time - hop_time) * 1e6, 100.0 * share, (now_s() - fall_time) * 1e6,
+                                   either(failed, "stopped at CAL_FAIL", "stopped at the limit"))));
+    check(!failed, either(failed, $sformatf("CAL_FAIL %.3f us after the hop", (now_s() - hop_time) * 1e6), "no CAL_FAIL"));
+    if (past_end)
+      check(searched, $sformatf("band search after the hop: band %0d before, %0d at the end", band_before, band_now()));
+    check(LOCK === 1'b1, "LOCK high at the end");
+    ppm = error_ppm();
+    check(ppm < PPM_LIMIT && ppm > -PPM_LIMIT, $sformatf("frequency error %.1f ppm at the end", ppm));
+    check(dut.code > 0 && dut.code < 511, $sformatf("code %0d inside 1..510 at the end (%0d before the hop), band %0d",
+                                                    dut.code, code_before, band_now()));
+  endtask
+
   // RUN
   initial begin
     real top_hz, bottom_hz;
@@ -329,6 +461,9 @@ module logic_tb;
     else if (case_name == "lock_250")       reference_hz = 250e6;
     else if (case_name == "lock_281p25")    reference_hz = 281.25e6;
     else if (case_name == "boundary_271p9") reference_hz = 271.9e6;
+    else if (case_name == "boundary_worst_seed") reference_hz = 1e9 * boundary_ghz(boundary_band()) / 16.0;
+    else if (case_name == "hop_up" || case_name == "hop_down") reference_hz = HOP_HZ;
+    else if (case_name == "hop_edge")       reference_hz = edge_hz(SEARCH_SHARE);
     else if (case_name == "above_range")    reference_hz = top_hz;
     else if (case_name == "below_range")    reference_hz = bottom_hz;
     else if (case_name == "band_override" || case_name == "code_override" || case_name == "reset_mid_lock"
@@ -337,6 +472,10 @@ module logic_tb;
     else $fatal(1, "logic_tb: unknown case %s", case_name);
     period = 1.0 / reference_hz;
     $display("CASE %s reference %.4f MHz", case_name, reference_hz / 1e6);
+    if (case_name == "boundary_worst_seed")
+      $display("BOUNDARY %s: bands %0d and %0d, %.4f and %.4f GHz at their ends", case_name, boundary_band(),
+               boundary_band() + 1, lookup($sformatf("ring_band%0d_ghz2", boundary_band())),
+               lookup($sformatf("ring_band%0d_ghz0", boundary_band() + 1)));
     if      (case_name == "above_range")    range_case(1);
     else if (case_name == "below_range")    range_case(2);
     else if (case_name == "band_override")  band_override_case();
@@ -344,6 +483,9 @@ module logic_tb;
     else if (case_name == "reset_mid_lock") reset_mid_lock_case();
     else if (case_name == "missing_edge")   disturbance_case(0);
     else if (case_name == "supply_step")    disturbance_case(1);
+    else if (case_name == "hop_up")         hop_case(HOP_SHARE, 0);
+    else if (case_name == "hop_down")       hop_case(-HOP_SHARE, 0);
+    else if (case_name == "hop_edge")       hop_case(-HOP_SHARE, 1);
     else                                    lock_case();
     $display("MODEL_ASSERTIONS %s %0d", case_name, dut.checks.failures);
     $display("DONE %s checks %0d failures %0d", case_name, checks, failures);

@@ -1,6 +1,7 @@
 import pytest
 
-from benches.logic import CASES, LogicError, parse_case, read_misses
+from benches.logic import (CASES, PARAMETERS, WORST_SEED_PARAMETERS, LogicError, case_parameters, parse_case,
+                           read_misses)
 
 LOG = """CASE lock_250 reference 250.0000 MHz
 PASS lock_250: LOCK at 3.100 us
@@ -56,3 +57,19 @@ def test_listed_misses_name_cases_with_a_reason(tmp_path):
     path.write_text(f"{CASES[1]}\n")
     with pytest.raises(LogicError):
         read_misses(path)
+
+
+def test_the_worst_seed_case_runs_on_its_own_parameter_file(tmp_path):
+    base, worst = tmp_path / "base.txt", tmp_path / "worst.txt"
+    base.write_text("model_step_s 4e-11\n")
+    with pytest.raises(LogicError):
+        case_parameters(CASES, base, worst)
+    worst.write_text("model_step_s 4e-11\n")
+    files = case_parameters(CASES, base, worst)
+    assert files["boundary_worst_seed"] == worst and files["lock_250"] == base
+
+
+def test_the_committed_parameter_files_hold_the_same_names():
+    names = [{line.split()[0] for line in path.read_text().splitlines() if line and not line.startswith("#")}
+             for path in (PARAMETERS, WORST_SEED_PARAMETERS)]
+    assert names[0] == names[1] and "ring_band7_ghz2" in names[0]
