@@ -21,9 +21,10 @@ PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters.txt"
 # The same with the ring's band table of bench window's seed of least band overlap.
 WORST_SEED_PARAMETERS = ROOT / "tests" / "cases" / "logic_parameters_worst_seed.txt"
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
-CASES = ("lock_187p5", "lock_250", "lock_281p25", "boundary_271p9", "boundary_worst_seed", "above_range",
-         "below_range", "band_override", "code_override", "reset_mid_lock", "missing_edge", "supply_step", "hop_up",
-         "hop_down", "hop_edge")
+# The long hop cases start early, so that two workers end together.
+CASES = ("lock_187p5", "lock_250", "lock_281p25", "hop_up", "hop_down", "hop_edge", "boundary_271p9",
+         "boundary_worst_seed", "above_range", "below_range", "band_override", "code_override", "reset_mid_lock",
+         "missing_edge", "supply_step")
 WORST_SEED_CASES = ("boundary_worst_seed",)
 WORKERS = 2
 CHECK = re.compile(r"^(PASS|FAIL) (\w+): (.*)$", re.M)
