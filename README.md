@@ -109,7 +109,7 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`: models through OSDI, and the stand
 | `make test` | the project's tests: measurements, RTL testbenches in Icarus, the model's own tests, the d_cosim checks, the Yosys check |
 | `make loop CORNER=tt` | the whole loop at a 250 MHz reference, ratio 16, for 4 GHz; prints lock, power and quadrature spacing |
 | `make model CORNER=tt` | bench blocks: the block runs, then the real-number model around rivclk_ctrl with its assertions; prints lock time, bandwidth, peaking and the supply ramp |
-| `make logic` | bench logic: eleven self-checking cases of rivclk_ctrl around the model and the Icarus reset test. The flow part of the specification's make logic is not built |
+| `make logic` | bench logic: fifteen self-checking cases of rivclk_ctrl around the model and the Icarus reset test. The flow part of the specification's make logic is not built |
 | `make bands CORNER=tt` | VREG at every DAC code through bias, DAC and regulator in one ngspice run, then every band's frequency at every code from five ring runs a band; prints range, overlap, DNL and monotonicity (about 19 minutes at tt) |
 | `make bands-doc CORNER=tt` | the same, then copies its plot to `doc/tuning_curves.png` |
 | `make bench BLOCK=ring CORNER=ff` | one bench (ring, buffer, divider, pump, sampler, dac, regulator, blocks, window, start, logic) |

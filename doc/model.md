@@ -120,12 +120,17 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 
 ## Logic bench
 
-`model/logic_tb.sv` closes the loop around rivclk_ctrl in the model and checks the controller, one case a run. `benches/logic.py` (bench logic, `make logic`) runs the eleven cases two at a time and the Icarus reset test, and prints `failures`, `listed_miss_failures`, `cases` and `unknown_outputs`. The parameters are a bench blocks run at tt, taken into `tests/cases/logic_parameters.txt` by `tests/cases/take_logic_parameters.py`, whose header names the run. A case that does not reach its end, or whose model assertions fail, counts a failure.
+`model/logic_tb.sv` closes the loop around rivclk_ctrl in the model and checks the controller, one case a run. `benches/logic.py` (bench logic, `make logic`) runs the fifteen cases two at a time and the Icarus reset test, and prints `failures`, `listed_miss_failures`, `cases` and `unknown_outputs`. The parameters are a bench blocks run at tt, taken into `tests/cases/logic_parameters.txt` by `tests/cases/take_logic_parameters.py`, whose header names the run. A case that does not reach its end, or whose model assertions fail, counts a failure.
+
+`boundary_worst_seed` runs on `tests/cases/logic_parameters_worst_seed.txt` instead: the same parameters with the ring's band table of the bench window seed of least band overlap, written by `tests/cases/take_worst_seed_bands.py` from a bench window run at tt, whose header names the run. Bench window writes each seed's bands at its code-0 end, middle and code-511 end (VFINE at the seed's VBIAS) into `window_seed_bands.txt` in its run folder; the script sets them at the model's three VREG points.
 
 | Case | Checks |
 |---|---|
 | `lock_187p5`, `lock_250`, `lock_281p25` | LOCK within 5 µs of a cold reset, CAL_FAIL low, LOCK held 0.5 µs, within 100 ppm over 32 periods, code inside 1..510 |
-| `boundary_271p9` | the same at 271.9 MHz, at the boundary of bands 3 and 4 |
+| `boundary_271p9` | the same at 271.9 MHz, the boundary of bands 3 and 4 in an earlier band table; with the present one it locks in band 5 at code 113 |
+| `boundary_worst_seed` | the same on the worst seed's band table, at the middle of the overlap (geometric mean of the lower band's top and the upper band's bottom) of the band pair nearest 3.75 GHz |
+| `hop_up`, `hop_down` | from LOCK at 250 MHz: the reference hops by +2% or −2%, phase continuous. LOCK may stay high (watched 8 µs); once it falls it is back within 5 µs of its fall, no CAL_FAIL, LOCK high at the end, within 100 ppm over 32 periods, code inside 1..510. The log gives when LOCK fell and rose |
+| `hop_edge` | the same for a −2% hop from a lock 1.8% above the bottom of a band, which asks for 0.24% less than the band's code 0 gives: LOCK falls, a new band search (state 1), LOCK back within 5 µs of its fall, no CAL_FAIL, within 100 ppm at the end |
 | `above_range`, `below_range` | reference 10% past band 7's top or band 0's bottom: CAL_FAIL within 5 µs, STATUS cause 1 or 2, LOCK never high, band, code, pump off and CAL_FAIL held 1 µs, reset clears it |
 | `band_override` | from LOCK at 187.5 MHz: BAND forced one up, lines follow in two cycles, STATUS reads it, LOCK drops, release returns the chosen band |
 | `code_override` | from LOCK: CODE forced 40 LSB off, DAC code follows in three cycles, pump off, held 1 µs, LOCK low |
@@ -133,7 +138,22 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 | `missing_edge` | from LOCK: one reference edge left out, LOCK drops and is back within 4 µs, code within 16 LSB, within 100 ppm |
 | `supply_step` | from LOCK: supply 10 mV down, LOCK high within 4 µs, code within 16 LSB plus the shift the step asks for |
 
-`tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`. With the parameters of the tt run above (`tests/cases/logic_parameters.txt`, sources at commit 919a637), `lock_250`, `lock_281p25` (LOCK at 4.07 and 3.96 µs), `boundary_271p9` (3.74 µs) and the two range cases pass; the six cases that need LOCK at 187.5 MHz are listed misses, since LOCK there comes at 5.10 µs: `failures = 0`, `listed_miss_failures = 6`, `cases = 11`, `unknown_outputs = 0` (48 s of wall time, two workers).
+`hop_edge` picks the band whose lock reference (1.018 times its code-0 frequency over 16) lies nearest 250 MHz, band 5 at 252.83 MHz with the tt parameters. A cold start at that reference ends in band 4: the end-code check reads band 5's code-0 count high, since VREG has not settled 8 cycles after the step to code 0, and keeps band 5 from 1.04 times its bottom, not at 1.03 (model, `tests/cases/logic_parameters.txt`, cold starts at 1.01 to 1.06 times band 5's bottom in steps of 0.01, on a scratch copy of `logic_tb.sv` that takes the reference from a plusarg, RTL of commit c11a911). So the case searches at 1.04 times the bottom (258.29 MHz) and moves the reference to the lock reference when the coarse search starts; it checks that the lock lands in the band it aimed at.
+
+`tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`.
+
+Results from `signoff sim signoff/rivclk.toml logic --corner tt` at commit c11a911, parameters from bench blocks at tt of commit 03a6343 and the worst seed from bench window at tt of commit 579c415 (seed 8: bands 6 and 7 overlap by −5.08% of band width in bench window's seed table); model, with the controller RTL of that commit:
+
+| Case | Result |
+|---|---|
+| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK at 4.651, 3.488 and 3.001 µs; bands 3, 4 and 5 |
+| `boundary_271p9` | LOCK at 3.413 µs, band 5, code 113 |
+| `boundary_worst_seed` | bands 2 and 3 (3.573 and 3.553 GHz at their ends), 222.70 MHz: LOCK at 4.041 µs in band 2 at code 502, 9 LSB from the rail |
+| `hop_up`, `hop_down` | LOCK falls 4.03 and 4.11 µs after the hop and is not back 5 µs later; listed misses |
+| `hop_edge` | lock in band 5 at code 22; LOCK falls 4.13 µs after the hop, no band search, code at 4 when the case stops 5 µs later; listed miss |
+| other cases | pass |
+
+`failures = 0`, `listed_miss_failures = 7`, `cases = 15`, `unknown_outputs = 0`; 70 s of wall time and 137 s of CPU, two workers. The hop cases take 17 to 18 s of CPU each, the others 2 to 12 s.
 
 The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB sign changes asked for in place of two) is not caught by bench logic: on a scratch copy it delays LOCK at 281.25 MHz from 3.96 to 4.87 µs and at 271.9 MHz from 3.74 to 4.69 µs, both inside 5 µs, and gives `failures = 0`. It has no [[fault]] entry; the Icarus test of the lock detector catches it.
 
@@ -145,5 +165,5 @@ The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB 
 - The divider's and buffers' delays, which add a fixed delay to DIV, and the sampler's hysteresis and metastability.
 - The DAC's DNL and its glitches; VREF is a three-point line in code.
 - The regulator's slew and dropout beyond clipping at VDD, and its supply rejection (supply ripple is not modelled).
-- Mismatch: the model runs at a corner's nominal devices.
+- Mismatch: the model runs at a corner's nominal devices, except for the worst seed's band table in `boundary_worst_seed`.
 - Temperature other than the corner's own.
