@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from benches.controller import ROOT, SOURCES
-from benches.logic import LogicError, unknown_outputs
+from benches.logic import CASES, LogicError, unknown_outputs
 
 RESET_LINE = "      BAND     <= 7'(7'h7F << RESET_BAND);\n"
 
@@ -56,7 +56,7 @@ def test_bench_prints_the_figure_and_fails_without_rtl(tmp_path):
     figures = [line for line in done.stdout.splitlines() if not line.startswith("#")]
     assert done.returncode == 0 and [line.split(" = ")[0] for line in figures] == \
         ["failures", "listed_miss_failures", "cases", "unknown_outputs"], done.stdout
-    assert "unknown_outputs = 0" in figures and "cases = 11" in figures
+    assert "unknown_outputs = 0" in figures and f"cases = {len(CASES)}" in figures
     done = subprocess.run([sys.executable, "-m", "benches.logic", "--rtl", str(tmp_path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode != 0 and "unknown_outputs" not in done.stdout
