@@ -44,7 +44,7 @@ loop: setup
 # The model runs inside bench blocks, from the block parameters of the same run; its assertions fail the run.
 model:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
-	@grep -E '^(lock_time_us|bw_min_mhz|bw_max_mhz|peaking_db|supply_ramp_locked|supply_ramp_code_excursion_lsb|model_[a-z_0-9]+) =' \
+	@grep -E '^(lock_time_[a-z_]+|bw_min_mhz|bw_max_mhz|peaking_db|supply_ramp_locked|supply_ramp_code_excursion_lsb|model_[a-z_0-9]+) =' \
 		$(BUILD)/signoff/rivclk.sim.blocks/spec/blocks/$(CORNER)/command.log
 
 # The self-checking cases around the model and the reset test; the flow part of make logic is not built.

@@ -302,25 +302,40 @@ def model_error_pct(model, transistor, step=0):
     return float(100 * np.sqrt(np.mean((model[step:transistor.size] - reference) ** 2)) / scale)
 
 
-def loop_figures(runs):
-    """The specification's loop figures from the model's runs, one a reference: the worst lock time in us,
-    the least and greatest -3 dB frequency in MHz and the greatest peaking in dB.
+def lock_figures(locks):
+    """The worst lock time in us over the cold starts, and its reference in MHz. locks maps each reference in Hz
+    to its lock time in s; a reference without one (None) fails, as a record that ends unlocked has no lock time."""
+    if not locks:
+        raise MeasureError("no cold starts")
+    unlocked = [reference for reference, lock in locks.items() if lock is None]
+    if unlocked:
+        raise MeasureError("no lock within the record at " + ", ".join(f"{reference / 1e6:g}" for reference in unlocked)
+                           + " MHz")
+    checked = {}
+    for reference, lock in locks.items():
+        try:
+            checked[reference] = lock = float(lock)
+        except (TypeError, ValueError):
+            raise MeasureError(f"cold start at {reference / 1e6:g} MHz: lock time {lock!r}") from None
+        if not np.isfinite(lock) or lock <= 0:
+            raise MeasureError(f"cold start at {reference / 1e6:g} MHz: lock time {lock:.4g} s")
+    worst = max(checked, key=checked.get)
+    return {"lock_time_us": checked[worst] * 1e6, "lock_time_worst_reference_mhz": worst / 1e6}
 
-    Each run is a dict of lock_s (None when the record ends unlocked; the record's length record_s then
-    stands as a lower bound), bandwidth_hz and peaking_db."""
+
+def loop_figures(runs):
+    """The specification's jitter-transfer figures from the model's runs, one a reference: the least and greatest
+    -3 dB frequency in MHz and the greatest peaking in dB. Each run is a dict of bandwidth_hz and peaking_db."""
     if not runs:
         raise MeasureError("no model runs")
-    locks, bandwidths, peakings = [], [], []
+    bandwidths, peakings = [], []
     for index, run in enumerate(runs):
         try:
-            lock = run["lock_s"] if run["lock_s"] is not None else run["record_s"]
-            values = [float(lock), float(run["bandwidth_hz"]), float(run["peaking_db"])]
+            values = [float(run["bandwidth_hz"]), float(run["peaking_db"])]
         except (KeyError, TypeError, ValueError):
-            raise MeasureError(f"model run {index} lacks a lock time, bandwidth or peaking") from None
-        if not all(np.isfinite(values)) or values[0] <= 0 or values[1] <= 0:
-            raise MeasureError(f"model run {index}: lock time {values[0]:.4g} s, bandwidth {values[1]:.4g} Hz")
-        locks.append(values[0])
-        bandwidths.append(values[1])
-        peakings.append(values[2])
-    return {"lock_time_us": max(locks) * 1e6, "bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6,
-            "peaking_db": max(peakings)}
+            raise MeasureError(f"model run {index} lacks a bandwidth or peaking") from None
+        if not all(np.isfinite(values)) or values[0] <= 0:
+            raise MeasureError(f"model run {index}: bandwidth {values[0]:.4g} Hz, peaking {values[1]:.4g} dB")
+        bandwidths.append(values[0])
+        peakings.append(values[1])
+    return {"bw_min_mhz": min(bandwidths) / 1e6, "bw_max_mhz": max(bandwidths) / 1e6, "peaking_db": max(peakings)}

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.controller import SOURCES
-from benches.measure import (MeasureError, jitter_transfer, lock_time, loop_figures, phase_errors,
+from benches.measure import (MeasureError, jitter_transfer, lock_figures, lock_time, loop_figures, phase_errors,
                              transfer_figures)
 from benches.spice import ROOT, SimulationError, Workers, timed_run
 
@@ -20,7 +20,11 @@ TOP = "model_tb"
 # SETTINGS
 RATIO = 16
 STEP_S = 40e-12             # model time step
-REFERENCES_HZ = (187.5e6, 250e6, 281.25e6)
+REFERENCES_HZ = (187.5e6, 250e6, 281.25e6)     # transfer runs, supply ramp and per-reference figures
+SWEEP_FROM_HZ, SWEEP_TO_HZ = 187.5e6, 281.25e6  # lock-time sweep over the specification's reference range
+SWEEP_STEP_HZ = 2.5e6
+CHANGE_WIDTH_HZ = 0.4e6     # bisection narrows each band change to less than this
+CHANGE_SIDES_HZ = (0.25e6, 0.5e6)
 LOCK_STOP_S = 6e-6          # cold start record, 1.2 times the lock-time limit
 LOCK_HOLD_S = 1e-6          # run on after LOCK rises, to show it held
 PRESET_LATEST_S = 1e-6      # a preset takes effect when the controller's start slot ends, 0.8 us at most
@@ -175,14 +179,18 @@ def operating_point(parameters, band, target_hz, supply="nominal"):
 
 
 # LOCK FROM A COLD RESET
-def cold_start(folder, parameters, reference_hz, name, **arguments):
-    """Lock time in s from a cold reset (None if not locked by the end of the record), and the trace."""
-    trace = simulate(folder, name, parameters, reference_hz, LOCK_STOP_S, stop_after_lock_s=f"{LOCK_HOLD_S:.6g}", **arguments)
+def lock_of(trace, reference_hz):
+    """Lock time in s of a cold start's trace. A record that ends unlocked or cannot be measured fails."""
     try:
-        locked = lock_time(trace.divided, trace.column("time"), trace.column("lock"), 1 / reference_hz)
-    except MeasureError:
-        locked = None
-    return locked, trace
+        return lock_time(trace.divided, trace.column("time"), trace.column("lock"), 1 / reference_hz)
+    except MeasureError as error:
+        raise SimulationError(f"cold start at {reference_hz / 1e6:g} MHz has no lock time: {error}") from None
+
+
+def cold_start(folder, parameters, reference_hz, name, **arguments):
+    """Trace of a cold reset, with LOCK_HOLD_S after LOCK rises or LOCK_STOP_S in all."""
+    return simulate(folder, name, parameters, reference_hz, LOCK_STOP_S, stop_after_lock_s=f"{LOCK_HOLD_S:.6g}",
+                    **arguments)
 
 
 # JITTER TRANSFER
@@ -305,27 +313,43 @@ class Place:
     folder: Path
 
 
+@dataclass
+class Start:
+    """One cold start of the sweep: the band and code it ended on, and its lock time in s or why it has none."""
+
+    reference_hz: float
+    kind: str
+    band: int | None = None
+    code: int | None = None
+    lock_s: float | None = None
+    failure: str = ""
+    figures: dict = field(default_factory=dict)
+
+
 def label_of(reference_hz):
-    return f"{reference_hz / 1e6:g}".replace(".", "p")
+    return f"{reference_hz / 1e6:.6f}".rstrip("0").rstrip(".").replace(".", "p")
 
 
-def cold_figures(place, path, values, reference_hz):
-    """Cold start at one reference in a worker's folder: its figures, lock time (or None) and the band
-    whose jitter transfer follows."""
+def cold_figures(place, path, values, reference_hz, kind):
+    """Cold start at one reference in a worker's folder. A reference of REFERENCES_HZ also gives its figures."""
     label = label_of(reference_hz)
-    locked, trace = cold_start(place.folder, path, reference_hz, f"model_lock_{label}")
-    chosen = int(trace.column("band")[-1])
-    started, shares = search_start(trace, values)
-    band = transfer_band(values, reference_hz, chosen)
-    figures = {f"model_locked_{label}": int(locked is not None),
-               f"model_lock_{label}_us": (locked if locked is not None else LOCK_STOP_S) * 1e6,
-               f"model_band_{label}": chosen, f"model_code_{label}": int(trace.column("code")[-1]),
-               f"model_state_{label}": int(trace.column("state")[-1]),
-               f"model_search_start_{label}_us": started * 1e6,
-               f"model_vbias_at_search_{label}_pct": 100 * shares["vbias"],
-               f"model_vref_at_search_{label}_pct": 100 * shares["vref"],
-               f"model_vreg_at_search_{label}_pct": 100 * shares["vreg"]}
-    return figures, locked, band
+    trace = cold_start(place.folder, path, reference_hz, f"model_lock_{label}")
+    start = Start(reference_hz, kind, int(trace.column("band")[-1]), int(trace.column("code")[-1]))
+    try:
+        start.lock_s = lock_of(trace, reference_hz)
+    except SimulationError as error:
+        start.failure = str(error)
+    if reference_hz in REFERENCES_HZ:
+        started, shares = search_start(trace, values)
+        start.figures = {f"model_locked_{label}": int(start.lock_s is not None), f"model_band_{label}": start.band,
+                         f"model_code_{label}": start.code, f"model_state_{label}": int(trace.column("state")[-1]),
+                         f"model_search_start_{label}_us": started * 1e6,
+                         f"model_vbias_at_search_{label}_pct": 100 * shares["vbias"],
+                         f"model_vref_at_search_{label}_pct": 100 * shares["vref"],
+                         f"model_vreg_at_search_{label}_pct": 100 * shares["vreg"]}
+        if start.lock_s is not None:
+            start.figures[f"model_lock_{label}_us"] = start.lock_s * 1e6
+    return start
 
 
 def transfer_figures_at(place, path, reference_hz, band):
@@ -340,20 +364,96 @@ def ramp_at(place, path, reference_hz, band):
     return supply_ramp(place.folder, path, reference_hz, band, "model_supply_ramp")
 
 
+# LOCK-TIME SWEEP
+# Cold starts at every step of the reference range, ends included. Where two neighbours chose different
+# bands, bisection runs narrow the change to less than CHANGE_WIDTH_HZ (three runs from a 2.5 MHz step),
+# and references at CHANGE_SIDES_HZ either side of the narrowed interval's middle join the bisection runs,
+# so that each side of every change holds at least three cold starts within 0.5 MHz of it. Near a band's end
+# the search can choose by turns; a change that the side runs show inside that window is not narrowed further.
+def sweep_references(low=SWEEP_FROM_HZ, high=SWEEP_TO_HZ, step=SWEEP_STEP_HZ):
+    count = int(np.ceil((high - low) / step - 1e-9))
+    return [low + index * step for index in range(count)] + [high]
+
+
+def changes(starts):
+    """Neighbouring pairs of references, by frequency, whose cold starts ended in different bands."""
+    ordered = sorted((start for start in starts if start.band is not None), key=lambda start: start.reference_hz)
+    return [(low.reference_hz, high.reference_hz) for low, high in zip(ordered, ordered[1:]) if low.band != high.band]
+
+
+def side_references(pairs, done, low=SWEEP_FROM_HZ, high=SWEEP_TO_HZ):
+    """References either side of each change, inside the range and not yet run."""
+    found = set()
+    for below, above in pairs:
+        middle = (below + above) / 2
+        for side in CHANGE_SIDES_HZ:
+            for reference in (middle - side, middle + side):
+                if low <= reference <= high and round(reference) not in done:
+                    found.add(round(reference))
+    return sorted(found)
+
+
+def write_sweep(path, starts):
+    lines = ["# Cold starts of the lock-time sweep, written by bench blocks (model, parameters of this corner).",
+             "# reference_mhz lock_us band code kind"]
+    for start in sorted(starts, key=lambda start: start.reference_hz):
+        lock = f"{start.lock_s * 1e6:.4f}" if start.lock_s is not None else "none"
+        band = "none" if start.band is None else str(start.band)
+        code = "none" if start.code is None else str(start.code)
+        lines.append(f"{start.reference_hz / 1e6:.6f} {lock} {band} {code} {start.kind}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sweep(pool, path, values):
+    """Cold starts over the reference range and around each band change, by reference in Hz."""
+    starts = {}
+
+    def run(references, kind):
+        futures = {reference: pool.submit(cold_figures, path, values, reference, kind) for reference in references}
+        for reference, future in futures.items():
+            try:
+                starts[round(reference)] = future.result()
+            except SimulationError as error:
+                starts[round(reference)] = Start(reference, kind, failure=str(error))
+
+    def wide(pairs):
+        # A middle already run gave no band: that run fails the bench, so its change is not narrowed.
+        return [(below + above) / 2 for below, above in pairs
+                if above - below >= CHANGE_WIDTH_HZ and round((below + above) / 2) not in starts]
+
+    run(sweep_references(), "grid")
+    pairs = changes(starts.values())
+    while middles := wide(pairs):
+        run(middles, "bisection")
+        pairs = changes(starts.values())
+    run(side_references(pairs, starts), "side")
+    return starts, pairs
+
+
 def figures_from_blocks(folder, parameters, workers=1):
-    """Lock time, jitter transfer and the supply-ramp row from the model, with parameters measured at this
-    corner, on at most workers model runs at once: the cold starts first, then the transfers beside the ramp."""
+    """Lock time over the reference range, jitter transfer and the supply-ramp row from the model, with
+    parameters measured at this corner, on at most workers model runs at once: the cold starts first, then the
+    transfers beside the ramp. A cold start without a lock time fails the bench after the sweep's table is
+    written, and no lock time is printed."""
     folder = Path(folder)
     path = write_parameters(folder / "model_parameters.txt", parameters)
     values = read_parameters(path)
     build(folder)
     figures, runs = {}, []
     with Workers(Place(folder), workers) as pool:
-        colds = {reference_hz: pool.submit(cold_figures, path, values, reference_hz) for reference_hz in REFERENCES_HZ}
-        locks, bands = {}, {}
-        for reference_hz, future in colds.items():
-            found, locks[reference_hz], bands[reference_hz] = future.result()
-            figures |= found
+        starts, pairs = sweep(pool, path, values)
+        write_sweep(folder / "lock_sweep.txt", starts.values())
+        failed = [start for start in sorted(starts.values(), key=lambda start: start.reference_hz) if start.failure]
+        if failed:
+            raise SimulationError(f"{len(failed)} of {len(starts)} cold starts without a lock time (table in "
+                                  f"{folder / 'lock_sweep.txt'}): " + "; ".join(start.failure for start in failed))
+        figures |= lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
+        figures["lock_time_references"] = len(starts)
+        figures["lock_time_band_changes"] = len(pairs)
+        named = {reference_hz: starts[round(reference_hz)] for reference_hz in REFERENCES_HZ}
+        for start in named.values():
+            figures |= start.figures
+        bands = {reference_hz: transfer_band(values, reference_hz, start.band) for reference_hz, start in named.items()}
         # The reference whose code sits highest is nearest its top, where a falling supply takes the code.
         # The transfer runs at the same code, which the fits give without a run.
         codes = {reference_hz: operating_point(values, bands[reference_hz], reference_hz * RATIO)[0]
@@ -365,12 +465,10 @@ def figures_from_blocks(folder, parameters, workers=1):
         for reference_hz, future in transfers.items():
             found, bandwidth, peaking = future.result()
             figures |= found
-            runs.append({"lock_s": locks[reference_hz], "record_s": LOCK_STOP_S, "bandwidth_hz": bandwidth,
-                         "peaking_db": peaking})
+            runs.append({"bandwidth_hz": bandwidth, "peaking_db": peaking})
         held, lost_at, excursion, _ = ramp.result()
-    # A run not locked by the end of its record counts the record's length, a lower bound.
     figures |= loop_figures(runs)
-    figures["model_all_locked"] = int(all(run["lock_s"] is not None for run in runs))
+    figures["model_all_locked"] = 1
 
     figures["supply_ramp_locked"] = held
     figures["supply_ramp_reference_mhz"] = worst / 1e6

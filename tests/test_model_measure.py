@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.measure import (MeasureError, jitter_transfer, lock_time, loop_figures, model_error_pct, tone_amplitude,
-                             transfer_figures)
+from benches.measure import (MeasureError, jitter_transfer, lock_figures, lock_time, loop_figures, model_error_pct,
+                             tone_amplitude, transfer_figures)
 
 PERIOD = 4e-9
 
@@ -201,32 +201,50 @@ def test_model_error_refuses_garbled_input():
 
 
 # WORST OVER REFERENCES
+def test_lock_figures_pick_the_worst_and_its_reference():
+    locks = {187.5e6: 3e-6, 212.5e6: 4.2e-6, 281.25e6: 3.5e-6}
+    for order in (locks, dict(reversed(locks.items()))):
+        figures = lock_figures(order)
+        assert figures["lock_time_us"] == pytest.approx(4.2)
+        assert figures["lock_time_worst_reference_mhz"] == pytest.approx(212.5)
+
+
+def test_lock_figures_fail_a_start_that_never_locked():
+    with pytest.raises(MeasureError, match="281.25"):
+        lock_figures({187.5e6: 3e-6, 281.25e6: None})
+    with pytest.raises(MeasureError):
+        lock_figures({187.5e6: None})
+
+
+def test_lock_figures_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        lock_figures({})
+    with pytest.raises(MeasureError):
+        lock_figures({187.5e6: np.nan})
+    with pytest.raises(MeasureError):
+        lock_figures({187.5e6: -1e-6})
+    with pytest.raises(MeasureError):
+        lock_figures({187.5e6: "4e-6 s"})
+
+
 def test_loop_figures_pick_the_worst_in_both_orders():
-    runs = [{"lock_s": 3e-6, "bandwidth_hz": 6e6, "peaking_db": 0.5},
-            {"lock_s": 4.2e-6, "bandwidth_hz": 11e6, "peaking_db": 1.5}]
+    runs = [{"bandwidth_hz": 6e6, "peaking_db": 0.5}, {"bandwidth_hz": 11e6, "peaking_db": 1.5}]
     for order in (runs, runs[::-1]):
         figures = loop_figures(order)
-        assert figures["lock_time_us"] == pytest.approx(4.2)
         assert figures["bw_min_mhz"] == pytest.approx(6)
         assert figures["bw_max_mhz"] == pytest.approx(11)
         assert figures["peaking_db"] == pytest.approx(1.5)
-
-
-def test_loop_figures_take_the_record_for_a_run_that_never_locked():
-    runs = [{"lock_s": 3e-6, "bandwidth_hz": 6e6, "peaking_db": 0.5},
-            {"lock_s": None, "record_s": 10e-6, "bandwidth_hz": 8e6, "peaking_db": 0.2}]
-    assert loop_figures(runs)["lock_time_us"] == pytest.approx(10)
-    assert loop_figures(runs[::-1])["lock_time_us"] == pytest.approx(10)
+        assert "lock_time_us" not in figures
 
 
 def test_loop_figures_refuse_garbled_input():
     with pytest.raises(MeasureError):
         loop_figures([])
     with pytest.raises(MeasureError):
-        loop_figures([{"lock_s": 3e-6, "peaking_db": 0.5}])
+        loop_figures([{"peaking_db": 0.5}])
     with pytest.raises(MeasureError):
-        loop_figures([{"lock_s": None, "bandwidth_hz": 6e6, "peaking_db": 0.5}])
+        loop_figures([{"bandwidth_hz": None, "peaking_db": 0.5}])
     with pytest.raises(MeasureError):
-        loop_figures([{"lock_s": 3e-6, "bandwidth_hz": np.nan, "peaking_db": 0.5}])
+        loop_figures([{"bandwidth_hz": np.nan, "peaking_db": 0.5}])
     with pytest.raises(MeasureError):
-        loop_figures([{"lock_s": -1e-6, "bandwidth_hz": 6e6, "peaking_db": 0.5}])
+        loop_figures([{"bandwidth_hz": -6e6, "peaking_db": 0.5}])
