@@ -389,7 +389,7 @@ def side_references(pairs, done, low=SWEEP_FROM_HZ, high=SWEEP_TO_HZ):
         for side in CHANGE_SIDES_HZ:
             for reference in (middle - side, middle + side):
                 if low <= reference <= high and round(reference) not in done:
-                    found.add(round(reference))
+                    found.add(float(round(reference)))
     return sorted(found)
 
 

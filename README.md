@@ -27,7 +27,7 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | range_low, lowest frequency | at most 3.0 GHz | 1.42 GHz | 1.01 GHz | 2.07 GHz | bench blocks, schematic |
 | range_high, highest frequency | at least 4.5 GHz | 8.65 GHz | 6.79 GHz | 10.77 GHz | bench blocks, schematic |
 | band_overlap | at least 10% | 31.2% | 13.7% | 40.6% | bench blocks, schematic |
-| lock_time, cold reset to 100 ppm with LOCK, worst of 187.5, 250, 281.25 MHz | at most 5 µs | 4.66 µs | 4.66 µs | 4.66 µs | bench blocks, model |
+| lock_time, cold reset to 100 ppm with LOCK, worst over 187.5 to 281.25 MHz (2.5 MHz steps, and either side of each band change) | at most 5 µs | 4.66 µs | 4.66 µs | 4.66 µs | bench blocks, model |
 | bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.29 to 8.72 MHz | 5.75 to 9.77 MHz | 6.83 to 14.42 MHz | bench blocks, model |
 | peaking | at most 2 dB | 1.03 dB | 0.82 dB | 0.85 dB | bench blocks, model |
 | supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (10 LSB) | 1 (4 LSB) | bench blocks, model |
@@ -42,7 +42,7 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
 | model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 16.8% | 4.1% | bench loop, model against schematic |
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 03a6343 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 03a6343 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). Its lock_time figures are the worst of 187.5, 250 and 281.25 MHz alone, the row's definition at that commit; bench blocks now sweeps the range and fails on a cold start that does not lock (Real-number model of the loop, Figures). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 

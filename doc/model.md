@@ -2,7 +2,7 @@
 
 The model is SystemVerilog in `model/`, one block a file, and runs in Icarus 13 (`-g2012`) around the controller RTL (`rtl/`, rivclk_ctrl with its default parameters). Every parameter comes from the block runs of the same bench run at the same corner: bench blocks measures the blocks, writes `model_parameters.txt` into its run folder and passes it to the model with `+parameters=FILE`. Nothing is cached and no number is committed.
 
-`make model CORNER=tt` runs bench blocks through `signoff sim` and prints the model's figures from its log. A model run fails the bench on any assertion failure, an unreadable trace, or a run that does not reach its end.
+`make model CORNER=tt` runs bench blocks through `signoff sim` and prints the model's figures from its log. A model run fails the bench on any assertion failure, an unreadable trace, a run that does not reach its end, or a cold start without a lock time.
 
 ## Time step
 
@@ -72,16 +72,22 @@ Bench blocks prints, from the model at its corner:
 
 | Figure | How |
 |---|---|
-| `lock_time_us` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over 187.5, 250 and 281.25 MHz. A run not locked by the end of its 6 µs record counts 6 µs, a lower bound, and `model_locked_*` is 0 |
+| `lock_time_us`, `lock_time_worst_reference_mhz` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over the reference sweep, and the reference that gave it. A cold start not locked by the end of its 6 µs record, or whose trace cannot be read, fails the bench: no lock time is printed |
+| `lock_time_references`, `lock_time_band_changes` | cold starts in the sweep, and the band changes it located |
+| `model_lock_*_us`, `model_band_*`, `model_code_*`, `model_state_*` | lock time, and the band, code and sequencer state at the end, of the cold starts at 187.5, 250 and 281.25 MHz; `model_locked_*` and `model_all_locked` are 1 whenever the bench prints them |
 | `model_search_start_*_us`, `model_{vbias,vref,vreg}_at_search_*_pct` | when the band search starts in the cold start, and VBIAS, VREF and VREG there as a share of their rest at code 256 |
 | `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer from 20 reference phase-modulation tones (1 to 40 MHz, 3 ps each, growing as 1/f below 5 MHz) over 4 µs from 1 µs after the preset, fitted at each tone on the DIV and REF edges; at 3.0, 4.0 and 4.5 GHz (the same three references), each at the band the controller chose in the cold start (`model_transfer_band_*`; if that band cannot reach the target at VFINE = VBIAS, the band whose code for it lies nearest 256), the trim the table gives, and the code that puts the band on target at VFINE = VBIAS, through CONTROL.PRESET |
 | `supply_ramp_locked`, `supply_ramp_code_excursion_lsb`, `supply_ramp_lost_at_v` | preset at 0.735 V at the band and code of the reference whose transfer code sat highest, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. The run stops 50 ns after a loss and gives the supply there; it stops 6 µs after the preset if LOCK never rises |
+
+The sweep runs a cold start at every 2.5 MHz from 187.5 to 280 MHz and at 281.25 MHz, 39 references. Where two neighbours end in different bands, bisection runs narrow the change to under 0.4 MHz (three runs from a 2.5 MHz step), and we add cold starts 0.25 and 0.5 MHz either side of the narrowed interval's middle, inside the range. Each side of every change then holds at least three cold starts within 0.5 MHz of that middle. A change that only those side runs show is not narrowed further. Every cold start goes into `lock_sweep.txt` in the run folder (reference, lock time, band and code at the end, and whether it is a grid, bisection or side run), which is written before the bench fails on a start without a lock time.
+
+The cold starts run on bench blocks' three workers, after the block runs. The transfers and the supply ramp follow at the three references above, in the bands their cold starts chose.
 
 The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV moves VREG at a fixed code by about 110 mV, some 520 LSB, against the 1/128-LSB gear's 1.5 to 2.2 LSB/µs: the ramp row waits on a supply-independent bias (design review, S2).
 
 ## Results
 
-From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner (`signoff sim signoff/rivclk.toml blocks --corner C`, sources at commit 919a637): run folders `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, `build/signoff/rivclk.sim.blocks.ss/spec/blocks/ss` and `build/signoff/rivclk.sim.blocks.ff/spec/blocks/ff` (`--out build/signoff/rivclk.sim.blocks.C` at ss and ff). Range and overlap are the ring's block runs, the rest the model.
+From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner (`signoff sim signoff/rivclk.toml blocks --corner C`, sources at commit 919a637): run folders `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, `build/signoff/rivclk.sim.blocks.ss/spec/blocks/ss` and `build/signoff/rivclk.sim.blocks.ff/spec/blocks/ff` (`--out build/signoff/rivclk.sim.blocks.C` at ss and ff). Range and overlap are the ring's block runs, the rest the model. These runs predate the sweep: `lock_time_us` is the worst of 187.5, 250 and 281.25 MHz, and an unlocked start counted its 6 µs record.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
