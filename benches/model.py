@@ -179,12 +179,17 @@ def operating_point(parameters, band, target_hz, supply="nominal"):
 
 
 # LOCK FROM A COLD RESET
+def megahertz(reference_hz):
+    """A reference in MHz to the Hz, without trailing zeros."""
+    return f"{reference_hz / 1e6:.6f}".rstrip("0").rstrip(".")
+
+
 def lock_of(trace, reference_hz):
     """Lock time in s of a cold start's trace. A record that ends unlocked or cannot be measured fails."""
     try:
         return lock_time(trace.divided, trace.column("time"), trace.column("lock"), 1 / reference_hz)
     except MeasureError as error:
-        raise SimulationError(f"cold start at {reference_hz / 1e6:g} MHz has no lock time: {error}") from None
+        raise SimulationError(f"cold start at {megahertz(reference_hz)} MHz has no lock time: {error}") from None
 
 
 def cold_start(folder, parameters, reference_hz, name, **arguments):
@@ -327,7 +332,7 @@ class Start:
 
 
 def label_of(reference_hz):
-    return f"{reference_hz / 1e6:.6f}".rstrip("0").rstrip(".").replace(".", "p")
+    return megahertz(reference_hz).replace(".", "p")
 
 
 def cold_figures(place, path, values, reference_hz, kind):
