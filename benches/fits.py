@@ -9,7 +9,6 @@ from benches.spice import SimulationError, Workers, complex_vectors, header_copy
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
 CODES = (0, 256, 511)
 FINE_STEP = 0.05           # VFINE either side of VBIAS for Kf
-KF_BANDS = (0, 4, 7)       # Kf measured here; within 2.4% of a run of all eight at tt
 RING_CAPACITANCE = "0.5p"  # switched capacitance of the ring on VREG, as the regulator bench has it
 RESET_STOP = 17e-9         # four reference cycles at zero phase error
 STEP_CODE = 272            # code step from 256: one thermometer unit
@@ -62,7 +61,7 @@ def short_stop(ghz):
 
 
 def ring_fit(context, vregs, vbias, bands=ring.BANDS):
-    """Bands at the window's ends and middle with VFINE at VBIAS, and Kf at the middle of KF_BANDS among them.
+    """Bands at the window's ends and middle with VFINE at VBIAS, and each band's Kf at the middle.
 
     The first band's slowest point runs at the ring bench's full length; every later run only as long as
     the slowest frequency below it needs."""
@@ -75,22 +74,23 @@ def ring_fit(context, vregs, vbias, bands=ring.BANDS):
         for index, vreg in enumerate(vregs[1:], 1):
             values[f"ring_band{band}_ghz{index}"] = ring.frequency(context, band, vreg, vbias, f"model_b{band}_v{index}",
                                                                    stop)[0]
-        if band in KF_BANDS:
-            slow, fast = (ring.frequency(context, band, vregs[1], vbias + sign * FINE_STEP, f"model_b{band}_f{label}",
-                                         stop)[0] for sign, label in ((1, "up"), (-1, "down")))
-            # Raising VFINE lowers the frequency; Kf is quoted positive.
-            values[f"ring_band{band}_kf_ghz_per_v"] = (fast - slow) / (2 * FINE_STEP)
+        slow, fast = (ring.frequency(context, band, vregs[1], vbias + sign * FINE_STEP, f"model_b{band}_f{label}",
+                                     stop)[0] for sign, label in ((1, "up"), (-1, "down")))
+        # Raising VFINE lowers the frequency; Kf is quoted positive.
+        values[f"ring_band{band}_kf_ghz_per_v"] = (fast - slow) / (2 * FINE_STEP)
     return values
 
 
-def kf_between(values):
-    """Kf of the bands between KF_BANDS, with Kf/f_mid geometric in the band number between measured bands."""
-    share = {band: values[f"ring_band{band}_kf_ghz_per_v"] / values[f"ring_band{band}_ghz1"] for band in KF_BANDS}
-    if not all(value > 0 for value in share.values()):
-        raise SimulationError(f"Kf not positive at bands {', '.join(str(band) for band in KF_BANDS)}")
-    logs = np.log([share[band] for band in KF_BANDS])
-    return {f"ring_band{band}_kf_ghz_per_v": float(np.exp(np.interp(band, KF_BANDS, logs))) * values[f"ring_band{band}_ghz1"]
-            for band in ring.BANDS if band not in KF_BANDS}
+def kf_checked(values):
+    """Every band's measured Kf, which must be positive: a band interpolated from others read 14% low at ss."""
+    names = [f"ring_band{band}_kf_ghz_per_v" for band in ring.BANDS]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"Kf not measured: {', '.join(missing)}")
+    wrong = [name for name in names if not np.isfinite(values[name]) or values[name] <= 0]
+    if wrong:
+        raise SimulationError(f"Kf not positive: {', '.join(wrong)}")
+    return {name: values[name] for name in names}
 
 
 # DAC, REGULATOR AND BIAS AT THREE SUPPLIES
@@ -377,6 +377,6 @@ def model_parameters(context, load, workers=1):
                  pool.submit(regulator_fit, dict(parameters), load)]
         for future in jobs:
             parameters |= future.result()
-    parameters |= kf_between(parameters)
+    kf_checked(parameters)
     parameters["ring_load_ohm"] = load
     return parameters

@@ -27,14 +27,12 @@ VFINE_STEP = 0.1           # either side of VBIAS for Kf, volts
 
 # RUNS
 # The settling run lasts as long as preset mode needs at the latest for LOCK (controller note, loop
-# bench wrapper), then LOCK_HOLD more: the reset synchroniser, the wrapper's start slot, three settle
-# slots for the 2 and 1 LSB steps and their last decision, four trailing 1-LSB slots, the 1/8 gear,
-# two detection windows, and LOCK's own register.
+# bench wrapper), then LOCK_HOLD more: the reset synchroniser, the wrapper's start slot, the hold slot,
+# the 1/8-LSB walk at its longest, two detection windows, and LOCK's own register.
 RELEASE_CYCLES = 2
 PRESET_START_CYCLES = 8    # preset_top's START_CYCLES
-SETTLE_SLOT_CYCLES = 32
-SETTLE_SLOTS = 3 + 4
-GEAR_MEDIUM_CYCLES = 4
+HOLD_CYCLES = 12           # rivclk_ctrl's APPROACH_CYCLES
+GEAR_MEDIUM_LIMIT = 192
 DETECT_WINDOWS = 2
 
 PHASE_ERROR = 0.1          # settling run's start error, share of the reference period; the divided clock lags
@@ -75,13 +73,11 @@ REGULAR_SPACING = 0.05     # spacing of two counted divided edges against the re
 START_SKIP = 0.5e-9        # output edges left out of the frequency before the step
 
 # SETTLING RUN CRITERIA
-RESET_TRIM = 1             # rivclk_ctrl's TRIM in reset
-RESET_CYCLES = 3           # falling edges read before the controller's reset has ended
 LOCK_HOLD = 32             # cycles LOCK must hold at the end of the run
 DETECTOR_CYCLES = 128      # the lock detector's window for bang-bang sign changes
 SIGN_CHANGES = 2           # least sign changes of the bang-bang bit in that window
 MEDIAN_LIMIT = 20e-12      # median phase error over the last 32 cycles, seconds
-LOCK_LATEST = SETTLE_SLOTS * SETTLE_SLOT_CYCLES + GEAR_MEDIUM_CYCLES + DETECT_WINDOWS * DETECTOR_CYCLES
+LOCK_LATEST = HOLD_CYCLES + GEAR_MEDIUM_LIMIT + DETECT_WINDOWS * DETECTOR_CYCLES
 SETTLING_CYCLES = RELEASE_CYCLES + PRESET_START_CYCLES + LOCK_LATEST + 1 + LOCK_HOLD
 
 # TRANSISTOR RUN CRITERIA
@@ -531,17 +527,11 @@ def sampled(time, values, instants, level):
 
 
 def check_trims(trims, table):
-    """TRIM at each falling edge: its reset value for at most the cycles that the controller's reset
-    takes to end, then the table's trim to the end. The bench turns the pump on before that, so where
-    the table's trim is not the reset value the first cycles run at the reset value's current."""
+    """TRIM at each falling edge: the table's trim from the first, since the controller's reset value is
+    the table's trim for its reset band, which the wrapper sets to the preset band."""
     trims = np.asarray(trims)
-    taken = np.flatnonzero(trims == table)
-    if taken.size == 0:
-        raise SimulationError(f"settling run: the controller never drove the table's trim {table}")
-    first = int(taken[0])
-    if first > RESET_CYCLES or np.any(trims[:first] != RESET_TRIM) or np.any(trims[first:] != table):
-        raise SimulationError(f"settling run: the controller drove trims {trims.tolist()[:first + 3]}..., "
-                              f"the table gives {table} after at most {RESET_CYCLES} cycles of {RESET_TRIM}")
+    if trims.size == 0 or np.any(trims != table):
+        raise SimulationError(f"settling run: the controller drove trims {trims.tolist()[:8]}..., the table gives {table}")
 
 
 def sign_changes(bits, cycles):

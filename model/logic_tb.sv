@@ -27,7 +27,6 @@ module logic_tb;
   localparam real HOP_SHARE      = 0.02;    // reference hop while locked
   localparam real HOP_WATCH_S    = 8e-6;    // LOCK watched for a fall after the hop
   localparam real HOP_RELOCK_S   = 5e-6;    // LOCK back after its fall
-  localparam real SEARCH_SHARE   = 0.04;    // hop_edge: reference above the band's bottom in the band search
   localparam real EDGE_SHARE     = 0.018;   // hop_edge: reference above the band's bottom at lock
   localparam real MIDDLE_GHZ     = 3.75;    // middle of the 3.0 to 4.5 GHz range
 
@@ -198,11 +197,8 @@ module logic_tb;
   endfunction
 
   // hop_edge locks EDGE_SHARE above the bottom of band b, the band whose lock reference lies nearest HOP_HZ;
-  // a 2% hop down then asks for 0.2% less than the band's code 0 gives, and the code rails at 0. A cold start
-  // at that reference steps down to band b-1: the end-code check reads band b's code-0 count high, since VREG
-  // has not settled 8 cycles after the step to code 0 (band 5 kept at 1.04 times its bottom, not at 1.03, with
-  // the tt parameters). So the band search runs at SEARCH_SHARE above the bottom, and the reference moves to
-  // the lock reference when the coarse search starts.
+  // a 2% hop down then asks for 0.2% less than the band's code 0 gives, and the code rails at 0. The band
+  // search keeps band b there, since the end-code check's reserve is two counts of 128 (1.6%).
   function automatic int edge_band();
     int band;
     real hz, best;
@@ -377,20 +373,7 @@ module logic_tb;
     bit  locked, fell, rose, failed, searched;
     real hop_time, fall_time, rise_time, ppm, end_share;
     int  band_before, code_before;
-    if (past_end) begin
-      real start, waited;
-      reset_chip();
-      start = now_s();
-      while (state_now() != 2 && now_s() - start < LOCK_LIMIT_S) @(negedge REFCLK);
-      check(state_now() == 2, $sformatf("coarse search reached in band %0d at %.4f MHz", band_now(), reference_hz / 1e6));
-      hop_period = 1.0 / edge_hz(EDGE_SHARE);
-      @(negedge REFCLK);
-      wait_lock(LOCK_LIMIT_S - (now_s() - start), waited);
-      locked = waited >= 0.0;
-      check(locked, either(locked, $sformatf("LOCK %.3f us after reset, reference %.4f MHz from the coarse search on",
-                                             (now_s() - start) * 1e6, 1.0 / period / 1e6), "no LOCK within 5 us of reset"));
-    end
-    else lock_from_reset(locked);
+    lock_from_reset(locked);
     if (!locked) return;
     cycles(64);
     band_before = band_now();
@@ -463,7 +446,7 @@ module logic_tb;
     else if (case_name == "boundary_271p9") reference_hz = 271.9e6;
     else if (case_name == "boundary_worst_seed") reference_hz = 1e9 * boundary_ghz(boundary_band()) / 16.0;
     else if (case_name == "hop_up" || case_name == "hop_down") reference_hz = HOP_HZ;
-    else if (case_name == "hop_edge")       reference_hz = edge_hz(SEARCH_SHARE);
+    else if (case_name == "hop_edge")       reference_hz = edge_hz(EDGE_SHARE);
     else if (case_name == "above_range")    reference_hz = top_hz;
     else if (case_name == "below_range")    reference_hz = bottom_hz;
     else if (case_name == "band_override" || case_name == "code_override" || case_name == "reset_mid_lock"

@@ -1,4 +1,3 @@
-import math
 import re
 
 import numpy as np
@@ -255,17 +254,16 @@ def parameters(path):
 
 
 def test_settling_run_covers_the_latest_preset_lock_and_its_hold():
-    assert loop.LOCK_LATEST == 484
-    assert loop.SETTLING_CYCLES == 2 + 8 + 484 + 1 + 32
+    assert loop.LOCK_LATEST == 460
+    assert loop.SETTLING_CYCLES == 2 + 8 + 460 + 1 + 32
 
 
 def test_settling_run_length_follows_the_controllers_parameters():
     control, wrapper = parameters("rtl/rivclk_ctrl.sv"), parameters("benches/preset_top.sv")
-    slots = int(math.log2(control["PRESET_STEP_LSB"])) + 2 + control["TRAIL_LIMIT"]
     assert loop.PRESET_START_CYCLES == wrapper["START_CYCLES"]
     assert wrapper["HOLD_CYCLES"] == loop.LOCK_HOLD + 1
-    assert (loop.SETTLE_SLOTS, loop.SETTLE_SLOT_CYCLES) == (slots, control["APPROACH_CYCLES"])
-    assert loop.GEAR_MEDIUM_CYCLES == control["GEAR_MEDIUM_CYCLES"]
+    assert loop.HOLD_CYCLES == control["APPROACH_CYCLES"]
+    assert loop.GEAR_MEDIUM_LIMIT == control["GEAR_MEDIUM_LIMIT"]
     assert loop.DETECTOR_CYCLES == control["DETECT_CYCLES"]
 
 
@@ -305,21 +303,20 @@ def test_lock_transient_refuses_garbled_controls(tmp_path):
 
 
 # TRIM CHECK
-def test_trims_may_start_at_the_reset_value():
-    loop.check_trims([1, 1, 0, 0, 0], 0)
+def test_trims_from_the_table_throughout():
+    loop.check_trims([0, 0, 0, 0, 0], 0)
     loop.check_trims([3, 3, 3], 3)
-    loop.check_trims([1, 1, 1], 1)
 
 
 def test_trims_off_the_table_fail():
     with pytest.raises(SimulationError):
-        loop.check_trims([1, 1, 1, 1, 0, 0], 0)   # reset value too long
+        loop.check_trims([1, 0, 0, 0, 0], 0)      # the old reset value first
     with pytest.raises(SimulationError):
-        loop.check_trims([1, 0, 0, 2, 0], 0)      # leaves the table
-    with pytest.raises(SimulationError):
-        loop.check_trims([2, 0, 0], 0)            # not the reset value first
+        loop.check_trims([0, 0, 0, 2, 0], 0)      # leaves the table
     with pytest.raises(SimulationError):
         loop.check_trims([1, 1, 1], 3)            # never the table's
+    with pytest.raises(SimulationError):
+        loop.check_trims([], 0)                   # nothing read
 
 
 # COUNT

@@ -7,37 +7,25 @@ from benches import fits, model
 from benches.spice import SimulationError
 
 
-# KF BETWEEN MEASURED BANDS
-def band_values(share):
-    """Mid-window frequencies of 2, 3, .. GHz and Kf = share(band) * f_mid at the measured bands."""
-    values = {f"ring_band{band}_ghz1": 2.0 + band for band in range(8)}
-    values |= {f"ring_band{band}_kf_ghz_per_v": share(band) * (2.0 + band) for band in fits.KF_BANDS}
-    return values
+# KF AT EVERY BAND
+def kf_values(kf):
+    return {f"ring_band{band}_kf_ghz_per_v": kf(band) for band in range(8)}
 
 
-def test_kf_between_is_geometric_in_the_share():
-    found = fits.kf_between(band_values(lambda band: 0.5 * 1.2 ** band))
-    assert set(found) == {f"ring_band{band}_kf_ghz_per_v" for band in range(8) if band not in fits.KF_BANDS}
-    for band in range(8):
-        if band not in fits.KF_BANDS:
-            assert found[f"ring_band{band}_kf_ghz_per_v"] == pytest.approx(0.5 * 1.2 ** band * (2.0 + band))
+def test_kf_checked_takes_every_band():
+    found = fits.kf_checked(kf_values(lambda band: 0.5 + band) | {"other": 1.0})
+    assert found == {f"ring_band{band}_kf_ghz_per_v": 0.5 + band for band in range(8)}
 
 
-def test_kf_between_follows_each_segment():
-    # A share that doubles from band 0 to 4 and stays flat to 7: band 2 takes the square root of 2.
-    share = {0: 1.0, 4: 2.0, 7: 2.0}
-    found = fits.kf_between(band_values(share.get))
-    assert found["ring_band2_kf_ghz_per_v"] == pytest.approx(np.sqrt(2) * 4.0)
-    assert found["ring_band5_kf_ghz_per_v"] == pytest.approx(2.0 * 7.0)
-
-
-def test_kf_between_refuses_a_kf_that_is_not_positive():
+def test_kf_checked_refuses_a_missing_or_wrong_kf():
     with pytest.raises(SimulationError):
-        fits.kf_between(band_values(lambda band: -0.5 if band == 4 else 0.5))
-    values = band_values(lambda band: 0.5)
-    del values["ring_band7_kf_ghz_per_v"]
-    with pytest.raises(KeyError):
-        fits.kf_between(values)
+        fits.kf_checked(kf_values(lambda band: -0.5 if band == 4 else 0.5))
+    with pytest.raises(SimulationError):
+        fits.kf_checked(kf_values(lambda band: float("nan") if band == 2 else 0.5))
+    values = kf_values(lambda band: 0.5)
+    del values["ring_band6_kf_ghz_per_v"]
+    with pytest.raises(SimulationError):
+        fits.kf_checked(values)
 
 
 # BAND OF THE TRANSFER RUN
