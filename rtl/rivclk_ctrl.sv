@@ -14,6 +14,7 @@ module rivclk_ctrl #(
     parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
     parameter int APPROACH_CYCLES      = 12,   // pump on, code held, before the first walk
     parameter int APPROACH_SKIP        = 1,    // turns of the 1-LSB walk left out of its midpoint
+    parameter int LATE_TURN_CYCLES     = 64,   // unless the first comes this many walking cycles late
     parameter int MEDIUM_SKIP          = 1,
     parameter int GEAR_MEDIUM_LIMIT    = 192,
     parameter int DETECT_CYCLES        = 128
@@ -157,6 +158,7 @@ module rivclk_ctrl #(
       .COARSE_SETTLE_CYCLES(COARSE_SETTLE_CYCLES),
       .APPROACH_CYCLES     (APPROACH_CYCLES),
       .APPROACH_SKIP       (APPROACH_SKIP),
+      .LATE_TURN_CYCLES    (LATE_TURN_CYCLES),
       .MEDIUM_SKIP         (MEDIUM_SKIP),
       .GEAR_MEDIUM_LIMIT   (GEAR_MEDIUM_LIMIT)
   ) control (

@@ -8,6 +8,7 @@ module sequencer #(
     parameter int COARSE_SETTLE_CYCLES = 24,   // DAC and regulator settle before each coarse trial
     parameter int APPROACH_CYCLES      = 12,   // pump on, code held, before the first walk
     parameter int APPROACH_SKIP        = 1,    // turns of the 1-LSB walk before the two that set the midpoint
+    parameter int LATE_TURN_CYCLES     = 64,   // a first turn of the 1-LSB walk this late is not skipped
     parameter int MEDIUM_SKIP          = 1,    // the same for the 1/8-LSB walk
     parameter int GEAR_MEDIUM_LIMIT    = 192   // cycles at most in the 1/8-LSB walk
 ) (
@@ -268,9 +269,13 @@ module sequencer #(
                 APPROACH, GEAR_MEDIUM: begin
                   if (timer != 10'h3FF) timer <= timer + 10'd1;
                   if (turn) begin
-                    if (turns != 2'd3) turns <= turns + 2'd1;
                     last_turn   <= code;
                     before_turn <= last_turn;
+                    // After a long walk the hold's transients have died out, so its first turn counts.
+                    if (state == APPROACH && turns == 2'd0 && timer >= 10'(LATE_TURN_CYCLES))
+                      turns <= 2'(APPROACH_SKIP + 1);
+                    else if (turns != 2'd3)
+                      turns <= turns + 2'd1;
                     if (turns == 2'(skip + 1)) begin
                       level_load  <= 1'b1;
                       level_value <= turn_sum[16:1];
@@ -309,7 +314,8 @@ module sequencer #(
       || APPROACH_CYCLES < 1 || APPROACH_CYCLES > 1024 || GEAR_MEDIUM_LIMIT < 1 || GEAR_MEDIUM_LIMIT > 1023) begin : slot_range
     $error("sequencer slots outside 1..1024 cycles");
   end
-  if (APPROACH_SKIP < 0 || APPROACH_SKIP > 2 || MEDIUM_SKIP < 0 || MEDIUM_SKIP > 2) begin : walk_range
+  if (APPROACH_SKIP < 0 || APPROACH_SKIP > 2 || MEDIUM_SKIP < 0 || MEDIUM_SKIP > 2 || LATE_TURN_CYCLES < 1
+      || LATE_TURN_CYCLES > 1023) begin : walk_range
     $error("turns skipped outside 0..2");
   end
 

@@ -44,33 +44,39 @@ Cycles at 187.5 MHz with the default parameters.
 | Step | Cycles (parameter, default) | What happens |
 |---|---|---|
 | reset release | 2 | synchroniser |
-| start slot | START_CYCLES 96 | BIAS_EN high, band 4, code 256, pump off |
-| band search | 3 × (BAND_SETTLE_CYCLES 8 + SHORT_CYCLES 32 + DRAIN_CYCLES 4 + 2) | binary search at code 256 |
-| end-code check | END_SETTLE_CYCLES 8 + LONG_CYCLES 64 + 4 + 2, twice at the top of the range | chosen band at its end code |
-| coarse DAC search | 3 × (COARSE_SETTLE_CYCLES 24 + 32 + 4 + 2) | code[8:6] by count, pump off |
-| approach | 7 slots: APPROACH_CYCLES 32 after the search and after the 32- and 16-LSB steps, SMALL_STEP_CYCLES 28 after the 8-, 4-, 2- and 1-LSB steps; up to TRAIL_LIMIT 4 more of 28 | pump on; each step waits a settle slot, the slot's last VOTE_CYCLES 4 BB bits decide the next |
-| gear 1/8 LSB | GEAR_MEDIUM_CYCLES 4 | half an LSB at most, toward the last decision |
-| gear 1/128 LSB | until reset | lock detection and slip windows; LOCK after DETECT_CYCLES 128 |
+| start slot | START_CYCLES 80 | BIAS_EN high, band 4, code 256, pump off |
+| band search | 3 × (BAND_SETTLE_CYCLES 4 + SHORT_CYCLES 32 + DRAIN_CYCLES 4 + 2) | binary search at code 256 |
+| end-code check | END_SETTLE_CYCLES 56 + LONG_CYCLES 64 + 4 + 2, twice at the top of the range | chosen band at its end code |
+| coarse DAC search | 2 × (COARSE_SETTLE_CYCLES 24 + 32 + 4 + 2); 3 trials after a forced band | code[7:6] by count, code[8] from the band search, pump off |
+| hold | APPROACH_CYCLES 12 | pump on, code held |
+| walk at 1 LSB | to the third turn of BB, or the second after a late first | the midpoint of the last two turns is loaded |
+| walk at 1/8 LSB | to the third turn, GEAR_MEDIUM_LIMIT 192 at most | the midpoint of the second and third turns is loaded |
+| tracking at 1/128 LSB | until reset | lock detection and slip windows; LOCK after DETECT_CYCLES 128 |
 
 - freq_count counts DIV8 rising edges over a window of REF cycles. The window's boundaries toggle a marker that two DIV8 flops synchronise; the DIV8 side captures its count at each boundary. The REF side reads the count DRAIN_CYCLES after the window closes, then clears it, so a stopped DIV8 reads 0. At lock a 32-cycle window counts 64 (1.6% a count) and a 64-cycle window 128 (0.8%).
 - Band search: trials at code 256 in bands 3, then 1 or 5, then an even band; a band counted fast clears its bit, so the result is the lowest band counted fast, and the band below it was counted slow. The search leans down: the result is counted at code 0 and must stay at or below 128 less RESERVE (2 counts); if not, it steps one band down. If every trial was slow, band 6 is counted at code 511 and must reach 128 plus RESERVE; if short, band 7 is counted at code 511 too. The extra count falls at the top of the range, where the reference is fastest and 5 µs holds the most cycles. A band one step from a checked band takes its reserve from the band plan's overlap (at least twice the drift plus one count).
-- Coarse search: three trials at the middle of each 64-LSB step, first code 288; a slow count keeps the bit. A trial slower than the target by less than a count (about 32 LSB) may still count 64, so the target lies 32 to 128 LSB above the result's step; the search ends 80 LSB above the result's step (at most 511), which centres that span at ±48 LSB.
-- Approach: the plan's 1-LSB gear, taken one step per settle slot rather than one a cycle. A code step reaches VREG only through the DAC filter and the regulator, tens of cycles; a bang-bang integrator of step s with a loop latency of D cycles limit-cycles at about s·D, so a step a cycle runs past the target. With the pump on, the proportional path holds the phase at a static error whose sign is that of the frequency error, so BB reads the direction. Steps halve from FIRST_STEP_LSB 32 to 1 LSB (reach ±63 LSB); then 1-LSB steps go on while the decision keeps the last step's direction, TRAIL_LIMIT at most, which takes out what an unsettled slot left. A tie in the vote goes to the last bit.
-- A step of s LSB settles to half an LSB in about ln(2s) time constants of the integral path past its delay, so a step of 8 LSB or less takes a 28-cycle slot and the larger ones 32. The delay sets the floor: in the model at ss and 187.5 MHz BB turned 22 cycles after a 1-LSB step, so the 4-bit vote of a 28-cycle slot starts 2 cycles past it. At 250 and 281.25 MHz the delay is more cycles than the vote waits, and a vote may read a step only in part; a trailing step follows, which 5 µs holds there (1,250 and 1,406 cycles).
-- The 1/8-LSB gear runs GEAR_MEDIUM_CYCLES, shorter than the latency, so it moves at most half an LSB toward the last decision and never limit-cycles. The 1/128-LSB gear's limit cycle is about D/128, a fraction of an LSB.
-- PRESET: the approach starts at PRESET_STEP_LSB 2 from the register code (a 32-cycle slot, steps 2 and 1 with 28-cycle slots, up to 4 trailing 1-LSB steps), then the same gears and detection.
+- The end-code check's settle slot is 56 cycles, 199 ns at 281.25 MHz: 2.8 time constants of the regulator's slowest response in bench regulator (2.2 MHz at ss, 72 ns). With 8 cycles the check read the band end 1.3 to 3.1% short against a reserve of 1.6% (design review, J16), and at ss the band search kept bands that the code could not hold.
+- The band search gives the coarse search its top bit. A band stepped down at the bottom check was counted slow at code 256 one band up, so its target lies above code 256; so does band 6's when it passes the top check. A band kept at the bottom check was counted fast at code 256, so its target lies below. Band 7 overlaps band 6's top with its low codes and takes the lower half.
+- Coarse search: trials at the middle of each 64-LSB step, the first at code 160 or 416; a slow count keeps the bit. A trial slower than the target by less than a count (about 32 LSB) may still count 64, so the target lies 32 to 128 LSB above the result's step; the search ends 80 LSB above the result's step (at most 511), which centres that span at ±48 LSB.
+- Walks: each walk is the bang-bang integrator at its gear. The code turns where BB turns, which is one loop lag past the target: the sampler's cycle, the DAC filter, the regulator and the proportional crossover, 10 to 35 cycles over the corners and references (model). It turns back one lag past the target on the other side, so the midpoint of two turns is the target whatever the lag, and the next gear starts there. The lag does not have to be known or set in cycles (design review, J13).
+- The first turn of the 1-LSB walk follows the hold, the phase capture after the pump turns on and the settling of the step to the coarse search's end code; the first turn of the 1/8-LSB walk follows the 1-LSB walk's last swing through the DAC filter and the regulator. Both are left out, except a first turn of the 1-LSB walk that comes LATE_TURN_CYCLES (64) or more walking cycles after the hold, when those transients are over. At ss the midpoint of the first two turns of the 1-LSB walk lay up to 7.4 LSB from the final code, that of the second and third 0.62 LSB rms (model, design note on lock over the reference range).
+- A walk clipped at code 0 or 511 gives a midpoint off the target; the 1/8-LSB walk then takes it back. If the 1/8-LSB walk has not turned three times in GEAR_MEDIUM_LIMIT cycles, tracking starts at the midpoint of its last two turns, or where it is with fewer.
+- The 1/128-LSB gear's limit cycle is about one lag over 128, a fraction of an LSB.
+- PRESET: the code from the register holds for the hold slot, then the 1/8-LSB walk and tracking follow as above.
 
-Reset to LOCK at 187.5 MHz: 2 + 96 + 138 + 78 + 186 = 500 cycles to the approach (pump on at cycle 503 in the testbench), 208 to 320 in the approach, 4 in the 1/8 gear, then 128 or 256 to LOCK: 840 cycles (4.48 µs) when the first detection window locks and no step trails, against 937. Three trailing steps fit (924 cycles); a fourth or a second detection window does not. The sequence before had four coarse trials and six 32-cycle slots: 886 cycles, one trailing step to spare.
+Reset to LOCK at 187.5 MHz: 2 + 80 + 126 + 126 + 124 = 458 cycles to the hold (2.44 µs), 12 in the hold, then the walks and the first detection window. At ss the 1-LSB walk takes 100 to 200 cycles, the 1/8-LSB walk about 140 and the detection window 128 to 140; the results section and the model note have the figures over the reference range.
 
-START_CYCLES 96 is 0.51 µs at 187.5 MHz and 0.34 µs at 281.25 MHz. bias_gen's VBIAS comes within 5 mV of its rest in 0.43 µs at ss (model), so at 281.25 MHz the band search starts on a VBIAS still settling; the model's cold start at ss and 281.25 MHz is in the design note on lock time. A slot in cycles cannot cover 0.43 µs at 281.25 MHz (121 cycles) without costing 25 cycles at 187.5 MHz.
+START_CYCLES 80 is 0.43 µs at 187.5 MHz and 0.28 µs at 281.25 MHz. bias_gen's VBIAS comes within 5 mV of its rest in 0.43 µs at ss (model), so at the faster references the band search starts on a VBIAS still settling; the cold starts over the reference range in bench blocks run through that.
 
 ## Lock, loss of lock and CAL_FAIL
 
 - Detection runs in the 1/128-LSB gear only. LOCK rises when a 128-cycle window holds no slip, the integer code stays within ±2 LSB of the window's first code, and BB changes sign at least twice. A slip, a rail or a code outside ±2 LSB starts the window again at once.
 - A slip is a 32-cycle DIV8 count that differs from 64 by 2 or more, or a missing REF cycle: ref_watchdog counts DIV8 falling edges between REF marks (two a cycle at lock) and flags three or more. The count alone misses a lost REF edge, since the loop takes the lost cycle back inside one slip window (logic bench, case missing_edge; design note on the missing reference edge).
 - LOCK falls on a slip, a rail, or 1024 equal BB bits in a row; detection then starts again.
-- CAL_FAIL rises, with LOCK low and the pump off, when band 0 stays too fast at code 0 (reference below the range), when band 7 falls short at code 511 (above the range), or when the code sits at 0 or 511 for 64 cycles while tracking. The sequencer then holds band and code until reset or RESTART.
-- A frequency error too large for the proportional path makes the phase slip continuously; BB then carries no direction, the code does not rail, and the loop stays unlocked without CAL_FAIL.
+- Relock: 1024 equal BB bits in the 1/128-LSB gear, locked or not, send the loop back to the 1-LSB walk, without a hold and without a new band search; the walks and detection then run as after a cold start. After a reference hop of 2% the proportional path holds the phase, BB stays on one side while the code walks at 1/128 LSB a cycle, and the 1024 bits come 4 µs after the hop; LOCK is back 1.5 µs after its fall (logic bench, cases hop_up and hop_down). 1024 bits are more than 16 lags at every corner, so the noiseless loop never returns to a faster gear on its own limit cycle (design review, J13).
+- A rail (the code at 0 or 511 for 64 cycles) in a walk or in tracking turns the pump off and starts the band search again, once: a hop past the end of the band ends in a new band and lock (case hop_edge). A second rail before LOCK has risen again ends in CAL_FAIL.
+- CAL_FAIL rises, with LOCK low and the pump off, when band 0 stays too fast at code 0 (reference below the range), when band 7 falls short at code 511 (above the range), or on that second rail. The sequencer then holds band and code until reset or RESTART.
+- A frequency error too large for the proportional path makes the phase slip continuously; BB then carries no direction, and the loop stays unlocked without CAL_FAIL.
 
 ## Results
 
@@ -93,4 +99,4 @@ Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cel
 
 ## Loop bench wrapper
 
-`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset; after reset the wrapper writes BAND, CODE and CONTROL.PRESET, and the start slot ends 8 cycles after release with PUMP_EN high and the trim from the table. The code then holds for a 32-cycle settle slot, steps 2 LSB by the slot's BB vote, holds 28 cycles, steps 1 LSB, holds 28 cycles, and may take up to four more 1-LSB steps a slot apart while BB keeps its direction; then the 1/8-LSB gear for 4 cycles and the 1/128-LSB gear, in which detection runs. From the end of the start slot LOCK takes 32 + 2 × 28 + 4 + 128 = 220 cycles at the soonest, 332 with every trailing step and 460 with a second detection window. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.
+`benches/preset_top.sv` runs rivclk_ctrl in ngspice's d_cosim from a preset. Ports in d_cosim order: inputs REFCLK BB DIV8 RST_N; outputs THERM[30:0] BIN[3:0] BAND[6:0] TRIM[1:0] PUMP_EN BIAS_EN LOCK CAL_FAIL CODE[8:0], each vector most significant bit first. Parameters PRESET_BAND, PRESET_CODE, START_CYCLES (8). The controller holds the preset band and code from reset, and TRIM reads the table's trim for the preset band from reset on. After reset the wrapper writes BAND, CODE and CONTROL.PRESET, and the start slot ends 8 cycles after release with PUMP_EN high. The code then holds for the 12-cycle hold slot, walks at 1/8 LSB a cycle to its third turn (192 cycles at most) and loads the midpoint of the second and third; the 1/128-LSB gear, in which detection runs, follows. From the end of the start slot LOCK takes 12 + 192 + 2 × 128 = 460 cycles at the latest with a second detection window. RST_N must be low for three REFCLK falling edges from the start, then high: d_cosim gives 0 before Icarus starts, so there is no falling edge to see, and the synchronisers take reset on REFCLK falling edges instead. `benches/controller.py` has build() and instance() for it.
