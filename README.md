@@ -134,11 +134,11 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Controller
 
-`doc/controller.md` has the ports, the register map and the sequence. From reset the controller holds the pump off, enables bias and regulator for a 96-cycle start slot, searches the band at code 256 by counting DIV8 over 32 reference cycles and checks the chosen band at its end code over 64, searches the DAC's top three bits by count, then turns the pump on and approaches the code by the bang-bang bit in steps of 32 down to 1 LSB with a settle slot after each, and tracks at 1/8 and then 1/128 LSB a cycle. Lock needs 128 cycles with no slip, the code within ±2 LSB and at least two sign changes of the bang-bang bit. A reference that no band reaches ends in CAL_FAIL with LOCK low, held until reset. The pump trim comes from a fixed band-to-trim table (bands 0 to 2 trim 3, band 3 trim 2, band 4 trim 1, bands 5 to 7 trim 0).
+`doc/controller.md` has the ports, the register map and the sequence. From reset the controller holds the pump off, enables bias and regulator for an 80-cycle start slot, searches the band at code 256 by counting DIV8 over 32 reference cycles and checks the chosen band at its end code over 64 after a 56-cycle settle, and searches the DAC's next two bits by count (the band search gives the top one). It then turns the pump on and walks the code at 1 LSB a cycle by the bang-bang bit until the bit has turned three times, loads the midpoint of the last two turns, does the same at 1/8 LSB a cycle, and tracks at 1/128 LSB a cycle. The midpoint of two turns is the target whatever the integral path's lag. Lock needs 128 cycles with no slip, the code within ±2 LSB and at least two sign changes of the bang-bang bit. 1024 equal bits while tracking send the loop back to the 1-LSB walk, so that it relocks after a reference hop; a code that rails starts the band search again, once. A reference that no band reaches ends in CAL_FAIL with LOCK low, held until reset. The pump trim comes from a fixed band-to-trim table (bands 0 to 2 trim 3, band 3 trim 2, band 4 trim 1, bands 5 to 7 trim 0), in reset too.
 
 ## Model
 
-`doc/model.md` has the equations and the run each parameter comes from. Bench blocks measures every block at its corner, writes the parameters into its run folder and runs the model around the controller RTL for a cold start at three references, the jitter transfer at 3.0, 4.0 and 4.5 GHz by reference phase modulation, and the supply ramp. Bench logic runs the same model from a committed parameter file of a tt run, since it runs at no corner.
+`doc/model.md` has the equations and the run each parameter comes from. Bench blocks measures every block at its corner, writes the parameters into its run folder and runs the model around the controller RTL for cold starts over the reference range, the jitter transfer at 3.0, 4.0 and 4.5 GHz by reference phase modulation, and the supply ramp. Bench logic runs the same model from a committed parameter file of a tt run, since it runs at no corner.
 
 ## Loop verification
 

@@ -46,7 +46,7 @@ All runs are bench blocks at the corner, in its run folder. Supplies are 0.665 V
 | `bias_{supply}_vbias_v` | VBIAS at rest | same runs |
 | `ring_vreg{0,1,2}_v`, `ring_vfine_v` | window ends and middle at the corner's supply; VFINE = VBIAS | same runs |
 | `ring_band{b}_ghz{0,1,2}` | band b at the window's ends and middle | `model_b{b}_v{0,1,2}`: the ring bench's deck |
-| `ring_band{b}_kf_ghz_per_v` | Kf at mid-window, VFINE = VBIAS ± 50 mV, at bands 0, 4 and 7; between them Kf/f_mid is geometric in the band number | `model_b{0,4,7}_f{up,down}` |
+| `ring_band{b}_kf_ghz_per_v` | Kf at mid-window, VFINE = VBIAS ± 50 mV, at every band | `model_b{b}_f{up,down}` |
 | `ring_load_ohm` | ring as a resistor on VREG, band 4 mid-window | `model_ring_load` |
 | `regulator_{low,high}_bandwidth_hz`, `_peaking_db` | closed-loop response at the VREF of codes 0 and 511, ring load | `model_regulator_{low,high}` (AC) |
 | `pump_up_a`, `pump_down_a` | pump currents at VBIAS, trim 01 | `model_pump_{up,down}`: the pump bench's DC sweep |
@@ -60,7 +60,7 @@ All runs are bench blocks at the corner, in its run folder. Supplies are 0.665 V
 
 `regulator_start_s` is recorded, not used: the regulator's start follows from its response to VREF.
 
-Kf by interpolation was within 2.4% of the measured Kf at every band (bands 5 and 6 low by 2.4%, bands 1 to 3 within 0.6%), against the run of all eight bands at tt with the stand-in controller (bench blocks, `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, schematic). Not checked at ss or ff.
+Kf is measured at every band. Interpolated between bands 0, 4 and 7 it was within 2.4% at tt, but 14% under the ring's at band 6 at ss, one of the two causes of the model's first miss of row model_agreement there (design note on the model against the transistor run at ss).
 
 `model_dac_step` runs with a 200 ps step limit and `model_cold_start` with 50 ps, trap integration both: with 2 and 5 ns dac9 and bias_gen stop with "timestep too small", and the cold start passes at 50 ps only with the 1 ns enable edge (20 ps with a 100 ps edge, at three times the cost). The two runs take 15 s and 70 to 80 s of CPU a corner.
 
@@ -122,7 +122,7 @@ The band search starts at 0.54, 0.41 and 0.36 µs with VBIAS at 98.5, 95.6 and 9
 
 ## Controller
 
-The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot (START_CYCLES, 96) ends, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 2, 2 in band 3, 1 in band 4, 0 in bands 5 to 7.
+The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot (START_CYCLES, 80) ends, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 2, 2 in band 3, 1 in band 4, 0 in bands 5 to 7.
 
 ## Logic bench
 
@@ -144,7 +144,7 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 | `missing_edge` | from LOCK: one reference edge left out, LOCK drops and is back within 4 µs, code within 16 LSB, within 100 ppm |
 | `supply_step` | from LOCK: supply 10 mV down, LOCK high within 4 µs, code within 16 LSB plus the shift the step asks for |
 
-`hop_edge` picks the band whose lock reference (1.018 times its code-0 frequency over 16) lies nearest 250 MHz, band 5 at 252.83 MHz with the tt parameters. A cold start at that reference ends in band 4: the end-code check reads band 5's code-0 count high, since VREG has not settled 8 cycles after the step to code 0, and keeps band 5 from 1.04 times its bottom, not at 1.03 (model, `tests/cases/logic_parameters.txt`, cold starts at 1.01 to 1.06 times band 5's bottom in steps of 0.01, on a scratch copy of `logic_tb.sv` that takes the reference from a plusarg, RTL of commit c11a911). So the case searches at 1.04 times the bottom (258.29 MHz) and moves the reference to the lock reference when the coarse search starts; it checks that the lock lands in the band it aimed at.
+`hop_edge` picks the band whose lock reference (1.018 times its code-0 frequency over 16) lies nearest 250 MHz, band 5 at 252.83 MHz with the tt parameters, and cold-starts there. The band search keeps band 5, since the end-code check's reserve is two counts of 128 (1.6%) and its settle slot of 56 cycles reads the band end settled; the case checks that the lock lands in that band. With the 8-cycle settle slot before it the check read band 5's end high and stepped down, and the case searched at 1.04 times the bottom instead.
 
 `tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`.
 
