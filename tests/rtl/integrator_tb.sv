@@ -1,4 +1,4 @@
-// Self-checking testbench of the integrator: gears, approach steps, rails, dither, decoder and coarse search.
+// Self-checking testbench of the integrator: gears, level loads, rails, dither, decoder and coarse searches.
 `timescale 1ps / 1ps
 
 module integrator_tb;
@@ -13,8 +13,9 @@ module integrator_tb;
   logic        preset_load;
   logic [8:0]  preset_code;
   logic        search_start = 1'b0, search_decide = 1'b0;
-  logic        jump = 1'b0, jump_down = 1'b0;
-  logic [5:0]  jump_lsb = 6'd0;
+  logic        search_given = 1'b0, search_high = 1'b0;
+  logic        level_load = 1'b0;
+  logic [15:0] level_value = 16'd0;
   logic [9:0]  count = 10'd0;
   logic [15:0] code;
   logic [8:0]  dac_code;
@@ -298,75 +299,142 @@ module integrator_tb;
     expect_true(!rail, "rail flag at code 510");
     end_test();
 
-    // COARSE SEARCH
-    // A trial counts 63 (slow) below the target code and 64 above; three decisions leave the code
-    // 48 LSB above the last trial middle below the target (80 when every trial is fast), at most 511.
-    begin_test("coarse search of the top three bits by count");
-    gear = GEAR_HOLD;
-    for (int target = 0; target <= 512; target += 7) begin
-      automatic int expected = 32;
+    // COARSE SEARCHES
+    // A trial counts 63 (slow) below the target code and 64 above, and a slow trial keeps its bit. The
+    // search ends 48 LSB above the last trial middle below the target, at most 511; when no trial is
+    // below it, 48 LSB above the lowest middle the search can reach. Without search_given three trials
+    // start at 288 whatever search_high says; with it the top bit is search_high's and two trials start
+    // at 160 or 416.
+    for (int mode = 0; mode < 4; mode++) begin
+      automatic bit given = mode >= 2, high = mode % 2;
+      automatic int trials = given ? 2 : 3, first = given ? (high ? 416 : 160) : 288;
 
-      for (int r = 0; r < 8; r++) if (r * 64 + 32 < target) expected = r * 64 + 32;
-      expected = expected + 48 > 511 ? 511 : expected + 48;
-      preset(100);
-      search_start = 1'b1;
-      tick();
-      search_start = 1'b0;
-      expect_true(code == 16'(288 << 7), $sformatf("first trial at %0d", code >> 7));
-      for (int n = 0; n < 3; n++) begin
-        count = (code >> 7) < target ? 10'd63 : 10'd64;
+      // Icarus 13 gives an empty string from a conditional between two strings.
+      if (given) begin_test($sformatf("coarse search of two bits below a given top bit %0d", high));
+      else       begin_test($sformatf("coarse search of the top three bits, search_high %0d ignored", high));
+      gear = GEAR_HOLD;
+      for (int target = 0; target <= 512; target += 7) begin
+        automatic int lowest = given && high ? 4 : 0, result = lowest, bit_value = given ? 2 : 4;
+        automatic int expected = lowest * 64 + 32;
+
+        for (int r = lowest; r < lowest + (given ? 4 : 8); r++) if (r * 64 + 32 < target) expected = r * 64 + 32;
+        expected = expected + 48 > 511 ? 511 : expected + 48;
+        preset(100);
+        search_given = given;
+        search_high = high;
+        search_start = 1'b1;
+        tick();
+        search_start = 1'b0;
+        {search_given, search_high} = '0;  // read with search_start only
+        expect_true(code == 16'(first << 7), $sformatf("first trial at %0d + %0d/128, not %0d", code >> 7, code[6:0], first));
+        for (int n = 0; n < trials; n++) begin
+          // Trial n at its exact code, three cycles after the last decision.
+          expect_true(code == 16'(((result | bit_value) * 64 + 32) << 7),
+                      $sformatf("target %0d: trial %0d at %0d + %0d/128, not %0d", target, n, code >> 7, code[6:0],
+                                (result | bit_value) * 64 + 32));
+          if ((result | bit_value) * 64 + 32 < target) result |= bit_value;
+          bit_value >>= 1;
+          count = (code >> 7) < target ? 10'd63 : 10'd64;
+          search_decide = 1'b1;
+          tick();
+          search_decide = 1'b0;
+          tick(3);
+        end
+        expect_true(code == 16'(expected << 7), $sformatf("target %0d: search ends at %0d, not %0d", target, code >> 7, expected));
+        count = 10'd0;
         search_decide = 1'b1;
         tick();
         search_decide = 1'b0;
-        tick(3);
-        if (n < 2) expect_true(code[6:0] == 7'd0 && code[12:7] == 6'd32, $sformatf("trial %0d at %0d", n, code >> 7));
+        expect_true(code == 16'(expected << 7), "a decision after the last trial moved the code");
       end
-      expect_true(code == 16'(expected << 7), $sformatf("target %0d: search ends at %0d, not %0d", target, code >> 7, expected));
-      count = 10'd0;
-      search_decide = 1'b1;
-      tick();
-      search_decide = 1'b0;
-      expect_true(code == 16'(expected << 7), "a fourth decision moved the code");
+      end_test();
     end
-    end_test();
 
-    // APPROACH STEPS
-    begin_test("approach steps move whole LSB, clear the fraction and win over BB");
+    // LEVEL LOAD
+    begin_test("level load: the whole code with its fraction, over BB and gear");
     preset(200);
+    gear = GEAR_COARSE;
+    bb = 1'b1;
+    level_value = 16'h6A35;
+    level_load = 1'b1;
+    tick();
+    level_load = 1'b0;
+    expect_true(code == 16'h6A35, $sformatf("code %h after a load of 6A35", code));
     gear = GEAR_FINE;
     bb = 1'b0;
-    tick(5);
-    expect_true(code == 16'((200 << 7) + 5), $sformatf("fine gear at %0d/128", code));
-    jump_lsb = 6'd16;
-    jump_down = 1'b0;
-    jump = 1'b1;
-    bb = 1'b1;
-    tick();
-    expect_true(code == 16'(216 << 7), $sformatf("16 up: %0d + %0d/128", code >> 7, code[6:0]));
-    jump_lsb = 6'd3;
-    jump_down = 1'b1;
-    tick();
-    expect_true(code == 16'(213 << 7), $sformatf("3 down: %0d + %0d/128", code >> 7, code[6:0]));
-    jump = 1'b0;
-    gear = GEAR_HOLD;
     tick(3);
-    expect_true(code == 16'(213 << 7), "held after the steps");
+    expect_true(code == 16'h6A38, $sformatf("three fine steps up from the level: %h", code));
+    gear = GEAR_MEDIUM;
+    bb = 1'b1;
+    tick(2);
+    expect_true(code == 16'h6A18, $sformatf("two medium steps down from the level: %h", code));
+    gear = GEAR_HOLD;
+    level_value = 16'h0001;
+    level_load = 1'b1;
+    tick();
+    level_load = 1'b0;
+    expect_true(code == 16'h0001 && dac_code <= 9'd1, $sformatf("code %h after a load of 0001", code));
     end_test();
 
-    begin_test("approach steps saturate at 0 and 511");
+    begin_test("level load at both ends of the code");
+    gear = GEAR_COARSE;
+    bb = 1'b0;
+    level_value = 16'hFFFF;
+    level_load = 1'b1;
+    tick();
+    level_load = 1'b0;
+    expect_true(code == 16'hFFFF && dac_code == 9'd511, $sformatf("code %h after a load of FFFF", code));
+    tick();
+    expect_true(code == 16'hFFFF, "step up from a loaded FFFF");
+    bb = 1'b1;
+    level_value = 16'h0000;
+    level_load = 1'b1;
+    tick();
+    level_load = 1'b0;
+    expect_true(code == 16'h0000 && dac_code == 9'd0 && therm == '0, $sformatf("code %h after a load of 0000", code));
+    tick();
+    expect_true(code == 16'h0000, "step down from a loaded 0000");
+    end_test();
+
+    // A preset wins over a level load; a level load wins over the coarse search's loads.
+    begin_test("level load order: after preset, before the coarse search");
     gear = GEAR_HOLD;
-    preset(10);
-    jump_lsb = 6'd32;
-    jump_down = 1'b1;
-    jump = 1'b1;
+    level_value = 16'h4321;
+    level_load = 1'b1;
+    preset(99);
+    expect_true(code == 16'(99 << 7), $sformatf("level load won over preset: %h", code));
+    search_start = 1'b1;
     tick();
-    expect_true(code == 16'd0, $sformatf("32 down from 10: %0d", code));
-    preset(500);
-    jump = 1'b1;
-    jump_down = 1'b0;
+    search_start = 1'b0;
+    expect_true(code == 16'h4321, $sformatf("search start won over a level load: %h", code));
+    count = 10'd63;
+    search_decide = 1'b1;
+    level_value = 16'h1234;
     tick();
-    expect_true(code == 16'(511 << 7), $sformatf("32 up from 500: %0d + %0d/128", code >> 7, code[6:0]));
-    jump = 1'b0;
+    search_decide = 1'b0;
+    level_load = 1'b0;
+    expect_true(code == 16'h1234, $sformatf("search decision won over a level load: %h", code));
+    end_test();
+
+    begin_test("sigma-delta mean over 128 cycles from a level load");
+    gear = GEAR_HOLD;
+    for (int i = 0; i < 4; i++) begin
+      automatic logic [15:0] value = i == 0 ? 16'h6A35 : i == 1 ? 16'h0001 : i == 2 ? 16'hFF7F : 16'h807F;
+      automatic int whole = value >> 7, fraction = value & 127;
+
+      sum = 0;
+      level_value = value;
+      level_load = 1'b1;
+      tick();
+      level_load = 1'b0;
+      for (int n = 0; n < 128; n++) begin
+        tick();
+        sum += dac_code;
+      end
+      expect_true(code == value, $sformatf("level %h moved in hold", value));
+      expect_true(sum >= 128 * whole + fraction - 1 && sum <= 128 * whole + fraction + 1,
+                  $sformatf("mean %0d/128 for level %h", sum, value));
+    end
     end_test();
 
     // ASYNCHRONOUS RESET
