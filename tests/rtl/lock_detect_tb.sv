@@ -1,4 +1,4 @@
-// Self-checking testbench of lock_detect: window length, sign changes, code band, slips, REF gaps, equal bits, rail.
+// Self-checking testbench of lock_detect: window length, sign changes, code band, slips, REF gaps, equal bits and stuck, rail.
 `timescale 1ps / 1ps
 
 module lock_detect_tb;
@@ -9,13 +9,26 @@ module lock_detect_tb;
   logic       enable = 1'b0, bb = 1'b0, rail = 1'b0, gap = 1'b0, count_done = 1'b0;
   logic [8:0] code = 9'd300;
   logic [9:0] count = 10'd64;
-  logic       lock;
+  logic       lock, stuck;
 
   lock_detect dut (.*);
 
   always #(PERIOD / 2) refclk = ~refclk;
 
   `include "tally.svh"
+
+  // STUCK MONITOR
+  // stuck as each falling edge reads it, and the edge at which LOCK last fell.
+  int  stuck_edges = 0;
+  time stuck_at = 0, lock_fell = 0;
+
+  always @(negedge refclk)
+    if (stuck === 1'b1) begin
+      stuck_edges++;
+      stuck_at = $time;
+    end
+
+  always @(negedge lock) lock_fell = $time;
 
   // Enables the detector with BB changing sign at the given cycles (1-based) of a 128-cycle window;
   // returns the cycle at which LOCK rose, or 0.
@@ -42,7 +55,7 @@ module lock_detect_tb;
     begin_test("reset: no lock");
     #(PERIOD / 8) rst_n = 1'b0;
     #1;
-    expect_true(lock === 1'b0, "lock in reset");
+    expect_true(lock === 1'b0 && stuck === 1'b0, "lock or stuck in reset");
     tick(2);
     rst_n = 1'b1;
     end_test();
@@ -88,14 +101,53 @@ module lock_detect_tb;
     end
     end_test();
 
-    begin_test("after lock: 1023 equal bits hold it, the 1024th loses it");
+    begin_test("after lock: 1023 equal bits hold it, the 1024th loses it with one cycle of stuck");
     window(30, 90, 0, rose);
     bb = ~bb;
+    stuck_edges = 0;
     tick();
     for (int n = 2; n <= 1023; n++) tick();
-    expect_true(lock === 1'b1, "lock lost before 1024 equal bits");
+    expect_true(lock === 1'b1 && stuck_edges == 0, $sformatf("lock %b, %0d stuck edges before 1024 equal bits", lock, stuck_edges));
+    expect_true(stuck === 1'b1, "no stuck ahead of the 1024th equal bit");
     tick();
     expect_true(lock === 1'b0, "lock held through 1024 equal bits");
+    expect_true(stuck_edges == 1 && stuck_at == lock_fell, $sformatf("%0d stuck edges, the last at %0t, LOCK fell at %0t",
+                                                                     stuck_edges, stuck_at, lock_fell));
+    expect_true(stuck === 1'b0, "stuck held after the 1024th equal bit");
+    end_test();
+
+    // The run is held at 1024, so stuck comes once a run; a sign change starts the next run.
+    begin_test("stuck before lock, once a run of equal bits, none with enable low");
+    enable = 1'b0;
+    tick();
+    enable = 1'b1;
+    stuck_edges = 0;
+    for (int n = 1; n <= 1023; n++) tick();
+    expect_true(stuck_edges == 0 && stuck === 1'b1, $sformatf("%0d stuck edges in the first 1023 equal bits", stuck_edges));
+    tick();
+    expect_true(stuck_edges == 1 && lock === 1'b0, $sformatf("%0d stuck edges at the 1024th equal bit", stuck_edges));
+    tick(2000);
+    expect_true(stuck_edges == 1, $sformatf("%0d stuck edges in 3024 equal bits", stuck_edges));
+    bb = ~bb;
+    tick(1023);
+    expect_true(stuck_edges == 1, "stuck within 1023 bits of a sign change");
+    tick();
+    expect_true(stuck_edges == 2, $sformatf("%0d stuck edges after the second run", stuck_edges));
+    enable = 1'b0;
+    tick(3000);
+    expect_true(stuck_edges == 2 && stuck === 1'b0, "stuck with enable low");
+    // Enable low at the 1024th bit gives no stuck, and clears the run.
+    enable = 1'b1;
+    tick(1023);
+    enable = 1'b0;
+    #1;
+    expect_true(stuck === 1'b0, "stuck with enable low at the 1024th equal bit");
+    tick();
+    enable = 1'b1;
+    tick(1023);
+    expect_true(stuck_edges == 2, "run kept through enable low");
+    tick();
+    expect_true(stuck_edges == 3, "no stuck 1024 bits after enable");
     end_test();
 
     begin_test("after lock: a slip, a REF gap or a rail loses it, enable low clears it");
