@@ -1,4 +1,4 @@
-// Self-checking testbench of regs: reset values, overrides, trim table, read-back, unknown addresses.
+// Self-checking testbench of regs: reset values, overrides, trim table and register, read-back, unknown addresses.
 `timescale 1ps / 1ps
 
 module regs_tb;
@@ -22,6 +22,23 @@ module regs_tb;
   logic [9:0]  count = 10'd0;
 
   regs dut (.*);
+
+  // One register block for each reset band, on the same inputs.
+  logic [1:0]  band_trim[8];
+  logic [15:0] band_rdata[8];
+
+  for (genvar b = 0; b < 8; b++) begin : reset_band
+    regs #(.RESET_BAND(b)) dut (
+        .refclk(refclk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(band_rdata[b]),
+        .preset(), .restart(), .band_force(), .band_value(), .code_force(), .code_value(),
+        .band(band), .trim(band_trim[b]), .lock(lock), .cal_fail(cal_fail), .bias_en(bias_en), .pump_en(pump_en),
+        .fail_cause(fail_cause), .state(state), .code(code), .count(count)
+    );
+  end
+
+  function automatic logic [1:0] table_trim(int band_number);
+    return band_number < 3 ? 2'd3 : band_number == 3 ? 2'd2 : band_number == 4 ? 2'd1 : 2'd0;
+  endfunction
 
   always #(PERIOD / 2) refclk = ~refclk;
 
@@ -79,7 +96,36 @@ module regs_tb;
     expect_true(code_force === 1'b0 && code_value === 9'd256, $sformatf("CODE force %b value %0d", code_force, code_value));
     expect_true(trim === 2'd1 && rdata === 16'd0, $sformatf("trim %0d rdata %h", trim, rdata));
     tick(2);
+    expect_true(trim === 2'd1, $sformatf("trim %0d after edges in reset", trim));
     rst_n = 1'b1;
+    end_test();
+
+    // TRIM in reset is the table's trim for the reset band; the TRIM register still resets to 1.
+    begin_test("TRIM in reset from the table for each RESET_BAND, then from the band");
+    band = 3'd6;
+    @(posedge refclk);
+    rst_n = 1'b0;
+    #1;
+    for (int b = 0; b < 8; b++)
+      expect_true(band_trim[b] === table_trim(b), $sformatf("RESET_BAND %0d: trim %0d in reset", b, band_trim[b]));
+    tick(2);
+    for (int b = 0; b < 8; b++)
+      expect_true(band_trim[b] === table_trim(b), $sformatf("RESET_BAND %0d: trim %0d after edges in reset", b, band_trim[b]));
+    @(posedge refclk);
+    rst_n = 1'b1;
+    #1;
+    for (int b = 0; b < 8; b++)
+      expect_true(band_trim[b] === table_trim(b), $sformatf("RESET_BAND %0d: trim %0d before the first edge", b, band_trim[b]));
+    tick();
+    for (int b = 0; b < 8; b++)
+      expect_true(band_trim[b] === 2'd0, $sformatf("RESET_BAND %0d: trim %0d in band 6", b, band_trim[b]));
+    addr = 4'h3;
+    tick();
+    for (int b = 0; b < 8; b++)
+      expect_true(band_rdata[b] === 16'h0001, $sformatf("RESET_BAND %0d: TRIM register reads %h", b, band_rdata[b]));
+    addr = 4'h0;
+    band = 3'd4;
+    tick();
     end_test();
 
     begin_test("reset words read back");
@@ -148,29 +194,36 @@ module regs_tb;
     end_test();
 
     // BAND TO TRIM TABLE
+    // TRIM is registered: it follows the band one falling edge later.
     begin_test("trim table: trim 3 in bands 0 to 2, 2 in band 3, 1 in band 4, 0 in bands 5 to 7");
     write(4'h3, 16'h0003);
     for (int b = 0; b < 8; b++) begin
+      @(posedge refclk);
       band = 3'(b);
       #1;
-      expect_true(trim === (b < 3 ? 2'd3 : b == 3 ? 2'd2 : b == 4 ? 2'd1 : 2'd0), $sformatf("band %0d: trim %0d", b, trim));
+      expect_true(trim === table_trim(b == 0 ? 4 : b - 1), $sformatf("band %0d: trim %0d before the falling edge", b, trim));
+      tick();
+      expect_true(trim === table_trim(b), $sformatf("band %0d: trim %0d", b, trim));
     end
     expect_read(4'h3, 16'h0003, "TRIM value without force");
     end_test();
 
-    begin_test("trim force overrides the table in every band");
+    begin_test("trim force overrides the table in every band, one falling edge after the write");
     for (int t = 0; t < 4; t++) begin
       write(4'h3, 16'h8000 | 16'(t));
+      expect_true(trim === (t == 0 ? table_trim(7) : 2'(t - 1)), $sformatf("forced %0d: trim %0d at the write's edge", t, trim));
+      tick();
       for (int b = 0; b < 8; b++) begin
         band = 3'(b);
-        #1;
+        tick();
         expect_true(trim === 2'(t), $sformatf("forced %0d, band %0d: trim %0d", t, b, trim));
       end
       expect_read(4'h3, 16'h8000 | 16'(t), "TRIM forced");
     end
-    write(4'h3, 16'h0002);
     band = 3'd4;
-    #1;
+    write(4'h3, 16'h0002);
+    expect_true(trim === 2'd3, "trim left the forced value at the write's edge");
+    tick();
     expect_true(trim === 2'd1, "trim not back to the table after force cleared");
     end_test();
 
@@ -188,13 +241,18 @@ module regs_tb;
     pump_en = 1'b1;
     expect_read(4'h4, 16'h0148, "PUMP_EN");
     pump_en = 1'b0;
+    // The trim field reads the registered TRIM, so a band change takes an edge before the read.
     band = 3'd7;
+    tick();
     expect_read(4'h4, 16'h0070, "band 7, trim 0 from the table");
     band = 3'd0;
+    tick();
     expect_read(4'h4, 16'h0300, "band 0, trim 3 from the table");
     write(4'h3, 16'h8003);
+    tick();
     expect_read(4'h4, 16'h0300, "trim 3");
     write(4'h3, 16'h0000);
+    tick();
     fail_cause = 2'd3;
     expect_read(4'h4, 16'h0F00, "fail cause 3");
     fail_cause = 2'd2;
@@ -205,10 +263,12 @@ module regs_tb;
     state = 4'hF;
     {lock, cal_fail, bias_en, pump_en, band, fail_cause} = '1;
     write(4'h3, 16'h8003);
+    tick();
     expect_read(4'h4, 16'hFF7F, "all fields high");
     write(4'h3, 16'h0000);
     {lock, cal_fail, bias_en, pump_en, band, fail_cause, state} = '0;
     band = 3'd4;
+    tick();
     end_test();
 
     begin_test("STATUS follows its inputs one falling edge later");
@@ -238,6 +298,7 @@ module regs_tb;
     write(4'h1, 16'h8003);
     write(4'h2, 16'h8123);
     write(4'h3, 16'h8002);
+    tick();
     held = outputs();
     for (int a = 4; a < 16; a++) begin
       write(4'(a), 16'hFFFF);
