@@ -279,8 +279,9 @@ module sequencer #(
                       if (state == APPROACH) state <= GEAR_MEDIUM;
                       else                   state <= TRACK;
                     end
-                  end else if (state == GEAR_MEDIUM && timer == 10'(GEAR_MEDIUM_LIMIT - 1)) begin
+                  end else if (state == GEAR_MEDIUM && timer >= 10'(GEAR_MEDIUM_LIMIT - 1)) begin
                     // Too few turns, as after a walk clipped at a rail: the midpoint of the last two, if any.
+                    // A turn on the last cycle moves the end to the next cycle without one.
                     level_load  <= turns >= 2'd2;
                     level_value <= pair_sum[16:1];
                     turns       <= 2'd0;
