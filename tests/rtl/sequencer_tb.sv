@@ -1,4 +1,4 @@
-// Self-checking testbench of sequencer: state order and slots, enables, gears, approach votes and steps, failures held, PRESET, forces, RESTART.
+// Self-checking testbench of sequencer: state order and slots, enables, gears, walks and their midpoints, rails, stuck, failures held, PRESET, forces, RESTART.
 `timescale 1ps / 1ps
 
 module sequencer_tb;
@@ -6,56 +6,52 @@ module sequencer_tb;
   localparam time PERIOD = 4000;
   localparam int  START = 12;          // start slot
   localparam int  SETTLE = 5;          // coarse settle
-  localparam int  APPROACH = 8;        // settle slot after a step of 16 LSB and up
-  localparam int  SMALL = 6;           // settle slot after a step of 8 LSB or less
-  localparam int  VOTE = 4;
-  localparam int  FIRST = 16;          // first step after the coarse search
-  localparam int  PRESET_STEP = 2;
-  localparam int  TRAIL = 2;
-  localparam int  MEDIUM = 6;
-  // With BB low throughout every decision is up: halving steps, TRAIL 1-LSB steps, and a last slot.
-  localparam int  STEADY = 2 * APPROACH + (4 + TRAIL) * SMALL;
-  localparam int  PRESET_STEADY = APPROACH + (2 + TRAIL) * SMALL;
+  localparam int  HOLD = 8;            // pump on, code held, before the first walk
+  localparam int  LIMIT = 40;          // cycles at most in the 1/8-LSB walk
   localparam int  SEARCH = 7;          // band_start to band_done
   localparam int  WINDOW = 3;          // count_start to count_done
   localparam int  TRIAL = SETTLE + WINDOW + 1;
+  // With BB turning every cycle each walk takes its three turns in three cycles.
+  localparam int  WALK = 3;
 
-  logic       refclk = 1'b1, rst_n;
-  logic       preset = 1'b0, restart = 1'b0, band_force = 1'b0, code_force = 1'b0;
-  logic [2:0] band_value = 3'd2;
-  logic [8:0] code_value = 9'd300;
-  logic       band_done = 1'b0, band_fail = 1'b0, band_fail_low = 1'b0;
-  logic [2:0] band_found = 3'd4;
-  logic       count_done = 1'b0, rail = 1'b0, bb = 1'b0;
-  logic       band_start, band_cancel, count_start, count_continuous;
-  logic [1:0] gear, fail_cause;
-  logic       preset_load, search_start, search_decide, detect_enable, jump, jump_down;
-  logic [5:0] jump_lsb;
-  logic [8:0] preset_code;
-  logic [2:0] band;
-  logic       bias_en, pump_en, cal_fail;
-  logic [3:0] state_code;
+  logic        refclk = 1'b1, rst_n;
+  logic        preset = 1'b0, restart = 1'b0, band_force = 1'b0, code_force = 1'b0;
+  logic [2:0]  band_value = 3'd2;
+  logic [8:0]  code_value = 9'd300;
+  logic        band_done = 1'b0, band_fail = 1'b0, band_fail_low = 1'b0, band_high = 1'b0;
+  logic [2:0]  band_found = 3'd4;
+  logic        count_done = 1'b0, rail = 1'b0, bb = 1'b0, locked = 1'b0, stuck = 1'b0;
+  logic        band_start, band_cancel, count_start, count_continuous;
+  logic [1:0]  gear, fail_cause;
+  logic        preset_load, search_start, search_given, search_high, search_decide, level_load, detect_enable;
+  logic [8:0]  preset_code;
+  logic [15:0] level_value, code;
+  logic [2:0]  band;
+  logic        bias_en, pump_en, cal_fail;
+  logic [3:0]  state_code;
 
   sequencer #(
       .START_CYCLES        (START),
       .COARSE_SETTLE_CYCLES(SETTLE),
-      .APPROACH_CYCLES     (APPROACH),
-      .SMALL_STEP_CYCLES   (SMALL),
-      .VOTE_CYCLES         (VOTE),
-      .FIRST_STEP_LSB      (FIRST),
-      .PRESET_STEP_LSB     (PRESET_STEP),
-      .TRAIL_LIMIT         (TRAIL),
-      .GEAR_MEDIUM_CYCLES  (MEDIUM)
+      .APPROACH_CYCLES     (HOLD),
+      .GEAR_MEDIUM_LIMIT   (LIMIT)
   ) dut (.*);
+
+  integrator_stand_in integral (.*);
 
   always #(PERIOD / 2) refclk = ~refclk;
 
   `include "tally.svh"
 
+  // WALKERS WITH OTHER SKIP COUNTS
+  // On the same inputs as the DUT, each with its own integrator stand-in.
+  sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(0), .MEDIUM_SKIP(0)) fewer (.*);
+  sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(2), .MEDIUM_SKIP(2)) more (.*);
+
   // BAND SEARCH STAND-IN
   // Shows band 3 while searching, then the result with done; band_cancel or reset abandons it.
   logic [2:0] search_result = 3'd5;
-  bit         search_fail = 1'b0, search_low = 1'b0, abandoned;
+  bit         search_fail = 1'b0, search_low = 1'b0, search_above = 1'b0, abandoned;
 
   initial forever begin
     @(negedge refclk);
@@ -72,10 +68,12 @@ module sequencer_tb;
         band_found = search_result;
         band_fail = search_fail;
         band_fail_low = search_low;
+        band_high = search_above;
         band_done = 1'b1;
         @(negedge refclk);
         #1;
         band_done = 1'b0;
+        band_high = 1'b0;
       end
     end
   end
@@ -94,20 +92,53 @@ module sequencer_tb;
     end
   end
 
+  // BB
+  // Turns every cycle unless a test drives it; written 2 ps after the falling edge, after tick.
+  bit bb_auto = 1'b1;
+
+  always @(negedge refclk) begin
+    #2;
+    if (bb_auto) bb = ~bb;
+  end
+
+  // Walking edges counted from the start of a driven walk.
+  int walk_edge = 0;
+
+  always @(negedge refclk) walk_edge++;
+
+  task automatic drive_bb();
+    bb_auto = 1'b0;
+    bb = 1'b0;
+  endtask
+
+  // Runs of BB from the next falling edge: n > 0 is n edges of BB low (code up), n < 0 of BB high.
+  // Icarus 13 crashes on an array argument to a task, so the runs are set first.
+  int runs[$];
+
+  task automatic walk();
+    foreach (runs[k]) begin
+      bb = runs[k] < 0;
+      tick(runs[k] < 0 ? -runs[k] : runs[k]);
+    end
+  endtask
+
   // MONITOR
-  // Samples between falling edges: run lengths of the states, pulse counts, and the fixed relations
-  // of the enables and gears to the state.
-  string trace = "", jumps = "";
-  int    run_state = -1, run_length = 0, samples = 0;
+  // Samples between falling edges: run lengths of the states, pulse counts, level loads, and the fixed
+  // relations of the enables and gears to the state. The gear holds for HOLD cycles after the coarse
+  // search or the start slot of a PRESET, and nowhere else.
+  string trace = "", levels = "", searches = "";
+  int    run_state = -1, run_length = 0, samples = 0, last_state = -1, hold_left = 0;
   int    band_starts = 0, band_cancels = 0, count_starts = 0, decides = 0, search_starts = 0, loads = 0;
   int    wrong = 0;
   string first_wrong = "";
 
-  function automatic string expected_gear_fault();
+  function automatic logic [1:0] expected_gear();
+    if (hold_left > 0) return 2'd3;
     case (state_code)
-      4'd4:    return gear == 2'd1 ? "" : "gear not 1/8 LSB";
-      4'd5:    return gear == 2'd2 ? "" : "gear not 1/128 LSB";
-      default: return gear == 2'd3 ? "" : "gear not hold";
+      4'd3:    return 2'd0;
+      4'd4:    return 2'd1;
+      4'd5:    return 2'd2;
+      default: return 2'd3;
     endcase
   endfunction
 
@@ -116,13 +147,15 @@ module sequencer_tb;
 
   always @(posedge refclk)
     if (rst_n === 1'b1) begin
+      if (state_code == 4'd3 && last_state == 2 || state_code == 4'd4 && last_state == 0) hold_left = HOLD;
+      if (state_code < 4'd3 || state_code > 4'd5) hold_left = 0;
       tracking = state_code >= 4'd3 && state_code <= 4'd5;
-      fault = expected_gear_fault();
+      fault = gear === expected_gear() ? "" : $sformatf("gear %0d, not %0d", gear, expected_gear());
       if (pump_en !== tracking) fault = $sformatf("PUMP_EN %b", pump_en);
       if (bias_en !== (samples > 0)) fault = $sformatf("BIAS_EN %b", bias_en);
       if (detect_enable !== (state_code == 4'd5) || count_continuous !== (state_code == 4'd5))
         fault = "detection or continuous count outside the 1/128 gear";
-      if (jump === 1'b1 && state_code != 4'd3) fault = "approach step outside the approach";
+      if (level_load === 1'b1 && state_code != 4'd4 && state_code != 4'd5) fault = "level load outside the finer gears";
       if (state_code == 4'd1 && band !== band_found) fault = "band not from the search";
       if (search_decide !== (state_code == 4'd2 && count_done === 1'b1 && count_starts > decides)) fault = "search_decide";
       if (cal_fail !== (state_code == 4'd6)) fault = $sformatf("CAL_FAIL %b", cal_fail);
@@ -130,12 +163,14 @@ module sequencer_tb;
         if (wrong == 0) first_wrong = $sformatf("%s in state %0d at %0t", fault, state_code, $time);
         wrong++;
       end
+      if (hold_left > 0) hold_left--;
       if (state_code == run_state) run_length++;
       else begin
         if (run_state >= 0) trace = {trace, $sformatf(" %0d:%0d", run_state, run_length)};
         run_state = state_code;
         run_length = 1;
       end
+      last_state = state_code;
       samples++;
       band_starts += band_start;
       band_cancels += band_cancel;
@@ -143,21 +178,24 @@ module sequencer_tb;
       decides += search_decide;
       search_starts += search_start;
       loads += preset_load;
-      if (jump === 1'b1) jumps = {jumps, $sformatf(" %s%0d", jump_down ? "-" : "+", jump_lsb)};
+      if (level_load === 1'b1) levels = {levels, $sformatf(" %0d:%h", walk_edge, level_value)};
+      if (search_start === 1'b1 && search_given) searches = {searches, $sformatf(" given %b", search_high)};
+      if (search_start === 1'b1 && !search_given) searches = {searches, " three"};
     end
 
   // HELPERS
   task automatic reset_sequencer();
     @(negedge refclk);
     #1 rst_n = 1'b0;
-    restart = 1'b0;
-    rail = 1'b0;
-    bb = 1'b0;
+    {restart, rail, bb, locked, stuck} = '0;
+    bb_auto = 1'b1;
     tick(2);
     trace = "";
-    jumps = "";
+    levels = "";
+    searches = "";
     run_state = -1;
-    {run_length, samples, band_starts, band_cancels, count_starts, decides, search_starts, loads, wrong} = '0;
+    last_state = -1;
+    {run_length, samples, band_starts, band_cancels, count_starts, decides, search_starts, loads, wrong, hold_left} = '0;
     rst_n = 1'b1;
   endtask
 
@@ -169,6 +207,10 @@ module sequencer_tb;
     expect_true(states() == expected, $sformatf("states%s, expected%s", states(), expected));
   endtask
 
+  task automatic expect_levels(string expected);
+    expect_true(levels == expected, $sformatf("level loads%s, expected%s", levels, expected));
+  endtask
+
   task automatic expect_relations();
     expect_true(wrong == 0, $sformatf("%0d samples wrong, first: %s", wrong, first_wrong));
   endtask
@@ -178,18 +220,23 @@ module sequencer_tb;
     expect_true(state_code == target, $sformatf("state %0d, never reached %0d", state_code, target));
   endtask
 
-  // Holds BB at each slot's decision for a whole settle slot, from the approach's first edge; a slot
-  // ends with a step or with the approach.
-  task automatic decide_slots(string decisions);
-    for (int k = 0; k < decisions.len(); k++) begin
-      bb = decisions[k] == "d";
-      tick();
-      while (state_code == 4'd3 && jump !== 1'b1) tick();
-    end
+  // From the edge that enters a walk's state, through its hold slot, with BB low; walk_edge counts
+  // the walking edges from here.
+  task automatic through_hold();
+    tick(HOLD);
+    walk_edge = 0;
   endtask
 
-  task automatic expect_jumps(string expected);
-    expect_true(jumps == expected, $sformatf("steps%s, expected%s", jumps, expected));
+  task automatic pulse_rail();
+    rail = 1'b1;
+    tick();
+    rail = 1'b0;
+  endtask
+
+  task automatic pulse_locked();
+    locked = 1'b1;
+    tick();
+    locked = 1'b0;
   endtask
 
   task automatic pulse_restart();
@@ -198,12 +245,11 @@ module sequencer_tb;
     restart = 1'b0;
   endtask
 
-  logic [VOTE - 1:0] slot_bits[3] = '{4'b1100, 4'b1001, 4'b0111};
-
   initial run();
 
   task automatic run();
     int held;
+    logic [15:0] from;
 
     begin_test("reset: start slot, band and code from reset, everything off");
     rst_n = 1'b1;
@@ -211,23 +257,47 @@ module sequencer_tb;
     #1;
     expect_true(state_code == 4'd0 && gear == 2'd3 && band == 3'd4 && preset_code == 9'd256, "state, gear, band or code");
     expect_true(!bias_en && !pump_en && !cal_fail && fail_cause == 2'd0, "enables or status");
-    expect_true(!band_start && !band_cancel && !count_start && !preset_load && !search_start, "requests");
+    expect_true(!band_start && !band_cancel && !count_start && !preset_load && !search_start && !level_load,
+                "requests");
+    expect_true(!search_given && !search_high && level_value == 16'(256 << 7), "coarse search or level outputs");
     tick(2);
     end_test();
 
     // NORMAL ORDER
-    begin_test("order of states and their slots, pump off until the coarse search ends");
+    // A band search gives the top bit, so two trials; the code starts at 416 after a high band search.
+    // The 1-LSB walk: up 6, down 4, up 3, down: turns at 422 (skipped), 418 and 421, midpoint 419.5
+    // (D1C0) at the 14th walking edge. The 1/8-LSB walk from there (L): down 6 edges, the first a
+    // load, so 5 steps, up 9, down 4, up: turns at L - 80 (skipped), L + 64 and L, midpoint L + 32
+    // (D1E0) at the 34th edge.
+    begin_test("order of states and their slots, two trials after a band search, midpoints of both walks");
     search_result = 3'd5;
+    search_above = 1'b1;
     reset_sequencer();
-    run_to(4'd5);
+    drive_bb();
+    run_to(4'd3);
+    expect_true(code == 16'(416 << 7), $sformatf("code %h after the coarse search", code));
+    through_hold();
+    runs = '{6, -4, 3, -7, 9, -4, 1};
+    walk();
     tick(20);
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:20", START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
-    expect_jumps(" +16 +8 +4 +2 +1 +1 +1");
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:20 5:20", START, SEARCH + 1, 2 * TRIAL, HOLD + 14));
+    expect_levels(" 14:d1c0 34:d1e0");
+    expect_true(searches == " given 1", $sformatf("coarse searches:%s", searches));
     expect_relations();
-    expect_true(band_starts == 1 && search_starts == 1 && count_starts == 3 && decides == 3 && loads == 0,
+    expect_true(band_starts == 1 && search_starts == 1 && count_starts == 2 && decides == 2 && loads == 0,
                 $sformatf("band_start %0d search_start %0d count_start %0d search_decide %0d preset_load %0d",
                           band_starts, search_starts, count_starts, decides, loads));
     expect_true(band == 3'd5, $sformatf("band %0d, not the search result", band));
+    search_above = 1'b0;
+    end_test();
+
+    begin_test("the band search's low top bit to the coarse search; walks of three cycles with BB turning each cycle");
+    reset_sequencer();
+    run_to(4'd5);
+    tick(20);
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:20", START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK));
+    expect_true(searches == " given 0", $sformatf("coarse searches:%s", searches));
+    expect_relations();
     end_test();
 
     begin_test("BIAS_EN high from the first falling edge of the start slot");
@@ -241,49 +311,130 @@ module sequencer_tb;
     expect_true(band == 3'd3, "band during the search");
     end_test();
 
-    // APPROACH
-    // Each slot's decision is the majority of BB over its last VOTE edges; the steps halve from
-    // FIRST, then 1-LSB steps go on while the decision keeps the last step's direction.
-    begin_test("approach: halving steps follow the slot decisions, end when BB turns");
+    // SKIP COUNTS
+    // The walk after the coarse search (from 160): up 6, down 4, up 3, down 1, up: turns at 166, 162,
+    // 165 and 164. Skipping none the midpoint is 164 (5200) at the 11th edge, skipping one 163.5 (51C0)
+    // at the 14th, two 164.5 (5240) at the 15th. Skipping none in the 1/8-LSB walk too, that walk turns
+    // at 5210 and 5200 and loads 5208 at the 15th edge.
+    begin_test("turns skipped in the 1-LSB walk: none, one or two");
     reset_sequencer();
+    drive_bb();
     run_to(4'd3);
-    decide_slots("dududu");
+    through_hold();
+    fewer.levels = "";
+    more.levels = "";
+    runs = '{6, -4, 3, -1, 20};
+    walk();
+    expect_levels(" 14:51c0");
+    expect_true(fewer.levels == " 11:5200 15:5208", $sformatf("none skipped:%s", fewer.levels));
+    expect_true(more.levels == " 15:5240", $sformatf("two skipped:%s", more.levels));
+    end_test();
+
+    // From the preset code 300 (P = 9600) in the 1/8-LSB walk: up 5, down 3, up 2, down 4, up: turns at
+    // P + 80, P + 32, P + 64 and P. Skipping none the midpoint is P + 56 at the 9th edge, one P + 48 at
+    // the 11th, two P + 32 at the 15th.
+    begin_test("turns skipped in the 1/8-LSB walk: none, one or two; the fraction kept");
+    preset = 1'b1;
+    reset_sequencer();
+    drive_bb();
+    run_to(4'd4);
+    through_hold();
+    fewer.levels = "";
+    more.levels = "";
+    runs = '{5, -3, 2, -4, 3};
+    walk();
+    expect_levels(" 11:9630");
+    expect_true(fewer.levels == " 9:9638", $sformatf("none skipped:%s", fewer.levels));
+    expect_true(more.levels == " 15:9620", $sformatf("two skipped:%s", more.levels));
+    // Then the 1/128-LSB gear from the midpoint: the load's edge, two steps down, three up.
+    expect_true(state_code == 4'd5 && code == 16'h9631, $sformatf("state %0d code %h", state_code, code));
+    preset = 1'b0;
+    end_test();
+
+    // GEAR_MEDIUM_LIMIT
+    // From the preset: LIMIT walking edges without the midpoint end the walk. With two turns (P + 80
+    // and P + 32) their midpoint P + 56 loads; with fewer the code goes on from where it is.
+    preset = 1'b1;
+    for (int turns = 0; turns < 3; turns++) begin
+      begin_test($sformatf("1/8-LSB walk with %0d turns: TRACK after %0d cycles", turns, LIMIT));
+      reset_sequencer();
+      drive_bb();
+      run_to(4'd4);
+      through_hold();
+      if (turns == 0) runs = '{LIMIT};
+      if (turns == 1) runs = '{5, -(LIMIT - 5)};
+      if (turns == 2) runs = '{5, -3, LIMIT - 8};
+      walk();
+      tick();
+      expect_states($sformatf(" 0:%0d 4:%0d 5:1", START, HOLD + LIMIT));
+      if (turns == 2) expect_levels($sformatf(" %0d:9638", LIMIT));
+      else            expect_levels("");
+      expect_relations();
+      end_test();
+    end
+
+    // A turn on the walk's last edge that does not complete the midpoint: the walk ends one cycle
+    // later, with the midpoint of the last two turns if there are two. The second case turns at P + 80
+    // and, on the last edge, at P + 80 - 34 * 16: midpoint P - 192 (9540).
+    for (int turns = 1; turns < 3; turns++) begin
+      begin_test($sformatf("1/8-LSB walk whose turn %0d falls on its last edge: TRACK one cycle later", turns));
+      reset_sequencer();
+      drive_bb();
+      run_to(4'd4);
+      through_hold();
+      if (turns == 1) runs = '{LIMIT - 1, -100};
+      if (turns == 2) runs = '{5, -(LIMIT - 6), 100};
+      walk();
+      expect_true(state_code == 4'd5, $sformatf("state %0d 100 cycles after the walk's limit", state_code));
+      expect_true(trace.len() >= 10 && trace.substr(0, 9) == $sformatf(" 0:%0d 4:%0d", START, HOLD + LIMIT + 1),
+                  $sformatf("states%s", states()));
+      if (turns == 2) expect_levels($sformatf(" %0d:9540", LIMIT + 1));
+      else            expect_levels("");
+      expect_relations();
+      end_test();
+    end
+    preset = 1'b0;
+
+    // STUCK
+    // In TRACK stuck sends the loop back to the 1-LSB walk at once, with no hold: up 4, down 3, up 2,
+    // down from the code C at stuck: turns at C + 4, C + 1 and C + 3, midpoint C + 2, fraction kept.
+    begin_test("stuck in TRACK: the 1-LSB walk again at once, then both walks");
+    reset_sequencer();
+    run_to(4'd5);
+    tick(30);
+    drive_bb();
+    tick(5);
+    from = code + 16'd1;  // one 1/128-LSB step up at the stuck edge
+    stuck = 1'b1;
+    walk_edge = 0;
     tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 3 * TRIAL, 2 * APPROACH + 4 * SMALL));
-    expect_jumps(" -16 +8 -4 +2 -1");
+    stuck = 1'b0;
+    expect_true(state_code == 4'd3 && gear == 2'd0 && !detect_enable && !count_continuous, "not walking at once");
+    levels = "";
+    runs = '{4, -3, 2, -1};
+    walk();
+    expect_true(state_code == 4'd4, $sformatf("state %0d after the walk", state_code));
+    bb_auto = 1'b1;
+    @(posedge refclk);
+    #1;
+    expect_levels($sformatf(" 11:%h", from + 16'd256));
+    run_to(4'd5);
+    tick(3);
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:36 3:10 4:%0d 5:3",
+                            START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK, WALK));
     expect_relations();
     end_test();
 
-    begin_test("approach: 1-LSB steps after the halving until the decision turns");
+    begin_test("stuck outside TRACK does nothing");
     reset_sequencer();
-    run_to(4'd3);
-    decide_slots("uuuuuud");
-    tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:1", START, SEARCH + 1, 3 * TRIAL, 2 * APPROACH + 5 * SMALL));
-    expect_jumps(" +16 +8 +4 +2 +1 +1");
-    end_test();
-
-    begin_test("approach: only the last VOTE bits count, a tie goes to the last bit");
-    reset_sequencer();
-    run_to(4'd3);
-    // Slot 1: high until the vote, then low: up. Slot 2: 1 1 0 0 in the vote, a tie, last low: up.
-    // Slot 3: 1 0 0 1, a tie, last high: down. Slot 4: 0 1 1 1, three of four high: down.
-    bb = 1'b1;
-    tick(APPROACH - VOTE);
-    bb = 1'b0;
-    tick(VOTE);
-    // The slot after the 16-LSB step is a long one, the later ones short.
-    foreach (slot_bits[k]) begin
-      bb = 1'b0;
-      tick((k == 0 ? APPROACH : SMALL) - VOTE);
-      for (int n = 0; n < VOTE; n++) begin
-        bb = slot_bits[k][VOTE - 1 - n];
-        tick();
-      end
-    end
-    tick();
-    expect_jumps(" +16 +8 -4 -2");
-    expect_true(state_code == 4'd3, $sformatf("state %0d after four slots", state_code));
+    stuck = 1'b1;
+    run_to(4'd4);
+    tick(WALK - 2);
+    stuck = 1'b0;
+    run_to(4'd5);
+    tick(10);
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:10", START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK));
+    expect_relations();
     end_test();
 
     // FAILURES HELD
@@ -299,13 +450,14 @@ module sequencer_tb;
       // Stimulus that would move any other state.
       preset = 1'b1;
       for (int n = 0; n < 300; n++) begin
-        bb = n % 3 == 0;
         rail = n % 7 == 0;
         count_done = n % 11 == 0;
         band_done = n % 13 == 0;
+        stuck = n % 17 == 0;
+        locked = n % 19 == 0;
         tick();
       end
-      {preset, rail, count_done, band_done} = '0;
+      {preset, rail, count_done, band_done, stuck, locked} = '0;
       expect_states($sformatf(" 0:%0d 1:%0d 6:%0d", START, SEARCH + 1, run_length));
       expect_true(state_code == 4'd6 && cal_fail && fail_cause == 2'(cause) && band == search_result, "failure not held");
       expect_true(search_starts == 0 && count_starts == 0 && band_starts == 1, "search requests after the failure");
@@ -318,9 +470,19 @@ module sequencer_tb;
     end
     search_result = 3'd5;
 
+    // RAILS
+    // The first rail turns the pump off and searches the band again from code 256; the second, with no
+    // LOCK since, is CAL_FAIL cause 3. Each stage is railed in its first cycle, the approach in its hold.
     for (int stage = 3; stage <= 5; stage++) begin
-      begin_test($sformatf("rail in state %0d: CAL_FAIL cause 3, pump off, held", stage));
+      begin_test($sformatf("rail in state %0d: band search again, then CAL_FAIL cause 3 at the second, held", stage));
       reset_sequencer();
+      run_to(4'(stage));
+      rail = 1'b1;
+      tick();
+      rail = 1'b0;
+      expect_true(state_code == 4'd1 && !cal_fail && !pump_en && band_start && preset_load && preset_code == 9'd256,
+                  $sformatf("first rail: state %0d band_start %b preset_load %b code %0d", state_code, band_start,
+                            preset_load, preset_code));
       run_to(4'(stage));
       rail = 1'b1;
       tick();
@@ -328,26 +490,67 @@ module sequencer_tb;
       expect_true(state_code == 4'd6 && cal_fail && fail_cause == 2'd3 && !pump_en, $sformatf("state %0d cause %0d", state_code, fail_cause));
       held = samples;
       for (int n = 0; n < 200; n++) begin
-        bb = n % 2;
+        rail = n % 5 == 0;
         tick();
       end
+      rail = 1'b0;
       expect_true(state_code == 4'd6 && cal_fail && band == 3'd5 && samples - held == 200, "failure not held");
+      expect_true(band_starts == 2 && search_starts == 2 && loads == 1, $sformatf("band_start %0d search_start %0d preset_load %0d",
+                                                                                 band_starts, search_starts, loads));
+      if (stage == 3)
+        expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:1 1:%0d 2:%0d 3:1 6:%0d", START, SEARCH + 1, 2 * TRIAL,
+                                SEARCH + 1, 2 * TRIAL, run_length));
+      if (stage == 5)
+        expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1 1:%0d 2:%0d 3:%0d 4:%0d 5:1 6:%0d",
+                                START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK,
+                                SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK, run_length));
       expect_relations();
       end_test();
     end
 
+    begin_test("a LOCK between two rails lets the second search the band again; the third, with no LOCK, fails");
+    reset_sequencer();
+    run_to(4'd5);
+    pulse_rail();
+    run_to(4'd5);
+    tick(20);
+    pulse_locked();
+    tick(20);
+    pulse_rail();
+    expect_true(state_code == 4'd1 && !cal_fail, $sformatf("state %0d after a rail that followed a LOCK", state_code));
+    run_to(4'd5);
+    tick(20);
+    pulse_rail();
+    expect_true(state_code == 4'd6 && cal_fail && fail_cause == 2'd3, $sformatf("state %0d cause %0d", state_code, fail_cause));
+    expect_true(band_starts == 3, $sformatf("%0d band searches", band_starts));
+    expect_relations();
+    end_test();
+
+    begin_test("RESTART clears the rail: the first rail after it searches the band again");
+    reset_sequencer();
+    run_to(4'd5);
+    pulse_rail();
+    run_to(4'd5);
+    tick(5);
+    pulse_restart();
+    run_to(4'd5);
+    pulse_rail();
+    expect_true(state_code == 4'd1 && !cal_fail, $sformatf("state %0d at the first rail after RESTART", state_code));
+    expect_relations();
+    end_test();
+
     // PRESET AND FORCES
-    begin_test("PRESET: no band or coarse search, tracking from the register band and code");
+    begin_test("PRESET: no band or coarse search, the 1/8-LSB walk after the hold from the register band and code");
     preset = 1'b1;
     band_value = 3'd2;
     code_value = 9'd300;
     reset_sequencer();
-    run_to(4'd3);
-    expect_true(band == 3'd2 && preset_code == 9'd300 && pump_en, $sformatf("band %0d code %0d", band, preset_code));
+    run_to(4'd4);
+    expect_true(band == 3'd2 && preset_load && preset_code == 9'd300 && pump_en,
+                $sformatf("band %0d load %b code %0d", band, preset_load, preset_code));
     run_to(4'd5);
     tick(5);
-    expect_states($sformatf(" 0:%0d 3:%0d 4:%0d 5:5", START, PRESET_STEADY, MEDIUM));
-    expect_jumps(" +2 +1 +1 +1");
+    expect_states($sformatf(" 0:%0d 4:%0d 5:5", START, HOLD + WALK));
     expect_true(band_starts == 0 && search_starts == 0 && count_starts == 0 && loads == 1,
                 $sformatf("band_start %0d search_start %0d count_start %0d preset_load %0d", band_starts, search_starts, count_starts, loads));
     expect_relations();
@@ -358,7 +561,7 @@ module sequencer_tb;
     reset_sequencer();
     tick(START - 2);
     preset = 1'b1;
-    run_to(4'd3);
+    run_to(4'd4);
     expect_true(band_starts == 0 && band == 3'd2, "PRESET set late in the start slot ignored");
     preset = 1'b0;
     reset_sequencer();
@@ -366,19 +569,21 @@ module sequencer_tb;
     preset = 1'b1;
     run_to(4'd5);
     tick();
-    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1", START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1", START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK));
     expect_true(band == 3'd5, "PRESET after the start slot took effect");
     preset = 1'b0;
     end_test();
 
-    begin_test("band force: band search skipped, coarse search in the register band");
+    begin_test("band force: band search skipped, three coarse trials in the register band");
     band_force = 1'b1;
     band_value = 3'd6;
     reset_sequencer();
     run_to(4'd3);
+    expect_true(code == 16'(288 << 7), $sformatf("code %h after the coarse search", code));
     tick();
     expect_states($sformatf(" 0:%0d 2:%0d 3:1", START, 3 * TRIAL));
     expect_true(band == 3'd6 && band_starts == 0 && search_starts == 1 && decides == 3, "band or requests");
+    expect_true(searches == " three", $sformatf("coarse searches:%s", searches));
     expect_relations();
     band_force = 1'b0;
     end_test();
@@ -391,7 +596,12 @@ module sequencer_tb;
       band_force = mode == 2;
       reset_sequencer();
       run_to(4'd7);
-      tick(100);
+      for (int n = 0; n < 100; n++) begin
+        rail = n % 7 == 0;
+        stuck = n % 11 == 0;
+        tick();
+      end
+      {rail, stuck} = '0;
       expect_true(state_code == 4'd7 && !pump_en && !cal_fail && gear == 2'd3, $sformatf("mode %0d: state %0d", mode, state_code));
       expect_true(search_starts == 0 && count_starts == 0 && loads == 0, $sformatf("mode %0d: requests", mode));
       expect_true(band_starts == (mode == 0), $sformatf("mode %0d: %0d band searches", mode, band_starts));
@@ -413,8 +623,24 @@ module sequencer_tb;
     run_to(4'd5);
     tick();
     expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:11 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1",
-                            START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM,
-                            START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
+                            START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK,
+                            START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK));
+    expect_relations();
+    end_test();
+
+    begin_test("RESTART in the hold and in the 1-LSB walk: the walk starts again from the start slot");
+    reset_sequencer();
+    run_to(4'd3);
+    tick(HOLD / 2);
+    pulse_restart();
+    run_to(4'd3);
+    tick(HOLD + 1);
+    pulse_restart();
+    run_to(4'd5);
+    tick();
+    expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 0:%0d 1:%0d 2:%0d 3:%0d 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1",
+                            START, SEARCH + 1, 2 * TRIAL, HOLD / 2 + 1, START, SEARCH + 1, 2 * TRIAL, HOLD + 2,
+                            START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK));
     expect_relations();
     end_test();
 
@@ -435,7 +661,7 @@ module sequencer_tb;
     run_to(4'd5);
     tick();
     expect_states($sformatf(" 0:%0d 1:%0d 6:21 0:%0d 1:3 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:1",
-                            START, SEARCH + 1, START, START, SEARCH + 1, 3 * TRIAL, STEADY, MEDIUM));
+                            START, SEARCH + 1, START, START, SEARCH + 1, 2 * TRIAL, HOLD + WALK, WALK));
     expect_relations();
     end_test();
 
@@ -444,7 +670,7 @@ module sequencer_tb;
     run_to(4'd5);
     preset = 1'b1;
     pulse_restart();
-    run_to(4'd3);
+    run_to(4'd4);
     // One load of the reset code with RESTART, then the register code.
     expect_true(band == 3'd2 && loads == 1 && preset_load && preset_code == 9'd300, $sformatf("band %0d loads %0d", band, loads));
     preset = 1'b0;
@@ -453,5 +679,101 @@ module sequencer_tb;
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   endtask
+
+endmodule
+
+// The integrator's code as the sequencer drives it: loads in the integrator's order, then a step of
+// the gear against BB, saturating. The coarse search's decisions leave the first trial's code.
+module integrator_stand_in (
+    input  logic        refclk,
+    input  logic        rst_n,
+    input  logic        bb,
+    input  logic [1:0]  gear,
+    input  logic        preset_load,
+    input  logic [8:0]  preset_code,
+    input  logic        search_start,
+    input  logic        search_given,
+    input  logic        search_high,
+    input  logic        level_load,
+    input  logic [15:0] level_value,
+    output logic [15:0] code
+);
+
+  int step, next;
+
+  always_comb
+    case (gear)
+      2'd0:    step = 128;
+      2'd1:    step = 16;
+      2'd2:    step = 1;
+      default: step = 0;
+    endcase
+
+  always @(negedge refclk or negedge rst_n)
+    if (!rst_n) code <= 16'(256 << 7);
+    else if (preset_load) code <= {preset_code, 7'd0};
+    else if (level_load) code <= level_value;
+    else if (search_start) code <= !search_given ? 16'(288 << 7) : search_high ? 16'(416 << 7) : 16'(160 << 7);
+    else begin
+      next = bb ? int'(code) - step : int'(code) + step;
+      code <= next < 0 ? 16'd0 : next > 16'hFFFF ? 16'hFFFF : 16'(next);
+    end
+
+endmodule
+
+// A sequencer with its own skip counts and integrator stand-in, on the testbench's inputs; its level
+// loads are logged with the testbench's walking edge.
+module sequencer_walker #(
+    parameter int START         = 12,
+    parameter int SETTLE        = 5,
+    parameter int HOLD          = 8,
+    parameter int LIMIT         = 40,
+    parameter int APPROACH_SKIP = 1,
+    parameter int MEDIUM_SKIP   = 1
+) (
+    input logic       refclk,
+    input logic       rst_n,
+    input logic       preset,
+    input logic       restart,
+    input logic       band_force,
+    input logic [2:0] band_value,
+    input logic       code_force,
+    input logic [8:0] code_value,
+    input logic       band_done,
+    input logic       band_fail,
+    input logic       band_fail_low,
+    input logic [2:0] band_found,
+    input logic       band_high,
+    input logic       count_done,
+    input logic       rail,
+    input logic       bb,
+    input logic       locked,
+    input logic       stuck
+);
+
+  logic        band_start, band_cancel, count_start, count_continuous;
+  logic [1:0]  gear, fail_cause;
+  logic        preset_load, search_start, search_given, search_high, search_decide, level_load, detect_enable;
+  logic [8:0]  preset_code;
+  logic [15:0] level_value, code;
+  logic [2:0]  band;
+  logic        bias_en, pump_en, cal_fail;
+  logic [3:0]  state_code;
+
+  sequencer #(
+      .START_CYCLES        (START),
+      .COARSE_SETTLE_CYCLES(SETTLE),
+      .APPROACH_CYCLES     (HOLD),
+      .APPROACH_SKIP       (APPROACH_SKIP),
+      .MEDIUM_SKIP         (MEDIUM_SKIP),
+      .GEAR_MEDIUM_LIMIT   (LIMIT)
+  ) dut (.*);
+
+  integrator_stand_in integral (.*);
+
+  string levels = "";
+
+  always @(posedge refclk)
+    if (level_load === 1'b1) levels = {levels, $sformatf(" %0d:%h", sequencer_tb.walk_edge, level_value)};
 
 endmodule
