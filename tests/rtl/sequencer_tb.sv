@@ -44,9 +44,10 @@ module sequencer_tb;
   `include "tally.svh"
 
   // WALKERS WITH OTHER SKIP COUNTS
-  // On the same inputs as the DUT, each with its own integrator stand-in.
-  sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(0), .MEDIUM_SKIP(0)) fewer (.*);
-  sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(2), .MEDIUM_SKIP(2)) more (.*);
+  // On the same inputs as the DUT, each with its own integrator stand-in. Their two counts differ, so
+  // that each walk shows its own.
+  sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(0), .MEDIUM_SKIP(2)) fewer (.*);
+  sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(2), .MEDIUM_SKIP(0)) more (.*);
 
   // BAND SEARCH STAND-IN
   // Shows band 3 while searching, then the result with done; band_cancel or reset abandons it.
@@ -314,8 +315,7 @@ module sequencer_tb;
     // SKIP COUNTS
     // The walk after the coarse search (from 160): up 6, down 4, up 3, down 1, up: turns at 166, 162,
     // 165 and 164. Skipping none the midpoint is 164 (5200) at the 11th edge, skipping one 163.5 (51C0)
-    // at the 14th, two 164.5 (5240) at the 15th. Skipping none in the 1/8-LSB walk too, that walk turns
-    // at 5210 and 5200 and loads 5208 at the 15th edge.
+    // at the 14th, two 164.5 (5240) at the 15th. No 1/8-LSB walk takes its turns within the runs.
     begin_test("turns skipped in the 1-LSB walk: none, one or two");
     reset_sequencer();
     drive_bb();
@@ -326,7 +326,7 @@ module sequencer_tb;
     runs = '{6, -4, 3, -1, 20};
     walk();
     expect_levels(" 14:51c0");
-    expect_true(fewer.levels == " 11:5200 15:5208", $sformatf("none skipped:%s", fewer.levels));
+    expect_true(fewer.levels == " 11:5200", $sformatf("none skipped:%s", fewer.levels));
     expect_true(more.levels == " 15:5240", $sformatf("two skipped:%s", more.levels));
     end_test();
 
@@ -344,8 +344,8 @@ module sequencer_tb;
     runs = '{5, -3, 2, -4, 3};
     walk();
     expect_levels(" 11:9630");
-    expect_true(fewer.levels == " 9:9638", $sformatf("none skipped:%s", fewer.levels));
-    expect_true(more.levels == " 15:9620", $sformatf("two skipped:%s", more.levels));
+    expect_true(more.levels == " 9:9638", $sformatf("none skipped:%s", more.levels));
+    expect_true(fewer.levels == " 15:9620", $sformatf("two skipped:%s", fewer.levels));
     // Then the 1/128-LSB gear from the midpoint: the load's edge, two steps down, three up.
     expect_true(state_code == 4'd5 && code == 16'h9631, $sformatf("state %0d code %h", state_code, code));
     preset = 1'b0;
@@ -507,6 +507,21 @@ module sequencer_tb;
       expect_relations();
       end_test();
     end
+
+    begin_test("rail in the walk from a PRESET: band search from code 256, then two coarse trials");
+    preset = 1'b1;
+    reset_sequencer();
+    run_to(4'd4);
+    tick(HOLD + 1);
+    pulse_rail();
+    expect_true(state_code == 4'd1 && band_start && preset_load && preset_code == 9'd256,
+                $sformatf("state %0d band_start %b preset_load %b code %0d", state_code, band_start, preset_load, preset_code));
+    run_to(4'd3);
+    expect_true(code == 16'(160 << 7) && searches == " given 0", $sformatf("code %h coarse searches%s", code, searches));
+    expect_states($sformatf(" 0:%0d 4:%0d 1:%0d 2:%0d", START, HOLD + 2, SEARCH + 1, 2 * TRIAL));
+    expect_relations();
+    preset = 1'b0;
+    end_test();
 
     begin_test("a LOCK between two rails lets the second search the band again; the third, with no LOCK, fails");
     reset_sequencer();
