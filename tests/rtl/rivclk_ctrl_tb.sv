@@ -5,6 +5,20 @@ module rivclk_ctrl_tb;
 
   localparam real LOCK_BUDGET_US = 5.0;
 
+  // PUMP_EN rises at this falling edge after RST_N rises, counted from the RTL with the default
+  // parameters: 2 synchroniser edges, the start slot of 80, one edge to start the band search, three
+  // trials of BAND_SETTLE 4 and a count of 38 (window 32, drain 4, one edge each for the counter's start
+  // and done), an end-code slot of 56 and a count of 70 (window 64), one edge for done to the
+  // sequencer, two coarse trials of COARSE_SETTLE 24 and a count of 38, and the PUMP_EN register.
+  localparam int PUMP_CYCLE = 2 + 80 + 1 + 3 * (4 + 38) + 56 + 70 + 1 + 2 * (24 + 38) + 1;
+
+  // From a PRESET the start slot ends at edge 2 + 80 and the integrator loads the register code one
+  // edge later, with PUMP_EN. The code holds 12 cycles, then walks at 1/8 LSB a cycle for 192 cycles at
+  // most (two more when turns fall on its last cycles), then one or two detection windows of 128 and
+  // the LOCK register.
+  localparam int PRESET_PUMP_CYCLE = 2 + 80 + 1;
+  localparam int PRESET_LOCK_LATEST = PRESET_PUMP_CYCLE + 12 + 192 + 2 + 2 * 128 + 1;
+
   logic        rst_n;
   logic        bias_en, pump_en, lock, cal_fail, reg_we;
   logic [1:0]  trim;
@@ -154,7 +168,7 @@ module rivclk_ctrl_tb;
       $display("  %.2f MHz: band %0d, pump on at cycle %0d, LOCK at cycle %0d (%.2f us)",
                mhz, band_of(band_lines), pump_cycle, lock_cycle, lock_cycle * ref_period_ps() / 1.0e6);
       expect_true(lock === 1'b1 && cal_fail === 1'b0, "no LOCK");
-      expect_true(pump_cycle > 96 + 192, $sformatf("PUMP_EN high at cycle %0d, before the searches end", pump_cycle));
+      expect_true(pump_cycle == PUMP_CYCLE, $sformatf("PUMP_EN high at cycle %0d, not %0d", pump_cycle, PUMP_CYCLE));
       expect_true(band_fits(band_of(band_lines), 1.0), $sformatf("band %0d lacks the reserve", band_of(band_lines)));
       expect_true(lock_cycle < budget_cycles(), $sformatf("LOCK after %0d cycles", lock_cycle));
       expect_true(trim === table_trim(band_of(band_lines)), "TRIM not from the table");
@@ -210,11 +224,14 @@ module rivclk_ctrl_tb;
     expect_true(word[11:10] == 2'd2, $sformatf("STATUS %h", word));
     end_test();
 
+    // A slip window counts 64 +- 1 at lock and reads a slip at 2 counts off. Three REF cycles of DIV
+    // lost (6 DIV8 edges) leave one window at least 3 counts short however the windows fall; one cycle
+    // lost can read 63 and pass.
     begin_test("slip loses lock, and the loop locks again");
     reset_chip(250.0);
     run_until_status(2000, cycles);
     tick(100);
-    drop_edges = 2;  // one REF cycle of DIV lost
+    drop_edges = 6;
     cycles = 0;
     while (lock === 1'b1 && cycles < 100) begin
       tick();
@@ -225,24 +242,55 @@ module rivclk_ctrl_tb;
     expect_true(lock === 1'b1 && cal_fail === 1'b0, "no LOCK again after the slip");
     end_test();
 
-    begin_test("drift past the DAC's reach: rail, CAL_FAIL, LOCK low");
-    // Preset near code 20 of band 3, then the ring drifts fast by 1 ppm a cycle, which tracking follows.
-    reset_for_registers(250.0);
-    ring_scale = 1.1529;
-    write(4'h1, 16'd3);
-    write(4'h2, 16'd30);
-    write(4'h0, 16'h0001);
-    run_until_status(2000, cycles);
-    expect_true(lock === 1'b1, "no LOCK near code 20");
-    while (cal_fail !== 1'b1 && cycle < 40000) begin
-      tick();
-      ring_scale *= 1.000001;
+    // DRIFT PAST THE DAC'S REACH
+    // From a preset near code 20 the ring drifts fast, which tracking follows down to code 0. The rail
+    // sends the loop back to the band search once; a band below that reaches locks, and LOCK clears the
+    // rail. A drift faster than the 1/128-LSB gear follows leaves no LOCK after the search, and the
+    // second rail is CAL_FAIL cause rail. In band 0 no band reaches, and the search fails.
+    for (int i = 0; i < 3; i++) begin
+      automatic real ppm = i == 1 ? 30.0 : 1.0;
+      automatic int  from_band = i == 2 ? 0 : 3;
+      int searches, locks_after;
+      logic last_pump, last_lock;
+
+      if (i == 0) begin_test("drift past code 0 at 1 ppm a cycle: band search, LOCK in the band below");
+      if (i == 1) begin_test("drift past code 0 at 30 ppm a cycle: band search, no LOCK, CAL_FAIL cause rail at the second rail");
+      if (i == 2) begin_test("drift past code 0 in band 0: band search, CAL_FAIL cause band 0");
+      reset_for_registers(250.0);
+      ring_scale = 1.1529 * 1.12 ** (3 - from_band);
+      write(4'h1, 16'(from_band));
+      write(4'h2, 16'd30);
+      write(4'h0, 16'h0001);
+      run_until_status(2000, cycles);
+      expect_true(lock === 1'b1, "no LOCK near code 20");
+      // The pump turning off without CAL_FAIL marks each band search; LOCK rising after one is counted.
+      {searches, locks_after} = '0;
+      last_pump = pump_en;
+      last_lock = lock;
+      while (cal_fail !== 1'b1 && cycle < 40000 && !(i == 0 && locks_after > 0 && cycle > 30000)) begin
+        tick();
+        ring_scale *= 1.0 + ppm * 1.0e-6;
+        if (last_pump === 1'b1 && pump_en === 1'b0 && cal_fail === 1'b0) searches++;
+        if (last_lock === 1'b0 && lock === 1'b1 && searches > 0) locks_after++;
+        last_pump = pump_en;
+        last_lock = lock;
+      end
+      expect_true(searches == 1, $sformatf("%0d band searches after the rail", searches));
+      read(4'h4, word);
+      if (i == 0) begin
+        expect_true(cal_fail === 1'b0 && locks_after == 1 && band_of(band_lines) == 2,
+                    $sformatf("CAL_FAIL %b, %0d LOCKs after the search, band %0d", cal_fail, locks_after, band_of(band_lines)));
+        expect_true(trim === table_trim(2), "TRIM not from the table in band 2");
+        hold_lock("band 2 after the drift");
+      end else begin
+        expect_true(cal_fail === 1'b1 && lock === 1'b0 && pump_en === 1'b0 && locks_after == 0,
+                    $sformatf("CAL_FAIL %b LOCK %b PUMP_EN %b, %0d LOCKs after the search", cal_fail, lock, pump_en, locks_after));
+        expect_true(dac_of(therm, bin) <= 1, $sformatf("DAC code %0d at CAL_FAIL", dac_of(therm, bin)));
+        expect_true(word[11:10] == (i == 1 ? 2'd3 : 2'd2) && word[15:12] == 4'd6, $sformatf("STATUS %h", word));
+        expect_true(band_of(band_lines) == (i == 1 ? 2 : 0), $sformatf("band %0d at CAL_FAIL", band_of(band_lines)));
+      end
+      end_test();
     end
-    expect_true(cal_fail === 1'b1 && lock === 1'b0 && pump_en === 1'b0, "no CAL_FAIL after the drift");
-    expect_true(dac_of(therm, bin) <= 1, $sformatf("DAC code %0d at CAL_FAIL", dac_of(therm, bin)));
-    read(4'h4, word);
-    expect_true(word[11:10] == 2'd3, $sformatf("STATUS %h", word));
-    end_test();
 
     // REGISTER MODES
     begin_test("preset: band and code from the registers, tracking from the preset code, trim from the table");
@@ -250,13 +298,24 @@ module rivclk_ctrl_tb;
     write(4'h1, 16'd3);
     write(4'h2, 16'd290);
     write(4'h0, 16'h0001);
-    while (cycle < 96 + 3) tick();
-    expect_true(band_of(band_lines) == 3 && dac_of(therm, bin) == 290 && pump_en === 1'b1,
-                $sformatf("band %0d code %0d pump %b at the end of the start slot", band_of(band_lines), dac_of(therm, bin), pump_en));
+    while (cycle < PRESET_PUMP_CYCLE - 1) begin
+      tick();
+      expect_true(pump_en === 1'b0, $sformatf("PUMP_EN high at cycle %0d, in the start slot", cycle));
+    end
+    tick();
+    expect_true(band_of(band_lines) == 3 && dac_of(therm, bin) == 290 && pump_en === 1'b1 && trim === table_trim(3),
+                $sformatf("band %0d code %0d pump %b trim %0d at the end of the start slot", band_of(band_lines),
+                          dac_of(therm, bin), pump_en, trim));
+    for (int n = 0; n < 12; n++) begin
+      expect_true(dac_of(therm, bin) == 290, $sformatf("code %0d at cycle %0d of the hold", dac_of(therm, bin), n));
+      tick();
+    end
+    // The first 1/8-LSB step, read back one edge after it.
+    read(4'h5, word);
+    expect_true(word == 16'(290 << 7) + 16'd16 || word == 16'(290 << 7) - 16'd16, $sformatf("level %h after the hold", word));
     run_until_status(2000, cycles);
-    // Start slot, a 32-cycle slot, two 28-cycle slots and up to TRAIL_LIMIT more, the 1/8 gear, a detection
-    // window or two.
-    expect_true(lock === 1'b1 && cycles < 96 + 32 + 6 * 28 + 4 + 2 * 128 + 20, $sformatf("LOCK at cycle %0d from the preset", cycles));
+    expect_true(lock === 1'b1 && cycles <= PRESET_LOCK_LATEST, $sformatf("LOCK at cycle %0d from the preset, latest %0d", cycles, PRESET_LOCK_LATEST));
+    $display("  preset at 250 MHz: LOCK at cycle %0d", cycles);
     end_test();
 
     begin_test("forced band and code: open loop, pump off, no lock");
