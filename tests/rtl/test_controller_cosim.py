@@ -7,7 +7,7 @@ from benches.controller import build, instance
 from benches.spice import FATAL, read_data
 
 VDD = 0.7
-STOP = 120e-9
+STOP = 140e-9
 PRESET_CODE, PRESET_BAND = 300, 3
 PORTS = {"THERM": 31, "BIN": 4, "BAND": 7, "TRIM": 2, "PUMP_EN": 1, "BIAS_EN": 1, "LOCK": 1, "CAL_FAIL": 1, "CODE": 9}
 NODES = {port: [f"{port}{k}" for k in range(width)] for port, width in PORTS.items()}
@@ -50,13 +50,18 @@ def word(data, port, at):
                if np.interp(at, data["time"], data[f"v({net.lower()})"]) > VDD / 2)
 
 
+def dac(data, at):
+    return 16 * bin(word(data, "THERM", at)).count("1") + word(data, "BIN", at)
+
+
 def test_outputs_at_the_preset_after_reset(waves):
-    # REF falls at 3, 7 and 11 ns with RST_N low: the outputs hold the preset from the first fall.
+    # REF falls at 3, 7 and 11 ns with RST_N low: the outputs hold the preset from the first fall, and
+    # TRIM the band table's trim for band 3.
     at = 5e-9
     assert word(waves, "CODE", at) == PRESET_CODE
     assert word(waves, "THERM", at) == (1 << (PRESET_CODE >> 4)) - 1 and word(waves, "BIN", at) == PRESET_CODE & 15
     assert word(waves, "BAND", at) == 0b1111000
-    assert word(waves, "TRIM", at) == 1
+    assert word(waves, "TRIM", at) == 2
     assert [word(waves, port, at) for port in ("PUMP_EN", "BIAS_EN", "LOCK", "CAL_FAIL")] == [0, 0, 0, 0]
 
 
@@ -66,11 +71,20 @@ def test_bias_then_pump_after_the_start_slot(waves):
     assert word(waves, "PUMP_EN", 50e-9) == 0 and word(waves, "PUMP_EN", 70e-9) == 1
 
 
-def test_code_holds_through_the_first_approach_slot(waves):
-    # With the pump on the code waits a 32-cycle settle slot (128 ns) before its first approach step.
-    assert word(waves, "CODE", 70e-9) == PRESET_CODE
-    assert word(waves, "CODE", 110e-9) == PRESET_CODE
+def test_code_holds_through_the_hold_slot(waves):
+    # The start slot ends at the falling edge of 51 ns; from 55 ns, with the pump on, the code holds for
+    # 12 cycles, to the first step of the 1/8-LSB walk at 103 ns.
+    for at in (60e-9, 80e-9, 102e-9):
+        assert word(waves, "CODE", at) == PRESET_CODE and dac(waves, at) == PRESET_CODE
     assert word(waves, "BAND", 110e-9) == 0b1111000 and word(waves, "CAL_FAIL", 110e-9) == 0
+
+
+def test_code_walks_up_an_eighth_of_an_lsb_a_cycle(waves):
+    # BB is held low, so the walk goes up from 103 ns: the dither first carries at the fourth step
+    # (115 ns) for one cycle, and the integer code reaches the next LSB at the eighth (131 ns).
+    assert dac(waves, 113e-9) == PRESET_CODE
+    assert dac(waves, 117e-9) == PRESET_CODE + 1 and dac(waves, 121e-9) == PRESET_CODE
+    assert word(waves, "CODE", 129e-9) == PRESET_CODE and word(waves, "CODE", 135e-9) == PRESET_CODE + 1
 
 
 def test_refuses_bad_arguments(tmp_path):
