@@ -35,7 +35,7 @@ All outputs are registered. The register port works from the third falling edge 
 
 States: 0 start slot, 1 band search, 2 coarse search, 3 approach (gear 1 LSB and up, one step a settle slot), 4 gear 1/8 LSB, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
 
-The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`. Trims 0 to 3 set the pump to 0.75, 1.0, 1.75 and 2.0 of nominal (charge_pump: TRIM0 adds 0.25, TRIM1 1.0). Bands 0 to 2 take trim 3, band 3 trim 2, band 4 trim 1 and bands 5 to 7 trim 0. The earlier table (trim 3 in bands 0 to 3, 2 in band 4, on a pump whose trims gave at most 1.75) left band 1 at ff, which carries 3.0 GHz there, at 3.89 MHz of jitter transfer (model, bench blocks at ff); the design note on lock time has the runs of the present table. TRIM reads 1 in reset.
+The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`. Trims 0 to 3 set the pump to 0.75, 1.0, 1.75 and 2.0 of nominal (charge_pump: TRIM0 adds 0.25, TRIM1 1.0). Bands 0 to 2 take trim 3, band 3 trim 2, band 4 trim 1 and bands 5 to 7 trim 0. The earlier table (trim 3 in bands 0 to 3, 2 in band 4, on a pump whose trims gave at most 1.75) left band 1 at ff, which carries 3.0 GHz there, at 3.89 MHz of jitter transfer (model, bench blocks at ff); the design note on lock time has the runs of the present table. In reset TRIM reads the table's trim for RESET_BAND, 1 for the default band 4; the TRIM register itself resets to 1.
 
 ## Sequence
 
