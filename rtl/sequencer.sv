@@ -114,7 +114,7 @@ module sequencer #(
   // Lock detection and its slip windows run in the 1/128-LSB gear.
   assign count_continuous = state == TRACK;
   assign detect_enable    = state == TRACK;
-  assign band             = state == BAND_SEARCH ? band_found : chosen_band;
+  assign band             = state == BAND_SEARCH && !band_start ? band_found : chosen_band;
 
   // STATE MACHINE
   always_ff @(negedge refclk or negedge rst_n)
@@ -245,7 +245,7 @@ module sequencer #(
               // A rail after a lock or a hop: search the band again, once, before failing.
               walking <= 1'b0;
               pump_en <= 1'b0;
-              if (searched_again) begin
+              if (searched_again && !locked) begin
                 cal_fail   <= 1'b1;
                 fail_cause <= FAIL_RAIL;
                 state      <= FAIL;

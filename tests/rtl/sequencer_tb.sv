@@ -157,7 +157,9 @@ module sequencer_tb;
       if (detect_enable !== (state_code == 4'd5) || count_continuous !== (state_code == 4'd5))
         fault = "detection or continuous count outside the 1/128 gear";
       if (level_load === 1'b1 && state_code != 4'd4 && state_code != 4'd5) fault = "level load outside the finer gears";
-      if (state_code == 4'd1 && band !== band_found) fault = "band not from the search";
+      // The search's own band follows its start pulse; until then the chosen band stays on the lines.
+      if (state_code == 4'd1 && band !== (band_start === 1'b1 ? dut.chosen_band : band_found))
+        fault = "band not from the search, or not the chosen band in the search's first cycle";
       if (search_decide !== (state_code == 4'd2 && count_done === 1'b1 && count_starts > decides)) fault = "search_decide";
       if (cal_fail !== (state_code == 4'd6)) fault = $sformatf("CAL_FAIL %b", cal_fail);
       if (fault != "") begin
