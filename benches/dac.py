@@ -76,6 +76,9 @@ Cvref VREF 0 {{1f*wires}}
 
 def transfer(vref):
     """LSB in V from the end points, and the worst DNL in LSB of the major carries 15-16 and 255-256, from {code: VREF}."""
+    missing = [code for code in CODES if code not in vref]
+    if missing:
+        raise SimulationError(f"no VREF at codes {missing}")
     if not all(math.isfinite(vref[code]) for code in CODES):
         raise SimulationError("a VREF is not finite")
     lsb = (vref[511] - vref[0]) / 511

@@ -200,6 +200,8 @@ def window(data, start, stop):
 
 def pulse_width(data, node, level, start):
     """Mean width of the pulses on a node after start."""
+    if node not in data or "time" not in data:
+        raise SimulationError(f"no {node} or time in the record")
     rises = crossings(data["time"], data[node], level)
     widths = following_delays(rises[rises > start], crossings(data["time"], data[node], level, rising=False))
     if len(widths) < 2:

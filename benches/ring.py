@@ -175,6 +175,9 @@ def band_ends(table, band):
 
 def least_overlap(table):
     """Least overlap of adjacent bands, as a share in percent of the wider band."""
+    missing = [band for band in BANDS if band not in table]
+    if missing:
+        raise SimulationError(f"no band ends for bands {missing}")
     shares = []
     for band in list(BANDS)[:-1]:
         slow, fast = band_ends(table, band), band_ends(table, band + 1)

@@ -162,7 +162,7 @@ def test_least_overlap_refuses_garbled_table():
         ring.least_overlap(table)
     table = band_table()
     del table[6]
-    with pytest.raises(KeyError):
+    with pytest.raises(SimulationError):
         ring.least_overlap(table)
 
 
@@ -570,7 +570,7 @@ def test_supply_move_refuses_missing_or_garbled_levels():
         dac.supply_move({}, {})
     vref = transfer({})
     del vref[15]
-    with pytest.raises(KeyError):
+    with pytest.raises(SimulationError):
         dac.transfer(vref)
 
 
@@ -817,7 +817,7 @@ def test_pulse_width_refuses_too_few_pulses():
     data = pump_record(30e-12)
     with pytest.raises(SimulationError):
         pump.pulse_width(data, "v(up)", 0.35, 14e-9)
-    with pytest.raises(KeyError):
+    with pytest.raises(SimulationError):
         pump.pulse_width(data, "v(dn)", 0.35, 0)
 
 

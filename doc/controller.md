@@ -33,7 +33,7 @@ All outputs are registered. The register port works from the third falling edge 
 | 0x5 | LEVEL | integrator code: integer [15:7], fraction [6:0] |
 | 0x6 | COUNT | last DIV8 count [9:0] |
 
-States: 0 start slot, 1 band search, 2 coarse search, 3 approach (gear 1 LSB and up, one step a settle slot), 4 gear 1/8 LSB, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
+States: 0 start slot, 1 band search, 2 coarse search, 3 hold and walk at 1 LSB a cycle, 4 walk at 1/8 LSB a cycle, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
 
 The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`. Trims 0 to 3 set the pump to 0.75, 1.0, 1.75 and 2.0 of nominal (charge_pump: TRIM0 adds 0.25, TRIM1 1.0). Bands 0 to 2 take trim 3, band 3 trim 2, band 4 trim 1 and bands 5 to 7 trim 0. The earlier table (trim 3 in bands 0 to 3, 2 in band 4, on a pump whose trims gave at most 1.75) left band 1 at ff, which carries 3.0 GHz there, at 3.89 MHz of jitter transfer (model, bench blocks at ff); the design note on lock time has the runs of the present table. In reset TRIM reads the table's trim for RESET_BAND, 1 for the default band 4; the TRIM register itself resets to 1.
 
@@ -80,20 +80,22 @@ START_CYCLES 80 is 0.43 µs at 187.5 MHz and 0.28 µs at 281.25 MHz. bias_gen's 
 
 ## Results
 
-From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC or regulator latency):
+From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC or regulator latency), RTL of commit 9482105:
 
 | Case | Result |
 |---|---|
-| 187.5 MHz reference | band 1, pump on at cycle 503, LOCK at cycle 843 (4.50 µs) |
-| 250 MHz | band 4, LOCK at cycle 871 (3.48 µs) |
-| 281.25 MHz | band 5, LOCK at cycle 871 (3.10 µs) |
-| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL; longest reset to LOCK from 187.5 to 281.25 MHz 843 cycles (4.44 µs, at 190 MHz) |
+| 187.5 MHz reference | band 1, pump on at cycle 461, LOCK at cycle 687 (3.66 µs) |
+| 250 MHz | band 4, LOCK at cycle 652 (2.61 µs) |
+| 281.25 MHz | band 5, LOCK at cycle 652 (2.32 µs) |
+| sweep 150 to 440 MHz by 5 MHz | every reachable reference locks in a band that keeps the reserve, every unreachable one ends in CAL_FAIL; longest reset to LOCK from 187.5 to 281.25 MHz 655 cycles (3.45 µs, at 190 MHz) |
 | 460 MHz, 140 MHz | CAL_FAIL, cause band 7 and band 0 |
-| two DIV8 edges swallowed after lock | LOCK falls and rises again |
-| drift past code 0 after lock | CAL_FAIL, cause rail |
-| preset at 250 MHz | LOCK within 96 + 32 + 6 × 28 + 4 + 256 cycles of release |
+| three REF cycles of DIV8 swallowed after lock | LOCK falls and rises again (one cycle reads 63 in every slip window, inside the count's ±1) |
+| drift past code 0 at 1 ppm a cycle | band search, LOCK in the band below |
+| drift past code 0 at 30 ppm a cycle, faster than the 1/128-LSB gear | band search, no LOCK, CAL_FAIL cause rail at the second rail |
+| drift past code 0 in band 0 | band search, CAL_FAIL cause band 0 |
+| preset at 250 MHz | LOCK at cycle 257 of release |
 
-The judge is the real-number model; its figures are in the design note on the controller's gear (failure_controller_gear.md).
+The judge is the real-number model: bench blocks' cold starts over the reference range at every corner (README, results) and the design note on lock over the reference range.
 
 Synthesis: `make rtl` runs Yosys (read_slang, synth, check -assert, no latch cells) on rivclk_ctrl; it passes.
 
