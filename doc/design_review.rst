@@ -377,8 +377,8 @@ Third review: the self-calibrating loop
 
 The loop that calibrates itself from reset was read again as a design review: netlists, benches,
 the pending list and the run folders of a clean-clone ``signoff run``. The cost work closed J1, J7,
-J9, J15 and J17, and the fits' tests J8. The other rows have no run yet: each names the
-``signoff/pending`` row that holds it. Figures are schematic unless they say model.
+J9, J15 and J17, the fits' tests J8, and the controller's rework J4, J6, J11 to J13, J16 and j3.
+The other rows have no run yet: each names the ``signoff/pending`` row that holds it. Figures are schematic unless they say model.
 
 .. list-table::
    :header-rows: 1
@@ -458,50 +458,71 @@ J9, J15 and J17, and the fits' tests J8. The other rows have no run yet: each na
      - The band end points and the worst seed's confirmation with bias_gen, dac9 and regulator on transistors.
      - not built; pending ``review_j3_range_source``
    * - J4
-     - model_agreement at ss was 33.6%: TRIM's reset value in the first cycles and Kf interpolated at band 6.
+     - model_agreement at ss was 33.6%: the transistor run's first cycles ran at TRIM's reset value (1)
+       against the table's 0, and the model's Kf at band 6 was interpolated from bands 4 and 7, 14%
+       under the ring's.
      - serious
-     - Two cycles before the step (J15); TRIM from the band table in reset and Kf at every band.
-     - row ``model_agreement`` met at every corner (J15); the two fixes are not built, pending ``review_j11_lock_sweep``
+     - Two cycles before the step (J15). TRIM reads the table's trim for the reset band in reset, and
+       the loop bench's wrapper resets at the preset band, so the pump runs at the table's trim from
+       the first cycle; the settling run checks it at every cycle. Kf is measured at every band, in
+       benches blocks and loop alike.
+     - row ``model_agreement``: 1.8%, 13.3% and 5.5% (tt, ss, ff; clean-clone
+       ``.ci/run`` of commit 9482105)
    * - J5
      - The window's worst seed leaves -5.8% to -48.5% of overlap; a lone ``.op`` that fails and a stopped ring are not handled.
      - serious
      - A lower, wider window with less regulator offset; fall back to the power-up transient; a stopped ring fails.
      - pending ``rivclk:spec:window_band_overlap`` and ``review_j5_window_fallbacks``
    * - J6
-     - A cold start that does not lock prints a lock time of 6.0 µs.
+     - A cold start that did not lock printed a lock time of 6.0 µs, the record length.
      - minor
-     - A failed measurement prints no figure.
-     - not built; pending ``review_j6_lock_figure``
+     - A cold start that does not lock, or a trace that cannot be read, prints no lock time and fails
+       bench blocks with the references that failed.
+     - ``tests/test_model_figures.py`` and ``tests/test_model_measure.py``: unlocked and garbled traces
+       fail
    * - J10
      - Quadrature over 20 seeds spreads 83.7 to 95.8° at 2.54° rms a spacing.
      - serious
      - Fewer devices in each edge's path, phase averaging, an R·C share of each delay.
      - not built; pending ``rivclk:spec:quadrature_low`` and the other quadrature rows
    * - J11
-     - Lock time over the reference range at ss misses 5 µs at 14 of 39 references (model).
+     - Lock time was taken at three references; over the range in 2.5 MHz steps the model at ss missed
+       5 µs at 14 of 39 references, and two had no LOCK after 10 µs.
      - serious
-     - lock_time over the sweep; gears that converge before the finest gear.
-     - not built; pending ``review_j11_lock_sweep``
+     - lock_time is the worst cold start over 187.5 to 281.25 MHz in 2.5 MHz steps and within 0.5 MHz
+       either side of each band change (53 references a corner). The approach walks to turns of the
+       bang-bang bit in place of settle slots (J13). The cold start before it was cut by 42 cycles:
+       the band search gives the coarse search its top bit, the start slot is 80 cycles and the band
+       settle 4 (design note on lock over the reference range).
+     - row ``lock_time`` over 53 references a corner: 4.19, 4.70 and 4.01 µs (tt,
+       ss, ff; model, clean-clone ``.ci/run`` of commit 9482105)
    * - J12
-     - After a ±2% hop LOCK returns 12.7 to 20 µs after it falls (model).
+     - After a ±2% hop LOCK fell on the 1,024-equal-bits rule and rose again 12.7 to 20 µs later (model).
      - serious
-     - A faster gear on loss of lock, without a new band search.
-     - not built; pending ``review_j12_hop``
+     - 1,024 equal bits while tracking send the loop back to the 1-LSB walk, without a new band search.
+     - bench ``logic`` cases ``hop_up`` and ``hop_down``: LOCK back 1.54 and 1.45 µs
+       after its fall (model, same run)
    * - J13
      - A gear that ends on a bit flip overshoots by the integral path's lag.
      - serious
-     - Step back by rate times lag at each gear change; the regulator's bandwidth at ss in the lock-time budget.
-     - not built; pending ``review_j11_lock_sweep``
+     - Each walk runs to turns of the bang-bang bit and loads the midpoint of two of them, which is the
+       target whatever the lag: the code steps back by the rate times the lag without the lag being
+       known. The first turn of each walk, which carries the transients before it, is left out unless
+       it comes late. No return to a faster gear inside 1,024 equal bits, more than 16 lags at every
+       corner.
+     - row ``lock_time`` over the sweep (J11)
    * - J14
      - Band steps of 24 to 29% make one DAC LSB 590 to 780 ppm.
      - minor
      - Bands of about 22%, the seed margin from the overlap.
      - not built; pending ``review_j14_band_steps``
    * - J16
-     - The end-code check waits 8 cycles, under the regulator's time constant at ss.
+     - The end-code check waited 8 cycles, under the regulator's time constant at ss.
      - serious
-     - A settle slot of at least 2.6 regulator time constants at the slowest corner.
-     - not built; pending ``review_j16_end_code_settle``
+     - A settle slot of 56 cycles, 199 ns at 281.25 MHz, 2.8 time constants of the slowest regulator
+       response (72 ns at ss). Bench logic's band-boundary case also runs on the worst seed's band
+       table (bench window at tt, seed 8), taken by ``tests/cases/take_worst_seed_bands.py``.
+     - bench ``logic`` cases ``boundary_271p9`` and ``boundary_worst_seed``; row ``lock_time`` at ss
    * - j1
      - VREF at least 0.2 V below VDD leaves the DAC's sources no degeneration at ss.
      - minor
@@ -515,5 +536,7 @@ J9, J15 and J17, and the fits' tests J8. The other rows have no run yet: each na
    * - j3
      - A +2% hop near a band edge rails the code into CAL_FAIL.
      - minor
-     - The controller searches the band again.
-     - not built; pending ``review_j12_hop``
+     - A rail while walking or tracking starts the band search again, once; a second rail before LOCK
+       ends in CAL_FAIL.
+     - bench ``logic`` case ``hop_edge``: band 5 to band 4, LOCK back 3.41 µs
+       after its fall (model, same run)

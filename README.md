@@ -27,22 +27,22 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | range_low, lowest frequency | at most 3.0 GHz | 1.42 GHz | 1.01 GHz | 2.07 GHz | bench blocks, schematic |
 | range_high, highest frequency | at least 4.5 GHz | 8.65 GHz | 6.79 GHz | 10.77 GHz | bench blocks, schematic |
 | band_overlap | at least 10% | 31.2% | 13.7% | 40.6% | bench blocks, schematic |
-| lock_time, cold reset to 100 ppm with LOCK, worst over 187.5 to 281.25 MHz (2.5 MHz steps, and either side of each band change) | at most 5 µs | 4.66 µs | 4.66 µs | 4.66 µs | bench blocks, model |
-| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.29 to 8.72 MHz | 5.75 to 9.77 MHz | 6.83 to 14.42 MHz | bench blocks, model |
-| peaking | at most 2 dB | 1.03 dB | 0.82 dB | 0.85 dB | bench blocks, model |
-| supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (10 LSB) | 1 (4 LSB) | bench blocks, model |
+| lock_time, cold reset to 100 ppm with LOCK, worst over 187.5 to 281.25 MHz (2.5 MHz steps, and either side of each band change) | at most 5 µs | 4.19 µs (187.5 MHz) | 4.70 µs (192.5 MHz) | 4.01 µs (187.5 MHz) | bench blocks, model |
+| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.28 to 8.73 MHz | 5.72 to 10.25 MHz | 7.12 to 14.54 MHz | bench blocks, model |
+| peaking | at most 2 dB | 0.87 dB | 0.75 dB | 0.87 dB | bench blocks, model |
+| supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (6 LSB) | 1 (4 LSB) | bench blocks, model |
 | window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.92 GHz | 1.28 GHz | 2.90 GHz | bench window, schematic |
 | window_range_high (project), worst seed | at least 4.5 GHz | 8.08 GHz | 6.37 GHz | 10.10 GHz | bench window, schematic |
 | window_band_overlap (project), worst seed (seed 8) | at least 10% | **-5.8%** | **-48.5%** | **8.9%** | bench window, schematic |
 | window_sigma, window_seeds (project) | at least 9.5 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | bench window |
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
-| logic_failures, logic_cases | 0, at least 6 | 0 failures in 11 cases, no listed miss | | | bench logic, model around the RTL |
+| logic_failures, logic_cases | 0, at least 6 | 0 failures in 15 cases, no listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 258, offset 0.6 ps | 1: cycle 258, -2.1 ps | 1: cycle 258, -0.1 ps | bench loop, schematic |
-| power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.75 mW | 1.41 mW | bench loop, schematic |
-| model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 16.8% | 4.1% | bench loop, model against schematic |
+| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 235, offset -0.7 ps | 1: cycle 221, 0.8 ps | 1: cycle 207, 0.1 ps | bench loop, schematic |
+| power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.76 mW | 1.42 mW | bench loop, schematic |
+| model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 13.3% | 5.5% | bench loop, model against schematic |
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 03a6343 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). Its lock_time figures are the worst of 187.5, 250 and 281.25 MHz alone, the row's definition at that commit; bench blocks now sweeps the range and fails on a cold start that does not lock (Real-number model of the loop, Figures). That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 9482105 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). Its lock_time figures are the worst of 53 cold starts a corner, 39 on the 2.5 MHz grid and 14 around the corner's two band changes, each reference's in `lock_sweep.txt` of the run folder. That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
@@ -142,7 +142,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Loop verification
 
-The whole loop on transistors costs 15 to 16 ms of CPU a time point (the transistor runs of the clean-clone `.ci/run` of commit 03a6343) at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
+The whole loop on transistors costs 11 to 12 ms of CPU a time point (the transistor runs of the clean-clone `.ci/run` of commit 9482105) at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run ends where LOCK has held 33 reference falling edges (the controller wrapper's HELD, by `stop when`), or at the 527 cycles that the preset sequence may need at the latest to raise LOCK, plus 32.
@@ -152,46 +152,48 @@ The whole loop on transistors costs 15 to 16 ms of CPU a time point (the transis
 
 The settling run, the transistor run and the model's block runs go side by side, each in a folder of its own, and the model comparison follows. The transistor run takes reltol 1e-4 and a 2 ps step limit. The settling run keeps the default reltol and starts from its own operating point, with every node then held by `.ic`. Its step limit is 100 ps, with a step guard that holds time points in the 160 ps after each edge of the reference source and the behavioural divider (design note on the loop time step, attempt 11): about 40% fewer points than the 20 ps limit before it, with the same lock cycle and codes at every corner.
 
-At this project state both runs meet their checks at every corner (clean-clone `.ci/run` of commit 03a6343). The settling run raises LOCK at cycle 258 and holds it to its end at 1,170 ns, the code within 37 to 39, 277 to 279 and 349 to 351 (ss, tt, ff) and the median phase error -2.1, 0.6 and -0.1 ps. The transistor run starts 14.5, 19.7 and 11.5 ps from lock (tt, ss, ff) with the ring 287, 606 and 191 ppm off the target, and takes the step's 966, 954 and 959 ps down to 139, 40 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. The model follows it within 1.8%, 16.8% and 4.1%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6% (design note on the model at ss, attempt 2). The settling runs end with no stop (design note on the loop time step, attempt 11).
+At this project state both runs meet their checks at every corner (clean-clone `.ci/run` of commit 9482105). The settling run raises LOCK at cycle 235, 221 and 207 (tt, ss, ff) and holds it over the 32 cycles to the run's end, the code within 275 to 279, 34 to 39 and 348 to 350 and the median phase error -0.7, 0.8 and 0.1 ps. The transistor run starts 14.5, 19.6 and 11.5 ps from lock with the ring 287, 349 and 453 ppm off the target, and takes the step's 966, 959 and 955 ps down to 139, 41 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. Its pump runs at the table's trim from its first cycle, since TRIM reads the preset band's trim in reset. The model, with Kf measured at every band, follows it within 1.8%, 13.3% and 5.5%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6%, and with TRIM at 1 in reset and Kf interpolated between bands 0, 4 and 7, 16.8% (design note on the model at ss). The settling runs end with no stop (design note on the loop time step, attempt 11).
 
 ![Settling run, and the transistor run with its quarter-period step](doc/lock_transient.png)
 
-`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt folder of bench loop in that run (schematic): the settling run with its DAC code and LOCK, the transistor run, and the model started from the transistor run's start.
+`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt folder of bench loop in that run (commit 9482105, schematic): the settling run with its DAC code and LOCK, the transistor run, and the model started from the transistor run's start.
 
 ## Simulator cost
 
-CPU and wall time of every bench and corner of the `signoff run` in `.ci/run`, in a clean clone of commit 03a6343 with an empty HOME on 8 cores (the run this README's figures come from). Each ngspice or model run writes its own CPU and wall seconds beside its log, and `make cost` (`benches/cost.py`) tables them by bench, corner and purpose; `.ci/run` prints that table. CPU is the process's own (user and system). ngspice's printed "Total analysis time" is wall time, which grows with the machine's load, so the cost table before this state, which summed it, overstated CPU two to three times.
+CPU and wall time of every bench and corner of the `signoff run` in `.ci/run`, in a clean clone of commit 9482105 with an empty HOME on 8 cores (the run this README's figures come from). Each ngspice or model run writes its own CPU and wall seconds beside its log, and `make cost` (`benches/cost.py`) tables them by bench, corner and purpose; `.ci/run` prints that table. CPU is the process's own (user and system). ngspice's printed "Total analysis time" is wall time, which grows with the machine's load, so the cost table before this state, which summed it, overstated CPU two to three times.
 
 | Bench | tt: wall, CPU | ss | ff | What runs |
 |---|---|---|---|---|
-| blocks | 358 s, 486 s | 385 s, 516 s | 376 s, 508 s | block runs on three workers, then the model's cold starts, and its transfers beside the supply ramp |
-| loop | 1379 s, 2231 s | 1347 s, 2066 s | 1452 s, 2419 s | preset, then the settling run, the transistor run and the model's block runs side by side, then the model comparison |
-| window | 798 s, 468 s | 912 s, 574 s | 705 s, 480 s | 20 seeds of operating points, a ring table, the worst seeds on transistors |
-| start | 74 s, 43 s | 89 s, 48 s | 308 s, 191 s | cold start of bias, DAC and regulator, 5 µs |
-| logic | 85 s, 99 s | | | eleven model cases and the reset test, in Icarus |
+| blocks | 618 s, 758 s | 644 s, 796 s | 618 s, 744 s | block runs on three workers, then 53 cold starts of the model over the reference range on the same three, then its transfers beside the supply ramp |
+| loop | 1169 s, 1721 s | 1084 s, 1543 s | 1256 s, 1800 s | preset, then the settling run, the transistor run and the model's block runs side by side, then the model comparison |
+| window | 754 s, 370 s | 852 s, 456 s | 484 s, 374 s | 20 seeds of operating points, a ring table, the worst seeds on transistors |
+| start | 60 s, 33 s | 64 s, 37 s | 208 s, 133 s | cold start of bias, DAC and regulator, 5 µs |
+| logic | 106 s, 118 s | | | fifteen model cases and the reset test, in Icarus |
 
 Where the CPU goes, by purpose (CPU seconds, time points in parentheses):
 
 | Bench | Runs | tt | ss | ff |
 |---|---|---|---|---|
-| loop | preset (25 runs) | 138 s (45,255) | 144 s (45,255) | 149 s (45,270) |
-| loop | settling start and probe | 49 s (1,108) | 33 s (998) | 35 s (1,239) |
-| loop | settling run | 815 s (100,460) | 813 s (94,458) | 891 s (111,793) |
-| loop | transistor start and probe | 167 s (6,502) | 120 s (4,912) | 168 s (8,290) |
-| loop | transistor run | 660 s (40,421) | 526 s (32,124) | 764 s (51,135) |
-| loop | block runs of the model | 401 s (200,600) | 429 s (211,417) | 411 s (195,077) |
+| loop | preset (25 runs) | 107 s (45,255) | 110 s (45,255) | 116 s (45,270) |
+| loop | settling start and probe | 36 s (1,108) | 25 s (1,029) | 26 s (1,209) |
+| loop | settling run | 587 s (95,003) | 519 s (83,835) | 580 s (93,711) |
+| loop | transistor start and probe | 133 s (6,502) | 99 s (4,911) | 142 s (8,303) |
+| loop | transistor run | 487 s (40,421) | 398 s (32,116) | 554 s (51,139) |
+| loop | block runs of the model | 369 s (226,270) | 392 s (238,887) | 381 s (217,657) |
 | loop | model run | 1 s | 1 s | 1 s |
-| blocks | block runs | 387 s (203,617) | 416 s (214,434) | 409 s (198,095) |
-| blocks | model runs | 100 s | 100 s | 98 s |
-| window | operating points | 93 s | 169 s | 90 s |
-| window | ring runs for the load | 15 s (6,034) | 24 s (9,051) | 20 s (6,036) |
-| window | ring table | 292 s (102,572) | 323 s (120,606) | 319 s (102,603) |
-| window | confirmation on transistors | 68 s (21,117) | 58 s (21,116) | 52 s (18,106) |
+| blocks | block runs | 344 s (229,287) | 366 s (241,904) | 354 s (220,675) |
+| blocks | model runs (57) | 415 s | 431 s | 390 s |
+| window | operating points | 63 s | 132 s | 68 s |
+| window | ring runs for the load | 12 s (6,034) | 18 s (9,051) | 15 s (6,036) |
+| window | ring table | 239 s (102,572) | 260 s (120,606) | 250 s (102,603) |
+| window | confirmation on transistors | 55 s (21,117) | 46 s (21,116) | 41 s (18,106) |
 
-The faults then rerun bench blocks at every corner with Rp tripled (179, 186 and 240 s of wall time, 405, 430 and 469 s of CPU) and bench logic with the swapped failure cause (51 s, 88 s of CPU); both were caught. The spec check took 1452 s with the corners side by side, the faults 241 s, the tests 67 s, and the whole of `.ci/run` 1767 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 194.9 minutes, against the budget of 400, of which the runs' cost files hold 168.8 minutes for the spec check and 23.2 for the faults. The same runs, with the same time points, took 20 to 30% less CPU in the clean-clone run of commit 276589d (150.3 minutes in all), so a run's CPU moves with the machine it shares.
+The faults then rerun bench blocks at every corner with Rp tripled (295, 312 and 340 s of wall time, 699, 739 and 743 s of CPU) and bench logic with the swapped failure cause (66 s, 117 s of CPU); both were caught. The tests took 75 s, the spec check 1256 s with the corners side by side, the faults 341 s, and the whole of `.ci/run` 1678 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 188.6 minutes, against the budget of 400, of which the runs' cost files hold 148.0 minutes for the spec check and 38.3 for the faults.
+
+Bench blocks' wall time in that run was taken with every other bench of the spec check on the same 8 cores; alone, at tt on a quiet machine, the same bench took 284 s of wall time and 721 s of CPU (`signoff sim` at commit 2174782, design note on lock over the reference range). Its CPU, 12.4 to 13.3 minutes a corner, is over the plan's 8: the 53 cold starts of the lock-time sweep take 6.5 to 7.2 minutes of it (pending `plan_blocks_cpu`). The sweep's runs replace the three cold starts of the commit before (blocks then took 486 to 516 s of CPU a corner).
 
 Before this state the clean-clone `.ci/run` took 5,958 s. The time went to bench loop: its transistor run was 20 cycles (now twelve, with a probe of 9 ns instead of 14), its settling run took a 20 ps step limit throughout (now 100 ps with a step guard, 21 to 24% fewer points), and its model fits ran after the transistor run (now beside it). Bench blocks ran its block runs one at a time (now on three workers, under 7 minutes of wall time against 22 to 24).
 
 ## Status
 
-The loop calibrates itself from reset in the model at every corner, locks on transistors in bench loop at tt, ss and ff, and the model follows the transistor run's phase step within the specification's 20% at every corner. The last clean-clone run of `.ci/run` ended SIGNOFF OPEN in 1767 s and 195 CPU minutes (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
+The loop calibrates itself from reset in the model at every corner and every reference of the range, relocks after a reference hop, locks on transistors in bench loop at tt, ss and ff, and the model follows the transistor run's phase step within the specification's 20% at every corner. The last clean-clone run of `.ci/run` ended SIGNOFF OPEN in 1678 s and 189 CPU minutes (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.

@@ -87,34 +87,33 @@ The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV
 
 ## Results
 
-From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner (`signoff sim signoff/rivclk.toml blocks --corner C`, sources at commit 919a637): run folders `build/signoff/rivclk.sim.blocks/spec/blocks/tt`, `build/signoff/rivclk.sim.blocks.ss/spec/blocks/ss` and `build/signoff/rivclk.sim.blocks.ff/spec/blocks/ff` (`--out build/signoff/rivclk.sim.blocks.C` at ss and ff). Range and overlap are the ring's block runs, the rest the model. These runs predate the sweep: `lock_time_us` is the worst of 187.5, 250 and 281.25 MHz, and an unlocked start counted its 6 µs record.
+From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner, in the `signoff run` of the clean-clone `.ci/run` of commit 9482105 (run folders `build/signoff/rivclk/spec/blocks/C`). Range and overlap are the ring's block runs, the rest the model.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `lock_time_us` | at most 5 µs | **5.10** (187.5 MHz) | **6, lower bound** (187.5 and 281.25 MHz not locked) | 4.76 (187.5 MHz) |
-| `bw_min_mhz` | at least 5 MHz | 6.46 | 6.13 | **3.89** (187.5 MHz, band 1) |
-| `bw_max_mhz` | at most 15 MHz | 9.15 | 8.50 | 10.16 |
-| `peaking_db` | at most 2 dB | 0.98 | 0.87 | 1.21 |
-| `supply_ramp_locked` | 1 | 1 (3 LSB) | 1 (9 LSB) | 1 (3 LSB) |
+| `lock_time_us`, worst of 53 cold starts | at most 5 µs | 4.19 (187.5 MHz) | 4.70 (192.5 MHz) | 4.01 (187.5 MHz) |
+| band changes of the sweep | | near 203.4 and 251.6 MHz | near 189.2 and 241.4 MHz | near 193.0 and 232.0 MHz |
+| `bw_min_mhz` | at least 5 MHz | 8.28 | 5.72 | 7.12 |
+| `bw_max_mhz` | at most 15 MHz | 8.73 | 10.25 | 14.54 |
+| `peaking_db` | at most 2 dB | 0.87 | 0.75 | 0.87 |
+| `supply_ramp_locked` | 1 | 1 (4 LSB) | 1 (6 LSB) | 1 (4 LSB) |
 | `fmin_ghz` | at most 3.0 | 1.42 | 1.01 | 2.07 |
-| `fmax_ghz` | at least 4.5 | 8.64 | 6.81 | 10.76 |
-| `overlap_pct` | at least 10% | 31.2 | 13.7 | 40.7 |
-| CPU of bench blocks | | 7.5 min | 8.5 min | 7.6 min |
+| `fmax_ghz` | at least 4.5 | 8.65 | 6.79 | 10.77 |
+| `overlap_pct` | at least 10% | 31.2 | 13.7 | 40.6 |
+| CPU of bench blocks | | 12.6 min | 13.3 min | 12.4 min |
 
 By reference (lock time in µs; band, code and trim of the transfer run; −3 dB and peaking):
 
 | Corner | 187.5 MHz (3.0 GHz) | 250 MHz (4.0 GHz) | 281.25 MHz (4.5 GHz) |
 |---|---|---|---|
-| tt | 5.10; 3, 185, 3; 6.46 MHz, 0.90 dB | 4.08; 4, 302, 2; 9.15 MHz, 0.55 dB | 3.97; 5, 159, 0; 6.74 MHz, 0.98 dB |
-| ss | not locked; 4, 379, 2; 6.13 MHz, 0.39 dB | 5.11; 5, 471, 0; 6.36 MHz, 0.87 dB | not locked; 6, 229, 0; 8.50 MHz, 0.85 dB |
-| ff | 4.76; 1, 230, 3; 3.89 MHz, 1.21 dB | 3.83; 3, 108, 3; 8.89 MHz, 0.69 dB | 3.17; 3, 266, 3; 10.16 MHz, 0.39 dB |
+| tt | 4.19; 3, 183, 2; 8.73 MHz, 0.49 dB | 3.39; 4, 301, 1; 8.28 MHz, 0.76 dB | 3.03; 5, 158, 0; 8.44 MHz, 0.87 dB |
+| ss | 4.64; 4, 385, 1; 5.72 MHz, 0.72 dB | 3.69; 6, 63, 0; 8.98 MHz, 0.75 dB | 3.34; 6, 234, 0; 10.25 MHz, 0.44 dB |
+| ff | 4.01; 1, 229, 3; 7.12 MHz, 0.87 dB | 3.13; 3, 107, 2; 12.61 MHz, 0.42 dB | 2.65; 3, 264, 2; 14.54 MHz, 0.36 dB |
 
-The band search starts at 0.54, 0.41 and 0.36 µs with VBIAS at 98.5, 95.6 and 93.6% of its rest at tt, 91.6, 81.9 and 76.8% at ss, above 99% at ff; the bands chosen in the cold starts are the transfer bands at every corner.
+The band search starts at 0.46, 0.34 and 0.30 µs (187.5, 250 and 281.25 MHz) with VBIAS at 96.9, 92.3 and 89.5% of its rest at tt, 85.9, 73.6 and 67.8% at ss, above 98% at ff; the start slot is 80 cycles. The bands chosen in the cold starts are the transfer bands at every corner.
 
-- Lock time: the design note on the cold start has the traces. At tt the approach at 187.5 MHz takes two trailing 1-LSB steps and LOCK comes at cycle 957 of 937. At ss a code step needs more than the controller's slots: the DAC filter is 82 ns and the regulator 3.5 to 4.2 MHz, and the first coarse trial at 281.25 MHz reads a code still rising from 0.
-- bandwidth_low at ff: 3.0 GHz falls in band 1 only (2.50 to 3.55 GHz), whose Kf/f_mid is 0.63 /V against 0.91 in band 3 at tt; the trim is at its top (3, 1.47 times trim 1) and Icp·Rp is 0.143 V. The proportional gain would need about 1.3 times more in band 1 at ff; the pump's trim range does not span the ring's Kf spread (design note on the ring's Kf spread).
-- With `tests/faults/pump_rp_triple.patch` applied on a scratch copy, bench blocks at tt gives bw_max_mhz 23.9 and peaking_db 3.08 (bw_min_mhz 19.6): bandwidth_high fails, as its [[fault]] entry expects. CPU 7.9 minutes.
-- The trim table moved band 4 from trim 1 to 2: with trim 1 the ss run gave 4.99 MHz at 187.5 MHz in band 4 (same run folder, sources at commit a52b2b6), and tt 7.11 MHz at 250 MHz; with trim 2, 6.13 and 9.15 MHz.
+- Lock time: near each band change the band search chooses one band or the next over about 0.5 MHz, and the references just above a change land near a band's bottom code, where the 1-LSB walk is longest. At ss the worst, 4.70 µs at 192.5 MHz, is band 5 at code 44; the design note on lock over the reference range has the approach's runs.
+- With `tests/faults/pump_rp_triple.patch` (Rp tripled) the faults' rerun of bench blocks gives bw_max_mhz 23.4, 22.4 and 36.6 MHz and peaking 2.95, 4.20 and 3.41 dB (tt, ss, ff, same `.ci/run`): bandwidth_high fails, as its [[fault]] entry expects.
 
 ## Entry point for bench loop
 
@@ -148,20 +147,22 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 
 `tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`.
 
-Results from `signoff sim signoff/rivclk.toml logic --corner tt` at commit c11a911, parameters from bench blocks at tt of commit 03a6343 and the worst seed from bench window at tt of commit 579c415 (seed 8: bands 6 and 7 overlap by −5.08% of band width in bench window's seed table); model, with the controller RTL of that commit:
+Results from bench logic in the `signoff run` of the clean-clone `.ci/run` of commit 9482105, parameters from bench blocks at tt of commit 03a6343 and the worst seed from bench window at tt of commit 579c415 (seed 8: bands 6 and 7 overlap by −5.08% of band width in bench window's seed table); model, with the controller RTL of that commit:
 
 | Case | Result |
 |---|---|
-| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK at 4.651, 3.488 and 3.001 µs; bands 3, 4 and 5 |
-| `boundary_271p9` | LOCK at 3.413 µs, band 5, code 113 |
-| `boundary_worst_seed` | bands 2 and 3 (3.573 and 3.553 GHz at their ends), 222.70 MHz: LOCK at 4.041 µs in band 2 at code 502, 9 LSB from the rail |
-| `hop_up`, `hop_down` | LOCK falls 4.03 and 4.11 µs after the hop and is not back 5 µs later; listed misses |
-| `hop_edge` | lock in band 5 at code 22; LOCK falls 4.13 µs after the hop, no band search, code at 4 when the case stops 5 µs later; listed miss |
+| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK at 4.181, 3.384 and 3.022 µs; bands 3, 4 and 5 |
+| `boundary_271p9` | LOCK at 3.056 µs, band 5, code 113 |
+| `boundary_worst_seed` | bands 2 and 3 (3.573 and 3.553 GHz at their ends), 222.70 MHz: LOCK at 3.655 µs in band 2 at code 503 |
+| `hop_up`, `hop_down` | LOCK falls 4.01 and 4.19 µs after the hop and is back 1.54 and 1.45 µs after its fall; code 301 to 333 and 267 |
+| `hop_edge` | lock in band 5 at code 21; LOCK falls 4.15 µs after the hop, a new band search chooses band 4, LOCK back 3.41 µs after its fall at code 286 |
 | other cases | pass |
 
-`failures = 0`, `listed_miss_failures = 7`, `cases = 15`, `unknown_outputs = 0`; 70 s of wall time and 137 s of CPU, two workers. The hop cases take 17 to 18 s of CPU each, the others 2 to 12 s.
+`failures = 0`, `listed_miss_failures = 0`, `cases = 15`, `unknown_outputs = 0`; 106 s of wall time and 118 s of CPU, two workers, beside the rest of the spec check.
 
-The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB sign changes asked for in place of two) is not caught by bench logic: on a scratch copy it delays LOCK at 281.25 MHz from 3.96 to 4.87 µs and at 271.9 MHz from 3.74 to 4.69 µs, both inside 5 µs, and gives `failures = 0`. It has no [[fault]] entry; the Icarus test of the lock detector catches it.
+`boundary_271p9` no longer sits at a band boundary of the present parameter file (271.9 MHz locks in band 5 at code 113); `boundary_worst_seed` takes its reference from the band table it runs on.
+
+The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB sign changes asked for in place of two) is not caught by bench logic: on a scratch copy of the RTL of commit 0ddf8a3 it delays LOCK at 281.25 MHz from 3.022 to 3.477 µs and leaves every other case as it was, all inside their limits, and gives `failures = 0`. It has no [[fault]] entry; the Icarus test of the lock detector catches it.
 
 ## Not modelled
 
