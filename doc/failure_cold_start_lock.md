@@ -51,3 +51,5 @@ Model runs on scratch copies of the RTL, parameters of the three runs above with
 ## Status
 
 Closed in the model by the changes of the design note on the lock time (DAC filter 7.5 pF, three-bit coarse search, 28-cycle slots after small steps, wider pump trim): lock_time_us 4.66 at tt, ss and ff, and every reference locks (bench blocks in the `signoff run` of a clean clone, model). The figures above are the runs before those changes.
+
+Those figures are the worst of 187.5, 250 and 281.25 MHz alone. Over the reference range the settle slots missed 5 µs at ss at 13 of 38 references; the approach is now a walk to turns of the bang-bang bit (design note on lock over the reference range).

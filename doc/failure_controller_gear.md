@@ -29,3 +29,5 @@ Bench blocks at tt on the present blocks stops before the model: ngspice `model_
 ## Status
 
 Closed in the model. With the DAC filter at 7.5 pF, the three-bit coarse search and 28-cycle slots after small steps (design note on the lock time), every reference locks from a cold reset within 4.66 µs at tt, ss and ff (bench blocks in the `signoff run` of a clean clone, model).
+
+Those figures are the worst of 187.5, 250 and 281.25 MHz alone. Over the reference range the settle slots missed 5 µs at ss at 13 of 38 references; the approach is now a walk to turns of the bang-bang bit (design note on lock over the reference range).

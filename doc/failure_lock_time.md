@@ -81,3 +81,5 @@ START_CYCLES stays 96: 0.34 µs at 281.25 MHz, against 0.43 µs for VBIAS to com
 - bandwidth_low: met at every corner (6.02 MHz least, ss); bandwidth_high 14.26 MHz at ff.
 - Bench logic: missing_edge listed as a miss.
 - Pump mismatch at ss, trims 2 and 3, VFINE at VBIAS + 0.15 V: 13.6 and 16.2%, over the 10% of the plan; open.
+
+Those figures are the worst of 187.5, 250 and 281.25 MHz alone. Over the reference range the settle slots missed 5 µs at ss at 13 of 38 references; the approach is now a walk to turns of the bang-bang bit (design note on lock over the reference range).
