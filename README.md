@@ -190,7 +190,7 @@ Where the CPU goes, by purpose (CPU seconds, time points in parentheses):
 
 The faults then rerun bench blocks at every corner with Rp tripled (295, 312 and 340 s of wall time, 699, 739 and 743 s of CPU) and bench logic with the swapped failure cause (66 s, 117 s of CPU); both were caught. The tests took 75 s, the spec check 1256 s with the corners side by side, the faults 341 s, and the whole of `.ci/run` 1678 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 188.6 minutes, against the budget of 400, of which the runs' cost files hold 148.0 minutes for the spec check and 38.3 for the faults.
 
-Bench blocks' wall time in that run was taken with every other bench of the spec check on the same 8 cores; alone, at tt on a quiet machine, the same bench took 284 s of wall time and 721 s of CPU (`signoff sim` at commit 2174782, design note on lock over the reference range). Its CPU, 12.4 to 13.3 minutes a corner, is over the plan's 8: the model's 57 runs, 53 of them the lock-time sweep's cold starts, take 6.5 to 7.2 minutes of it (pending `plan_blocks_cpu`). The sweep's runs replace the three cold starts of the commit before (blocks then took 486 to 516 s of CPU a corner).
+Bench blocks' wall time in that run was taken with every other bench of the spec check on the same 8 cores; alone at tt, with the machine otherwise idle, the same bench took 292 s of wall time and 747 s of CPU (`signoff sim signoff/rivclk.toml blocks --corner tt` at commit 0ddf8a3, the same sources as far as the bench goes; lock_time 4.19 µs as in the clean-clone run). Its CPU, 12.4 to 13.3 minutes a corner, is over the plan's 8: the model's 57 runs, 53 of them the lock-time sweep's cold starts, take 6.5 to 7.2 minutes of it (pending `plan_blocks_cpu`). The sweep's runs replace the three cold starts of the commit before (blocks then took 486 to 516 s of CPU a corner).
 
 Before this state the clean-clone `.ci/run` took 5,958 s. The time went to bench loop: its transistor run was 20 cycles (now twelve, with a probe of 9 ns instead of 14), its settling run took a 20 ps step limit throughout (now 100 ps with a step guard, 21 to 24% fewer points), and its model fits ran after the transistor run (now beside it). Bench blocks ran its block runs one at a time (now on three workers, under 7 minutes of wall time against 22 to 24).
 
