@@ -226,8 +226,6 @@ Iprobe 0 {node} DC 0 AC 1
 def impedance(context, node, load):
     run = context.simulate(f"model_network_{node.lower()}", network_body(node, load),
                            vectors=(f"real(v({node}))", f"imag(v({node}))"))
-    if "frequency" not in run.data:
-        raise SimulationError(f"model_network_{node.lower()}: no AC data; see {run.log}")
     frequency, (values,) = complex_vectors(run, (node.lower(),))
     return frequency, values
 

@@ -33,6 +33,7 @@ RELEASE_CYCLES = 2
 PRESET_START_CYCLES = 8    # preset_top's START_CYCLES
 HOLD_CYCLES = 12           # rivclk_ctrl's APPROACH_CYCLES
 GEAR_MEDIUM_LIMIT = 192
+LIMIT_TURNS = 2            # turns on the limit's cycle move the walk's end by one cycle each, two at most
 DETECT_WINDOWS = 2
 
 PHASE_ERROR = 0.1          # settling run's start error, share of the reference period; the divided clock lags
@@ -77,7 +78,7 @@ LOCK_HOLD = 32             # cycles LOCK must hold at the end of the run
 DETECTOR_CYCLES = 128      # the lock detector's window for bang-bang sign changes
 SIGN_CHANGES = 2           # least sign changes of the bang-bang bit in that window
 MEDIAN_LIMIT = 20e-12      # median phase error over the last 32 cycles, seconds
-LOCK_LATEST = HOLD_CYCLES + GEAR_MEDIUM_LIMIT + DETECT_WINDOWS * DETECTOR_CYCLES
+LOCK_LATEST = HOLD_CYCLES + GEAR_MEDIUM_LIMIT + LIMIT_TURNS + DETECT_WINDOWS * DETECTOR_CYCLES
 SETTLING_CYCLES = RELEASE_CYCLES + PRESET_START_CYCLES + LOCK_LATEST + 1 + LOCK_HOLD
 
 # TRANSISTOR RUN CRITERIA

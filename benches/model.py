@@ -346,7 +346,7 @@ def cold_figures(place, path, values, reference_hz, kind):
         start.failure = str(error)
     if reference_hz in REFERENCES_HZ:
         started, shares = search_start(trace, values)
-        start.figures = {f"model_locked_{label}": int(start.lock_s is not None), f"model_band_{label}": start.band,
+        start.figures = {f"model_band_{label}": start.band,
                          f"model_code_{label}": start.code, f"model_state_{label}": int(trace.column("state")[-1]),
                          f"model_search_start_{label}_us": started * 1e6,
                          f"model_vbias_at_search_{label}_pct": 100 * shares["vbias"],
@@ -473,7 +473,6 @@ def figures_from_blocks(folder, parameters, workers=1):
             runs.append({"bandwidth_hz": bandwidth, "peaking_db": peaking})
         held, lost_at, excursion, _ = ramp.result()
     figures |= loop_figures(runs)
-    figures["model_all_locked"] = 1
 
     figures["supply_ramp_locked"] = held
     figures["supply_ramp_reference_mhz"] = worst / 1e6

@@ -211,8 +211,8 @@ module logic_tb;
     return band;
   endfunction
 
-  function automatic real edge_hz(input real share);
-    return 1e9 * lookup($sformatf("ring_band%0d_ghz0", edge_band())) * (1.0 + share) / 16.0;
+  function automatic real edge_hz();
+    return 1e9 * lookup($sformatf("ring_band%0d_ghz0", edge_band())) * (1.0 + EDGE_SHARE) / 16.0;
   endfunction
 
   // CASES
@@ -446,7 +446,7 @@ module logic_tb;
     else if (case_name == "boundary_271p9") reference_hz = 271.9e6;
     else if (case_name == "boundary_worst_seed") reference_hz = 1e9 * boundary_ghz(boundary_band()) / 16.0;
     else if (case_name == "hop_up" || case_name == "hop_down") reference_hz = HOP_HZ;
-    else if (case_name == "hop_edge")       reference_hz = edge_hz(EDGE_SHARE);
+    else if (case_name == "hop_edge")       reference_hz = edge_hz();
     else if (case_name == "above_range")    reference_hz = top_hz;
     else if (case_name == "below_range")    reference_hz = bottom_hz;
     else if (case_name == "band_override" || case_name == "code_override" || case_name == "reset_mid_lock"

@@ -250,9 +250,8 @@ module sequencer #(
                 fail_cause <= FAIL_RAIL;
                 state      <= FAIL;
               end else begin
+                // The band search loads code 256 itself, as after the start slot.
                 searched_again <= 1'b1;
-                preset_load    <= 1'b1;
-                preset_code    <= RESET_CODE;
                 band_start     <= 1'b1;
                 state          <= BAND_SEARCH;
               end

@@ -254,8 +254,8 @@ def parameters(path):
 
 
 def test_settling_run_covers_the_latest_preset_lock_and_its_hold():
-    assert loop.LOCK_LATEST == 460
-    assert loop.SETTLING_CYCLES == 2 + 8 + 460 + 1 + 32
+    assert loop.LOCK_LATEST == 462
+    assert loop.SETTLING_CYCLES == 2 + 8 + 462 + 1 + 32
 
 
 def test_settling_run_length_follows_the_controllers_parameters():

@@ -10,6 +10,22 @@ RUN = ROOT / "build" / "signoff" / "rivclk.sim.blocks" / "spec" / "blocks" / "tt
 TARGET = Path(__file__).resolve().parent / "logic_parameters.txt"
 
 
+def run_name(run):
+    """A run folder by its part from its build or spec folder on, never a machine's path; the last three folders
+    of one that has neither."""
+    parts = Path(run).resolve().parts
+    for marker in ("build", "spec"):
+        if marker in parts:
+            return str(Path(*parts[parts.index(marker):]))
+    return str(Path(*parts[-3:]))
+
+
+def head_commit():
+    """This checkout's commit, shortened."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
 def take(run, target, commit):
     source = Path(run) / "model_parameters.txt"
     if not source.exists():
@@ -19,11 +35,9 @@ def take(run, target, commit):
     lines = [line for line in source.read_text().splitlines() if line and not line.startswith("#")]
     if not lines or any(len(line.split()) != 2 for line in lines):
         raise ValueError(f"{source}: not one 'name value' pair a line")
-    folder = Path(run).resolve()
-    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     header = ["# Model parameters of the logic bench, written by tests/cases/take_logic_parameters.py.",
-              f"# From bench blocks at tt (signoff sim signoff/rivclk.toml blocks --corner tt), run folder",
-              f"# {shown}, sources at commit {commit}, taken {date.today()}."]
+              f"# From bench blocks at tt, run folder {run_name(run)},",
+              f"# sources at commit {commit}, taken {date.today()}."]
     Path(target).write_text("\n".join(header + lines) + "\n")
 
 
@@ -32,9 +46,7 @@ def main():
     parser.add_argument("--run", type=Path, default=RUN, help="bench blocks run folder at tt")
     parser.add_argument("--commit", help="commit of the run's sources, if not this checkout's HEAD")
     arguments = parser.parse_args()
-    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                                text=True).stdout.strip()
-    take(arguments.run, TARGET, commit or "unknown")
+    take(arguments.run, TARGET, arguments.commit or head_commit())
     return 0
 
 

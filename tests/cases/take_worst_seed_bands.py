@@ -1,8 +1,8 @@
 """Writes tests/cases/logic_parameters_worst_seed.txt: the logic bench's parameters with the ring's band table of the
 bench window seed of least band overlap."""
 import argparse
+import importlib.util
 import math
-import subprocess
 import sys
 import textwrap
 from datetime import date
@@ -12,6 +12,11 @@ ROOT = Path(__file__).resolve().parents[2]
 BASE = Path(__file__).resolve().parent / "logic_parameters.txt"
 TARGET = Path(__file__).resolve().parent / "logic_parameters_worst_seed.txt"
 BANDS = range(8)
+
+# The run's name and the commit as the logic bench's own parameter script writes them.
+SPEC = importlib.util.spec_from_file_location("take_logic_parameters", Path(__file__).resolve().parent / "take_logic_parameters.py")
+parameters_script = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(parameters_script)
 
 
 def read_rows(path, columns=None):
@@ -75,13 +80,11 @@ def take(run, base, target, commit):
     if missing := sorted(set(names) - found):
         raise ValueError(f"{base}: no {', '.join(missing)}")
     lines = [f"{line.split()[0]} {names[line.split()[0]]:.5f}" if line.split()[0] in names else line for line in lines]
-    folder = run.resolve()
-    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     source = [line for line in Path(base).read_text().splitlines() if line.startswith("#")][1:]
     about = (f"Model parameters of the logic bench with the worst seed's band table, written by "
              f"tests/cases/take_worst_seed_bands.py. The ring's band table (ring_band{{b}}_ghz{{0,1,2}}) is that of seed "
              f"{seed}, the seed of least band overlap in bench window's seed table ({overlap:.2f}%), from bench window "
-             f"at tt (signoff sim signoff/rivclk.toml window --corner tt), run folder {shown}, sources at commit "
+             f"at tt (signoff sim signoff/rivclk.toml window --corner tt), run folder {parameters_script.run_name(run)}, sources at commit "
              f"{commit}, taken {date.today()}. Each band is taken at the seed's own code 0 end, middle and code 511 "
              f"end, with VFINE at the seed's VBIAS, and set at the model's VREG points of codes 0 and 511 and their "
              f"middle. The rest is tests/cases/logic_parameters.txt:")
@@ -95,9 +98,7 @@ def main():
     parser.add_argument("--run", type=Path, required=True, help="bench window run folder at tt")
     parser.add_argument("--commit", help="commit of the run's sources, if not this checkout's HEAD")
     arguments = parser.parse_args()
-    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                                text=True).stdout.strip()
-    seed, overlap = take(arguments.run, BASE, TARGET, commit or "unknown")
+    seed, overlap = take(arguments.run, BASE, TARGET, arguments.commit or parameters_script.head_commit())
     print(f"seed {seed}, least band overlap {overlap:.2f}%: {TARGET.relative_to(ROOT)}")
     return 0
 

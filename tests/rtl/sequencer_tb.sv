@@ -473,7 +473,8 @@ module sequencer_tb;
     search_result = 3'd5;
 
     // RAILS
-    // The first rail turns the pump off and searches the band again from code 256; the second, with no
+    // The first rail turns the pump off and starts the band search again, which loads code 256 itself, as
+    // after the start slot; the second, with no
     // LOCK since, is CAL_FAIL cause 3. Each stage is railed in its first cycle, the approach in its hold.
     for (int stage = 3; stage <= 5; stage++) begin
       begin_test($sformatf("rail in state %0d: band search again, then CAL_FAIL cause 3 at the second, held", stage));
@@ -482,9 +483,8 @@ module sequencer_tb;
       rail = 1'b1;
       tick();
       rail = 1'b0;
-      expect_true(state_code == 4'd1 && !cal_fail && !pump_en && band_start && preset_load && preset_code == 9'd256,
-                  $sformatf("first rail: state %0d band_start %b preset_load %b code %0d", state_code, band_start,
-                            preset_load, preset_code));
+      expect_true(state_code == 4'd1 && !cal_fail && !pump_en && band_start && !preset_load,
+                  $sformatf("first rail: state %0d band_start %b preset_load %b", state_code, band_start, preset_load));
       run_to(4'(stage));
       rail = 1'b1;
       tick();
@@ -497,7 +497,7 @@ module sequencer_tb;
       end
       rail = 1'b0;
       expect_true(state_code == 4'd6 && cal_fail && band == 3'd5 && samples - held == 200, "failure not held");
-      expect_true(band_starts == 2 && search_starts == 2 && loads == 1, $sformatf("band_start %0d search_start %0d preset_load %0d",
+      expect_true(band_starts == 2 && search_starts == 2 && loads == 0, $sformatf("band_start %0d search_start %0d preset_load %0d",
                                                                                  band_starts, search_starts, loads));
       if (stage == 3)
         expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:1 1:%0d 2:%0d 3:1 6:%0d", START, SEARCH + 1, 2 * TRIAL,
@@ -510,14 +510,14 @@ module sequencer_tb;
       end_test();
     end
 
-    begin_test("rail in the walk from a PRESET: band search from code 256, then two coarse trials");
+    begin_test("rail in the walk from a PRESET: band search again, then two coarse trials");
     preset = 1'b1;
     reset_sequencer();
     run_to(4'd4);
     tick(HOLD + 1);
     pulse_rail();
-    expect_true(state_code == 4'd1 && band_start && preset_load && preset_code == 9'd256,
-                $sformatf("state %0d band_start %b preset_load %b code %0d", state_code, band_start, preset_load, preset_code));
+    expect_true(state_code == 4'd1 && band_start && !preset_load,
+                $sformatf("state %0d band_start %b preset_load %b", state_code, band_start, preset_load));
     run_to(4'd3);
     expect_true(code == 16'(160 << 7) && searches == " given 0", $sformatf("code %h coarse searches%s", code, searches));
     expect_states($sformatf(" 0:%0d 4:%0d 1:%0d 2:%0d", START, HOLD + 2, SEARCH + 1, 2 * TRIAL));
