@@ -34,3 +34,9 @@ All runs below are the model around the controller RTL, cold starts from reset a
 - We keep the detector's 128-cycle window of the plan: a 96-cycle window would gain 0.15 µs at ss.
 
 Bench blocks' sweep over the range, with its band-change references, has the design's figures at every corner (README, results).
+
+## Faults the controller's tests found in the new sequence
+
+- The 1/8-LSB walk missed its limit exit when a turn fell on the limit's cycle, and walked on toward a rail (`tests/rtl/sequencer_tb.sv`, a preset with GEAR_MEDIUM_LIMIT 40 and BB turning on cycle 40). The exit now waits for the next cycle without a turn, two cycles at most, and the loop bench's settling run counts them.
+- A LOCK on the same edge as a second rail still ended in CAL_FAIL, since the sequencer read the flag that LOCK clears one edge late. The rail now reads LOCK too.
+- On a rail's band search, BAND showed the band search's last band for one cycle before its first trial. The chosen band stays on the lines for that cycle.
