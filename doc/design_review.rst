@@ -467,7 +467,7 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
        the first cycle; the settling run checks it at every cycle. Kf is measured at every band, in
        benches blocks and loop alike.
      - row ``model_agreement``: 1.8%, 13.3% and 5.5% (tt, ss, ff; clean-clone
-       ``.ci/run`` of commit 9482105)
+       ``.ci/run`` of commit 9a1e6a7)
    * - J5
      - The window's worst seed leaves -5.8% to -48.5% of overlap; a lone ``.op`` that fails and a stopped ring are not handled.
      - serious
@@ -495,7 +495,7 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
        the band search gives the coarse search its top bit, the start slot is 80 cycles and the band
        settle 4 (design note on lock over the reference range).
      - row ``lock_time`` over 53 references a corner: 4.19, 4.70 and 4.01 µs (tt,
-       ss, ff; model, clean-clone ``.ci/run`` of commit 9482105)
+       ss, ff; model, clean-clone ``.ci/run`` of commit 9a1e6a7)
    * - J12
      - After a ±2% hop LOCK fell on the 1,024-equal-bits rule and rose again 12.7 to 20 µs later (model).
      - serious

@@ -42,7 +42,7 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 | power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.76 mW | 1.42 mW | bench loop, schematic |
 | model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 13.3% | 5.5% | bench loop, model against schematic |
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 9482105 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). Its lock_time figures are the worst of 53 cold starts a corner, 39 on the 2.5 MHz grid and 14 around the corner's two band changes, each reference's in `lock_sweep.txt` of the run folder. That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 9a1e6a7 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). Its lock_time figures are the worst of 53 cold starts a corner, 39 on the 2.5 MHz grid and 14 around the corner's two band changes, each reference's in `lock_sweep.txt` of the run folder. That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
@@ -142,7 +142,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Loop verification
 
-The whole loop on transistors costs 11 to 12 ms of CPU a time point (the transistor runs of the clean-clone `.ci/run` of commit 9482105) at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
+The whole loop on transistors costs 15 to 17 ms of CPU a time point (the transistor runs of the clean-clone `.ci/run` of commit 9a1e6a7) at the 2 ps step the ring needs (reltol 1e-4), so the specification's two runs take its place in bench loop:
 
 1. **Preset.** Operating points of `rivclk_tuning` give the DAC's VREG window and VBIAS at this corner. The ring bench finds the band that reaches 4 GHz nearest mid-window, and the DAC code is found by operating points around the target VREG, so the ring sits within 0.2% of 4 GHz. The pump trim is the controller's table entry for that band.
 2. **Settling run.** The oscillator and divider are behavioural, fitted to the ring bench at this corner; bias, PFD, pump, sampler, DAC and regulator are transistors, and the controller RTL runs in d_cosim in its preset mode (band and code from the registers, then its own approach, gears and lock detector). The run ends where LOCK has held 33 reference falling edges (the controller wrapper's HELD, by `stop when`), or at the 527 cycles that the preset sequence may need at the latest to raise LOCK, plus 32.
@@ -152,48 +152,48 @@ The whole loop on transistors costs 11 to 12 ms of CPU a time point (the transis
 
 The settling run, the transistor run and the model's block runs go side by side, each in a folder of its own, and the model comparison follows. The transistor run takes reltol 1e-4 and a 2 ps step limit. The settling run keeps the default reltol and starts from its own operating point, with every node then held by `.ic`. Its step limit is 100 ps, with a step guard that holds time points in the 160 ps after each edge of the reference source and the behavioural divider (design note on the loop time step, attempt 11): about 40% fewer points than the 20 ps limit before it, with the same lock cycle and codes at every corner.
 
-At this project state both runs meet their checks at every corner (clean-clone `.ci/run` of commit 9482105). The settling run raises LOCK at cycle 235, 221 and 207 (tt, ss, ff) and holds it over the 32 cycles to the run's end, the code within 275 to 279, 34 to 39 and 348 to 350 and the median phase error -0.7, 0.8 and 0.1 ps. The transistor run starts 14.5, 19.6 and 11.5 ps from lock with the ring 287, 349 and 453 ppm off the target, and takes the step's 966, 959 and 955 ps down to 139, 41 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. Its pump runs at the table's trim from its first cycle, since TRIM reads the preset band's trim in reset. The model, with Kf measured at every band, follows it within 1.8%, 13.3% and 5.5%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6%, and with TRIM at 1 in reset and Kf interpolated between bands 0, 4 and 7, 16.8% (design note on the model at ss). The settling runs end with no stop (design note on the loop time step, attempt 11).
+At this project state both runs meet their checks at every corner (clean-clone `.ci/run` of commit 9a1e6a7). The settling run raises LOCK at cycle 235, 221 and 207 (tt, ss, ff) and holds it over the 32 cycles to the run's end, the code within 275 to 279, 34 to 39 and 348 to 350 and the median phase error -0.7, 0.8 and 0.1 ps. The transistor run starts 14.5, 19.6 and 11.5 ps from lock with the ring 287, 349 and 453 ppm off the target, and takes the step's 966, 959 and 955 ps down to 139, 41 and 60 ps in ten cycles, with no slip and 16.000 output periods a divided period. Its pump runs at the table's trim from its first cycle, since TRIM reads the preset band's trim in reset. The model, with Kf measured at every band, follows it within 1.8%, 13.3% and 5.5%. Before, with a tenth-period step at the first of 20 cycles, ss scored 33.6%, and with TRIM at 1 in reset and Kf interpolated between bands 0, 4 and 7, 16.8% (design note on the model at ss). The settling runs end with no stop (design note on the loop time step, attempt 11).
 
 ![Settling run, and the transistor run with its quarter-period step](doc/lock_transient.png)
 
-`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt folder of bench loop in that run (commit 9482105, schematic): the settling run with its DAC code and LOCK, the transistor run, and the model started from the transistor run's start.
+`doc/lock_transient.png` is drawn by `benches/plots.py` from the tt folder of bench loop in that run (commit 9a1e6a7, schematic): the settling run with its DAC code and LOCK, the transistor run, and the model started from the transistor run's start.
 
 ## Simulator cost
 
-CPU and wall time of every bench and corner of the `signoff run` in `.ci/run`, in a clean clone of commit 9482105 with an empty HOME on 8 cores (the run this README's figures come from). Each ngspice or model run writes its own CPU and wall seconds beside its log, and `make cost` (`benches/cost.py`) tables them by bench, corner and purpose; `.ci/run` prints that table. CPU is the process's own (user and system). ngspice's printed "Total analysis time" is wall time, which grows with the machine's load, so the cost table before this state, which summed it, overstated CPU two to three times.
+CPU and wall time of every bench and corner of the `signoff run` in `.ci/run`, in a clean clone of commit 9a1e6a7 with an empty HOME on 8 cores (the run this README's figures come from). Each ngspice or model run writes its own CPU and wall seconds beside its log, and `make cost` (`benches/cost.py`) tables them by bench, corner and purpose; `.ci/run` prints that table. CPU is the process's own (user and system). ngspice's printed "Total analysis time" is wall time, which grows with the machine's load, so the cost table before this state, which summed it, overstated CPU two to three times.
 
 | Bench | tt: wall, CPU | ss | ff | What runs |
 |---|---|---|---|---|
-| blocks | 618 s, 758 s | 644 s, 796 s | 618 s, 744 s | block runs on three workers, then 53 cold starts of the model over the reference range on the same three, then its transfers beside the supply ramp |
-| loop | 1169 s, 1721 s | 1084 s, 1543 s | 1256 s, 1800 s | preset, then the settling run, the transistor run and the model's block runs side by side, then the model comparison |
-| window | 754 s, 370 s | 852 s, 456 s | 484 s, 374 s | 20 seeds of operating points, a ring table, the worst seeds on transistors |
-| start | 60 s, 33 s | 64 s, 37 s | 208 s, 133 s | cold start of bias, DAC and regulator, 5 µs |
-| logic | 106 s, 118 s | | | fifteen model cases and the reset test, in Icarus |
+| blocks | 726 s, 892 s | 769 s, 944 s | 744 s, 884 s | block runs on three workers, then 53 cold starts of the model over the reference range on the same three, then its transfers beside the supply ramp |
+| loop | 1519 s, 2286 s | 1423 s, 2057 s | 1623 s, 2415 s | preset, then the settling run, the transistor run and the model's block runs side by side, then the model comparison |
+| window | 881 s, 442 s | 1070 s, 569 s | 617 s, 460 s | 20 seeds of operating points, a ring table, the worst seeds on transistors |
+| start | 75 s, 42 s | 78 s, 46 s | 294 s, 183 s | cold start of bias, DAC and regulator, 5 µs |
+| logic | 119 s, 132 s | | | fifteen model cases and the reset test, in Icarus |
 
 Where the CPU goes, by purpose (CPU seconds, time points in parentheses):
 
 | Bench | Runs | tt | ss | ff |
 |---|---|---|---|---|
-| loop | preset (25 runs) | 107 s (45,255) | 110 s (45,255) | 116 s (45,270) |
-| loop | settling start and probe | 36 s (1,108) | 25 s (1,029) | 26 s (1,209) |
-| loop | settling run | 587 s (95,003) | 519 s (83,835) | 580 s (93,711) |
-| loop | transistor start and probe | 133 s (6,502) | 99 s (4,911) | 142 s (8,303) |
-| loop | transistor run | 487 s (40,421) | 398 s (32,116) | 554 s (51,139) |
-| loop | block runs of the model | 369 s (226,270) | 392 s (238,887) | 381 s (217,657) |
+| loop | preset (25 runs) | 127 s (45,255) | 131 s (45,255) | 137 s (45,270) |
+| loop | settling start and probe | 50 s (1,108) | 35 s (1,029) | 38 s (1,209) |
+| loop | settling run | 809 s (95,003) | 729 s (83,835) | 812 s (93,711) |
+| loop | transistor start and probe | 175 s (6,502) | 128 s (4,911) | 189 s (8,303) |
+| loop | transistor run | 662 s (40,421) | 545 s (32,116) | 771 s (51,139) |
+| loop | block runs of the model | 463 s (226,270) | 488 s (238,887) | 468 s (217,657) |
 | loop | model run | 1 s | 1 s | 1 s |
-| blocks | block runs | 344 s (229,287) | 366 s (241,904) | 354 s (220,675) |
-| blocks | model runs (57) | 415 s | 431 s | 390 s |
-| window | operating points | 63 s | 132 s | 68 s |
-| window | ring runs for the load | 12 s (6,034) | 18 s (9,051) | 15 s (6,036) |
-| window | ring table | 239 s (102,572) | 260 s (120,606) | 250 s (102,603) |
-| window | confirmation on transistors | 55 s (21,117) | 46 s (21,116) | 41 s (18,106) |
+| blocks | block runs | 420 s (229,287) | 456 s (241,904) | 442 s (220,675) |
+| blocks | model runs (57) | 472 s | 488 s | 442 s |
+| window | operating points | 79 s | 181 s | 85 s |
+| window | ring runs for the load | 14 s (6,034) | 21 s (9,051) | 19 s (6,036) |
+| window | ring table | 288 s (102,572) | 306 s (120,606) | 301 s (102,603) |
+| window | confirmation on transistors | 61 s (21,117) | 60 s (21,116) | 55 s (18,106) |
 
-The faults then rerun bench blocks at every corner with Rp tripled (295, 312 and 340 s of wall time, 699, 739 and 743 s of CPU) and bench logic with the swapped failure cause (66 s, 117 s of CPU); both were caught. The tests took 75 s, the spec check 1256 s with the corners side by side, the faults 341 s, and the whole of `.ci/run` 1678 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 188.6 minutes, against the budget of 400, of which the runs' cost files hold 148.0 minutes for the spec check and 38.3 for the faults.
+The faults then rerun bench blocks at every corner with Rp tripled (314, 333 and 363 s of wall time, 751, 793 and 798 s of CPU) and bench logic with the swapped failure cause (72 s, 126 s of CPU); both were caught. The tests took 80 s, the spec check 1624 s with the corners side by side, the faults 364 s, and the whole of `.ci/run` 2073 s, against CI's budget of 3,600 s. Its own count of CPU (bash's `times` over every process it waited for) was 232.7 minutes, against the budget of 400, of which the runs' cost files hold 189.2 minutes for the spec check and 41.1 for the faults. The clean-clone run of commit 9482105, whose sources differ from these only in the logic parameter files' headers, a code load the band search repeated and the settling run's length by two cycles, gave the same figures with the same time points in 1,678 s and 188.6 CPU minutes: a run's CPU moves with the machine it shares.
 
-Bench blocks' wall time in that run was taken with every other bench of the spec check on the same 8 cores; alone at tt, with the machine otherwise idle, the same bench took 292 s of wall time and 747 s of CPU (`signoff sim signoff/rivclk.toml blocks --corner tt` at commit 0ddf8a3, the same sources as far as the bench goes; lock_time 4.19 µs as in the clean-clone run). Its CPU, 12.4 to 13.3 minutes a corner, is over the plan's 8: the model's 57 runs, 53 of them the lock-time sweep's cold starts, take 6.5 to 7.2 minutes of it (pending `plan_blocks_cpu`). The sweep's runs replace the three cold starts of the commit before (blocks then took 486 to 516 s of CPU a corner).
+Bench blocks' wall time in that run was taken with every other bench of the spec check on the same 8 cores; alone at tt, with the machine otherwise idle, the same bench took 292 s of wall time and 747 s of CPU (`signoff sim signoff/rivclk.toml blocks --corner tt` at commit 0ddf8a3, the same sources as far as the bench goes; lock_time 4.19 µs as in the clean-clone run). Its CPU, 14.7 to 15.7 minutes a corner in this run (12.4 to 13.3 in that of 9482105), is over the plan's 8: the model's 57 runs, 53 of them the lock-time sweep's cold starts, take 7.4 to 8.1 minutes of it (pending `plan_blocks_cpu`). The sweep's runs replace the three cold starts of the commit before (blocks then took 486 to 516 s of CPU a corner).
 
 Before this state the clean-clone `.ci/run` took 5,958 s. The time went to bench loop: its transistor run was 20 cycles (now twelve, with a probe of 9 ns instead of 14), its settling run took a 20 ps step limit throughout (now 100 ps with a step guard, 21 to 24% fewer points), and its model fits ran after the transistor run (now beside it). Bench blocks ran its block runs one at a time (now on three workers, under 7 minutes of wall time against 22 to 24).
 
 ## Status
 
-The loop calibrates itself from reset in the model at every corner and every reference of the range, relocks after a reference hop, locks on transistors in bench loop at tt, ss and ff, and the model follows the transistor run's phase step within the specification's 20% at every corner. The last clean-clone run of `.ci/run` ended SIGNOFF OPEN in 1678 s and 189 CPU minutes (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.
+The loop calibrates itself from reset in the model at every corner and every reference of the range, relocks after a reference hop, locks on transistors in bench loop at tt, ss and ff, and the model follows the transistor run's phase step within the specification's 20% at every corner. The last clean-clone run of `.ci/run` ended SIGNOFF OPEN in 2073 s and 233 CPU minutes (see the simulator cost above). Everything not yet met or not yet built is listed, with its reason, in `signoff/pending`, which CI prints. `signoff run` ends SIGNOFF OPEN while that list holds anything; only SIGNOFF PASS is signed off.

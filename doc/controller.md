@@ -80,7 +80,7 @@ START_CYCLES 80 is 0.43 µs at 187.5 MHz and 0.28 µs at 281.25 MHz. bias_gen's 
 
 ## Results
 
-From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC or regulator latency), RTL of commit 9482105:
+From `tests/rtl/rivclk_ctrl_tb.sv` (Icarus, behavioural ring, no noise, no DAC or regulator latency), RTL of commit 9a1e6a7:
 
 | Case | Result |
 |---|---|

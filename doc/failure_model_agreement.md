@@ -41,7 +41,7 @@ Attempt 1 is not in the design: Kf at every band moves the model's rows in bench
 
 Attempt 2, in the design: the transistor run of twelve cycles from lock, two with the reference on the divided edges and then a quarter-period step of the reference, the comparison over the ten cycles after the step, and the model started from the offset and first error of the cycles before it (design review, J15). In the clean-clone `.ci/run` of commit 276589d (bench loop, schematic against the model) it scores 1.8%, 16.8% and 4.1% at tt, ss and ff.
 
-Attempt 3, in the design: rivclk_ctrl's TRIM reads the table's trim for its reset band in reset, and the loop bench's wrapper resets at the preset band, so the transistor run's pump runs at the table's trim from its first cycle with nothing held by the bench; the model's Kf is measured at every band, in benches blocks and loop alike. In the clean-clone `.ci/run` of commit 9482105 (bench loop, schematic against the model) the row scores 1.8%, 13.3% and 5.5% at tt, ss and ff.
+Attempt 3, in the design: rivclk_ctrl's TRIM reads the table's trim for its reset band in reset, and the loop bench's wrapper resets at the preset band, so the transistor run's pump runs at the table's trim from its first cycle with nothing held by the bench; the model's Kf is measured at every band, in benches blocks and loop alike. In the clean-clone `.ci/run` of commit 9a1e6a7 (bench loop, schematic against the model) the row scores 1.8%, 13.3% and 5.5% at tt, ss and ff.
 
 ## Status
 

@@ -87,7 +87,7 @@ The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV
 
 ## Results
 
-From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner, in the `signoff run` of the clean-clone `.ci/run` of commit 9482105 (run folders `build/signoff/rivclk/spec/blocks/C`). Range and overlap are the ring's block runs, the rest the model.
+From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner, in the `signoff run` of the clean-clone `.ci/run` of commit 9a1e6a7 (run folders `build/signoff/rivclk/spec/blocks/C`). Range and overlap are the ring's block runs, the rest the model.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ From the model around rivclk_ctrl, with parameters from the schematic block runs
 | `fmin_ghz` | at most 3.0 | 1.42 | 1.01 | 2.07 |
 | `fmax_ghz` | at least 4.5 | 8.65 | 6.79 | 10.77 |
 | `overlap_pct` | at least 10% | 31.2 | 13.7 | 40.6 |
-| CPU of bench blocks | | 12.6 min | 13.3 min | 12.4 min |
+| CPU of bench blocks | | 14.9 min | 15.7 min | 14.7 min |
 
 By reference (lock time in µs; band, code and trim of the transfer run; −3 dB and peaking):
 
@@ -147,7 +147,7 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 
 `tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`.
 
-Results from bench logic in the `signoff run` of the clean-clone `.ci/run` of commit 9482105, parameters from bench blocks at tt of commit 03a6343 and the worst seed from bench window at tt of commit 579c415 (seed 8: bands 6 and 7 overlap by −5.08% of band width in bench window's seed table); model, with the controller RTL of that commit:
+Results from bench logic in the `signoff run` of the clean-clone `.ci/run` of commit 9a1e6a7, parameters from bench blocks at tt of commit 03a6343 and the worst seed from bench window at tt of commit 579c415 (seed 8: bands 6 and 7 overlap by −5.08% of band width in bench window's seed table); model, with the controller RTL of that commit:
 
 | Case | Result |
 |---|---|
@@ -158,7 +158,7 @@ Results from bench logic in the `signoff run` of the clean-clone `.ci/run` of co
 | `hop_edge` | lock in band 5 at code 21; LOCK falls 4.15 µs after the hop, a new band search chooses band 4, LOCK back 3.41 µs after its fall at code 286 |
 | other cases | pass |
 
-`failures = 0`, `listed_miss_failures = 0`, `cases = 15`, `unknown_outputs = 0`; 106 s of wall time and 118 s of CPU, two workers, beside the rest of the spec check.
+`failures = 0`, `listed_miss_failures = 0`, `cases = 15`, `unknown_outputs = 0`; 119 s of wall time and 132 s of CPU, two workers, beside the rest of the spec check.
 
 `boundary_271p9` no longer sits at a band boundary of the present parameter file (271.9 MHz locks in band 5 at code 113); `boundary_worst_seed` takes its reference from the band table it runs on.
 
