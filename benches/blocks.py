@@ -1,7 +1,60 @@
+import numpy as np
+
 from benches import fits, model, ring, tuning
-from benches.spice import Context, figures
+from benches.spice import Context, SimulationError, Workers, figures
 
 WORKERS = 3               # ngspice or model runs at once; a fault on a model row reruns this bench at every corner
+CODES = (0, 511)          # the band end points of the range rows
+TARGET_GHZ = 4.0
+
+
+# RANGE ON THE WHOLE PATH
+def path_ends(context, parameters, workers=WORKERS):
+    """Every band at codes 0 and 511 on the whole path, as (GHz, VREG) by (band, end).
+
+    Each run starts with the band's own current from the model's ring fit as the regulator's load, and
+    lasts as long as the fit's frequency needs."""
+    jobs = {}
+    with Workers(context, workers) as pool:
+        for band in ring.BANDS:
+            for end, code in enumerate(CODES):
+                index = 2 * end
+                vreg = parameters[f"ring_vreg{index}_v"]
+                load = vreg / parameters[f"ring_band{band}_amps{index}"]
+                stop = fits.short_stop(parameters[f"ring_band{band}_ghz{index}"])
+                jobs[(band, end)] = pool.submit(tuning.path_frequency, band, code, load, f"path_b{band}_code{code}",
+                                                tuning.TUNING, tuning.PARENTS, None, stop)
+        return {point: (job.result()["ghz"], job.result()["vreg"]) for point, job in jobs.items()}
+
+
+# FREQUENCY PER LSB
+def lsb_ppm(vregs, bands, target=TARGET_GHZ):
+    """Frequency step of one DAC LSB at the target, in ppm, and the band that reaches it nearest mid-window.
+
+    vregs are the window's VREG at codes 0, 256 and 511; bands maps each band to its frequencies there. The
+    band's curve is the parabola through its three points."""
+    vregs = np.asarray(vregs, dtype=float)
+    if vregs.shape != (3,) or not np.all(np.isfinite(vregs)) or not np.all(np.diff(vregs) > 0):
+        raise SimulationError(f"the window's VREG at codes 0, 256 and 511 must rise: {vregs}")
+    best = None
+    for band, ghz in bands.items():
+        ghz = np.asarray(ghz, dtype=float)
+        if ghz.shape != (3,) or not np.all(np.isfinite(ghz)) or not np.all(np.diff(ghz) > 0):
+            raise SimulationError(f"band {band}: frequencies {ghz} do not rise over the window")
+        if not ghz[0] <= target <= ghz[2]:
+            continue
+        curve = np.polyfit(vregs, ghz, 2)
+        roots = [root.real for root in np.roots(curve - np.array([0, 0, target]))
+                 if abs(root.imag) < 1e-12 and vregs[0] - 1e-9 <= root.real <= vregs[2] + 1e-9]
+        if len(roots) != 1:
+            raise SimulationError(f"band {band}: {len(roots)} points at {target} GHz inside the window")
+        distance = abs(roots[0] - vregs[1])
+        if best is None or distance < best[0]:
+            slope = np.polyval(np.polyder(curve), roots[0])
+            best = (distance, band, 1e6 * slope * (vregs[2] - vregs[0]) / 511 / target)
+    if best is None:
+        raise SimulationError(f"no band reaches {target} GHz inside the window")
+    return best[2], best[1]
 
 
 def measure(context):
@@ -10,18 +63,25 @@ def measure(context):
     vbias = parameters["bias_nominal_vbias_v"]
 
     # RANGE
-    table = {band: (parameters[f"ring_band{band}_ghz0"], parameters[f"ring_band{band}_ghz2"]) for band in ring.BANDS}
+    ends = path_ends(context, parameters)
+    table = {band: (ends[(band, 0)][0], ends[(band, 1)][0]) for band in ring.BANDS}
     values = {"vreg_code0_v": low, "vreg_code511_v": high, "vbias_v": vbias,
               "vfine_ring_load_ff": parameters["vfine_ring_load_f"] * 1e15}
     for band, (slow, fast) in table.items():
         values[f"band{band}_code0_ghz"] = slow
         values[f"band{band}_code511_ghz"] = fast
+        values[f"band{band}_code0_vreg_v"] = ends[(band, 0)][1]
+        values[f"band{band}_code511_vreg_v"] = ends[(band, 1)][1]
     values["fmin_ghz"] = min(slow for slow, _ in table.values())
     values["fmax_ghz"] = max(fast for _, fast in table.values())
     values["overlap_pct"] = ring.least_overlap(table)
+    values["lsb_ppm_4ghz"], values["lsb_band_4ghz"] = lsb_ppm(
+        [parameters[f"ring_vreg{index}_v"] for index in range(3)],
+        {band: [parameters[f"ring_band{band}_ghz{index}"] for index in range(3)] for band in ring.BANDS})
 
     # MODEL
     values |= model.figures_from_blocks(context.folder, parameters, WORKERS)
+    values["operating_point_fallbacks"] = tuning.fallback_count(context.folder)
     return values
 
 

@@ -61,19 +61,22 @@ def short_stop(ghz):
 
 
 def ring_fit(context, vregs, vbias, bands=ring.BANDS):
-    """Bands at the window's ends and middle with VFINE at VBIAS, and each band's Kf at the middle.
+    """Bands at the window's ends and middle with VFINE at VBIAS, each band's current at the ends, and each
+    band's Kf at the middle.
 
     The first band's slowest point runs at the ring bench's full length; every later run only as long as
     the slowest frequency below it needs."""
     values, slowest = {}, None
     for band in bands:
         stop = ring.STOP if slowest is None else short_stop(slowest)
-        slowest = ring.frequency(context, band, vregs[0], vbias, f"model_b{band}_v0", stop)[0]
+        slowest, values[f"ring_band{band}_amps0"] = ring.frequency(context, band, vregs[0], vbias, f"model_b{band}_v0", stop)
         values[f"ring_band{band}_ghz0"] = slowest
         stop = short_stop(slowest)
         for index, vreg in enumerate(vregs[1:], 1):
-            values[f"ring_band{band}_ghz{index}"] = ring.frequency(context, band, vreg, vbias, f"model_b{band}_v{index}",
-                                                                   stop)[0]
+            values[f"ring_band{band}_ghz{index}"], amperes = ring.frequency(context, band, vreg, vbias,
+                                                                            f"model_b{band}_v{index}", stop)
+            if index == len(vregs) - 1:
+                values[f"ring_band{band}_amps{index}"] = amperes
         slow, fast = (ring.frequency(context, band, vregs[1], vbias + sign * FINE_STEP, f"model_b{band}_f{label}",
                                      stop)[0] for sign, label in ((1, "up"), (-1, "down")))
         # Raising VFINE lowers the frequency; Kf is quoted positive.

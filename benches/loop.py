@@ -9,7 +9,7 @@ import numpy as np
 from benches import controller, fits, model, ring
 from benches.measure import (MeasureError, average_power, crossings, lock_verdict, model_error_pct, phase_errors,
                              quadrature_spacing, time_average)
-from benches.spice import NUMBER, Context, SimulationError, figures, read_cost
+from benches.spice import NUMBER, Context, SimulationError, figures, last_point, raw_point, read_cost
 from benches.tuning import (BAND, BINARY, CODE, PARENTS, THERMOMETER, TUNING_PORTS, reach_load, slow_part,
                             static_lines)
 
@@ -206,37 +206,6 @@ def choose_code(context, vreg, load_ohm, trim):
 
 
 # RING STATE
-def last_point(path):
-    """Every node voltage of an ngspice ASCII raw file at its last time point, as (time, {node: volts})."""
-    return raw_point(path, -1)
-
-
-def raw_point(path, index):
-    """Every node voltage of an ngspice ASCII raw file of a transient at one of its points (0 the first,
-    -1 the last), as (time, {node: volts})."""
-    text = Path(path).read_text(errors="replace")
-    head, found, values = text.partition("\nValues:\n")
-    count = re.search(r"(?m)^No\. Variables:\s*(\d+)$", head)
-    points = re.search(r"(?m)^No\. Points:\s*(\d+)$", head)
-    names = re.findall(r"(?m)^\t\d+\t(\S+)\t\S+$", head)
-    if not (found and count and points) or len(names) != int(count[1]) or not names or names[0] != "time":
-        raise SimulationError(f"{path}: not an ASCII raw file of a transient")
-    tokens = values.split()
-    width = len(names) + 1
-    if int(points[1]) < 1 or len(tokens) != int(points[1]) * width:
-        raise SimulationError(f"{path}: {len(tokens)} values for {points[1]} points of {len(names)} vectors")
-    number = range(int(points[1]))[index]
-    chosen = tokens[number * width:(number + 1) * width]
-    try:
-        if int(chosen[0]) != number:
-            raise SimulationError(f"{path}: point {number} is numbered {chosen[0]}")
-        numbers = [float(token) for token in chosen[1:]]
-    except ValueError as error:
-        raise SimulationError(f"{path}: unreadable value ({error})") from None
-    return numbers[0], {name[2:-1]: value for name, value in zip(names[1:], numbers[1:])
-                        if name.startswith("v(") and name.endswith(")")}
-
-
 def clock_nodes(nodes, prefix):
     """Ring and quadrature buffer nodes of the ring bench under their names in a deck that holds
     rivclk_clock as prefix; the serializer clocks keep their top-level names. Other nodes are left out.

@@ -4,7 +4,7 @@ import numpy as np
 
 from benches import ring
 from benches.measure import time_average
-from benches.spice import NUMBER, SimulationError
+from benches.spice import NUMBER, SimulationError, last_point
 
 # TUNING PART
 TUNING = "rivclk_tuning"
@@ -22,17 +22,28 @@ TUNING_PORTS = f"REF DIV EN PUMP_EN TRIM0 TRIM1 {' '.join(THERMOMETER)} {' '.joi
 
 # RING WITH A SOURCE
 # The ring bench's run holds four periods after start-up down to 1 GHz; a slower ring is run once
-# more over three times the time, unless it shows no swing at all.
+# more over three times the time, and one that still shows too few fails.
 STOP = ring.STOP
 SLOW_STRETCH = 3
-STILL = 0.1                # peak-to-peak swing after start-up, share of VREG, of a ring that has stopped
-STOPPED = 0.0              # GHz, for a ring that makes no four periods in the long run
 # Each band draws its own current from the regulator, whose window is found with the reset band's load:
 # the top band at code 511 draws about twice that, which moves VREG by 3 mV at tt. The regulator's output
-# resistance at each window end moves each band's VREG by its current's difference from that load. The
-# table's ring runs take VREG from an ideal source; the confirming runs, from the seed's own regulator
-# as a source behind its output resistance.
+# resistance at each window end moves each band's VREG by its current's difference from that load. A table
+# of ring runs from an ideal VREG source only chooses points; every figure of a range row comes from the
+# whole path below.
 SOURCE_LINE = "Rreg"
+
+# WHOLE PATH
+# The ring, its buffers and the divider's first stage run from rivclk_tuning on transistors: bias_gen,
+# dac9 and the regulator make VREG at a static code, and the idle pump holds VFINE at VBIAS through Rp.
+# The slow part starts from its own operating point with the band's ring current as its load, every node
+# of it set by .ic, so VREG holds over the run; the ring starts as in the ring bench, with uic. An operating
+# point of the whole deck with those nodes held took 123 s of gmin stepping at tt against the run's 30 s,
+# and moved the frequency by 0.08%.
+# A run whose mean VREG leaves the operating point's by more than LOAD_TOLERANCE is run again with the
+# load it measured.
+PATH_SENSE = "Vpath"
+PATH_ATTEMPTS = 3
+PATH_REMOVED = ("Vdd", "Vreg", "Rreg", "Vfine", "Rfine", "Cfine")
 
 
 # CODE LINES
@@ -84,24 +95,131 @@ def simulate_op(context, name, body, parents, commands):
                             parents=parents, commands=commands)
 
 
-def slow_part(context, code, load_ohm, name, trim=1):
-    """Operating point of rivclk_tuning at one DAC code, with the ring as a resistive load (none when
-    load_ohm is None) and the pump idle.
+def checked_point(values, vdd, name):
+    """Node voltages of an operating point, each finite and within the supply's reach."""
+    if not values:
+        raise SimulationError(f"{name}: no node voltages")
+    wrong = [node for node, value in values.items() if not (np.isfinite(value) and -SUPPLY_REACH <= value <= vdd + SUPPLY_REACH)]
+    if wrong:
+        raise SimulationError(f"{name}: garbled operating point at {', '.join(sorted(wrong)[:5])}")
+    return values
+
+
+# POWER-UP FALLBACK
+# A lone .op of some mismatched copies ends with NaN on every node at ff after gmin stepping, source stepping
+# and the transient start (design note on the window offset). The deck's own power-up then gives the point:
+# VDD rises over POWER_RISE, EN after it, the bias start-up path starts the references, and the last instant
+# is taken once VREG, VREF and VBIAS have each moved less than SETTLED_VOLTS over the record's last POWER_TAIL.
+SUPPLY_REACH = 0.05        # volts outside 0 to VDD that an operating point's node may read
+POWER_RISE = 100e-9
+POWER_ENABLE = 200e-9
+POWER_STOP = 2e-6
+POWER_TAIL = 200e-9
+POWER_STEP = 5e-9
+SETTLED_VOLTS = 0.5e-3
+# Gear with bench start's tolerances: trap stops with "timestep too small" at bias_gen's enable node as EN rises.
+POWER_OPTIONS = "method=gear chgtol=1e-16 reltol=1e-4 trtol=1 vntol=1e-7"
+FALLBACKS = "operating_point_fallbacks.txt"
+SETTLED_NODES = ("vreg", "xtuning.vref", "xtuning.vbias")
+
+
+def power_up_body(code, load_ohm, trim=1, cell=TUNING):
+    """rivclk_tuning powered up from 0 V at one DAC code with the pump idle and the ring as a resistor.
+    The high control lines follow VDD through 1 kOhm, as a gate's output would."""
+    thermometer, binary = code_lines(code)
+    levels = dict(zip(THERMOMETER + BINARY, thermometer + binary)) | dict(zip(("TRIM0", "TRIM1"), trim_lines(trim)))
+    lines = "\n".join(f"R{name.lower()} {name} VDD 1k" if level else f"V{name.lower()} {name} 0 0"
+                      for name, level in levels.items())
+    return f"""
+Vdd VDD 0 PWL(0 0 {POWER_RISE:.4g} {{vdd}})
+Ven EN 0 PWL(0 0 {POWER_ENABLE:.4g} 0 {POWER_ENABLE + 1e-9:.4g} {{vdd}})
+Vpump_en PUMP_EN 0 0
+Vref REF 0 0
+Vdiv DIV 0 0
+{lines}
+xtuning VDD 0 {TUNING_PORTS} {cell}
+{'' if load_ohm is None else f'Rring VREG 0 {load_ohm:.6g}'}
+.option {POWER_OPTIONS}
+.tran 1n {POWER_STOP:.4g} 0 {POWER_STEP:.4g}
+"""
+
+
+def settled_tail(time, waves, stop=POWER_STOP, tail=POWER_TAIL, volts=SETTLED_VOLTS):
+    """The largest move of any wave over the record's last tail; the record must reach stop and have settled."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise SimulationError("the power-up record's time axis is not a rising finite vector")
+    if time[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"the power-up record ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    if not waves:
+        raise SimulationError("no waves to judge the power-up by")
+    after = time >= time[-1] - tail
+    moves = {}
+    for name, wave in waves.items():
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise SimulationError(f"the power-up record of {name} is not finite or not as long as its time axis")
+        moves[name] = float(np.ptp(wave[after]))
+    unsettled = {name: move for name, move in moves.items() if move > volts}
+    if unsettled:
+        raise SimulationError("not settled at the power-up's end: " +
+                              ", ".join(f"{name} moves {move * 1e3:.3g} mV" for name, move in unsettled.items()))
+    return max(moves.values())
+
+
+def power_up(context, name, code, load_ohm, trim=1, cell=TUNING, parents=PARENTS):
+    """Every node of rivclk_tuning at the end of its own power-up, for an operating point that a lone .op
+    cannot find. The fallback is written down in the run folder."""
+    raw = context.folder / f"{name}.raw"
+    vectors = tuple(f"v({node})" for node in SETTLED_NODES)
+    run = context.simulate(name, power_up_body(code, load_ohm, trim, cell), parents=parents, vectors=vectors,
+                           stop=POWER_STOP, commands=("set filetype=ascii", f"write {raw.name}"))
+    move = settled_tail(run.data["time"], {node: run.data[f"v({node})"] for node in SETTLED_NODES})
+    _, nodes = last_point(raw)
+    raw.unlink()
+    nodes = {node: value for node, value in nodes.items() if "#" not in node and node not in ("ref", "div")}
+    checked_point(nodes, context.vdd, name)
+    with open(context.folder / FALLBACKS, "a") as stream:
+        stream.write(f"{name}: operating point from the deck's power-up, {POWER_STOP * 1e6:g} us, "
+                     f"last {POWER_TAIL * 1e9:g} ns within {move * 1e3:.3g} mV\n")
+    return nodes
+
+
+def fallback_count(folder):
+    """Operating points in a bench's folders that came from the deck's power-up."""
+    return sum(len(path.read_text().splitlines()) for path in folder.rglob(FALLBACKS))
+
+
+def fallback(context, name, error, code, load_ohm, trim, cell, parents):
+    """The power-up's point for an operating point that failed with error; both failures fail the bench."""
+    try:
+        return power_up(context, f"{name}_power_up", code, load_ohm, trim, cell, parents)
+    except SimulationError as second:
+        raise SimulationError(f"{name}: the operating point failed ({error}) and so did its power-up ({second})") from None
+
+
+def slow_part(context, code, load_ohm, name, trim=1, cell=TUNING, parents=PARENTS):
+    """Operating point of rivclk_tuning (or a copy named cell) at one DAC code, with the ring as a resistive
+    load (none when load_ohm is None) and the pump idle.
 
     The ring's latched stages defeat a DC solution of the whole loop, so this operating point, taken
-    with the net names of rivclk_tuning, gives the loop runs their initial conditions.
+    with the net names of rivclk_tuning, gives the loop runs their initial conditions. Where a lone .op
+    fails, the deck's own power-up gives the point.
     """
-    run = simulate_op(context, name, op_body(code, load_ohm, trim), PARENTS, ("print all",))
-    nodes = {}
-    # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
-    # 0 V. The models' internal nodes (with #) take no initial condition.
-    for node, value in re.findall(rf"(?m)^\s*([a-z][\w.%]*)\s*=\s*({NUMBER})\s*$", run.log.read_text(errors="replace")):
-        if node not in ("ref", "div"):
-            nodes[node] = float(value)
-    for needed in ("vdd", "vreg", "vfine", "xtuning.vref", "xtuning.vbias"):
-        if needed not in nodes:
-            raise SimulationError(f"{name}: no operating point for {needed}; see {run.log}")
-    return nodes
+    try:
+        run = simulate_op(context, name, op_body(code, load_ohm, trim, cell), parents, ("print all",))
+        nodes = {}
+        # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
+        # 0 V. The models' internal nodes (with #) take no initial condition.
+        for node, value in re.findall(rf"(?m)^\s*([a-z][\w.%]*)\s*=\s*({NUMBER})\s*$", run.log.read_text(errors="replace")):
+            if node not in ("ref", "div"):
+                nodes[node] = float(value)
+        for needed in ("vdd", "vreg", "vfine", "xtuning.vref", "xtuning.vbias"):
+            if needed not in nodes:
+                raise SimulationError(f"{name}: no operating point for {needed}; see {run.log}")
+        return checked_point(nodes, context.vdd, name)
+    except SimulationError as error:
+        return fallback(context, name, error, code, load_ohm, trim, cell, parents)
 
 
 def reach_load(context):
@@ -115,14 +233,20 @@ def reach_load(context):
 
 # RESET POINT
 def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING_PARENTS):
-    """VREG, VREF and VBIAS of rivclk_tuning at one DAC code, with the ring as a resistor and the pump idle."""
+    """VREG, VREF and VBIAS of rivclk_tuning at one DAC code, with the ring as a resistor and the pump idle;
+    from the deck's power-up where a lone .op fails."""
     commands = ("let op_vreg = v(VREG)", "let op_vref = v(xtuning.VREF)", "let op_vbias = v(xtuning.VBIAS)",
                 "print op_vreg op_vref op_vbias")
-    run = simulate_op(context, name, op_body(code, load_ohm, 1, tuning), parents, commands)
     try:
-        return {key: run[f"op_{key}"] for key in ("vreg", "vref", "vbias")}
-    except KeyError as missing:
-        raise SimulationError(f"{name}: no operating point for {missing}; see {run.log}") from None
+        run = simulate_op(context, name, op_body(code, load_ohm, 1, tuning), parents, commands)
+        try:
+            point = {key: run[f"op_{key}"] for key in ("vreg", "vref", "vbias")}
+        except KeyError as missing:
+            raise SimulationError(f"{name}: no operating point for {missing}; see {run.log}") from None
+        return checked_point(point, context.vdd, name)
+    except SimulationError as error:
+        nodes = fallback(context, name, error, code, load_ohm, 1, tuning, parents)
+        return {"vreg": nodes["vreg"], "vref": nodes["xtuning.vref"], "vbias": nodes["xtuning.vbias"]}
 
 
 def reset_load(context):
@@ -159,24 +283,83 @@ def source_body(resistance):
     return rewrite
 
 
-def ring_frequency(context, band, vreg, vfine, name, body=None, parents=ring.PARENTS):
-    """Frequency in GHz and VREG current of the ring bench's deck.
+def ring_frequency(context, band, vreg, vfine, name, body=None, parents=ring.PARENTS, stop=STOP):
+    """Frequency in GHz and VREG current of the ring bench's deck over stop.
 
     A ring too slow to count is run three times longer, once. One that still makes no four periods
-    after start-up (under about 0.25 GHz), or shows no swing, counts as STOPPED.
+    after start-up, or stops, fails the bench: it is never counted as 0 GHz.
     """
-    for stop in (STOP, STOP * SLOW_STRETCH):
+    for stop in (stop, stop * SLOW_STRETCH):
         text = ring.deck_body(context, band, vreg, vfine, stop)
         run = context.simulate(name, body(text) if body else text, parents=parents, vectors=("v(p0)", "i(vreg)"),
                                stop=stop)
-        time, wave = run.data["time"], run.data["v(p0)"]
         try:
-            return ring.frequency_and_current(time, wave, run.data["i(vreg)"], vreg / 2)
+            return ring.frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
         except SimulationError as error:
             if "too slow or stopped" not in str(error):
                 raise SimulationError(f"ring run {name}: {error}") from None
-        after = time >= ring.SETTLE
-        if np.ptp(wave[after]) < STILL * vreg:
-            break
         name = f"{name}_long"
-    return STOPPED, -time_average(time, run.data["i(vreg)"], ring.SETTLE, time[-1])
+    raise SimulationError(f"ring run {name}: the ring stops or runs too slowly to count at band {band}, "
+                          f"VREG {vreg:.4f} V, VFINE {vfine:.4f} V")
+
+
+# WHOLE PATH RUNS
+def path_body(context, band, code, start, stop, cell=TUNING):
+    """The ring bench's ring, buffers and loads fed by rivclk_tuning (or a copy named cell) at one static
+    code, every slow node started at start (slow_part's nodes)."""
+    ring_text = ring.deck_body(context, band, start["vreg"], start["vfine"], stop)
+    lines, removed = [], set()
+    for line in ring_text.splitlines():
+        words = line.split()
+        if words and words[0] in PATH_REMOVED:
+            removed.add(words[0])
+            continue
+        if words and words[0] == "Xring":
+            if words[1] != "VREG":
+                raise SimulationError(f"the ring bench's ring takes {words[1]}, not VREG")
+            line = " ".join(["Xring", "VRING", *words[2:]])
+        if words and words[0].lower() == ".ic":
+            kept = [word for word in words[1:] if not word.lower().startswith(("v(vreg)", "v(vfine)"))]
+            line = " ".join([".ic", *kept])
+        lines.append(line)
+    if missing := sorted(set(PATH_REMOVED) - removed):
+        raise SimulationError(f"the ring bench's deck has no {', '.join(missing)} line to replace")
+    held = "\n".join(f".ic v({node})={value:.6g}" for node, value in start.items())
+    return (op_body(code, None, 1, cell).replace("\n.op\n", "\n") + f"\n{PATH_SENSE} VREG VRING 0 $ current sense\n"
+            + "\n".join(lines) + "\n* SLOW PART AT ITS OPERATING POINT\n" + held + "\n")
+
+
+def path_frequency(context, band, code, load_ohm, name, cell=TUNING, parents=PARENTS, body=None, stop=STOP):
+    """Frequency in GHz, VREG current and mean VREG of the ring on the whole path at one band and static code.
+
+    body, if given, rewrites the deck (a mismatched ring). A ring too slow to count in stop is run twice as
+    long, once; one that stops fails."""
+    first = stop
+    for attempt in range(PATH_ATTEMPTS):
+        start = slow_part(context, code, load_ohm, f"{name}_op{attempt}", 1, cell, parents)
+        stop = first
+        for length in range(2):
+            text = path_body(context, band, code, start, stop, cell)
+            run = context.simulate(f"{name}_run{attempt}" + ("_long" if length else ""), body(text) if body else text,
+                                   parents=parents, vectors=("v(p0)", f"i({PATH_SENSE})", "v(vreg)"), stop=stop)
+            time, wave = run.data["time"], run.data["v(p0)"]
+            try:
+                ghz, amperes = ring.frequency_and_current(time, wave, -run.data[f"i({PATH_SENSE.lower()})"],
+                                                          start["vreg"] / 2)
+                break
+            except ring.ShortRun:
+                if length:
+                    raise SimulationError(f"path run {name}: the ring runs too slowly to count at band {band}, "
+                                          f"code {code}") from None
+                stop *= 2
+            except SimulationError as error:
+                raise SimulationError(f"path run {name} (band {band}, code {code}): {error}") from None
+        vreg = time_average(time, run.data["v(vreg)"], ring.SETTLE, time[-1])
+        if not amperes > 0:
+            raise SimulationError(f"path run {name}: the ring draws {amperes:.4g} A from VREG")
+        if abs(vreg - start["vreg"]) <= LOAD_TOLERANCE:
+            return {"ghz": ghz, "amperes": amperes, "vreg": vreg, "vfine": start["vfine"], "load_ohm": load_ohm,
+                    "attempts": attempt + 1}
+        load_ohm = vreg / amperes
+    raise SimulationError(f"path run {name}: VREG {vreg:.4f} V still {1e3 * (vreg - start['vreg']):+.2f} mV from its "
+                          f"operating point after {PATH_ATTEMPTS} loads")

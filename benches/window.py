@@ -2,13 +2,15 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from benches import mismatch, ring
-from benches.spice import ROOT, Context, SimulationError, figures
-from benches.tuning import (RESET_BAND, STOPPED, TUNING, TUNING_PARENTS, operating_point, reset_load, ring_frequency,
-                            source_body)
+from benches.fits import short_stop
+from benches.spice import ROOT, Context, SimulationError, Workers, figures
+from benches.tuning import (PARENTS, RESET_BAND, RESET_CODE, TUNING, TUNING_PARENTS, fallback_count, operating_point,
+                            path_frequency, reset_load, ring_frequency, source_body)
 
 # SEEDS
 SEEDS = range(1, 21)            # fixed
 BLOCKS = ("bias_gen", "dac9", "regulator")
+WORKERS = 2                     # ngspice runs at once, each in a folder of its own
 RING_BLOCKS = ("vco_stage",)
 
 # OPERATING POINTS
@@ -34,13 +36,6 @@ def output_resistance(light, heavy):
     return resistance
 
 
-def source_volts(vreg, load_ohm, resistance):
-    """The open-circuit voltage behind the output resistance that gives vreg across the load."""
-    if not (load_ohm > 0 and resistance >= 0 and np.isfinite(vreg)):
-        raise SimulationError(f"load {load_ohm} ohm, output resistance {resistance} ohm, VREG {vreg}")
-    return vreg * (1 + resistance / load_ohm)
-
-
 # RING
 def vreg_grid(windows, points=TABLE_POINTS):
     """VREG points from the lowest to the highest window end of any seed."""
@@ -53,7 +48,17 @@ def vreg_grid(windows, points=TABLE_POINTS):
     return np.linspace(low, high, points)
 
 
-def ring_table(context, grid, vbias, middle):
+def band_chain(context, band, grid, vbias, body):
+    """One band's ring runs up the VREG points: the first, slowest, at the ring bench's length, the rest
+    only as long as its frequency needs."""
+    runs, stop = [], ring.STOP
+    for index, vreg in enumerate(grid):
+        runs.append(ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body, stop=stop))
+        stop = short_stop(runs[0][0])
+    return runs
+
+
+def ring_table(pool, grid, vbias, middle):
     """Frequency in GHz and VREG current of every band at every VREG point with VFINE at VBIAS, the ring's
     relative fine sensitivity (per volt of VFINE) at the reset band and a VREG in the middle of the window,
     and the frequency measured there.
@@ -61,15 +66,13 @@ def ring_table(context, grid, vbias, middle):
     A seed's VBIAS moves every band by about the same share, so one band's sensitivity serves all:
     the overlap of adjacent bands hardly moves with it, only the range's ends do.
     """
-    table, currents, body = {}, {}, source_body(0)
-    for band in ring.BANDS:
-        runs = [ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body) for index, vreg in enumerate(grid)]
-        table[band] = np.array([frequency for frequency, _ in runs])
-        currents[band] = np.array([current for _, current in runs])
-    centre, _ = ring_frequency(context, RESET_BAND, middle, vbias, "table_fine_centre", body)
-    fine, _ = ring_frequency(context, RESET_BAND, middle, vbias + FINE_STEP, "table_fine", body)
-    if centre == STOPPED or fine == STOPPED:
-        raise SimulationError(f"the ring does not run at band {RESET_BAND}, VREG {middle:.4f} V, to give its fine sensitivity")
+    body = source_body(0)
+    chains = {band: pool.submit(band_chain, band, grid, vbias, body) for band in ring.BANDS}
+    centre = pool.submit(ring_frequency, RESET_BAND, middle, vbias, "table_fine_centre", body)
+    fine = pool.submit(ring_frequency, RESET_BAND, middle, vbias + FINE_STEP, "table_fine", body)
+    table = {band: np.array([ghz for ghz, _ in chain.result()]) for band, chain in chains.items()}
+    currents = {band: np.array([amperes for _, amperes in chain.result()]) for band, chain in chains.items()}
+    centre, fine = centre.result()[0], fine.result()[0]
     return table, currents, (fine - centre) / FINE_STEP / centre, centre
 
 
@@ -186,7 +189,7 @@ def tuning_copies(context, netlist, seed):
     return result, result.write(context.folder / f"mismatch_tuning_s{seed}.sp")
 
 
-def ring_copies(context, netlist, seed):
+def ring_copies(folder, netlist, seed):
     """vco_ring with every stage mismatched, and the quadrature buffer, for one seed."""
     text = (ROOT / ring.PARENTS[0]).read_text()
     stages = mismatch.mismatched_parent(netlist, text, "vco_ring", RING_BLOCKS, seed)
@@ -194,7 +197,7 @@ def ring_copies(context, netlist, seed):
     stages.text += buffer.text
     stages.names.update(buffer.names)
     stages.offsets.update(buffer.offsets)
-    return stages, stages.write(context.folder / f"mismatch_ring_s{seed}.sp")
+    return stages, stages.write(folder / f"mismatch_ring_s{seed}.sp")
 
 
 def mismatched_body(names):
@@ -216,38 +219,45 @@ def mismatched_body(names):
 
 
 # CONFIRMATION
-def confirm(context, netlist, seed, sources, vbias, points, cache):
-    """Ring runs on transistors, ring and buffer mismatched, at (band, end) points of one seed's window.
+def band_load(grid, currents, band, vreg):
+    """The band's ring as a resistor on VREG, from the table's current at that VREG."""
+    amperes = float(np.interp(vreg, np.asarray(grid, dtype=float), np.asarray(currents[band], dtype=float)))
+    if not amperes > 0:
+        raise SimulationError(f"band {band} draws {amperes:.4g} A at VREG {vreg:.4f} V in the table")
+    return vreg / amperes
 
-    sources maps each end to the seed's regulator as (source voltage, output resistance)."""
+
+def confirm(pool, netlist, seed, found, points, grid, currents, cache, folder):
+    """Ring runs on the whole path at (band, end) points of one seed's window: bias_gen, dac9 and the
+    regulator of the seed's mismatched copy feed the seed's mismatched ring and buffer."""
     if seed not in cache:
-        draw, path = ring_copies(context, netlist, seed)
+        draw, path = ring_copies(folder, netlist, seed)
         cache[seed] = {"draw": draw, "path": path}
-    found = cache[seed]
-    mismatched = mismatched_body(found["draw"].names)
+    entry = cache[seed]
+    mismatched = mismatched_body(entry["draw"].names)
+    cell, tuning_path = found["tuning"]
+    jobs = {}
     for band, end in points:
-        if (band, end) not in found:
-            volts, resistance = sources[end]
-            source = source_body(resistance)
-            found[(band, end)] = ring_frequency(context, band, volts, vbias, f"confirm_s{seed}_b{band}_code{CODES[end]}",
-                                                body=lambda text: mismatched(source(text)),
-                                                parents=(*ring.PARENTS, found["path"]))[0]
-    return {point: found[point] for point in points}
+        if (band, end) not in entry:
+            load = band_load(grid, currents, band, found["band_windows"][band][end])
+            jobs[(band, end)] = pool.submit(path_frequency, band, CODES[end], load,
+                                            f"confirm_s{seed}_b{band}_code{CODES[end]}", cell,
+                                            (*PARENTS, tuning_path, entry["path"]), mismatched)
+    for point, job in jobs.items():
+        entry[point] = job.result()
+    return {point: entry[point]["ghz"] for point in points}
 
 
 def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table):
-    """The table against a ring run without mismatch, at the confirmed point with a running ring that lies
-    farthest from the table's points."""
-    points = [(seed, *key) for seed in cache for key in cache[seed]
-              if isinstance(key, tuple) and cache[seed][key] != STOPPED]
+    """The table against a ring run without mismatch, at the confirmed point that lies farthest from the
+    table's points."""
+    points = [(seed, *key) for seed in cache for key in cache[seed] if isinstance(key, tuple)]
     if not points:
-        raise SimulationError("the ring stops at every confirmed point: no point to check the table at")
+        raise SimulationError("no confirmed point to check the table at")
     seed, band, end = max(points, key=lambda point: np.min(np.abs(grid - seeds[point[0]]["band_windows"][point[1]][point[2]])))
     vreg, vbias = seeds[seed]["band_windows"][band][end], seeds[seed]["vbias"]
     measured, _ = ring_frequency(context, band, vreg, vbias, f"table_check_s{seed}_b{band}_code{CODES[end]}",
                                  source_body(0))
-    if measured == STOPPED:
-        raise SimulationError(f"the ring without mismatch stops at band {band}, VREG {vreg:.4f} V")
     looked_up = band_frequencies(grid, {band: table[band]}, sensitivity, (vreg, vreg), vbias, vbias_table)[band][0]
     return {"table_check_vreg_v": vreg, "table_check_band": band, "table_check_ghz": measured,
             "table_error_pct": 100 * (looked_up - measured) / measured}
@@ -259,15 +269,34 @@ def resistance_at(context, code, load, vreg, name, tuning=TUNING, parents=TUNING
     return output_resistance((vreg, vreg / load), (heavy, heavy * HEAVY_LOAD / load))
 
 
-def seed_sources(context, seed, found, load, ends):
-    """The seed's regulator at the given window ends as (source voltage, output resistance), measured once."""
-    sources = found.setdefault("sources", {})
-    for end in ends:
-        if end not in sources:
-            resistance = resistance_at(context, CODES[end], load, found["window"][end], f"seed{seed}_heavy_code{CODES[end]}",
-                                       *found["tuning"][:1], (*TUNING_PARENTS, found["tuning"][1]))
-            sources[end] = (source_volts(found["window"][end], load, resistance), resistance)
-    return sources
+# SPREAD BY BLOCK
+def block_copies(folder, netlist, seed, block):
+    """rivclk_tuning with one block alone mismatched for one seed; its offsets are those of the full draw."""
+    text = (ROOT / TUNING_PARENTS[0]).read_text()
+    result = mismatch.mismatched_parent(netlist, text, TUNING, (block,), seed)
+    copy = f"{TUNING}_{block}_s{seed}"
+    result.text = result.text.replace(f"{TUNING}_s{seed}", copy)
+    result.names[TUNING] = copy
+    return result, result.write(folder / f"mismatch_{block}_s{seed}.sp")
+
+
+def block_spread(pool, folder, netlist, load):
+    """VREG at the reset code for every seed with each block alone mismatched, by block."""
+    jobs = {}
+    for block in BLOCKS:
+        for seed in SEEDS:
+            draw, path = block_copies(folder, netlist, seed, block)
+            jobs[(block, seed)] = pool.submit(operating_point, RESET_CODE, load, f"spread_{block}_s{seed}",
+                                              draw.names[TUNING], (*TUNING_PARENTS, path))
+    return {block: [jobs[(block, seed)].result()["vreg"] for seed in SEEDS] for block in BLOCKS}
+
+
+def spread_mv(values):
+    """Sample standard deviation in mV of one block's VREG over the seeds."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise SimulationError("a block's spread needs at least two finite seeds")
+    return 1e3 * float(np.std(values, ddof=1))
 
 
 def measure(context):
@@ -284,72 +313,77 @@ def measure(context):
                    "vreg_code0_v": nominal[0]["vreg"], "vreg_code511_v": nominal[1]["vreg"],
                    "output_resistance_code0_ohm": resistances[0], "output_resistance_code511_ohm": resistances[1]})
 
-    # SEEDS
-    seeds, offsets = {}, []
-    for seed in SEEDS:
-        draw, path = tuning_copies(context, netlist, seed)
-        offsets += draw.offsets.values()
-        ends = [operating_point(context, code, load, f"seed{seed}_code{code}", draw.names[TUNING],
-                                (*TUNING_PARENTS, path)) for code in CODES]
-        seeds[seed] = {"window": (ends[0]["vreg"], ends[1]["vreg"]), "vbias": ends[0]["vbias"],
-                       "tuning": (draw.names[TUNING], path)}
+    with Workers(context, WORKERS) as pool:
+        # SEEDS
+        seeds, offsets, jobs = {}, [], {}
+        for seed in SEEDS:
+            draw, path = tuning_copies(context, netlist, seed)
+            offsets += draw.offsets.values()
+            seeds[seed] = {"tuning": (draw.names[TUNING], path)}
+            jobs[seed] = [pool.submit(operating_point, code, load, f"seed{seed}_code{code}", draw.names[TUNING],
+                                      (*TUNING_PARENTS, path)) for code in CODES]
+        spread = block_spread(pool, context.folder, netlist, load)
+        for seed, (low, high) in jobs.items():
+            low, high = low.result(), high.result()
+            seeds[seed] |= {"window": (low["vreg"], high["vreg"]), "vbias": low["vbias"]}
 
-    # TABLE
-    # The table spans every seed's window and the window without mismatch, and the bands' own VREG
-    # about them, which lie within a few mV.
-    ends = [seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])]
-    grid = vreg_grid(ends + [(min(map(min, ends)) - TABLE_MARGIN, max(map(max, ends)) + TABLE_MARGIN)])
-    table, currents, sensitivity, centre = ring_table(context, grid, vbias_table, reset["vreg"])
-    middle = band_frequencies(grid, {RESET_BAND: table[RESET_BAND]}, sensitivity, (reset["vreg"],) * 2,
-                              vbias_table, vbias_table)[RESET_BAND][0]
-    values["table_error_middle_pct"] = 100 * (middle - centre) / centre
-    per_seed = {}
-    rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]
-    for seed, found in seeds.items():
-        found["band_windows"] = band_windows(grid, currents, found["window"], load, resistances)
-        found["bands"] = band_frequencies(grid, table, sensitivity, found["band_windows"], found["vbias"], vbias_table)
-        per_seed[seed] = seed_figures(found["bands"], found["window"], context.vdd)
-        figure = per_seed[seed]
-        rows.append(f"{seed} {found['window'][0]:.5f} {found['window'][1]:.5f} {found['vbias']:.5f} "
-                    f"{figure['fmin_ghz']:.4f} {figure['fmax_ghz']:.4f} {figure['overlap_pct']:.2f} {figure['headroom_mv']:.1f}")
-    rows.append("# VREG_V " + " ".join(f"band{band}_ghz" for band in ring.BANDS) + " (table, VFINE at the corner's VBIAS)")
-    rows += [f"{vreg:.5f} " + " ".join(f"{table[band][index]:.4f}" for band in ring.BANDS) for index, vreg in enumerate(grid)]
-    (context.folder / "window_seeds.txt").write_text(
-        "# Generated by benches/window.py: window of each seed from operating points and the ring table\n" + "\n".join(rows) + "\n")
-    (context.folder / "window_seed_bands.txt").write_text(seed_band_rows(grid, table, sensitivity, seeds, vbias_table))
+        # TABLE
+        # The table spans every seed's window and the window without mismatch, and the bands' own VREG
+        # about them, which lie within a few mV.
+        ends = [seed["window"] for seed in seeds.values()] + [(nominal[0]["vreg"], nominal[1]["vreg"])]
+        grid = vreg_grid(ends + [(min(map(min, ends)) - TABLE_MARGIN, max(map(max, ends)) + TABLE_MARGIN)])
+        table, currents, sensitivity, centre = ring_table(pool, grid, vbias_table, reset["vreg"])
+        middle = band_frequencies(grid, {RESET_BAND: table[RESET_BAND]}, sensitivity, (reset["vreg"],) * 2,
+                                  vbias_table, vbias_table)[RESET_BAND][0]
+        values["table_error_middle_pct"] = 100 * (middle - centre) / centre
+        per_seed = {}
+        rows = ["# seed vreg_code0_v vreg_code511_v vbias_v fmin_ghz fmax_ghz overlap_pct headroom_mv"]
+        for seed, found in seeds.items():
+            found["band_windows"] = band_windows(grid, currents, found["window"], load, resistances)
+            found["bands"] = band_frequencies(grid, table, sensitivity, found["band_windows"], found["vbias"], vbias_table)
+            per_seed[seed] = seed_figures(found["bands"], found["window"], context.vdd)
+            figure = per_seed[seed]
+            rows.append(f"{seed} {found['window'][0]:.5f} {found['window'][1]:.5f} {found['vbias']:.5f} "
+                        f"{figure['fmin_ghz']:.4f} {figure['fmax_ghz']:.4f} {figure['overlap_pct']:.2f} {figure['headroom_mv']:.1f}")
+        rows.append("# VREG_V " + " ".join(f"band{band}_ghz" for band in ring.BANDS) + " (table, VFINE at the corner's VBIAS)")
+        rows += [f"{vreg:.5f} " + " ".join(f"{table[band][index]:.4f}" for band in ring.BANDS) for index, vreg in enumerate(grid)]
+        (context.folder / "window_seeds.txt").write_text(
+            "# Generated by benches/window.py: window of each seed from operating points and the ring table\n" + "\n".join(rows) + "\n")
+        (context.folder / "window_seed_bands.txt").write_text(seed_band_rows(grid, table, sensitivity, seeds, vbias_table))
 
-    windows = [found["window"] for found in seeds.values()]
-    values["seeds"] = len(seeds)
-    values["table_low_v"], values["table_high_v"] = float(grid[0]), float(grid[-1])
-    values["table_stopped_points"] = int(sum(np.count_nonzero(table[band] == STOPPED) for band in table))
-    values["window_sigma_mv"] = window_sigma_mv(windows)
-    values["vreg_code0_sigma_mv"] = 1e3 * float(np.std([window[0] for window in windows], ddof=1))
-    values["vreg_code511_sigma_mv"] = 1e3 * float(np.std([window[1] for window in windows], ddof=1))
-    values["window_least_mv"] = 1e3 * min(window[1] - window[0] for window in windows)
-    values["vbias_sigma_mv"] = 1e3 * float(np.std([found["vbias"] for found in seeds.values()], ddof=1))
+        windows = [found["window"] for found in seeds.values()]
+        values["seeds"] = len(seeds)
+        values["table_low_v"], values["table_high_v"] = float(grid[0]), float(grid[-1])
+        values["window_sigma_mv"] = window_sigma_mv(windows)
+        values["vreg_code0_sigma_mv"] = 1e3 * float(np.std([window[0] for window in windows], ddof=1))
+        values["vreg_code511_sigma_mv"] = 1e3 * float(np.std([window[1] for window in windows], ddof=1))
+        values["window_least_mv"] = 1e3 * min(window[1] - window[0] for window in windows)
+        values["vbias_sigma_mv"] = 1e3 * float(np.std([found["vbias"] for found in seeds.values()], ddof=1))
+        for block in BLOCKS:
+            values[f"spread_{block}_mv"] = spread_mv(spread[block])
+        values["spread_blocks_rss_mv"] = float(np.sqrt(sum(values[f"spread_{block}_mv"] ** 2 for block in BLOCKS)))
 
-    # CONFIRMATION ON TRANSISTORS
-    cache = {}
-    for figure, key in (("fmin_ghz", "fmin"), ("fmax_ghz", "fmax"), ("overlap_pct", "overlap")):
-        seed, table_value = worst(per_seed, figure)
-        found, band = seeds[seed], per_seed[seed][f"{key}_band"]
-        if key == "overlap":
-            points = [(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)]
-            measured = confirm(context, netlist, seed, seed_sources(context, seed, found, load, (0, 1)), found["vbias"],
-                               points, cache)
-            confirmed, _ = least_overlap({band: (measured[(band, 0)], measured[(band, 1)]),
-                                          band + 1: (measured[(band + 1, 0)], measured[(band + 1, 1)])})
-        else:
-            ends = found["bands"][band]
-            end = int(np.argmin(ends) if key == "fmin" else np.argmax(ends))
-            confirmed = confirm(context, netlist, seed, seed_sources(context, seed, found, load, (end,)), found["vbias"],
-                                [(band, end)], cache)[(band, end)]
-        pick = WORST[figure]
-        values[f"{key}_seed"] = seed
-        values[f"{key}_band"] = band
-        values[f"{key}_table_{figure.split('_')[1]}"] = table_value
-        values[f"{key}_confirmed_{figure.split('_')[1]}"] = confirmed
-        values[figure] = pick(table_value, confirmed)
+        # CONFIRMATION ON THE WHOLE PATH
+        # The table only chooses each figure's worst seed and band; the figure is that seed's run with its
+        # own bias_gen, dac9 and regulator on transistors feeding its own ring and buffer.
+        cache = {}
+        for figure, key in (("fmin_ghz", "fmin"), ("fmax_ghz", "fmax"), ("overlap_pct", "overlap")):
+            seed, table_value = worst(per_seed, figure)
+            found, band = seeds[seed], per_seed[seed][f"{key}_band"]
+            if key == "overlap":
+                points = [(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)]
+                measured = confirm(pool, netlist, seed, found, points, grid, currents, cache, context.folder)
+                confirmed, _ = least_overlap({band: (measured[(band, 0)], measured[(band, 1)]),
+                                              band + 1: (measured[(band + 1, 0)], measured[(band + 1, 1)])})
+            else:
+                ends = found["bands"][band]
+                end = int(np.argmin(ends) if key == "fmin" else np.argmax(ends))
+                confirmed = confirm(pool, netlist, seed, found, [(band, end)], grid, currents, cache,
+                                    context.folder)[(band, end)]
+            values[f"{key}_seed"] = seed
+            values[f"{key}_band"] = band
+            values[f"{key}_table_{figure.split('_')[1]}"] = table_value
+            values[figure] = confirmed
     for seed in cache:
         offsets += cache[seed]["draw"].offsets.values()
     values.update(table_check(context, grid, table, sensitivity, seeds, cache, vbias_table))
@@ -357,6 +391,7 @@ def measure(context):
     values["fine_sensitivity_pct_per_10mv"] = sensitivity * 0.01 * 100
     values["vth_sigma_mv"] = mismatch.rms_mv(offsets)
     values["offsets_drawn"] = len(offsets)
+    values["operating_point_fallbacks"] = fallback_count(context.folder)
     return values
 
 

@@ -347,6 +347,8 @@ def test_slow_part_retries_a_failed_operating_point_without_the_plain_newton_att
     calls = []
 
     class Context:
+        vdd = 0.7
+
         def simulate(self, name, body, parents=(), commands=()):
             calls.append((name, ".option noopiter" in body))
             if len(calls) == 1:
@@ -358,10 +360,17 @@ def test_slow_part_retries_a_failed_operating_point_without_the_plain_newton_att
     assert nodes["vreg"] == 0.5
 
 
-def test_slow_part_does_not_retry_other_failures(tmp_path):
+def test_slow_part_does_not_retry_other_failures_and_fails_when_its_power_up_fails(tmp_path):
+    calls = []
+
     class Context:
-        def simulate(self, name, body, parents=(), commands=()):
+        vdd = 0.7
+        folder = tmp_path
+
+        def simulate(self, name, body, parents=(), commands=(), vectors=(), stop=None):
+            calls.append(name)
             raise SimulationError(f"ngspice run {name} failed (unable to open); see log")
 
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="so did its power-up"):
         tuning.slow_part(Context(), 0, 500.0, "op")
+    assert calls == ["op", "op_power_up"]

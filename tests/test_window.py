@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import ring, window
-from benches.spice import SimulationError
+from benches import mismatch, ring, tuning, window
+from benches.spice import ROOT, SimulationError
 
 GRID = np.array([0.40, 0.45, 0.50, 0.55, 0.60])
 
@@ -161,16 +161,6 @@ def test_output_resistance_refuses_garbled_points():
         window.output_resistance((np.nan, 0.8e-3), (0.509, 1.8e-3))
 
 
-def test_source_volts_add_the_load_drop():
-    # 0.5 V across 500 ohm is 1 mA; 4 ohm behind it drops 4 mV.
-    assert window.source_volts(0.5, 500.0, 4.0) == pytest.approx(0.504)
-    assert window.source_volts(0.5, 500.0, 0.0) == pytest.approx(0.5)
-    with pytest.raises(SimulationError):
-        window.source_volts(0.5, 0.0, 4.0)
-    with pytest.raises(SimulationError):
-        window.source_volts(0.5, 500.0, -4.0)
-
-
 def test_source_body_sets_the_output_resistance():
     text = ring.deck_body(FakeContext(), 4, 0.5, 0.35)
     rewritten = window.source_body(3.7)(text)
@@ -215,3 +205,42 @@ def test_seed_band_rows_give_each_band_at_its_ends_and_middle():
     assert rows[0].startswith("#") and rows[1].startswith("#") and len(rows) == 10
     assert [float(value) for value in rows[2].split()] == pytest.approx([3, 0, 4.5, 5.0, 5.5])
     assert [float(value) for value in rows[-1].split()] == pytest.approx([3, 7, 8.0, 8.5, 9.0])
+
+
+# CONFIRMATION AND SPREAD
+def test_band_load_reads_the_table_current():
+    grid, currents = np.array([0.44, 0.54]), {3: np.array([0.5e-3, 1.0e-3])}
+    assert window.band_load(grid, currents, 3, 0.49) == pytest.approx(0.49 / 0.75e-3)
+    with pytest.raises(SimulationError):
+        window.band_load(grid, {3: np.array([0.0, 0.0])}, 3, 0.49)
+
+
+def test_spread_mv():
+    assert window.spread_mv([0.50, 0.51, 0.52]) == pytest.approx(10.0)
+    with pytest.raises(SimulationError):
+        window.spread_mv([0.5])
+    with pytest.raises(SimulationError):
+        window.spread_mv([0.5, np.nan])
+
+
+def test_fallback_count_reads_every_worker_folder(tmp_path):
+    assert tuning.fallback_count(tmp_path) == 0
+    (tmp_path / "worker1").mkdir()
+    (tmp_path / tuning.FALLBACKS).write_text("a: power-up\n")
+    (tmp_path / "worker1" / tuning.FALLBACKS).write_text("b: power-up\nc: power-up\n")
+    assert tuning.fallback_count(tmp_path) == 3
+
+
+def test_block_copies_keep_the_full_draws_of_one_block(tmp_path):
+    netlist = (ROOT / "analog" / "dac9.sp").read_text() + (ROOT / "analog" / "regulator.sp").read_text() + \
+        (ROOT / "analog" / "bias_gen.sp").read_text()
+    draw, path = window.block_copies(tmp_path, netlist, 3, "regulator")
+    full = mismatch.mismatched_parent(netlist, (ROOT / "analog" / "rivclk_tuning.sp").read_text(), tuning.TUNING,
+                                      window.BLOCKS, 3)
+    assert draw.offsets and set(draw.offsets) <= set(full.offsets)
+    assert all(label == "xregulator" for label, _ in draw.offsets)
+    assert all(draw.offsets[key] == full.offsets[key] for key in draw.offsets)
+    assert draw.names[tuning.TUNING] == "rivclk_tuning_regulator_s3"
+    text = path.read_text()
+    assert ".subckt rivclk_tuning_regulator_s3 " in text and "regulator_xregulator_s3" in text
+
