@@ -229,7 +229,8 @@ def band_load(grid, currents, band, vreg):
 
 def confirm(pool, netlist, seed, found, points, grid, currents, cache, folder):
     """Ring runs on the whole path at (band, end) points of one seed's window: bias_gen, dac9 and the
-    regulator of the seed's mismatched copy feed the seed's mismatched ring and buffer."""
+    regulator of the seed's mismatched copy feed the seed's mismatched ring and buffer. Each run lasts as
+    long as the table's frequency there needs."""
     if seed not in cache:
         draw, path = ring_copies(folder, netlist, seed)
         cache[seed] = {"draw": draw, "path": path}
@@ -240,9 +241,10 @@ def confirm(pool, netlist, seed, found, points, grid, currents, cache, folder):
     for band, end in points:
         if (band, end) not in entry:
             load = band_load(grid, currents, band, found["band_windows"][band][end])
+            stop = short_stop(found["bands"][band][end])
             jobs[(band, end)] = pool.submit(path_frequency, band, CODES[end], load,
                                             f"confirm_s{seed}_b{band}_code{CODES[end]}", cell,
-                                            (*PARENTS, tuning_path, entry["path"]), mismatched)
+                                            (*PARENTS, tuning_path, entry["path"]), mismatched, stop)
     for point, job in jobs.items():
         entry[point] = job.result()
     return {point: entry[point]["ghz"] for point in points}
