@@ -2,7 +2,7 @@
 * The ring draws about 0.9 mA at 4 GHz at tt; every device and capacitor below scales with that current.
 
 * DRIVERS
-Nmp1 OUTN INP VREG VREG pmos_slvt l=40n nfin=38 $ sets about 0.45 mW at 4 GHz at tt
+Nmp1 OUTN INP VREG VREG pmos_slvt l=40n nfin=38 $ sets about 0.41 mW at 4 GHz at tt
 Nmn1 OUTN INP VSS VSS nmos_slvt l=40n nfin=38 $ equal to the PMOS for a centred crossing
 Nmp2 OUTP INN VREG VREG pmos_slvt l=40n nfin=38 $ as Nmp1
 Nmn2 OUTP INN VSS VSS nmos_slvt l=40n nfin=38 $ as Nmn1
@@ -19,7 +19,7 @@ Nmn4 OUTP OUTN VSS VSS nmos_slvt l=40n nfin=28 $ as Nmn3
 * The triode device sits on the node, so the capacitor charges to about VFINE less a threshold
 * and its share of the swing grows with VFINE.
 NfP OUTP VFINE FP VSS nmos_slvt l=20n nfin=20 $ about 1 fF a fin, follows VFINE down to 0.2 V
-CfP FP VSS {22.5f*cscale} $ Kf near 4.2 GHz/V at 4 GHz at tt
+CfP FP VSS {22.5f*cscale} $ Kf about 4.3 GHz/V in band 4 at mid-window at tt
 CwfP FP VSS {0.15f*wires}
 
 * FIXED CAPACITOR OUTP
@@ -55,7 +55,7 @@ Cws6P S6P VSS {0.15f*wires}
 
 * FINE TUNING OUTN
 NfN OUTN VFINE FN VSS nmos_slvt l=20n nfin=20 $ about 1 fF a fin, follows VFINE down to 0.2 V
-CfN FN VSS {22.5f*cscale} $ Kf near 4.2 GHz/V at 4 GHz at tt
+CfN FN VSS {22.5f*cscale} $ Kf about 4.3 GHz/V in band 4 at mid-window at tt
 CwfN FN VSS {0.15f*wires}
 
 * FIXED CAPACITOR OUTN
