@@ -1,6 +1,6 @@
 # Ring band steps on the lower VREG window
 
-The VREG window moves down to 0.44 to 0.54 V, and the band plan now asks for band steps of about 17 to 19%, so that the mismatch seeds get their margin from overlap. We re-stepped the ring's bands to 19% at the typical corner. The steps, the overlap, the top band's plan point, the 4 GHz point and its power are met. The bottom band's plan point is not: band 0 at VREG 0.52 V runs at 3.41 GHz at ff against at most 2.75 GHz. With equal steps no band step meets both plan points and 35% of overlap at ss, because the ring runs about twice as fast at ff as at ss at one VREG.
+The VREG window moves down to 0.44 to 0.54 V, and the band plan now asks for band steps of about 17 to 19%, so that the mismatch seeds get their margin from overlap. We re-stepped the ring's bands to 19% at the typical corner. The steps at tt, the overlap at every corner, the top band's plan point, the 4 GHz point and its power are met. The top bands step up to 21.8% at ss and down to 14.4% at ff, outside 17 to 19%. The bottom band's plan point is not met: band 0 at VREG 0.52 V runs at 3.41 GHz at ff against at most 2.75 GHz. With equal steps no band step meets both plan points and 35% of overlap at ss, because the ring runs about twice as fast at ff as at ss at one VREG.
 
 ## Design
 
