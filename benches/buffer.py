@@ -4,7 +4,7 @@ from benches.measure import crossings, following_delays
 from benches.spice import Context, SimulationError, figures
 
 VREG = 0.555
-VREG_LOW = 0.44             # the VREG window's bottom, where the held high inputs leak most
+VREG_LOW = 0.43             # the VREG window's bottom, where the held high inputs leak most
 EDGE = 20e-12
 WARMUP = 3
 CYCLES = 4

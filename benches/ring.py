@@ -6,7 +6,7 @@ from benches.spice import Context, SimulationError, figures
 PARENTS = ("analog/vco_ring.sp",)
 BANDS = range(8)
 RESET_BAND = 4             # the controller's band at reset
-VREG_LOW, VREG_MID, VREG_HIGH = 0.44, 0.49, 0.54
+VREG_LOW, VREG_MID, VREG_HIGH = 0.43, 0.485, 0.54
 VFINE_NOMINAL = 0.35
 TARGET_GHZ = 4.0
 FINE_STEP = 0.05
@@ -16,7 +16,7 @@ SUPPLY_STEP = 0.01
 # input pair, and the worst seed of bench window sat 84 mV high. The top band is checked 60 mV below
 # the window top and the bottom band 80 mV above the window bottom.
 PLAN_TOP_VREG, PLAN_TOP_GHZ = 0.48, 4.95
-PLAN_BOTTOM_VREG, PLAN_BOTTOM_GHZ = 0.52, 2.75
+PLAN_BOTTOM_VREG, PLAN_BOTTOM_GHZ = 0.51, 2.75
 
 # Transient settings. The floating plates of the idle band capacitors charge for about 1.5 ns
 # after the start and pull the period by up to 4%, so we count only the edges after 2 ns and
