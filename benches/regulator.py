@@ -7,20 +7,21 @@ from benches.measure import value_at
 from benches.spice import Context, SimulationError, complex_vectors, figures
 
 RATIO = 1.5                                  # VREG over VREF, from the 2/3 tap
-WINDOW = {"bottom": 0.46, "top": 0.56}       # VREG at DAC codes 0 and 511
-SEED_TOP = {"ss": 0.605}                     # window top at the worst mismatch seed
+WINDOW = {"bottom": 0.44, "top": 0.54}       # VREG at DAC codes 0 and 511
+SEED_TOP = {"ss": 0.625}                     # at ss, the top of a seed's window 80 mV high
 RING_CAPACITANCE = "2.5p"
 PSR_HZ = 100e6
 DROPOUT_ERROR_V = 0.005
+HELD_SHARE = 0.01                            # held: within 1% of 1.5 VREF
 START_TOLERANCE = 0.01
-START_VREG = 0.51
+START_VREG = 0.49
 EN_RISE_S = 10e-9
 START_STOP_S = 2e-6
 
 # RING LOADS
 # The ring as a resistor VREG/I, from its supply current in ring runs of this bench, VFINE at the ring bench's
 # nominal. Light: the lowest band at the window bottom, less 20%. Heavy: the top band at the window top (at ss,
-# the worst seed's top), plus 20%.
+# the top of a seed's window 80 mV high), plus 20%.
 LIGHT_SHARE, HEAVY_SHARE = 0.8, 1.2
 
 
@@ -203,6 +204,22 @@ def dropout_limit(vref, vreg, ratio=RATIO, error=DROPOUT_ERROR_V):
     return float(vreg[out[0] - 1])
 
 
+def held_limit(vref, vreg, ratio=RATIO, share=HELD_SHARE):
+    """Highest VREG up to which every point of a rising VREF sweep lies within share of ratio times VREF."""
+    vref, vreg = np.asarray(vref, dtype=float), np.asarray(vreg, dtype=float)
+    if vref.ndim != 1 or vref.size < 3 or vref.shape != vreg.shape or not np.all(np.isfinite(vref * vreg)):
+        raise SimulationError("VREF and VREG must be two finite vectors of the same length")
+    if np.any(np.diff(vref) <= 0) or vref[0] <= 0:
+        raise SimulationError("VREF does not rise from above zero")
+    out = np.nonzero(np.abs(vreg - ratio * vref) > share * ratio * vref)[0]
+    if not len(out):
+        raise SimulationError(f"the regulator held VREG within {share:.0%} over the whole sweep: no limit found")
+    if out[0] == 0:
+        raise SimulationError(f"VREG is {vreg[0]:.4f} V at the start of the sweep, not within {share:.0%} of "
+                              f"{ratio * vref[0]:.4f} V")
+    return float(vreg[out[0] - 1])
+
+
 def settling(time, signal, final, start, tolerance=START_TOLERANCE):
     """Time from start until signal stays within tolerance (a share of final) of final, and the time constant of
     the last approach, from the times at which the error last exceeds ten and one times the tolerance."""
@@ -275,6 +292,7 @@ def measure(context):
                            vectors=("v(VREG)",))
     vreg_limit = dropout_limit(run.data["v-sweep"], run.data["v(vreg)"])
     values["regulator_dropout_vreg_v"] = vreg_limit
+    values["regulator_held_vreg_v"] = held_limit(run.data["v-sweep"], run.data["v(vreg)"])
     values["regulator_dropout_mv"] = (context.vdd - vreg_limit) * 1e3
     values["regulator_headroom_mv"] = (vreg_limit - top) * 1e3
 

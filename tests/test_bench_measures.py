@@ -720,6 +720,22 @@ def test_dropout_limit():
         regulator.dropout_limit(vref, np.full(vref.size, 0.3))
 
 
+def test_held_limit():
+    # 2 mV low while tracking, then clamped at 0.62 V: held to the last point within 1% of 1.5 VREF.
+    vref = np.arange(0.2933, 0.45, 0.0005)
+    vreg = np.minimum(1.5 * vref - 0.002, 0.62)
+    assert regulator.held_limit(vref, vreg) == pytest.approx(0.62, abs=1e-9)
+    assert regulator.held_limit(vref, np.minimum(1.5 * vref, 0.55)) == pytest.approx(0.55, abs=0.001)
+    with pytest.raises(SimulationError):
+        regulator.held_limit(vref, 1.5 * vref)
+    with pytest.raises(SimulationError):
+        regulator.held_limit(vref, 1.5 * vref + 0.006)
+    with pytest.raises(SimulationError):
+        regulator.held_limit(vref[::-1], vreg[::-1])
+    with pytest.raises(SimulationError):
+        regulator.held_limit(vref[:2], vreg[:2])
+
+
 def test_settling_of_an_exponential():
     time = np.arange(0, 2e-6, 1e-9)
     start, constant = 10e-9, 50e-9
