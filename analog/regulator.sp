@@ -1,51 +1,58 @@
 .subckt regulator VDD VSS EN IBIAS VREF VREG
 
 * CONSTANT-GM BIAS
-* Both legs carry n*Vt*ln(8)/Rgm, so a device at the diode's current density has gm = ln(8)/Rgm over
-* process and temperature. The input pair runs at that density and its gm, and with it the crossover,
-* goes as 1/(Rgm*Cdecap).
-Ngm_diode NGM NGM VSS VSS nmos_lvt l=40n nfin=2 $ 5 uA, 2.5 uA a fin
-Ngm_wide PGM NGM GM_SOURCE VSS nmos_lvt l=40n nfin=16 $ 8 times the diode
+* Both legs carry n*Vt*ln(8)/Rgm. The diode sits in weak inversion like the input pair, so the pair's gm,
+* and with it the crossover, goes as 1/(Rgm*Cdecap) over process and temperature.
+Ngm_diode NGM NGM VSS VSS nmos_lvt l=40n nfin=8 $ 5 uA, weak inversion
+Ngm_wide PGM NGM GM_SOURCE VSS nmos_lvt l=40n nfin=64 $ 8 times the diode
 Rgm GM_SOURCE VSS {13k*rscale} $ 5 uA at tt
-Ngm_pdiode PGM PGM VDD VDD pmos_lvt l=40n nfin=4 $ mirror input
+Ngm_pdiode PGM PGM VDD VDD pmos_lvt l=40n nfin=4 $ mirror input, and the tail's diode
 Ngm_pcopy NGM PGM VDD VDD pmos_lvt l=40n nfin=4 $ 1:1 into the diode
-Ngm_off PGM EN VDD VDD pmos_lvt l=20n nfin=1 $ EN low: bias off
+Ngm_off PGM EN VDD VDD pmos_lvt l=20n nfin=4 $ EN low: bias off, held against the 64-fin leg
 Cgm PGM VDD {50f*cscale} $ keeps the bias loop's second pole clear
 
 * START-UP
 * IBIAS is a start only. Until the core runs, its copy pulls KICK high and Nkick pulls the PMOS line down.
-* Running, the detector sinks about 20 uA against IBIAS's 7 to 12 uA and KICK sits low.
+* Running, the detector takes all of IBIAS's copy and KICK sits near VSS.
 Nstart_diode IBIAS IBIAS VDD VDD pmos_lvt l=40n nfin=2 $ takes the 10 uA sink
 Nstart_copy KICK IBIAS VDD VDD pmos_lvt l=40n nfin=2 $ 1:1 copy
-Ndetect KICK NGM VSS VSS nmos_lvt l=40n nfin=8 $ 4 times the diode: 20 uA
-Nkick PGM KICK VSS VSS nmos_lvt l=40n nfin=1 $ starts the core
+Ndetect KICK NGM VSS VSS nmos_lvt l=40n nfin=32 $ 4 times the diode: 20 uA
+Nkick PGM KICK KICK_SOURCE VSS nmos_lvt l=40n nfin=1 $ starts the core
+Nkick_enable KICK_SOURCE EN VSS VSS nmos_lvt l=40n nfin=1 $ EN low: no kick, so the bias stays off
 
 * ERROR AMPLIFIER
+* PMOS inputs and NMOS mirror loads put GATE on the NMOS side, so it can pull the pass device's gate
+* under 0.1 V at ss. TAIL sits 0.25 to 0.33 V above VREF. The rvt inputs lift it, so Nmref keeps 0.15 V
+* with GATE at 0.39 V at the window bottom at ss. At the ss seed top (VREF 0.417 V) the tail runs in
+* triode at about half its current.
 * The decap on VREG is the dominant pole. The crossover is beta*gm(input)*N/Cdecap, with N the pass-to-replica
 * ratio below, so it holds over the load range.
-Nmtail TAIL NGM VSS VSS nmos_lvt l=40n nfin=32 $ 16 times the diode, 80 uA
-Nmfb MIRROR FB TAIL VSS nmos_slvt l=40n nfin=32 $ feedback input; slvt keeps the tail saturated at the window bottom at ss
-Nmref GATE VREF TAIL VSS nmos_slvt l=40n nfin=32 $ reference input
-Nmload1 MIRROR MIRROR VDD VDD pmos_slvt l=40n nfin=16 $ mirror load; MIRROR mid-way in GATE's range at ss
-Nmload2 GATE MIRROR VDD VDD pmos_slvt l=40n nfin=16 $ mirror load
+Nmtail TAIL PGM VDD VDD pmos_lvt l=40n nfin=96 $ 24 times the PMOS diode, about 100 uA
+Nmfb MIRROR FB TAIL VDD pmos_rvt l=40n nfin=192 $ feedback input, on the diode side, weak inversion
+Nmref GATE VREF TAIL VDD pmos_rvt l=40n nfin=192 $ reference input
+Nmload1 MIRROR MIRROR VSS VSS nmos_lvt l=40n nfin=30 $ mirror load; MIRROR mid-way in GATE's range
+Nmload2 GATE MIRROR VSS VSS nmos_lvt l=40n nfin=30 $ mirror load
 
 * LOAD TRACKING
-* Above about 1.6 MHz the replica loads GATE with gm(pass)/250 through Ccouple, so the amplifier's gain falls as the
+* Above about 1.6 MHz the replica loads GATE with gm(pass)/125 through Ccouple, so the amplifier's gain falls as the
 * pass device's gm rises with load. Ccouple blocks DC, so the replica adds no offset.
-Nmreplica REPLICA GATE VDD VDD pmos_lvt l=20n nfin=2 $ 1:250 of the pass device
-Rreplica REPLICA VSS {24k*rscale} $ 0.16 V at 1.65 mA load keeps the replica saturated
+Nmreplica REPLICA GATE VDD VDD pmos_sram l=20n nfin=8 $ 1:125 of the pass device
+Rreplica REPLICA VSS {24k*rscale}
 Ccouple REPLICA GATE {4p*cscale} $ short against Rreplica at the crossover
 
 * PASS DEVICE
-Nmpass VREG GATE VDD VDD pmos_lvt l=20n nfin=500 $ 1.15 mA with 60 mV across it at ss, GATE near 0.28 V
+* The sram device's higher threshold keeps GATE under 0.4 V at the lightest load, within the amplifier's
+* range, and 1000 fins carry 1.19 mA with 42 mV across them at ss with GATE at 0.23 V.
+Nmpass VREG GATE VDD VDD pmos_sram l=20n nfin=1000 $ 46 fF of gate
 Nmoff GATE EN VDD VDD pmos_lvt l=20n nfin=2 $ EN low: pass device off
 
 * FEEDBACK TAP AND DECAP
 Rtop VREG FB {20k*rscale} $ 2/3 tap, so VREG is 1.5 VREF
 Rbottom FB VSS {40k*rscale}
-* Kept at 1.3 nF: 35 dB at 100 MHz at the ss seed top. As a thin-oxide MOS capacitor at an assumed
-* 20 fF/um2 it takes about 0.065 mm2.
-Cdecap VREG VSS {1.3n*cscale} $ dominant pole, and 33 dB at 100 MHz at the ss top
+* At the ss seed top (0.625 V, heavy load) the pass device is in triode and its output conductance, about
+* 25 mS, works against the decap alone: 1.8 nF gives 33.5 dB at 100 MHz there. As a thin-oxide MOS capacitor
+* at an assumed 20 fF/um2 it takes about 0.09 mm2.
+Cdecap VREG VSS {1.8n*cscale} $ dominant pole, and 33 dB at 100 MHz at the ss seed top
 
 * WIRE LOADS
 Cw1 NGM VSS {0.15f*wires}
@@ -57,4 +64,5 @@ Cw6 GATE VSS {0.15f*wires}
 Cw7 FB VSS {0.15f*wires}
 Cw8 REPLICA VSS {0.15f*wires}
 Cw9 KICK VSS {0.15f*wires}
+Cw10 KICK_SOURCE VSS {0.15f*wires}
 .ends regulator
