@@ -30,8 +30,8 @@ Nkick_enable KICK_SOURCE EN VSS VSS nmos_lvt l=40n nfin=1 $ EN low: no kick, so 
 Nmtail TAIL PGM VDD VDD pmos_lvt l=40n nfin=96 $ 24 times the PMOS diode, about 100 uA
 Nmfb MIRROR FB TAIL VDD pmos_rvt l=40n nfin=192 $ feedback input, on the diode side, weak inversion
 Nmref GATE VREF TAIL VDD pmos_rvt l=40n nfin=192 $ reference input
-Nmload1 MIRROR MIRROR VSS VSS nmos_lvt l=40n nfin=30 $ mirror load; MIRROR mid-way in GATE's range
-Nmload2 GATE MIRROR VSS VSS nmos_lvt l=40n nfin=30 $ mirror load
+Nmload1 MIRROR MIRROR VSS VSS nmos_lvt l=40n nfin=12 $ mirror load, 3.4 uA a fin: lower gm than the inputs, and MIRROR mid-way in GATE's range
+Nmload2 GATE MIRROR VSS VSS nmos_lvt l=40n nfin=12 $ mirror load
 
 * LOAD TRACKING
 * Above about 1.6 MHz the replica loads GATE with gm(pass)/125 through Ccouple, so the amplifier's gain falls as the
@@ -50,9 +50,9 @@ Nmoff GATE EN VDD VDD pmos_lvt l=20n nfin=2 $ EN low: pass device off
 Rtop VREG FB {20k*rscale} $ 2/3 tap, so VREG is 1.5 VREF
 Rbottom FB VSS {40k*rscale}
 * At the ss seed top (0.625 V, heavy load) the pass device is in triode and its output conductance, about
-* 25 mS, works against the decap alone: 1.8 nF gives 33.5 dB at 100 MHz there. As a thin-oxide MOS capacitor
-* at an assumed 20 fF/um2 it takes about 0.09 mm2.
-Cdecap VREG VSS {1.8n*cscale} $ dominant pole, and 33 dB at 100 MHz at the ss seed top
+* 25 mS, works against the decap alone: 1.7 nF gives 33.6 dB at 100 MHz there. As a thin-oxide MOS capacitor
+* at an assumed 20 fF/um2 it takes about 0.085 mm2.
+Cdecap VREG VSS {1.7n*cscale} $ dominant pole, and 33 dB at 100 MHz at the ss seed top
 
 * WIRE LOADS
 Cw1 NGM VSS {0.15f*wires}
