@@ -30,7 +30,7 @@ Nkick_enable KICK_SOURCE EN VSS VSS nmos_lvt l=40n nfin=1 $ EN low: no kick, so 
 Nmtail TAIL PGM VDD VDD pmos_lvt l=40n nfin=96 $ 24 times the PMOS diode, about 100 uA
 Nmfb MIRROR FB TAIL VDD pmos_rvt l=40n nfin=192 $ feedback input, on the diode side, weak inversion
 Nmref GATE VREF TAIL VDD pmos_rvt l=40n nfin=192 $ reference input
-Nmload1 MIRROR MIRROR VSS VSS nmos_lvt l=40n nfin=12 $ mirror load, 3.4 uA a fin: lower gm than the inputs, and MIRROR mid-way in GATE's range
+Nmload1 MIRROR MIRROR VSS VSS nmos_lvt l=40n nfin=12 $ mirror load, 4 uA a fin: lower gm than the inputs, and MIRROR mid-way in GATE's range
 Nmload2 GATE MIRROR VSS VSS nmos_lvt l=40n nfin=12 $ mirror load
 
 * LOAD TRACKING
