@@ -30,8 +30,14 @@ Nkick_enable KICK_SOURCE EN VSS VSS nmos_lvt l=40n nfin=1 $ EN low: no kick, so 
 Nmtail TAIL PGM VDD VDD pmos_lvt l=40n nfin=96 $ 24 times the PMOS diode, about 100 uA
 Nmfb MIRROR FB TAIL VDD pmos_rvt l=40n nfin=192 $ feedback input, on the diode side, weak inversion
 Nmref GATE VREF TAIL VDD pmos_rvt l=40n nfin=192 $ reference input
-Nmload1 MIRROR MIRROR VSS VSS nmos_lvt l=40n nfin=12 $ mirror load, 4 uA a fin: lower gm than the inputs, and MIRROR mid-way in GATE's range
-Nmload2 GATE MIRROR VSS VSS nmos_lvt l=40n nfin=12 $ mirror load
+Nmload1 MIRROR MIRROR LOAD_SOURCE VSS nmos_lvt l=40n nfin=12 $ mirror load, 4 uA a fin: lower gm than the inputs, and MIRROR mid-way in GATE's range
+Nmload2 GATE MIRROR LOAD_SOURCE VSS nmos_lvt l=40n nfin=12 $ mirror load
+* With EN low and VREF at VSS, Nmref conducts from GATE into TAIL and the mirror would pull GATE down and
+* turn the pass device on. Nmenable opens the mirror's common source, so Nmoff holds GATE at VDD.
+* Renable slows the switch's gate: on EN's 50 ps edge with the gate on EN, the transient solver stopped
+* (timestep too small) at every corner.
+Nmenable LOAD_SOURCE ENABLE_GATE VSS VSS nmos_slvt l=20n nfin=64 $ EN low: mirror open. 5 to 9 mV across it running
+Renable EN ENABLE_GATE {20k*rscale} $ about 60 ps with the switch's 3 fF of gate
 
 * LOAD TRACKING
 * Above about 1.6 MHz the replica loads GATE with gm(pass)/125 through Ccouple, so the amplifier's gain falls as the
@@ -65,4 +71,6 @@ Cw7 FB VSS {0.15f*wires}
 Cw8 REPLICA VSS {0.15f*wires}
 Cw9 KICK VSS {0.15f*wires}
 Cw10 KICK_SOURCE VSS {0.15f*wires}
+Cw11 LOAD_SOURCE VSS {0.15f*wires}
+Cw12 ENABLE_GATE VSS {0.15f*wires}
 .ends regulator
