@@ -48,7 +48,7 @@ Ccouple REPLICA GATE {4p*cscale} $ short against Rreplica at the crossover
 
 * PASS DEVICE
 * The sram device's higher threshold keeps GATE under 0.4 V at the lightest load, within the amplifier's
-* range, and 1000 fins carry 1.19 mA with 42 mV across them at ss with GATE at 0.23 V.
+* range, and 1000 fins carry 1.2 mA with 44 mV across them at ss with GATE at 0.23 V.
 Nmpass VREG GATE VDD VDD pmos_sram l=20n nfin=1000 $ 46 fF of gate
 Nmoff GATE EN VDD VDD pmos_lvt l=20n nfin=2 $ EN low: pass device off
 
