@@ -79,6 +79,20 @@ Copies of the bench's operating-point decks at 0.44 and 0.54 V with the light lo
 - The inputs give 14 mV rms at the input, 21 mV at VREG, and the mirror adds the rest. With 30-fin mirror loads the sigma was 27.8 mV at tt (attempt R1).
 - Each device's draw comes from its name, and the names stay. A positive delvtrand strengthens PMOS and NMOS alike, so with the pair now PMOS and the mirror NMOS the same seeds move the window the other way. Seed 8 now sits 71 mV low, the highest seed 31 mV high, and the 20 seeds' mean moves from +9 to -9 mV. Bench window's worst seed will be a low one, at the bottom band's end of the range.
 
+## Bench window with the present DAC
+
+Bench window (20 fixed seeds, 10 mV rms on every device of bias_gen, dac9, regulator, ring and buffer, schematic) with this cell and the committed ladder DAC, so the window still sits at 0.461 to 0.561 V at tt, not at the new 0.44 to 0.54 V (`signoff sim signoff/rivclk.toml window --corner C --out regulator_runs/window_C`):
+
+| Corner | Least overlap | Worst seed | Window sigma | Headroom, worst seed | Previous cell (design note on the window offset) |
+|---|---|---|---|---|---|
+| tt | 16.2% (row met) | seed 4, bands 6 and 7 | 28.6 mV | 100 mV (seed 12) | -5.80%, seed 8 |
+| ss | **-1.50%** (row missed) | seed 4, bands 6 and 7 | 30.1 mV | 64 mV (seed 12) | -39.0%, seed 8 |
+| ff | 28.1% (row met) | seed 4, bands 0 and 1 | 27.4 mV | 139 mV (seed 4) | 8.87%, seed 8 |
+
+- The gain comes from the seeds' sign, not from a smaller spread. The sigma is 2.6 mV larger than the previous cell's 26.0 mV at tt. Seed 8, the worst before, now sits low, where the ring's frequency is steep, and the highest seed (seed 4) sits 31 mV high from the regulator against seed 8's 69 mV before.
+- At ss the top pair still misses. The rows wait for the new DAC's window and the new band steps.
+- The runs took 6.3 CPU minutes at tt and 8.2 at ss and ff.
+
 ## Failures and their causes
 
 - Bandwidth at ss is 3.0 to 4.5 MHz over the window against 4 to 10, and ff reaches 12.8 MHz. The inputs' gm goes as 1/Rgm and the crossover as 1/(Rgm·Cdecap), a spread of 1.83 from ss to ff on rscale and cscale alone. On top of that, at the ss bottom with the light load, Nmref's output conductance (54 µS) loads GATE about as much as the replica (65 µS), which takes the light-load crossover down. The previous cell gave 2.2 to 4.9 MHz at ss and 13.0 to 17.2 MHz at ff (design note on the regulator bandwidth), so both ends moved inwards; tt (5.7 to 8.0 MHz) meets.
