@@ -7,14 +7,14 @@ from benches.measure import value_at
 from benches.spice import Context, SimulationError, complex_vectors, figures
 
 RATIO = 1.5                                  # VREG over VREF, from the 2/3 tap
-WINDOW = {"bottom": 0.44, "top": 0.54}       # VREG at DAC codes 0 and 511
+WINDOW = {"bottom": 0.43, "top": 0.54}       # VREG at DAC codes 0 and 511
 SEED_TOP = {"ss": 0.625}                     # at ss, the top of a seed's window 80 mV high
 RING_CAPACITANCE = "2.5p"
 PSR_HZ = 100e6
 DROPOUT_ERROR_V = 0.005
 HELD_SHARE = 0.01                            # held: within 1% of 1.5 VREF
 START_TOLERANCE = 0.01
-START_VREG = 0.49
+START_VREG = 0.485
 EN_RISE_S = 10e-9
 START_STOP_S = 2e-6
 

@@ -131,6 +131,6 @@ def test_regulator_ring_loads_from_the_ring_runs(monkeypatch, corner, top):
 
     monkeypatch.setattr(ring, "frequency", fake_frequency)
     loads = regulator.ring_loads(FakeContext(corner))
-    assert sorted(calls) == [(0, 0.44, ring.VFINE_NOMINAL), (7, top, ring.VFINE_NOMINAL)]
-    assert loads["light"] == (pytest.approx(0.5e-3), pytest.approx(0.44 / 0.4e-3))
+    assert sorted(calls) == [(0, 0.43, ring.VFINE_NOMINAL), (7, top, ring.VFINE_NOMINAL)]
+    assert loads["light"] == (pytest.approx(0.5e-3), pytest.approx(0.43 / 0.4e-3))
     assert loads["heavy"] == (pytest.approx(1.0e-3), pytest.approx(top / 1.2e-3))
