@@ -2,218 +2,450 @@
 
 * REFERENCE
 * A shunt loop holds REF at the Vgs of Nsense at the 5 uA that bias_gen sources into IBIAS. At 5 uA a fin the
-* sram Vgs sits near its zero temperature coefficient (about 0.52 V, within a few mV over the corners
+* sram Vgs sits near its zero temperature coefficient (about 0.53 V, within a few mV over the corners
 * with the current following 1/rscale). The largest Vgs that leaves headroom at ss is used, since
 * VREF is a fixed fraction of it and 10 mV of its threshold is the window's largest mismatch term.
+* REF's load does not change with the code (see OUTPUT AND DUMP), so REF does not step with it.
 Nsense IBIAS REF VSS VSS nmos_sram l=40n nfin=1 $ 5 uA a fin: zero temperature coefficient
 Ninvert ref_gate IBIAS VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
 Nmirror ref_gate ref_gate VDD VDD pmos_lvt l=40n nfin=1 $ mirror input
-Nsource REF ref_gate VDD VDD pmos_lvt l=40n nfin=16 $ 16 times the input: REF's load at 0.14 V headroom at ss
+Nsource REF ref_gate VDD VDD pmos_lvt l=40n nfin=16 $ 16 times the input: REF's 58 uA load
 Cref ref_zero VSS {20p*cscale} $ dominant pole of the loop; holds REF against switch kicks
-Rzero REF ref_zero {200*rscale} $ zero near 40 MHz cancels the IBIAS pole; with 5p alone the margin was 25 degrees
+Rzero REF ref_zero {200*rscale} $ zero near 40 MHz cancels the IBIAS pole
 Camp IBIAS VSS {20f*cscale} $ keeps the second pole clear
 
-* LADDER
-* VREF is the conductance-weighted mean of REF and VSS. Every unit stays connected to one or the other,
-* so the conductance on VREF, 1/(4k*rscale), does not change with the code and the transfer is a
-* ratio of resistors times REF. Each switch is a kit inverter on the REF rail; a first inverter on
-* VDD takes the control line. Switch resistance is under 1% of a unit.
-Rpedestal_ref REF VREF {6.872k*rscale} $ code 0 at 0.307 V
-Rpedestal_vss VREF VSS {13.67k*rscale} $ completes 4k on VREF
+* UNIT CURRENT
+* The loop forces the master's current to SET/Rmaster, a resistor ratio times REF, and every unit shares
+* the master's gate line and its 0.15 V of source degeneration. SET sits mid-window, so the master's drain
+* sees what a unit's drain sees. The amplifier's input pair is 14 mV rms of offset on SET's 0.33 V, and the
+* master's own threshold moves every unit with it: these two set the span's spread, the units average out.
+Rset_ref REF SET {76k*rscale} $ SET at 0.62 REF, 0.327 V
+Rset_vss SET VSS {124k*rscale}
+Rmaster_source VDD master_source {287k*rscale} $ 0.15 V at the unit current
+Nmaster MASTER GATE master_source VDD pmos_lvt l=40n nfin=1 $ a unit's device and current
+Rmaster MASTER VSS {621.6k*rscale} $ 0.52 uA at SET
+Nsense_master load_gate MASTER tail VSS nmos_slvt l=40n nfin=1 $ input pair, weak inversion
+Nsense_set GATE SET tail VSS nmos_slvt l=40n nfin=1
+Rtail tail VSS {140k*rscale} $ 1 uA tail at 0.14 V
+Rload_master VDD load_master_source {300k*rscale} $ 0.15 V: the loads' offsets count about a quarter
+Nload_master load_gate load_gate load_master_source VDD pmos_lvt l=40n nfin=1 $ diode on the master's side
+Rload_gate VDD load_gate_source {300k*rscale}
+Nload_gate GATE load_gate load_gate_source VDD pmos_lvt l=40n nfin=1 $ GATE rises when MASTER rises
+Cgate GATE VDD {1p*cscale} $ dominant pole of the loop; holds the gate line against switch kicks
+
+* OUTPUT AND DUMP
+* VREF is REF through a Thevenin divider, 4k in all, plus the steered current times 4k. The dump is a
+* copy of the output network, so a unit's drain sees 0.29 to 0.36 V whichever way it is steered, and
+* REF's load (the two dividers) stays the same at every code: the two outputs sum to a constant.
+Rpedestal_ref REF VREF {7.176k*rscale} $ code 0 at 0.2933 V
+Rpedestal_vss VREF VSS {9.466k*rscale} $ completes 4k on VREF with the binary ladder's 200k
+Rdump_ref REF DUMP {7.176k*rscale} $ copy of the output network
+Rdump_vss DUMP VSS {9.466k*rscale}
+Cfilter VREF VSS {7.5p*cscale} $ 5.3 MHz pole with the 4k: a code step reaches VREG within the controller's settle slot
+Cdump DUMP VSS {7.5p*cscale} $ the dump settles as the output does, so REF's load does not step
 
 * THERMOMETER UNITS
+* A unit is a degenerated source and a switch pair, so it conducts at every code. Units are pmos_lvt at
+* 0.52 uA a fin, in moderate inversion (gm/I about 22 /V): a fin at l=40n reaches strong inversion only
+* near 5 uA. 0.15 V across the source resistor takes 10 mV of threshold to about 5% of a unit; at 0.1 V it
+* was 7% and the master's share of the span's spread a third larger. At ss a unit keeps about 0.15 V from
+* source to drain at VREF 0.36 V, where it is still saturated.
+* Power at tt: 35 units and the master at 0.52 uA, 19 uA; the two dividers 56 uA; SET, the amplifier and
+* the REF loop's mirror 7 uA; about 57 uW in all.
 Xtbuffer0 VSS VDD THERM0 TB0 INVx1_ASAP7_75t_R
-Xtswitch0 VSS REF TB0 TS0 INVx1_ASAP7_75t_R
-Rt0 TS0 VREF {1021k*rscale} $ 16 LSB
+Xtswitch0 VSS VDD TB0 TS0 INVx1_ASAP7_75t_R
+Rtsource0 VDD TSOURCE0 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource0 TDRAIN0 GATE TSOURCE0 VDD pmos_lvt l=40n nfin=1
+Ntout0 VREF TB0 TDRAIN0 VDD pmos_lvt l=20n nfin=1 $ on when THERM0 is high
+Ntdump0 DUMP TS0 TDRAIN0 VDD pmos_lvt l=20n nfin=1
 Xtbuffer1 VSS VDD THERM1 TB1 INVx1_ASAP7_75t_R
-Xtswitch1 VSS REF TB1 TS1 INVx1_ASAP7_75t_R
-Rt1 TS1 VREF {1021k*rscale} $ 16 LSB
+Xtswitch1 VSS VDD TB1 TS1 INVx1_ASAP7_75t_R
+Rtsource1 VDD TSOURCE1 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource1 TDRAIN1 GATE TSOURCE1 VDD pmos_lvt l=40n nfin=1
+Ntout1 VREF TB1 TDRAIN1 VDD pmos_lvt l=20n nfin=1 $ on when THERM1 is high
+Ntdump1 DUMP TS1 TDRAIN1 VDD pmos_lvt l=20n nfin=1
 Xtbuffer2 VSS VDD THERM2 TB2 INVx1_ASAP7_75t_R
-Xtswitch2 VSS REF TB2 TS2 INVx1_ASAP7_75t_R
-Rt2 TS2 VREF {1021k*rscale} $ 16 LSB
+Xtswitch2 VSS VDD TB2 TS2 INVx1_ASAP7_75t_R
+Rtsource2 VDD TSOURCE2 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource2 TDRAIN2 GATE TSOURCE2 VDD pmos_lvt l=40n nfin=1
+Ntout2 VREF TB2 TDRAIN2 VDD pmos_lvt l=20n nfin=1 $ on when THERM2 is high
+Ntdump2 DUMP TS2 TDRAIN2 VDD pmos_lvt l=20n nfin=1
 Xtbuffer3 VSS VDD THERM3 TB3 INVx1_ASAP7_75t_R
-Xtswitch3 VSS REF TB3 TS3 INVx1_ASAP7_75t_R
-Rt3 TS3 VREF {1021k*rscale} $ 16 LSB
+Xtswitch3 VSS VDD TB3 TS3 INVx1_ASAP7_75t_R
+Rtsource3 VDD TSOURCE3 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource3 TDRAIN3 GATE TSOURCE3 VDD pmos_lvt l=40n nfin=1
+Ntout3 VREF TB3 TDRAIN3 VDD pmos_lvt l=20n nfin=1 $ on when THERM3 is high
+Ntdump3 DUMP TS3 TDRAIN3 VDD pmos_lvt l=20n nfin=1
 Xtbuffer4 VSS VDD THERM4 TB4 INVx1_ASAP7_75t_R
-Xtswitch4 VSS REF TB4 TS4 INVx1_ASAP7_75t_R
-Rt4 TS4 VREF {1021k*rscale} $ 16 LSB
+Xtswitch4 VSS VDD TB4 TS4 INVx1_ASAP7_75t_R
+Rtsource4 VDD TSOURCE4 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource4 TDRAIN4 GATE TSOURCE4 VDD pmos_lvt l=40n nfin=1
+Ntout4 VREF TB4 TDRAIN4 VDD pmos_lvt l=20n nfin=1 $ on when THERM4 is high
+Ntdump4 DUMP TS4 TDRAIN4 VDD pmos_lvt l=20n nfin=1
 Xtbuffer5 VSS VDD THERM5 TB5 INVx1_ASAP7_75t_R
-Xtswitch5 VSS REF TB5 TS5 INVx1_ASAP7_75t_R
-Rt5 TS5 VREF {1021k*rscale} $ 16 LSB
+Xtswitch5 VSS VDD TB5 TS5 INVx1_ASAP7_75t_R
+Rtsource5 VDD TSOURCE5 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource5 TDRAIN5 GATE TSOURCE5 VDD pmos_lvt l=40n nfin=1
+Ntout5 VREF TB5 TDRAIN5 VDD pmos_lvt l=20n nfin=1 $ on when THERM5 is high
+Ntdump5 DUMP TS5 TDRAIN5 VDD pmos_lvt l=20n nfin=1
 Xtbuffer6 VSS VDD THERM6 TB6 INVx1_ASAP7_75t_R
-Xtswitch6 VSS REF TB6 TS6 INVx1_ASAP7_75t_R
-Rt6 TS6 VREF {1021k*rscale} $ 16 LSB
+Xtswitch6 VSS VDD TB6 TS6 INVx1_ASAP7_75t_R
+Rtsource6 VDD TSOURCE6 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource6 TDRAIN6 GATE TSOURCE6 VDD pmos_lvt l=40n nfin=1
+Ntout6 VREF TB6 TDRAIN6 VDD pmos_lvt l=20n nfin=1 $ on when THERM6 is high
+Ntdump6 DUMP TS6 TDRAIN6 VDD pmos_lvt l=20n nfin=1
 Xtbuffer7 VSS VDD THERM7 TB7 INVx1_ASAP7_75t_R
-Xtswitch7 VSS REF TB7 TS7 INVx1_ASAP7_75t_R
-Rt7 TS7 VREF {1021k*rscale} $ 16 LSB
+Xtswitch7 VSS VDD TB7 TS7 INVx1_ASAP7_75t_R
+Rtsource7 VDD TSOURCE7 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource7 TDRAIN7 GATE TSOURCE7 VDD pmos_lvt l=40n nfin=1
+Ntout7 VREF TB7 TDRAIN7 VDD pmos_lvt l=20n nfin=1 $ on when THERM7 is high
+Ntdump7 DUMP TS7 TDRAIN7 VDD pmos_lvt l=20n nfin=1
 Xtbuffer8 VSS VDD THERM8 TB8 INVx1_ASAP7_75t_R
-Xtswitch8 VSS REF TB8 TS8 INVx1_ASAP7_75t_R
-Rt8 TS8 VREF {1021k*rscale} $ 16 LSB
+Xtswitch8 VSS VDD TB8 TS8 INVx1_ASAP7_75t_R
+Rtsource8 VDD TSOURCE8 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource8 TDRAIN8 GATE TSOURCE8 VDD pmos_lvt l=40n nfin=1
+Ntout8 VREF TB8 TDRAIN8 VDD pmos_lvt l=20n nfin=1 $ on when THERM8 is high
+Ntdump8 DUMP TS8 TDRAIN8 VDD pmos_lvt l=20n nfin=1
 Xtbuffer9 VSS VDD THERM9 TB9 INVx1_ASAP7_75t_R
-Xtswitch9 VSS REF TB9 TS9 INVx1_ASAP7_75t_R
-Rt9 TS9 VREF {1021k*rscale} $ 16 LSB
+Xtswitch9 VSS VDD TB9 TS9 INVx1_ASAP7_75t_R
+Rtsource9 VDD TSOURCE9 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource9 TDRAIN9 GATE TSOURCE9 VDD pmos_lvt l=40n nfin=1
+Ntout9 VREF TB9 TDRAIN9 VDD pmos_lvt l=20n nfin=1 $ on when THERM9 is high
+Ntdump9 DUMP TS9 TDRAIN9 VDD pmos_lvt l=20n nfin=1
 Xtbuffer10 VSS VDD THERM10 TB10 INVx1_ASAP7_75t_R
-Xtswitch10 VSS REF TB10 TS10 INVx1_ASAP7_75t_R
-Rt10 TS10 VREF {1021k*rscale} $ 16 LSB
+Xtswitch10 VSS VDD TB10 TS10 INVx1_ASAP7_75t_R
+Rtsource10 VDD TSOURCE10 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource10 TDRAIN10 GATE TSOURCE10 VDD pmos_lvt l=40n nfin=1
+Ntout10 VREF TB10 TDRAIN10 VDD pmos_lvt l=20n nfin=1 $ on when THERM10 is high
+Ntdump10 DUMP TS10 TDRAIN10 VDD pmos_lvt l=20n nfin=1
 Xtbuffer11 VSS VDD THERM11 TB11 INVx1_ASAP7_75t_R
-Xtswitch11 VSS REF TB11 TS11 INVx1_ASAP7_75t_R
-Rt11 TS11 VREF {1021k*rscale} $ 16 LSB
+Xtswitch11 VSS VDD TB11 TS11 INVx1_ASAP7_75t_R
+Rtsource11 VDD TSOURCE11 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource11 TDRAIN11 GATE TSOURCE11 VDD pmos_lvt l=40n nfin=1
+Ntout11 VREF TB11 TDRAIN11 VDD pmos_lvt l=20n nfin=1 $ on when THERM11 is high
+Ntdump11 DUMP TS11 TDRAIN11 VDD pmos_lvt l=20n nfin=1
 Xtbuffer12 VSS VDD THERM12 TB12 INVx1_ASAP7_75t_R
-Xtswitch12 VSS REF TB12 TS12 INVx1_ASAP7_75t_R
-Rt12 TS12 VREF {1021k*rscale} $ 16 LSB
+Xtswitch12 VSS VDD TB12 TS12 INVx1_ASAP7_75t_R
+Rtsource12 VDD TSOURCE12 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource12 TDRAIN12 GATE TSOURCE12 VDD pmos_lvt l=40n nfin=1
+Ntout12 VREF TB12 TDRAIN12 VDD pmos_lvt l=20n nfin=1 $ on when THERM12 is high
+Ntdump12 DUMP TS12 TDRAIN12 VDD pmos_lvt l=20n nfin=1
 Xtbuffer13 VSS VDD THERM13 TB13 INVx1_ASAP7_75t_R
-Xtswitch13 VSS REF TB13 TS13 INVx1_ASAP7_75t_R
-Rt13 TS13 VREF {1021k*rscale} $ 16 LSB
+Xtswitch13 VSS VDD TB13 TS13 INVx1_ASAP7_75t_R
+Rtsource13 VDD TSOURCE13 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource13 TDRAIN13 GATE TSOURCE13 VDD pmos_lvt l=40n nfin=1
+Ntout13 VREF TB13 TDRAIN13 VDD pmos_lvt l=20n nfin=1 $ on when THERM13 is high
+Ntdump13 DUMP TS13 TDRAIN13 VDD pmos_lvt l=20n nfin=1
 Xtbuffer14 VSS VDD THERM14 TB14 INVx1_ASAP7_75t_R
-Xtswitch14 VSS REF TB14 TS14 INVx1_ASAP7_75t_R
-Rt14 TS14 VREF {1021k*rscale} $ 16 LSB
+Xtswitch14 VSS VDD TB14 TS14 INVx1_ASAP7_75t_R
+Rtsource14 VDD TSOURCE14 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource14 TDRAIN14 GATE TSOURCE14 VDD pmos_lvt l=40n nfin=1
+Ntout14 VREF TB14 TDRAIN14 VDD pmos_lvt l=20n nfin=1 $ on when THERM14 is high
+Ntdump14 DUMP TS14 TDRAIN14 VDD pmos_lvt l=20n nfin=1
 Xtbuffer15 VSS VDD THERM15 TB15 INVx1_ASAP7_75t_R
-Xtswitch15 VSS REF TB15 TS15 INVx1_ASAP7_75t_R
-Rt15 TS15 VREF {1021k*rscale} $ 16 LSB
+Xtswitch15 VSS VDD TB15 TS15 INVx1_ASAP7_75t_R
+Rtsource15 VDD TSOURCE15 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource15 TDRAIN15 GATE TSOURCE15 VDD pmos_lvt l=40n nfin=1
+Ntout15 VREF TB15 TDRAIN15 VDD pmos_lvt l=20n nfin=1 $ on when THERM15 is high
+Ntdump15 DUMP TS15 TDRAIN15 VDD pmos_lvt l=20n nfin=1
 Xtbuffer16 VSS VDD THERM16 TB16 INVx1_ASAP7_75t_R
-Xtswitch16 VSS REF TB16 TS16 INVx1_ASAP7_75t_R
-Rt16 TS16 VREF {1021k*rscale} $ 16 LSB
+Xtswitch16 VSS VDD TB16 TS16 INVx1_ASAP7_75t_R
+Rtsource16 VDD TSOURCE16 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource16 TDRAIN16 GATE TSOURCE16 VDD pmos_lvt l=40n nfin=1
+Ntout16 VREF TB16 TDRAIN16 VDD pmos_lvt l=20n nfin=1 $ on when THERM16 is high
+Ntdump16 DUMP TS16 TDRAIN16 VDD pmos_lvt l=20n nfin=1
 Xtbuffer17 VSS VDD THERM17 TB17 INVx1_ASAP7_75t_R
-Xtswitch17 VSS REF TB17 TS17 INVx1_ASAP7_75t_R
-Rt17 TS17 VREF {1021k*rscale} $ 16 LSB
+Xtswitch17 VSS VDD TB17 TS17 INVx1_ASAP7_75t_R
+Rtsource17 VDD TSOURCE17 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource17 TDRAIN17 GATE TSOURCE17 VDD pmos_lvt l=40n nfin=1
+Ntout17 VREF TB17 TDRAIN17 VDD pmos_lvt l=20n nfin=1 $ on when THERM17 is high
+Ntdump17 DUMP TS17 TDRAIN17 VDD pmos_lvt l=20n nfin=1
 Xtbuffer18 VSS VDD THERM18 TB18 INVx1_ASAP7_75t_R
-Xtswitch18 VSS REF TB18 TS18 INVx1_ASAP7_75t_R
-Rt18 TS18 VREF {1021k*rscale} $ 16 LSB
+Xtswitch18 VSS VDD TB18 TS18 INVx1_ASAP7_75t_R
+Rtsource18 VDD TSOURCE18 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource18 TDRAIN18 GATE TSOURCE18 VDD pmos_lvt l=40n nfin=1
+Ntout18 VREF TB18 TDRAIN18 VDD pmos_lvt l=20n nfin=1 $ on when THERM18 is high
+Ntdump18 DUMP TS18 TDRAIN18 VDD pmos_lvt l=20n nfin=1
 Xtbuffer19 VSS VDD THERM19 TB19 INVx1_ASAP7_75t_R
-Xtswitch19 VSS REF TB19 TS19 INVx1_ASAP7_75t_R
-Rt19 TS19 VREF {1021k*rscale} $ 16 LSB
+Xtswitch19 VSS VDD TB19 TS19 INVx1_ASAP7_75t_R
+Rtsource19 VDD TSOURCE19 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource19 TDRAIN19 GATE TSOURCE19 VDD pmos_lvt l=40n nfin=1
+Ntout19 VREF TB19 TDRAIN19 VDD pmos_lvt l=20n nfin=1 $ on when THERM19 is high
+Ntdump19 DUMP TS19 TDRAIN19 VDD pmos_lvt l=20n nfin=1
 Xtbuffer20 VSS VDD THERM20 TB20 INVx1_ASAP7_75t_R
-Xtswitch20 VSS REF TB20 TS20 INVx1_ASAP7_75t_R
-Rt20 TS20 VREF {1021k*rscale} $ 16 LSB
+Xtswitch20 VSS VDD TB20 TS20 INVx1_ASAP7_75t_R
+Rtsource20 VDD TSOURCE20 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource20 TDRAIN20 GATE TSOURCE20 VDD pmos_lvt l=40n nfin=1
+Ntout20 VREF TB20 TDRAIN20 VDD pmos_lvt l=20n nfin=1 $ on when THERM20 is high
+Ntdump20 DUMP TS20 TDRAIN20 VDD pmos_lvt l=20n nfin=1
 Xtbuffer21 VSS VDD THERM21 TB21 INVx1_ASAP7_75t_R
-Xtswitch21 VSS REF TB21 TS21 INVx1_ASAP7_75t_R
-Rt21 TS21 VREF {1021k*rscale} $ 16 LSB
+Xtswitch21 VSS VDD TB21 TS21 INVx1_ASAP7_75t_R
+Rtsource21 VDD TSOURCE21 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource21 TDRAIN21 GATE TSOURCE21 VDD pmos_lvt l=40n nfin=1
+Ntout21 VREF TB21 TDRAIN21 VDD pmos_lvt l=20n nfin=1 $ on when THERM21 is high
+Ntdump21 DUMP TS21 TDRAIN21 VDD pmos_lvt l=20n nfin=1
 Xtbuffer22 VSS VDD THERM22 TB22 INVx1_ASAP7_75t_R
-Xtswitch22 VSS REF TB22 TS22 INVx1_ASAP7_75t_R
-Rt22 TS22 VREF {1021k*rscale} $ 16 LSB
+Xtswitch22 VSS VDD TB22 TS22 INVx1_ASAP7_75t_R
+Rtsource22 VDD TSOURCE22 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource22 TDRAIN22 GATE TSOURCE22 VDD pmos_lvt l=40n nfin=1
+Ntout22 VREF TB22 TDRAIN22 VDD pmos_lvt l=20n nfin=1 $ on when THERM22 is high
+Ntdump22 DUMP TS22 TDRAIN22 VDD pmos_lvt l=20n nfin=1
 Xtbuffer23 VSS VDD THERM23 TB23 INVx1_ASAP7_75t_R
-Xtswitch23 VSS REF TB23 TS23 INVx1_ASAP7_75t_R
-Rt23 TS23 VREF {1021k*rscale} $ 16 LSB
+Xtswitch23 VSS VDD TB23 TS23 INVx1_ASAP7_75t_R
+Rtsource23 VDD TSOURCE23 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource23 TDRAIN23 GATE TSOURCE23 VDD pmos_lvt l=40n nfin=1
+Ntout23 VREF TB23 TDRAIN23 VDD pmos_lvt l=20n nfin=1 $ on when THERM23 is high
+Ntdump23 DUMP TS23 TDRAIN23 VDD pmos_lvt l=20n nfin=1
 Xtbuffer24 VSS VDD THERM24 TB24 INVx1_ASAP7_75t_R
-Xtswitch24 VSS REF TB24 TS24 INVx1_ASAP7_75t_R
-Rt24 TS24 VREF {1021k*rscale} $ 16 LSB
+Xtswitch24 VSS VDD TB24 TS24 INVx1_ASAP7_75t_R
+Rtsource24 VDD TSOURCE24 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource24 TDRAIN24 GATE TSOURCE24 VDD pmos_lvt l=40n nfin=1
+Ntout24 VREF TB24 TDRAIN24 VDD pmos_lvt l=20n nfin=1 $ on when THERM24 is high
+Ntdump24 DUMP TS24 TDRAIN24 VDD pmos_lvt l=20n nfin=1
 Xtbuffer25 VSS VDD THERM25 TB25 INVx1_ASAP7_75t_R
-Xtswitch25 VSS REF TB25 TS25 INVx1_ASAP7_75t_R
-Rt25 TS25 VREF {1021k*rscale} $ 16 LSB
+Xtswitch25 VSS VDD TB25 TS25 INVx1_ASAP7_75t_R
+Rtsource25 VDD TSOURCE25 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource25 TDRAIN25 GATE TSOURCE25 VDD pmos_lvt l=40n nfin=1
+Ntout25 VREF TB25 TDRAIN25 VDD pmos_lvt l=20n nfin=1 $ on when THERM25 is high
+Ntdump25 DUMP TS25 TDRAIN25 VDD pmos_lvt l=20n nfin=1
 Xtbuffer26 VSS VDD THERM26 TB26 INVx1_ASAP7_75t_R
-Xtswitch26 VSS REF TB26 TS26 INVx1_ASAP7_75t_R
-Rt26 TS26 VREF {1021k*rscale} $ 16 LSB
+Xtswitch26 VSS VDD TB26 TS26 INVx1_ASAP7_75t_R
+Rtsource26 VDD TSOURCE26 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource26 TDRAIN26 GATE TSOURCE26 VDD pmos_lvt l=40n nfin=1
+Ntout26 VREF TB26 TDRAIN26 VDD pmos_lvt l=20n nfin=1 $ on when THERM26 is high
+Ntdump26 DUMP TS26 TDRAIN26 VDD pmos_lvt l=20n nfin=1
 Xtbuffer27 VSS VDD THERM27 TB27 INVx1_ASAP7_75t_R
-Xtswitch27 VSS REF TB27 TS27 INVx1_ASAP7_75t_R
-Rt27 TS27 VREF {1021k*rscale} $ 16 LSB
+Xtswitch27 VSS VDD TB27 TS27 INVx1_ASAP7_75t_R
+Rtsource27 VDD TSOURCE27 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource27 TDRAIN27 GATE TSOURCE27 VDD pmos_lvt l=40n nfin=1
+Ntout27 VREF TB27 TDRAIN27 VDD pmos_lvt l=20n nfin=1 $ on when THERM27 is high
+Ntdump27 DUMP TS27 TDRAIN27 VDD pmos_lvt l=20n nfin=1
 Xtbuffer28 VSS VDD THERM28 TB28 INVx1_ASAP7_75t_R
-Xtswitch28 VSS REF TB28 TS28 INVx1_ASAP7_75t_R
-Rt28 TS28 VREF {1021k*rscale} $ 16 LSB
+Xtswitch28 VSS VDD TB28 TS28 INVx1_ASAP7_75t_R
+Rtsource28 VDD TSOURCE28 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource28 TDRAIN28 GATE TSOURCE28 VDD pmos_lvt l=40n nfin=1
+Ntout28 VREF TB28 TDRAIN28 VDD pmos_lvt l=20n nfin=1 $ on when THERM28 is high
+Ntdump28 DUMP TS28 TDRAIN28 VDD pmos_lvt l=20n nfin=1
 Xtbuffer29 VSS VDD THERM29 TB29 INVx1_ASAP7_75t_R
-Xtswitch29 VSS REF TB29 TS29 INVx1_ASAP7_75t_R
-Rt29 TS29 VREF {1021k*rscale} $ 16 LSB
+Xtswitch29 VSS VDD TB29 TS29 INVx1_ASAP7_75t_R
+Rtsource29 VDD TSOURCE29 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource29 TDRAIN29 GATE TSOURCE29 VDD pmos_lvt l=40n nfin=1
+Ntout29 VREF TB29 TDRAIN29 VDD pmos_lvt l=20n nfin=1 $ on when THERM29 is high
+Ntdump29 DUMP TS29 TDRAIN29 VDD pmos_lvt l=20n nfin=1
 Xtbuffer30 VSS VDD THERM30 TB30 INVx1_ASAP7_75t_R
-Xtswitch30 VSS REF TB30 TS30 INVx1_ASAP7_75t_R
-Rt30 TS30 VREF {1021k*rscale} $ 16 LSB
+Xtswitch30 VSS VDD TB30 TS30 INVx1_ASAP7_75t_R
+Rtsource30 VDD TSOURCE30 {287k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource30 TDRAIN30 GATE TSOURCE30 VDD pmos_lvt l=40n nfin=1
+Ntout30 VREF TB30 TDRAIN30 VDD pmos_lvt l=20n nfin=1 $ on when THERM30 is high
+Ntdump30 DUMP TS30 TDRAIN30 VDD pmos_lvt l=20n nfin=1
 
 * BINARY UNITS
-* A 4-bit R-2R ladder of R = unit/2 gives BIN/16 of REF behind unit/2, so with the output resistor
-* the section is one unit weighted BIN/16.
+* Four sources of a thermometer unit's size, so the bits sit at the units' current density, each steered
+* into a node of an R-2R current divider: bit k reaches VREF as 2^k/16 of a unit, 1 to 8 LSB, behind a 200k
+* shunt. The dump has the same ladder. The ladder nodes sit at 0.02 to 0.23 V and a bit's switch runs near
+* its threshold, so a bit's drain sits at 0.24 to 0.27 V and its current under 1% above a unit's.
 Xbbuffer0 VSS VDD BIN0 BB0 INVx1_ASAP7_75t_R
-Xbswitch0 VSS REF BB0 BS0 INVx1_ASAP7_75t_R
-Rb0 BS0 LADDER0 {1021k*rscale} $ 2R
+Xbswitch0 VSS VDD BB0 BS0 INVx1_ASAP7_75t_R
+Rbsource0 VDD BSOURCE0 {287k*rscale} $ 1 LSB through the ladder
+Nbsource0 BDRAIN0 GATE BSOURCE0 VDD pmos_lvt l=40n nfin=1
+Nbout0 LADDER0 BB0 BDRAIN0 VDD pmos_lvt l=20n nfin=1 $ on when BIN0 is high
+Nbdump0 DLADDER0 BS0 BDRAIN0 VDD pmos_lvt l=20n nfin=1
 Xbbuffer1 VSS VDD BIN1 BB1 INVx1_ASAP7_75t_R
-Xbswitch1 VSS REF BB1 BS1 INVx1_ASAP7_75t_R
-Rb1 BS1 LADDER1 {1021k*rscale} $ 2R
+Xbswitch1 VSS VDD BB1 BS1 INVx1_ASAP7_75t_R
+Rbsource1 VDD BSOURCE1 {287k*rscale} $ 2 LSB through the ladder
+Nbsource1 BDRAIN1 GATE BSOURCE1 VDD pmos_lvt l=40n nfin=1
+Nbout1 LADDER1 BB1 BDRAIN1 VDD pmos_lvt l=20n nfin=1 $ on when BIN1 is high
+Nbdump1 DLADDER1 BS1 BDRAIN1 VDD pmos_lvt l=20n nfin=1
 Xbbuffer2 VSS VDD BIN2 BB2 INVx1_ASAP7_75t_R
-Xbswitch2 VSS REF BB2 BS2 INVx1_ASAP7_75t_R
-Rb2 BS2 LADDER2 {1021k*rscale} $ 2R
+Xbswitch2 VSS VDD BB2 BS2 INVx1_ASAP7_75t_R
+Rbsource2 VDD BSOURCE2 {287k*rscale} $ 4 LSB through the ladder
+Nbsource2 BDRAIN2 GATE BSOURCE2 VDD pmos_lvt l=40n nfin=1
+Nbout2 LADDER2 BB2 BDRAIN2 VDD pmos_lvt l=20n nfin=1 $ on when BIN2 is high
+Nbdump2 DLADDER2 BS2 BDRAIN2 VDD pmos_lvt l=20n nfin=1
 Xbbuffer3 VSS VDD BIN3 BB3 INVx1_ASAP7_75t_R
-Xbswitch3 VSS REF BB3 BS3 INVx1_ASAP7_75t_R
-Rb3 BS3 LADDER3 {1021k*rscale} $ 2R
-Rterminate LADDER0 VSS {1021k*rscale} $ 2R
-Rseries0 LADDER0 LADDER1 {510.4k*rscale} $ R
-Rseries1 LADDER1 LADDER2 {510.4k*rscale} $ R
-Rseries2 LADDER2 LADDER3 {510.4k*rscale} $ R
-Rladder LADDER3 VREF {510.4k*rscale} $ R to make one unit
-
-* FILTER
-Cfilter VREF VSS {7.5p*cscale} $ 5.3 MHz pole with the ladder's 4k: a code step reaches VREG within the controller's settle slot
+Xbswitch3 VSS VDD BB3 BS3 INVx1_ASAP7_75t_R
+Rbsource3 VDD BSOURCE3 {287k*rscale} $ 8 LSB through the ladder
+Nbsource3 BDRAIN3 GATE BSOURCE3 VDD pmos_lvt l=40n nfin=1
+Nbout3 LADDER3 BB3 BDRAIN3 VDD pmos_lvt l=20n nfin=1 $ on when BIN3 is high
+Nbdump3 DLADDER3 BS3 BDRAIN3 VDD pmos_lvt l=20n nfin=1
+Rterminate LADDER0 VSS {200k*rscale} $ 2R
+Rleg0 LADDER0 VSS {200k*rscale} $ 2R
+Rleg1 LADDER1 VSS {200k*rscale} $ 2R
+Rleg2 LADDER2 VSS {200k*rscale} $ 2R
+Rleg3 LADDER3 VSS {200k*rscale} $ 2R
+Rseries0 LADDER0 LADDER1 {100k*rscale} $ R
+Rseries1 LADDER1 LADDER2 {100k*rscale} $ R
+Rseries2 LADDER2 LADDER3 {100k*rscale} $ R
+Rladder LADDER3 VREF {100k*rscale} $ R: the ladder is 2R behind VREF
+Rdterminate DLADDER0 VSS {200k*rscale} $ 2R
+Rdleg0 DLADDER0 VSS {200k*rscale} $ 2R
+Rdleg1 DLADDER1 VSS {200k*rscale} $ 2R
+Rdleg2 DLADDER2 VSS {200k*rscale} $ 2R
+Rdleg3 DLADDER3 VSS {200k*rscale} $ 2R
+Rdseries0 DLADDER0 DLADDER1 {100k*rscale} $ R
+Rdseries1 DLADDER1 DLADDER2 {100k*rscale} $ R
+Rdseries2 DLADDER2 DLADDER3 {100k*rscale} $ R
+Rdladder DLADDER3 DUMP {100k*rscale} $ R: the ladder is 2R behind DUMP
 
 * WIRE LOADS
-Cw_gate ref_gate VSS {0.15f*wires}
+Cw_ref_gate ref_gate VSS {0.15f*wires}
+Cw_ref_zero ref_zero VSS {0.15f*wires}
+Cw_ref REF VSS {0.15f*wires}
+Cw_set SET VSS {0.15f*wires}
+Cw_master_source master_source VSS {0.15f*wires}
+Cw_master MASTER VSS {0.15f*wires}
+Cw_gate GATE VSS {0.15f*wires}
+Cw_tail tail VSS {0.15f*wires}
+Cw_load_gate load_gate VSS {0.15f*wires}
+Cw_load_master_source load_master_source VSS {0.15f*wires}
+Cw_load_gate_source load_gate_source VSS {0.15f*wires}
+Cw_dump DUMP VSS {0.15f*wires}
 Cw_tb0 TB0 VSS {0.15f*wires}
 Cw_ts0 TS0 VSS {0.15f*wires}
+Cw_tsource0 TSOURCE0 VSS {0.15f*wires}
+Cw_tdrain0 TDRAIN0 VSS {0.15f*wires}
 Cw_tb1 TB1 VSS {0.15f*wires}
 Cw_ts1 TS1 VSS {0.15f*wires}
+Cw_tsource1 TSOURCE1 VSS {0.15f*wires}
+Cw_tdrain1 TDRAIN1 VSS {0.15f*wires}
 Cw_tb2 TB2 VSS {0.15f*wires}
 Cw_ts2 TS2 VSS {0.15f*wires}
+Cw_tsource2 TSOURCE2 VSS {0.15f*wires}
+Cw_tdrain2 TDRAIN2 VSS {0.15f*wires}
 Cw_tb3 TB3 VSS {0.15f*wires}
 Cw_ts3 TS3 VSS {0.15f*wires}
+Cw_tsource3 TSOURCE3 VSS {0.15f*wires}
+Cw_tdrain3 TDRAIN3 VSS {0.15f*wires}
 Cw_tb4 TB4 VSS {0.15f*wires}
 Cw_ts4 TS4 VSS {0.15f*wires}
+Cw_tsource4 TSOURCE4 VSS {0.15f*wires}
+Cw_tdrain4 TDRAIN4 VSS {0.15f*wires}
 Cw_tb5 TB5 VSS {0.15f*wires}
 Cw_ts5 TS5 VSS {0.15f*wires}
+Cw_tsource5 TSOURCE5 VSS {0.15f*wires}
+Cw_tdrain5 TDRAIN5 VSS {0.15f*wires}
 Cw_tb6 TB6 VSS {0.15f*wires}
 Cw_ts6 TS6 VSS {0.15f*wires}
+Cw_tsource6 TSOURCE6 VSS {0.15f*wires}
+Cw_tdrain6 TDRAIN6 VSS {0.15f*wires}
 Cw_tb7 TB7 VSS {0.15f*wires}
 Cw_ts7 TS7 VSS {0.15f*wires}
+Cw_tsource7 TSOURCE7 VSS {0.15f*wires}
+Cw_tdrain7 TDRAIN7 VSS {0.15f*wires}
 Cw_tb8 TB8 VSS {0.15f*wires}
 Cw_ts8 TS8 VSS {0.15f*wires}
+Cw_tsource8 TSOURCE8 VSS {0.15f*wires}
+Cw_tdrain8 TDRAIN8 VSS {0.15f*wires}
 Cw_tb9 TB9 VSS {0.15f*wires}
 Cw_ts9 TS9 VSS {0.15f*wires}
+Cw_tsource9 TSOURCE9 VSS {0.15f*wires}
+Cw_tdrain9 TDRAIN9 VSS {0.15f*wires}
 Cw_tb10 TB10 VSS {0.15f*wires}
 Cw_ts10 TS10 VSS {0.15f*wires}
+Cw_tsource10 TSOURCE10 VSS {0.15f*wires}
+Cw_tdrain10 TDRAIN10 VSS {0.15f*wires}
 Cw_tb11 TB11 VSS {0.15f*wires}
 Cw_ts11 TS11 VSS {0.15f*wires}
+Cw_tsource11 TSOURCE11 VSS {0.15f*wires}
+Cw_tdrain11 TDRAIN11 VSS {0.15f*wires}
 Cw_tb12 TB12 VSS {0.15f*wires}
 Cw_ts12 TS12 VSS {0.15f*wires}
+Cw_tsource12 TSOURCE12 VSS {0.15f*wires}
+Cw_tdrain12 TDRAIN12 VSS {0.15f*wires}
 Cw_tb13 TB13 VSS {0.15f*wires}
 Cw_ts13 TS13 VSS {0.15f*wires}
+Cw_tsource13 TSOURCE13 VSS {0.15f*wires}
+Cw_tdrain13 TDRAIN13 VSS {0.15f*wires}
 Cw_tb14 TB14 VSS {0.15f*wires}
 Cw_ts14 TS14 VSS {0.15f*wires}
+Cw_tsource14 TSOURCE14 VSS {0.15f*wires}
+Cw_tdrain14 TDRAIN14 VSS {0.15f*wires}
 Cw_tb15 TB15 VSS {0.15f*wires}
 Cw_ts15 TS15 VSS {0.15f*wires}
+Cw_tsource15 TSOURCE15 VSS {0.15f*wires}
+Cw_tdrain15 TDRAIN15 VSS {0.15f*wires}
 Cw_tb16 TB16 VSS {0.15f*wires}
 Cw_ts16 TS16 VSS {0.15f*wires}
+Cw_tsource16 TSOURCE16 VSS {0.15f*wires}
+Cw_tdrain16 TDRAIN16 VSS {0.15f*wires}
 Cw_tb17 TB17 VSS {0.15f*wires}
 Cw_ts17 TS17 VSS {0.15f*wires}
+Cw_tsource17 TSOURCE17 VSS {0.15f*wires}
+Cw_tdrain17 TDRAIN17 VSS {0.15f*wires}
 Cw_tb18 TB18 VSS {0.15f*wires}
 Cw_ts18 TS18 VSS {0.15f*wires}
+Cw_tsource18 TSOURCE18 VSS {0.15f*wires}
+Cw_tdrain18 TDRAIN18 VSS {0.15f*wires}
 Cw_tb19 TB19 VSS {0.15f*wires}
 Cw_ts19 TS19 VSS {0.15f*wires}
+Cw_tsource19 TSOURCE19 VSS {0.15f*wires}
+Cw_tdrain19 TDRAIN19 VSS {0.15f*wires}
 Cw_tb20 TB20 VSS {0.15f*wires}
 Cw_ts20 TS20 VSS {0.15f*wires}
+Cw_tsource20 TSOURCE20 VSS {0.15f*wires}
+Cw_tdrain20 TDRAIN20 VSS {0.15f*wires}
 Cw_tb21 TB21 VSS {0.15f*wires}
 Cw_ts21 TS21 VSS {0.15f*wires}
+Cw_tsource21 TSOURCE21 VSS {0.15f*wires}
+Cw_tdrain21 TDRAIN21 VSS {0.15f*wires}
 Cw_tb22 TB22 VSS {0.15f*wires}
 Cw_ts22 TS22 VSS {0.15f*wires}
+Cw_tsource22 TSOURCE22 VSS {0.15f*wires}
+Cw_tdrain22 TDRAIN22 VSS {0.15f*wires}
 Cw_tb23 TB23 VSS {0.15f*wires}
 Cw_ts23 TS23 VSS {0.15f*wires}
+Cw_tsource23 TSOURCE23 VSS {0.15f*wires}
+Cw_tdrain23 TDRAIN23 VSS {0.15f*wires}
 Cw_tb24 TB24 VSS {0.15f*wires}
 Cw_ts24 TS24 VSS {0.15f*wires}
+Cw_tsource24 TSOURCE24 VSS {0.15f*wires}
+Cw_tdrain24 TDRAIN24 VSS {0.15f*wires}
 Cw_tb25 TB25 VSS {0.15f*wires}
 Cw_ts25 TS25 VSS {0.15f*wires}
+Cw_tsource25 TSOURCE25 VSS {0.15f*wires}
+Cw_tdrain25 TDRAIN25 VSS {0.15f*wires}
 Cw_tb26 TB26 VSS {0.15f*wires}
 Cw_ts26 TS26 VSS {0.15f*wires}
+Cw_tsource26 TSOURCE26 VSS {0.15f*wires}
+Cw_tdrain26 TDRAIN26 VSS {0.15f*wires}
 Cw_tb27 TB27 VSS {0.15f*wires}
 Cw_ts27 TS27 VSS {0.15f*wires}
+Cw_tsource27 TSOURCE27 VSS {0.15f*wires}
+Cw_tdrain27 TDRAIN27 VSS {0.15f*wires}
 Cw_tb28 TB28 VSS {0.15f*wires}
 Cw_ts28 TS28 VSS {0.15f*wires}
+Cw_tsource28 TSOURCE28 VSS {0.15f*wires}
+Cw_tdrain28 TDRAIN28 VSS {0.15f*wires}
 Cw_tb29 TB29 VSS {0.15f*wires}
 Cw_ts29 TS29 VSS {0.15f*wires}
+Cw_tsource29 TSOURCE29 VSS {0.15f*wires}
+Cw_tdrain29 TDRAIN29 VSS {0.15f*wires}
 Cw_tb30 TB30 VSS {0.15f*wires}
 Cw_ts30 TS30 VSS {0.15f*wires}
+Cw_tsource30 TSOURCE30 VSS {0.15f*wires}
+Cw_tdrain30 TDRAIN30 VSS {0.15f*wires}
 Cw_bb0 BB0 VSS {0.15f*wires}
 Cw_bs0 BS0 VSS {0.15f*wires}
+Cw_bsource0 BSOURCE0 VSS {0.15f*wires}
+Cw_bdrain0 BDRAIN0 VSS {0.15f*wires}
 Cw_ladder0 LADDER0 VSS {0.15f*wires}
+Cw_dladder0 DLADDER0 VSS {0.15f*wires}
 Cw_bb1 BB1 VSS {0.15f*wires}
 Cw_bs1 BS1 VSS {0.15f*wires}
+Cw_bsource1 BSOURCE1 VSS {0.15f*wires}
+Cw_bdrain1 BDRAIN1 VSS {0.15f*wires}
 Cw_ladder1 LADDER1 VSS {0.15f*wires}
+Cw_dladder1 DLADDER1 VSS {0.15f*wires}
 Cw_bb2 BB2 VSS {0.15f*wires}
 Cw_bs2 BS2 VSS {0.15f*wires}
+Cw_bsource2 BSOURCE2 VSS {0.15f*wires}
+Cw_bdrain2 BDRAIN2 VSS {0.15f*wires}
 Cw_ladder2 LADDER2 VSS {0.15f*wires}
+Cw_dladder2 DLADDER2 VSS {0.15f*wires}
 Cw_bb3 BB3 VSS {0.15f*wires}
 Cw_bs3 BS3 VSS {0.15f*wires}
+Cw_bsource3 BSOURCE3 VSS {0.15f*wires}
+Cw_bdrain3 BDRAIN3 VSS {0.15f*wires}
 Cw_ladder3 LADDER3 VSS {0.15f*wires}
+Cw_dladder3 DLADDER3 VSS {0.15f*wires}
 .ends dac9

@@ -1,15 +1,18 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
 from benches import ring
 from benches.regulator import load_ohm, loop_margin
-from benches.spice import Context, SimulationError, complex_vectors, figures
+from benches.spice import NUMBER, Context, SimulationError, complex_vectors, figures
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
 BINARY = [f"BIN{bit}" for bit in range(4)]
 CODES = (0, 15, 16, 255, 256, 511)
+ALL_CODES = range(512)
+SWEEP_NAMES = ("code", "vref", "vbias", "dac", "bias")
 SUPPLY_CODES = (0, 256, 511)
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
 START_STOP = 2e-6
@@ -18,9 +21,15 @@ VREF_TOLERANCE = 1e-3
 # Each shunt loop is broken at a gate that every path of it passes: (cell, device, node on the gate, that node's
 # name in the deck). The
 # reference loop's first stage is loaded by a copy of its own output current, an inner loop of positive sign,
-# so it is broken at its second stage, which both paths share.
+# so it is broken at its second stage, which both paths share. The DAC's master loop is broken at the
+# amplifier's input on the master's side, which its direct path and its path through the tail both pass; a
+# path through the units, VREF and REF back to SET remains, held down by the REF loop.
 LOOPS = {"reference": ("bias_gen", "Ninvert", "core_amp", "xbias.core_amp"),
-         "vbias": ("bias_gen", "Nvbias_sense", "VBIAS", "vbias"), "dac_ref": ("dac9", "Nsense", "REF", "xdac.ref")}
+         "vbias": ("bias_gen", "Nvbias_sense", "VBIAS", "vbias"), "dac_ref": ("dac9", "Nsense", "REF", "xdac.ref"),
+         "dac_master": ("dac9", "Nsense_master", "MASTER", "xdac.master")}
+# Unit sources at code 511: (source resistor's name pattern, source node, drain node) in dac9.
+UNITS = [(f"Rtsource{unit}", f"TSOURCE{unit}", f"TDRAIN{unit}") for unit in range(31)]
+UNITS += [(f"Rbsource{bit}", f"BSOURCE{bit}", f"BDRAIN{bit}") for bit in range(4)]
 LOOP_CODES = (0, 511)
 SOURCE_HZ = (100e3, 1e6)
 
@@ -85,6 +94,106 @@ def transfer(vref):
     if lsb <= 0:
         raise SimulationError(f"DAC transfer does not rise: {vref[0]:.4f} V at code 0, {vref[511]:.4f} V at 511")
     return lsb, max(abs((vref[16] - vref[15]) / lsb - 1), abs((vref[256] - vref[255]) / lsb - 1))
+
+
+def linearity(vref):
+    """Worst DNL and INL in LSB, their codes, and whether every step rises, from {code: VREF} at codes 0..511.
+
+    The LSB is the mean step between the end codes; the DNL of code k is its step from code k-1. A transfer
+    whose end codes do not rise is refused; a step down anywhere else gives monotonic 0 and its code.
+    """
+    codes = sorted(vref)
+    if codes != list(ALL_CODES):
+        missing = sorted(set(ALL_CODES) - set(codes))
+        raise SimulationError(f"VREF at {len(codes)} codes, missing {missing[:8]}" if missing
+                              else f"VREF at codes outside 0..511: {sorted(set(codes) - set(ALL_CODES))[:8]}")
+    values = np.array([vref[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise SimulationError("a VREF is not finite")
+    lsb = (values[-1] - values[0]) / (values.size - 1)
+    if not lsb > 0:
+        raise SimulationError(f"DAC transfer does not rise: {values[0]:.4f} V at code 0, {values[-1]:.4f} V at 511")
+    steps = np.diff(values)
+    dnl = steps / lsb - 1
+    inl = (values - values[0]) / lsb - np.arange(values.size)
+    worst_dnl, worst_inl = int(np.argmax(np.abs(dnl))), int(np.argmax(np.abs(inl)))
+    falling = np.flatnonzero(steps <= 0) + 1
+    return {"dnl_worst_lsb": float(dnl[worst_dnl]), "dnl_worst_code": worst_dnl + 1,
+            "inl_worst_lsb": float(inl[worst_inl]), "inl_worst_code": worst_inl,
+            "monotonic": int(falling.size == 0), "falling_steps": int(falling.size),
+            "first_falling_code": int(falling[0]) if falling.size else -1}
+
+
+def sweep_commands(codes, vdd, output):
+    """Control lines that append the operating point at each code to output, stepping only the lines that change.
+
+    The deck's own analysis gives the first code. The values go to a file of their own, since in the log
+    ngspice's gmin-stepping notes break into printed lines."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to sweep")
+    lines, previous = ["option numdgt=12"], None
+    for code in codes:
+        thermometer, binary = code_lines(code)
+        levels = dict(zip(THERMOMETER + BINARY, thermometer + binary))
+        if previous is not None:
+            lines += [f"alter v{name.lower()} dc = {vdd:g}" if levels[name] else f"alter v{name.lower()} dc = 0"
+                      for name in levels if levels[name] != previous[name]]
+            lines.append("op")
+        lines += [f"let sweep_code = {code}", "let sweep_vref = v(vref)", "let sweep_vbias = v(vbias)",
+                  "let sweep_dac = i(vdac)", "let sweep_bias = i(vbias)",
+                  f"print {' '.join('sweep_' + name for name in SWEEP_NAMES)} >> {output}"]
+        previous = levels
+    return lines
+
+
+def read_sweep(path, codes):
+    """{code: (VREF, VBIAS, DAC current, bias current)} from the sweep's output, each code in its place."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no sweep output {path}")
+    found = re.findall(r"(?m)^sweep_(\w+) = (\S+)\s*$", path.read_text(errors="replace"))
+    codes = list(codes)
+    if len(found) != len(SWEEP_NAMES) * len(codes):
+        raise SimulationError(f"{path}: {len(found)} sweep values for {len(codes)} codes")
+    result = {}
+    for index, code in enumerate(codes):
+        row = found[len(SWEEP_NAMES) * index:len(SWEEP_NAMES) * (index + 1)]
+        if tuple(name for name, _ in row) != SWEEP_NAMES:
+            raise SimulationError(f"{path}: sweep values out of order at code {code}")
+        if not all(re.fullmatch(NUMBER, value) for _, value in row):
+            raise SimulationError(f"{path}: unreadable value at code {code}: {' '.join(value for _, value in row)}")
+        values = [float(value) for _, value in row]
+        if values[0] != code or not np.all(np.isfinite(values)):
+            raise SimulationError(f"{path}: row {index} reads code {values[0]:g}, expected {code}")
+        result[code] = tuple(values[1:])
+    return result
+
+
+def resistor_ohm(netlist, cell, name, rscale):
+    """A resistor's value in ohm inside cell, written as {VALUE*rscale}, at the corner's rscale."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends\b", netlist)
+    if not found:
+        raise SimulationError(f"no {cell} subcircuit in the netlist")
+    lines = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{\s*({NUMBER})(meg|k)?\s*\*\s*rscale\s*\}}", found[1])
+    if len(lines) != 1:
+        raise SimulationError(f"{cell}: resistor {name} with a value times rscale found {len(lines)} times, expected once")
+    value, suffix = lines[0]
+    return float(value) * {"": 1, "k": 1e3, "meg": 1e6}[suffix.lower()] * rscale
+
+
+def unit_figures(supply, sources, drains, resistances):
+    """Mean unit current in A, least and largest degeneration in V, and least source-to-drain voltage in V of the
+    unit sources, from their source and drain node voltages, their source resistors and the DAC's supply."""
+    if not sources or len(sources) != len(drains) or len(sources) != len(resistances):
+        raise SimulationError("unit sources, drains and resistors differ in number or are empty")
+    values = np.array([supply, *sources, *drains, *resistances], dtype=float)
+    if not np.all(np.isfinite(values)) or min(resistances) <= 0:
+        raise SimulationError("a unit's voltage is not finite or its resistor not positive")
+    degeneration = supply - np.asarray(sources, dtype=float)
+    headroom = np.asarray(sources, dtype=float) - np.asarray(drains, dtype=float)
+    return (float(np.mean(degeneration / np.asarray(resistances, dtype=float))), float(degeneration.min()),
+            float(degeneration.max()), float(headroom.min()))
 
 
 def settling_time(time, values, tolerance, target=None):
@@ -196,19 +305,43 @@ def vbias_impedance(context):
     return {at: source_resistance(frequency, impedance, at) for at in SOURCE_HZ}
 
 
+def sweep(context, name="dac_sweep"):
+    """Operating points of bias and DAC at every code, one deck, in code order."""
+    output = context.folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
+    # Every op starts afresh and needs gmin stepping here, so the plain Newton attempt before it is skipped.
+    context.simulate(name, body(ALL_CODES[0], analysis=".option noopiter\n.op"),
+                     commands=sweep_commands(ALL_CODES, context.vdd, output.name))
+    return read_sweep(output, ALL_CODES)
+
+
+def units(context, code=511):
+    """Unit current, degeneration and least source-to-drain voltage of the unit sources at one code."""
+    names = [name for _, source, drain in UNITS for name in (source, drain)]
+    commands = ["let supply_op = v(vdda)", "print supply_op"]
+    for index, name in enumerate(names):
+        commands += [f"let node{index}_op = v(xdac.{name.lower()})", f"print node{index}_op"]
+    run = context.simulate(f"dac_units_code{code}", body(code), commands=commands)
+    keys = ["supply_op"] + [f"node{index}_op" for index in range(len(names))]
+    if missing := [key for key in keys if key not in run.measures]:
+        raise SimulationError(f"dac_units_code{code}: {', '.join(missing)} not printed")
+    netlist = context.netlist.read_text()
+    resistances = [resistor_ohm(netlist, "dac9", resistor, context.params["rscale"]) for resistor, _, _ in UNITS]
+    sources = [run[f"node{2 * index}_op"] for index in range(len(UNITS))]
+    drains = [run[f"node{2 * index + 1}_op"] for index in range(len(UNITS))]
+    return unit_figures(run["supply_op"], sources, drains, resistances)
+
+
 def measure(context):
-    vref = {}
-    power = {}
-    for code in CODES:
-        run = operating_point(context, f"dac_code{code}", code)
-        vref[code] = run["vref_op"]
-        power[code] = (run["dac_current"] + run["bias_current"]) * context.vdd
-        if code == 0:
-            vbias, bias_power = run["vbias_op"], run["bias_current"] * context.vdd
-        if code == 511:
-            targets = (run["vbias_op"], run["vref_op"])
+    points = sweep(context)
+    vref = {code: point[0] for code, point in points.items()}
+    power = {code: (point[2] + point[3]) * context.vdd for code, point in points.items()}
+    dac_power = {code: point[2] * context.vdd for code, point in points.items()}
+    vbias, bias_power = points[0][1], points[0][3] * context.vdd
+    targets = (points[511][1], points[511][0])
 
     lsb, dnl = transfer(vref)
+    shape = linearity(vref)
     values = {
         "vref_code0_v": vref[0],
         "vref_code256_v": vref[256],
@@ -220,7 +353,21 @@ def measure(context):
         "vbias_v": vbias,
         "bias_power_uw": bias_power * 1e6,
         "dac_power_uw": max(power.values()) * 1e6,
+        "dac_alone_power_uw": max(dac_power.values()) * 1e6,
+        "dnl_worst_lsb": shape["dnl_worst_lsb"],
+        "dnl_worst_code": shape["dnl_worst_code"],
+        "inl_worst_lsb": shape["inl_worst_lsb"],
+        "inl_worst_code": shape["inl_worst_code"],
+        "monotonic": shape["monotonic"],
+        "falling_steps": shape["falling_steps"],
     }
+
+    # UNIT SOURCES AT CODE 511
+    current, least, most, headroom = units(context)
+    values["unit_current_ua"] = current * 1e6
+    values["unit_degeneration_least_mv"] = least * 1e3
+    values["unit_degeneration_most_mv"] = most * 1e3
+    values["unit_headroom_code511_mv"] = headroom * 1e3
 
     # RING LOAD
     # The ring as a resistor: the reset band's current at mid-window, VFINE at VBIAS.
