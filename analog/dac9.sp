@@ -31,7 +31,7 @@ Rload_master VDD load_master_source {300k*rscale} $ 0.15 V: the loads' offsets c
 Nload_master load_gate load_gate load_master_source VDD pmos_lvt l=40n nfin=1 $ diode on the master's side
 Rload_gate VDD load_gate_source {300k*rscale}
 Nload_gate GATE load_gate load_gate_source VDD pmos_lvt l=40n nfin=1 $ GATE rises when MASTER rises
-Cgate GATE VDD {0.3p*cscale} $ dominant pole of the loop: 16 MHz crossover; at 1p the cold start took 0.3 us more
+Cgate GATE VDD {0.3p*cscale} $ dominant pole of the loop: 11 MHz crossover at tt; at 1p VREF's cold start took 0.24 us more
 
 * OUTPUT AND DUMP
 * VREF is REF through a Thevenin divider, 4k in all, plus the steered current times 4k. The dump is a

@@ -31,6 +31,9 @@ LOOPS = {"reference": ("bias_gen", "Ninvert", "core_amp", "xbias.core_amp"),
 UNITS = [(f"Rtsource{unit}", f"TSOURCE{unit}", f"TDRAIN{unit}") for unit in range(31)]
 UNITS += [(f"Rbsource{bit}", f"BSOURCE{bit}", f"BDRAIN{bit}") for bit in range(4)]
 LOOP_CODES = (0, 511)
+# At ff the operating point at code 397 failed every homotopy; 1 Tohm on every node (under 1 pA, a ten-thousandth
+# of an LSB's current) lets every code converge.
+OPERATING_POINT = ".option noopiter rshunt=1e12\n.op"
 SOURCE_HZ = (100e3, 1e6)
 
 
@@ -272,7 +275,7 @@ def operating_point(context, name, code, supply="{vdd}", ring_ohm=None):
                 "let dac_current = i(Vdac)", "print dac_current", "let bias_current = i(Vbias)", "print bias_current"]
     if ring_ohm is not None:
         commands += ["let vreg_op = v(VREG)", "print vreg_op"]
-    run = context.simulate(name, body(code, supply, ring_ohm), commands=commands)
+    run = context.simulate(name, body(code, supply, ring_ohm, analysis=OPERATING_POINT), commands=commands)
     keys = ("vref_op", "vbias_op", "dac_current", "bias_current") + (("vreg_op",) if ring_ohm is not None else ())
     for key in keys:
         if key not in run.measures:
@@ -310,7 +313,7 @@ def sweep(context, name="dac_sweep"):
     output = context.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     # Every op starts afresh and needs gmin stepping here, so the plain Newton attempt before it is skipped.
-    context.simulate(name, body(ALL_CODES[0], analysis=".option noopiter\n.op"),
+    context.simulate(name, body(ALL_CODES[0], analysis=OPERATING_POINT),
                      commands=sweep_commands(ALL_CODES, context.vdd, output.name))
     return read_sweep(output, ALL_CODES)
 
@@ -321,7 +324,7 @@ def units(context, code=511):
     commands = ["let supply_op = v(vdda)", "print supply_op"]
     for index, name in enumerate(names):
         commands += [f"let node{index}_op = v(xdac.{name.lower()})", f"print node{index}_op"]
-    run = context.simulate(f"dac_units_code{code}", body(code), commands=commands)
+    run = context.simulate(f"dac_units_code{code}", body(code, analysis=OPERATING_POINT), commands=commands)
     keys = ["supply_op"] + [f"node{index}_op" for index in range(len(names))]
     if missing := [key for key in keys if key not in run.measures]:
         raise SimulationError(f"dac_units_code{code}: {', '.join(missing)} not printed")
