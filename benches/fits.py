@@ -15,6 +15,7 @@ STEP_CODE = 272            # code step from 256: one thermometer unit
 STEP_AT = 20e-9
 STEP_STOP = 600e-9
 START_AT = 10e-9
+SUPPLY_RISE = 5e-9         # before EN
 START_EDGE = 1e-9
 START_STOP = 1e-6          # bias_gen settles within 0.5 us at every corner
 # Step limits, numerical both. With trap integration dac9 stops with "timestep too small" in the code step at a
@@ -277,12 +278,12 @@ def network_fit(context, load):
 
 
 # TIME CONSTANTS
-def slow_body(load, enable, lines):
+def slow_body(load, enable, lines, supply="{vdd}"):
     """Bias generator, DAC and regulator with the ring as a resistive load; lines drive the code."""
     ports = " ".join(tuning.THERMOMETER + tuning.BINARY)
     return f"""
 * SUPPLY AND ENABLE
-Vdd VDD 0 {{vdd}}
+Vdd VDD 0 {supply}
 Ven EN 0 {enable}
 
 * CODE LINES
@@ -324,9 +325,13 @@ def step_body(load, code_after):
 
 
 def start_body(load):
-    """The slow part at code 256 from a cold start: EN rises at START_AT with everything at zero."""
+    """The slow part at code 256 from a cold start: the supply rises from 0 V, then EN at START_AT.
+
+    With the supply up and EN low, the operating point of the PMOS-input regulator and the current-steering
+    DAC failed every homotopy at ff; from 0 V the run needs none, as in bench start."""
     enable = f"PWL(0 0 {START_AT:.4e} 0 {START_AT + START_EDGE:.4e} {{vdd}})"
-    return slow_body(load, enable, code_sources(256)) + f".tran 10p {START_STOP:.4e} 0 {START_LIMIT:.3e}\n"
+    supply = f"PWL(0 0 {SUPPLY_RISE:.4e} {{vdd}})"
+    return slow_body(load, enable, code_sources(256), supply) + f".tran 10p {START_STOP:.4e} 0 {START_LIMIT:.3e}\n"
 
 
 def time_constants(context, load, final):
