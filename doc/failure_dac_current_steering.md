@@ -14,6 +14,31 @@ dac9 is now the specification's segmented current-steering DAC into a resistor. 
 | dump | a copy of the output network | REF's load is the same at every code |
 | filter | 7.5 pF on 4k | 5.3 MHz, as before |
 
+## Bench dac
+
+Schematic, nominal devices, runs dac_tt_final, dac_ss and dac_ff. Run dac_ss came before the operating points took 1 Tohm on every node; at tt that option moved no figure in its fourth digit.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| VREF at codes 0 and 511 | 0.2933, 0.3600 V | 0.2922, 0.3586 V | 0.2918, 0.3582 V |
+| LSB | 130.5 uV | 129.9 uV | 130.0 uV |
+| DNL at the carries 15-16 and 255-256 | -0.06, -0.10 LSB | -0.14, -0.23 LSB | -0.03, -0.05 LSB |
+| worst DNL, all codes | -0.15 LSB (code 496) | -0.35 LSB (code 496) | -0.09 LSB (code 496) |
+| worst INL, all codes | 0.90 LSB (code 271) | 2.25 LSB (code 271) | 0.55 LSB (code 255) |
+| monotonic over 512 codes | yes | yes | yes |
+| unit current, degeneration | 0.523 uA, 150 to 151 mV | 0.434 uA, 149 to 153 mV | 0.650 uA, 149 to 150 mV |
+| least unit source-to-drain voltage, code 511 | 180 mV | 147 mV | 218 mV |
+| DAC power (with bias_gen) | 57.6 uW (96.2 uW) | 46.1 uW (75.6 uW) | 74.8 uW (126.4 uW) |
+| VREF, VREG move over 0.665 to 0.735 V | -0.49, -0.53 mV | -0.20, +1.30 mV | -0.39, -0.41 mV |
+| REF loop: crossover, phase margin | 80.7 MHz, 84.7° | 28.4 MHz, 96.5° | 168.6 MHz, 82.1° |
+| master loop: crossover, phase margin | 11.0 MHz, 90.6° | 5.7 MHz, 92.1° | 18.3 MHz, 90.0° |
+| VREF's cold start to 1 mV | 0.27 us | 0.36 us | 0.20 us |
+
+- The INL is a bow: an ON unit's drain sits at VREF, so its current falls a little as VREF rises. At ss, with 0.15 V less headroom, the units' output resistance is lower and the bow reaches 2.2 LSB. The transfer stays monotonic.
+- The sweep over every code takes 740 s of the bench's 980 s of CPU at tt (1,010 s at ff), since every operating point needs gmin stepping. A DC sweep of the code stopped at code 2 with every homotopy failed.
+
+Bench start at ss (run start_ss, the same cell) holds its cold_start_bias row: VBIAS within 5 mV in 0.429 us. VREF settles within 1% in 0.295 us and VREG in 0.517 us, 97 cycles of a 187.5 MHz reference and 146 of a 281.25 MHz one.
+
 ## Spread at VREF
 
 These figures come from copies of bench dac's operating-point decks at tt, with 10 mV rms of threshold drawn on every transistor of dac9 (instance xdac, seeds 1 to 20, as bench window draws them). They are schematic runs and were not committed. The spread is the rms of the shift from the nominal VREF.
