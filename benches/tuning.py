@@ -62,10 +62,11 @@ def trim_lines(trim):
 
 
 # SLOW PART
-def op_body(code, load_ohm, trim=1, cell=TUNING):
+def op_body(code, load_ohm, trim=1, cell=TUNING, guess=None):
     """rivclk_tuning (or a copy named cell) at one DAC code with the pump idle, the ring as a resistive load
-    (none when load_ohm is None), and an operating point."""
+    (none when load_ohm is None), and an operating point, started from guess (node voltages) if given."""
     thermometer, binary = code_lines(code)
+    nodeset = "\n".join(f".nodeset v({node})={value:.8g}" for node, value in (guess or {}).items())
     return f"""
 Vdd VDD 0 {{vdd}}
 Ven EN 0 {{vdd}}
@@ -78,6 +79,7 @@ xtuning VDD 0 {TUNING_PORTS} {cell}
 {'' if load_ohm is None else f'Rring VREG 0 {load_ohm:.6g}'}
 {static_lines(thermometer, THERMOMETER)}
 {static_lines(binary, BINARY)}
+{nodeset}
 .op
 """
 
@@ -198,7 +200,7 @@ def fallback(context, name, error, code, load_ohm, trim, cell, parents):
         raise SimulationError(f"{name}: the operating point failed ({error}) and so did its power-up ({second})") from None
 
 
-def slow_part(context, code, load_ohm, name, trim=1, cell=TUNING, parents=PARENTS):
+def slow_part(context, code, load_ohm, name, trim=1, cell=TUNING, parents=PARENTS, guess=None):
     """Operating point of rivclk_tuning (or a copy named cell) at one DAC code, with the ring as a resistive
     load (none when load_ohm is None) and the pump idle.
 
@@ -207,7 +209,7 @@ def slow_part(context, code, load_ohm, name, trim=1, cell=TUNING, parents=PARENT
     fails, the deck's own power-up gives the point.
     """
     try:
-        run = simulate_op(context, name, op_body(code, load_ohm, trim, cell), parents, ("print all",))
+        run = simulate_op(context, name, op_body(code, load_ohm, trim, cell, guess), parents, ("print all",))
         nodes = {}
         # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
         # 0 V. The models' internal nodes (with #) take no initial condition.
@@ -232,13 +234,16 @@ def reach_load(context):
 
 
 # RESET POINT
-def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING_PARENTS):
+def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING_PARENTS, guess=None):
     """VREG, VREF and VBIAS of rivclk_tuning at one DAC code, with the ring as a resistor and the pump idle;
-    from the deck's power-up where a lone .op fails."""
+    from the deck's power-up where a lone .op fails.
+
+    guess, the nodes of a nearby point (slow_part's), starts Newton there: a mismatch seed's point at ss then
+    takes 6 iterations and 0.5 s of CPU, against 1,576 and 4.9 s of gmin stepping from nothing."""
     commands = ("let op_vreg = v(VREG)", "let op_vref = v(xtuning.VREF)", "let op_vbias = v(xtuning.VBIAS)",
                 "print op_vreg op_vref op_vbias")
     try:
-        run = simulate_op(context, name, op_body(code, load_ohm, 1, tuning), parents, commands)
+        run = simulate_op(context, name, op_body(code, load_ohm, 1, tuning, guess), parents, commands)
         try:
             point = {key: run[f"op_{key}"] for key in ("vreg", "vref", "vbias")}
         except KeyError as missing:

@@ -5,7 +5,7 @@ from benches import mismatch, ring
 from benches.fits import short_stop
 from benches.spice import ROOT, Context, SimulationError, Workers, figures
 from benches.tuning import (PARENTS, RESET_BAND, RESET_CODE, TUNING, TUNING_PARENTS, fallback_count, operating_point,
-                            path_frequency, reset_load, ring_frequency, source_body)
+                            path_frequency, reset_load, ring_frequency, slow_part, source_body)
 
 # SEEDS
 SEEDS = range(1, 21)            # fixed
@@ -265,9 +265,9 @@ def table_check(context, grid, table, sensitivity, seeds, cache, vbias_table):
             "table_error_pct": 100 * (looked_up - measured) / measured}
 
 
-def resistance_at(context, code, load, vreg, name, tuning=TUNING, parents=TUNING_PARENTS):
+def resistance_at(context, code, load, vreg, name, tuning=TUNING, parents=TUNING_PARENTS, guess=None):
     """The regulator's output resistance at one code, from VREG with the ring's load and with HEAVY_LOAD times it."""
-    heavy = operating_point(context, code, load / HEAVY_LOAD, name, tuning, parents)["vreg"]
+    heavy = operating_point(context, code, load / HEAVY_LOAD, name, tuning, parents, guess)["vreg"]
     return output_resistance((vreg, vreg / load), (heavy, heavy * HEAVY_LOAD / load))
 
 
@@ -282,14 +282,15 @@ def block_copies(folder, netlist, seed, block):
     return result, result.write(folder / f"mismatch_{block}_s{seed}.sp")
 
 
-def block_spread(pool, folder, netlist, load):
-    """VREG at the reset code for every seed with each block alone mismatched, by block."""
+def block_spread(pool, folder, netlist, load, guess=None):
+    """VREG at the reset code for every seed with each block alone mismatched, by block; guess starts each
+    operating point."""
     jobs = {}
     for block in BLOCKS:
         for seed in SEEDS:
             draw, path = block_copies(folder, netlist, seed, block)
             jobs[(block, seed)] = pool.submit(operating_point, RESET_CODE, load, f"spread_{block}_s{seed}",
-                                              draw.names[TUNING], (*TUNING_PARENTS, path))
+                                              draw.names[TUNING], (*TUNING_PARENTS, path), guess)
     return {block: [jobs[(block, seed)].result()["vreg"] for seed in SEEDS] for block in BLOCKS}
 
 
@@ -307,8 +308,11 @@ def measure(context):
 
     # RING LOAD AND NOMINAL WINDOW
     load, current, reset = reset_load(context)
-    nominal = [operating_point(context, code, load, f"nominal_code{code}") for code in CODES]
-    resistances = [resistance_at(context, code, load, nominal[end]["vreg"], f"nominal_heavy_code{code}")
+    # Every node of the nominal points, which start the seeds' operating points.
+    guesses = {code: slow_part(context, code, load, f"nominal_code{code}") for code in (*CODES, RESET_CODE)}
+    nominal = [{"vreg": guesses[code]["vreg"], "vref": guesses[code]["xtuning.vref"],
+                "vbias": guesses[code]["xtuning.vbias"]} for code in CODES]
+    resistances = [resistance_at(context, code, load, nominal[end]["vreg"], f"nominal_heavy_code{code}", guess=guesses[code])
                    for end, code in enumerate(CODES)]
     vbias_table = reset["vbias"]
     values.update({"ring_load_ua": current * 1e6, "load_ohm": load, "vbias_v": vbias_table,
@@ -323,8 +327,8 @@ def measure(context):
             offsets += draw.offsets.values()
             seeds[seed] = {"tuning": (draw.names[TUNING], path)}
             jobs[seed] = [pool.submit(operating_point, code, load, f"seed{seed}_code{code}", draw.names[TUNING],
-                                      (*TUNING_PARENTS, path)) for code in CODES]
-        spread = block_spread(pool, context.folder, netlist, load)
+                                      (*TUNING_PARENTS, path), guesses[code]) for code in CODES]
+        spread = block_spread(pool, context.folder, netlist, load, guesses[RESET_CODE])
         for seed, (low, high) in jobs.items():
             low, high = low.result(), high.result()
             seeds[seed] |= {"window": (low["vreg"], high["vreg"]), "vbias": low["vbias"]}

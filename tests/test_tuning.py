@@ -168,3 +168,11 @@ def test_path_body_refuses_a_ring_deck_without_its_sources(monkeypatch):
     monkeypatch.setattr(ring, "deck_body", lambda *arguments: original(*arguments).replace("Rreg VREGS", "Rother VREGS"))
     with pytest.raises(SimulationError, match="Rreg"):
         tuning.path_body(DeckContext(), 4, 256, {"vreg": 0.51, "vfine": 0.345}, 6e-9)
+
+
+def test_op_body_starts_from_a_guess():
+    text = tuning.op_body(256, 600.0, guess={"vreg": 0.5, "xtuning.vref": 0.33})
+    lines = text.splitlines()
+    assert ".nodeset v(vreg)=0.5" in lines and ".nodeset v(xtuning.vref)=0.33" in lines
+    assert lines.index(".nodeset v(vreg)=0.5") < lines.index(".op")
+    assert ".nodeset" not in tuning.op_body(256, 600.0)
