@@ -27,7 +27,8 @@ module logic_tb;
   localparam real HOP_SHARE      = 0.02;    // reference hop while locked
   localparam real HOP_WATCH_S    = 8e-6;    // LOCK watched for a fall after the hop
   localparam real HOP_RELOCK_S   = 5e-6;    // LOCK back after its fall
-  localparam real EDGE_SHARE     = 0.018;   // hop_edge: reference above the band's bottom at lock
+  localparam real EDGE_MARGIN    = 0.01;    // hop_edge: lock reference above the band search's lowest for the band
+  localparam real EDGE_HOP       = 0.015;   // hop_edge: hop below the band's code-0 end
   localparam real MIDDLE_GHZ     = 3.75;    // middle of the 3.0 to 4.5 GHz range
 
   string case_name;
@@ -196,23 +197,33 @@ module logic_tb;
     return band;
   endfunction
 
-  // hop_edge locks EDGE_SHARE above the bottom of band b, the band whose lock reference lies nearest HOP_HZ;
-  // a 2% hop down then asks for 0.2% less than the band's code 0 gives, and the code rails at 0. The band
-  // search keeps band b there, since the end-code check's reserve is two counts of 128 (1.6%).
+  // hop_edge locks near the bottom of band b, the band whose lock reference lies nearest HOP_HZ. The band
+  // search keeps the lowest band that runs fast at code 256, so the lowest reference that it gives band b
+  // lies at band b-1's middle; the case locks EDGE_MARGIN above that. Its hop down asks EDGE_HOP less than
+  // band b's code 0 gives, so the code rails at 0 and a new band search follows. With bands that overlap by
+  // about half a band, band b-1's middle lies about 5% above band b's code-0 end, so the hop is about 7%.
+  function automatic real edge_share(int b);
+    return lookup($sformatf("ring_band%0d_ghz1", b - 1)) / lookup($sformatf("ring_band%0d_ghz0", b)) - 1.0 + EDGE_MARGIN;
+  endfunction
+
   function automatic int edge_band();
     int band;
     real hz, best;
     band = 1;
     for (int b = 1; b < 8; b++) begin
-      hz = 1e9 * lookup($sformatf("ring_band%0d_ghz0", b)) * (1.0 + EDGE_SHARE) / 16.0;
-      best = 1e9 * lookup($sformatf("ring_band%0d_ghz0", band)) * (1.0 + EDGE_SHARE) / 16.0;
+      hz = 1e9 * lookup($sformatf("ring_band%0d_ghz0", b)) * (1.0 + edge_share(b)) / 16.0;
+      best = 1e9 * lookup($sformatf("ring_band%0d_ghz0", band)) * (1.0 + edge_share(band)) / 16.0;
       if ((hz > HOP_HZ ? hz - HOP_HZ : HOP_HZ - hz) < (best > HOP_HZ ? best - HOP_HZ : HOP_HZ - best)) band = b;
     end
     return band;
   endfunction
 
   function automatic real edge_hz();
-    return 1e9 * lookup($sformatf("ring_band%0d_ghz0", edge_band())) * (1.0 + EDGE_SHARE) / 16.0;
+    return 1e9 * lookup($sformatf("ring_band%0d_ghz0", edge_band())) * (1.0 + edge_share(edge_band())) / 16.0;
+  endfunction
+
+  function automatic real edge_hop();
+    return (1.0 - EDGE_HOP) / (1.0 + edge_share(edge_band())) - 1.0;
   endfunction
 
   // CASES
@@ -468,7 +479,7 @@ module logic_tb;
     else if (case_name == "supply_step")    disturbance_case(1);
     else if (case_name == "hop_up")         hop_case(HOP_SHARE, 0);
     else if (case_name == "hop_down")       hop_case(-HOP_SHARE, 0);
-    else if (case_name == "hop_edge")       hop_case(-HOP_SHARE, 1);
+    else if (case_name == "hop_edge")       hop_case(edge_hop(), 1);
     else                                    lock_case();
     $display("MODEL_ASSERTIONS %s %0d", case_name, dut.checks.failures);
     $display("DONE %s checks %0d failures %0d", case_name, checks, failures);

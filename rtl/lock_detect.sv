@@ -74,8 +74,10 @@ module lock_detect #(
         end
       end else begin
         // DETECTION WINDOW
-        // A slip, a rail or a code outside the band starts the window again at once.
-        if (timer == 8'd0) first_code <= code;
+        // A slip, a rail or a code outside the band starts the window again at once. The first code is
+        // taken again in the window's second cycle: the approach's last load reaches the code one cycle
+        // after detection is enabled, and a window held to the code before it restarted 111 cycles late.
+        if (timer <= 8'd1) first_code <= code;
         if (slip || rail || wander) begin
           timer      <= 8'd0;
           changes    <= 2'd0;

@@ -43,8 +43,8 @@ module regs #(
   // BAND TO TRIM TABLE
   // Pump trim for bands 7 down to 0, band b in bits [2b+1:2b]; trims 0 to 3 give 0.75, 1.0, 1.75 and
   // 2.0 of nominal. Kf grows about as the square of the band's frequency, so the slow bands take the
-  // most pump current: bands 0 to 2 trim 3, band 3 trim 2, band 4 trim 1, bands 5 to 7 trim 0.
-  localparam logic [15:0] TRIM_TABLE = {2'd0, 2'd0, 2'd0, 2'd1, 2'd2, 2'd3, 2'd3, 2'd3};
+  // most pump current: bands 0 to 2 trim 3, band 3 trim 2, bands 4 and 5 trim 1, bands 6 and 7 trim 0.
+  localparam logic [15:0] TRIM_TABLE = {2'd0, 2'd0, 2'd1, 2'd1, 2'd2, 2'd3, 2'd3, 2'd3};
 
   logic       trim_force;
   logic [1:0] trim_value;

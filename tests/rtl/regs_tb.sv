@@ -37,7 +37,7 @@ module regs_tb;
   end
 
   function automatic logic [1:0] table_trim(int band_number);
-    return band_number < 3 ? 2'd3 : band_number == 3 ? 2'd2 : band_number == 4 ? 2'd1 : 2'd0;
+    return band_number < 3 ? 2'd3 : band_number == 3 ? 2'd2 : band_number < 6 ? 2'd1 : 2'd0;
   endfunction
 
   always #(PERIOD / 2) refclk = ~refclk;
@@ -195,7 +195,7 @@ module regs_tb;
 
     // BAND TO TRIM TABLE
     // TRIM is registered: it follows the band one falling edge later.
-    begin_test("trim table: trim 3 in bands 0 to 2, 2 in band 3, 1 in band 4, 0 in bands 5 to 7");
+    begin_test("trim table: trim 3 in bands 0 to 2, 2 in band 3, 1 in bands 4 and 5, 0 in bands 6 and 7");
     write(4'h3, 16'h0003);
     for (int b = 0; b < 8; b++) begin
       @(posedge refclk);

@@ -22,7 +22,7 @@ function automatic int band_of(logic [6:0] lines);
 endfunction
 
 function automatic logic [1:0] table_trim(int band_number);
-  return band_number < 3 ? 2'd3 : band_number == 3 ? 2'd2 : band_number == 4 ? 2'd1 : 2'd0;
+  return band_number < 3 ? 2'd3 : band_number == 3 ? 2'd2 : band_number < 6 ? 2'd1 : 2'd0;
 endfunction
 
 function automatic int dac_of(logic [30:0] therm_lines, logic [3:0] bin_lines);

@@ -134,7 +134,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Controller
 
-`doc/controller.md` has the ports, the register map and the sequence. From reset the controller holds the pump off, enables bias and regulator for an 80-cycle start slot, searches the band at code 256 by counting DIV8 over 32 reference cycles and checks the chosen band at its end code over 64 after a 56-cycle settle, and searches the DAC's next two bits by count (the band search gives the top one). It then turns the pump on and walks the code at 1 LSB a cycle by the bang-bang bit until the bit has turned three times, loads the midpoint of the last two turns, does the same at 1/8 LSB a cycle, and tracks at 1/128 LSB a cycle. The midpoint of two turns is the target whatever the integral path's lag. Lock needs 128 cycles with no slip, the code within ±2 LSB and at least two sign changes of the bang-bang bit. 1024 equal bits while tracking send the loop back to the 1-LSB walk, so that it relocks after a reference hop; a code that rails starts the band search again, once. A reference that no band reaches ends in CAL_FAIL with LOCK low, held until reset. The pump trim comes from a fixed band-to-trim table (bands 0 to 2 trim 3, band 3 trim 2, band 4 trim 1, bands 5 to 7 trim 0), in reset too.
+`doc/controller.md` has the ports, the register map and the sequence. From reset the controller holds the pump off, enables bias and regulator for an 80-cycle start slot, searches the band at code 256 by counting DIV8 over 32 reference cycles and checks the chosen band at its end code over 64 after a 56-cycle settle, and searches the DAC's next two bits by count (the band search gives the top one). It then turns the pump on and walks the code at 1 LSB a cycle by the bang-bang bit until the bit has turned three times, loads the midpoint of the last two turns, does the same at 1/8 LSB a cycle, and tracks at 1/128 LSB a cycle. The midpoint of two turns is the target whatever the integral path's lag. Lock needs 128 cycles with no slip, the code within ±2 LSB and at least two sign changes of the bang-bang bit. 1024 equal bits while tracking send the loop back to the 1-LSB walk, so that it relocks after a reference hop; a code that rails starts the band search again, once. A reference that no band reaches ends in CAL_FAIL with LOCK low, held until reset. The pump trim comes from a fixed band-to-trim table (bands 0 to 2 trim 3, band 3 trim 2, bands 4 and 5 trim 1, bands 6 and 7 trim 0), in reset too.
 
 ## Model
 

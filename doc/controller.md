@@ -35,7 +35,7 @@ All outputs are registered. The register port works from the third falling edge 
 
 States: 0 start slot, 1 band search, 2 coarse search, 3 hold and walk at 1 LSB a cycle, 4 walk at 1/8 LSB a cycle, 5 tracking at 1/128 LSB, 6 fail, 7 open loop (code forced). The sequencer reads CONTROL, BAND and CODE when the start slot ends; a change of mode after that takes a RESTART. A forced code wins over PRESET.
 
-The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`. Trims 0 to 3 set the pump to 0.75, 1.0, 1.75 and 2.0 of nominal (charge_pump: TRIM0 adds 0.25, TRIM1 1.0). Bands 0 to 2 take trim 3, band 3 trim 2, band 4 trim 1 and bands 5 to 7 trim 0. The earlier table (trim 3 in bands 0 to 3, 2 in band 4, on a pump whose trims gave at most 1.75) left band 1 at ff, which carries 3.0 GHz there, at 3.89 MHz of jitter transfer (model, bench blocks at ff); the design note on lock time has the runs of the present table. In reset TRIM reads the table's trim for RESET_BAND, 1 for the default band 4; the TRIM register itself resets to 1.
+The band-to-trim table is `TRIM_TABLE` in `rtl/regs.sv`. Trims 0 to 3 set the pump to 0.75, 1.0, 1.75 and 2.0 of nominal (charge_pump: TRIM0 adds 0.25, TRIM1 1.0). Bands 0 to 2 take trim 3, band 3 trim 2, bands 4 and 5 trim 1 and bands 6 and 7 trim 0. With the ring's 21.5% band steps, band 5 carries 3.0 GHz at ss, where trim 0 gave 4.52 MHz of jitter transfer (model, bench blocks at ss) and trim 1 gives 6.4 MHz. The earlier table (trim 3 in bands 0 to 3, 2 in band 4, on a pump whose trims gave at most 1.75) left band 1 at ff, which carries 3.0 GHz there, at 3.89 MHz of jitter transfer (model, bench blocks at ff); the design note on lock time has the runs of the present table. In reset TRIM reads the table's trim for RESET_BAND, 1 for the default band 4; the TRIM register itself resets to 1.
 
 ## Sequence
 
@@ -70,7 +70,7 @@ START_CYCLES 80 is 0.43 µs at 187.5 MHz and 0.28 µs at 281.25 MHz. bias_gen's 
 
 ## Lock, loss of lock and CAL_FAIL
 
-- Detection runs in the 1/128-LSB gear only. LOCK rises when a 128-cycle window holds no slip, the integer code stays within ±2 LSB of the window's first code, and BB changes sign at least twice. A slip, a rail or a code outside ±2 LSB starts the window again at once.
+- Detection runs in the 1/128-LSB gear only. LOCK rises when a 128-cycle window holds no slip, the integer code stays within ±2 LSB of the window's first code, and BB changes sign at least twice. The first code is taken again in the window's second cycle, since the approach's last midpoint reaches the code one cycle after detection is enabled: a window held to the code before it restarted 111 cycles late at 187.5 MHz at ss, and LOCK came at 5.10 µs (model). A slip, a rail or a code outside ±2 LSB starts the window again at once.
 - A slip is a 32-cycle DIV8 count that differs from 64 by 2 or more, or a missing REF cycle: ref_watchdog counts DIV8 falling edges between REF marks (two a cycle at lock) and flags three or more. The count alone misses a lost REF edge, since the loop takes the lost cycle back inside one slip window (logic bench, case missing_edge; design note on the missing reference edge).
 - LOCK falls on a slip, a rail, or 1024 equal BB bits in a row; detection then starts again.
 - Relock: 1024 equal BB bits in the 1/128-LSB gear, locked or not, send the loop back to the 1-LSB walk, without a hold and without a new band search; the walks and detection then run as after a cold start. After a reference hop of 2% the proportional path holds the phase, BB stays on one side while the code walks at 1/128 LSB a cycle, and the 1024 bits come 4 µs after the hop; LOCK is back 1.5 µs after its fall (logic bench, cases hop_up and hop_down). 1024 bits are more than 16 lags at every corner, so the noiseless loop never returns to a faster gear on its own limit cycle (design review, J13).

@@ -121,7 +121,7 @@ The band search starts at 0.46, 0.34 and 0.30 µs (187.5, 250 and 281.25 MHz) wi
 
 ## Controller
 
-The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot (START_CYCLES, 80) ends, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 2, 2 in band 3, 1 in band 4, 0 in bands 5 to 7.
+The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches it only through its ports and the register map of the controller note. A preset run writes BAND, CODE, TRIM (with FORCE, unless the trim is left to the table) and CONTROL.PRESET from the third REFCLK falling edge after reset; the controller loads them when its start slot (START_CYCLES, 80) ends, and turns the pump on there. The testbench places the analog states at that REFCLK fall, so cycle 0 of a preset run is the next REFCLK rise. The sequencer's state is in the trace. The trim table is `TRIM_TABLE` in `rtl/regs.sv`: trim 3 in bands 0 to 2, 2 in band 3, 1 in bands 4 and 5, 0 in bands 6 and 7.
 
 ## Logic bench
 
@@ -135,7 +135,7 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 | `boundary_271p9` | the same at 271.9 MHz, the boundary of bands 3 and 4 in an earlier band table; with the present one it locks in band 5 at code 113 |
 | `boundary_worst_seed` | the same on the worst seed's band table, at the middle of the overlap (geometric mean of the lower band's top and the upper band's bottom) of the band pair nearest 3.75 GHz |
 | `hop_up`, `hop_down` | from LOCK at 250 MHz: the reference hops by +2% or −2%, phase continuous. LOCK may stay high (watched 8 µs); once it falls it is back within 5 µs of its fall, no CAL_FAIL, LOCK high at the end, within 100 ppm over 32 periods, code inside 1..510. The log gives when LOCK fell and rose |
-| `hop_edge` | the same for a −2% hop from a lock 1.8% above the bottom of a band, which asks for 0.24% less than the band's code 0 gives: LOCK falls, a new band search (state 1), LOCK back within 5 µs of its fall, no CAL_FAIL, within 100 ppm at the end |
+| `hop_edge` | the same for a hop down from a lock near the bottom of a band, sized to ask for 1.5% less than the band's code 0 gives: LOCK falls, a new band search (state 1), LOCK back within 5 µs of its fall, no CAL_FAIL, within 100 ppm at the end |
 | `above_range`, `below_range` | reference 10% past band 7's top or band 0's bottom: CAL_FAIL within 5 µs, STATUS cause 1 or 2, LOCK never high, band, code, pump off and CAL_FAIL held 1 µs, reset clears it |
 | `band_override` | from LOCK at 187.5 MHz: BAND forced one up, lines follow in two cycles, STATUS reads it, LOCK drops, release returns the chosen band |
 | `code_override` | from LOCK: CODE forced 40 LSB off, DAC code follows in three cycles, pump off, held 1 µs, LOCK low |
@@ -143,7 +143,7 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 | `missing_edge` | from LOCK: one reference edge left out, LOCK drops and is back within 4 µs, code within 16 LSB, within 100 ppm |
 | `supply_step` | from LOCK: supply 10 mV down, LOCK high within 4 µs, code within 16 LSB plus the shift the step asks for |
 
-`hop_edge` picks the band whose lock reference (1.018 times its code-0 frequency over 16) lies nearest 250 MHz, band 5 at 252.83 MHz with the tt parameters, and cold-starts there. The band search keeps band 5, since the end-code check's reserve is two counts of 128 (1.6%) and its settle slot of 56 cycles reads the band end settled; the case checks that the lock lands in that band. With the 8-cycle settle slot before it the check read band 5's end high and stepped down, and the case searched at 1.04 times the bottom instead.
+`hop_edge` locks 1% above the lowest reference that the band search gives band b, the middle of band b−1 (the search keeps the lowest band that runs fast at code 256), taking the band b whose lock reference lies nearest 250 MHz; the case checks that the lock lands in that band. Its hop down then asks for 1.5% less than band b's code 0 gives. With bands that overlap by about half a band, band b−1's middle lies about 5% above band b's code-0 end (tt parameters), so the hop is about 7%. Before the ring's 21.5% steps the case locked 1.8% above band b's bottom and hopped 2%; on the present bands the search keeps band b−1 there, 23% above its code-0 end, and the hop cannot rail the code.
 
 `tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`.
 
