@@ -450,13 +450,24 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
    * - J2
      - dac9 is a resistor ladder where the specification names a segmented current-steering DAC into a resistor.
      - serious
-     - A current-steering DAC whose position and span are ratios.
-     - not built; pending ``review_j2_dac``
+     - dac9 is 31 thermometer units of 16 LSB and four binary bits, each a degenerated PMOS source steered
+       between the output network and a copy of it, so REF's load is the same at every code. The pedestal is
+       REF through a Thevenin divider; the unit current is a resistor ratio of REF over a resistor, forced on
+       a master source whose gate line the units share. The units run in moderate inversion (pending
+       ``plan_dac_strong_inversion``) and the DAC's share of the window's spread is a little above the
+       ladder's (pending ``plan_dac_mismatch_share``).
+     - bench dac at tt, ss, ff (design note on the current-steering DAC): VREF 0.2867 to 0.3600 V at tt,
+       monotonic over 512 codes; bench window's spread by block: dac9 10.6 to 10.9 mV at VREG
    * - J3
      - The range rows run the ring from an ideal VREG source behind 5 Ω, not from the regulator.
      - serious
-     - The band end points and the worst seed's confirmation with bias_gen, dac9 and regulator on transistors.
-     - not built; pending ``review_j3_range_source``
+     - Every band at codes 0 and 511 runs on the whole path: rivclk_tuning on transistors (bias_gen, dac9,
+       regulator, the idle pump holding VFINE at VBIAS through Rp) feeds the ring, its buffers and the
+       divider's first stage, the slow part started at its own operating point with the band's current as
+       its load. The window's worst seeds run the same way with their own mismatched copies. The table of
+       ring runs from a source only chooses the points.
+     - rows ``range_low``, ``range_high``, ``band_overlap`` (bench blocks) and the window rows (bench window),
+       clean-clone ``.ci/run`` (README, results)
    * - J4
      - model_agreement at ss was 33.6%: the transistor run's first cycles ran at TRIM's reset value (1)
        against the table's 0, and the model's Kf at band 6 was interpolated from bands 4 and 7, 14%
@@ -471,8 +482,13 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
    * - J5
      - The window's worst seed leaves -5.8% to -48.5% of overlap; a lone ``.op`` that fails and a stopped ring are not handled.
      - serious
-     - A lower, wider window with less regulator offset; fall back to the power-up transient; a stopped ring fails.
-     - pending ``rivclk:spec:window_band_overlap`` and ``review_j5_window_fallbacks``
+     - The window moves to 0.43 to 0.54 V, the bands step 21.5% (design note on the ring's band steps), and a
+       PMOS-input regulator holds VREG to 0.630 V at ss under the top band's load (design note on the
+       regulator's dropout). An operating point that fails, or reads NaN or outside the supply, is taken
+       from the deck's own power-up and written down in the run folder; a ring that stops or runs too slowly
+       to count fails the bench.
+     - row ``window_band_overlap``: 37.8%, 26.6% and 43.8% at the worst seed (tt, ss, ff; bench window,
+       runs w1 of commit 96a1aae); ``tests/test_tuning.py``
    * - J6
      - A cold start that did not lock printed a lock time of 6.0 µs, the record length.
      - minor
@@ -514,8 +530,10 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
    * - J14
      - Band steps of 24 to 29% make one DAC LSB 590 to 780 ppm.
      - minor
-     - Bands of about 22%, the seed margin from the overlap.
-     - not built; pending ``review_j14_band_steps``
+     - Steps of 21.5% at tt. Steps of 19% met the overlap but left band 0 at 3.41 GHz at ff at a seed 80 mV
+       high, since the ring runs about twice as fast at ff as at ss at one VREG; the window stays about
+       0.1 V wide for the seeds' 27 to 29 mV rms, so one LSB stays near 750 ppm.
+     - ``lsb_ppm_4ghz`` of bench blocks: 741, 773, 753 ppm; pending ``review_j14_band_steps``
    * - J16
      - The end-code check waited 8 cycles, under the regulator's time constant at ss.
      - serious
@@ -526,8 +544,9 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
    * - j1
      - VREF at least 0.2 V below VDD leaves the DAC's sources no degeneration at ss.
      - minor
-     - VREF at least 0.29 V below VDD at ss.
-     - not built; pending ``review_j1_dac_headroom``
+     - VREF at most 0.36 V at code 511 (0.305 V below VDD at ss); the unit sources carry 0.15 V of
+       degeneration, stated beside them, and keep 147 mV from source to drain at ss.
+     - bench dac at ss (design note on the current-steering DAC)
    * - j2
      - At 1.5° rms a spacing, 43% of seed sets would fail ±4°.
      - minor

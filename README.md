@@ -54,12 +54,14 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 
 | Figure | Target | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| ring power at 4 GHz | plan 0.4 to 0.5 mW at tt | 0.429 mW | 0.274 mW | 0.605 mW | ring |
-| ring current, top band at the window top | | 1.03 mA | 0.80 mA | 1.38 mA | ring |
-| Kf at the 4 GHz point (band 4 at tt, 6 at ss, 2 at ff) | | 4.23 GHz/V | 7.17 GHz/V | 2.81 GHz/V | ring, loop preset |
-| Kreg at the 4 GHz point | | 12.8 GHz/V | 14.8 GHz/V | 12.2 GHz/V | ring |
-| top band at VREG 0.516 V, bottom band at 0.504 V | at least 4.95 GHz at ss, at most 2.7 GHz at ff | 7.56, 1.66 GHz | 5.82, 1.13 GHz | 9.63, 2.50 GHz | ring |
-| least band overlap over 0.46 to 0.56 V | plan 25% | 32.7% | **18.1%** | 40.7% | ring |
+| ring power at 4 GHz | plan 0.4 to 0.5 mW at tt | 0.480 mW | 0.335 mW | 0.637 mW | ring |
+| ring current, top band at the window top | | 1.19 mA | 0.94 mA | 1.59 mA | ring |
+| Kf at the 4 GHz band, mid-window (band 4 at tt, 6 at ss, 2 at ff) | | 3.78 GHz/V | 5.96 GHz/V | 2.65 GHz/V | ring |
+| Kreg at the 4 GHz point | | 13.8 GHz/V | 14.2 GHz/V | 14.1 GHz/V | ring |
+| band step, both window ends | about 20% | 20.4 to 21.3% | 21.5 to 24.4% | 16.3 to 19.9% | ring |
+| top band at VREG 0.48 V, bottom band at 0.51 V (a seed 60 mV low, one 80 mV high) | at least 4.95 GHz at ss, at most 2.75 GHz at ff | 6.54, 1.91 GHz | 5.01, 1.29 GHz | 8.45, **2.85 GHz** | ring |
+| least band overlap over 0.43 to 0.54 V | plan 25% | 47.8% | 38.8% | 53.4% | ring |
+| frequency per DAC LSB at the 4 GHz point | plan 400 ppm | **741 ppm** | **773 ppm** | **753 ppm** | blocks |
 | divider divides right at the ring's lowest and 1.1 times its highest frequency | | 1.41 to 9.43 GHz | 0.98 to 7.24 GHz | 2.09 to 11.92 GHz | divider |
 | worst clock delay at 4.5 GHz | plan under 40 ps at ss | 24.8 ps | 36.4 ps | 20.4 ps | buffer |
 | quadrature spacing at 4.5 GHz, no mismatch | 86 to 94° | 89.89 to 90.11° | 89.89 to 90.11° | 89.88 to 90.12° | buffer |
@@ -67,24 +69,25 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 | up/down mismatch over VBIAS ±0.15 V, trim 1 | within 10% | 3.9% | 4.7% | 4.4% | pump |
 | Icp·Rp at trim 1, Rp from the run | 0.15 V | 0.151 V | 0.135 V | 0.164 V | pump |
 | Rp, VFINE to VBIAS with the pump idle | | 3750 Ω | 4500 Ω | 3000 Ω | pump |
-| ring's eight fine-tune gates on VFINE | | 4.98 fF | 4.34 fF | 5.87 fF | pump |
 | 100 MHz supply ripple at VFINE through VBIAS | at least 36 dB down | 56.6 dB | 61.5 dB | 54.2 dB | pump |
 | sampler time offset | plan under 2 ps | -0.04 ps | 0.27 ps | -0.02 ps | sampler |
-| VREF at DAC code 0 and 511 | | 0.308, 0.374 V | 0.309, 0.376 V | 0.305, 0.371 V | dac |
-| DAC DNL at the major carries | | 0.16 LSB | 0.49 LSB | 0.07 LSB | dac |
-| VREG move at a fixed code, VDD 0.665 to 0.735 V, ring load from a ring run | under 6 mV | -1.15 mV | -0.69 mV | -0.70 mV | dac |
+| VREF at DAC code 0 and 511 | 0.2867, 0.3600 V; at most 0.375 V at ss | 0.2867, 0.3600 V | 0.2922, 0.3586 V | 0.2918, 0.3582 V | dac |
+| DAC DNL at the major carries; worst DNL and INL over all codes | | 0.10; 0.16, 1.01 LSB | 0.23; 0.35, 2.25 LSB | 0.05; 0.09, 0.55 LSB | dac |
+| DAC monotonic over 512 codes | | yes | yes | yes | dac |
+| DAC unit source: current, degeneration, least headroom at code 511 | about 0.1 V of degeneration | 0.57 µA, 150 mV, 180 mV | 0.43 µA, 149 mV, 147 mV | 0.65 µA, 149 mV, 218 mV | dac |
+| VREG move at a fixed code, VDD 0.665 to 0.735 V, ring load from a ring run | under 6 mV | 1.43 mV | 1.30 mV | -0.41 mV | dac |
+| REF loop and master loop phase margin | | 84.7°, 90.7° | 96.5°, 92.1° | 82.1°, 90.0° | dac |
 | VBIAS source resistance at 100 kHz | | 222 Ω | 782 Ω | 93 Ω | dac |
-| cold start: VBIAS within 5 mV, VREF within 1 mV | 0.5 µs, 1 µs | 0.23, 0.21 µs | 0.43, 0.31 µs | 0.13, 0.15 µs | dac |
-| bias and DAC power | about 0.1 mW at tt | 0.063 mW | 0.049 mW | 0.083 mW | dac |
-| ring's current on VREG, light and heavy load (bands 0 and 7 at the window's ends) | | 0.550, 1.028 mA | 0.446, 0.944 mA | 0.729, 1.378 mA | regulator |
-| regulator closed-loop bandwidth over the window and loads | plan 4 to 10 MHz | 7.3 to 9.8 MHz | **2.2 to 4.9 MHz** | **13.0 to 17.2 MHz** | regulator |
-| regulator phase margin, least | at least 60° | 79.8° | 79.9° | 80.6° | regulator |
-| regulator rejection at 100 MHz, least (window ends, worst-seed top at ss) | at least 33 dB | 41.7 dB | 35.3 dB | 38.7 dB | regulator |
-| highest VREG held at the heavy load | VDD less 60 mV | 0.638 V | **0.585 V** | 0.682 V | regulator |
-| regulator start-up to 1% | under 0.5 µs | 257 ns | 432 ns | 165 ns | regulator |
-| regulator quiescent current | | 153 µA | 161 µA | 166 µA | regulator |
+| cold start: VBIAS within 5 mV, VREF within 1 mV | 0.5 µs, 1 µs | 0.23, 0.28 µs | 0.43, 0.36 µs | 0.13, 0.20 µs | dac |
+| bias and DAC power | about 0.1 mW at tt | 0.097 mW | 0.076 mW | 0.126 mW | dac |
+| regulator closed-loop bandwidth over the window and loads | plan 4 to 10 MHz | 5.7 to 8.0 MHz | **3.0 to 4.5 MHz** (1.4 at 0.625 V) | **9.4 to 12.8 MHz** | regulator |
+| regulator phase margin, least | at least 60° | 72.8° | 72.0° | 74.5° | regulator |
+| regulator rejection at 100 MHz, least (window ends, seed top of 0.625 V at ss) | at least 33 dB | 45.3 dB | 33.7 dB | 41.7 dB | regulator |
+| highest VREG held within 1% at the heavy load | 0.625 V at ss | 0.682 V | 0.630 V | 0.721 V | regulator |
+| regulator start-up to 1% | under 0.5 µs | 278 ns | 422 ns | 266 ns | regulator |
+| regulator quiescent current | | 146 µA | 147 µA | 161 µA | regulator |
 
-All block figures are schematic simulations of the block benches (`signoff sim signoff/rivclk.toml BENCH --corner C`). Pump, dac and regulator are from `signoff sim` at each corner at commits e10c96f to 0c513ab, which brought their loads from ring runs of the same bench (the ring's fine-tune gates on VFINE from a ramp on VFINE, and the ring's current on VREG); those run folders were not kept. Ring, buffer, divider and sampler are from the previous state's runs, whose decks this state leaves unchanged (every ring run there already carried the divider's first stage on CKDIV). The regulator's decap is 1.3 nF, about 0.065 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff.
+All block figures are schematic simulations of the block benches (`signoff sim signoff/rivclk.toml BENCH --corner C`); their run folders were not kept. Ring: this state's cells (band steps and window of commit f4629fd). DAC at tt: commit 96a1aae, this state's cell; at ss and ff: commit f894320, the same cell with the pedestal for a 0.2933 V bottom and a unit current 10% lower (VREF 6.6 mV higher at code 0, the rest alike). Regulator: commit 6587cbc, this state's cell, with the window bottom at 0.44 V and its ring loads from the ring before its band steps. Pump, sampler, buffer and divider are from earlier states' runs of cells that this state leaves unchanged; the ring's range now lies inside what bench divider tests, and the pump's VFINE load (the ring's fine-tune gates) grows about 5%, which bench blocks measures in every run. The regulator's decap is 1.7 nF, about 0.085 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff. Bench dac takes about 1,000 s of CPU a corner, most of it its every-code transfer of 512 operating points; it is not part of CI.
 
 ## Tools
 
@@ -139,6 +142,14 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 ## Model
 
 `doc/model.md` has the equations and the run each parameter comes from. Bench blocks measures every block at its corner, writes the parameters into its run folder and runs the model around the controller RTL for cold starts over the reference range, the jitter transfer at 3.0, 4.0 and 4.5 GHz by reference phase modulation, and the supply ramp. Bench logic runs the same model from a committed parameter file of a tt run, since it runs at no corner.
+
+## Range and the window
+
+The ring's range rows come from the whole tuning path. Bench blocks runs every band at DAC codes 0 and 511 with `rivclk_tuning` on transistors (bias_gen, dac9 and the regulator making VREG, the idle pump holding VFINE at VBIAS through Rp) feeding the ring, its quadrature buffer and the divider's first stage. The slow part starts from its own operating point with the band's current (from the model's ring fit) as the regulator's load, and a run whose mean VREG leaves that point by more than 2 mV runs again with the load it measured. The ring starts as in bench ring. A ring that stops or runs too slowly to count fails the bench.
+
+Bench window draws 10 mV rms of threshold on every device of bias_gen, dac9 and the regulator for 20 fixed seeds and finds each seed's VREG window from operating points, each started from the nominal point's nodes. A table of ring runs from a source, over the seeds' whole span of VREG, estimates every seed's bands and chooses the worst seed and band of each row; that seed then runs on the whole path, its own mismatched bias_gen, dac9 and regulator feeding its own mismatched ring and buffer, and the row's figure is that run's. The bench also prints each block's share of the spread: VREG at the reset code over the seeds with that block alone mismatched.
+
+Where a lone `.op` fails, or reads NaN or a node outside the supply, the point is taken from the deck's own power-up (VDD rising over 100 ns, EN at 200 ns, 2 µs, settled within 0.5 mV over its last 200 ns); the run folder's `operating_point_fallbacks.txt` lists each one and the bench prints their count. A power-up that fails or has not settled fails the bench.
 
 ## Loop verification
 

@@ -77,3 +77,7 @@ The offset over 20 seeds was not rerun for this cell; the last figure (19.3 mV a
 
 - The ss points need the replica to follow the pass device into triode without a low-resistance return: a replica drain held at VREG's level by a follower, or a tap of the pass device itself.
 - The ss dropout needs GATE lower at the seed top: a PMOS-input stage, or a follower between the amplifier and GATE.
+
+## Later
+
+The cell described here, with its NMOS input pair, was replaced by a PMOS-input cell that pulls the pass gate under 0.1 V, for the dropout at ss under the lower VREG window. Its bandwidth and the attempts made on it are in the design note on the regulator's dropout.
