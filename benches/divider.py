@@ -9,10 +9,10 @@ CHECKED = 48
 POWER_FREQUENCY = 4e9
 TOLERANCE = 0.25
 
-# The ring's lowest and highest frequency over bands and the VREG window (0.46 to 0.56 V) at each corner,
+# The ring's lowest and highest frequency over bands and the VREG window (0.43 to 0.54 V) at each corner,
 # in GHz, from bench ring at this state of the ring (schematic). A bench reads no other bench's results,
 # so these are constants: rerun bench ring and update them whenever the ring changes.
-RING_RANGE_GHZ = {"tt": (1.41, 8.57), "ss": (0.977, 6.58), "ff": (2.09, 10.84)}
+RING_RANGE_GHZ = {"tt": (1.39, 7.93), "ss": (0.991, 6.01), "ff": (2.02, 10.22)}
 TOP_MARGIN = 1.1
 
 

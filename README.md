@@ -62,7 +62,7 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 | top band at VREG 0.48 V, bottom band at 0.51 V (a seed 60 mV low, one 80 mV high) | at least 4.95 GHz at ss, at most 2.75 GHz at ff | 6.54, 1.91 GHz | 5.01, 1.29 GHz | 8.45, **2.85 GHz** | ring |
 | least band overlap over 0.43 to 0.54 V | plan 25% | 47.8% | 38.8% | 53.4% | ring |
 | frequency per DAC LSB at the 4 GHz point | plan 400 ppm | **741 ppm** | **773 ppm** | **753 ppm** | blocks |
-| divider divides right at the ring's lowest and 1.1 times its highest frequency | | 1.41 to 9.43 GHz | 0.98 to 7.24 GHz | 2.09 to 11.92 GHz | divider |
+| divider divides right at the ring's lowest and 1.1 times its highest frequency | | 1.39 to 8.72 GHz | 0.99 to 6.61 GHz | 2.02 to 11.24 GHz | divider |
 | worst clock delay at 4.5 GHz | plan under 40 ps at ss | 24.8 ps | 36.4 ps | 20.4 ps | buffer |
 | quadrature spacing at 4.5 GHz, no mismatch | 86 to 94° | 89.89 to 90.11° | 89.89 to 90.11° | 89.88 to 90.12° | buffer |
 | pump current at trim 0, 1, 2, 3 | about 40 µA at trim 1 | 31, 40, 67, 73 µA | 23, 30, 48, 53 µA | 42, 55, 93, 105 µA | pump |
@@ -87,7 +87,7 @@ Not built yet, and listed: random jitter (bench noise), reference spur, supply-i
 | regulator start-up to 1% | under 0.5 µs | 278 ns | 422 ns | 266 ns | regulator |
 | regulator quiescent current | | 146 µA | 147 µA | 161 µA | regulator |
 
-All block figures are schematic simulations of the block benches (`signoff sim signoff/rivclk.toml BENCH --corner C`); their run folders were not kept. Ring: this state's cells (band steps and window of commit f4629fd). DAC at tt: commit 96a1aae, this state's cell; at ss and ff: commit f894320, the same cell with the pedestal for a 0.2933 V bottom and a unit current 10% lower (VREF 6.6 mV higher at code 0, the rest alike). Regulator: commit 6587cbc, this state's cell, with the window bottom at 0.44 V and its ring loads from the ring before its band steps. Pump, sampler, buffer and divider are from earlier states' runs of cells that this state leaves unchanged; the ring's range now lies inside what bench divider tests, and the pump's VFINE load (the ring's fine-tune gates) grows about 5%, which bench blocks measures in every run. The regulator's decap is 1.7 nF, about 0.085 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff. Bench dac takes about 1,000 s of CPU a corner, most of it its every-code transfer of 512 operating points; it is not part of CI.
+All block figures are schematic simulations of the block benches (`signoff sim signoff/rivclk.toml BENCH --corner C`); their run folders were not kept. Ring: this state's cells (band steps and window of commit f4629fd). DAC at tt: commit 96a1aae, this state's cell; at ss and ff: commit f894320, the same cell with the pedestal for a 0.2933 V bottom and a unit current 10% lower (VREF 6.6 mV higher at code 0, the rest alike). Regulator: commit 6587cbc, this state's cell, with the window bottom at 0.44 V and its ring loads from the ring before its band steps. Divider: this state (its tested frequencies moved to the new ring's range). Pump, sampler and buffer are from earlier states' runs of cells that this state leaves unchanged, and the pump's VFINE load (the ring's fine-tune gates) grows about 5%, which bench blocks measures in every run. The regulator's decap is 1.7 nF, about 0.085 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance. The plan targets are the architecture's; only the specification's limits and the project's rows are held by signoff. Bench dac takes about 1,000 s of CPU a corner, most of it its every-code transfer of 512 operating points; it is not part of CI.
 
 ## Tools
 
