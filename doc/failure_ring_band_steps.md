@@ -88,5 +88,5 @@ Before these we ran bench ring's deck at a few points: the top band of the previ
 - Each band spans 41 to 56% over the 0.11 V window, so one DAC LSB (about 215 µV of VREG) moves the frequency by about 700 to 800 ppm against the architecture's 400 ppm (bench blocks prints it at the 4 GHz point). Smaller steps do not narrow the span, which the drivers near threshold set, and the corners and seeds need the range.
 - The regulator carries more current than before. At the window top the top band draws 1.19, 0.94 and 1.59 mA (tt, ss, ff), against 1.03, 0.80 and 1.38 mA of the previous ring at its window top of 0.56 V. At VREG 0.62 V it draws 1.25 mA at ss (7.22 GHz) and 2.22 mA at ff (12.1 GHz), from runs of bench ring's deck on this design, not kept.
 - The fine devices put about 5% more gate capacitance on VFINE. Bench pump reads it from a ring run.
-- The ring's range is now 1.39 to 7.93 GHz at tt, 0.99 to 6.01 GHz at ss and 2.02 to 10.22 GHz at ff, inside the range that bench divider tests, so we did not rerun it.
+- The ring's range is now 1.39 to 7.93 GHz at tt, 0.99 to 6.01 GHz at ss and 2.02 to 10.22 GHz at ff. Bench divider tests those ends (1.1 times the top) and divides right at every corner.
 - Bench buffer holds its inputs at the window bottom, now 0.43 V. At 0.44 V its held high inputs drew 6.2 µA at tt (bench buffer, run buffer_tt), against 0.92 µA at 0.505 V (the same deck rerun by hand); the architecture asks for no static current in the buffer, which the quadrature work takes up.
