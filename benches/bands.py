@@ -1,6 +1,4 @@
-import re
 import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -10,7 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from benches import ring, tuning
-from benches.spice import NUMBER, Context, SimulationError, figures
+from benches.spice import Context, SimulationError, figures, read_code_sweep
 
 PARENTS = ("analog/rivclk_tuning.sp",)
 CODES = range(512)
@@ -76,25 +74,7 @@ def sweep_commands(codes, vdd, output):
 
 def read_sweep(path, codes):
     """VREG, VREF and VBIAS at each code from the sweep's output, as arrays in code order."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"no sweep output {path}")
-    found = re.findall(rf"(?m)^sweep_(\w+) = (\S+)\s*$", path.read_text(errors="replace"))
-    codes = list(codes)
-    if len(found) != len(SWEEP_NAMES) * len(codes):
-        raise SimulationError(f"{path}: {len(found)} sweep values for {len(codes)} codes")
-    rows = []
-    for index, code in enumerate(codes):
-        row = found[len(SWEEP_NAMES) * index:len(SWEEP_NAMES) * (index + 1)]
-        if tuple(name for name, _ in row) != SWEEP_NAMES:
-            raise SimulationError(f"{path}: sweep values out of order at code {code}")
-        if not all(re.fullmatch(NUMBER, value) for _, value in row):
-            raise SimulationError(f"{path}: unreadable value at code {code}: {' '.join(value for _, value in row)}")
-        values = [float(value) for _, value in row]
-        if values[0] != code or not np.all(np.isfinite(values)):
-            raise SimulationError(f"{path}: row {index} reads code {values[0]:g}, expected {code}")
-        rows.append(values[1:])
-    table = np.array(rows)
+    table = np.array(list(read_code_sweep(path, codes, SWEEP_NAMES).values()))
     return {name: table[:, index] for index, name in enumerate(SWEEP_NAMES[1:])}
 
 

@@ -1,12 +1,11 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
 from benches import ring
 from benches.regulator import load_ohm, loop_margin
-from benches.spice import NUMBER, Context, SimulationError, complex_vectors, figures
+from benches.spice import NUMBER, Context, SimulationError, complex_vectors, figures, read_code_sweep
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
 BINARY = [f"BIN{bit}" for bit in range(4)]
@@ -152,25 +151,7 @@ def sweep_commands(codes, vdd, output):
 
 def read_sweep(path, codes):
     """{code: (VREF, VBIAS, DAC current, bias current)} from the sweep's output, each code in its place."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"no sweep output {path}")
-    found = re.findall(r"(?m)^sweep_(\w+) = (\S+)\s*$", path.read_text(errors="replace"))
-    codes = list(codes)
-    if len(found) != len(SWEEP_NAMES) * len(codes):
-        raise SimulationError(f"{path}: {len(found)} sweep values for {len(codes)} codes")
-    result = {}
-    for index, code in enumerate(codes):
-        row = found[len(SWEEP_NAMES) * index:len(SWEEP_NAMES) * (index + 1)]
-        if tuple(name for name, _ in row) != SWEEP_NAMES:
-            raise SimulationError(f"{path}: sweep values out of order at code {code}")
-        if not all(re.fullmatch(NUMBER, value) for _, value in row):
-            raise SimulationError(f"{path}: unreadable value at code {code}: {' '.join(value for _, value in row)}")
-        values = [float(value) for _, value in row]
-        if values[0] != code or not np.all(np.isfinite(values)):
-            raise SimulationError(f"{path}: row {index} reads code {values[0]:g}, expected {code}")
-        result[code] = tuple(values[1:])
-    return result
+    return read_code_sweep(path, codes, SWEEP_NAMES)
 
 
 def resistor_ohm(netlist, cell, name, rscale):

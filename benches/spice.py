@@ -228,6 +228,30 @@ def raw_point(path, index):
                         if name.startswith("v(") and name.endswith(")")}
 
 
+def read_code_sweep(path, codes, names):
+    """The rows of 'sweep_NAME = value' lines that a code sweep prints, one row of names a code, names[0]
+    being the code itself: {code: the row's other values}, in code order."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no sweep output {path}")
+    found = re.findall(r"(?m)^sweep_(\w+) = (\S+)\s*$", path.read_text(errors="replace"))
+    codes, names = list(codes), tuple(names)
+    if len(found) != len(names) * len(codes):
+        raise SimulationError(f"{path}: {len(found)} sweep values for {len(codes)} codes")
+    result = {}
+    for index, code in enumerate(codes):
+        row = found[len(names) * index:len(names) * (index + 1)]
+        if tuple(name for name, _ in row) != names:
+            raise SimulationError(f"{path}: sweep values out of order at code {code}")
+        if not all(re.fullmatch(NUMBER, value) for _, value in row):
+            raise SimulationError(f"{path}: unreadable value at code {code}: {' '.join(value for _, value in row)}")
+        values = [float(value) for _, value in row]
+        if values[0] != code or not np.all(np.isfinite(values)):
+            raise SimulationError(f"{path}: row {index} reads code {values[0]:g}, expected {code}")
+        result[code] = tuple(values[1:])
+    return result
+
+
 def figures(values):
     """Print figures as signoff reads them."""
     for name, value in values.items():
