@@ -449,7 +449,10 @@ Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 {initial_conditions(chosen['start'], '') if held is None else held_lines(held)}
 * The default charge tolerance (10 fC) lets the step grow across the sampler's regeneration, where
 * Newton then fails for good ("timestep too small"). 0.1 fC keeps the small latch nodes in the error control.
-.option chgtol=1e-16
+* With the current-steering DAC and the PMOS-input regulator the ff probe stopped with "timestep too small" at
+* 0.16 ns at both step limits, and with gear or a tighter gmin; 1 Tohm from every node to ground lets it run,
+* as it lets bench dac's operating points converge at ff.
+.option chgtol=1e-16 rshunt=1e12
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
