@@ -47,6 +47,7 @@ All runs are bench blocks at the corner, in its run folder. Supplies are 0.665 V
 | `ring_vreg{0,1,2}_v`, `ring_vfine_v` | window ends and middle at the corner's supply; VFINE = VBIAS | same runs |
 | `ring_band{b}_ghz{0,1,2}` | band b at the window's ends and middle | `model_b{b}_v{0,1,2}`: the ring bench's deck |
 | `ring_band{b}_kf_ghz_per_v` | Kf at mid-window, VFINE = VBIAS ± 50 mV, at every band | `model_b{b}_f{up,down}` |
+| `ring_band{b}_amps{0,2}` | band b's mean VREG current at the window's ends; not used by the model, it loads the regulator in bench blocks' runs of the whole path | `model_b{b}_v{0,2}` |
 | `ring_load_ohm` | ring as a resistor on VREG, band 4 mid-window | `model_ring_load` |
 | `regulator_{low,high}_bandwidth_hz`, `_peaking_db` | closed-loop response at the VREF of codes 0 and 511, ring load | `model_regulator_{low,high}` (AC) |
 | `pump_up_a`, `pump_down_a` | pump currents at VBIAS, trim 01 | `model_pump_{up,down}`: the pump bench's DC sweep |
