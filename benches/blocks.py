@@ -9,21 +9,47 @@ TARGET_GHZ = 4.0
 
 
 # RANGE ON THE WHOLE PATH
-def path_ends(context, parameters, workers=WORKERS):
-    """Every band at codes 0 and 511 on the whole path, as (GHz, VREG) by (band, end).
+CONFIRMED_PAIRS = 2       # band pairs of least overlap in the model's ring fit that run on the whole path
+
+
+def pair_overlaps(table):
+    """Overlap in percent of the wider band of every adjacent pair that table holds, by the pair's lower
+    band, from {band: (GHz at code 0, GHz at code 511)}."""
+    shares = {}
+    for band in [band for band in sorted(table) if band + 1 in table]:
+        (slow_low, slow_high), (fast_low, fast_high) = table[band], table[band + 1]
+        width = max(slow_high - slow_low, fast_high - fast_low)
+        if not width > 0:
+            raise SimulationError(f"bands {band} and {band + 1} do not rise with the code")
+        shares[band] = 100 * (slow_high - fast_low) / width
+    return shares
+
+
+def path_points(table, pairs=CONFIRMED_PAIRS):
+    """The (band, end) points to run on the whole path: band 0 at code 0, the top band at code 511, and
+    both ends of both bands of the pairs of least overlap in the table."""
+    shares = pair_overlaps(table)
+    chosen = sorted(shares, key=shares.get)[:pairs]
+    points = {(min(table), 0), (max(table), 1)}
+    for band in chosen:
+        points |= {(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)}
+    return sorted(points), chosen
+
+
+def path_ends(context, parameters, points, workers=WORKERS):
+    """Bands at chosen (band, end) points on the whole path, as (GHz, VREG) by point.
 
     Each run starts with the band's own current from the model's ring fit as the regulator's load, and
     lasts as long as the fit's frequency needs."""
     jobs = {}
     with Workers(context, workers) as pool:
-        for band in ring.BANDS:
-            for end, code in enumerate(CODES):
-                index = 2 * end
-                vreg = parameters[f"ring_vreg{index}_v"]
-                load = vreg / parameters[f"ring_band{band}_amps{index}"]
-                stop = fits.short_stop(parameters[f"ring_band{band}_ghz{index}"])
-                jobs[(band, end)] = pool.submit(tuning.path_frequency, band, code, load, f"path_b{band}_code{code}",
-                                                tuning.TUNING, tuning.PARENTS, None, stop)
+        for band, end in points:
+            index = 2 * end
+            vreg = parameters[f"ring_vreg{index}_v"]
+            load = vreg / parameters[f"ring_band{band}_amps{index}"]
+            stop = fits.short_stop(parameters[f"ring_band{band}_ghz{index}"])
+            jobs[(band, end)] = pool.submit(tuning.path_frequency, band, CODES[end], load,
+                                            f"path_b{band}_code{CODES[end]}", tuning.TUNING, tuning.PARENTS, None, stop)
         return {point: (job.result()["ghz"], job.result()["vreg"]) for point, job in jobs.items()}
 
 
@@ -63,18 +89,25 @@ def measure(context):
     vbias = parameters["bias_nominal_vbias_v"]
 
     # RANGE
-    ends = path_ends(context, parameters)
-    table = {band: (ends[(band, 0)][0], ends[(band, 1)][0]) for band in ring.BANDS}
+    # The model's ring fit (an ideal VREG source at the window's ends) chooses the points; every figure of a
+    # range row is a run on the whole path.
+    fit = {band: (parameters[f"ring_band{band}_ghz0"], parameters[f"ring_band{band}_ghz2"]) for band in ring.BANDS}
+    points, pairs = path_points(fit)
+    ends = path_ends(context, parameters, points)
     values = {"vreg_code0_v": low, "vreg_code511_v": high, "vbias_v": vbias,
               "vfine_ring_load_ff": parameters["vfine_ring_load_f"] * 1e15}
-    for band, (slow, fast) in table.items():
-        values[f"band{band}_code0_ghz"] = slow
-        values[f"band{band}_code511_ghz"] = fast
-        values[f"band{band}_code0_vreg_v"] = ends[(band, 0)][1]
-        values[f"band{band}_code511_vreg_v"] = ends[(band, 1)][1]
-    values["fmin_ghz"] = min(slow for slow, _ in table.values())
-    values["fmax_ghz"] = max(fast for _, fast in table.values())
-    values["overlap_pct"] = ring.least_overlap(table)
+    for (band, end), (ghz, vreg) in ends.items():
+        values[f"band{band}_code{CODES[end]}_ghz"] = ghz
+        values[f"band{band}_code{CODES[end]}_vreg_v"] = vreg
+    values["fmin_ghz"] = ends[(min(ring.BANDS), 0)][0]
+    values["fmax_ghz"] = ends[(max(ring.BANDS), 1)][0]
+    confirmed = pair_overlaps({band: (ends[(band, 0)][0], ends[(band, 1)][0])
+                               for band in sorted({band for band, _ in points})
+                               if (band, 0) in ends and (band, 1) in ends})
+    values["overlap_pct"] = min(confirmed[band] for band in pairs)
+    values["overlap_band"] = min(pairs, key=lambda band: confirmed[band])
+    values["overlap_fit_pct"] = min(pair_overlaps(fit).values())
+    values["path_runs"] = len(points)
     values["lsb_ppm_4ghz"], values["lsb_band_4ghz"] = lsb_ppm(
         [parameters[f"ring_vreg{index}_v"] for index in range(3)],
         {band: [parameters[f"ring_band{band}_ghz{index}"] for index in range(3)] for band in ring.BANDS})

@@ -37,3 +37,30 @@ def test_lsb_ppm_refuses_garbled_bands():
         blocks.lsb_ppm(VREGS, {0: [3.5, np.nan, 4.5]})
     with pytest.raises(SimulationError):
         blocks.lsb_ppm((0.54, 0.49, 0.44), {0: parabola(4.0, 12.0, 0.0)})
+
+
+# POINTS ON THE WHOLE PATH
+def bands_table(overlaps):
+    """Bands of 1 GHz width whose adjacent pairs overlap by the given shares."""
+    table, low = {0: (2.0, 3.0)}, 2.0
+    for band, share in enumerate(overlaps, 1):
+        low = table[band - 1][1] - share / 100
+        table[band] = (low, low + 1.0)
+    return table
+
+
+def test_pair_overlaps_known_values():
+    shares = blocks.pair_overlaps(bands_table([40, 20, 30]))
+    assert shares == {0: pytest.approx(40), 1: pytest.approx(20), 2: pytest.approx(30)}
+    assert blocks.pair_overlaps({0: (2.0, 3.0), 1: (2.6, 3.6), 3: (4.0, 5.0)}) == {0: pytest.approx(40)}
+    with pytest.raises(SimulationError):
+        blocks.pair_overlaps({0: (2.0, 2.0), 1: (2.0, 2.0)})
+
+
+def test_path_points_take_the_range_ends_and_the_least_pairs_in_either_order():
+    table = bands_table([40, 20, 50, 15, 30, 45, 35])
+    points, pairs = blocks.path_points(table)
+    assert pairs == [3, 1]
+    assert points == sorted({(0, 0), (7, 1), (1, 0), (1, 1), (2, 0), (2, 1), (3, 0), (3, 1), (4, 0), (4, 1)})
+    reversed_table = dict(reversed(list(table.items())))
+    assert blocks.path_points(reversed_table) == (points, pairs)
