@@ -461,11 +461,12 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
    * - J3
      - The range rows run the ring from an ideal VREG source behind 5 Ω, not from the regulator.
      - serious
-     - Every band at codes 0 and 511 runs on the whole path: rivclk_tuning on transistors (bias_gen, dac9,
+     - The range rows' points run on the whole path: rivclk_tuning on transistors (bias_gen, dac9,
        regulator, the idle pump holding VFINE at VBIAS through Rp) feeds the ring, its buffers and the
        divider's first stage, the slow part started at its own operating point with the band's current as
-       its load. The window's worst seeds run the same way with their own mismatched copies. The table of
-       ring runs from a source only chooses the points.
+       its load. The model's ring fit chooses the points (band 0 at code 0, band 7 at code 511, both ends of
+       the two band pairs of least overlap); the window's worst seeds run the same way with their own
+       mismatched copies, chosen by its table of ring runs.
      - rows ``range_low``, ``range_high``, ``band_overlap`` (bench blocks) and the window rows (bench window),
        clean-clone ``.ci/run`` (README, results)
    * - J4

@@ -145,7 +145,7 @@ The specification's `make noise`, `make wire2x` and `make datasheet` are not bui
 
 ## Range and the window
 
-The ring's range rows come from the whole tuning path. Bench blocks runs every band at DAC codes 0 and 511 with `rivclk_tuning` on transistors (bias_gen, dac9 and the regulator making VREG, the idle pump holding VFINE at VBIAS through Rp) feeding the ring, its quadrature buffer and the divider's first stage. The slow part starts from its own operating point with the band's current (from the model's ring fit) as the regulator's load, and a run whose mean VREG leaves that point by more than 2 mV runs again with the load it measured. The ring starts as in bench ring. A ring that stops or runs too slowly to count fails the bench.
+The ring's range rows come from the whole tuning path. The model's ring fit (an ideal source at the window's ends) chooses the points: band 0 at DAC code 0, band 7 at code 511, and both ends of both bands of the two adjacent pairs of least overlap. Bench blocks runs each of them with `rivclk_tuning` on transistors (bias_gen, dac9 and the regulator making VREG, the idle pump holding VFINE at VBIAS through Rp) feeding the ring, its quadrature buffer and the divider's first stage, and the rows' figures are those runs'. The slow part starts from its own operating point with the band's current (from the model's ring fit) as the regulator's load, and a run whose mean VREG leaves that point by more than 2 mV runs again with the load it measured. The ring starts as in bench ring. A ring that stops or runs too slowly to count fails the bench.
 
 Bench window draws 10 mV rms of threshold on every device of bias_gen, dac9 and the regulator for 20 fixed seeds and finds each seed's VREG window from operating points, each started from the nominal point's nodes. A table of ring runs from a source, over the seeds' whole span of VREG, estimates every seed's bands and chooses the worst seed and band of each row; that seed then runs on the whole path, its own mismatched bias_gen, dac9 and regulator feeding its own mismatched ring and buffer, and the row's figure is that run's. The bench also prints each block's share of the spread: VREG at the reset code over the seeds with that block alone mismatched.
 
