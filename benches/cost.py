@@ -19,10 +19,12 @@ PURPOSES = {
                   ("transistor run", r"^transistor\d+$"),
                   ("preset", r"^(reach_|preset_|fit\d)")),
     "blocks": (("model runs", r"(^|/)model_(lock|transfer|supply_ramp)"),
+               ("whole path", r"(^|/)path_b\d"),
                ("block runs", r"")),
-    "window": (("ring table", r"^table_(b\d|fine)"),
-               ("confirmation", r"^(confirm|table_check)_"),
-               ("load ring", r"^load_ring"),
+    "window": (("ring table", r"(^|/)table_(b\d|fine)"),
+               ("confirmation", r"(^|/)(confirm|table_check)_"),
+               ("load ring", r"(^|/)load_ring"),
+               ("spread by block", r"(^|/)spread_"),
                ("operating points", r"")),
 }
 OTHER = "runs"

@@ -34,6 +34,24 @@ def test_runs_are_grouped_by_purpose(tmp_path):
     assert set(cost.bench_times(tmp_path)) == {("spec", "loop", "tt")}
 
 
+def test_worker_folders_keep_their_purpose(tmp_path):
+    window = tmp_path / "spec" / "window" / "ss"
+    blocks = tmp_path / "spec" / "blocks" / "ss"
+    write_run(window / "worker0", "table_b3_p1", 9.0, 9.5, 3000)
+    write_run(window / "worker1", "confirm_s4_b6_code0_run0", 30.0, 31.0, 3000)
+    write_run(window / "worker1", "spread_dac9_s7", 0.5, 0.6)
+    write_run(window / "worker0", "seed4_code0", 0.6, 0.7)
+    write_run(blocks / "worker2", "path_b0_code0_run0", 40.0, 41.0, 3000)
+    write_run(blocks / "worker2", "model_b0_v0", 7.0, 7.5, 3000)
+    rows = cost.table(tmp_path)
+    assert rows[("spec", "window", "ss", "ring table")][1] == 9.0
+    assert rows[("spec", "window", "ss", "confirmation")][1] == 30.0
+    assert rows[("spec", "window", "ss", "spread by block")][1] == 0.5
+    assert rows[("spec", "window", "ss", "operating points")][1] == 0.6
+    assert rows[("spec", "blocks", "ss", "whole path")][1] == 40.0
+    assert rows[("spec", "blocks", "ss", "block runs")][1] == 7.0
+
+
 def test_fault_reruns_are_their_own_check(tmp_path):
     write_run(tmp_path / "faults" / "pump_rp_triple" / "spec" / "blocks" / "ss" / "worker1", "model_b3_v0", 5.0, 5.0, 10)
     write_run(tmp_path / "faults" / "pump_rp_triple" / "spec" / "blocks" / "ss" / "worker2", "model_lock_250", 9.0, 9.0)

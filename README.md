@@ -24,25 +24,25 @@ The specification's limits are held by `signoff run signoff/rivclk.toml`; each f
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | at most 3.0 GHz | 1.42 GHz | 1.01 GHz | 2.07 GHz | bench blocks, schematic |
-| range_high, highest frequency | at least 4.5 GHz | 8.65 GHz | 6.79 GHz | 10.77 GHz | bench blocks, schematic |
-| band_overlap | at least 10% | 31.2% | 13.7% | 40.6% | bench blocks, schematic |
-| lock_time, cold reset to 100 ppm with LOCK, worst over 187.5 to 281.25 MHz (2.5 MHz steps, and either side of each band change) | at most 5 µs | 4.19 µs (187.5 MHz) | 4.70 µs (192.5 MHz) | 4.01 µs (187.5 MHz) | bench blocks, model |
-| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.28 to 8.73 MHz | 5.72 to 10.25 MHz | 7.12 to 14.54 MHz | bench blocks, model |
-| peaking | at most 2 dB | 0.87 dB | 0.75 dB | 0.87 dB | bench blocks, model |
-| supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 4 LSB) | 1 (6 LSB) | 1 (4 LSB) | bench blocks, model |
-| window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.92 GHz | 1.28 GHz | 2.90 GHz | bench window, schematic |
-| window_range_high (project), worst seed | at least 4.5 GHz | 8.08 GHz | 6.37 GHz | 10.10 GHz | bench window, schematic |
-| window_band_overlap (project), worst seed (seed 8) | at least 10% | **-5.8%** | **-48.5%** | **8.9%** | bench window, schematic |
-| window_sigma, window_seeds (project) | at least 9.5 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | 10.4 mV, 20 | bench window |
+| range_low, lowest frequency | at most 3.0 GHz | 1.41 GHz | 1.00 GHz | 2.03 GHz | bench blocks, schematic, whole path |
+| range_high, highest frequency | at least 4.5 GHz | 8.08 GHz | 6.09 GHz | 10.36 GHz | bench blocks, schematic, whole path |
+| band_overlap | at least 10% | 47.7% | 38.1% | 53.6% | bench blocks, schematic, whole path |
+| lock_time, cold reset to 100 ppm with LOCK, worst over 187.5 to 281.25 MHz (2.5 MHz steps, and either side of each band change) | at most 5 µs | 4.30 µs (190 MHz) | 4.54 µs (192.5 MHz) | 4.09 µs (190 MHz) | bench blocks, model |
+| bandwidth_low, bandwidth_high (-3 dB of the jitter transfer, worst of 3.0, 4.0, 4.5 GHz) | 5 to 15 MHz | 8.14 to 10.49 MHz | 6.43 to 8.97 MHz | 6.60 to 12.12 MHz | bench blocks, model |
+| peaking | at most 2 dB | 0.90 dB | 1.14 dB | 1.02 dB | bench blocks, model |
+| supply_ramp_lock (project): lock held while VDD ramps 0.735 to 0.665 V | 1 | 1 (code moves 8 LSB) | 1 (21 LSB) | 1 (5 LSB) | bench blocks, model |
+| window_range_low (project), worst of 20 mismatch seeds | at most 3.0 GHz | 1.67 GHz | 1.15 GHz | 2.46 GHz | bench window, schematic, whole path |
+| window_range_high (project), worst seed | at least 4.5 GHz | 6.80 GHz | 5.11 GHz | 8.81 GHz | bench window, schematic, whole path |
+| window_band_overlap (project), worst seed (seed 4) | at least 10% | 37.8% | 26.6% | 43.8% | bench window, schematic, whole path |
+| window_sigma, window_seeds (project) | at least 9.5 mV, 20 | 10.2 mV, 20 | 10.2 mV, 20 | 10.2 mV, 20 | bench window |
 | cold_start_bias (project): VBIAS within 5 mV after EN | at most 0.5 µs | 0.23 µs | 0.43 µs | 0.12 µs | bench start, schematic |
 | logic_failures, logic_cases | 0, at least 6 | 0 failures in 15 cases, no listed miss | | | bench logic, model around the RTL |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | bench logic, Icarus |
-| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 235, offset -0.7 ps | 1: cycle 221, 0.8 ps | 1: cycle 207, 0.1 ps | bench loop, schematic |
-| power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.03 mW | 0.76 mW | 1.42 mW | bench loop, schematic |
-| model_agreement, over the ten cycles after a quarter-period step | at most 20% | 1.8% | 13.3% | 5.5% | bench loop, model against schematic |
+| lock_typical, lock_corners | locked 1 | 1: LOCK at cycle 200, offset 1.0 ps | 1: cycle 268, 0.3 ps | {FF_LOCK} | bench loop, schematic |
+| power at 4 GHz, in the transistor run | at most 12 mW at tt | 1.15 mW | 0.88 mW | 1.33 mW | bench loop, schematic |
+| model_agreement, over the ten cycles after a quarter-period step | at most 20% | 2.9% | 5.0% | 4.6% | bench loop, model against schematic |
 
-Every figure in this table comes from the `signoff run` of `.ci/run` in a clean clone of commit 9a1e6a7 (run folders `build/signoff/rivclk/spec/BENCH/CORNER`). Its lock_time figures are the worst of 53 cold starts a corner, 39 on the 2.5 MHz grid and 14 around the corner's two band changes, each reference's in `lock_sweep.txt` of the run folder. That run ended SIGNOFF OPEN: every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 26.0, 23.2 and 26.8 mV, and seed 8's window top leaves 54.8, 38.1 and 90.0 mV to VDD (tt, ss, ff). Bench logic's parameters are taken from a tt blocks run of an earlier state by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
+{RUN_SENTENCE} Its lock_time figures are the worst of the cold starts over the reference range, 39 on the 2.5 MHz grid and the rest around the corner's band changes, each reference's in `lock_sweep.txt` of the run folder. Every row not met is in `signoff/pending`. The window's sigma at VREG over the seeds is 27.8, 29.4 and 26.7 mV, of which the regulator alone gives 24.6, 25.1 and 24.2 mV, dac9 10.9, 10.6 and 10.9 mV and bias_gen 7.4, 8.2 and 6.5 mV (tt, ss, ff); the least headroom of a seed's window top to VDD is 115.7, 87.0 and 153.7 mV (seed 12). At ff seed 12's operating point at code 0 fails as a lone `.op` and comes from the deck's power-up. Bench logic's parameters are taken from a tt blocks run of commit 96a1aae by `tests/cases/take_logic_parameters.py`, which names the run in the file it writes.
 
 Not built yet, and listed: random jitter (bench noise), reference spur, supply-induced jitter, quadrature over 20 mismatch seeds, and the flow rows of the logic.
 
