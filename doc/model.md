@@ -148,20 +148,20 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 
 `tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`.
 
-Results from bench logic in the `signoff run` of the clean-clone `.ci/run` of commit 9a1e6a7, parameters from bench blocks at tt of commit 03a6343 and the worst seed from bench window at tt of commit 579c415 (seed 8: bands 6 and 7 overlap by −5.08% of band width in bench window's seed table); model, with the controller RTL of that commit:
+Results from bench logic in the `signoff run` of the clean-clone `.ci/run` of commit b61f99d, parameters from bench blocks at tt of commit 96a1aae and the worst seed from bench window at tt of the same commit (seed 4: bands 0 and 1 overlap by 38.15% of band width in bench window's seed table); model, with the controller RTL of that commit:
 
 | Case | Result |
 |---|---|
-| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK at 4.181, 3.384 and 3.022 µs; bands 3, 4 and 5 |
-| `boundary_271p9` | LOCK at 3.056 µs, band 5, code 113 |
-| `boundary_worst_seed` | bands 2 and 3 (3.573 and 3.553 GHz at their ends), 222.70 MHz: LOCK at 3.655 µs in band 2 at code 503 |
-| `hop_up`, `hop_down` | LOCK falls 4.01 and 4.19 µs after the hop and is back 1.54 and 1.45 µs after its fall; code 301 to 333 and 267 |
-| `hop_edge` | lock in band 5 at code 21; LOCK falls 4.15 µs after the hop, a new band search chooses band 4, LOCK back 3.41 µs after its fall at code 286 |
+| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK at 4.048, 3.244 and 3.104 µs; bands 3, 5 and 5 |
+| `boundary_271p9` | LOCK at 3.104 µs, band 5, code 200 |
+| `boundary_worst_seed` | LOCK at 3.388 µs in band 4 at code 92 |
+| `hop_up`, `hop_down` | LOCK falls 4.03 and 4.17 µs after the hop and is back 1.40 and 1.45 µs after its fall; code 130 and 89 at the end |
+| `hop_edge` | lock in band 5 at code 57, 6.28% above its code-0 end; LOCK falls 4.67 µs after the −7% hop, a new band search chooses band 4, LOCK back 3.95 µs after its fall at code 178 |
 | other cases | pass |
 
-`failures = 0`, `listed_miss_failures = 0`, `cases = 15`, `unknown_outputs = 0`; 119 s of wall time and 132 s of CPU, two workers, beside the rest of the spec check.
+`failures = 0`, `listed_miss_failures = 0`, `cases = 15`, `unknown_outputs = 0`; 126 s of wall time and 139 s of CPU, two workers, beside the rest of the spec check.
 
-`boundary_271p9` no longer sits at a band boundary of the present parameter file (271.9 MHz locks in band 5 at code 113); `boundary_worst_seed` takes its reference from the band table it runs on.
+`boundary_271p9` no longer sits at a band boundary of the present parameter file (271.9 MHz locks in band 5 at code 200); `boundary_worst_seed` takes its reference from the band table it runs on.
 
 The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB sign changes asked for in place of two) is not caught by bench logic: on a scratch copy of the RTL of commit 0ddf8a3 it delays LOCK at 281.25 MHz from 3.022 to 3.477 µs and leaves every other case as it was, all inside their limits, and gives `failures = 0`. It has no [[fault]] entry; the Icarus test of the lock detector catches it.
 
