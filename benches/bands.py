@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from benches import ring, tuning
-from benches.spice import Context, SimulationError, figures, read_code_sweep
+from benches.spice import Context, SimulationError, code_sweep_commands, figures, read_code_sweep
 
 PARENTS = ("analog/rivclk_tuning.sp",)
 CODES = range(512)
@@ -53,23 +53,11 @@ xtuning VDD 0 {tuning.TUNING_PORTS} rivclk_tuning
 
 
 def sweep_commands(codes, vdd, output):
-    """Control lines that append the operating point at each code to output, stepping only the lines that change.
-
-    The values go to a file of their own: in the log, ngspice's gmin-stepping notes break into printed lines.
-    """
-    lines, previous = ["option numdgt=12"], line_levels(0)
+    """Control lines that append the operating point at each code to output; the deck sets code 0's lines."""
     if codes[0] != 0:
         raise ValueError("the sweep starts at code 0, where the deck sets its lines")
-    for code in codes:
-        levels = line_levels(code)
-        if code != codes[0]:
-            lines += [f"alter v{name.lower()} dc = {vdd:g}" if levels[name] else f"alter v{name.lower()} dc = 0"
-                      for name in LINES if levels[name] != previous[name]]
-            lines.append("op")
-        lines += [f"let sweep_code = {code}", "let sweep_vreg = v(vreg)", "let sweep_vref = v(xtuning.vref)",
-                  "let sweep_vbias = v(xtuning.vbias)", f"print sweep_code sweep_vreg sweep_vref sweep_vbias >> {output}"]
-        previous = levels
-    return lines
+    return code_sweep_commands(codes, line_levels, vdd, output, (("vreg", "v(vreg)"), ("vref", "v(xtuning.vref)"),
+                                                                 ("vbias", "v(xtuning.vbias)")))
 
 
 def read_sweep(path, codes):

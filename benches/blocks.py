@@ -12,23 +12,10 @@ TARGET_GHZ = 4.0
 CONFIRMED_PAIRS = 2       # band pairs of least overlap in the model's ring fit that run on the whole path
 
 
-def pair_overlaps(table):
-    """Overlap in percent of the wider band of every adjacent pair that table holds, by the pair's lower
-    band, from {band: (GHz at code 0, GHz at code 511)}."""
-    shares = {}
-    for band in [band for band in sorted(table) if band + 1 in table]:
-        (slow_low, slow_high), (fast_low, fast_high) = table[band], table[band + 1]
-        width = max(slow_high - slow_low, fast_high - fast_low)
-        if not width > 0:
-            raise SimulationError(f"bands {band} and {band + 1} do not rise with the code")
-        shares[band] = 100 * (slow_high - fast_low) / width
-    return shares
-
-
 def path_points(table, pairs=CONFIRMED_PAIRS):
     """The (band, end) points to run on the whole path: band 0 at code 0, the top band at code 511, and
     both ends of both bands of the pairs of least overlap in the table."""
-    shares = pair_overlaps(table)
+    shares = ring.pair_overlaps(table)
     chosen = sorted(shares, key=shares.get)[:pairs]
     points = {(min(table), 0), (max(table), 1)}
     for band in chosen:
@@ -101,12 +88,12 @@ def measure(context):
         values[f"band{band}_code{CODES[end]}_vreg_v"] = vreg
     values["fmin_ghz"] = ends[(min(ring.BANDS), 0)][0]
     values["fmax_ghz"] = ends[(max(ring.BANDS), 1)][0]
-    confirmed = pair_overlaps({band: (ends[(band, 0)][0], ends[(band, 1)][0])
+    confirmed = ring.pair_overlaps({band: (ends[(band, 0)][0], ends[(band, 1)][0])
                                for band in sorted({band for band, _ in points})
                                if (band, 0) in ends and (band, 1) in ends})
     values["overlap_pct"] = min(confirmed[band] for band in pairs)
     values["overlap_band"] = min(pairs, key=lambda band: confirmed[band])
-    values["overlap_fit_pct"] = min(pair_overlaps(fit).values())
+    values["overlap_fit_pct"] = min(ring.pair_overlaps(fit).values())
     values["path_runs"] = len(points)
     values["lsb_ppm_4ghz"], values["lsb_band_4ghz"] = lsb_ppm(
         [parameters[f"ring_vreg{index}_v"] for index in range(3)],

@@ -5,7 +5,8 @@ import numpy as np
 
 from benches import ring
 from benches.regulator import load_ohm, loop_margin
-from benches.spice import NUMBER, Context, SimulationError, complex_vectors, figures, read_code_sweep
+from benches.spice import (NUMBER, Context, SimulationError, code_sweep_commands, complex_vectors, figures,
+                           read_code_sweep)
 
 THERMOMETER = [f"THERM{unit}" for unit in range(31)]
 BINARY = [f"BIN{bit}" for bit in range(4)]
@@ -127,26 +128,13 @@ def linearity(vref):
 
 
 def sweep_commands(codes, vdd, output):
-    """Control lines that append the operating point at each code to output, stepping only the lines that change.
-
-    The deck's own analysis gives the first code. The values go to a file of their own, since in the log
-    ngspice's gmin-stepping notes break into printed lines."""
-    codes = list(codes)
-    if not codes:
-        raise ValueError("no codes to sweep")
-    lines, previous = ["option numdgt=12"], None
-    for code in codes:
+    """Control lines that append the operating point at each code to output; the deck's own analysis gives
+    the first code."""
+    def levels(code):
         thermometer, binary = code_lines(code)
-        levels = dict(zip(THERMOMETER + BINARY, thermometer + binary))
-        if previous is not None:
-            lines += [f"alter v{name.lower()} dc = {vdd:g}" if levels[name] else f"alter v{name.lower()} dc = 0"
-                      for name in levels if levels[name] != previous[name]]
-            lines.append("op")
-        lines += [f"let sweep_code = {code}", "let sweep_vref = v(vref)", "let sweep_vbias = v(vbias)",
-                  "let sweep_dac = i(vdac)", "let sweep_bias = i(vbias)",
-                  f"print {' '.join('sweep_' + name for name in SWEEP_NAMES)} >> {output}"]
-        previous = levels
-    return lines
+        return dict(zip(THERMOMETER + BINARY, thermometer + binary))
+    return code_sweep_commands(codes, levels, vdd, output, (("vref", "v(vref)"), ("vbias", "v(vbias)"),
+                                                            ("dac", "i(vdac)"), ("bias", "i(vbias)")))
 
 
 def read_sweep(path, codes):

@@ -174,17 +174,23 @@ def band_ends(table, band):
     return low, high
 
 
+def pair_overlaps(table):
+    """Overlap of every adjacent pair that table holds, in percent of the wider band, by the pair's lower
+    band, from {band: (GHz at the window's low end, GHz at its high end)}; each band must rise."""
+    shares = {}
+    for band in [band for band in sorted(table) if band + 1 in table]:
+        slow, fast = band_ends(table, band), band_ends(table, band + 1)
+        width = max(slow[1] - slow[0], fast[1] - fast[0])
+        shares[band] = 100 * (slow[1] - fast[0]) / width
+    return shares
+
+
 def least_overlap(table):
     """Least overlap of adjacent bands, as a share in percent of the wider band."""
     missing = [band for band in BANDS if band not in table]
     if missing:
         raise SimulationError(f"no band ends for bands {missing}")
-    shares = []
-    for band in list(BANDS)[:-1]:
-        slow, fast = band_ends(table, band), band_ends(table, band + 1)
-        width = max(slow[1] - slow[0], fast[1] - fast[0])
-        shares.append(100 * (slow[1] - fast[0]) / width)
-    return min(shares)
+    return min(pair_overlaps(table).values())
 
 
 def first_guess(table):

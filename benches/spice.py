@@ -228,6 +228,28 @@ def raw_point(path, index):
                         if name.startswith("v(") and name.endswith(")")}
 
 
+def code_sweep_commands(codes, levels, vdd, output, measures):
+    """Control lines that append an operating point at each code to output, altering only the DC sources of the
+    lines that change from one code to the next; the deck's own analysis gives the first code. levels(code)
+    maps each line to its level, and measures are (name, expression) pairs, printed as sweep_NAME after
+    sweep_code. The values go to a file of their own: in the log, ngspice's gmin-stepping notes break into
+    printed lines."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no codes to sweep")
+    lines, previous = ["option numdgt=12"], None
+    for code in codes:
+        now = levels(code)
+        if previous is not None:
+            lines += [f"alter v{name.lower()} dc = {vdd:g}" if now[name] else f"alter v{name.lower()} dc = 0"
+                      for name in now if now[name] != previous[name]]
+            lines.append("op")
+        lines += [f"let sweep_code = {code}"] + [f"let sweep_{name} = {expression}" for name, expression in measures]
+        lines.append("print " + " ".join(["sweep_code"] + [f"sweep_{name}" for name, _ in measures]) + f" >> {output}")
+        previous = now
+    return lines
+
+
 def read_code_sweep(path, codes, names):
     """The rows of 'sweep_NAME = value' lines that a code sweep prints, one row of names a code, names[0]
     being the code itself: {code: the row's other values}, in code order."""

@@ -10,18 +10,13 @@ from benches.spice import Context, SimulationError, figures
 RESET_CODE = 256                # the controller's reset code
 SUPPLY_RISE = 10e-9             # VDD from 0 V
 ENABLE_TIME = 100e-9            # EN rises here, well after the supply
-EDGE = 1e-9
+EDGE = tuning.EDGE
 # Ten times the limit. At ff a 10 us record stopped with "timestep too small" at 8.6 us at every step
 # limit and method tried, with every node settled since 1 us; 5 us runs.
 STOP = 5e-6
 STRETCH = 4                     # a run that has not settled by STOP is run once more this much longer
 MAX_STEP = 5e-9
 STEP_RETRY = 5                  # a run that stops with "timestep too small" is run again with a step this much shorter
-# With trap or gear at the default tolerances, ngspice stops with "timestep too small" at bias_gen's
-# enable node as EN rises (tt, from all-zero and from the EN-low operating point alike). Gear with
-# these tighter tolerances runs; gear suits a start-up, where nothing oscillates. Trap with bench dac's
-# 50 ps limit still stops at tt, at 0.64 us, and costs seven times the CPU where it runs.
-OPTIONS = "method=gear chgtol=1e-16 reltol=1e-4 trtol=1 vntol=1e-7"
 
 # SETTLING BANDS
 VBIAS_BAND = 5e-3               # volts, the plan's bound for VBIAS
@@ -65,29 +60,7 @@ def cycles(seconds, reference_hz):
 
 def cold_deck(context, code, load_ohm, stop, max_step=MAX_STEP):
     """rivclk_tuning from all-zero: the supply rises first, then EN. The code lines follow the supply."""
-    thermometer, binary = tuning.code_lines(code)
-    trim0, trim1 = tuning.trim_lines(1)
-    names = ["PUMP_EN", "TRIM0", "TRIM1", "REF", "DIV"] + tuning.THERMOMETER + tuning.BINARY
-    levels = [False, trim0, trim1, False, False] + thermometer + binary
-    # High lines follow the supply; low ones are held at 0 V.
-    lines = "\n".join(f"R{name.lower()} {name} VDD 1k" if level else f"V{name.lower()} {name} 0 0"
-                       for name, level in zip(names, levels))
-    return f"""
-* SUPPLY AND ENABLE
-Vdd VDD 0 PWL(0 0 {SUPPLY_RISE:.4g} {{vdd}})
-Ven EN 0 PWL(0 0 {ENABLE_TIME:.4g} 0 {ENABLE_TIME + EDGE:.4g} {{vdd}})
-
-* CONTROL LINES
-{lines}
-
-* TUNING, THE RING AS A RESISTOR
-xtuning VDD 0 {tuning.TUNING_PORTS} {tuning.TUNING}
-Rring VREG 0 {load_ohm:.6g}
-
-* Every node starts at 0 V.
-.option {OPTIONS}
-.tran 1p {stop:.4g} 0 {max_step:.4g} uic
-"""
+    return tuning.cold_body(code, load_ohm, stop, max_step, SUPPLY_RISE, ENABLE_TIME)
 
 
 def simulate(context, name, load, stop, vectors):

@@ -119,30 +119,43 @@ POWER_STOP = 2e-6
 POWER_TAIL = 200e-9
 POWER_STEP = 5e-9
 SETTLED_VOLTS = 0.5e-3
-# Gear with bench start's tolerances: trap stops with "timestep too small" at bias_gen's enable node as EN rises.
-POWER_OPTIONS = "method=gear chgtol=1e-16 reltol=1e-4 trtol=1 vntol=1e-7"
 FALLBACKS = "operating_point_fallbacks.txt"
 SETTLED_NODES = ("vreg", "xtuning.vref", "xtuning.vbias")
 
+# COLD START
+# With trap or gear at the default tolerances, ngspice stops with "timestep too small" at bias_gen's
+# enable node as EN rises (tt, from all-zero and from the EN-low operating point alike). Gear with
+# these tighter tolerances runs; gear suits a start-up, where nothing oscillates. Trap with bench dac's
+# 50 ps limit still stops at tt, at 0.64 us, and costs seven times the CPU where it runs.
+COLD_OPTIONS = "method=gear chgtol=1e-16 reltol=1e-4 trtol=1 vntol=1e-7"
+EDGE = 1e-9
 
-def power_up_body(code, load_ohm, trim=1, cell=TUNING):
-    """rivclk_tuning powered up from 0 V at one DAC code with the pump idle and the ring as a resistor.
-    The high control lines follow VDD through 1 kOhm, as a gate's output would."""
+
+def cold_body(code, load_ohm, stop, max_step, supply_rise, enable_time, cell=TUNING, trim=1):
+    """rivclk_tuning (or a copy named cell) from all-zero at one DAC code with the pump idle and the ring as a
+    resistor (none when load_ohm is None): the supply rises over supply_rise, then EN at enable_time. High
+    control lines follow the supply through 1 kOhm, as a gate's output would; low ones are held at 0 V."""
     thermometer, binary = code_lines(code)
-    levels = dict(zip(THERMOMETER + BINARY, thermometer + binary)) | dict(zip(("TRIM0", "TRIM1"), trim_lines(trim)))
+    trim0, trim1 = trim_lines(trim)
+    names = ["PUMP_EN", "TRIM0", "TRIM1", "REF", "DIV"] + THERMOMETER + BINARY
+    levels = [False, trim0, trim1, False, False] + thermometer + binary
     lines = "\n".join(f"R{name.lower()} {name} VDD 1k" if level else f"V{name.lower()} {name} 0 0"
-                      for name, level in levels.items())
+                      for name, level in zip(names, levels))
     return f"""
-Vdd VDD 0 PWL(0 0 {POWER_RISE:.4g} {{vdd}})
-Ven EN 0 PWL(0 0 {POWER_ENABLE:.4g} 0 {POWER_ENABLE + 1e-9:.4g} {{vdd}})
-Vpump_en PUMP_EN 0 0
-Vref REF 0 0
-Vdiv DIV 0 0
+* SUPPLY AND ENABLE
+Vdd VDD 0 PWL(0 0 {supply_rise:.4g} {{vdd}})
+Ven EN 0 PWL(0 0 {enable_time:.4g} 0 {enable_time + EDGE:.4g} {{vdd}})
+
+* CONTROL LINES
 {lines}
+
+* TUNING, THE RING AS A RESISTOR
 xtuning VDD 0 {TUNING_PORTS} {cell}
 {'' if load_ohm is None else f'Rring VREG 0 {load_ohm:.6g}'}
-.option {POWER_OPTIONS}
-.tran 1n {POWER_STOP:.4g} 0 {POWER_STEP:.4g}
+
+* Every node starts at 0 V.
+.option {COLD_OPTIONS}
+.tran 1p {stop:.4g} 0 {max_step:.4g} uic
 """
 
 
@@ -174,7 +187,8 @@ def power_up(context, name, code, load_ohm, trim=1, cell=TUNING, parents=PARENTS
     cannot find. The fallback is written down in the run folder."""
     raw = context.folder / f"{name}.raw"
     vectors = tuple(f"v({node})" for node in SETTLED_NODES)
-    run = context.simulate(name, power_up_body(code, load_ohm, trim, cell), parents=parents, vectors=vectors,
+    body = cold_body(code, load_ohm, POWER_STOP, POWER_STEP, POWER_RISE, POWER_ENABLE, cell, trim)
+    run = context.simulate(name, body, parents=parents, vectors=vectors,
                            stop=POWER_STOP, commands=("set filetype=ascii", f"write {raw.name}"))
     move = settled_tail(run.data["time"], {node: run.data[f"v({node})"] for node in SETTLED_NODES})
     _, nodes = last_point(raw)

@@ -182,11 +182,17 @@ def window_sigma_mv(windows):
 
 
 # MISMATCH COPIES
-def tuning_copies(context, netlist, seed):
-    """rivclk_tuning with bias_gen, dac9 and regulator mismatched for one seed, written to the run folder."""
+def tuning_copies(folder, netlist, seed, blocks=BLOCKS):
+    """rivclk_tuning with blocks (by default bias_gen, dac9 and regulator) mismatched for one seed, written to
+    folder. A copy with fewer blocks is named after them; each offset is that of the full draw."""
     text = (ROOT / TUNING_PARENTS[0]).read_text()
-    result = mismatch.mismatched_parent(netlist, text, TUNING, BLOCKS, seed)
-    return result, result.write(context.folder / f"mismatch_tuning_s{seed}.sp")
+    result = mismatch.mismatched_parent(netlist, text, TUNING, blocks, seed)
+    tag = "tuning" if tuple(blocks) == BLOCKS else "_".join(blocks)
+    if tag != "tuning":
+        copy = f"{TUNING}_{tag}_s{seed}"
+        result.text = result.text.replace(f"{TUNING}_s{seed}", copy)
+        result.names[TUNING] = copy
+    return result, result.write(folder / f"mismatch_{tag}_s{seed}.sp")
 
 
 def ring_copies(folder, netlist, seed):
@@ -272,23 +278,13 @@ def resistance_at(context, code, load, vreg, name, tuning=TUNING, parents=TUNING
 
 
 # SPREAD BY BLOCK
-def block_copies(folder, netlist, seed, block):
-    """rivclk_tuning with one block alone mismatched for one seed; its offsets are those of the full draw."""
-    text = (ROOT / TUNING_PARENTS[0]).read_text()
-    result = mismatch.mismatched_parent(netlist, text, TUNING, (block,), seed)
-    copy = f"{TUNING}_{block}_s{seed}"
-    result.text = result.text.replace(f"{TUNING}_s{seed}", copy)
-    result.names[TUNING] = copy
-    return result, result.write(folder / f"mismatch_{block}_s{seed}.sp")
-
-
 def block_spread(pool, folder, netlist, load, guess=None):
     """VREG at the reset code for every seed with each block alone mismatched, by block; guess starts each
     operating point."""
     jobs = {}
     for block in BLOCKS:
         for seed in SEEDS:
-            draw, path = block_copies(folder, netlist, seed, block)
+            draw, path = tuning_copies(folder, netlist, seed, (block,))
             jobs[(block, seed)] = pool.submit(operating_point, RESET_CODE, load, f"spread_{block}_s{seed}",
                                               draw.names[TUNING], (*TUNING_PARENTS, path), guess)
     return {block: [jobs[(block, seed)].result()["vreg"] for seed in SEEDS] for block in BLOCKS}
@@ -323,7 +319,7 @@ def measure(context):
         # SEEDS
         seeds, offsets, jobs = {}, [], {}
         for seed in SEEDS:
-            draw, path = tuning_copies(context, netlist, seed)
+            draw, path = tuning_copies(context.folder, netlist, seed)
             offsets += draw.offsets.values()
             seeds[seed] = {"tuning": (draw.names[TUNING], path)}
             jobs[seed] = [pool.submit(operating_point, code, load, f"seed{seed}_code{code}", draw.names[TUNING],

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import blocks
+from benches import blocks, ring
 from benches.spice import SimulationError
 
 VREGS = (0.44, 0.49, 0.54)
@@ -50,11 +50,11 @@ def bands_table(overlaps):
 
 
 def test_pair_overlaps_known_values():
-    shares = blocks.pair_overlaps(bands_table([40, 20, 30]))
+    shares = ring.pair_overlaps(bands_table([40, 20, 30]))
     assert shares == {0: pytest.approx(40), 1: pytest.approx(20), 2: pytest.approx(30)}
-    assert blocks.pair_overlaps({0: (2.0, 3.0), 1: (2.6, 3.6), 3: (4.0, 5.0)}) == {0: pytest.approx(40)}
+    assert ring.pair_overlaps({0: (2.0, 3.0), 1: (2.6, 3.6), 3: (4.0, 5.0)}) == {0: pytest.approx(40)}
     with pytest.raises(SimulationError):
-        blocks.pair_overlaps({0: (2.0, 2.0), 1: (2.0, 2.0)})
+        ring.pair_overlaps({0: (2.0, 2.0), 1: (2.0, 2.0)})
 
 
 def test_path_points_take_the_range_ends_and_the_least_pairs_in_either_order():

@@ -231,10 +231,10 @@ def test_fallback_count_reads_every_worker_folder(tmp_path):
     assert tuning.fallback_count(tmp_path) == 3
 
 
-def test_block_copies_keep_the_full_draws_of_one_block(tmp_path):
+def test_copies_of_one_block_keep_the_full_draws(tmp_path):
     netlist = (ROOT / "analog" / "dac9.sp").read_text() + (ROOT / "analog" / "regulator.sp").read_text() + \
         (ROOT / "analog" / "bias_gen.sp").read_text()
-    draw, path = window.block_copies(tmp_path, netlist, 3, "regulator")
+    draw, path = window.tuning_copies(tmp_path, netlist, 3, ("regulator",))
     full = mismatch.mismatched_parent(netlist, (ROOT / "analog" / "rivclk_tuning.sp").read_text(), tuning.TUNING,
                                       window.BLOCKS, 3)
     assert draw.offsets and set(draw.offsets) <= set(full.offsets)
