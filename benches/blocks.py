@@ -34,7 +34,7 @@ def path_ends(context, parameters, points, workers=WORKERS):
             index = 2 * end
             vreg = parameters[f"ring_vreg{index}_v"]
             load = vreg / parameters[f"ring_band{band}_amps{index}"]
-            stop = fits.short_stop(parameters[f"ring_band{band}_ghz{index}"])
+            stop = ring.short_stop(parameters[f"ring_band{band}_ghz{index}"])
             jobs[(band, end)] = pool.submit(tuning.path_frequency, band, CODES[end], load,
                                             f"path_b{band}_code{CODES[end]}", tuning.TUNING, tuning.PARENTS, None, stop)
         return {point: (job.result()["ghz"], job.result()["vreg"]) for point, job in jobs.items()}

@@ -55,12 +55,6 @@ def rising_time(time, wave, start, final, share=1 - np.exp(-1)):
 
 
 # RING
-def short_stop(ghz):
-    """A ring run just long enough for the settled periods the ring bench counts, at 85% of a known frequency.
-    Whole tenths of a nanosecond, since the ring's deck writes its stop time to four digits."""
-    return min(ring.STOP, np.ceil((ring.SETTLE + (ring.LEAST_PERIODS + 2) / (0.85 * ghz * 1e9) + 0.5e-9) * 1e10) / 1e10)
-
-
 def ring_fit(context, vregs, vbias, bands=ring.BANDS):
     """Bands at the window's ends and middle with VFINE at VBIAS, each band's current at the ends, and each
     band's Kf at the middle.
@@ -69,10 +63,10 @@ def ring_fit(context, vregs, vbias, bands=ring.BANDS):
     the slowest frequency below it needs."""
     values, slowest = {}, None
     for band in bands:
-        stop = ring.STOP if slowest is None else short_stop(slowest)
+        stop = ring.STOP if slowest is None else ring.short_stop(slowest)
         slowest, values[f"ring_band{band}_amps0"] = ring.frequency(context, band, vregs[0], vbias, f"model_b{band}_v0", stop)
         values[f"ring_band{band}_ghz0"] = slowest
-        stop = short_stop(slowest)
+        stop = ring.short_stop(slowest)
         for index, vreg in enumerate(vregs[1:], 1):
             values[f"ring_band{band}_ghz{index}"], amperes = ring.frequency(context, band, vreg, vbias,
                                                                             f"model_b{band}_v{index}", stop)

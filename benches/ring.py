@@ -73,7 +73,20 @@ def deck_body(context, band, vreg, vfine, stop=STOP, ramp=None):
 
 
 class ShortRun(SimulationError):
-    """The ring runs, but too slowly for the run's length."""
+    """The ring runs, but too slowly for the run's length; ghz is what its periods after start-up show."""
+
+    def __init__(self, message, ghz):
+        super().__init__(message)
+        self.ghz = ghz
+
+
+def short_stop(ghz):
+    """A ring run just long enough for the settled periods this bench counts, at 85% of a known frequency.
+    Whole tenths of a nanosecond, since the deck writes its stop time to four digits. A ring under about
+    1.7 GHz needs more than STOP."""
+    if not ghz > 0:
+        raise SimulationError(f"no run length for a ring at {ghz} GHz")
+    return float(np.ceil((SETTLE + (LEAST_PERIODS + 2) / (0.85 * ghz * 1e9) + 0.5e-9) * 1e10) / 1e10)
 
 
 def settled_period(time, wave, level):
@@ -82,8 +95,10 @@ def settled_period(time, wave, level):
     edges = edges[edges >= SETTLE]
     if len(edges) < LEAST_PERIODS + 1:
         # Still running at the end: the last edge lies within one and a half periods of it.
-        running = len(edges) >= 2 and time[-1] - edges[-1] < 1.5 * np.diff(edges).mean()
-        raise (ShortRun if running else SimulationError)(f"only {max(len(edges) - 1, 0)} periods after start-up; the ring is too slow or stopped")
+        message = f"only {max(len(edges) - 1, 0)} periods after start-up; the ring is too slow or stopped"
+        if len(edges) >= 2 and time[-1] - edges[-1] < 1.5 * np.diff(edges).mean():
+            raise ShortRun(message, 1e-9 / np.diff(edges).mean())
+        raise SimulationError(message)
     periods = np.diff(edges)
     spread = (periods.max() - periods.min()) / periods.mean()
     if spread > SETTLED_SPREAD:
@@ -100,10 +115,10 @@ def frequency(context, band, vreg, vfine, name, stop=STOP, again=True):
                            vectors=("v(p0)", "i(vreg)"), stop=stop)
     try:
         return frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
-    except ShortRun:
+    except ShortRun as short:
         if not again:
             raise
-        return frequency(context, band, vreg, vfine, f"{name}_long", 2 * stop, again=False)
+        return frequency(context, band, vreg, vfine, f"{name}_long", max(short_stop(short.ghz), 1.2 * stop), again=False)
 
 
 # VFINE LOAD

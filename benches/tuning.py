@@ -21,10 +21,12 @@ CODE = [f"CODE{index}" for index in range(9)]
 TUNING_PORTS = f"REF DIV EN PUMP_EN TRIM0 TRIM1 {' '.join(THERMOMETER)} {' '.join(BINARY)} BB VFINE VREG"
 
 # RING WITH A SOURCE
-# The ring bench's run holds four periods after start-up down to 1 GHz; a slower ring is run once
-# more over three times the time, and one that still shows too few fails.
+# The ring bench's run holds four periods after start-up down to 1.7 GHz. A slower ring is run once more,
+# as long as the periods it showed need, or over three times the time where it showed too few to tell;
+# one that still shows too few fails.
 STOP = ring.STOP
 SLOW_STRETCH = 3
+LONGER = 1.2               # least stretch of a run that was too short
 # Each band draws its own current from the regulator, whose window is found with the reset band's load:
 # the top band at code 511 draws about twice that, which moves VREG by 3 mV at tt. The regulator's output
 # resistance at each window end moves each band's VREG by its current's difference from that load. A table
@@ -84,17 +86,31 @@ xtuning VDD 0 {TUNING_PORTS} {cell}
 """
 
 
-def simulate_op(context, name, body, parents, commands):
-    """An operating-point run, once more without the plain Newton attempt if it fails. At ff and 0.665 V
-    with Rp tripled every homotopy failed after that attempt, and dynamic gmin stepping converged at once
-    without it."""
+def simulate_op(context, name, body, parents, commands, again=True):
+    """An operating-point run, once more without the plain Newton attempt if it fails and again is set. At ff
+    and 0.665 V with Rp tripled every homotopy failed after that attempt, and dynamic gmin stepping converged
+    at once without it."""
     try:
         return context.simulate(name, body, parents=parents, commands=commands)
     except SimulationError as error:
-        if "timestep too small" not in str(error).lower() and "(error)" not in str(error).lower():
+        if not again or ("timestep too small" not in str(error).lower() and "(error)" not in str(error).lower()):
             raise
     return context.simulate(f"{name}_noopiter", body.replace("\n.op\n", "\n.option noopiter\n.op\n"),
                             parents=parents, commands=commands)
+
+
+def solve(context, name, body, guess, parents, commands, read):
+    """An operating point, read and checked by read(run, name): from the nodes of guess where one is given,
+    and where that fails from nothing. body(start) gives the deck from a start's nodes (None for none).
+
+    At ff a mismatch seed's point from the nominal point's nodes can fail after 75 s of gmin and source
+    stepping, where from nothing it takes 3.5 s (bench window, seed 12 at code 0)."""
+    if guess:
+        try:
+            return read(simulate_op(context, name, body(guess), parents, commands, again=False), name)
+        except SimulationError:
+            name = f"{name}_unguided"
+    return read(simulate_op(context, name, body(None), parents, commands), name)
 
 
 def checked_point(values, vdd, name):
@@ -112,6 +128,7 @@ def checked_point(values, vdd, name):
 # and the transient start (design note on the window offset). The deck's own power-up then gives the point:
 # VDD rises over POWER_RISE, EN after it, the bias start-up path starts the references, and the last instant
 # is taken once VREG, VREF and VBIAS have each moved less than SETTLED_VOLTS over the record's last POWER_TAIL.
+# Only that tail is kept: the whole record of every node took 1 GB at ff, and minutes to read.
 SUPPLY_REACH = 0.05        # volts outside 0 to VDD that an operating point's node may read
 POWER_RISE = 100e-9
 POWER_ENABLE = 200e-9
@@ -131,10 +148,11 @@ COLD_OPTIONS = "method=gear chgtol=1e-16 reltol=1e-4 trtol=1 vntol=1e-7"
 EDGE = 1e-9
 
 
-def cold_body(code, load_ohm, stop, max_step, supply_rise, enable_time, cell=TUNING, trim=1):
+def cold_body(code, load_ohm, stop, max_step, supply_rise, enable_time, cell=TUNING, trim=1, record_from=0):
     """rivclk_tuning (or a copy named cell) from all-zero at one DAC code with the pump idle and the ring as a
     resistor (none when load_ohm is None): the supply rises over supply_rise, then EN at enable_time. High
-    control lines follow the supply through 1 kOhm, as a gate's output would; low ones are held at 0 V."""
+    control lines follow the supply through 1 kOhm, as a gate's output would; low ones are held at 0 V.
+    Time points before record_from are not kept."""
     thermometer, binary = code_lines(code)
     trim0, trim1 = trim_lines(trim)
     names = ["PUMP_EN", "TRIM0", "TRIM1", "REF", "DIV"] + THERMOMETER + BINARY
@@ -155,7 +173,7 @@ xtuning VDD 0 {TUNING_PORTS} {cell}
 
 * Every node starts at 0 V.
 .option {COLD_OPTIONS}
-.tran 1p {stop:.4g} 0 {max_step:.4g} uic
+.tran 1p {stop:.4g} {record_from:.4g} {max_step:.4g} uic
 """
 
 
@@ -187,7 +205,8 @@ def power_up(context, name, code, load_ohm, trim=1, cell=TUNING, parents=PARENTS
     cannot find. The fallback is written down in the run folder."""
     raw = context.folder / f"{name}.raw"
     vectors = tuple(f"v({node})" for node in SETTLED_NODES)
-    body = cold_body(code, load_ohm, POWER_STOP, POWER_STEP, POWER_RISE, POWER_ENABLE, cell, trim)
+    body = cold_body(code, load_ohm, POWER_STOP, POWER_STEP, POWER_RISE, POWER_ENABLE, cell, trim,
+                     POWER_STOP - POWER_TAIL)
     run = context.simulate(name, body, parents=parents, vectors=vectors,
                            stop=POWER_STOP, commands=("set filetype=ascii", f"write {raw.name}"))
     move = settled_tail(run.data["time"], {node: run.data[f"v({node})"] for node in SETTLED_NODES})
@@ -222,8 +241,7 @@ def slow_part(context, code, load_ohm, name, trim=1, cell=TUNING, parents=PARENT
     with the net names of rivclk_tuning, gives the loop runs their initial conditions. Where a lone .op
     fails, the deck's own power-up gives the point.
     """
-    try:
-        run = simulate_op(context, name, op_body(code, load_ohm, trim, cell, guess), parents, ("print all",))
+    def read(run, name):
         nodes = {}
         # Kit cells' internal nets (with %) are kept too, since a run started with uic would start them at
         # 0 V. The models' internal nodes (with #) take no initial condition.
@@ -234,6 +252,10 @@ def slow_part(context, code, load_ohm, name, trim=1, cell=TUNING, parents=PARENT
             if needed not in nodes:
                 raise SimulationError(f"{name}: no operating point for {needed}; see {run.log}")
         return checked_point(nodes, context.vdd, name)
+
+    try:
+        return solve(context, name, lambda start: op_body(code, load_ohm, trim, cell, start), guess, parents,
+                     ("print all",), read)
     except SimulationError as error:
         return fallback(context, name, error, code, load_ohm, trim, cell, parents)
 
@@ -256,13 +278,17 @@ def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING
     takes 6 iterations and 0.5 s of CPU, against 1,576 and 4.9 s of gmin stepping from nothing."""
     commands = ("let op_vreg = v(VREG)", "let op_vref = v(xtuning.VREF)", "let op_vbias = v(xtuning.VBIAS)",
                 "print op_vreg op_vref op_vbias")
-    try:
-        run = simulate_op(context, name, op_body(code, load_ohm, 1, tuning, guess), parents, commands)
+
+    def read(run, name):
         try:
             point = {key: run[f"op_{key}"] for key in ("vreg", "vref", "vbias")}
         except KeyError as missing:
             raise SimulationError(f"{name}: no operating point for {missing}; see {run.log}") from None
         return checked_point(point, context.vdd, name)
+
+    try:
+        return solve(context, name, lambda start: op_body(code, load_ohm, 1, tuning, start), guess, parents,
+                     commands, read)
     except SimulationError as error:
         nodes = fallback(context, name, error, code, load_ohm, 1, tuning, parents)
         return {"vreg": nodes["vreg"], "vref": nodes["xtuning.vref"], "vbias": nodes["xtuning.vbias"]}
@@ -305,18 +331,21 @@ def source_body(resistance):
 def ring_frequency(context, band, vreg, vfine, name, body=None, parents=ring.PARENTS, stop=STOP):
     """Frequency in GHz and VREG current of the ring bench's deck over stop.
 
-    A ring too slow to count is run three times longer, once. One that still makes no four periods
-    after start-up, or stops, fails the bench: it is never counted as 0 GHz.
+    A ring too slow to count is run longer, once. One that still makes no four periods after start-up, or
+    stops, fails the bench: it is never counted as 0 GHz.
     """
-    for stop in (stop, stop * SLOW_STRETCH):
+    for length in range(2):
         text = ring.deck_body(context, band, vreg, vfine, stop)
         run = context.simulate(name, body(text) if body else text, parents=parents, vectors=("v(p0)", "i(vreg)"),
                                stop=stop)
         try:
             return ring.frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
+        except ring.ShortRun as short:
+            stop = max(ring.short_stop(short.ghz), LONGER * stop)
         except SimulationError as error:
             if "too slow or stopped" not in str(error):
                 raise SimulationError(f"ring run {name}: {error}") from None
+            stop *= SLOW_STRETCH
         name = f"{name}_long"
     raise SimulationError(f"ring run {name}: the ring stops or runs too slowly to count at band {band}, "
                           f"VREG {vreg:.4f} V, VFINE {vfine:.4f} V")
@@ -348,14 +377,16 @@ def path_body(context, band, code, start, stop, cell=TUNING):
             + "\n".join(lines) + "\n* SLOW PART AT ITS OPERATING POINT\n" + held + "\n")
 
 
-def path_frequency(context, band, code, load_ohm, name, cell=TUNING, parents=PARENTS, body=None, stop=STOP):
-    """Frequency in GHz, VREG current and mean VREG of the ring on the whole path at one band and static code.
+def path_frequency(context, band, code, load_ohm, name, cell=TUNING, parents=PARENTS, body=None, stop=STOP,
+                   guess=None):
+    """Frequency in GHz, VREG current and mean VREG of the ring on the whole path at one band and static code;
+    guess, the nodes of a nearby point, starts the slow part's operating point.
 
-    body, if given, rewrites the deck (a mismatched ring). A ring too slow to count in stop is run twice as
-    long, once; one that stops fails."""
+    body, if given, rewrites the deck (a mismatched ring). A ring too slow to count in stop is run once more,
+    as long as the periods it showed need; one that stops fails."""
     first = stop
     for attempt in range(PATH_ATTEMPTS):
-        start = slow_part(context, code, load_ohm, f"{name}_op{attempt}", 1, cell, parents)
+        start = slow_part(context, code, load_ohm, f"{name}_op{attempt}", 1, cell, parents, guess)
         stop = first
         for length in range(2):
             text = path_body(context, band, code, start, stop, cell)
@@ -366,11 +397,11 @@ def path_frequency(context, band, code, load_ohm, name, cell=TUNING, parents=PAR
                 ghz, amperes = ring.frequency_and_current(time, wave, -run.data[f"i({PATH_SENSE.lower()})"],
                                                           start["vreg"] / 2)
                 break
-            except ring.ShortRun:
+            except ring.ShortRun as short:
                 if length:
                     raise SimulationError(f"path run {name}: the ring runs too slowly to count at band {band}, "
                                           f"code {code}") from None
-                stop *= 2
+                stop = max(ring.short_stop(short.ghz), LONGER * stop)
             except SimulationError as error:
                 raise SimulationError(f"path run {name} (band {band}, code {code}): {error}") from None
         vreg = time_average(time, run.data["v(vreg)"], ring.SETTLE, time[-1])

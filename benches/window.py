@@ -2,7 +2,6 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from benches import mismatch, ring
-from benches.fits import short_stop
 from benches.spice import ROOT, Context, SimulationError, Workers, figures
 from benches.tuning import (PARENTS, RESET_BAND, RESET_CODE, TUNING, TUNING_PARENTS, fallback_count, operating_point,
                             path_frequency, reset_load, ring_frequency, slow_part, source_body)
@@ -49,12 +48,12 @@ def vreg_grid(windows, points=TABLE_POINTS):
 
 
 def band_chain(context, band, grid, vbias, body):
-    """One band's ring runs up the VREG points: the first, slowest, at the ring bench's length, the rest
-    only as long as its frequency needs."""
+    """One band's ring runs up the VREG points: the first, slowest, at the ring bench's length, each later
+    one only as long as the frequency of the point below it needs."""
     runs, stop = [], ring.STOP
     for index, vreg in enumerate(grid):
         runs.append(ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body, stop=stop))
-        stop = short_stop(runs[0][0])
+        stop = ring.short_stop(runs[-1][0])
     return runs
 
 
@@ -233,10 +232,10 @@ def band_load(grid, currents, band, vreg):
     return vreg / amperes
 
 
-def confirm(pool, netlist, seed, found, points, grid, currents, cache, folder):
+def confirm(pool, netlist, seed, found, points, grid, currents, cache, folder, guesses):
     """Ring runs on the whole path at (band, end) points of one seed's window: bias_gen, dac9 and the
     regulator of the seed's mismatched copy feed the seed's mismatched ring and buffer. Each run lasts as
-    long as the table's frequency there needs."""
+    long as the table's frequency there needs, and its slow part starts from guesses (nodes by code)."""
     if seed not in cache:
         draw, path = ring_copies(folder, netlist, seed)
         cache[seed] = {"draw": draw, "path": path}
@@ -247,10 +246,11 @@ def confirm(pool, netlist, seed, found, points, grid, currents, cache, folder):
     for band, end in points:
         if (band, end) not in entry:
             load = band_load(grid, currents, band, found["band_windows"][band][end])
-            stop = short_stop(found["bands"][band][end])
+            stop = ring.short_stop(found["bands"][band][end])
             jobs[(band, end)] = pool.submit(path_frequency, band, CODES[end], load,
                                             f"confirm_s{seed}_b{band}_code{CODES[end]}", cell,
-                                            (*PARENTS, tuning_path, entry["path"]), mismatched, stop)
+                                            (*PARENTS, tuning_path, entry["path"]), mismatched, stop,
+                                            guesses[CODES[end]])
     for point, job in jobs.items():
         entry[point] = job.result()
     return {point: entry[point]["ghz"] for point in points}
@@ -374,14 +374,15 @@ def measure(context):
             found, band = seeds[seed], per_seed[seed][f"{key}_band"]
             if key == "overlap":
                 points = [(band, 0), (band, 1), (band + 1, 0), (band + 1, 1)]
-                measured = confirm(pool, netlist, seed, found, points, grid, currents, cache, context.folder)
+                measured = confirm(pool, netlist, seed, found, points, grid, currents, cache, context.folder,
+                                   guesses)
                 confirmed, _ = least_overlap({band: (measured[(band, 0)], measured[(band, 1)]),
                                               band + 1: (measured[(band + 1, 0)], measured[(band + 1, 1)])})
             else:
                 ends = found["bands"][band]
                 end = int(np.argmin(ends) if key == "fmin" else np.argmax(ends))
                 confirmed = confirm(pool, netlist, seed, found, [(band, end)], grid, currents, cache,
-                                    context.folder)[(band, end)]
+                                    context.folder, guesses)[(band, end)]
             values[f"{key}_seed"] = seed
             values[f"{key}_band"] = band
             values[f"{key}_table_{figure.split('_')[1]}"] = table_value

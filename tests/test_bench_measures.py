@@ -102,12 +102,24 @@ def test_settled_period_refuses_unsettled_or_stopped_ring():
         ring.settled_period(time, pulses(time, np.arange(10e-12, 3e-9, RING_PERIOD), 60e-12), 0.5)
     assert not isinstance(stopped.value, ring.ShortRun)
     # A slow ring that shows three periods after start-up asks for a longer run.
-    with pytest.raises(ring.ShortRun):
+    with pytest.raises(ring.ShortRun) as short:
         ring.settled_period(time, pulses(time, np.arange(10e-12, 5.9e-9, 1.1e-9), 300e-12), 0.5)
+    assert short.value.ghz == pytest.approx(1 / 1.1, rel=1e-3)
     _, wave = ring_wave()
     wave[3000] = np.nan
     with pytest.raises(MeasureError):
         ring.settled_period(time, wave, 0.5)
+
+
+def test_short_stop_holds_the_counted_periods_at_any_frequency():
+    for ghz in (0.8, 1.5, 4.0, 9.0):
+        stop = ring.short_stop(ghz)
+        assert stop >= ring.SETTLE + (ring.LEAST_PERIODS + 2) / (0.85 * ghz * 1e9)
+        assert round(stop * 1e10) == pytest.approx(stop * 1e10, abs=1e-6)
+    assert ring.short_stop(1.0) > ring.STOP > ring.short_stop(4.0)
+    for ghz in (0.0, -1.0, float("nan")):
+        with pytest.raises(SimulationError):
+            ring.short_stop(ghz)
 
 
 def test_frequency_and_current_units_and_sign():

@@ -104,6 +104,32 @@ def test_operating_point_falls_back_to_the_power_up_and_says_so(tmp_path):
     assert not (tmp_path / "seed1_code256_power_up.raw").exists()
 
 
+class GuessContext(PowerUpContext):
+    """A context whose .op from a guess prints NaN and from nothing converges."""
+
+    def simulate(self, name, body, parents=(), commands=(), vectors=(), stop=None):
+        if "\n.op\n" in body and ".nodeset" not in body:
+            self.calls.append(name)
+            log = self.folder / f"{name}.log"
+            log.write_text("op_vreg = 0.51\nop_vref = 0.34\nop_vbias = 0.345\n")
+            return Run(name, {"op_vreg": 0.51, "op_vref": 0.34, "op_vbias": 0.345}, log)
+        return super().simulate(name, body, parents, commands, vectors, stop)
+
+
+def test_operating_point_from_a_failed_guess_runs_once_more_from_nothing(tmp_path):
+    context = GuessContext(tmp_path)
+    point = tuning.operating_point(context, 0, 600.0, "seed12_code0", guess={"vreg": 0.43, "xtuning.vref": 0.29})
+    assert point == {"vreg": 0.51, "vref": 0.34, "vbias": 0.345}
+    assert context.calls == ["seed12_code0", "seed12_code0_unguided"]
+    assert not (tmp_path / tuning.FALLBACKS).exists()
+
+
+def test_operating_point_from_a_failed_guess_runs_once_from_nothing_before_the_power_up(tmp_path):
+    context = PowerUpContext(tmp_path)
+    tuning.operating_point(context, 0, 600.0, "seed12_code0", guess={"vreg": 0.43})
+    assert context.calls == ["seed12_code0", "seed12_code0_unguided", "seed12_code0_power_up"]
+
+
 def test_operating_point_fails_when_the_power_up_does_not_settle(tmp_path):
     with pytest.raises(SimulationError, match="so did its power-up"):
         tuning.operating_point(PowerUpContext(tmp_path, settle=False), 0, 600.0, "seed1_code0")
@@ -137,6 +163,14 @@ def test_ring_frequency_fails_on_a_stopped_ring_after_one_longer_run(tmp_path):
     with pytest.raises(SimulationError, match="stops"):
         tuning.ring_frequency(context, 0, 0.44, 0.35, "ring")
     assert context.stops == [tuning.STOP, tuning.STOP * tuning.SLOW_STRETCH]
+
+
+def test_ring_frequency_runs_a_slow_ring_as_long_as_its_periods_need(tmp_path):
+    context = RingContext(tmp_path, 1.0)
+    ghz, _ = tuning.ring_frequency(context, 0, 0.44, 0.35, "ring")
+    assert ghz == pytest.approx(1.0, rel=1e-3)
+    assert context.stops == [tuning.STOP, ring.short_stop(1.0)]
+    assert tuning.STOP < context.stops[1] < tuning.STOP * tuning.SLOW_STRETCH
 
 
 # WHOLE PATH
