@@ -23,3 +23,10 @@ In the fault rerun of bench blocks with Rp tripled, the slow part's `.op` at ff,
 
 - Cause: the plain Newton attempt before the homotopies leaves them a start from which none converges. bench bands already skips that attempt for its sweeps.
 - Fix: the operating point of rivclk_tuning (`benches/tuning.py`, `simulate_op`, used by every bench that takes one) is run once more with `noopiter` when it fails. The fault is caught at every corner again.
+
+## Bench bands at code 329
+
+Bench bands at ff (run `bands_ff` of commit 82e4676, schematic) stopped in its every-code sweep: the operating point at code 329 failed dynamic gmin, true gmin and source stepping and the transient op, and the other 511 codes converged. Bench dac met the same kind of stop at code 397 at ff and takes 1 TΩ from every node to ground.
+
+- Cause: not traced to a device; a neighbouring code converges from the same start.
+- Fix: bench bands' sweep takes `rshunt=1e12` as bench dac's does (under 1 pA a node, a ten-thousandth of an LSB's current).
