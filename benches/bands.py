@@ -46,9 +46,8 @@ xtuning VDD 0 {tuning.TUNING_PORTS} rivclk_tuning
 {load}
 * CODE LINES
 {tuning.static_lines([False] * len(LINES), LINES)}
-* Every op starts afresh and needs gmin stepping here, so the plain Newton attempt before it is skipped. At ff
-* code 329 failed every homotopy; 1 Tohm on every node (under 1 pA), as in bench dac, lets every code converge.
-.option noopiter rshunt=1e12
+* Every op starts afresh and needs gmin stepping here, so the plain Newton attempt before it is skipped.
+.option noopiter
 .op
 """
 

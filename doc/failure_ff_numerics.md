@@ -24,9 +24,14 @@ In the fault rerun of bench blocks with Rp tripled, the slow part's `.op` at ff,
 - Cause: the plain Newton attempt before the homotopies leaves them a start from which none converges. bench bands already skips that attempt for its sweeps.
 - Fix: the operating point of rivclk_tuning (`benches/tuning.py`, `simulate_op`, used by every bench that takes one) is run once more with `noopiter` when it fails. The fault is caught at every corner again.
 
-## Bench bands at code 329
+## Bench bands' code sweep
 
-Bench bands at ff (run `bands_ff` of commit 82e4676, schematic) stopped in its every-code sweep: the operating point at code 329 failed dynamic gmin, true gmin and source stepping and the transient op, and the other 511 codes converged. Bench dac met the same kind of stop at code 397 at ff and takes 1 TΩ from every node to ground.
+Bench bands at ff stops in its every-code sweep, one ngspice run of 512 operating points, each from nothing without the plain Newton attempt (schematic, runs `bands_ff` of commits 82e4676 and df48c2a).
 
-- Cause: not traced to a device; a neighbouring code converges from the same start.
-- Fix: bench bands' sweep takes `rshunt=1e12` as bench dac's does (under 1 pA a node, a ten-thousandth of an LSB's current).
+| Attempt | Codes whose operating point failed every homotopy |
+|---|---|
+| as built | 329 |
+| 1 TΩ from every node to ground (`rshunt=1e12`), as bench dac takes | 277, 408 and 471 |
+
+- Cause: not traced to a device; the neighbouring codes converge from the same start, and which codes fail moves with the convergence aid, so the fault is numerical.
+- Not fixed: the sweep keeps its first form, and bench bands, which is not part of `.ci/run`, stays without a figure at ff (pending `bands_corners`). A fix would take each failed code again on its own, from a neighbour's nodes or from the deck's power-up, as bench window does.
