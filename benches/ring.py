@@ -80,13 +80,13 @@ class ShortRun(SimulationError):
         self.ghz = ghz
 
 
-def short_stop(ghz):
-    """A ring run just long enough for the settled periods this bench counts, at 85% of a known frequency.
-    Whole tenths of a nanosecond, since the deck writes its stop time to four digits. A ring under about
-    1.7 GHz needs more than STOP."""
-    if not ghz > 0:
-        raise SimulationError(f"no run length for a ring at {ghz} GHz")
-    return float(np.ceil((SETTLE + (LEAST_PERIODS + 2) / (0.85 * ghz * 1e9) + 0.5e-9) * 1e10) / 1e10)
+def short_stop(ghz, share=0.85):
+    """A ring run just long enough for the settled periods this bench counts, at share (85%) of a known
+    frequency. Whole tenths of a nanosecond, since the deck writes its stop time to four digits. A ring under
+    about 1.7 GHz needs more than STOP."""
+    if not ghz > 0 or not 0 < share <= 1:
+        raise SimulationError(f"no run length for a ring at {share} of {ghz} GHz")
+    return float(np.ceil((SETTLE + (LEAST_PERIODS + 2) / (share * ghz * 1e9) + 0.5e-9) * 1e10) / 1e10)
 
 
 def settled_period(time, wave, level):

@@ -20,6 +20,7 @@ HEAVY_LOAD = 2                  # the second load, in ring currents, that gives 
 TABLE_POINTS = 4                # VREG points a band, over the seeds' whole span
 TABLE_MARGIN = 0.01             # volts beyond the windows' ends, for the bands' own VREG
 FINE_STEP = 0.03                # VFINE step for the fine sensitivity
+BAND_STEPS = (1.15, 1.25)       # least and greatest band step at any corner (bench ring: 16 to 25%)
 NO_OVERLAP = -100.0             # a pair of bands with no window at all: a gap of a whole band
 
 
@@ -47,14 +48,21 @@ def vreg_grid(windows, points=TABLE_POINTS):
     return np.linspace(low, high, points)
 
 
-def band_chain(context, band, grid, vbias, body):
-    """One band's ring runs up the VREG points: the first, slowest, at the ring bench's length, each later
-    one only as long as the frequency of the point below it needs."""
-    runs, stop = [], ring.STOP
+def band_chain(context, band, grid, vbias, body, stop=ring.STOP):
+    """One band's ring runs up the VREG points: the first, slowest, over stop, each later one only as long as
+    the frequency of the point below it needs, since it runs faster."""
+    runs = []
     for index, vreg in enumerate(grid):
         runs.append(ring_frequency(context, band, vreg, vbias, f"table_b{band}_p{index}", body, stop=stop))
-        stop = ring.short_stop(runs[-1][0])
+        stop = ring.short_stop(runs[-1][0], share=1)
     return runs
+
+
+def first_stop(band, reset_ghz):
+    """Run length of a band's slowest table point from the reset band's frequency there, with the band taken
+    as slow as the band steps allow, so that the run is seldom too short."""
+    least, most = BAND_STEPS
+    return ring.short_stop(reset_ghz * (least if band > RESET_BAND else most) ** (band - RESET_BAND))
 
 
 def ring_table(pool, grid, vbias, middle):
@@ -66,9 +74,13 @@ def ring_table(pool, grid, vbias, middle):
     the overlap of adjacent bands hardly moves with it, only the range's ends do.
     """
     body = source_body(0)
-    chains = {band: pool.submit(band_chain, band, grid, vbias, body) for band in ring.BANDS}
+    # The reset band runs first, at the ring bench's length, and sets the others' first run lengths.
+    chains = {RESET_BAND: pool.submit(band_chain, RESET_BAND, grid, vbias, body)}
     centre = pool.submit(ring_frequency, RESET_BAND, middle, vbias, "table_fine_centre", body)
     fine = pool.submit(ring_frequency, RESET_BAND, middle, vbias + FINE_STEP, "table_fine", body)
+    slowest = chains[RESET_BAND].result()[0][0]
+    chains |= {band: pool.submit(band_chain, band, grid, vbias, body, first_stop(band, slowest))
+               for band in ring.BANDS if band != RESET_BAND}
     table = {band: np.array([ghz for ghz, _ in chain.result()]) for band, chain in chains.items()}
     currents = {band: np.array([amperes for _, amperes in chain.result()]) for band, chain in chains.items()}
     centre, fine = centre.result()[0], fine.result()[0]

@@ -117,9 +117,13 @@ def test_short_stop_holds_the_counted_periods_at_any_frequency():
         assert stop >= ring.SETTLE + (ring.LEAST_PERIODS + 2) / (0.85 * ghz * 1e9)
         assert round(stop * 1e10) == pytest.approx(stop * 1e10, abs=1e-6)
     assert ring.short_stop(1.0) > ring.STOP > ring.short_stop(4.0)
+    assert ring.short_stop(2.0, share=1) < ring.short_stop(2.0)
     for ghz in (0.0, -1.0, float("nan")):
         with pytest.raises(SimulationError):
             ring.short_stop(ghz)
+    for share in (0.0, 1.5):
+        with pytest.raises(SimulationError):
+            ring.short_stop(2.0, share=share)
 
 
 def test_frequency_and_current_units_and_sign():

@@ -244,3 +244,11 @@ def test_copies_of_one_block_keep_the_full_draws(tmp_path):
     text = path.read_text()
     assert ".subckt rivclk_tuning_regulator_s3 " in text and "regulator_xregulator_s3" in text
 
+
+
+def test_first_stop_takes_each_band_as_slow_as_the_steps_allow():
+    assert window.first_stop(window.RESET_BAND, 2.0) == ring.short_stop(2.0)
+    assert window.first_stop(window.RESET_BAND - 2, 2.0) == ring.short_stop(2.0 / 1.25 ** 2)
+    assert window.first_stop(window.RESET_BAND + 3, 2.0) == ring.short_stop(2.0 * 1.15 ** 3)
+    stops = [window.first_stop(band, 2.0) for band in ring.BANDS]
+    assert stops == sorted(stops, reverse=True)
