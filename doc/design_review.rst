@@ -445,8 +445,8 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
      - The budget is kept in CPU minutes with the fault reruns counted. Every run writes its own
        CPU and wall seconds beside its log, ``benches/cost.py`` tables them by bench, corner and
        purpose, and ``.ci/run`` prints that table and its own CPU.
-     - clean-clone ``.ci/run`` of commit 03a6343: 195 CPU minutes by its own count, of which the
-       fault reruns took 23 (README, simulator cost)
+     - clean-clone ``.ci/run`` of commit 456a3cd: 238.5 CPU minutes by its own count, of which the
+       fault reruns took 47.5; bench window 8.4 to 9.2 CPU minutes a corner (README, simulator cost)
    * - J2
      - dac9 is a resistor ladder where the specification names a segmented current-steering DAC into a resistor.
      - serious
@@ -485,8 +485,9 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
      - serious
      - The window moves to 0.43 to 0.54 V, the bands step 21.5% (design note on the ring's band steps), and a
        PMOS-input regulator holds VREG to 0.630 V at ss under the top band's load (design note on the
-       regulator's dropout). An operating point that fails, or reads NaN or outside the supply, is taken
-       from the deck's own power-up and written down in the run folder; a ring that stops or runs too slowly
+       regulator's dropout). An operating point that fails from a nearby point's nodes, or reads NaN or outside
+       the supply, runs once more from nothing, and then is taken from the deck's own power-up and written
+       down in the run folder (design note on bench window's CPU); a ring that stops or runs too slowly
        to count fails the bench.
      - row ``window_band_overlap``: 37.8%, 26.6% and 43.8% at the worst seed (tt, ss, ff; bench window,
        runs w1 of commit 96a1aae); ``tests/test_tuning.py``

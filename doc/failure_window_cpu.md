@@ -20,20 +20,24 @@ Bench window took 11.4, 13.8 and 19.8 CPU minutes (tt, ss, ff; clean-clone `.ci/
 
 - An operating point whose guess fails runs once from nothing, with the plain Newton attempt and, where that fails, without it. Only then does the power-up give the point.
 - The power-up keeps its last 200 ns, the part that `settled_tail` judges.
-- `ring.short_stop` has no cap: a slow ring runs as long as its periods need. A run that shows too few periods runs once more as long as the periods it did show need, at least 1.2 times the first. Each table point of a band runs as long as the point below it needs.
+- `ring.short_stop` has no cap: a slow ring runs as long as its periods need. A run that shows too few periods runs once more as long as the periods it did show need, at least 1.2 times the first.
+- In the table each point of a band runs as long as the point below it needs at that one's own frequency, since it runs faster. The reset band runs first; every other band's first point runs as long as it needs if the bands step by 15% above the reset band and 25% below it, which bound bench ring's steps at every corner (16.3 to 24.4%), so that the slow bands at ss no longer run 6 ns before their long run.
 
 ## Result
 
-Bench window, schematic, runs `w3_tt`, `w3_ss` and `w3_ff` of commit 73a8b26, the three corners side by side with a bands run (seven of eight cores busy). CPU in seconds, by purpose; the CI run of b61f99d ran beside every other bench, so its CPU reads higher for the same work. A run of the earlier code at ff beside a bands run took 812 s, of which 336 s were operating points.
+Bench window, schematic, in clean-clone `.ci/run`s with every bench side by side: b61f99d before, df48c2a with every change above but the last, 456a3cd with the last too. CPU in seconds, by purpose.
 
-| | tt before | tt after | ss before | ss after | ff before | ff after |
-|---|---|---|---|---|---|---|
-| operating points | 58 | 55 | 73 | 58 | 542 | 113 |
-| spread by block | 51 | 49 | 56 | 45 | 55 | 39 |
-| load ring | 16 | 14 | 16 | 14 | 19 | 20 |
-| ring table | 321 | 204 | 380 | 266 | 312 | 205 |
-| confirmation | 239 | 143 | 301 | 154 | 259 | 132 |
-| whole bench | 684 | 465 | 825 | 538 | 1187 | 508 |
+| | tt b61f99d | tt df48c2a | tt 456a3cd | ss b61f99d | ss df48c2a | ss 456a3cd | ff b61f99d | ff df48c2a | ff 456a3cd |
+|---|---|---|---|---|---|---|---|---|---|
+| operating points | 58 | 49 | 51 | 73 | 59 | 59 | 542 | 144 | 126 |
+| spread by block | 51 | 48 | 47 | 56 | 46 | 47 | 55 | 37 | 38 |
+| load ring | 16 | 13 | 12 | 16 | 13 | 13 | 19 | 16 | 16 |
+| ring table | 321 | 238 | 233 | 380 | 291 | 258 | 312 | 233 | 202 |
+| confirmation | 239 | 183 | 168 | 301 | 196 | 178 | 259 | 135 | 119 |
+| whole bench | 684 | 531 | 511 | 825 | 605 | 554 | 1187 | 564 | 501 |
 
 - The figures did not move: fmin 1.67, 1.149 and 2.460 GHz, fmax 6.802, 5.114 and 8.812 GHz, least overlap 37.8, 26.6 and 43.8% (tt, ss, ff), each at the same seed and band as before.
 - No point came from a power-up (`operating_point_fallbacks = 0`); seed 12 at ff now takes the failed guess (75 s) and the point from nothing.
+- The table's time points went from 107,540, 137,594 and 94,950 (b61f99d) to 102,490, 130,376 and 87,500 (df48c2a) and 96,973, 117,025 and 84,800 (456a3cd). At df48c2a each later point ran as long as the point below it needs at 85% of that one's frequency, and the slow bands' first points at ss still ran 6 ns before their long run.
+- Before the first `.ci/run` of df48c2a, the same code ran by hand at three corners side by side (runs `w3_tt`, `w3_ss`, `w3_ff` of commit 73a8b26): 465, 538 and 508 s.
+- The same changes cut bench blocks' whole-path runs and ring fits: 23.5 to 24.4 CPU minutes a corner before, 17.1 to 17.8 after, with the same range figures.
