@@ -25,6 +25,7 @@ STOP = 6e-9
 MAX_STEP = 2e-12
 SETTLE = 2e-9
 LEAST_PERIODS = 4
+LONGER = 1.2               # least stretch of a run that was too short
 SETTLED_SPREAD = 0.01
 
 
@@ -79,6 +80,11 @@ class ShortRun(SimulationError):
         super().__init__(message)
         self.ghz = ghz
 
+    def longer(self, stop):
+        """Length of a second run after one over stop: as long as the periods shown need, and at least
+        LONGER times stop."""
+        return max(short_stop(self.ghz), LONGER * stop)
+
 
 def short_stop(ghz, share=0.85):
     """A ring run just long enough for the settled periods this bench counts, at share (85%) of a known
@@ -118,7 +124,7 @@ def frequency(context, band, vreg, vfine, name, stop=STOP, again=True):
     except ShortRun as short:
         if not again:
             raise
-        return frequency(context, band, vreg, vfine, f"{name}_long", max(short_stop(short.ghz), 1.2 * stop), again=False)
+        return frequency(context, band, vreg, vfine, f"{name}_long", short.longer(stop), again=False)
 
 
 # VFINE LOAD

@@ -26,7 +26,6 @@ TUNING_PORTS = f"REF DIV EN PUMP_EN TRIM0 TRIM1 {' '.join(THERMOMETER)} {' '.joi
 # one that still shows too few fails.
 STOP = ring.STOP
 SLOW_STRETCH = 3
-LONGER = 1.2               # least stretch of a run that was too short
 # Each band draws its own current from the regulator, whose window is found with the reset band's load:
 # the top band at code 511 draws about twice that, which moves VREG by 3 mV at tt. The regulator's output
 # resistance at each window end moves each band's VREG by its current's difference from that load. A table
@@ -334,14 +333,14 @@ def ring_frequency(context, band, vreg, vfine, name, body=None, parents=ring.PAR
     A ring too slow to count is run longer, once. One that still makes no four periods after start-up, or
     stops, fails the bench: it is never counted as 0 GHz.
     """
-    for length in range(2):
+    for _ in range(2):
         text = ring.deck_body(context, band, vreg, vfine, stop)
         run = context.simulate(name, body(text) if body else text, parents=parents, vectors=("v(p0)", "i(vreg)"),
                                stop=stop)
         try:
             return ring.frequency_and_current(run.data["time"], run.data["v(p0)"], run.data["i(vreg)"], vreg / 2)
         except ring.ShortRun as short:
-            stop = max(ring.short_stop(short.ghz), LONGER * stop)
+            stop = short.longer(stop)
         except SimulationError as error:
             if "too slow or stopped" not in str(error):
                 raise SimulationError(f"ring run {name}: {error}") from None
@@ -401,7 +400,7 @@ def path_frequency(context, band, code, load_ohm, name, cell=TUNING, parents=PAR
                 if length:
                     raise SimulationError(f"path run {name}: the ring runs too slowly to count at band {band}, "
                                           f"code {code}") from None
-                stop = max(ring.short_stop(short.ghz), LONGER * stop)
+                stop = short.longer(stop)
             except SimulationError as error:
                 raise SimulationError(f"path run {name} (band {band}, code {code}): {error}") from None
         vreg = time_average(time, run.data["v(vreg)"], ring.SETTLE, time[-1])

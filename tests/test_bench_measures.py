@@ -118,6 +118,8 @@ def test_short_stop_holds_the_counted_periods_at_any_frequency():
         assert round(stop * 1e10) == pytest.approx(stop * 1e10, abs=1e-6)
     assert ring.short_stop(1.0) > ring.STOP > ring.short_stop(4.0)
     assert ring.short_stop(2.0, share=1) < ring.short_stop(2.0)
+    assert ring.ShortRun("short", 1.0).longer(ring.STOP) == ring.short_stop(1.0)
+    assert ring.ShortRun("short", 3.0).longer(ring.STOP) == pytest.approx(ring.LONGER * ring.STOP)
     for ghz in (0.0, -1.0, float("nan")):
         with pytest.raises(SimulationError):
             ring.short_stop(ghz)

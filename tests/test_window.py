@@ -245,7 +245,6 @@ def test_copies_of_one_block_keep_the_full_draws(tmp_path):
     assert ".subckt rivclk_tuning_regulator_s3 " in text and "regulator_xregulator_s3" in text
 
 
-
 def test_first_stop_takes_each_band_as_slow_as_the_steps_allow():
     assert window.first_stop(window.RESET_BAND, 2.0) == ring.short_stop(2.0)
     assert window.first_stop(window.RESET_BAND - 2, 2.0) == ring.short_stop(2.0 / 1.25 ** 2)
