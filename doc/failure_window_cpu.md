@@ -4,7 +4,7 @@ Bench window took 11.4, 13.8 and 19.8 CPU minutes (tt, ss, ff; clean-clone `.ci/
 
 ## Cause
 
-- **A failed guess.** At ff seed 12's operating point at code 0 fails from the nominal point's nodes: 75 s of gmin stepping, source stepping and ngspice's transient operating point, then 75 s more without the plain Newton attempt, then the deck's power-up (142 s beside a bands run; about 340 s of CI's 542 s of operating points at ff are the power-up and whatever the 47 other points did not take). From nothing the same `.op` (a copy of the bench's deck, run by hand, not committed) converges in 3.5 s of gmin stepping, to VREG 0.4554 V, where the power-up ends (0.4554 V).
+- **A failed guess.** At ff seed 12's operating point at code 0 fails from the nominal point's nodes: 75 s of gmin stepping, source stepping and ngspice's transient operating point, then 75 s more without the plain Newton attempt, then the deck's power-up (142 s beside a bands run, and about 340 s in CI, where the other 47 points took about 50 s). From nothing the same `.op` (a copy of the bench's deck, run by hand, not committed) converges in 3.5 s of gmin stepping, to VREG 0.4554 V, where the power-up ends (0.4554 V).
 - **The power-up's record.** It kept every node at every time point: a 1 GB raw file at ff, 4.7 GB in the reader, to take one instant (bench window at ff on commit c7ca2b2, beside a bands run).
 - **Run lengths capped at the ring bench's.** A ring run holds four periods after a 2 ns start-up, which needs more than 6 ns under about 1.7 GHz. The run-length rule was capped at 6 ns, so the slowest points ran 6 ns, showed too few periods, and ran again over 12 ns (whole path) or 18 ns (table). The lowest frequency's confirmation at tt, on the whole path, ran 6 and then 12 ns where 6.8 ns would do, and every table point of a band ran as long as its slowest.
 
