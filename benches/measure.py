@@ -99,8 +99,9 @@ def average_power(time, current, volts, start, stop):
     return -volts * np.trapezoid(values, grid) / (stop - start)
 
 
-def quadrature_spacing(edges, period):
-    """Least and greatest spacing in degrees between successive phases, from rising-edge times of CK0, CK90, CK180, CK270."""
+def quadrature_spacings(edges, period):
+    """Spacing in degrees between successive phases for every whole turn, from edge times of CK0, CK90, CK180 and
+    CK270 (all rising or all falling): one row a turn from a CK0 edge, CK270 to the next CK0 last."""
     if len(edges) != 4:
         raise MeasureError("four phases are needed")
     edges = [_checked(f"edges of phase {index}", one) for index, one in enumerate(edges)]
@@ -121,7 +122,28 @@ def quadrature_spacing(edges, period):
     spacings = np.array(spacings)
     if np.any(spacings > 180):
         raise MeasureError("a phase is missing or out of order")
+    return spacings
+
+
+def quadrature_spacing(edges, period):
+    """Least and greatest spacing in degrees between successive phases, from rising-edge times of CK0, CK90, CK180, CK270."""
+    spacings = quadrature_spacings(edges, period)
     return float(spacings.min()), float(spacings.max())
+
+
+def duty_cycle(rising, falling, period):
+    """Mean share of the period in percent from each rising edge to the falling edge after it."""
+    rising, falling = _checked("rising edges", rising), _checked("falling edges", falling)
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    if np.any(np.diff(rising) <= 0) or np.any(np.diff(falling) <= 0):
+        raise MeasureError("edge times must rise")
+    highs = following_delays(rising, falling)
+    if highs.size == 0:
+        raise MeasureError("no rising edge is followed by a falling edge")
+    if np.any(highs >= period):
+        raise MeasureError("a high time spans a whole period: an edge is missing")
+    return float(100 * highs.mean() / period)
 
 
 def _edges(name, values):
