@@ -1,6 +1,6 @@
 import numpy as np
 
-from benches import fits, model, ring, tuning
+from benches import fits, model, ring, spur, tuning
 from benches.spice import Context, SimulationError, Workers, figures
 
 WORKERS = 3               # ngspice or model runs at once; a fault on a model row reruns this bench at every corner
@@ -23,21 +23,20 @@ def path_points(table, pairs=CONFIRMED_PAIRS):
     return sorted(points), chosen
 
 
-def path_ends(context, parameters, points, workers=WORKERS):
-    """Bands at chosen (band, end) points on the whole path, as (GHz, VREG) by point.
+def path_ends(pool, parameters, points):
+    """Runs of the bands at chosen (band, end) points on the whole path, each giving the frequency and VREG, by point.
 
     Each run starts with the band's own current from the model's ring fit as the regulator's load, and
     lasts as long as the fit's frequency needs."""
     jobs = {}
-    with Workers(context, workers) as pool:
-        for band, end in points:
-            index = 2 * end
-            vreg = parameters[f"ring_vreg{index}_v"]
-            load = vreg / parameters[f"ring_band{band}_amps{index}"]
-            stop = ring.short_stop(parameters[f"ring_band{band}_ghz{index}"])
-            jobs[(band, end)] = pool.submit(tuning.path_frequency, band, CODES[end], load,
-                                            f"path_b{band}_code{CODES[end]}", tuning.TUNING, tuning.PARENTS, None, stop)
-        return {point: (job.result()["ghz"], job.result()["vreg"]) for point, job in jobs.items()}
+    for band, end in points:
+        index = 2 * end
+        vreg = parameters[f"ring_vreg{index}_v"]
+        load = vreg / parameters[f"ring_band{band}_amps{index}"]
+        stop = ring.short_stop(parameters[f"ring_band{band}_ghz{index}"])
+        jobs[(band, end)] = pool.submit(tuning.path_frequency, band, CODES[end], load,
+                                        f"path_b{band}_code{CODES[end]}", tuning.TUNING, tuning.PARENTS, None, stop)
+    return jobs
 
 
 # FREQUENCY PER LSB
@@ -80,7 +79,12 @@ def measure(context):
     # range row is a run on the whole path.
     fit = {band: (parameters[f"ring_band{band}_ghz0"], parameters[f"ring_band{band}_ghz2"]) for band in ring.BANDS}
     points, pairs = path_points(fit)
-    ends = path_ends(context, parameters, points)
+    # The spur's ripple runs share the workers with the range's runs on the whole path.
+    with Workers(context, WORKERS) as pool:
+        jobs = path_ends(pool, parameters, points)
+        ripples = spur.submit(pool, parameters, parameters["vfine_ring_load_f"])
+        ends = {point: (job.result()["ghz"], job.result()["vreg"]) for point, job in jobs.items()}
+        ripples = {point: job.result() for point, job in ripples.items()}
     values = {"vreg_code0_v": low, "vreg_code511_v": high, "vbias_v": vbias,
               "vfine_ring_load_ff": parameters["vfine_ring_load_f"] * 1e15}
     for (band, end), (ghz, vreg) in ends.items():
@@ -98,6 +102,9 @@ def measure(context):
     values["lsb_ppm_4ghz"], values["lsb_band_4ghz"] = lsb_ppm(
         [parameters[f"ring_vreg{index}_v"] for index in range(3)],
         {band: [parameters[f"ring_band{band}_ghz{index}"] for index in range(3)] for band in ring.BANDS})
+
+    # REFERENCE SPUR
+    values |= spur.spur_figures(parameters, ripples)
 
     # MODEL
     values |= model.figures_from_blocks(context.folder, parameters, WORKERS)

@@ -9,6 +9,7 @@ import numpy as np
 from benches import controller, fits, model, ring
 from benches.measure import (MeasureError, average_power, crossings, lock_verdict, model_error_pct, phase_errors,
                              quadrature_spacing, time_average)
+from benches.pump import TRIM_TABLE, table_trim
 from benches.spice import NUMBER, Context, SimulationError, figures, last_point, raw_point, read_cost
 from benches.tuning import (BAND, BINARY, CODE, PARENTS, THERMOMETER, TUNING_PORTS, reach_load, slow_part,
                             static_lines)
@@ -87,9 +88,6 @@ CORRECTION_SHARE = 0.5     # share of the start error left after CORRECTION_CYCL
 CORRECTION_CYCLES = 10     # the specification's ten cycles on transistors
 TRANSISTOR_CYCLES = STEP_CYCLE + CORRECTION_CYCLES
 
-TRIM_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "regs.sv"
-
-
 # PRESET
 def band_reach(context, band, window, vbias):
     return tuple(ring.frequency(context, band, vreg, vbias, f"preset_band{band}_{label}")[0] * 1e9
@@ -160,25 +158,6 @@ def fit_oscillator(context, band, vreg, vbias):
     runs = [ring.frequency(context, band, supply, fine, f"fit{index}")
             for index, (supply, fine) in enumerate(oscillator_points(vreg, vbias))]
     return oscillator_lines(vreg, vbias, runs)
-
-
-def table_trim(band, source=TRIM_TABLE):
-    """The pump trim of the controller's band-to-trim table for a band, read from the RTL source.
-
-    The table is one constant of eight 2-bit fields, band 7 first, as the register block writes it.
-    """
-    text = Path(source).read_text()
-    found = re.findall(r"(?m)^\s*localparam\s+logic\s*\[15:0\]\s*TRIM_TABLE\s*=\s*\{([^}]*)\}\s*;", text)
-    if len(found) != 1:
-        raise SimulationError(f"{source}: {len(found)} TRIM_TABLE constants, one expected")
-    fields = [field.strip() for field in found[0].split(",")]
-    values = [re.fullmatch(r"2'([db])([01]+|[0-3])", field) for field in fields]
-    if len(fields) != 8 or not all(values):
-        raise SimulationError(f"{source}: TRIM_TABLE is not eight 2-bit fields: {found[0]!r}")
-    trims = [int(value[2], 10 if value[1] == "d" else 2) for value in values]
-    if not 0 <= band <= 7 or max(trims) > 3:
-        raise SimulationError(f"band {band} or a trim of {trims} out of range")
-    return trims[7 - band]
 
 
 def choose_code(context, vreg, load_ohm, trim):

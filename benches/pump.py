@@ -1,4 +1,6 @@
 import dataclasses
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +19,15 @@ RIPPLE_PP = 10e-3
 RIPPLE_STOP = 60e-9
 RIPPLE_WINDOW = 20e-9
 TRIM_CODES = ("00", "01", "10", "11")
+FIRST_EDGE = 1e-9
+RIPPLE_CYCLES = 3          # reference cycles before the one whose VFINE ripple is read
+RIPPLE_HARMONICS = 3
+# At ss a 5 ps limit reads the ripple 2 to 3% above a 1 ps run in a quarter of its time. 10 ps costs as much
+# and reads 7 to 12% high, and 20 ps stops trap with "timestep too small" at the first REF edge.
+RIPPLE_STEP = 5e-12
+SETTLED_SHARE = 0.03       # ripple of the last two cycles, apart
+SETTLED_FLOOR = 0.5e-6     # volts, below which two cycles' ripple need not agree
+TRIM_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "regs.sv"
 
 
 def with_rscale(context, rscale):
@@ -28,6 +39,33 @@ def with_rscale(context, rscale):
 def static(name, node, level):
     """A static control line from a source through a driver's resistance."""
     return f"V{name} {node}_DRIVE 0 {level}\nR{name} {node}_DRIVE {node} 1k\nC{name} {node} 0 {{1f*wires}}"
+
+
+def trim_lines(trim):
+    """The two static trim lines for a trim code such as "01" (TRIM1, TRIM0)."""
+    if trim not in TRIM_CODES:
+        raise SimulationError(f"no trim code {trim!r}")
+    return "\n".join([static("trim0", "TRIM0", "{vdd}" if trim[1] == "1" else "0"),
+                      static("trim1", "TRIM1", "{vdd}" if trim[0] == "1" else "0")])
+
+
+def table_trim(band, source=TRIM_TABLE):
+    """The pump trim of the controller's band-to-trim table for a band, read from the RTL source.
+
+    The table is one constant of eight 2-bit fields, band 7 first, as the register block writes it.
+    """
+    text = Path(source).read_text()
+    found = re.findall(r"(?m)^\s*localparam\s+logic\s*\[15:0\]\s*TRIM_TABLE\s*=\s*\{([^}]*)\}\s*;", text)
+    if len(found) != 1:
+        raise SimulationError(f"{source}: {len(found)} TRIM_TABLE constants, one expected")
+    fields = [field.strip() for field in found[0].split(",")]
+    values = [re.fullmatch(r"2'([db])([01]+|[0-3])", field) for field in fields]
+    if len(fields) != 8 or not all(values):
+        raise SimulationError(f"{source}: TRIM_TABLE is not eight 2-bit fields: {found[0]!r}")
+    trims = [int(value[2], 10 if value[1] == "d" else 2) for value in values]
+    if not 0 <= band <= 7 or max(trims) > 3:
+        raise SimulationError(f"band {band} or a trim of {trims} out of range")
+    return trims[7 - band]
 
 
 def bias_loads():
@@ -48,8 +86,7 @@ def dc_body(trim, direction):
 * SUPPLY AND CONTROLS
 Vdd VDD 0 {{vdd}}
 {static("en", "EN", "{vdd}")}
-{static("trim0", "TRIM0", "{vdd}" if trim[1] == "1" else "0")}
-{static("trim1", "TRIM1", "{vdd}" if trim[0] == "1" else "0")}
+{trim_lines(trim)}
 
 * STATIC SWITCH DRIVE
 Vup UP 0 {up}
@@ -136,18 +173,18 @@ def dc_current(context, trim, direction, name):
     return sweep, -run.data["i(vsense)"], float(np.mean(run.data["v(vbias)"]))
 
 
-def clock(name, node, delay):
+def clock(name, node, delay, period=PERIOD):
     """A clock from a pulse source with 20 ps edges through a kit inverter; the source falls so the node rises at delay."""
-    width = PERIOD / 2 - EDGE
-    return (f"V{name} {node}_SOURCE 0 PULSE({{vdd}} 0 {delay:.6e} {EDGE:.6e} {EDGE:.6e} {width:.6e} {PERIOD:.6e})\n"
+    width = period / 2 - EDGE
+    return (f"V{name} {node}_SOURCE 0 PULSE({{vdd}} 0 {delay:.6e} {EDGE:.6e} {EDGE:.6e} {width:.6e} {period:.6e})\n"
             f"X{name} 0 VDD {node}_SOURCE {node} INVx2_ASAP7_75t_R\nC{name} {node} 0 {{1f*wires}}")
 
 
-def tran_body(offset, stop, vdd, load, enable=True, ripple=False):
+def tran_body(offset, stop, vdd, load, enable=True, ripple=False, period=PERIOD, trim="01", step=2e-12):
     """PFD, pump and bias with REF leading DIV by offset, and load in F on VFINE for the ring's fine-tune
     gates. Supplies of each block are sensed apart."""
     supply = (f"SIN({{vdd}} {RIPPLE_PP / 2:.6e} {RIPPLE_HZ:.6e})" if ripple else "{vdd}")
-    first = 1e-9
+    first = FIRST_EDGE
     return f"""
 
 * SUPPLY AND CONTROLS
@@ -156,12 +193,11 @@ Vsense_pfd VDD VDD_PFD 0
 Vsense_pump VDD VDD_PUMP 0
 Vsense_bias VDD VDD_BIAS 0
 {static("en", "EN", "{vdd}" if enable else "0")}
-{static("trim0", "TRIM0", "{vdd}")}
-{static("trim1", "TRIM1", "0")}
+{trim_lines(trim)}
 
 * CLOCKS
-{clock("ref", "REF", first)}
-{clock("div", "DIV", first + offset)}
+{clock("ref", "REF", first, period)}
+{clock("div", "DIV", first + offset, period)}
 
 * BIAS
 xbias VDD_BIAS 0 EN VBIAS IBIAS0 IBIAS1 IBIAS2 IBIAS3 bias_gen
@@ -182,7 +218,7 @@ Cring VFINE 0 {load:.6g} $ the ring's fine-tune gates, measured
 
 * Start idle: both hold nodes high, so neither output begins high.
 .ic v(xpfd.up_hold)={vdd:.4f} v(xpfd.dn_hold)={vdd:.4f}
-.tran 0.5p {stop:.6e} 0 2p
+.tran 0.5p {stop:.6e} 0 {step:.3e}
 """
 
 
@@ -240,6 +276,76 @@ def mismatch_pct(sink, source):
     return abs(sink - source) / ((sink + source) / 2) * 100
 
 
+def trim_mismatch(runs, vbias):
+    """Up/down mismatch in percent at VFINE of VBIAS - SWING, VBIAS and VBIAS + SWING, by trim code and then by
+    "low", "mid" and "high". runs holds dc_current's (sweep, current into VFINE, VBIAS) by (code, direction)."""
+    if missing := [f"{code} {direction}" for code in TRIM_CODES for direction in ("up", "down")
+                   if (code, direction) not in runs]:
+        raise SimulationError(f"no DC run at trim {', '.join(missing)}")
+    result = {}
+    for code in TRIM_CODES:
+        (sweep, up, _), (sweep_down, down, _) = runs[(code, "up")], runs[(code, "down")]
+        result[code] = {}
+        for label, volts in (("low", vbias - SWING), ("mid", vbias), ("high", vbias + SWING)):
+            sink, source = -value_at(sweep, up, volts), value_at(sweep_down, down, volts)
+            if not (sink > 0 and source > 0):
+                raise SimulationError(f"trim {code}: pump current of the wrong sign at VFINE {volts:.3f} V: "
+                                      f"up {sink:.3g}, down {source:.3g}")
+            result[code][label] = mismatch_pct(sink, source)
+    return result
+
+
+def harmonics(time, values, frequency, start, count=RIPPLE_HARMONICS):
+    """Amplitudes of the first count harmonics of frequency over the one period that begins at start. The line
+    through the period's two ends is taken off first, so that a level still settling does not read as a tone."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise SimulationError(f"time and values must be two vectors of one length, not {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise SimulationError("the record holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("time runs backwards")
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(start) and count >= 1):
+        raise SimulationError(f"no harmonics of {frequency:.4g} Hz from {start:.4g} s")
+    period = 1 / frequency
+    stop = start + period
+    # The printed end of a run may fall short of its stop by a rounding.
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise SimulationError(f"one period from {start:.4g} s does not fit in the record {time[0]:.4g}..{time[-1]:.4g} s")
+    if np.count_nonzero((time >= start) & (time <= stop)) < 32:
+        raise SimulationError(f"fewer than 32 samples in the period from {start:.4g} s")
+    grid = start + period * np.arange(8192) / 8192
+    ends = np.interp([start, stop], time, values)
+    sampled = np.interp(grid, time, values) - (ends[0] + (ends[1] - ends[0]) * (grid - start) / period)
+    turns = np.outer(np.arange(1, count + 1), grid - start) * frequency
+    return 2 * np.abs(np.exp(-2j * np.pi * turns) @ sampled) / grid.size
+
+
+def settled(last, before, share=SETTLED_SHARE, floor=SETTLED_FLOOR):
+    """Whether a ripple amplitude agrees with the cycle's before it."""
+    if not (np.isfinite(last) and np.isfinite(before)):
+        raise SimulationError(f"ripple {last:.3g} and {before:.3g} V must be finite")
+    return abs(last - before) <= share * max(abs(last), abs(before)) + floor
+
+
+def ripple_run(context, name, reference, trim, offset, load):
+    """VFINE's ripple at the reference's harmonics with DIV lagging REF by offset, at one trim code, with load in F
+    on VFINE for the ring's fine-tune gates; and the run's CPU seconds.
+
+    The ripple is read over the period centred on the fourth REF edge, between edges, where VFINE is smooth."""
+    period = 1 / reference
+    # As the deck prints it, so that the last period ends on the record's last point.
+    stop = float(f"{FIRST_EDGE + (RIPPLE_CYCLES + 0.5) * period:.6e}")
+    body = tran_body(offset, stop, context.vdd, load, period=period, trim=trim, step=RIPPLE_STEP)
+    run = context.simulate(name, body, vectors=("v(vfine)",), stop=stop)
+    time, vfine = run.data["time"], run.data["v(vfine)"]
+    last = harmonics(time, vfine, reference, stop - period)
+    before = harmonics(time, vfine, reference, stop - 2 * period, 1)[0]
+    if not settled(last[0], before):
+        raise SimulationError(f"{name}: VFINE ripple still moving, {before * 1e6:.3g} then {last[0] * 1e6:.3g} uV")
+    return last, run.seconds
+
+
 def static_offset(net, icp):
     """Net pump current at zero phase error, as the phase offset in seconds that would cancel it."""
     if not (icp > 0 and np.isfinite(net)):
@@ -259,36 +365,44 @@ def measure(context):
     values = {}
     half = context.vdd / 2
 
-    # DC CURRENTS AT TRIM 01
-    sweep, up, vbias = dc_current(context, "01", "up", "pump_dc_up")
-    sweep_down, down, _ = dc_current(context, "01", "down", "pump_dc_down")
+    # DC CURRENTS AT EVERY TRIM
+    runs = {(code, direction): dc_current(context, code, direction, f"pump_dc_trim{code}_{direction}")
+            for code in TRIM_CODES for direction in ("up", "down")}
+    (sweep, up, vbias), (sweep_down, down, _) = runs[("01", "up")], runs[("01", "down")]
     values["vbias_v"] = vbias
-    worst = 0.0
     for label, volts in (("low", vbias - SWING), ("mid", vbias), ("high", vbias + SWING)):
-        sink = -value_at(sweep, up, volts)
-        source = value_at(sweep_down, down, volts)
-        if sink <= 0 or source <= 0:
-            raise SimulationError(f"pump current of the wrong sign at VFINE {volts:.3f} V: up {sink:.3g}, down {source:.3g}")
-        values[f"icp_up_{label}_ua"] = sink * 1e6
-        values[f"icp_dn_{label}_ua"] = source * 1e6
-        worst = max(worst, mismatch_pct(sink, source))
-    values["pump_mismatch_pct"] = worst
+        values[f"icp_up_{label}_ua"] = -value_at(sweep, up, volts) * 1e6
+        values[f"icp_dn_{label}_ua"] = value_at(sweep_down, down, volts) * 1e6
     icp = (values["icp_up_mid_ua"] + values["icp_dn_mid_ua"]) / 2 * 1e-6
+    for code in TRIM_CODES:
+        sweep_code, up_code, vbias_code = runs[(code, "up")]
+        values[f"icp_trim{code}_ua"] = icp * 1e6 if code == "01" else -value_at(sweep_code, up_code, vbias_code) * 1e6
     values["rp_ohm"] = rp_run(context, "pump_rp")
     values["icp_rp_v"] = icp * values["rp_ohm"]
+
+    # UP/DOWN MATCH AT EVERY TRIM
+    # Over VFINE of VBIAS and 0.15 V either side; the worst of all trims keeps its trim and VFINE.
+    matches = trim_mismatch(runs, vbias)
+    for trim, code in enumerate(TRIM_CODES):
+        for label, pct in matches[code].items():
+            values[f"pump_mismatch_trim{trim}_{label}_pct"] = pct
+        values[f"pump_mismatch_trim{trim}_pct"] = max(matches[code].values())
+    worst_trim, worst_label = max(((trim, label) for trim, code in enumerate(TRIM_CODES) for label in matches[code]),
+                                  key=lambda pair: matches[TRIM_CODES[pair[0]]][pair[1]])
+    values["pump_mismatch_worst_pct"] = matches[TRIM_CODES[worst_trim]][worst_label]
+    values["pump_mismatch_worst_trim"] = worst_trim
+    values["pump_mismatch_worst_vfine_v"] = vbias + {"low": -SWING, "mid": 0.0, "high": SWING}[worst_label]
 
     # VFINE LOAD
     # The ring's fine-tune gates at the reset band, mid-window, VFINE at VBIAS.
     load = ring.fine_capacitance(context, ring.RESET_BAND, ring.VREG_MID, vbias, "pump_ring_load")
     values["vfine_ring_load_ff"] = load * 1e15
 
-    # TRIM STEPS
-    for code in TRIM_CODES:
-        if code == "01":
-            values[f"icp_trim{code}_ua"] = icp * 1e6
-            continue
-        sweep_code, up_code, vbias_code = dc_current(context, code, "up", f"pump_dc_trim{code}")
-        values[f"icp_trim{code}_ua"] = -value_at(sweep_code, up_code, vbias_code) * 1e6
+    # VFINE RIPPLE AT EVERY TRIM
+    # REF and DIV in phase at 250 MHz; bench blocks sweeps the reference, the offset and the bands for the spur.
+    for trim, code in enumerate(TRIM_CODES):
+        lines, _ = ripple_run(context, f"pump_ripple_trim{code}", 1 / PERIOD, code, 0.0, load)
+        values[f"vfine_ripple_trim{trim}_uv"] = lines[0] * 1e6
 
     # ICP*RP OVER RSCALE
     for rscale in (0.8, 1.2):
