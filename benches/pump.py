@@ -20,7 +20,7 @@ RIPPLE_STOP = 60e-9
 RIPPLE_WINDOW = 20e-9
 TRIM_CODES = ("00", "01", "10", "11")
 FIRST_EDGE = 1e-9
-RIPPLE_CYCLES = 3          # reference cycles before the one whose VFINE ripple is read
+RIPPLE_CYCLES = 2          # reference cycles before the one whose VFINE ripple is read
 RIPPLE_HARMONICS = 3
 # At ss a 5 ps limit reads the ripple 2 to 3% above a 1 ps run in a quarter of its time. 10 ps costs as much
 # and reads 7 to 12% high, and 20 ps stops trap with "timestep too small" at the first REF edge.
@@ -332,7 +332,7 @@ def ripple_run(context, name, reference, trim, offset, load):
     """VFINE's ripple at the reference's harmonics with DIV lagging REF by offset, at one trim code, with load in F
     on VFINE for the ring's fine-tune gates; and the run's CPU seconds.
 
-    The ripple is read over the period centred on the fourth REF edge, between edges, where VFINE is smooth."""
+    The ripple is read over the period centred on the third REF edge, from between edges, where VFINE is smooth."""
     period = 1 / reference
     # As the deck prints it, so that the last period ends on the record's last point.
     stop = float(f"{FIRST_EDGE + (RIPPLE_CYCLES + 0.5) * period:.6e}")
@@ -401,8 +401,8 @@ def measure(context):
     # VFINE RIPPLE AT EVERY TRIM
     # REF and DIV in phase at 250 MHz; bench blocks sweeps the reference, the offset and the bands for the spur.
     for trim, code in enumerate(TRIM_CODES):
-        lines, _ = ripple_run(context, f"pump_ripple_trim{code}", 1 / PERIOD, code, 0.0, load)
-        values[f"vfine_ripple_trim{trim}_uv"] = lines[0] * 1e6
+        amplitudes, _ = ripple_run(context, f"pump_vfine_trim{code}", 1 / PERIOD, code, 0.0, load)
+        values[f"vfine_ripple_trim{trim}_uv"] = amplitudes[0] * 1e6
 
     # ICP*RP OVER RSCALE
     for rscale in (0.8, 1.2):

@@ -7,7 +7,7 @@ from benches.spice import SimulationError
 # In lock the integral path drives the sampler's mean to zero, so DIV lags REF at the detector by the sampler's
 # time offset, and the proportional path holds VFINE within a millivolt of VBIAS. The detector, the pump at
 # the trim of the controller's table, bias_gen, Rp, Cr and the ring's fine-tune gates run on transistors at
-# that offset, and the ripple on VFINE over one reference period after three more gives each harmonic's
+# that offset, and the ripple on VFINE over one reference period after two more gives each harmonic's
 # amplitude A_k. Narrowband FM turns it into a spur of Kf·A_k/(2·k·f_ref) at k·f_ref from the carrier, with Kf
 # of the band at the output frequency: the band's measured Kf at mid-window, in proportion to the frequency
 # as the model's ring has it. The figure is the worst over the references, every band whose window holds 16
