@@ -6,17 +6,17 @@ from benches.spice import Context, SimulationError, figures
 VREG = 0.555
 VREG_LOW = 0.43             # the VREG window's bottom, where the held high inputs leak most
 EDGE = 20e-12
-WARMUP = 3
+WARMUP = 8                  # periods; the self-biased inputs settle over about 1 ns at ss
 CYCLES = 4
 OUTPUTS = ("ck0", "ck90", "ck180", "ck270")
 
 
-def buffer_block(instance, supply, inputs, outputs):
+def buffer_block(instance, supply, inputs, outputs, vreg="VREG"):
     """One buffer with its serializer loads and the wire loads of its ports; nets are named inputs0..7, outputs+CK0..."""
     phases = [f"{inputs}{phase}" for phase in range(8)]
     clocks = [f"{outputs}{name.upper()}" for name in OUTPUTS]
     divided = f"{outputs}CKDIV"
-    lines = [f"X{instance} {supply} 0 {' '.join(phases)} {' '.join(clocks)} {divided} quad_buffer"]
+    lines = [f"X{instance} {supply} 0 {vreg} {' '.join(phases)} {' '.join(clocks)} {divided} quad_buffer"]
     lines += [f"C{instance}load{index} {net} 0 {{20f*cscale}}" for index, net in enumerate(clocks)]
     lines += [f"C{instance}wire{index} {net} 0 {{1f*wires}}" for index, net in enumerate(clocks + [divided] + phases)]
     # The first divider stage's clock gates (four NMOS and two PMOS fins) load CKDIV.
@@ -26,7 +26,7 @@ def buffer_block(instance, supply, inputs, outputs):
     return "\n".join(lines)
 
 
-def clocked_deck(frequency):
+def clocked_deck(frequency, vdd):
     """Bench body: eight phases 45 degrees apart from VREG-powered inverters, as the ring nodes are driven."""
     period = 1 / frequency
     stop = (WARMUP + CYCLES) * period
@@ -49,6 +49,7 @@ Vreg VREG 0 {VREG}
 * BUFFER AND LOADS
 {buffer_block("dut", "VDD", "P", "")}
 
+.ic {" ".join(f"v(xdut.{node}{k})={vdd / 2:.4g}" for node in ("avg", "in") for k in range(4))}
 .option method=trap
 .tran 0.5p {stop:.6e} 0 1p
 .meas tran supply_current avg i(Vdd) from={WARMUP * period:.6e} to={stop:.6e}
@@ -57,9 +58,10 @@ Vreg VREG 0 {VREG}
 
 
 def static_deck():
-    """Bench body: two buffers with every input held, one at the lowest VREG (PMOS leakage) and one at 0 V."""
+    """Bench body: two buffers with held inputs. One has VREG and its inputs at 0 V, as with the loop disabled; the
+    other has VREG at the window's bottom with the ring stopped, P0 to P3 high and P4 to P7 low."""
     stop = 200e-12
-    holds = [f"Rhigh{phase} H{phase} VHOLD {{500*rscale}}" for phase in range(8)]
+    holds = [f"Rhigh{phase} H{phase} {'VHOLD' if phase < 4 else '0'} {{500*rscale}}" for phase in range(8)]
     holds += [f"Rlow{phase} L{phase} 0 {{500*rscale}}" for phase in range(8)]
     body = f"""
 * SUPPLIES
@@ -71,8 +73,8 @@ Vhold VHOLD 0 {VREG_LOW}
 {chr(10).join(holds)}
 
 * BUFFERS
-{buffer_block("high", "VDDHIGH", "H", "H")}
-{buffer_block("low", "VDDLOW", "L", "L")}
+{buffer_block("high", "VDDHIGH", "H", "H", "VHOLD")}
+{buffer_block("low", "VDDLOW", "L", "L", "0")}
 
 .option method=trap
 .tran 1p {stop:.6e} 0 5p
@@ -135,7 +137,7 @@ def measure(context):
     vectors = tuple(f"v(p{phase})" for phase in range(8)) + tuple(f"v({name})" for name in OUTPUTS + ("ckdiv",))
     for frequency in (4.5e9, 4e9):
         period = 1 / frequency
-        body, stop = clocked_deck(frequency)
+        body, stop = clocked_deck(frequency, context.vdd)
         name = f"buffer_{frequency / 1e9:g}ghz"
         run = context.simulate(name, body, vectors=vectors, stop=stop)
         time, start = run.data["time"], WARMUP * period
@@ -154,7 +156,8 @@ def measure(context):
 
     body, stop = static_deck()
     run = context.simulate("buffer_static", body, stop=stop)
-    results["static_current_ua"] = drawn(run["high_current"], run["low_current"]) * 1e6
+    results["static_current_ua"] = drawn(run["low_current"]) * 1e6
+    results["stopped_ring_current_ua"] = drawn(run["high_current"]) * 1e6
     return results
 
 

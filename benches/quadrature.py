@@ -11,6 +11,7 @@ SEEDS = range(1, 21)         # fixed
 WORKERS = 3                  # ngspice runs at once, each in a folder of its own
 TARGET_GHZ = 4.5
 CODES = (0, 511)             # the VREG window's ends on the tuning path
+MIDDLE_CODE = 256            # the band search's trial code
 OUTPUTS = ("ck0", "ck90", "ck180", "ck270")
 TURNS = 6                    # whole turns of the four phases after start-up
 SETTLED_DEG = 0.2            # spread of one spacing over the turns of a settled run
@@ -81,6 +82,13 @@ def ring_run(context, band, vreg, vfine, name, body=None, parents=ring.PARENTS):
     return {"ghz": ghz, "spacings": spacings, "means": means, "duties": duties}
 
 
+def controller_band(middles, target=TARGET_GHZ):
+    """The lowest band whose frequency at the trial code, from {band: GHz}, exceeds the target; the top band if
+    none does."""
+    fast = [band for band, ghz in middles.items() if ghz > target]
+    return min(fast) if fast else max(middles)
+
+
 def target_vreg(context, band, vfine, window):
     """The VREG at which the nominal ring runs at the target in one band, by secant steps from the window's ends."""
     points = [(vreg, ring_frequency(context, band, vreg, vfine, f"tune_b{band}_{index}")[0])
@@ -113,21 +121,25 @@ def measure(context):
     values = {}
 
     # TUNING POINT
-    # VFINE rests at VBIAS; the band is the one whose window middle runs nearest the target.
+    # VFINE rests at VBIAS. The band is the controller's: the lowest band that runs faster than the target at
+    # code 256, one lower if it cannot reach the target at code 0.
     ends = [operating_point(context, code, 1e9, f"window_code{code}") for code in CODES]
     window = (ends[0]["vreg"], ends[1]["vreg"])
     vfine = ends[0]["vbias"]
-    middle = sum(window) / 2
+    middle = operating_point(context, MIDDLE_CODE, 1e9, f"window_code{MIDDLE_CODE}")["vreg"]
     with Workers(context, WORKERS) as pool:
         futures = {band: pool.submit(ring_frequency, band, middle, vfine, f"middle_b{band}") for band in ring.BANDS}
         middles = {band: future.result()[0] for band, future in futures.items()}
-    band = min(middles, key=lambda band: abs(np.log(middles[band] / TARGET_GHZ)))
+    band = controller_band(middles)
+    bottom = ring_frequency(context, band, window[0], vfine, f"bottom_b{band}")[0]
+    if bottom > TARGET_GHZ and band > min(ring.BANDS):
+        band -= 1
     vreg, gain = target_vreg(context, band, vfine, window)
     if not window[0] <= vreg <= window[1]:
         raise SimulationError(f"band {band} reaches {TARGET_GHZ} GHz at VREG {vreg:.4f} V, outside the window "
                               f"{window[0]:.4f} to {window[1]:.4f} V")
     nominal = ring_run(context, band, vreg, vfine, "nominal")
-    values.update({"band": band, "vreg_v": vreg, "vfine_v": vfine, "nominal_ghz": nominal["ghz"],
+    values.update({"band": band, "vreg_v": vreg, "vreg_code0_v": window[0], "vreg_code511_v": window[1], "vfine_v": vfine, "nominal_ghz": nominal["ghz"],
                    "nominal_spacing_min_deg": float(nominal["spacings"].min()),
                    "nominal_spacing_max_deg": float(nominal["spacings"].max()),
                    "nominal_duty_min_pct": min(nominal["duties"]), "nominal_duty_max_pct": max(nominal["duties"])})

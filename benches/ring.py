@@ -8,6 +8,7 @@ BANDS = range(8)
 RESET_BAND = 4             # the controller's band at reset
 VREG_LOW, VREG_MID, VREG_HIGH = 0.43, 0.485, 0.54
 VFINE_NOMINAL = 0.35
+TRIP_START = 0.35
 TARGET_GHZ = 4.0
 FINE_STEP = 0.05
 SUPPLY_STEP = 0.01
@@ -54,7 +55,7 @@ def deck_body(context, band, vreg, vfine, stop=STOP, ramp=None):
     phases = " ".join(f"P{k}" for k in range(8))
     lines += ["* RING AND BUFFERS",
               f"Xring VREG 0 VFINE B0 B1 B2 B3 B4 B5 B6 {phases} vco_ring",
-              f"Xbuffer VDD 0 {phases} CK0 CK90 CK180 CK270 CKDIV quad_buffer",
+              f"Xbuffer VDD 0 VREG {phases} CK0 CK90 CK180 CK270 CKDIV quad_buffer",
               "* LOADS"]
     for clock in ("CK0", "CK90", "CK180", "CK270"):
         lines += [f"C{clock} {clock} 0 20f $ serializer", f"Cw{clock} {clock} 0 {{1f*wires}}"]
@@ -67,6 +68,9 @@ def deck_body(context, band, vreg, vfine, stop=STOP, ramp=None):
     # one stage in conflict, and a single wave runs round the ring. VFINE and VREG start at their
     # values because Rp and Cr take 4 ns to settle.
     start = " ".join(f"v(P{k})={vreg if k < 4 else 0}" for k in range(8))
+    # The buffer's self-biased inputs start near their trip point, about half of VDD at every corner, since
+    # their bias settles through 30 kohm.
+    start += " " + " ".join(f"v(xbuffer.{node}{k})={TRIP_START}" for node in ("avg", "in") for k in range(4))
     lines += ["* START", f".ic v(VREG)={vreg} v(VFINE)={vfine} {start}",
               ".option method=trap",
               f".tran 0.5p {stop:.4g} 0 {MAX_STEP:.4g} uic"]

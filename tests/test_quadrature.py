@@ -104,3 +104,11 @@ def test_sigma_of_known_spread():
 def test_no_seed_fails():
     with pytest.raises(SimulationError):
         spread_figures({})
+
+
+# BAND
+def test_controller_band_is_lowest_fast_band():
+    from benches.quadrature import controller_band
+    assert controller_band({0: 2.0, 1: 3.0, 2: 4.6, 3: 5.5}, 4.5) == 2
+    assert controller_band({3: 5.5, 2: 4.6, 1: 3.0, 0: 2.0}, 4.5) == 2
+    assert controller_band({0: 2.0, 1: 3.0}, 4.5) == 1
