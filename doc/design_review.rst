@@ -271,7 +271,7 @@ runs of the revision found. Figures are schematic unless they say model.
        90 ± 4° in 5 seeds of 20.
      - serious
      - Fewer devices in each edge's path and more overdrive, or averaging across more nodes.
-     - bench ``quadrature`` not built yet (pending)
+     - bench ``quadrature``; see K3
    * - F9
      - The loop's lock verdict accepted a proportional-path equilibrium while the integrator
        still slewed, and the ss preset landed 1.7% fast.
@@ -502,7 +502,7 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
      - Quadrature over 20 seeds spreads 83.7 to 95.8° at 2.54° rms a spacing.
      - serious
      - Fewer devices in each edge's path, phase averaging, an R·C share of each delay.
-     - not built; pending ``rivclk:spec:quadrature_low`` and the other quadrature rows
+     - bench ``quadrature``; see K3
    * - J11
      - Lock time was taken at three references; over the range in 2.5 MHz steps the model at ss missed
        5 µs at 14 of 39 references, and two had no LOCK after 10 µs.
@@ -553,7 +553,7 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
      - At 1.5° rms a spacing, 43% of seed sets would fail ±4°.
      - minor
      - Quadrature budget 1.25° rms a spacing.
-     - not built; pending quadrature rows
+     - bench ``quadrature`` prints ``spacing_sigma_deg``; see K3
    * - j3
      - A +2% hop near a band edge rails the code into CAL_FAIL.
      - minor
@@ -561,3 +561,105 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
        ends in CAL_FAIL.
      - bench ``logic`` case ``hop_edge``: band 5 to band 4, LOCK back 3.41 µs
        after its fall (model, same run)
+
+Fourth review: the tuning path as specified, and the loop where the chip runs
+-----------------------------------------------------------------------------
+
+The landed tuning path was run from a clean clone and read again, with short runs of the loop at its own
+jitter, over temperature after lock and over mismatch at the quadrature outputs. The rows without a run
+name the ``signoff/pending`` row that holds them. Figures are schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The integral path's gain is set by the jitter at the sampler, and with 1 to 2 ps there the model
+       peaked 7.8 to 11.7 dB.
+     - serious
+     - Not built: a noise sweep of the model and an integral step that stays under a sixth of the
+       crossover at the least jitter.
+     - pending ``review_k1_noise_peaking``
+   * - K2
+     - Calibrated once, the loop cannot hold from -40 to 125 °C: the tuning path drifts about 23% at a
+       fixed code.
+     - serious
+     - Not built: VREG rising with temperature at a fixed code, or a band change while tracking.
+     - pending ``review_k2_drift_after_lock``
+   * - K3
+     - Ring and buffer spread 82.4 to 97.0° over 20 seeds at tt, 3.13° rms a spacing.
+     - serious
+     - Bench quadrature runs ring and buffer at 4.5 GHz in the controller's band over 20 seeds at every
+       corner. The buffer now averages the ring nodes 1:3:1 on capacitors into inverters held at their
+       own trip point, which took the duty cycle to 49 to 51% and the spread from 3.34 to 1.88° rms at
+       tt. Three ring attempts (the cross-coupled pair's share, feed-forward drivers, a series
+       resistor) did not hold the range and were not taken.
+     - bench ``quadrature``, rows ``quadrature_nominal_low`` and ``quadrature_nominal_high``; pending
+       ``rivclk:spec:quadrature_low`` and ``rivclk:spec:quadrature_high`` (design note on quadrature
+       spacing over mismatch)
+   * - K4
+     - With noise at the sampler, cold starts at ss run over 5 µs (4 of 127 at 2 ps).
+     - serious
+     - Not built: a turn counts once the bit has held its new value, and the lock-time sweep carries
+       noise.
+     - pending ``review_k4_noisy_cold_starts``
+   * - K5
+     - At ss, 0.665 V and -40 °C the slow part's operating point fails; the crossings have not been
+       run.
+     - serious
+     - Not run yet.
+     - pending ``corner_crossings``
+   * - K6
+     - Documents quote earlier states of the controller and the regulator.
+     - minor
+     - Not done yet.
+     - pending ``review_k6_documents``
+   * - K7
+     - A finer tracking step slews too slowly for the supply ramp and the drift.
+     - serious
+     - Not built: a slew gear apart from the tracking step.
+     - pending ``review_k7_k9_slew_and_band_change``
+   * - K8
+     - Without noise the limit cycle scales with the step, so the noiseless end of a sweep peaks at any
+       step.
+     - minor
+     - Not built: the sweep starts at the least jitter that bench noise gives.
+     - pending ``review_k1_noise_peaking``
+   * - K9
+     - A band change while tracking jumps about 21.5% and slips the PFD.
+     - serious
+     - Not built.
+     - pending ``review_k7_k9_slew_and_band_change``
+   * - K10
+     - The benches still to come would take CI past its 400 CPU minutes.
+     - serious
+     - Each new bench states its CPU in the README's cost table. Bench quadrature takes about 3 CPU
+       minutes a corner, bench supply and the spur fit inside their ceilings, and the buffer's wiring
+       fault reruns bench quadrature only. The Rp fault still reruns the whole of bench blocks.
+     - the README's cost table; pending ``review_k10_fault_cost``
+   * - K11
+     - The quadrature redesign reruns several benches at three corners an attempt.
+     - minor
+     - Each attempt ran bench quadrature at tt alone, and bench ring where the ring changed; only the
+       adopted buffer ran at every corner and in the whole of CI.
+     - design note on quadrature spacing over mismatch
+   * - k1
+     - The budget row for quadrature read 0.9 ps and 2.4 sigma.
+     - minor
+     - 0.77 ps and 2.6 sigma (1.25°).
+     - bench ``quadrature`` prints ``spacing_sigma_deg``
+   * - k2
+     - 33 dB of regulator rejection at 14.2 GHz/V gives 1.27 ps pp.
+     - minor
+     - Bench supply measures the jitter on the whole path with the buffers' own supply path.
+     - row ``supply_jitter``
+   * - k3
+     - The end-code settle slot is 1.75 time constants of the worst seed's regulator.
+     - minor
+     - Not done yet.
+     - pending ``review_k6_documents``
