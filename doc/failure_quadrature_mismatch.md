@@ -60,6 +60,12 @@ Quadrature buffer (ring as before, band 5 near mid-window, bench quadrature at t
 
 ## Where it stands
 
-We adopted attempt 8. In the band that the controller chooses (the lowest band faster than 4.5 GHz at code 256), 4.5 GHz falls in band 6 near the bottom of the window at tt (VREG 0.448 V), where the ring has the least overdrive. The figures there are in signoff/pending and in the README's results.
+A larger attempt 8 (6-fin first stage, 2.4, 7.2 and 2.4 fF, 20 kohm) gave 1.84 degrees against 1.88 in the controller's band at tt, not worth the heavier ring load. We adopted attempt 8. In the band that the controller chooses (the lowest band faster than 4.5 GHz at code 256), 4.5 GHz falls in band 6 near the bottom of the window at tt (VREG 0.448 V), where the ring has the least overdrive. The figures there, from bench quadrature on the adopted cells:
+
+| Corner | Band, VREG | Least and greatest | rms a spacing | Seeds outside | Duty over the seeds |
+|---|---|---|---|---|---|
+| tt | 6, 0.448 V | 84.3 to 94.6 deg | 1.88 deg | 5 | 48.7 to 51.1% |
+| ss | 6, 0.530 V | 85.2 to 93.8 deg | 1.68 deg | 4 | 48.1 to 50.6% |
+| ff | 4, 0.455 V | 84.5 to 94.6 deg | 1.76 deg | 4 | 49.2 to 51.2% |
 
 To reach 1.25 degrees, the ring's share must fall by about a third and the buffer's by about a third again. The levers left are a band plan that puts 4.5 GHz in the upper part of a band at every corner, and an R.C share of the ring's delay with widths and band capacitors rescaled to win back the top band. Both move the band plan, so bench ring, blocks and window run again on them.
