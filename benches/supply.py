@@ -9,8 +9,8 @@ from benches.spice import Context, SimulationError, Workers, figures, last_point
 
 # RIPPLE
 # The ripple source sits behind the supply grid's resistance. Its DC level is raised by the grid's drop at
-# the chip's mean current (the ring's and the buffers' from a ring run, the slow part's own left out), so
-# that VDD at the chip starts where the slow part's operating point put it and no step starts the run.
+# the chip's mean current (the slow part's with the ring from its operating point, the buffers' from a ring
+# run), so that VDD at the chip sits where the operating point put it and no step starts the run.
 RIPPLE_HZ = 100e6
 RIPPLE_PP = 10e-3          # at the chip's VDD
 SOURCE_PP = 10.1e-3        # the chip's current takes about 0.8% of the source's ripple over the grid at tt
@@ -136,15 +136,26 @@ def ripple_pp(time, wave, start, stop, ripple_hz=RIPPLE_HZ):
 
 
 # BAND
-def nearest_band(probes, target=TARGET_GHZ):
-    """The band whose frequency at mid-window is nearest the target as a ratio, which on bands of equal steps
-    is the band that reaches the target nearest mid-window; probes maps bands to GHz there."""
-    if not probes:
-        raise SimulationError("no band probed")
-    for band, ghz in probes.items():
-        if not (np.isfinite(ghz) and ghz > 0):
-            raise SimulationError(f"band {band} runs at {ghz} GHz")
-    return min(probes, key=lambda band: abs(np.log(probes[band] / target)))
+def reach_vreg(ends, window, target=TARGET_GHZ):
+    """The VREG at which a band reaches the target on the line through its frequencies at the window's ends,
+    (GHz at the bottom, GHz at the top), or None where the target lies outside them."""
+    low, high = ends
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise SimulationError(f"a band does not rise over the window: {low:.4g} to {high:.4g} GHz")
+    if not low <= target <= high:
+        return None
+    return window[0] + (target - low) / (high - low) * (window[1] - window[0])
+
+
+def nearest_band(ends, window, target=TARGET_GHZ):
+    """The band that reaches the target nearest mid-window; ends maps bands to their frequencies at the window's
+    ends."""
+    middle = (window[0] + window[1]) / 2
+    reached = {band: reach_vreg(pair, window, target) for band, pair in ends.items()}
+    reached = {band: vreg for band, vreg in reached.items() if vreg is not None}
+    if not reached:
+        raise SimulationError(f"no band of {sorted(ends)} reaches {target} GHz inside the window")
+    return min(reached, key=lambda band: abs(reached[band] - middle))
 
 
 def ring_run(context, band, vreg, vfine, name, stop=ring.STOP, state=False):
@@ -184,17 +195,29 @@ def running_nodes(nodes):
     return kept
 
 
-def choose_band(context, middle, vbias):
-    """Ring runs at mid-window from the reset band towards 4 GHz until they pass it: the band nearest, and every
-    band's run."""
+def choose_band(context, window, vbias):
+    """The band that reaches 4 GHz nearest mid-window, from ring runs at the window's ends: from the reset band
+    towards 4 GHz until a band reaches it, then the neighbour that would reach it nearer the middle. Returns
+    the band and every band's runs."""
     runs, band = {}, ring.RESET_BAND
-    while True:
-        runs[band] = ring_run(context, band, middle, vbias, f"probe_band{band}")
-        step = 1 if runs[band]["ghz"] < TARGET_GHZ else -1
+
+    def ends(band):
+        if band not in runs:
+            runs[band] = [ring_run(context, band, vreg, vbias, f"band{band}_code{code}")
+                          for vreg, code in zip(window, CODES)]
+        return tuple(run["ghz"] for run in runs[band])
+
+    while reach_vreg(ends(band), window) is None:
+        step = 1 if ends(band)[1] < TARGET_GHZ else -1
         if band + step not in ring.BANDS or band + step in runs:
-            break
+            raise SimulationError(f"no band reaches {TARGET_GHZ} GHz inside the window {window[0]:.4f} to "
+                                  f"{window[1]:.4f} V")
         band += step
-    return nearest_band({band: run["ghz"] for band, run in runs.items()}), runs
+    # A faster band reaches the target lower in the window.
+    other = band + 1 if reach_vreg(ends(band), window) > sum(window) / 2 else band - 1
+    if other in ring.BANDS:
+        ends(other)
+    return nearest_band({band: ends(band) for band in runs}, window), runs
 
 
 # DECK
@@ -310,22 +333,23 @@ def ripple_run(context, band, code, load, name, ripple=SOURCE_PP, target="all", 
 
 def measure(context, ripple=SOURCE_PP, target="all", top=False, chosen=None):
     # WINDOW
-    ends = [tuning.slow_part(context, code, None, f"window_code{code}") for code in CODES]
-    middle = (ends[0]["vreg"] + ends[1]["vreg"]) / 2
+    load = tuning.reach_load(context)
+    ends = [tuning.slow_part(context, code, load, f"window_code{code}") for code in CODES]
+    window = [point["vreg"] for point in ends]
     vbias = ends[0]["xtuning.vbias"]
-    band, probes = choose_band(context, middle, vbias)
+    band, runs = choose_band(context, window, vbias)
 
     # POINTS
     points = {f"code{code}": (band, index) for index, code in enumerate(CODES)}
     if top and band != TOP_BAND:
         points["top"] = (TOP_BAND, 1)
-        if TOP_BAND not in probes:
-            probes[TOP_BAND] = ring_run(context, TOP_BAND, middle, vbias, f"probe_band{TOP_BAND}")
+        if TOP_BAND not in runs:
+            runs[TOP_BAND] = [None, ring_run(context, TOP_BAND, window[1], vbias, f"band{TOP_BAND}_code511")]
     points = {label: point for label, point in points.items() if chosen is None or label in chosen}
     jobs = {}
     with Workers(context, WORKERS) as pool:
         for label, (band_of, index) in points.items():
-            load = middle / probes[band_of]["amperes"]
+            load = window[index] / runs[band_of][index]["amperes"]
             jobs[label] = pool.submit(ripple_run, band_of, CODES[index], load, f"ripple_{label}", ripple, target,
                                       ends[index])
         results = {label: job.result() for label, job in jobs.items()}

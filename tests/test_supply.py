@@ -130,20 +130,30 @@ def test_ripple_refuses_a_short_or_outside_window():
 
 
 # BAND
-def test_nearest_band_takes_the_nearest_ratio():
-    assert supply.nearest_band({4: 3.7, 5: 4.5}) == 4
-    assert supply.nearest_band({4: 3.5, 5: 4.3}) == 5
-    assert supply.nearest_band({5: 4.3, 4: 3.5}) == 5
-    assert supply.nearest_band({7: 3.2}) == 7
+WINDOW = (0.43, 0.54)
 
 
-def test_nearest_band_refuses_garbled_probes():
+def test_reach_vreg_lies_on_the_line_through_the_ends():
+    assert supply.reach_vreg((3.0, 5.0), WINDOW) == pytest.approx(0.485)
+    assert supply.reach_vreg((3.5, 4.5), WINDOW) == pytest.approx(0.485)
+    assert supply.reach_vreg((3.0, 3.9), WINDOW) is None
+    assert supply.reach_vreg((4.1, 5.0), WINDOW) is None
+
+
+def test_nearest_band_takes_the_band_nearest_mid_window():
+    assert supply.nearest_band({3: (3.0, 4.1), 4: (3.5, 4.5), 5: (3.9, 5.2)}, WINDOW) == 4
+    assert supply.nearest_band({4: (3.0, 4.1), 5: (3.5, 4.5)}, WINDOW) == 5
+    assert supply.nearest_band({5: (3.5, 4.5), 4: (3.0, 4.1)}, WINDOW) == 5
+    assert supply.nearest_band({5: (2.7, 3.95), 6: (3.4, 4.9)}, WINDOW) == 6
+
+
+def test_nearest_band_refuses_no_reach_or_a_falling_band():
     with pytest.raises(SimulationError):
-        supply.nearest_band({})
+        supply.nearest_band({4: (2.0, 3.0)}, WINDOW)
     with pytest.raises(SimulationError):
-        supply.nearest_band({4: np.nan, 5: 4.2})
+        supply.nearest_band({4: (4.5, 3.5)}, WINDOW)
     with pytest.raises(SimulationError):
-        supply.nearest_band({4: 0.0})
+        supply.nearest_band({4: (np.nan, 4.5)}, WINDOW)
 
 
 # DECK
