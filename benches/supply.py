@@ -135,6 +135,16 @@ def ripple_pp(time, wave, start, stop, ripple_hz=RIPPLE_HZ):
     return 2 * abs(tone_amplitude(grid, np.interp(grid, time, wave), ripple_hz))
 
 
+def ripple_checked(ripples_mv, expected_mv=RIPPLE_PP * 1e3, tolerance=RIPPLE_TOLERANCE):
+    """Every run's ripple at the chip, in mV pp, must read the specification's within tolerance."""
+    if not len(ripples_mv):
+        raise MeasureError("no ripple read at VDD")
+    wrong = [value for value in ripples_mv if not abs(value / expected_mv - 1) <= tolerance]
+    if wrong:
+        raise MeasureError(f"the ripple at VDD reads {', '.join(f'{value:.4g}' for value in wrong)} mV pp, not "
+                           f"{expected_mv:.4g} mV")
+
+
 # BAND
 def reach_vreg(ends, window, target=TARGET_GHZ):
     """The VREG at which a band reaches the target on the line through its frequencies at the window's ends,
@@ -345,6 +355,8 @@ def measure(context, ripple=SOURCE_PP, target="all", top=False, chosen=None):
         points["top"] = (TOP_BAND, 1)
         if TOP_BAND not in runs:
             runs[TOP_BAND] = [None, ring_run(context, TOP_BAND, window[1], vbias, f"band{TOP_BAND}_code511")]
+    if chosen is not None and not set(chosen) <= set(points):
+        raise SimulationError(f"points {', '.join(sorted(set(chosen) - set(points)))} are not run here")
     points = {label: point for label, point in points.items() if chosen is None or label in chosen}
     jobs = {}
     with Workers(context, WORKERS) as pool:
@@ -368,14 +380,11 @@ def measure(context, ripple=SOURCE_PP, target="all", top=False, chosen=None):
         values[f"vreg_{label}_v"] = result["vreg_mean_v"]
         values[f"vreg_move_{label}_mv"] = 1e3 * (result["vreg_mean_v"] - result["vreg_start_v"])
         values[f"vreg_ring_{label}_mv"] = result["vreg_ring_mv"]
-    worst_label, values["sij_ps"] = worst({label: result["ps"] for label, result in results.items()})
-    values["sij_worst_point"] = list(results).index(worst_label)
+    _, values["sij_ps"] = worst({label: result["ps"] for label, result in results.items()})
     ripples = [result["ripple_mv"] for result in results.values()]
     values["ripple_vdd_mv"] = min(ripples)
-    if target == "all" and ripple == SOURCE_PP and any(abs(value / (RIPPLE_PP * 1e3) - 1) > RIPPLE_TOLERANCE
-                                                       for value in ripples):
-        raise SimulationError(f"the ripple at VDD reads {min(ripples):.4g} to {max(ripples):.4g} mV pp, not "
-                              f"{RIPPLE_PP * 1e3:.4g} mV")
+    if target == "all" and np.isclose(ripple, SOURCE_PP):
+        ripple_checked(ripples)
     values["operating_point_fallbacks"] = tuning.fallback_count(context.folder)
     return values
 

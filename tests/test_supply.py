@@ -129,6 +129,16 @@ def test_ripple_refuses_a_short_or_outside_window():
         supply.ripple_pp(time, wave, 10e-9, 40e-9)
 
 
+def test_ripple_check_holds_the_chip_to_ten_millivolts():
+    supply.ripple_checked([10.03, 9.92])
+    with pytest.raises(MeasureError):
+        supply.ripple_checked([10.03, 9.7])
+    with pytest.raises(MeasureError):
+        supply.ripple_checked([np.nan])
+    with pytest.raises(MeasureError):
+        supply.ripple_checked([])
+
+
 # BAND
 WINDOW = (0.43, 0.54)
 
