@@ -11,8 +11,8 @@ from benches.measure import (MeasureError, average_power, crossings, lock_verdic
                              quadrature_spacing, time_average)
 from benches.pump import TRIM_TABLE, table_trim
 from benches.spice import NUMBER, Context, SimulationError, figures, last_point, raw_point, read_cost
-from benches.tuning import (BAND, BINARY, CODE, PARENTS, THERMOMETER, TUNING_PORTS, reach_load, slow_part,
-                            static_lines)
+from benches.tuning import (BAND, BINARY, CODE, PARENTS, THERMOMETER, TUNING_PORTS, idle_detector, reach_load,
+                            slow_part, static_lines)
 
 # OPERATING POINT
 REFERENCE_HZ = 250e6
@@ -463,7 +463,7 @@ def start_state(context, chosen, cycles):
     held = {node: value for node, value in values.items() if "#" not in node and node not in driven}
     if "xtuning.vref" not in held or len(held) < 100:
         raise SimulationError(f"start run {name}: {len(held)} nodes read, VREF {'found' if 'xtuning.vref' in held else 'missing'}")
-    return held
+    return idle_detector(held, context.vdd)
 
 
 def sampled(time, values, instants, level):

@@ -37,17 +37,6 @@ LOAD_ATTEMPTS = 3
 RUNNING_STOP = 20e-9
 RUNNING = re.compile(r"p[0-7]|ck(0|90|180|270|div)|div[ab]|x(ring|buffer|div0)\.[\w.%]+")
 
-# IDLE DETECTOR
-# With REF and DIV held low the PFD's hold nodes are dynamic, and the operating point leaves them at a leakage
-# balance near 0.28 V with UP and DN both high; the reset loop then resolves at about 2.6 ns and the pump
-# switches dump 0.13 mV into VFINE, which Rp and Cr take 15 ns to clear. The detector starts as a reset leaves
-# it instead, and the pump and VFINE are solved around it.
-PFD = "xtuning.xpfd."
-PFD_HIGH = ("xtuning.upb", "xtuning.dnb", PFD + "up_hold", PFD + "dn_hold", PFD + "up_arm", PFD + "dn_arm",
-            PFD + "up_stack", PFD + "dn_stack", PFD + "rst_b")
-PFD_LOW = ("xtuning.up", "xtuning.dn", PFD + "up_foot", PFD + "dn_foot", PFD + "rst_a", PFD + "rst")
-SOLVED = re.compile(r"vfine|xtuning\.xpump\..+")
-
 # EDGES
 LEAST_EDGES = 8
 REGULAR_SPREAD = 0.25      # a period this far from the median means a missing or extra edge
@@ -257,10 +246,10 @@ def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE
         node = re.fullmatch(r"\.ic v\(([^)]+)\)=(\S+)", line)
         if line == SUPPLY_LINE:
             continue
-        if node and node[1] in PFD_HIGH + PFD_LOW:
+        if node and node[1] in tuning.PFD_HIGH + tuning.PFD_LOW:
             replaced += 1
             continue
-        if node and SOLVED.fullmatch(node[1]):
+        if node and tuning.PUMP_SOLVED.fullmatch(node[1]):
             line = f".nodeset v({node[1]})={node[2]}"
         if len(words) == 4 and words[0].lower().startswith("v") and words[2:] == ["0", "{vdd}"]:
             line = f"R{words[0][1:]} {words[1]} VDD 1k $ control line held high"
@@ -276,8 +265,9 @@ def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE
         lines.append(line)
     if started != 1:
         raise SimulationError(f"the whole path's deck has {started} ring start lines, not one")
-    if replaced != len(PFD_HIGH + PFD_LOW):
-        raise SimulationError(f"the slow part's start holds {replaced} of the detector's {len(PFD_HIGH + PFD_LOW)} nodes")
+    detector = tuning.PFD_HIGH + tuning.PFD_LOW
+    if replaced != len(detector):
+        raise SimulationError(f"the slow part's start holds {replaced} of the detector's {len(detector)} nodes")
     if target == "all":
         supplies = grid_lines("VDD", "grid", levels[0] + levels[1] - context.vdd, ripple)
     else:
@@ -285,7 +275,7 @@ def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE
                               grid_lines(CLOCK_SUPPLY, "gridck", levels[1], ripple if target == "clock" else 0),
                               f".ic v({CLOCK_SUPPLY})={start['vdd']:.6g}"])
     held = "\n".join(f".ic v({node})={value:.6g}" for node, value in running.items())
-    idle = "\n".join(f".ic v({node})={context.vdd if node in PFD_HIGH else 0:.6g}" for node in PFD_HIGH + PFD_LOW)
+    idle = "\n".join(f".ic v({node})={context.vdd if node in tuning.PFD_HIGH else 0:.6g}" for node in detector)
     return ("* SUPPLY GRID\n" + supplies + "\n" + "\n".join(lines) + "\n* RING AT A RUNNING INSTANT\n" + held
             + "\n* IDLE DETECTOR\n" + idle + "\n")
 

@@ -268,6 +268,27 @@ def reach_load(context):
     return middle / current
 
 
+# IDLE DETECTOR
+# With REF and DIV held low the PFD's hold nodes are dynamic, and an operating point leaves them at a leakage
+# balance near 0.28 V with UP and DN both high. Its reset loop then resolves a few nanoseconds into a run, and
+# at ff it stopped the loop's settling run with "timestep too small" at 60 ps. Runs that start from such a
+# point take the detector as a reset leaves it, and solve the pump and VFINE around it.
+PFD = "xtuning.xpfd."
+PFD_HIGH = ("xtuning.upb", "xtuning.dnb", PFD + "up_hold", PFD + "dn_hold", PFD + "up_arm", PFD + "dn_arm",
+            PFD + "up_stack", PFD + "dn_stack", PFD + "rst_b")
+PFD_LOW = ("xtuning.up", "xtuning.dn", PFD + "up_foot", PFD + "dn_foot", PFD + "rst_a", PFD + "rst")
+PUMP_SOLVED = re.compile(r"vfine|xtuning\.xpump\..+")
+
+
+def idle_detector(nodes, vdd):
+    """Held nodes of a start with the detector as a reset leaves it and the pump and VFINE left out, to be solved
+    around it; every detector node must be there."""
+    if missing := [node for node in PFD_HIGH + PFD_LOW if node not in nodes]:
+        raise SimulationError(f"the start holds no value for the detector's {', '.join(missing)}")
+    kept = {node: value for node, value in nodes.items() if not PUMP_SOLVED.fullmatch(node)}
+    return kept | {node: vdd if node in PFD_HIGH else 0.0 for node in PFD_HIGH + PFD_LOW}
+
+
 # RESET POINT
 def operating_point(context, code, load_ohm, name, tuning=TUNING, parents=TUNING_PARENTS, guess=None):
     """VREG, VREF and VBIAS of rivclk_tuning at one DAC code, with the ring as a resistor and the pump idle;

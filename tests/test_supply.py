@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import supply
+from benches import supply, tuning
 from benches.measure import MeasureError, crossings
 from benches.spice import Context, SimulationError
 
@@ -169,7 +169,7 @@ def test_nearest_band_refuses_no_reach_or_a_falling_band():
 # DECK
 CONTEXT = Context("tt", "tt", 0.7, 25, {}, Path("/tmp"), Path("header"), Path("netlist"))
 START_NODES = {"vdd": 0.7, "vreg": 0.45, "vfine": 0.35, "xtuning.vref": 0.3, "xtuning.xpump.replica": 0.35}
-START_NODES |= {node: 0.3 for node in supply.PFD_HIGH + supply.PFD_LOW}
+START_NODES |= {node: 0.3 for node in tuning.PFD_HIGH + tuning.PFD_LOW}
 RUNNING = {"p0": 0.45, "xring.xstage0.n1": 0.2, "ck0": 0.7}
 LEVELS = (0.7012, 0.7008)
 

@@ -210,3 +210,18 @@ def test_op_body_starts_from_a_guess():
     assert ".nodeset v(vreg)=0.5" in lines and ".nodeset v(xtuning.vref)=0.33" in lines
     assert lines.index(".nodeset v(vreg)=0.5") < lines.index(".op")
     assert ".nodeset" not in tuning.op_body(256, 600.0)
+
+
+# IDLE DETECTOR
+def test_idle_detector_sets_the_reset_state_and_frees_the_pump():
+    from benches.tuning import PFD_HIGH, PFD_LOW, idle_detector
+    nodes = {node: 0.28 for node in PFD_HIGH + PFD_LOW} | {"vfine": 0.35, "xtuning.xpump.tail": 0.1, "vreg": 0.5}
+    held = idle_detector(nodes, 0.7)
+    assert all(held[node] == 0.7 for node in PFD_HIGH) and all(held[node] == 0.0 for node in PFD_LOW)
+    assert "vfine" not in held and "xtuning.xpump.tail" not in held and held["vreg"] == 0.5
+
+
+def test_idle_detector_refuses_a_start_without_the_detector():
+    from benches.tuning import PFD_HIGH, idle_detector
+    with pytest.raises(SimulationError, match="detector"):
+        idle_detector({node: 0.28 for node in PFD_HIGH}, 0.7)
