@@ -4,7 +4,7 @@ import numpy as np
 
 from benches import pump, regulator, ring, sampler, tuning
 from benches.measure import value_at
-from benches.spice import SimulationError, Workers, complex_vectors, header_copy
+from benches.spice import SimulationError, Workers, checked_record, complex_vectors, header_copy
 
 SUPPLY_LOW, SUPPLY_HIGH = 0.665, 0.735
 CODES = (0, 256, 511)
@@ -33,13 +33,7 @@ def with_supply(context, vdd):
 
 def rising_time(time, wave, start, final, share=1 - np.exp(-1)):
     """Time after start at which wave first covers share of its way from its value at start to final."""
-    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise SimulationError(f"time and wave must be two vectors of one length, not {time.shape} and {wave.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise SimulationError("the record holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise SimulationError("time runs backwards")
+    time, wave = checked_record(time, wave, "wave")
     # np.interp would take the first value for a start before the record.
     if not time[0] <= start < time[-1]:
         raise SimulationError(f"start {start:.4g} s lies outside the record {time[0]:.4g}..{time[-1]:.4g} s")

@@ -6,7 +6,7 @@ import numpy as np
 
 from benches import ring
 from benches.measure import crossings, following_delays, time_average, value_at
-from benches.spice import Context, SimulationError, figures, header_copy
+from benches.spice import Context, SimulationError, checked_record, figures, header_copy
 
 SWING = 0.15
 PERIOD = 4e-9
@@ -298,13 +298,7 @@ def trim_mismatch(runs, vbias):
 def harmonics(time, values, frequency, start, count=RIPPLE_HARMONICS):
     """Amplitudes of the first count harmonics of frequency over the one period that begins at start. The line
     through the period's two ends is taken off first, so that a level still settling does not read as a tone."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise SimulationError(f"time and values must be two vectors of one length, not {time.shape} and {values.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise SimulationError("the record holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise SimulationError("time runs backwards")
+    time, values = checked_record(time, values, "values")
     if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(start) and count >= 1):
         raise SimulationError(f"no harmonics of {frequency:.4g} Hz from {start:.4g} s")
     period = 1 / frequency

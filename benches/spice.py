@@ -176,6 +176,18 @@ class Workers:
         self.pool.shutdown(wait=True, cancel_futures=details[0] is not None)
 
 
+def checked_record(time, values, name="values"):
+    """time and values as two finite vectors of one length, time not running backwards."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise SimulationError(f"time and {name} must be two vectors of one length, not {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise SimulationError("the record holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("time runs backwards")
+    return time, values
+
+
 def read_measures(text):
     """Every 'name = number' line of a log, by lower-case name; the last one wins."""
     found = {}
