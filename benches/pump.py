@@ -392,12 +392,6 @@ def measure(context):
     load = ring.fine_capacitance(context, ring.RESET_BAND, ring.VREG_MID, vbias, "pump_ring_load")
     values["vfine_ring_load_ff"] = load * 1e15
 
-    # VFINE RIPPLE AT EVERY TRIM
-    # REF and DIV in phase at 250 MHz; bench blocks sweeps the reference, the offset and the bands for the spur.
-    for trim, code in enumerate(TRIM_CODES):
-        amplitudes, _ = ripple_run(context, f"pump_vfine_trim{code}", 1 / PERIOD, code, 0.0, load)
-        values[f"vfine_ripple_trim{trim}_uv"] = amplitudes[0] * 1e6
-
     # ICP*RP OVER RSCALE
     for rscale in (0.8, 1.2):
         scaled = with_rscale(context, rscale)

@@ -139,7 +139,8 @@ def measure(context):
         raise SimulationError(f"band {band} reaches {TARGET_GHZ} GHz at VREG {vreg:.4f} V, outside the window "
                               f"{window[0]:.4f} to {window[1]:.4f} V")
     nominal = ring_run(context, band, vreg, vfine, "nominal")
-    values.update({"band": band, "vreg_v": vreg, "vreg_code0_v": window[0], "vreg_code511_v": window[1], "vfine_v": vfine, "nominal_ghz": nominal["ghz"],
+    values.update({"band": band, "vreg_v": vreg, "vreg_code0_v": window[0], "vreg_code511_v": window[1],
+                   "vfine_v": vfine, "nominal_ghz": nominal["ghz"],
                    "nominal_spacing_min_deg": float(nominal["spacings"].min()),
                    "nominal_spacing_max_deg": float(nominal["spacings"].max()),
                    "nominal_duty_min_pct": min(nominal["duties"]), "nominal_duty_max_pct": max(nominal["duties"])})

@@ -286,7 +286,8 @@ runs of the revision found. Figures are schematic unless they say model.
        alone.
      - serious
      - Widths and capacitors scaled together.
-     - bench ``ring``: 0.429 mW at 4 GHz at tt; bench ``noise`` not built yet (pending)
+     - bench ``ring`` (commit f86b1c6, schematic): 0.363 mW at 4 GHz at tt in band 5, under the plan's 0.4 (pending
+       ``plan_ring_power_4ghz``); bench ``noise`` not built yet (pending)
    * - G1
      - The regulator's offset spreads the window's top by about 75 mV over 20 seeds, more than
        the top band's room at ss.

@@ -6,7 +6,7 @@ The row is still missed. The buffer was redesigned and the ring was not. Every f
 
 ## What we ran
 
-- Bench quadrature on the cells before this change, and on each attempt in its own clone, at tt.
+- Bench quadrature on the cells of commit 10c51f0, before this change, and on each attempt in a clone of it, at tt. The clones' run folders were not kept.
 - One device at a time at +10 mV, the eight mean spacings read against the nominal run (the sensitivity runs below), for the cells before the change and for the adopted buffer.
 - Bench ring at tt for the ring attempts, since range, Kf, Kreg and power must hold.
 
@@ -60,7 +60,7 @@ Quadrature buffer (ring as before, band 5 near mid-window, bench quadrature at t
 
 ## Where it stands
 
-A larger attempt 8 (6-fin first stage, 2.4, 7.2 and 2.4 fF, 20 kohm) gave 1.84 degrees against 1.88 in the controller's band at tt, not worth the heavier ring load. We adopted attempt 8. In the band that the controller chooses (the lowest band faster than 4.5 GHz at code 256), 4.5 GHz falls in band 6 near the bottom of the window at tt (VREG 0.448 V), where the ring has the least overdrive. The figures there, from bench quadrature on the adopted cells:
+A larger attempt 8 (6-fin first stage, 2.4, 7.2 and 2.4 fF, 20 kohm) gave 1.84 degrees against 1.88 in the controller's band at tt, not worth the heavier ring load. We adopted attempt 8. In the band that the controller chooses (the lowest band faster than 4.5 GHz at code 256), 4.5 GHz falls in band 6 near the bottom of the window at tt (VREG 0.448 V), where the ring has the least overdrive. The figures there, from bench quadrature on the adopted cells in the clean-clone `.ci/run` of commit 0ecaace (schematic):
 
 | Corner | Band, VREG | Least and greatest | rms a spacing | Seeds outside | Duty over the seeds |
 |---|---|---|---|---|---|
