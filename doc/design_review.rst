@@ -454,8 +454,8 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
      - dac9 is 31 thermometer units of 16 LSB and four binary bits, each a degenerated PMOS source steered
        between the output network and a copy of it, so REF's load is the same at every code. The pedestal is
        REF through a Thevenin divider; the unit current is a resistor ratio of REF over a resistor, forced on
-       a master source whose gate line the units share. The units run in moderate inversion (pending
-       ``plan_dac_strong_inversion``) and the DAC's share of the window's spread is a little above the
+       a master source whose gate line the units share. The units run in moderate inversion, as the
+       architecture's dac9 row now states, and the DAC's share of the window's spread is a little above the
        ladder's (pending ``plan_dac_mismatch_share``).
      - bench dac at tt, ss, ff (design note on the current-steering DAC): VREF 0.2867 to 0.3600 V at tt,
        monotonic over 512 codes; bench window's spread by block: dac9 10.6 to 10.9 mV at VREG
