@@ -7,7 +7,7 @@ BUILD := build
 CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/ref_watchdog.sv \
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
 
-.PHONY: all setup rtl test loop loop-cost model logic bench bands bands-doc signoff cost clean
+.PHONY: all setup rtl test loop loop-cost model logic noise noise-doc bench bands bands-doc signoff cost clean
 
 all: rtl
 
@@ -52,6 +52,17 @@ logic:
 	signoff sim $(CONFIG) logic --corner tt
 	@grep -E '^(# (FAIL|listed miss).*|failures|listed_miss_failures|cases|unknown_outputs) ?' \
 		$(BUILD)/signoff/rivclk.sim.logic/spec/logic/tt/command.log
+
+# The random-jitter estimate at 4 GHz. noise-doc also copies its phase-noise plot to doc/.
+NOISE_DIR = $(BUILD)/signoff/rivclk.sim.noise/spec/noise/$(CORNER)
+
+noise: setup
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+	@grep -E '^(rj_[a-z_]+|sigma_sampler_ps|sampler_jitter_ps|bandwidth_hz|peaking_db|proportional_crossover_hz|integral_zero_hz|ring_walk_[a-z_0-9]+|flicker_corner_[a-z_]+|phase_noise_[a-z_0-9]+) =' \
+		$(NOISE_DIR)/command.log
+
+noise-doc: noise
+	cp $(NOISE_DIR)/phase_noise.png doc/phase_noise.png
 
 loop-cost:
 	signoff sim $(CONFIG) loop_cost --corner $(CORNER)
