@@ -18,7 +18,7 @@ PURPOSES = {
     "loop_cost": (("transistor start and probe", r"^(divider_start|transistor\d+_probe(_long)?(_retry)?)$"),
                   ("transistor run", r"^transistor\d+$"),
                   ("preset", r"^(reach_|preset_|fit\d)")),
-    "blocks": (("model runs", r"(^|/)model_(lock|transfer|supply_ramp)"),
+    "blocks": (("model runs", r"(^|/)model_(build|lock|transfer|supply_ramp)"),
                ("whole path", r"(^|/)path_b\d"),
                ("block runs", r"")),
     "window": (("ring table", r"(^|/)table_(b\d|fine)"),

@@ -107,7 +107,7 @@ def self_checking(folder, rtl=ROOT / "rtl", parameters=PARAMETERS, cases=CASES, 
     folder = Path(folder)
     files = case_parameters(cases, parameters, worst_seed)
     try:
-        vvp = model.build(folder, rtl=rtl, top="logic_tb", extra=("model/logic_tb.sv",))
+        vvp = model.build(folder, rtl=rtl, top="logic_tb", extra=("model/logic_tb.sv",), simulator="icarus")
     except SimulationError as error:
         raise LogicError(str(error)) from None
     with ThreadPoolExecutor(WORKERS) as pool:

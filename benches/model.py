@@ -68,16 +68,42 @@ def read_parameters(path):
 
 
 # BUILD AND RUN
-def build(folder, rtl=ROOT / "rtl", top=TOP, extra=()):
-    """Compile the model and the controller RTL in rtl with Icarus into folder/model.vvp."""
-    vvp = Path(folder) / "model.vvp"
+# Verilator runs the model for bench blocks and bench loop. Icarus runs bench logic, whose check of unknown
+# controller outputs needs 4-state logic, and the agreement test beside Verilator. Both compile the same sources.
+SIMULATORS = ("verilator", "icarus")
+EXECUTABLES = {"verilator": "model", "icarus": "model.vvp"}
+# One build job and one Verilator thread: the build runs beside the bench's other workers. Registers start at 0,
+# as they do in 2-state logic anyway. No contraction of a product and a sum into one rounding, so that the C++
+# does the model's arithmetic step by step as Icarus does.
+VERILATOR_OPTIONS = ("--binary", "--timing", "--x-assign", "0", "--x-initial", "0", "-Wno-fatal", "--build-jobs", "1",
+                     "--verilate-jobs", "1", "-CFLAGS", "-ffp-contract=off", "--MAKEFLAGS", "OPT_FAST=-O1")
+ICARUS_OPTIONS = ("-g2012",)
+
+
+def build(folder, rtl=ROOT / "rtl", top=TOP, extra=(), simulator="verilator"):
+    """Compile the model and the controller RTL in rtl into folder, with Verilator (folder/model) or Icarus
+    (folder/model.vvp). The build's CPU goes into folder/model_build.cost, its messages into model_build.log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    executable = folder / EXECUTABLES[simulator]
     sources = [ROOT / name for name in MODEL if name != f"model/{TOP}.sv"] + [Path(rtl) / Path(name).name for name in CONTROLLER]
     sources += [ROOT / name for name in extra] if extra else [ROOT / f"model/{TOP}.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, *(str(source) for source in sources)],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not vvp.exists():
-        raise SimulationError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
-    return vvp
+    if simulator == "verilator":
+        command = ["verilator", *VERILATOR_OPTIONS, "--top-module", top, "-Mdir", str(folder / "model_verilator"),
+                   "-o", str(executable.resolve())]
+    elif simulator == "icarus":
+        command = ["iverilog", *ICARUS_OPTIONS, "-s", top, "-o", str(executable)]
+    else:
+        raise SimulationError(f"no simulator {simulator}; the model runs in {' or '.join(SIMULATORS)}")
+    executable.unlink(missing_ok=True)
+    log = folder / "model_build.log"
+    with open(log, "w") as stream:
+        returncode, _ = timed_run([*command, *(str(source) for source in sources)], folder / "model_build.cost",
+                                  stdout=stream, stderr=subprocess.STDOUT)
+    if returncode != 0 or not executable.exists():
+        text = log.read_text(errors="replace").strip()
+        raise SimulationError(f"{command[0]} failed (exit {returncode}); see {log}: {text[-600:]}")
+    return executable
 
 
 STATE_COLUMNS = ("time", "lock", "cal_fail", "band", "code", "pump_en", "vreg", "vfine", "vdd", "bb", "trim", "vbias",
@@ -99,6 +125,8 @@ class Trace:
 
 
 def read_trace(path):
+    if not Path(path).exists():
+        raise SimulationError(f"{path}: the model run wrote no trace")
     reference, divided, states, markers, failures, end = [], [], [], {}, None, None
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
@@ -127,21 +155,27 @@ def read_trace(path):
     return Trace(np.array(reference), np.array(divided), np.array(states), markers, failures)
 
 
-def simulate(folder, name, parameters, reference_hz, stop_s, **arguments):
-    """One model run; arguments become plusargs (True for a bare flag). Fails on any assertion failure."""
+def simulate(folder, name, parameters, reference_hz, stop_s, executable=None, **arguments):
+    """One model run; arguments become plusargs (True for a bare flag). The executable is a build's, Verilator's
+    built into folder if none is given. Fails on any assertion failure."""
     folder = Path(folder)
-    vvp = folder / "model.vvp"
-    if not vvp.exists():
-        build(folder)
+    if executable is None:
+        executable = folder / EXECUTABLES["verilator"]
+        if not executable.exists():
+            build(folder)
+    executable = Path(executable)
     trace = folder / f"{name}.trace"
     log = folder / f"{name}.log"
     plusargs = [f"+parameters={parameters}", f"+trace={trace}", f"+reference_hz={reference_hz:.10g}", f"+stop_s={stop_s:.6g}"]
     plusargs += [f"+{key}" if value is True else f"+{key}={value}" for key, value in arguments.items()]
+    command = ["vvp", "-n", str(executable)] if executable.suffix == ".vvp" else [str(executable.resolve())]
+    trace.unlink(missing_ok=True)
     with open(log, "w") as stream:
-        returncode, _ = timed_run(["vvp", "-n", str(vvp), *plusargs], folder / f"{name}.cost", stdout=stream,
-                               stderr=subprocess.STDOUT)
+        returncode, _ = timed_run([*command, *plusargs], folder / f"{name}.cost", stdout=stream,
+                                  stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if returncode != 0 or "FATAL" in text:
+    # Icarus prints FATAL, Verilator %Fatal and %Error.
+    if returncode != 0 or "FATAL" in text or "%Fatal" in text or "%Error" in text:
         raise SimulationError(f"model run {name} failed (exit {returncode}); see {log}")
     result = read_trace(trace)
     if result.failures:
@@ -192,10 +226,10 @@ def lock_of(trace, reference_hz):
         raise SimulationError(f"cold start at {megahertz(reference_hz)} MHz has no lock time: {error}") from None
 
 
-def cold_start(folder, parameters, reference_hz, name, **arguments):
+def cold_start(folder, parameters, reference_hz, name, executable=None, **arguments):
     """Trace of a cold reset, with LOCK_HOLD_S after LOCK rises or LOCK_STOP_S in all."""
-    return simulate(folder, name, parameters, reference_hz, LOCK_STOP_S, stop_after_lock_s=f"{LOCK_HOLD_S:.6g}",
-                    **arguments)
+    return simulate(folder, name, parameters, reference_hz, LOCK_STOP_S, executable,
+                    stop_after_lock_s=f"{LOCK_HOLD_S:.6g}", **arguments)
 
 
 # JITTER TRANSFER
@@ -209,16 +243,17 @@ def write_tones(path, frequencies=TONES_HZ, amplitude=TONE_S):
     return Path(path)
 
 
-def transfer(folder, parameters, reference_hz, band, name):
+def transfer(folder, parameters, reference_hz, band, name, executable=None):
     """-3 dB frequency and peaking of the jitter transfer at a band, with the trim its table gives, at the code
     that puts the ring on target, from a preset run with the reference phase-modulated. Returns the bandwidth,
     the peaking, the code and the trim."""
     values = read_parameters(parameters)
     code, vreg = operating_point(values, band, reference_hz * RATIO)
     tones = write_tones(Path(folder) / f"{name}.tones")
-    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + TRANSFER_SETTLE_S + TRANSFER_S, preset=True,
-                     band=band, code=code, trim=-1, vreg=f"{vreg:.6f}", vfine=f"{values['bias_nominal_vbias_v']:.6f}",
-                     tones=tones, modulate_after_preset_s=f"{TRANSFER_SETTLE_S:.6g}", modulation_s=f"{TRANSFER_S:.6g}")
+    stop_s = PRESET_LATEST_S + TRANSFER_SETTLE_S + TRANSFER_S
+    trace = simulate(folder, name, parameters, reference_hz, stop_s, executable, preset=True, band=band, code=code,
+                     trim=-1, vreg=f"{vreg:.6f}", vfine=f"{values['bias_nominal_vbias_v']:.6f}", tones=tones,
+                     modulate_after_preset_s=f"{TRANSFER_SETTLE_S:.6g}", modulation_s=f"{TRANSFER_S:.6g}")
     if "M" not in trace.markers:
         raise SimulationError(f"model run {name}: the preset never took effect")
     trim = int(trace.column("trim")[-1])
@@ -233,7 +268,7 @@ def transfer(folder, parameters, reference_hz, band, name):
 
 # PRESET RUN FOR BENCH LOOP
 def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, vfine, offset, phase_error_s,
-                      step_cycle, step_s, cycles, name="model_preset"):
+                      step_cycle, step_s, cycles, name="model_preset", executable=None):
     """Per-cycle phase error in s (positive when the divided edge lags), from cycle 0 of a run that starts
     tracking from a preset: band, DAC code and pump trim by register override, VREG and VFINE at rest, the
     ring offset by the fraction offset from the target, the divided edge phase_error_s late at cycle 0, and
@@ -244,10 +279,11 @@ def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, 
     if cycles < 1:
         raise SimulationError("a preset run needs at least one cycle")
     # Cycle 0 follows the controller's start slot (model_tb.sv).
-    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + (cycles + 2) * period, preset=True,
-                     band=int(band), code=int(code), trim=int(trim), vreg=f"{vreg:.6f}", vfine=f"{vfine:.6f}",
-                     offset=f"{offset:.8g}", phase_error_s=f"{phase_error_s:.6g}", step_cycle=int(step_cycle),
-                     step_s=f"{step_s:.6g}", stop_after_preset_s=f"{(cycles + 2) * period:.6g}")
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + (cycles + 2) * period, executable,
+                     preset=True, band=int(band), code=int(code), trim=int(trim), vreg=f"{vreg:.6f}",
+                     vfine=f"{vfine:.6f}", offset=f"{offset:.8g}", phase_error_s=f"{phase_error_s:.6g}",
+                     step_cycle=int(step_cycle), step_s=f"{step_s:.6g}",
+                     stop_after_preset_s=f"{(cycles + 2) * period:.6g}")
     if "C" not in trace.markers:
         raise SimulationError(f"model run {name}: the preset never took effect")
     first = trace.markers["C"][0]
@@ -259,7 +295,7 @@ def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, 
 
 
 # SUPPLY RAMP
-def supply_ramp(folder, parameters, reference_hz, band, name):
+def supply_ramp(folder, parameters, reference_hz, band, name, executable=None):
     """Whether LOCK holds through a supply ramp from RAMP_FROM to RAMP_TO and a hold after it, from a preset at
     the band given and the code that puts it on target at RAMP_FROM; the run stops 50 ns after a loss.
     Returns (held, supply at the loss or None, the code's excursion over the ramp, the trace); held is 0 and
@@ -267,7 +303,7 @@ def supply_ramp(folder, parameters, reference_hz, band, name):
     values = read_parameters(parameters)
     code, vreg = operating_point(values, band, reference_hz * RATIO, supply="high")
     # The record ends LOCK_STOP_S after the preset unless LOCK rises, which sets its end past the ramp and hold.
-    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + LOCK_STOP_S, vdd=RAMP_FROM,
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + LOCK_STOP_S, executable, vdd=RAMP_FROM,
                      ramp_to=RAMP_TO, ramp_after_lock_s=f"{RAMP_AFTER_LOCK_S:.6g}", ramp_s=f"{RAMP_S:.6g}",
                      hold_s=f"{RAMP_HOLD_S:.6g}", stop_on_loss=True, preset=True, band=int(band), code=code, trim=-1,
                      vreg=f"{vreg:.6f}", vfine=f"{values['bias_high_vbias_v']:.6f}")
@@ -316,6 +352,7 @@ def transfer_band(parameters, reference_hz, chosen):
 @dataclass
 class Place:
     folder: Path
+    executable: Path | None = None   # one build for every worker
 
 
 @dataclass
@@ -338,7 +375,7 @@ def label_of(reference_hz):
 def cold_figures(place, path, values, reference_hz, kind):
     """Cold start at one reference in a worker's folder. A reference of REFERENCES_HZ also gives its figures."""
     label = label_of(reference_hz)
-    trace = cold_start(place.folder, path, reference_hz, f"model_lock_{label}")
+    trace = cold_start(place.folder, path, reference_hz, f"model_lock_{label}", place.executable)
     start = Start(reference_hz, kind, int(trace.column("band")[-1]), int(trace.column("code")[-1]))
     try:
         start.lock_s = lock_of(trace, reference_hz)
@@ -359,14 +396,15 @@ def cold_figures(place, path, values, reference_hz, kind):
 
 def transfer_figures_at(place, path, reference_hz, band):
     label = label_of(reference_hz)
-    bandwidth, peaking, code, trim = transfer(place.folder, path, reference_hz, band, f"model_transfer_{label}")
+    bandwidth, peaking, code, trim = transfer(place.folder, path, reference_hz, band, f"model_transfer_{label}",
+                                              place.executable)
     return {f"model_transfer_band_{label}": band, f"model_transfer_trim_{label}": trim,
             f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
             f"model_peaking_{label}_db": peaking}, bandwidth, peaking
 
 
 def ramp_at(place, path, reference_hz, band):
-    return supply_ramp(place.folder, path, reference_hz, band, "model_supply_ramp")
+    return supply_ramp(place.folder, path, reference_hz, band, "model_supply_ramp", place.executable)
 
 
 # LOCK-TIME SWEEP
@@ -443,9 +481,9 @@ def figures_from_blocks(folder, parameters, workers=1):
     folder = Path(folder)
     path = write_parameters(folder / "model_parameters.txt", parameters)
     values = read_parameters(path)
-    build(folder)
+    executable = build(folder)
     figures, runs = {}, []
-    with Workers(Place(folder), workers) as pool:
+    with Workers(Place(folder, executable), workers) as pool:
         starts, pairs = sweep(pool, path, values)
         write_sweep(folder / "lock_sweep.txt", starts.values())
         failed = [start for start in sorted(starts.values(), key=lambda start: start.reference_hz) if start.failure]

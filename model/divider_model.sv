@@ -4,8 +4,9 @@
 module divider_model (
     input  real  phase,       // cycles, updated once a step
     input  real  frequency,   // Hz
-    output logic div8,        // ring / 8: rises at phase 8k
-    output logic div          // ring / 16: rises at phase 16k
+    // High from the declaration: set in an initial block, Verilator takes it as a rising edge at time 0.
+    output logic div8 = 1'b1, // ring / 8: rises at phase 8k
+    output logic div  = 1'b1  // ring / 16: rises at phase 16k
 );
   import model_parameters::*;
 
@@ -15,8 +16,6 @@ module divider_model (
   initial begin
     step = lookup("model_step_s");
     next = 1;
-    div8 = 1'b1;
-    div  = 1'b1;
   end
 
   // Start counting from the present phase (after a preset of the ring's phase).

@@ -96,13 +96,14 @@ module model_tb;
                     .REG_WE(REG_WE), .REG_RDATA(REG_RDATA), .LOCK(LOCK), .CAL_FAIL(CAL_FAIL), .DIV(DIV));
 
   // LOCK-RELATIVE EVENTS
+  // Seconds are $realtime / 1e12 throughout: Verilator 5.046 cuts $realtime to whole ps when it is multiplied.
   real lock_at = -1.0, modulation_at = -1.0, ramp_at = -1.0, preset_at = -1.0, end_at;
   int  preset_edge = -1;   // reference edge that is cycle 0 of a preset run
   initial begin
     #1;
     end_at = stop_s;
     @(posedge LOCK);
-    lock_at = $realtime * 1e-12;
+    lock_at = $realtime / 1e12;
     $fdisplay(trace, "L %.9e", lock_at);
     if (stop_after_lock >= 0.0) end_at = lock_at + stop_after_lock;
     if (modulate_after >= 0.0 && modulation_at < 0.0) begin
@@ -123,8 +124,8 @@ module model_tb;
     wait (ramp_at >= 0.0);
     #(ramp_at * 1e12 - $realtime);
     if (LOCK && !CAL_FAIL) @(negedge LOCK or posedge CAL_FAIL);
-    $fdisplay(trace, "X %.9e %.5f", $realtime * 1e-12, VDD);
-    if (stop_on_loss) end_at = $realtime * 1e-12 + 50e-9;
+    $fdisplay(trace, "X %.9e %.5f", $realtime / 1e12, VDD);
+    if (stop_on_loss) end_at = $realtime / 1e12 + 50e-9;
   end
 
   // SUPPLY
@@ -133,9 +134,9 @@ module model_tb;
     VDD = supply;
     forever begin
       #(1000);   // 1 ns
-      if (ramp_at >= 0.0 && $realtime * 1e-12 >= ramp_at)
-        VDD = ramp_s > 0.0 && $realtime * 1e-12 < ramp_at + ramp_s
-              ? supply + (ramp_to - supply) * ($realtime * 1e-12 - ramp_at) / ramp_s : ramp_to;
+      if (ramp_at >= 0.0 && $realtime / 1e12 >= ramp_at)
+        VDD = ramp_s > 0.0 && $realtime / 1e12 < ramp_at + ramp_s
+              ? supply + (ramp_to - supply) * ($realtime / 1e12 - ramp_at) / ramp_s : ramp_to;
     end
   end
 
@@ -160,19 +161,23 @@ module model_tb;
       #(rise * 1e12 - $realtime);
       if (k != missing_edge) begin
         REFCLK = 1'b1;
-        $fdisplay(trace, "R %.9e", $realtime * 1e-12);
+        $fdisplay(trace, "R %.9e", $realtime / 1e12);
       end
       #(period * 0.5e12);
       REFCLK = 1'b0;
     end
   end
 
-  always @(posedge DIV) $fdisplay(trace, "D %.9e", $realtime * 1e-12);
+  always @(posedge DIV) $fdisplay(trace, "D %.9e", $realtime / 1e12);
 
   // State at each REF fall: time, LOCK, CAL_FAIL, band, DAC code, PUMP_EN, VREG, VFINE, VDD, BB, TRIM,
   // VBIAS, VREF and the sequencer's state.
-  always @(negedge REFCLK) if (dut.checks.reset_seen)
-    $fdisplay(trace, "S %.9e %0d %0d %0d %0d %0d %.6f %.6f %.5f %0d %0d %.6f %.6f %0d", $realtime * 1e-12, LOCK,
+  // Icarus resets the controller when RST_N falls (its synchroniser goes from unknown to 0); in Verilator the
+  // synchroniser starts at 0 and the registers take their reset at the first REF fall. States start after it.
+  bit reset_clocked = 1'b0;
+  always @(negedge REFCLK) if (!RST_N) reset_clocked <= 1'b1;
+  always @(negedge REFCLK) if (reset_clocked)
+    $fdisplay(trace, "S %.9e %0d %0d %0d %0d %0d %.6f %.6f %.5f %0d %0d %.6f %.6f %0d", $realtime / 1e12, LOCK,
               CAL_FAIL, 7 - $countones(dut.BAND), dut.code, dut.PUMP_EN, dut.vreg, dut.vfine, VDD, dut.BB, dut.TRIM,
               dut.vbias, dut.vref, dut.controller.state_code);
 
@@ -206,7 +211,7 @@ module model_tb;
       // The start slot ends with the preset code loaded and the pump on, at a REF fall: the analog
       // states are placed there, half a period before cycle 0.
       @(posedge dut.PUMP_EN);
-      preset_edge = int'($floor($realtime * 1e-12 / period + 0.5)) + 1;
+      preset_edge = int'($floor($realtime / 1e12 / period + 0.5)) + 1;
       preset_at   = preset_edge * period;
       dut.bias.preset();
       dut.dac.preset(code);
@@ -233,9 +238,9 @@ module model_tb;
     #2;
     forever begin
       #(10000);   // 10 ns
-      if ($realtime * 1e-12 >= end_at) begin
+      if ($realtime / 1e12 >= end_at) begin
         $fdisplay(trace, "F %0d", dut.checks.failures);
-        $fdisplay(trace, "E %.9e", $realtime * 1e-12);
+        $fdisplay(trace, "E %.9e", $realtime / 1e12);
         $fclose(trace);
         $finish;
       end

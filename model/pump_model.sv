@@ -21,6 +21,7 @@ module pump_model (
   end
 
   // i = share(TRIM) (DOWN Idown - UP Iup), integrated exactly between switch events.
+  // $realtime / 1e12: Verilator 5.046 cuts $realtime to whole ps when it is multiplied.
   real now, charge, mark, flowing;
   initial begin
     charge  = 0.0;
@@ -29,14 +30,14 @@ module pump_model (
   end
 
   always @(up or down or enable or trim) begin
-    now     = $realtime * 1e-12;
+    now     = $realtime / 1e12;
     charge  = charge + flowing * (now - mark);
     mark    = now;
     flowing = enable ? share[trim] * ((down ? down_amperes : 0.0) - (up ? up_amperes : 0.0)) : 0.0;
   end
 
   always @(posedge tick) begin
-    now     = $realtime * 1e-12;
+    now     = $realtime / 1e12;
     charge  = charge + flowing * (now - mark);
     mark    = now;
     current <= charge / step;

@@ -53,14 +53,15 @@ module ring_model (
 
   // Place the phase so the divided edge at phase 0 comes after delay seconds. The phase stands for
   // the last tick, so the time since that tick is counted in.
+  // $realtime / 1e12: Verilator 5.046 cuts $realtime to whole ps when it is multiplied.
   real tick_time = 0.0;
   task automatic place(input real delay);
-    phase = -frequency * (delay + $realtime * 1e-12 - tick_time);
+    phase = -frequency * (delay + $realtime / 1e12 - tick_time);
   endtask
 
   real next;
   always @(posedge tick) begin
-    tick_time = $realtime * 1e-12;
+    tick_time = $realtime / 1e12;
     next = frequency_of(band_of(band_lines), vreg, vfine);
     frequency <= next;
     phase     <= phase + 0.5 * (frequency + next) * step;

@@ -19,15 +19,17 @@ module sampler_model (
     bb        = 1'b0;
   end
 
-  always @(div) begin
-    last_edge = $realtime * 1e-12;
+  // Both edges named: Verilator 5.046 takes always @(div) as combinational logic and drops the time.
+  // $realtime / 1e12: Verilator 5.046 cuts $realtime to whole ps when it is multiplied.
+  always @(posedge div or negedge div) begin
+    last_edge = $realtime / 1e12;
     previous    = !div;
   end
 
   // BB = DIV(t_REF + offset): a negative offset reads DIV from before its latest edge.
   real now;
   always @(posedge ref_clock) begin
-    now = $realtime * 1e-12;
+    now = $realtime / 1e12;
     if (offset > 0.0) begin
       #(offset * 1e12);
       bb = div;
