@@ -1,6 +1,6 @@
 # Real-number model of the loop
 
-The model is SystemVerilog in `model/`, one block a file, and runs in Icarus 13 (`-g2012`) around the controller RTL (`rtl/`, rivclk_ctrl with its default parameters). Every parameter comes from the block runs of the same bench run at the same corner: bench blocks measures the blocks, writes `model_parameters.txt` into its run folder and passes it to the model with `+parameters=FILE`. Nothing is cached and no number is committed.
+The model is SystemVerilog in `model/`, one block a file, and runs around the controller RTL (`rtl/`, rivclk_ctrl with its default parameters) in Verilator 5.046 for bench blocks and bench loop, and in Icarus 13 (`-g2012`) for bench logic (Simulators, below). Every parameter comes from the block runs of the same bench run at the same corner: bench blocks measures the blocks, writes `model_parameters.txt` into its run folder and passes it to the model with `+parameters=FILE`. Nothing is cached and no number is committed.
 
 `make model CORNER=tt` runs bench blocks through `signoff sim` and prints the model's figures from its log. A model run fails the bench on any assertion failure, an unreadable trace, a run that does not reach its end, or a cold start without a lock time.
 
@@ -12,6 +12,65 @@ Every analog block moves once a step (`model_step_s`, 40 ps) on a common tick an
 - the divider places each DIV8 and DIV edge at the instant the ring's phase, running on at its present frequency, crosses the edge's phase.
 
 A 6 µs cold start takes about 10 s of CPU in Icarus. Going from 20 to 40 ps moved the bandwidth at 250 and 281.25 MHz by 0.6% and 0.3% (7.93 to 7.98 MHz, 8.75 to 8.78 MHz) and left the peaking at 0 dB (model, parameters of the tt run of bench blocks with the stand-in controller, preset runs around rivclk_ctrl); it halves the model's time.
+
+## Simulators
+
+| Runs | Simulator |
+|---|---|
+| bench blocks: the cold starts of the lock-time sweep, the transfers and the supply ramp | Verilator 5.046 |
+| bench loop: the model's preset run (`preset_trajectory`) | Verilator 5.046 |
+| bench logic: its fifteen cases, and the reset test of the RTL | Icarus 13 |
+| `tests/test_model_simulators.py`: the agreement test | both |
+
+- Both compile the same sources. `benches/model.py` builds once a run folder: bench blocks in its corner folder, whose three workers run that build, and bench loop in its model folder.
+- The Verilator options are in one place, `VERILATOR_OPTIONS` in `benches/model.py`: `--binary --timing`, one build job and one Verilator thread, registers from 0 (`--x-assign 0 --x-initial 0`), `-ffp-contract=off` so that the C++ rounds every product and sum on its own as Icarus does, and `-O1` for the model's C++ (12 to 17 s of build CPU on this shared machine against 15 to 21 s at Verilator's default `-Os`, with the same run time). Warnings do not stop the build.
+- The build's CPU goes into `model_build.cost`, which `benches/cost.py` counts among the model runs, and its messages into `model_build.log`.
+- Verilator is 2-state: the model's check of unknown controller outputs (`model_checks.sv`) cannot fire there. Bench logic keeps Icarus for that check, together with its Icarus reset test (`tests/rtl/reset_tb.sv`), and bench blocks' model runs leave the check of unknown outputs to bench logic. The model's other assertions (LOCK with the code outside 1..510, LOCK with CAL_FAIL, thermometer codes) run in both.
+
+### Where Verilator reads the model differently
+
+| Source | Icarus 13 | Verilator 5.046 | The model now |
+|---|---|---|---|
+| `$realtime * 1e-12` | the time to 1 fs | `$realtime` cut to whole ps before the product (the C++ casts it to an integer): every edge time in the trace, the pump's charge and the ring's placement off by up to 1 ps | `$realtime / 1e12` |
+| `always @(div)` in the sampler | runs at each DIV edge | taken as combinational logic, and the edge time's assignment dropped: the sampler never read DIV from before an edge inside its offset. At 250 MHz a DIV edge 32 fs before REF, inside the -35 fs offset, gave BB 1 in place of 0 at 3.34 µs, and the code parted 13 cycles later | `@(posedge div or negedge div)` |
+| DIV8 and DIV set high in an initial block | unknown to 1 before the trace's `@(posedge DIV)` waits: no edge | 0 to 1 at time 0: a divided edge at 0 in the trace | high from their declaration |
+| the controller's reset synchroniser | unknown to 0 when RST_N falls: the synchronised reset falls and every register takes its reset at once | starts at 0 and never falls: the registers take their reset at the first REF fall in reset (6 ns at 250 MHz), and the state line there read band 7, code 0 | states traced from the REF fall after that one |
+
+- A first Verilator run seemed to end at 4.00 µs against Icarus's 4.25 µs. That was Verilator's closing summary, which rounds the time ("$finish at 4us"); both traces end at 4.250002 µs.
+- Alike in both: the parameter and tone files (`$fgets`, `$sscanf`), plusargs, `$finish`, `$fatal` (Verilator prints `%Fatal` and exits with 1, which fails the run), and the `#` delays computed at run time, rounded to 1 fs in both. Verilator warns that such a delay may be zero (ZERODLY) and keeps the scheduling that allows one.
+
+### Agreement test
+
+`tests/test_model_simulators.py` builds the model in both simulators and runs four short cases on `tests/cases/logic_parameters.txt`:
+
+| Case | Run |
+|---|---|
+| cold start | 281.25 MHz, reset to 1 µs after LOCK |
+| preset run with a phase step | bench loop's: band 4 at 4 GHz, 0.2% off, the quarter-period step after two cycles, 13 cycles |
+| transfer | preset at 250 MHz in band 4, tones at 4, 10 and 20 MHz over 1 µs |
+| supply ramp | bench blocks' ramp at its 3.5 mV/µs, over 10 mV from 0.2 µs after LOCK, 250 MHz, band 4 |
+
+It asks for the same edges, the same lock time, the same markers, state lines whose LOCK, CAL_FAIL, band, code, PUMP_EN, BB, TRIM and sequencer state are equal, levels within 1 µV, and times and per-cycle phase errors within 10 fs. Both simulators place every event on the model's 1 fs grid and do the same double arithmetic in the same order, so the traces agree to the digit; 10 fs and 1 µV are the trace's printed steps (times past 10 µs, levels). A bang-bang bit decided the other way or a time cut to the ps moves later edges by far more and changes the code. The test fails on a build failure in either simulator and on a garbled or unfinished trace.
+
+With any one of the four changes above undone the test fails: the time cut, the divider's start and the controller's reset in the cold start, the sampler in the transfer. It takes about 25 s, most of it the Verilator build and the Icarus cold start.
+
+### Speed and figures
+
+Bench blocks at tt, commit 2dc17da (`signoff sim`, run folder `build/blocks_tt`), model in Verilator, against the model part of bench blocks run in Icarus at the same commit on that run's parameter file (`figures_from_blocks` on one worker, folder `build/icarus_tt`), and the clean-clone CI run of commit 0ecaace (Icarus). The block parameters of the 2dc17da run equal those of the 0ecaace run at tt. All figures are the model's.
+
+| Figure | Verilator, 2dc17da | Icarus, 2dc17da | CI, 0ecaace |
+|---|---|---|---|
+| `lock_time_us` | 4.199 (190.625 MHz) | 4.199 (190.625 MHz) | 4.20 (190.6 MHz) |
+| `lock_time_references`, band changes | 60, 3 | 60, 3 | |
+| `bw_min_mhz`, `bw_max_mhz` | 8.068, 8.890 | 8.068, 8.890 | 8.07, 8.89 |
+| `peaking_db` | 0.909 | 0.909 | 0.91 |
+| `supply_ramp_locked` | 1 (code moves 6 LSB) | 1 (6 LSB) | 1 (6 LSB) |
+| CPU of the model runs | 27 s | 511 s | 360 s |
+| of which build, 60 cold starts, 3 transfers, ramp | 14.7, 10.8, 0.7, 0.7 s | 0.04, 451.6, 23.1, 36.5 s | |
+
+The two 2dc17da sweeps (`lock_sweep.txt`) and all 64 traces are identical. The Icarus runs took more CPU than the CI run's; they shared the machine with other work (load average about 7 on 8 cores). Bench blocks at tt took 812 s of CPU in its runs (317 s of wall time on three workers) against 1,140 s in the 0ecaace CI run. ss and ff were not run.
+
+Bench loop's preset run is short: on the test's parameters, 0.04 s in Verilator after a 17 s build, against 0.9 s in Icarus after a 0.05 s build (commit 2dc17da, one core). There the build costs more than Icarus did.
 
 ## Blocks and their equations
 
