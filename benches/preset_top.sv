@@ -94,7 +94,7 @@ module preset_top #(
   );
 
   // The integer code straight from the integrator, for observation.
-  assign CODE = controller.code[15:7];
+  assign CODE = controller.code[18:10];
 
   // LOCK HOLD
   // LOCK high at each REFCLK falling edge, counted; the settling run ends where HELD rises.

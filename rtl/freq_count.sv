@@ -4,7 +4,7 @@
 module freq_count #(
     parameter int SHORT_CYCLES = 32,  // trial window, 1.6% a count
     parameter int LONG_CYCLES  = 64,  // end-code check window, 0.8% a count
-    parameter int DRAIN_CYCLES = 4    // window end to read-back
+    parameter int DRAIN_CYCLES = 8    // window end to read-back
 ) (
     input  logic       refclk,
     input  logic       rst_n,        // asynchronous assert, released on a REF falling edge
@@ -17,8 +17,10 @@ module freq_count #(
     output logic [9:0] count
 );
 
-  // The DIV8 side needs two of its edges to see a boundary. At the ring's lowest frequency
-  // (1.35 GHz at ss) against the fastest reference that is 3.3 REF cycles, inside DRAIN_CYCLES.
+  // The DIV8 side captures its count on the third DIV8 edge after a boundary. At the ring's lowest
+  // frequency at ss, 0.96 GHz (bench blocks, range_low), three edges take 7.0 cycles of a 281.25 MHz
+  // reference; 8 cycles cover them down to 0.84 GHz. A capture later than the read-back leaves the
+  // count of an earlier boundary in the held register, which the read would take for this window's.
   localparam int TIMER_TOP = LONG_CYCLES > SHORT_CYCLES ? LONG_CYCLES : SHORT_CYCLES;
 
   // REF DOMAIN: WINDOW MARKER

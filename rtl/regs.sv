@@ -27,7 +27,7 @@ module regs #(
     input  logic        pump_en,
     input  logic [1:0]  fail_cause,
     input  logic [3:0]  state,
-    input  logic [15:0] code,         // integer [15:7], fraction [6:0]
+    input  logic [15:0] code,         // integer [15:7], the fraction's top seven bits [6:0]
     input  logic [9:0]  count
 );
 
@@ -37,7 +37,7 @@ module regs #(
   localparam logic [3:0] ADDR_CODE    = 4'h2;  // [8:0] code, [15] force
   localparam logic [3:0] ADDR_TRIM    = 4'h3;  // [1:0] trim, [15] force
   localparam logic [3:0] ADDR_STATUS  = 4'h4;  // read only
-  localparam logic [3:0] ADDR_LEVEL   = 4'h5;  // read only: integer [15:7], fraction [6:0]
+  localparam logic [3:0] ADDR_LEVEL   = 4'h5;  // read only: integer [15:7], the fraction's top seven bits [6:0]
   localparam logic [3:0] ADDR_COUNT   = 4'h6;  // read only: last DIV8 count
 
   // BAND TO TRIM TABLE

@@ -6,17 +6,22 @@ module rivclk_ctrl #(
     parameter int RESET_CODE           = 256,
     parameter int START_CYCLES         = 80,   // bias, DAC and regulator start slot
     parameter int BAND_SETTLE_CYCLES   = 4,
-    parameter int END_SETTLE_CYCLES    = 56,   // 2.8 regulator time constants at ss (72 ns) at 281.25 MHz
+    parameter int END_SETTLE_CYCLES    = 56,   // at least 2.6 regulator time constants at ss
     parameter int COARSE_SETTLE_CYCLES = 24,
     parameter int SHORT_CYCLES         = 32,   // band and coarse trial window, slip window
     parameter int LONG_CYCLES          = 64,   // end-code check window
-    parameter int DRAIN_CYCLES         = 4,
+    parameter int DRAIN_CYCLES         = 8,    // three DIV8 edges down to 0.84 GHz at 281.25 MHz
     parameter int RESERVE              = 2,    // end-code counts kept for drift after lock
     parameter int APPROACH_CYCLES      = 12,   // pump on, code held, before the first walk
     parameter int APPROACH_SKIP        = 1,    // turns of the 1-LSB walk left out of its midpoint
     parameter int LATE_TURN_CYCLES     = 64,   // unless the first comes this many walking cycles late
     parameter int MEDIUM_SKIP          = 1,
     parameter int GEAR_MEDIUM_LIMIT    = 192,
+    parameter int TURN_HOLD_CYCLES     = 4,    // a walk's turn counts once BB has held its new value this long
+    parameter int TRACK_STEP           = 1,    // 1/1024 LSB a cycle, tracking after LOCK
+    parameter int SLEW_AFTER_BITS      = 512,  // equal BB bits in tracking before the slew gear
+    parameter int SLEW_STEP            = 40,   // 1/1024 LSB a cycle, 7.3 LSB/us at 187.5 MHz
+    parameter int SLEW_LAG_CYCLES      = 16,   // the integral path's lag, for the step back at the slew's turn
     parameter int DETECT_CYCLES        = 128
 ) (
     input  logic        REFCLK,
@@ -57,7 +62,7 @@ module rivclk_ctrl #(
   logic [1:0] trim;
   logic [1:0] fail_cause;
   logic [3:0] state_code;
-  logic [15:0] code;
+  logic [18:0] code;   // integer [18:10], fraction [9:0]
   logic [9:0] count;
   logic       lock, cal_fail, bias_en, pump_en;
 
@@ -87,7 +92,7 @@ module rivclk_ctrl #(
       .pump_en   (PUMP_EN),
       .fail_cause(fail_cause),
       .state     (state_code),
-      .code      (code),
+      .code      (code[18:3]),
       .count     (count)
   );
 
@@ -144,10 +149,10 @@ module rivclk_ctrl #(
   );
 
   // SEQUENCER
-  logic [1:0] gear;
+  logic [2:0] gear;
   logic       sequencer_load, search_start, search_given, search_high, search_decide, rail, detect_enable;
   logic       level_load, stuck;
-  logic [15:0] level_value;
+  logic [18:0] level_value;
   logic [8:0] sequencer_code;
   logic [2:0] sequencer_band;
 
@@ -160,7 +165,11 @@ module rivclk_ctrl #(
       .APPROACH_SKIP       (APPROACH_SKIP),
       .LATE_TURN_CYCLES    (LATE_TURN_CYCLES),
       .MEDIUM_SKIP         (MEDIUM_SKIP),
-      .GEAR_MEDIUM_LIMIT   (GEAR_MEDIUM_LIMIT)
+      .GEAR_MEDIUM_LIMIT   (GEAR_MEDIUM_LIMIT),
+      .TURN_HOLD_CYCLES    (TURN_HOLD_CYCLES),
+      .SLEW_AFTER_BITS     (SLEW_AFTER_BITS),
+      .SLEW_STEP           (SLEW_STEP),
+      .SLEW_LAG_CYCLES     (SLEW_LAG_CYCLES)
   ) control (
       .refclk          (REFCLK),
       .rst_n           (rst_n),
@@ -214,7 +223,9 @@ module rivclk_ctrl #(
 
   integrator #(
       .RESET_CODE  (9'(RESET_CODE)),
-      .TARGET_SHORT(2 * SHORT_CYCLES)
+      .TARGET_SHORT(2 * SHORT_CYCLES),
+      .TRACK_STEP  (TRACK_STEP),
+      .SLEW_STEP   (SLEW_STEP)
   ) integral (
       .refclk       (REFCLK),
       .rst_n        (rst_n),
@@ -255,7 +266,7 @@ module rivclk_ctrl #(
       .rst_n     (rst_n),
       .enable    (detect_enable),
       .bb        (BB),
-      .code      (code[15:7]),
+      .code      (code[18:10]),
       .rail      (rail),
       .gap       (gap),
       .count_done(count_done),

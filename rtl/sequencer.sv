@@ -1,4 +1,4 @@
-// Start-up sequencer: bias start, band search, coarse DAC search, approach by BB, tracking gears; holds on failure.
+// Start-up sequencer: bias start, band search, coarse DAC search, walks by BB, tracking and slew gears; holds on failure.
 `timescale 1ps / 1ps
 
 module sequencer #(
@@ -10,7 +10,11 @@ module sequencer #(
     parameter int APPROACH_SKIP        = 1,    // turns of the 1-LSB walk before the two that set the midpoint
     parameter int LATE_TURN_CYCLES     = 64,   // a first turn of the 1-LSB walk this late is not skipped
     parameter int MEDIUM_SKIP          = 1,    // the same for the 1/8-LSB walk
-    parameter int GEAR_MEDIUM_LIMIT    = 192   // cycles at most in the 1/8-LSB walk
+    parameter int GEAR_MEDIUM_LIMIT    = 192,  // cycles at most in the 1/8-LSB walk
+    parameter int TURN_HOLD_CYCLES     = 4,    // a turn counts once BB has held its new value this long
+    parameter int SLEW_AFTER_BITS      = 512,  // equal BB bits in tracking before the slew gear
+    parameter int SLEW_STEP            = 40,   // slew gear, 1/1024 LSB a cycle
+    parameter int SLEW_LAG_CYCLES      = 16    // step back at the slew's turn, in cycles of slew
 ) (
     input  logic       refclk,
     input  logic       rst_n,
@@ -34,7 +38,7 @@ module sequencer #(
     output logic       count_continuous,
     input  logic       count_done,
     // INTEGRATOR
-    output logic [1:0] gear,
+    output logic [2:0] gear,
     output logic       preset_load,
     output logic [8:0] preset_code,
     output logic       search_start,
@@ -42,8 +46,8 @@ module sequencer #(
     output logic       search_high,
     output logic       search_decide,
     output logic       level_load,
-    output logic [15:0] level_value,
-    input  logic [15:0] code,        // integer [15:7], fraction [6:0]
+    output logic [18:0] level_value,
+    input  logic [18:0] code,        // integer [18:10], fraction [9:0]
     input  logic       rail,
     input  logic       bb,
     // LOCK DETECTOR
@@ -65,13 +69,16 @@ module sequencer #(
     COARSE_SEARCH = 4'd2,
     APPROACH      = 4'd3,   // 1 LSB a cycle until two turns
     GEAR_MEDIUM   = 4'd4,   // 1/8 LSB a cycle until two turns
-    TRACK         = 4'd5,   // 1/128 LSB a cycle
+    TRACK         = 4'd5,   // 1/128 LSB a cycle until LOCK, then TRACK_STEP
     FAIL          = 4'd6,
-    OPEN          = 4'd7    // code forced: no tracking, pump off
+    OPEN          = 4'd7,   // code forced: no tracking, pump off
+    SLEW          = 4'd8    // SLEW_STEP until the first turn
   } state_t;
 
   localparam logic [1:0] FAIL_NONE = 2'd0, FAIL_HIGH = 2'd1, FAIL_LOW = 2'd2, FAIL_RAIL = 2'd3;
-  localparam logic [1:0] GEAR_1 = 2'd0, GEAR_8 = 2'd1, GEAR_128 = 2'd2, GEAR_HOLD = 2'd3;
+  localparam logic [2:0] GEAR_1 = 3'd0, GEAR_8 = 3'd1, GEAR_128 = 3'd2, GEAR_HOLD = 3'd3, GEAR_TRACK = 3'd4,
+                         GEAR_SLEW = 3'd5;
+  localparam logic [18:0] SLEW_BACK = 19'(SLEW_STEP * SLEW_LAG_CYCLES);
 
   state_t     state;
   logic [9:0] timer;
@@ -86,18 +93,38 @@ module sequencer #(
   // the target, and turns back one lag past it on the other side. The midpoint of those two turns is the
   // target whatever the lag (DAC filter, regulator and proportional crossover), so the next gear starts
   // there. Turns before the counted ones can carry the settling of a code jump or the phase capture.
+  // A turn counts once BB has held its new value for TURN_HOLD_CYCLES; its code is the code where that
+  // run began. With noise at the sampler a misread near the crossing would otherwise put two turns
+  // together and end the walk off target.
   logic        walking;       // hold slot over
   logic        last_bb;
+  logic        direction;     // BB of the last turn counted
+  logic [3:0]  run_length;    // cycles of equal BB, held at TURN_HOLD_CYCLES
+  logic [3:0]  run_now;
+  logic [18:0] run_code;      // code where the present run of BB began
+  logic [18:0] turn_code;
   logic [1:0]  turns, skip;
-  logic [15:0] last_turn, before_turn;
-  logic [16:0] turn_sum, pair_sum;
+  logic [18:0] last_turn, before_turn;
+  logic [19:0] turn_sum, pair_sum;
   logic        turn;
 
-  assign turn       = walking && bb != last_bb;
+  assign run_now    = bb != last_bb ? 4'd1 : run_length + 4'(run_length != 4'(TURN_HOLD_CYCLES));
+  assign turn_code  = bb != last_bb ? code : run_code;
+  assign turn       = walking && bb != direction && run_now == 4'(TURN_HOLD_CYCLES);
   assign skip       = state == APPROACH ? 2'(APPROACH_SKIP) : 2'(MEDIUM_SKIP);
-  assign turn_sum   = {1'b0, last_turn} + {1'b0, code};
+  assign turn_sum   = {1'b0, last_turn} + {1'b0, turn_code};
   assign pair_sum   = {1'b0, before_turn} + {1'b0, last_turn};
   assign state_code = state;
+
+  // SLEW GEAR
+  // Tracking steps TRACK_STEP after LOCK, too slow for the drift of supply and temperature. After
+  // SLEW_AFTER_BITS equal bits the code slews at SLEW_STEP until the first turn, and then steps back by
+  // the slew's rate times the lag, which it overshot by.
+  logic [10:0] track_run;     // equal BB bits in tracking
+  logic [19:0] slew_up, slew_down;
+
+  assign slew_up   = {1'b0, turn_code} + {1'b0, SLEW_BACK};
+  assign slew_down = {1'b0, turn_code} - {1'b0, SLEW_BACK};
 
   // INTEGRATOR AND COUNTER CONTROLS
   always_comb
@@ -106,14 +133,15 @@ module sequencer #(
       case (state)
         APPROACH:    gear = GEAR_1;
         GEAR_MEDIUM: gear = GEAR_8;
-        TRACK:       gear = GEAR_128;
+        TRACK:       gear = locked ? GEAR_TRACK : GEAR_128;
+        SLEW:        gear = GEAR_SLEW;
         default:     gear = GEAR_HOLD;
       endcase
 
   assign search_decide    = state == COARSE_SEARCH && counting && count_done;
-  // Lock detection and its slip windows run in the 1/128-LSB gear.
-  assign count_continuous = state == TRACK;
-  assign detect_enable    = state == TRACK;
+  // Lock detection and its slip windows run in tracking and through the slew gear.
+  assign count_continuous = state == TRACK || state == SLEW;
+  assign detect_enable    = state == TRACK || state == SLEW;
   assign band             = state == BAND_SEARCH && !band_start ? band_found : chosen_band;
 
   // STATE MACHINE
@@ -139,12 +167,16 @@ module sequencer #(
       search_high    <= 1'b0;
       last_trial     <= 2'd2;
       level_load     <= 1'b0;
-      level_value    <= {RESET_CODE, 7'd0};
+      level_value    <= {RESET_CODE, 10'd0};
       walking        <= 1'b0;
       last_bb        <= 1'b0;
+      direction      <= 1'b0;
+      run_length     <= 4'd0;
+      run_code       <= {RESET_CODE, 10'd0};
+      track_run      <= 11'd0;
       turns          <= 2'd0;
-      last_turn      <= {RESET_CODE, 7'd0};
-      before_turn    <= {RESET_CODE, 7'd0};
+      last_turn      <= {RESET_CODE, 10'd0};
+      before_turn    <= {RESET_CODE, 10'd0};
     end else begin
       band_start   <= 1'b0;
       band_cancel  <= 1'b0;
@@ -154,6 +186,11 @@ module sequencer #(
       level_load   <= 1'b0;
       bias_en      <= 1'b1;
       last_bb      <= bb;
+      run_length   <= run_now;
+      if (bb != last_bb) run_code <= code;
+      // Outside the walks and the slew the direction follows BB, so a walk starts from the bit it meets.
+      if (!walking || turn || !(state == APPROACH || state == GEAR_MEDIUM || state == SLEW)) direction <= bb;
+      if (state != TRACK) track_run <= 11'd0;
       if (locked) searched_again <= 1'b0;
 
       if (restart) begin
@@ -239,8 +276,8 @@ module sequencer #(
                 timer <= 10'(COARSE_SETTLE_CYCLES - 1);
             end
 
-          // WALKS AND TRACKING
-          APPROACH, GEAR_MEDIUM, TRACK:
+          // WALKS, TRACKING AND SLEW
+          APPROACH, GEAR_MEDIUM, TRACK, SLEW:
             if (rail) begin
               // A rail after a lock or a hop: search the band again, once, before failing.
               walking <= 1'b0;
@@ -268,16 +305,16 @@ module sequencer #(
                 APPROACH, GEAR_MEDIUM: begin
                   if (timer != 10'h3FF) timer <= timer + 10'd1;
                   if (turn) begin
-                    last_turn   <= code;
+                    last_turn   <= turn_code;
                     before_turn <= last_turn;
                     // After a long walk the hold's transients have died out, so its first turn counts.
-                    if (state == APPROACH && turns == 2'd0 && timer >= 10'(LATE_TURN_CYCLES))
+                    if (state == APPROACH && turns == 2'd0 && timer >= 10'(LATE_TURN_CYCLES + TURN_HOLD_CYCLES - 1))
                       turns <= 2'(APPROACH_SKIP + 1);
                     else if (turns != 2'd3)
                       turns <= turns + 2'd1;
                     if (turns == 2'(skip + 1)) begin
                       level_load  <= 1'b1;
-                      level_value <= turn_sum[16:1];
+                      level_value <= turn_sum[19:1];
                       turns       <= 2'd0;
                       timer       <= 10'd0;
                       if (state == APPROACH) state <= GEAR_MEDIUM;
@@ -287,7 +324,7 @@ module sequencer #(
                     // Too few turns, as after a walk clipped at a rail: the midpoint of the last two, if any.
                     // A turn on the last cycle moves the end to the next cycle without one.
                     level_load  <= turns >= 2'd2;
-                    level_value <= pair_sum[16:1];
+                    level_value <= pair_sum[19:1];
                     turns       <= 2'd0;
                     timer       <= 10'd0;
                     state       <= TRACK;
@@ -300,6 +337,16 @@ module sequencer #(
                     turns <= 2'd0;
                     timer <= 10'd0;
                     state <= APPROACH;
+                  end else if (state == TRACK) begin
+                    if (bb != last_bb) track_run <= 11'd1;
+                    else if (track_run >= 11'(SLEW_AFTER_BITS - 1)) state <= SLEW;
+                    else track_run <= track_run + 11'd1;
+                  end else if (turn) begin
+                    // The slew's first turn: back by its rate times the lag, saturating.
+                    level_load  <= 1'b1;
+                    level_value <= bb ? (slew_down[19] ? 19'd0 : slew_down[18:0])
+                                      : (slew_up[19] ? 19'h7FFFF : slew_up[18:0]);
+                    state       <= TRACK;
                   end
                 end
               endcase
@@ -315,8 +362,12 @@ module sequencer #(
     $error("sequencer slots outside 1..1024 cycles");
   end
   if (APPROACH_SKIP < 0 || APPROACH_SKIP > 2 || MEDIUM_SKIP < 0 || MEDIUM_SKIP > 2 || LATE_TURN_CYCLES < 1
-      || LATE_TURN_CYCLES > 1023) begin : walk_range
+      || LATE_TURN_CYCLES + TURN_HOLD_CYCLES > 1024) begin : walk_range
     $error("turns skipped outside 0..2");
+  end
+  if (TURN_HOLD_CYCLES < 1 || TURN_HOLD_CYCLES > 15 || SLEW_AFTER_BITS < 2 || SLEW_AFTER_BITS > 2047
+      || SLEW_STEP < 1 || SLEW_STEP > 1024 || SLEW_LAG_CYCLES < 0 || SLEW_STEP * SLEW_LAG_CYCLES > 65535) begin : slew_range
+    $error("turn hold or slew parameters out of range");
   end
 
 endmodule

@@ -1,9 +1,12 @@
-// Self-checking testbench of freq_count: known DIV8 rates, both windows, back-to-back windows, a stopped DIV8.
+// Self-checking testbench of freq_count: known DIV8 rates, both windows, back-to-back windows, a stopped DIV8, the drain.
 `timescale 1ps / 1fs
 
 module freq_count_tb;
 
-  localparam real PERIOD = 4000.0;  // 250 MHz reference
+  localparam int  DRAIN = 8;        // freq_count's DRAIN_CYCLES
+  localparam real SLOWEST_RING_HZ = 0.96e9;  // lowest frequency at ss
+
+  real        period = 4000.0;      // 250 MHz reference
 
   logic       refclk = 1'b1, div8 = 1'b0, rst_n;
   logic       start = 1'b0, long_window = 1'b0, continuous = 1'b0;
@@ -15,18 +18,18 @@ module freq_count_tb;
 
   freq_count dut (.*);
 
-  always #(PERIOD / 2) refclk = ~refclk;
+  always #(period / 2) refclk = ~refclk;
 
   initial begin
-    #(div8_phase * PERIOD);
+    #(div8_phase * period);
     forever begin
-      if (div8_ratio == 0.0) #(PERIOD);
+      if (div8_ratio == 0.0) #(period);
       else begin
-        #(PERIOD / div8_ratio / 2.0);
+        #(period / div8_ratio / 2.0);
         // A swallowed rising edge keeps DIV8 low for one more period.
         if (!div8 && swallow > 0) begin
           swallow--;
-          #(PERIOD / div8_ratio / 2.0);
+          #(period / div8_ratio / 2.0);
         end else
           div8 = ~div8;
       end
@@ -60,7 +63,7 @@ module freq_count_tb;
     int values[16];
 
     begin_test("reset: idle, count 0");
-    #(PERIOD / 8) rst_n = 1'b0;
+    #(period / 8) rst_n = 1'b0;
     #1;
     expect_true(!busy && !done && count == 10'd0, "outputs not at reset values");
     tick(3);
@@ -72,14 +75,14 @@ module freq_count_tb;
     for (int n = 0; n < 6; n++) begin
       measure(1'b0, value, latency);
       expect_true(value == 64, $sformatf("count %0d", value));
-      expect_true(latency == 32 + 4, $sformatf("done %0d cycles after start", latency));
+      expect_true(latency == 32 + DRAIN, $sformatf("done %0d cycles after start", latency));
       tick(5 + n);
     end
     end_test();
 
     begin_test("64-cycle window counts 128");
     measure(1'b1, value, latency);
-    expect_true(value == 128 && latency == 64 + 4, $sformatf("count %0d after %0d cycles", value, latency));
+    expect_true(value == 128 && latency == 64 + DRAIN, $sformatf("count %0d after %0d cycles", value, latency));
     end_test();
 
     begin_test("counts follow the DIV8 rate within one edge, both windows");
@@ -144,6 +147,46 @@ module freq_count_tb;
                 $sformatf("windows with the slip count %0d and %0d", values[4], values[5]));
     tick(40);
     expect_true(!busy, "still busy after continuous fell");
+    end_test();
+
+    // DRAIN
+    // The ring's lowest frequency at ss against the fastest reference: three DIV8 edges take 7.0 REF
+    // cycles. Each window must read its own count, 13 or 14 edges in 32 cycles and 27 or 28 in 64,
+    // whatever the DIV8 phase and the gap before it; a read before the capture gives 0, or the count
+    // of the gap or the window before.
+    begin_test("slowest ring at 281.25 MHz: each window reads its own count after the drain");
+    period = 1e12 / 281.25e6;
+    div8_ratio = SLOWEST_RING_HZ / 8.0 / 281.25e6;
+    for (int n = 0; n < 24; n++) begin
+      tick(1 + 3 * n);
+      measure(n % 2 == 1, value, latency);
+      if (n % 2 == 0)
+        expect_true(value >= $floor(32 * div8_ratio) && value <= $ceil(32 * div8_ratio),
+                    $sformatf("short window %0d: %0d at %.4f a cycle", n, value, div8_ratio));
+      else
+        expect_true(value >= $floor(64 * div8_ratio) && value <= $ceil(64 * div8_ratio),
+                    $sformatf("long window %0d: %0d at %.4f a cycle", n, value, div8_ratio));
+    end
+    end_test();
+
+    begin_test("slowest ring at 281.25 MHz, back-to-back windows: 13 or 14 in each");
+    continuous = 1'b1;
+    start = 1'b1;
+    tick();
+    start = 1'b0;
+    seen = 0;
+    for (int n = 0; n < 32 * 8 + 2 * DRAIN; n++) begin
+      tick();
+      if (done && seen < 16) begin
+        values[seen] = count;
+        seen++;
+      end
+    end
+    continuous = 1'b0;
+    expect_true(seen == 8, $sformatf("%0d counts in 8 windows", seen));
+    for (int k = 0; k < seen; k++)
+      expect_true(values[k] == 13 || values[k] == 14, $sformatf("window %0d count %0d", k, values[k]));
+    tick(40);
     end_test();
 
     $display("%0d passed, %0d failed", passed, failed);

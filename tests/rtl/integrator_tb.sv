@@ -4,26 +4,28 @@
 module integrator_tb;
 
   localparam time PERIOD = 4000;  // 250 MHz reference
-  localparam logic [1:0] GEAR_COARSE = 2'd0, GEAR_MEDIUM = 2'd1, GEAR_FINE = 2'd2, GEAR_HOLD = 2'd3;
+  localparam logic [2:0] GEAR_COARSE = 3'd0, GEAR_MEDIUM = 3'd1, GEAR_ACQUIRE = 3'd2, GEAR_HOLD = 3'd3,
+                         GEAR_TRACK = 3'd4, GEAR_SLEW = 3'd5;
+  localparam int         TRACK = 1, SLEW = 40;  // the integrator's TRACK_STEP and SLEW_STEP
 
   logic        refclk = 1'b1;
   logic        rst_n;        // unknown until the test drives it
   logic        bb;
-  logic [1:0]  gear;
+  logic [2:0]  gear;
   logic        preset_load;
   logic [8:0]  preset_code;
   logic        search_start = 1'b0, search_decide = 1'b0;
   logic        search_given = 1'b0, search_high = 1'b0;
   logic        level_load = 1'b0;
-  logic [15:0] level_value = 16'd0;
+  logic [18:0] level_value = 19'd0;
   logic [9:0]  count = 10'd0;
-  logic [15:0] code;
+  logic [18:0] code;
   logic [8:0]  dac_code;
   logic [30:0] therm;
   logic [3:0]  bin;
   logic        rail;
 
-  integrator dut (.*);
+  integrator #(.TRACK_STEP(TRACK), .SLEW_STEP(SLEW)) dut (.*);
 
   always #(PERIOD / 2) refclk = ~refclk;
 
@@ -39,11 +41,14 @@ module integrator_tb;
     preset_load = 1'b0;
   endtask
 
+  // Steps in 1/1024 LSB.
   function automatic int step_of(int gear_value);
     case (gear_value)
-      0: step_of = 128;
-      1: step_of = 16;
-      2: step_of = 1;
+      0: step_of = 1024;
+      1: step_of = 128;
+      2: step_of = 8;
+      4: step_of = TRACK;
+      5: step_of = SLEW;
       default: step_of = 0;
     endcase
   endfunction
@@ -82,7 +87,7 @@ module integrator_tb;
   initial run();
 
   task automatic run();
-    int whole_list[20], fraction_list[20];
+    int whole_list[20], fraction_list[20], gears[5];
     int start, sum, rail_code, seed;
     logic bb_out;
 
@@ -92,7 +97,7 @@ module integrator_tb;
     #(PERIOD / 8) rst_n = 1'b0;
     #1;
     expect_true(!unknown_output(), "unknown output in reset");
-    expect_true(code == 16'(256 << 7) && dac_code == 9'd256, "reset code is not 256");
+    expect_true(code == 19'(256 << 10) && dac_code == 9'd256, "reset code is not 256");
     expect_true(therm == expected_therm(256) && bin == 4'd0, "reset decoder outputs");
     expect_true(rail == 1'b0, "rail flag set in reset");
 
@@ -109,46 +114,51 @@ module integrator_tb;
     after_reset = 1'b1;
 
     // STEPS BY EACH GEAR
-    start = 256 << 7;
-    for (int g = 0; g < 3; g++) begin
-      begin_test($sformatf("gear %0d steps up by %0d/128 LSB", g, step_of(g)));
+    start = 256 << 10;
+    gears = '{0, 1, 2, 4, 5};
+    foreach (gears[k]) begin
+      automatic int g = gears[k];
+
+      begin_test($sformatf("gear %0d steps up by %0d/1024 LSB", g, step_of(g)));
       preset(256);
-      gear = 2'(g);
+      gear = 3'(g);
       bb = 1'b0;
       for (int n = 1; n <= 20; n++) begin
         tick();
-        expect_true(code == 16'(start + n * step_of(g)), $sformatf("code %0d after %0d up steps", code, n));
+        expect_true(code == 19'(start + n * step_of(g)), $sformatf("code %0d after %0d up steps", code, n));
       end
       end_test();
 
-      begin_test($sformatf("gear %0d steps down by %0d/128 LSB", g, step_of(g)));
+      begin_test($sformatf("gear %0d steps down by %0d/1024 LSB", g, step_of(g)));
       bb = 1'b1;
       for (int n = 1; n <= 40; n++) begin
         tick();
-        expect_true(code == 16'(start + (20 - n) * step_of(g)), $sformatf("code %0d after %0d down steps", code, n));
+        expect_true(code == 19'(start + (20 - n) * step_of(g)), $sformatf("code %0d after %0d down steps", code, n));
       end
       end_test();
     end
 
     // SATURATION
-    begin_test("saturation at 511 + 127/128");
+    begin_test("saturation at 511 + 1023/1024");
     preset(500);
     gear = GEAR_COARSE;
     bb = 1'b0;
     tick(11);
-    expect_true(code == 16'hFF80, "coarse gear does not reach 511");
+    expect_true(code == 19'h7FC00, "coarse gear does not reach 511");
     tick();
-    expect_true(code == 16'hFFFF, "coarse step past the top does not saturate");
+    expect_true(code == 19'h7FFFF, "coarse step past the top does not saturate");
     tick(5);
-    expect_true(code == 16'hFFFF && dac_code == 9'd511, "code leaves the top rail");
+    expect_true(code == 19'h7FFFF && dac_code == 9'd511, "code leaves the top rail");
     expect_true(therm == '1 && bin == 4'hF, "decoder outputs at the top rail");
-    gear = GEAR_FINE;
-    tick(3);
-    expect_true(code == 16'hFFFF, "fine step wraps at the top");
+    for (int k = 2; k <= 5; k++) begin
+      gear = 3'(k);
+      tick(3);
+      expect_true(code == 19'h7FFFF, $sformatf("gear %0d step wraps at the top", k));
+    end
     gear = GEAR_MEDIUM;
     bb = 1'b1;
     tick();
-    expect_true(code == 16'hFFEF, "first step down from the top rail");
+    expect_true(code == 19'h7FF7F, "first step down from the top rail");
     end_test();
 
     begin_test("saturation at 0");
@@ -156,16 +166,18 @@ module integrator_tb;
     gear = GEAR_MEDIUM;
     bb = 1'b0;
     tick();
-    expect_true(code == 16'd272, "medium step up from 2");
+    expect_true(code == 19'd2176, "medium step up from 2");
     gear = GEAR_COARSE;
     bb = 1'b1;
     tick(3);
-    expect_true(code == 16'd0, "coarse step below zero does not saturate");
+    expect_true(code == 19'd0, "coarse step below zero does not saturate");
     tick(4);
-    expect_true(code == 16'd0 && dac_code == 9'd0 && therm == '0 && bin == 4'd0, "outputs leave the bottom rail");
-    gear = GEAR_FINE;
-    tick(3);
-    expect_true(code == 16'd0, "fine step wraps at the bottom");
+    expect_true(code == 19'd0 && dac_code == 9'd0 && therm == '0 && bin == 4'd0, "outputs leave the bottom rail");
+    for (int k = 2; k <= 5; k++) begin
+      gear = 3'(k);
+      tick(3);
+      expect_true(code == 19'd0, $sformatf("gear %0d step wraps at the bottom", k));
+    end
     end_test();
 
     // HOLD GEAR
@@ -174,23 +186,23 @@ module integrator_tb;
     gear = GEAR_HOLD;
     bb = 1'b0;
     tick(5);
-    expect_true(code == 16'(300 << 7), "code moved up in hold");
+    expect_true(code == 19'(300 << 10), "code moved up in hold");
     bb = 1'b1;
     tick(5);
-    expect_true(code == 16'(300 << 7), "code moved down in hold");
+    expect_true(code == 19'(300 << 10), "code moved down in hold");
     end_test();
 
     // PRESET
     begin_test("preset loads the code and clears the fraction");
     preset(100);
-    gear = GEAR_FINE;
+    gear = GEAR_TRACK;
     bb = 1'b0;
     tick(77);
-    expect_true(code == 16'((100 << 7) + 77), "fine steps before the preset");
+    expect_true(code == 19'((100 << 10) + 77 * TRACK), "tracking steps before the preset");
     gear = GEAR_COARSE;
     bb = 1'b1;
     preset(417);
-    expect_true(code == 16'(417 << 7), "preset does not override BB and gear");
+    expect_true(code == 19'(417 << 10), "preset does not override BB and gear");
     expect_true(dac_code == 9'd417 && bin == 4'(417) && therm == expected_therm(417), "DAC outputs after preset");
     end_test();
 
@@ -204,48 +216,49 @@ module integrator_tb;
       #(PERIOD / 8) bb = 1'b1;
       @(negedge refclk);
       #1 bb = 1'b0;
-      expect_true(code == 16'((200 - n) << 7), $sformatf("code %0d after %0d cycles of late BB", code >> 7, n));
+      expect_true(code == 19'((200 - n) << 10), $sformatf("code %0d after %0d cycles of late BB", code >> 10, n));
     end
     end_test();
 
     // SIGMA-DELTA
-    begin_test("sigma-delta mean over 128 cycles equals code plus fraction");
+    // The fraction is set by tracking steps of 1/1024 LSB from a preset, then held.
+    begin_test("sigma-delta mean over 1024 cycles equals code plus fraction");
     whole_list = '{256, 256, 256, 256, 0, 300, 510, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    fraction_list = '{0, 1, 64, 127, 37, 100, 127, 3, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    fraction_list = '{0, 1, 512, 1023, 37, 800, 1023, 3, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
     seed = 7;
     for (int i = 8; i < 20; i++) begin
       whole_list[i] = $urandom(seed) % 511;
-      fraction_list[i] = $urandom(seed) % 128;
+      fraction_list[i] = $urandom(seed) % 1024;
     end
     for (int i = 0; i < 20; i++) begin
       automatic int whole = whole_list[i], fraction = fraction_list[i];
 
       sum = 0;
       preset(whole);
-        gear = GEAR_FINE;
+        gear = GEAR_TRACK;
         bb = 1'b0;
         tick(fraction);
         gear = GEAR_HOLD;
-        expect_true(code == 16'((whole << 7) + fraction), $sformatf("fraction setup %0d + %0d/128", whole, fraction));
-        for (int n = 0; n < 128; n++) begin
+        expect_true(code == 19'((whole << 10) + fraction), $sformatf("fraction setup %0d + %0d/1024", whole, fraction));
+        for (int n = 0; n < 1024; n++) begin
           tick();
           sum += dac_code;
           expect_true(dac_code == 9'(whole) || dac_code == 9'(whole + 1), $sformatf("DAC code %0d outside %0d..%0d", dac_code, whole, whole + 1));
           expect_true(bin == dac_code[3:0] && therm == expected_therm(dac_code), "decoder does not follow the dithered code");
         end
-        // The mean must lie within 1/128 LSB of code + fraction/128.
-        expect_true(sum >= 128 * whole + fraction - 1 && sum <= 128 * whole + fraction + 1,
-                    $sformatf("mean %0d/128 for %0d + %0d/128", sum, whole, fraction));
+        // The mean must lie within 1/1024 LSB of code + fraction/1024.
+        expect_true(sum >= 1024 * whole + fraction - 1 && sum <= 1024 * whole + fraction + 1,
+                    $sformatf("mean %0d/1024 for %0d + %0d/1024", sum, whole, fraction));
     end
     end_test();
 
     begin_test("dither carry saturates at 511");
     preset(511);
-    gear = GEAR_FINE;
+    gear = GEAR_ACQUIRE;
     bb = 1'b0;
     tick(90);
     gear = GEAR_HOLD;
-    for (int n = 0; n < 128; n++) begin
+    for (int n = 0; n < 1024; n++) begin
       tick();
       expect_true(dac_code == 9'd511 && therm == '1 && bin == 4'hF, "DAC code passes 511");
     end
@@ -256,7 +269,7 @@ module integrator_tb;
     gear = GEAR_HOLD;
     for (int value = 0; value < 512; value++) begin
       preset(value);
-      expect_true(code == 16'(value << 7) && dac_code == 9'(value), $sformatf("code %0d not loaded", value));
+      expect_true(code == 19'(value << 10) && dac_code == 9'(value), $sformatf("code %0d not loaded", value));
       expect_true(therm == expected_therm(value), $sformatf("THERM %b for code %0d", therm, value));
       expect_true(bin == 4'(value), $sformatf("BIN %b for code %0d", bin, value));
       expect_true(16 * ones(therm) + bin == value, $sformatf("DAC weight wrong for code %0d", value));
@@ -271,7 +284,7 @@ module integrator_tb;
       begin_test($sformatf("rail flag after 64 cycles at %0d", rail_code));
       preset(256);
       preset(rail_code);  // first cycle at the rail
-      gear = GEAR_FINE;
+      gear = GEAR_ACQUIRE;
       for (int n = 2; n <= 63; n++) begin
         bb = n % 2 ? ~bb_out : bb_out;  // dither within the rail LSB
         tick();
@@ -285,7 +298,7 @@ module integrator_tb;
       gear = GEAR_COARSE;
       bb = ~bb_out;
       tick();
-      expect_true(!rail && code[15:7] == 9'(i == 0 ? 1 : 510), "rail flag held after leaving the rail");
+      expect_true(!rail && code[18:10] == 9'(i == 0 ? 1 : 510), "rail flag held after leaving the rail");
       end_test();
     end
 
@@ -326,26 +339,26 @@ module integrator_tb;
         tick();
         search_start = 1'b0;
         {search_given, search_high} = '0;  // read with search_start only
-        expect_true(code == 16'(first << 7), $sformatf("first trial at %0d + %0d/128, not %0d", code >> 7, code[6:0], first));
+        expect_true(code == 19'(first << 10), $sformatf("first trial at %0d + %0d/1024, not %0d", code >> 10, code[9:0], first));
         for (int n = 0; n < trials; n++) begin
           // Trial n at its exact code, three cycles after the last decision.
-          expect_true(code == 16'(((result | bit_value) * 64 + 32) << 7),
-                      $sformatf("target %0d: trial %0d at %0d + %0d/128, not %0d", target, n, code >> 7, code[6:0],
+          expect_true(code == 19'(((result | bit_value) * 64 + 32) << 10),
+                      $sformatf("target %0d: trial %0d at %0d + %0d/1024, not %0d", target, n, code >> 10, code[9:0],
                                 (result | bit_value) * 64 + 32));
           if ((result | bit_value) * 64 + 32 < target) result |= bit_value;
           bit_value >>= 1;
-          count = (code >> 7) < target ? 10'd63 : 10'd64;
+          count = (code >> 10) < target ? 10'd63 : 10'd64;
           search_decide = 1'b1;
           tick();
           search_decide = 1'b0;
           tick(3);
         end
-        expect_true(code == 16'(expected << 7), $sformatf("target %0d: search ends at %0d, not %0d", target, code >> 7, expected));
+        expect_true(code == 19'(expected << 10), $sformatf("target %0d: search ends at %0d, not %0d", target, code >> 10, expected));
         count = 10'd0;
         search_decide = 1'b1;
         tick();
         search_decide = 1'b0;
-        expect_true(code == 16'(expected << 7), "a decision after the last trial moved the code");
+        expect_true(code == 19'(expected << 10), "a decision after the last trial moved the code");
       end
       end_test();
     end
@@ -355,85 +368,85 @@ module integrator_tb;
     preset(200);
     gear = GEAR_COARSE;
     bb = 1'b1;
-    level_value = 16'h6A35;
+    level_value = 19'h351AD;
     level_load = 1'b1;
     tick();
     level_load = 1'b0;
-    expect_true(code == 16'h6A35, $sformatf("code %h after a load of 6A35", code));
-    gear = GEAR_FINE;
+    expect_true(code == 19'h351AD, $sformatf("code %h after a load of 351AD", code));
+    gear = GEAR_ACQUIRE;
     bb = 1'b0;
     tick(3);
-    expect_true(code == 16'h6A38, $sformatf("three fine steps up from the level: %h", code));
+    expect_true(code == 19'h351C5, $sformatf("three 1/128-LSB steps up from the level: %h", code));
     gear = GEAR_MEDIUM;
     bb = 1'b1;
     tick(2);
-    expect_true(code == 16'h6A18, $sformatf("two medium steps down from the level: %h", code));
+    expect_true(code == 19'h350C5, $sformatf("two medium steps down from the level: %h", code));
     gear = GEAR_HOLD;
-    level_value = 16'h0001;
+    level_value = 19'h00001;
     level_load = 1'b1;
     tick();
     level_load = 1'b0;
-    expect_true(code == 16'h0001 && dac_code <= 9'd1, $sformatf("code %h after a load of 0001", code));
+    expect_true(code == 19'h00001 && dac_code <= 9'd1, $sformatf("code %h after a load of 00001", code));
     end_test();
 
     begin_test("level load at both ends of the code");
     gear = GEAR_COARSE;
     bb = 1'b0;
-    level_value = 16'hFFFF;
+    level_value = 19'h7FFFF;
     level_load = 1'b1;
     tick();
     level_load = 1'b0;
-    expect_true(code == 16'hFFFF && dac_code == 9'd511, $sformatf("code %h after a load of FFFF", code));
+    expect_true(code == 19'h7FFFF && dac_code == 9'd511, $sformatf("code %h after a load of 7FFFF", code));
     tick();
-    expect_true(code == 16'hFFFF, "step up from a loaded FFFF");
+    expect_true(code == 19'h7FFFF, "step up from a loaded 7FFFF");
     bb = 1'b1;
-    level_value = 16'h0000;
+    level_value = 19'h00000;
     level_load = 1'b1;
     tick();
     level_load = 1'b0;
-    expect_true(code == 16'h0000 && dac_code == 9'd0 && therm == '0, $sformatf("code %h after a load of 0000", code));
+    expect_true(code == 19'h00000 && dac_code == 9'd0 && therm == '0, $sformatf("code %h after a load of 00000", code));
     tick();
-    expect_true(code == 16'h0000, "step down from a loaded 0000");
+    expect_true(code == 19'h00000, "step down from a loaded 00000");
     end_test();
 
     // A preset wins over a level load; a level load wins over the coarse search's loads.
     begin_test("level load order: after preset, before the coarse search");
     gear = GEAR_HOLD;
-    level_value = 16'h4321;
+    level_value = 19'h21909;
     level_load = 1'b1;
     preset(99);
-    expect_true(code == 16'(99 << 7), $sformatf("level load won over preset: %h", code));
+    expect_true(code == 19'(99 << 10), $sformatf("level load won over preset: %h", code));
     search_start = 1'b1;
     tick();
     search_start = 1'b0;
-    expect_true(code == 16'h4321, $sformatf("search start won over a level load: %h", code));
+    expect_true(code == 19'h21909, $sformatf("search start won over a level load: %h", code));
     count = 10'd63;
     search_decide = 1'b1;
-    level_value = 16'h1234;
+    level_value = 19'h091A3;
     tick();
     search_decide = 1'b0;
     level_load = 1'b0;
-    expect_true(code == 16'h1234, $sformatf("search decision won over a level load: %h", code));
+    expect_true(code == 19'h091A3, $sformatf("search decision won over a level load: %h", code));
     end_test();
 
-    begin_test("sigma-delta mean over 128 cycles from a level load");
+    begin_test("sigma-delta mean over 1024 cycles from a level load");
     gear = GEAR_HOLD;
     for (int i = 0; i < 4; i++) begin
-      automatic logic [15:0] value = i == 0 ? 16'h6A35 : i == 1 ? 16'h0001 : i == 2 ? 16'hFF7F : 16'h807F;
-      automatic int whole = value >> 7, fraction = value & 127;
+      automatic logic [18:0] value = i == 0 ? 19'h351AD : i == 1 ? 19'h00001 : i == 2 ? 19'h7FBFF : 19'h403FF;
+      automatic int whole = value >> 10, fraction = value & 1023;
 
       sum = 0;
       level_value = value;
       level_load = 1'b1;
       tick();
       level_load = 1'b0;
-      for (int n = 0; n < 128; n++) begin
+      for (int n = 0; n < 1024; n++) begin
         tick();
         sum += dac_code;
       end
       expect_true(code == value, $sformatf("level %h moved in hold", value));
-      expect_true(sum >= 128 * whole + fraction - 1 && sum <= 128 * whole + fraction + 1,
-                  $sformatf("mean %0d/128 for level %h", sum, value));
+      expect_true(sum >= 1024 * whole + fraction - 1 && sum <= 1024 * whole + fraction + 1,
+                  $sformatf("mean %0d/1024 for level %h", sum, value));
     end
     end_test();
 
@@ -445,10 +458,10 @@ module integrator_tb;
     after_reset = 1'b0;
     rst_n = 1'b0;
     #1;
-    expect_true(code == 16'(256 << 7) && dac_code == 9'd256 && therm == expected_therm(256) && bin == 4'd0 && !rail,
+    expect_true(code == 19'(256 << 10) && dac_code == 9'd256 && therm == expected_therm(256) && bin == 4'd0 && !rail,
                 "outputs not reset before the next edge");
     tick(3);
-    expect_true(code == 16'(256 << 7) && !unknown_output(), "outputs move in reset");
+    expect_true(code == 19'(256 << 10) && !unknown_output(), "outputs move in reset");
     end_test();
 
     begin_test("outputs change only on the REF falling edge");

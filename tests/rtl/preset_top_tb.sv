@@ -70,7 +70,7 @@ module preset_top_tb;
                 $sformatf("LOCK at cycle %0d, outside %0d to %0d", lock_cycle, LOCK_SOONEST, LOCK_LATEST));
     expect_true(band_of(band_lines) == PRESET_BAND && trim === table_trim(PRESET_BAND) && cal_fail === 1'b0,
                 "band, trim or CAL_FAIL moved");
-    expect_true(code == 9'(dut.controller.code[15:7]), "CODE differs from the integrator");
+    expect_true(code == 9'(dut.controller.code[18:10]), "CODE differs from the integrator");
     end_test();
 
     $display("%0d passed, %0d failed", passed, failed);

@@ -7,10 +7,10 @@ module rivclk_ctrl_tb;
 
   // PUMP_EN rises at this falling edge after RST_N rises, counted from the RTL with the default
   // parameters: 2 synchroniser edges, the start slot of 80, one edge to start the band search, three
-  // trials of BAND_SETTLE 4 and a count of 38 (window 32, drain 4, one edge each for the counter's start
-  // and done), an end-code slot of 56 and a count of 70 (window 64), one edge for done to the
-  // sequencer, two coarse trials of COARSE_SETTLE 24 and a count of 38, and the PUMP_EN register.
-  localparam int PUMP_CYCLE = 2 + 80 + 1 + 3 * (4 + 38) + 56 + 70 + 1 + 2 * (24 + 38) + 1;
+  // trials of BAND_SETTLE 4 and a count of 42 (window 32, drain 8, one edge each for the counter's start
+  // and done), an end-code slot of 56 and a count of 74 (window 64), one edge for done to the
+  // sequencer, two coarse trials of COARSE_SETTLE 24 and a count of 42, and the PUMP_EN register.
+  localparam int PUMP_CYCLE = 2 + 80 + 1 + 3 * (4 + 42) + 56 + 74 + 1 + 2 * (24 + 42) + 1;
 
   // From a PRESET the start slot ends at edge 2 + 80 and the integrator loads the register code one
   // edge later, with PUMP_EN. The code holds 12 cycles, then walks at 1/8 LSB a cycle for 192 cycles at

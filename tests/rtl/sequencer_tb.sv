@@ -1,4 +1,4 @@
-// Self-checking testbench of sequencer: state order and slots, enables, gears, walks and their midpoints, rails, stuck, failures held, PRESET, forces, RESTART.
+// Self-checking testbench of sequencer: state order and slots, enables, gears, walks and their midpoints, turn hold, slew gear, rails, stuck, failures held, PRESET, forces, RESTART.
 `timescale 1ps / 1ps
 
 module sequencer_tb;
@@ -11,8 +11,12 @@ module sequencer_tb;
   localparam int  SEARCH = 7;          // band_start to band_done
   localparam int  WINDOW = 3;          // count_start to count_done
   localparam int  TRIAL = SETTLE + WINDOW + 1;
-  // With BB turning every cycle each walk takes its three turns in three cycles.
+  // With BB turning every cycle each walk takes its three turns in three cycles. The DUT counts a turn
+  // at once, so that these tests can run BB as they like; the turn hold has tests of its own below, on
+  // a sequencer with the controller's defaults.
   localparam int  WALK = 3;
+  localparam int  TURN_HOLD = 4, SLEW_AFTER = 512, SLEW_STEP = 40, SLEW_LAG = 16, TRACK_STEP = 1;
+  localparam int  HELD_LIMIT = 100;    // 1/8-LSB walk limit of the sequencer with the turn hold
 
   logic        refclk = 1'b1, rst_n;
   logic        preset = 1'b0, restart = 1'b0, band_force = 1'b0, code_force = 1'b0;
@@ -22,10 +26,11 @@ module sequencer_tb;
   logic [2:0]  band_found = 3'd4;
   logic        count_done = 1'b0, rail = 1'b0, bb = 1'b0, locked = 1'b0, stuck = 1'b0;
   logic        band_start, band_cancel, count_start, count_continuous;
-  logic [1:0]  gear, fail_cause;
+  logic [2:0]  gear;
+  logic [1:0]  fail_cause;
   logic        preset_load, search_start, search_given, search_high, search_decide, level_load, detect_enable;
   logic [8:0]  preset_code;
-  logic [15:0] level_value, code;
+  logic [18:0] level_value, code;
   logic [2:0]  band;
   logic        bias_en, pump_en, cal_fail;
   logic [3:0]  state_code;
@@ -34,10 +39,11 @@ module sequencer_tb;
       .START_CYCLES        (START),
       .COARSE_SETTLE_CYCLES(SETTLE),
       .APPROACH_CYCLES     (HOLD),
-      .GEAR_MEDIUM_LIMIT   (LIMIT)
+      .GEAR_MEDIUM_LIMIT   (LIMIT),
+      .TURN_HOLD_CYCLES    (1)
   ) dut (.*);
 
-  integrator_stand_in integral (.*);
+  integrator_stand_in #(.TRACK_STEP(TRACK_STEP), .SLEW_STEP(SLEW_STEP)) integral (.*);
 
   always #(PERIOD / 2) refclk = ~refclk;
 
@@ -48,6 +54,10 @@ module sequencer_tb;
   // that each walk shows its own.
   sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(0), .MEDIUM_SKIP(2)) fewer (.*);
   sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(LIMIT), .APPROACH_SKIP(2), .MEDIUM_SKIP(0)) more (.*);
+
+  // THE CONTROLLER'S TURN HOLD AND SLEW GEAR
+  sequencer_walker #(.START(START), .SETTLE(SETTLE), .HOLD(HOLD), .LIMIT(HELD_LIMIT), .TURN_HOLD(TURN_HOLD),
+                     .SLEW_AFTER(SLEW_AFTER), .SLEW_STEP(SLEW_STEP), .SLEW_LAG(SLEW_LAG), .TRACK_STEP(TRACK_STEP)) held (.*);
 
   // BAND SEARCH STAND-IN
   // Shows band 3 while searching, then the result with done; band_cancel or reset abandons it.
@@ -133,13 +143,14 @@ module sequencer_tb;
   int    wrong = 0;
   string first_wrong = "";
 
-  function automatic logic [1:0] expected_gear();
-    if (hold_left > 0) return 2'd3;
+  function automatic logic [2:0] expected_gear();
+    if (hold_left > 0) return 3'd3;
     case (state_code)
-      4'd3:    return 2'd0;
-      4'd4:    return 2'd1;
-      4'd5:    return 2'd2;
-      default: return 2'd3;
+      4'd3:    return 3'd0;
+      4'd4:    return 3'd1;
+      4'd5:    return locked ? 3'd4 : 3'd2;
+      4'd8:    return 3'd5;
+      default: return 3'd3;
     endcase
   endfunction
 
@@ -150,12 +161,13 @@ module sequencer_tb;
     if (rst_n === 1'b1) begin
       if (state_code == 4'd3 && last_state == 2 || state_code == 4'd4 && last_state == 0) hold_left = HOLD;
       if (state_code < 4'd3 || state_code > 4'd5) hold_left = 0;
-      tracking = state_code >= 4'd3 && state_code <= 4'd5;
+      tracking = state_code >= 4'd3 && state_code <= 4'd5 || state_code == 4'd8;
       fault = gear === expected_gear() ? "" : $sformatf("gear %0d, not %0d", gear, expected_gear());
       if (pump_en !== tracking) fault = $sformatf("PUMP_EN %b", pump_en);
       if (bias_en !== (samples > 0)) fault = $sformatf("BIAS_EN %b", bias_en);
-      if (detect_enable !== (state_code == 4'd5) || count_continuous !== (state_code == 4'd5))
-        fault = "detection or continuous count outside the 1/128 gear";
+      if (detect_enable !== (state_code == 4'd5 || state_code == 4'd8)
+          || count_continuous !== (state_code == 4'd5 || state_code == 4'd8))
+        fault = "detection or continuous count outside tracking and slew";
       if (level_load === 1'b1 && state_code != 4'd4 && state_code != 4'd5) fault = "level load outside the finer gears";
       // The search's own band follows its start pulse; until then the chosen band stays on the lines.
       if (state_code == 4'd1 && band !== (band_start === 1'b1 ? dut.chosen_band : band_found))
@@ -242,6 +254,11 @@ module sequencer_tb;
     locked = 1'b0;
   endtask
 
+  task automatic run_held_to(logic [3:0] target, int limit = 1000);
+    for (int n = 0; n < limit && held.state_code != target; n++) tick();
+    expect_true(held.state_code == target, $sformatf("held: state %0d, never reached %0d", held.state_code, target));
+  endtask
+
   task automatic pulse_restart();
     restart = 1'b1;
     tick();
@@ -251,40 +268,40 @@ module sequencer_tb;
   initial run();
 
   task automatic run();
-    int held;
-    logic [15:0] from;
+    int held_samples, held_count;
+    logic [18:0] from;
 
     begin_test("reset: start slot, band and code from reset, everything off");
     rst_n = 1'b1;
     #(PERIOD / 8) rst_n = 1'b0;
     #1;
-    expect_true(state_code == 4'd0 && gear == 2'd3 && band == 3'd4 && preset_code == 9'd256, "state, gear, band or code");
+    expect_true(state_code == 4'd0 && gear == 3'd3 && band == 3'd4 && preset_code == 9'd256, "state, gear, band or code");
     expect_true(!bias_en && !pump_en && !cal_fail && fail_cause == 2'd0, "enables or status");
     expect_true(!band_start && !band_cancel && !count_start && !preset_load && !search_start && !level_load,
                 "requests");
-    expect_true(!search_given && !search_high && level_value == 16'(256 << 7), "coarse search or level outputs");
+    expect_true(!search_given && !search_high && level_value == 19'(256 << 10), "coarse search or level outputs");
     tick(2);
     end_test();
 
     // NORMAL ORDER
     // A band search gives the top bit, so two trials; the code starts at 416 after a high band search.
     // The 1-LSB walk: up 6, down 4, up 3, down: turns at 422 (skipped), 418 and 421, midpoint 419.5
-    // (D1C0) at the 14th walking edge. The 1/8-LSB walk from there (L): down 6 edges, the first a
-    // load, so 5 steps, up 9, down 4, up: turns at L - 80 (skipped), L + 64 and L, midpoint L + 32
-    // (D1E0) at the 34th edge.
+    // (68E00) at the 14th walking edge. The 1/8-LSB walk from there (L): down 6 edges, the first a
+    // load, so 5 steps, up 9, down 4, up: turns at L - 640 (skipped), L + 512 and L, midpoint L + 256
+    // (68F00) at the 34th edge.
     begin_test("order of states and their slots, two trials after a band search, midpoints of both walks");
     search_result = 3'd5;
     search_above = 1'b1;
     reset_sequencer();
     drive_bb();
     run_to(4'd3);
-    expect_true(code == 16'(416 << 7), $sformatf("code %h after the coarse search", code));
+    expect_true(code == 19'(416 << 10), $sformatf("code %h after the coarse search", code));
     through_hold();
     runs = '{6, -4, 3, -7, 9, -4, 1};
     walk();
     tick(20);
     expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:20 5:20", START, SEARCH + 1, 2 * TRIAL, HOLD + 14));
-    expect_levels(" 14:d1c0 34:d1e0");
+    expect_levels(" 14:68e00 34:68f00");
     expect_true(searches == " given 1", $sformatf("coarse searches:%s", searches));
     expect_relations();
     expect_true(band_starts == 1 && search_starts == 1 && count_starts == 2 && decides == 2 && loads == 0,
@@ -316,8 +333,8 @@ module sequencer_tb;
 
     // SKIP COUNTS
     // The walk after the coarse search (from 160): up 6, down 4, up 3, down 1, up: turns at 166, 162,
-    // 165 and 164. Skipping none the midpoint is 164 (5200) at the 11th edge, skipping one 163.5 (51C0)
-    // at the 14th, two 164.5 (5240) at the 15th. No 1/8-LSB walk takes its turns within the runs.
+    // 165 and 164. Skipping none the midpoint is 164 (29000) at the 11th edge, skipping one 163.5 (28E00)
+    // at the 14th, two 164.5 (29200) at the 15th. No 1/8-LSB walk takes its turns within the runs.
     begin_test("turns skipped in the 1-LSB walk: none, one or two");
     reset_sequencer();
     drive_bb();
@@ -327,14 +344,14 @@ module sequencer_tb;
     more.levels = "";
     runs = '{6, -4, 3, -1, 20};
     walk();
-    expect_levels(" 14:51c0");
-    expect_true(fewer.levels == " 11:5200", $sformatf("none skipped:%s", fewer.levels));
-    expect_true(more.levels == " 15:5240", $sformatf("two skipped:%s", more.levels));
+    expect_levels(" 14:28e00");
+    expect_true(fewer.levels == " 11:29000", $sformatf("none skipped:%s", fewer.levels));
+    expect_true(more.levels == " 15:29200", $sformatf("two skipped:%s", more.levels));
     end_test();
 
-    // From the preset code 300 (P = 9600) in the 1/8-LSB walk: up 5, down 3, up 2, down 4, up: turns at
-    // P + 80, P + 32, P + 64 and P. Skipping none the midpoint is P + 56 at the 9th edge, one P + 48 at
-    // the 11th, two P + 32 at the 15th.
+    // From the preset code 300 (P = 4B000) in the 1/8-LSB walk: up 5, down 3, up 2, down 4, up: turns at
+    // P + 640, P + 256, P + 512 and P. Skipping none the midpoint is P + 448 at the 9th edge, one P + 384
+    // at the 11th, two P + 256 at the 15th.
     begin_test("turns skipped in the 1/8-LSB walk: none, one or two; the fraction kept");
     preset = 1'b1;
     reset_sequencer();
@@ -345,17 +362,17 @@ module sequencer_tb;
     more.levels = "";
     runs = '{5, -3, 2, -4, 3};
     walk();
-    expect_levels(" 11:9630");
-    expect_true(more.levels == " 9:9638", $sformatf("none skipped:%s", more.levels));
-    expect_true(fewer.levels == " 15:9620", $sformatf("two skipped:%s", fewer.levels));
+    expect_levels(" 11:4b180");
+    expect_true(more.levels == " 9:4b1c0", $sformatf("none skipped:%s", more.levels));
+    expect_true(fewer.levels == " 15:4b100", $sformatf("two skipped:%s", fewer.levels));
     // Then the 1/128-LSB gear from the midpoint: the load's edge, two steps down, three up.
-    expect_true(state_code == 4'd5 && code == 16'h9631, $sformatf("state %0d code %h", state_code, code));
+    expect_true(state_code == 4'd5 && code == 19'h4b188, $sformatf("state %0d code %h", state_code, code));
     preset = 1'b0;
     end_test();
 
     // GEAR_MEDIUM_LIMIT
     // From the preset: LIMIT walking edges without the midpoint end the walk. With two turns (P + 80
-    // and P + 32) their midpoint P + 56 loads; with fewer the code goes on from where it is.
+    // and P + 256) their midpoint P + 448 loads; with fewer the code goes on from where it is.
     preset = 1'b1;
     for (int turns = 0; turns < 3; turns++) begin
       begin_test($sformatf("1/8-LSB walk with %0d turns: TRACK after %0d cycles", turns, LIMIT));
@@ -369,15 +386,15 @@ module sequencer_tb;
       walk();
       tick();
       expect_states($sformatf(" 0:%0d 4:%0d 5:1", START, HOLD + LIMIT));
-      if (turns == 2) expect_levels($sformatf(" %0d:9638", LIMIT));
+      if (turns == 2) expect_levels($sformatf(" %0d:4b1c0", LIMIT));
       else            expect_levels("");
       expect_relations();
       end_test();
     end
 
     // A turn on the walk's last edge that does not complete the midpoint: the walk ends one cycle
-    // later, with the midpoint of the last two turns if there are two. The second case turns at P + 80
-    // and, on the last edge, at P + 80 - 34 * 16: midpoint P - 192 (9540).
+    // later, with the midpoint of the last two turns if there are two. The second case turns at P + 640
+    // and, on the last edge, at P + 640 - 34 * 128: midpoint P - 1536 (4AA00).
     for (int turns = 1; turns < 3; turns++) begin
       begin_test($sformatf("1/8-LSB walk whose turn %0d falls on its last edge: TRACK one cycle later", turns));
       reset_sequencer();
@@ -390,7 +407,7 @@ module sequencer_tb;
       expect_true(state_code == 4'd5, $sformatf("state %0d 100 cycles after the walk's limit", state_code));
       expect_true(trace.len() >= 10 && trace.substr(0, 9) == $sformatf(" 0:%0d 4:%0d", START, HOLD + LIMIT + 1),
                   $sformatf("states%s", states()));
-      if (turns == 2) expect_levels($sformatf(" %0d:9540", LIMIT + 1));
+      if (turns == 2) expect_levels($sformatf(" %0d:4aa00", LIMIT + 1));
       else            expect_levels("");
       expect_relations();
       end_test();
@@ -406,7 +423,7 @@ module sequencer_tb;
     tick(30);
     drive_bb();
     tick(5);
-    from = code + 16'd1;  // one 1/128-LSB step up at the stuck edge
+    from = code + 19'd8;  // one 1/128-LSB step up at the stuck edge
     stuck = 1'b1;
     walk_edge = 0;
     tick();
@@ -419,7 +436,7 @@ module sequencer_tb;
     bb_auto = 1'b1;
     @(posedge refclk);
     #1;
-    expect_levels($sformatf(" 11:%h", from + 16'd256));
+    expect_levels($sformatf(" 11:%h", from + 19'd2048));
     run_to(4'd5);
     tick(3);
     expect_states($sformatf(" 0:%0d 1:%0d 2:%0d 3:%0d 4:%0d 5:36 3:10 4:%0d 5:3",
@@ -490,13 +507,13 @@ module sequencer_tb;
       tick();
       rail = 1'b0;
       expect_true(state_code == 4'd6 && cal_fail && fail_cause == 2'd3 && !pump_en, $sformatf("state %0d cause %0d", state_code, fail_cause));
-      held = samples;
+      held_samples = samples;
       for (int n = 0; n < 200; n++) begin
         rail = n % 5 == 0;
         tick();
       end
       rail = 1'b0;
-      expect_true(state_code == 4'd6 && cal_fail && band == 3'd5 && samples - held == 200, "failure not held");
+      expect_true(state_code == 4'd6 && cal_fail && band == 3'd5 && samples - held_samples == 200, "failure not held");
       expect_true(band_starts == 2 && search_starts == 2 && loads == 0, $sformatf("band_start %0d search_start %0d preset_load %0d",
                                                                                  band_starts, search_starts, loads));
       if (stage == 3)
@@ -519,7 +536,7 @@ module sequencer_tb;
     expect_true(state_code == 4'd1 && band_start && !preset_load,
                 $sformatf("state %0d band_start %b preset_load %b", state_code, band_start, preset_load));
     run_to(4'd3);
-    expect_true(code == 16'(160 << 7) && searches == " given 0", $sformatf("code %h coarse searches%s", code, searches));
+    expect_true(code == 19'(160 << 10) && searches == " given 0", $sformatf("code %h coarse searches%s", code, searches));
     expect_states($sformatf(" 0:%0d 4:%0d 1:%0d 2:%0d", START, HOLD + 2, SEARCH + 1, 2 * TRIAL));
     expect_relations();
     preset = 1'b0;
@@ -596,7 +613,7 @@ module sequencer_tb;
     band_value = 3'd6;
     reset_sequencer();
     run_to(4'd3);
-    expect_true(code == 16'(288 << 7), $sformatf("code %h after the coarse search", code));
+    expect_true(code == 19'(288 << 10), $sformatf("code %h after the coarse search", code));
     tick();
     expect_states($sformatf(" 0:%0d 2:%0d 3:1", START, 3 * TRIAL));
     expect_true(band == 3'd6 && band_starts == 0 && search_starts == 1 && decides == 3, "band or requests");
@@ -619,7 +636,7 @@ module sequencer_tb;
         tick();
       end
       {rail, stuck} = '0;
-      expect_true(state_code == 4'd7 && !pump_en && !cal_fail && gear == 2'd3, $sformatf("mode %0d: state %0d", mode, state_code));
+      expect_true(state_code == 4'd7 && !pump_en && !cal_fail && gear == 3'd3, $sformatf("mode %0d: state %0d", mode, state_code));
       expect_true(search_starts == 0 && count_starts == 0 && loads == 0, $sformatf("mode %0d: requests", mode));
       expect_true(band_starts == (mode == 0), $sformatf("mode %0d: %0d band searches", mode, band_starts));
       expect_true(band == (mode == 0 ? 3'd5 : 3'd2), $sformatf("mode %0d: band %0d", mode, band));
@@ -693,6 +710,159 @@ module sequencer_tb;
     preset = 1'b0;
     end_test();
 
+    // TURN HOLD
+    // The sequencer with the controller's defaults counts a turn once BB has held its new value for four
+    // cycles, at the code where that run began; flips of one or two cycles are not turns. From the preset
+    // code 300 (P = 4B000) in the 1/8-LSB walk: up 5, down 1, up 4, down 6, up 2, down 5, up 6, down 2, up 8,
+    // down 5. Held turns at P + 1024 (edge 14, skipped), P - 128 (edge 27) and P + 1408 (edge 43): midpoint
+    // P + 640 (4B280). The DUT, which counts every flip, turns at edges 6 (skipped), 7 and 11: P + 768.
+    begin_test("turn hold in the 1/8-LSB walk: flips of one and two cycles are not turns");
+    preset = 1'b1;
+    reset_sequencer();
+    drive_bb();
+    run_to(4'd4);
+    through_hold();
+    held.levels = "";
+    runs = '{5, -1, 4, -6, 2, -5, 6, -2, 8, -5};
+    walk();
+    expect_true(held.levels == " 43:4b280", $sformatf("held turns:%s", held.levels));
+    expect_true(levels.len() >= 9 && levels.substr(0, 8) == " 11:4b300", $sformatf("every flip a turn:%s", levels));
+    expect_true(held.state_code == 4'd5, $sformatf("state %0d after the held walk", held.state_code));
+    preset = 1'b0;
+    end_test();
+
+    // The 1-LSB walk from 160 (C = 28000): up 6, down 2, up 5, down 4, up 1, down 3, up 7, down 1, up 2,
+    // down 6. Held turns at C + 9 (edge 17, skipped), C + 3 (edge 25) and C + 11 (edge 35): midpoint C + 7
+    // (29C00).
+    begin_test("turn hold in the 1-LSB walk: the midpoint of the last two held turns");
+    reset_sequencer();
+    drive_bb();
+    run_to(4'd3);
+    through_hold();
+    held.levels = "";
+    runs = '{6, -2, 5, -4, 1, -3, 7, -1, 2, -6};
+    walk();
+    expect_true(held.levels == " 35:29c00", $sformatf("held turns:%s", held.levels));
+    expect_true(held.state_code == 4'd4, $sformatf("state %0d after the held walk", held.state_code));
+    end_test();
+
+    // FINE STEP AFTER LOCK
+    begin_test("tracking steps 1/128 LSB until LOCK, then TRACK_STEP");
+    reset_sequencer();
+    run_to(4'd5);
+    drive_bb();
+    tick();
+    from = code;
+    tick(5);
+    expect_true(code == from + 19'd40 && gear == 3'd2, $sformatf("code %h, gear %0d: not 5 steps of 8 from %h", code, gear, from));
+    locked = 1'b1;
+    from = code;
+    tick(5);
+    expect_true(code == from + 19'(5 * TRACK_STEP) && gear == 3'd4, $sformatf("code %h, gear %0d: not 5 steps of %0d from %h",
+                                                                             code, gear, TRACK_STEP, from));
+    bb = 1'b1;
+    from = code;
+    tick(3);
+    expect_true(code == from - 19'(3 * TRACK_STEP), $sformatf("code %h: not 3 steps down from %h", code, from));
+    locked = 1'b0;
+    from = code;
+    tick(2);
+    expect_true(code == from - 19'd16 && gear == 3'd2, $sformatf("code %h, gear %0d after LOCK fell", code, gear));
+    expect_relations();
+    end_test();
+
+    // SLEW GEAR
+    // From the end of a held walk with LOCK up: SLEW_AFTER equal bits in tracking enter the slew gear,
+    // which steps SLEW_STEP a cycle; flips of one or two cycles do not leave it; the first held turn loads
+    // the code where it began, less SLEW_STEP x SLEW_LAG (640), and tracking goes on at TRACK_STEP.
+    begin_test("slew gear: entry after 512 equal bits, 40/1024 LSB a cycle, exit at the first held turn stepped back");
+    preset = 1'b1;
+    reset_sequencer();
+    drive_bb();
+    run_to(4'd4);
+    through_hold();
+    runs = '{5, -4, 5, -4};
+    walk();
+    expect_true(held.state_code == 4'd5, $sformatf("state %0d after the walk", held.state_code));
+    locked = 1'b1;
+    bb = 1'b0;
+    held_count = 0;
+    while (held.state_code == 4'd5 && held_count < 2000) begin
+      tick();
+      held_count++;
+    end
+    expect_true(held.state_code == 4'd8 && held_count == SLEW_AFTER,
+                $sformatf("state %0d after %0d equal bits in tracking", held.state_code, held_count));
+    expect_true(held.gear == 3'd5 && held.detect_enable && held.count_continuous && held.pump_en,
+                $sformatf("slew: gear %0d, detection %b, continuous count %b", held.gear, held.detect_enable,
+                          held.count_continuous));
+    from = held.code;
+    tick(100);
+    expect_true(held.code == from + 19'(100 * SLEW_STEP), $sformatf("code %h after 100 slew steps from %h", held.code, from));
+    // Flips of one and two cycles.
+    runs = '{-1, 3, -2, 3};
+    from = held.code;
+    walk();
+    expect_true(held.state_code == 4'd8 && held.code == from + 19'(3 * SLEW_STEP),
+                $sformatf("state %0d, code %h after short flips from %h", held.state_code, held.code, from));
+    // The first held turn.
+    from = held.code;
+    bb = 1'b1;
+    tick(3);
+    expect_true(held.state_code == 4'd8 && held.code == from - 19'(3 * SLEW_STEP), "slew left before the turn is held");
+    tick();
+    expect_true(held.state_code == 4'd5 && held.level_load && held.level_value == from - 19'(SLEW_STEP * SLEW_LAG),
+                $sformatf("state %0d, load %b of %h at the held turn from %h", held.state_code, held.level_load,
+                          held.level_value, from));
+    tick();
+    expect_true(held.code == from - 19'(SLEW_STEP * SLEW_LAG), $sformatf("code %h after the step back", held.code));
+    tick();
+    expect_true(held.code == from - 19'(SLEW_STEP * SLEW_LAG) - 19'(TRACK_STEP) && held.gear == 3'd4,
+                $sformatf("code %h, gear %0d: tracking after the slew", held.code, held.gear));
+    end_test();
+
+    begin_test("slew gear downwards: a run of 511 equal bits stays in tracking, the exit steps back up");
+    // Tracking from the last test, BB high for 3 cycles: 508 more, then one low.
+    tick(SLEW_AFTER - 4);
+    bb = 1'b0;
+    tick();
+    expect_true(held.state_code == 4'd5, $sformatf("state %0d after 511 equal bits", held.state_code));
+    bb = 1'b1;
+    held_count = 0;
+    while (held.state_code == 4'd5 && held_count < 2000) begin
+      tick();
+      held_count++;
+    end
+    expect_true(held.state_code == 4'd8 && held_count == SLEW_AFTER,
+                $sformatf("state %0d after %0d equal bits", held.state_code, held_count));
+    from = held.code;
+    tick(10);
+    expect_true(held.code == from - 19'(10 * SLEW_STEP), $sformatf("code %h after 10 slew steps down from %h", held.code, from));
+    from = held.code;
+    bb = 1'b0;
+    tick(4);
+    expect_true(held.state_code == 4'd5 && held.level_value == from + 19'(SLEW_STEP * SLEW_LAG),
+                $sformatf("state %0d, level %h at the held turn from %h", held.state_code, held.level_value, from));
+    end_test();
+
+    begin_test("slew gear: stuck walks at 1 LSB again, a rail searches the band");
+    bb = 1'b1;
+    tick(SLEW_AFTER + 2);
+    expect_true(held.state_code == 4'd8, $sformatf("state %0d, not slewing", held.state_code));
+    stuck = 1'b1;
+    tick();
+    stuck = 1'b0;
+    expect_true(held.state_code == 4'd3 && held.gear == 3'd0, $sformatf("state %0d after stuck in the slew", held.state_code));
+    runs = '{-5, 5, -5, 5};
+    walk();
+    run_held_to(4'd5);
+    tick(SLEW_AFTER + 2);
+    expect_true(held.state_code == 4'd8, $sformatf("state %0d, not slewing again", held.state_code));
+    pulse_rail();
+    expect_true(held.state_code == 4'd1 && !held.pump_en, $sformatf("state %0d after a rail in the slew", held.state_code));
+    {locked, preset} = '0;
+    end_test();
+
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   endtask
@@ -701,52 +871,62 @@ endmodule
 
 // The integrator's code as the sequencer drives it: loads in the integrator's order, then a step of
 // the gear against BB, saturating. The coarse search's decisions leave the first trial's code.
-module integrator_stand_in (
+module integrator_stand_in #(
+    parameter int TRACK_STEP = 1,
+    parameter int SLEW_STEP  = 40
+) (
     input  logic        refclk,
     input  logic        rst_n,
     input  logic        bb,
-    input  logic [1:0]  gear,
+    input  logic [2:0]  gear,
     input  logic        preset_load,
     input  logic [8:0]  preset_code,
     input  logic        search_start,
     input  logic        search_given,
     input  logic        search_high,
     input  logic        level_load,
-    input  logic [15:0] level_value,
-    output logic [15:0] code
+    input  logic [18:0] level_value,
+    output logic [18:0] code
 );
 
   int step, next;
 
   always_comb
     case (gear)
-      2'd0:    step = 128;
-      2'd1:    step = 16;
-      2'd2:    step = 1;
+      3'd0:    step = 1024;
+      3'd1:    step = 128;
+      3'd2:    step = 8;
+      3'd4:    step = TRACK_STEP;
+      3'd5:    step = SLEW_STEP;
       default: step = 0;
     endcase
 
   always @(negedge refclk or negedge rst_n)
-    if (!rst_n) code <= 16'(256 << 7);
-    else if (preset_load) code <= {preset_code, 7'd0};
+    if (!rst_n) code <= 19'(256 << 10);
+    else if (preset_load) code <= {preset_code, 10'd0};
     else if (level_load) code <= level_value;
-    else if (search_start) code <= !search_given ? 16'(288 << 7) : search_high ? 16'(416 << 7) : 16'(160 << 7);
+    else if (search_start) code <= !search_given ? 19'(288 << 10) : search_high ? 19'(416 << 10) : 19'(160 << 10);
     else begin
       next = bb ? int'(code) - step : int'(code) + step;
-      code <= next < 0 ? 16'd0 : next > 16'hFFFF ? 16'hFFFF : 16'(next);
+      code <= next < 0 ? 19'd0 : next > 19'h7FFFF ? 19'h7FFFF : 19'(next);
     end
 
 endmodule
 
-// A sequencer with its own skip counts and integrator stand-in, on the testbench's inputs; its level
-// loads are logged with the testbench's walking edge.
+// A sequencer with its own skip counts, turn hold, slew gear and integrator stand-in, on the
+// testbench's inputs; its level loads are logged with the testbench's walking edge.
 module sequencer_walker #(
     parameter int START         = 12,
     parameter int SETTLE        = 5,
     parameter int HOLD          = 8,
     parameter int LIMIT         = 40,
     parameter int APPROACH_SKIP = 1,
-    parameter int MEDIUM_SKIP   = 1
+    parameter int MEDIUM_SKIP   = 1,
+    parameter int TURN_HOLD     = 1,
+    parameter int SLEW_AFTER    = 512,
+    parameter int SLEW_STEP     = 40,
+    parameter int SLEW_LAG      = 16,
+    parameter int TRACK_STEP    = 1
 ) (
     input logic       refclk,
     input logic       rst_n,
@@ -769,10 +949,11 @@ module sequencer_walker #(
 );
 
   logic        band_start, band_cancel, count_start, count_continuous;
-  logic [1:0]  gear, fail_cause;
+  logic [2:0]  gear;
+  logic [1:0]  fail_cause;
   logic        preset_load, search_start, search_given, search_high, search_decide, level_load, detect_enable;
   logic [8:0]  preset_code;
-  logic [15:0] level_value, code;
+  logic [18:0] level_value, code;
   logic [2:0]  band;
   logic        bias_en, pump_en, cal_fail;
   logic [3:0]  state_code;
@@ -783,10 +964,14 @@ module sequencer_walker #(
       .APPROACH_CYCLES     (HOLD),
       .APPROACH_SKIP       (APPROACH_SKIP),
       .MEDIUM_SKIP         (MEDIUM_SKIP),
-      .GEAR_MEDIUM_LIMIT   (LIMIT)
+      .GEAR_MEDIUM_LIMIT   (LIMIT),
+      .TURN_HOLD_CYCLES    (TURN_HOLD),
+      .SLEW_AFTER_BITS     (SLEW_AFTER),
+      .SLEW_STEP           (SLEW_STEP),
+      .SLEW_LAG_CYCLES     (SLEW_LAG)
   ) dut (.*);
 
-  integrator_stand_in integral (.*);
+  integrator_stand_in #(.TRACK_STEP(TRACK_STEP), .SLEW_STEP(SLEW_STEP)) integral (.*);
 
   string levels = "";
 
