@@ -21,7 +21,7 @@ module rivclk_ctrl #(
     parameter int TRACK_STEP           = 1,    // 1/1024 LSB a cycle, tracking after LOCK
     parameter int SLEW_AFTER_BITS      = 512,  // equal BB bits in tracking before the slew gear
     parameter int SLEW_STEP            = 40,   // 1/1024 LSB a cycle, 7.3 LSB/us at 187.5 MHz
-    parameter int SLEW_LAG_CYCLES      = 16,   // the integral path's lag, for the step back at the slew's turn
+    parameter int SLEW_LAG_CYCLES      = 22,   // the integral path's lag, 11 to 33 cycles in the model
     parameter int DETECT_CYCLES        = 128
 ) (
     input  logic        REFCLK,

@@ -14,7 +14,7 @@ module sequencer #(
     parameter int TURN_HOLD_CYCLES     = 4,    // a turn counts once BB has held its new value this long
     parameter int SLEW_AFTER_BITS      = 512,  // equal BB bits in tracking before the slew gear
     parameter int SLEW_STEP            = 40,   // slew gear, 1/1024 LSB a cycle
-    parameter int SLEW_LAG_CYCLES      = 16    // step back at the slew's turn, in cycles of slew
+    parameter int SLEW_LAG_CYCLES      = 22    // step back at the slew's turn, in cycles of slew
 ) (
     input  logic       refclk,
     input  logic       rst_n,

@@ -15,7 +15,7 @@ module sequencer_tb;
   // at once, so that these tests can run BB as they like; the turn hold has tests of its own below, on
   // a sequencer with the controller's defaults.
   localparam int  WALK = 3;
-  localparam int  TURN_HOLD = 4, SLEW_AFTER = 512, SLEW_STEP = 40, SLEW_LAG = 16, TRACK_STEP = 1;
+  localparam int  TURN_HOLD = 4, SLEW_AFTER = 512, SLEW_STEP = 40, SLEW_LAG = 22, TRACK_STEP = 1;
   localparam int  HELD_LIMIT = 100;    // 1/8-LSB walk limit of the sequencer with the turn hold
 
   logic        refclk = 1'b1, rst_n;
@@ -774,7 +774,7 @@ module sequencer_tb;
     // SLEW GEAR
     // From the end of a held walk with LOCK up: SLEW_AFTER equal bits in tracking enter the slew gear,
     // which steps SLEW_STEP a cycle; flips of one or two cycles do not leave it; the first held turn loads
-    // the code where it began, less SLEW_STEP x SLEW_LAG (640), and tracking goes on at TRACK_STEP.
+    // the code where it began, less SLEW_STEP x SLEW_LAG (880), and tracking goes on at TRACK_STEP.
     begin_test("slew gear: entry after 512 equal bits, 40/1024 LSB a cycle, exit at the first held turn stepped back");
     preset = 1'b1;
     reset_sequencer();
@@ -925,7 +925,7 @@ module sequencer_walker #(
     parameter int TURN_HOLD     = 1,
     parameter int SLEW_AFTER    = 512,
     parameter int SLEW_STEP     = 40,
-    parameter int SLEW_LAG      = 16,
+    parameter int SLEW_LAG      = 22,
     parameter int TRACK_STEP    = 1
 ) (
     input logic       refclk,
