@@ -148,18 +148,19 @@ The model compiles `rtl/*.sv` with rivclk_ctrl's default parameters and reaches 
 
 `tests/cases/logic_misses.txt` lists the cases that fail today with their reason; they run and print, and their failed checks are counted in `listed_miss_failures`, not `failures`.
 
-Results from bench logic in the `signoff run` of the clean-clone `.ci/run` of commit b61f99d, parameters from bench blocks at tt of commit 96a1aae and the worst seed from bench window at tt of the same commit (seed 4: bands 0 and 1 overlap by 38.15% of band width in bench window's seed table); model, with the controller RTL of that commit:
+Results from bench logic of commit aa7fd8d (`signoff sim signoff/rivclk.toml logic --corner tt`, the controller with tracking at 1/1024 LSB after LOCK, the turn hold, the slew gear and an 8-cycle count drain), parameters from bench blocks at tt of commit 96a1aae and the worst seed from bench window at tt of the same commit (seed 4: bands 0 and 1 overlap by 38.15% of band width in bench window's seed table); model:
 
 | Case | Result |
 |---|---|
-| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK at 4.048, 3.244 and 3.104 µs; bands 3, 5 and 5 |
-| `boundary_271p9` | LOCK at 3.104 µs, band 5, code 200 |
-| `boundary_worst_seed` | LOCK at 3.388 µs in band 4 at code 92 |
-| `hop_up`, `hop_down` | LOCK falls 4.03 and 4.17 µs after the hop and is back 1.40 and 1.45 µs after its fall; code 130 and 89 at the end |
-| `hop_edge` | lock in band 5 at code 57, 6.28% above its code-0 end; LOCK falls 4.67 µs after the −7% hop, a new band search chooses band 4, LOCK back 3.95 µs after its fall at code 178 |
+| `lock_187p5`, `lock_250`, `lock_281p25` | LOCK at 4.208, 3.524 and 3.196 µs; bands 3, 5 and 5 |
+| `boundary_271p9` | LOCK at 3.214 µs, band 5, code 200 |
+| `boundary_worst_seed` | LOCK at 3.479 µs in band 4 at code 91 |
+| `hop_up`, `hop_down` | the slew gear enters after 512 equal bits and has not covered the 2% hop (about 21 LSB) when 1024 come: LOCK falls 3.72 and 4.19 µs after the hop and is back 1.35 and 1.36 µs after its fall; code 130 and 88 at the end |
+| `hop_edge` | lock in band 5 at code 58, 6.28% above its code-0 end; LOCK falls 4.65 µs after the −7% hop, a new band search chooses band 4, LOCK back 4.02 µs after its fall at code 179 |
+| `supply_step` | LOCK held through the 10 mV step; code 212 to 214 |
 | other cases | pass |
 
-`failures = 0`, `listed_miss_failures = 0`, `cases = 15`, `unknown_outputs = 0`; 126 s of wall time and 139 s of CPU, two workers, beside the rest of the spec check.
+`failures = 0`, `listed_miss_failures = 0`, `cases = 15`, `unknown_outputs = 0`; 122 s of CPU over the fifteen cases, two workers. The lock times are 0.09 to 0.28 µs later than those of commit b61f99d (4.048, 3.244 and 3.104 µs); the count drain's 28 more cycles before the pump turns on account for 0.10 to 0.15 µs of that.
 
 `boundary_271p9` no longer sits at a band boundary of the present parameter file (271.9 MHz locks in band 5 at code 200); `boundary_worst_seed` takes its reference from the band table it runs on.
 
