@@ -52,10 +52,10 @@ module integrator #(
 
   // COARSE SEARCH
   // Binary search of code[8:6], each trial at the middle of its 64-LSB step. A slow count keeps
-  // the trial bit. A trial slower than the target by less than one count (1.6%, 17 to 23 LSB at the
-  // 4 GHz point) may still count 64 and drop its bit, so the target lies up to about 32 LSB above the
-  // result's step plus the step itself: the third decision leaves the code 80 LSB above the result's
-  // step, which centres a span of 32 to 128 LSB at +-48 LSB.
+  // the trial bit. A trial slower than the target by less than one count (1.6%, 16 to 22 LSB at the
+  // 4 GHz point) may still count 64 and drop its bit, so the target lies 32 LSB above the result's
+  // step to 96 LSB plus a count above it: the third decision leaves the code 80 LSB above the result's
+  // step, within 48 LSB of every target in that span.
   localparam logic [5:0] SEARCH_LOW_BITS = 6'd32;
   localparam logic [6:0] SEARCH_END_LSB  = 7'd80;
 

@@ -6,7 +6,7 @@ module rivclk_ctrl #(
     parameter int RESET_CODE           = 256,
     parameter int START_CYCLES         = 80,   // bias, DAC and regulator start slot
     parameter int BAND_SETTLE_CYCLES   = 4,
-    parameter int END_SETTLE_CYCLES    = 56,   // at least 2.6 regulator time constants at ss
+    parameter int END_SETTLE_CYCLES    = 56,   // 3.8 regulator time constants at ss (3.0 MHz) at 281.25 MHz
     parameter int COARSE_SETTLE_CYCLES = 24,
     parameter int SHORT_CYCLES         = 32,   // band and coarse trial window, slip window
     parameter int LONG_CYCLES          = 64,   // end-code check window
