@@ -141,7 +141,7 @@ The model around the RTL of commit aa7fd8d, with the parameter files that bench 
 | ss | 46, all locked | 4.777 µs (281.25 MHz) | LOCK held at 281.25 MHz, band 6; the code moves 20 LSB, 9 slews | 372 s |
 | ff | 60, all locked | 4.184 µs (192.5 MHz) | LOCK held at 187.5 MHz, band 1; the code moves 6 LSB, 7 slews | 433 s |
 
-The RTL before (commit 699bac7) gives 4.677 µs at ss on the same files; the 0.10 µs is the count drain's. In the ss ramp the slew gear enters every 2.5 µs or so, each time for about 70 cycles, and the longest run of equal bits after LOCK is 578.
+The RTL before (commit 699bac7) gives 4.677 µs at ss on the same files; the 0.10 µs is the count drain's. Bench blocks' jitter transfers on the same files (model, noiseless, its tone stimulus) give 8.29 to 9.02, 6.32 to 8.72 and 6.61 to 11.87 MHz and 0.09, 0.31 and 0.10 dB of peaking at tt, ss and ff, against 0.91, 1.13 and 1.06 dB with the RTL before; at ss LOCK, and with it the 1/1024-LSB step, comes 0.29 to 0.45 µs into the 4 µs modulated record at 187.5 and 281.25 MHz, and 0.09 µs in at 250 MHz. In the ss ramp the slew gear enters every 2.5 µs or so, each time for about 70 cycles, and the longest run of equal bits after LOCK is 578.
 
 With seeded noise (the model of the noise sources' branch at its commit 1f7e3a9, provisional sizes, 2 ps rms at the sampler, reference jitter of 1.5, 2 and 3 ps injected, 156 cold starts a point) the RTL of commit eadb7e6 locks every start within 4.30 to 4.78 µs at every corner, where the RTL before had 1 to 5 starts a point over 5 µs at tt and ss (design note on a misread near the crossing); the supply ramp with noise (2 ps injected, seeds 1 to 3) holds LOCK at every corner with 3 to 7 slews.
 
