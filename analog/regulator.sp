@@ -53,12 +53,21 @@ Nmpass VREG GATE VDD VDD pmos_sram l=20n nfin=1000 $ 46 fF of gate
 Nmoff GATE EN VDD VDD pmos_lvt l=20n nfin=2 $ EN low: pass device off
 
 * FEEDBACK TAP AND DECAP
-Rtop VREG FB {20k*rscale} $ 2/3 tap, so VREG is 1.5 VREF
-Rbottom FB VSS {40k*rscale}
+* The tap is a compensated divider, Rtop*Ctop = Rbottom*Cbottom, so it is 2/3 at every frequency: a code step
+* reaches VREG as before, while the resistors' thermal noise on FB falls above 1 kHz. A capacitor across Rtop
+* alone would carry a third of every code step on a 160 us tail. Both capacitors take about 0.006 mm2 at an
+* assumed 20 fF/um2, but the ratio must hold at 0.14 to 0.36 V of bias, where a thin-oxide MOS capacitor is
+* not at its full value: metal capacitors keep it. Nmfb's gate leakage through the tap moves VREG by under
+* 0.1 mV, and the tap's noise at 10 kHz stays under the amplifier's flicker there.
+Rtop VREG FB {2meg*rscale} $ 2/3 tap, so VREG is 1.5 VREF; 0.1 uA of load
+Rbottom FB VSS {4meg*rscale}
+Ctop VREG FB {80p*cscale} $ 160 us with Rtop: a 1 kHz corner
+Cbottom FB VSS {40p*cscale} $ Rbottom*Cbottom = Rtop*Ctop; Nmfb's gate adds well under 1%
 * At the ss seed top (0.625 V, heavy load) the pass device is in triode and its output conductance, about
-* 25 mS, works against the decap alone: 1.7 nF gives 33.6 dB at 100 MHz there. As a thin-oxide MOS capacitor
-* at an assumed 20 fF/um2 it takes about 0.085 mm2.
-Cdecap VREG VSS {1.7n*cscale} $ dominant pole, and 33 dB at 100 MHz at the ss seed top
+* 25 mS, works against the decap alone: 1.7 nF was sized for 33.6 dB at 100 MHz there, and bench regulator
+* now gives 32.1 dB, under the limit. As a thin-oxide MOS capacitor at an assumed 20 fF/um2 it takes about
+* 0.085 mm2.
+Cdecap VREG VSS {1.7n*cscale} $ dominant pole, and the rejection at the ss seed top
 
 * WIRE LOADS
 Cw1 NGM VSS {0.15f*wires}

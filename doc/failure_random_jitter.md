@@ -10,6 +10,45 @@ Bench noise estimates 8.36 ps rms at 4 GHz at tt and 10.80 ps at ss against the 
 - VREF carries about 29 nV/√Hz at 100 kHz and 7.6 nV/√Hz at 10 MHz from the DAC's output network and units, which its 5.3 MHz filter and the regulator pass to VREG times 1.5.
 - Kreg is 17.3 GHz/V at the 4 GHz point (band 5, low in the window), so 25 nV/√Hz on VREG is a white FM of about 1.2e-14 s²/s, 70 times the ring's own. The loop's 9.4 MHz bandwidth suppresses it only below its crossover, and the timing density left is flat up to about 9 MHz.
 
+## Attempts
+
+Bench noise is `signoff sim signoff/rivclk.toml noise --corner C --out build/NAME`; figures are schematic estimates, folders `build/NAME/spec/noise/C`. Bench regulator's are schematic too.
+
+### Attempt 1: a compensated feedback tap
+
+The regulator's tap became Rtop 2 MΩ and Rbottom 4 MΩ with Ctop 80 pF across Rtop and Cbottom 40 pF across Rbottom. Rtop·Ctop = Rbottom·Cbottom, so the tap is 2/3 at every frequency and VREF reaches VREG as before, while the resistors' noise on FB falls above 1 kHz. The two capacitors are 120 pF, about 0.006 mm² at an assumed 20 fF/µm² of thin-oxide MOS capacitance; their ratio has to hold at 0.14 to 0.36 V of bias, where a MOS capacitor is below its full value, so metal capacitors are the safe choice (more area).
+
+On the way:
+
+- A tap of lower resistance, 2k and 4k (100 µA), left 7 nV/√Hz of tap noise at VREG: rj_regulator_ps 2.60 at tt (run `a1_noise_tt`, the 20k/40k cell's working tree with only the tap changed), total 6.53 ps.
+- A capacitor across Rtop alone makes VREF's gain 1 above the corner and 1.5 below: a third of every code step would reach VREG on a tail as long as the corner's time constant (16 µs for 10 kHz), in the integral path, which the model's second-order regulator does not represent. Not tried.
+- The compensated tap at 200k and 400k (10 kHz corner) stopped bench noise: the regulator's frequency noise, which the model's seeded noise takes as white plus flicker FM from 10 kHz to 1 MHz, missed that shape by 38.8% against the bench's 25% (run `a1c_noise_tt`), because the tap's noise fell as 1/f² above 10 kHz where it still exceeded the amplifier's flicker. At 2 MΩ and 4 MΩ the tap's noise at 10 kHz is under the amplifier's flicker; operating points with the bench's decks give a fit within 19.7% at tt and 11.3% at ss. Nmfb's gate leakage through 1.33 MΩ moves VREG by 0.03 mV at tt and 0.08 mV at ss.
+
+| Figure | before, tt | attempt 1, tt | before, ss | attempt 1, ss |
+|---|---|---|---|---|
+| rj_ps | 8.36 | **6.27** | 10.80 | **9.26** |
+| rj_regulator_ps | 5.85 | 1.91 | 5.98 | 2.22 |
+| rj_dac_ps | 5.64 | 5.64 | 8.52 | 8.52 |
+| DAC code at the point | 135 | 136 | 282 | 283 |
+| integral zero (moves with σ) | 74.7 kHz | 99.5 kHz | 59.4 kHz | 69.3 kHz |
+| ring_walk_s2_per_s | 1.21e-14 | 7.42e-15 | 1.98e-14 | 1.54e-14 |
+
+Runs `att1_noise_tt` and `att1_noise_ss` (339 and 396 CPU s), of a clone of commit 0cb8b40 with this tap, committed as "Regulator: compensated feedback tap". "Before" is the design note on the random jitter estimate's runs.
+
+Bench regulator (runs `att1_regulator_C`; the same bench on 0cb8b40 in `base_regulator_C`):
+
+| Figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| least phase margin | 73.5, 73.4° | 72.8, 72.6° | 75.2, 75.0° |
+| bandwidth over the window and loads | 6.00 to 8.38, 5.89 to 8.23 MHz | 3.27 to 4.76, 3.20 to 4.68 MHz | 9.86 to 13.42, 9.67 to 13.16 MHz |
+| bandwidth at the ss seed top (0.625 V) | | 1.27 to 2.50, 1.28 to 2.49 MHz | |
+| least rejection at 100 MHz | 44.6, 44.8 dB | **31.98, 32.13 dB** (seed top, heavy) | 41.0, 41.2 dB |
+| highest VREG before dropout (heavy load) | 0.6772, 0.6773 V | 0.6267, 0.6273 V | 0.7165, 0.7169 V |
+| quiescent current | 149, 142 µA | not printed | 164, 155 µA |
+| start-up to 1% | 244, 249 ns | not printed | 168, 173 ns |
+
+At ss bench regulator stops before it prints, on 0cb8b40 as with this tap: at the heavy load VREG sits 4.7 mV (1.1%) under 1.5 VREF at the bottom of the dropout sweep, so the highest VREG held within 1% has no start. Its loop, bandwidth and rejection runs had finished; the ss figures above are from their data files, through the bench's own `loop_margin`, `bandwidth`, `psr_db` and `dropout_limit`, by hand. The rejection at the ss seed top is under the specification's 33 dB before and after the change.
+
 ## Fix
 
 Not made yet: the regulator and dac9 are shared by the range, window, supply and loop benches, and no design attempt has been recorded. The candidates, each to be judged by bench noise and by the rows those benches hold:
