@@ -35,8 +35,8 @@ Rp1 sense_src VDD {30k*rscale}
 Np1 core_amp core_gate sense_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sense current, so the loop sets its own bias
 Rpv vbias_bias_src VDD {15k*rscale}
 Npv vbias_amp core_gate vbias_bias_src VDD pmos_lvt l=40n nfin=2 $ 10 uA bias of the VBIAS loop
-Rpr dac_src VDD {30k*rscale}
-Npr IBIAS1 core_gate dac_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sourced into the DAC's sense device
+Rpr dac_src VDD {3.75k*rscale} $ 0.15 V at 40 uA
+Npr IBIAS1 core_gate dac_src VDD pmos_lvt l=40n nfin=8 $ 40 uA sourced into the DAC's sense device
 Rpn sink_src VDD {15k*rscale}
 Npn sink_gate core_gate sink_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into the sink diode
 

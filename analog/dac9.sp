@@ -1,291 +1,295 @@
 .subckt dac9 VDD VSS IBIAS THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 BIN0 BIN1 BIN2 BIN3 VREF
 
 * REFERENCE
-* A shunt loop holds REF at the Vgs of Nsense at the 5 uA that bias_gen sources into IBIAS. At 5 uA a fin the
+* A shunt loop holds REF at the Vgs of Nsense at the 40 uA that bias_gen sources into IBIAS. At 5 uA a fin the
 * sram Vgs sits near its zero temperature coefficient (about 0.53 V, within a few mV over the corners
 * with the current following 1/rscale). The largest Vgs that leaves headroom at ss is used, since
 * VREF is a fixed fraction of it and 10 mV of its threshold is the window's largest mismatch term.
 * REF's load does not change with the code (see OUTPUT AND DUMP), so REF does not step with it.
-Nsense IBIAS REF VSS VSS nmos_sram l=40n nfin=1 $ 5 uA a fin: zero temperature coefficient
-Ninvert ref_gate IBIAS VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
-Nmirror ref_gate ref_gate VDD VDD pmos_lvt l=40n nfin=1 $ mirror input
-Nsource REF ref_gate VDD VDD pmos_lvt l=40n nfin=16 $ 16 times the input: REF's 58 uA load
-Cref ref_zero VSS {20p*cscale} $ dominant pole of the loop; holds REF against switch kicks
-Rzero REF ref_zero {200*rscale} $ zero near 40 MHz cancels the IBIAS pole
-Camp IBIAS VSS {20f*cscale} $ keeps the second pole clear
+* VREF's noise is REF's, the master's and the output network's, and it reaches VREG times 1.5. The loop, the
+* master, the units and the network run eight times the current of a one-fin unit at the same densities and
+* voltages, so their thermal and flicker noise at VREF falls by the root of eight and every pole stays put.
+Nsense IBIAS REF VSS VSS nmos_sram l=40n nfin=8 $ 5 uA a fin: zero temperature coefficient
+Ninvert ref_gate IBIAS VSS VSS nmos_slvt l=40n nfin=16 $ second gain stage, inverts for negative feedback
+Nmirror ref_gate ref_gate VDD VDD pmos_lvt l=40n nfin=8 $ mirror input
+Nsource REF ref_gate VDD VDD pmos_lvt l=40n nfin=128 $ 16 times the input: REF's 0.46 mA load
+Cref ref_zero VSS {160p*cscale} $ dominant pole of the loop; holds REF against switch kicks
+Rzero REF ref_zero {25*rscale} $ zero near 40 MHz cancels the IBIAS pole
+Camp IBIAS VSS {160f*cscale} $ keeps the second pole clear
 
 * UNIT CURRENT
 * The loop forces the master's current to SET/Rmaster, a resistor ratio times REF, and every unit shares
 * the master's gate line and its 0.15 V of source degeneration. SET sits mid-window, so the master's drain
 * sees what a unit's drain sees. The amplifier's input pair is 14 mV rms of offset on SET's 0.33 V, and the
 * master's own threshold moves every unit with it: these two set the span's spread, the units average out.
-Rset_ref REF SET {76k*rscale} $ SET at 0.62 REF, 0.327 V
-Rset_vss SET VSS {124k*rscale}
-Rmaster_source VDD master_source {261k*rscale} $ 0.15 V at the unit current
-Nmaster MASTER GATE master_source VDD pmos_lvt l=40n nfin=1 $ a unit's device and current
-Rmaster MASTER VSS {565.1k*rscale} $ 0.58 uA at SET
-Nsense_master load_gate MASTER tail VSS nmos_slvt l=40n nfin=1 $ input pair, weak inversion
-Nsense_set GATE SET tail VSS nmos_slvt l=40n nfin=1
-Rtail tail VSS {140k*rscale} $ 1 uA tail at 0.14 V
-Rload_master VDD load_master_source {300k*rscale} $ 0.15 V: the loads' offsets count about a quarter
-Nload_master load_gate load_gate load_master_source VDD pmos_lvt l=40n nfin=1 $ diode on the master's side
-Rload_gate VDD load_gate_source {300k*rscale}
-Nload_gate GATE load_gate load_gate_source VDD pmos_lvt l=40n nfin=1 $ GATE rises when MASTER rises
-Cgate GATE VDD {0.3p*cscale} $ dominant pole of the loop: 11 MHz crossover at tt; at 1p VREF's cold start took 0.24 us more
+* The master is four units, so its thermal noise, which moves every unit, is half a unit's in relative terms.
+Rset_ref REF SET {19k*rscale} $ SET at 0.62 REF, 0.327 V; 10 uA, for its noise
+Rset_vss SET VSS {31k*rscale}
+Rmaster_source VDD master_source {8.15625k*rscale} $ 0.15 V at the master's current
+Nmaster MASTER GATE master_source VDD pmos_lvt l=40n nfin=32 $ four units' device and current
+Rmaster MASTER VSS {17.659375k*rscale} $ 18.5 uA at SET
+Nsense_master load_gate MASTER tail VSS nmos_slvt l=40n nfin=4 $ input pair, weak inversion
+Nsense_set GATE SET tail VSS nmos_slvt l=40n nfin=4
+Rtail tail VSS {35k*rscale} $ 4 uA tail at 0.14 V
+Rload_master VDD load_master_source {75k*rscale} $ 0.15 V: the loads' offsets count about a quarter
+Nload_master load_gate load_gate load_master_source VDD pmos_lvt l=40n nfin=4 $ diode on the master's side
+Rload_gate VDD load_gate_source {75k*rscale}
+Nload_gate GATE load_gate load_gate_source VDD pmos_lvt l=40n nfin=4 $ GATE rises when MASTER rises
+Cgate GATE VDD {1.2p*cscale} $ dominant pole of the loop, scaled with the amplifier's current; 1p with a quarter of it slowed VREF's cold start by 0.24 us
 
 * OUTPUT AND DUMP
-* VREF is REF through a Thevenin divider, 4k in all, plus the steered current times 4k. The dump is a
+* VREF is REF through a Thevenin divider, 500 ohm in all, plus the steered current times 500 ohm. The dump is a
 * copy of the output network, so a unit's drain sees 0.287 to 0.36 V whichever way it is steered, and
 * REF's load (the two dividers) stays the same at every code: the two outputs sum to a constant.
-Rpedestal_ref REF VREF {7.342k*rscale} $ code 0 at 0.2867 V
-Rpedestal_vss VREF VSS {9.191k*rscale} $ completes 4k on VREF with the binary ladder's 200k
-Rdump_ref REF DUMP {7.342k*rscale} $ copy of the output network
-Rdump_vss DUMP VSS {9.191k*rscale}
-Cfilter VREF VSS {7.5p*cscale} $ 5.3 MHz pole with the 4k: a code step reaches VREG within the controller's settle slot
-Cdump DUMP VSS {7.5p*cscale} $ the dump settles as the output does, so REF's load does not step
+Rpedestal_ref REF VREF {0.91775k*rscale} $ code 0 at 0.2867 V
+Rpedestal_vss VREF VSS {1.148875k*rscale} $ completes 500 ohm on VREF with the binary ladder's 25k
+Rdump_ref REF DUMP {0.91775k*rscale} $ copy of the output network
+Rdump_vss DUMP VSS {1.148875k*rscale}
+Cfilter VREF VSS {60p*cscale} $ 5.3 MHz pole with the 500 ohm: a code step reaches VREG within the controller's settle slot
+Cdump DUMP VSS {60p*cscale} $ the dump settles as the output does, so REF's load does not step
 
 * THERMOMETER UNITS
-* A unit is a degenerated source and a switch pair, so it conducts at every code. Units are pmos_lvt at
-* 0.58 uA a fin, in moderate inversion (gm/I about 22 /V): a fin at l=40n reaches strong inversion only
+* A unit is a degenerated source and a switch pair, so it conducts at every code. Units are pmos_lvt of 8 fins
+* at 0.58 uA a fin, in moderate inversion (gm/I about 22 /V): a fin at l=40n reaches strong inversion only
 * near 5 uA. 0.15 V across the source resistor takes 10 mV of threshold to about 5% of a unit; at 0.1 V it
 * was 7% and the master's share of the span's spread a third larger. At ss a unit keeps about 0.15 V from
 * source to drain at VREF 0.36 V, where it is still saturated.
-* Power at tt: 35 units and the master at 0.58 uA, 21 uA; the two dividers 57 uA; SET, the amplifier and
-* the REF loop's mirror 7 uA; about 57 uW in all.
+* Current at tt: 35 units and the master, 0.18 mA; the two dividers 0.46 mA; SET, the amplifier and the REF
+* loop's mirror about 30 uA; about 0.47 mW in all.
 Xtbuffer0 VSS VDD THERM0 TB0 INVx1_ASAP7_75t_R
 Xtswitch0 VSS VDD TB0 TS0 INVx1_ASAP7_75t_R
-Rtsource0 VDD TSOURCE0 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource0 TDRAIN0 GATE TSOURCE0 VDD pmos_lvt l=40n nfin=1
-Ntout0 VREF TB0 TDRAIN0 VDD pmos_lvt l=20n nfin=1 $ on when THERM0 is high
-Ntdump0 DUMP TS0 TDRAIN0 VDD pmos_lvt l=20n nfin=1
+Rtsource0 VDD TSOURCE0 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource0 TDRAIN0 GATE TSOURCE0 VDD pmos_lvt l=40n nfin=8
+Ntout0 VREF TB0 TDRAIN0 VDD pmos_lvt l=20n nfin=8 $ on when THERM0 is high
+Ntdump0 DUMP TS0 TDRAIN0 VDD pmos_lvt l=20n nfin=8
 Xtbuffer1 VSS VDD THERM1 TB1 INVx1_ASAP7_75t_R
 Xtswitch1 VSS VDD TB1 TS1 INVx1_ASAP7_75t_R
-Rtsource1 VDD TSOURCE1 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource1 TDRAIN1 GATE TSOURCE1 VDD pmos_lvt l=40n nfin=1
-Ntout1 VREF TB1 TDRAIN1 VDD pmos_lvt l=20n nfin=1 $ on when THERM1 is high
-Ntdump1 DUMP TS1 TDRAIN1 VDD pmos_lvt l=20n nfin=1
+Rtsource1 VDD TSOURCE1 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource1 TDRAIN1 GATE TSOURCE1 VDD pmos_lvt l=40n nfin=8
+Ntout1 VREF TB1 TDRAIN1 VDD pmos_lvt l=20n nfin=8 $ on when THERM1 is high
+Ntdump1 DUMP TS1 TDRAIN1 VDD pmos_lvt l=20n nfin=8
 Xtbuffer2 VSS VDD THERM2 TB2 INVx1_ASAP7_75t_R
 Xtswitch2 VSS VDD TB2 TS2 INVx1_ASAP7_75t_R
-Rtsource2 VDD TSOURCE2 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource2 TDRAIN2 GATE TSOURCE2 VDD pmos_lvt l=40n nfin=1
-Ntout2 VREF TB2 TDRAIN2 VDD pmos_lvt l=20n nfin=1 $ on when THERM2 is high
-Ntdump2 DUMP TS2 TDRAIN2 VDD pmos_lvt l=20n nfin=1
+Rtsource2 VDD TSOURCE2 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource2 TDRAIN2 GATE TSOURCE2 VDD pmos_lvt l=40n nfin=8
+Ntout2 VREF TB2 TDRAIN2 VDD pmos_lvt l=20n nfin=8 $ on when THERM2 is high
+Ntdump2 DUMP TS2 TDRAIN2 VDD pmos_lvt l=20n nfin=8
 Xtbuffer3 VSS VDD THERM3 TB3 INVx1_ASAP7_75t_R
 Xtswitch3 VSS VDD TB3 TS3 INVx1_ASAP7_75t_R
-Rtsource3 VDD TSOURCE3 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource3 TDRAIN3 GATE TSOURCE3 VDD pmos_lvt l=40n nfin=1
-Ntout3 VREF TB3 TDRAIN3 VDD pmos_lvt l=20n nfin=1 $ on when THERM3 is high
-Ntdump3 DUMP TS3 TDRAIN3 VDD pmos_lvt l=20n nfin=1
+Rtsource3 VDD TSOURCE3 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource3 TDRAIN3 GATE TSOURCE3 VDD pmos_lvt l=40n nfin=8
+Ntout3 VREF TB3 TDRAIN3 VDD pmos_lvt l=20n nfin=8 $ on when THERM3 is high
+Ntdump3 DUMP TS3 TDRAIN3 VDD pmos_lvt l=20n nfin=8
 Xtbuffer4 VSS VDD THERM4 TB4 INVx1_ASAP7_75t_R
 Xtswitch4 VSS VDD TB4 TS4 INVx1_ASAP7_75t_R
-Rtsource4 VDD TSOURCE4 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource4 TDRAIN4 GATE TSOURCE4 VDD pmos_lvt l=40n nfin=1
-Ntout4 VREF TB4 TDRAIN4 VDD pmos_lvt l=20n nfin=1 $ on when THERM4 is high
-Ntdump4 DUMP TS4 TDRAIN4 VDD pmos_lvt l=20n nfin=1
+Rtsource4 VDD TSOURCE4 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource4 TDRAIN4 GATE TSOURCE4 VDD pmos_lvt l=40n nfin=8
+Ntout4 VREF TB4 TDRAIN4 VDD pmos_lvt l=20n nfin=8 $ on when THERM4 is high
+Ntdump4 DUMP TS4 TDRAIN4 VDD pmos_lvt l=20n nfin=8
 Xtbuffer5 VSS VDD THERM5 TB5 INVx1_ASAP7_75t_R
 Xtswitch5 VSS VDD TB5 TS5 INVx1_ASAP7_75t_R
-Rtsource5 VDD TSOURCE5 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource5 TDRAIN5 GATE TSOURCE5 VDD pmos_lvt l=40n nfin=1
-Ntout5 VREF TB5 TDRAIN5 VDD pmos_lvt l=20n nfin=1 $ on when THERM5 is high
-Ntdump5 DUMP TS5 TDRAIN5 VDD pmos_lvt l=20n nfin=1
+Rtsource5 VDD TSOURCE5 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource5 TDRAIN5 GATE TSOURCE5 VDD pmos_lvt l=40n nfin=8
+Ntout5 VREF TB5 TDRAIN5 VDD pmos_lvt l=20n nfin=8 $ on when THERM5 is high
+Ntdump5 DUMP TS5 TDRAIN5 VDD pmos_lvt l=20n nfin=8
 Xtbuffer6 VSS VDD THERM6 TB6 INVx1_ASAP7_75t_R
 Xtswitch6 VSS VDD TB6 TS6 INVx1_ASAP7_75t_R
-Rtsource6 VDD TSOURCE6 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource6 TDRAIN6 GATE TSOURCE6 VDD pmos_lvt l=40n nfin=1
-Ntout6 VREF TB6 TDRAIN6 VDD pmos_lvt l=20n nfin=1 $ on when THERM6 is high
-Ntdump6 DUMP TS6 TDRAIN6 VDD pmos_lvt l=20n nfin=1
+Rtsource6 VDD TSOURCE6 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource6 TDRAIN6 GATE TSOURCE6 VDD pmos_lvt l=40n nfin=8
+Ntout6 VREF TB6 TDRAIN6 VDD pmos_lvt l=20n nfin=8 $ on when THERM6 is high
+Ntdump6 DUMP TS6 TDRAIN6 VDD pmos_lvt l=20n nfin=8
 Xtbuffer7 VSS VDD THERM7 TB7 INVx1_ASAP7_75t_R
 Xtswitch7 VSS VDD TB7 TS7 INVx1_ASAP7_75t_R
-Rtsource7 VDD TSOURCE7 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource7 TDRAIN7 GATE TSOURCE7 VDD pmos_lvt l=40n nfin=1
-Ntout7 VREF TB7 TDRAIN7 VDD pmos_lvt l=20n nfin=1 $ on when THERM7 is high
-Ntdump7 DUMP TS7 TDRAIN7 VDD pmos_lvt l=20n nfin=1
+Rtsource7 VDD TSOURCE7 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource7 TDRAIN7 GATE TSOURCE7 VDD pmos_lvt l=40n nfin=8
+Ntout7 VREF TB7 TDRAIN7 VDD pmos_lvt l=20n nfin=8 $ on when THERM7 is high
+Ntdump7 DUMP TS7 TDRAIN7 VDD pmos_lvt l=20n nfin=8
 Xtbuffer8 VSS VDD THERM8 TB8 INVx1_ASAP7_75t_R
 Xtswitch8 VSS VDD TB8 TS8 INVx1_ASAP7_75t_R
-Rtsource8 VDD TSOURCE8 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource8 TDRAIN8 GATE TSOURCE8 VDD pmos_lvt l=40n nfin=1
-Ntout8 VREF TB8 TDRAIN8 VDD pmos_lvt l=20n nfin=1 $ on when THERM8 is high
-Ntdump8 DUMP TS8 TDRAIN8 VDD pmos_lvt l=20n nfin=1
+Rtsource8 VDD TSOURCE8 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource8 TDRAIN8 GATE TSOURCE8 VDD pmos_lvt l=40n nfin=8
+Ntout8 VREF TB8 TDRAIN8 VDD pmos_lvt l=20n nfin=8 $ on when THERM8 is high
+Ntdump8 DUMP TS8 TDRAIN8 VDD pmos_lvt l=20n nfin=8
 Xtbuffer9 VSS VDD THERM9 TB9 INVx1_ASAP7_75t_R
 Xtswitch9 VSS VDD TB9 TS9 INVx1_ASAP7_75t_R
-Rtsource9 VDD TSOURCE9 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource9 TDRAIN9 GATE TSOURCE9 VDD pmos_lvt l=40n nfin=1
-Ntout9 VREF TB9 TDRAIN9 VDD pmos_lvt l=20n nfin=1 $ on when THERM9 is high
-Ntdump9 DUMP TS9 TDRAIN9 VDD pmos_lvt l=20n nfin=1
+Rtsource9 VDD TSOURCE9 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource9 TDRAIN9 GATE TSOURCE9 VDD pmos_lvt l=40n nfin=8
+Ntout9 VREF TB9 TDRAIN9 VDD pmos_lvt l=20n nfin=8 $ on when THERM9 is high
+Ntdump9 DUMP TS9 TDRAIN9 VDD pmos_lvt l=20n nfin=8
 Xtbuffer10 VSS VDD THERM10 TB10 INVx1_ASAP7_75t_R
 Xtswitch10 VSS VDD TB10 TS10 INVx1_ASAP7_75t_R
-Rtsource10 VDD TSOURCE10 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource10 TDRAIN10 GATE TSOURCE10 VDD pmos_lvt l=40n nfin=1
-Ntout10 VREF TB10 TDRAIN10 VDD pmos_lvt l=20n nfin=1 $ on when THERM10 is high
-Ntdump10 DUMP TS10 TDRAIN10 VDD pmos_lvt l=20n nfin=1
+Rtsource10 VDD TSOURCE10 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource10 TDRAIN10 GATE TSOURCE10 VDD pmos_lvt l=40n nfin=8
+Ntout10 VREF TB10 TDRAIN10 VDD pmos_lvt l=20n nfin=8 $ on when THERM10 is high
+Ntdump10 DUMP TS10 TDRAIN10 VDD pmos_lvt l=20n nfin=8
 Xtbuffer11 VSS VDD THERM11 TB11 INVx1_ASAP7_75t_R
 Xtswitch11 VSS VDD TB11 TS11 INVx1_ASAP7_75t_R
-Rtsource11 VDD TSOURCE11 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource11 TDRAIN11 GATE TSOURCE11 VDD pmos_lvt l=40n nfin=1
-Ntout11 VREF TB11 TDRAIN11 VDD pmos_lvt l=20n nfin=1 $ on when THERM11 is high
-Ntdump11 DUMP TS11 TDRAIN11 VDD pmos_lvt l=20n nfin=1
+Rtsource11 VDD TSOURCE11 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource11 TDRAIN11 GATE TSOURCE11 VDD pmos_lvt l=40n nfin=8
+Ntout11 VREF TB11 TDRAIN11 VDD pmos_lvt l=20n nfin=8 $ on when THERM11 is high
+Ntdump11 DUMP TS11 TDRAIN11 VDD pmos_lvt l=20n nfin=8
 Xtbuffer12 VSS VDD THERM12 TB12 INVx1_ASAP7_75t_R
 Xtswitch12 VSS VDD TB12 TS12 INVx1_ASAP7_75t_R
-Rtsource12 VDD TSOURCE12 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource12 TDRAIN12 GATE TSOURCE12 VDD pmos_lvt l=40n nfin=1
-Ntout12 VREF TB12 TDRAIN12 VDD pmos_lvt l=20n nfin=1 $ on when THERM12 is high
-Ntdump12 DUMP TS12 TDRAIN12 VDD pmos_lvt l=20n nfin=1
+Rtsource12 VDD TSOURCE12 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource12 TDRAIN12 GATE TSOURCE12 VDD pmos_lvt l=40n nfin=8
+Ntout12 VREF TB12 TDRAIN12 VDD pmos_lvt l=20n nfin=8 $ on when THERM12 is high
+Ntdump12 DUMP TS12 TDRAIN12 VDD pmos_lvt l=20n nfin=8
 Xtbuffer13 VSS VDD THERM13 TB13 INVx1_ASAP7_75t_R
 Xtswitch13 VSS VDD TB13 TS13 INVx1_ASAP7_75t_R
-Rtsource13 VDD TSOURCE13 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource13 TDRAIN13 GATE TSOURCE13 VDD pmos_lvt l=40n nfin=1
-Ntout13 VREF TB13 TDRAIN13 VDD pmos_lvt l=20n nfin=1 $ on when THERM13 is high
-Ntdump13 DUMP TS13 TDRAIN13 VDD pmos_lvt l=20n nfin=1
+Rtsource13 VDD TSOURCE13 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource13 TDRAIN13 GATE TSOURCE13 VDD pmos_lvt l=40n nfin=8
+Ntout13 VREF TB13 TDRAIN13 VDD pmos_lvt l=20n nfin=8 $ on when THERM13 is high
+Ntdump13 DUMP TS13 TDRAIN13 VDD pmos_lvt l=20n nfin=8
 Xtbuffer14 VSS VDD THERM14 TB14 INVx1_ASAP7_75t_R
 Xtswitch14 VSS VDD TB14 TS14 INVx1_ASAP7_75t_R
-Rtsource14 VDD TSOURCE14 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource14 TDRAIN14 GATE TSOURCE14 VDD pmos_lvt l=40n nfin=1
-Ntout14 VREF TB14 TDRAIN14 VDD pmos_lvt l=20n nfin=1 $ on when THERM14 is high
-Ntdump14 DUMP TS14 TDRAIN14 VDD pmos_lvt l=20n nfin=1
+Rtsource14 VDD TSOURCE14 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource14 TDRAIN14 GATE TSOURCE14 VDD pmos_lvt l=40n nfin=8
+Ntout14 VREF TB14 TDRAIN14 VDD pmos_lvt l=20n nfin=8 $ on when THERM14 is high
+Ntdump14 DUMP TS14 TDRAIN14 VDD pmos_lvt l=20n nfin=8
 Xtbuffer15 VSS VDD THERM15 TB15 INVx1_ASAP7_75t_R
 Xtswitch15 VSS VDD TB15 TS15 INVx1_ASAP7_75t_R
-Rtsource15 VDD TSOURCE15 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource15 TDRAIN15 GATE TSOURCE15 VDD pmos_lvt l=40n nfin=1
-Ntout15 VREF TB15 TDRAIN15 VDD pmos_lvt l=20n nfin=1 $ on when THERM15 is high
-Ntdump15 DUMP TS15 TDRAIN15 VDD pmos_lvt l=20n nfin=1
+Rtsource15 VDD TSOURCE15 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource15 TDRAIN15 GATE TSOURCE15 VDD pmos_lvt l=40n nfin=8
+Ntout15 VREF TB15 TDRAIN15 VDD pmos_lvt l=20n nfin=8 $ on when THERM15 is high
+Ntdump15 DUMP TS15 TDRAIN15 VDD pmos_lvt l=20n nfin=8
 Xtbuffer16 VSS VDD THERM16 TB16 INVx1_ASAP7_75t_R
 Xtswitch16 VSS VDD TB16 TS16 INVx1_ASAP7_75t_R
-Rtsource16 VDD TSOURCE16 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource16 TDRAIN16 GATE TSOURCE16 VDD pmos_lvt l=40n nfin=1
-Ntout16 VREF TB16 TDRAIN16 VDD pmos_lvt l=20n nfin=1 $ on when THERM16 is high
-Ntdump16 DUMP TS16 TDRAIN16 VDD pmos_lvt l=20n nfin=1
+Rtsource16 VDD TSOURCE16 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource16 TDRAIN16 GATE TSOURCE16 VDD pmos_lvt l=40n nfin=8
+Ntout16 VREF TB16 TDRAIN16 VDD pmos_lvt l=20n nfin=8 $ on when THERM16 is high
+Ntdump16 DUMP TS16 TDRAIN16 VDD pmos_lvt l=20n nfin=8
 Xtbuffer17 VSS VDD THERM17 TB17 INVx1_ASAP7_75t_R
 Xtswitch17 VSS VDD TB17 TS17 INVx1_ASAP7_75t_R
-Rtsource17 VDD TSOURCE17 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource17 TDRAIN17 GATE TSOURCE17 VDD pmos_lvt l=40n nfin=1
-Ntout17 VREF TB17 TDRAIN17 VDD pmos_lvt l=20n nfin=1 $ on when THERM17 is high
-Ntdump17 DUMP TS17 TDRAIN17 VDD pmos_lvt l=20n nfin=1
+Rtsource17 VDD TSOURCE17 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource17 TDRAIN17 GATE TSOURCE17 VDD pmos_lvt l=40n nfin=8
+Ntout17 VREF TB17 TDRAIN17 VDD pmos_lvt l=20n nfin=8 $ on when THERM17 is high
+Ntdump17 DUMP TS17 TDRAIN17 VDD pmos_lvt l=20n nfin=8
 Xtbuffer18 VSS VDD THERM18 TB18 INVx1_ASAP7_75t_R
 Xtswitch18 VSS VDD TB18 TS18 INVx1_ASAP7_75t_R
-Rtsource18 VDD TSOURCE18 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource18 TDRAIN18 GATE TSOURCE18 VDD pmos_lvt l=40n nfin=1
-Ntout18 VREF TB18 TDRAIN18 VDD pmos_lvt l=20n nfin=1 $ on when THERM18 is high
-Ntdump18 DUMP TS18 TDRAIN18 VDD pmos_lvt l=20n nfin=1
+Rtsource18 VDD TSOURCE18 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource18 TDRAIN18 GATE TSOURCE18 VDD pmos_lvt l=40n nfin=8
+Ntout18 VREF TB18 TDRAIN18 VDD pmos_lvt l=20n nfin=8 $ on when THERM18 is high
+Ntdump18 DUMP TS18 TDRAIN18 VDD pmos_lvt l=20n nfin=8
 Xtbuffer19 VSS VDD THERM19 TB19 INVx1_ASAP7_75t_R
 Xtswitch19 VSS VDD TB19 TS19 INVx1_ASAP7_75t_R
-Rtsource19 VDD TSOURCE19 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource19 TDRAIN19 GATE TSOURCE19 VDD pmos_lvt l=40n nfin=1
-Ntout19 VREF TB19 TDRAIN19 VDD pmos_lvt l=20n nfin=1 $ on when THERM19 is high
-Ntdump19 DUMP TS19 TDRAIN19 VDD pmos_lvt l=20n nfin=1
+Rtsource19 VDD TSOURCE19 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource19 TDRAIN19 GATE TSOURCE19 VDD pmos_lvt l=40n nfin=8
+Ntout19 VREF TB19 TDRAIN19 VDD pmos_lvt l=20n nfin=8 $ on when THERM19 is high
+Ntdump19 DUMP TS19 TDRAIN19 VDD pmos_lvt l=20n nfin=8
 Xtbuffer20 VSS VDD THERM20 TB20 INVx1_ASAP7_75t_R
 Xtswitch20 VSS VDD TB20 TS20 INVx1_ASAP7_75t_R
-Rtsource20 VDD TSOURCE20 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource20 TDRAIN20 GATE TSOURCE20 VDD pmos_lvt l=40n nfin=1
-Ntout20 VREF TB20 TDRAIN20 VDD pmos_lvt l=20n nfin=1 $ on when THERM20 is high
-Ntdump20 DUMP TS20 TDRAIN20 VDD pmos_lvt l=20n nfin=1
+Rtsource20 VDD TSOURCE20 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource20 TDRAIN20 GATE TSOURCE20 VDD pmos_lvt l=40n nfin=8
+Ntout20 VREF TB20 TDRAIN20 VDD pmos_lvt l=20n nfin=8 $ on when THERM20 is high
+Ntdump20 DUMP TS20 TDRAIN20 VDD pmos_lvt l=20n nfin=8
 Xtbuffer21 VSS VDD THERM21 TB21 INVx1_ASAP7_75t_R
 Xtswitch21 VSS VDD TB21 TS21 INVx1_ASAP7_75t_R
-Rtsource21 VDD TSOURCE21 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource21 TDRAIN21 GATE TSOURCE21 VDD pmos_lvt l=40n nfin=1
-Ntout21 VREF TB21 TDRAIN21 VDD pmos_lvt l=20n nfin=1 $ on when THERM21 is high
-Ntdump21 DUMP TS21 TDRAIN21 VDD pmos_lvt l=20n nfin=1
+Rtsource21 VDD TSOURCE21 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource21 TDRAIN21 GATE TSOURCE21 VDD pmos_lvt l=40n nfin=8
+Ntout21 VREF TB21 TDRAIN21 VDD pmos_lvt l=20n nfin=8 $ on when THERM21 is high
+Ntdump21 DUMP TS21 TDRAIN21 VDD pmos_lvt l=20n nfin=8
 Xtbuffer22 VSS VDD THERM22 TB22 INVx1_ASAP7_75t_R
 Xtswitch22 VSS VDD TB22 TS22 INVx1_ASAP7_75t_R
-Rtsource22 VDD TSOURCE22 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource22 TDRAIN22 GATE TSOURCE22 VDD pmos_lvt l=40n nfin=1
-Ntout22 VREF TB22 TDRAIN22 VDD pmos_lvt l=20n nfin=1 $ on when THERM22 is high
-Ntdump22 DUMP TS22 TDRAIN22 VDD pmos_lvt l=20n nfin=1
+Rtsource22 VDD TSOURCE22 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource22 TDRAIN22 GATE TSOURCE22 VDD pmos_lvt l=40n nfin=8
+Ntout22 VREF TB22 TDRAIN22 VDD pmos_lvt l=20n nfin=8 $ on when THERM22 is high
+Ntdump22 DUMP TS22 TDRAIN22 VDD pmos_lvt l=20n nfin=8
 Xtbuffer23 VSS VDD THERM23 TB23 INVx1_ASAP7_75t_R
 Xtswitch23 VSS VDD TB23 TS23 INVx1_ASAP7_75t_R
-Rtsource23 VDD TSOURCE23 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource23 TDRAIN23 GATE TSOURCE23 VDD pmos_lvt l=40n nfin=1
-Ntout23 VREF TB23 TDRAIN23 VDD pmos_lvt l=20n nfin=1 $ on when THERM23 is high
-Ntdump23 DUMP TS23 TDRAIN23 VDD pmos_lvt l=20n nfin=1
+Rtsource23 VDD TSOURCE23 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource23 TDRAIN23 GATE TSOURCE23 VDD pmos_lvt l=40n nfin=8
+Ntout23 VREF TB23 TDRAIN23 VDD pmos_lvt l=20n nfin=8 $ on when THERM23 is high
+Ntdump23 DUMP TS23 TDRAIN23 VDD pmos_lvt l=20n nfin=8
 Xtbuffer24 VSS VDD THERM24 TB24 INVx1_ASAP7_75t_R
 Xtswitch24 VSS VDD TB24 TS24 INVx1_ASAP7_75t_R
-Rtsource24 VDD TSOURCE24 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource24 TDRAIN24 GATE TSOURCE24 VDD pmos_lvt l=40n nfin=1
-Ntout24 VREF TB24 TDRAIN24 VDD pmos_lvt l=20n nfin=1 $ on when THERM24 is high
-Ntdump24 DUMP TS24 TDRAIN24 VDD pmos_lvt l=20n nfin=1
+Rtsource24 VDD TSOURCE24 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource24 TDRAIN24 GATE TSOURCE24 VDD pmos_lvt l=40n nfin=8
+Ntout24 VREF TB24 TDRAIN24 VDD pmos_lvt l=20n nfin=8 $ on when THERM24 is high
+Ntdump24 DUMP TS24 TDRAIN24 VDD pmos_lvt l=20n nfin=8
 Xtbuffer25 VSS VDD THERM25 TB25 INVx1_ASAP7_75t_R
 Xtswitch25 VSS VDD TB25 TS25 INVx1_ASAP7_75t_R
-Rtsource25 VDD TSOURCE25 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource25 TDRAIN25 GATE TSOURCE25 VDD pmos_lvt l=40n nfin=1
-Ntout25 VREF TB25 TDRAIN25 VDD pmos_lvt l=20n nfin=1 $ on when THERM25 is high
-Ntdump25 DUMP TS25 TDRAIN25 VDD pmos_lvt l=20n nfin=1
+Rtsource25 VDD TSOURCE25 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource25 TDRAIN25 GATE TSOURCE25 VDD pmos_lvt l=40n nfin=8
+Ntout25 VREF TB25 TDRAIN25 VDD pmos_lvt l=20n nfin=8 $ on when THERM25 is high
+Ntdump25 DUMP TS25 TDRAIN25 VDD pmos_lvt l=20n nfin=8
 Xtbuffer26 VSS VDD THERM26 TB26 INVx1_ASAP7_75t_R
 Xtswitch26 VSS VDD TB26 TS26 INVx1_ASAP7_75t_R
-Rtsource26 VDD TSOURCE26 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource26 TDRAIN26 GATE TSOURCE26 VDD pmos_lvt l=40n nfin=1
-Ntout26 VREF TB26 TDRAIN26 VDD pmos_lvt l=20n nfin=1 $ on when THERM26 is high
-Ntdump26 DUMP TS26 TDRAIN26 VDD pmos_lvt l=20n nfin=1
+Rtsource26 VDD TSOURCE26 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource26 TDRAIN26 GATE TSOURCE26 VDD pmos_lvt l=40n nfin=8
+Ntout26 VREF TB26 TDRAIN26 VDD pmos_lvt l=20n nfin=8 $ on when THERM26 is high
+Ntdump26 DUMP TS26 TDRAIN26 VDD pmos_lvt l=20n nfin=8
 Xtbuffer27 VSS VDD THERM27 TB27 INVx1_ASAP7_75t_R
 Xtswitch27 VSS VDD TB27 TS27 INVx1_ASAP7_75t_R
-Rtsource27 VDD TSOURCE27 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource27 TDRAIN27 GATE TSOURCE27 VDD pmos_lvt l=40n nfin=1
-Ntout27 VREF TB27 TDRAIN27 VDD pmos_lvt l=20n nfin=1 $ on when THERM27 is high
-Ntdump27 DUMP TS27 TDRAIN27 VDD pmos_lvt l=20n nfin=1
+Rtsource27 VDD TSOURCE27 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource27 TDRAIN27 GATE TSOURCE27 VDD pmos_lvt l=40n nfin=8
+Ntout27 VREF TB27 TDRAIN27 VDD pmos_lvt l=20n nfin=8 $ on when THERM27 is high
+Ntdump27 DUMP TS27 TDRAIN27 VDD pmos_lvt l=20n nfin=8
 Xtbuffer28 VSS VDD THERM28 TB28 INVx1_ASAP7_75t_R
 Xtswitch28 VSS VDD TB28 TS28 INVx1_ASAP7_75t_R
-Rtsource28 VDD TSOURCE28 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource28 TDRAIN28 GATE TSOURCE28 VDD pmos_lvt l=40n nfin=1
-Ntout28 VREF TB28 TDRAIN28 VDD pmos_lvt l=20n nfin=1 $ on when THERM28 is high
-Ntdump28 DUMP TS28 TDRAIN28 VDD pmos_lvt l=20n nfin=1
+Rtsource28 VDD TSOURCE28 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource28 TDRAIN28 GATE TSOURCE28 VDD pmos_lvt l=40n nfin=8
+Ntout28 VREF TB28 TDRAIN28 VDD pmos_lvt l=20n nfin=8 $ on when THERM28 is high
+Ntdump28 DUMP TS28 TDRAIN28 VDD pmos_lvt l=20n nfin=8
 Xtbuffer29 VSS VDD THERM29 TB29 INVx1_ASAP7_75t_R
 Xtswitch29 VSS VDD TB29 TS29 INVx1_ASAP7_75t_R
-Rtsource29 VDD TSOURCE29 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource29 TDRAIN29 GATE TSOURCE29 VDD pmos_lvt l=40n nfin=1
-Ntout29 VREF TB29 TDRAIN29 VDD pmos_lvt l=20n nfin=1 $ on when THERM29 is high
-Ntdump29 DUMP TS29 TDRAIN29 VDD pmos_lvt l=20n nfin=1
+Rtsource29 VDD TSOURCE29 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource29 TDRAIN29 GATE TSOURCE29 VDD pmos_lvt l=40n nfin=8
+Ntout29 VREF TB29 TDRAIN29 VDD pmos_lvt l=20n nfin=8 $ on when THERM29 is high
+Ntdump29 DUMP TS29 TDRAIN29 VDD pmos_lvt l=20n nfin=8
 Xtbuffer30 VSS VDD THERM30 TB30 INVx1_ASAP7_75t_R
 Xtswitch30 VSS VDD TB30 TS30 INVx1_ASAP7_75t_R
-Rtsource30 VDD TSOURCE30 {261k*rscale} $ 16 LSB, 0.15 V of degeneration
-Ntsource30 TDRAIN30 GATE TSOURCE30 VDD pmos_lvt l=40n nfin=1
-Ntout30 VREF TB30 TDRAIN30 VDD pmos_lvt l=20n nfin=1 $ on when THERM30 is high
-Ntdump30 DUMP TS30 TDRAIN30 VDD pmos_lvt l=20n nfin=1
+Rtsource30 VDD TSOURCE30 {32.625k*rscale} $ 16 LSB, 0.15 V of degeneration
+Ntsource30 TDRAIN30 GATE TSOURCE30 VDD pmos_lvt l=40n nfin=8
+Ntout30 VREF TB30 TDRAIN30 VDD pmos_lvt l=20n nfin=8 $ on when THERM30 is high
+Ntdump30 DUMP TS30 TDRAIN30 VDD pmos_lvt l=20n nfin=8
 
 * BINARY UNITS
 * Four sources of a thermometer unit's size, so the bits sit at the units' current density, each steered
-* into a node of an R-2R current divider: bit k reaches VREF as 2^k/16 of a unit, 1 to 8 LSB, behind a 200k
+* into a node of an R-2R current divider: bit k reaches VREF as 2^k/16 of a unit, 1 to 8 LSB, behind a 25k
 * shunt. The dump has the same ladder. The ladder nodes sit at 0.02 to 0.23 V and a bit's switch runs near
 * its threshold, so a bit's drain sits at 0.24 to 0.27 V and its current under 1% above a unit's.
 Xbbuffer0 VSS VDD BIN0 BB0 INVx1_ASAP7_75t_R
 Xbswitch0 VSS VDD BB0 BS0 INVx1_ASAP7_75t_R
-Rbsource0 VDD BSOURCE0 {261k*rscale} $ 1 LSB through the ladder
-Nbsource0 BDRAIN0 GATE BSOURCE0 VDD pmos_lvt l=40n nfin=1
-Nbout0 LADDER0 BB0 BDRAIN0 VDD pmos_lvt l=20n nfin=1 $ on when BIN0 is high
-Nbdump0 DLADDER0 BS0 BDRAIN0 VDD pmos_lvt l=20n nfin=1
+Rbsource0 VDD BSOURCE0 {32.625k*rscale} $ 1 LSB through the ladder
+Nbsource0 BDRAIN0 GATE BSOURCE0 VDD pmos_lvt l=40n nfin=8
+Nbout0 LADDER0 BB0 BDRAIN0 VDD pmos_lvt l=20n nfin=8 $ on when BIN0 is high
+Nbdump0 DLADDER0 BS0 BDRAIN0 VDD pmos_lvt l=20n nfin=8
 Xbbuffer1 VSS VDD BIN1 BB1 INVx1_ASAP7_75t_R
 Xbswitch1 VSS VDD BB1 BS1 INVx1_ASAP7_75t_R
-Rbsource1 VDD BSOURCE1 {261k*rscale} $ 2 LSB through the ladder
-Nbsource1 BDRAIN1 GATE BSOURCE1 VDD pmos_lvt l=40n nfin=1
-Nbout1 LADDER1 BB1 BDRAIN1 VDD pmos_lvt l=20n nfin=1 $ on when BIN1 is high
-Nbdump1 DLADDER1 BS1 BDRAIN1 VDD pmos_lvt l=20n nfin=1
+Rbsource1 VDD BSOURCE1 {32.625k*rscale} $ 2 LSB through the ladder
+Nbsource1 BDRAIN1 GATE BSOURCE1 VDD pmos_lvt l=40n nfin=8
+Nbout1 LADDER1 BB1 BDRAIN1 VDD pmos_lvt l=20n nfin=8 $ on when BIN1 is high
+Nbdump1 DLADDER1 BS1 BDRAIN1 VDD pmos_lvt l=20n nfin=8
 Xbbuffer2 VSS VDD BIN2 BB2 INVx1_ASAP7_75t_R
 Xbswitch2 VSS VDD BB2 BS2 INVx1_ASAP7_75t_R
-Rbsource2 VDD BSOURCE2 {261k*rscale} $ 4 LSB through the ladder
-Nbsource2 BDRAIN2 GATE BSOURCE2 VDD pmos_lvt l=40n nfin=1
-Nbout2 LADDER2 BB2 BDRAIN2 VDD pmos_lvt l=20n nfin=1 $ on when BIN2 is high
-Nbdump2 DLADDER2 BS2 BDRAIN2 VDD pmos_lvt l=20n nfin=1
+Rbsource2 VDD BSOURCE2 {32.625k*rscale} $ 4 LSB through the ladder
+Nbsource2 BDRAIN2 GATE BSOURCE2 VDD pmos_lvt l=40n nfin=8
+Nbout2 LADDER2 BB2 BDRAIN2 VDD pmos_lvt l=20n nfin=8 $ on when BIN2 is high
+Nbdump2 DLADDER2 BS2 BDRAIN2 VDD pmos_lvt l=20n nfin=8
 Xbbuffer3 VSS VDD BIN3 BB3 INVx1_ASAP7_75t_R
 Xbswitch3 VSS VDD BB3 BS3 INVx1_ASAP7_75t_R
-Rbsource3 VDD BSOURCE3 {261k*rscale} $ 8 LSB through the ladder
-Nbsource3 BDRAIN3 GATE BSOURCE3 VDD pmos_lvt l=40n nfin=1
-Nbout3 LADDER3 BB3 BDRAIN3 VDD pmos_lvt l=20n nfin=1 $ on when BIN3 is high
-Nbdump3 DLADDER3 BS3 BDRAIN3 VDD pmos_lvt l=20n nfin=1
-Rterminate LADDER0 VSS {200k*rscale} $ 2R
-Rleg0 LADDER0 VSS {200k*rscale} $ 2R
-Rleg1 LADDER1 VSS {200k*rscale} $ 2R
-Rleg2 LADDER2 VSS {200k*rscale} $ 2R
-Rleg3 LADDER3 VSS {200k*rscale} $ 2R
-Rseries0 LADDER0 LADDER1 {100k*rscale} $ R
-Rseries1 LADDER1 LADDER2 {100k*rscale} $ R
-Rseries2 LADDER2 LADDER3 {100k*rscale} $ R
-Rladder LADDER3 VREF {100k*rscale} $ R: the ladder is 2R behind VREF
-Rdterminate DLADDER0 VSS {200k*rscale} $ 2R
-Rdleg0 DLADDER0 VSS {200k*rscale} $ 2R
-Rdleg1 DLADDER1 VSS {200k*rscale} $ 2R
-Rdleg2 DLADDER2 VSS {200k*rscale} $ 2R
-Rdleg3 DLADDER3 VSS {200k*rscale} $ 2R
-Rdseries0 DLADDER0 DLADDER1 {100k*rscale} $ R
-Rdseries1 DLADDER1 DLADDER2 {100k*rscale} $ R
-Rdseries2 DLADDER2 DLADDER3 {100k*rscale} $ R
-Rdladder DLADDER3 DUMP {100k*rscale} $ R: the ladder is 2R behind DUMP
+Rbsource3 VDD BSOURCE3 {32.625k*rscale} $ 8 LSB through the ladder
+Nbsource3 BDRAIN3 GATE BSOURCE3 VDD pmos_lvt l=40n nfin=8
+Nbout3 LADDER3 BB3 BDRAIN3 VDD pmos_lvt l=20n nfin=8 $ on when BIN3 is high
+Nbdump3 DLADDER3 BS3 BDRAIN3 VDD pmos_lvt l=20n nfin=8
+Rterminate LADDER0 VSS {25k*rscale} $ 2R
+Rleg0 LADDER0 VSS {25k*rscale} $ 2R
+Rleg1 LADDER1 VSS {25k*rscale} $ 2R
+Rleg2 LADDER2 VSS {25k*rscale} $ 2R
+Rleg3 LADDER3 VSS {25k*rscale} $ 2R
+Rseries0 LADDER0 LADDER1 {12.5k*rscale} $ R
+Rseries1 LADDER1 LADDER2 {12.5k*rscale} $ R
+Rseries2 LADDER2 LADDER3 {12.5k*rscale} $ R
+Rladder LADDER3 VREF {12.5k*rscale} $ R: the ladder is 2R behind VREF
+Rdterminate DLADDER0 VSS {25k*rscale} $ 2R
+Rdleg0 DLADDER0 VSS {25k*rscale} $ 2R
+Rdleg1 DLADDER1 VSS {25k*rscale} $ 2R
+Rdleg2 DLADDER2 VSS {25k*rscale} $ 2R
+Rdleg3 DLADDER3 VSS {25k*rscale} $ 2R
+Rdseries0 DLADDER0 DLADDER1 {12.5k*rscale} $ R
+Rdseries1 DLADDER1 DLADDER2 {12.5k*rscale} $ R
+Rdseries2 DLADDER2 DLADDER3 {12.5k*rscale} $ R
+Rdladder DLADDER3 DUMP {12.5k*rscale} $ R: the ladder is 2R behind DUMP
 
 * WIRE LOADS
 Cw_ref_gate ref_gate VSS {0.15f*wires}

@@ -33,7 +33,7 @@ On the way:
 | integral zero (moves with σ) | 74.7 kHz | 99.5 kHz | 59.4 kHz | 69.3 kHz |
 | ring_walk_s2_per_s | 1.21e-14 | 7.42e-15 | 1.98e-14 | 1.54e-14 |
 
-Runs `att1_noise_tt` and `att1_noise_ss` (339 and 396 CPU s), of a clone of commit 0cb8b40 with this tap, committed as "Regulator: compensated feedback tap". "Before" is the design note on the random jitter estimate's runs.
+Runs `att1_noise_tt` and `att1_noise_ss` (339 and 396 CPU s), of a clone of commit 0cb8b40 with this tap, committed as 748c951. "Before" is the design note on the random jitter estimate's runs.
 
 Bench regulator (runs `att1_regulator_C`; the same bench on 0cb8b40 in `base_regulator_C`):
 
@@ -48,6 +48,31 @@ Bench regulator (runs `att1_regulator_C`; the same bench on 0cb8b40 in `base_reg
 | start-up to 1% | 244, 249 ns | not printed | 168, 173 ns |
 
 At ss bench regulator stops before it prints, on 0cb8b40 as with this tap: at the heavy load VREG sits 4.7 mV (1.1%) under 1.5 VREF at the bottom of the dropout sweep, so the highest VREG held within 1% has no start. Its loop, bandwidth and rejection runs had finished; the ss figures above are from their data files, through the bench's own `loop_margin`, `bandwidth`, `psr_db` and `dropout_limit`, by hand. The rejection at the ss seed top is under the specification's 33 dB before and after the change.
+
+### Attempt 2: dac9 at eight times the current
+
+Per-device `.noise` of bench noise's VREF deck at tt put the sense device Nsense of dac9's REF loop first (10 nV/√Hz at VREF at 1 MHz, flicker below), then the output network's resistors, the master's two resistors, whose noise moves every unit, and bias_gen's core through IBIAS1. VREF is a ratio of REF, so a lower output resistance alone does not touch REF's share. We scaled dac9 at the same current densities and node voltages, so the window's position and span stay ratios and every pole stays put:
+
+- REF loop eight times (Nsense 8 fins at 5 µA a fin, Ninvert, Nmirror, Nsource, Cref 160 pF, Camp, Rzero), fed 40 µA by bias_gen's Npr (8 fins, 3.75 kΩ).
+- Output network and dump 500 Ω Thevenin (from 4 kΩ) with Cfilter and Cdump 60 pF: the same 5.3 MHz pole. Units and bits 8 fins at 0.58 µA a fin behind 32.6 kΩ, ladders 25k and 12.5k.
+- The master four units (32 fins, 18.5 µA), so its noise, which moves every unit, falls further; the master loop's amplifier and Cgate four times; the SET divider 19k and 31k.
+- Mismatch: 10 mV rms a device whatever its size, and every degeneration voltage is kept, so the units', master's and amplifier's shares are as before (bench window not yet run on this state).
+- Cost: the slow part with the ring load draws 0.62 mA more at tt (1.09 to 1.71 mA, operating point of bench noise's VREF deck by hand), about 0.43 mW; the capacitors grow from 35 pF to 281 pF, about 0.012 mm² more at 20 fF/µm².
+
+| Figure | attempt 1, tt | attempt 2, tt | attempt 1, ss | attempt 2, ss |
+|---|---|---|---|---|
+| rj_ps | 6.27 | **3.96** | 9.26 | **5.52** |
+| rj_dac_ps | 5.64 | 2.86 | 8.52 | 4.16 |
+| rj_regulator_ps | 1.91 | 1.91 | 2.22 | 2.22 |
+| rj_bias_ps | 1.03 | 1.03 | 1.50 | 1.49 |
+| DAC code at the point | 136 | 135 | 283 | 281 |
+| integral zero | 99.5 kHz | 157 kHz | 69.3 kHz | 116 kHz |
+| ring_walk_s2_per_s | 7.42e-15 | 2.52e-15 | 1.54e-14 | 4.64e-15 |
+| phase noise at 1 MHz, free running and closed loop | −68.5, −86.1 dBc/Hz | −73.2, −90.6 dBc/Hz | −65.6, −81.2 dBc/Hz | −70.7, −86.0 dBc/Hz |
+
+Runs `att2_noise_tt` and `att2_noise_ss` (341 and 388 CPU s) of the working tree on 748c951 that became this attempt's commit. Bench start at tt (`att2_start_tt`, 52 CPU s, against `base_start_tt` on 0cb8b40): VBIAS within 5 mV 0.226 µs (0.226 before), VREF 0.238 µs (0.238), VREG 0.348 µs (0.346), 98 cycles at 281.25 MHz (98).
+
+ss stays over 5 ps. Of the DAC's 32 µV weighted at VREF at ss (operating points and `.noise` by hand with the bench's decks), bias_gen's core (Rref, Npx, Rpx and its sense device) now gives the largest part.
 
 ## Fix
 
