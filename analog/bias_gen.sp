@@ -20,19 +20,21 @@ Noff_dac IBIAS1 enable_b VSS VSS nmos_lvt l=20n nfin=1 $ EN low: the DAC's loop 
 * negative path through core_x must outrun at every frequency. So core_x carries no capacitor and the
 * dominant pole sits on core_amp; a capacitor on core_x let the inner loop win above a few MHz and the
 * reference ran in a 150 ns limit cycle with the start-up device.
-Nsense core_amp core_x VSS VSS nmos_lvt l=40n nfin=2 $ 2.5 uA a fin: near the zero temperature coefficient, and core_x low enough for Npx at ss
-Ninvert core_gate core_amp VSS VSS nmos_slvt l=40n nfin=2 $ second gain stage, inverts for negative feedback
-Rref core_x VSS {33k*rscale} $ 10 uA at 0.33 V
-Ccore_amp core_amp VSS {1p*cscale} $ dominant pole: 32 MHz crossover at tt, core_x's pole above 200 MHz
+* The core runs four times its first cut's current at the same densities and voltages: its thermal and flicker
+* noise, which every copy carries to the DAC's REF and to VBIAS, falls by half, and its poles stay put.
+Nsense core_amp core_x VSS VSS nmos_lvt l=40n nfin=8 $ 2.5 uA a fin: near the zero temperature coefficient, and core_x low enough for Npx at ss
+Ninvert core_gate core_amp VSS VSS nmos_slvt l=40n nfin=8 $ second gain stage, inverts for negative feedback
+Rref core_x VSS {8.25k*rscale} $ 40 uA at 0.33 V
+Ccore_amp core_amp VSS {4p*cscale} $ dominant pole: 32 MHz crossover at tt, core_x's pole above 200 MHz
 
 * PMOS MIRROR
 * Every copy has 0.15 V across its source resistor, so 10 mV of threshold moves it by about 4%.
-Rpd core_src VDD {30k*rscale} $ 0.15 V at 5 uA
-Npd core_gate core_gate core_src VDD pmos_lvt l=40n nfin=1 $ diode, 5 uA
-Rpx x_src VDD {15k*rscale}
-Npx core_x core_gate x_src VDD pmos_lvt l=40n nfin=2 $ 10 uA into Rref
-Rp1 sense_src VDD {30k*rscale}
-Np1 core_amp core_gate sense_src VDD pmos_lvt l=40n nfin=1 $ 5 uA sense current, so the loop sets its own bias
+Rpd core_src VDD {7.5k*rscale} $ 0.15 V at 20 uA
+Npd core_gate core_gate core_src VDD pmos_lvt l=40n nfin=4 $ diode, 20 uA
+Rpx x_src VDD {3.75k*rscale}
+Npx core_x core_gate x_src VDD pmos_lvt l=40n nfin=8 $ 40 uA into Rref
+Rp1 sense_src VDD {7.5k*rscale}
+Np1 core_amp core_gate sense_src VDD pmos_lvt l=40n nfin=4 $ 20 uA sense current, so the loop sets its own bias
 Rpv vbias_bias_src VDD {15k*rscale}
 Npv vbias_amp core_gate vbias_bias_src VDD pmos_lvt l=40n nfin=2 $ 10 uA bias of the VBIAS loop
 Rpr dac_src VDD {3.75k*rscale} $ 0.15 V at 40 uA

@@ -70,9 +70,29 @@ Per-device `.noise` of bench noise's VREF deck at tt put the sense device Nsense
 | ring_walk_s2_per_s | 7.42e-15 | 2.52e-15 | 1.54e-14 | 4.64e-15 |
 | phase noise at 1 MHz, free running and closed loop | −68.5, −86.1 dBc/Hz | −73.2, −90.6 dBc/Hz | −65.6, −81.2 dBc/Hz | −70.7, −86.0 dBc/Hz |
 
-Runs `att2_noise_tt` and `att2_noise_ss` (341 and 388 CPU s) of the working tree on 748c951 that became this attempt's commit. Bench start at tt (`att2_start_tt`, 52 CPU s, against `base_start_tt` on 0cb8b40): VBIAS within 5 mV 0.226 µs (0.226 before), VREF 0.238 µs (0.238), VREG 0.348 µs (0.346), 98 cycles at 281.25 MHz (98).
+Runs `att2_noise_tt` and `att2_noise_ss` (341 and 388 CPU s) of the working tree on 748c951 that became a3d28f4. Bench start at tt (`att2_start_tt`, 52 CPU s, against `base_start_tt` on 0cb8b40): VBIAS within 5 mV 0.226 µs (0.226 before), VREF 0.238 µs (0.238), VREG 0.348 µs (0.346), 98 cycles at 281.25 MHz (98).
 
 ss stays over 5 ps. Of the DAC's 32 µV weighted at VREF at ss (operating points and `.noise` by hand with the bench's decks), bias_gen's core (Rref, Npx, Rpx and its sense device) now gives the largest part.
+
+### Attempt 3: bias_gen's core at four times the current
+
+Nsense, Ninvert, Npd, Npx, Np1 and Rref, Rpd, Rpx, Rp1 and Ccore_amp of bias_gen's reference core at four times the current (Rref 8.25 kΩ, 40 µA) at the same densities and voltages, so core_gate and every copy (Npv, Npr, Npn and the sinks) stay as they were. The core's relative current noise, which Npr carries to the DAC's REF and Npv to VBIAS, falls by half. It adds 60 µA at tt; the core's devices keep 10 mV rms each.
+
+| Figure | attempt 2, tt | attempt 3, tt | attempt 2, ss | attempt 3, ss |
+|---|---|---|---|---|
+| rj_ps | 3.96 | **3.35** | 5.52 | **4.56** |
+| rj_dac_ps | 2.86 | 2.03 | 4.16 | 2.91 |
+| rj_bias_ps | 1.03 | 0.83 | 1.49 | 1.14 |
+| rj_regulator_ps | 1.91 | 1.91 | 2.22 | 2.22 |
+| rj_ring_ps, rj_pump_ps | 1.46, 0.76 | 1.46, 0.76 | 2.11, 1.19 | 2.11, 1.20 |
+| integral zero | 157 kHz | 186 kHz | 116 kHz | 141 kHz |
+| loop peaking (bench noise's linear loop) | | 0.19 dB | | 0.20 dB |
+| ring_walk_s2_per_s | 2.52e-15 | 1.61e-15 | 4.64e-15 | 2.77e-15 |
+| phase noise at 1 MHz, free running and closed loop | −73.2, −90.6 dBc/Hz | −75.0, −92.3 dBc/Hz | −70.7, −86.0 dBc/Hz | −72.8, −88.1 dBc/Hz |
+
+Runs `att3_noise_tt` and `att3_noise_ss` (309 and 416 CPU s) of a clone of a3d28f4 with this core, which became this attempt's commit. Bench start at tt (`att3_start_tt`, 53 CPU s): VBIAS within 5 mV 0.227 µs, VREF 0.239 µs, VREG 0.349 µs, 99 cycles at 281.25 MHz.
+
+Both corners meet 5 ps; the stretch of 4 ps holds at tt and not at ss. With σ at the sampler down from 8.4 to 3.4 ps (tt), the bang-bang gain √(2/π)/σ is 2.5 times larger, so the integral zero moved up and the linear loop's peaking from 0.07 to 0.19 dB (the model's bandwidth and peaking rows come from the noiseless model, and do not see this).
 
 ## Fix
 
