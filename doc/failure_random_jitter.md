@@ -86,7 +86,7 @@ Nsense, Ninvert, Npd, Npx, Np1 and Rref, Rpd, Rpx, Rp1 and Ccore_amp of bias_gen
 | rj_regulator_ps | 1.91 | 1.91 | 2.22 | 2.22 |
 | rj_ring_ps, rj_pump_ps | 1.46, 0.76 | 1.46, 0.76 | 2.11, 1.19 | 2.11, 1.20 |
 | integral zero | 157 kHz | 186 kHz | 116 kHz | 141 kHz |
-| loop peaking (bench noise's linear loop) | | 0.19 dB | | 0.20 dB |
+| loop peaking (bench noise's linear loop) | 0.16 dB | 0.19 dB | 0.17 dB | 0.20 dB |
 | ring_walk_s2_per_s | 2.52e-15 | 1.61e-15 | 4.64e-15 | 2.77e-15 |
 | phase noise at 1 MHz, free running and closed loop | −73.2, −90.6 dBc/Hz | −75.0, −92.3 dBc/Hz | −70.7, −86.0 dBc/Hz | −72.8, −88.1 dBc/Hz |
 

@@ -16,35 +16,35 @@ The real-number model's seeded noise takes `ring_walk_s2_per_s` (white-FM timing
 
 ## Results
 
-Schematic, estimate. Runs `signoff sim signoff/rivclk.toml noise --corner C --out build/noise_C`, folders `build/noise_tt/spec/noise/tt` and `build/noise_ss/spec/noise/ss`, of the working tree on commit 699bac7 that became the commit adding bench noise; the tt run predates the printed `phase_noise_ring_1mhz_dbc`, which the ss run has. CPU is the runs' own, from their cost files.
+Schematic, estimate. Runs `signoff sim signoff/rivclk.toml noise --corner C --out build/att3_noise_C`, folders `build/att3_noise_tt/spec/noise/tt` and `build/att3_noise_ss/spec/noise/ss`, of the cells of commit fd5dbbd (the regulator's compensated tap, dac9 at eight times the current, bias_gen's core at four times). CPU is the sum of the runs' cost files. The design note on random jitter has the three attempts that led here and the figures before them.
 
 | Figure | tt | ss |
 |---|---|---|
-| rj_ps (limit 5, stretch 4) | **8.36** | **10.80** |
-| rj_regulator_ps | 5.85 | 5.98 |
-| rj_dac_ps | 5.64 | 8.52 |
-| rj_ring_ps, rj_ring_flicker_ps | 1.45, 0.27 | 2.10, 0.42 |
-| rj_bias_ps | 1.03 | 1.50 |
-| rj_pump_ps | 0.76 | 1.19 |
-| rj_bang_bang_ps | 0.18 | 0.20 |
+| rj_ps (limit 5, stretch 4) | 3.35 | **4.56** (stretch missed) |
+| rj_regulator_ps | 1.91 | 2.22 |
+| rj_dac_ps | 2.03 | 2.91 |
+| rj_ring_ps, rj_ring_flicker_ps | 1.46, 0.25 | 2.11, 0.39 |
+| rj_bias_ps | 0.83 | 1.14 |
+| rj_pump_ps | 0.76 | 1.20 |
+| rj_bang_bang_ps | 0.12 | 0.14 |
 | rj_dither_ps | 0.11 | 0.06 |
-| rj_sampler_ps | 0.0001 | 0.0002 |
-| sigma_sampler_ps | 8.36 | 10.81 |
+| rj_sampler_ps | 0.0002 | 0.0004 |
+| sigma_sampler_ps | 3.37 | 4.57 |
 | sampler_jitter_ps | 0.004 | 0.009 |
-| bandwidth, peaking | 9.44 MHz, 0.07 dB | 6.99 MHz, 0.10 dB |
-| proportional crossover, integral zero | 7.40 MHz, 74.7 kHz | 5.50 MHz, 59.4 kHz |
-| ring_walk_s2_per_s, ring's alone | 1.21e-14, 1.72e-16 | 1.98e-14, 2.69e-16 |
-| flicker_corner_hz, ring's alone | 105 kHz, 99 kHz | 89 kHz, 92 kHz |
-| phase noise at 1 MHz: free running, ring alone, closed loop | −66.6, −85.2 (from the run's ring_walk_ring_s2_per_s and flicker corner; the figure is printed since), −84.2 dBc/Hz | −64.5, −83.3, −80.1 dBc/Hz |
-| band, code, trim; Kf, Kreg; LSB | 5, 135, 1; 4.93, 17.3 GHz/V; 937 ppm | 6, 282, 0; 5.34, 13.2 GHz/V; 717 ppm |
-| double kicks against single | 1.2% of the peak | 2.0% of the peak |
-| CPU, wall | 294 s, 267 s | 330 s, 280 s |
+| bandwidth, peaking | 9.41 MHz, 0.19 dB | 6.99 MHz, 0.20 dB |
+| proportional crossover, integral zero | 7.40 MHz, 186 kHz | 5.51 MHz, 141 kHz |
+| ring_walk_s2_per_s, ring's alone | 1.61e-15, 1.73e-16 | 2.77e-15, 2.69e-16 |
+| flicker_corner_hz, ring's alone | 197 kHz, 99 kHz | 166 kHz, 92 kHz |
+| phase noise at 1 MHz: free running, ring alone, closed loop | −75.0, −85.2, −92.3 dBc/Hz | −72.8, −83.3, −88.1 dBc/Hz |
+| band, code, trim; Kf, Kreg; LSB | 5, 135, 1; 4.93, 17.3 GHz/V; 937 ppm | 6, 281, 0; 5.34, 13.2 GHz/V; 717 ppm |
+| double kicks against single | 0.9% of the peak | 1.9% of the peak |
+| CPU | 309 s | 416 s |
 
-The row misses at both corners (pending row random_jitter). VREG's noise sets it: Rtop and Rbottom, the regulator's 2/3 tap (60 kΩ), give about 90% of the regulator's 25 nV/√Hz at VREG from 100 kHz to 1 MHz (per-device `.noise` of the tt run's deck), and VREF's output network and units give the DAC's share; at Kreg of 17 GHz/V both pass a loop of 9 MHz. The design note on random jitter has the cause and the fixes.
+The row holds at both corners; the stretch of 4 ps holds at tt only. At ss the ring (2.11 ps), the DAC (2.91 ps) and the regulator's error amplifier (2.22 ps; the tap's own noise now falls above 1 kHz) are the largest shares. The regulator's frequency noise is white plus flicker FM within 19.7% at tt and 11.3% at ss from 10 kHz to 1 MHz (operating points and `.noise` by hand with the bench's decks), inside the bench's 25%: the tap's noise falls as 1/f² above its corner, and at a 10 kHz corner (200k and 400k) that shape missed by 38.8% and stopped the bench.
 
 ![Phase noise by source at tt](phase_noise.png)
 
-`doc/phase_noise.png` is the plot of the tt run above (`make noise-doc CORNER=tt`).
+`doc/phase_noise.png` is the plot of the tt run above, copied from its run folder as `make noise-doc CORNER=tt` copies it.
 
 ## Not modelled
 
