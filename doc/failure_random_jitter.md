@@ -33,7 +33,7 @@ On the way:
 | integral zero (moves with σ) | 74.7 kHz | 99.5 kHz | 59.4 kHz | 69.3 kHz |
 | ring_walk_s2_per_s | 1.21e-14 | 7.42e-15 | 1.98e-14 | 1.54e-14 |
 
-Runs `att1_noise_tt` and `att1_noise_ss` (339 and 396 CPU s), of a clone of commit 0cb8b40 with this tap, committed as 748c951. "Before" is the design note on the random jitter estimate's runs.
+Runs `att1_noise_tt` and `att1_noise_ss` (339 and 396 CPU s), of a clone of commit 0cb8b40 with this tap, committed as 748c951 (with a comment on the decap reworded). "Before" is the design note on the random jitter estimate's runs.
 
 Bench regulator (runs `att1_regulator_C`; the same bench on 0cb8b40 in `base_regulator_C`):
 
@@ -90,7 +90,7 @@ Nsense, Ninvert, Npd, Npx, Np1 and Rref, Rpd, Rpx, Rp1 and Ccore_amp of bias_gen
 | ring_walk_s2_per_s | 2.52e-15 | 1.61e-15 | 4.64e-15 | 2.77e-15 |
 | phase noise at 1 MHz, free running and closed loop | −73.2, −90.6 dBc/Hz | −75.0, −92.3 dBc/Hz | −70.7, −86.0 dBc/Hz | −72.8, −88.1 dBc/Hz |
 
-Runs `att3_noise_tt` and `att3_noise_ss` (309 and 416 CPU s) of a clone of a3d28f4 with this core, which became this attempt's commit. Bench start at tt (`att3_start_tt`, 53 CPU s): VBIAS within 5 mV 0.227 µs, VREF 0.239 µs, VREG 0.349 µs, 99 cycles at 281.25 MHz.
+Runs `att3_noise_tt` and `att3_noise_ss` (309 and 416 CPU s) of a clone of 748c951 carrying a3d28f4's dac9 and this core, whose cells are those of fd5dbbd. Bench start at tt (`att3_start_tt`, 53 CPU s): VBIAS within 5 mV 0.227 µs, VREF 0.239 µs, VREG 0.349 µs, 99 cycles at 281.25 MHz.
 
 Both corners meet 5 ps; the stretch of 4 ps holds at tt and not at ss. With σ at the sampler down from 8.4 to 3.4 ps (tt), the bang-bang gain √(2/π)/σ is 2.5 times larger, so the integral zero moved up and the linear loop's peaking from 0.07 to 0.19 dB (the model's bandwidth and peaking rows come from the noiseless model, and do not see this).
 

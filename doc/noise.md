@@ -16,7 +16,7 @@ The real-number model's seeded noise takes `ring_walk_s2_per_s` (white-FM timing
 
 ## Results
 
-Schematic, estimate. Runs `signoff sim signoff/rivclk.toml noise --corner C --out build/att3_noise_C`, folders `build/att3_noise_tt/spec/noise/tt` and `build/att3_noise_ss/spec/noise/ss`, of the cells of commit fd5dbbd (the regulator's compensated tap, dac9 at eight times the current, bias_gen's core at four times). CPU is the sum of the runs' cost files. The design note on random jitter has the three attempts that led here and the figures before them.
+Schematic, estimate. Runs `signoff sim signoff/rivclk.toml noise --corner C --out build/att3_noise_C`, folders `build/att3_noise_tt/spec/noise/tt` and `build/att3_noise_ss/spec/noise/ss`, of a clone of commit 748c951 carrying the dac9 and bias_gen of fd5dbbd, so the cells of fd5dbbd (the regulator's compensated tap, dac9 at eight times the current, bias_gen's core at four times); the plot's title names that clone's commit. CPU is the sum of the runs' cost files. The design note on random jitter has the three attempts that led here and the figures before them.
 
 | Figure | tt | ss |
 |---|---|---|
