@@ -96,8 +96,32 @@ Both corners meet 5 ps; the stretch of 4 ps holds at tt and not at ss. With σ a
 
 ## Fix
 
-Not made yet: the regulator and dac9 are shared by the range, window, supply and loop benches, and no design attempt has been recorded. The candidates, each to be judged by bench noise and by the rows those benches hold:
+All three attempts are kept (commits 748c951, a3d28f4, fd5dbbd): 3.35 ps at tt and 4.56 ps at ss, schematic estimate, runs `att3_noise_tt` and `att3_noise_ss`. The row holds at both corners; the stretch of 4 ps misses at ss. We stopped there, after three attempts.
 
-- A capacitor across Rtop (a feed-forward tap), so the tap's noise gain falls to 1 above its corner, or a tap of lower resistance.
-- A lower VREF filter pole, within what the integral path's lag and the lock time allow.
-- A lower Kreg at the 4 GHz point (the band plan), which scales both shares.
+What the change moved elsewhere, on the cells of fd5dbbd (runs `fin_BENCH_C`, schematic; "before" is the clean-clone run of 0ecaace, whose cells are those of 0cb8b40, unless named):
+
+| Bench, figure | tt | ss | ff |
+|---|---|---|---|
+| regulator: least phase margin | 73.4° (73.5 on 0cb8b40) | 72.6° (72.8), by hand, see attempt 1 | 75.0° (75.2) |
+| regulator: least rejection at 100 MHz | 44.8 dB (44.6) | **32.1 dB** (32.0) at the seed top | 41.2 dB (41.0) |
+| regulator: bandwidth | 5.89 to 8.23 MHz | 3.20 to 4.68 MHz; 1.28 to 2.49 at the seed top | 9.67 to 13.16 MHz |
+| start: VBIAS within 5 mV (cold_start_bias) | 0.227 µs (0.23) | 0.429 µs (0.43) | 0.123 µs (0.12) |
+| start: VREF, VREG settled; cycles at 281.25 MHz | 0.239, 0.349 µs; 99 | 0.302, 0.489 µs; 138 | 0.183, 0.237 µs; 67 |
+| supply: supply_jitter, worse window end | 0.61 ps (0.75) | not run | not run |
+| window: lowest, highest frequency, worst seed | 1.62, 6.39 GHz (1.62, 6.39) | 1.11, 4.76 GHz (1.11, 4.75) | 2.39, 8.39 GHz (2.39, 8.38) |
+| window: least overlap, worst seed | 39.7% (39.7) | 31.4% (31.4) | 45.5% (45.4) |
+| window: top to VDD, worst seed | 115.6 mV (115.7) | 86.7 mV (87.0) | 153.7 mV (153.7) |
+| window: spread of dac9, bias_gen, regulator | 10.9, 7.4, 24.6 mV (10.9, 7.4, 24.6) | 10.6, 8.3, 25.1 mV (10.6, 8.2, 25.1) | 10.9, 6.5, 24.2 mV (10.9, 6.5, 24.2) |
+| blocks: range, least overlap (whole path) | 1.36 to 7.60 GHz, 49.4% (1.36 to 7.60, 49.4) | not run | not run |
+| blocks: lock_time, worst reference (model) | 4.25 µs at 189.4 MHz (4.20 at 190.6) | not run | not run |
+| blocks: bandwidth, peaking (model) | 8.14 to 9.09 MHz, 1.11 dB (8.07 to 8.89, 0.91) | not run | not run |
+| blocks: reference_spur; supply ramp's code excursion | −68.3 dBc (−68.3); 7 LSB (6) | not run | not run |
+
+CPU a corner from the runs' cost files: regulator 36 to 39 s, start 53, 60 and 49 s, supply 575 s, window 521, 620 and 430 s, blocks 1,105 s.
+
+- The DAC's and the core's devices keep their densities and degeneration voltages, so bench window's spread by block is as before within 0.1 mV at every corner: the DAC's mismatch share is no worse.
+- Power: the slow part draws about 0.68 mA more at tt (operating point of bench noise's VREF deck by hand: 1.09 to 1.77 mA with the ring load), about 0.48 mW against the specification's 12 mW; bench loop, which prints power, was not rerun.
+- Area: 120 pF on the tap and 246 pF more in dac9, about 0.018 mm² at 20 fF/µm² beside the decap's 0.085 mm². The tap's 6 MΩ of resistor was not sized for area.
+- The model's parameters from bench blocks at tt moved by under 1% against the clean-clone run's (VREF by 0.05 mV, the regulator's bandwidth by 0.8%), yet its bandwidth and peaking moved as above; we did not trace how.
+- With no ring on VREG the tap's 0.1 µA no longer holds VREG down against the pass device: at code 0 VREG sits at 0.499 V where the 10 µA of the old tap held 0.437 V (the slow part's idle operating points of benches noise and blocks). Running, the ring loads VREG with 0.47 mA or more, so the window is unchanged, but the benches' reach load, the reset band's ring at the middle of that idle reach, fell from 541 to 478 Ω at tt. A bleed of about 10 µA on VREG would restore it; not made.
+- Bench regulator at ss stops before it prints on 0cb8b40 as on these cells (see attempt 1), and the rejection at the ss seed top is under 33 dB on both.
