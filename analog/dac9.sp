@@ -35,7 +35,7 @@ Rload_master VDD load_master_source {75k*rscale} $ 0.15 V: the loads' offsets co
 Nload_master load_gate load_gate load_master_source VDD pmos_lvt l=40n nfin=4 $ diode on the master's side
 Rload_gate VDD load_gate_source {75k*rscale}
 Nload_gate GATE load_gate load_gate_source VDD pmos_lvt l=40n nfin=4 $ GATE rises when MASTER rises
-Cgate GATE VDD {1.2p*cscale} $ dominant pole of the loop, scaled with the amplifier's current; 1p with a quarter of it slowed VREF's cold start by 0.24 us
+Cgate GATE VDD {1.2p*cscale} $ dominant pole of the loop: 10.9 MHz crossover at tt; 1p with a quarter of the amplifier's current slowed VREF's cold start by 0.24 us
 
 * OUTPUT AND DUMP
 * VREF is REF through a Thevenin divider, 500 ohm in all, plus the steered current times 500 ohm. The dump is a

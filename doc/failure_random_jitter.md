@@ -112,15 +112,22 @@ What the change moved elsewhere, on the cells of fd5dbbd (runs `fin_BENCH_C`, sc
 | window: least overlap, worst seed | 39.7% (39.7) | 31.4% (31.4) | 45.5% (45.4) |
 | window: top to VDD, worst seed | 115.6 mV (115.7) | 86.7 mV (87.0) | 153.7 mV (153.7) |
 | window: spread of dac9, bias_gen, regulator | 10.9, 7.4, 24.6 mV (10.9, 7.4, 24.6) | 10.6, 8.3, 25.1 mV (10.6, 8.2, 25.1) | 10.9, 6.5, 24.2 mV (10.9, 6.5, 24.2) |
+| dac: VREF at codes 0 and 511 | 0.2867, 0.3601 V (0.2867, 0.3600 on 96a1aae) | not run | not run |
+| dac: DNL at the major carry; worst DNL, INL | 0.10; −0.16, 1.01 LSB (0.10; 0.16, 1.01) | not run | not run |
+| dac: unit current, degeneration, headroom at code 511 | 4.60 µA, 150 mV, 179 mV (0.57 µA, 150, 180) | not run | not run |
+| dac: REF loop and master loop phase margin | 85.6°, 91.0° (84.7, 90.7) | not run | not run |
+| dac: VREG move for VDD 0.665 to 0.735 V | 1.40 mV (1.43) | not run | not run |
+| dac: cold start, VBIAS and VREF | 0.230, 0.279 µs (0.23, 0.28) | not run | not run |
+| dac: bias and DAC power | **0.574 mW**, of it dac9 0.468 (0.097 in all) | not run | not run |
 | blocks: range, least overlap (whole path) | 1.36 to 7.60 GHz, 49.4% (1.36 to 7.60, 49.4) | not run | not run |
 | blocks: lock_time, worst reference (model) | 4.25 µs at 189.4 MHz (4.20 at 190.6) | not run | not run |
 | blocks: bandwidth, peaking (model) | 8.14 to 9.09 MHz, 1.11 dB (8.07 to 8.89, 0.91) | not run | not run |
 | blocks: reference_spur; supply ramp's code excursion | −68.3 dBc (−68.3); 7 LSB (6) | not run | not run |
 
-CPU a corner from the runs' cost files: regulator 36 to 39 s, start 53, 60 and 49 s, supply 575 s, window 521, 620 and 430 s, blocks 1,105 s.
+CPU a corner from the runs' cost files: regulator 36 to 39 s, start 53, 60 and 49 s, supply 575 s, window 521, 620 and 430 s, blocks 1,105 s, dac 806 s. Bench dac's "before" is the README's run of commit 96a1aae, this cell's first state; bench dac is not in CI and was run at tt only.
 
 - The DAC's and the core's devices keep their densities and degeneration voltages, so bench window's spread by block is as before within 0.1 mV at every corner: the DAC's mismatch share is no worse.
-- Power: the slow part draws about 0.68 mA more at tt (operating point of bench noise's VREF deck by hand: 1.09 to 1.77 mA with the ring load), about 0.48 mW against the specification's 12 mW; bench loop, which prints power, was not rerun.
+- Power: bias and DAC take 0.574 mW at tt (bench dac) against the plan's 0.1 mW, and the slow part draws about 0.68 mA more with the ring load (1.09 to 1.77 mA, operating point of bench noise's VREF deck by hand), about 0.48 mW against the specification's 12 mW; bench loop, which prints the chip's power, was not rerun.
 - Area: 120 pF on the tap and 246 pF more in dac9, about 0.018 mm² at 20 fF/µm² beside the decap's 0.085 mm². The tap's 6 MΩ of resistor was not sized for area.
 - The model's parameters from bench blocks at tt moved by under 1% against the clean-clone run's (VREF by 0.05 mV, the regulator's bandwidth by 0.8%), yet its bandwidth and peaking moved as above; we did not trace how.
 - With no ring on VREG the tap's 0.1 µA no longer holds VREG down against the pass device: at code 0 VREG sits at 0.499 V where the 10 µA of the old tap held 0.437 V (the slow part's idle operating points of benches noise and blocks). Running, the ring loads VREG with 0.47 mA or more, so the window is unchanged, but the benches' reach load, the reset band's ring at the middle of that idle reach, fell from 541 to 478 Ω at tt. A bleed of about 10 µA on VREG would restore it; not made.
