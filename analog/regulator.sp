@@ -67,8 +67,8 @@ Ctop VREG FB {80p*cscale} $ 160 us with Rtop: a 1 kHz corner
 Cbottom FB VSS {40p*cscale} $ Rbottom*Cbottom = Rtop*Ctop; Nmfb's gate adds well under 1%
 * At the ss seed top (0.625 V, heavy load) the pass device is in triode and its output conductance, about
 * 25 mS, works against the decap alone: 1.7 nF was sized for 33.6 dB at 100 MHz there, and bench regulator
-* now gives 32.1 dB, under the limit. As a thin-oxide MOS capacitor at an assumed 20 fF/um2 it takes about
-* 0.085 mm2.
+* now gives 32.1 dB, under the architecture's 33 dB. As a thin-oxide MOS capacitor at an assumed 20 fF/um2
+* it takes about 0.085 mm2.
 Cdecap VREG VSS {1.7n*cscale} $ dominant pole, and the rejection at the ss seed top
 
 * WIRE LOADS

@@ -20,7 +20,7 @@ The regulator's tap became Rtop 2 MΩ and Rbottom 4 MΩ with Ctop 80 pF across R
 
 On the way:
 
-- A tap of lower resistance, 2k and 4k (100 µA), left 7 nV/√Hz of tap noise at VREG: rj_regulator_ps 2.60 at tt (run `a1_noise_tt`, the 20k/40k cell's working tree with only the tap changed), total 6.53 ps.
+- A tap of lower resistance, 2k and 4k (100 µA), left 7 nV/√Hz of tap noise at VREG: rj_regulator_ps 2.60 at tt (run `a1_noise_tt`, a clone of 0cb8b40 with only the tap changed), total 6.53 ps.
 - A capacitor across Rtop alone makes VREF's gain 1 above the corner and 1.5 below: a third of every code step would reach VREG on a tail as long as the corner's time constant (16 µs for 10 kHz), in the integral path, which the model's second-order regulator does not represent. Not tried.
 - The compensated tap at 200k and 400k (10 kHz corner) stopped bench noise: the regulator's frequency noise, which the model's seeded noise takes as white plus flicker FM from 10 kHz to 1 MHz, missed that shape by 38.8% against the bench's 25% (run `a1c_noise_tt`), because the tap's noise fell as 1/f² above 10 kHz where it still exceeded the amplifier's flicker. At 2 MΩ and 4 MΩ the tap's noise at 10 kHz is under the amplifier's flicker; operating points with the bench's decks give a fit within 19.7% at tt and 11.3% at ss. Nmfb's gate leakage through 1.33 MΩ moves VREG by 0.03 mV at tt and 0.08 mV at ss.
 
@@ -47,7 +47,7 @@ Bench regulator (runs `att1_regulator_C`; the same bench on 0cb8b40 in `base_reg
 | quiescent current | 149, 142 µA | not printed | 164, 155 µA |
 | start-up to 1% | 244, 249 ns | not printed | 168, 173 ns |
 
-At ss bench regulator stops before it prints, on 0cb8b40 as with this tap: at the heavy load VREG sits 4.7 mV (1.1%) under 1.5 VREF at the bottom of the dropout sweep, so the highest VREG held within 1% has no start. Its loop, bandwidth and rejection runs had finished; the ss figures above are from their data files, through the bench's own `loop_margin`, `bandwidth`, `psr_db` and `dropout_limit`, by hand. The rejection at the ss seed top is under the specification's 33 dB before and after the change.
+At ss bench regulator stops before it prints, on 0cb8b40 as with this tap: at the heavy load VREG sits 4.7 mV (1.1%) under 1.5 VREF at the bottom of the dropout sweep, so the highest VREG held within 1% has no start. Its loop, bandwidth and rejection runs had finished; the ss figures above are from their data files, through the bench's own `loop_margin`, `bandwidth`, `psr_db` and `dropout_limit`, by hand. The rejection at the ss seed top is under the architecture's 33 dB before and after the change.
 
 ### Attempt 2: dac9 at eight times the current
 
@@ -131,4 +131,4 @@ CPU a corner from the runs' cost files: regulator 36 to 39 s, start 53, 60 and 4
 - Area: 120 pF on the tap and 246 pF more in dac9, about 0.018 mm² at 20 fF/µm² beside the decap's 0.085 mm². The tap's 6 MΩ of resistor was not sized for area.
 - The model's parameters from bench blocks at tt moved by under 1% against the clean-clone run's (VREF by 0.05 mV, the regulator's bandwidth by 0.8%), yet its bandwidth and peaking moved as above; we did not trace how.
 - With no ring on VREG the tap's 0.1 µA no longer holds VREG down against the pass device: at code 0 VREG sits at 0.499 V where the 10 µA of the old tap held 0.437 V (the slow part's idle operating points of benches noise and blocks). Running, the ring loads VREG with 0.47 mA or more, so the window is unchanged, but the benches' reach load, the reset band's ring at the middle of that idle reach, fell from 541 to 478 Ω at tt. A bleed of about 10 µA on VREG would restore it; not made.
-- Bench regulator at ss stops before it prints on 0cb8b40 as on these cells (see attempt 1), and the rejection at the ss seed top is under 33 dB on both.
+- Bench regulator at ss stops before it prints on 0cb8b40 as on these cells (see attempt 1), and the rejection at the ss seed top is under the architecture's 33 dB on both.
