@@ -98,13 +98,13 @@ Both corners meet 5 ps; the stretch of 4 ps holds at tt and not at ss. With σ a
 
 All three attempts are kept (commits 748c951, a3d28f4, fd5dbbd): 3.35 ps at tt and 4.56 ps at ss, schematic estimate, runs `att3_noise_tt` and `att3_noise_ss`. The row holds at both corners; the stretch of 4 ps misses at ss. We stopped there, after three attempts.
 
-What the change moved elsewhere, on the cells of fd5dbbd (runs `fin_BENCH_C`, schematic; "before" is the clean-clone run of 0ecaace, whose cells are those of 0cb8b40, unless named):
+What the change moved elsewhere, on the cells of fd5dbbd (runs `fin_BENCH_C`, schematic; "before" is bench regulator on 0cb8b40 in `base_regulator_C` for the regulator's rows, and the clean-clone run of 0ecaace, whose cells are those of 0cb8b40, for the rest unless named):
 
 | Bench, figure | tt | ss | ff |
 |---|---|---|---|
-| regulator: least phase margin | 73.4° (73.5 on 0cb8b40) | 72.6° (72.8), by hand, see attempt 1 | 75.0° (75.2) |
+| regulator: least phase margin | 73.4° (73.5) | 72.6° (72.8), by hand, see attempt 1 | 75.0° (75.2) |
 | regulator: least rejection at 100 MHz | 44.8 dB (44.6) | **32.1 dB** (32.0) at the seed top | 41.2 dB (41.0) |
-| regulator: bandwidth | 5.89 to 8.23 MHz | 3.20 to 4.68 MHz; 1.28 to 2.49 at the seed top | 9.67 to 13.16 MHz |
+| regulator: bandwidth | 5.89 to 8.23 MHz (6.00 to 8.38) | 3.20 to 4.68 MHz (3.27 to 4.76); 1.28 to 2.49 at the seed top (1.27 to 2.50) | 9.67 to 13.16 MHz (9.86 to 13.42) |
 | start: VBIAS within 5 mV (cold_start_bias) | 0.227 µs (0.23) | 0.429 µs (0.43) | 0.123 µs (0.12) |
 | start: VREF, VREG settled; cycles at 281.25 MHz | 0.239, 0.349 µs; 99 | 0.302, 0.489 µs; 138 | 0.183, 0.237 µs; 67 |
 | supply: supply_jitter, worse window end | 0.61 ps (0.75) | not run | not run |
