@@ -59,10 +59,11 @@ Nmoff GATE EN VDD VDD pmos_lvt l=20n nfin=2 $ EN low: pass device off
 * assumed 20 fF/um2, but the ratio must hold at 0.14 to 0.36 V of bias, where a thin-oxide MOS capacitor is
 * not at its full value: metal capacitors keep it. Nmfb's gate leakage through the tap moves VREG by under
 * 0.1 mV, and the tap's noise at 10 kHz stays under the amplifier's flicker there.
-* With no ring on VREG its 0.1 uA does not hold VREG down against the pass device's leakage (0.50 V at
-* code 0 at tt); the ring's 0.47 mA or more does.
+* The tap's 0.1 uA would not hold VREG down against the pass device's leakage with no ring on VREG (0.50 V
+* at code 0 at tt), so a bleed carries the old tap's current; its noise current into VREG is negligible.
 Rtop VREG FB {2meg*rscale} $ 2/3 tap, so VREG is 1.5 VREF; 0.1 uA of load
 Rbottom FB VSS {4meg*rscale}
+Rbleed VREG VSS {60k*rscale} $ 7.7 uA at 0.46 V, the 20k/40k tap's load
 Ctop VREG FB {80p*cscale} $ 160 us with Rtop: a 1 kHz corner
 Cbottom FB VSS {40p*cscale} $ Rbottom*Cbottom = Rtop*Ctop; Nmfb's gate adds well under 1%
 * At the ss seed top (0.625 V, heavy load) the pass device is in triode and its output conductance, about
