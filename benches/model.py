@@ -10,8 +10,8 @@ from benches.measure import (MeasureError, jitter_transfer, lock_figures, lock_t
 from benches.spice import ROOT, SimulationError, Workers, timed_run
 
 # SOURCES
-MODEL = ["model/parameters.sv", "model/bias_model.sv", "model/dac_model.sv", "model/regulator_model.sv",
-         "model/ring_model.sv", "model/divider_model.sv", "model/pfd_model.sv", "model/pump_model.sv",
+MODEL = ["model/parameters.sv", "model/noise.sv", "model/bias_model.sv", "model/dac_model.sv",
+         "model/regulator_model.sv", "model/ring_model.sv", "model/divider_model.sv", "model/pfd_model.sv", "model/pump_model.sv",
          "model/fine_filter_model.sv", "model/sampler_model.sv", "model/model_checks.sv", "model/rivclk_model.sv",
          "model/model_tb.sv"]
 CONTROLLER = list(SOURCES)

@@ -3,6 +3,7 @@
 
 module model_tb;
   import model_parameters::*;
+  import model_noise::*;
 
   // SETTINGS
   // +trace=FILE +reference_hz=R +stop_s=T, and optionally:
@@ -21,12 +22,17 @@ module model_tb;
   // +stop_on_loss                         stop 50 ns after LOCK falls or CAL_FAIL rises during the ramp
   // +stop_after_preset_s=H                stop H after cycle 0 of a preset run
   // +open_loop +band=B +code=C            BAND and CODE forced from reset: no search, no tracking, pump off
+  // +noise_seed=N                         seeded noise in the ring, the sampler and the reference; without
+  //                                       it the model is noiseless
+  // +reference_jitter_s=S                 Gaussian jitter of every reference edge, S rms (needs a seed)
   string trace_path, tones_path;
   real   reference_hz, period, stop_s, supply, ramp_to, ramp_after, ramp_s, hold_s;
   real   stop_after_lock, modulate_after, modulation_s, offset, vreg_start, vfine_start, phase_error, step_s;
-  real   modulate_after_preset, stop_after_preset;
+  real   modulate_after_preset, stop_after_preset, reference_jitter;
   int    missing_edge, band, code, trim, step_cycle, preset, open_loop, stop_on_loss, trace;
   int    tone_count;
+  longint unsigned seed;
+  gaussian_stream  reference_noise;
   real   tone_hz[64], tone_amplitude[64], tone_phase[64];
 
 
@@ -69,6 +75,11 @@ module model_tb;
     phase_error    = real_argument("phase_error_s", 0.0);
     step_cycle     = int_argument("step_cycle", -1);
     step_s         = real_argument("step_s", 0.0);
+    reference_jitter = real_argument("reference_jitter_s", 0.0);
+    seed           = noise_seed();
+    if (reference_jitter < 0.0 || (reference_jitter > 0.0 && seed == 0))
+      $fatal(1, "model_tb: +reference_jitter_s must be zero or positive, and needs +noise_seed");
+    reference_noise = new(seed, REFERENCE_STREAM);
     tone_count     = 0;
     if ($value$plusargs("tones=%s", tones_path)) begin
       int file;
@@ -140,7 +151,8 @@ module model_tb;
   end
 
   // REFERENCE
-  // Edge k rises at k T, less the step after step_cycle, plus the modulation once it has started.
+  // Edge k rises at k T, less the step after step_cycle, plus the modulation once it has started, plus its
+  // own jitter. Each edge draws once, in order.
   function automatic real edge_time(input int k);
     real nominal, time_s;
     nominal = k * period;
@@ -149,6 +161,7 @@ module model_tb;
     if (modulation_at >= 0.0 && nominal >= modulation_at)
       for (int i = 0; i < tone_count; i++)
         time_s += tone_amplitude[i] * $sin(2.0 * 3.14159265358979 * tone_hz[i] * (nominal - modulation_at) + tone_phase[i]);
+    if (reference_jitter > 0.0) time_s += reference_jitter * reference_noise.next();
     return time_s;
   endfunction
 

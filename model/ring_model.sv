@@ -10,9 +10,14 @@ module ring_model (
     output real        phase         // cycles
 );
   import model_parameters::*;
+  import model_noise::*;
 
   real step, vreg_point[3], vfine_point, hz[8][3], kf[8];
   real offset;   // fractional frequency offset; a preset run sets it to start at a measured offset
+  real walk;     // s^2/s: white FM, the timing variance each second of running adds
+
+  longint unsigned seed;
+  gaussian_stream  noise;
 
   initial begin
     step        = lookup("model_step_s");
@@ -25,6 +30,10 @@ module ring_model (
     offset    = 0.0;
     phase     = 0.0;
     frequency = 0.0;
+    seed      = noise_seed();
+    walk      = seed != 0 ? lookup("noise_ring_walk_s2_per_s") : 0.0;
+    if (walk < 0.0) $fatal(1, "model: noise_ring_walk_s2_per_s is negative");
+    noise     = new(seed, RING_STREAM);
   end
 
   // Band b drives lines b..6 high, so the band is the count of low lines.
@@ -58,12 +67,15 @@ module ring_model (
     phase = -frequency * (delay + $realtime * 1e-12 - tick_time);
   endtask
 
-  real next;
+  // phase(k+1) = phase(k) + (f(k) + f(k+1)) h / 2 - f(k+1) dt(k), with dt(k) ~ N(0, walk h) the step's timing
+  // increment: a late edge is a lagging phase.
+  real next, increment;
   always @(posedge tick) begin
     tick_time = $realtime * 1e-12;
     next = frequency_of(band_of(band_lines), vreg, vfine);
+    increment = walk > 0.0 ? $sqrt(walk * step) * noise.next() : 0.0;
     frequency <= next;
-    phase     <= phase + 0.5 * (frequency + next) * step;
+    phase     <= phase + 0.5 * (frequency + next) * step - next * increment;
   end
 
 endmodule

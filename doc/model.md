@@ -31,8 +31,27 @@ A 6 µs cold start takes about 10 s of CPU in Icarus. Going from 20 to 40 ps mov
 | `model_tb.sv` | testbench | reference (frequency, phase step, sinusoidal phase modulation, a missing edge), supply (level, ramp after lock), reset, register port, preset, open loop; writes a trace |
 | `logic_tb.sv` | self-checking bench | bench logic's cases, one a run (below) |
 | `parameters.sv` | parameter file | `lookup(name)`; a missing name is fatal |
+| `noise.sv` | noise streams | seeded Gaussian numbers (below) |
 
 `offset` is zero except in a preset run, which sets it so that the ring starts at a given offset from its target (the transistor run's measured offset, as the design review's G4 asks).
+
+## Noise
+
+With `+noise_seed=N` the model carries three seeded noise sources. Without a seed it reads no noise size and is exactly the noiseless model (bench loop's preset comparison, bench logic and the noiseless cold starts run so). A seed with every size at zero gives the same trace as no seed.
+
+| Source | Equation | Size |
+|---|---|---|
+| ring, white FM | phase(k+1) = phase(k) + (f(k) + f(k+1))·h/2 − f(k+1)·Δt(k), Δt(k) ~ N(0, c·h) each model step h | `noise_ring_walk_s2_per_s` (c) |
+| sampler, input-referred | BB = DIV(t_REF + offset + n), n ~ N(0, σs²) at each decision | `noise_sampler_jitter_s` (σs) |
+| reference edges | edge k at k·T + modulation + e(k), e(k) ~ N(0, σr²) | `+reference_jitter_s` (σr), a testbench setting |
+
+A free-running ring's edges then wander as a random walk, var(J(t + τ) − J(t)) = c·τ. The sizes of the ring and sampler are in the parameter file; the reference's is a plusarg, since it is the stimulus of the noise sweep and not a part of the chip. A seed with a size missing, a negative size, a seed that is not a positive whole number, or reference jitter without a seed is fatal.
+
+Every source draws from a stream of its own, so one source's numbers do not depend on how often another draws. A stream is xorshift64* seeded by splitmix64 of the seed and the stream's number (ring 1, sampler 2, reference 3); a Gaussian number is Box-Muller's cosine branch of two uniforms from the top 53 bits. The generator is integer arithmetic and the C library's logarithm and cosine, so Icarus and Verilator give the same numbers for a seed (checked on the first draws of seed 7 in both, and against a Python copy in `tests/test_model_noise.py`). Verilator folded `noise_seed()` to 0 when the call stood inside a constructor's arguments, so every block keeps the seed in a variable first.
+
+A draw costs about 13 µs of CPU in Icarus (64-bit vector arithmetic), and the ring draws once a step: noise makes a model run about half as long again.
+
+Flicker FM is not modelled.
 
 ## Parameters and the runs that give them
 
@@ -167,7 +186,7 @@ The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB 
 
 ## Not modelled
 
-- Noise of any kind: the model is noiseless, so the bang-bang path shows only its limit cycle.
+- Noise other than the three sources above: the pump, Rp, bias, DAC and regulator have no source of their own, and the ring has no flicker FM.
 - The ring's frequency against VDD at a fixed VREG, and Kf's change with VREG other than in proportion to the frequency.
 - The pump's current against VFINE (the currents are taken at VBIAS), its switch charge injection, and the trim's effect on the reset-delay mismatch charge.
 - The divider's and buffers' delays, which add a fixed delay to DIV, and the sampler's hysteresis and metastability.
