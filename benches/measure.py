@@ -257,9 +257,9 @@ def tone_amplitude(times, values, frequency):
     return complex(cosine, -sine)
 
 
-def jitter_transfer(reference, divided, period, frequencies, start, stop=None):
-    """Gain of the divided edges' displacement over the reference edges' displacement at each tone frequency,
-    over the reference edges from start to stop, as complex numbers."""
+def tone_pairs(reference, divided, period, frequencies, start, stop=None):
+    """Complex amplitudes of the reference edges' displacement and of the divided edges' at each tone frequency,
+    over the reference edges from start to stop, and the phase error at each of those edges."""
     reference = _checked("reference edges", reference)
     window = reference[(reference >= start) & (reference <= (reference[-1] if stop is None else stop))]
     if window.size < 16:
@@ -271,13 +271,66 @@ def jitter_transfer(reference, divided, period, frequencies, start, stop=None):
     ideal = usable[0] + period * np.round((usable - usable[0]) / period)
     source = usable - ideal
     output = source + errors
-    gains = []
+    given, found = [], []
     for frequency in _checked("tone frequencies", frequencies):
-        given = tone_amplitude(usable, source, frequency)
-        if abs(given) == 0:
+        given.append(tone_amplitude(usable, source, frequency))
+        if abs(given[-1]) == 0:
             raise MeasureError(f"no reference modulation at {frequency:.4g} Hz")
-        gains.append(tone_amplitude(usable, output, frequency) / given)
-    return np.array(gains)
+        found.append(tone_amplitude(usable, output, frequency))
+    return np.array(given), np.array(found), errors
+
+
+def jitter_transfer(reference, divided, period, frequencies, start, stop=None):
+    """Gain of the divided edges' displacement over the reference edges' displacement at each tone frequency,
+    over the reference edges from start to stop, as complex numbers."""
+    given, found, _ = tone_pairs(reference, divided, period, frequencies, start, stop)
+    return found / given
+
+
+def combined_transfer(pairs):
+    """Jitter transfer from several records of the same loop, each a (given, found) pair of tone amplitudes:
+    H = sum(Y X*) / sum(|X|^2) at each tone, so that noise in the output that the input does not carry
+    averages out over the records, and the reference's own jitter, which both carry, does not bias it."""
+    if not pairs:
+        raise MeasureError("no records")
+    given = np.array([_complex("given amplitudes", pair[0]) for pair in pairs])
+    found = np.array([_complex("found amplitudes", pair[1]) for pair in pairs])
+    if given.shape != found.shape or given.ndim != 2:
+        raise MeasureError("every record needs one given and one found amplitude a tone, at the same tones")
+    power = np.sum(np.abs(given) ** 2, axis=0)
+    if np.any(power == 0):
+        raise MeasureError("a tone with no input in any record")
+    return np.sum(found * np.conj(given), axis=0) / power
+
+
+def _complex(name, values):
+    values = np.asarray(values, dtype=complex)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: empty or not finite")
+    return values
+
+
+def transfer_scatter(frequencies, pairs):
+    """Jackknife standard errors of the -3 dB frequency (Hz) and the peaking (dB) of the combined transfer,
+    from leaving each record out in turn."""
+    if len(pairs) < 2:
+        raise MeasureError("a scatter needs at least two records")
+    estimates = np.array([transfer_figures(frequencies, combined_transfer(pairs[:index] + pairs[index + 1:]))
+                          for index in range(len(pairs))])
+    count = len(pairs)
+    spread = np.sqrt((count - 1) / count * np.sum((estimates - estimates.mean(axis=0)) ** 2, axis=0))
+    return float(spread[0]), float(spread[1])
+
+
+def sampler_sigma(errors, sampler_jitter=0.0):
+    """RMS timing error that the sampler decides on: the spread of the phase error about its mean, with the
+    sampler's own input-referred jitter added in quadrature. errors is one array a record."""
+    if not errors:
+        raise MeasureError("no records")
+    variances = [np.var(_checked("phase errors", one)) for one in errors]
+    if sampler_jitter < 0 or not np.isfinite(sampler_jitter):
+        raise MeasureError(f"sampler jitter {sampler_jitter!r}")
+    return float(np.sqrt(np.mean(variances) + sampler_jitter ** 2))
 
 
 def transfer_figures(frequencies, gains):

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from benches.controller import SOURCES
-from benches.measure import (MeasureError, jitter_transfer, lock_figures, lock_time, loop_figures, phase_errors,
-                             transfer_figures)
+from benches.measure import (MeasureError, combined_transfer, jitter_transfer, lock_figures, lock_time, loop_figures,
+                             phase_errors, sampler_sigma, tone_pairs, transfer_figures, transfer_scatter)
 from benches.spice import ROOT, SimulationError, Workers, timed_run
 
 # SOURCES
@@ -39,6 +39,18 @@ RAMP_FROM, RAMP_TO = 0.735, 0.665
 RAMP_AFTER_LOCK_S = 1e-6
 RAMP_S = 20e-6
 RAMP_HOLD_S = 2e-6
+
+# NOISE
+NOISE_SIZES = ROOT / "tests" / "cases" / "noise_sizes.txt"
+NOISE_NAMES = ("noise_ring_walk_s2_per_s", "noise_sampler_jitter_s", "noise_sampler_sigma_s")
+NOISE_TONES_HZ = (1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 5e6, 6e6, 7e6, 8e6, 10e6, 12e6, 14e6, 17e6, 20e6, 25e6)
+NOISE_TONE_S = 0.25e-12     # each tone from TONE_CORNER_HZ up; the tones' own share of the sampler's sigma is
+                            # printed beside it (tone_sigma_ps) and stays well under the smallest sigma
+NOISE_TRANSFER_S = 16e-6    # every tone a whole number of its periods
+NOISE_SEEDS = (1, 2, 3, 4)
+NOISE_INJECTED_S = (0.0, 1e-12, 2e-12, 4e-12, 10e-12)   # reference edge jitter of the sigma sweep
+NOISY_STARTS_LEAST = 53     # noisy cold starts a corner
+NOISY_LOCK_STOP_S = 12e-6   # a noisy cold start may run past 5 us: its record shows how far
 
 
 # PARAMETER FILE
@@ -229,6 +241,183 @@ def transfer(folder, parameters, reference_hz, band, name):
                header=f"tone_mhz gain_db phase_deg (model, band {band}, code {code}, trim {trim})", fmt="%.6g")
     bandwidth, peaking = transfer_figures(TONES_HZ, gains)
     return bandwidth, peaking, code, trim
+
+
+# NOISE SIZES
+def noise_sizes(corner, path=NOISE_SIZES):
+    """The corner's noise sizes from the committed file ("corner name value" lines), and whether the file marks
+    them provisional. A size missing, repeated or not a number fails."""
+    sizes, provisional = {}, False
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("#"):
+            provisional |= line.startswith(f"# {corner}: PROVISIONAL")
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise SimulationError(f"{path}:{number}: expected 'corner name value', found {line!r}")
+        if words[0] != corner:
+            continue
+        if words[1] not in NOISE_NAMES or words[1] in sizes:
+            raise SimulationError(f"{path}:{number}: unknown or repeated size {words[1]}")
+        try:
+            sizes[words[1]] = float(words[2])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: {words[2]!r} is not a number") from None
+        if not np.isfinite(sizes[words[1]]) or sizes[words[1]] < 0:
+            raise SimulationError(f"{path}:{number}: {words[1]} = {words[2]}")
+    missing = [name for name in NOISE_NAMES if name not in sizes]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)} at {corner}")
+    return sizes, provisional
+
+
+# JITTER TRANSFER UNDER NOISE
+@dataclass
+class NoisePoint:
+    """One point of the sigma sweep: a reference in its band, the reference edge jitter injected, and the
+    transfer combined over the seeds."""
+
+    reference_hz: float
+    band: int
+    code: int = 0
+    trim: int = 0
+    injected_s: float = 0.0
+    sigma_s: float = 0.0
+    tone_sigma_s: float = 0.0
+    bandwidth_hz: float = 0.0
+    peaking_db: float = 0.0
+    bandwidth_scatter_hz: float = 0.0
+    peaking_scatter_db: float = 0.0
+
+
+def noisy_record(folder, parameters, reference_hz, band, injected_s, seed, name):
+    """Tone amplitudes, phase errors and trim of one seeded transfer run, with the reference's edges jittered by
+    injected_s rms beside NOISE_TONE_S tones."""
+    values = read_parameters(parameters)
+    code, vreg = operating_point(values, band, reference_hz * RATIO)
+    tones = write_tones(Path(folder) / f"{name}.tones", NOISE_TONES_HZ, NOISE_TONE_S)
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + TRANSFER_SETTLE_S + NOISE_TRANSFER_S,
+                     preset=True, band=band, code=code, trim=-1, vreg=f"{vreg:.6f}",
+                     vfine=f"{values['bias_nominal_vbias_v']:.6f}", tones=tones,
+                     modulate_after_preset_s=f"{TRANSFER_SETTLE_S:.6g}", modulation_s=f"{NOISE_TRANSFER_S:.6g}",
+                     noise_seed=seed, reference_jitter_s=f"{injected_s:.6g}")
+    if "M" not in trace.markers:
+        raise SimulationError(f"model run {name}: the preset never took effect")
+    start = trace.markers["M"][0]
+    try:
+        given, found, errors = tone_pairs(trace.reference, trace.divided, 1 / reference_hz, NOISE_TONES_HZ, start,
+                                          start + NOISE_TRANSFER_S)
+    except MeasureError as error:
+        raise SimulationError(f"model run {name}: {error}") from None
+    return given, found, errors, code, int(trace.column("trim")[-1])
+
+
+def noise_point(records, sampler_jitter_s, reference_hz, band, injected_s):
+    """A sweep point from its seeds' records."""
+    pairs = [(given, found) for given, found, _, _, _ in records]
+    try:
+        gains = combined_transfer(pairs)
+        bandwidth, peaking = transfer_figures(NOISE_TONES_HZ, gains)
+        bandwidth_scatter, peaking_scatter = transfer_scatter(NOISE_TONES_HZ, pairs)
+        sigma = sampler_sigma([errors for _, _, errors, _, _ in records], sampler_jitter_s)
+    except MeasureError as error:
+        raise SimulationError(f"transfer at {megahertz(reference_hz)} MHz, band {band}, "
+                              f"{injected_s * 1e12:g} ps injected: {error}") from None
+    # The tones' own share of the sampler's sigma: the divided edges' tone amplitudes less the reference's.
+    tone_sigma = float(np.sqrt(np.mean([np.sum(np.abs(found - given) ** 2) / 2 for given, found in pairs])))
+    return NoisePoint(reference_hz, band, records[0][3], records[0][4], injected_s, sigma, tone_sigma, bandwidth,
+                      peaking, bandwidth_scatter, peaking_scatter)
+
+
+def write_noise_sweep(path, points, corner, sizes, provisional):
+    lines = [f"# Jitter transfer under noise at {corner}, written by benches/model.py (model, parameters of this "
+             "corner).",
+             f"# Noise sizes: ring walk {sizes['noise_ring_walk_s2_per_s']:.4g} s^2/s, sampler "
+             f"{sizes['noise_sampler_jitter_s'] * 1e12:.3g} ps rms" + (" (provisional)" if provisional else "") + ".",
+             f"# Tones {NOISE_TONE_S * 1e12:g} ps, records {NOISE_TRANSFER_S * 1e6:g} us, seeds "
+             + " ".join(str(seed) for seed in NOISE_SEEDS) + ", combined as sum(Y X*) / sum(|X|^2).",
+             "# reference_mhz band trim code injected_ps sigma_ps tone_sigma_ps bw_mhz peaking_db bw_scatter_mhz "
+             "peaking_scatter_db"]
+    for point in sorted(points, key=lambda point: (point.reference_hz, point.injected_s)):
+        lines.append(f"{point.reference_hz / 1e6:.6f} {point.band} {point.trim} {point.code} "
+                     f"{point.injected_s * 1e12:.2f} {point.sigma_s * 1e12:.3f} {point.tone_sigma_s * 1e12:.3f} "
+                     f"{point.bandwidth_hz / 1e6:.3f} {point.peaking_db:.3f} {point.bandwidth_scatter_hz / 1e6:.3f} "
+                     f"{point.peaking_scatter_db:.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_noise_sweep(path):
+    """Points of a sweep table as write_noise_sweep writes it."""
+    points = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        words = line.split()
+        try:
+            if len(words) != 11:
+                raise ValueError
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: unreadable sweep line {line!r}") from None
+        points.append(NoisePoint(numbers[0] * 1e6, int(numbers[1]), int(numbers[3]), int(numbers[2]),
+                                 numbers[4] * 1e-12, numbers[5] * 1e-12, numbers[6] * 1e-12, numbers[7] * 1e6,
+                                 numbers[8], numbers[9] * 1e6, numbers[10]))
+    if not points:
+        raise SimulationError(f"{path}: no sweep points")
+    return points
+
+
+def sweep_figures(points):
+    """The rows' figures from a sweep: least and greatest -3 dB frequency and greatest peaking over every point,
+    and where each was found."""
+    if not points:
+        raise SimulationError("no sweep points")
+    least = min(points, key=lambda point: point.bandwidth_hz)
+    most = max(points, key=lambda point: point.bandwidth_hz)
+    peak = max(points, key=lambda point: point.peaking_db)
+    figures = loop_figures([{"bandwidth_hz": point.bandwidth_hz, "peaking_db": point.peaking_db} for point in points])
+    figures |= {"bw_min_reference_mhz": least.reference_hz / 1e6, "bw_min_sigma_ps": least.sigma_s * 1e12,
+                "bw_max_reference_mhz": most.reference_hz / 1e6, "bw_max_sigma_ps": most.sigma_s * 1e12,
+                "peaking_reference_mhz": peak.reference_hz / 1e6, "peaking_sigma_ps": peak.sigma_s * 1e12,
+                "peaking_scatter_db": peak.peaking_scatter_db,
+                "noise_sigma_least_ps": min(point.sigma_s for point in points) * 1e12,
+                "noise_sigma_most_ps": max(point.sigma_s for point in points) * 1e12,
+                "noise_sweep_points": len(points)}
+    return figures
+
+
+def worst_points(points):
+    """The (reference, band, injected jitter) of the least and greatest -3 dB frequency and greatest peaking."""
+    chosen = [min(points, key=lambda point: point.bandwidth_hz), max(points, key=lambda point: point.bandwidth_hz),
+              max(points, key=lambda point: point.peaking_db)]
+    return sorted({(point.reference_hz, point.band, point.injected_s) for point in chosen})
+
+
+def sweep_band_references(starts):
+    """The references of the sigma sweep: for each band the lock sweep chose, the lowest and highest reference
+    that chose it, so the range's ends and both sides of every band change; by reference, the band."""
+    bands = {}
+    for start in starts:
+        if start.band is None:
+            raise SimulationError(f"cold start at {megahertz(start.reference_hz)} MHz has no band")
+        bands.setdefault(start.band, []).append(start.reference_hz)
+    return {reference: band for band, references in bands.items() for reference in (min(references), max(references))}
+
+
+def submit_noise_points(pool, path, chosen):
+    """Every seed of every (reference, band, injected) point, by point."""
+    return {point: [pool.submit(noisy_record_at, path, point[0], point[1], point[2], seed) for seed in NOISE_SEEDS]
+            for point in chosen}
+
+
+def noisy_record_at(place, path, reference_hz, band, injected_s, seed):
+    name = f"model_noise_{label_of(reference_hz)}_{injected_s * 1e12:g}ps_seed{seed}".replace(".", "p")
+    return noisy_record(place.folder, path, reference_hz, band, injected_s, seed, name)
+
+
+def collect_noise_points(futures, sampler_jitter_s):
+    return [noise_point([future.result() for future in seeds], sampler_jitter_s, *point)
+            for point, seeds in futures.items()]
 
 
 # PRESET RUN FOR BENCH LOOP
