@@ -7,7 +7,7 @@ BUILD := build
 CONTROLLER := rtl/thermometer.sv rtl/integrator.sv rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/ref_watchdog.sv \
 	rtl/regs.sv rtl/sequencer.sv rtl/rivclk_ctrl.sv
 
-.PHONY: all setup rtl test loop loop-cost model logic bench bands bands-doc signoff cost clean
+.PHONY: all setup rtl test loop loop-cost model model-sweep logic bench bands bands-doc signoff cost clean
 
 all: rtl
 
@@ -46,6 +46,14 @@ model:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 	@grep -E '^(lock_time_[a-z_]+|bw_min_mhz|bw_max_mhz|peaking_db|supply_ramp_locked|supply_ramp_code_excursion_lsb|model_[a-z_0-9]+) =' \
 		$(BUILD)/signoff/rivclk.sim.blocks/spec/blocks/$(CORNER)/command.log
+
+# The model's whole sweeps at a corner from a bench blocks run's parameters (make model first): noiseless and
+# noisy cold starts over the reference range and the jitter transfer over the sigma sweep, two workers.
+# tests/cases/take_noise_sweep.py records the tables that bench blocks takes its worst points from.
+SWEEP_PARAMETERS ?= $(BUILD)/signoff/rivclk.sim.blocks/spec/blocks/$(CORNER)/model_parameters.txt
+
+model-sweep: setup
+	$(PYTHON) -m benches.model --corner $(CORNER) --parameters $(SWEEP_PARAMETERS) --out $(BUILD)/model_sweep/$(CORNER)
 
 # The self-checking cases around the model and the reset test; the flow part of make logic is not built.
 logic:

@@ -107,7 +107,7 @@ def measure(context):
     values |= spur.spur_figures(parameters, ripples)
 
     # MODEL
-    values |= model.figures_from_blocks(context.folder, parameters, WORKERS)
+    values |= model.figures_from_blocks(context.folder, parameters, context.corner, WORKERS)
     values["operating_point_fallbacks"] = tuning.fallback_count(context.folder)
     return values
 

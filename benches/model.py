@@ -1,3 +1,4 @@
+import argparse
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -5,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from benches.controller import SOURCES
-from benches.measure import (MeasureError, combined_transfer, jitter_transfer, lock_figures, lock_time, loop_figures,
-                             phase_errors, sampler_sigma, tone_pairs, transfer_figures, transfer_scatter)
-from benches.spice import ROOT, SimulationError, Workers, timed_run
+from benches.measure import (MeasureError, combined_transfer, lock_figures, lock_time, loop_figures, phase_errors,
+                             sampler_sigma, tone_pairs, transfer_figures, transfer_scatter)
+from benches.spice import ROOT, SimulationError, Workers, figures as print_figures, timed_run
 
 # SOURCES
 MODEL = ["model/parameters.sv", "model/noise.sv", "model/bias_model.sv", "model/dac_model.sv",
@@ -20,21 +21,18 @@ TOP = "model_tb"
 # SETTINGS
 RATIO = 16
 STEP_S = 40e-12             # model time step
-REFERENCES_HZ = (187.5e6, 250e6, 281.25e6)     # transfer runs, supply ramp and per-reference figures
+REFERENCES_HZ = (187.5e6, 250e6, 281.25e6)     # supply ramp and per-reference figures
 SWEEP_FROM_HZ, SWEEP_TO_HZ = 187.5e6, 281.25e6  # lock-time sweep over the specification's reference range
 SWEEP_STEP_HZ = 2.5e6
 CHANGE_WIDTH_HZ = 0.4e6     # bisection narrows each band change to less than this
 CHANGE_SIDES_HZ = (0.25e6, 0.5e6)
 LOCK_STOP_S = 6e-6          # cold start record, 1.2 times the lock-time limit
 LOCK_HOLD_S = 1e-6          # run on after LOCK rises, to show it held
+LOCK_LIMIT_S = 5e-6         # the specification's reset to lock
 PRESET_LATEST_S = 1e-6      # a preset takes effect when the controller's start slot ends, 0.8 us at most
 TRANSFER_SETTLE_S = 1e-6    # preset to the start of the modulation
-TRANSFER_S = 4e-6           # modulated record; every tone is a whole number of its periods
-TONES_HZ = (1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 6e6, 7e6, 8e6, 9e6, 10e6, 11e6, 12e6, 14e6, 16e6, 18e6,
-            20e6, 25e6, 30e6, 40e6)
-TONE_S = 3e-12              # displacement amplitude of each tone from TONE_CORNER_HZ up
-TONE_CORNER_HZ = 5e6        # below it the amplitude grows as 1/f, so that the phase error the loop leaves
-                            # stays well above the bang-bang path's own wander
+TONE_CORNER_HZ = 5e6        # below it a tone's amplitude grows as 1/f, where the loop leaves little of it at
+                            # the sampler and its own noise is highest
 RAMP_FROM, RAMP_TO = 0.735, 0.665
 RAMP_AFTER_LOCK_S = 1e-6
 RAMP_S = 20e-6
@@ -42,6 +40,7 @@ RAMP_HOLD_S = 2e-6
 
 # NOISE
 NOISE_SIZES = ROOT / "tests" / "cases" / "noise_sizes.txt"
+NOISE_SWEEP = ROOT / "tests" / "cases" / "noise_sweep.txt"
 NOISE_NAMES = ("noise_ring_walk_s2_per_s", "noise_sampler_jitter_s", "noise_sampler_sigma_s")
 NOISE_TONES_HZ = (1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 5e6, 6e6, 7e6, 8e6, 10e6, 12e6, 14e6, 17e6, 20e6, 25e6)
 NOISE_TONE_S = 0.25e-12     # each tone from TONE_CORNER_HZ up; the tones' own share of the sampler's sigma is
@@ -204,14 +203,14 @@ def lock_of(trace, reference_hz):
         raise SimulationError(f"cold start at {megahertz(reference_hz)} MHz has no lock time: {error}") from None
 
 
-def cold_start(folder, parameters, reference_hz, name, **arguments):
-    """Trace of a cold reset, with LOCK_HOLD_S after LOCK rises or LOCK_STOP_S in all."""
-    return simulate(folder, name, parameters, reference_hz, LOCK_STOP_S, stop_after_lock_s=f"{LOCK_HOLD_S:.6g}",
+def cold_start(folder, parameters, reference_hz, name, stop_s=LOCK_STOP_S, **arguments):
+    """Trace of a cold reset, with LOCK_HOLD_S after LOCK rises or stop_s in all."""
+    return simulate(folder, name, parameters, reference_hz, stop_s, stop_after_lock_s=f"{LOCK_HOLD_S:.6g}",
                     **arguments)
 
 
 # JITTER TRANSFER
-def write_tones(path, frequencies=TONES_HZ, amplitude=TONE_S):
+def write_tones(path, frequencies, amplitude):
     """Tones with Schroeder phases, which keep the sum's peak low."""
     count = len(frequencies)
     lines = ["# hz amplitude_s phase_rad"]
@@ -219,28 +218,6 @@ def write_tones(path, frequencies=TONES_HZ, amplitude=TONE_S):
               for index, hz in enumerate(frequencies)]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
-
-
-def transfer(folder, parameters, reference_hz, band, name):
-    """-3 dB frequency and peaking of the jitter transfer at a band, with the trim its table gives, at the code
-    that puts the ring on target, from a preset run with the reference phase-modulated. Returns the bandwidth,
-    the peaking, the code and the trim."""
-    values = read_parameters(parameters)
-    code, vreg = operating_point(values, band, reference_hz * RATIO)
-    tones = write_tones(Path(folder) / f"{name}.tones")
-    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + TRANSFER_SETTLE_S + TRANSFER_S, preset=True,
-                     band=band, code=code, trim=-1, vreg=f"{vreg:.6f}", vfine=f"{values['bias_nominal_vbias_v']:.6f}",
-                     tones=tones, modulate_after_preset_s=f"{TRANSFER_SETTLE_S:.6g}", modulation_s=f"{TRANSFER_S:.6g}")
-    if "M" not in trace.markers:
-        raise SimulationError(f"model run {name}: the preset never took effect")
-    trim = int(trace.column("trim")[-1])
-    start = trace.markers["M"][0]
-    gains = jitter_transfer(trace.reference, trace.divided, 1 / reference_hz, TONES_HZ, start, start + TRANSFER_S)
-    np.savetxt(Path(folder) / f"{name}_transfer.txt",
-               np.column_stack([np.array(TONES_HZ) / 1e6, 20 * np.log10(np.abs(gains)), np.degrees(np.angle(gains))]),
-               header=f"tone_mhz gain_db phase_deg (model, band {band}, code {code}, trim {trim})", fmt="%.6g")
-    bandwidth, peaking = transfer_figures(TONES_HZ, gains)
-    return bandwidth, peaking, code, trim
 
 
 # NOISE SIZES
@@ -346,13 +323,20 @@ def write_noise_sweep(path, points, corner, sizes, provisional):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_noise_sweep(path):
-    """Points of a sweep table as write_noise_sweep writes it."""
+def read_noise_sweep(path, corner=None):
+    """Points of a sweep table as write_noise_sweep writes it; with a corner, the lines of that corner from the
+    recorded table, whose lines start with their corner."""
+    if not Path(path).exists():
+        raise SimulationError(f"{path}: no sweep table")
     points = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if line.startswith("#") or not line.strip():
             continue
         words = line.split()
+        if corner is not None:
+            if words[0] != corner:
+                continue
+            words = words[1:]
         try:
             if len(words) != 11:
                 raise ValueError
@@ -363,7 +347,7 @@ def read_noise_sweep(path):
                                  numbers[4] * 1e-12, numbers[5] * 1e-12, numbers[6] * 1e-12, numbers[7] * 1e6,
                                  numbers[8], numbers[9] * 1e6, numbers[10]))
     if not points:
-        raise SimulationError(f"{path}: no sweep points")
+        raise SimulationError(f"{path}: no sweep points" + (f" at {corner}" if corner else ""))
     return points
 
 
@@ -546,14 +530,6 @@ def cold_figures(place, path, values, reference_hz, kind):
     return start
 
 
-def transfer_figures_at(place, path, reference_hz, band):
-    label = label_of(reference_hz)
-    bandwidth, peaking, code, trim = transfer(place.folder, path, reference_hz, band, f"model_transfer_{label}")
-    return {f"model_transfer_band_{label}": band, f"model_transfer_trim_{label}": trim,
-            f"model_transfer_code_{label}": code, f"model_bw_{label}_mhz": bandwidth / 1e6,
-            f"model_peaking_{label}_db": peaking}, bandwidth, peaking
-
-
 def ramp_at(place, path, reference_hz, band):
     return supply_ramp(place.folder, path, reference_hz, band, "model_supply_ramp")
 
@@ -624,24 +600,129 @@ def sweep(pool, path, values):
     return starts, pairs
 
 
-def figures_from_blocks(folder, parameters, workers=1):
-    """Lock time over the reference range, jitter transfer and the supply-ramp row from the model, with
-    parameters measured at this corner, on at most workers model runs at once: the cold starts first, then the
-    transfers beside the ramp. A cold start without a lock time fails the bench after the sweep's table is
-    written, and no lock time is printed."""
+# NOISY COLD STARTS
+# The recorded noise of the corner, one fixed seed a start, at every reference of the noiseless sweep, and at
+# the middles of its widest gaps until there are NOISY_STARTS_LEAST.
+def noisy_references(starts, least=NOISY_STARTS_LEAST):
+    references = sorted({float(start.reference_hz) for start in starts})
+    if len(references) < 2:
+        raise SimulationError("the noisy cold starts need the noiseless sweep's references")
+    while len(references) < least:
+        gaps = np.diff(references)
+        widest = int(np.argmax(gaps))
+        references.insert(widest + 1, float(round(references[widest] + gaps[widest] / 2)))
+    return references
+
+
+def noisy_cold_figures(place, path, reference_hz, seed):
+    trace = cold_start(place.folder, path, reference_hz, f"model_noisy_lock_{label_of(reference_hz)}",
+                       stop_s=NOISY_LOCK_STOP_S, noise_seed=seed)
+    start = Start(reference_hz, f"seed{seed}", int(trace.column("band")[-1]), int(trace.column("code")[-1]))
+    try:
+        start.lock_s = lock_of(trace, reference_hz)
+    except SimulationError as error:
+        start.failure = str(error)
+    return start
+
+
+def noisy_sweep(pool, path, starts):
+    """Noisy cold starts, by reference in Hz; seed k + 1 at the k-th reference from the bottom."""
+    references = noisy_references(starts)
+    futures = {reference: pool.submit(noisy_cold_figures, path, reference, seed)
+               for seed, reference in enumerate(references, 1)}
+    found = {}
+    for seed, (reference, future) in enumerate(futures.items(), 1):
+        try:
+            found[round(reference)] = future.result()
+        except SimulationError as error:
+            found[round(reference)] = Start(reference, f"seed{seed}", failure=str(error))
+    return found
+
+
+def noisy_lock_figures(noisy, noiseless_us):
+    """The noisy starts' worst lock time and count over the limit beside the noiseless worst; lock_time_us is
+    the worse of the two."""
+    worst = lock_figures({start.reference_hz: start.lock_s for start in noisy.values()})
+    over = sum(start.lock_s > LOCK_LIMIT_S for start in noisy.values())
+    return {"lock_time_noiseless_us": noiseless_us, "lock_time_noisy_us": worst["lock_time_us"],
+            "lock_time_noisy_reference_mhz": worst["lock_time_worst_reference_mhz"],
+            "lock_time_noisy_over_limit": over, "lock_time_noisy_starts": len(noisy),
+            "lock_time_us": max(noiseless_us, worst["lock_time_us"])}
+
+
+def failed_starts(starts, table):
+    failed = [start for start in sorted(starts.values(), key=lambda start: start.reference_hz) if start.failure]
+    if failed:
+        raise SimulationError(f"{len(failed)} of {len(starts)} cold starts without a lock time (table in {table}): "
+                              + "; ".join(start.failure for start in failed))
+
+
+# SIGMA SWEEP
+def noise_sweep(pool, path, references, sampler_jitter_s, injected=NOISE_INJECTED_S):
+    """Every (reference, band) at every injected reference jitter, each over NOISE_SEEDS."""
+    chosen = [(reference, band, jitter) for reference, band in sorted(references.items()) for jitter in injected]
+    return collect_noise_points(submit_noise_points(pool, path, chosen), sampler_jitter_s)
+
+
+def noise_figures(points, sizes, provisional):
+    figures = sweep_figures(points)
+    figures["noise_sizes_provisional"] = int(provisional)
+    figures["noise_chip_sigma_ps"] = sizes["noise_sampler_sigma_s"] * 1e12
+    for index, point in enumerate(sorted(points, key=lambda point: (point.reference_hz, point.injected_s)), 1):
+        figures |= {f"noise{index}_reference_mhz": point.reference_hz / 1e6, f"noise{index}_band": point.band,
+                    f"noise{index}_injected_ps": point.injected_s * 1e12, f"noise{index}_sigma_ps": point.sigma_s * 1e12,
+                    f"noise{index}_bw_mhz": point.bandwidth_hz / 1e6, f"noise{index}_peaking_db": point.peaking_db,
+                    f"noise{index}_peaking_scatter_db": point.peaking_scatter_db}
+    return figures
+
+
+def model_sweeps(folder, parameters, corner, workers=2):
+    """The make target's whole model sweep at a corner from a parameter file of bench blocks: the noiseless
+    lock-time sweep, the noisy cold starts, and the jitter transfer at every band's reference ends over the
+    sigma sweep. Tables go into folder; returns the figures."""
     folder = Path(folder)
-    path = write_parameters(folder / "model_parameters.txt", parameters)
-    values = read_parameters(path)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = read_parameters(parameters)
+    sizes, provisional = noise_sizes(corner)
+    path = write_parameters(folder / "model_parameters.txt", values | sizes)
     build(folder)
-    figures, runs = {}, []
+    figures = {}
     with Workers(Place(folder), workers) as pool:
         starts, pairs = sweep(pool, path, values)
         write_sweep(folder / "lock_sweep.txt", starts.values())
-        failed = [start for start in sorted(starts.values(), key=lambda start: start.reference_hz) if start.failure]
-        if failed:
-            raise SimulationError(f"{len(failed)} of {len(starts)} cold starts without a lock time (table in "
-                                  f"{folder / 'lock_sweep.txt'}): " + "; ".join(start.failure for start in failed))
-        figures |= lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
+        failed_starts(starts, folder / "lock_sweep.txt")
+        noiseless = lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
+        noisy = noisy_sweep(pool, path, starts.values())
+        write_sweep(folder / "lock_sweep_noisy.txt", noisy.values())
+        failed_starts(noisy, folder / "lock_sweep_noisy.txt")
+        figures |= noisy_lock_figures(noisy, noiseless["lock_time_us"])
+        points = noise_sweep(pool, path, sweep_band_references(starts.values()), sizes["noise_sampler_jitter_s"])
+    write_noise_sweep(folder / "noise_sweep.txt", points, corner, sizes, provisional)
+    figures |= noise_figures(points, sizes, provisional)
+    figures["lock_time_references"] = len(starts)
+    figures["lock_time_band_changes"] = len(pairs)
+    return figures
+
+
+def figures_from_blocks(folder, parameters, corner, workers=1, recorded=NOISE_SWEEP):
+    """Lock time over the reference range without and with noise, jitter transfer under noise and the
+    supply-ramp row from the model, with parameters measured at this corner, on at most workers model runs at
+    once: the noiseless cold starts first, then the noisy ones, the transfers at the recorded sweep's worst
+    points and the ramp. A cold start without a lock time fails the bench after its table is written, and no
+    lock time is printed."""
+    folder = Path(folder)
+    sizes, provisional = noise_sizes(corner)
+    worst = worst_points(read_noise_sweep(recorded, corner))
+    path = write_parameters(folder / "model_parameters.txt", dict(parameters) | sizes)
+    values = read_parameters(path)
+    build(folder)
+    figures = {}
+    with Workers(Place(folder), workers) as pool:
+        starts, pairs = sweep(pool, path, values)
+        write_sweep(folder / "lock_sweep.txt", starts.values())
+        failed_starts(starts, folder / "lock_sweep.txt")
+        noiseless = lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
+        figures |= noiseless
         figures["lock_time_references"] = len(starts)
         figures["lock_time_band_changes"] = len(pairs)
         named = {reference_hz: starts[round(reference_hz)] for reference_hz in REFERENCES_HZ}
@@ -649,25 +730,42 @@ def figures_from_blocks(folder, parameters, workers=1):
             figures |= start.figures
         bands = {reference_hz: transfer_band(values, reference_hz, start.band) for reference_hz, start in named.items()}
         # The reference whose code sits highest is nearest its top, where a falling supply takes the code.
-        # The transfer runs at the same code, which the fits give without a run.
         codes = {reference_hz: operating_point(values, bands[reference_hz], reference_hz * RATIO)[0]
                  for reference_hz in REFERENCES_HZ}
-        worst = max(codes, key=codes.get)
-        ramp = pool.submit(ramp_at, path, worst, bands[worst])
-        transfers = {reference_hz: pool.submit(transfer_figures_at, path, reference_hz, bands[reference_hz])
-                     for reference_hz in REFERENCES_HZ}
-        for reference_hz, future in transfers.items():
-            found, bandwidth, peaking = future.result()
-            figures |= found
-            runs.append({"bandwidth_hz": bandwidth, "peaking_db": peaking})
+        highest = max(codes, key=codes.get)
+        ramp = pool.submit(ramp_at, path, highest, bands[highest])
+        chosen = [(reference, transfer_band(values, reference, band), injected) for reference, band, injected in worst]
+        transfers = submit_noise_points(pool, path, chosen)
+        noisy = noisy_sweep(pool, path, starts.values())
+        write_sweep(folder / "lock_sweep_noisy.txt", noisy.values())
+        failed_starts(noisy, folder / "lock_sweep_noisy.txt")
+        figures |= noisy_lock_figures(noisy, noiseless["lock_time_us"])
+        points = collect_noise_points(transfers, sizes["noise_sampler_jitter_s"])
         held, lost_at, excursion, _ = ramp.result()
-    figures |= loop_figures(runs)
+    write_noise_sweep(folder / "noise_worst.txt", points, corner, sizes, provisional)
+    figures |= noise_figures(points, sizes, provisional)
 
     figures["supply_ramp_locked"] = held
-    figures["supply_ramp_reference_mhz"] = worst / 1e6
+    figures["supply_ramp_reference_mhz"] = highest / 1e6
     # Figures only where the run gave them: no excursion without a lock before the ramp, no supply without a loss.
     if excursion is not None:
         figures["supply_ramp_code_excursion_lsb"] = excursion
     if lost_at is not None:
         figures["supply_ramp_lost_at_v"] = lost_at
     return figures
+
+
+# MAKE TARGET
+def main():
+    parser = argparse.ArgumentParser(description="The model's sweeps at a corner: noiseless and noisy cold starts "
+                                                 "and the jitter transfer over the sigma sweep.")
+    parser.add_argument("--corner", required=True, choices=("tt", "ss", "ff"))
+    parser.add_argument("--parameters", type=Path, required=True, help="model_parameters.txt of bench blocks")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args()
+    print_figures(model_sweeps(arguments.out, arguments.parameters, arguments.corner, arguments.workers))
+
+
+if __name__ == "__main__":
+    main()

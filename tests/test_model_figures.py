@@ -200,6 +200,6 @@ def test_an_unlocked_start_fails_the_bench_with_no_lock_time(monkeypatch, tmp_pa
     fake_starts(monkeypatch, (213.3,), unlocked_mhz=(250,))
     monkeypatch.setattr(model, "build", lambda folder: None)
     with pytest.raises(SimulationError, match="250 MHz has no lock time"):
-        model.figures_from_blocks(tmp_path, {"supply_nominal_v": 0.7}, workers=3)
+        model.figures_from_blocks(tmp_path, {"supply_nominal_v": 0.7}, "tt", workers=3)
     table = (tmp_path / "lock_sweep.txt").read_text()
     assert "250.000000 none 4 256 grid" in table
