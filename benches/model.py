@@ -42,12 +42,13 @@ RAMP_HOLD_S = 2e-6
 NOISE_SIZES = ROOT / "tests" / "cases" / "noise_sizes.txt"
 NOISE_SWEEP = ROOT / "tests" / "cases" / "noise_sweep.txt"
 NOISE_NAMES = ("noise_ring_walk_s2_per_s", "noise_sampler_jitter_s", "noise_sampler_sigma_s")
-NOISE_TONES_HZ = (1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 5e6, 6e6, 7e6, 8e6, 10e6, 12e6, 14e6, 17e6, 20e6, 25e6)
-NOISE_TONE_S = 0.25e-12     # each tone from TONE_CORNER_HZ up; the tones' own share of the sampler's sigma is
-                            # printed beside it (tone_sigma_ps) and stays well under the smallest sigma
+NOISE_TONES_HZ = (1e6, 1.5e6, 2e6, 2.25e6, 2.5e6, 2.75e6, 3e6, 3.25e6, 3.5e6, 4e6, 4.5e6, 5e6, 6e6, 7e6, 8e6, 10e6,
+                  12e6, 14e6, 17e6, 20e6, 25e6, 30e6, 40e6)   # denser where the integral path peaks
+NOISE_TONE_S = 0.2e-12      # each tone from TONE_CORNER_HZ up: the tones' share of the sampler's sigma stays a few
+                            # percent (tone_sigma_ps beside it); larger tones lower the peaking they measure
 NOISE_TRANSFER_S = 16e-6    # every tone a whole number of its periods
-NOISE_SEEDS = (1, 2, 3, 4)
-NOISE_INJECTED_S = (0.0, 1e-12, 2e-12, 4e-12, 10e-12)   # reference edge jitter of the sigma sweep
+NOISE_SEEDS = tuple(range(1, 33))
+NOISE_INJECTED_S = (0.0, 1e-12, 2e-12, 3e-12, 5e-12, 7e-12, 10e-12)   # reference edge jitter of the sigma sweep
 NOISY_STARTS_LEAST = 53     # noisy cold starts a corner
 NOISY_LOCK_STOP_S = 12e-6   # a noisy cold start may run past 5 us: its record shows how far
 
@@ -79,16 +80,42 @@ def read_parameters(path):
 
 
 # BUILD AND RUN
-def build(folder, rtl=ROOT / "rtl", top=TOP, extra=()):
-    """Compile the model and the controller RTL in rtl with Icarus into folder/model.vvp."""
-    vvp = Path(folder) / "model.vvp"
+# Verilator runs the model for bench blocks and bench loop. Icarus runs bench logic, whose check of unknown
+# controller outputs needs 4-state logic, and the agreement test beside Verilator. Both compile the same sources.
+SIMULATORS = ("verilator", "icarus")
+EXECUTABLES = {"verilator": "model", "icarus": "model.vvp"}
+# One build job and one Verilator thread: the build runs beside the bench's other workers. Registers start at 0,
+# as they do in 2-state logic anyway. No contraction of a product and a sum into one rounding, so that the C++
+# does the model's arithmetic step by step as Icarus does.
+VERILATOR_OPTIONS = ("--binary", "--timing", "--x-assign", "0", "--x-initial", "0", "-Wno-fatal", "--build-jobs", "1",
+                     "--verilate-jobs", "1", "-CFLAGS", "-ffp-contract=off", "--MAKEFLAGS", "OPT_FAST=-O1")
+ICARUS_OPTIONS = ("-g2012",)
+
+
+def build(folder, rtl=ROOT / "rtl", top=TOP, extra=(), simulator="verilator"):
+    """Compile the model and the controller RTL in rtl into folder, with Verilator (folder/model) or Icarus
+    (folder/model.vvp). The build's CPU goes into folder/model_build.cost, its messages into model_build.log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    executable = folder / EXECUTABLES[simulator]
     sources = [ROOT / name for name in MODEL if name != f"model/{TOP}.sv"] + [Path(rtl) / Path(name).name for name in CONTROLLER]
     sources += [ROOT / name for name in extra] if extra else [ROOT / f"model/{TOP}.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", top, *(str(source) for source in sources)],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not vvp.exists():
-        raise SimulationError(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
-    return vvp
+    if simulator == "verilator":
+        command = ["verilator", *VERILATOR_OPTIONS, "--top-module", top, "-Mdir", str(folder / "model_verilator"),
+                   "-o", str(executable.resolve())]
+    elif simulator == "icarus":
+        command = ["iverilog", *ICARUS_OPTIONS, "-s", top, "-o", str(executable)]
+    else:
+        raise SimulationError(f"no simulator {simulator}; the model runs in {' or '.join(SIMULATORS)}")
+    executable.unlink(missing_ok=True)
+    log = folder / "model_build.log"
+    with open(log, "w") as stream:
+        returncode, _ = timed_run([*command, *(str(source) for source in sources)], folder / "model_build.cost",
+                                  stdout=stream, stderr=subprocess.STDOUT)
+    if returncode != 0 or not executable.exists():
+        text = log.read_text(errors="replace").strip()
+        raise SimulationError(f"{command[0]} failed (exit {returncode}); see {log}: {text[-600:]}")
+    return executable
 
 
 STATE_COLUMNS = ("time", "lock", "cal_fail", "band", "code", "pump_en", "vreg", "vfine", "vdd", "bb", "trim", "vbias",
@@ -110,6 +137,8 @@ class Trace:
 
 
 def read_trace(path):
+    if not Path(path).exists():
+        raise SimulationError(f"{path}: the model run wrote no trace")
     reference, divided, states, markers, failures, end = [], [], [], {}, None, None
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
@@ -138,21 +167,27 @@ def read_trace(path):
     return Trace(np.array(reference), np.array(divided), np.array(states), markers, failures)
 
 
-def simulate(folder, name, parameters, reference_hz, stop_s, **arguments):
-    """One model run; arguments become plusargs (True for a bare flag). Fails on any assertion failure."""
+def simulate(folder, name, parameters, reference_hz, stop_s, executable=None, **arguments):
+    """One model run; arguments become plusargs (True for a bare flag). The executable is a build's, Verilator's
+    built into folder if none is given. Fails on any assertion failure."""
     folder = Path(folder)
-    vvp = folder / "model.vvp"
-    if not vvp.exists():
-        build(folder)
+    if executable is None:
+        executable = folder / EXECUTABLES["verilator"]
+        if not executable.exists():
+            build(folder)
+    executable = Path(executable)
     trace = folder / f"{name}.trace"
     log = folder / f"{name}.log"
     plusargs = [f"+parameters={parameters}", f"+trace={trace}", f"+reference_hz={reference_hz:.10g}", f"+stop_s={stop_s:.6g}"]
     plusargs += [f"+{key}" if value is True else f"+{key}={value}" for key, value in arguments.items()]
+    command = ["vvp", "-n", str(executable)] if executable.suffix == ".vvp" else [str(executable.resolve())]
+    trace.unlink(missing_ok=True)
     with open(log, "w") as stream:
-        returncode, _ = timed_run(["vvp", "-n", str(vvp), *plusargs], folder / f"{name}.cost", stdout=stream,
-                               stderr=subprocess.STDOUT)
+        returncode, _ = timed_run([*command, *plusargs], folder / f"{name}.cost", stdout=stream,
+                                  stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if returncode != 0 or "FATAL" in text:
+    # Icarus prints FATAL, Verilator %Fatal and %Error.
+    if returncode != 0 or "FATAL" in text or "%Fatal" in text or "%Error" in text:
         raise SimulationError(f"model run {name} failed (exit {returncode}); see {log}")
     result = read_trace(trace)
     if result.failures:
@@ -203,10 +238,10 @@ def lock_of(trace, reference_hz):
         raise SimulationError(f"cold start at {megahertz(reference_hz)} MHz has no lock time: {error}") from None
 
 
-def cold_start(folder, parameters, reference_hz, name, stop_s=LOCK_STOP_S, **arguments):
+def cold_start(folder, parameters, reference_hz, name, executable=None, stop_s=LOCK_STOP_S, **arguments):
     """Trace of a cold reset, with LOCK_HOLD_S after LOCK rises or stop_s in all."""
-    return simulate(folder, name, parameters, reference_hz, stop_s, stop_after_lock_s=f"{LOCK_HOLD_S:.6g}",
-                    **arguments)
+    return simulate(folder, name, parameters, reference_hz, stop_s, executable,
+                    stop_after_lock_s=f"{LOCK_HOLD_S:.6g}", **arguments)
 
 
 # JITTER TRANSFER
@@ -267,14 +302,14 @@ class NoisePoint:
     peaking_scatter_db: float = 0.0
 
 
-def noisy_record(folder, parameters, reference_hz, band, injected_s, seed, name):
+def noisy_record(folder, parameters, reference_hz, band, injected_s, seed, name, executable=None):
     """Tone amplitudes, phase errors and trim of one seeded transfer run, with the reference's edges jittered by
     injected_s rms beside NOISE_TONE_S tones."""
     values = read_parameters(parameters)
     code, vreg = operating_point(values, band, reference_hz * RATIO)
     tones = write_tones(Path(folder) / f"{name}.tones", NOISE_TONES_HZ, NOISE_TONE_S)
     trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + TRANSFER_SETTLE_S + NOISE_TRANSFER_S,
-                     preset=True, band=band, code=code, trim=-1, vreg=f"{vreg:.6f}",
+                     executable, preset=True, band=band, code=code, trim=-1, vreg=f"{vreg:.6f}",
                      vfine=f"{values['bias_nominal_vbias_v']:.6f}", tones=tones,
                      modulate_after_preset_s=f"{TRANSFER_SETTLE_S:.6g}", modulation_s=f"{NOISE_TRANSFER_S:.6g}",
                      noise_seed=seed, reference_jitter_s=f"{injected_s:.6g}")
@@ -300,8 +335,8 @@ def noise_point(records, sampler_jitter_s, reference_hz, band, injected_s):
     except MeasureError as error:
         raise SimulationError(f"transfer at {megahertz(reference_hz)} MHz, band {band}, "
                               f"{injected_s * 1e12:g} ps injected: {error}") from None
-    # The tones' own share of the sampler's sigma: the divided edges' tone amplitudes less the reference's.
-    tone_sigma = float(np.sqrt(np.mean([np.sum(np.abs(found - given) ** 2) / 2 for given, found in pairs])))
+    # The tones' own share of the sampler's sigma: each tone's phase error, (1 - H) X, from the combined H.
+    tone_sigma = float(np.sqrt(np.mean([np.sum(np.abs((1 - gains) * given) ** 2) / 2 for given, _ in pairs])))
     return NoisePoint(reference_hz, band, records[0][3], records[0][4], injected_s, sigma, tone_sigma, bandwidth,
                       peaking, bandwidth_scatter, peaking_scatter)
 
@@ -396,7 +431,7 @@ def submit_noise_points(pool, path, chosen):
 
 def noisy_record_at(place, path, reference_hz, band, injected_s, seed):
     name = f"model_noise_{label_of(reference_hz)}_{injected_s * 1e12:g}ps_seed{seed}".replace(".", "p")
-    return noisy_record(place.folder, path, reference_hz, band, injected_s, seed, name)
+    return noisy_record(place.folder, path, reference_hz, band, injected_s, seed, name, place.executable)
 
 
 def collect_noise_points(futures, sampler_jitter_s):
@@ -406,7 +441,7 @@ def collect_noise_points(futures, sampler_jitter_s):
 
 # PRESET RUN FOR BENCH LOOP
 def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, vfine, offset, phase_error_s,
-                      step_cycle, step_s, cycles, name="model_preset"):
+                      step_cycle, step_s, cycles, name="model_preset", executable=None):
     """Per-cycle phase error in s (positive when the divided edge lags), from cycle 0 of a run that starts
     tracking from a preset: band, DAC code and pump trim by register override, VREG and VFINE at rest, the
     ring offset by the fraction offset from the target, the divided edge phase_error_s late at cycle 0, and
@@ -417,10 +452,11 @@ def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, 
     if cycles < 1:
         raise SimulationError("a preset run needs at least one cycle")
     # Cycle 0 follows the controller's start slot (model_tb.sv).
-    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + (cycles + 2) * period, preset=True,
-                     band=int(band), code=int(code), trim=int(trim), vreg=f"{vreg:.6f}", vfine=f"{vfine:.6f}",
-                     offset=f"{offset:.8g}", phase_error_s=f"{phase_error_s:.6g}", step_cycle=int(step_cycle),
-                     step_s=f"{step_s:.6g}", stop_after_preset_s=f"{(cycles + 2) * period:.6g}")
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + (cycles + 2) * period, executable,
+                     preset=True, band=int(band), code=int(code), trim=int(trim), vreg=f"{vreg:.6f}",
+                     vfine=f"{vfine:.6f}", offset=f"{offset:.8g}", phase_error_s=f"{phase_error_s:.6g}",
+                     step_cycle=int(step_cycle), step_s=f"{step_s:.6g}",
+                     stop_after_preset_s=f"{(cycles + 2) * period:.6g}")
     if "C" not in trace.markers:
         raise SimulationError(f"model run {name}: the preset never took effect")
     first = trace.markers["C"][0]
@@ -432,7 +468,7 @@ def preset_trajectory(folder, parameters, reference_hz, band, code, trim, vreg, 
 
 
 # SUPPLY RAMP
-def supply_ramp(folder, parameters, reference_hz, band, name):
+def supply_ramp(folder, parameters, reference_hz, band, name, executable=None):
     """Whether LOCK holds through a supply ramp from RAMP_FROM to RAMP_TO and a hold after it, from a preset at
     the band given and the code that puts it on target at RAMP_FROM; the run stops 50 ns after a loss.
     Returns (held, supply at the loss or None, the code's excursion over the ramp, the trace); held is 0 and
@@ -440,7 +476,7 @@ def supply_ramp(folder, parameters, reference_hz, band, name):
     values = read_parameters(parameters)
     code, vreg = operating_point(values, band, reference_hz * RATIO, supply="high")
     # The record ends LOCK_STOP_S after the preset unless LOCK rises, which sets its end past the ramp and hold.
-    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + LOCK_STOP_S, vdd=RAMP_FROM,
+    trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + LOCK_STOP_S, executable, vdd=RAMP_FROM,
                      ramp_to=RAMP_TO, ramp_after_lock_s=f"{RAMP_AFTER_LOCK_S:.6g}", ramp_s=f"{RAMP_S:.6g}",
                      hold_s=f"{RAMP_HOLD_S:.6g}", stop_on_loss=True, preset=True, band=int(band), code=code, trim=-1,
                      vreg=f"{vreg:.6f}", vfine=f"{values['bias_high_vbias_v']:.6f}")
@@ -489,6 +525,7 @@ def transfer_band(parameters, reference_hz, chosen):
 @dataclass
 class Place:
     folder: Path
+    executable: Path | None = None   # one build for every worker
 
 
 @dataclass
@@ -511,7 +548,7 @@ def label_of(reference_hz):
 def cold_figures(place, path, values, reference_hz, kind):
     """Cold start at one reference in a worker's folder. A reference of REFERENCES_HZ also gives its figures."""
     label = label_of(reference_hz)
-    trace = cold_start(place.folder, path, reference_hz, f"model_lock_{label}")
+    trace = cold_start(place.folder, path, reference_hz, f"model_lock_{label}", place.executable)
     start = Start(reference_hz, kind, int(trace.column("band")[-1]), int(trace.column("code")[-1]))
     try:
         start.lock_s = lock_of(trace, reference_hz)
@@ -531,7 +568,7 @@ def cold_figures(place, path, values, reference_hz, kind):
 
 
 def ramp_at(place, path, reference_hz, band):
-    return supply_ramp(place.folder, path, reference_hz, band, "model_supply_ramp")
+    return supply_ramp(place.folder, path, reference_hz, band, "model_supply_ramp", place.executable)
 
 
 # LOCK-TIME SWEEP
@@ -615,7 +652,7 @@ def noisy_references(starts, least=NOISY_STARTS_LEAST):
 
 
 def noisy_cold_figures(place, path, reference_hz, seed):
-    trace = cold_start(place.folder, path, reference_hz, f"model_noisy_lock_{label_of(reference_hz)}",
+    trace = cold_start(place.folder, path, reference_hz, f"model_noisy_lock_{label_of(reference_hz)}", place.executable,
                        stop_s=NOISY_LOCK_STOP_S, noise_seed=seed)
     start = Start(reference_hz, f"seed{seed}", int(trace.column("band")[-1]), int(trace.column("code")[-1]))
     try:
@@ -676,7 +713,7 @@ def noise_figures(points, sizes, provisional):
     return figures
 
 
-def model_sweeps(folder, parameters, corner, workers=2):
+def model_sweeps(folder, parameters, corner, workers=2, rtl=ROOT / "rtl"):
     """The make target's whole model sweep at a corner from a parameter file of bench blocks: the noiseless
     lock-time sweep, the noisy cold starts, and the jitter transfer at every band's reference ends over the
     sigma sweep. Tables go into folder; returns the figures."""
@@ -685,9 +722,9 @@ def model_sweeps(folder, parameters, corner, workers=2):
     values = read_parameters(parameters)
     sizes, provisional = noise_sizes(corner)
     path = write_parameters(folder / "model_parameters.txt", values | sizes)
-    build(folder)
+    executable = build(folder, rtl=rtl)
     figures = {}
-    with Workers(Place(folder), workers) as pool:
+    with Workers(Place(folder, executable), workers) as pool:
         starts, pairs = sweep(pool, path, values)
         write_sweep(folder / "lock_sweep.txt", starts.values())
         failed_starts(starts, folder / "lock_sweep.txt")
@@ -715,9 +752,9 @@ def figures_from_blocks(folder, parameters, corner, workers=1, recorded=NOISE_SW
     worst = worst_points(read_noise_sweep(recorded, corner))
     path = write_parameters(folder / "model_parameters.txt", dict(parameters) | sizes)
     values = read_parameters(path)
-    build(folder)
+    executable = build(folder)
     figures = {}
-    with Workers(Place(folder), workers) as pool:
+    with Workers(Place(folder, executable), workers) as pool:
         starts, pairs = sweep(pool, path, values)
         write_sweep(folder / "lock_sweep.txt", starts.values())
         failed_starts(starts, folder / "lock_sweep.txt")
@@ -763,8 +800,10 @@ def main():
     parser.add_argument("--parameters", type=Path, required=True, help="model_parameters.txt of bench blocks")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl", help="folder of the controller's RTL")
     arguments = parser.parse_args()
-    print_figures(model_sweeps(arguments.out, arguments.parameters, arguments.corner, arguments.workers))
+    print_figures(model_sweeps(arguments.out, arguments.parameters, arguments.corner, arguments.workers,
+                               arguments.rtl))
 
 
 if __name__ == "__main__":

@@ -27,8 +27,10 @@ module sampler_model (
     noise     = new(seed, SAMPLER_STREAM);
   end
 
-  always @(div) begin
-    last_edge = $realtime * 1e-12;
+  // Both edges named: Verilator 5.046 takes always @(div) as combinational logic and drops the time.
+  // $realtime / 1e12: Verilator 5.046 cuts $realtime to whole ps when it is multiplied.
+  always @(posedge div or negedge div) begin
+    last_edge = $realtime / 1e12;
     previous    = !div;
   end
 
@@ -36,7 +38,7 @@ module sampler_model (
   // its latest edge.
   real now, delay;
   always @(posedge ref_clock) begin
-    now = $realtime * 1e-12;
+    now = $realtime / 1e12;
     delay = offset + (jitter > 0.0 ? jitter * noise.next() : 0.0);
     if (delay > 0.0) begin
       #(delay * 1e12);

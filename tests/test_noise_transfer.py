@@ -49,36 +49,36 @@ def truth(proportional, integral):
 
 
 def test_known_peaking_measured_under_noise():
-    """Sixteen records give the loop's own figures, so the combination carries no bias of its own."""
+    """Many records give the loop's own figures, so the combination carries no bias of its own."""
     expected = truth(0.12, 0.012)
     assert 2.0 < expected[1] < 4.0 and 5e6 < expected[0] < 15e6
-    pairs, errors = measured(0.12, 0.012, seeds=range(100, 116))
+    pairs, errors = measured(0.12, 0.012, seeds=range(100, 196))
     # The walk leaves about 1.3 ps rms at the detector, near the chip's noise.
     assert 1.0e-12 < sampler_sigma(errors) < 2e-12
     bandwidth, peaking = transfer_figures(model.NOISE_TONES_HZ, combined_transfer(pairs))
     assert peaking == pytest.approx(expected[1], abs=0.3)
-    assert bandwidth == pytest.approx(expected[0], rel=0.06)
+    assert bandwidth == pytest.approx(expected[0], rel=0.05)
 
 
 def test_half_the_integral_gain_is_seen_under_noise():
     expected = [truth(0.12, integral)[1] for integral in (0.012, 0.006)]
     assert expected[0] - expected[1] > 1.0
     for integral, peaking in zip((0.012, 0.006), expected):
-        pairs, _ = measured(0.12, integral, seeds=range(200, 216))
+        pairs, _ = measured(0.12, integral, seeds=range(200, 296))
         assert transfer_figures(model.NOISE_TONES_HZ, combined_transfer(pairs))[1] == pytest.approx(peaking, abs=0.35)
 
 
 def test_scatter_of_the_sweep_s_seeds():
     """With the sweep's seeds a point's peaking scatters well under the 2 dB limit, and the jackknife printed
-    beside it does not understate that scatter. The greatest of noisy tones reads high, by about 0.6 dB here:
+    beside it does not understate that scatter. The greatest of noisy tones reads high, by about 0.3 dB here:
     the error lies on the side of the limit."""
     peakings, jackknifes = [], []
-    for first in range(300, 340, len(model.NOISE_SEEDS)):
+    for first in range(300, 300 + 10 * len(model.NOISE_SEEDS), len(model.NOISE_SEEDS)):
         pairs, _ = measured(0.12, 0.012, seeds=range(first, first + len(model.NOISE_SEEDS)))
         peakings.append(transfer_figures(model.NOISE_TONES_HZ, combined_transfer(pairs))[1])
         jackknifes.append(transfer_scatter(model.NOISE_TONES_HZ, pairs)[1])
     spread = np.std(peakings)
-    assert spread < 0.7
+    assert spread < 0.5
     assert np.mean(jackknifes) > 0.7 * spread
     assert 0.0 < np.mean(peakings) - truth(0.12, 0.012)[1] < 1.0
 

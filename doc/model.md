@@ -47,9 +47,9 @@ With `+noise_seed=N` the model carries three seeded noise sources. Without a see
 
 A free-running ring's edges then wander as a random walk, var(J(t + τ) − J(t)) = c·τ. The sizes of the ring and sampler are in the parameter file; the reference's is a plusarg, since it is the stimulus of the noise sweep and not a part of the chip. A seed with a size missing, a negative size, a seed that is not a positive whole number, or reference jitter without a seed is fatal.
 
-Every source draws from a stream of its own, so one source's numbers do not depend on how often another draws. A stream is xorshift64* seeded by splitmix64 of the seed and the stream's number (ring 1, sampler 2, reference 3); a Gaussian number is Box-Muller's cosine branch of two uniforms from the top 53 bits. The generator is integer arithmetic and the C library's logarithm and cosine, so Icarus and Verilator give the same numbers for a seed (checked on the first draws of seed 7 in both, and against a Python copy in `tests/test_model_noise.py`). Verilator folded `noise_seed()` to 0 when the call stood inside a constructor's arguments, so every block keeps the seed in a variable first.
+Every source draws from a stream of its own, so one source's numbers do not depend on how often another draws. A stream is xorshift64* seeded by splitmix64 of the seed and the stream's number (ring 1, sampler 2, reference 3); a Gaussian number is Box-Muller's cosine branch of two uniforms from the top 53 bits. The generator is integer arithmetic and the C library's logarithm and cosine, so Icarus and Verilator give the same numbers for a seed: `tests/test_model_noise.py` checks the first draws against a Python copy, and `tests/test_model_simulators.py` requires the same trace from both simulators for a seeded transfer run with reference jitter. Verilator folded `noise_seed()` to 0 when the call stood inside a constructor's arguments, so every block keeps the seed in a variable first.
 
-A draw costs about 13 µs of CPU in Icarus (64-bit vector arithmetic), and the ring draws once a step: noise makes a model run about half as long again.
+A draw costs about 13 µs of CPU in Icarus (64-bit vector arithmetic), and the ring draws once a step, so noise makes an Icarus run about half as long again. An 18 µs noisy transfer run takes 0.53 s of CPU in Verilator against about 28 s in Icarus (scratch runs at tt).
 
 Flicker FM is not modelled.
 
@@ -92,16 +92,43 @@ Bench blocks prints, from the model at its corner:
 
 | Figure | How |
 |---|---|
-| `lock_time_us`, `lock_time_worst_reference_mhz` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over the reference sweep, and the reference that gave it. A cold start not locked by the end of its 6 µs record, or whose trace cannot be read, fails the bench: no lock time is printed |
+| `lock_time_us` | the worse of `lock_time_noiseless_us` and `lock_time_noisy_us` |
+| `lock_time_noiseless_us`, `lock_time_worst_reference_mhz` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over the noiseless sweep, and the reference that gave it. A cold start not locked by the end of its 6 µs record, or whose trace cannot be read, fails the bench: no lock time is printed |
+| `lock_time_noisy_us`, `lock_time_noisy_reference_mhz`, `lock_time_noisy_over_limit`, `lock_time_noisy_starts` | the same over the noisy cold starts (below), their count over 5 µs and their number; a noisy start not locked by the end of its 12 µs record fails the bench |
 | `lock_time_references`, `lock_time_band_changes` | cold starts in the sweep, and the band changes it located |
 | `model_lock_*_us`, `model_band_*`, `model_code_*`, `model_state_*` | lock time, and the band, code and sequencer state at the end, of the cold starts at 187.5, 250 and 281.25 MHz |
 | `model_search_start_*_us`, `model_{vbias,vref,vreg}_at_search_*_pct` | when the band search starts in the cold start, and VBIAS, VREF and VREG there as a share of their rest at code 256 |
-| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer from 20 reference phase-modulation tones (1 to 40 MHz, 3 ps each, growing as 1/f below 5 MHz) over 4 µs from 1 µs after the preset, fitted at each tone on the DIV and REF edges; at 3.0, 4.0 and 4.5 GHz (the same three references), each at the band the controller chose in the cold start (`model_transfer_band_*`; if that band cannot reach the target at VFINE = VBIAS, the band whose code for it lies nearest 256), the trim the table gives, and the code that puts the band on target at VFINE = VBIAS, through CONTROL.PRESET |
-| `supply_ramp_locked`, `supply_ramp_code_excursion_lsb`, `supply_ramp_lost_at_v` | preset at 0.735 V at the band and code of the reference whose transfer code sat highest, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. The run stops 50 ns after a loss and gives the supply there; it stops 6 µs after the preset if LOCK never rises |
+| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer under noise (below) at the worst points of the recorded sigma sweep at this corner: the least and greatest −3 dB frequency and the greatest peaking over those points |
+| `noise{k}_*` | each point run: reference, band, injected jitter, sigma at the sampler, −3 dB, peaking and its scatter |
+| `bw_min_sigma_ps`, `bw_max_sigma_ps`, `peaking_sigma_ps`, `peaking_scatter_db` | sigma at the sampler where each row's figure was found, and the peaking's scatter there |
+| `noise_sizes_provisional`, `noise_chip_sigma_ps` | 1 while the noise sizes are the budget's and not bench noise's; bench noise's sigma at the sampler for the corner |
+| `supply_ramp_locked`, `supply_ramp_code_excursion_lsb`, `supply_ramp_lost_at_v` | preset at 0.735 V at the band and code of the reference (of 187.5, 250 and 281.25 MHz, in the band its cold start chose) whose code sits highest, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. The run stops 50 ns after a loss and gives the supply there; it stops 6 µs after the preset if LOCK never rises |
 
 The sweep runs a cold start at every 2.5 MHz from 187.5 to 280 MHz and at 281.25 MHz, 39 references. Where two neighbours end in different bands, bisection runs narrow the change to under 0.4 MHz (three runs from a 2.5 MHz step), and we add cold starts 0.25 and 0.5 MHz either side of the narrowed interval's middle, inside the range. Each side of every change then holds at least three cold starts within 0.5 MHz of that middle. A change that only those side runs show is not narrowed further. Every cold start goes into `lock_sweep.txt` in the run folder (reference, lock time, band and code at the end, and whether it is a grid, bisection or side run), which is written before the bench fails on a start without a lock time.
 
-The cold starts run on bench blocks' three workers, after the block runs. The transfers and the supply ramp follow at the three references above, in the bands their cold starts chose.
+The cold starts run on bench blocks' three workers, after the block runs. The supply ramp, the transfers at the recorded worst points and the noisy cold starts follow.
+
+## Noisy cold starts
+
+The lock-time sweep runs again with the corner's noise sizes (ring walk and sampler jitter, no reference jitter), one fixed seed a cold start: seed k at the k-th reference from the bottom. The references are those of the noiseless sweep (its grid, bisection and side runs), and, should there be fewer than 53, the middles of the widest gaps between them until there are 53. The record is 12 µs, so that a start past 5 µs still shows its lock time. Every start goes into `lock_sweep_noisy.txt` in the run folder.
+
+## Jitter transfer under noise
+
+The bang-bang bit's linearised gain is √(2/π)/σ, with σ the rms timing error the sampler decides on, so the loop's bandwidth and peaking depend on its own jitter (design review, fourth review, K1 and K8). We measure the transfer with the noise sources on, over a sweep of σ, and take the rows from the worst point.
+
+- Stimulus: 23 reference phase-modulation tones from 1 to 40 MHz with Schroeder phases, 0.2 ps each from 5 MHz up and growing as 1/f below, spaced 0.25 MHz from 2 to 3.5 MHz where the integral path peaks. The record is 16 µs from 1 µs after the preset, so every tone holds a whole number of periods.
+- Tone size: the tones must be small beside the loop's own noise, or they lower the bang-bang gain they measure. At tt, 250 MHz, band 5, no injected jitter and 32 seeds, 0.1, 0.2 and 0.4 ps tones gave peaking of 5.8, 4.9 and 3.9 dB and σ of 2.39, 2.43 and 2.59 ps (model, scratch runs of this state, parameters of the clean-clone run of 0ecaace, 1/128-LSB tracking): 0.2 ps moves σ by about 2% and is the smallest size whose scatter stays near 0.5 dB with 32 seeds. Each point prints the tones' own share of σ, Σ|1 − H|²·|X|²/2 from the combined transfer (`tone_sigma_ps`).
+- Seeds: 32 fixed seeds a point (1 to 32). The complex tone amplitudes of the reference edges (X) and the divided edges (Y) are fitted in each record, and combined as H = Σ Y·X* / Σ |X|² over the records, so that noise the input does not carry averages out while the injected reference jitter, which both carry, adds to the stimulus without a bias. −3 dB and peaking come from H as in the noiseless transfer.
+- Scatter: a jackknife over the seeds (each left out in turn) gives the standard error of both figures, printed beside them. The greatest of noisy tones reads high, so the peaking's own error lies toward the limit.
+- σ at the sampler: the spread of the phase error (divided edge less reference edge) about its mean over the record, with the sampler's input-referred jitter added in quadrature, averaged over the seeds. It includes the tones.
+- Sweep: reference edge jitter of 0, 1, 2, 3, 5, 7 and 10 ps rms on top of the recorded sizes; the first point is the chip's own noise (the recorded sizes alone), the last takes σ past 10 ps.
+- References: for each band that the noiseless lock-time sweep chose, the lowest and the highest reference that chose it. These are the range's ends and both sides of every band change, where a band's code, and so its Kf and its frequency per LSB, is at its extremes. Each runs in the band its cold start chose, at the trim of the controller's table and the code that puts the band on target at VFINE = VBIAS, through CONTROL.PRESET.
+
+`tests/test_noise_transfer.py` measures a sampled loop of known transfer (a proportional and an integral path, peaking 3.0 dB, −3 dB 8.9 MHz) under a random walk that leaves about 1.2 ps rms at its detector, with the sweep's tones and seeds: over ten sets of 32 seeds the peaking reads 0.3 dB high on average with 0.35 dB of spread, and the jackknife gives 0.38 dB.
+
+## Sweeps and their cost
+
+`make model-sweep CORNER=C` runs the whole model sweep at a corner from the parameters of a bench blocks run (`make model CORNER=C` first, or `SWEEP_PARAMETERS=FILE`), on two workers in Verilator: the noiseless and noisy cold starts and the transfer at every band's reference ends over the seven sweep points. Its run folder `build/model_sweep/C` holds `lock_sweep.txt`, `lock_sweep_noisy.txt` and `noise_sweep.txt` (reference, band, trim, code, injected jitter, σ at the sampler, the tones' share of σ, −3 dB, peaking and their scatter), and it prints the figures. `tests/cases/take_noise_sweep.py` records the three corners' tables in `tests/cases/noise_sweep.txt` with the runs and commit in its header. Bench blocks reads its corner's lines there and reruns the point of least −3 dB, the point of greatest −3 dB and the point of greatest peaking, each over the 32 seeds, in the recorded band (or, should that band not reach the target with this run's parameters, the band whose code for it lies nearest 256): the rows are those points' figures. A corner missing from the record fails the bench.
 
 The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV moves VREG at a fixed code by about 110 mV, some 520 LSB, against the 1/128-LSB gear's 1.5 to 2.2 LSB/µs: the ramp row waits on a supply-independent bias (design review, S2).
 
