@@ -199,7 +199,9 @@ def test_sweep_stops_narrowing_at_an_unreadable_run(monkeypatch, tmp_path):
 def test_an_unlocked_start_fails_the_bench_with_no_lock_time(monkeypatch, tmp_path):
     fake_starts(monkeypatch, (213.3,), unlocked_mhz=(250,))
     monkeypatch.setattr(model, "build", lambda folder: None)
+    recorded = tmp_path / "noise_sweep.txt"
+    recorded.write_text("tt 250.000000 4 1 200 0.00 2.100 0.100 8.000 1.000 0.100 0.200\n")
     with pytest.raises(SimulationError, match="250 MHz has no lock time"):
-        model.figures_from_blocks(tmp_path, {"supply_nominal_v": 0.7}, "tt", workers=3)
+        model.figures_from_blocks(tmp_path, {"supply_nominal_v": 0.7}, "tt", workers=3, recorded=recorded)
     table = (tmp_path / "lock_sweep.txt").read_text()
     assert "250.000000 none 4 256 grid" in table
