@@ -311,15 +311,18 @@ def _complex(name, values):
 
 
 def transfer_scatter(frequencies, pairs):
-    """Jackknife standard errors of the -3 dB frequency (Hz) and the peaking (dB) of the combined transfer,
-    from leaving each record out in turn."""
+    """Jackknife standard errors of the lowest and highest -3 dB frequencies (Hz) and the peaking (dB) of the
+    combined transfer, from leaving each record out in turn."""
     if len(pairs) < 2:
         raise MeasureError("a scatter needs at least two records")
-    estimates = np.array([transfer_figures(frequencies, combined_transfer(pairs[:index] + pairs[index + 1:]))
-                          for index in range(len(pairs))])
+    estimates = []
+    for index in range(len(pairs)):
+        gains = combined_transfer(pairs[:index] + pairs[index + 1:])
+        estimates.append([*transfer_corners(frequencies, gains), transfer_figures(frequencies, gains)[1]])
+    estimates = np.array(estimates)
     count = len(pairs)
     spread = np.sqrt((count - 1) / count * np.sum((estimates - estimates.mean(axis=0)) ** 2, axis=0))
-    return float(spread[0]), float(spread[1])
+    return float(spread[0]), float(spread[1]), float(spread[2])
 
 
 def sampler_sigma(errors, sampler_jitter=0.0):
@@ -333,11 +336,7 @@ def sampler_sigma(errors, sampler_jitter=0.0):
     return float(np.sqrt(np.mean(variances) + sampler_jitter ** 2))
 
 
-def transfer_figures(frequencies, gains):
-    """-3 dB frequency and peaking in dB of a jitter transfer, whose gain at low frequency is one.
-
-    The -3 dB point is interpolated in log frequency where the gain first falls below 1/sqrt(2) after its peak.
-    """
+def _transfer_checked(frequencies, gains):
     frequencies, gains = _checked("frequencies", frequencies), _checked("gains", np.abs(gains))
     if frequencies.size != gains.size or frequencies.size < 3:
         raise MeasureError("at least three frequencies, with as many gains")
@@ -345,14 +344,40 @@ def transfer_figures(frequencies, gains):
         raise MeasureError("frequencies must rise from above zero")
     if gains[0] < 1 / np.sqrt(2):
         raise MeasureError(f"the gain at {frequencies[0]:.4g} Hz is already {20 * np.log10(gains[0]):.1f} dB")
+    return frequencies, gains
+
+
+def _crossing(frequencies, gains, index):
+    """-3 dB point between index - 1 and index, interpolated in log frequency."""
+    share = (gains[index - 1] - 1 / np.sqrt(2)) / (gains[index - 1] - gains[index])
+    return float(np.exp(np.log(frequencies[index - 1])
+                        + share * (np.log(frequencies[index]) - np.log(frequencies[index - 1]))))
+
+
+def transfer_figures(frequencies, gains):
+    """-3 dB frequency and peaking in dB of a jitter transfer, whose gain at low frequency is one.
+
+    The -3 dB point is interpolated in log frequency where the gain first falls below 1/sqrt(2) after its peak.
+    """
+    frequencies, gains = _transfer_checked(frequencies, gains)
     peak = int(np.argmax(gains))
     below = np.flatnonzero(gains[peak:] < 1 / np.sqrt(2))
     if not below.size:
         raise MeasureError("the transfer never falls 3 dB")
-    index = peak + below[0]
-    share = (gains[index - 1] - 1 / np.sqrt(2)) / (gains[index - 1] - gains[index])
-    corner = np.exp(np.log(frequencies[index - 1]) + share * (np.log(frequencies[index]) - np.log(frequencies[index - 1])))
-    return float(corner), float(20 * np.log10(max(gains.max(), 1.0)))
+    return _crossing(frequencies, gains, peak + below[0]), float(20 * np.log10(max(gains.max(), 1.0)))
+
+
+def transfer_corners(frequencies, gains):
+    """Lowest and highest -3 dB frequency of a jitter transfer whose gain at low frequency is one: where the gain
+    first falls below 1/sqrt(2) after its peak, and where it falls below it for the last time. A transfer that
+    dips under -3 dB and comes back above it has the two apart; the lower judges the least bandwidth and the
+    higher the greatest."""
+    frequencies, gains = _transfer_checked(frequencies, gains)
+    first, _ = transfer_figures(frequencies, gains)
+    above = np.flatnonzero(gains >= 1 / np.sqrt(2))
+    if above[-1] == gains.size - 1:
+        raise MeasureError("the transfer ends above -3 dB")
+    return first, _crossing(frequencies, gains, above[-1] + 1)
 
 
 MODEL_CYCLES = 10       # least transistor cycles after the step for a model comparison

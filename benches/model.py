@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from benches.controller import SOURCES
-from benches.measure import (MeasureError, combined_transfer, lock_figures, lock_time, loop_figures, phase_errors,
-                             sampler_sigma, tone_pairs, transfer_figures, transfer_scatter)
+from benches.measure import (LOCK_CYCLES, MeasureError, combined_transfer, lock_figures, lock_time, loop_figures,
+                             phase_errors, sampler_sigma, tone_pairs, transfer_corners, transfer_figures,
+                             transfer_scatter)
 from benches.spice import ROOT, SimulationError, Workers, figures as print_figures, timed_run
 
 # SOURCES
@@ -51,6 +52,8 @@ NOISE_SEEDS = tuple(range(1, 33))
 NOISE_INJECTED_S = (0.0, 1e-12, 2e-12, 3e-12, 5e-12, 7e-12, 10e-12)   # reference edge jitter of the sigma sweep
 NOISY_STARTS_LEAST = 53     # noisy cold starts a corner
 NOISY_LOCK_STOP_S = 12e-6   # a noisy cold start may run past 5 us: its record shows how far
+NOISY_LOCK_HOLD_S = 2e-6
+NOISY_LOCK_CYCLES = 128     # jitter alone moves a 32-period window by 27 ppm rms at ss, 272.5 MHz
 
 
 # PARAMETER FILE
@@ -230,18 +233,20 @@ def megahertz(reference_hz):
     return f"{reference_hz / 1e6:.6f}".rstrip("0").rstrip(".")
 
 
-def lock_of(trace, reference_hz):
-    """Lock time in s of a cold start's trace. A record that ends unlocked or cannot be measured fails."""
+def lock_of(trace, reference_hz, cycles=LOCK_CYCLES):
+    """Lock time in s of a cold start's trace, the frequency judged over windows of cycles divided periods. A
+    record that ends unlocked or cannot be measured fails."""
     try:
-        return lock_time(trace.divided, trace.column("time"), trace.column("lock"), 1 / reference_hz)
+        return lock_time(trace.divided, trace.column("time"), trace.column("lock"), 1 / reference_hz, cycles=cycles)
     except MeasureError as error:
         raise SimulationError(f"cold start at {megahertz(reference_hz)} MHz has no lock time: {error}") from None
 
 
-def cold_start(folder, parameters, reference_hz, name, executable=None, stop_s=LOCK_STOP_S, **arguments):
-    """Trace of a cold reset, with LOCK_HOLD_S after LOCK rises or stop_s in all."""
-    return simulate(folder, name, parameters, reference_hz, stop_s, executable,
-                    stop_after_lock_s=f"{LOCK_HOLD_S:.6g}", **arguments)
+def cold_start(folder, parameters, reference_hz, name, executable=None, stop_s=LOCK_STOP_S, hold_s=LOCK_HOLD_S,
+               **arguments):
+    """Trace of a cold reset, with hold_s after LOCK rises or stop_s in all."""
+    return simulate(folder, name, parameters, reference_hz, stop_s, executable, stop_after_lock_s=f"{hold_s:.6g}",
+                    **arguments)
 
 
 # JITTER TRANSFER
@@ -287,7 +292,7 @@ def noise_sizes(corner, path=NOISE_SIZES):
 @dataclass
 class NoisePoint:
     """One point of the sigma sweep: a reference in its band, the reference edge jitter injected, and the
-    transfer combined over the seeds."""
+    transfer combined over the seeds, with its lowest and highest -3 dB frequencies."""
 
     reference_hz: float
     band: int
@@ -296,9 +301,11 @@ class NoisePoint:
     injected_s: float = 0.0
     sigma_s: float = 0.0
     tone_sigma_s: float = 0.0
-    bandwidth_hz: float = 0.0
+    low_hz: float = 0.0
+    high_hz: float = 0.0
     peaking_db: float = 0.0
-    bandwidth_scatter_hz: float = 0.0
+    low_scatter_hz: float = 0.0
+    high_scatter_hz: float = 0.0
     peaking_scatter_db: float = 0.0
 
 
@@ -329,16 +336,21 @@ def noise_point(records, sampler_jitter_s, reference_hz, band, injected_s):
     pairs = [(given, found) for given, found, _, _, _ in records]
     try:
         gains = combined_transfer(pairs)
-        bandwidth, peaking = transfer_figures(NOISE_TONES_HZ, gains)
-        bandwidth_scatter, peaking_scatter = transfer_scatter(NOISE_TONES_HZ, pairs)
+        low, high = transfer_corners(NOISE_TONES_HZ, gains)
+        peaking = transfer_figures(NOISE_TONES_HZ, gains)[1]
+        scatter = transfer_scatter(NOISE_TONES_HZ, pairs)
         sigma = sampler_sigma([errors for _, _, errors, _, _ in records], sampler_jitter_s)
     except MeasureError as error:
         raise SimulationError(f"transfer at {megahertz(reference_hz)} MHz, band {band}, "
                               f"{injected_s * 1e12:g} ps injected: {error}") from None
     # The tones' own share of the sampler's sigma: each tone's phase error, (1 - H) X, from the combined H.
     tone_sigma = float(np.sqrt(np.mean([np.sum(np.abs((1 - gains) * given) ** 2) / 2 for given, _ in pairs])))
-    return NoisePoint(reference_hz, band, records[0][3], records[0][4], injected_s, sigma, tone_sigma, bandwidth,
-                      peaking, bandwidth_scatter, peaking_scatter)
+    return NoisePoint(reference_hz, band, records[0][3], records[0][4], injected_s, sigma, tone_sigma, low, high,
+                      peaking, *scatter)
+
+
+SWEEP_COLUMNS = ("reference_mhz", "band", "trim", "code", "injected_ps", "sigma_ps", "tone_sigma_ps", "bw_low_mhz",
+                 "bw_high_mhz", "peaking_db", "bw_low_scatter_mhz", "bw_high_scatter_mhz", "peaking_scatter_db")
 
 
 def write_noise_sweep(path, points, corner, sizes, provisional):
@@ -346,15 +358,14 @@ def write_noise_sweep(path, points, corner, sizes, provisional):
              "corner).",
              f"# Noise sizes: ring walk {sizes['noise_ring_walk_s2_per_s']:.4g} s^2/s, sampler "
              f"{sizes['noise_sampler_jitter_s'] * 1e12:.3g} ps rms" + (" (provisional)" if provisional else "") + ".",
-             f"# Tones {NOISE_TONE_S * 1e12:g} ps, records {NOISE_TRANSFER_S * 1e6:g} us, seeds "
-             + " ".join(str(seed) for seed in NOISE_SEEDS) + ", combined as sum(Y X*) / sum(|X|^2).",
-             "# reference_mhz band trim code injected_ps sigma_ps tone_sigma_ps bw_mhz peaking_db bw_scatter_mhz "
-             "peaking_scatter_db"]
+             f"# Tones {NOISE_TONE_S * 1e12:g} ps, records {NOISE_TRANSFER_S * 1e6:g} us, seeds {NOISE_SEEDS[0]} to "
+             f"{NOISE_SEEDS[-1]}, combined as sum(Y X*) / sum(|X|^2); bw_low and bw_high the first and last -3 dB.",
+             "# " + " ".join(SWEEP_COLUMNS)]
     for point in sorted(points, key=lambda point: (point.reference_hz, point.injected_s)):
         lines.append(f"{point.reference_hz / 1e6:.6f} {point.band} {point.trim} {point.code} "
                      f"{point.injected_s * 1e12:.2f} {point.sigma_s * 1e12:.3f} {point.tone_sigma_s * 1e12:.3f} "
-                     f"{point.bandwidth_hz / 1e6:.3f} {point.peaking_db:.3f} {point.bandwidth_scatter_hz / 1e6:.3f} "
-                     f"{point.peaking_scatter_db:.3f}")
+                     f"{point.low_hz / 1e6:.3f} {point.high_hz / 1e6:.3f} {point.peaking_db:.3f} "
+                     f"{point.low_scatter_hz / 1e6:.3f} {point.high_scatter_hz / 1e6:.3f} {point.peaking_scatter_db:.3f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -373,30 +384,33 @@ def read_noise_sweep(path, corner=None):
                 continue
             words = words[1:]
         try:
-            if len(words) != 11:
+            if len(words) != len(SWEEP_COLUMNS):
                 raise ValueError
             numbers = [float(word) for word in words]
         except ValueError:
             raise SimulationError(f"{path}:{number}: unreadable sweep line {line!r}") from None
         points.append(NoisePoint(numbers[0] * 1e6, int(numbers[1]), int(numbers[3]), int(numbers[2]),
                                  numbers[4] * 1e-12, numbers[5] * 1e-12, numbers[6] * 1e-12, numbers[7] * 1e6,
-                                 numbers[8], numbers[9] * 1e6, numbers[10]))
+                                 numbers[8] * 1e6, numbers[9], numbers[10] * 1e6, numbers[11] * 1e6, numbers[12]))
     if not points:
         raise SimulationError(f"{path}: no sweep points" + (f" at {corner}" if corner else ""))
     return points
 
 
 def sweep_figures(points):
-    """The rows' figures from a sweep: least and greatest -3 dB frequency and greatest peaking over every point,
-    and where each was found."""
+    """The rows' figures from a sweep: the least of the lowest -3 dB frequencies, the greatest of the highest,
+    and the greatest peaking over every point, and where each was found."""
     if not points:
         raise SimulationError("no sweep points")
-    least = min(points, key=lambda point: point.bandwidth_hz)
-    most = max(points, key=lambda point: point.bandwidth_hz)
+    least = min(points, key=lambda point: point.low_hz)
+    most = max(points, key=lambda point: point.high_hz)
     peak = max(points, key=lambda point: point.peaking_db)
-    figures = loop_figures([{"bandwidth_hz": point.bandwidth_hz, "peaking_db": point.peaking_db} for point in points])
+    figures = loop_figures([{"bandwidth_hz": point.low_hz, "peaking_db": point.peaking_db} for point in points]
+                           + [{"bandwidth_hz": point.high_hz, "peaking_db": point.peaking_db} for point in points])
     figures |= {"bw_min_reference_mhz": least.reference_hz / 1e6, "bw_min_sigma_ps": least.sigma_s * 1e12,
+                "bw_min_scatter_mhz": least.low_scatter_hz / 1e6,
                 "bw_max_reference_mhz": most.reference_hz / 1e6, "bw_max_sigma_ps": most.sigma_s * 1e12,
+                "bw_max_scatter_mhz": most.high_scatter_hz / 1e6,
                 "peaking_reference_mhz": peak.reference_hz / 1e6, "peaking_sigma_ps": peak.sigma_s * 1e12,
                 "peaking_scatter_db": peak.peaking_scatter_db,
                 "noise_sigma_least_ps": min(point.sigma_s for point in points) * 1e12,
@@ -406,8 +420,9 @@ def sweep_figures(points):
 
 
 def worst_points(points):
-    """The (reference, band, injected jitter) of the least and greatest -3 dB frequency and greatest peaking."""
-    chosen = [min(points, key=lambda point: point.bandwidth_hz), max(points, key=lambda point: point.bandwidth_hz),
+    """The (reference, band, injected jitter) of the least lowest -3 dB frequency, the greatest highest one and the
+    greatest peaking."""
+    chosen = [min(points, key=lambda point: point.low_hz), max(points, key=lambda point: point.high_hz),
               max(points, key=lambda point: point.peaking_db)]
     return sorted({(point.reference_hz, point.band, point.injected_s) for point in chosen})
 
@@ -653,10 +668,10 @@ def noisy_references(starts, least=NOISY_STARTS_LEAST):
 
 def noisy_cold_figures(place, path, reference_hz, seed):
     trace = cold_start(place.folder, path, reference_hz, f"model_noisy_lock_{label_of(reference_hz)}", place.executable,
-                       stop_s=NOISY_LOCK_STOP_S, noise_seed=seed)
+                       stop_s=NOISY_LOCK_STOP_S, hold_s=NOISY_LOCK_HOLD_S, noise_seed=seed)
     start = Start(reference_hz, f"seed{seed}", int(trace.column("band")[-1]), int(trace.column("code")[-1]))
     try:
-        start.lock_s = lock_of(trace, reference_hz)
+        start.lock_s = lock_of(trace, reference_hz, NOISY_LOCK_CYCLES)
     except SimulationError as error:
         start.failure = str(error)
     return start
@@ -708,7 +723,8 @@ def noise_figures(points, sizes, provisional):
     for index, point in enumerate(sorted(points, key=lambda point: (point.reference_hz, point.injected_s)), 1):
         figures |= {f"noise{index}_reference_mhz": point.reference_hz / 1e6, f"noise{index}_band": point.band,
                     f"noise{index}_injected_ps": point.injected_s * 1e12, f"noise{index}_sigma_ps": point.sigma_s * 1e12,
-                    f"noise{index}_bw_mhz": point.bandwidth_hz / 1e6, f"noise{index}_peaking_db": point.peaking_db,
+                    f"noise{index}_bw_low_mhz": point.low_hz / 1e6, f"noise{index}_bw_high_mhz": point.high_hz / 1e6,
+                    f"noise{index}_peaking_db": point.peaking_db,
                     f"noise{index}_peaking_scatter_db": point.peaking_scatter_db}
     return figures
 
@@ -731,10 +747,10 @@ def model_sweeps(folder, parameters, corner, workers=2, rtl=ROOT / "rtl"):
         noiseless = lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
         noisy = noisy_sweep(pool, path, starts.values())
         write_sweep(folder / "lock_sweep_noisy.txt", noisy.values())
-        failed_starts(noisy, folder / "lock_sweep_noisy.txt")
-        figures |= noisy_lock_figures(noisy, noiseless["lock_time_us"])
         points = noise_sweep(pool, path, sweep_band_references(starts.values()), sizes["noise_sampler_jitter_s"])
     write_noise_sweep(folder / "noise_sweep.txt", points, corner, sizes, provisional)
+    failed_starts(noisy, folder / "lock_sweep_noisy.txt")
+    figures |= noisy_lock_figures(noisy, noiseless["lock_time_us"])
     figures |= noise_figures(points, sizes, provisional)
     figures["lock_time_references"] = len(starts)
     figures["lock_time_band_changes"] = len(pairs)

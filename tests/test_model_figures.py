@@ -200,7 +200,7 @@ def test_an_unlocked_start_fails_the_bench_with_no_lock_time(monkeypatch, tmp_pa
     fake_starts(monkeypatch, (213.3,), unlocked_mhz=(250,))
     monkeypatch.setattr(model, "build", lambda folder: None)
     recorded = tmp_path / "noise_sweep.txt"
-    recorded.write_text("tt 250.000000 4 1 200 0.00 2.100 0.100 8.000 1.000 0.100 0.200\n")
+    recorded.write_text("tt 250.000000 4 1 200 0.00 2.100 0.100 8.000 8.000 1.000 0.100 0.100 0.200\n")
     with pytest.raises(SimulationError, match="250 MHz has no lock time"):
         model.figures_from_blocks(tmp_path, {"supply_nominal_v": 0.7}, "tt", workers=3, recorded=recorded)
     table = (tmp_path / "lock_sweep.txt").read_text()

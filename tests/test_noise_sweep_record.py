@@ -10,9 +10,9 @@ take = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(take)
 
 
-def point(reference_mhz, injected_ps, bandwidth_mhz, peaking_db):
+def point(reference_mhz, injected_ps, low_mhz, peaking_db):
     return model.NoisePoint(reference_mhz * 1e6, 4, 200, 1, injected_ps * 1e-12, (2 + injected_ps) * 1e-12, 0.5e-12,
-                            bandwidth_mhz * 1e6, peaking_db, 0.1e6, 0.2)
+                            low_mhz * 1e6, low_mhz * 1e6, peaking_db, 0.1e6, 0.1e6, 0.2)
 
 
 SIZES = {"noise_ring_walk_s2_per_s": 2e-16, "noise_sampler_jitter_s": 5e-13}
@@ -33,7 +33,7 @@ def test_recorded_sweep_by_corner(tmp_path):
     take.take(runs(tmp_path), target, "abc1234", "bench blocks at {corner}")
     assert "bench blocks at ss" in target.read_text() and "commit abc1234" in target.read_text()
     points = model.read_noise_sweep(target, "ss")
-    assert len(points) == 2 and points[0].bandwidth_hz == pytest.approx(7e6)
+    assert len(points) == 2 and points[0].low_hz == pytest.approx(7e6)
     assert model.worst_points(points) == [(187.5e6, 4, 0.0), (281.25e6, 4, 10e-12)]
     with pytest.raises(model.SimulationError):
         model.read_noise_sweep(target, "xx")

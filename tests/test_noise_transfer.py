@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches import model
-from benches.measure import (MeasureError, combined_transfer, sampler_sigma, tone_pairs, transfer_figures,
-                             transfer_scatter)
+from benches.measure import (MeasureError, combined_transfer, sampler_sigma, tone_pairs, transfer_corners,
+                             transfer_figures, transfer_scatter)
 from benches.spice import SimulationError
 
 PERIOD = 4e-9
@@ -76,7 +76,7 @@ def test_scatter_of_the_sweep_s_seeds():
     for first in range(300, 300 + 10 * len(model.NOISE_SEEDS), len(model.NOISE_SEEDS)):
         pairs, _ = measured(0.12, 0.012, seeds=range(first, first + len(model.NOISE_SEEDS)))
         peakings.append(transfer_figures(model.NOISE_TONES_HZ, combined_transfer(pairs))[1])
-        jackknifes.append(transfer_scatter(model.NOISE_TONES_HZ, pairs)[1])
+        jackknifes.append(transfer_scatter(model.NOISE_TONES_HZ, pairs)[2])
     spread = np.std(peakings)
     assert spread < 0.5
     assert np.mean(jackknifes) > 0.7 * spread
@@ -97,6 +97,19 @@ def test_combined_transfer_is_exact_without_noise_and_refuses_garbled_records():
         combined_transfer([(given, np.array([np.nan, 1.0, 1.0]))])
     with pytest.raises(MeasureError):
         transfer_scatter(model.NOISE_TONES_HZ, [(given, given)])
+
+
+def test_transfer_corners_of_a_dip_under_3_db():
+    """A peak, a dip under -3 dB at 5 MHz, a shoulder back above it and the roll-off: first and last -3 dB."""
+    frequencies = np.array([1, 2, 3, 4, 5, 6, 7, 8, 10, 12]) * 1e6
+    gains_db = np.array([0.5, 3.0, 1.0, -2.0, -4.0, -2.0, -2.0, -3.0, -5.0, -8.0])
+    low, high = transfer_corners(frequencies, 10 ** (gains_db / 20))
+    assert 4e6 < low < 5e6 and 8e6 < high < 10e6
+    assert transfer_figures(frequencies, 10 ** (gains_db / 20))[0] == pytest.approx(low)
+    smooth = known_transfer(model.NOISE_TONES_HZ, 0.12, 0.012)
+    assert transfer_corners(model.NOISE_TONES_HZ, smooth) == pytest.approx((truth(0.12, 0.012)[0],) * 2)
+    with pytest.raises(MeasureError):
+        transfer_corners(frequencies[:8], 10 ** (gains_db[:8] / 20) * 1.2)      # ends above -3 dB
 
 
 def test_sampler_sigma_adds_the_sampler_in_quadrature():
@@ -145,13 +158,13 @@ def test_committed_noise_sizes_hold_every_corner():
 
 
 # SWEEP TABLE AND ITS WORST POINTS
-def point(reference_mhz, injected_ps, bandwidth_mhz, peaking_db, band=4):
+def point(reference_mhz, injected_ps, low_mhz, peaking_db, band=4, high_mhz=None):
     return model.NoisePoint(reference_mhz * 1e6, band, 200, 1, injected_ps * 1e-12, (2 + injected_ps) * 1e-12,
-                            0.5e-12, bandwidth_mhz * 1e6, peaking_db, 0.1e6, 0.2)
+                            0.5e-12, low_mhz * 1e6, (high_mhz or low_mhz) * 1e6, peaking_db, 0.1e6, 0.1e6, 0.2)
 
 
 def test_sweep_figures_take_the_worst_in_either_order(tmp_path):
-    points = [point(187.5, 0, 6.0, 3.0), point(281.25, 10, 12.0, 0.5), point(250, 2, 8.0, 1.0)]
+    points = [point(187.5, 0, 6.0, 3.0), point(281.25, 10, 9.0, 0.5, high_mhz=12.0), point(250, 2, 8.0, 1.0)]
     for order in (points, points[::-1]):
         figures = model.sweep_figures(order)
         assert figures["bw_min_mhz"] == pytest.approx(6.0) and figures["bw_max_mhz"] == pytest.approx(12.0)

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "model_sweep"
 TARGET = Path(__file__).resolve().parent / "noise_sweep.txt"
 CORNERS = ("tt", "ss", "ff")
-COLUMNS = 11
+COLUMNS = 13
 
 
 def run_name(run):
@@ -49,8 +49,8 @@ def table_lines(path):
 def take(runs, target, commit, parameters):
     header = ["# Jitter transfer of the model over the sigma sweep, by corner, written by tests/cases/take_noise_sweep.py",
               "# from the run folders of make model-sweep; bench blocks reruns each corner's worst points.",
-              "# corner reference_mhz band trim code injected_ps sigma_ps tone_sigma_ps bw_mhz peaking_db bw_scatter_mhz "
-              "peaking_scatter_db"]
+              "# corner reference_mhz band trim code injected_ps sigma_ps tone_sigma_ps bw_low_mhz bw_high_mhz peaking_db "
+              "bw_low_scatter_mhz bw_high_scatter_mhz peaking_scatter_db"]
     lines = []
     for corner in CORNERS:
         run = Path(runs) / corner
