@@ -46,7 +46,7 @@ def table_lines(path):
     return comments, points
 
 
-def take(runs, target, commit, parameters):
+def take(runs, target, commit, parameters, rtl="the controller RTL of that commit"):
     header = ["# Jitter transfer of the model over the sigma sweep, by corner, written by tests/cases/take_noise_sweep.py",
               "# from the run folders of make model-sweep; bench blocks reruns each corner's worst points.",
               "# corner reference_mhz band trim code injected_ps sigma_ps tone_sigma_ps bw_low_mhz bw_high_mhz peaking_db "
@@ -55,8 +55,8 @@ def take(runs, target, commit, parameters):
     for corner in CORNERS:
         run = Path(runs) / corner
         comments, points = table_lines(run / "noise_sweep.txt")
-        header.append(f"# {corner}: run folder {run_name(run)}, sources at commit {commit}, model parameters "
-                      f"{parameters.format(corner=corner)}.")
+        header.append(f"# {corner}: run folder {run_name(run)}, sources at commit {commit} with {rtl}, model "
+                      f"parameters {parameters.format(corner=corner)}.")
         header += [f"# {corner}: {comment[2:]}" for comment in comments[1:3]]
         lines += [f"{corner} {point}" for point in points]
     header.append(f"# Taken {date.today()}.")
@@ -69,8 +69,9 @@ def main():
     parser.add_argument("--commit", help="commit of the runs' sources, if not this checkout's HEAD")
     parser.add_argument("--parameters", required=True,
                         help="where each corner's parameters came from, with {corner} for the corner")
+    parser.add_argument("--rtl", default="the controller RTL of that commit", help="which controller RTL ran")
     arguments = parser.parse_args()
-    take(arguments.runs, TARGET, arguments.commit or head_commit(), arguments.parameters)
+    take(arguments.runs, TARGET, arguments.commit or head_commit(), arguments.parameters, arguments.rtl)
     return 0
 
 

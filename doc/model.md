@@ -94,13 +94,13 @@ Bench blocks prints, from the model at its corner:
 |---|---|
 | `lock_time_us` | the worse of `lock_time_noiseless_us` and `lock_time_noisy_us` |
 | `lock_time_noiseless_us`, `lock_time_worst_reference_mhz` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over the noiseless sweep, and the reference that gave it. A cold start not locked by the end of its 6 µs record, or whose trace cannot be read, fails the bench: no lock time is printed |
-| `lock_time_noisy_us`, `lock_time_noisy_reference_mhz`, `lock_time_noisy_over_limit`, `lock_time_noisy_starts` | the same over the noisy cold starts (below), their count over 5 µs and their number; a noisy start not locked by the end of its 12 µs record fails the bench |
+| `lock_time_noisy_us`, `lock_time_noisy_reference_mhz`, `lock_time_noisy_over_limit`, `lock_time_noisy_starts` | the same over the noisy cold starts (below), their count over 5 µs and their number; a noisy start not locked by the end of its 12 µs record, or with fewer than 128 divided periods after its lock time, fails the bench |
 | `lock_time_references`, `lock_time_band_changes` | cold starts in the sweep, and the band changes it located |
 | `model_lock_*_us`, `model_band_*`, `model_code_*`, `model_state_*` | lock time, and the band, code and sequencer state at the end, of the cold starts at 187.5, 250 and 281.25 MHz |
 | `model_search_start_*_us`, `model_{vbias,vref,vreg}_at_search_*_pct` | when the band search starts in the cold start, and VBIAS, VREF and VREG there as a share of their rest at code 256 |
-| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer under noise (below) at the worst points of the recorded sigma sweep at this corner: the least and greatest −3 dB frequency and the greatest peaking over those points |
-| `noise{k}_*` | each point run: reference, band, injected jitter, sigma at the sampler, −3 dB, peaking and its scatter |
-| `bw_min_sigma_ps`, `bw_max_sigma_ps`, `peaking_sigma_ps`, `peaking_scatter_db` | sigma at the sampler where each row's figure was found, and the peaking's scatter there |
+| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer under noise (below) at the worst points of the recorded sigma sweep at this corner: the least of the first −3 dB points, the greatest of the last ones, and the greatest peaking over those points |
+| `noise{k}_*` | each point run: reference, band, injected jitter, sigma at the sampler, first and last −3 dB, peaking and its scatter |
+| `bw_{min,max}_{reference_mhz,sigma_ps,scatter_mhz}`, `peaking_{reference_mhz,sigma_ps,scatter_db}` | where each row's figure was found, sigma at the sampler there, and the figure's scatter |
 | `noise_sizes_provisional`, `noise_chip_sigma_ps` | 1 while the noise sizes are the budget's and not bench noise's; bench noise's sigma at the sampler for the corner |
 | `supply_ramp_locked`, `supply_ramp_code_excursion_lsb`, `supply_ramp_lost_at_v` | preset at 0.735 V at the band and code of the reference (of 187.5, 250 and 281.25 MHz, in the band its cold start chose) whose code sits highest, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. The run stops 50 ns after a loss and gives the supply there; it stops 6 µs after the preset if LOCK never rises |
 
@@ -110,7 +110,9 @@ The cold starts run on bench blocks' three workers, after the block runs. The su
 
 ## Noisy cold starts
 
-The lock-time sweep runs again with the corner's noise sizes (ring walk and sampler jitter, no reference jitter), one fixed seed a cold start: seed k at the k-th reference from the bottom. The references are those of the noiseless sweep (its grid, bisection and side runs), and, should there be fewer than 53, the middles of the widest gaps between them until there are 53. The record is 12 µs, so that a start past 5 µs still shows its lock time. Every start goes into `lock_sweep_noisy.txt` in the run folder.
+The lock-time sweep runs again with the corner's noise sizes (ring walk and sampler jitter, no reference jitter), one fixed seed a cold start: seed k at the k-th reference from the bottom. The references are those of the noiseless sweep (its grid, bisection and side runs), and, should there be fewer than 53, the middles of the widest gaps between them until there are 53. The record is 12 µs, so that a start past 5 µs still shows its lock time, and runs 2 µs past LOCK's rise. Every start goes into `lock_sweep_noisy.txt` in the run folder.
+
+The frequency is judged over windows of 128 divided periods instead of 32. With noise, the phase error at the ends of a 32-period window alone moves the window's frequency by about 27 ppm rms (ss, 272.5 MHz), so a locked loop reads past 100 ppm every few microseconds: a start there with LOCK high from 4.52 µs read −85 ppm at 5.38 µs and passed 100 ppm just after, ending its record 1 µs past LOCK without a lock time (model, scratch run of this state). Over 128 periods jitter moves a window by about 7 ppm rms. A longer window ends later, so where the frequency and not LOCK sets the lock time it reads up to 96 periods later than the noiseless measure would.
 
 ## Jitter transfer under noise
 
@@ -118,7 +120,8 @@ The bang-bang bit's linearised gain is √(2/π)/σ, with σ the rms timing erro
 
 - Stimulus: 23 reference phase-modulation tones from 1 to 40 MHz with Schroeder phases, 0.2 ps each from 5 MHz up and growing as 1/f below, spaced 0.25 MHz from 2 to 3.5 MHz where the integral path peaks. The record is 16 µs from 1 µs after the preset, so every tone holds a whole number of periods.
 - Tone size: the tones must be small beside the loop's own noise, or they lower the bang-bang gain they measure. At tt, 250 MHz, band 5, no injected jitter and 32 seeds, 0.1, 0.2 and 0.4 ps tones gave peaking of 5.8, 4.9 and 3.9 dB and σ of 2.39, 2.43 and 2.59 ps (model, scratch runs of this state, parameters of the clean-clone run of 0ecaace, 1/128-LSB tracking): 0.2 ps moves σ by about 2% and is the smallest size whose scatter stays near 0.5 dB with 32 seeds. Each point prints the tones' own share of σ, Σ|1 − H|²·|X|²/2 from the combined transfer (`tone_sigma_ps`).
-- Seeds: 32 fixed seeds a point (1 to 32). The complex tone amplitudes of the reference edges (X) and the divided edges (Y) are fitted in each record, and combined as H = Σ Y·X* / Σ |X|² over the records, so that noise the input does not carry averages out while the injected reference jitter, which both carry, adds to the stimulus without a bias. −3 dB and peaking come from H as in the noiseless transfer.
+- Seeds: 32 fixed seeds a point (1 to 32). The complex tone amplitudes of the reference edges (X) and the divided edges (Y) are fitted in each record, and combined as H = Σ Y·X* / Σ |X|² over the records, so that noise the input does not carry averages out while the injected reference jitter, which both carry, adds to the stimulus without a bias.
+- −3 dB: with the integral path peaking, H can dip under −3 dB just past its peak and come back above it before its roll-off (at tt, 250 MHz, single 0.5 ps tones over 32 seeds gave +4.5, −1.5, −3.2 and −2.7 dB at 2.5, 3.5, 6 and 8 MHz). We take the first fall under −3 dB after the peak as the low −3 dB point, which judges `bandwidth_low`, and the last fall under it as the high point, which judges `bandwidth_high`; they are one point where H falls once.
 - Scatter: a jackknife over the seeds (each left out in turn) gives the standard error of both figures, printed beside them. The greatest of noisy tones reads high, so the peaking's own error lies toward the limit.
 - σ at the sampler: the spread of the phase error (divided edge less reference edge) about its mean over the record, with the sampler's input-referred jitter added in quadrature, averaged over the seeds. It includes the tones.
 - Sweep: reference edge jitter of 0, 1, 2, 3, 5, 7 and 10 ps rms on top of the recorded sizes; the first point is the chip's own noise (the recorded sizes alone), the last takes σ past 10 ps.
