@@ -159,7 +159,7 @@ From `make model-sweep` at tt, ss and ff on the sources of commit b06fa22 with t
 
 ## Results
 
-From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner, in the `signoff run` of the clean-clone `.ci/run` of commit 9a1e6a7 (run folders `build/signoff/rivclk/spec/blocks/C`). Range and overlap are the ring's block runs, the rest the model.
+From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner, in the `signoff run` of the clean-clone `.ci/run` of commit 9a1e6a7 (run folders `build/signoff/rivclk/spec/blocks/C`). Range and overlap are the ring's block runs, the rest the model. The bandwidth and peaking here are the noiseless transfer that bench blocks ran then (3 ps tones at 187.5, 250 and 281.25 MHz), which it no longer runs; the results under noise above replace them.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -185,7 +185,7 @@ By reference (lock time in µs; band, code and trim of the transfer run; −3 dB
 The band search starts at 0.46, 0.34 and 0.30 µs (187.5, 250 and 281.25 MHz) with VBIAS at 96.9, 92.3 and 89.5% of its rest at tt, 85.9, 73.6 and 67.8% at ss, above 98% at ff; the start slot is 80 cycles. The bands chosen in the cold starts are the transfer bands at every corner.
 
 - Lock time: near each band change the band search chooses one band or the next over about 0.5 MHz, and the references just above a change land near a band's bottom code, where the 1-LSB walk is longest. At ss the worst, 4.70 µs at 192.5 MHz, is band 5 at code 44; the design note on lock over the reference range has the approach's runs.
-- With `tests/faults/pump_rp_triple.patch` (Rp tripled) the faults' rerun of bench blocks gives bw_max_mhz 23.4, 22.4 and 36.6 MHz and peaking 2.95, 4.20 and 3.41 dB (tt, ss, ff, same `.ci/run`): bandwidth_high fails, as its [[fault]] entry expects.
+- With `tests/faults/pump_rp_triple.patch` (Rp tripled) the faults' rerun of bench blocks gives bw_max_mhz 23.4, 22.4 and 36.6 MHz and peaking 2.95, 4.20 and 3.41 dB (tt, ss, ff, same `.ci/run`): bandwidth_high fails, as its [[fault]] entry expects. The fault has not been rerun on the transfer under noise; its tones reach 40 MHz, so a last −3 dB point up to there is measured.
 
 ## Entry point for bench loop
 
