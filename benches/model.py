@@ -45,8 +45,8 @@ NOISE_SWEEP = ROOT / "tests" / "cases" / "noise_sweep.txt"
 NOISE_NAMES = ("noise_ring_walk_s2_per_s", "noise_sampler_jitter_s", "noise_sampler_sigma_s")
 NOISE_TONES_HZ = (1e6, 1.5e6, 2e6, 2.25e6, 2.5e6, 2.75e6, 3e6, 3.25e6, 3.5e6, 4e6, 4.5e6, 5e6, 6e6, 7e6, 8e6, 10e6,
                   12e6, 14e6, 17e6, 20e6, 25e6, 30e6, 40e6)   # denser where the integral path peaks
-NOISE_TONE_S = 0.2e-12      # each tone from TONE_CORNER_HZ up: the tones' share of the sampler's sigma stays a few
-                            # percent (tone_sigma_ps beside it); larger tones lower the peaking they measure
+NOISE_TONE_S = 0.2e-12      # each tone from TONE_CORNER_HZ up; the tones' own share (tone_sigma_ps) is 5 to 10% of
+                            # sigma^2 at the sweep's first points, and larger tones lower the peaking they measure
 NOISE_TRANSFER_S = 16e-6    # every tone a whole number of its periods
 NOISE_SEEDS = tuple(range(1, 33))
 NOISE_INJECTED_S = (0.0, 1e-12, 2e-12, 3e-12, 5e-12, 7e-12, 10e-12)   # reference edge jitter of the sigma sweep
