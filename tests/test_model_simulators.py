@@ -71,11 +71,25 @@ def transfer(folder, executable):
     """Three tones over 1 us, from 0.2 us after the preset."""
     values = model.read_parameters(PARAMETERS)
     code, vreg = model.operating_point(values, BAND, 16 * 250e6)
-    tones = model.write_tones(folder / "transfer.tones", frequencies=(4e6, 10e6, 20e6))
+    tones = model.write_tones(folder / "transfer.tones", frequencies=(4e6, 10e6, 20e6), amplitude=3e-12)
     return model.simulate(folder, "transfer", PARAMETERS, 250e6, model.PRESET_LATEST_S + 1.2e-6, executable,
                           preset=True, band=BAND, code=code, trim=-1, vreg=f"{vreg:.6f}",
                           vfine=f"{values['bias_nominal_vbias_v']:.6f}", tones=tones, modulate_after_preset_s="2e-07",
                           modulation_s="1e-06")
+
+
+def noisy_transfer(folder, executable):
+    """A seeded transfer run of the sigma sweep, cut to 1 us: the ring's walk, the sampler's jitter and 2 ps on
+    the reference edges draw the same numbers in both."""
+    parameters = folder / "noisy_parameters.txt"
+    parameters.write_text(PARAMETERS.read_text() + "noise_ring_walk_s2_per_s 2e-16\nnoise_sampler_jitter_s 5e-13\n")
+    tones = model.write_tones(folder / "noisy.tones", model.NOISE_TONES_HZ, model.NOISE_TONE_S)
+    values = model.read_parameters(PARAMETERS)
+    code, vreg = model.operating_point(values, BAND, 16 * 250e6)
+    return model.simulate(folder, "noisy", parameters, 250e6, model.PRESET_LATEST_S + 1.2e-6, executable,
+                          preset=True, band=BAND, code=code, trim=-1, vreg=f"{vreg:.6f}",
+                          vfine=f"{values['bias_nominal_vbias_v']:.6f}", tones=tones, modulate_after_preset_s="2e-07",
+                          modulation_s="1e-06", noise_seed=3, reference_jitter_s="2e-12")
 
 
 def supply_ramp(folder, executable):
@@ -101,6 +115,13 @@ def test_transfer_run_with_tones_agrees(builds):
     traces = run_both(builds, transfer)
     assert_agree(traces, 250e6)
     assert "M" in traces["verilator"].markers
+
+
+def test_noisy_transfer_run_agrees(builds):
+    traces = run_both(builds, noisy_transfer)
+    assert_agree(traces, 250e6)
+    quiet = run_both(builds, transfer)["verilator"]
+    assert not np.allclose(quiet.divided[:200], traces["verilator"].divided[:200], rtol=0, atol=TIME_S)
 
 
 def test_supply_ramp_agrees(builds, monkeypatch):

@@ -90,8 +90,27 @@ Bench loop's preset run is short: on the test's parameters, 0.04 s in Verilator 
 | `model_tb.sv` | testbench | reference (frequency, phase step, sinusoidal phase modulation, a missing edge), supply (level, ramp after lock), reset, register port, preset, open loop; writes a trace |
 | `logic_tb.sv` | self-checking bench | bench logic's cases, one a run (below) |
 | `parameters.sv` | parameter file | `lookup(name)`; a missing name is fatal |
+| `noise.sv` | noise streams | seeded Gaussian numbers (below) |
 
 `offset` is zero except in a preset run, which sets it so that the ring starts at a given offset from its target (the transistor run's measured offset, as the design review's G4 asks).
+
+## Noise
+
+With `+noise_seed=N` the model carries three seeded noise sources. Without a seed it reads no noise size and is exactly the noiseless model (bench loop's preset comparison, bench logic and the noiseless cold starts run so). A seed with every size at zero gives the same trace as no seed.
+
+| Source | Equation | Size |
+|---|---|---|
+| ring, white FM | phase(k+1) = phase(k) + (f(k) + f(k+1))·h/2 − f(k+1)·Δt(k), Δt(k) ~ N(0, c·h) each model step h | `noise_ring_walk_s2_per_s` (c) |
+| sampler, input-referred | BB = DIV(t_REF + offset + n), n ~ N(0, σs²) at each decision | `noise_sampler_jitter_s` (σs) |
+| reference edges | edge k at k·T + modulation + e(k), e(k) ~ N(0, σr²) | `+reference_jitter_s` (σr), a testbench setting |
+
+A free-running ring's edges then wander as a random walk, var(J(t + τ) − J(t)) = c·τ. The sizes of the ring and sampler are in the parameter file; the reference's is a plusarg, since it is the stimulus of the noise sweep and not a part of the chip. A seed with a size missing, a negative size, a seed that is not a positive whole number, or reference jitter without a seed is fatal.
+
+Every source draws from a stream of its own, so one source's numbers do not depend on how often another draws. A stream is xorshift64* seeded by splitmix64 of the seed and the stream's number (ring 1, sampler 2, reference 3); a Gaussian number is Box-Muller's cosine branch of two uniforms from the top 53 bits. The generator is integer arithmetic and the C library's logarithm and cosine, so Icarus and Verilator give the same numbers for a seed: `tests/test_model_noise.py` checks the first draws against a Python copy, and `tests/test_model_simulators.py` requires the same trace from both simulators for a seeded transfer run with reference jitter. Verilator folded `noise_seed()` to 0 when the call stood inside a constructor's arguments, so every block keeps the seed in a variable first.
+
+A draw costs about 13 µs of CPU in Icarus (64-bit vector arithmetic), and the ring draws once a step, so noise makes an Icarus run about half as long again. An 18 µs noisy transfer run takes 0.53 s of CPU in Verilator against about 28 s in Icarus (scratch runs at tt).
+
+Flicker FM is not modelled.
 
 ## Parameters and the runs that give them
 
@@ -132,22 +151,74 @@ Bench blocks prints, from the model at its corner:
 
 | Figure | How |
 |---|---|
-| `lock_time_us`, `lock_time_worst_reference_mhz` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over the reference sweep, and the reference that gave it. A cold start not locked by the end of its 6 µs record, or whose trace cannot be read, fails the bench: no lock time is printed |
+| `lock_time_us` | the worse of `lock_time_noiseless_us` and `lock_time_noisy_us` |
+| `lock_time_noiseless_us`, `lock_time_worst_reference_mhz` | cold reset (bias, DAC and regulator from zero) to within 100 ppm (32-period windows) with LOCK set, held to the end of the record; worst over the noiseless sweep, and the reference that gave it. A cold start not locked by the end of its 6 µs record, or whose trace cannot be read, fails the bench: no lock time is printed |
+| `lock_time_noisy_us`, `lock_time_noisy_reference_mhz`, `lock_time_noisy_over_limit`, `lock_time_noisy_starts` | the same over the noisy cold starts (below), their count over 5 µs and their number; a noisy start not locked by the end of its 12 µs record, or with fewer than 128 divided periods after its lock time, fails the bench |
 | `lock_time_references`, `lock_time_band_changes` | cold starts in the sweep, and the band changes it located |
 | `model_lock_*_us`, `model_band_*`, `model_code_*`, `model_state_*` | lock time, and the band, code and sequencer state at the end, of the cold starts at 187.5, 250 and 281.25 MHz |
 | `model_search_start_*_us`, `model_{vbias,vref,vreg}_at_search_*_pct` | when the band search starts in the cold start, and VBIAS, VREF and VREG there as a share of their rest at code 256 |
-| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer from 20 reference phase-modulation tones (1 to 40 MHz, 3 ps each, growing as 1/f below 5 MHz) over 4 µs from 1 µs after the preset, fitted at each tone on the DIV and REF edges; at 3.0, 4.0 and 4.5 GHz (the same three references), each at the band the controller chose in the cold start (`model_transfer_band_*`; if that band cannot reach the target at VFINE = VBIAS, the band whose code for it lies nearest 256), the trim the table gives, and the code that puts the band on target at VFINE = VBIAS, through CONTROL.PRESET |
-| `supply_ramp_locked`, `supply_ramp_code_excursion_lsb`, `supply_ramp_lost_at_v` | preset at 0.735 V at the band and code of the reference whose transfer code sat highest, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. The run stops 50 ns after a loss and gives the supply there; it stops 6 µs after the preset if LOCK never rises |
+| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | jitter transfer under noise (below) at the worst points of the recorded sigma sweep at this corner: the least of the first −3 dB points, the greatest of the last ones, and the greatest peaking over those points |
+| `noise{k}_*` | each point run: reference, band, injected jitter, sigma at the sampler, first and last −3 dB, peaking and its scatter |
+| `bw_{min,max}_{reference_mhz,sigma_ps,scatter_mhz}`, `peaking_{reference_mhz,sigma_ps,scatter_db}` | where each row's figure was found, sigma at the sampler there, and the figure's scatter |
+| `noise_sizes_provisional`, `noise_chip_sigma_ps` | 1 while the noise sizes are the budget's and not bench noise's; bench noise's sigma at the sampler for the corner |
+| `supply_ramp_locked`, `supply_ramp_code_excursion_lsb`, `supply_ramp_lost_at_v` | preset at 0.735 V at the band and code of the reference (of 187.5, 250 and 281.25 MHz, in the band its cold start chose) whose code sits highest, lock, then the supply ramps to 0.665 V over 20 µs and holds 2 µs; 1 when LOCK stays high and CAL_FAIL low from the ramp on. The run stops 50 ns after a loss and gives the supply there; it stops 6 µs after the preset if LOCK never rises |
 
 The sweep runs a cold start at every 2.5 MHz from 187.5 to 280 MHz and at 281.25 MHz, 39 references. Where two neighbours end in different bands, bisection runs narrow the change to under 0.4 MHz (three runs from a 2.5 MHz step), and we add cold starts 0.25 and 0.5 MHz either side of the narrowed interval's middle, inside the range. Each side of every change then holds at least three cold starts within 0.5 MHz of that middle. A change that only those side runs show is not narrowed further. Every cold start goes into `lock_sweep.txt` in the run folder (reference, lock time, band and code at the end, and whether it is a grid, bisection or side run), which is written before the bench fails on a start without a lock time.
 
-The cold starts run on bench blocks' three workers, after the block runs. The transfers and the supply ramp follow at the three references above, in the bands their cold starts chose.
+The cold starts run on bench blocks' three workers, after the block runs. The supply ramp, the transfers at the recorded worst points and the noisy cold starts follow.
+
+## Noisy cold starts
+
+The lock-time sweep runs again with the corner's noise sizes (ring walk and sampler jitter, no reference jitter), one fixed seed a cold start: seed k at the k-th reference from the bottom. The references are those of the noiseless sweep (its grid, bisection and side runs), and, should there be fewer than 53, the middles of the widest gaps between them until there are 53. The record is 12 µs, so that a start past 5 µs still shows its lock time, and runs 2 µs past LOCK's rise. Every start goes into `lock_sweep_noisy.txt` in the run folder.
+
+The frequency is judged over windows of 128 divided periods instead of 32. With noise, the phase error at the ends of a 32-period window alone moves the window's frequency by about 27 ppm rms (ss, 272.5 MHz), so a locked loop reads past 100 ppm every few microseconds: a start there with LOCK high from 4.52 µs read −85 ppm at 5.38 µs and passed 100 ppm just after, ending its record 1 µs past LOCK without a lock time (model, scratch run of this state). Over 128 periods jitter moves a window by about 7 ppm rms. A longer window ends later, so where the frequency and not LOCK sets the lock time it reads up to 96 periods later than the noiseless measure would.
+
+## Jitter transfer under noise
+
+The bang-bang bit's linearised gain is √(2/π)/σ, with σ the rms timing error the sampler decides on, so the loop's bandwidth and peaking depend on its own jitter (design review, fourth review, K1 and K8). We measure the transfer with the noise sources on, over a sweep of σ, and take the rows from the worst point.
+
+- Stimulus: 23 reference phase-modulation tones from 1 to 40 MHz with Schroeder phases, 0.2 ps each from 5 MHz up and growing as 1/f below, spaced 0.25 MHz from 2 to 3.5 MHz where the integral path peaks. The record is 16 µs from 1 µs after the preset, so every tone holds a whole number of periods.
+- Tone size: the tones must be small beside the loop's own noise, or they lower the bang-bang gain they measure. At tt, 250 MHz, band 5, no injected jitter and 32 seeds, 0.1, 0.2 and 0.4 ps tones gave peaking of 5.8, 4.9 and 3.9 dB and σ of 2.39, 2.43 and 2.59 ps (model, scratch runs of this state with 17 tones, parameters of the clean-clone run of 0ecaace, 1/128-LSB tracking), with jackknife scatters of about 1.5, 0.8 and 0.5 dB over 16 seeds. We take 0.2 ps: the tones' own share of σ, Σ|1 − H|²·|X|²/2 from the combined transfer, is printed at every point (`tone_sigma_ps`) and is 0.57 to 1.05 ps at the sweep's first points, 5 to 10% of σ², while the peaking's scatter stays near 0.5 dB at most points. Smaller tones would need more seeds than the sweep can pay for.
+- Seeds: 32 fixed seeds a point (1 to 32). The complex tone amplitudes of the reference edges (X) and the divided edges (Y) are fitted in each record, and combined as H = Σ Y·X* / Σ |X|² over the records, so that noise the input does not carry averages out while the injected reference jitter, which both carry, adds to the stimulus without a bias.
+- −3 dB: with the integral path peaking, H can dip under −3 dB just past its peak and come back above it before its roll-off (at tt, 250 MHz, single 0.5 ps tones over 32 seeds gave +4.5, −1.5, −3.2 and −2.7 dB at 2.5, 3.5, 6 and 8 MHz). We take the first fall under −3 dB after the peak as the low −3 dB point, which judges `bandwidth_low`, and the last fall under it as the high point, which judges `bandwidth_high`; they are one point where H falls once.
+- Scatter: a jackknife over the seeds (each left out in turn) gives the standard error of both figures, printed beside them. The greatest of noisy tones reads high, so the peaking's own error lies toward the limit.
+- σ at the sampler: the spread of the phase error (divided edge less reference edge) about its mean over the record, with the sampler's input-referred jitter added in quadrature, averaged over the seeds. It includes the tones.
+- Sweep: reference edge jitter of 0, 1, 2, 3, 5, 7 and 10 ps rms on top of the recorded sizes; the first point is the chip's own noise (the recorded sizes alone), the last takes σ past 10 ps.
+- References: for each band that the noiseless lock-time sweep chose, the lowest and the highest reference that chose it. These are the range's ends and both sides of every band change, where a band's code, and so its Kf and its frequency per LSB, is at its extremes. Each runs in the band its cold start chose, at the trim of the controller's table and the code that puts the band on target at VFINE = VBIAS, through CONTROL.PRESET.
+
+`tests/test_noise_transfer.py` measures a sampled loop of known transfer (a proportional and an integral path, peaking 3.0 dB, −3 dB 8.9 MHz) under a random walk that leaves about 1.2 ps rms at its detector, with the sweep's tones and seeds: over ten sets of 32 seeds the peaking reads 0.3 dB high on average with 0.35 dB of spread, and the jackknife gives 0.38 dB.
+
+## Sweeps and their cost
+
+`make model-sweep CORNER=C` runs the whole model sweep at a corner from the parameters of a bench blocks run (`make model CORNER=C` first, or `SWEEP_PARAMETERS=FILE`), on two workers in Verilator: the noiseless and noisy cold starts and the transfer at every band's reference ends over the seven sweep points. Its run folder `build/model_sweep/C` holds `lock_sweep.txt`, `lock_sweep_noisy.txt` and `noise_sweep.txt` (reference, band, trim, code, injected jitter, σ at the sampler, the tones' share of σ, −3 dB, peaking and their scatter), and it prints the figures. `tests/cases/take_noise_sweep.py` records the three corners' tables in `tests/cases/noise_sweep.txt` with the runs and commit in its header. Bench blocks reads its corner's lines there and reruns the point of least −3 dB, the point of greatest −3 dB and the point of greatest peaking, each over the 32 seeds, in the recorded band (or, should that band not reach the target with this run's parameters, the band whose code for it lies nearest 256): the rows are those points' figures. A corner missing from the record fails the bench.
 
 The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV moves VREG at a fixed code by about 110 mV, some 520 LSB, against the 1/128-LSB gear's 1.5 to 2.2 LSB/µs: the ramp row waits on a supply-independent bias (design review, S2).
 
+## Results under noise
+
+From `make model-sweep` at tt, ss and ff on the sources of commit b06fa22 with the controller RTL of that commit (tracking at 1/128 LSB), the model parameters of bench blocks in the clean-clone run of commit 0ecaace, and the provisional noise sizes (ring walk 2.24e-16 s²/s, sampler 0.5 ps rms at every corner): model, run folders `build/model_sweep/C`, recorded in `tests/cases/noise_sweep.txt`.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| σ at the sampler, recorded sizes alone, over the references | | 2.22 to 3.20 ps | 2.57 to 3.77 ps | 1.82 to 2.48 ps |
+| σ at the top of the sweep (10 ps injected) | | 10.64 to 10.84 ps | 10.63 to 10.77 ps | 10.65 to 10.87 ps |
+| `bw_min_mhz`, least first −3 dB | at least 5 MHz | **3.19** (227.84 MHz, band 4, σ 3.28 ps) | **2.41** (187.5 MHz, band 5, σ 3.18 ps) | **4.38** (187.5 MHz, band 1, σ 2.48 ps) |
+| `bw_max_mhz`, greatest last −3 dB | at most 15 MHz | 12.19 (276.59 MHz, band 5, σ 2.39 ps) | 9.36 (281.25 MHz, band 6, σ 2.68 ps) | 13.04 (270 MHz, band 3, σ 10.79 ps) |
+| `peaking_db` ± jackknife | at most 2 dB | **5.10 ± 0.56** (276.25 MHz, band 6, σ 2.81 ps) | **6.18 ± 1.41** (200.91 MHz, band 6, σ 3.71 ps) | **5.82 ± 0.83** (270.31 MHz, band 4, σ 2.45 ps) |
+| peaking at 10 ps injected, over the references | | 0.78 to 1.83 dB | 0.60 to 1.57 dB | 0.38 to 1.18 dB |
+| sweep points (references × 7) | | 56 | 28 | 56 |
+| `lock_time_noiseless_us` (starts) | at most 5 µs | 4.20 (60) | 4.68 (46) | 4.04 (60) |
+| `lock_time_noisy_us` (starts), over 5 µs | at most 5 µs | 4.21 at 190.72 MHz (60), 0 | 4.68 at 281.25 MHz (53), 0 | 4.02 at 192.5 MHz (60), 0 |
+| CPU of the sweep (user and system of the make target) | | 25.2 min | 14.4 min | 25.2 min |
+
+- Peaking falls as σ grows at every reference, as the bang-bang gain √(2/π)/σ predicts (design review, K1): at the chip's own noise the loop peaks 2.0 to 6.2 dB, at 10 ps 0.4 to 1.8 dB. The 1/128-LSB tracking step misses the peaking row at every corner, and `bandwidth_low` with it, where the transfer dips under −3 dB past its peak near 2.5 to 4 MHz.
+- The noise sizes are the jitter budget's, not bench noise's: the smallest σ of the sweep is what those sizes give, and moves with them.
+- Bench blocks at tt on the same sources (`signoff sim signoff/rivclk.toml blocks --corner tt --out build/blocks_tt`, commit d1f81e5) reran the record's three worst points and gave the same figures to the digit (bw_min 3.19, bw_max 12.19 MHz, peaking 5.10 dB, lock time 4.21 µs); its model runs took 101 s of CPU (27 s noiseless cold starts and ramp, 15 s noisy cold starts, 59 s transfers), against about 360 s for its Icarus runs before, and the bench 966 s in all.
+- The noisy cold starts lock within 5 µs at every corner with these sizes; K4's outside run met its misses with 1.5 ps or more of reference jitter on top, which the cold starts here do not carry.
+
 ## Results
 
-From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner, in the `signoff run` of the clean-clone `.ci/run` of commit 9a1e6a7 (run folders `build/signoff/rivclk/spec/blocks/C`). Range and overlap are the ring's block runs, the rest the model.
+From the model around rivclk_ctrl, with parameters from the schematic block runs of bench blocks at each corner, in the `signoff run` of the clean-clone `.ci/run` of commit 9a1e6a7 (run folders `build/signoff/rivclk/spec/blocks/C`). Range and overlap are the ring's block runs, the rest the model. The bandwidth and peaking here are the noiseless transfer that bench blocks ran then (3 ps tones at 187.5, 250 and 281.25 MHz), which it no longer runs; the results under noise above replace them.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -173,7 +244,7 @@ By reference (lock time in µs; band, code and trim of the transfer run; −3 dB
 The band search starts at 0.46, 0.34 and 0.30 µs (187.5, 250 and 281.25 MHz) with VBIAS at 96.9, 92.3 and 89.5% of its rest at tt, 85.9, 73.6 and 67.8% at ss, above 98% at ff; the start slot is 80 cycles. The bands chosen in the cold starts are the transfer bands at every corner.
 
 - Lock time: near each band change the band search chooses one band or the next over about 0.5 MHz, and the references just above a change land near a band's bottom code, where the 1-LSB walk is longest. At ss the worst, 4.70 µs at 192.5 MHz, is band 5 at code 44; the design note on lock over the reference range has the approach's runs.
-- With `tests/faults/pump_rp_triple.patch` (Rp tripled) the faults' rerun of bench blocks gives bw_max_mhz 23.4, 22.4 and 36.6 MHz and peaking 2.95, 4.20 and 3.41 dB (tt, ss, ff, same `.ci/run`): bandwidth_high fails, as its [[fault]] entry expects.
+- With `tests/faults/pump_rp_triple.patch` (Rp tripled) the faults' rerun of bench blocks gives bw_max_mhz 23.4, 22.4 and 36.6 MHz and peaking 2.95, 4.20 and 3.41 dB (tt, ss, ff, same `.ci/run`): bandwidth_high fails, as its [[fault]] entry expects. The fault has not been rerun on the transfer under noise; its tones reach 40 MHz, so a last −3 dB point up to there is measured.
 
 ## Entry point for bench loop
 
@@ -227,7 +298,7 @@ The planted lock-detector bug (`tests/faults/lock_sign_changes.patch`, three BB 
 
 ## Not modelled
 
-- Noise of any kind: the model is noiseless, so the bang-bang path shows only its limit cycle.
+- Noise other than the three sources above: the pump, Rp, bias, DAC and regulator have no source of their own, and the ring has no flicker FM.
 - The ring's frequency against VDD at a fixed VREG, and Kf's change with VREG other than in proportion to the frequency.
 - The pump's current against VFINE (the currents are taken at VBIAS), its switch charge injection, and the trim's effect on the reset-delay mismatch charge.
 - The divider's and buffers' delays, which add a fixed delay to DIV, and the sampler's hysteresis and metastability.
