@@ -294,6 +294,28 @@ def white_and_flicker(frequency, density, low=FIT_LOW, high=FIT_HIGH, tolerance=
     return float(white), float(flicker)
 
 
+def white_and_flicker_with_walk(frequency, density, low, high, tolerance):
+    """White level A and flicker coefficient B of S(f) = A + B/f + C/f^2, fitted as white_and_flicker does. The
+    1/f^2 term takes a source whose noise falls past a corner inside the band, such as a filtered resistor, and
+    is left out of what a white-plus-flicker model carries."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.ndim != 1:
+        raise MeasureError("frequency and density differ in shape")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("a density or frequency is not finite")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if inside.sum() < 4:
+        raise MeasureError(f"{inside.sum()} points between {low:.3g} and {high:.3g} Hz; four or more needed")
+    f, s = frequency[inside], density[inside]
+    if not np.all(s > 0):
+        raise MeasureError("a noise density is not positive")
+    (white, flicker, walk), _ = nnls(np.column_stack((1 / s, 1 / (f * s), 1 / (f * f * s))), np.ones(f.size))
+    misfit = np.max(np.abs((white + flicker / f + walk / f ** 2) / s - 1))
+    if misfit > tolerance:
+        raise MeasureError(f"white, 1/f and 1/f^2 miss the density by {misfit:.1%} between {low:.3g} and {high:.3g} Hz")
+    return float(white), float(flicker)
+
+
 def ring_sources(phases, values, instants, densities):
     """The ring node's white and flicker phase-noise coefficients: S_phi'(f) = white + flicker / f, one-sided,
     in rad^2/s, from the sensitivity (rad/C at phases) and each device's (A, B) at each instant (phases
@@ -858,7 +880,8 @@ def measure(context):
     values["sampler_jitter_ps"] = 1e12 * sampler_seconds
     values.update(loop_figures(grid, loop_values, sigma))
     ring_white = white / omega ** 2
-    others = {name: white_and_flicker(grid, fractional[name], WHITE_FM_LOW, WHITE_FM_HIGH, SOURCE_FIT_TOLERANCE)
+    others = {name: white_and_flicker_with_walk(grid, fractional[name], WHITE_FM_LOW, WHITE_FM_HIGH,
+                                                 SOURCE_FIT_TOLERANCE)
               for name in WHITE_FM_SOURCES}
     white_all = ring_white + sum(level for level, _ in others.values())
     flicker_all = flicker / omega ** 2 + sum(level for _, level in others.values())

@@ -166,3 +166,19 @@ def test_dither_is_shaped_and_held():
     assert density[1] / density[0] == pytest.approx(100, rel=1e-3)
     assert density[3] == pytest.approx(0, abs=1e-30)
     assert density[2] == pytest.approx(1e-6 * 4 / 12 / 125e6 * (2 / np.pi) ** 2, rel=1e-9)
+
+
+def test_white_and_flicker_with_walk_of_a_known_density():
+    frequency = np.logspace(4, 6, 41)
+    white, flicker = noise.white_and_flicker_with_walk(frequency, 5e-23 + 9e-20 / frequency + 4e-14 / frequency ** 2,
+                                                       1e4, 1e6, 0.01)
+    assert white == pytest.approx(5e-23, rel=1e-3)
+    assert flicker == pytest.approx(9e-20, rel=1e-3)
+
+
+def test_white_and_flicker_with_walk_refuse_a_garbled_density():
+    frequency = np.logspace(4, 6, 41)
+    with pytest.raises(MeasureError):
+        noise.white_and_flicker_with_walk(frequency, np.where(frequency > 1e5, np.nan, 1e-22), 1e4, 1e6, 0.25)
+    with pytest.raises(MeasureError):
+        noise.white_and_flicker_with_walk(frequency, 1e-22 * (1 + 3 * (frequency > 3e5)), 1e4, 1e6, 0.25)
