@@ -45,8 +45,9 @@ NOISE_SWEEP = ROOT / "tests" / "cases" / "noise_sweep.txt"
 NOISE_NAMES = ("noise_ring_walk_s2_per_s", "noise_sampler_jitter_s", "noise_sampler_sigma_s")
 NOISE_TONES_HZ = (1e6, 1.5e6, 2e6, 2.25e6, 2.5e6, 2.75e6, 3e6, 3.25e6, 3.5e6, 4e6, 4.5e6, 5e6, 6e6, 7e6, 8e6, 10e6,
                   12e6, 14e6, 17e6, 20e6, 25e6, 30e6, 40e6)   # denser where the integral path peaks
-NOISE_TONE_S = 0.2e-12      # each tone from TONE_CORNER_HZ up; the tones' own share (tone_sigma_ps) is 5 to 10% of
-                            # sigma^2 at the sweep's first points, and larger tones lower the peaking they measure
+NOISE_TONE_SHARE = 0.09     # each tone from TONE_CORNER_HZ up, against the chip's sigma at the sampler, so the
+                            # 23 tones together add about a tenth to sigma^2 at any corner's noise
+NOISE_TONE_S = 0.2e-12      # the fixed tone of the simulators' agreement case and the transfer tests
 NOISE_TRANSFER_S = 16e-6    # every tone a whole number of its periods
 NOISE_SEEDS = tuple(range(1, 33))
 NOISE_INJECTED_S = (0.0, 1e-12, 2e-12, 3e-12, 5e-12, 7e-12, 10e-12)   # reference edge jitter of the sigma sweep
@@ -309,12 +310,20 @@ class NoisePoint:
     peaking_scatter_db: float = 0.0
 
 
+def tone_amplitude(values):
+    """Each tone's amplitude in s, from the chip's sigma at the sampler in the parameters' noise sizes."""
+    sigma = values.get("noise_sampler_sigma_s")
+    if sigma is None or not np.isfinite(sigma) or sigma <= 0:
+        raise SimulationError(f"no usable noise_sampler_sigma_s among the parameters: {sigma}")
+    return NOISE_TONE_SHARE * sigma
+
+
 def noisy_record(folder, parameters, reference_hz, band, injected_s, seed, name, executable=None):
     """Tone amplitudes, phase errors and trim of one seeded transfer run, with the reference's edges jittered by
-    injected_s rms beside NOISE_TONE_S tones."""
+    injected_s rms beside tones of NOISE_TONE_SHARE of the corner's sigma."""
     values = read_parameters(parameters)
     code, vreg = operating_point(values, band, reference_hz * RATIO)
-    tones = write_tones(Path(folder) / f"{name}.tones", NOISE_TONES_HZ, NOISE_TONE_S)
+    tones = write_tones(Path(folder) / f"{name}.tones", NOISE_TONES_HZ, tone_amplitude(values))
     trace = simulate(folder, name, parameters, reference_hz, PRESET_LATEST_S + TRANSFER_SETTLE_S + NOISE_TRANSFER_S,
                      executable, preset=True, band=band, code=code, trim=-1, vreg=f"{vreg:.6f}",
                      vfine=f"{values['bias_nominal_vbias_v']:.6f}", tones=tones,
@@ -358,7 +367,7 @@ def write_noise_sweep(path, points, corner, sizes, provisional):
              "corner).",
              f"# Noise sizes: ring walk {sizes['noise_ring_walk_s2_per_s']:.4g} s^2/s, sampler "
              f"{sizes['noise_sampler_jitter_s'] * 1e12:.3g} ps rms" + (" (provisional)" if provisional else "") + ".",
-             f"# Tones {NOISE_TONE_S * 1e12:g} ps, records {NOISE_TRANSFER_S * 1e6:g} us, seeds {NOISE_SEEDS[0]} to "
+             f"# Tones {tone_amplitude(sizes) * 1e12:.3g} ps, records {NOISE_TRANSFER_S * 1e6:g} us, seeds {NOISE_SEEDS[0]} to "
              f"{NOISE_SEEDS[-1]}, combined as sum(Y X*) / sum(|X|^2); bw_low and bw_high the first and last -3 dB.",
              "# " + " ".join(SWEEP_COLUMNS)]
     for point in sorted(points, key=lambda point: (point.reference_hz, point.injected_s)):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "signoff" / "rivclk.sim.noise" / "spec" / "noise"
 TARGET = Path(__file__).resolve().parent / "noise_sizes.txt"
 CORNERS = ("tt", "ss", "ff")
-FIGURES = ("ring_walk_s2_per_s", "sampler_jitter_ps", "sigma_sampler_ps")
+FIGURES = ("ring_walk_s2_per_s", "sampler_jitter_ps", "sigma_sampler_ps", "proportional_crossover_hz")
 
 # PROVISIONAL SIZES
 # From the architecture's jitter budget, until bench noise has run: the ring's 1.8 ps rms at the lowest planned
@@ -58,7 +58,11 @@ def figures_of(log):
 
 
 def sizes_of(figures):
-    return {"noise_ring_walk_s2_per_s": figures["ring_walk_s2_per_s"],
+    """The model's one random walk stands for every source bench noise estimates. Its white FM fitted from 10 kHz
+    to 1 MHz would hold the regulator's and DAC's plateau past their poles, so the walk is the one that leaves
+    bench noise's sigma at the sampler under a first-order loop at its crossover: c = 4 pi fc sigma^2."""
+    walk = 4 * math.pi * figures["proportional_crossover_hz"] * (figures["sigma_sampler_ps"] * 1e-12) ** 2
+    return {"noise_ring_walk_s2_per_s": walk,
             "noise_sampler_jitter_s": figures["sampler_jitter_ps"] * 1e-12,
             "noise_sampler_sigma_s": figures["sigma_sampler_ps"] * 1e-12}
 
@@ -66,7 +70,8 @@ def sizes_of(figures):
 def provisional_figures():
     walk = 4 * math.pi * PROVISIONAL_BANDWIDTH_HZ * (PROVISIONAL_RING_PS * 1e-12) ** 2
     return {"ring_walk_s2_per_s": walk, "sampler_jitter_ps": PROVISIONAL_SAMPLER_PS,
-            "sigma_sampler_ps": PROVISIONAL_SIGMA_PS}
+            "sigma_sampler_ps": PROVISIONAL_SIGMA_PS,
+            "proportional_crossover_hz": walk / (4 * math.pi * (PROVISIONAL_SIGMA_PS * 1e-12) ** 2)}
 
 
 def take(runs, target, commit, provisional=False):
