@@ -172,7 +172,8 @@ def test_sweep_figures_take_the_worst_in_either_order(tmp_path):
         assert figures["bw_max_sigma_ps"] == pytest.approx(12.0)
     assert model.worst_points(points) == [(187.5e6, 4, 0.0), (281.25e6, 4, 10e-12)]
     path = tmp_path / "sweep.txt"
-    model.write_noise_sweep(path, points, "tt", {"noise_ring_walk_s2_per_s": 2e-16, "noise_sampler_jitter_s": 5e-13},
+    model.write_noise_sweep(path, points, "tt", {"noise_ring_walk_s2_per_s": 2e-16, "noise_sampler_jitter_s": 5e-13,
+                                                  "noise_sampler_sigma_s": 2e-12},
                             True)
     again = model.read_noise_sweep(path)
     assert model.sweep_figures(again) == pytest.approx(model.sweep_figures(points), rel=1e-3)
