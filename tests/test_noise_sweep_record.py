@@ -15,7 +15,7 @@ def point(reference_mhz, injected_ps, low_mhz, peaking_db):
                             low_mhz * 1e6, low_mhz * 1e6, peaking_db, 0.1e6, 0.1e6, 0.2)
 
 
-SIZES = {"noise_ring_walk_s2_per_s": 2e-16, "noise_sampler_jitter_s": 5e-13}
+SIZES = {"noise_ring_walk_s2_per_s": 2e-16, "noise_sampler_jitter_s": 5e-13, "noise_sampler_sigma_s": 2e-12}
 
 
 def runs(tmp_path):
