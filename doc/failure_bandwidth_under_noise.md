@@ -9,7 +9,7 @@ With the model carrying the chip's noise and the tracking step at 1/1024 LSB aft
 | least first −3 dB | at least 5 MHz | **4.40 MHz** (190 MHz, band 4, trim 1) | **4.39 MHz** (187.5 MHz, band 5, trim 1) | **3.94 MHz** (268.75 MHz, band 4, trim 1; jackknife scatter 4.7 MHz) |
 | greatest last −3 dB | at most 15 MHz | 12.52 MHz | 9.50 MHz | 13.23 MHz |
 | greatest peaking | at most 2 dB | 1.77 dB | 1.29 dB | **2.11 dB** (227.3 MHz, band 2, trim 3; scatter 0.69 dB) |
-| sigma at the sampler, chip's own noise | | 2.9 to 4.7 ps | 4.6 to 5.5 ps | 2.4 to 3.3 ps |
+| sigma at the sampler, chip's own noise | | 3.7 to 4.7 ps | 4.9 to 5.6 ps | 2.5 to 3.3 ps |
 
 Noisy cold starts meet `lock_time` in the same runs: 4.39, 4.81 and 4.09 µs worst with noise, none of 60, 53 and 60 starts over 5 µs; 4.38, 4.95 and 4.09 µs without.
 

@@ -104,7 +104,7 @@ With `+noise_seed=N` the model carries three seeded noise sources. Without a see
 | sampler, input-referred | BB = DIV(t_REF + offset + n), n ~ N(0, σs²) at each decision | `noise_sampler_jitter_s` (σs) |
 | reference edges | edge k at k·T + modulation + e(k), e(k) ~ N(0, σr²) | `+reference_jitter_s` (σr), a testbench setting |
 
-A free-running ring's edges then wander as a random walk, var(J(t + τ) − J(t)) = c·τ. The sizes of the ring and sampler are in the parameter file; the reference's is a plusarg, since it is the stimulus of the noise sweep and not a part of the chip. A seed with a size missing, a negative size, a seed that is not a positive whole number, or reference jitter without a seed is fatal.
+A free-running ring's edges then wander as a random walk, var(J(t + τ) − J(t)) = c·τ. The one walk stands for every source that bench noise estimates. The white FM that bench noise fits from 10 kHz to 1 MHz would carry the DAC's and regulator's plateau past their poles and leave the model's σ 1.5 to 2.5 times bench noise's, so `tests/cases/take_noise_sizes.py` takes the walk that leaves bench noise's σ at the sampler under a first-order loop at bench noise's proportional crossover, c = 4π·fc·σ². The sizes of the ring and sampler are in the parameter file; the reference's is a plusarg, since it is the stimulus of the noise sweep and not a part of the chip. A seed with a size missing, a negative size, a seed that is not a positive whole number, or reference jitter without a seed is fatal.
 
 Every source draws from a stream of its own, so one source's numbers do not depend on how often another draws. A stream is xorshift64* seeded by splitmix64 of the seed and the stream's number (ring 1, sampler 2, reference 3); a Gaussian number is Box-Muller's cosine branch of two uniforms from the top 53 bits. The generator is integer arithmetic and the C library's logarithm and cosine, so Icarus and Verilator give the same numbers for a seed: `tests/test_model_noise.py` checks the first draws against a Python copy, and `tests/test_model_simulators.py` requires the same trace from both simulators for a seeded transfer run with reference jitter. Verilator folded `noise_seed()` to 0 when the call stood inside a constructor's arguments, so every block keeps the seed in a variable first.
 
@@ -177,8 +177,8 @@ The frequency is judged over windows of 128 divided periods instead of 32. With 
 
 The bang-bang bit's linearised gain is √(2/π)/σ, with σ the rms timing error the sampler decides on, so the loop's bandwidth and peaking depend on its own jitter (design review, fourth review, K1 and K8). We measure the transfer with the noise sources on, over a sweep of σ, and take the rows from the worst point.
 
-- Stimulus: 23 reference phase-modulation tones from 1 to 40 MHz with Schroeder phases, 0.2 ps each from 5 MHz up and growing as 1/f below, spaced 0.25 MHz from 2 to 3.5 MHz where the integral path peaks. The record is 16 µs from 1 µs after the preset, so every tone holds a whole number of periods.
-- Tone size: the tones must be small beside the loop's own noise, or they lower the bang-bang gain they measure. At tt, 250 MHz, band 5, no injected jitter and 32 seeds, 0.1, 0.2 and 0.4 ps tones gave peaking of 5.8, 4.9 and 3.9 dB and σ of 2.39, 2.43 and 2.59 ps (model, scratch runs of this state with 17 tones, parameters of the clean-clone run of 0ecaace, 1/128-LSB tracking), with jackknife scatters of about 1.5, 0.8 and 0.5 dB over 16 seeds. We take 0.2 ps: the tones' own share of σ, Σ|1 − H|²·|X|²/2 from the combined transfer, is printed at every point (`tone_sigma_ps`) and is 0.57 to 1.05 ps at the sweep's first points, 5 to 10% of σ², while the peaking's scatter stays near 0.5 dB at most points. Smaller tones would need more seeds than the sweep can pay for.
+- Stimulus: 23 reference phase-modulation tones from 1 to 40 MHz with Schroeder phases, each 0.09 times the corner's σ at the sampler from bench noise (0.30, 0.41 and 0.21 ps at tt, ss and ff) from 5 MHz up and growing as 1/f below, spaced 0.25 MHz from 2 to 3.5 MHz where the integral path peaked at 1/128 LSB. The record is 16 µs from 1 µs after the preset, so every tone holds a whole number of periods.
+- Tone size: the tones must be small beside the loop's own noise, or they lower the bang-bang gain they measure, and large enough that the estimate's scatter stays below the limits. At tt, 250 MHz, band 5, with the budget's sizes and 1/128-LSB tracking, 0.1, 0.2 and 0.4 ps tones gave peaking of 5.8, 4.9 and 3.9 dB (model, scratch runs with 17 tones, parameters of the clean-clone run of 0ecaace), with jackknife scatters of about 1.5, 0.8 and 0.5 dB over 16 seeds. With bench noise's white FM as the walk, σ at ss was 5.9 to 7.4 ps and fixed 0.2 ps tones read 2.9 to 4.0 dB of peaking (4.05 dB at 187.5 MHz in band 5); with the walk sized from σ (below) and tones of 0.09 σ the same point reads 1.09 dB (scratch runs at ss on the parameters of bench blocks of 23b8f35, the first with the trim table of the bandwidth note's third attempt, which leaves band 5 as it is). At 0.09 σ the 23 tones together add about a tenth to σ²; their share, Σ|1 − H|²·|X|²/2 from the combined transfer, is printed at every point (`tone_sigma_ps`).
 - Seeds: 32 fixed seeds a point (1 to 32). The complex tone amplitudes of the reference edges (X) and the divided edges (Y) are fitted in each record, and combined as H = Σ Y·X* / Σ |X|² over the records, so that noise the input does not carry averages out while the injected reference jitter, which both carry, adds to the stimulus without a bias.
 - −3 dB: with the integral path peaking, H can dip under −3 dB just past its peak and come back above it before its roll-off (at tt, 250 MHz, single 0.5 ps tones over 32 seeds gave +4.5, −1.5, −3.2 and −2.7 dB at 2.5, 3.5, 6 and 8 MHz). We take the first fall under −3 dB after the peak as the low −3 dB point, which judges `bandwidth_low`, and the last fall under it as the high point, which judges `bandwidth_high`; they are one point where H falls once.
 - Scatter: a jackknife over the seeds (each left out in turn) gives the standard error of both figures, printed beside them. The greatest of noisy tones reads high, so the peaking's own error lies toward the limit.
@@ -192,29 +192,27 @@ The bang-bang bit's linearised gain is √(2/π)/σ, with σ the rms timing erro
 
 `make model-sweep CORNER=C` runs the whole model sweep at a corner from the parameters of a bench blocks run (`make model CORNER=C` first, or `SWEEP_PARAMETERS=FILE`), on two workers in Verilator: the noiseless and noisy cold starts and the transfer at every band's reference ends over the seven sweep points. Its run folder `build/model_sweep/C` holds `lock_sweep.txt`, `lock_sweep_noisy.txt` and `noise_sweep.txt` (reference, band, trim, code, injected jitter, σ at the sampler, the tones' share of σ, −3 dB, peaking and their scatter), and it prints the figures. `tests/cases/take_noise_sweep.py` records the three corners' tables in `tests/cases/noise_sweep.txt` with the runs and commit in its header. Bench blocks reads its corner's lines there and reruns the point of least −3 dB, the point of greatest −3 dB and the point of greatest peaking, each over the 32 seeds, in the recorded band (or, should that band not reach the target with this run's parameters, the band whose code for it lies nearest 256): the rows are those points' figures. A corner missing from the record fails the bench.
 
-The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV moves VREG at a fixed code by about 110 mV, some 520 LSB, against the 1/128-LSB gear's 1.5 to 2.2 LSB/µs: the ramp row waits on a supply-independent bias (design review, S2).
+The ramp rate (3.5 mV/µs) is the bench's choice. At tt a supply change of 70 mV moves VREG at a fixed code by about 110 mV, some 520 LSB, against the tracking gear's slew: the ramp row waits on a supply-independent bias (design review, S2). The slew gear that the controller enters after 512 equal bits follows 7.3 LSB/µs at 187.5 MHz (controller note).
 
 ## Results under noise
 
-From `make model-sweep` at tt, ss and ff on the sources of commit b06fa22 with the controller RTL of that commit (tracking at 1/128 LSB), the model parameters of bench blocks in the clean-clone run of commit 0ecaace, and the provisional noise sizes (ring walk 2.24e-16 s²/s, sampler 0.5 ps rms at every corner): model, run folders `build/model_sweep/C`, recorded in `tests/cases/noise_sweep.txt`.
+From `make model-sweep` at tt, ss and ff on the sources of commit 1136a23 (controller tracking at 1/1024 LSB after LOCK), the model parameters of the bench blocks runs `build/blocks_C` of commit 23b8f35 (the same cells), and the noise sizes of bench noise's runs of commit 7ea3633: model, run folders `build/model_sweep/C`, recorded in `tests/cases/noise_sweep.txt`.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| σ at the sampler, recorded sizes alone, over the references | | 2.22 to 3.20 ps | 2.57 to 3.77 ps | 1.82 to 2.48 ps |
-| σ at the top of the sweep (10 ps injected) | | 10.64 to 10.84 ps | 10.63 to 10.77 ps | 10.65 to 10.87 ps |
-| `bw_min_mhz`, least first −3 dB | at least 5 MHz | **3.19** (227.84 MHz, band 4, σ 3.28 ps) | **2.41** (187.5 MHz, band 5, σ 3.18 ps) | **4.38** (187.5 MHz, band 1, σ 2.48 ps) |
-| `bw_max_mhz`, greatest last −3 dB | at most 15 MHz | 12.19 (276.59 MHz, band 5, σ 2.39 ps) | 9.36 (281.25 MHz, band 6, σ 2.68 ps) | 13.04 (270 MHz, band 3, σ 10.79 ps) |
-| `peaking_db` ± jackknife | at most 2 dB | **5.10 ± 0.56** (276.25 MHz, band 6, σ 2.81 ps) | **6.18 ± 1.41** (200.91 MHz, band 6, σ 3.71 ps) | **5.82 ± 0.83** (270.31 MHz, band 4, σ 2.45 ps) |
-| peaking at 10 ps injected, over the references | | 0.78 to 1.83 dB | 0.60 to 1.57 dB | 0.38 to 1.18 dB |
+| σ at the sampler, recorded sizes alone, over the references | | 3.74 to 4.74 ps | 4.86 to 5.58 ps | 2.55 to 3.27 ps |
+| σ at the top of the sweep (10 ps injected) | | 11.14 to 11.45 ps | 11.50 to 11.83 ps | 10.85 to 11.09 ps |
+| `bw_min_mhz`, least first −3 dB | at least 5 MHz | **4.40** (190 MHz, σ 4.73 ps) | **4.39** (187.5 MHz, σ 5.47 ps) | **3.94** (268.75 MHz, σ 3.00 ps) |
+| `bw_max_mhz`, greatest last −3 dB | at most 15 MHz | 12.52 (276.59 MHz) | 9.50 (281.25 MHz) | 13.23 (269.09 MHz) |
+| `peaking_db` ± jackknife | at most 2 dB | 1.77 ± 0.69 (229.66 MHz) | 1.29 ± 0.63 (200.63 MHz) | **2.11 ± 0.69** (227.28 MHz) |
+| peaking at 10 ps injected, over the references | | 0.71 to 0.99 dB | 0.62 to 0.87 dB | 0.31 to 1.47 dB |
 | sweep points (references × 7) | | 56 | 28 | 56 |
-| `lock_time_noiseless_us` (starts) | at most 5 µs | 4.20 (60) | 4.68 (46) | 4.04 (60) |
-| `lock_time_noisy_us` (starts), over 5 µs | at most 5 µs | 4.21 at 190.72 MHz (60), 0 | 4.68 at 281.25 MHz (53), 0 | 4.02 at 192.5 MHz (60), 0 |
-| CPU of the sweep (user and system of the make target) | | 25.2 min | 14.4 min | 25.2 min |
+| `lock_time_noiseless_us` (starts) | at most 5 µs | 4.38 (60) | 4.95 (46) | 4.09 (60) |
+| `lock_time_noisy_us` (starts), over 5 µs | at most 5 µs | 4.39 at 190 MHz (60), 0 | 4.81 at 187.5 MHz (53), 0 | 4.09 at 190 MHz (60), 0 |
+| CPU of the sweep (its runs' cost files) | | 18.9 min | 9.9 min | 19.1 min |
 
-- Peaking falls as σ grows at every reference, as the bang-bang gain √(2/π)/σ predicts (design review, K1): at the chip's own noise the loop peaks 2.0 to 6.2 dB, at 10 ps 0.4 to 1.8 dB. The 1/128-LSB tracking step misses the peaking row at every corner, and `bandwidth_low` with it, where the transfer dips under −3 dB past its peak near 2.5 to 4 MHz.
-- The noise sizes are the jitter budget's, not bench noise's: the smallest σ of the sweep is what those sizes give, and moves with them.
-- Bench blocks at tt on the same sources (`signoff sim signoff/rivclk.toml blocks --corner tt --out build/blocks_tt`, commit d1f81e5) reran the record's three worst points and gave the same figures to the digit (bw_min 3.19, bw_max 12.19 MHz, peaking 5.10 dB, lock time 4.21 µs); its model runs took 101 s of CPU (27 s noiseless cold starts and ramp, 15 s noisy cold starts, 59 s transfers), against about 360 s for its Icarus runs before, and the bench 966 s in all.
-- The noisy cold starts lock within 5 µs at every corner with these sizes; K4's outside run met its misses with 1.5 ps or more of reference jitter on top, which the cold starts here do not carry.
+- With the fine step the peaking falls from 5.1 to 6.2 dB (1/128 LSB, the budget's sizes, commit b06fa22) to 1.3 to 2.1 dB, and it still falls as σ grows. `bandwidth_low` misses at every corner at the bottom of a band, and `peaking` at ff by 0.11 dB with 0.69 dB of scatter (design note on bandwidth and peaking under noise).
+- The noisy cold starts lock within 5 µs at every corner with these sizes and no injected reference jitter.
 
 ## Results
 
