@@ -583,9 +583,14 @@ name the ``signoff/pending`` row that holds them. Figures are schematic unless t
      - The integral path's gain is set by the jitter at the sampler, and with 1 to 2 ps there the model
        peaked 7.8 to 11.7 dB.
      - serious
-     - Not built: a noise sweep of the model and an integral step that stays under a sixth of the
-       crossover at the least jitter.
-     - pending ``review_k1_noise_peaking``
+     - Bench noise estimates the chip's jitter (3.35 and 4.56 ps rms at tt and ss after three design
+       attempts on the regulator's tap, dac9 and bias_gen) and its σ at the sampler; the model carries
+       seeded noise sized from it and measures the transfer with σ-sized tones over σ up to 10 ps and
+       every band's reference ends. Tracking steps 1/1024 LSB after LOCK: peaking 1.77, 1.29 and
+       2.11 dB (was 5.1 to 6.2 at 1/128). The first −3 dB point falls to 3.94 to 4.40 MHz at the bottom
+       of a band, where the proportional crossover is 4.6 to 5.7 MHz.
+     - rows ``random_jitter``, ``bandwidth_high`` met; pending ``rivclk:spec:bandwidth_low`` and
+       ``rivclk:spec:peaking`` (design note on bandwidth and peaking under noise, three attempts)
    * - K2
      - Calibrated once, the loop cannot hold from -40 to 125 °C: the tuning path drifts about 23% at a
        fixed code.
@@ -606,9 +611,10 @@ name the ``signoff/pending`` row that holds them. Figures are schematic unless t
    * - K4
      - With noise at the sampler, cold starts at ss run over 5 µs (4 of 127 at 2 ps).
      - serious
-     - Not built: a turn counts once the bit has held its new value, and the lock-time sweep carries
-       noise.
-     - pending ``review_k4_noisy_cold_starts``
+     - A turn in the walks counts once the bit has held its new value for four cycles. The lock-time
+       sweep runs again with the chip's noise, at least 53 cold starts a corner: 4.39, 4.81 and
+       4.09 µs worst, none over 5 µs (model, ``make model-sweep`` of 1136a23).
+     - row ``lock_time`` (worst of noiseless and noisy starts); design note on noisy turns
    * - K5
      - At ss, 0.665 V and -40 °C the slow part's operating point fails; the crossings have not been
        run.
@@ -618,30 +624,36 @@ name the ``signoff/pending`` row that holds them. Figures are schematic unless t
    * - K6
      - Documents quote earlier states of the controller and the regulator.
      - minor
-     - Not done yet.
-     - pending ``review_k6_documents``
+     - The controller note and the RTL comments quote the clean-clone run of 0ecaace or drop the
+       figure. freq_count drains 8 cycles, which covers three DIV8 edges down to 0.84 GHz at 281.25 MHz.
+     - Icarus test of the counter at 0.96 GHz (a drain of 4 reads 33 and 0); pending
+       ``count_drain_corners``
    * - K7
      - A finer tracking step slews too slowly for the supply ramp and the drift.
      - serious
-     - Not built: a slew gear apart from the tracking step.
-     - pending ``review_k7_k9_slew_and_band_change``
+     - A slew gear after 512 equal bits in tracking steps 40/1024 LSB a cycle (7.3 LSB/µs at
+       187.5 MHz, twice the 3 LSB/µs of the drift) and leaves at the first held turn, stepping back by
+       22 cycles of slew.
+     - row ``supply_ramp_lock`` at every corner; the drift itself waits on ``review_k9_band_change``
    * - K8
      - Without noise the limit cycle scales with the step, so the noiseless end of a sweep peaks at any
        step.
      - minor
-     - Not built: the sweep starts at the least jitter that bench noise gives.
-     - pending ``review_k1_noise_peaking``
+     - The sweep starts at the chip's own noise (the sizes bench noise gives, recorded by corner) and
+       goes to about 11 ps.
+     - ``tests/cases/noise_sweep.txt`` and bench blocks' worst points
    * - K9
      - A band change while tracking jumps about 21.5% and slips the PFD.
      - serious
      - Not built.
-     - pending ``review_k7_k9_slew_and_band_change``
+     - pending ``review_k9_band_change``
    * - K10
      - The benches still to come would take CI past its 400 CPU minutes.
      - serious
-     - Each new bench states its CPU in the README's cost table. Bench quadrature takes about 3 CPU
-       minutes a corner, bench supply and the spur fit inside their ceilings, and the buffer's wiring
-       fault reruns bench quadrature only. The Rp fault still reruns the whole of bench blocks.
+     - Each new bench states its CPU in the README's cost table. The model runs in Verilator (0.2 s
+       for a cold start against 4.6 s in Icarus, traces equal), the sigma sweep is ``make
+       model-sweep`` with a recorded table whose three worst points bench blocks reruns, and bench
+       noise takes 5 to 7 CPU minutes a corner. The Rp fault still reruns the whole of bench blocks.
      - the README's cost table; pending ``review_k10_fault_cost``
    * - K11
      - The quadrature redesign reruns several benches at three corners an attempt.
@@ -662,5 +674,5 @@ name the ``signoff/pending`` row that holds them. Figures are schematic unless t
    * - k3
      - The end-code settle slot is 1.75 time constants of the worst seed's regulator.
      - minor
-     - Not done yet.
-     - pending ``review_k6_documents``
+     - Not done: the slot stays 56 cycles.
+     - pending ``end_settle_worst_seed``
