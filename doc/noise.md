@@ -12,7 +12,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - **Loop.** The real-number model's equations in the phase domain: the pump's charge Icp·te a cycle into Cr on VFINE, Rp to VBIAS and VBIAS's source resistance and decoupling; Kf; the bang-bang bit linearised as √(2/π)/σ, integrated at the tracking step (`TRACKING_STEP_LSB`, 1/1024 LSB a cycle), through the DAC's pole, the regulator's second-order response from its −3 dB point and peaking, and Kreg. σ, the rms timing error at the sampler from 1 kHz to 2 GHz, is solved as a fixed point. The bit's quantisation, (π/2 − 1)σ² of white timing noise, enters the integral path as a source of its own (`rj_bang_bang_ps`).
 - **Figures.** Each source's closed-loop timing density is integrated from 10 kHz to 100 MHz (`rj_NAME_ps`), and `rj_ps` is their root sum of squares. The run folder holds `phase_noise.txt` (phase noise by source), `phase_noise.png` and `impulse_sensitivity.txt`. `make noise-doc` copies the plot to `doc/phase_noise.png`.
 
-The real-number model's seeded noise takes `ring_walk_s2_per_s` (white-FM timing random walk, σt² = c·τ, every white-FM source of the free-running oscillator; `ring_walk_ring_s2_per_s` the ring's alone), `flicker_corner_hz` (flicker FM equal to white FM) and the phase noise at 1 MHz.
+The real-number model's seeded noise is sized from `sigma_sampler_ps` and `proportional_crossover_hz`: its one random walk is the one that leaves this σ at the sampler under a first-order loop at this crossover (model note, Noise). `ring_walk_s2_per_s` (white-FM timing random walk, σt² = c·τ, every white-FM source of the free-running oscillator; `ring_walk_ring_s2_per_s` the ring's alone) and `flicker_corner_hz` are printed beside it; a block's frequency noise is fitted as white, 1/f and 1/f² from 10 kHz to 1 MHz, since the regulator's compensated tap falls past its corner inside that band at ff.
 
 ## Results
 
