@@ -718,6 +718,14 @@ def failed_starts(starts, table):
                               + "; ".join(start.failure for start in failed))
 
 
+def noiseless_sweep(pool, path, values, folder):
+    """The noiseless lock-time sweep, its table in folder, and its figures; a start without a lock time fails."""
+    starts, pairs = sweep(pool, path, values)
+    write_sweep(Path(folder) / "lock_sweep.txt", starts.values())
+    failed_starts(starts, Path(folder) / "lock_sweep.txt")
+    return starts, pairs, lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
+
+
 # SIGMA SWEEP
 def noise_sweep(pool, path, references, sampler_jitter_s, injected=NOISE_INJECTED_S):
     """Every (reference, band) at every injected reference jitter, each over NOISE_SEEDS."""
@@ -750,10 +758,7 @@ def model_sweeps(folder, parameters, corner, workers=2, rtl=ROOT / "rtl"):
     executable = build(folder, rtl=rtl)
     figures = {}
     with Workers(Place(folder, executable), workers) as pool:
-        starts, pairs = sweep(pool, path, values)
-        write_sweep(folder / "lock_sweep.txt", starts.values())
-        failed_starts(starts, folder / "lock_sweep.txt")
-        noiseless = lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
+        starts, pairs, noiseless = noiseless_sweep(pool, path, values, folder)
         noisy = noisy_sweep(pool, path, starts.values())
         write_sweep(folder / "lock_sweep_noisy.txt", noisy.values())
         points = noise_sweep(pool, path, sweep_band_references(starts.values()), sizes["noise_sampler_jitter_s"])
@@ -780,10 +785,7 @@ def figures_from_blocks(folder, parameters, corner, workers=1, recorded=NOISE_SW
     executable = build(folder)
     figures = {}
     with Workers(Place(folder, executable), workers) as pool:
-        starts, pairs = sweep(pool, path, values)
-        write_sweep(folder / "lock_sweep.txt", starts.values())
-        failed_starts(starts, folder / "lock_sweep.txt")
-        noiseless = lock_figures({start.reference_hz: start.lock_s for start in starts.values()})
+        starts, pairs, noiseless = noiseless_sweep(pool, path, values, folder)
         figures |= noiseless
         figures["lock_time_references"] = len(starts)
         figures["lock_time_band_changes"] = len(pairs)

@@ -273,9 +273,8 @@ def read_spectra(path, count):
     return frequency, [table[:, 1] for table in tables]
 
 
-def white_and_flicker(frequency, density, low=FIT_LOW, high=FIT_HIGH, tolerance=FIT_TOLERANCE):
-    """White level A and flicker coefficient B of a power density S(f) = A + B/f, fitted over low to high by
-    least squares on the relative error, each at least 0; the fit must meet every point within tolerance."""
+def fitted_band(frequency, density, low, high):
+    """The frequencies and densities from low to high, checked for a fit: finite, positive, four or more."""
     frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
     if frequency.shape != density.shape or frequency.ndim != 1:
         raise MeasureError("frequency and density differ in shape")
@@ -287,6 +286,13 @@ def white_and_flicker(frequency, density, low=FIT_LOW, high=FIT_HIGH, tolerance=
     f, s = frequency[inside], density[inside]
     if not np.all(s > 0):
         raise MeasureError("a noise density is not positive")
+    return f, s
+
+
+def white_and_flicker(frequency, density, low=FIT_LOW, high=FIT_HIGH, tolerance=FIT_TOLERANCE):
+    """White level A and flicker coefficient B of a power density S(f) = A + B/f, fitted over low to high by
+    least squares on the relative error, each at least 0; the fit must meet every point within tolerance."""
+    f, s = fitted_band(frequency, density, low, high)
     (white, flicker), _ = nnls(np.column_stack((1 / s, 1 / (f * s))), np.ones(f.size))
     misfit = np.max(np.abs((white + flicker / f) / s - 1))
     if misfit > tolerance:
@@ -298,17 +304,7 @@ def white_and_flicker_with_walk(frequency, density, low, high, tolerance):
     """White level A and flicker coefficient B of S(f) = A + B/f + C/f^2, fitted as white_and_flicker does. The
     1/f^2 term takes a source whose noise falls past a corner inside the band, such as a filtered resistor, and
     is left out of what a white-plus-flicker model carries."""
-    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or frequency.ndim != 1:
-        raise MeasureError("frequency and density differ in shape")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasureError("a density or frequency is not finite")
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if inside.sum() < 4:
-        raise MeasureError(f"{inside.sum()} points between {low:.3g} and {high:.3g} Hz; four or more needed")
-    f, s = frequency[inside], density[inside]
-    if not np.all(s > 0):
-        raise MeasureError("a noise density is not positive")
+    f, s = fitted_band(frequency, density, low, high)
     (white, flicker, walk), _ = nnls(np.column_stack((1 / s, 1 / (f * s), 1 / (f * f * s))), np.ones(f.size))
     misfit = np.max(np.abs((white + flicker / f + walk / f ** 2) / s - 1))
     if misfit > tolerance:
