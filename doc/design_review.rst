@@ -228,8 +228,9 @@ runs of the revision found. Figures are schematic unless they say model.
      - serious
      - The DAC's current no longer follows VDD; band search keeps a reserve of two counts at both
        end codes.
-     - bench ``dac``: VREG moves -1.0, +1.5 and -0.7 mV at a fixed code (tt, ss, ff); row
-       supply_ramp_lock met at every corner (model, code moves 4 to 10 LSB)
+     - bench ``dac`` at tt on the cells of fd5dbbd: VREG moves at most 1.4 mV at a fixed code over the
+       supply range (ss and ff not rerun on those cells); row supply_ramp_lock met at every corner
+       (model, clean-clone run of 7cb6e88, code moves 8, 20 and 5 LSB)
    * - F3
      - At ss the regulator's pass device was in dropout at the window top (45 kHz of bandwidth,
        overlap 3.2%), with 400 fins and 800 pF for a ring that drew 0.1 to 0.2 mA.
@@ -540,8 +541,9 @@ The other rows have no run yet: each names the ``signoff/pending`` row that hold
    * - J16
      - The end-code check waited 8 cycles, under the regulator's time constant at ss.
      - serious
-     - A settle slot of 56 cycles, 199 ns at 281.25 MHz, 2.8 time constants of the slowest regulator
-       response (72 ns at ss). Bench logic's band-boundary case also runs on the worst seed's band
+     - A settle slot of 56 cycles, 199 ns at 281.25 MHz, 2.8 time constants of the nominal regulator's
+       slowest response at ss (72 ns) but 1.8 at the worst seed's window top (pending
+       ``end_settle_worst_seed``). Bench logic's band-boundary case also runs on the worst seed's band
        table (bench window at tt, seed 8), taken by ``tests/cases/take_worst_seed_bands.py``.
      - bench ``logic`` cases ``boundary_271p9`` and ``boundary_worst_seed``; row ``lock_time`` at ss
    * - j1
