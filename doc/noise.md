@@ -46,7 +46,7 @@ The row holds at both corners; the stretch of 4 ps holds at tt only. At ss the r
 
 With the regulator's 60 kΩ bleed and the 1/f² term in the blocks' fit, bench noise gave the same rj_ps at tt and ss, 3.35 and 4.56 ps, and 2.28 ps at ff, where the row does not apply (runs `build/noise_C` of a clone of commit 7ea3633, schematic); the clean-clone `.ci/run` of commit 7cb6e88 gave 3.35 and 4.56 ps at tt and ss, at 5.6 and 6.1 CPU minutes. Those three runs' σ at the sampler and proportional crossover size the model's noise (`tests/cases/noise_sizes.txt`).
 
-`doc/phase_noise.png` is the plot of the tt run above, copied from its run folder as `make noise-doc CORNER=tt` copies it.
+`doc/phase_noise.png` is the plot of bench noise at tt in the clean-clone `.ci/run` of commit 7cb6e88 (`build/signoff/rivclk/spec/noise/tt`, schematic estimate), copied from its run folder as `make noise-doc CORNER=tt` copies it; its title names that run.
 
 ## Not modelled
 
