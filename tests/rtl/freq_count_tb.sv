@@ -56,11 +56,32 @@ module freq_count_tb;
     tick(2);
   endtask
 
+  // Back-to-back windows for a number of cycles, two DIV8 edges lost at slip_cycle (never if negative);
+  // the counts read go to windows[0 .. windows_seen - 1].
+  int windows[16];
+  int windows_seen;
+
+  task automatic back_to_back(int cycles, int slip_cycle);
+    continuous = 1'b1;
+    start = 1'b1;
+    tick();
+    start = 1'b0;
+    windows_seen = 0;
+    for (int n = 0; n < cycles; n++) begin
+      if (n == slip_cycle) swallow = 2;
+      tick();
+      if (done && windows_seen < 16) begin
+        windows[windows_seen] = count;
+        windows_seen++;
+      end
+    end
+    continuous = 1'b0;
+  endtask
+
   initial run();
 
   task automatic run();
-    int value, latency, seen;
-    int values[16];
+    int value, latency;
 
     begin_test("reset: idle, count 0");
     #(period / 8) rst_n = 1'b0;
@@ -124,27 +145,14 @@ module freq_count_tb;
     end_test();
 
     begin_test("back-to-back windows: a count every 32 cycles, a slip of two edges shows");
-    continuous = 1'b1;
-    start = 1'b1;
-    tick();
-    start = 1'b0;
-    seen = 0;
-    for (int n = 0; n < 32 * 8 + 8; n++) begin
-      if (n == 32 * 4 + 10) swallow = 2;
-      tick();
-      if (done && seen < 16) begin
-        values[seen] = count;
-        seen++;
-      end
-    end
-    continuous = 1'b0;
-    expect_true(seen == 8, $sformatf("%0d counts in 8 windows", seen));
+    back_to_back(32 * 8 + 8, 32 * 4 + 10);
+    expect_true(windows_seen == 8, $sformatf("%0d counts in 8 windows", windows_seen));
     // The window holding the lost edges reads two or three short; the next one gives back what the
     // shifted boundary took, so the two add up to 126.
-    for (int k = 0; k < seen; k++)
-      if (k != 4 && k != 5) expect_true(values[k] == 64, $sformatf("window %0d count %0d", k, values[k]));
-    expect_true(seen > 5 && values[4] <= 62 && values[4] + values[5] == 126,
-                $sformatf("windows with the slip count %0d and %0d", values[4], values[5]));
+    for (int k = 0; k < windows_seen; k++)
+      if (k != 4 && k != 5) expect_true(windows[k] == 64, $sformatf("window %0d count %0d", k, windows[k]));
+    expect_true(windows_seen > 5 && windows[4] <= 62 && windows[4] + windows[5] == 126,
+                $sformatf("windows with the slip count %0d and %0d", windows[4], windows[5]));
     tick(40);
     expect_true(!busy, "still busy after continuous fell");
     end_test();
@@ -170,22 +178,10 @@ module freq_count_tb;
     end_test();
 
     begin_test("slowest ring at 281.25 MHz, back-to-back windows: 13 or 14 in each");
-    continuous = 1'b1;
-    start = 1'b1;
-    tick();
-    start = 1'b0;
-    seen = 0;
-    for (int n = 0; n < 32 * 8 + 2 * DRAIN; n++) begin
-      tick();
-      if (done && seen < 16) begin
-        values[seen] = count;
-        seen++;
-      end
-    end
-    continuous = 1'b0;
-    expect_true(seen == 8, $sformatf("%0d counts in 8 windows", seen));
-    for (int k = 0; k < seen; k++)
-      expect_true(values[k] == 13 || values[k] == 14, $sformatf("window %0d count %0d", k, values[k]));
+    back_to_back(32 * 8 + 2 * DRAIN, -1);
+    expect_true(windows_seen == 8, $sformatf("%0d counts in 8 windows", windows_seen));
+    for (int k = 0; k < windows_seen; k++)
+      expect_true(windows[k] == 13 || windows[k] == 14, $sformatf("window %0d count %0d", k, windows[k]));
     tick(40);
     end_test();
 
