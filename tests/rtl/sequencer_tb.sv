@@ -242,6 +242,17 @@ module sequencer_tb;
     walk_edge = 0;
   endtask
 
+  // A fresh sequence, from a preset or a cold start, up to a walk's state and through its hold slot, with
+  // the held sequencer's turns cleared.
+  task automatic walk_from_hold(bit from_preset, logic [3:0] walk_state);
+    preset = from_preset;
+    reset_sequencer();
+    drive_bb();
+    run_to(walk_state);
+    through_hold();
+    held.levels = "";
+  endtask
+
   task automatic pulse_rail();
     rail = 1'b1;
     tick();
@@ -717,12 +728,7 @@ module sequencer_tb;
     // down 5. Held turns at P + 1024 (edge 14, skipped), P - 128 (edge 27) and P + 1408 (edge 43): midpoint
     // P + 640 (4B280). The DUT, which counts every flip, turns at edges 6 (skipped), 7 and 11: P + 768.
     begin_test("turn hold in the 1/8-LSB walk: flips of one and two cycles are not turns");
-    preset = 1'b1;
-    reset_sequencer();
-    drive_bb();
-    run_to(4'd4);
-    through_hold();
-    held.levels = "";
+    walk_from_hold(1'b1, 4'd4);
     runs = '{5, -1, 4, -6, 2, -5, 6, -2, 8, -5};
     walk();
     expect_true(held.levels == " 43:4b280", $sformatf("held turns:%s", held.levels));
@@ -735,11 +741,7 @@ module sequencer_tb;
     // down 6. Held turns at C + 9 (edge 17, skipped), C + 3 (edge 25) and C + 11 (edge 35): midpoint C + 7
     // (29C00).
     begin_test("turn hold in the 1-LSB walk: the midpoint of the last two held turns");
-    reset_sequencer();
-    drive_bb();
-    run_to(4'd3);
-    through_hold();
-    held.levels = "";
+    walk_from_hold(1'b0, 4'd3);
     runs = '{6, -2, 5, -4, 1, -3, 7, -1, 2, -6};
     walk();
     expect_true(held.levels == " 35:29c00", $sformatf("held turns:%s", held.levels));
