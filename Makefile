@@ -91,9 +91,13 @@ bands-doc: bands
 signoff:
 	signoff run $(CONFIG)
 
-# CPU and wall time of every run of the last signoff run, by bench, corner and purpose.
+# CPU and wall time of every run of the last signoff run, by bench, corner and purpose, and in runs of the
+# yardstick (bench ring's nominal deck at tt, one ngspice process), which runs first.
+NAME = $(basename $(notdir $(CONFIG)))
+
 cost:
-	$(PYTHON) -m benches.cost $(BUILD)/signoff/rivclk
+	signoff sim $(CONFIG) yardstick --corner tt
+	$(PYTHON) -m benches.cost $(BUILD)/signoff/$(NAME) --yardstick $(BUILD)/signoff/$(NAME).sim.yardstick/spec/yardstick/tt
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@ import re
 from collections import defaultdict
 from pathlib import Path
 
-from benches.spice import SimulationError, read_cost
+from benches.spice import NUMBER, SimulationError, read_cost
 
 # PURPOSES
 # The first pattern that matches a run's folder and name, both relative to its bench and corner, names its purpose.
@@ -64,10 +64,17 @@ def place(path, root):
     return check, parts[index + 1], parts[index + 2], "/".join(parts[index + 3:])[:-len(".cost")]
 
 
+def stored_seconds(path):
+    """CPU seconds of the run that a stored run stands for, or None for a run that ran."""
+    found = re.search(rf"(?m)^stored_cpu_seconds = ({NUMBER})$", Path(path).read_text())
+    return float(found[1]) if found else None
+
+
 def table(root):
-    """Runs, CPU seconds, time points and summed wall seconds by check, bench, corner and purpose."""
+    """Runs, CPU seconds, time points, summed wall seconds and runs taken from the run store by check, bench,
+    corner and purpose."""
     root = Path(root)
-    rows = defaultdict(lambda: [0, 0.0, 0, 0.0])
+    rows = defaultdict(lambda: [0, 0.0, 0, 0.0, 0])
     for path in sorted(root.rglob("*.cost")):
         check, bench, corner, relative = place(path, root)
         try:
@@ -79,6 +86,7 @@ def table(root):
         row[1] += cpu
         row[2] += time_points(path.with_suffix(".log"))
         row[3] += wall
+        row[4] += stored_seconds(path) is not None
     if not rows:
         raise CostError(f"no run cost files under {root}")
     return dict(rows)
@@ -96,25 +104,49 @@ def bench_times(root):
     return times
 
 
-def markdown(rows, times):
-    lines = ["| Check | Bench | Corner | Purpose | Runs | CPU s | Time points | Run wall s |",
-             "|---|---|---|---|---|---|---|---|"]
-    for (check, bench, corner, name), (runs, cpu, points, wall) in sorted(rows.items()):
-        lines.append(f"| {check} | {bench} | {corner} | {name} | {runs} | {cpu:.0f} | {points} | {wall:.0f} |")
-    lines += ["", "| Check | Bench | Corner | Wall s | CPU s of its runs |", "|---|---|---|---|---|"]
+# YARDSTICK
+def yardstick(folder):
+    """CPU and wall seconds of the yardstick run (bench ring's nominal deck at tt, benches.ring --yardstick) in
+    its run folder."""
+    path = Path(folder) / "yardstick.cost"
+    if not path.exists():
+        raise CostError(f"no yardstick run in {folder}")
+    try:
+        cpu, wall = read_cost(path)
+    except SimulationError as error:
+        raise CostError(str(error)) from None
+    if not cpu > 0:
+        raise CostError(f"{path}: the yardstick took no CPU")
+    return cpu, wall
+
+
+def markdown(rows, times, unit):
+    """The tables, each time also in yardstick runs: unit is the yardstick's (CPU, wall) seconds."""
+    cpu_unit, wall_unit = unit
+    lines = [f"Yardstick (bench ring's nominal deck at tt, one ngspice process): {cpu_unit:.2f} CPU s, "
+             f"{wall_unit:.2f} wall s; 'ys' columns give times in yardstick runs.", "",
+             "| Check | Bench | Corner | Purpose | Runs | Stored | CPU s | CPU ys | Time points | Run wall s |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for (check, bench, corner, name), (runs, cpu, points, wall, stored) in sorted(rows.items()):
+        lines.append(f"| {check} | {bench} | {corner} | {name} | {runs} | {stored} | {cpu:.0f} | {cpu / cpu_unit:.0f} "
+                     f"| {points} | {wall:.0f} |")
+    lines += ["", "| Check | Bench | Corner | Wall s | Wall ys | CPU s of its runs | CPU ys |", "|---|---|---|---|---|---|---|"]
     for key, wall in sorted(times.items()):
         cpu = sum(row[1] for found, row in rows.items() if found[:3] == key)
-        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {wall:.0f} | {cpu:.0f} |")
+        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {wall:.0f} | {wall / wall_unit:.0f} | {cpu:.0f} "
+                     f"| {cpu / cpu_unit:.0f} |")
     total = sum(row[1] for row in rows.values())
-    lines += ["", f"CPU of every run: {total:.0f} s ({total / 60:.0f} minutes)"]
+    lines += ["", f"CPU of every run: {total:.0f} s ({total / 60:.0f} minutes, {total / cpu_unit:.0f} yardstick runs)"]
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description="CPU and wall time of every run of a signoff output folder.")
     parser.add_argument("folder", type=Path, help="a signoff output folder, such as build/signoff/rivclk")
+    parser.add_argument("--yardstick", type=Path, required=True,
+                        help="the yardstick's run folder, such as build/signoff/rivclk.sim.yardstick/spec/yardstick/tt")
     arguments = parser.parse_args()
-    print(markdown(table(arguments.folder), bench_times(arguments.folder)))
+    print(markdown(table(arguments.folder), bench_times(arguments.folder), yardstick(arguments.yardstick)))
 
 
 if __name__ == "__main__":

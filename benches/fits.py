@@ -86,9 +86,9 @@ def kf_checked(values):
 
 
 # DAC, REGULATOR AND BIAS AT THREE SUPPLIES
-def slow_points(context, load, supplies=None):
+def slow_points(context, load, supplies=None, prefix="model_slow"):
     """VREF, VREG and VBIAS at codes 0, 256 and 511 at the low, corner and high supply, or at the supplies
-    labelled in supplies."""
+    labelled in supplies; prefix begins the runs' names."""
     values = {}
     if supplies is None:
         supplies = (("low", SUPPLY_LOW), ("nominal", context.vdd), ("high", SUPPLY_HIGH))
@@ -96,7 +96,7 @@ def slow_points(context, load, supplies=None):
         supplied = context if label == "nominal" else with_supply(context, vdd)
         values[f"supply_{label}_v"] = vdd
         for code in CODES:
-            nodes = tuning.slow_part(supplied, code, load, f"model_slow_{label}_code{code}")
+            nodes = tuning.slow_part(supplied, code, load, f"{prefix}_{label}_code{code}")
             values[f"dac_{label}_code{code}_vref_v"] = nodes["xtuning.vref"]
             values[f"regulator_{label}_code{code}_vreg_v"] = nodes["vreg"]
             values[f"bias_{label}_vbias_v"] = nodes["xtuning.vbias"]
@@ -347,17 +347,24 @@ def sampler_fit(context):
 RING_CHAINS = ((0, 1, 2), (3, 4, 5), (6, 7))   # bands of each worker's ring runs, each chain from its slowest
 
 
-def model_parameters(context, load, workers=1):
+def model_parameters(context, load, workers=1, window_load=None):
     """The real-number model's parameters from block runs at this corner, with the ring's load, on at most
-    workers ngspice runs at once."""
+    workers ngspice runs at once.
+
+    The ring fit's points are the window's ends and middle with VFINE at VBIAS at window_load where one is
+    given, else at load: bench loop fits the model at its preset's load and takes the ring's points of bench
+    blocks, whose runs the run store then serves."""
     with Workers(context, workers) as pool:
         supplies = [pool.submit(slow_points, load, ((label, vdd),))
                     for label, vdd in (("low", SUPPLY_LOW), ("nominal", context.vdd), ("high", SUPPLY_HIGH))]
+        if window_load is not None:
+            supplies.append(pool.submit(slow_points, window_load, (("nominal", context.vdd),), "model_window"))
         parameters = {}
-        for future in supplies:
+        for future in supplies[:3]:
             parameters |= future.result()
-        low, high = parameters["regulator_nominal_code0_vreg_v"], parameters["regulator_nominal_code511_vreg_v"]
-        vbias = parameters["bias_nominal_vbias_v"]
+        window = parameters if window_load is None else supplies[3].result()
+        low, high = window["regulator_nominal_code0_vreg_v"], window["regulator_nominal_code511_vreg_v"]
+        vbias = window["bias_nominal_vbias_v"]
         vregs = (low, (low + high) / 2, high)
         parameters |= {"ring_vreg0_v": vregs[0], "ring_vreg1_v": vregs[1], "ring_vreg2_v": vregs[2], "ring_vfine_v": vbias}
         # Longest first: the cold start and the ring chains, then the short fits. The ring's fine-tune gates

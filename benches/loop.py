@@ -751,10 +751,11 @@ def transistor_run(context, chosen, cycles):
 # MODEL COMPARISON
 def model_fits(context, chosen):
     """The model's parameters from block runs at this corner, as bench blocks measures them, with the ring's
-    load at the preset."""
+    load at the preset; the ring's points are bench blocks' own, at the reset band's load."""
     state = chosen["state"]
     return model.write_parameters(context.folder / "model_parameters.txt",
-                                  fits.model_parameters(context, state["vreg"] / state["amperes"]))
+                                  fits.model_parameters(context, state["vreg"] / state["amperes"],
+                                                        window_load=reach_load(context)))
 
 
 def model_comparison(context, chosen, parameters, offset, errors):

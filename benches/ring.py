@@ -1,7 +1,9 @@
+import argparse
+
 import numpy as np
 
 from benches.measure import crossings, time_average
-from benches.spice import Context, SimulationError, figures
+from benches.spice import Context, SimulationError, figures, read_cost
 
 PARENTS = ("analog/vco_ring.sp",)
 BANDS = range(8)
@@ -36,6 +38,9 @@ def deck_body(context, band, vreg, vfine, stop=STOP, ramp=None):
     VFINE comes from a source at vfine through the pump's Rp and Cr. With ramp, a (start, end, rise) in
     seconds and volts, a source drives VFINE straight instead: vfine until start, then rising by rise until end.
     """
+    # To 0.1 uV, under 0.5 ppm of frequency: an operating point that moves by less (Rp tripled moves VREG by
+    # about 1 nV) then gives the same deck, which the run store serves.
+    vreg, vfine = round(vreg, 7), round(vfine, 7)
     lines = ["* SUPPLIES",
              "Vdd VDD 0 {vdd}",
              f"Vreg VREGS 0 {vreg}",
@@ -302,17 +307,25 @@ def measure(context):
     return values
 
 
-def cost(context, band, name="ring_cost"):
-    """CPU seconds per transient time point of one ring run at mid-window, and the point count."""
-    run = context.simulate(name, deck_body(context, band, VREG_MID, VFINE_NOMINAL), parents=PARENTS,
-                           vectors=("v(p0)",), stop=STOP)
+# YARDSTICK
+# One fixed short run, whose time lets cost tables of two machines compare: the nominal deck at the reset band
+# and mid-window, one ngspice process, never taken from the run store.
+def yardstick(context):
+    name = "yardstick"
+    run = context.unstored().simulate(name, deck_body(context, RESET_BAND, VREG_MID, VFINE_NOMINAL), parents=PARENTS,
+                                      vectors=("v(p0)",), stop=STOP)
     if not run.points:
         raise SimulationError(f"ngspice run {name} printed no time points; see {run.log}")
-    return run.seconds / run.points, run.points
+    wall = read_cost(context.folder / f"{name}.cost")[1]
+    return {"yardstick_cpu_s": run.seconds, "yardstick_wall_s": wall, "yardstick_points": run.points}
 
 
 def main():
-    figures(measure(Context.from_environment()))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--yardstick", action="store_true", help="the fixed short run of the cost table alone")
+    arguments = parser.parse_args()
+    context = Context.from_environment()
+    figures(yardstick(context) if arguments.yardstick else measure(context))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.store import Store
+
 ROOT = Path(__file__).resolve().parent.parent
+STORE = ROOT / "build" / "store"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Lines of an ngspice log that make a run worthless.
@@ -50,6 +53,7 @@ class Context:
     folder: Path
     header: Path
     netlist: Path
+    store: Store = None       # stored runs, or None to run every deck
 
     @classmethod
     def from_environment(cls):
@@ -63,7 +67,11 @@ class Context:
                    float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
                    {name: float(environment[f"SIGNOFF_{name.upper()}"]) for name in ("rscale", "cscale", "wires")},
                    Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
-                   Path(environment["SIGNOFF_NETLIST"]))
+                   Path(environment["SIGNOFF_NETLIST"]), Store(STORE))
+
+    def unstored(self):
+        """The same context running every deck, for runs that measure their own cost."""
+        return dataclasses.replace(self, store=None)
 
     def deck(self, name, body, parents=(), vectors=(), commands=(), until=None):
         """The text of a deck: header, leaf cells, parent blocks, the body, and a control block that saves vectors.
@@ -90,10 +98,21 @@ class Context:
         """
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        deck.write_text(self.deck(name, body, parents, vectors, commands, until))
-        with open(log, "w") as stream:
-            returncode, cpu = timed_run(["ngspice", "-b", deck.name], self.folder / f"{name}.cost", cwd=self.folder,
-                                   stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        cost = self.folder / f"{name}.cost"
+        text = self.deck(name, body, parents, vectors, commands, until)
+        deck.write_text(text)
+
+        def execute():
+            with open(log, "w") as stream:
+                return timed_run(["ngspice", "-b", deck.name], cost, cwd=self.folder, stdout=stream,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+        if self.store is None:
+            returncode, cpu = execute()
+        else:
+            returncode, cpu, stored = self.store.run(text, self.folder, name, execute)
+            if stored is not None:
+                cost.write_text(f"cpu_seconds = 0.000\nwall_seconds = 0.000\nstored_cpu_seconds = {stored:.3f}\n")
         text = log.read_text(errors="replace")
         if returncode != 0 or FATAL.search(text):
             found = FATAL.search(text)

@@ -24,7 +24,7 @@ def test_runs_are_grouped_by_purpose(tmp_path):
     write_run(corner / "transistor" / "model", "model_preset", 2.0, 2.0)
     write_run(corner / "model" / "worker0", "model_b0_v0", 7.0, 7.5, 3000)
     rows = cost.table(tmp_path)
-    assert rows[("spec", "loop", "tt", "preset")] == [2, 13.0, 6000, 15.0]
+    assert rows[("spec", "loop", "tt", "preset")] == [2, 13.0, 6000, 15.0, 0]
     assert rows[("spec", "loop", "tt", "settling run")][:3] == [1, 1200.0, 60000]
     assert rows[("spec", "loop", "tt", "settling start and probe")][0] == 1
     assert rows[("spec", "loop", "tt", "transistor run")][1] == 700.0
@@ -74,3 +74,33 @@ def test_garbled_or_missing_costs_fail(tmp_path):
     run.write_text("cpu_seconds = 1\nwall_seconds = 1\n")
     with pytest.raises(cost.CostError):
         cost.table(tmp_path)
+
+
+def test_stored_runs_are_counted_apart(tmp_path):
+    corner = tmp_path / "spec" / "blocks" / "tt"
+    write_run(corner / "worker0", "model_b0_v0", 7.0, 7.5, 3000)
+    stored = corner / "worker1" / "model_b1_v0.cost"
+    stored.parent.mkdir(parents=True)
+    stored.write_text("cpu_seconds = 0.000\nwall_seconds = 0.000\nstored_cpu_seconds = 6.500\n")
+    rows = cost.table(tmp_path)
+    assert rows[("spec", "blocks", "tt", "block runs")][:2] == [2, 7.0]
+    assert rows[("spec", "blocks", "tt", "block runs")][4] == 1
+
+
+def test_table_in_yardstick_runs(tmp_path):
+    write_run(tmp_path / "spec" / "blocks" / "tt", "model_b0_v0", 70.0, 75.0, 3000)
+    (tmp_path / "spec" / "blocks" / "tt" / "command.log").write_text("")
+    text = cost.markdown(cost.table(tmp_path), cost.bench_times(tmp_path), (7.0, 8.0))
+    assert "| spec | blocks | tt | block runs | 1 | 0 | 70 | 10 | 3000 | 75 |" in text
+    assert "10 yardstick runs" in text
+
+
+def test_missing_or_garbled_yardstick_fails(tmp_path):
+    with pytest.raises(cost.CostError, match="no yardstick"):
+        cost.yardstick(tmp_path)
+    (tmp_path / "yardstick.cost").write_text("cpu_seconds = 0\nwall_seconds = 1\n")
+    with pytest.raises(cost.CostError, match="no CPU"):
+        cost.yardstick(tmp_path)
+    (tmp_path / "yardstick.cost").write_text("cpu = 3\n")
+    with pytest.raises(cost.CostError):
+        cost.yardstick(tmp_path)
