@@ -265,7 +265,9 @@ def reach_load(context):
     idle = [slow_part(context, code, None, f"reach_idle_code{code}") for code in (0, 511)]
     middle = (idle[0]["vreg"] + idle[1]["vreg"]) / 2
     _, current = ring.frequency(context, RESET_BAND, middle, idle[0]["xtuning.vbias"], "reach_load")
-    return middle / current
+    # To four digits: the idle points move by a few microvolts with any change to the slow part, which
+    # would change every deck that carries the load; the run store then serves those decks.
+    return float(f"{middle / current:.4g}")
 
 
 # IDLE DETECTOR
