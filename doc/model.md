@@ -1,6 +1,6 @@
 # Real-number model of the loop
 
-The model is SystemVerilog in `model/`, one block a file, and runs around the controller RTL (`rtl/`, rivclk_ctrl with its default parameters) in Verilator 5.046 for bench blocks and bench loop, and in Icarus 13 (`-g2012`) for bench logic (Simulators, below). Every parameter comes from the block runs of the same bench run at the same corner: bench blocks measures the blocks, writes `model_parameters.txt` into its run folder and passes it to the model with `+parameters=FILE`. Nothing is cached and no number is committed.
+The model is SystemVerilog in `model/`, one block a file, and runs around the controller RTL (`rtl/`, rivclk_ctrl with its default parameters) in Verilator 5.046 for bench blocks and bench loop, and in Icarus 13 (`-g2012`) for bench logic (Simulators, below). Every parameter comes from the block runs of the same bench run at the same corner: bench blocks measures the blocks, writes `model_parameters.txt` into its run folder and passes it to the model with `+parameters=FILE`. No number is committed. A block run whose deck, cells and simulator are those of an earlier run is taken from the run store (README, Simulator cost) with that run's outputs, which a rerun would repeat to the digit.
 
 `make model CORNER=tt` runs bench blocks through `signoff sim` and prints the model's figures from its log. A model run fails the bench on any assertion failure, an unreadable trace, a run that does not reach its end, or a cold start without a lock time.
 
