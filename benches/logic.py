@@ -124,14 +124,17 @@ def main():
     parser.add_argument("--worst-seed-parameters", type=Path, default=WORST_SEED_PARAMETERS,
                         help="model parameter file with the worst seed's band table")
     parser.add_argument("--misses", type=Path, default=MISSES, help="listed misses")
+    parser.add_argument("--case", action="append", choices=CASES, dest="cases",
+                        help="run this case alone (repeat for more); every case by default")
     arguments = parser.parse_args()
+    cases = tuple(arguments.cases or CASES)
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         misses = read_misses(arguments.misses)
         with tempfile.TemporaryDirectory() as scratch:
             where = Path(folder) if folder else Path(scratch)
-            failed, lines = self_checking(where, arguments.rtl, arguments.parameters,
-                                          worst_seed=arguments.worst_seed_parameters)
+            failed, lines = self_checking(where, arguments.rtl, arguments.parameters, cases,
+                                          arguments.worst_seed_parameters)
             count = unknown_outputs(where, arguments.rtl)
     except (LogicError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
@@ -139,7 +142,7 @@ def main():
     for line in lines:
         print(f"# {line}")
     # A listed miss stays in the run and is printed, but its failed checks are counted apart.
-    for name, reason in misses.items():
+    for name, reason in ((name, reason) for name, reason in misses.items() if name in failed):
         state = "still fails" if failed[name] else "passes now; take it off the list"
         print(f"# listed miss {name} ({state}): {reason}")
     print(f"failures = {sum(count for name, count in failed.items() if name not in misses)}")

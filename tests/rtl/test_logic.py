@@ -52,11 +52,13 @@ def test_missing_source_fails(tmp_path):
 
 
 def test_bench_prints_the_figure_and_fails_without_rtl(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "benches.logic"], cwd=ROOT, capture_output=True, text=True)
+    # One case: bench logic runs every case in the specification's run.
+    done = subprocess.run([sys.executable, "-m", "benches.logic", "--case", CASES[1]], cwd=ROOT, capture_output=True,
+                          text=True)
     figures = [line for line in done.stdout.splitlines() if not line.startswith("#")]
     assert done.returncode == 0 and [line.split(" = ")[0] for line in figures] == \
         ["failures", "listed_miss_failures", "cases", "unknown_outputs"], done.stdout
-    assert "unknown_outputs = 0" in figures and f"cases = {len(CASES)}" in figures
-    done = subprocess.run([sys.executable, "-m", "benches.logic", "--rtl", str(tmp_path)], cwd=ROOT,
-                          capture_output=True, text=True)
+    assert "unknown_outputs = 0" in figures and "cases = 1" in figures and "failures = 0" in figures
+    done = subprocess.run([sys.executable, "-m", "benches.logic", "--rtl", str(tmp_path), "--case", CASES[1]],
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and "unknown_outputs" not in done.stdout
