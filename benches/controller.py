@@ -37,15 +37,19 @@ def build(folder, preset_code, preset_band):
     return vvp
 
 
-def instance(vvp, inputs, outputs, vdd, name="controller"):
+def instance(vvp, inputs, outputs, vdd, name="controller", digital=()):
     """SPICE lines that run preset_top on analog nets: bridges in, d_cosim, bridges out.
 
     inputs maps REFCLK, BB, DIV8 and RST_N to nodes. outputs maps each output port to a list of nodes
     indexed by bit (outputs["THERM"][0] is THERM0); a port left out is not bridged. vdd is a number or a
     parameter name. RST_N must be low at the start for three REFCLK falling edges, then high.
+    digital names the inputs whose nodes are already digital (an XSPICE model's output), which reach
+    d_cosim without a bridge.
     """
     if set(inputs) != set(INPUTS):
         raise ValueError(f"inputs must be {', '.join(INPUTS)}, got {', '.join(inputs)}")
+    if not set(digital) <= set(INPUTS) or len(set(digital)) == len(INPUTS):
+        raise ValueError(f"digital inputs must be some of {', '.join(INPUTS)}, got {', '.join(digital)}")
     widths = dict(OUTPUTS)
     for port, nodes in outputs.items():
         if port not in widths or len(nodes) != widths[port]:
@@ -57,15 +61,17 @@ def instance(vvp, inputs, outputs, vdd, name="controller"):
     high = f"{{{vdd}}}" if isinstance(vdd, str) else f"{vdd:g}"
     half = f"{{{vdd}/2}}" if isinstance(vdd, str) else f"{vdd / 2:g}"
 
-    digital_in = [f"{name}_{port.lower()}" for port in INPUTS]
+    bridged_in = [port for port in INPUTS if port not in digital]
+    digital_in = {port: inputs[port] if port in digital else f"{name}_{port.lower()}" for port in INPUTS}
     digital_out = {port: [f"{name}_{port.lower()}{k}" for k in range(width)] for port, width in OUTPUTS}
     ordered = [node for port, _ in OUTPUTS for node in reversed(digital_out[port])]
     bridged = [port for port, _ in OUTPUTS if port in outputs]
 
     lines = [
         "* CONTROLLER LOGIC",
-        f"a{name}_in [{' '.join(inputs[port] for port in INPUTS)}] [{' '.join(digital_in)}] {name}_adc",
-        f"a{name} [{' '.join(digital_in)}] [{' '.join(ordered)}] {name}_logic",
+        f"a{name}_in [{' '.join(inputs[port] for port in bridged_in)}] [{' '.join(digital_in[port] for port in bridged_in)}]"
+        f" {name}_adc",
+        f"a{name} [{' '.join(digital_in[port] for port in INPUTS)}] [{' '.join(ordered)}] {name}_logic",
     ]
     if bridged:
         lines.append(f"a{name}_out [{' '.join(node for port in bridged for node in digital_out[port])}]"

@@ -51,7 +51,7 @@ DIVIDER_EDGE = 20e-12      # the behavioural divider bridge's edges
 # and at GUARD_IDLE_HZ elsewhere. Each corner is a time point, where ngspice restarts at first order.
 # Over the first GUARD_START it runs faster still: the operating point can leave the PFD's reset loop
 # balanced at mid-rail, and a step that grows past 40 ps while it resolves stops the run (ff).
-GUARD_NODES = ("SOURCE", "DIVRAW", "DIV8RAW")
+GUARD_NODES = ("SOURCE", "DIVRAW")
 GUARD_CORNERS = 160e-12    # between corners after an edge
 GUARD_START = 1e-9
 GUARD_START_CORNERS = 20e-12
@@ -67,6 +67,12 @@ RELTOL = 1e-4
 # note on the loop time step). The transistor run is not, since a retry there would cost as much again.
 STEP_RETRY = 4
 TRANSISTOR_MAX_STEP = 2e-12
+# ngspice lowers trtol from its default of 7 to 1 in any circuit with XSPICE devices (here the controller and its
+# bridges) unless the control variable xtrtol is set. At 1 with reltol 1e-4 the truncation error held the transistor
+# run's step under the 2 ps limit for a third of the run and rejected 4,580 points; at 7 it takes 26% fewer points,
+# none rejected, and 36% less CPU for phase errors within 1.7 ps (design note on the loop time step, attempt 12).
+# The settling run keeps 1: the sampler's short decks stop far more often at 2 and above.
+TRANSISTOR_TRTOL = 7
 PROBE_STOP = 14e-9         # long enough for three divided edges after the start
 # The transistor run's divider starts from its own operating point, so its first edge is a counted one;
 # its probe needs two edges a divided period apart, and is run once more at PROBE_STOP if it has none.
@@ -312,15 +318,16 @@ Vreset RST_N 0 PWL(0 {context.vdd:g} 1p {context.vdd:g} 2p 0 100p 0 101p {contex
 """
 
 
-def logic(context, band, code):
+def logic(context, band, code, digital_div8=None):
     """The controller in d_cosim, tracking from the preset band and code. THERM, BIN and TRIM reach the
-    analog inputs through a cell-like resistance; LOCK and the integer code are observed."""
+    analog inputs through a cell-like resistance; LOCK and the integer code are observed. With digital_div8,
+    the controller counts that digital node's edges instead of the analog DIV8."""
     vvp = controller.build(context.folder, code, band)
     outputs = {"THERM": [f"L{name}" for name in THERMOMETER], "BIN": [f"L{name}" for name in BINARY],
                "TRIM": ["LTRIM0", "LTRIM1"], "LOCK": ["LOCK"], "CODE": CODE,
                "HELD": ["HELD"]}
-    lines = controller.instance(vvp, {"REFCLK": "REF", "BB": "BB", "DIV8": "DIV8", "RST_N": "RST_N"}, outputs,
-                                context.vdd)
+    lines = controller.instance(vvp, {"REFCLK": "REF", "BB": "BB", "DIV8": digital_div8 or "DIV8", "RST_N": "RST_N"},
+                                outputs, context.vdd, digital=("DIV8",) if digital_div8 else ())
     lines += "\n" + "\n".join(f"Rout_{name.lower()} L{name} {name} 1k" for name in THERMOMETER + BINARY + ["TRIM0", "TRIM1"])
     lines += "\n" + "\n".join(f"Cobserve_{name.lower()} {name} 0 1f" for name in ["LOCK", "HELD"] + CODE)
     return lines
@@ -389,11 +396,14 @@ def settling_deck(context, chosen, cycles, timing, max_step, held=None):
         f"{GUARD_IDLE_HZ:g} {fast:g} {fast:g} {start:g} {start:g}] out_low=0 out_high=1 duty_cycle=0.5)",
         "Rguard_clock GUARD_CLOCK 0 1k"])
     wires = "\n".join(f"Cw_{name.lower()} {name} 0 {{1f*wires}}" for name in
-                      ["REF", "DIV", "DIV8", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
+                      ["REF", "DIV", "BB", "VFINE", "VREG", "EN", "PUMP_EN", "TRIM0", "TRIM1"] + THERMOMETER + BINARY)
     body = f"""
 {drivers(context, extra, edges, enable)}
 * LOGIC
-{logic(context, band, code)}
+* The controller counts the oscillator's digital edges as DIV8: an analog DIV8 with the kit inverters behind it
+* held 80 time points a reference cycle at its falling edges, a quarter period from every other edge
+* (design note on the loop's cost).
+{logic(context, band, code, digital_div8="EIGHTH")}
 
 * TUNING
 xtuning VDD 0 {TUNING_PORTS} rivclk_tuning
@@ -408,13 +418,11 @@ aoscillator CONTROL EIGHTH oscillator
 .model oscillator d_osc(cntl_array=[0.01 1] freq_array=[1e7 1e9] duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)
 ahalf EIGHTH SIXTEENTH half
 .model half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-adivider [EIGHTH SIXTEENTH] [DIV8RAW DIVRAW] divider_bridge
-* The two kit inverters behind each restore the cells' own edge.
+adivider [SIXTEENTH] [DIVRAW] divider_bridge
+* The two kit inverters behind it restore the cells' own edge.
 .model divider_bridge dac_bridge(out_low=0 out_high={context.vdd:g} out_undef={context.vdd / 2:g} t_rise={DIVIDER_EDGE:g} t_fall={DIVIDER_EDGE:g})
 xdivider1 0 DRIVE DIVRAW DIVB INVx1_ASAP7_75t_R
 xdivider2 0 DRIVE DIVB DIV INVx1_ASAP7_75t_R
-xdivider3 0 DRIVE DIV8RAW DIV8B INVx1_ASAP7_75t_R
-xdivider4 0 DRIVE DIV8B DIV8 INVx1_ASAP7_75t_R
 * The ring's supply current, fitted as a conductance around the preset.
 Gring VREG 0 VREG 0 {fit['siemens']:.6g}
 Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
@@ -431,7 +439,8 @@ Iring VREG 0 {fit['amperes'] - fit['siemens'] * fit['vreg']:.6g}
 * With the current-steering DAC and the PMOS-input regulator the ff probe stopped with "timestep too small" at
 * 0.16 ns at both step limits, and with gear or a tighter gmin; 1 Tohm from every node to ground lets it run,
 * as it lets bench dac's operating points converge at ff.
-.option chgtol=1e-16 rshunt=1e12
+* KLU: with the sparse solver the same run took 15% more CPU (design note on the loop's cost).
+.option chgtol=1e-16 rshunt=1e12 klu
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
@@ -656,10 +665,27 @@ xcounter 0 DRIVE DIV8 DIV8B INVx1_ASAP7_75t_R
 {chr(10).join(f".ic v({node})={value:.6g}" for node, value in divider.items())}
 * At the default reltol the ff run stopped with "timestep too small" at 90.3 ns of 92.3 (design note on the
 * loop time step); every node is held at the start, so the operating point keeps at the tight tolerance.
-.option reltol={RELTOL:g}
+.option reltol={RELTOL:g} klu
+{trtol_lines(TRANSISTOR_TRTOL)}
 .tran 1p {stop:.6e} 0 {max_step:.3e}
 """
     return body, stop, reference
+
+
+def trtol_lines(trtol):
+    """Control lines that set trtol for a circuit with XSPICE devices, run before the deck's own control block."""
+    if isinstance(trtol, bool) or not (isinstance(trtol, (int, float)) and np.isfinite(trtol) and 1 <= trtol <= 20):
+        raise ValueError(f"trtol {trtol!r} outside 1 to 20")
+    return f".control\nset xtrtol={trtol:g}\n.endc"
+
+
+def check_trtol(log, trtol):
+    """The run's log shows ngspice using trtol for its XSPICE devices; a run at any other trtol is not the one
+    this bench describes."""
+    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
+    found = re.findall(rf"(?m)^(?:Override|Reducing) trtol to ({NUMBER}) for xspice 'A' devices\s*$", text)
+    if len(found) != 1 or float(found[0]) != trtol:
+        raise SimulationError(f"{log}: trtol for XSPICE devices {found or 'not reported'}, {trtol:g} expected")
 
 
 def count_ratio(outputs, divided):
@@ -691,6 +717,7 @@ def transistor_run(context, chosen, cycles):
     run, reference = probed_counted(context, lambda timing, step, stop: transistor_deck(context, chosen, cycles, timing,
                                                                                         step, divider, stop),
                                     f"transistor{cycles}", vectors, TRANSISTOR_MAX_STEP)
+    check_trtol(run.log, TRANSISTOR_TRTOL)
     data, level = run.data, context.vdd / 2
     time = data["time"]
     references = crossings(time, data["v(ref)"], level)

@@ -319,6 +319,70 @@ def test_trims_off_the_table_fail():
         loop.check_trims([], 0)                   # nothing read
 
 
+# TRANSISTOR RUN TRTOL
+def test_trtol_lines_set_the_xspice_override_before_the_run():
+    assert loop.trtol_lines(7) == ".control\nset xtrtol=7\n.endc"
+
+
+@pytest.mark.parametrize("trtol", [0, 0.5, -7, float("nan"), float("inf"), 21, "7", True, None])
+def test_trtol_lines_refuse_a_garbled_trtol(trtol):
+    with pytest.raises(ValueError):
+        loop.trtol_lines(trtol)
+
+
+def test_check_trtol_reads_the_override(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * run\nOverride trtol to 7 for xspice 'A' devices\nDoing analysis at TEMP = 25\n")
+    loop.check_trtol(log, 7)
+
+
+@pytest.mark.parametrize("text", [
+    "Reducing trtol to 1 for xspice 'A' devices\n",                                  # the override not applied
+    "Override trtol to 3 for xspice 'A' devices\n",                                  # another trtol
+    "Override trtol to seven for xspice 'A' devices\n",                              # unreadable
+    "Override trtol to 7 for xspice 'A' devices\nOverride trtol to 1 for xspice 'A' devices\n",  # two runs
+    "Doing analysis at TEMP = 25\n",                                                 # not reported
+])
+def test_check_trtol_refuses_a_log_at_another_or_no_trtol(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(SimulationError):
+        loop.check_trtol(log, 7)
+
+
+def test_check_trtol_refuses_a_missing_log(tmp_path):
+    with pytest.raises(SimulationError):
+        loop.check_trtol(tmp_path / "missing.log", 7)
+
+
+# CONTROLLER INPUTS
+def test_controller_takes_a_digital_div8_without_a_bridge(tmp_path):
+    from benches import controller
+    vvp = tmp_path / "controller.vvp"
+    lines = controller.instance(vvp, {"REFCLK": "REF", "BB": "BB", "DIV8": "EIGHTH", "RST_N": "RST_N"}, {}, 0.7,
+                                digital=("DIV8",)).splitlines()
+    bridge = next(line for line in lines if line.startswith("acontroller_in "))
+    logic = next(line for line in lines if line.startswith("acontroller "))
+    assert bridge == "acontroller_in [REF BB RST_N] [controller_refclk controller_bb controller_rst_n] controller_adc"
+    assert logic.startswith("acontroller [controller_refclk controller_bb EIGHTH controller_rst_n] ")
+
+
+def test_controller_bridges_every_input_by_default(tmp_path):
+    from benches import controller
+    lines = controller.instance(tmp_path / "controller.vvp", {"REFCLK": "REF", "BB": "BB", "DIV8": "DIV8", "RST_N": "RST_N"},
+                                {}, 0.7).splitlines()
+    assert "acontroller_in [REF BB DIV8 RST_N] [controller_refclk controller_bb controller_div8 controller_rst_n]" \
+        " controller_adc" in lines
+
+
+@pytest.mark.parametrize("digital", [("DIV16",), ("REFCLK", "BB", "DIV8", "RST_N")])
+def test_controller_refuses_an_unknown_or_every_input_as_digital(tmp_path, digital):
+    from benches import controller
+    with pytest.raises(ValueError):
+        controller.instance(tmp_path / "controller.vvp", {"REFCLK": "REF", "BB": "BB", "DIV8": "DIV8", "RST_N": "RST_N"},
+                            {}, 0.7, digital=digital)
+
+
 # COUNT
 def test_count_ratio_follows_the_phase_through_uneven_periods():
     # Sixteen output periods a divided period, the output running 3% fast in the first quarter of each.
