@@ -239,3 +239,30 @@ Attempt 11 moves the settling run to a 100 ps step limit with the step guard (co
 Bench loop at ff (signoff sim) with the start guard in `settling_deck`: its probe ran at 100 ps and its settling run ended at HELD with no stop, LOCK from cycle 258, code 349 to 351 (88,399 points, 778 CPU s). We stopped the bench during its transistor run, so its rows and wall time are not measured. The short decks stop at the old setting (13 of 60) where the loop did not, so they rank settings and do not prove a setting free of stops.
 
 In the clean-clone `.ci/run` of commit 276589d (bench loop, schematic) the settling runs ended at HELD with no stop and no retry at every corner: LOCK from cycle 258, codes 277 to 279, 37 to 39 and 349 to 351, 100,460, 94,458 and 111,793 points, 558, 541 and 617 s of CPU (tt, ss, ff). The run of the commit before the start term (ce2833c) stopped at ff at 42.9 ps as above and ran to HELD on its 25 ps retry, which bench loop keeps for a settling run that stops (139,750 points, 779 s).
+
+## trtol under XSPICE (attempts 12 and 13)
+
+ngspice lowers trtol from its default of 7 to 1 in any circuit that holds an XSPICE device, unless the control variable `xtrtol` is set; every loop run's log says so ("Reducing trtol to 1 for xspice 'A' devices"). So every settling and transistor run has run at trtol 1, and a `.option trtol` line in them changes nothing, which is why the separate `.option trtol=1` line in the tt settling deck changed nothing (attempt 11). The same holds for attempt 11's short decks: those with the step guard (an XSPICE triangle) ran at trtol 1 whatever trtol they named, and those without it at the trtol they named, 7 by default. The guard's rows and the unguarded rows therefore differ in trtol as well as in the guard; the one unguarded row at trtol 1 (edge20_step100 with trtol 1) stopped in 0 of 60, as the guarded rows did.
+
+### Attempt 12: the transistor run
+
+The transistor deck of bench loop at tt of commit 21a60ed (schematic) by hand, one run at a time beside other runs on the machine (load 4 to 8), reltol 1e-4 throughout. The phase errors are those of bench loop's own measure from the run's records; "against 2 ps" is the RMS difference of the ten cycles from the step against the 2 ps run's, in percent of its RMS, as model_error_pct takes it; "model" is model_error_pct against the model trajectory of that bench run (the model started from the 2 ps run's offset, so it reads a little off for the others).
+
+| Max step | trtol | Solver | Points | Rejected | Newton iterations | CPU s | Offset before the step | Error at the step, ten cycles on | Against 2 ps | Model |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2 ps (bench) | 1 | sparse | 38,517 | 4,580 | 138,970 | 596 | 798 ppm | 959.4, 77.9 ps | | 5.67% |
+| 4 ps | 1 | sparse | 36,367 | 8,588 | 136,067 | 556 | 344 ppm | 966.1, 86.5 ps | 1.57% | 4.15% |
+| 5 ps | 1 | sparse | 36,952 | 9,535 | 139,108 | 543 | 275 ppm | 967.3, 89.1 ps | 1.98% | 3.77% |
+| 2 ps | 7 | sparse | 28,573 | 0 | 108,490 | 379 | 712 ppm | 960.6, 79.5 ps | 0.29% | 5.39% |
+| 4 ps | 7 | sparse | 19,167 | 2,506 | 79,634 | 299 | -622 ppm | 980.5, 106.4 ps | 5.39% | 1.46% |
+| 2 ps | 7 | KLU | 28,573 | 0 | 108,494 | 368 | 712 ppm | 960.6, 79.5 ps | 0.29% | 5.39% |
+
+- At trtol 1 the truncation error, not the 2 ps limit, sets most steps: a longer limit takes fewer points but rejects twice as many, for 7 to 9% less CPU.
+- A longer limit moves the ring's own frequency: 450 ppm at 4 ps, 1,420 ppm at 4 ps with trtol 7. The 2 ps limit stays.
+- trtol 7 at the 2 ps limit takes 26% fewer points with none rejected, and 36% less CPU, for phase errors within 1.7 ps of the 2 ps run and an offset 86 ppm from it.
+
+Kept: trtol 7 (`set xtrtol=7` in a control block ahead of the deck's own) with the 2 ps limit and reltol 1e-4, on KLU; the bench checks the run's log for ngspice's "Override trtol to 7" and fails without it. The settling run keeps trtol 1: the short decks' rows at trtol 2 and above stop far more often (attempt 11, and the table before it).
+
+### Attempt 13: the settling run without the edge guard
+
+The guard's corners follow SOURCE and DIVRAW; its start term holds 20 ps corners over the first nanosecond. With the controller's DIV8 taken from the oscillator's digital output (design note on the loop's cost) and KLU, the tt settling deck of the same bench run by hand with the start term alone (no corners after edges) took 64,078 points (12,869 rejected) and 196,610 Newton iterations against 65,772 (13,025) and 203,043 with the guard, 3% fewer, with the same lock cycle (229), codes (133 to 137, 135 at the end) and median phase error (0.82 against 0.81 ps). Its CPU time, 408 s against 444 s, moved with the machine's load more than with the points. Not kept: 3% does not pay for a guard whose removal was not run at ss and ff, where the stops came.
