@@ -5,7 +5,7 @@ import numpy as np
 
 from benches import ring, tuning
 from benches.measure import MeasureError, crossings, time_average, tone_amplitude
-from benches.spice import Context, SimulationError, Workers, figures, last_point
+from benches.spice import Context, SimulationError, Workers, figures, last_point, raw_point
 
 # RIPPLE
 # The ripple source sits behind the supply grid's resistance. Its DC level is raised by the grid's drop at
@@ -36,6 +36,17 @@ LOAD_ATTEMPTS = 3
 # settle, and less than 10 ppm after (tt, band 4, code 0); its running state is taken after RUNNING_STOP.
 RUNNING_STOP = 20e-9
 RUNNING = re.compile(r"p[0-7]|ck(0|90|180|270|div)|div[ab]|x(ring|buffer|div0)\.[\w.%]+")
+
+# PUMP GUESS
+# The whole path solves the pump and VFINE around the idle detector with every other node held. The slow part's
+# own values were taken with the detector half reset, where the pump's switch nodes sit near VFINE; the idle pump
+# leaves them near the rails. From there plain Newton failed at tt and ff, and gmin stepping took about 40 s of
+# each whole-path run. The slow part alone with the detector held idle gives the guess in about 5 s, within
+# 0.02 mV of the whole path's own solution (tt).
+PUMP_STOP = 1e-12
+# KLU factors the whole path's 4,031 equations in about 60% of Sparse's time, with the same figures to the last
+# printed digit (tt, code 511).
+SOLVER = ".option klu"
 
 # EDGES
 LEAST_EDGES = 8
@@ -225,7 +236,38 @@ def grid_lines(net, name, level, ripple):
             f"R{name} {name.upper()} {net} {GRID_OHM:g} $ supply grid")
 
 
-def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE_PP, target="all"):
+def idle_pump(context, code, load_ohm, start, name):
+    """The pump's nodes and VFINE with the detector as a reset leaves it, every other node of the slow part
+    solved from start (slow_part's nodes): an operating point of rivclk_tuning alone, with the ring as load_ohm,
+    taken at the start of a transient so that the detector's nodes can be held."""
+    detector = tuning.PFD_HIGH + tuning.PFD_LOW
+    if missing := [node for node in detector if node not in start]:
+        raise SimulationError(f"{name}: the start holds no value for the detector's {', '.join(missing)}")
+    guess = {node: value for node, value in start.items() if node not in detector}
+    held = "\n".join(f".ic v({node})={context.vdd if node in tuning.PFD_HIGH else 0:.6g}" for node in detector)
+    body = tuning.op_body(code, load_ohm, guess=guess)
+    if body.count("\n.op\n") != 1:
+        raise SimulationError(f"{name}: the slow part's deck has no single .op line")
+    raw = context.folder / f"{name}.raw"
+    context.simulate(name, body.replace("\n.op\n", f"\n{held}\n.tran {PUMP_STOP:g} {PUMP_STOP:g}\n"),
+                     parents=tuning.PARENTS, commands=("set filetype=ascii", f"write {raw.name}"))
+    _, nodes = raw_point(raw, 0)
+    raw.unlink()
+    return pump_nodes(nodes, start, context.vdd, name)
+
+
+def pump_nodes(nodes, start, vdd, name):
+    """The nodes of nodes that the whole path solves (the pump's and VFINE), each finite and within the supply's
+    reach; start must hold the same ones."""
+    solved = {node for node in start if tuning.PUMP_SOLVED.fullmatch(node)}
+    found = {node: value for node, value in nodes.items() if tuning.PUMP_SOLVED.fullmatch(node)}
+    if not solved or set(found) != solved:
+        raise SimulationError(f"{name}: the pump's nodes ({', '.join(sorted(found)) or 'none'}) are not the "
+                              f"start's ({', '.join(sorted(solved)) or 'none'})")
+    return tuning.checked_point(found, vdd, name)
+
+
+def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE_PP, target="all", pump=None):
     """The whole path with the supply behind the grid's resistance, rippled at target: all of it, only the
     buffers and divider stage (clock), or only rivclk_tuning and the control lines (tuning). Control lines held
     high follow VDD through 1 kOhm, as a gate's output would. levels are the sources' DC levels: the tuning
@@ -234,10 +276,14 @@ def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE
     Every node starts where it runs: the slow part at start, its operating point, and the ring, buffers and
     loads at running, an instant of the ring bench. The transient starts from an operating point with all of
     them held, not with uic: under uic the models' inner nodes start at 0 V, and their charge kicked VREF by
-    0.4 mV, which its 30 ns filter then carried through the whole run."""
+    0.4 mV, which its 30 ns filter then carried through the whole run. The pump and VFINE are solved from pump,
+    idle_pump's nodes, where given, and from start's otherwise."""
     if target not in TARGETS:
         raise SimulationError(f"ripple target {target!r}, not one of {', '.join(TARGETS)}")
     text = tuning.path_body(context, band, code, start, stop)
+    guess = {node: value for node, value in start.items() if tuning.PUMP_SOLVED.fullmatch(node)}
+    if pump is not None:
+        guess = pump_nodes(pump, start, context.vdd, "the pump's guess")
     if text.count(f"\n{SUPPLY_LINE}\n") != 1:
         raise SimulationError(f"the whole path's deck has no single line {SUPPLY_LINE!r}")
     lines, started, replaced = [], 0, 0
@@ -250,7 +296,7 @@ def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE
             replaced += 1
             continue
         if node and tuning.PUMP_SOLVED.fullmatch(node[1]):
-            line = f".nodeset v({node[1]})={node[2]}"
+            line = f".nodeset v({node[1]})={guess[node[1]]:.6g}"
         if len(words) == 4 and words[0].lower().startswith("v") and words[2:] == ["0", "{vdd}"]:
             line = f"R{words[0][1:]} {words[1]} VDD 1k $ control line held high"
         elif target != "all" and words and words[0] in ("Xbuffer", "Xdiv0"):
@@ -261,7 +307,7 @@ def ripple_body(context, band, code, start, running, stop, levels, ripple=SOURCE
         elif words and words[0].lower() == ".tran":
             if words[-1].lower() != "uic":
                 raise SimulationError(f"the whole path's transient does not start with uic: {line}")
-            line = " ".join(words[:-1])
+            line = "\n".join([SOLVER, " ".join(words[:-1])])
         lines.append(line)
     if started != 1:
         raise SimulationError(f"the whole path's deck has {started} ring start lines, not one")
@@ -312,8 +358,10 @@ def ripple_run(context, band, code, load, name, ripple=SOURCE_PP, target="all", 
         raise SimulationError(f"{name}: the ring's load does not settle: {load:.5g} ohm after {LOAD_ATTEMPTS} runs")
     levels = (context.vdd + GRID_OHM * tuning_amperes(context, code, load, start, f"{name}_supply"),
               context.vdd + GRID_OHM * state["clock_amperes"])
+    pump = idle_pump(context, code, load, start, f"{name}_pump")
     sensed = "vdd" if target in ("all", "tuning") else CLOCK_SUPPLY.lower()
-    run = context.simulate(name, ripple_body(context, band, code, start, state["nodes"], STOP, levels, ripple, target),
+    run = context.simulate(name, ripple_body(context, band, code, start, state["nodes"], STOP, levels, ripple, target,
+                                             pump),
                            parents=tuning.PARENTS, vectors=("v(ck0)", f"v({sensed})", "v(vreg)"), stop=STOP)
     time = run.data["time"]
     edges = crossings(time, run.data["v(ck0)"], context.vdd / 2)

@@ -204,6 +204,42 @@ def test_ripple_body_starts_the_detector_idle_and_solves_the_pump():
         supply.ripple_body(CONTEXT, 4, 0, {"vdd": 0.7, "vreg": 0.45, "vfine": 0.35}, RUNNING, STOP, LEVELS)
 
 
+def test_ripple_body_runs_on_klu():
+    lines = supply.ripple_body(CONTEXT, 4, 0, START_NODES, RUNNING, STOP, LEVELS).splitlines()
+    tran = [index for index, line in enumerate(lines) if line.startswith(".tran")]
+    assert len(tran) == 1 and lines[tran[0] - 1] == ".option klu"
+    assert lines[tran[0]] == f".tran 0.5p {STOP:.4g} 0 2e-12"
+
+
+# PUMP GUESS
+PUMP = {"vfine": 0.3459, "xtuning.xpump.replica": 0.0201}
+
+
+def test_ripple_body_solves_the_pump_from_its_guess():
+    lines = supply.ripple_body(CONTEXT, 4, 0, START_NODES, RUNNING, STOP, LEVELS, pump=PUMP).splitlines()
+    assert ".nodeset v(vfine)=0.3459" in lines and ".nodeset v(xtuning.xpump.replica)=0.0201" in lines
+    assert ".nodeset v(vfine)=0.35" not in lines
+
+
+def test_pump_nodes_keep_only_the_solved_nodes():
+    nodes = PUMP | {"vreg": 0.45, "xtuning.xpfd.up_hold": 0.7}
+    assert supply.pump_nodes(nodes, START_NODES, 0.7, "guess") == PUMP
+
+
+@pytest.mark.parametrize("garbled", [{"vfine": 0.3459}, PUMP | {"xtuning.xpump.tail": 0.33},
+                                     PUMP | {"vfine": np.nan}, PUMP | {"xtuning.xpump.replica": 0.9}, {}])
+def test_a_garbled_pump_guess_fails(garbled):
+    with pytest.raises(SimulationError):
+        supply.pump_nodes(garbled, START_NODES, 0.7, "guess")
+    with pytest.raises(SimulationError):
+        supply.ripple_body(CONTEXT, 4, 0, START_NODES, RUNNING, STOP, LEVELS, pump=garbled)
+
+
+def test_the_pump_guess_needs_the_detector_in_the_start():
+    with pytest.raises(SimulationError, match="detector"):
+        supply.idle_pump(CONTEXT, 0, 600.0, {"vdd": 0.7, "vreg": 0.45, "vfine": 0.35}, "guess")
+
+
 def test_running_nodes_keep_the_ring_buffers_and_loads():
     nodes = {f"p{phase}": 0.1 for phase in range(8)} | {"xring.xstage0.n1": 0.2, "xbuffer.avg0": 0.3, "ck0": 0.7,
                                                          "diva": 0.6, "vreg": 0.45, "vregs": 0.45, "vdd": 0.7, "b3": 0}
