@@ -104,3 +104,16 @@ def test_missing_or_garbled_yardstick_fails(tmp_path):
     (tmp_path / "yardstick.cost").write_text("cpu = 3\n")
     with pytest.raises(cost.CostError):
         cost.yardstick(tmp_path)
+
+
+def test_supply_runs_by_purpose(tmp_path):
+    corner = tmp_path / "spec" / "supply" / "tt"
+    for name, cpu in (("reach_load", 1.0), ("band5_code0", 2.0), ("worker0/ripple_code0_ring0", 3.0),
+                      ("worker0/ripple_code0_op", 4.0), ("worker0/ripple_code0_pump", 5.0),
+                      ("worker0/ripple_code0_supply", 6.0), ("worker0/ripple_code0", 7.0)):
+        write_run(corner, name, cpu, cpu)
+    rows = cost.table(tmp_path)
+    assert rows[("spec", "supply", "tt", "window and band runs")][1] == 3.0
+    assert rows[("spec", "supply", "tt", "ring state")][1] == 3.0
+    assert rows[("spec", "supply", "tt", "operating points and pump guess")][1] == 15.0
+    assert rows[("spec", "supply", "tt", "whole path with ripple")][1] == 7.0
