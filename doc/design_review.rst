@@ -655,8 +655,12 @@ name the ``signoff/pending`` row that holds them. Figures are schematic unless t
      - Each new bench states its CPU in the README's cost table. The model runs in Verilator (0.2 s
        for a cold start against 4.6 s in Icarus, traces equal), the sigma sweep is ``make
        model-sweep`` with a recorded table whose three worst points bench blocks reruns, and bench
-       noise takes 5 to 7 CPU minutes a corner. The Rp fault still reruns the whole of bench blocks.
-     - the README's cost table; pending ``review_k10_fault_cost``
+       noise takes 5 to 7 CPU minutes a corner. A run store keeps each block run under the digest of
+       the deck, the cells it reaches and ngspice: the Rp fault's bench blocks reruns only the decks
+       that reach the charge pump (its fits, the spur's runs, the slow part's operating points and the
+       whole path, where the idle pump sits) and the model, and bench loop's model fits take the
+       ring's points of bench blocks. Neither fault nor loop has a bench of its own.
+     - the README's cost table (clean-clone run of 90259be); design note on room in CI
    * - K11
      - The quadrature redesign reruns several benches at three corners an attempt.
      - minor
@@ -678,3 +682,32 @@ name the ``signoff/pending`` row that holds them. Figures are schematic unless t
      - minor
      - Not done: the slot stays 56 cycles.
      - pending ``end_settle_worst_seed``
+
+Fifth review: the loop at its own noise
+---------------------------------------
+
+The landed state was run from a clean clone on a machine about 2.1 times slower per core than the one
+of the README's cost table. Only the row on CI's room is taken up here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L10
+     - A clean-clone ``.ci/run`` of 21a60ed took 6,739 s and 672 CPU minutes there, against CI's 7,200 s;
+       bench loop's ss settling run was one ngspice process of about 35 minutes. Bench supply had no
+       ``minutes`` key and was stopped there at tt.
+     - serious
+     - ``make cost`` times a yardstick run (bench ring's nominal deck at tt, one ngspice process) and
+       gives every figure in its units. The settling run counts the oscillator's digital edges as
+       DIV8 and runs on KLU, the transistor run takes trtol 7 on KLU, the run store serves the Rp
+       fault and bench loop's model fits, bench supply starts its whole path from a pump guessed with
+       the detector idle and runs on KLU, with ``minutes = 40``, and bench logic's output test runs one
+       case. The run of 90259be took 2,458 s and 270.4 CPU minutes (3,093 s and 318.5 before); the targets of 2,400 s and 250 minutes and the third for one run (settling run at ss, 934 s) are not met yet.
+     - the README's cost table and its yardstick (clean-clone run of 90259be); design notes on room in
+       CI, on the loop's cost and on bench supply's CPU
