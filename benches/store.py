@@ -133,7 +133,8 @@ def digest(text, folder):
 
 def outputs(text):
     """Names of the files that the deck's control lines write."""
-    control = joined(text.partition(".control")[2].partition(".endc")[0].splitlines())
+    blocks = re.findall(r"(?ims)^\s*\.control\b(.*?)^\s*\.endc\b", text)
+    control = joined([line for block in blocks for line in block.splitlines()])
     found = [WRITER.match(line) or PRINTER.match(line) for line in control]
     return sorted({match[1] for match in found if match})
 

@@ -94,3 +94,9 @@ def test_failed_or_incomplete_runs_are_run_again(tmp_path):
     (entry / "out.dat").write_text("cut")
     assert runs.run(deck(tmp_path), tmp_path, "run", ran(tmp_path, calls))[2] is None
     assert calls == [1, 1, 1]
+
+
+def test_outputs_of_every_control_block():
+    text = "\n".join(["* run", ".control", "set xtrtol=7", ".endc", "R1 a 0 1k", ".control", "run",
+                      "wrdata out.dat v(a)", ".endc", ".end"])
+    assert store.outputs(text) == ["out.dat"]
