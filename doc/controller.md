@@ -97,7 +97,7 @@ Slew gear:
 
 | Figure | Value | Why |
 |---|---|---|
-| SLEW_STEP | 40/1024 LSB a cycle: 7.3 LSB/µs at 187.5 MHz, 11.0 at 281.25 MHz | at least twice the fastest drift: the supply ramp moves the code 1.05 LSB/µs at ss, the temperature drift about 3 LSB/µs (design review, K2 and K7) |
+| SLEW_STEP | 40/1024 LSB a cycle: 7.3 LSB/µs at 187.5 MHz, 11.0 at 281.25 MHz | at least twice the fastest drift: the supply ramp moves the code 1.05 LSB/µs at ss, the temperature drift about 3 LSB/µs (design review, K2 and K7); the slew follows the drift's rate; the code window, not the slew, limits how far the temperature may move after lock |
 | TRACK_STEP | 1/1024 LSB a cycle: 0.18 LSB/µs at 187.5 MHz | too slow for either drift on its own, hence the slew |
 | SLEW_AFTER_BITS | 512 | over 16L (about 256 at ss, design review J13) and over the longest noiseless run after LOCK (169), well under the 1024 that lose LOCK. With the temperature drift at 187.5 MHz the code falls 7.7 LSB behind in 512 cycles and the slew closes that in about 330 cycles plus the lag, inside the 512 left |
 | SLEW_LAG_CYCLES | 22 | the lag, measured as half the span of the last two turns of the 1-LSB walk in the noiseless cold starts: 15 to 22 cycles at tt, 21.5 to 32.5 at ss, 11 to 16.5 at ff (model, commit eadb7e6). With 22 the step back misses by at most 40 × 11/1024 = 0.43 LSB, which the 1/1024-LSB step walks back in about 440 cycles plus the lag, under the 512 that would enter the slew again the other way |
